@@ -22,8 +22,39 @@ build/xschem/%.spice: design/%.sch
 sim: netlist
 	scripts/sim $(B) $(CORNER)
 
+# a command bench outside signoff, with the variables that signoff gives it
+RUN = build/work/$(1)-$(CORNER)
+define command_bench
+	@mkdir -p $(call RUN,$(1))
+	scripts/corner_header $(CORNER) > $(call RUN,$(1))/header.spice
+	cat $(NETLISTS) > $(call RUN,$(1))/cells.spice
+	SIGNOFF_HEADER=$(CURDIR)/$(call RUN,$(1))/header.spice SIGNOFF_NETLIST=$(CURDIR)/$(call RUN,$(1))/cells.spice \
+	SIGNOFF_DIR=$(CURDIR)/$(call RUN,$(1)) SIGNOFF_CORNER=$(CORNER) \
+	SIGNOFF_VDD=$$(sed -n 's/^.param vdd=//p' $(call RUN,$(1))/header.spice) \
+	SIGNOFF_TEMP=$$(sed -n 's/^.temp //p' $(call RUN,$(1))/header.spice) \
+	$(PYTHON) benches/$(1).py $(2) > $(call RUN,$(1))/figures.txt; status=$$?; cat $(call RUN,$(1))/figures.txt; exit $$status
+endef
+
+.PHONY: vco feedback loop loop-behavioural plots
+vco feedback: netlist
+	$(call command_bench,$@)
+
+# the typical lock run on transistors and its plot
+loop: netlist
+	$(call command_bench,loop)
+	$(PYTHON) scripts/plot_lock.py $(call RUN,loop) doc/plots/lock_transient.png
+
+# the same run with stand-ins for the cells named in BEHAVIOURAL (development only)
+BEHAVIOURAL ?= bias,ldo,vco,prescaler,counters,pfd,cpfilter,gmcosc,div2,outbuf,refdiv2,fbdiv4
+loop-behavioural: netlist
+	$(call command_bench,loop,--behavioural $(BEHAVIOURAL))
+
 test:
 	$(PYTHON) -m pytest -q tests
+
+# tests, then the whole sign-off of every configuration
+check: netlist test
+	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; done
 
 clean:
 	rm -rf build

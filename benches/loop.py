@@ -1,0 +1,326 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError  # noqa: E402
+from measure import edges, loop, power, report, waves  # noqa: E402
+
+REF_PERIOD = 5e-9
+TARGET_GHZ = 6.4
+N_DIVIDE = 32
+RELEASE = 60e-9
+# counters held in reset meanwhile, so the detector pairs each reference edge with the feedback edge after it
+RESET_RELEASE = RELEASE - 22e-9
+START_ERROR = 1.2e-9
+LOCK_TIME = 560e-9
+STEP = 75e-12
+SETTLE_TIME = 400e-9
+EDGE = 50e-12
+FINAL_CYCLES = 20
+
+# codes at the 9 MHz bandwidth; the band is searched by the bench
+VBCODE_9MHZ = 47
+WCODE = 4
+PRESET_SEL = 1
+
+LEAF_CELLS = ["bias", "ldo", "vco", "prescaler", "counters", "pfd", "cpfilter", "gmcosc", "div2", "outbuf",
+              "refdiv2", "fbdiv4"]
+
+
+class BenchError(Exception):
+    pass
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in reversed(range(width))]
+
+
+def subckt_names(text):
+    return {m.group(1).lower() for m in re.finditer(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+
+
+def strip_subckts(text, names):
+    keep, skipping = [], False
+    for line in text.splitlines():
+        head = line.strip().lower().split()
+        if head[:1] == [".subckt"] and len(head) > 1 and head[1] in names:
+            skipping = True
+        if not skipping:
+            keep.append(line)
+        if skipping and head[:1] == [".ends"]:
+            skipping = False
+    return "\n".join(keep) + "\n"
+
+
+def write_cells(run, behavioural):
+    """Leaf netlists, coil and top level in one file; named cells replaced by their behavioural stand-ins."""
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    if behavioural:
+        netlist = strip_subckts(netlist, set(behavioural))
+        stand_ins = (ROOT / "benches/behavioural/cells.spice").read_text()
+        other = set(LEAF_CELLS) - set(behavioural)
+        netlist += strip_subckts(stand_ins, other)
+    missing = set(LEAF_CELLS) - subckt_names(netlist)
+    if missing:
+        raise BenchError("no netlist for " + ", ".join(sorted(missing)))
+    text = netlist + (ROOT / "spice/coil.spice").read_text() + (ROOT / "spice/pll_top.spice").read_text()
+    (run / "cells.spice").write_text(text)
+
+
+def ngspice(run, deck_name, text):
+    (run / deck_name).write_text(text)
+    log = run / (Path(deck_name).stem + ".log")
+    with open(log, "w") as out:
+        code = subprocess.run(["ngspice", "-b", deck_name], cwd=run, stdout=out, stderr=subprocess.STDOUT,
+                              env=dict(os.environ, PDK="ihp-sg13g2")).returncode
+    body = log.read_text(errors="replace")
+    if code != 0 or re.search(r"^\s*error|simulation interrupted|timestep too small", body, re.I | re.M):
+        raise BenchError(f"ngspice failed on {deck_name}, see {log}")
+    return body
+
+
+def analysis_seconds(log_text):
+    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log_text)
+    if not found:
+        raise BenchError("ngspice printed no analysis time")
+    return float(found[-1])
+
+
+def deck_head(title, vdd):
+    return f"""{title}
+.include {os.environ['SIGNOFF_HEADER']}
+.include cells.spice
+.option method=trap
+vsupply vdd_pin 0 {vdd}
+rsupply vdd_pin vdd 0.1
+"""
+
+
+def control_sources(vdd, band, release):
+    lines = []
+
+    def static(name, value):
+        lines.append(f"v{name.replace('[', '_').replace(']', '')} {name}_src 0 {value * vdd}")
+        lines.append(f"r{name.replace('[', '_').replace(']', '')} {name}_src {name} 1k")
+
+    for k, bit in zip(range(5, -1, -1), bits(band, 6)):
+        static(f"band[{k}]", bit)
+    for k, bit in zip(range(5, -1, -1), bits(VBCODE_9MHZ, 6)):
+        static(f"vbcode[{k}]", bit)
+    for k, bit in zip(range(2, -1, -1), bits(WCODE, 3)):
+        static(f"wcode[{k}]", bit)
+    for k, bit in zip(range(1, -1, -1), bits(PRESET_SEL, 2)):
+        static(f"preset_sel[{k}]", bit)
+    for name in ["nsel", "bias_en", "ldo_en", "vco_en"]:
+        static(name, 1)
+    static("gmc_en", 0)
+    ramp = 100e-12
+    lines.append(f"vrstb rstb_src 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + ramp} {vdd})")
+    lines.append("rrstb rstb_src rstb 1k")
+    if release is None:
+        lines.append("vpump pump_en_src 0 0")
+        lines.append(f"vpreset preset_en_src 0 {vdd}")
+    else:
+        lines.append(f"vpump pump_en_src 0 pwl(0 0 {release} 0 {release + ramp} {vdd})")
+        lines.append(f"vpreset preset_en_src 0 pwl(0 {vdd} {release} {vdd} {release + ramp} 0)")
+    lines.append("rpump pump_en_src pump_en 1k")
+    lines.append("rpreset preset_en_src preset_en 1k")
+    return "\n".join(lines) + "\n"
+
+
+def reference_source(vdd, first_edge, stop, step_at=None):
+    points, t, shift = ["0 0"], first_edge, 0.0
+    while t < stop:
+        if step_at is not None and t >= step_at:
+            shift = STEP
+        rise = t + shift
+        points.append(f"{rise:.6e} 0 {rise + EDGE:.6e} {vdd}")
+        fall = rise + REF_PERIOD / 2
+        points.append(f"{fall:.6e} {vdd} {fall + EDGE:.6e} 0")
+        t += REF_PERIOD
+    return "vref ref_src 0 pwl(" + " ".join(points) + ")\nrref ref_src ref 100\n"
+
+
+def top_instance():
+    return """xpll ref clkp clkn clk100 fbq zclk
++ band[5] band[4] band[3] band[2] band[1] band[0]
++ vbcode[5] vbcode[4] vbcode[3] vbcode[2] vbcode[1] vbcode[0]
++ wcode[2] wcode[1] wcode[0] nsel rstb bias_en ldo_en vco_en gmc_en pump_en preset_en preset_sel[1] preset_sel[0]
++ vdd 0 pll_top
+* converter load on the output clock
+cloadp clkp 0 250f
+cloadn clkn 0 250f
+.ic v(xpll.tankp)=0.7 v(xpll.tankn)=0.3
+"""
+
+
+def band_frequency(run, vdd, band, index):
+    """Oscillator frequency at the preset vtune, from a short open-loop run of the whole deck."""
+    stop = 14e-9
+    deck = deck_head(f"* band probe {band}", vdd) + control_sources(vdd, band, None)
+    deck += reference_source(vdd, 2e-9, stop) + top_instance()
+    deck += f"""
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save v(xpll.tankp) v(xpll.tankn)
+tran 2p {stop:.3e} 0 2p
+let tankdiff = v(xpll.tankp) - v(xpll.tankn)
+wrdata band{index}.txt tankdiff
+.endc
+.end
+"""
+    ngspice(run, f"band{index}.sp", deck)
+    data = waves.read_wrdata(run / f"band{index}.txt", ["tankdiff"])
+    keep = data["time"] > 6e-9
+    return edges.period_frequency(data["time"][keep], data["tankdiff"][keep], 0.0) / 1e9
+
+
+def search_band(run, vdd):
+    """Binary search of the band code nearest the target at the preset vtune, as the logic does."""
+    low, high, index, seen = 0, 63, 0, {}
+    while low < high and index < 7:
+        middle = (low + high) // 2
+        seen[middle] = band_frequency(run, vdd, middle, index)
+        index += 1
+        if seen[middle] > TARGET_GHZ:
+            low = middle + 1
+        else:
+            high = middle
+    if low not in seen:
+        seen[low] = band_frequency(run, vdd, low, index)
+    best = min(seen, key=lambda code: abs(seen[code] - TARGET_GHZ))
+    return best, seen[best]
+
+
+def fb_phase(run, vdd, band):
+    """Feedback edge times with the loop held open, to place the reference for the wanted start error."""
+    stop = RELEASE + 10e-9
+    deck = deck_head("* open loop phase", vdd) + control_sources(vdd, band, None)
+    deck += reference_source(vdd, 2e-9, stop) + top_instance()
+    deck += f"""
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save v(xpll.fb)
+tran 3p {stop:.3e} 0 3p
+let fbv = v(xpll.fb)
+wrdata phase.txt fbv
+.endc
+.end
+"""
+    ngspice(run, "phase.sp", deck)
+    data = waves.read_wrdata(run / "phase.txt", ["fbv"])
+    fb = edges.crossings(data["time"], data["fbv"], vdd / 2)
+    if len(fb) < 3:
+        raise BenchError("the feedback divider gave fewer than three edges before release")
+    return fb
+
+
+def closed_loop(run, vdd, band, fb_edges):
+    step_at = RELEASE + LOCK_TIME
+    stop = step_at + SETTLE_TIME
+    # first reference edge after release sits START_ERROR ahead of its feedback edge
+    after = fb_edges[fb_edges > RELEASE]
+    if len(after):
+        anchor = after[0]
+    else:
+        period = float(np.mean(np.diff(fb_edges)))
+        anchor = fb_edges[-1] + period * np.ceil((RELEASE - fb_edges[-1]) / period)
+    first = anchor - START_ERROR
+    first -= REF_PERIOD * np.floor((first - 1e-9) / REF_PERIOD)
+    deck = deck_head("* closed loop lock and phase step", vdd) + control_sources(vdd, band, RELEASE)
+    deck += reference_source(vdd, first, stop, step_at) + top_instance()
+    deck += f"""
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save v(ref) v(xpll.fb) v(xpll.vtune) v(vdd) i(vsupply)
+tran 3p {stop:.4e} 0 3p
+let refv = v(ref)
+let fbv = v(xpll.fb)
+let vtune = v(xpll.vtune)
+let supply = v(vdd)
+let drawn = -i(vsupply)
+wrdata lock.txt refv fbv vtune supply drawn
+rusage time
+.endc
+.end
+"""
+    log = ngspice(run, "lock.sp", deck)
+    return analysis_seconds(log), step_at, stop
+
+
+def evaluate(run, vdd, step_at, stop):
+    data = waves.read_wrdata(run / "lock.txt", ["refv", "fbv", "vtune", "supply", "drawn"])
+    t = data["time"]
+    ref = edges.crossings(t, data["refv"], vdd / 2)
+    fb = edges.crossings(t, data["fbv"], vdd / 2)
+    ref_after = ref[ref > RELEASE]
+    times, errors = loop.phase_errors(ref_after, fb)
+    start_error = abs(errors[0])
+    final_error = loop.worst_abs(errors, FINAL_CYCLES)
+    frequency_error = loop.frequency_error_ppm(ref_after, fb, FINAL_CYCLES)
+    t_end = ref_after[-1]
+    t_begin = t_end - FINAL_CYCLES * REF_PERIOD
+    supply_power = power.average_power(t, data["supply"], data["drawn"], t_begin, t_end)
+    before_step = errors[times < step_at]
+    np.savetxt(run / "phase_error.txt", np.column_stack([times, errors]), header="time error_s")
+    return start_error, final_error, frequency_error, supply_power, before_step
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--behavioural", default="", help="cells replaced by stand-ins (development only)")
+    args = parser.parse_args()
+    behavioural = [name for name in args.behavioural.split(",") if name]
+    unknown = set(behavioural) - set(LEAF_CELLS)
+    if unknown:
+        raise BenchError("no such cell: " + ", ".join(sorted(unknown)))
+
+    run = Path(os.environ["SIGNOFF_DIR"])
+    run.mkdir(parents=True, exist_ok=True)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", run / ".spiceinit")
+    write_cells(run, behavioural)
+
+    band, frequency = search_band(run, vdd)
+    print(f"preset band {band} at {frequency:.4f} GHz")
+    fb_edges = fb_phase(run, vdd, band)
+    seconds, step_at, stop = closed_loop(run, vdd, band, fb_edges)
+    start, final, ppm, supply_power, before_step = evaluate(run, vdd, step_at, stop)
+
+    # stand-ins never report under the rows' names
+    prefix = "behavioural_" if behavioural else ""
+    if behavioural:
+        print("behavioural cells: " + ", ".join(behavioural))
+    report.figure(prefix + "start_error_ps", start * 1e12)
+    report.figure(prefix + "final_error_ps", final * 1e12)
+    report.figure(prefix + "freq_error_ppm", abs(ppm))
+    report.figure(prefix + "power_mw", supply_power * 1e3)
+    report.figure(prefix + "before_step_error_ps", loop.worst_abs(before_step, FINAL_CYCLES) * 1e12)
+    report.figure(prefix + "cpu_minutes", seconds / 60)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError, KeyError, OSError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
