@@ -6,6 +6,7 @@
 .model dac_vdd dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=30p t_fall=30p)
 .model dff_fast d_dff(clk_delay=20p set_delay=20p reset_delay=20p rise_delay=10p fall_delay=10p)
 .model and_reset d_and(rise_delay=100p fall_delay=20p)
+.model and_gate d_and(rise_delay=1p fall_delay=1p)
 .model inv_fast d_inverter(rise_delay=5p fall_delay=5p)
 .model high d_pullup(load=0)
 .model div_two d_fdiv(div_factor=2 high_cycles=1 i_count=0 rise_delay=10p fall_delay=10p)
@@ -53,8 +54,9 @@ aout [dclk] [out] dac_vdd
 .subckt counters clk nsel mc fb rstb vdd vss
 .param n=32
 .model div_n d_fdiv(div_factor={n} high_cycles={floor(n/2)} i_count=0 rise_delay=20p fall_delay=20p)
-aclk [clk] [dclk] adc_half
-adiv dclk dfb div_n
+aclk [clk rstb] [dclk drun] adc_half
+agate [dclk drun] dgated and_gate
+adiv dgated dfb div_n
 afb [dfb] [fb] dac_vdd
 rmc mc vss 1meg
 .ends counters
