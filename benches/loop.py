@@ -17,14 +17,13 @@ from measure import edges, loop, power, report, waves  # noqa: E402
 
 REF_PERIOD = 5e-9
 TARGET_GHZ = 6.4
-N_DIVIDE = 32
-RELEASE = 60e-9
+RELEASE = 45e-9
 # counters held in reset meanwhile, so the detector pairs each reference edge with the feedback edge after it
-RESET_RELEASE = RELEASE - 22e-9
+RESET_RELEASE = RELEASE - 17e-9
 START_ERROR = 1.2e-9
-LOCK_TIME = 560e-9
+LOCK_TIME = 400e-9
 STEP = 75e-12
-SETTLE_TIME = 400e-9
+SETTLE_TIME = 300e-9
 EDGE = 50e-12
 FINAL_CYCLES = 20
 
@@ -166,7 +165,7 @@ cloadn clkn 0 250f
 
 def band_frequency(run, vdd, band, index):
     """Oscillator frequency at the preset vtune, from a short open-loop run of the whole deck."""
-    stop = 14e-9
+    stop = 10e-9
     deck = deck_head(f"* band probe {band}", vdd) + control_sources(vdd, band, None)
     deck += reference_source(vdd, 2e-9, stop) + top_instance()
     deck += f"""
@@ -184,7 +183,7 @@ wrdata band{index}.txt tankdiff
 """
     ngspice(run, f"band{index}.sp", deck)
     data = waves.read_wrdata(run / f"band{index}.txt", ["tankdiff"])
-    keep = data["time"] > 6e-9
+    keep = data["time"] > 4e-9
     return edges.period_frequency(data["time"][keep], data["tankdiff"][keep], 0.0) / 1e9
 
 
@@ -207,7 +206,7 @@ def search_band(run, vdd):
 
 def fb_phase(run, vdd, band):
     """Feedback edge times with the loop held open, to place the reference for the wanted start error."""
-    stop = RELEASE + 10e-9
+    stop = RELEASE + 6e-9
     deck = deck_head("* open loop phase", vdd) + control_sources(vdd, band, None)
     deck += reference_source(vdd, 2e-9, stop) + top_instance()
     deck += f"""
