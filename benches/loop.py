@@ -31,6 +31,7 @@ FINAL_CYCLES = 20
 VBCODE_9MHZ = 47
 WCODE = 4
 PRESET_SEL = 1
+PRESET_VOLTS = {0: 0.55, 1: 0.65, 2: 0.75, 3: 0.65}
 
 LEAF_CELLS = ["bias", "ldo", "vco", "prescaler", "counters", "pfd", "cpfilter", "gmcosc", "div2", "outbuf",
               "refdiv2", "fbdiv4"]
@@ -163,20 +164,43 @@ cloadn clkn 0 250f
 """
 
 
+def probe_instances(counters):
+    """Open-loop probe: references, regulator, oscillator with its loads and the divider, vtune at the preset."""
+    text = """xbias bias_en vbcode[5] vbcode[4] vbcode[3] vbcode[2] vbcode[1] vbcode[0] vb vref
++ ibias[4] ibias[3] ibias[2] ibias[1] ibias[0] vdd 0 bias
+xldo ldo_en vref ibias[0] vdda vdd 0 ldo
+xvco vco_en vtune band[5] band[4] band[3] band[2] band[1] band[0] tankp tankn ibias[1] vdda 0 vco
+xcoil tankp tankn 0 coil
+xprescaler tankp tankn mc prescaled ibias[2] vdd 0 prescaler
+xdiv2 tankp tankn half_p half_n ibias[3] vdd 0 div2
+xoutbuf half_p half_n clkp clkn ibias[4] vdd 0 outbuf
+cloadp clkp 0 250f
+cloadn clkn 0 250f
+* vtune at the preset level through the filter's output resistance
+vpreset_level tune_src 0 PRESET
+rtune tune_src vtune 5k
+.ic v(tankp)=0.7 v(tankn)=0.3
+""".replace("PRESET", f"{PRESET_VOLTS[PRESET_SEL]}")
+    if counters:
+        text += "xcounters prescaled nsel mc fb rstb vdd 0 counters\n* detector and divide-by-four inputs\ncfb fb 0 10f\n"
+    else:
+        text += "rmc mc 0 10k\n"
+    return text
+
+
 def band_frequency(run, vdd, band, index):
-    """Oscillator frequency at the preset vtune, from a short open-loop run of the whole deck."""
+    """Oscillator frequency at the preset vtune, from a short open-loop probe."""
     stop = 10e-9
-    deck = deck_head(f"* band probe {band}", vdd) + control_sources(vdd, band, None)
-    deck += reference_source(vdd, 2e-9, stop) + top_instance()
+    deck = deck_head(f"* band probe {band}", vdd) + control_sources(vdd, band, None) + probe_instances(False)
     deck += f"""
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(xpll.tankp) v(xpll.tankn)
-tran 2p {stop:.3e} 0 2p
-let tankdiff = v(xpll.tankp) - v(xpll.tankn)
+save v(tankp) v(tankn)
+tran 3p {stop:.3e} 0 3p
+let tankdiff = v(tankp) - v(tankn)
 wrdata band{index}.txt tankdiff
 .endc
 .end
@@ -205,19 +229,18 @@ def search_band(run, vdd):
 
 
 def fb_phase(run, vdd, band):
-    """Feedback edge times with the loop held open, to place the reference for the wanted start error."""
+    """Feedback edge times of the open-loop probe, to place the reference for the wanted start error."""
     stop = RELEASE + 6e-9
-    deck = deck_head("* open loop phase", vdd) + control_sources(vdd, band, None)
-    deck += reference_source(vdd, 2e-9, stop) + top_instance()
+    deck = deck_head("* open loop phase", vdd) + control_sources(vdd, band, None) + probe_instances(True)
     deck += f"""
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(xpll.fb)
+save v(fb)
 tran 3p {stop:.3e} 0 3p
-let fbv = v(xpll.fb)
+let fbv = v(fb)
 wrdata phase.txt fbv
 .endc
 .end
