@@ -1,0 +1,57 @@
+cpfilter testbench: drain current over gm of the filter device against the bandwidth code
+
+.include header.spice
+.include cells.spice
+
+vdd vdd 0 {vdd}
+vdda vdda 0 1.0
+vw2 wcode2 0 {vdd}
+vw1 wcode1 0 0
+vw0 wcode0 0 0
+vpen pump_en 0 {vdd}
+vpre preset_en 0 0
+vs1 sel1 0 0
+vs0 sel0 0 0
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+
+* threshold of one filter unit: V_GS of a diode at 100 nA times W/L
+ivt vdda nvt 7.5n
+xvt nvt nvt 0 0 sg13_lv_nmos w=0.15u l=2u ng=1 m=1
+
+vvb vbs 0 0.5
+rvb vbs vb 1k
+vhold xdut.vctl 0 0.65
+
+xdut vb wcode2 wcode1 wcode0 up upb dn dnb pump_en preset_en sel1 sel0 vtune vdda 0 cpfilter
+
+.control
+set num_threads=1
+option method=trap
+
+op
+let vt = v(nvt)
+set vt = "$&vt"
+echo "vt_filter = $vt"
+
+foreach code 3 6 9
+  let vbv = $vt + 0.04*$code
+  alter vvb dc = $&vbv
+  op
+  let gm4 = @n.xdut.xmn4.nsg13_lv_nmos[gm] + @n.xdut.xmn42.nsg13_lv_nmos[gm]
+  let id4 = @n.xdut.xmn4.nsg13_lv_nmos[ids] + @n.xdut.xmn42.nsg13_lv_nmos[ids]
+  let ratio = id4/gm4
+  set ratio{$code} = "$&ratio"
+  echo "gm_{$code} = $&gm4"
+  echo "id_{$code} = $&id4"
+  echo "id_over_gm_{$code} = $&ratio"
+end
+
+let r93 = $ratio9/$ratio3
+let miss3 = (3/r93 - 1)*100
+echo "id_over_gm_ratio_9_3 = $&r93"
+echo "code3_bandwidth_high_pct = $&miss3"
+.endc
+.end

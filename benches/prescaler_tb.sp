@@ -1,0 +1,99 @@
+* prescaler and counters at the top input frequency
+.include header.spice
+.include cells.spice
+
+.param fin=6.85g nsel=0
+.tran {0.02/fin} {8n + 5*32/fin} 0 {0.02/fin}
+
+* supplies and bias
+vvdd vdd 0 {vdd}
+iibias vdd ibias 50u
+
+* tank stand-in, 0.45 V peak per side, 100 ohm source
+vinp sp 0 sin(0.5 0.45 {fin} 0 0 0)
+vinn sn 0 sin(0.5 0.45 {fin} 0 0 180)
+rsp sp inp 100
+rsn sn inn 100
+
+* controls
+vrst rsts 0 pwl(0 0 3n 0 3.05n {vdd})
+rrst rsts rstb 1k
+vsel nsels 0 {nsel*vdd}
+rsel nsels nsel 1k
+
+x1 inp inn mc out ibias vdd 0 prescaler
+x2 out nsel mc fb rstb vdd 0 counters
+
+* pfd and divide-by-four stand-ins
+xl1 fbl1 fb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xl2 fbl1 fb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xl3 fbl2 fb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xl4 fbl2 fb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+
+.control
+set num_threads=1
+option method=trap
+run
+
+* input period from 100 cycles
+meas tran tin0 when v(inp)=v(inn) rise=20
+meas tran tin1 when v(inp)=v(inn) rise=120
+let tin = (tin1 - tin0) / 100
+
+* input cycles in three fb periods after start-up
+meas tran tfb1 when v(fb)=0.6 rise=1 from=8n
+meas tran tfb2 when v(fb)=0.6 rise=2 from=8n
+meas tran tfb3 when v(fb)=0.6 rise=3 from=8n
+meas tran tfb4 when v(fb)=0.6 rise=4 from=8n
+let count_1 = (tfb2 - tfb1) / tin
+let count_2 = (tfb3 - tfb2) / tin
+let count_3 = (tfb4 - tfb3) / tin
+echo "count_1 = $&count_1"
+echo "count_2 = $&count_2"
+echo "count_3 = $&count_3"
+
+* mc against the deadlines of the retiming latch
+* a deadline is the first closing edge of that latch after a rise of q1, and mc
+* must fall between two of them with room on both sides
+let setup_worst = 1
+let hold_worst = 1
+let edge = 1
+while edge <= 4
+  meas tran tmc when v(mc)=0.6 cross=$&edge from=8n
+  let start = tmc - 4 * tin
+  let before = 0
+  let after = 0
+  let pass = 0
+  while pass < 6
+    meas tran tq when v(x1.q1p)=v(x1.q1n) rise=1 from=$&start
+    meas tran tdl when v(x1.ckp)=v(x1.ckn) rise=1 from=$&tq
+    if tdl < tmc
+      let before = tdl
+      let start = tdl
+    else
+      let after = tdl
+      let pass = 6
+    end
+    let pass = pass + 1
+  end
+  let setup = after - tmc
+  let hold = tmc - before
+  if setup < setup_worst
+    let setup_worst = setup
+  end
+  if hold < hold_worst
+    let hold_worst = hold
+  end
+  let edge = edge + 1
+end
+let mc_setup_ps = setup_worst * 1e12
+let mc_hold_ps = hold_worst * 1e12
+echo "mc_setup_ps = $&mc_setup_ps"
+echo "mc_hold_ps = $&mc_hold_ps"
+
+* supply current
+meas tran ivdd avg i(vvdd) from=8n
+let idd_ma = -ivdd * 1e3
+echo "idd_ma = $&idd_ma"
+.endc
+.end

@@ -1,0 +1,182 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only the specification and the plan
+and who worked concrete cases by hand. Later changes to the plan were reviewed the same way before they were
+built. Each row below gives the failing case, its severity, the fix, the test or run that covers it, and its
+status in the present tree. A status of *pending* means that the covering test is not built yet and the row
+stands in ``signoff/pending``.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 20 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - The third-pole branch and the varactor gates (0.1 to 0.2 pF) load the small high-frequency capacitance
+       of the core (0.22 pF). With C3 at four times the varactor load the loaded margin is 37 to 51 degrees and
+       the bandwidth 12 to 23 % low.
+     - fatal
+     - The loop is sized on the whole vtune network: C3 + C_var at most 0.3 pF, C3 about C_var, R2 about
+       5 kohm, C1 = 4.4 pF = 15.7 C2, Icp 150, 600 and 1350 uA.
+     - phase_margin_low and phase_margin_high with the measured vtune load; the cpfilter bench prints the
+       capacitance on vtune and vctl.
+     - cpfilter sized to it; margin rows pending (model)
+   * - R2
+     - Trimming V_B from Kvco alone holds the bandwidth but not its ratio to the zero, which goes as
+       Kvco b C / beta. beta moves 0.57 to 1.84 times over temperature, so the margin falls to 42 degrees at
+       the fast corner.
+     - fatal
+     - A zero trim: gmcosc runs at a frequency proportional to gm/C, the logic counts it and sets wcode, which
+       scales the filter device, its replica and the pump units together.
+     - phase_margin_low at every corner; logic bench cases with gm/C at both extremes.
+     - wcode built in cpfilter and gmcosc; trim pending (logic, model)
+   * - R3
+     - Covering Kvco 130 to 320 MHz/V with V_B alone needs V_B - V_T from 0.075 to 0.55 V. The 3 MHz code then
+       misses by 22 to 61 % in moderate inversion, and the sinks need vtune above 0.6 V.
+     - serious
+     - Kvco held within 160 to 240 MHz/V by design, calibration fails outside 150 to 260. V_B - V_T within
+       0.10 to 0.45 V. Trim from a gain table taken from the transistor bench. Window 0.50 to 0.80 V.
+     - bandwidth_error at every corner; crossings at slow-cold and fast-hot; the cpfilter bench at the 9 MHz
+       code with vtune at both window ends.
+     - window and Kvco in the vco bench; bandwidth row pending (model)
+   * - R4
+     - At the slow corner the regulator has 140 mV of headroom. A pass device sized to drop all of it sits in
+       triode and the rejection at 1 MHz is a few dB.
+     - serious
+     - Pass device saturated with at most 70 mV across it at the worst load (about 6 mA), loop gain at least
+       32 dB at 1 MHz, vref within 2 %.
+     - regulator_rejection at the slow corner at -40 and 105 C; the ldo bench prints the pass device's
+       headroom.
+     - ldo bench; rejection row pending (bench with oscillator load)
+   * - R5
+     - The reload path from the counters to mc takes 400 to 480 ps at the slow corner against a 272 ps budget,
+       so the divider miscounts near the top band.
+     - serious
+     - Terminal count decoded one prescaler cycle early, mc retimed by a CML latch inside the prescaler, bank
+       top near 6.85 GHz.
+     - feedback_divider_headroom at every corner.
+     - built; feedback bench
+   * - R6
+     - A release with 500 ps of phase error kicks vtune by 0.3 to 0.9 V, so the loop slews and cannot match a
+       linear model's first peak.
+     - serious
+     - Lock rows keep the 500 ps release; agreement is judged on a 75 ps reference step after lock; the
+       real-number models carry pump compliance and vtune clipping.
+     - model_agreement at every corner.
+     - the loop bench makes the step; agreement pending (model)
+   * - R7
+     - A lock detector accepting 1 count in 512 keeps lock asserted on a loop 10 MHz short.
+     - serious
+     - Lock judged on the cumulative count error over windows of 16384 cycles.
+     - logic bench case with a slipping loop.
+     - pending (logic)
+   * - R8
+     - Bandwidth read as the closed-loop -3 dB figure is 55 to 88 % above the crossover the codes are designed
+       to.
+     - minor
+     - Bandwidth is the open-loop unity-gain frequency; the datasheet also gives -3 dB.
+     - a unit test of the model's bandwidth on a loop with a known answer.
+     - pending (model)
+
+The phase-margin spread stretch of 5 degrees is out of reach with a fixed third pole and a 200 MHz reference,
+because the sampling delay alone moves the margin by 5.4 degrees between the 3 and 9 MHz codes. It stays a
+printed stretch row.
+
+Review of the changes made while building
+-----------------------------------------
+
+Four changes were reviewed before they were built: five bias lines in place of four (C1), a binary-weighted
+V_B DAC in place of the 64-tap string (C2), the arrangement of the filter core and the third pole (C3), and
+the vdd-level control inputs of the vdda cells (C4). C1 and C4 showed no fault. The core arrangement of C3
+matches equation (1) of the reference paper (Kim, Akram and Hwang, section 2). The binary-weighted DAC was
+kept because a 64-tap multiplexer adds about 260 devices and about 27 CPU minutes to every whole-loop run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 20 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - D1
+     - The 3 MHz code runs out of range at the bottom of the DAC. Code 0 puts the filter device 0.10 V above
+       its replica, where I_D/gm is 0.056 V at typical and 0.063 V at the slow corner, against the 0.049 V that
+       the 3 MHz code needs with Kvco 240 MHz/V and N = 31. The trim lands 30 % high at slow and 51 % high at
+       fast-hot.
+     - serious
+     - A range bit for the 3 MHz code: half the filter device and replica and a quarter of the pump units,
+       which keeps the zero and Icp and moves the code to the 6 MHz code's current density.
+     - bandwidth_error at every corner with Kvco at 160 and 240 MHz/V; the bias bench prints I_D/gm at codes 0
+       and 63.
+     - open, listed (S1 is the same case)
+   * - D2
+     - The DAC's switches carry its current, so their on-resistance adds to V_ov. With 10 uA and 2 um lv
+       switches, code 0 reads 6.7 LSB high at slow and one step goes backwards at slow-cold.
+     - serious
+     - Transmission-gate switches of about 20/0.13 um, DAC current of 1 uA or less, on-resistance drop under
+       0.2 LSB, a MIM capacitor on vb.
+     - the bias bench prints V_ov at all 64 codes with the largest error and the smallest step at slow, fast
+       and slow-cold.
+     - see the bias section of the README
+   * - D3
+     - The loaded margins leave out the capacitance on vctl. The pump switches alone put about 90 fF there,
+       which takes the 9 MHz code to 50.8 degrees, and to 49.2 degrees with the trim 10 % high.
+     - serious
+     - C3 cut to about 0.05 pF so that C3 plus the varactor is about 0.2 pF, and the vctl capacitance counted
+       when the loop is sized.
+     - phase_margin_low at slow and fast at the 9 MHz code; the cpfilter bench prints the vctl capacitance.
+     - see the cpfilter section of the README
+
+Second review of the plan
+-------------------------
+
+Three more cases were found by reading the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 20 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - S1
+     - With Kvco at 240 MHz/V the 3 MHz code needs V_B - V_T near the bottom of its range, where I_D/gm at
+       105 C is about 1.9 times smaller than at the 9 MHz code instead of 3 times, so the 3 MHz code lands
+       about 55 % high.
+     - serious
+     - As D1: switch out units at the 3 MHz code so that V_B - V_T stays above about 0.15 V.
+     - bandwidth_error at every corner, with all three codes checked at 105 C in the cpfilter bench.
+     - open, listed
+   * - S2
+     - A part calibrated at 105 C and cooled to -40 C while locked keeps its wcode. The zero moves 3.2 times and
+       the 9 MHz code falls to about 41 degrees. Heating from -40 C fails at about 44 degrees. Rows that
+       calibrate afresh at each corner pass.
+     - serious
+     - While locked, the logic recounts zclk periodically and steps wcode by one code at a time, with hysteresis
+       and without glitches on the filter.
+     - model cases that calibrate at one temperature limit and are judged at the other.
+     - not built yet (logic, model), listed
+   * - S3
+     - Jitter and reference spur are held at the slow corner after extraction, but both rows sit in the
+       configuration of kind models, which simulates schematics, and no configuration checks the drawn
+       cpfilter. A layout error would leave both rows green.
+     - serious
+     - A configuration of kind analog for cpfilter, with DRC, LVS and extraction. The spur and model benches
+       use its extracted netlist for these rows and fail when it is missing.
+     - jitter and reference_spur on the extracted cpfilter.
+     - not built yet (layout), listed

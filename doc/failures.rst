@@ -1,0 +1,117 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Entries that are still open say so.
+
+Loop and benches
+----------------
+
+Stand-in loop ran away at release
+   The behavioural counters ignored rstb, so feedback edges reached the detector before any reference edge and
+   the detector paired each reference edge with the feedback edge 3.8 ns before it. The pump pulled vtune to
+   the rail. Fix: the counters are held in reset until shortly before release, so the detector holds up and the
+   first pairing is reference first. The transistor counters behave the same way.
+
+Stand-in pump stalled the simulator
+   A hard compliance switch on the behavioural pump made the time step collapse near 113 ns. Fix: a linear
+   compliance ramp over the last 0.1 V at each rail.
+
+Repeated time stamps in waveform files
+   wrdata prints six digits by default, so a microsecond transient repeats time stamps and the reader rejects
+   the file. Fix: ``set numdgt=12`` in every deck that writes data.
+
+Band search on the whole deck was too slow
+   Seven 10 ns runs of the whole deck took 84 s each. Fix: the band search and the placement of the reference
+   phase run on an open-loop probe of the bias, regulator, oscillator, prescaler, counters and output path, with
+   vtune held at the preset level.
+
+Oscillator
+----------
+
+No oscillation in the first gm cell
+   A 16 um nmos and 40 um pmos pair drew 0.2 mA on the 1.0 V stack, because the two thresholds leave little
+   headroom. Fix: pairs widened to 80 um and 180 um.
+
+Kvco of 20 MHz/V
+   The tank peaks near vdda while the varactor only turns on above vtune plus about 0.45 V. Fix: twenty 10/0.5 um
+   single-finger varactors a side, which gives about 190 MHz/V between 0.6 and 0.7 V at typical.
+
+Overlap of 51 % at the 31 to 32 carry
+   Scaling the bank switches by finger count left the top bit with proportionally less off capacitance. Fix: the
+   bank is made of identical units scaled by m, and the bias resistor length doubles with each bit. The least
+   overlap at slow is now 60 %.
+
+No start in the first bench run
+   The 0.5 pF tail-gate filter charges from 50 uA in about 5 ns, so a run from ``uic`` never started. Fix: the
+   bench starts from the operating point with an unbalanced ``.ic`` on the tank.
+
+Open: no start at slow and -40 C in the upper bank codes
+   At ss, 1.14 V and -40 C the two thresholds nearly use up the 1.0 V supply and codes 42 and 63 do not start.
+   A higher vdda, forward body bias of the pmos well or another gm cell would be needed.
+
+Open: Kvco outside 160 to 240 MHz/V
+   Kvco is 112, 188 and 267 MHz/V at slow, typical and fast, and 716 MHz/V at fast and 105 C, and the slope
+   falls across the window (690, 201 and 70 MHz/V from 0.5 to 0.8 V on code 27). With the varactor gates on the
+   tank and the window at 0.50 to 0.80 V it cannot be flattened. AC-coupled varactor gates on a fixed bias, or
+   another window, would be needed.
+
+Output divider and buffer
+-------------------------
+
+Outputs stuck at the common mode
+   lv nmos carries about 65 uA/um at 0.7 V, so 4 um devices could not take the tail current. Fix: the clock pair
+   widened to 16 um and the data pairs to 12 um, and the input bias tap raised to 0.82 V.
+
+Tail current 20 % low
+   A 4/0.3 um tail mirror lost current to DIBL at a 0.14 V tail. Fix: 10/0.5 um.
+
+Duty cycle spread doubled with a wide buffer pair
+   A 54/0.2 um output-buffer pair slowed the divider's edges and turned latch offsets into timing error (0.88 %
+   rms). Fix: back to 24/0.13 um, latch current raised, wider loads (0.30 % rms at typical).
+
+Divider failed with 0.2 V of input
+   The free-running rate sat at 11.4 GHz input-equivalent, far above the band. Fix: the hold pair widened to
+   20 um (free run now 7.5 GHz) and the coupling capacitors doubled to 300 fF.
+
+Bias and regulator
+------------------
+
+Reference without a flat temperature point
+   An nmos diode plus the PTAT drop gave a temperature-flat sum of only about 0.40 V. Fix: a pmos diode.
+
+Amplifier input pair in triode
+   An 8/1 um load at 100 uA needed 0.9 V of gate-source voltage, so vdda sat at 1.08 V and the loop was lost.
+   Fix: wider loads.
+
+Wide pmos fingers
+   lv pmos with 80 um fingers showed a much higher threshold than with 5 um fingers. Fix: mirrors use fingers of
+   5 um or less.
+
+Rejection of 16 dB at 1 MHz
+   vref carried the bias cell's supply ripple at -23 dB. Fix: a 100 kohm and 20 pF filter inside the regulator,
+   and a 400 uA amplifier tail for loop gain at the slow corner.
+
+Light-load phase margin of 43 degrees
+   Fix: a 0.15 pF feed-forward capacitor across the upper divider arm (50 degrees at 1 mA).
+
+Replica threshold 36 mV off
+   A 2/2 um replica sits 36 mV above the threshold of the filter's 0.15/2 um unit. Fix: the replica is built from
+   the filter's own unit.
+
+Open: vref spread
+   A threshold-referenced vref moves about 7 % with process, and +11 % at slow and -40 C, which puts the regulator
+   in dropout there (18 dB rejection). A trim or a bandgap reference is needed.
+
+Open: pass device headroom of 70 mV
+   The model's vdsat does not fall below about 140 mV at 105 C at any width. At slow the pass device has 127 mV
+   across it against 158 mV of vdsat (gm/gds of 7.6). The rejection and loop-gain rows are met instead.
+
+Detector and small dividers
+---------------------------
+
+Detector gain of 1.56 near zero
+   Reset taken from the internal evaluate nodes cut the later pulse before its driver settled. Fix: the reset NOR
+   takes the driven upb and dnb, with a 198 ps overlap at typical (273 ps at slow).
+
+Time step too small in the detector bench
+   Reference and feedback edges 5 ps apart with a 2 ps step stopped ngspice. Fix: a 5 ps step in that bench.
