@@ -316,6 +316,11 @@ def main():
     if unknown:
         raise BenchError("no such cell: " + ", ".join(sorted(unknown)))
 
+    # the whole deck takes about an hour a corner; slow and fast need the two-run form, not built yet
+    corner = os.environ.get("SIGNOFF_CORNER", "typical")
+    if corner != "typical" and not behavioural:
+        raise BenchError(f"no lock run at the {corner} corner: its two-run form is not built yet")
+
     run = Path(os.environ["SIGNOFF_DIR"])
     run.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ["SIGNOFF_VDD"])
