@@ -27,8 +27,8 @@ RUN = build/work/$(1)-$(CORNER)
 define command_bench
 	@mkdir -p $(call RUN,$(1))
 	scripts/corner_header $(CORNER) > $(call RUN,$(1))/header.spice
-	cat $(NETLISTS) > $(call RUN,$(1))/cells.spice
-	SIGNOFF_HEADER=$(CURDIR)/$(call RUN,$(1))/header.spice SIGNOFF_NETLIST=$(CURDIR)/$(call RUN,$(1))/cells.spice \
+	cat $(NETLISTS) > $(call RUN,$(1))/netlist.spice
+	SIGNOFF_HEADER=$(CURDIR)/$(call RUN,$(1))/header.spice SIGNOFF_NETLIST=$(CURDIR)/$(call RUN,$(1))/netlist.spice \
 	SIGNOFF_DIR=$(CURDIR)/$(call RUN,$(1)) SIGNOFF_CORNER=$(CORNER) \
 	SIGNOFF_VDD=$$(sed -n 's/^.param vdd=//p' $(call RUN,$(1))/header.spice) \
 	SIGNOFF_TEMP=$$(sed -n 's/^.temp //p' $(call RUN,$(1))/header.spice) \
