@@ -35,9 +35,21 @@ define command_bench
 	$(PYTHON) benches/$(1).py $(2) > $(call RUN,$(1))/figures.txt; status=$$?; cat $(call RUN,$(1))/figures.txt; exit $$status
 endef
 
-.PHONY: vco feedback loop loop-behavioural plots
+.PHONY: vco feedback loop loop-behavioural tuning deps
 vco feedback: netlist
 	$(call command_bench,$@)
+
+# tuning curves of a few bands at the corner
+tuning: netlist
+	@mkdir -p $(call RUN,tuning)
+	scripts/corner_header $(CORNER) > $(call RUN,tuning)/header.spice
+	SIGNOFF_HEADER=$(CURDIR)/$(call RUN,tuning)/header.spice SIGNOFF_NETLIST="$(abspath $(NETLISTS))" \
+	SIGNOFF_DIR=$(CURDIR)/$(call RUN,tuning) SIGNOFF_CORNER=$(CORNER) \
+	SIGNOFF_VDD=$$(sed -n 's/^.param vdd=//p' $(call RUN,tuning)/header.spice) \
+	$(PYTHON) scripts/plot_tuning.py doc/plots/tuning_$(CORNER).png
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib
 
 # the typical lock run on transistors and its plot
 loop: netlist

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
-from measure import edges, report, waves  # noqa: E402
+from measure import edges, loop, report, waves  # noqa: E402
 
 STEPS_PCT = [0, 5, 10, 15, 20, 25, 30, 35, 40]
 MODULI = {0: 31, 1: 32}
@@ -142,15 +142,15 @@ def counts_right(folder, frequency, nsel, vdd):
     if rising.size < 3:
         print(f"{frequency / 1e9:.4f} GHz, N = {modulus}: {rising.size} fb edges, no count")
         return False
-    cycles = (rising[1:] - rising[:-1]) * frequency
+    cycles = loop.cycles_per_period(rising, frequency)
     print(f"{frequency / 1e9:.4f} GHz, N = {modulus}: " + " ".join(f"{c:.2f}" for c in cycles))
-    return bool(all(abs(c - modulus) < SLACK_CYCLES for c in cycles))
+    return loop.counts_exactly(cycles, modulus, SLACK_CYCLES)
 
 
 def main():
-    if not (ROOT / "build/xschem/vco.spice").exists():
-        raise BenchError("build/xschem/vco.spice does not exist, so the oscillator's top frequency is unknown")
     folder, vdd = environment()
+    if ".subckt vco " not in Path(os.environ["SIGNOFF_NETLIST"]).read_text().lower():
+        raise BenchError("the netlist has no vco, so the oscillator's top frequency is unknown")
     ftop = top_frequency(folder, vdd)
     report.figure("ftop_ghz", ftop / 1e9)
 

@@ -65,3 +65,21 @@ def frequency_error_ppm(ref_edges, fb_edges, last):
         )
     ref_period = (inside[-1] - inside[0]) / (inside.size - 1)
     return float((fb_period / ref_period - 1.0) * 1e6)
+
+
+def cycles_per_period(fb_edges, input_frequency):
+    """Input cycles counted between consecutive feedback edges, for a divider driven at input_frequency."""
+    fb = edge_times(fb_edges, "feedback")
+    if not (np.isfinite(input_frequency) and input_frequency > 0):
+        raise MeasureError(f"input frequency must be positive, got {input_frequency}")
+    if fb.size < 2:
+        raise MeasureError(f"{fb.size} feedback edges, need at least 2 to count a period")
+    return np.diff(fb) * input_frequency
+
+
+def counts_exactly(cycles, modulus, slack=0.25):
+    """True when every counted period holds the modulus to within slack cycles."""
+    cycles = np.asarray(cycles, dtype=float)
+    if cycles.size == 0:
+        raise MeasureError("no counted periods")
+    return bool(np.all(np.abs(cycles - modulus) < slack))

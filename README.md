@@ -1,0 +1,143 @@
+# dividedsampleclock
+
+dividedsampleclock is the sampling-clock PLL of a 3.1 to 3.2 GS/s data converter on IHP SG13G2. It is an
+integer-N charge-pump PLL that multiplies a 200 MHz reference by N = 31 or 32 in an LC oscillator at 6.2 or
+6.4 GHz, and a CML divide-by-two and output buffer hand 3.1 or 3.2 GHz to the converter. The loop filter is the
+pole-zero scalable gm-C core of Kim, Akram and Hwang (A Stability-Secured Loop Bandwidth Controllable Frequency
+Synthesizer for Multi-Band Mobile DTV Tuners, section 2) with a differential pump that shares its bias V_B. The
+bandwidth follows V_B - V_T while the zero and the first pole move with it, so the phase margin holds when the
+bandwidth code moves between 3, 6 and 9 MHz. A regulator feeds the oscillator, pump and filter at 1.0 V.
+
+```
+ ref 200 MHz ──┬─► pfd ─► cpfilter ─► vtune ─► vco ◄─► coil (pi model, outside the cells)
+               │    ▲      ▲ vb, wcode        │ tank
+               │    │ fb   │                  ├─► div2 ─► outbuf ─► clkp/clkn 3.2 GHz
+               │    └─ counters ◄─ prescaler ◄┘
+               │          │ fb
+               ├► refdiv2 ├─► fbdiv4 ─► fbq ──┐
+               │          gmcosc ─► zclk ─────┤
+               └──────────── clk100 ─────────► control logic (not built yet)
+ vdd 1.2 V ─► bias (beta multiplier, vref, V_B DAC) ─► ldo ─► vdda 1.0 V (vco, cpfilter, gmcosc)
+```
+
+This release is the first cut: every analog cell exists as transistors and the whole loop locks at the typical
+corner. The control logic, the model, the layout of the filter and the corner forms of the lock run are not
+built yet. Every row that is not met stands in `signoff/pending` with its reason and best figure.
+
+## Results
+
+Figures from the schematics of this tree. "signoff" is `signoff run signoff/pll.toml` (the bench named), and
+"sizing bench" is the cell's own deck in `benches/`, run with `scripts/sim` at the corner named.
+
+| Figure | Limit | Value | Run | Source |
+|---|---|---|---|---|
+| Lowest oscillator frequency in the window | at most 6.15 GHz | 5.78 / 5.75 / 5.76 GHz (typical / slow / fast) | signoff, vco | schematic |
+| Highest oscillator frequency in the window | at least 6.45 GHz | 6.80 / 6.89 / 6.68 GHz | signoff, vco | schematic |
+| Least band overlap over 6.15 to 6.45 GHz | at least 50 % | 81.0 / 59.8 / 87.2 % | signoff, vco | schematic |
+| Kvco near 6.3 GHz, 0.60 to 0.70 V | 160 to 240 MHz/V by design | 188 / 112 / 267 MHz/V | signoff, vco | schematic |
+| Divider margin over the top frequency | at least 5 % | 0 % at typical, fails at slow | signoff, feedback | schematic |
+| Phase error at release | at least 500 ps | LOOP_START | signoff, loop, typical | schematic |
+| Worst phase error, last 20 cycles | at most 25 ps | LOOP_FINAL | signoff, loop, typical | schematic |
+| Frequency error, last 20 cycles | at most 100 ppm | LOOP_PPM | signoff, loop, typical | schematic |
+| Supply power in lock | at most 36 mW | LOOP_POWER | signoff, loop, typical | schematic |
+| Icp R_eff at the 3, 6 and 9 MHz codes | 3, 6, 9 V | 3.40, 5.91, 8.82 V | sizing bench cpfilter_tb, typical | schematic |
+| Regulator rejection at 1 MHz, oscillator load | at least 30 dB | 37.9 dB at slow, 105 C | sizing bench ldo_vco_tb | schematic |
+| Output duty cycle, 20 seeds | 48 to 52 % | 49.23 to 50.87 % at slow | sizing bench div2_tb | schematic |
+
+Integrated jitter, reference spur, bandwidth error and phase margins come from the model and the drawn filter,
+which are not built, so no figure is given for them here.
+
+The typical lock run takes LOOP_CPU CPU minutes of ngspice's own time (the analysis time that ngspice reports for
+the closed-loop run, without the band search and the open-loop probe). That is more than 30 minutes, so the slow
+and fast corners will use the two-run form of the specification, which is not built yet.
+
+## Use
+
+Two commands set the project up and check it:
+
+    make loop     # the typical lock run on transistors and its plot, doc/plots/lock_transient.png
+    make check    # the measurement tests and `signoff run` on every configuration in signoff/
+
+`make netlist` writes the cell netlists from the xschem sources into `build/xschem`. `make sim B=benches/vco_tb.sp
+CORNER=slow` runs one sizing bench at one corner, `make vco` and `make feedback` run those benches outside
+signoff, `make tuning` plots the tuning curves, and `make loop-behavioural` closes the loop on the behavioural
+stand-ins of `benches/behavioural`, which no signoff row reads.
+
+The project needs these tools on the machine: ngspice 45 with the OSDI models of the kit, xschem, the IHP SG13G2
+PDK under `$PDK_ROOT`, Python 3.11 with numpy (pytest and matplotlib are installed by `make deps`), and `signoff`,
+the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. While rows
+stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-off.
+
+## Cells
+
+Leaf cells are xschem schematics in `design/`, netlisted by the build. `spice/pll_top.spice` connects them with the
+coil model of `spice/coil.spice` (0.9 nH differential, Q of 10 at 6.3 GHz, 40 fF through 500 ohm to ground at each
+end). Junction areas come from the kit's pre-layout estimate from w and ng, and estimated wire loads are kit
+`cparasitic` capacitors.
+
+| Cell | Supply | Ports |
+|---|---|---|
+| bias | vdd | en, vbcode[5:0], vb, vref, ibias[4:0] |
+| ldo | vdd | en, vref, ibias, vdda |
+| vco | vdda | en, vtune, band[5:0], tankp, tankn, ibias |
+| prescaler | vdd | inp, inn, mc, out, ibias |
+| counters | vdd | clk, nsel, mc, fb, rstb |
+| pfd | vdd | ref, fb, up, upb, dn, dnb |
+| cpfilter | vdda | vb, wcode[2:0], up, upb, dn, dnb, pump_en, preset_en, preset_sel[1:0], vtune |
+| gmcosc | vdda | en, vb, wcode[2:0], zclk |
+| div2 | vdd | inp, inn, outp, outn, ibias |
+| outbuf | vdd | inp, inn, clkp, clkn, ibias |
+| refdiv2 | vdd | ref, clk100 |
+| fbdiv4 | vdd | fb, fbq |
+
+Control inputs are CMOS levels of the vdd domain. Each ibias line sources 50 uA into a diode-connected nmos of its
+consumer (0 ldo, 1 vco, 2 prescaler, 3 div2, 4 outbuf).
+
+**bias.** A beta-multiplier reference with start-up sets 10 uA through vref over an rppd resistor, and pmos
+mirrors give the five 50 uA lines. vref is the drop of a pmos diode plus a PTAT term (0.600 V at typical, +0.9 %
+at slow, -4.3 % at fast). V_B sits on a replica of the filter unit at 2 uA and adds V_ov from a DAC of six
+binary-weighted rppd segments, each bypassed by a 12 um transmission gate, carrying 2 uA. Codes 3, 24 and 46 give
+V_ov of 0.12, 0.24 and 0.36 V at typical (steps of 5.6 mV from 0.10 to 0.45 V).
+
+**ldo.** A five-transistor error amplifier (400 uA tail) drives a 6000/0.13 um pmos pass device, with an rppd
+divider and 5.4 pF of MIM at the output. The reference is filtered by 100 kohm and 20 pF. At 6 mA the loop gain at
+1 MHz is 36.8 dB at typical and 32.0 dB at slow, with 71 and 77 degrees of margin.
+
+**vco.** A complementary cross-coupled pair (180 um pmos, 80 um nmos) on vdda with an nmos tail of 44 times the
+50 uA line, twenty 10/0.5 um rf nmos varactors a side with gates on the tank and drain and source on vtune, and a
+6-bit bank of MIM pairs with lv nmos switches built from identical units. Bands step by 15 to 17 MHz.
+
+**prescaler and counters.** A CML 2/3 prescaler whose gates are merged into the master latches, with tail-less
+clock devices biased from the ibias diode, a CML latch that retimes mc in the master phase, and an AC-coupled CML
+to CMOS converter. The counters are an eight-stage TSPC twisted ring closed at 15 states (P = 15) with the
+swallow decode (S = 1 or 2) one state early in a registered stage, so N = 2P + S. rstb low flushes the ring while
+the clock runs.
+
+**pfd.** A precharge three-state detector of its own transistors with a NOR reset from the driven outputs. The
+overlap is 198 ps at typical (273 ps at slow, 143 ps at fast), the gain is 1.05 near zero and there is no dead
+zone.
+
+**cpfilter.** The gm-C core has C1 (4.4 pF MIM) from the pump node vctl to x, C2 from x to ground, the filter
+device diode-connected at x and twice that device sinking from vctl (a = 2), which gives a zero at gm/(C1+C2) and
+a pole at (1+a)gm/C2. The filter unit is 0.15/2 um, three base units and 1, 2 and 4 switched by wcode. The pump
+steers b = 172 units of the replica current between vctl and a dummy node held by a unity-gain buffer. R2
+(4.95 kohm) and C3 (0.15 pF) form the third pole in front of vtune, 0.19 pF in all with the varactors. Presets of
+0.549, 0.648 and 0.746 V come from an rppd divider on vdda that is on only during preset.
+
+**gmcosc.** A replica of the filter device at V_B and wcode charges (C1+C2)/6 through a pmos mirror, and a reset
+fires at an inverter threshold, so the frequency follows I_D/C (2.3, 9.4 and 21.7 MHz at the three codes at
+typical).
+
+**div2 and outbuf.** A CML master-slave divider with 300 fF coupling capacitors and identical latches, and a
+single-stage buffer into 0.25 pF a side, 6.1 mA together at typical.
+
+## Documents
+
+`doc/design_review.rst` holds the review of the plan and of the changes made while building, with the status of
+each case. `doc/failures.rst` holds each design failure with its cause and fix. `doc/plots/` holds the lock
+transient and the tuning curves.
+
+## Packages
+
+Every package that the specification names is used as named, except those of parts not built yet (Icarus
+Verilog, Verilator, OpenROAD and Magic), which are on the machine image.
