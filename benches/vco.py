@@ -26,7 +26,7 @@ VDDA = 1.0
 STEP_PS = 3
 START_NS = 3.0
 STOP_NS = 5.0
-MAX_EXTENSIONS = 4
+MAX_EXTENSIONS = 6
 
 
 class BenchError(Exception):
@@ -160,6 +160,7 @@ def main():
 
     # extend until a band beyond each end of the target range has been simulated
     bands = {}
+    stride = 2
     for _ in range(MAX_EXTENSIONS):
         wanted = [(code, tune) for code in range(low_code, high_code + 1) for tune in (WINDOW_LOW, WINDOW_HIGH)
                   if (code, tune) not in measured]
@@ -171,10 +172,12 @@ def main():
         below = high_code == TOP_CODE or bands[high_code][1] < TARGET_LOW_GHZ
         if above and below:
             break
+        # the stride doubles, so a bank far from its prediction is still enclosed
         if not above:
-            low_code = max(low_code - 2, 0)
+            low_code = max(low_code - stride, 0)
         if not below:
-            high_code = min(high_code + 2, TOP_CODE)
+            high_code = min(high_code + stride, TOP_CODE)
+        stride *= 2
     else:
         raise BenchError(f"codes {low_code} to {high_code} do not enclose {TARGET_LOW_GHZ} to {TARGET_HIGH_GHZ} GHz")
 
