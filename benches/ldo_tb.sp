@@ -17,6 +17,9 @@ vsense vdd vddldo 0
 xldo en vref ib0 vdda vddldo 0 ldo
 rload vdda 0 166.7
 cload vdda 0 1p
+* pump driver reservoir inside cpfilter
+rdrv vdda drvnode 200
+cdrv drvnode 0 20p
 iload vdda 0 dc 0 pwl(0 0 36u 0 36.02u 5m 42u 5m 42.02u 0)
 
 * The lines marked *@ form a second deck that the control block writes out and sources.
@@ -38,6 +41,8 @@ iload vdda 0 dc 0 pwl(0 0 36u 0 36.02u 5m 42u 5m 42.02u 0)
 *@ vinject inject 0 dc 0 ac 1
 *@ rload vdda 0 166.7
 *@ cload vdda 0 1p
+*@ rdrv vdda drvnode 200
+*@ cdrv drvnode 0 20p
 *@ .end
 
 .control

@@ -20,7 +20,7 @@ TARGET_GHZ = 6.4
 RELEASE = 45e-9
 # counters held in reset meanwhile, so the detector pairs each reference edge with the feedback edge after it
 RESET_RELEASE = RELEASE - 17e-9
-START_ERROR = 1.2e-9
+START_ERROR = 0.7e-9
 LOCK_TIME = 400e-9
 STEP = 75e-12
 SETTLE_TIME = 300e-9

@@ -426,10 +426,10 @@ C {lab_pin.sym} -20 4400 0 0 {name=l303 lab=up}
 C {lab_pin.sym} 20 4400 0 0 {name=l304 lab=vdda}
 T {steering drivers, every on edge starts on a falling gate output so 100 ps pulses pass} 40 4350 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 150 4400 0 0 {name=MPG2b l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 170 4370 0 0 {name=l305 lab=vdda}
+C {lab_pin.sym} 170 4370 0 0 {name=l305 lab=vdrv}
 C {lab_pin.sym} 170 4430 0 0 {name=l306 lab=hupc}
 C {lab_pin.sym} 130 4400 0 0 {name=l307 lab=pen}
-C {lab_pin.sym} 170 4400 0 0 {name=l308 lab=vdda}
+C {lab_pin.sym} 170 4400 0 0 {name=l308 lab=vdrv}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4520 0 0 {name=MNG2a l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 4490 0 0 {name=l309 lab=hupc}
 C {lab_pin.sym} 20 4550 0 0 {name=l310 lab=g2s}
@@ -441,35 +441,35 @@ C {lab_pin.sym} 170 4550 0 0 {name=l314 lab=vss}
 C {lab_pin.sym} 130 4520 0 0 {name=l315 lab=pen}
 C {lab_pin.sym} 170 4520 0 0 {name=l316 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 4400 0 0 {name=MPI7 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 4370 0 0 {name=l317 lab=vdda}
+C {lab_pin.sym} 420 4370 0 0 {name=l317 lab=vdrv}
 C {lab_pin.sym} 420 4430 0 0 {name=l318 lab=kupc}
 C {lab_pin.sym} 380 4400 0 0 {name=l319 lab=hupc}
-C {lab_pin.sym} 420 4400 0 0 {name=l320 lab=vdda}
+C {lab_pin.sym} 420 4400 0 0 {name=l320 lab=vdrv}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 4520 0 0 {name=MNI7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 4490 0 0 {name=l321 lab=kupc}
 C {lab_pin.sym} 420 4550 0 0 {name=l322 lab=vss}
 C {lab_pin.sym} 380 4520 0 0 {name=l323 lab=hupc}
 C {lab_pin.sym} 420 4520 0 0 {name=l324 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 4400 0 0 {name=MPI8 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 4370 0 0 {name=l325 lab=vdda}
+C {lab_pin.sym} 820 4370 0 0 {name=l325 lab=vdrv}
 C {lab_pin.sym} 820 4430 0 0 {name=l326 lab=gupc}
 C {lab_pin.sym} 780 4400 0 0 {name=l327 lab=kupc}
-C {lab_pin.sym} 820 4400 0 0 {name=l328 lab=vdda}
+C {lab_pin.sym} 820 4400 0 0 {name=l328 lab=vdrv}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 4520 0 0 {name=MNI8 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 4490 0 0 {name=l329 lab=gupc}
 C {lab_pin.sym} 820 4550 0 0 {name=l330 lab=vss}
 C {lab_pin.sym} 780 4520 0 0 {name=l331 lab=kupc}
 C {lab_pin.sym} 820 4520 0 0 {name=l332 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 4400 0 0 {name=MPG3a l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 4370 0 0 {name=l333 lab=vdda}
+C {lab_pin.sym} 1220 4370 0 0 {name=l333 lab=vdrv}
 C {lab_pin.sym} 1220 4430 0 0 {name=l334 lab=g3s}
 C {lab_pin.sym} 1180 4400 0 0 {name=l335 lab=upb}
-C {lab_pin.sym} 1220 4400 0 0 {name=l336 lab=vdda}
+C {lab_pin.sym} 1220 4400 0 0 {name=l336 lab=vdrv}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1350 4400 0 0 {name=MPG3b l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1370 4370 0 0 {name=l337 lab=g3s}
 C {lab_pin.sym} 1370 4430 0 0 {name=l338 lab=hupd}
 C {lab_pin.sym} 1330 4400 0 0 {name=l339 lab=pdis}
-C {lab_pin.sym} 1370 4400 0 0 {name=l340 lab=vdda}
+C {lab_pin.sym} 1370 4400 0 0 {name=l340 lab=vdrv}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4520 0 0 {name=MNG3a l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 4490 0 0 {name=l341 lab=hupd}
 C {lab_pin.sym} 1220 4550 0 0 {name=l342 lab=vss}
@@ -481,35 +481,35 @@ C {lab_pin.sym} 1370 4550 0 0 {name=l346 lab=vss}
 C {lab_pin.sym} 1330 4520 0 0 {name=l347 lab=pdis}
 C {lab_pin.sym} 1370 4520 0 0 {name=l348 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 4400 0 0 {name=MPI9 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 4370 0 0 {name=l349 lab=vdda}
+C {lab_pin.sym} 1620 4370 0 0 {name=l349 lab=vdrv}
 C {lab_pin.sym} 1620 4430 0 0 {name=l350 lab=kupd}
 C {lab_pin.sym} 1580 4400 0 0 {name=l351 lab=hupd}
-C {lab_pin.sym} 1620 4400 0 0 {name=l352 lab=vdda}
+C {lab_pin.sym} 1620 4400 0 0 {name=l352 lab=vdrv}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 4520 0 0 {name=MNI9 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 4490 0 0 {name=l353 lab=kupd}
 C {lab_pin.sym} 1620 4550 0 0 {name=l354 lab=vss}
 C {lab_pin.sym} 1580 4520 0 0 {name=l355 lab=hupd}
 C {lab_pin.sym} 1620 4520 0 0 {name=l356 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 4400 0 0 {name=MPI10 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 4370 0 0 {name=l357 lab=vdda}
+C {lab_pin.sym} 2020 4370 0 0 {name=l357 lab=vdrv}
 C {lab_pin.sym} 2020 4430 0 0 {name=l358 lab=gupd}
 C {lab_pin.sym} 1980 4400 0 0 {name=l359 lab=kupd}
-C {lab_pin.sym} 2020 4400 0 0 {name=l360 lab=vdda}
+C {lab_pin.sym} 2020 4400 0 0 {name=l360 lab=vdrv}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 4520 0 0 {name=MNI10 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 4490 0 0 {name=l361 lab=gupd}
 C {lab_pin.sym} 2020 4550 0 0 {name=l362 lab=vss}
 C {lab_pin.sym} 1980 4520 0 0 {name=l363 lab=kupd}
 C {lab_pin.sym} 2020 4520 0 0 {name=l364 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 4800 0 0 {name=MPG4a l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 4770 0 0 {name=l365 lab=vdda}
+C {lab_pin.sym} 20 4770 0 0 {name=l365 lab=vdrv}
 C {lab_pin.sym} 20 4830 0 0 {name=l366 lab=hdnc}
 C {lab_pin.sym} -20 4800 0 0 {name=l367 lab=dn}
-C {lab_pin.sym} 20 4800 0 0 {name=l368 lab=vdda}
+C {lab_pin.sym} 20 4800 0 0 {name=l368 lab=vdrv}
 C {sg13g2_pr/sg13_lv_pmos.sym} 150 4800 0 0 {name=MPG4b l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 170 4770 0 0 {name=l369 lab=vdda}
+C {lab_pin.sym} 170 4770 0 0 {name=l369 lab=vdrv}
 C {lab_pin.sym} 170 4830 0 0 {name=l370 lab=hdnc}
 C {lab_pin.sym} 130 4800 0 0 {name=l371 lab=pen}
-C {lab_pin.sym} 170 4800 0 0 {name=l372 lab=vdda}
+C {lab_pin.sym} 170 4800 0 0 {name=l372 lab=vdrv}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4920 0 0 {name=MNG4a l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 4890 0 0 {name=l373 lab=hdnc}
 C {lab_pin.sym} 20 4950 0 0 {name=l374 lab=g4s}
@@ -521,25 +521,25 @@ C {lab_pin.sym} 170 4950 0 0 {name=l378 lab=vss}
 C {lab_pin.sym} 130 4920 0 0 {name=l379 lab=pen}
 C {lab_pin.sym} 170 4920 0 0 {name=l380 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 4800 0 0 {name=MPI11 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 4770 0 0 {name=l381 lab=vdda}
+C {lab_pin.sym} 420 4770 0 0 {name=l381 lab=vdrv}
 C {lab_pin.sym} 420 4830 0 0 {name=l382 lab=gdnc}
 C {lab_pin.sym} 380 4800 0 0 {name=l383 lab=hdnc}
-C {lab_pin.sym} 420 4800 0 0 {name=l384 lab=vdda}
+C {lab_pin.sym} 420 4800 0 0 {name=l384 lab=vdrv}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 4920 0 0 {name=MNI11 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 4890 0 0 {name=l385 lab=gdnc}
 C {lab_pin.sym} 420 4950 0 0 {name=l386 lab=vss}
 C {lab_pin.sym} 380 4920 0 0 {name=l387 lab=hdnc}
 C {lab_pin.sym} 420 4920 0 0 {name=l388 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 4800 0 0 {name=MPG5a l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 4770 0 0 {name=l389 lab=vdda}
+C {lab_pin.sym} 820 4770 0 0 {name=l389 lab=vdrv}
 C {lab_pin.sym} 820 4830 0 0 {name=l390 lab=g5s}
 C {lab_pin.sym} 780 4800 0 0 {name=l391 lab=dnb}
-C {lab_pin.sym} 820 4800 0 0 {name=l392 lab=vdda}
+C {lab_pin.sym} 820 4800 0 0 {name=l392 lab=vdrv}
 C {sg13g2_pr/sg13_lv_pmos.sym} 950 4800 0 0 {name=MPG5b l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 970 4770 0 0 {name=l393 lab=g5s}
 C {lab_pin.sym} 970 4830 0 0 {name=l394 lab=hdnd}
 C {lab_pin.sym} 930 4800 0 0 {name=l395 lab=pdis}
-C {lab_pin.sym} 970 4800 0 0 {name=l396 lab=vdda}
+C {lab_pin.sym} 970 4800 0 0 {name=l396 lab=vdrv}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 4920 0 0 {name=MNG5a l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 4890 0 0 {name=l397 lab=hdnd}
 C {lab_pin.sym} 820 4950 0 0 {name=l398 lab=vss}
@@ -551,20 +551,20 @@ C {lab_pin.sym} 970 4950 0 0 {name=l402 lab=vss}
 C {lab_pin.sym} 930 4920 0 0 {name=l403 lab=pdis}
 C {lab_pin.sym} 970 4920 0 0 {name=l404 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 4800 0 0 {name=MPI12 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 4770 0 0 {name=l405 lab=vdda}
+C {lab_pin.sym} 1220 4770 0 0 {name=l405 lab=vdrv}
 C {lab_pin.sym} 1220 4830 0 0 {name=l406 lab=gdnd}
 C {lab_pin.sym} 1180 4800 0 0 {name=l407 lab=hdnd}
-C {lab_pin.sym} 1220 4800 0 0 {name=l408 lab=vdda}
+C {lab_pin.sym} 1220 4800 0 0 {name=l408 lab=vdrv}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4920 0 0 {name=MNI12 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 4890 0 0 {name=l409 lab=gdnd}
 C {lab_pin.sym} 1220 4950 0 0 {name=l410 lab=vss}
 C {lab_pin.sym} 1180 4920 0 0 {name=l411 lab=hdnd}
 C {lab_pin.sym} 1220 4920 0 0 {name=l412 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 5200 0 0 {name=MP12 l=0.13u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 5170 0 0 {name=l413 lab=vdda}
+C {lab_pin.sym} 20 5170 0 0 {name=l413 lab=vdrv}
 C {lab_pin.sym} 20 5230 0 0 {name=l414 lab=dtop}
 C {lab_pin.sym} -20 5200 0 0 {name=l415 lab=peb}
-C {lab_pin.sym} 20 5200 0 0 {name=l416 lab=vdda}
+C {lab_pin.sym} 20 5200 0 0 {name=l416 lab=vdrv}
 T {divider switch, on only while preset_en is high} 40 5150 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 5200 0 0 {name=R3 w=1u l=9.34u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 5170 0 0 {name=l417 lab=dtop}
@@ -671,3 +671,15 @@ C {lab_pin.sym} 1770 5970 0 0 {name=l493 lab=vctl}
 C {lab_pin.sym} 1770 6030 0 0 {name=l494 lab=pm2}
 C {lab_pin.sym} 1730 6000 0 0 {name=l495 lab=peb}
 C {lab_pin.sym} 1770 6000 0 0 {name=l496 lab=vdda}
+C {sg13g2_pr/rppd.sym} 3000 100 0 0 {name=R90 w=4u l=3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3000 70 0 0 {name=l900 lab=vdda}
+C {lab_pin.sym} 3000 130 0 0 {name=l901 lab=vdrv}
+T {driver supply filter, 200 ohm: the switch gates draw 0.1 mA on average and their edge charge stays off vdda} 3040 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 300 0 0 {name=C90 model=cap_cmim w=58u l=58u m=4 spiceprefix=X}
+C {lab_pin.sym} 3000 270 0 0 {name=l902 lab=vdrv}
+C {lab_pin.sym} 3000 330 0 0 {name=l903 lab=vss}
+T {driver reservoir, 20 pF: 0.3 pC an edge moves vdrv by 15 mV} 3040 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 500 0 0 {name=C91 model=cap_cmim w=58u l=58u m=2 spiceprefix=X}
+C {lab_pin.sym} 3000 470 0 0 {name=l904 lab=vb}
+C {lab_pin.sym} 3000 530 0 0 {name=l905 lab=vss}
+T {vb reservoir, 10 pF against the gate kick of the pump sinks} 3040 460 0 0 0.2 0.2 {}

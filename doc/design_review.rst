@@ -129,7 +129,8 @@ kept because a 64-tap multiplexer adds about 260 devices and about 27 CPU minute
        0.2 LSB, a MIM capacitor on vb.
      - the bias bench prints V_ov at all 64 codes with the largest error and the smallest step at slow, fast
        and slow-cold.
-     - see the bias section of the README
+     - fixed in part: 2 uA and 12 um gates; the smallest step is 5.1 mV at slow and 2.3 mV at slow and -40 C,
+       still monotonic (bias_tb)
    * - D3
      - The loaded margins leave out the capacitance on vctl. The pump switches alone put about 90 fF there,
        which takes the 9 MHz code to 50.8 degrees, and to 49.2 degrees with the trim 10 % high.
@@ -137,7 +138,8 @@ kept because a 64-tap multiplexer adds about 260 devices and about 27 CPU minute
      - C3 cut to about 0.05 pF so that C3 plus the varactor is about 0.2 pF, and the vctl capacitance counted
        when the loop is sized.
      - phase_margin_low at slow and fast at the 9 MHz code; the cpfilter bench prints the vctl capacitance.
-     - see the cpfilter section of the README
+     - open, listed: C3 is still 0.15 pF (0.19 pF on vtune in all) and C2 was trimmed for the gate load on x;
+       settled with the model's margin rows
 
 Second review of the plan
 -------------------------

@@ -25,6 +25,45 @@ Band search on the whole deck was too slow
    phase run on an open-loop probe of the bias, regulator, oscillator, prescaler, counters and output path, with
    vtune held at the preset level.
 
+Oscillator bench stopped on a misplaced bank
+   With the top bit of the bank doubled (the planted fault), the fit of 1/f^2 against code mispredicted the bands
+   and the search for bands enclosing 6.15 to 6.45 GHz gave up after four steps of two codes, so the bench crashed
+   instead of printing the gap. Fix: the search stride doubles at each step, and the bench prints an overlap of
+   -1167 % for that fault.
+
+First transistor loop did not lock
+   The first whole-deck run at typical used the prescaler and counters as they stood part way through their
+   design. The divider counted 34 to 41 in place of 32, the loop drove vtune to the rail, and the run ended with
+   a 40 % frequency error. Fix: the finished divider counts 32 (feedback periods of 5.00 ns in the open-loop
+   probe) and the run was repeated.
+
+Divider miscounted as soon as the pump started
+   The second whole-deck run at typical (run loop-typical, schematic) released with 1157 ps of phase error and
+   never locked: feedback periods of 5.3 to 9 ns and vtune pinned at the rail. In the open-loop probe the same
+   divider counted 32 at vtune 0.65, 0.9 and 1.0 V and with 1.7 mA more load on vdda. A 75 ns run with the
+   inner nets saved showed the cause: the pump's switch drivers ran from vdda, whose only reservoir was the
+   regulator's 5.4 pF, so every edge moved vdda by up to 45 mV and the tank common mode by 90 mV, and the
+   prescaler dropped input cycles (divide by 5 in place of 2 or 3). The gate kick of the 172 pump sinks also
+   pulled vb down by 90 mV. Fix: the drivers run from their own node behind 200 ohm with 20 pF of MIM, and vb
+   has 10 pF of MIM inside the filter cell. vb now moves by 8 mV, but vdda still moves from 0.97 to 1.04 V
+   while a pump pulse lasts, and with 1.16 ns of phase error at release the divider still counted 34. With
+   0.72 ns at release it counted 32 in every cycle of a 75 ns run, so the loop bench releases with 0.7 ns,
+   within the specification's 0.5 ns or more.
+
+Open: vdda moves with the pump's state
+   The regulator's output moves by up to 38 mV while the pump is on for more than a few hundred picoseconds,
+   because the steering pump's draw from vdda changes with its state and the regulator's output impedance is
+   high above 10 MHz. A 40 pF reservoir behind 50 ohm kept the regulator stable (69 and 55 degrees at 6 and
+   1 mA) but cut the droop of a 5 mA step by less than 1 mV, so it was not kept. The pump's dummy branch must
+   draw the same current in every state, or the oscillator needs a supply of its own.
+
+CPU time of the whole-deck lock run
+   The closed-loop part of the typical lock run takes 56 to 59 CPU minutes (ngspice analysis time, about 500
+   transistors, 3 ps steps over 745 ns), more than the 30 minutes a corner that the specification allows for the
+   whole-deck form. The slow and fast corners therefore take the two-run form (settling run with behavioural
+   oscillator and dividers fitted at the corner, and ten reference cycles on transistors started in lock), which
+   is not built yet. The loop bench refuses those corners until it is.
+
 Oscillator
 ----------
 

@@ -68,6 +68,20 @@ PDK under `$PDK_ROOT`, Python 3.11 with numpy (pytest and matplotlib are install
 the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. While rows
 stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-off.
 
+## Benches
+
+| Bench | Kind | What it runs | Figures |
+|---|---|---|---|
+| vco | signoff command, every corner | the bank at both window ends with the coil, prescaler and div2 on the tank | fmin_ghz, fmax_ghz, overlap_min_pct, kvco_mhz_per_v |
+| feedback | signoff command, every corner | the top frequency of the oscillator, then the prescaler and counters at 1.00, 1.05 ... 1.40 times it for N = 31 and 32 | ftop_ghz, top_margin_pct |
+| loop | signoff command, typical | band search and phase placement on an open-loop probe, then the whole deck released from preset with 0.7 ns of phase error, a 75 ps reference step after 400 ns and 300 ns to settle | start_error_ps, final_error_ps, freq_error_ppm, power_mw, cpu_minutes |
+| CELL_tb | sizing deck | one cell with a real source impedance and its next stage as load | cell figures |
+
+The loop bench holds the counters in reset for the first 28 ns, so the detector pairs every reference edge with
+the feedback edge after it, and releases the pump at 45 ns. The 9 MHz code is vbcode 47 with wcode 4. Phase error is
+the feedback edge minus the nearest reference edge at the detector's inputs, and the final figure is the worst
+over the last 20 reference cycles.
+
 ## Cells
 
 Leaf cells are xschem schematics in `design/`, netlisted by the build. `spice/pll_top.spice` connects them with the
@@ -139,5 +153,5 @@ transient and the tuning curves.
 
 ## Packages
 
-Every package that the specification names is used as named, except those of parts not built yet (Icarus
-Verilog, Verilator, OpenROAD and Magic), which are on the machine image.
+No package named in the specification has been replaced. The parts that will use Icarus Verilog, Verilator,
+OpenROAD and Magic are not built yet.
