@@ -31,11 +31,11 @@ Figures from the schematics of this tree. "signoff" is `signoff run signoff/pll.
 
 | Figure | Limit | Value | Run | Source |
 |---|---|---|---|---|
-| Lowest oscillator frequency in the window | at most 6.15 GHz | 5.78 / 5.75 / 5.76 GHz (typical / slow / fast) | signoff, vco | schematic |
-| Highest oscillator frequency in the window | at least 6.45 GHz | 6.80 / 6.89 / 6.68 GHz | signoff, vco | schematic |
+| Lowest oscillator frequency in the window | at most 6.15 GHz | 5.77 / 5.75 / 5.76 GHz (typical / slow / fast) | signoff, vco | schematic |
+| Highest oscillator frequency in the window | at least 6.45 GHz | 6.79 / 6.89 / 6.68 GHz | signoff, vco | schematic |
 | Least band overlap over 6.15 to 6.45 GHz | at least 50 % | 81.0 / 59.8 / 87.2 % | signoff, vco | schematic |
-| Kvco near 6.3 GHz, 0.60 to 0.70 V | 160 to 240 MHz/V by design | 188 / 112 / 267 MHz/V | signoff, vco | schematic |
-| Divider margin over the top frequency | at least 5 % | 0 % at typical, fails at slow | signoff, feedback | schematic |
+| Kvco near 6.3 GHz, 0.60 to 0.70 V | 160 to 240 MHz/V by design | 187 / 112 / 267 MHz/V | signoff, vco | schematic |
+| Divider margin over the top frequency | at least 5 % | 0 / -5 / 25 % (miscounts at its own top frequency at slow) | signoff, feedback | schematic |
 | Phase error at release | at least 500 ps | LOOP_START | signoff, loop, typical | schematic |
 | Worst phase error, last 20 cycles | at most 25 ps | LOOP_FINAL | signoff, loop, typical | schematic |
 | Frequency error, last 20 cycles | at most 100 ppm | LOOP_PPM | signoff, loop, typical | schematic |
