@@ -136,7 +136,9 @@ device diode-connected at x and twice that device sinking from vctl (a = 2), whi
 a pole at (1+a)gm/C2. The filter unit is 0.15/2 um, three base units and 1, 2 and 4 switched by wcode. The pump
 steers b = 172 units of the replica current between vctl and a dummy node held by a unity-gain buffer. R2
 (4.95 kohm) and C3 (0.15 pF) form the third pole in front of vtune, 0.19 pF in all with the varactors. Presets of
-0.549, 0.648 and 0.746 V come from an rppd divider on vdda that is on only during preset.
+0.549, 0.648 and 0.746 V come from an rppd divider on vdda that is on only during preset. The steering drivers run from
+their own node behind 200 ohm with 20 pF of MIM, and vb carries 10 pF of MIM, so that switching edges stay off vdda
+and vb.
 
 **gmcosc.** A replica of the filter device at V_B and wcode charges (C1+C2)/6 through a pmos mirror, and a reset
 fires at an inverter threshold, so the frequency follows I_D/C (2.3, 9.4 and 21.7 MHz at the three codes at
