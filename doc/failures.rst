@@ -50,6 +50,13 @@ Divider miscounted as soon as the pump started
    0.72 ns at release it counted 32 in every cycle of a 75 ns run, so the loop bench releases with 0.7 ns,
    within the specification's 0.5 ns or more.
 
+Lock not settled within the run (first attempt at lock_typical_phase)
+   The sign-off run of the loop bench at typical (schematic) released with 683 ps, locked in frequency (10 ppm)
+   and drew 18.8 mW, but the worst phase error over the last 20 cycles was 50.6 ps against 25 ps. Before the
+   75 ps step the error was still 367 ps: with vtune near 0.8 V, where Kvco falls to about 70 MHz/V, the loop
+   slews slowly. The run took 77 CPU minutes. Open: the pump's vdda draw and the Kvco slope at the top of the
+   window are the causes to fix before a longer run.
+
 Open: vdda moves with the pump's state
    The regulator's output moves by up to 38 mV while the pump is on for more than a few hundred picoseconds,
    because the steering pump's draw from vdda changes with its state and the regulator's output impedance is

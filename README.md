@@ -20,8 +20,8 @@ bandwidth code moves between 3, 6 and 9 MHz. A regulator feeds the oscillator, p
  vdd 1.2 V ─► bias (beta multiplier, vref, V_B DAC) ─► ldo ─► vdda 1.0 V (vco, cpfilter, gmcosc)
 ```
 
-This release is the first cut: every analog cell exists as transistors and the whole loop locks at the typical
-corner. The control logic, the model, the layout of the filter and the corner forms of the lock run are not
+This release is the first cut: every analog cell exists as transistors and the whole loop is closed on them at
+the typical corner, where it locks in frequency but has not yet settled to the 25 ps phase limit within the run. The control logic, the model, the layout of the filter and the corner forms of the lock run are not
 built yet. Every row that is not met stands in `signoff/pending` with its reason and best figure.
 
 ## Results
@@ -36,10 +36,10 @@ Figures from the schematics of this tree. "signoff" is `signoff run signoff/pll.
 | Least band overlap over 6.15 to 6.45 GHz | at least 50 % | 81.0 / 59.8 / 87.2 % | signoff, vco | schematic |
 | Kvco near 6.3 GHz, 0.60 to 0.70 V | 160 to 240 MHz/V by design | 187 / 112 / 267 MHz/V | signoff, vco | schematic |
 | Divider margin over the top frequency | at least 5 % | 0 / -5 / 25 % (miscounts at its own top frequency at slow) | signoff, feedback | schematic |
-| Phase error at release | at least 500 ps | LOOP_START | signoff, loop, typical | schematic |
-| Worst phase error, last 20 cycles | at most 25 ps | LOOP_FINAL | signoff, loop, typical | schematic |
-| Frequency error, last 20 cycles | at most 100 ppm | LOOP_PPM | signoff, loop, typical | schematic |
-| Supply power in lock | at most 36 mW | LOOP_POWER | signoff, loop, typical | schematic |
+| Phase error at release | at least 500 ps | 683 ps | signoff, loop, typical | schematic |
+| Worst phase error, last 20 cycles | at most 25 ps | 50.6 ps | signoff, loop, typical | schematic |
+| Frequency error, last 20 cycles | at most 100 ppm | 10.0 ppm | signoff, loop, typical | schematic |
+| Supply power in lock | at most 36 mW | 18.8 mW | signoff, loop, typical | schematic |
 | Icp R_eff at the 3, 6 and 9 MHz codes | 3, 6, 9 V | 3.40, 5.91, 8.82 V | sizing bench cpfilter_tb, typical | schematic |
 | Regulator rejection at 1 MHz, oscillator load | at least 30 dB | 37.9 dB at slow, 105 C | sizing bench ldo_vco_tb | schematic |
 | Output duty cycle, 20 seeds | 48 to 52 % | 49.23 to 50.87 % at slow | sizing bench div2_tb | schematic |
@@ -47,7 +47,7 @@ Figures from the schematics of this tree. "signoff" is `signoff run signoff/pll.
 Integrated jitter, reference spur, bandwidth error and phase margins come from the model and the drawn filter,
 which are not built, so no figure is given for them here.
 
-The typical lock run takes LOOP_CPU CPU minutes of ngspice's own time (the analysis time that ngspice reports for
+The typical lock run takes 77 CPU minutes of ngspice's own time (the analysis time that ngspice reports for
 the closed-loop run, without the band search and the open-loop probe). That is more than 30 minutes, so the slow
 and fast corners will use the two-run form of the specification, which is not built yet.
 
