@@ -52,10 +52,15 @@ Divider miscounted as soon as the pump started
 
 Lock not settled within the run (first attempt at lock_typical_phase)
    The sign-off run of the loop bench at typical (schematic) released with 683 ps, locked in frequency (10 ppm)
-   and drew 18.8 mW, but the worst phase error over the last 20 cycles was 50.6 ps against 25 ps. Before the
-   75 ps step the error was still 367 ps: with vtune near 0.8 V, where Kvco falls to about 70 MHz/V, the loop
-   slews slowly. The run took 77 CPU minutes. Open: the pump's vdda draw and the Kvco slope at the top of the
-   window are the causes to fix before a longer run.
+   and drew 18.8 mW, but the worst phase error over the last 20 cycles was 50.6 ps against 25 ps. The loop
+   settles after the 75 ps step to a static offset of about -45 ps (feedback early), so the miss is an offset
+   and not slow settling. The run took 77 CPU minutes. Open: the cause of the offset (pump up/dn mismatch, the
+   filter's leak at vctl, detector delays) is not found yet.
+
+Planted bank fault stopped the bench instead of failing the row
+   With the top bit of the bank doubled, code 63 does not oscillate at slow, so the vco bench exits there and
+   signoff sees an error, not a failed overlap row. The fault is listed in signoff/pending until the bench
+   reports a band that does not start as a missing band.
 
 Open: vdda moves with the pump's state
    The regulator's output moves by up to 38 mV while the pump is on for more than a few hundred picoseconds,
