@@ -21,7 +21,7 @@ bandwidth code moves between 3, 6 and 9 MHz. A regulator feeds the oscillator, p
 ```
 
 This release is the first cut: every analog cell exists as transistors and the whole loop is closed on them at
-the typical corner, where it locks in frequency but has not yet settled to the 25 ps phase limit within the run. The control logic, the model, the layout of the filter and the corner forms of the lock run are not
+the typical corner, where it locks but settles to a static phase offset of about 45 ps, over the 25 ps limit. The control logic, the model, the layout of the filter and the corner forms of the lock run are not
 built yet. Every row that is not met stands in `signoff/pending` with its reason and best figure.
 
 ## Results
