@@ -10,23 +10,28 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
-from measure.bands import coverage, overlap_pct  # noqa: E402
-from measure.edges import period_frequency  # noqa: E402
+from measure.bands import bank_overlap_pct, coverage  # noqa: E402
 from measure.report import figure  # noqa: E402
+from measure.tuning import gain_range, gain_ratio, local_gain, tank_frequency  # noqa: E402
 from measure.waves import read_wrdata  # noqa: E402
 
 BITS = 6
 TOP_CODE = 2**BITS - 1
 WINDOW_LOW, WINDOW_HIGH = 0.50, 0.80
+TUNE_STEPS = 6
 KVCO_LOW, KVCO_HIGH = 0.60, 0.70
 TARGET_LOW_GHZ, TARGET_HIGH_GHZ = 6.15, 6.45
 CENTRE_GHZ = 6.3
 SURVEY_CODES = (0, 21, 42, TOP_CODE)
-VDDA = 1.0
+VBCODE = 47
 STEP_PS = 3
-START_NS = 3.0
-STOP_NS = 5.0
+START_NS = 1.0
+STOP_NS = 2.0
+SWING_MIN = 0.1
 MAX_EXTENSIONS = 6
+RUNS_AT_ONCE = 2
+
+TUNES = [round(WINDOW_LOW + step * (WINDOW_HIGH - WINDOW_LOW) / TUNE_STEPS, 3) for step in range(TUNE_STEPS + 1)]
 
 
 class BenchError(Exception):
@@ -42,33 +47,47 @@ def environment():
 
 
 def deck_text(env, cases, stem):
+    vdd = float(env["SIGNOFF_VDD"])
     netlists = env["SIGNOFF_NETLIST"].split()
     lines = [
-        "vco band and tuning sweep",
+        "vco band and tuning sweep on the bias and regulator cells",
         f".include {Path(env['SIGNOFF_HEADER']).resolve()}",
         *(f".include {Path(path).resolve()}" for path in netlists),
         f".include {ROOT / 'spice' / 'coil.spice'}",
         "",
-        f"vsupa vdda 0 {VDDA}",
-        f"vsup vdd 0 {env['SIGNOFF_VDD']}",
-        "iref vdd ibias dc 50u",
-        f"ven en_drv 0 dc {env['SIGNOFF_VDD']}",
+        f"vsup vdd 0 {vdd}",
+        f"ven en_drv 0 {vdd}",
         "ren en_drv en 100",
-        f"vtn vtune_drv 0 {WINDOW_LOW}",
-        "rtn vtune_drv vtune 5k",
     ]
+
+    # references and regulator
+    for bit in range(BITS):
+        level = vdd if VBCODE >> bit & 1 else 0.0
+        lines += [f"vc{bit} c{bit}_drv 0 {level}", f"rc{bit} c{bit}_drv c{bit} 1k"]
+    codes = " ".join(f"c{bit}" for bit in reversed(range(BITS)))
+    lines += [
+        f"xbias en {codes} vb vref ib4 ib3 ib2 ib1 ib0 vdd 0 bias",
+        "xldo en vref ib0 vdda vdd 0 ldo",
+        "* pump, filter and replica oscillator draw about 1.5 mA from vdda",
+        "xpump vdda 0 0 rppd w=1u l=2.56u m=1 b=0",
+        "* the output buffer's bias input",
+        "xbuf ib4 ib4 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1",
+        "",
+    ]
+
+    # a stiff tune source, so that the charge that the varactors pump into vtune at start-up
+    # drains within the first nanosecond; through the filter's 5k it takes over 10 ns
+    lines += [f"vtn vtune_drv 0 {WINDOW_LOW}", "rtn vtune_drv vtune 500"]
     for bit in range(BITS):
         lines += [f"vb{bit} b{bit}_drv 0 0", f"rb{bit} b{bit}_drv b{bit} 100"]
     bands = " ".join(f"b{bit}" for bit in reversed(range(BITS)))
     lines += [
-        f"xvco en vtune {bands} tankp tankn ibias vdda 0 vco",
+        f"xvco en vtune {bands} tankp tankn ib1 vdda 0 vco",
         "xcoil tankp tankn 0 coil",
         "",
         "* next stages on the tank",
-        "ipre vdd ibias_pre dc 50u",
-        "idiv vdd ibias_div dc 50u",
-        "xpre tankp tankn 0 pre_out ibias_pre vdd 0 prescaler",
-        "xdiv tankp tankn div_outp div_outn ibias_div vdd 0 div2",
+        "xpre tankp tankn 0 pre_out ib2 vdd 0 prescaler",
+        "xdiv tankp tankn div_outp div_outn ib3 vdd 0 div2",
         "",
         "* unbalance the tank so that it starts at once",
         ".ic v(tankp)=0.6 v(tankn)=0.4",
@@ -81,7 +100,7 @@ def deck_text(env, cases, stem):
     ]
     for code, tune in cases:
         for bit in range(BITS):
-            level = float(env["SIGNOFF_VDD"]) if code >> bit & 1 else 0.0
+            level = vdd if code >> bit & 1 else 0.0
             lines.append(f"alter vb{bit} dc = {level}")
         lines += [
             f"alter vtn dc = {tune}",
@@ -98,47 +117,95 @@ def wave_name(stem, code, tune):
 
 
 def simulate(env, cases, stem):
+    """Frequency in GHz of each (code, tune) case, or None where the tank does not oscillate."""
     folder = Path(env["SIGNOFF_DIR"])
+    cases = list(dict.fromkeys(cases))
     for code, tune in cases:
         (folder / wave_name(stem, code, tune)).unlink(missing_ok=True)
-    deck = folder / f"{stem}.sp"
-    deck.write_text(deck_text(env, cases, stem))
-    log = folder / f"{stem}.log"
+
+    # two decks side by side, each with every other case
     child = dict(os.environ, PDK="ihp-sg13g2")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, env=child)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}, see {log}")
-    text = log.read_text(errors="replace").lower()
-    for sign in ("timestep too small", "simulation(s) aborted", "error:"):
-        if sign in text:
-            raise BenchError(f"ngspice reported '{sign}', see {log}")
+    runs = []
+    for part in range(min(RUNS_AT_ONCE, len(cases))):
+        name = f"{stem}_{part}"
+        (folder / f"{name}.sp").write_text(deck_text(env, cases[part::RUNS_AT_ONCE], stem))
+        log = folder / f"{name}.log"
+        handle = open(log, "w")
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT, env=child)
+        runs.append((process, handle, log))
+    failures = []
+    for process, handle, log in runs:
+        status = process.wait()
+        handle.close()
+        if status != 0:
+            failures.append(f"ngspice exited with {status}, see {log}")
+            continue
+        text = log.read_text(errors="replace").lower()
+        for sign in ("timestep too small", "simulation(s) aborted", "error:"):
+            if sign in text:
+                failures.append(f"ngspice reported '{sign}', see {log}")
+    if failures:
+        raise BenchError("; ".join(failures))
 
     frequencies = {}
     for code, tune in cases:
         wave = read_wrdata(folder / wave_name(stem, code, tune), ["v(tankp)", "v(tankn)"])
-        differential = wave["v(tankp)"] - wave["v(tankn)"]
-        swing = np.ptp(differential) / 2
-        if swing < 0.1:
-            raise BenchError(f"code {code} at vtune {tune} V: {swing:.3f} V peak, not oscillating")
-        frequencies[code, tune] = period_frequency(wave["time"], differential, 0.0, skip=1) / 1e9
+        frequency = tank_frequency(wave["time"], wave["v(tankp)"] - wave["v(tankn)"], START_NS * 1e-9, SWING_MIN)
+        frequencies[code, tune] = None if frequency is None else frequency / 1e9
     return frequencies
 
 
-def predicted_bands(survey):
+def band_of(measured, code):
+    low, high = measured.get((code, WINDOW_LOW)), measured.get((code, WINDOW_HIGH))
+    if low is None or high is None:
+        return None
+    return low, high
+
+
+def predicted_bands(measured):
     # the bank adds capacitance in proportion to the code, so 1/f^2 is close to a line in code
-    codes = np.array(SURVEY_CODES, dtype=float)
     prediction = {}
     for tune in (WINDOW_LOW, WINDOW_HIGH):
-        inverse = np.array([survey[code, tune] ** -2 for code in SURVEY_CODES])
+        codes = [code for code in SURVEY_CODES if measured[code, tune] is not None]
+        if len(codes) < 2:
+            raise BenchError(f"only {len(codes)} of the survey bands oscillate at vtune {tune} V")
+        inverse = [measured[code, tune] ** -2 for code in codes]
         slope, offset = np.polyfit(codes, inverse, 1)
-        prediction[tune] = (offset + slope * np.arange(TOP_CODE + 1)) ** -0.5
+        prediction[tune] = np.clip(offset + slope * np.arange(TOP_CODE + 1), 1e-6, None) ** -0.5
     return list(zip(prediction[WINDOW_LOW], prediction[WINDOW_HIGH]))
 
 
 def reaches(band):
-    return band[1] >= TARGET_LOW_GHZ and band[0] <= TARGET_HIGH_GHZ
+    return band is not None and band[1] >= TARGET_LOW_GHZ and band[0] <= TARGET_HIGH_GHZ
+
+
+def enclosing_bands(env, measured):
+    """Simulate both window ends of every band from one above to one below the target range."""
+    prediction = predicted_bands(measured)
+    near = [code for code, band in enumerate(prediction) if reaches(band)]
+    if not near:
+        raise BenchError(f"no band is predicted to reach {TARGET_LOW_GHZ} to {TARGET_HIGH_GHZ} GHz")
+    low_code, high_code = max(near[0] - 1, 0), min(near[-1] + 1, TOP_CODE)
+
+    # a dead end band encloses nothing, so the search goes on past it
+    stride = 2
+    for _ in range(MAX_EXTENSIONS):
+        wanted = [(code, tune) for code in range(low_code, high_code + 1) for tune in (WINDOW_LOW, WINDOW_HIGH)
+                  if (code, tune) not in measured]
+        if wanted:
+            measured.update(simulate(env, wanted, f"bands{low_code:02d}_{high_code:02d}"))
+        top, bottom = band_of(measured, low_code), band_of(measured, high_code)
+        above = low_code == 0 or (top is not None and top[0] > TARGET_HIGH_GHZ)
+        below = high_code == TOP_CODE or (bottom is not None and bottom[1] < TARGET_LOW_GHZ)
+        if above and below:
+            return {code: band_of(measured, code) for code in range(low_code, high_code + 1)}
+        if not above:
+            low_code = max(low_code - stride, 0)
+        if not below:
+            high_code = min(high_code + stride, TOP_CODE)
+        stride *= 2
+    raise BenchError(f"codes {low_code} to {high_code} do not enclose {TARGET_LOW_GHZ} to {TARGET_HIGH_GHZ} GHz")
 
 
 def main():
@@ -147,57 +214,54 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
 
-    # survey of the bank at both window ends
-    survey_cases = [(code, tune) for code in SURVEY_CODES for tune in (WINDOW_LOW, WINDOW_HIGH)]
-    measured = simulate(env, survey_cases, "survey")
+    # survey of the bank at both window ends, then every band near the target range
+    measured = simulate(env, [(code, tune) for code in SURVEY_CODES for tune in (WINDOW_LOW, WINDOW_HIGH)], "survey")
+    bands = enclosing_bands(env, measured)
 
-    # bands that reach the target range, with one neighbour on each side
-    prediction = predicted_bands(measured)
-    near = [code for code, band in enumerate(prediction) if reaches(band)]
-    if not near:
-        raise BenchError(f"no band is predicted to reach {TARGET_LOW_GHZ} to {TARGET_HIGH_GHZ} GHz")
-    low_code, high_code = max(near[0] - 1, 0), min(near[-1] + 1, TOP_CODE)
+    # tuning curves of the bands that reach the target range
+    used = [code for code, band in bands.items() if reaches(band)]
+    inner = [(code, tune) for code in used for tune in TUNES[1:-1]]
+    if inner:
+        measured.update(simulate(env, inner, "tuning"))
+    curves = {}
+    for code in used:
+        frequencies = [measured[code, tune] for tune in TUNES]
+        if None in frequencies:
+            bands[code] = None
+            continue
+        curves[code] = (np.array(TUNES), np.array(frequencies) * 1e3)
 
-    # extend until a band beyond each end of the target range has been simulated
-    bands = {}
-    stride = 2
-    for _ in range(MAX_EXTENSIONS):
-        wanted = [(code, tune) for code in range(low_code, high_code + 1) for tune in (WINDOW_LOW, WINDOW_HIGH)
-                  if (code, tune) not in measured]
-        if wanted:
-            measured.update(simulate(env, wanted, f"bands{low_code:02d}_{high_code:02d}"))
-        bands = {code: (measured[code, WINDOW_LOW], measured[code, WINDOW_HIGH])
-                 for code in range(low_code, high_code + 1)}
-        above = low_code == 0 or bands[low_code][0] > TARGET_HIGH_GHZ
-        below = high_code == TOP_CODE or bands[high_code][1] < TARGET_LOW_GHZ
-        if above and below:
-            break
-        # the stride doubles, so a bank far from its prediction is still enclosed
-        if not above:
-            low_code = max(low_code - stride, 0)
-        if not below:
-            high_code = min(high_code + stride, TOP_CODE)
-        stride *= 2
-    else:
-        raise BenchError(f"codes {low_code} to {high_code} do not enclose {TARGET_LOW_GHZ} to {TARGET_HIGH_GHZ} GHz")
-
-    overlap = overlap_pct([bands[code] for code in sorted(bands)], TARGET_LOW_GHZ, TARGET_HIGH_GHZ)
-    every = sorted({code for code, _ in measured})
-    fmin_ghz, fmax_ghz = coverage([(measured[code, WINDOW_LOW], measured[code, WINDOW_HIGH]) for code in every])
-
-    # gain of the band nearest the centre
-    centre_code = min(bands, key=lambda code: abs(sum(bands[code]) / 2 - CENTRE_GHZ))
-    gain = simulate(env, [(centre_code, KVCO_LOW), (centre_code, KVCO_HIGH)], "kvco")
-    kvco = (gain[centre_code, KVCO_HIGH] - gain[centre_code, KVCO_LOW]) * 1e3 / (KVCO_HIGH - KVCO_LOW)
-
+    dead = sorted(code for code, band in bands.items() if band is None)
+    every = sorted({code for code, _ in measured if band_of(measured, code) is not None and code not in dead})
+    silent = sorted({code for code, _ in measured if code not in every})
     for code in sorted(bands):
-        print(f"band {code:2d}: {bands[code][0]:.4f} to {bands[code][1]:.4f} GHz", file=sys.stderr)
-    print(f"kvco from band {centre_code}", file=sys.stderr)
+        text = "does not oscillate over the window" if bands[code] is None else \
+            f"{bands[code][0]:.4f} to {bands[code][1]:.4f} GHz"
+        if code in curves:
+            gains = local_gain(*curves[code])
+            text += f", Kvco {gains.min():.0f} to {gains.max():.0f} MHz/V"
+        print(f"band {code:2d}: {text}", file=sys.stderr)
 
+    overlap = bank_overlap_pct(bands, TARGET_LOW_GHZ, TARGET_HIGH_GHZ)
+    fmin_ghz, fmax_ghz = coverage([band_of(measured, code) for code in every])
     figure("fmin_ghz", fmin_ghz)
     figure("fmax_ghz", fmax_ghz)
     figure("overlap_min_pct", overlap)
-    figure("kvco_mhz_per_v", kvco)
+    figure("bands_dead", len(silent))
+    if not curves:
+        raise BenchError(f"no working band reaches {TARGET_LOW_GHZ} to {TARGET_HIGH_GHZ} GHz, so no Kvco is measured")
+
+    # chord of the band nearest the centre, and local gain over every band used
+    centre = min(curves, key=lambda code: abs(sum(bands[code]) / 2 - CENTRE_GHZ))
+    tunes, frequencies = curves[centre]
+    chord = (np.interp(KVCO_HIGH, tunes, frequencies) - np.interp(KVCO_LOW, tunes, frequencies)) / (KVCO_HIGH - KVCO_LOW)
+    least, least_code, greatest, greatest_code = gain_range(curves)
+    print(f"kvco from band {centre}, least in band {least_code}, greatest in band {greatest_code}", file=sys.stderr)
+    figure("kvco_mhz_per_v", chord)
+    figure("kvco_bands", len(curves))
+    figure("kvco_min_mhz_per_v", least)
+    figure("kvco_max_mhz_per_v", greatest)
+    figure("kvco_ratio", gain_ratio(least, greatest))
 
 
 if __name__ == "__main__":

@@ -48,3 +48,46 @@ def coverage(bands):
     """Lowest fmin and highest fmax over all bands."""
     array = band_array(bands)
     return float(array[:, 0].min()), float(array[:, 1].max())
+
+
+DEAD_PAIR_PCT = -100.0
+
+
+def bank_overlap_pct(bands, lo, hi):
+    """Least overlap over a bank in which some bands may not oscillate.
+
+    bands maps each band code to (fmin, fmax), or to None for a band that does not
+    oscillate. The working bands are judged as by overlap_pct. A dead band overlaps
+    nothing, so it gives DEAD_PAIR_PCT unless its working code neighbours show that it
+    lies outside [lo, hi], taking the frequency to fall as the code rises.
+    """
+    if not bands:
+        raise MeasureError("no bands given")
+    if not lo < hi:
+        raise MeasureError(f"frequency window [{lo:g}, {hi:g}] is empty")
+    working = {code: band for code, band in bands.items() if band is not None}
+    dead = sorted(code for code, band in bands.items() if band is None)
+    if working:
+        array = band_array(list(working.values()))
+        working = dict(zip(working, map(tuple, array)))
+
+    worst = None
+    if len(working) > 1:
+        array = np.array(list(working.values()))
+        if np.any((array[:, 1] >= lo) & (array[:, 0] <= hi)):
+            worst = overlap_pct(list(working.values()), lo, hi)
+
+    for code in dead:
+        below = [other for other in working if other < code]
+        above = [other for other in working if other > code]
+        higher_band = working[max(below)] if below else None
+        lower_band = working[min(above)] if above else None
+        if higher_band is not None and higher_band[1] < lo:
+            continue
+        if lower_band is not None and lower_band[0] > hi:
+            continue
+        worst = DEAD_PAIR_PCT if worst is None else min(worst, DEAD_PAIR_PCT)
+
+    if worst is None:
+        raise MeasureError(f"no band reaches [{lo:g}, {hi:g}]")
+    return worst
