@@ -327,13 +327,13 @@ module pll_bench;
   endtask
 
   // parts ramped between temperature limits while locked
-  task automatic run_temperature(bit heating);
+  task automatic run_temperature(bit heating, int ratio, bit recalibrate);
     bit closed, failed_state;
     int waited;
     logic [15:0] status, events;
     real error_ppm, worst_ps;
     int steps_up, steps_down;
-    start_part(6, 32, 1'b1);
+    start_part(6, ratio, recalibrate);
     wait_calibration(400, closed, failed_state);
     check("calibrated", closed, "closed loop reached at the first limit");
     wait_lock(8, waited);
@@ -352,20 +352,35 @@ module pll_bench;
              wcode, steps_up, steps_down, events[7:0], loop.vtune);
     wait_calibration(400, closed, failed_state);
     wait_lock(10, waited);
-    read_register(STATUS, status);
-    read_register(EVENTS, events);
-    check("lock_at_end", lock && status[5:4] == 2'd0, $sformatf("lock %0d, STATUS %h", lock, status));
-    check("held_or_recalibrated", (!status[1] && events[7:0] == 0) || (status[3:2] != 0 && events[7:0] != 0),
-          $sformatf("loss of lock %0d, window flags %b, recalibrations %0d", status[1], status[3:2], events[7:0]));
     check("wcode_tracking", heating ? steps_up > 0 && steps_down == 0 : steps_down > 0 && steps_up == 0,
           $sformatf("%0d steps up, %0d down while locked", steps_up, steps_down));
+    // four windows, so a slip of more than 3 counts (about 92 ppm) reaches the detector
     range_violations = 0;
-    ranges_armed = 1'b1;
-    settled_loop(1, error_ppm, worst_ps);
+    ranges_armed = recalibrate;
+    settled_loop(recalibrate ? 1 : 4, error_ppm, worst_ps);
     ranges_armed = 1'b0;
-    check("frequency", error_ppm < 0.5 && error_ppm > -0.5 && lock, $sformatf("%.3f ppm at the second limit", error_ppm));
-    check("model_ranges", range_violations == 0, $sformatf("%0d range violations in lock", range_violations));
-    check_calibration(6, 32);
+    read_register(STATUS, status);
+    read_register(EVENTS, events);
+    if (recalibrate) begin
+      check("held_or_recalibrated", (!status[1] && events[7:0] == 0 && lock_rises == 1)
+            || (status[3:2] != 0 && events[7:0] != 0 && lock_rises == events[7:0] + 1),
+            $sformatf("loss of lock %0d, window flags %b, recalibrations %0d, lock rises %0d", status[1], status[3:2],
+                      events[7:0], lock_rises));
+      check("lock_at_end", lock && status[5:4] == 2'd0 && int'(status[12:8]) == STATE_CLOSED,
+            $sformatf("lock %0d, STATUS %h", lock, status));
+      check("frequency", error_ppm < 0.5 && error_ppm > -0.5, $sformatf("%.3f ppm at the second limit", error_ppm));
+      check("vtune_in_window", !win_lo && !win_hi, $sformatf("vtune %.3f V", loop.vtune));
+      check("model_ranges", range_violations == 0, $sformatf("%0d range violations in lock", range_violations));
+    end else begin
+      // without recalibration the loop may run out of tuning range; the flag and the detector must say so
+      check("window_flag", status[3:2] != 0 || (!win_lo && !win_hi),
+            $sformatf("window flags %b, vtune %.3f V", status[3:2], loop.vtune));
+      check("no_recalibration", events[7:0] == 0 && int'(status[12:8]) == STATE_CLOSED,
+            $sformatf("recalibrations %0d, state %0d", events[7:0], status[12:8]));
+      check("lock_agrees_with_loop", (error_ppm < 0.5 && error_ppm > -0.5 && lock && lock_rises == 1)
+            || ((error_ppm > 150 || error_ppm < -150) && !lock && status[1]),
+            $sformatf("%.3f ppm, lock %0d, loss of lock %0d, lock rises %0d", error_ppm, lock, status[1], lock_rises));
+    end
     $display("info %s: band %0d vbcode %0d wcode %0d vtune %.3f V at the end", case_name, band, vbcode, wcode, loop.vtune);
   endtask
 
@@ -503,8 +518,9 @@ module pll_bench;
         "bank_fast": run_failing(6, 31, 1, "no band brackets the target");
         "slip_cold": run_slip_cold(10e6);
         "slip_locked": run_slip_locked();
-        "heating": run_temperature(1'b1);
-        "cooling": run_temperature(1'b0);
+        "heating": run_temperature(1'b1, 32, 1'b1);
+        "cooling": run_temperature(1'b0, 32, 1'b1);
+        "heating_no_recalibration": run_temperature(1'b1, 31, 1'b0);
         "registers": run_registers();
         "reset_midway": run_reset_midway();
         default: $fatal(1, "unknown case %s", case_name);
