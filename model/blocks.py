@@ -1,0 +1,458 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from model.spice import ROOT, SimulationError, figures, run_deck, run_decks
+
+CODES = 64
+WCODES = 8
+HOLD_V = 0.65
+LOW_HZ = 10e3
+HIGH_HZ = 10e6
+VTUNE_HZ = 1e6
+WCODE_CHECK_CODES = (3, 24, 46, 63)
+COMPLIANCE_CODE, COMPLIANCE_WCODE = 46, 4
+LOAD_CODE = 46
+VTUNE_POINTS = tuple(round(0.50 + 0.05 * k, 2) for k in range(7))
+TANK_STEP_PS = 3
+TANK_START_NS, TANK_STOP_NS = 3.0, 5.0
+GMC_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+GMC_CHECK_CODES = (12, 44)
+GMC_WCODE_CHECK = ((24, 4), (24, 7), (46, 4))
+DIVIDER_HZ = (6.4e9, 5.12e9)
+DIVIDER_NSEL = 1
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+def control(name, level, impedance=1000):
+    """A CMOS control input of the vdd domain, driven through a source impedance."""
+    return f"vc_{name} c_{name} 0 {level}\nrc_{name} c_{name} {name} {impedance}"
+
+
+def alter_code(prefix, value, width, vdd):
+    return [f"alter vc_{prefix}{k} dc = {vdd if bit else 0}" for k, bit in enumerate(bits(value, width))]
+
+
+def references(vdd, code=0):
+    """Bias cell and regulator, as in the top level."""
+    lines = [control("en", vdd)]
+    lines += [control(f"vbcode{k}", vdd * bit) for k, bit in enumerate(bits(code, 6))]
+    lines += [
+        "xbias en vbcode5 vbcode4 vbcode3 vbcode2 vbcode1 vbcode0 vb vref ib4 ib3 ib2 ib1 ib0 vdd 0 bias",
+        "xldo en vref ib0 vdda vdd 0 ldo",
+    ]
+    return lines
+
+
+def diode_loads(lines):
+    """Diode-connected inputs of consumers that a deck leaves out."""
+    return [f"xload_{line} {line} {line} 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1" for line in lines]
+
+
+def nodeset(log_folder):
+    """Node voltages of a first operating point, so that every later op starts near its solution."""
+    path = Path(log_folder) / "nodes.txt"
+    if not path.exists():
+        raise SimulationError(f"{path}: no node voltages from the first operating point")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*(\S+)\s*=\s*(\S+)\s*$", line)
+        if match and "#" not in match.group(1) and not match.group(1).startswith(("i(", "@")):
+            lines.append(f".nodeset v({match.group(1)})={match.group(2)}")
+    if not lines:
+        raise SimulationError(f"{path}: no node voltages in it")
+    return "\n".join(lines)
+
+
+def control_head():
+    return [".control", "set num_threads=1", "set numdgt=8", "set wr_singlescale", "set wr_vecnames"]
+
+
+# pump and filter core
+
+def filter_circuit(env):
+    vdd = env.vdd
+    return [
+        "* pump and filter core against the bandwidth code, vtune held at the window middle",
+        env.includes(),
+        "",
+        f"vsup vdd 0 {vdd}",
+        *references(vdd),
+        *diode_loads(["ib1", "ib2", "ib3", "ib4"]),
+        "xgmcosc gmc_en vb wcode2 wcode1 wcode0 zclk vdda 0 gmcosc",
+        control("gmc_en", 0),
+        "",
+        "* pump inputs through the detector's source impedance",
+        *[control(name, level, 200) for name, level in (("up", 0), ("upb", vdd), ("dn", 0), ("dnb", vdd))],
+        *[control(f"wcode{k}", 0) for k in range(3)],
+        control("pump_en", vdd),
+        control("preset_en", 0),
+        control("sel1", 0),
+        control("sel0", 0),
+        "xdut vb wcode2 wcode1 wcode0 up upb dn dnb pump_en preset_en sel1 sel0 vtune vdda 0 cpfilter",
+        "",
+        "* vctl held, so vtune sits at the same level through R2",
+        f"vhold hold 0 {HOLD_V}",
+        "rhold hold hold_r 1m",
+        "lhold hold_r xdut.vctl 1n",
+        "",
+        "* ac probes and shorts",
+        "iinx 0 xdut.x dc 0 ac 0",
+        "iinc 0 xdut.vctl dc 0 ac 0",
+        "iint 0 vtune dc 0 ac 0",
+        "cshx xdut.x 0 1e-21",
+        "csht vtune 0 1e-21",
+    ]
+
+
+def filter_first_op(env):
+    return "\n".join(filter_circuit(env) + control_head() + ["op", "print all > nodes.txt", ".endc", ".end", ""])
+
+
+def measure_code(tag, vdd):
+    return [
+        "alter vc_up dc = 0", f"alter vc_upb dc = {vdd}", "alter vc_dn dc = 0", f"alter vc_dnb dc = {vdd}",
+        "op", "set ioff = \"$&i(vhold)\"", "set vbv = \"$&v(vb)\"",
+        f"alter vc_up dc = {vdd}", "alter vc_upb dc = 0",
+        "op", "let iup = i(vhold) - $ioff", "set iup = \"$&iup\"",
+        "alter vc_up dc = 0", f"alter vc_upb dc = {vdd}", f"alter vc_dn dc = {vdd}", "alter vc_dnb dc = 0",
+        "op", "let idn = $ioff - i(vhold)", "set idn = \"$&idn\"",
+        "alter vc_dn dc = 0", f"alter vc_dnb dc = {vdd}",
+        "alter @iinx[acmag] = 1",
+        f"ac lin 1 {LOW_HZ} {LOW_HZ}",
+        "let gmx = real(1/v(xdut.x))",
+        "let agm = -real(i(vhold)/v(xdut.x))",
+        "set gmx = \"$&gmx\"", "set agm = \"$&agm\"",
+        f"ac lin 1 {HIGH_HZ} {HIGH_HZ}",
+        f"let cx = imag(1/v(xdut.x))/(2*pi*{HIGH_HZ})",
+        f"let c1 = imag(i(vhold)/v(xdut.x))/(2*pi*{HIGH_HZ})",
+        "alter @iinx[acmag] = 0",
+        f"echo \"vb_{tag} = $vbv\"",
+        f"echo \"iup_{tag} = $iup\"",
+        f"echo \"idn_{tag} = $idn\"",
+        f"echo \"gm_{tag} = $gmx\"",
+        f"echo \"agm_{tag} = $agm\"",
+        f"echo \"cx_{tag} = $&cx\"",
+        f"echo \"c1_{tag} = $&c1\"",
+        "destroy all",
+    ]
+
+
+def filter_deck(env, codes, check_codes, loads, start_nodes):
+    vdd = env.vdd
+    lines = filter_circuit(env) + [start_nodes] + control_head()
+    for code in codes:
+        lines += alter_code("vbcode", code, 6, vdd)
+        lines += measure_code(f"{code}_0", vdd)
+    for code in check_codes:
+        lines += alter_code("vbcode", code, 6, vdd)
+        for wcode in range(1, WCODES):
+            lines += alter_code("wcode", wcode, 3, vdd)
+            lines += measure_code(f"{code}_{wcode}", vdd)
+        lines += alter_code("wcode", 0, 3, vdd)
+    if loads:
+        lines += filter_loads(vdd)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def filter_loads(vdd):
+    lines = alter_code("vbcode", LOAD_CODE, 6, vdd)
+    lines += [
+        "op",
+        "echo \"vdda = $&v(vdda)\"",
+        "alter @iint[acmag] = 1",
+        f"ac lin 1 {VTUNE_HZ} {VTUNE_HZ}",
+        "let r2 = 1/real(1/v(vtune))",
+        f"let cvt = imag(1/v(vtune))/(2*pi*{VTUNE_HZ})",
+        "echo \"r2 = $&r2\"",
+        "echo \"c_vtune = $&cvt\"",
+        "alter @iint[acmag] = 0",
+        "destroy all",
+        "alter lhold = 1e9",
+        "alter cshx = 1",
+        "alter csht = 1",
+        "alter @iinc[acmag] = 1",
+        f"ac lin 1 {HIGH_HZ} {HIGH_HZ}",
+        f"let cvc = imag(1/v(xdut.vctl))/(2*pi*{HIGH_HZ})",
+        "echo \"c_vctl_total = $&cvc\"",
+        "alter @iinc[acmag] = 0",
+        "alter lhold = 1n",
+        "alter cshx = 1e-21",
+        "alter csht = 1e-21",
+        "destroy all",
+    ]
+
+    # pump compliance with vctl swept
+    lines += alter_code("vbcode", COMPLIANCE_CODE, 6, vdd)
+    lines += alter_code("wcode", COMPLIANCE_WCODE, 3, vdd)
+    for state, levels in (("off", (0, vdd, 0, vdd)), ("up", (vdd, 0, 0, vdd)), ("dn", (0, vdd, vdd, 0))):
+        lines += [f"alter vc_{name} dc = {level}" for name, level in zip(("up", "upb", "dn", "dnb"), levels)]
+        lines += ["dc vhold 0 1.0 0.01", "let ihold = i(vhold)", f"wrdata compliance_{state}.txt ihold",
+                  "destroy all"]
+    lines += [f"alter vc_{name} dc = {level}" for name, level in zip(("up", "upb", "dn", "dnb"), (0, vdd, 0, vdd))]
+    lines += alter_code("wcode", 0, 3, vdd)
+
+    # presets with the hold lifted and the pump off
+    lines += ["alter rhold = 1e12", "alter vc_pump_en dc = 0", f"alter vc_preset_en dc = {vdd}"]
+    for index in range(3):
+        lines += alter_code("sel", index, 2, vdd)
+        lines += ["op", f"echo \"preset_{index} = $&v(vtune)\"", "destroy all"]
+    return lines
+
+
+def code_names(codes, check_codes):
+    tags = [f"{code}_0" for code in codes] + [f"{code}_{w}" for code in check_codes for w in range(1, WCODES)]
+    return [f"{kind}_{tag}" for tag in tags for kind in ("vb", "iup", "idn", "gm", "agm", "cx", "c1")]
+
+
+LOAD_NAMES = ["vdda", "r2", "c_vtune", "c_vtune", "c_vctl_total", "preset_0", "preset_1", "preset_2"]
+
+
+def measure_filter(env):
+    run_deck(env, "filter_op", filter_first_op(env))
+    start = nodeset(env.folder / "filter_op")
+    half = CODES // 2
+    split = [
+        ("filter_low", range(half), WCODE_CHECK_CODES[:2], False),
+        ("filter_high", range(half, CODES), WCODE_CHECK_CODES[2:], True),
+    ]
+    decks = {name: filter_deck(env, codes, checks, loads, start) for name, codes, checks, loads in split}
+    logs = run_decks(env, decks)
+    values = {}
+    for name, codes, checks, loads in split:
+        expected = code_names(codes, checks) + (sorted(set(LOAD_NAMES)) if loads else [])
+        values.update(figures(logs[name], expected, f"{name} log"))
+    folder = env.folder / "filter_high"
+    for state in ("off", "up", "dn"):
+        values[f"compliance_{state}"] = read_columns(folder / f"compliance_{state}.txt", 2)
+    return values
+
+
+def read_columns(path, count):
+    try:
+        rows = [line.split() for line in Path(path).read_text().splitlines()[1:] if line.strip()]
+        data = np.array(rows, dtype=float)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"{path}: cannot read ({error})") from None
+    if data.ndim != 2 or data.shape[1] != count or len(data) < 3 or not np.isfinite(data).all():
+        raise SimulationError(f"{path}: expected {count} finite columns and at least 3 rows")
+    return data
+
+
+# oscillator tuning
+
+def oscillator_circuit(env, cases):
+    vdd = env.vdd
+    lines = [
+        "* oscillator tuning with its coil, prescaler and div2 on the tank, fed from the bias cell and regulator",
+        env.includes(coil=True),
+        "",
+        f"vsup vdd 0 {vdd}",
+        *references(vdd),
+        *diode_loads(["ib4"]),
+        *[control(f"band{k}", 0) for k in range(6)],
+        "* vtune through the filter's output resistance",
+        f"vc_tune tune_src 0 {VTUNE_POINTS[0]}",
+        "rtune tune_src vtune 5k",
+        "xvco en vtune band5 band4 band3 band2 band1 band0 tankp tankn ib1 vdda 0 vco",
+        "xcoil tankp tankn 0 coil",
+        "xpre tankp tankn mc pre_out ib2 vdd 0 prescaler",
+        "rmc mc 0 10k",
+        "cpre pre_out 0 10f",
+        "xdiv tankp tankn div_p div_n ib3 vdd 0 div2",
+        "cdivp div_p 0 20f",
+        "cdivn div_n 0 20f",
+        "* unbalance the tank so that it starts at once",
+        ".ic v(tankp)=0.6 v(tankn)=0.4",
+    ]
+    lines += control_head() + ["option method=trap"]
+    for band, tune in cases:
+        lines += alter_code("band", band, 6, vdd)
+        lines += [
+            f"alter vc_tune dc = {tune}",
+            f"tran {TANK_STEP_PS}p {TANK_STOP_NS}n {TANK_START_NS}n {TANK_STEP_PS}p",
+            "let tank = v(tankp) - v(tankn)",
+            f"wrdata {tank_file(band, tune)} tank",
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def tank_file(band, tune):
+    return f"tank_b{band:02d}_v{round(tune * 1000):04d}.txt"
+
+
+def tank_frequency(path):
+    data = read_columns(path, 2)
+    t, v = data[:, 0], data[:, 1]
+    if np.ptp(v) / 2 < 0.1:
+        raise SimulationError(f"{path}: {np.ptp(v) / 2:.3f} V peak, the oscillator is not running")
+    below = v < 0
+    index = np.flatnonzero(below[:-1] & ~below[1:])
+    if index.size < 4:
+        raise SimulationError(f"{path}: {index.size} rising zero crossings, need at least 4")
+    crossing = t[index] - v[index] * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+    crossing = crossing[1:]
+    return float((crossing.size - 1) / (crossing[-1] - crossing[0]))
+
+
+def measure_tuning(env, bands, stem):
+    """Frequency at every vtune point of each band, split over two decks."""
+    cases = [(band, tune) for band in bands for tune in VTUNE_POINTS]
+    halves = {f"{stem}_a": cases[: (len(cases) + 1) // 2], f"{stem}_b": cases[(len(cases) + 1) // 2:]}
+    halves = {name: part for name, part in halves.items() if part}
+    run_decks(env, {name: oscillator_circuit(env, part) for name, part in halves.items()})
+    result = {}
+    for name, part in halves.items():
+        for band, tune in part:
+            result[band, tune] = tank_frequency(env.folder / name / tank_file(band, tune))
+    return result
+
+
+# varactor load on vtune
+
+def varactor_deck(env):
+    vdd = env.vdd
+    lines = [
+        "* varactor load on vtune with the tank at rest",
+        env.includes(coil=True),
+        "",
+        f"vsup vdd 0 {vdd}",
+        *references(vdd),
+        *diode_loads(["ib2", "ib3", "ib4"]),
+        *[control(f"band{k}", vdd * bit) for k, bit in enumerate(bits(32, 6))],
+        f"vtn tune_src 0 {HOLD_V}",
+        "ltn tune_src vtune 1e9",
+        "iin 0 vtune dc 0 ac 1",
+        "xvco en vtune band5 band4 band3 band2 band1 band0 tankp tankn ib1 vdda 0 vco",
+        "xcoil tankp tankn 0 coil",
+    ]
+    lines += control_head() + [
+        f"ac lin 1 {VTUNE_HZ} {VTUNE_HZ}",
+        f"let cvar = imag(1/v(vtune))/(2*pi*{VTUNE_HZ})",
+        "echo \"c_varactor = $&cvar\"",
+        ".endc", ".end", "",
+    ]
+    return "\n".join(lines)
+
+
+# replica oscillator
+
+def gmcosc_deck(env, cases):
+    vdd = env.vdd
+    lines = [
+        "* gm-C replica oscillator against the bandwidth and width codes",
+        env.includes(),
+        "",
+        f"vsup vdd 0 {vdd}",
+        *references(vdd),
+        *diode_loads(["ib1", "ib2", "ib3", "ib4"]),
+        *[control(f"wcode{k}", 0) for k in range(3)],
+        control("gmc_en", vdd),
+        "xgmcosc gmc_en vb wcode2 wcode1 wcode0 zclk vdda 0 gmcosc",
+        "* counter input",
+        "xlp zb zclk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
+        "xln zb zclk 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
+        "* parked filter on vb",
+        "xcpf vb wcode2 wcode1 wcode0 0 vdd 0 vdd 0 0 0 0 vtune vdda 0 cpfilter",
+        f"vhold hold 0 {HOLD_V}",
+        "rhold hold xcpf.vctl 1k",
+    ]
+    lines += control_head() + ["option method=trap"]
+    for code, wcode, periods_s in cases:
+        lines += alter_code("vbcode", code, 6, vdd) + alter_code("wcode", wcode, 3, vdd)
+        lines += [
+            f"tran 50p {periods_s:.4e} 0 200p",
+            "meas tran t_a when v(zclk)=0.5 rise=2",
+            "meas tran t_b when v(zclk)=0.5 rise=6",
+            "let fz = 4/(t_b - t_a)",
+            f"echo \"zclk_{code}_{wcode} = $&fz\"",
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def measure_gmcosc(env, expected_hz):
+    """zclk frequency at the listed codes; expected_hz sizes each run to about eight periods."""
+    cases = [(code, 0) for code in GMC_CODES + GMC_CHECK_CODES] + list(GMC_WCODE_CHECK)
+    timed = [(code, wcode, 8.0 / expected_hz(code, wcode)) for code, wcode in cases]
+    halves = {"gmcosc_a": timed[0::2], "gmcosc_b": timed[1::2]}
+    logs = run_decks(env, {name: gmcosc_deck(env, part) for name, part in halves.items()})
+    result = {}
+    for name, part in halves.items():
+        names = [f"zclk_{code}_{wcode}" for code, wcode, _ in part]
+        found = figures(logs[name], names, f"{name} log")
+        for code, wcode, _ in part:
+            result[code, wcode] = found[f"zclk_{code}_{wcode}"]
+    return result
+
+
+# feedback divider delay
+
+def divider_deck(env, frequency):
+    vdd = env.vdd
+    period = 1 / frequency
+    release = 40.5 * period
+    stop = release + 110 * period
+    lines = [
+        "* feedback divider delay from a tank-like clock",
+        env.includes(),
+        "",
+        f"vsup vdd 0 {vdd}",
+        *references(vdd),
+        *diode_loads(["ib1", "ib3", "ib4"]),
+        "* differential clock with the tank's swing through a source impedance",
+        f"vinp inp_src 0 sin(0.5 0.45 {frequency} 0 0 0)",
+        f"vinn inn_src 0 sin(0.5 0.45 {frequency} 0 0 180)",
+        "rinp inp_src inp 50",
+        "rinn inn_src inn 50",
+        "xpre inp inn mc pre_out ib2 vdd 0 prescaler",
+        control("nsel", vdd * DIVIDER_NSEL),
+        f"vc_rstb c_rstb 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {vdd})",
+        "rc_rstb c_rstb rstb 1k",
+        "xcnt pre_out nsel mc fb rstb vdd 0 counters",
+        "* detector and divide-by-four on fb",
+        "xpfd ref fb up upb dn dnb vdd 0 pfd",
+        "vref ref 0 0",
+        "xfb4 fb fbq vdd 0 fbdiv4",
+    ]
+    lines += control_head() + [
+        "option method=trap",
+        f"tran 2p {stop:.6e} 0 2p",
+        f"meas tran t_fb when v(fb)={vdd / 2} rise=1 from={release:.6e}",
+        "echo \"t_fb = $&t_fb\"",
+        ".endc", ".end", "",
+    ]
+    return "\n".join(lines)
+
+
+def measure_divider(env):
+    decks = {f"divider_{index}": divider_deck(env, frequency) for index, frequency in enumerate(DIVIDER_HZ)}
+    logs = run_decks(env, decks)
+    times = [figures(logs[f"divider_{index}"], ["t_fb"], "divider log")["t_fb"] for index in range(len(DIVIDER_HZ))]
+    return divider_delay(times, DIVIDER_HZ)
+
+
+def divider_delay(fb_times, frequencies):
+    """Delay from the counted tank edge to fb, from first fb edges at two clock frequencies.
+
+    Edges of the clock fall at k/f, so t_fb = M/f + d at both; M is the same whole count of edges.
+    """
+    (t1, t2), (f1, f2) = fb_times, frequencies
+    period1, period2 = 1 / f1, 1 / f2
+    count = (t1 - t2) / (period1 - period2)
+    whole = round(count)
+    if abs(count - whole) > 0.4:
+        raise SimulationError(f"divider edge counts disagree ({count:.2f} edges): the delay is not constant")
+    delay1, delay2 = t1 - whole * period1, t2 - whole * period2
+    if not 0 < delay1 < 2e-9:
+        raise SimulationError(f"divider delay {delay1 * 1e12:.0f} ps is out of range")
+    return delay1, whole

@@ -1,0 +1,108 @@
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PARALLEL_RUNS = 2
+FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+FAILURE_SIGNS = ("timestep too small", "simulation(s) aborted", "simulation interrupted", "no such vector",
+                 "doanalyses:", "gmin stepping failed", "source stepping failed")
+
+
+class SimulationError(Exception):
+    pass
+
+
+class Environment:
+    """The corner's model header, netlists and run folder, as signoff hands them to a command bench."""
+
+    def __init__(self, header, netlists, folder, corner, vdd, temp):
+        self.header = Path(header).resolve()
+        self.netlists = [Path(path).resolve() for path in netlists]
+        self.folder = Path(folder).resolve()
+        self.corner = corner
+        self.vdd = float(vdd)
+        self.temp = float(temp)
+
+    @classmethod
+    def from_os(cls):
+        names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise SimulationError("environment lacks " + ", ".join(missing))
+        temp = os.environ.get("SIGNOFF_TEMP") or header_temperature(os.environ["SIGNOFF_HEADER"])
+        return cls(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"].split(), os.environ["SIGNOFF_DIR"],
+                   os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_VDD"], temp)
+
+    def includes(self, coil=False):
+        lines = [f".include {self.header}"] + [f".include {path}" for path in self.netlists]
+        if coil:
+            lines.append(f".include {ROOT / 'spice' / 'coil.spice'}")
+        return "\n".join(lines)
+
+
+def header_temperature(header):
+    match = re.search(r"^\s*\.temp\s+(\S+)", Path(header).read_text(), re.M | re.I)
+    if not match:
+        raise SimulationError(f"{header} sets no temperature and SIGNOFF_TEMP is empty")
+    return match.group(1)
+
+
+def run_deck(env, name, text):
+    """Run one deck in its own subfolder and return its log; any sign of a failed run raises."""
+    folder = env.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    (folder / "deck.sp").write_text(text)
+    log = folder / "run.log"
+    with open(log, "w") as handle:
+        try:
+            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=handle,
+                                    stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
+        except FileNotFoundError:
+            raise SimulationError("ngspice is not on PATH") from None
+    body = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited with {result.returncode} on {name}, see {log}")
+    lowered = body.lower()
+    for sign in FAILURE_SIGNS:
+        if sign in lowered:
+            raise SimulationError(f"ngspice reported '{sign}' on {name}, see {log}")
+    if re.search(r"^\s*error", body, re.I | re.M):
+        raise SimulationError(f"ngspice reported an error on {name}, see {log}")
+    return body
+
+
+def run_decks(env, decks):
+    """Run named decks, at most two at once, and return their logs by name."""
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        futures = {name: pool.submit(run_deck, env, name, text) for name, text in decks.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def figures(log, expected, source="ngspice log"):
+    """Figures printed as "name = number" by the deck; every expected name must be there exactly once."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            name = match.group(1)
+            if name in found:
+                raise SimulationError(f"{source}: {name} printed twice")
+            found[name] = float(match.group(2))
+    missing = [name for name in expected if name not in found]
+    if missing:
+        shown = ", ".join(missing[:5]) + (" ..." if len(missing) > 5 else "")
+        raise SimulationError(f"{source}: no figure for {shown}")
+    return found
+
+
+def analysis_seconds(log):
+    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
+    if not found:
+        raise SimulationError("ngspice printed no analysis time")
+    return sum(float(value) for value in found)
