@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tb"))
 
 from calibrate import HarnessError, SOURCES, build  # noqa: E402
+from lint import synthesis_latches, verilator_lint  # noqa: E402
 
 CASES_DIR = ROOT / "tests" / "cases"
 RTL = [name for name in SOURCES if name.startswith("rtl/")]
@@ -149,6 +150,15 @@ def main():
         raise BenchError(f"{TABLE} is missing")
 
     unknown, reset_code = reset_test(work / "icarus")
+    lint_folder = work / "lint"
+    lint_folder.mkdir(parents=True, exist_ok=True)
+    lint_results = []
+    for name, problems in (("lint.verilator", verilator_lint(lint_folder)),
+                           ("lint.synthesis_latches", synthesis_latches(lint_folder))):
+        for problem in problems:
+            print(f"{name}: {problem}")
+        print(f"check {name}: {'FAIL' if problems else 'pass'} ({len(problems)} problems)")
+        lint_results.append((1, 1 if problems else 0, [name] if problems else []))
     try:
         binary = build(work / "verilator", TABLE.parent)
     except HarnessError as error:
@@ -158,6 +168,7 @@ def main():
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         results = list(pool.map(lambda case: run_case(binary, runs, case), CASES))
     results += [run_refusal(binary, runs, case) for case in REFUSED]
+    results += lint_results
 
     checks = sum(result[0] for result in results)
     failures = sum(result[1] for result in results)
