@@ -13,8 +13,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = 64
-STEP = 8 ** (1 / 63)
-NOMINAL_CODE = 42
+
+# Icp R_eff at wcode 4 runs in equal ratios between the end points of the typical gain table
+GAIN_FIRST, GAIN_LAST = 3.79, 12.84
+STEP = (GAIN_LAST / GAIN_FIRST) ** (1 / 63)
+NOMINAL_CODE = round(math.log(6.0 / GAIN_FIRST) / math.log(STEP))
 TUNE_POINTS = [0.50 + 0.05 * index for index in range(7)]
 
 
@@ -39,7 +42,7 @@ def base(beta=1.0, cfixed_shift=0.0, kvco_scale=1.0, temp=27.0, bank_shift=0.0):
     cunit = (bottom - top) / 63
     cfixed = top - middle + cfixed_shift + bank_shift
 
-    # Icp R_eff at wcode 4 climbs 1.5 V to 12 V in equal ratios; Icp goes as the square of V_B - V_T
+    # Icp goes as the square of V_B - V_T, and Icp R_eff as V_B - V_T
     share = (c1 + c2) / (c1 * (1 + a_ratio))
     nominal_icp = 600e-6 * 3 / 7
     values = {
@@ -52,10 +55,9 @@ def base(beta=1.0, cfixed_shift=0.0, kvco_scale=1.0, temp=27.0, bank_shift=0.0):
     for index, capacitance in enumerate(cvar):
         values[f"osc_cvar_f_{index}"] = capacitance
     for code in range(CODES):
-        icp = beta * nominal_icp * STEP ** (2 * (code - NOMINAL_CODE))
-        values[f"icp_a_{code}"] = icp
+        values[f"icp_a_{code}"] = beta * nominal_icp * (GAIN_FIRST * STEP**code / 6.0) ** 2
     for code in range(CODES):
-        gain = 1.5 * STEP**code
+        gain = GAIN_FIRST * STEP**code
         values[f"gm_s_{code}"] = values[f"icp_a_{code}"] * share / gain
     for code in range(CODES):
         # 1000 counts in 16384 cycles of clk100 at the nominal code and wcode 4, typical
