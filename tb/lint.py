@@ -32,6 +32,10 @@ def synthesis_latches(folder):
     text = log.read_text() if log.is_file() else ""
     if result.returncode != 0 or "Printing statistics" not in text:
         return [f"yosys exited with {result.returncode}, see {log}"]
+    return latch_problems(text)
+
+
+def latch_problems(text):
     problems = [f"latch cell ${match}" for match in LATCH_CELLS.findall(text)]
     problems += [line.strip() for line in text.splitlines() if "logic loop" in line]
     return problems

@@ -1,12 +1,6 @@
 #!/usr/bin/env python3
-"""Write the parameter files of the logic bench's real-number loop models.
-
-usage: python3 tb/write_params.py [OUTPUT_FOLDER]   (default tests/cases)
-
-The values are round design-plan figures, not fitted to transistor benches. They give the
-bench a typical part, parts at both temperature limits, and parts that calibration must
-reject.
-"""
+# usage: python3 tb/write_params.py [OUTPUT_FOLDER]   (default tests/cases)
+# The values are round figures of the plan, not fitted to transistor benches.
 import math
 import sys
 from pathlib import Path
@@ -18,7 +12,6 @@ CODES = 64
 GAIN_FIRST, GAIN_LAST = 3.79, 12.84
 STEP = (GAIN_LAST / GAIN_FIRST) ** (1 / 63)
 NOMINAL_CODE = round(math.log(6.0 / GAIN_FIRST) / math.log(STEP))
-TUNE_POINTS = [0.50 + 0.05 * index for index in range(7)]
 
 
 def tank_capacitance(frequency, inductance):

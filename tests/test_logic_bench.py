@@ -90,3 +90,11 @@ def test_bench_needs_its_folder(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(logic.BenchError):
         logic.main()
+
+
+def test_latch_cells_and_loops_found():
+    lint = load("lint_checks", ROOT / "tb" / "lint.py")
+    problems = lint.latch_problems(text("logic_synth_latch.log"))
+    assert problems[0] == "latch cell $_DLATCH_P_"
+    assert len(problems) == 2
+    assert lint.latch_problems(text("logic_synth_clean.log")) == []
