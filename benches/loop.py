@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
-from measure import edges, loop, power, report, waves  # noqa: E402
+from measure import edges, loop, power, report, ripple, waves  # noqa: E402
 
 REF_PERIOD = 5e-9
 TARGET_GHZ = 6.4
@@ -273,14 +273,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(ref) v(xpll.fb) v(xpll.vtune) v(vdd) i(vsupply)
+save v(ref) v(xpll.fb) v(xpll.vtune) v(xpll.vdda) v(vdd) i(vsupply)
 tran 3p {stop:.4e} 0 3p
 let refv = v(ref)
 let fbv = v(xpll.fb)
 let vtune = v(xpll.vtune)
 let supply = v(vdd)
 let drawn = -i(vsupply)
-wrdata lock.txt refv fbv vtune supply drawn
+let vdda = v(xpll.vdda)
+wrdata lock.txt refv fbv vtune supply drawn vdda
 rusage time
 .endc
 .end
@@ -290,7 +291,7 @@ rusage time
 
 
 def evaluate(run, vdd, step_at, stop):
-    data = waves.read_wrdata(run / "lock.txt", ["refv", "fbv", "vtune", "supply", "drawn"])
+    data = waves.read_wrdata(run / "lock.txt", ["refv", "fbv", "vtune", "supply", "drawn", "vdda"])
     t = data["time"]
     ref = edges.crossings(t, data["refv"], vdd / 2)
     fb = edges.crossings(t, data["fbv"], vdd / 2)
@@ -302,9 +303,11 @@ def evaluate(run, vdd, step_at, stop):
     t_end = ref_after[-1]
     t_begin = t_end - FINAL_CYCLES * REF_PERIOD
     supply_power = power.average_power(t, data["supply"], data["drawn"], t_begin, t_end)
+    vdda_ripple = ripple.peak_to_peak(t, data["vdda"], t_begin, t_end)
+    mean_error = float(np.mean(errors[-FINAL_CYCLES:]))
     before_step = errors[times < step_at]
     np.savetxt(run / "phase_error.txt", np.column_stack([times, errors]), header="time error_s")
-    return start_error, final_error, frequency_error, supply_power, before_step
+    return start_error, final_error, frequency_error, supply_power, before_step, vdda_ripple, mean_error
 
 
 def main():
@@ -331,7 +334,7 @@ def main():
     print(f"preset band {band} at {frequency:.4f} GHz")
     fb_edges = fb_phase(run, vdd, band)
     seconds, step_at, stop = closed_loop(run, vdd, band, fb_edges)
-    start, final, ppm, supply_power, before_step = evaluate(run, vdd, step_at, stop)
+    start, final, ppm, supply_power, before_step, vdda_ripple, mean_error = evaluate(run, vdd, step_at, stop)
 
     # stand-ins never report under the rows' names
     prefix = "behavioural_" if behavioural else ""
@@ -342,6 +345,8 @@ def main():
     report.figure(prefix + "freq_error_ppm", abs(ppm))
     report.figure(prefix + "power_mw", supply_power * 1e3)
     report.figure(prefix + "before_step_error_ps", loop.worst_abs(before_step, FINAL_CYCLES) * 1e12)
+    report.figure(prefix + "vdda_ripple_mv", vdda_ripple * 1e3)
+    report.figure(prefix + "mean_error_ps", mean_error * 1e12)
     report.figure(prefix + "cpu_minutes", seconds / 60)
 
 

@@ -419,86 +419,66 @@ C {lab_pin.sym} 1220 4090 0 0 {name=l297 lab=pen}
 C {lab_pin.sym} 1220 4150 0 0 {name=l298 lab=vss}
 C {lab_pin.sym} 1180 4120 0 0 {name=l299 lab=pdis}
 C {lab_pin.sym} 1220 4120 0 0 {name=l300 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4400 0 0 {name=MPG2a l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 4370 0 0 {name=l301 lab=vdda}
-C {lab_pin.sym} 20 4430 0 0 {name=l302 lab=hupc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4400 0 0 {name=MPG2a l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4370 0 0 {name=l301 lab=vdrv}
+C {lab_pin.sym} 20 4430 0 0 {name=l302 lab=hupd}
 C {lab_pin.sym} -20 4400 0 0 {name=l303 lab=up}
-C {lab_pin.sym} 20 4400 0 0 {name=l304 lab=vdda}
-T {steering drivers, every on edge starts on a falling gate output so 100 ps pulses pass} 40 4350 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 4400 0 0 {name=MPG2b l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4400 0 0 {name=l304 lab=vdrv}
+T {steering drivers, two stages a switch; the 24 um NOR pull-ups line the up steering instants up with the dn ones, so no net charge flows at zero offset} 40 4350 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 4400 0 0 {name=MPG2b l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 170 4370 0 0 {name=l305 lab=vdrv}
-C {lab_pin.sym} 170 4430 0 0 {name=l306 lab=hupc}
+C {lab_pin.sym} 170 4430 0 0 {name=l306 lab=hupd}
 C {lab_pin.sym} 130 4400 0 0 {name=l307 lab=pen}
 C {lab_pin.sym} 170 4400 0 0 {name=l308 lab=vdrv}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4520 0 0 {name=MNG2a l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 4490 0 0 {name=l309 lab=hupc}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4520 0 0 {name=MNG2a l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4490 0 0 {name=l309 lab=hupd}
 C {lab_pin.sym} 20 4550 0 0 {name=l310 lab=g2s}
 C {lab_pin.sym} -20 4520 0 0 {name=l311 lab=up}
 C {lab_pin.sym} 20 4520 0 0 {name=l312 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 4520 0 0 {name=MNG2b l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 4520 0 0 {name=MNG2b l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 170 4490 0 0 {name=l313 lab=g2s}
 C {lab_pin.sym} 170 4550 0 0 {name=l314 lab=vss}
 C {lab_pin.sym} 130 4520 0 0 {name=l315 lab=pen}
 C {lab_pin.sym} 170 4520 0 0 {name=l316 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 4400 0 0 {name=MPI7 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 4370 0 0 {name=l317 lab=vdrv}
-C {lab_pin.sym} 420 4430 0 0 {name=l318 lab=kupc}
-C {lab_pin.sym} 380 4400 0 0 {name=l319 lab=hupc}
-C {lab_pin.sym} 420 4400 0 0 {name=l320 lab=vdrv}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 4520 0 0 {name=MNI7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 4490 0 0 {name=l321 lab=kupc}
-C {lab_pin.sym} 420 4550 0 0 {name=l322 lab=vss}
-C {lab_pin.sym} 380 4520 0 0 {name=l323 lab=hupc}
-C {lab_pin.sym} 420 4520 0 0 {name=l324 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 4400 0 0 {name=MPI8 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 4370 0 0 {name=l325 lab=vdrv}
 C {lab_pin.sym} 820 4430 0 0 {name=l326 lab=gupc}
-C {lab_pin.sym} 780 4400 0 0 {name=l327 lab=kupc}
+C {lab_pin.sym} 780 4400 0 0 {name=l327 lab=hupc}
 C {lab_pin.sym} 820 4400 0 0 {name=l328 lab=vdrv}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 4520 0 0 {name=MNI8 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 4490 0 0 {name=l329 lab=gupc}
 C {lab_pin.sym} 820 4550 0 0 {name=l330 lab=vss}
-C {lab_pin.sym} 780 4520 0 0 {name=l331 lab=kupc}
+C {lab_pin.sym} 780 4520 0 0 {name=l331 lab=hupc}
 C {lab_pin.sym} 820 4520 0 0 {name=l332 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 4400 0 0 {name=MPG3a l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 4400 0 0 {name=MPG3a l=0.13u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 4370 0 0 {name=l333 lab=vdrv}
 C {lab_pin.sym} 1220 4430 0 0 {name=l334 lab=g3s}
 C {lab_pin.sym} 1180 4400 0 0 {name=l335 lab=upb}
 C {lab_pin.sym} 1220 4400 0 0 {name=l336 lab=vdrv}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1350 4400 0 0 {name=MPG3b l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 4400 0 0 {name=MPG3b l=0.13u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1370 4370 0 0 {name=l337 lab=g3s}
-C {lab_pin.sym} 1370 4430 0 0 {name=l338 lab=hupd}
+C {lab_pin.sym} 1370 4430 0 0 {name=l338 lab=hupc}
 C {lab_pin.sym} 1330 4400 0 0 {name=l339 lab=pdis}
 C {lab_pin.sym} 1370 4400 0 0 {name=l340 lab=vdrv}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4520 0 0 {name=MNG3a l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 4490 0 0 {name=l341 lab=hupd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4520 0 0 {name=MNG3a l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 4490 0 0 {name=l341 lab=hupc}
 C {lab_pin.sym} 1220 4550 0 0 {name=l342 lab=vss}
 C {lab_pin.sym} 1180 4520 0 0 {name=l343 lab=upb}
 C {lab_pin.sym} 1220 4520 0 0 {name=l344 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 4520 0 0 {name=MNG3b l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1370 4490 0 0 {name=l345 lab=hupd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 4520 0 0 {name=MNG3b l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1370 4490 0 0 {name=l345 lab=hupc}
 C {lab_pin.sym} 1370 4550 0 0 {name=l346 lab=vss}
 C {lab_pin.sym} 1330 4520 0 0 {name=l347 lab=pdis}
 C {lab_pin.sym} 1370 4520 0 0 {name=l348 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 4400 0 0 {name=MPI9 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 4370 0 0 {name=l349 lab=vdrv}
-C {lab_pin.sym} 1620 4430 0 0 {name=l350 lab=kupd}
-C {lab_pin.sym} 1580 4400 0 0 {name=l351 lab=hupd}
-C {lab_pin.sym} 1620 4400 0 0 {name=l352 lab=vdrv}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 4520 0 0 {name=MNI9 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 4490 0 0 {name=l353 lab=kupd}
-C {lab_pin.sym} 1620 4550 0 0 {name=l354 lab=vss}
-C {lab_pin.sym} 1580 4520 0 0 {name=l355 lab=hupd}
-C {lab_pin.sym} 1620 4520 0 0 {name=l356 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 4400 0 0 {name=MPI10 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 4370 0 0 {name=l357 lab=vdrv}
 C {lab_pin.sym} 2020 4430 0 0 {name=l358 lab=gupd}
-C {lab_pin.sym} 1980 4400 0 0 {name=l359 lab=kupd}
+C {lab_pin.sym} 1980 4400 0 0 {name=l359 lab=hupd}
 C {lab_pin.sym} 2020 4400 0 0 {name=l360 lab=vdrv}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 4520 0 0 {name=MNI10 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 4490 0 0 {name=l361 lab=gupd}
 C {lab_pin.sym} 2020 4550 0 0 {name=l362 lab=vss}
-C {lab_pin.sym} 1980 4520 0 0 {name=l363 lab=kupd}
+C {lab_pin.sym} 1980 4520 0 0 {name=l363 lab=hupd}
 C {lab_pin.sym} 2020 4520 0 0 {name=l364 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 4800 0 0 {name=MPG4a l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4770 0 0 {name=l365 lab=vdrv}
@@ -530,12 +510,12 @@ C {lab_pin.sym} 420 4890 0 0 {name=l385 lab=gdnc}
 C {lab_pin.sym} 420 4950 0 0 {name=l386 lab=vss}
 C {lab_pin.sym} 380 4920 0 0 {name=l387 lab=hdnc}
 C {lab_pin.sym} 420 4920 0 0 {name=l388 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 4800 0 0 {name=MPG5a l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 4800 0 0 {name=MPG5a l=0.13u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 4770 0 0 {name=l389 lab=vdrv}
 C {lab_pin.sym} 820 4830 0 0 {name=l390 lab=g5s}
 C {lab_pin.sym} 780 4800 0 0 {name=l391 lab=dnb}
 C {lab_pin.sym} 820 4800 0 0 {name=l392 lab=vdrv}
-C {sg13g2_pr/sg13_lv_pmos.sym} 950 4800 0 0 {name=MPG5b l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 950 4800 0 0 {name=MPG5b l=0.13u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 970 4770 0 0 {name=l393 lab=g5s}
 C {lab_pin.sym} 970 4830 0 0 {name=l394 lab=hdnd}
 C {lab_pin.sym} 930 4800 0 0 {name=l395 lab=pdis}

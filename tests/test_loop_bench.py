@@ -51,10 +51,13 @@ def lock_file(folder, errors, final_ma=14.0, stop=STOP):
     t = np.union1d(np.round(ref_t, 14), np.round(fb_t, 14))
     final_start = ref[-1] - bench.FINAL_CYCLES * PERIOD
     drawn = np.where(t >= final_start - 2e-9, final_ma * 1e-3, 10e-3)
+    # vdda: 40 mV dip long before the final window, 3 mV of ripple inside it
+    vdda = np.where(t < final_start - 50e-9, 1.0, 1.0 + 1.5e-3 * np.sign(np.sin(2 * np.pi * t / PERIOD)))
+    vdda[(t > 100e-9) & (t < 110e-9)] = 0.96
     columns = [t, np.interp(t, ref_t, ref_v), np.interp(t, fb_t, fb_v), np.full(t.size, 0.65),
-               np.full(t.size, VDD), drawn]
+               np.full(t.size, VDD), drawn, vdda]
     with open(folder / "lock.txt", "w") as handle:
-        handle.write(" time refv fbv vtune supply drawn\n")
+        handle.write(" time refv fbv vtune supply drawn vdda\n")
         for row in zip(*columns):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
     return ref[after]
@@ -69,8 +72,11 @@ def decaying_errors(count, last_offset, drift):
 def test_figures_of_a_known_lock(tmp_path):
     errors = decaying_errors(COUNT, 7e-12, 0.25e-12)
     refs = lock_file(tmp_path, errors)
-    start, final, ppm, power, _ = bench.evaluate(tmp_path, VDD, 450e-9, 760e-9)
+    start, final, ppm, power, _, vdda_ripple, mean_error = bench.evaluate(tmp_path, VDD, 450e-9, 760e-9)
     used = errors[: refs.size]
+    assert vdda_ripple == pytest.approx(3e-3, rel=1e-6)
+    assert mean_error == pytest.approx(np.mean(used[-20:]), rel=1e-9)
+    assert mean_error > 0
     assert start == pytest.approx(1.2e-9, rel=1e-6)
     assert final == pytest.approx(np.max(np.abs(used[-20:])), rel=1e-6)
     assert final > 7e-12
@@ -83,9 +89,10 @@ def test_figures_of_a_known_lock(tmp_path):
 def test_early_feedback_gives_the_same_size_and_opposite_sign(tmp_path):
     errors = -decaying_errors(COUNT, 7e-12, 0.25e-12)
     lock_file(tmp_path, errors)
-    start, final, ppm, _, _ = bench.evaluate(tmp_path, VDD, 450e-9, 760e-9)
+    start, final, ppm, _, _, _, mean_error = bench.evaluate(tmp_path, VDD, 450e-9, 760e-9)
     assert start == pytest.approx(1.2e-9, rel=1e-6)
     assert final > 7e-12
+    assert mean_error < -7e-12
     assert ppm == pytest.approx(-50.0, rel=1e-3)
 
 
@@ -96,7 +103,7 @@ def test_worst_error_anywhere_in_the_window(tmp_path):
         count = refs.size
         errors[count - 20 if spike_first else count - 1] = -30e-12
         lock_file(tmp_path, errors)
-        _, final, _, _, _ = bench.evaluate(tmp_path, VDD, 450e-9, 760e-9)
+        _, final, _, _, _, _, _ = bench.evaluate(tmp_path, VDD, 450e-9, 760e-9)
         assert final == pytest.approx(30e-12, rel=1e-6)
 
 

@@ -1,0 +1,58 @@
+import numpy as np
+
+from measure import MeasureError
+from measure.edges import waveform
+
+
+def mean_current(t, i, t0, t1):
+    """Charge delivered over [t0, t1] divided by its length, by the trapezoid rule."""
+    t, i = waveform(t, i, "current")
+    if not t0 < t1:
+        raise MeasureError(f"charge window [{t0:g}, {t1:g}] s is empty")
+    if t0 < t[0] or t1 > t[-1]:
+        raise MeasureError(f"charge window [{t0:g}, {t1:g}] s is not inside the waveform [{t[0]:g}, {t[-1]:g}] s")
+    inside = (t > t0) & (t < t1)
+    times = np.concatenate(([t0], t[inside], [t1]))
+    samples = np.concatenate(([np.interp(t0, t, i)], i[inside], [np.interp(t1, t, i)]))
+    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(times)) / (t1 - t0))
+
+
+def zero_offset(offsets, currents):
+    """Input offset at which the pump's mean output current crosses zero.
+
+    offsets are feedback-minus-reference delays and currents the mean current
+    into the filter at each, which must be monotonic in the offset. The
+    crossing is interpolated between the two points that bracket it, or
+    extrapolated from the two nearest when none do.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if offsets.shape != currents.shape or offsets.ndim != 1 or offsets.size < 2:
+        raise MeasureError("need at least two offsets with one current each")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(currents))):
+        raise MeasureError("offsets and currents must be finite")
+    order = np.argsort(offsets)
+    offsets, currents = offsets[order], currents[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasureError("offsets must differ")
+    slopes = np.diff(currents) / np.diff(offsets)
+    if np.any(slopes == 0) or (np.any(slopes > 0) and np.any(slopes < 0)):
+        raise MeasureError("pump current is not monotonic in the input offset")
+    for k in range(offsets.size - 1):
+        if currents[k] == 0:
+            return float(offsets[k])
+        if currents[k] * currents[k + 1] < 0:
+            return float(offsets[k] - currents[k] / slopes[k])
+    if currents[-1] == 0:
+        return float(offsets[-1])
+    nearest = int(np.argmin(np.abs(currents)))
+    k = min(nearest, offsets.size - 2)
+    return float(offsets[k] - currents[k] / slopes[k])
+
+
+def worst_abs(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float).ravel()
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("need finite values to pick the worst")
+    return float(values[np.argmax(np.abs(values))])

@@ -1,0 +1,97 @@
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure.pump import mean_current, worst_abs, zero_offset
+from measure.ripple import peak_to_peak
+
+
+def pulses(period=5e-9, width=200e-12, amplitude=1e-3, cycles=4):
+    """Rectangular current pulses, one a period, with 1 ps edges."""
+    t, i = [0.0], [0.0]
+    for k in range(cycles):
+        start = k * period + 1e-9
+        t += [start, start + 1e-12, start + width, start + width + 1e-12]
+        i += [0.0, amplitude, amplitude, 0.0]
+    t.append(cycles * period)
+    i.append(0.0)
+    return np.array(t), np.array(i)
+
+
+def test_mean_current_of_pulse_train():
+    t, i = pulses()
+    # 1 mA for 200 ps a 5 ns period, the 1 ps edges adding half a picosecond each and losing as much
+    assert mean_current(t, i, 0.0, 20e-9) == pytest.approx(1e-3 * 200e-12 / 5e-9, rel=1e-9)
+
+
+def test_mean_current_window_ends_interpolated():
+    t = np.array([0.0, 1e-9])
+    i = np.array([0.0, 2e-3])
+    assert mean_current(t, i, 0.25e-9, 0.75e-9) == pytest.approx(1e-3, rel=1e-12)
+
+
+def test_mean_current_rejects_window_outside():
+    t, i = pulses()
+    with pytest.raises(MeasureError):
+        mean_current(t, i, 0.0, 30e-9)
+    with pytest.raises(MeasureError):
+        mean_current(t, i, 5e-9, 5e-9)
+
+
+def test_mean_current_rejects_garbled_waveform():
+    with pytest.raises(MeasureError):
+        mean_current([0.0, 1e-9, 0.5e-9], [0.0, 1.0, 2.0], 0.0, 0.4e-9)
+    with pytest.raises(MeasureError):
+        mean_current([0.0, 1e-9], [0.0, float("nan")], 0.0, 0.5e-9)
+
+
+def test_zero_offset_interpolates_with_either_sign_of_slope():
+    # current of 0.1 uA per ps crossing at -38 ps
+    offsets = np.array([-40e-12, 0.0])
+    rising = 0.1e-6 / 1e-12 * (offsets + 38e-12)
+    assert zero_offset(offsets, rising) == pytest.approx(-38e-12, rel=1e-9)
+    assert zero_offset(offsets, -rising) == pytest.approx(-38e-12, rel=1e-9)
+
+
+def test_zero_offset_extrapolates_and_ignores_order():
+    offsets = [0.0, -20e-12]
+    currents = [-10.8e-6, -17.2e-6]
+    assert zero_offset(offsets, currents) == pytest.approx(33.75e-12, rel=1e-6)
+
+
+def test_zero_offset_picks_the_bracketing_pair():
+    offsets = [-40e-12, -20e-12, 0.0, 20e-12]
+    currents = [-4e-6, -1e-6, 1e-6, 5e-6]
+    assert zero_offset(offsets, currents) == pytest.approx(-10e-12, rel=1e-9)
+
+
+def test_zero_offset_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        zero_offset([0.0], [1e-6])
+    with pytest.raises(MeasureError):
+        zero_offset([0.0, 0.0], [1e-6, 2e-6])
+    with pytest.raises(MeasureError):
+        zero_offset([-20e-12, 0.0, 20e-12], [1e-6, 2e-6, 1e-6])
+    with pytest.raises(MeasureError):
+        zero_offset([-20e-12, 0.0], [1e-6, 1e-6])
+
+
+def test_worst_abs_keeps_sign_in_both_orders():
+    assert worst_abs([3.0, -7.0, 5.0]) == -7.0
+    assert worst_abs([-7.0, 3.0, 8.0]) == 8.0
+    assert worst_abs([8.0, -7.0]) == 8.0
+    with pytest.raises(MeasureError):
+        worst_abs([])
+
+
+def test_peak_to_peak_of_sine():
+    t = np.linspace(0.0, 1e-6, 20001)
+    v = 1.0 + 2e-3 * np.sin(2 * np.pi * 20e6 * t)
+    assert peak_to_peak(t, v, 0.5e-6, 1e-6) == pytest.approx(4e-3, rel=1e-3)
+    assert peak_to_peak(t, v, 0.5e-6, 1e-6) < 5e-3
+
+
+def test_peak_to_peak_rejects_bad_window():
+    t = np.linspace(0.0, 1e-6, 11)
+    with pytest.raises(MeasureError):
+        peak_to_peak(t, np.ones(11), 0.0, 2e-6)
