@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# usage: python3 tb/calibrate.py PARAMS_FILE BANDWIDTH_MHZ [N] --build DIR
+# usage: python3 tb/calibrate.py PARAMS_FILE BANDWIDTH_MHZ [N] --build DIR [--zclk-target COUNT]
 import argparse
 import subprocess
 import sys
@@ -68,10 +68,12 @@ def parse(text):
     return values
 
 
-def calibrate(params, bandwidth_mhz, ratio, folder, include=None):
+def calibrate(params, bandwidth_mhz, ratio, folder, include=None, zclk_target=None):
     binary = build(folder, include)
     command = [str(binary), "+case=calibrate", f"+params={Path(params).resolve()}",
                f"+bandwidth={bandwidth_mhz}", f"+n={ratio}"]
+    if zclk_target is not None:
+        command.append(f"+zclk_target={int(zclk_target)}")
     result = subprocess.run(command, capture_output=True, text=True, cwd=Path(folder).resolve())
     (Path(folder) / f"calibrate_{bandwidth_mhz}mhz_n{ratio}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -86,10 +88,11 @@ def main():
     parser.add_argument("ratio", type=int, nargs="?", default=32, choices=(31, 32))
     parser.add_argument("--build", required=True, help="folder for the Verilator build")
     parser.add_argument("--include", help="folder holding gain_table.svh (default rtl)")
+    parser.add_argument("--zclk-target", type=int, help="ZCLK_TARGET register value (default its reset value)")
     arguments = parser.parse_args()
     try:
         values = calibrate(arguments.params, arguments.bandwidth_mhz, arguments.ratio, arguments.build,
-                           arguments.include)
+                           arguments.include, arguments.zclk_target)
     except HarnessError as error:
         print(f"calibrate: {error}", file=sys.stderr)
         return 1

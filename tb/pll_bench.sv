@@ -1,7 +1,7 @@
 `timescale 1ps / 1ps
 
 // logic bench: +params=FILE +case=NAME [+params_end=FILE]
-// calibration harness: +case=calibrate +params=FILE +bandwidth=3|6|9 [+n=31|32]
+// calibration harness: +case=calibrate +params=FILE +bandwidth=3|6|9 [+n=31|32] [+zclk_target=COUNT]
 module pll_bench;
 
   import loop_models::*;
@@ -474,9 +474,11 @@ module pll_bench;
     int waited;
     int bandwidth_mhz = 6;
     int ratio = 32;
+    int target;
     logic [15:0] status, kvco_word;
     void'($value$plusargs("bandwidth=%d", bandwidth_mhz));
     void'($value$plusargs("n=%d", ratio));
+    if ($value$plusargs("zclk_target=%d", target)) write_register(ZCLK_TARGET, 16'(target));
     if (!(bandwidth_mhz inside {3, 6, 9}) || !(ratio inside {31, 32}))
       $fatal(1, "bandwidth %0d MHz and N = %0d: give +bandwidth=3|6|9 and +n=31|32", bandwidth_mhz, ratio);
     start_part(bandwidth_mhz, ratio, 1'b0);
