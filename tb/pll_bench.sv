@@ -326,6 +326,17 @@ module pll_bench;
     check("fast_slip_caught", status[1], $sformatf("STATUS %h at 10 MHz short", status));
   endtask
 
+  // wcode within the quarter-code hysteresis of the ideal code at the present parameters
+  task automatic check_wcode_tracked(int bandwidth_mhz);
+    logic [15:0] target_word;
+    real target_hz, ideal;
+    read_register(ZCLK_TARGET, target_word);
+    target_hz = target_word / 163.84e-6 * bandwidth_mhz / 6.0;
+    ideal = 3 * target_hz / loop.replica_frequency(vbcode, 0, range) - 3;
+    check("wcode_tracked", (ideal - wcode < 0.76 && wcode - ideal < 0.76) || (ideal > 7 && wcode == 3'd7)
+          || (ideal < 0 && wcode == 3'd0), $sformatf("wcode %0d, ideal %.2f", wcode, ideal));
+  endtask
+
   // parts ramped between temperature limits while locked
   task automatic run_temperature(bit heating, int ratio, bit recalibrate);
     bit closed, failed_state;
@@ -354,6 +365,7 @@ module pll_bench;
     wait_lock(10, waited);
     check("wcode_tracking", heating ? steps_up > 0 && steps_down == 0 : steps_down > 0 && steps_up == 0,
           $sformatf("%0d steps up, %0d down while locked", steps_up, steps_down));
+    check_wcode_tracked(6);
     // four windows, so a slip of more than 3 counts (about 92 ppm) reaches the detector
     range_violations = 0;
     ranges_armed = recalibrate;
