@@ -223,12 +223,14 @@ module pll_ctrl (
   assign kvco_product = 22'(kvco_span) * 22'(divide_ratio);
   assign kvco_scaled = 25'(kvco_product) * 25'd5;
 
+  // the product is registered, so the table, multiplier and comparison take two cycles
   logic [31:0] gain_entry;
   logic [31:0] gain_product;
+  logic [5:0]  product_code;
+  logic        product_valid;
   logic [31:0] gain_error;
 
   assign gain_entry = GAIN_MV[range][search_index[5:0]];
-  assign gain_product = gain_entry * 32'(kvco_delta);
   assign gain_error = gain_product >= gain_target ? gain_product - gain_target : gain_target - gain_product;
 
   // zero trim, with the count taken at wcode 4
@@ -382,6 +384,9 @@ module pll_ctrl (
       search_index <= '0;
       best_vbcode <= '0;
       best_gain_error <= '0;
+      gain_product <= '0;
+      product_code <= '0;
+      product_valid <= 1'b0;
       zero_count <= '0;
       zero_index <= '0;
       best_wcode <= '0;
@@ -530,6 +535,7 @@ module pll_ctrl (
           range <= narrow;
           search_index <= '0;
           best_gain_error <= '1;
+          product_valid <= 1'b0;
           if (kvco_product < KVCO_MIN_PRODUCT) begin
             state <= FAILED;
             fail_code <= FAIL_KVCO_LOW;
@@ -543,11 +549,14 @@ module pll_ctrl (
 
         // V_B code whose gain entry is nearest 2 pi N f / Kvco, one code a cycle
         VBCODE_SEARCH: begin
-          if (!search_index[6] && gain_error < best_gain_error) begin
+          gain_product <= gain_entry * 32'(kvco_delta);
+          product_code <= search_index[5:0];
+          product_valid <= !search_index[6];
+          if (product_valid && gain_error < best_gain_error) begin
             best_gain_error <= gain_error;
-            best_vbcode <= search_index[5:0];
+            best_vbcode <= product_code;
           end
-          if (search_index == 7'd64) begin
+          if (search_index == 7'd65) begin
             state <= ZERO_WAIT;
             vbcode <= best_vbcode;
             wcode <= WCODE_MIDDLE;
