@@ -50,6 +50,7 @@ module pll_ctrl (
   localparam int BAND_SETTLE = 32;
   localparam int PRESET_SETTLE = 1024;
   localparam int COUNTER_RESET_CYCLES = 8;
+  localparam int PUMP_WAIT_CYCLES = 4;
 
   // fbq runs at a quarter of the reference when the oscillator is on frequency, whatever N
   localparam logic [15:0] BAND_TARGET = 16'(BAND_WINDOW / 2);
@@ -96,6 +97,7 @@ module pll_ctrl (
     ZERO_PICK,
     RELEASE_WAIT,
     COUNTER_RESET,
+    PUMP_WAIT,
     CLOSED,
     FAILED
   } state_t;
@@ -595,7 +597,7 @@ module pll_ctrl (
           end
         end
 
-        // counters restart together so the detector sees the reference edge first
+        // counters restart together, so the detector pairs each reference edge with the feedback edge after it
         RELEASE_WAIT:
           if (timer == 0) begin
             state <= COUNTER_RESET;
@@ -604,8 +606,15 @@ module pll_ctrl (
           end
         COUNTER_RESET:
           if (timer == 0) begin
-            state <= CLOSED;
+            state <= PUMP_WAIT;
             rstb <= 1'b1;
+            timer <= 16'(PUMP_WAIT_CYCLES - 1);
+          end
+
+        // the detector clears the reference edges it took while the counters were held
+        PUMP_WAIT:
+          if (timer == 0) begin
+            state <= CLOSED;
             pump_en <= 1'b1;
             preset_en <= 1'b0;
             calibrated <= 1'b1;

@@ -22,8 +22,8 @@ module pll_bench;
   localparam logic [3:0] READY_WAIT = 4'hB;
   localparam logic [3:0] EVENTS = 4'hC;
 
-  localparam int STATE_CLOSED = 21;
-  localparam int STATE_FAILED = 22;
+  localparam int STATE_CLOSED = 22;
+  localparam int STATE_FAILED = 23;
   localparam int KVCO_LOW_COUNT_STATE = 11;
   localparam int LOCK_WINDOW = 16384;
 
