@@ -18,9 +18,11 @@ LOAD_CODE = 46
 VTUNE_POINTS = tuple(round(0.50 + 0.05 * k, 2) for k in range(7))
 TANK_STEP_PS = 3
 TANK_START_NS, TANK_STOP_NS = 3.0, 5.0
-GMC_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
-GMC_CHECK_CODES = (12, 44)
-GMC_WCODE_CHECK = ((24, 4), (24, 7), (46, 4))
+GMC_FIT_CODES = (16, 40, 63)
+GMC_CHECK_CODES = ((8, 0), (24, 4))
+# the ramp reset is a sub-nanosecond pulse, and longer steps move the frequency by up to 40 %
+GMC_MAX_STEP = "200p"
+GMC_PERIODS = 4.5
 DIVIDER_HZ = (6.4e9, 5.12e9)
 DIVIDER_NSEL = 1
 
@@ -247,8 +249,13 @@ def read_columns(path, count):
 
 # oscillator tuning
 
-def oscillator_circuit(env, cases):
+def oscillator_circuit(env, cases, step=None):
     vdd = env.vdd
+    if step is None:
+        step_source = "vstep tune_src tune_dc 0"
+    else:
+        at, size = step
+        step_source = f"vstep tune_src tune_dc pwl(0 0 {at:.4e} 0 {at + 20e-12:.4e} {size})"
     lines = [
         "* oscillator tuning with its coil, prescaler and div2 on the tank, fed from the bias cell and regulator",
         env.includes(coil=True),
@@ -258,7 +265,8 @@ def oscillator_circuit(env, cases):
         *diode_loads(["ib4"]),
         *[control(f"band{k}", 0) for k in range(6)],
         "* vtune through the filter's output resistance",
-        f"vc_tune tune_src 0 {VTUNE_POINTS[0]}",
+        f"vc_tune tune_dc 0 {VTUNE_POINTS[0]}",
+        step_source,
         "rtune tune_src vtune 5k",
         "xvco en vtune band5 band4 band3 band2 band1 band0 tankp tankn ib1 vdda 0 vco",
         "xcoil tankp tankn 0 coil",
@@ -303,14 +311,20 @@ def tank_frequency(path):
     return float((crossing.size - 1) / (crossing[-1] - crossing[0]))
 
 
-def measure_tuning(env, bands, stem):
-    """Frequency at every vtune point of each band, split over two decks."""
+def tuning_cases(bands, stem):
     cases = [(band, tune) for band in bands for tune in VTUNE_POINTS]
-    halves = {f"{stem}_a": cases[: (len(cases) + 1) // 2], f"{stem}_b": cases[(len(cases) + 1) // 2:]}
-    halves = {name: part for name, part in halves.items() if part}
-    run_decks(env, {name: oscillator_circuit(env, part) for name, part in halves.items()})
+    middle = (len(cases) + 1) // 2
+    halves = {f"{stem}_a": cases[:middle], f"{stem}_b": cases[middle:]}
+    return {name: part for name, part in halves.items() if part}
+
+
+def tuning_decks(env, bands, stem):
+    return {name: oscillator_circuit(env, part) for name, part in tuning_cases(bands, stem).items()}
+
+
+def tuning_parse(env, bands, stem):
     result = {}
-    for name, part in halves.items():
+    for name, part in tuning_cases(bands, stem).items():
         for band, tune in part:
             result[band, tune] = tank_frequency(env.folder / name / tank_file(band, tune))
     return result
@@ -318,29 +332,29 @@ def measure_tuning(env, bands, stem):
 
 # varactor load on vtune
 
-def varactor_deck(env):
-    vdd = env.vdd
-    lines = [
-        "* varactor load on vtune with the tank at rest",
-        env.includes(coil=True),
-        "",
-        f"vsup vdd 0 {vdd}",
-        *references(vdd),
-        *diode_loads(["ib2", "ib3", "ib4"]),
-        *[control(f"band{k}", vdd * bit) for k, bit in enumerate(bits(32, 6))],
-        f"vtn tune_src 0 {HOLD_V}",
-        "ltn tune_src vtune 1e9",
-        "iin 0 vtune dc 0 ac 1",
-        "xvco en vtune band5 band4 band3 band2 band1 band0 tankp tankn ib1 vdda 0 vco",
-        "xcoil tankp tankn 0 coil",
-    ]
-    lines += control_head() + [
-        f"ac lin 1 {VTUNE_HZ} {VTUNE_HZ}",
-        f"let cvar = imag(1/v(vtune))/(2*pi*{VTUNE_HZ})",
-        "echo \"c_varactor = $&cvar\"",
-        ".endc", ".end", "",
-    ]
-    return "\n".join(lines)
+VARACTOR_STEP_V = 0.01
+VARACTOR_WINDOW_NS = 8.0
+
+
+def varactor_deck(env, band):
+    """Charge taken by vtune after a 10 mV step, against the same window before it, with the tank running.
+
+    A small-signal run with the tank at rest reads the varactor in inversion, several times what the
+    oscillating tank averages, so the load comes from the charge instead.
+    """
+    start = 3.0
+    at = start + VARACTOR_WINDOW_NS
+    stop = at + VARACTOR_WINDOW_NS
+    text = oscillator_circuit(env, [], step=(at * 1e-9, VARACTOR_STEP_V))
+    body = "\n".join(alter_code("band", band, 6, env.vdd)) + f"""
+alter vc_tune dc = {HOLD_V}
+tran {TANK_STEP_PS}p {stop}n 0 {TANK_STEP_PS}p
+meas tran q_before integ i(vstep) from={start}n to={at}n
+meas tran q_after integ i(vstep) from={at}n to={stop}n
+let cvar = (q_before - q_after)/{VARACTOR_STEP_V}
+echo "c_vtune_oscillator = $&cvar"
+"""
+    return text.replace(".endc", body + ".endc")
 
 
 # replica oscillator
@@ -360,19 +374,17 @@ def gmcosc_deck(env, cases):
         "* counter input",
         "xlp zb zclk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
         "xln zb zclk 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
-        "* parked filter on vb",
-        "xcpf vb wcode2 wcode1 wcode0 0 vdd 0 vdd 0 0 0 0 vtune vdda 0 cpfilter",
-        f"vhold hold 0 {HOLD_V}",
-        "rhold hold xcpf.vctl 1k",
+        "* filter's reservoir on vb",
+        "xcvb vb 0 cap_cmim w=58u l=58u m=2",
     ]
     lines += control_head() + ["option method=trap"]
     for code, wcode, periods_s in cases:
         lines += alter_code("vbcode", code, 6, vdd) + alter_code("wcode", wcode, 3, vdd)
         lines += [
-            f"tran 50p {periods_s:.4e} 0 200p",
+            f"tran 50p {periods_s:.4e} 0 {GMC_MAX_STEP}",
             "meas tran t_a when v(zclk)=0.5 rise=2",
-            "meas tran t_b when v(zclk)=0.5 rise=6",
-            "let fz = 4/(t_b - t_a)",
+            "meas tran t_b when v(zclk)=0.5 rise=4",
+            "let fz = 2/(t_b - t_a)",
             f"echo \"zclk_{code}_{wcode} = $&fz\"",
             "destroy all",
         ]
@@ -380,14 +392,19 @@ def gmcosc_deck(env, cases):
     return "\n".join(lines)
 
 
-def measure_gmcosc(env, expected_hz):
-    """zclk frequency at the listed codes; expected_hz sizes each run to about eight periods."""
-    cases = [(code, 0) for code in GMC_CODES + GMC_CHECK_CODES] + list(GMC_WCODE_CHECK)
-    timed = [(code, wcode, 8.0 / expected_hz(code, wcode)) for code, wcode in cases]
-    halves = {"gmcosc_a": timed[0::2], "gmcosc_b": timed[1::2]}
-    logs = run_decks(env, {name: gmcosc_deck(env, part) for name, part in halves.items()})
+def gmcosc_cases(expected_hz):
+    cases = [(code, 0) for code in GMC_FIT_CODES] + list(GMC_CHECK_CODES)
+    timed = [(code, wcode, GMC_PERIODS / expected_hz(code, wcode)) for code, wcode in cases]
+    return {"gmcosc_a": timed[0::2], "gmcosc_b": timed[1::2]}
+
+
+def gmcosc_decks(env, expected_hz):
+    return {name: gmcosc_deck(env, part) for name, part in gmcosc_cases(expected_hz).items()}
+
+
+def gmcosc_parse(logs, expected_hz):
     result = {}
-    for name, part in halves.items():
+    for name, part in gmcosc_cases(expected_hz).items():
         names = [f"zclk_{code}_{wcode}" for code, wcode, _ in part]
         found = figures(logs[name], names, f"{name} log")
         for code, wcode, _ in part:
@@ -400,8 +417,10 @@ def measure_gmcosc(env, expected_hz):
 def divider_deck(env, frequency):
     vdd = env.vdd
     period = 1 / frequency
-    release = 40.5 * period
-    stop = release + 110 * period
+    release = 10.5 * period
+    # the ring settles within about ten edges of release, so the edge timed is the one after 27 periods
+    settled = release + 27 * period
+    stop = release + 50 * period
     lines = [
         "* feedback divider delay from a tank-like clock",
         env.includes(),
@@ -426,18 +445,21 @@ def divider_deck(env, frequency):
     ]
     lines += control_head() + [
         "option method=trap",
-        f"tran 2p {stop:.6e} 0 2p",
-        f"meas tran t_fb when v(fb)={vdd / 2} rise=1 from={release:.6e}",
-        "echo \"t_fb = $&t_fb\"",
+        f"tran 3p {stop:.6e} 0 3p",
+        f"meas tran t_fb when v(fb)={vdd / 2} rise=1 from={settled:.6e}",
+        "echo \"fb_edge = $&t_fb\"",
         ".endc", ".end", "",
     ]
     return "\n".join(lines)
 
 
-def measure_divider(env):
-    decks = {f"divider_{index}": divider_deck(env, frequency) for index, frequency in enumerate(DIVIDER_HZ)}
-    logs = run_decks(env, decks)
-    times = [figures(logs[f"divider_{index}"], ["t_fb"], "divider log")["t_fb"] for index in range(len(DIVIDER_HZ))]
+def divider_decks(env):
+    return {f"divider_{index}": divider_deck(env, frequency) for index, frequency in enumerate(DIVIDER_HZ)}
+
+
+def divider_parse(logs):
+    times = [figures(logs[f"divider_{index}"], ["fb_edge"], "divider log")["fb_edge"]
+             for index in range(len(DIVIDER_HZ))]
     return divider_delay(times, DIVIDER_HZ)
 
 

@@ -89,9 +89,11 @@ def unity_gain_hz(loop, low=1e3, high=1e10):
 
 def phase_margin_deg(loop, crossover=None):
     crossover = unity_gain_hz(loop) if crossover is None else crossover
-    phase = np.angle(open_loop(loop, crossover), deg=True)
+    grid = np.geomspace(crossover * 1e-4, crossover, 4001)
+    phase = np.unwrap(np.angle(open_loop(loop, grid)))
     # the type-2 loop starts at -180 degrees, so the margin is the phase above that
-    return float((phase + 360.0) % 360.0)
+    phase -= 2 * math.pi * round((phase[0] + math.pi) / (2 * math.pi))
+    return float(180.0 + math.degrees(phase[-1]))
 
 
 def closed_loop_3db_hz(loop, low=1e3, high=1e10):
@@ -159,7 +161,7 @@ def step_response(loop, step_rad=1.0, duration=None, points_per_delay=8, dt=None
     """
     crossover = unity_gain_hz(loop)
     if duration is None:
-        duration = 6.0 / crossover
+        duration = 40.0 / crossover
     if dt is None:
         dt = loop.delay / points_per_delay if loop.delay > 0 else 1 / (crossover * 2000)
         dt = min(dt, 1 / (crossover * 400))
@@ -191,6 +193,21 @@ def step_response(loop, step_rad=1.0, duration=None, points_per_delay=8, dt=None
     return np.arange(steps + 1) * dt, phase
 
 
+def first_peak(times, response, final=1.0):
+    """Time and size of the first overshoot above the final value."""
+    y = np.asarray(response, dtype=float) / final
+    above = np.flatnonzero(y > 1)
+    if above.size == 0:
+        raise LoopError("the step response never passes its final value")
+    start = above[0]
+    back = np.flatnonzero(y[start:] < 1)
+    stop = start + back[0] if back.size else y.size
+    peak = start + int(np.argmax(y[start:stop]))
+    if peak == y.size - 1:
+        raise LoopError("the first peak of the step response is not in the record")
+    return float(np.asarray(times)[peak]), float(y[peak] - 1)
+
+
 def first_extrema(times, response, final=1.0):
     """First overshoot above the final value and the undershoot after it, with the time of the first peak."""
     times = np.asarray(times, dtype=float)
@@ -205,9 +222,10 @@ def first_extrema(times, response, final=1.0):
     end = start + back[0]
     peak = start + int(np.argmax(y[start:end]))
     rise = np.flatnonzero(y[end:] > 1)
-    if rise.size == 0:
-        raise LoopError("the step response has no undershoot that ends in the record")
-    trough = end + int(np.argmin(y[end:end + rise[0]]))
+    stop = end + rise[0] if rise.size else y.size
+    trough = end + int(np.argmin(y[end:stop]))
+    if trough == y.size - 1:
+        raise LoopError("the undershoot of the step response has not ended in the record")
     return times[peak], y[peak] - 1, 1 - y[trough]
 
 
@@ -225,18 +243,27 @@ def margin_from_damping_deg(zeta):
     return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta**4) - 2 * zeta**2)))
 
 
+UNDERSHOOT_FLOOR = 1e-4
+
+
 def step_margin_deg(loop):
+    """Margin read from the damping of the reference step response, and whether an undershoot was found.
+
+    A loop whose zero sits well below crossover overshoots once and settles from above. Its damping
+    is then taken as 1, the bound of the formula, and the second value is False.
+    """
     times, phase = step_response(loop)
     _, overshoot, undershoot = first_extrema(times, phase)
-    return margin_from_damping_deg(damping(overshoot, undershoot))
+    if undershoot < UNDERSHOOT_FLOOR * overshoot:
+        return margin_from_damping_deg(1.0), False
+    return margin_from_damping_deg(damping(overshoot, undershoot)), True
 
 
 def phase_step(loop, step_s=75e-12, ref_hz=200e6):
     """First-peak time and first overshoot of the feedback phase after a reference phase step of step_s."""
     step_rad = 2 * math.pi * ref_hz * step_s
     times, phase = step_response(loop, step_rad)
-    peak_time, overshoot, _ = first_extrema(times, phase, step_rad)
-    return peak_time, overshoot
+    return first_peak(times, phase, step_rad)
 
 
 def with_codes(loop, **changes):

@@ -1,0 +1,398 @@
+#!/usr/bin/env python3
+import argparse
+import importlib.util
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model import blocks, fit, gain_table, loop, params  # noqa: E402
+from model.spice import Environment, SimulationError, run_deck, run_decks  # noqa: E402
+
+REF_HZ = 200e6
+RATIO = 32
+BANDWIDTHS_MHZ = (3, 6, 9)
+SURVEY_BANDS = (0, 21, 42, 63)
+LOCK_TARGETS_HZ = (6.2e9, 6.4e9)
+PUMP_UNITS = 172
+RAMP_FARAD = 0.76e-12
+RAMP_VOLTS = 0.5
+NOMINAL_PRESET_SPACING = 0.2
+# the logic counts fbq (fb/4) over 51200 cycles of clk100 at each preset
+COUNT_SECONDS = 51200 / 100e6
+FBQ_RATIO = 4
+WINDOW_LOW_V, WINDOW_HIGH_V = 0.53, 0.77
+RANGE_ICP_SCALE, RANGE_GM_SCALE = 0.25, 0.5
+TABLE_DRIFT_LIMIT = 0.005
+
+
+class ModelError(Exception):
+    pass
+
+
+def figure(name, value):
+    number = float(value)
+    if not math.isfinite(number):
+        raise ModelError(f"figure {name} is {number}")
+    print(f"{name} = {number:.6g}", flush=True)
+
+
+def note(text):
+    print(f"note: {text}", flush=True)
+
+
+def coil_inductance():
+    text = (ROOT / "spice" / "coil.spice").read_text()
+    match = re.search(r"^\s*l\S*\s+\S+\s+\S+\s+([0-9.]+)n\b", text, re.M | re.I)
+    if not match:
+        raise ModelError("spice/coil.spice has no inductor in nH")
+    return float(match.group(1)) * 1e-9
+
+
+# block measurements
+
+def pump_tables(values):
+    icp, gm, a, c1, c2 = [], [], [], [], []
+    for code in range(blocks.CODES):
+        tag = f"{code}_0"
+        up, dn = values[f"iup_{tag}"], values[f"idn_{tag}"]
+        if not (up > 0 and dn > 0):
+            raise ModelError(f"vbcode {code}: pump current up {up:g} A, dn {dn:g} A; both must be positive")
+        icp.append((up + dn) / 2)
+        gm.append(values[f"gm_{tag}"])
+        a.append(values[f"agm_{tag}"] / values[f"gm_{tag}"])
+        c1.append(values[f"c1_{tag}"])
+        c2.append(values[f"cx_{tag}"] - values[f"c1_{tag}"])
+    tables = {name: np.array(column) for name, column in
+              (("icp", icp), ("gm", gm), ("a", a), ("c1", c1), ("c2", c2))}
+    for name, column in tables.items():
+        if not (np.isfinite(column).all() and (column > 0).all()):
+            raise ModelError(f"{name} is not positive at every vbcode")
+    if np.any(np.diff(tables["icp"]) <= 0):
+        raise ModelError("pump current does not rise with vbcode")
+    return tables
+
+
+def wcode_error(values):
+    """Worst departure of pump current and gm from the (3 + wcode)/3 rule at the checked codes."""
+    worst_icp = worst_gm = 0.0
+    for code in blocks.WCODE_CHECK_CODES:
+        base_icp = (values[f"iup_{code}_0"] + values[f"idn_{code}_0"]) / 2
+        for wcode in range(1, blocks.WCODES):
+            rule = (3 + wcode) / 3
+            icp = (values[f"iup_{code}_{wcode}"] + values[f"idn_{code}_{wcode}"]) / 2
+            worst_icp = max(worst_icp, abs(icp / base_icp / rule - 1))
+            worst_gm = max(worst_gm, abs(values[f"gm_{code}_{wcode}"] / values[f"gm_{code}_0"] / rule - 1))
+    return worst_icp, worst_gm
+
+
+def compliance(values, vdda):
+    """vctl limits where the pump current has fallen to half, moved out by the half-width of the 0.1 V ramp."""
+    off, up, dn = (values[f"compliance_{state}"] for state in ("off", "up", "dn"))
+    volts = off[:, 0]
+    up_current = up[:, 1] - off[:, 1]
+    dn_current = off[:, 1] - dn[:, 1]
+    middle = int(np.argmin(np.abs(volts - blocks.HOLD_V)))
+    if up_current[middle] <= 0 or dn_current[middle] <= 0:
+        raise ModelError("pump current at the window middle is not positive in the compliance sweep")
+    high = np.flatnonzero((volts > volts[middle]) & (up_current < up_current[middle] / 2))
+    low = np.flatnonzero((volts < volts[middle]) & (dn_current < dn_current[middle] / 2))
+    vctl_max = volts[high[0]] + 0.05 if high.size else vdda
+    vctl_min = volts[low[-1]] - 0.05 if low.size else 0.0
+    return max(vctl_min, 0.0), min(vctl_max, vdda)
+
+
+def expected_zclk(icp):
+    def estimate(code, wcode):
+        current = icp[code] * (3 + wcode) / 3 / PUMP_UNITS
+        return current / (RAMP_FARAD * RAMP_VOLTS)
+    return estimate
+
+
+def zclk_table(icp, measured):
+    """Fit 1/f = k/I + t0 of the replica oscillator over the fit codes, with I the unit current."""
+    codes = blocks.GMC_FIT_CODES
+    inverse_current = np.array([1 / icp[code] for code in codes])
+    period = np.array([1 / measured[code, 0] for code in codes])
+    slope, offset = np.polyfit(inverse_current, period, 1)
+
+    def predict(code, wcode):
+        return 1 / (slope / (icp[code] * (3 + wcode) / 3) + offset)
+
+    table = np.array([predict(code, 0) for code in range(blocks.CODES)])
+    if not (np.isfinite(table).all() and (table > 0).all()):
+        raise ModelError("replica oscillator fit gives a frequency that is not positive")
+    errors = [abs(predict(code, wcode) / measured[code, wcode] - 1) for code, wcode in measured]
+    return table, max(errors)
+
+
+def measure(env):
+    run_folder = env.folder
+    run_folder.mkdir(parents=True, exist_ok=True)
+
+    values = blocks.measure_filter(env)
+    tables = pump_tables(values)
+    vdda = values["vdda"]
+
+    # oscillator survey, then the bands that hold the two targets at the middle of the window
+    run_decks(env, blocks.tuning_decks(env, SURVEY_BANDS, "survey"))
+    tuning = blocks.tuning_parse(env, SURVEY_BANDS, "survey")
+    inductance = coil_inductance()
+    survey_model, _ = fit.fit_oscillator(tuning, inductance)
+    near = sorted({nearest_band(survey_model, target) for target in LOCK_TARGETS_HZ} - set(SURVEY_BANDS))
+
+    expected = expected_zclk(tables["icp"])
+    decks = blocks.tuning_decks(env, near, "near") if near else {}
+    decks.update(blocks.gmcosc_decks(env, expected))
+    decks.update(blocks.divider_decks(env))
+    decks["varactor"] = blocks.varactor_deck(env, near[0] if near else SURVEY_BANDS[1])
+    logs = run_decks(env, decks)
+    if near:
+        tuning.update(blocks.tuning_parse(env, near, "near"))
+    oscillator, fit_error = fit.fit_oscillator(tuning, inductance)
+    zclk_measured = blocks.gmcosc_parse(logs, expected)
+    zclk, zclk_error = zclk_table(tables["icp"], zclk_measured)
+    div_delay, _ = blocks.divider_parse(logs)
+    c_oscillator = blocks_figure(logs["varactor"], "c_vtune_oscillator")
+    if not 0 < c_oscillator < 2e-12:
+        raise ModelError(f"varactor load {c_oscillator:g} F from the step run is out of range")
+
+    vctl_min, vctl_max = compliance(values, vdda)
+    load = blocks.LOAD_CODE
+    c1, c2 = tables["c1"][load], tables["c2"][load]
+    parameters = {
+        "ref_hz": REF_HZ,
+        "osc_l_h": oscillator["l"],
+        "osc_cfixed_f": oscillator["c_fixed"],
+        "osc_cunit_f": oscillator["c_unit"],
+        **{f"osc_cvar_f_{k}": value for k, value in enumerate(oscillator["c_var"])},
+        "div_delay_s": div_delay,
+        **{f"icp_a_{k}": value for k, value in enumerate(tables["icp"])},
+        **{f"gm_s_{k}": value for k, value in enumerate(tables["gm"])},
+        **{f"zclk_hz_{k}": value for k, value in enumerate(zclk)},
+        "c1_f": c1,
+        "c2_f": c2,
+        "a_ratio": float(np.mean(tables["a"])),
+        "r2_ohm": values["r2"],
+        "c3_f": values["c_vtune"],
+        "cvar_f": c_oscillator,
+        "cvctl_f": values["c_vctl_total"] - c1,
+        "vctl_min_v": vctl_min,
+        "vctl_max_v": vctl_max,
+        "vtune_min_v": 0.0,
+        "vtune_max_v": vdda,
+        "preset_v_0": values["preset_0"],
+        "preset_v_1": values["preset_1"],
+        "preset_v_2": values["preset_2"],
+        "win_lo_v": WINDOW_LOW_V,
+        "win_hi_v": WINDOW_HIGH_V,
+        "temp_c": env.temp,
+        "pump_sign": 1.0 if values["iup_0_0"] > 0 else -1.0,
+    }
+    icp_rule, gm_rule = wcode_error(values)
+    checks = {
+        "osc_fit_error_pct": fit_error * 100,
+        "zclk_fit_error_pct": zclk_error * 100,
+        "wcode_icp_rule_error_pct": icp_rule * 100,
+        "wcode_gm_rule_error_pct": gm_rule * 100,
+        "vdda_v": vdda,
+    }
+    return {"parameters": parameters, "tables": tables, "oscillator": oscillator, "checks": checks,
+            "tuning": tuning}
+
+
+def blocks_figure(log, name):
+    from model.spice import figures
+    return figures(log, [name], "varactor log")[name]
+
+
+def nearest_band(model, target, tune=0.65):
+    return min(range(blocks.CODES), key=lambda band: abs(fit.frequency_at(model, band, tune) - target))
+
+
+def gain_volts(tables):
+    reff = (tables["c1"] + tables["c2"]) / (tables["c1"] * (1 + tables["a"]) * tables["gm"])
+    range0 = tables["icp"] * reff
+    return [list(range0), list(range0 * RANGE_ICP_SCALE / RANGE_GM_SCALE)]
+
+
+# calibration in the logic's harness
+
+def load_harness():
+    path = ROOT / "tb" / "calibrate.py"
+    if not path.is_file():
+        raise ModelError("the calibration harness tb/calibrate.py is missing")
+    spec = importlib.util.spec_from_file_location("calibration_harness", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def calibrate(parameter_file, folder):
+    harness = load_harness()
+    results = {}
+    for bandwidth in BANDWIDTHS_MHZ:
+        try:
+            results[bandwidth] = harness.calibrate(parameter_file, bandwidth, RATIO, folder)
+        except harness.HarnessError as error:
+            raise ModelError(f"calibration at the {bandwidth} MHz code failed: {error}") from None
+        if results[bandwidth]["status"] != 0:
+            raise ModelError(f"calibration at the {bandwidth} MHz code ended with status "
+                             f"{results[bandwidth]['status']}")
+    return results
+
+
+# linear loop at the chosen codes
+
+def loop_at(measured, codes):
+    p = measured["parameters"]
+    tables = measured["tables"]
+    vbcode, wcode, range_bit, band = codes["vbcode"], codes["wcode"], codes["range"], codes["band"]
+    scale = (3 + wcode) / 3
+    icp = tables["icp"][vbcode] * scale * (RANGE_ICP_SCALE if range_bit else 1)
+    gm = tables["gm"][vbcode] * scale * (RANGE_GM_SCALE if range_bit else 1)
+    target = RATIO * p["ref_hz"]
+    tune = fit.lock_vtune(measured["oscillator"], band, target)
+    kvco = fit.local_kvco(measured["oscillator"], band, tune)
+    if kvco <= 0:
+        raise ModelError(f"band {band}: Kvco {kvco:g} Hz/V at {tune:.3f} V is not positive")
+    model = loop.Loop(icp=icp, gm=gm, c1=tables["c1"][vbcode], c2=tables["c2"][vbcode], a=tables["a"][vbcode],
+                      kvco=kvco, n=RATIO, r2=p["r2_ohm"], c3=p["c3_f"] + p["cvar_f"], cvctl=p["cvctl_f"],
+                      delay=0.5 / p["ref_hz"] + p["div_delay_s"])
+    return model, tune
+
+
+def budget(measured, codes, tune, kvco_local, typical_gain):
+    """Terms of the bandwidth budget at one code, each as a relative error."""
+    p = measured["parameters"]
+    oscillator = measured["oscillator"]
+    band, vbcode, range_bit = codes["band"], codes["vbcode"], codes["range"]
+    low, high = p["preset_v_0"], p["preset_v_2"]
+    f_low = fit.frequency_at(oscillator, band, low)
+    f_high = fit.frequency_at(oscillator, band, high)
+    chord = (f_high - f_low) / (high - low)
+    counts = abs(f_high - f_low) / (RATIO * FBQ_RATIO) * COUNT_SECONDS
+    gain = gain_volts(measured["tables"])[range_bit]
+    neighbours = [gain[k] for k in (vbcode - 1, vbcode + 1) if 0 <= k < len(gain)]
+    step = max(abs(value - gain[vbcode]) for value in neighbours) / 2 / gain[vbcode]
+    return {
+        "count": 2 / counts,
+        "chord": chord / kvco_local - 1,
+        "preset": (high - low) / NOMINAL_PRESET_SPACING - 1,
+        "vbcode_step": step,
+        "gain_table": gain[vbcode] / typical_gain[range_bit][vbcode] - 1,
+    }
+
+
+def evaluate(measured, calibration, typical_gain):
+    report = {}
+    for bandwidth in BANDWIDTHS_MHZ:
+        codes = calibration[bandwidth]
+        model, tune = loop_at(measured, codes)
+        crossover = loop.unity_gain_hz(model)
+        margin = loop.phase_margin_deg(model, crossover)
+        step_margin, undershoot = loop.step_margin_deg(model)
+        report[bandwidth] = {
+            "codes": codes,
+            "vtune": tune,
+            "kvco": model.kvco,
+            "crossover": crossover,
+            "error": crossover / (bandwidth * 1e6) - 1,
+            "margin": margin,
+            "step_margin": step_margin,
+            "undershoot": undershoot,
+            "closed_3db": loop.closed_loop_3db_hz(model),
+            "zero": model.zero_hz,
+            "budget": budget(measured, codes, tune, model.kvco, typical_gain),
+        }
+    return report
+
+
+def phase_step_at(measured, codes, step_s=75e-12):
+    """First-peak time and first overshoot of the linear loop after a reference phase step, at given codes."""
+    model, _ = loop_at(measured, codes)
+    return loop.phase_step(model, step_s, measured["parameters"]["ref_hz"])
+
+
+def print_report(report, checks):
+    for name, value in checks.items():
+        figure(name, value)
+    for bandwidth, result in report.items():
+        codes = result["codes"]
+        for name in ("band", "vbcode", "wcode", "range"):
+            figure(f"{name}_{bandwidth}mhz", codes[name])
+        figure(f"kvco_logic_mhz_per_v_{bandwidth}mhz", codes["kvco_mhz_per_v"])
+        figure(f"kvco_local_mhz_per_v_{bandwidth}mhz", result["kvco"] / 1e6)
+        figure(f"vtune_lock_v_{bandwidth}mhz", result["vtune"])
+        figure(f"bw_mhz_{bandwidth}mhz", result["crossover"] / 1e6)
+        figure(f"pm_deg_{bandwidth}mhz", result["margin"])
+        figure(f"pm_step_deg_{bandwidth}mhz", result["step_margin"])
+        figure(f"step_undershoot_found_{bandwidth}mhz", int(result["undershoot"]))
+        if not result["undershoot"]:
+            note(f"the {bandwidth} MHz step settles from above with no undershoot, so its damping is taken as 1")
+        figure(f"closed_loop_3db_mhz_{bandwidth}mhz", result["closed_3db"] / 1e6)
+        for term, value in result["budget"].items():
+            figure(f"budget_{term}_pct_{bandwidth}mhz", value * 100)
+    margins = [result["margin"] for result in report.values()]
+    for term in ("count", "chord", "preset", "vbcode_step", "gain_table"):
+        figure(f"budget_{term}_pct", max(abs(result["budget"][term]) for result in report.values()) * 100)
+    figure("pm_min_deg", min(margins))
+    figure("pm_max_deg", max(margins))
+    figure("pm_spread_deg", max(margins) - min(margins))
+    figure("pm_step_error_deg", max(abs(r["step_margin"] - r["margin"]) for r in report.values()))
+    figure("bw_error_pct", max(abs(result["error"]) for result in report.values()) * 100)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="loop model of the PLL at the corner that signoff gives")
+    parser.add_argument("--update-table", action="store_true",
+                        help="at typical, rewrite model/gain_typical.csv and rtl/gain_table.svh from this run")
+    args = parser.parse_args(argv)
+
+    env = Environment.from_os()
+    measured = measure(env)
+    parameter_file = env.folder / "pll.params"
+    params.write(parameter_file, measured["parameters"],
+                 [f"loop model parameters at the {env.corner} corner", "generated by model/pll_model.py"])
+
+    gains = gain_volts(measured["tables"])
+    gain_table.write_csv(env.folder / "gain_corner.csv", gains)
+    typical_gain = gain_table.read_csv(gain_table.CSV_PATH)
+    drift = max(abs(gains[0][code] / typical_gain[0][code] - 1) for code in range(blocks.CODES))
+    if args.update_table:
+        if env.corner != "typical":
+            raise ModelError("the gain table is taken at the typical corner only")
+        gain_table.write_csv(gain_table.CSV_PATH, gains)
+        gain_table.SVH_PATH.write_text(gain_table.svh_text(gain_table.read_csv(gain_table.CSV_PATH)))
+        typical_gain = gains
+    elif env.corner == "typical" and drift > TABLE_DRIFT_LIMIT:
+        note(f"the committed gain table is {drift * 100:.2f} % from this typical run; run make model to renew it")
+
+    note("the range bit is not built in the cells: its pump current is taken as 1/4 and its gm as 1/2 "
+         "of the measured range-0 values")
+    note("the vtune window comparators are not built: win_lo_v and win_hi_v are the planned 0.53 and 0.77 V")
+    for name, value in measured["checks"].items():
+        figure(name, value)
+    figure("gain_table_drift_pct", drift * 100)
+
+    calibration = calibrate(parameter_file, env.folder / "verilator")
+    report = evaluate(measured, calibration, typical_gain)
+    print_report(report, {})
+    return 0
+
+
+FAILURES = (ModelError, SimulationError, fit.FitError, loop.LoopError, params.ParameterError,
+            gain_table.TableError, OSError)
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except FAILURES as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

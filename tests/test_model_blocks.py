@@ -1,0 +1,78 @@
+import math
+import os
+
+import numpy as np
+import pytest
+
+from model import blocks, spice
+from model.spice import SimulationError
+
+
+def test_tank_frequency_of_known_sine(cases):
+    assert blocks.tank_frequency(cases / "model_tank_good.txt") == pytest.approx(6.3e9, rel=1e-4)
+
+
+@pytest.mark.parametrize("name", ["model_tank_garbled.txt", "model_tank_stopped.txt", "model_tank_missing.txt"])
+def test_tank_frequency_fails_on_bad_file(cases, name):
+    with pytest.raises(SimulationError):
+        blocks.tank_frequency(cases / name)
+
+
+def test_figures_reads_every_expected_name(cases):
+    found = spice.figures((cases / "model_log_good.txt").read_text(), ["vdda", "r2", "c_vtune"])
+    assert found["r2"] == pytest.approx(4951.43)
+
+
+def test_figures_fails_on_empty_value(cases):
+    with pytest.raises(SimulationError, match="r2"):
+        spice.figures((cases / "model_log_garbled.txt").read_text(), ["vdda", "r2", "c_vtune"])
+
+
+def test_figures_fails_on_repeated_name(cases):
+    with pytest.raises(SimulationError, match="twice"):
+        spice.figures((cases / "model_log_twice.txt").read_text(), ["vdda", "r2"])
+
+
+def environment(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* empty\n.temp 27\n")
+    return spice.Environment(header, [], tmp_path / "run", "typical", 1.2, 27)
+
+
+def test_broken_deck_fails(cases, tmp_path):
+    with pytest.raises(SimulationError):
+        spice.run_deck(environment(tmp_path), "broken", (cases / "model_deck_broken.sp").read_text())
+
+
+def test_missing_ngspice_fails(cases, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SimulationError, match="not on PATH"):
+        spice.run_deck(environment(tmp_path), "nothing", (cases / "model_deck_broken.sp").read_text())
+
+
+def test_environment_lacking_a_variable_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(SimulationError, match="SIGNOFF_HEADER"):
+        spice.Environment.from_os()
+
+
+@pytest.mark.parametrize("frequencies", [(6.4e9, 5.12e9), (5.12e9, 6.4e9)])
+def test_divider_delay_from_two_clocks(frequencies):
+    count, delay = 51, 398e-12
+    times = [count / f + delay + 3e-12 * (f > 6e9) for f in frequencies]
+    found, whole = blocks.divider_delay(times, frequencies)
+    assert whole == count
+    fast = 0 if frequencies[0] > frequencies[1] else 1
+    assert found == pytest.approx(delay + 3e-12 * (fast == 0), abs=1e-15)
+
+
+def test_divider_delay_fails_when_counts_disagree():
+    with pytest.raises(SimulationError):
+        blocks.divider_delay([51 / 6.4e9 + 400e-12, 51 / 5.12e9 + 420e-12], (6.4e9, 5.12e9))
+
+
+def test_code_bits_and_controls():
+    assert blocks.bits(46, 6) == [0, 1, 1, 1, 0, 1]
+    assert blocks.alter_code("vbcode", 5, 6, 1.2)[:3] == ["alter vc_vbcode0 dc = 1.2", "alter vc_vbcode1 dc = 0",
+                                                          "alter vc_vbcode2 dc = 1.2"]

@@ -1,0 +1,80 @@
+import numpy as np
+import pytest
+
+from model import blocks, pll_model
+
+
+def sweeps(top=0.95, bottom=0.10, full=1.7e-3):
+    volts = np.round(np.arange(0, 1.0001, 0.01), 2)
+    up = np.clip((top - volts) / 0.1, 0, 1) * full
+    dn = np.clip((volts - bottom) / 0.1, 0, 1) * full
+    off = np.full_like(volts, 1e-7)
+    return {"compliance_off": np.column_stack([volts, off]),
+            "compliance_up": np.column_stack([volts, off + up]),
+            "compliance_dn": np.column_stack([volts, off - dn])}
+
+
+def test_compliance_limits_of_a_known_pump():
+    low, high = pll_model.compliance(sweeps(), 1.0)
+    assert high == pytest.approx(0.95, abs=0.011)
+    assert low == pytest.approx(0.10, abs=0.011)
+
+
+def test_compliance_limits_are_not_swapped():
+    low, high = pll_model.compliance(sweeps(top=0.85, bottom=0.25), 1.0)
+    assert high == pytest.approx(0.85, abs=0.011)
+    assert low == pytest.approx(0.25, abs=0.011)
+
+
+def test_compliance_with_no_pump_current_fails():
+    values = sweeps(full=0.0)
+    with pytest.raises(pll_model.ModelError):
+        pll_model.compliance(values, 1.0)
+
+
+def test_replica_oscillator_fit_and_check():
+    icp = np.linspace(70e-6, 1.2e-3, 64)
+    slope, offset = 2.0e-13, 5e-9
+
+    def truth(code, wcode):
+        return 1 / (slope / (icp[code] * (3 + wcode) / 3) + offset)
+
+    cases = [(code, 0) for code in blocks.GMC_FIT_CODES] + list(blocks.GMC_CHECK_CODES)
+    measured = {case: truth(*case) for case in cases}
+    table, error = pll_model.zclk_table(icp, measured)
+    assert error < 1e-9
+    assert table[5] == pytest.approx(truth(5, 0), rel=1e-9)
+    measured[blocks.GMC_CHECK_CODES[0]] *= 1.05
+    _, error = pll_model.zclk_table(icp, measured)
+    assert error == pytest.approx(0.05 / 1.05, rel=1e-3)
+
+
+def filter_values(icp_step=1e-5):
+    values = {}
+    for code in range(64):
+        tag = f"{code}_0"
+        values.update({f"iup_{tag}": 7e-5 + icp_step * code, f"idn_{tag}": 7e-5 + icp_step * code,
+                       f"gm_{tag}": 6e-6 + 4e-7 * code, f"agm_{tag}": 2 * (6e-6 + 4e-7 * code),
+                       f"c1_{tag}": 4.4e-12, f"cx_{tag}": 4.68e-12})
+    return values
+
+
+def test_pump_tables_and_gain():
+    tables = pll_model.pump_tables(filter_values())
+    assert tables["a"][10] == pytest.approx(2.0)
+    assert tables["c2"][10] == pytest.approx(0.28e-12)
+    gains = pll_model.gain_volts(tables)
+    reff = 4.68e-12 / (4.4e-12 * 3 * tables["gm"][10])
+    assert gains[0][10] == pytest.approx(tables["icp"][10] * reff)
+    assert gains[1][10] == pytest.approx(gains[0][10] / 2)
+
+
+def test_pump_current_falling_with_code_fails():
+    with pytest.raises(pll_model.ModelError, match="rise"):
+        pll_model.pump_tables(filter_values(icp_step=-1e-7))
+
+
+def test_missing_harness_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(pll_model, "ROOT", tmp_path)
+    with pytest.raises(pll_model.ModelError, match="harness"):
+        pll_model.load_harness()
