@@ -1,0 +1,374 @@
+#!/usr/bin/env python3
+import os
+import re
+import resource
+import shutil
+import string
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(1, str(ROOT / "benches"))
+
+import loop as whole  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from measure import corners, edges, loop, report, waves  # noqa: E402
+
+BenchError = whole.BenchError
+PERIOD = whole.REF_PERIOD
+MODULUS = 32
+
+# tuning points at the chosen band, around the preset
+FIT_VOLTS = [0.55, 0.60, 0.65, 0.70, 0.75]
+TABLE_ENDS = (0.0, 1.2)
+PROBE_STOP = 10e-9
+PROBE_SETTLE = 4e-9
+# the counters leave reset early in the fit probe, so two feedback edges fit in a short run
+PROBE_RESET = 4e-9
+PROBE_COUNT_STOP = 16e-9
+# C3 and wiring are in the filter, so this is the varactor share of the 0.19 pF on vtune
+VARACTOR = 35e-15
+
+# settling run
+START_ERROR = 0.7e-9
+SETTLING_STEP = "10p"
+
+# transistor run
+TRANSISTOR_RESET = 12e-9
+TRANSISTOR_CYCLES = 10
+KNOWN_ERROR = 50e-12
+
+
+def replace_line(text, start, new):
+    """Swap the line of a generated deck that begins with start."""
+    pattern = re.compile(r"^" + re.escape(start) + r".*$", re.M)
+    if not pattern.search(text):
+        raise BenchError(f"no line beginning {start!r} in the generated deck")
+    return pattern.sub(new, text, count=1)
+
+
+def controls(vdd, band, reset, release=None, preset=True):
+    text = whole.control_sources(vdd, band, release)
+    ramp = 100e-12
+    text = replace_line(text, "vrstb ", f"vrstb rstb_src 0 pwl(0 0 {reset:.6e} 0 {reset + ramp:.6e} {vdd})")
+    if not preset:
+        text = replace_line(text, "vpreset ", "vpreset preset_en_src 0 0")
+    return text
+
+
+def control_block(body):
+    return f"""
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+{body}
+rusage time
+.endc
+.end
+"""
+
+
+def oscillator_probe(run, vdd, band, vtune, name, counters):
+    """Transistor oscillator with its loads at a held vtune: frequency, vdda current, and with counters the fb edge."""
+    stop = PROBE_COUNT_STOP if counters else PROBE_STOP
+    body = whole.probe_instances(counters)
+    body = replace_line(body, "vpreset_level ", f"vpreset_level tune_src 0 {vtune:.4f}")
+    body = replace_line(body, "xvco ", "xvco vco_en vtune band[5] band[4] band[3] band[2] band[1] band[0] tankp tankn "
+                                       "ibias[1] vdda_osc 0 vco\n* oscillator current\nvsense vdda vdda_osc 0")
+    deck = whole.deck_head(f"* oscillator probe {name}", vdd) + controls(vdd, band, PROBE_RESET) + body
+    saves = "v(tankp) v(tankn) i(vsense)" + (" v(fb)" if counters else "")
+    lets = "let tankdiff = v(tankp) - v(tankn)\nlet drawn = i(vsense)\n"
+    names = ["tankdiff", "drawn"]
+    if counters:
+        lets += "let fbv = v(fb)\n"
+        names.append("fbv")
+    deck += control_block(f"save {saves}\ntran 3p {stop:.3e} 0 3p\n{lets}wrdata {name}.txt {' '.join(names)}")
+    whole.ngspice(run, f"{name}.sp", deck)
+
+    data = waves.read_wrdata(run / f"{name}.txt", names)
+    t = data["time"]
+    keep = t > PROBE_SETTLE
+    result = {
+        "frequency": edges.period_frequency(t[keep], data["tankdiff"][keep], 0.0),
+        "current": float(np.mean(data["drawn"][keep])),
+    }
+    if counters:
+        fb = edges.crossings(t, data["fbv"], vdd / 2)
+        fb = fb[fb > PROBE_RESET]
+        if fb.size < 2:
+            raise BenchError(f"{name}: the counters gave {fb.size} feedback edges after reset, need 2")
+        osc = edges.crossings(t, data["tankdiff"], 0.0)
+        result["delay"] = corners.divider_delay(osc[osc > PROBE_SETTLE], fb)
+        result["edge"] = corners.rise_time(t[t > PROBE_RESET], data["fbv"][t > PROBE_RESET], 0.1 * vdd, 0.9 * vdd)
+    return result
+
+
+def fit_oscillator(run, vdd, band, corner):
+    points = {}
+    for index, volts in enumerate(FIT_VOLTS):
+        counters = volts == whole.PRESET_VOLTS[whole.PRESET_SEL]
+        points[volts] = oscillator_probe(run, vdd, band, volts, f"fit{index}", counters)
+    preset = points[whole.PRESET_VOLTS[whole.PRESET_SEL]]
+    if "delay" not in preset:
+        raise BenchError("no fit point sits at the preset vtune")
+    volts = np.array(FIT_VOLTS)
+    hertz = np.array([points[v]["frequency"] for v in FIT_VOLTS])
+    table_volts, table_hertz = corners.tuning_table(volts, hertz, *TABLE_ENDS)
+    current = float(np.mean([points[v]["current"] for v in FIT_VOLTS]))
+    if current <= 0:
+        raise BenchError(f"the oscillator drew {current * 1e3:.3f} mA from vdda")
+
+    # fixed adc, gate and oscillator delays of 1 ps each come off the divider's
+    delay = max(preset["delay"] - 3e-12, 1e-12)
+    fields = {
+        "half": f"{vdd / 2:.4f}", "vdd": f"{vdd:.4f}",
+        "table_volts": " ".join(f"{v:.4f}" for v in table_volts),
+        "table_hertz": " ".join(f"{f:.6e}" for f in table_hertz),
+        "modulus": str(MODULUS), "high_cycles": str(MODULUS // 2),
+        "delay": f"{delay:.4e}", "edge": f"{preset['edge'] / 0.8:.4e}",
+        "vdda_ohms": f"{1.0 / current:.2f}", "varactor": f"{VARACTOR:.3e}",
+    }
+    template = string.Template((ROOT / "benches/behavioural/fitted_loop.spice").read_text())
+    try:
+        (run / "fitted.spice").write_text(template.substitute(fields))
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"fitted stand-in template: {error}") from None
+
+    print(f"oscillator fit at {corner}, band {band}, transistor probes")
+    for v, f in zip(volts, hertz):
+        print(f"  vtune {v:.2f} V: {f / 1e9:.4f} GHz")
+    report.figure("fit_kvco_mhz_per_v", corners.kvco(volts, hertz, whole.PRESET_VOLTS[whole.PRESET_SEL]) / 1e6)
+    report.figure("fit_divider_delay_ps", preset["delay"] * 1e12)
+    report.figure("fit_fb_edge_ps", preset["edge"] * 1e12)
+    report.figure("fit_vdda_ma", current * 1e3)
+    return volts, hertz
+
+
+def settling_top(vdd, band, release, reference):
+    return controls(vdd, band, whole.RESET_RELEASE, release) + reference + """
+xbias bias_en vbcode[5] vbcode[4] vbcode[3] vbcode[2] vbcode[1] vbcode[0] vb vref
++ ibias[4] ibias[3] ibias[2] ibias[1] ibias[0] vdd 0 bias
+xldo ldo_en vref ibias[0] vdda vdd 0 ldo
+xpfd ref fb up upb dn dnb vdd 0 pfd
+xcpfilter vb wcode[2] wcode[1] wcode[0] up upb dn dnb pump_en preset_en preset_sel[1] preset_sel[0] vtune vdda 0
++ cpfilter
+xfit vco_en vtune rstb fb ibias[4] ibias[3] ibias[2] ibias[1] vdda vdd 0 oscillator_divider
+"""
+
+
+def settling_head(title, vdd):
+    return whole.deck_head(title, vdd) + ".include fitted.spice\n"
+
+
+def settling_phase(run, vdd, band):
+    """Feedback edges of the settling deck held at the preset, to place the reference."""
+    stop = whole.RELEASE + 6e-9
+    deck = settling_head("* settling deck at the preset", vdd) + settling_top(vdd, band, 1.0, "vref ref 0 0\n")
+    deck += control_block(f"save v(fb)\ntran 3p {stop:.3e} 0 {SETTLING_STEP}\nlet fbv = v(fb)\nwrdata settling_phase.txt fbv")
+    log = whole.ngspice(run, "settling_phase.sp", deck)
+    data = waves.read_wrdata(run / "settling_phase.txt", ["fbv"])
+    fb = edges.crossings(data["time"], data["fbv"], vdd / 2)
+    if len(fb) < 3:
+        raise BenchError("the fitted divider gave fewer than three edges before release")
+    return fb, whole.analysis_seconds(log)
+
+
+def first_reference(fb_edges, after, error):
+    """First reference edge, whole periods ahead of the one placed error before the first fb edge past after."""
+    later = fb_edges[fb_edges > after]
+    if later.size:
+        anchor = later[0]
+    else:
+        period = float(np.mean(np.diff(fb_edges)))
+        anchor = fb_edges[-1] + period * np.ceil((after - fb_edges[-1]) / period)
+    first = anchor - error
+    return first - PERIOD * np.floor((first - 1e-9) / PERIOD)
+
+
+def settling_run(run, vdd, band, fb_edges):
+    release = whole.RELEASE
+    step_at = release + whole.LOCK_TIME
+    stop = step_at + whole.SETTLE_TIME
+    first = first_reference(fb_edges, release, START_ERROR)
+    reference = whole.reference_source(vdd, first, stop, step_at)
+    deck = settling_head("* settling run, fitted oscillator and dividers", vdd) + settling_top(vdd, band, release, reference)
+    deck += control_block(f"""save v(ref) v(fb) v(vtune) v(xcpfilter.vctl) v(xcpfilter.x) v(xcpfilter.vdum) v(vdda)
+tran 3p {stop:.4e} 0 {SETTLING_STEP}
+let refv = v(ref)
+let fbv = v(fb)
+let vtune = v(vtune)
+let vctl = v(xcpfilter.vctl)
+let x = v(xcpfilter.x)
+let vdum = v(xcpfilter.vdum)
+let vdda = v(vdda)
+wrdata settling.txt refv fbv vtune vctl x vdum vdda""")
+    log = whole.ngspice(run, "settling.sp", deck)
+    return whole.analysis_seconds(log), step_at
+
+
+def sample(t, v, at):
+    if at < t[0] or at > t[-1]:
+        raise BenchError(f"no sample at {at * 1e9:.3f} ns in a run from {t[0] * 1e9:.3f} to {t[-1] * 1e9:.3f} ns")
+    return float(np.interp(at, t, v))
+
+
+def settling_figures(run, vdd, step_at):
+    names = ["refv", "fbv", "vtune", "vctl", "x", "vdum", "vdda"]
+    data = waves.read_wrdata(run / "settling.txt", names)
+    t = data["time"]
+    ref = edges.crossings(t, data["refv"], vdd / 2)
+    fb = edges.crossings(t, data["fbv"], vdd / 2)
+    ref_after = ref[ref > whole.RELEASE]
+    times, errors = loop.phase_errors(ref_after, fb)
+    np.savetxt(run / "settling_error.txt", np.column_stack([times, errors]), header="time error_s")
+    peak_time, overshoot, final_shift = corners.step_response(times, errors, step_at, whole.STEP, whole.FINAL_CYCLES)
+
+    # filter state between pump pulses of the last full cycle
+    quiet = ref_after[-1] - PERIOD / 2
+    state = {name: sample(t, data[name], quiet) for name in ["vtune", "vctl", "x", "vdum"]}
+    return {
+        "start": abs(errors[0]),
+        "final": loop.worst_abs(errors, whole.FINAL_CYCLES),
+        "ppm": loop.frequency_error_ppm(ref_after, fb, whole.FINAL_CYCLES),
+        "settled": float(np.mean(errors[-whole.FINAL_CYCLES:])),
+        "peak_time": peak_time,
+        "overshoot": overshoot,
+        "final_shift": final_shift,
+        "state": state,
+    }
+
+
+def transistor_phase(run, vdd, band, vtune):
+    """Feedback edges of the transistor oscillator and divider at the settled vtune."""
+    stop = TRANSISTOR_RESET + 3 * PERIOD + 2e-9
+    body = whole.probe_instances(True)
+    body = replace_line(body, "vpreset_level ", f"vpreset_level tune_src 0 {vtune:.5f}")
+    deck = whole.deck_head("* transistor divider at the settled vtune", vdd) + controls(vdd, band, TRANSISTOR_RESET) + body
+    deck += control_block(f"""save v(fb) v(tankp) v(tankn)
+tran 3p {stop:.3e} 0 3p
+let fbv = v(fb)
+let tankdiff = v(tankp) - v(tankn)
+wrdata transistor_phase.txt fbv tankdiff""")
+    log = whole.ngspice(run, "transistor_phase.sp", deck)
+    data = waves.read_wrdata(run / "transistor_phase.txt", ["fbv", "tankdiff"])
+    t = data["time"]
+    fb = edges.crossings(t, data["fbv"], vdd / 2)
+    fb = fb[fb > TRANSISTOR_RESET]
+    if fb.size < 2:
+        raise BenchError(f"the transistor divider gave {fb.size} feedback edges after reset, need 2")
+    keep = t > PROBE_SETTLE
+    frequency = edges.period_frequency(t[keep], data["tankdiff"][keep], 0.0)
+    return fb, frequency, whole.analysis_seconds(log)
+
+
+def transistor_run(run, vdd, band, fb_edges, target, state):
+    # the first pair falls while the pump is still off, so the detector starts from a clean state
+    aligned = fb_edges[1] - target
+    first = aligned - PERIOD
+    pump_at = aligned - 1e-9
+    stop = aligned + (TRANSISTOR_CYCLES + 0.6) * PERIOD
+    ic = " ".join([f"v(xpll.vtune)={state['vtune']:.6f}", f"v(xpll.xcpfilter.vctl)={state['vctl']:.6f}",
+                   f"v(xpll.xcpfilter.x)={state['x']:.6f}", f"v(xpll.xcpfilter.vdum)={state['vdum']:.6f}"])
+    deck = whole.deck_head("* ten reference cycles on transistors, started in lock", vdd)
+    deck += controls(vdd, band, TRANSISTOR_RESET, pump_at, preset=False)
+    deck += whole.reference_source(vdd, first, stop) + whole.top_instance() + f".ic {ic}\n"
+    deck += control_block(f"""save v(ref) v(xpll.fb) v(xpll.vtune) v(xpll.tankp) v(xpll.tankn)
+tran 3p {stop:.4e} 0 3p
+let refv = v(ref)
+let fbv = v(xpll.fb)
+let vtune = v(xpll.vtune)
+let tankdiff = v(xpll.tankp) - v(xpll.tankn)
+wrdata transistor.txt refv fbv vtune tankdiff""")
+    log = whole.ngspice(run, "transistor.sp", deck)
+    return whole.analysis_seconds(log), aligned
+
+
+def transistor_figures(run, vdd, aligned, settled, volts, hertz):
+    data = waves.read_wrdata(run / "transistor.txt", ["refv", "fbv", "vtune", "tankdiff"])
+    t = data["time"]
+    ref = edges.crossings(t, data["refv"], vdd / 2)
+    fb = edges.crossings(t, data["fbv"], vdd / 2)
+    osc = edges.crossings(t, data["tankdiff"], 0.0)
+    counted = ref[ref > aligned - PERIOD / 2]
+    miscount = corners.count_error(counted, fb, osc, MODULUS, TRANSISTOR_CYCLES)
+    times, errors = loop.phase_errors(counted[: TRANSISTOR_CYCLES + 1], fb)
+    np.savetxt(run / "transistor_error.txt", np.column_stack([times, errors]), header="time error_s")
+
+    deviation = errors[0] - settled
+    before = sample(t, data["vtune"], counted[0] - PERIOD / 2)
+    after = sample(t, data["vtune"], counted[TRANSISTOR_CYCLES - 1] + PERIOD / 2)
+    gain = corners.kvco(volts, hertz, before)
+    sign_ok = corners.correction_sign_ok(deviation, after - before, gain)
+    return miscount, sign_ok, errors, deviation, after - before
+
+
+def main():
+    corner = os.environ.get("SIGNOFF_CORNER", "typical")
+    run = Path(os.environ["SIGNOFF_DIR"])
+    run.mkdir(parents=True, exist_ok=True)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", run / ".spiceinit")
+    whole.write_cells(run, [])
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_start = children.ru_utime + children.ru_stime
+
+    # band and fit on transistors
+    band, frequency = whole.search_band(run, vdd)
+    print(f"preset band {band} at {frequency:.4f} GHz (transistor probe, {corner})")
+    volts, hertz = fit_oscillator(run, vdd, band, corner)
+
+    # run 1
+    fb_edges, phase_seconds = settling_phase(run, vdd, band)
+    settling_seconds, step_at = settling_run(run, vdd, band, fb_edges)
+    settling = settling_figures(run, vdd, step_at)
+    print(f"run settling, behavioural oscillator and dividers fitted at {corner}, "
+          "detector, pump, filter, bias and regulator on transistors")
+    report.figure("start_error_ps", settling["start"] * 1e12)
+    report.figure("final_error_ps", settling["final"] * 1e12)
+    report.figure("freq_error_ppm", abs(settling["ppm"]))
+    report.figure("settled_error_ps", settling["settled"] * 1e12)
+    report.figure("step_peak_ns", settling["peak_time"] * 1e9)
+    report.figure("step_overshoot_ps", settling["overshoot"] * 1e12)
+    report.figure("step_final_ps", settling["final_shift"] * 1e12)
+    report.figure("settled_vtune_v", settling["state"]["vtune"])
+    report.figure("settling_cpu_minutes", (phase_seconds + settling_seconds) / 60)
+
+    # run 2
+    vtune = settling["state"]["vtune"]
+    fb_edges, probe_hertz, probe_seconds = transistor_phase(run, vdd, band, vtune)
+    offset = KNOWN_ERROR if settling["settled"] >= 0 else -KNOWN_ERROR
+    transistor_seconds, aligned = transistor_run(run, vdd, band, fb_edges, settling["settled"] + offset,
+                                                 settling["state"])
+    miscount, sign_ok, errors, deviation, drift = transistor_figures(run, vdd, aligned, settling["settled"],
+                                                                     volts, hertz)
+    print(f"run transistor, whole deck of pll_top at {corner}, ten reference cycles started in lock "
+          f"at the settled vtune with the phase moved {offset * 1e12:.0f} ps from the settled phase")
+    report.figure("count_error", miscount)
+    report.figure("correction_sign_ok", sign_ok)
+    report.figure("lock_start_deviation_ps", deviation * 1e12)
+    report.figure("lock_vtune_drift_mv", drift * 1e3)
+    report.figure("lock_first_error_ps", errors[0] * 1e12)
+    report.figure("lock_last_error_ps", errors[-1] * 1e12)
+    report.figure("oscillator_at_vtune_ppm", (probe_hertz / (MODULUS / PERIOD) - 1) * 1e6)
+    report.figure("transistor_cpu_minutes", (probe_seconds + transistor_seconds) / 60)
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"all ngspice runs of the bench at {corner}, probes included")
+    report.figure("cpu_minutes", (children.ru_utime + children.ru_stime - cpu_start) / 60)
+
+
+def checked_main():
+    try:
+        main()
+    except (BenchError, MeasureError, KeyError, OSError) as error:
+        print(f"lock corners bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    checked_main()

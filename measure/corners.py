@@ -1,0 +1,157 @@
+import numpy as np
+
+from measure import MeasureError, edges, loop
+
+
+def tuning_fit(vtune, frequency):
+    """Sort the tuning points by vtune and check that they can form a table."""
+    vtune = np.asarray(vtune, dtype=float).ravel()
+    frequency = np.asarray(frequency, dtype=float).ravel()
+    if vtune.shape != frequency.shape:
+        raise MeasureError(f"{vtune.size} vtune points but {frequency.size} frequencies")
+    if vtune.size < 3:
+        raise MeasureError(f"{vtune.size} tuning points, need at least 3")
+    if not (np.all(np.isfinite(vtune)) and np.all(np.isfinite(frequency))):
+        raise MeasureError("tuning points contain values that are not finite")
+    if np.any(frequency <= 0):
+        raise MeasureError("tuning points contain a frequency that is not positive")
+    order = np.argsort(vtune)
+    vtune, frequency = vtune[order], frequency[order]
+    if np.any(np.diff(vtune) <= 0):
+        raise MeasureError("two tuning points share one vtune")
+    return vtune, frequency
+
+
+def kvco(vtune, frequency, at):
+    """Slope of the piecewise-linear tuning curve at a vtune, in Hz/V."""
+    vtune, frequency = tuning_fit(vtune, frequency)
+    if not np.isfinite(at):
+        raise MeasureError(f"vtune {at} is not finite")
+    segment = int(np.clip(np.searchsorted(vtune, at) - 1, 0, vtune.size - 2))
+    return float((frequency[segment + 1] - frequency[segment]) / (vtune[segment + 1] - vtune[segment]))
+
+
+def tuning_table(vtune, frequency, low, high):
+    """Tuning points extended by their end slopes to low and high volts, for a table oscillator."""
+    vtune, frequency = tuning_fit(vtune, frequency)
+    if not low < vtune[0] or not high > vtune[-1]:
+        raise MeasureError(f"table ends {low} and {high} V must lie outside the points {vtune[0]} to {vtune[-1]} V")
+    first = frequency[0] + (low - vtune[0]) * (frequency[1] - frequency[0]) / (vtune[1] - vtune[0])
+    last = frequency[-1] + (high - vtune[-1]) * (frequency[-1] - frequency[-2]) / (vtune[-1] - vtune[-2])
+    table_v = np.concatenate([[low], vtune, [high]])
+    table_f = np.concatenate([[first], frequency, [last]])
+    # the oscillator must not stop when vtune strays past the points
+    floor = 0.5 * frequency.min()
+    return table_v, np.maximum(table_f, floor)
+
+
+def divider_delay(osc_edges, fb_edges):
+    """Median time from each feedback edge back to the oscillator edge before it.
+
+    This is the delay modulo one oscillator period, since the edge that
+    started a count cannot be told from the waveforms.
+    """
+    osc = loop.edge_times(osc_edges, "oscillator")
+    fb = loop.edge_times(fb_edges, "feedback")
+    fb = fb[fb > osc[0]]
+    if fb.size == 0:
+        raise MeasureError("no feedback edge after the first oscillator edge")
+    before = osc[np.searchsorted(osc, fb) - 1]
+    return float(np.median(fb - before))
+
+
+def rise_time(t, v, low, high):
+    """Median time from a rising crossing of low to the next crossing of high."""
+    if not low < high:
+        raise MeasureError(f"low level {low} must be below high level {high}")
+    starts = edges.crossings(t, v, low)
+    ends = edges.crossings(t, v, high)
+    times = []
+    for start in starts:
+        later = ends[ends > start]
+        if later.size:
+            times.append(later[0] - start)
+    if not times:
+        raise MeasureError(f"no rising edge from {low:g} to {high:g}")
+    return float(np.median(times))
+
+
+def count_error(ref_edges, fb_edges, osc_edges, modulus, cycles):
+    """Miscounted cycles over the first reference cycles given.
+
+    Counts feedback edges within half a period of the first cycles + 1
+    reference edges against those reference edges, and oscillator edges
+    in each feedback period against the modulus. Returns the sum of both
+    magnitudes, 0 when the divider counts right.
+    """
+    ref = loop.edge_times(ref_edges, "reference")
+    fb = loop.edge_times(fb_edges, "feedback")
+    osc = loop.edge_times(osc_edges, "oscillator")
+    if modulus < 1 or cycles < 1:
+        raise MeasureError(f"modulus {modulus} and cycles {cycles} must be positive")
+    if ref.size < cycles + 1:
+        raise MeasureError(f"{ref.size} reference edges, need {cycles + 1} for {cycles} cycles")
+    ref = ref[: cycles + 1]
+    half = 0.5 * float(np.mean(np.diff(ref)))
+    if osc[0] > ref[0] - half or osc[-1] < ref[-1] + half:
+        raise MeasureError("the oscillator edges do not span the counted reference cycles")
+    inside = fb[(fb >= ref[0] - half) & (fb < ref[-1] + half)]
+    error = abs(inside.size - ref.size)
+    for first, second in zip(inside[:-1], inside[1:]):
+        counted = np.count_nonzero((osc > first) & (osc <= second))
+        error += abs(counted - modulus)
+    return int(error)
+
+
+def correction_sign_ok(deviation, drift, gain):
+    """1 when the vtune drift moves the frequency so as to cancel the phase deviation.
+
+    deviation is the feedback edge minus the reference edge (positive when
+    the feedback is late, so the oscillator must speed up), drift is the
+    change of vtune and gain the oscillator's Hz/V.
+    """
+    values = np.array([deviation, drift, gain], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("deviation, drift and gain must be finite")
+    if deviation == 0 or gain == 0:
+        raise MeasureError("a zero deviation or a zero gain leaves no sign to check")
+    return int(np.sign(drift) * np.sign(gain) == np.sign(deviation))
+
+
+def step_response(times, errors, step_at, step, tail):
+    """First peak and overshoot of the feedback phase after a reference phase step.
+
+    errors are feedback minus reference at each reference edge, and the
+    reference moves later by step at step_at. The feedback phase shift is
+    the error change since before the step plus the step, which goes from 0
+    to step. Returns the time from the step to the first peak, the overshoot
+    past the final value (mean of the last tail cycles) in the direction of
+    the step, and that final shift.
+    """
+    times = loop.edge_times(times, "error")
+    errors = np.asarray(errors, dtype=float).ravel()
+    if errors.shape != times.shape:
+        raise MeasureError(f"{times.size} error times but {errors.size} errors")
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("phase errors contain values that are not finite")
+    if step == 0:
+        raise MeasureError("a zero step has no response")
+    before = errors[times < step_at]
+    after_times, after = times[times >= step_at], errors[times >= step_at]
+    if before.size < 3 or after.size < tail + 3:
+        raise MeasureError(f"{before.size} errors before and {after.size} after the step, need 3 and {tail + 3}")
+
+    direction = np.sign(step)
+    shift = (after - np.mean(before[-3:]) + step) * direction
+    final = float(np.mean(shift[-tail:]))
+    rising = np.flatnonzero(shift > 0.5 * abs(step))
+    if rising.size == 0:
+        raise MeasureError("the feedback phase never reached half of the step")
+    peak = None
+    for k in range(rising[0], shift.size - 1):
+        if shift[k] >= shift[k + 1]:
+            peak = k
+            break
+    if peak is None:
+        raise MeasureError("the feedback phase has no peak after the step")
+    return float(after_times[peak] - step_at), float(shift[peak] - final), final * direction

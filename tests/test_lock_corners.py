@@ -1,0 +1,195 @@
+import numpy as np
+import pytest
+
+from measure import MeasureError, corners
+
+PERIOD = 5e-9
+OSC = PERIOD / 32
+
+
+def clock(first, period, count):
+    return first + period * np.arange(count)
+
+
+# oscillator fit
+
+def test_kvco_of_a_known_line():
+    volts = [0.55, 0.65, 0.75]
+    hertz = [6.38e9, 6.40e9, 6.42e9]
+    assert corners.kvco(volts, hertz, 0.60) == pytest.approx(200e6)
+    assert corners.kvco(volts, hertz, 0.70) == pytest.approx(200e6)
+
+
+def test_kvco_picks_the_segment_in_either_order():
+    volts = [0.55, 0.65, 0.75]
+    hertz = [6.30e9, 6.40e9, 6.41e9]
+    assert corners.kvco(volts, hertz, 0.60) == pytest.approx(1e9)
+    assert corners.kvco(volts, hertz, 0.70) == pytest.approx(100e6)
+    assert corners.kvco(volts[::-1], hertz[::-1], 0.70) == pytest.approx(100e6)
+
+
+def test_falling_tuning_curve_keeps_its_sign():
+    assert corners.kvco([0.5, 0.6, 0.7], [6.5e9, 6.4e9, 6.3e9], 0.62) == pytest.approx(-1e9)
+
+
+def test_table_extends_the_end_slopes():
+    volts, hertz = corners.tuning_table([0.55, 0.65, 0.75], [6.38e9, 6.40e9, 6.44e9], 0.0, 1.2)
+    assert volts.tolist() == [0.0, 0.55, 0.65, 0.75, 1.2]
+    assert hertz[0] == pytest.approx(6.38e9 - 0.55 * 0.2e9)
+    assert hertz[-1] == pytest.approx(6.44e9 + 0.45 * 0.4e9)
+
+
+def test_table_ends_must_lie_outside_the_points():
+    with pytest.raises(MeasureError, match="outside"):
+        corners.tuning_table([0.55, 0.65, 0.75], [6.38e9, 6.40e9, 6.44e9], 0.6, 1.2)
+
+
+@pytest.mark.parametrize("volts, hertz, message", [
+    ([0.5, 0.6], [6.3e9, 6.4e9], "at least 3"),
+    ([0.5, 0.6, 0.6], [6.3e9, 6.4e9, 6.5e9], "share"),
+    ([0.5, 0.6, 0.7], [6.3e9, np.nan, 6.5e9], "not finite"),
+    ([0.5, 0.6, 0.7], [6.3e9, 0.0, 6.5e9], "not positive"),
+    ([0.5, 0.6, 0.7], [6.3e9, 6.4e9], "3 vtune points but 2"),
+])
+def test_bad_tuning_points_fail(volts, hertz, message):
+    with pytest.raises(MeasureError, match=message):
+        corners.kvco(volts, hertz, 0.6)
+
+
+# divider delay and edges
+
+def test_divider_delay_after_the_oscillator_edge():
+    osc = clock(1e-9, OSC, 200)
+    fb = np.array([osc[40] + 60e-12, osc[72] + 60e-12])
+    assert corners.divider_delay(osc, fb) == pytest.approx(60e-12, abs=1e-15)
+
+
+def test_divider_delay_needs_an_oscillator_edge_first():
+    with pytest.raises(MeasureError, match="no feedback edge"):
+        corners.divider_delay(clock(10e-9, OSC, 10), [1e-9])
+
+
+def test_rise_time_of_a_ramp():
+    t = np.array([0, 1e-9, 1.1e-9, 2e-9])
+    v = np.array([0, 0, 1.2, 1.2])
+    assert corners.rise_time(t, v, 0.12, 1.08) == pytest.approx(80e-12)
+
+
+def test_rise_time_without_an_edge_fails():
+    with pytest.raises(MeasureError, match="no rising edge"):
+        corners.rise_time(np.array([0, 1e-9]), np.array([0.0, 0.0]), 0.12, 1.08)
+
+
+# count error
+
+def test_right_count_gives_zero():
+    ref = clock(20e-9, PERIOD, 12)
+    fb = ref[:11] + 50e-12
+    osc = clock(10e-9 + 20e-12, OSC, 32 * 14)
+    assert corners.count_error(ref, fb, osc, 32, 10) == 0
+
+
+def test_missing_feedback_edge_is_counted():
+    ref = clock(20e-9, PERIOD, 12)
+    fb = np.delete(ref[:11] + 50e-12, 5)
+    osc = clock(10e-9 + 20e-12, OSC, 32 * 14)
+    # one edge missing, and the period across the gap holds 64 cycles
+    assert corners.count_error(ref, fb, osc, 32, 10) == 1 + 32
+
+
+def test_period_of_33_is_counted():
+    osc = clock(10e-9 + 20e-12, OSC, 32 * 14)
+    ref = clock(20e-9, PERIOD, 12)
+    fb = ref[:11] + 50e-12
+    fb[6:] += OSC
+    assert corners.count_error(ref, fb, osc, 32, 10) == 1
+    fb[6:] -= 2 * OSC
+    assert corners.count_error(ref, fb, osc, 32, 10) == 1
+
+
+def test_count_needs_oscillator_edges_over_the_window():
+    ref = clock(20e-9, PERIOD, 12)
+    with pytest.raises(MeasureError, match="do not span"):
+        corners.count_error(ref, ref[:11], clock(30e-9, OSC, 50), 32, 10)
+
+
+def test_count_needs_enough_reference_edges():
+    ref = clock(20e-9, PERIOD, 5)
+    with pytest.raises(MeasureError, match="need 11"):
+        corners.count_error(ref, ref, clock(10e-9, OSC, 600), 32, 10)
+
+
+# correction sign
+
+@pytest.mark.parametrize("deviation, drift, gain, ok", [
+    (50e-12, 0.01, 200e6, 1),
+    (50e-12, -0.01, 200e6, 0),
+    (-50e-12, -0.01, 200e6, 1),
+    (-50e-12, 0.01, 200e6, 0),
+    (50e-12, -0.01, -200e6, 1),
+    (50e-12, 0.01, -200e6, 0),
+    (50e-12, 0.0, 200e6, 0),
+])
+def test_correction_sign(deviation, drift, gain, ok):
+    assert corners.correction_sign_ok(deviation, drift, gain) == ok
+
+
+def test_correction_sign_needs_a_deviation():
+    with pytest.raises(MeasureError, match="no sign"):
+        corners.correction_sign_ok(0.0, 0.01, 200e6)
+    with pytest.raises(MeasureError, match="finite"):
+        corners.correction_sign_ok(np.nan, 0.01, 200e6)
+
+
+# step response
+
+def second_order(step, peak_at, overshoot, offset):
+    """Errors of a loop with a known first peak, sampled at the reference edges."""
+    step_at = 100e-9
+    times = clock(5e-9, PERIOD, 120)
+    zeta = -np.log(overshoot) / np.sqrt(np.pi ** 2 + np.log(overshoot) ** 2)
+    wd = np.pi / peak_at
+    wn = wd / np.sqrt(1 - zeta ** 2)
+    after = np.clip(times - step_at, 0, None)
+    shift = step * (1 - np.exp(-zeta * wn * after) * (np.cos(wd * after) + zeta * wn / wd * np.sin(wd * after)))
+    errors = offset + np.where(times >= step_at, shift - step, 0.0)
+    return times, errors, step_at
+
+
+@pytest.mark.parametrize("step", [75e-12, -75e-12])
+def test_step_peak_and_overshoot(step):
+    times, errors, step_at = second_order(step, 40e-9, 0.2, -45e-12)
+    peak_time, overshoot, final = corners.step_response(times, errors, step_at, step, 20)
+    assert peak_time == pytest.approx(40e-9, abs=PERIOD / 2)
+    assert overshoot == pytest.approx(0.2 * 75e-12, rel=0.1)
+    assert final == pytest.approx(step, rel=0.01)
+
+
+def test_larger_overshoot_reads_larger():
+    times, errors, step_at = second_order(75e-12, 40e-9, 0.4, 0.0)
+    _, overshoot, _ = corners.step_response(times, errors, step_at, 75e-12, 20)
+    assert overshoot == pytest.approx(0.4 * 75e-12, rel=0.1)
+
+
+def test_step_that_is_never_followed_fails():
+    times = clock(5e-9, PERIOD, 120)
+    errors = np.where(times >= 100e-9, -75e-12, 0.0)
+    with pytest.raises(MeasureError, match="half of the step"):
+        corners.step_response(times, errors, 100e-9, 75e-12, 20)
+
+
+def test_step_without_a_peak_fails():
+    times = clock(5e-9, PERIOD, 120)
+    after = np.clip(times - 100e-9, 0, None)
+    errors = np.where(times >= 100e-9, -75e-12 * np.exp(-after / 300e-9), 0.0)
+    with pytest.raises(MeasureError, match="no peak|half"):
+        corners.step_response(times, errors, 100e-9, 75e-12, 20)
+
+
+def test_step_with_garbled_errors_fails():
+    times, errors, step_at = second_order(75e-12, 40e-9, 0.2, 0.0)
+    errors[60] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        corners.step_response(times, errors, step_at, 75e-12, 20)
+    with pytest.raises(MeasureError, match="error times"):
+        corners.step_response(times, errors[:-1], step_at, 75e-12, 20)
