@@ -193,3 +193,88 @@ def test_step_with_garbled_errors_fails():
         corners.step_response(times, errors, step_at, 75e-12, 20)
     with pytest.raises(MeasureError, match="error times"):
         corners.step_response(times, errors[:-1], step_at, 75e-12, 20)
+
+
+# transistor run figures from a written waveform
+
+import importlib.util  # noqa: E402
+from pathlib import Path  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("lock_corners", ROOT / "benches/lock_corners.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+VDD = 1.2
+ALIGNED = 20e-9
+
+
+def phase_wave(t, edge_times):
+    phase = np.interp(t, edge_times, np.arange(edge_times.size), left=-1, right=edge_times.size)
+    return np.sin(2 * np.pi * phase)
+
+
+def write_transistor_run(folder, drift, extra_cycle=False):
+    t = np.arange(0, ALIGNED + 10.6 * PERIOD, 2e-12)
+    ref = clock(ALIGNED - 3 * PERIOD, PERIOD, 16)
+    errors = 50e-12 * np.exp(-np.arange(ref.size) / 8.0)
+    fb = ref + errors
+    osc = [fb[0] - 60e-12 + OSC * np.arange(-20, 0)]
+    for k in range(fb.size - 1):
+        count = 33 if extra_cycle and k == 8 else 32
+        osc.append(fb[k] - 60e-12 + (fb[k + 1] - fb[k]) * np.arange(count) / count)
+    osc = np.concatenate(osc + [fb[-1] - 60e-12 + OSC * np.arange(40)])
+    vtune = 0.65 + drift * np.clip((t - (ALIGNED - PERIOD / 2)) / (10 * PERIOD), 0, 1)
+    columns = [t, VDD / 2 * (1 + phase_wave(t, ref)), VDD / 2 * (1 + phase_wave(t, fb)), vtune,
+               0.4 * phase_wave(t, osc)]
+    np.savetxt(folder / "transistor.txt", np.column_stack(columns), header="time refv fbv vtune tankdiff",
+               comments="")
+
+
+FIT = (np.array([0.55, 0.65, 0.75]), np.array([6.38e9, 6.40e9, 6.42e9]))
+
+
+def test_transistor_run_in_lock(tmp_path):
+    write_transistor_run(tmp_path, 0.01)
+    miscount, sign_ok, errors, deviation, drift = bench.transistor_figures(tmp_path, VDD, ALIGNED, 0.0, *FIT)
+    assert miscount == 0
+    assert sign_ok == 1
+    assert deviation == pytest.approx(50e-12 * np.exp(-3 / 8.0), abs=1e-12)
+    assert drift == pytest.approx(0.009, abs=0.0015)
+    assert errors.size == 11
+
+
+def test_transistor_run_driven_the_wrong_way(tmp_path):
+    write_transistor_run(tmp_path, -0.01)
+    _, sign_ok, _, _, _ = bench.transistor_figures(tmp_path, VDD, ALIGNED, 0.0, *FIT)
+    assert sign_ok == 0
+
+
+def test_transistor_run_with_a_period_of_33(tmp_path):
+    write_transistor_run(tmp_path, 0.01, extra_cycle=True)
+    miscount, _, _, _, _ = bench.transistor_figures(tmp_path, VDD, ALIGNED, 0.0, *FIT)
+    assert miscount == 1
+
+
+def test_transistor_run_with_garbled_output_fails(tmp_path):
+    write_transistor_run(tmp_path, 0.01)
+    text = (tmp_path / "transistor.txt").read_text().splitlines()
+    text[500] = "1.0e-9 0.6 garbled"
+    (tmp_path / "transistor.txt").write_text("\n".join(text) + "\n")
+    with pytest.raises(MeasureError):
+        bench.transistor_figures(tmp_path, VDD, ALIGNED, 0.0, *FIT)
+
+
+def test_transistor_run_with_missing_output_fails(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        bench.transistor_figures(tmp_path, VDD, ALIGNED, 0.0, *FIT)
+
+
+def test_log_without_analysis_time_fails():
+    with pytest.raises(bench.BenchError, match="analysis time"):
+        bench.whole.analysis_seconds("Circuit: * ten cycles\nDoing analysis at TEMP = 105\n")
+
+
+def test_changed_deck_line_fails():
+    with pytest.raises(bench.BenchError, match="no line beginning"):
+        bench.replace_line("vrstb rstb_src 0 0\n", "vpump ", "vpump pump_en_src 0 0")
