@@ -9,16 +9,25 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
-from measure import edges, loop, report, waves  # noqa: E402
+from measure import divider, edges, loop, report, waves  # noqa: E402
 
 STEPS_PCT = [0, 5, 10, 15, 20, 25, 30, 35, 40]
 MODULI = {0: 31, 1: 32}
+REFERENCE = 200e6
 VTUNE_TOP = 0.80
 POINTS_PER_CYCLE = 50
 RESET_RELEASE = 3e-9
 SETTLE_FRAMES = 2
 COUNTED_FRAMES = 4
 SLACK_CYCLES = 0.25
+SOURCE_OHMS = 100
+
+# illegal ring states q1..q8: one from each closed orbit of the uncorrected ring, then
+# the three that take longest (eleven clocks) to reach the count sequence
+UPSET_STATES = ["00010110", "00010010", "00010100", "00011100", "00110110",
+                "10110100", "11100100", "11110100"]
+UPSET_FRAMES = 6
+RECOVERY_CONFIRM = 3
 
 
 class BenchError(Exception):
@@ -98,22 +107,34 @@ def top_frequency(folder, vdd):
     ])
     run(folder, "osc", deck)
     data = waves.read_wrdata(folder / "osc.txt", ["v(tankp)", "v(tankn)"])
-    swing = data["v(tankp)"] - data["v(tankn)"]
     late = data["time"] > stop / 2
-    return edges.period_frequency(data["time"][late], swing[late], 0.0)
+    time, positive, negative = data["time"][late], data["v(tankp)"][late], data["v(tankn)"][late]
+    frequency = edges.period_frequency(time, positive - negative, 0.0)
+    amplitude, common = divider.tank_drive(time, positive, negative)
+    return frequency, amplitude, common
 
 
-def count_deck(frequency, nsel, vdd, wave, stop):
+def count_deck(frequency, nsel, vdd, drive, wave, stop, upset=None):
+    # the tank's own swing and common mode, behind a source resistance
+    amplitude, common = drive
+    if upset is None:
+        title = f"* feedback divider count at {frequency / 1e9:.4f} GHz, nsel {nsel}"
+        reset = f"vrst rst_drive 0 pwl(0 0 {RESET_RELEASE:.3g} 0 {RESET_RELEASE + 50e-12:.4g} {vdd})"
+        start = []
+    else:
+        title = f"* feedback divider recovery from ring state {upset} at {frequency / 1e9:.4f} GHz, nsel {nsel}"
+        reset = f"vrst rst_drive 0 {vdd}"
+        start = [".ic " + " ".join(f"v(xcnt.q{stage})={int(bit) * vdd}" for stage, bit in enumerate(upset, 1))]
     return "\n".join([
-        f"* feedback divider count at {frequency / 1e9:.4f} GHz, nsel {nsel}",
+        title,
         includes(),
         f"vsup vdd 0 {vdd}",
         "ipre vdd ibias dc 50u",
-        f"vinp sp 0 sin(0.5 0.45 {frequency:.6g} 0 0 0)",
-        f"vinn sn 0 sin(0.5 0.45 {frequency:.6g} 0 0 180)",
-        "rsp sp inp 100",
-        "rsn sn inn 100",
-        f"vrst rst_drive 0 pwl(0 0 {RESET_RELEASE:.3g} 0 {RESET_RELEASE + 50e-12:.4g} {vdd})",
+        f"vinp sp 0 sin({common:.4g} {amplitude:.4g} {frequency:.6g} 0 0 0)",
+        f"vinn sn 0 sin({common:.4g} {amplitude:.4g} {frequency:.6g} 0 0 180)",
+        f"rsp sp inp {SOURCE_OHMS}",
+        f"rsn sn inn {SOURCE_OHMS}",
+        reset,
         "rrst rst_drive rstb 1k",
         f"vsel sel_drive 0 {nsel * vdd}",
         "rsel sel_drive nsel 1k",
@@ -123,17 +144,18 @@ def count_deck(frequency, nsel, vdd, wave, stop):
         "xpfdn fb_pfd fb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
         "xdiv fb_div fb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
         "xdivn fb_div fb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
+        *start,
         control(wave, ["v(fb)"], stop, 1 / (POINTS_PER_CYCLE * frequency)),
     ])
 
 
-def counts_right(folder, frequency, nsel, vdd):
+def counts_right(folder, frequency, nsel, vdd, drive):
     modulus = MODULI[nsel]
     frame = modulus / frequency
     stop = RESET_RELEASE + (SETTLE_FRAMES + COUNTED_FRAMES + 1) * frame
     name = f"count_{frequency / 1e6:.0f}_{nsel}"
     wave = folder / f"{name}.txt"
-    run(folder, name, count_deck(frequency, nsel, vdd, wave, stop))
+    run(folder, name, count_deck(frequency, nsel, vdd, drive, wave, stop))
     data = waves.read_wrdata(wave, ["v(fb)"])
     rising = edges.crossings(data["time"], data["v(fb)"], vdd / 2)
     rising = rising[rising > RESET_RELEASE + SETTLE_FRAMES * frame]
@@ -147,24 +169,57 @@ def counts_right(folder, frequency, nsel, vdd):
     return loop.counts_exactly(cycles, modulus, SLACK_CYCLES)
 
 
+def recovers(folder, frequency, nsel, vdd, drive, upset):
+    modulus = MODULI[nsel]
+    frame = modulus / frequency
+    stop = UPSET_FRAMES * frame
+    name = f"upset_{upset}_{nsel}"
+    wave = folder / f"{name}.txt"
+    run(folder, name, count_deck(frequency, nsel, vdd, drive, wave, stop, upset))
+    data = waves.read_wrdata(wave, ["v(fb)"])
+    rising = edges.crossings(data["time"], data["v(fb)"], vdd / 2)
+
+    # a ring that never counts right scores the whole run
+    periods = None
+    if rising.size > RECOVERY_CONFIRM:
+        periods = divider.recovery_periods(rising, frequency, modulus, 0.0, SLACK_CYCLES, RECOVERY_CONFIRM)
+    counted = " ".join(f"{c:.2f}" for c in loop.cycles_per_period(rising, frequency)) if rising.size > 1 else "none"
+    if periods is None:
+        print(f"ring {upset}, N = {modulus}: no recovery in {UPSET_FRAMES} periods, counts {counted}")
+        return float(UPSET_FRAMES)
+    print(f"ring {upset}, N = {modulus}: right after {periods:.2f} periods, counts {counted}")
+    return periods
+
+
 def main():
     folder, vdd = environment()
     if ".subckt vco " not in Path(os.environ["SIGNOFF_NETLIST"]).read_text().lower():
         raise BenchError("the netlist has no vco, so the oscillator's top frequency is unknown")
-    ftop = top_frequency(folder, vdd)
+    ftop, amplitude, common = top_frequency(folder, vdd)
+    drive = (amplitude, common)
     report.figure("ftop_ghz", ftop / 1e9)
+    report.figure("tank_amplitude_v", amplitude)
+    report.figure("tank_common_v", common)
+
+    # the loop's own operating points come first, a margin above a divider that fails there means nothing
+    operating = all(counts_right(folder, MODULI[nsel] * REFERENCE, nsel, vdd, drive) for nsel in MODULI)
 
     margin = None
-    for step in STEPS_PCT:
-        frequency = ftop * (1 + step / 100)
-        if not all(counts_right(folder, frequency, nsel, vdd) for nsel in MODULI):
-            break
-        margin = step
+    if operating:
+        for step in STEPS_PCT:
+            frequency = ftop * (1 + step / 100)
+            if not all(counts_right(folder, frequency, nsel, vdd, drive) for nsel in MODULI):
+                break
+            margin = step
 
     # a miss at the oscillator's own top reads as one step below zero
     if margin is None:
         margin = -STEPS_PCT[1]
     report.figure("top_margin_pct", margin)
+
+    # upsets are struck in lock, at the loop's own frequency
+    worst = max(recovers(folder, MODULI[0] * REFERENCE, 0, vdd, drive, upset) for upset in UPSET_STATES)
+    report.figure("recovery_periods", worst)
 
 
 if __name__ == "__main__":
