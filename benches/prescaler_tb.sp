@@ -2,16 +2,17 @@
 .include header.spice
 .include cells.spice
 
-.param fin=6.85g nsel=0
+.param fin=7.38g nsel=0
 .tran {0.02/fin} {8n + 5*32/fin} 0 {0.02/fin}
 
 * supplies and bias
 vvdd vdd 0 {vdd}
 iibias vdd ibias 50u
 
-* tank stand-in, 0.45 V peak per side, 100 ohm source
-vinp sp 0 sin(0.5 0.45 {fin} 0 0 0)
-vinn sn 0 sin(0.5 0.45 {fin} 0 0 180)
+* tank stand-in at the slow corner's own drive (feedback bench at slow: 7.03 GHz top,
+* 0.378 V peak a side on 0.573 V), run 5 % above the top, 100 ohm source
+vinp sp 0 sin(0.573 0.378 {fin} 0 0 0)
+vinn sn 0 sin(0.573 0.378 {fin} 0 0 180)
 rsp sp inp 100
 rsn sn inn 100
 
