@@ -201,7 +201,7 @@ def main():
     report.figure("tank_amplitude_v", amplitude)
     report.figure("tank_common_v", common)
 
-    # the loop's own operating points come first, a margin above a divider that fails there means nothing
+    # operating points first, because a margin above a divider that fails there means nothing
     operating = all(counts_right(folder, MODULI[nsel] * REFERENCE, nsel, vdd, drive) for nsel in MODULI)
 
     margin = None
@@ -217,7 +217,7 @@ def main():
         margin = -STEPS_PCT[1]
     report.figure("top_margin_pct", margin)
 
-    # upsets are struck in lock, at the loop's own frequency
+    # upsets strike in lock, so they run at the operating point
     worst = max(recovers(folder, MODULI[0] * REFERENCE, 0, vdd, drive, upset) for upset in UPSET_STATES)
     report.figure("recovery_periods", worst)
 
