@@ -35,8 +35,8 @@ define command_bench
 	$(PYTHON) benches/$(1).py $(2) > $(call RUN,$(1))/figures.txt; status=$$?; cat $(call RUN,$(1))/figures.txt; exit $$status
 endef
 
-.PHONY: vco feedback loop loop-behavioural tuning deps
-vco feedback: netlist
+.PHONY: vco feedback pump loop loop-behavioural tuning deps
+vco feedback pump: netlist
 	$(call command_bench,$@)
 
 # tuning curves of a few bands at the corner
@@ -63,6 +63,20 @@ loop-behavioural: netlist
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+.PHONY: logic lint logic-params
+# the logic bench outside signoff
+logic:
+	@mkdir -p build/logic/run
+	SIGNOFF_DIR=$(CURDIR)/build/logic/run $(PYTHON) benches/logic.py
+
+# verilator -Wall, and no latch in the generic synthesis
+lint:
+	$(PYTHON) tb/lint.py build/logic/lint
+
+# parameter files of the logic bench
+logic-params:
+	$(PYTHON) tb/write_params.py
 
 # tests, then the whole sign-off of every configuration
 check: netlist test

@@ -182,3 +182,116 @@ Three more cases were found by reading the plan and the specification.
        use its extracted netlist for these rows and fail when it is missing.
      - jitter and reference_spur on the extracted cpfilter.
      - not built yet (layout), listed
+
+Review of the first loop
+------------------------
+
+The first whole-deck lock at typical, its tuning curves and its netlists were reviewed for faults that the
+first cut left, and the revision of the plan that followed was reviewed once more by hand (V1 to V5). The rows
+give the present status in this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 20 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - L1
+     - Kvco falls from about 650 MHz/V at vtune 0.50 V to under 50 MHz/V above 0.70 V, and reaches 716 MHz/V
+       at fast and 105 C, because the varactor gates sit on the tank.
+     - serious
+     - Varactor turned round, tank side AC-coupled and held by a filtered tap that follows a threshold
+       replica, pump polarity swapped.
+     - vco bench: least and greatest Kvco over 0.50 to 0.80 V for the bands used, at every corner and at slow
+       and -40 C.
+     - not built; the vco bench prints both figures, listed
+   * - L2
+     - The lock settles 45 ps off with the feedback early.
+     - serious
+     - Cause found on the pump bench: the up steering chains had one stage more than the dn chains, so vctl
+       dipped by 210 mV in each cycle and the up source's drain node emptied into it. Every chain now has two
+       stages with matched steering instants. The reset overlap is still 206 ps, and the up source has no
+       replica amplifier yet.
+     - pump bench: static_offset_ps, worst over vtune 0.55, 0.65 and 0.75 V; overlap_ps.
+     - offset -1.5 ps at 0.65 V, 9.3 ps at 0.75 V at typical (row of 5 ps open); whole-deck lock rerun
+   * - L3
+     - vdda moves 38 mV with the pump's state and the prescaler drops cycles at 1.16 ns of release error.
+     - serious
+     - Pump and drivers on an RC-isolated sub-rail with its own reservoir, dummy branch with constant draw,
+       gate-dominant regulator kept.
+     - loop bench prints vdda_ripple_mv in lock; regulator margin at 1 and 6 mA.
+     - ripple printed; sub-rail for the pump sources not built, listed
+   * - L4
+     - Bands 42 to 63 do not start at slow and -40 C.
+     - serious
+     - Every band starts at the three corners and both crossings, with the oscillator fed from the real bias
+       and regulator.
+     - vco bench on the bias and ldo cells; crossings run.
+     - bench built; cell not changed, listed
+   * - L5
+     - The feedback divider has no margin over the top band at typical and no count at slow.
+     - serious
+     - Bank top toward 6.65 GHz, prescaler sped up, feedback bench driven with the tank's own swing.
+     - feedback_divider_headroom at every corner.
+     - bench drives from the tank; prescaler not changed, listed
+   * - L6
+     - vref moves -4.3 % at fast and +11 % at slow and -40 C; the pass device has 127 mV across it at slow.
+     - serious
+     - Threshold and PTAT balance, a 3-bit trim from the register block.
+     - ldo sizing bench prints headroom and vdsat at slow; vdda within 2 % at the corners and crossings.
+     - trim register built in the logic; cell not changed, listed
+   * - L7
+     - The 3 MHz code lands 19 % high at typical and 29 % high at slow and 105 C.
+     - serious
+     - Range bit in cpfilter, gmcosc and bias.
+     - bandwidth_error at every corner (model).
+     - range bit built in the logic and the model's scaling; not in the cells, listed
+   * - L8
+     - The planted bank fault stops the vco bench at slow instead of failing the overlap row.
+     - minor
+     - A band that does not start is reported as missing and the overlap row fails.
+     - [[fault]] on vco_band_overlap.
+     - bench reports missing bands
+   * - L9
+     - A release with the feedback edge leading left the twisted ring in an illegal orbit that divides by
+       2N + 1.
+     - serious
+     - Stage 5 of the ring also takes q2 and q6, which leaves the 15 count states unchanged and brings all 241
+       other states back within 11 clocks; the pump releases with the detector's pulses only.
+     - feedback bench: recovery_periods from 8 illegal states started by .ic, at every corner.
+     - counters change under a separate whole-deck run before it enters the tree; listed
+   * - V1
+     - A vdda tap cannot centre an AC-coupled varactor whose gate sits on the tank side.
+     - serious
+     - As L1, with the tap near 0.2 V following a threshold replica.
+     - as L1.
+     - not built, listed
+   * - V2
+     - An output-pole regulator cannot reach 32 dB of loop gain at 1 MHz with a 6 mA load.
+     - serious
+     - Gate-dominant compensation kept, pump on its own sub-rail, vref within 2 %.
+     - regulator margin at 1 and 6 mA; vdda ripple in lock; regulator_rejection.
+     - compensation unchanged; rest listed
+   * - V3
+     - Calibrated cold and heated while locked, vtune walks past 0.80 V and lock is lost.
+     - serious
+     - Threshold-tracking tap; window comparators on vtune, read by the logic, which flags the drift and
+       recalibrates when enabled.
+     - logic bench cases heating, cooling and heating without recalibration.
+     - logic built and its cases pass on the model; comparators not in cpfilter yet, listed
+   * - V4
+     - The trim's errors add to about 30 % against the 25 % row.
+     - serious
+     - Budget shared out, Kvco counts of 51200 cycles, gain-table error measured at each corner.
+     - bandwidth_error at every corner; the model bench prints each budget term.
+     - counts of 51200 cycles in the logic; model bench in progress, listed
+   * - V5
+     - The whole-deck typical run needs 38 to 77 CPU minutes and the documents disagree on its cost.
+     - serious
+     - One cost figure named by its run; two-run form at slow and fast.
+     - cpu_minutes printed by the loop bench.
+     - typical run whole-deck; two-run form in progress, listed

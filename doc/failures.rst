@@ -54,8 +54,22 @@ Lock not settled within the run (first attempt at lock_typical_phase)
    The sign-off run of the loop bench at typical (schematic) released with 683 ps, locked in frequency (10 ppm)
    and drew 18.8 mW, but the worst phase error over the last 20 cycles was 50.6 ps against 25 ps. The loop
    settles after the 75 ps step to a static offset of about -45 ps (feedback early), so the miss is an offset
-   and not slow settling. The run took 77 CPU minutes. Open: the cause of the offset (pump up/dn mismatch, the
-   filter's leak at vctl, detector delays) is not found yet.
+   and not slow settling. The run took 77 CPU minutes. The cause was found on the pump bench (next entry).
+
+Static phase offset of the pump
+   The pump bench (run pump-typical, schematic, vtune held at 0.65 V) put the zero of the pump's net charge at
+   an input offset of -38 ps, with the feedback early, as in the lock run. The DC figures ruled out the
+   obvious causes: with both switches on, up and dn differ by 6.8 uA (1 ps over the 198 ps overlap) and the
+   core leaks 0.5 uA (2 ps). The cause was timing. The up steering chains had three stages and the dn chains
+   two, so the dn switch turned on 72 ps before the up switch, and vctl, whose high-frequency capacitance is
+   only about 0.3 pF, dipped by 210 mV in every cycle. The up source's drain node (4 pF of drain area) then
+   emptied its charge into vctl as the up switch opened, which gave 26 fC of net up charge a cycle. Fix: every
+   steering chain has two stages (NOR or NAND, then the switch driver), and the NOR pull-ups were sized so
+   that the up and dn steering instants coincide: 16 um pull-ups gave +34 ps, 32 um gave -13 ps, 28 um -8 ps
+   and 24 um -1 ps at 0.65 V (runs l2/A to A6, 60 ns each). With 24 um the pump bench gives -1.7, -1.5 and
+   +9.3 ps at vtune 0.55, 0.65 and 0.75 V (run pump-typical). The offset at the top of the window, where the
+   up source runs short of headroom, is still over the 5 ps that the plan asks at typical, so that row is
+   open.
 
 Planted bank fault stopped the bench instead of failing the row
    With the top bit of the bank doubled, code 63 does not oscillate at slow, so the vco bench exits there and

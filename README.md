@@ -147,6 +147,96 @@ typical).
 **div2 and outbuf.** A CML master-slave divider with 300 fF coupling capacitors and identical latches, and a
 single-stage buffer into 0.25 pF a side, 6.1 mA together at typical.
 
+## Control logic
+
+pll_ctrl (`rtl/`) runs on clk100 from refdiv2. Its asynchronous active-low reset is released through two flops
+on clk100. fbq and zclk are counted by 16-bit Gray counters in their own clock domains and read through two-flop
+synchronisers. A write of 1 to CONTROL bit 0 starts the sequence:
+
+1. Power-up. bias_en, ldo_en, vco_en (with rstb released) and gmc_en rise in turn, each READY_WAIT cycles after
+   the one before.
+2. Band search. The pump is off and vtune is held at the 0.65 V preset. A binary search runs over band[5:0],
+   counting fbq for 4096 cycles a step against 2048 counts (fbq is a quarter of the reference in lock, for
+   N = 31 and 32 alike). The nearer of the last band kept and the last one rejected is chosen. Calibration
+   fails when no band brackets the target.
+3. Bandwidth trim. fbq is counted for 51200 cycles at the 0.55 and 0.75 V presets, so Kvco is the count
+   difference times N times 39062.5 Hz/V. Calibration fails outside 150 to 260 MHz/V. vbcode is the code whose
+   gain-table entry is nearest 2 pi N f_target / Kvco. The 3 MHz code uses the range-1 table and sets the range
+   bit.
+4. Zero trim. zclk is counted for 16384 cycles at wcode 4, and the wcode whose predicted count,
+   count (3 + wcode) / 7, is nearest the target is taken. The target is ZCLK_TARGET at 6 MHz, half of it at
+   3 MHz and 1.5 times it at 9 MHz.
+5. Release. The preset returns to 0.65 V, the counters are held in reset for 8 cycles, and the pump is enabled
+   4 cycles after they restart.
+
+In closed loop each 16384-cycle window's fbq count is compared with 8192. Lock is declared after 4 windows in a
+row with the cumulative error within 1 count, and loss of lock is raised when it passes 2, so a slow slip is
+caught too. While locked, the same windows recount zclk and wcode steps by one code when the neighbouring code is
+nearer the target by a quarter code. win_lo or win_hi sets a sticky flag and, with CONTROL bit 4 set, restarts
+calibration from the band search. A failed calibration leaves the pump off, the preset at 0.65 V and band 32.
+On the real-number models a cold start reaches closed loop after about 1.52 ms at the default READY_WAIT, and
+lock 0.82 ms later (logic bench, model).
+
+| Port | Direction | Width | Reset | Meaning |
+|---|---|---|---|---|
+| clk100 | in | 1 | | 100 MHz from refdiv2 |
+| rst_n | in | 1 | | asynchronous reset, active low, released on clk100 |
+| fbq | in | 1 | | feedback clock after fbdiv4 |
+| zclk | in | 1 | | gmcosc clock |
+| win_lo, win_hi | in | 1 each | | vtune below about 0.53 V, above about 0.77 V |
+| reg_addr | in | 4 | | register address |
+| reg_write | in | 1 | | write strobe, taken on clk100 |
+| reg_wdata | in | 16 | | write data |
+| reg_rdata | out | 16 | 0 | registered data of the address of the cycle before |
+| bias_en, ldo_en, vco_en, gmc_en | out | 1 each | 0 | block enables, raised in this order |
+| pump_en | out | 1 | 0 | pump on, closed loop |
+| preset_en | out | 1 | 1 | vtune and core capacitors held at the preset |
+| preset_sel | out | 2 | 1 | 0: 0.55 V, 1: 0.65 V, 2: 0.75 V |
+| band | out | 6 | 32 | oscillator bank code |
+| vbcode | out | 6 | 32 | V_B DAC code |
+| wcode | out | 3 | 4 | width of filter device, replica and pump |
+| range | out | 1 | 0 | 3 MHz range |
+| nsel | out | 1 | 1 | N = 32 when high, 31 when low |
+| rstb | out | 1 | 0 | feedback counter reset, active low |
+| vref_trim | out | 3 | 4 | reference trim |
+| lock | out | 1 | 0 | lock |
+
+| Address | Name | Bits | Access | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0x0 | CONTROL | 0 | W, reads 0 | 0 | 1 starts power-up and calibration |
+| | | 2:1 | RW | 1 | bandwidth: 0 = 3 MHz, 1 = 6 MHz, 2 = 9 MHz, 3 runs as 6 MHz |
+| | | 3 | RW | 1 | N = 32 when set |
+| | | 4 | RW | 0 | recalibrate on a window flag |
+| | | 5 | RW | 1 | wcode tracking while locked |
+| 0x1 | STATUS | 0 | R | 0 | lock |
+| | | 1 | R, W1C | 0 | loss of lock |
+| | | 2, 3 | R, W1C | 0 | vtune low, vtune high seen in closed loop |
+| | | 5:4 | R | 0 | failure: 0 none, 1 no band brackets the target, 2 Kvco below 150 MHz/V, 3 Kvco above 260 MHz/V |
+| | | 6 | R | 0 | calibration failed, safe state |
+| | | 7 | R | 0 | loop closed after calibration |
+| | | 12:8 | R | 0 | sequencer state (22 closed loop, 23 failed) |
+| 0x2 | CODES | 15, 14:12, 11:6, 5:0 | R | 0x4820 | range, wcode, vbcode, band |
+| 0x3 | BAND_COUNT | 15:0 | R | 0 | last band-search count (2048 on target) |
+| 0x4 | KVCO_LOW_COUNT | 15:0 | R | 0 | fbq count over 51200 cycles at 0.55 V |
+| 0x5 | KVCO_HIGH_COUNT | 15:0 | R | 0 | fbq count over 51200 cycles at 0.75 V |
+| 0x6 | KVCO | 15:0 | R | 0 | measured Kvco in 1/16 MHz/V |
+| 0x7 | ZCLK_COUNT | 15:0 | R | 0 | zclk count over 16384 cycles |
+| 0x8 | LOCK_ERROR | 15:0 | R | 0 | cumulative fbq count error, signed |
+| 0x9 | VREF_TRIM | 2:0 | RW | 4 | vref_trim output |
+| 0xA | ZCLK_TARGET | 15:0 | RW | 1000 | zclk count over 16384 cycles wanted at the 6 MHz code |
+| 0xB | READY_WAIT | 15:0 | RW | 1000 | wait after each enable and after a vbcode change, in cycles |
+| 0xC | EVENTS | 15:8, 7:0 | R | 0 | wcode steps in lock, recalibrations (both saturating) |
+| 0xD to 0xF | | | R | 0 | reserved |
+
+A start also clears the sticky flags. The logic bench (`benches/logic.py`, `make logic`) closes the loop around
+pll_ctrl in Verilator on real-number models of the oscillator, dividers, detector and pump with compliance, the
+gm-C core, the third pole with the varactor load and gmcosc, stepped at 250 ps. Its cases cover cold start at
+N = 31 and 32 at every bandwidth code, Kvco out of range, a bank that misses the target, a slipping loop, heating
+and cooling between -40 and 105 C while locked, register access and a reset in the middle of calibration. An
+Icarus test counts outputs still unknown after reset. `make lint` runs Verilator -Wall and checks that the
+generic yosys synthesis holds no latch. The bench's parameter files (`tests/cases/logic_*.params`, written by
+`tb/write_params.py`) are round figures of the plan and are not fitted at the corners.
+
 ## Documents
 
 `doc/design_review.rst` holds the review of the plan and of the changes made while building, with the status of
