@@ -180,3 +180,33 @@ Detector gain of 1.56 near zero
 
 Time step too small in the detector bench
    Reference and feedback edges 5 ps apart with a 2 ps step stopped ngspice. Fix: a 5 ps step in that bench.
+
+Feedback divider
+----------------
+
+Counters' ring stuck in an illegal orbit
+   The eight-stage twisted ring closed by a NOR has 241 states outside its 15-state sequence, and 124 of them
+   never return: they lie on or lead into five closed orbits (three of 15 states, one of 3 and one of 5). A
+   whole-deck run left the ring in one of them and the divider counted 2N + 1. Fix, not yet in the tree: stage 5
+   also takes q2 and q6 (x5 = nor(q4, q2 q6)), which matches the ring on its 15 states and brings every other
+   state back within 11 clocks (checked on the ring's logic for all 256 states). On the feedback bench eight
+   illegal starting states recover within 1.15 output periods at typical and 1.13 at fast, and the counters
+   sizing deck gives 1.09 periods at slow (schematic). The change enters the tree only after a whole-deck lock
+   run with it.
+
+Feedback bench drove the prescaler harder than the tank does
+   The bench used an ideal sine of 0.45 V a side on 0.5 V, while the tank gives 0.378 to 0.411 V a side on 0.573
+   to 0.591 V. Fix: the bench measures the tank's swing and common mode on the oscillator with its coil and
+   drives the divider with them. The margin at fast then drops from 25 to 15 %.
+
+Open: divider fails above the top of the band and at slow
+   Exploratory runs at slow with the tank's drive, which were not kept, showed these causes. The latches have no
+   tail, so their current is set by the 50 uA diode and q1 swings only 30 mV a side at 7.4 GHz (a 0.9 um diode
+   gives 0.4 V but raises the prescaler from 3.8 to 5.95 mA). The AC-coupled CML-to-CMOS converter gives about
+   0.2 V at its first inverter, which cannot reach the rails at 3.7 GHz or pass the one-third duty of the
+   divide-by-three. mc floats high while the counters' clock is stopped at start-up, so the prescaler stays in
+   divide-by-three with no output. The retiming latch is transparent in the same phase as the second master, so
+   a late mc races through both, and mc is high for only about 1.56 input cycles at slow. The counters' closing
+   stage limits the ring to a 3.45 GHz clock at slow. Next: a faster closing stage, an mc one counter period
+   wide and held low in reset, latch tails or more current, a converter that passes one-third duty, and
+   retiming in the other phase.
