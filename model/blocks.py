@@ -126,13 +126,15 @@ def measure_code(tag, vdd):
         "op", "let idn = $ioff - i(vhold)", "set idn = \"$&idn\"",
         "alter vc_dn dc = 0", f"alter vc_dnb dc = {vdd}",
         "alter @iinx[acmag] = 1",
-        f"ac lin 1 {LOW_HZ} {LOW_HZ}",
-        "let gmx = real(1/v(xdut.x))",
-        "let agm = -real(i(vhold)/v(xdut.x))",
+        f"ac dec 1 {LOW_HZ} {HIGH_HZ}",
+        "let yx = 1/v(xdut.x)",
+        "let y21 = i(vhold)/v(xdut.x)",
+        "let last = length(yx) - 1",
+        "let gmx = real(yx[0])",
+        "let agm = -real(y21[0])",
+        f"let cx = imag(yx[last])/(2*pi*{HIGH_HZ})",
+        f"let c1 = imag(y21[last])/(2*pi*{HIGH_HZ})",
         "set gmx = \"$&gmx\"", "set agm = \"$&agm\"",
-        f"ac lin 1 {HIGH_HZ} {HIGH_HZ}",
-        f"let cx = imag(1/v(xdut.x))/(2*pi*{HIGH_HZ})",
-        f"let c1 = imag(i(vhold)/v(xdut.x))/(2*pi*{HIGH_HZ})",
         "alter @iinx[acmag] = 0",
         f"echo \"vb_{tag} = $vbv\"",
         f"echo \"iup_{tag} = $iup\"",
@@ -333,26 +335,32 @@ def tuning_parse(env, bands, stem):
 # varactor load on vtune
 
 VARACTOR_STEP_V = 0.01
-VARACTOR_WINDOW_NS = 8.0
+VARACTOR_STEP_NS = 6.0
+VARACTOR_WINDOW_NS = 6.0
+VARACTOR_SOURCE_OHM = 500
 
 
 def varactor_deck(env, band):
-    """Charge taken by vtune after a 10 mV step, against the same window before it, with the tank running.
+    """Charge taken by vtune after a 10 mV step with the tank running, less the drift of the window before.
 
-    A small-signal run with the tank at rest reads the varactor in inversion, several times what the
-    oscillating tank averages, so the load comes from the charge instead.
+    A small-signal run with the tank at rest reads the varactor in inversion, well above what the
+    oscillating tank averages, so the load comes from the charge instead. The source is stiffened to
+    500 ohm so that vtune settles from the start-up within the first window.
     """
-    start = 3.0
-    at = start + VARACTOR_WINDOW_NS
-    stop = at + VARACTOR_WINDOW_NS
-    text = oscillator_circuit(env, [], step=(at * 1e-9, VARACTOR_STEP_V))
+    before = VARACTOR_STEP_NS - 3.0
+    stop = VARACTOR_STEP_NS + VARACTOR_WINDOW_NS
+    text = oscillator_circuit(env, [], step=(VARACTOR_STEP_NS * 1e-9, VARACTOR_STEP_V))
+    text = text.replace("rtune tune_src vtune 5k", f"rtune tune_src vtune {VARACTOR_SOURCE_OHM}")
+    scale = VARACTOR_WINDOW_NS / (VARACTOR_STEP_NS - before)
     body = "\n".join(alter_code("band", band, 6, env.vdd)) + f"""
 alter vc_tune dc = {HOLD_V}
 tran {TANK_STEP_PS}p {stop}n 0 {TANK_STEP_PS}p
-meas tran q_before integ i(vstep) from={start}n to={at}n
-meas tran q_after integ i(vstep) from={at}n to={stop}n
-let cvar = (q_before - q_after)/{VARACTOR_STEP_V}
+meas tran q_before integ i(vstep) from={before}n to={VARACTOR_STEP_NS}n
+meas tran q_after integ i(vstep) from={VARACTOR_STEP_NS}n to={stop}n
+let cvar = (q_before*{scale} - q_after)/{VARACTOR_STEP_V}
+let drift = q_before*{scale}/{VARACTOR_STEP_V}
 echo "c_vtune_oscillator = $&cvar"
+echo "c_vtune_drift = $&drift"
 """
     return text.replace(".endc", body + ".endc")
 

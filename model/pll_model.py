@@ -36,11 +36,14 @@ class ModelError(Exception):
     pass
 
 
-def figure(name, value):
+def print_figure(name, value):
     number = float(value)
     if not math.isfinite(number):
         raise ModelError(f"figure {name} is {number}")
     print(f"{name} = {number:.6g}", flush=True)
+
+
+figure = print_figure
 
 
 def note(text):
@@ -234,18 +237,43 @@ def load_harness():
     return module
 
 
+FAILURE_CODES = {1: "no band brackets the target", 2: "Kvco below 150 MHz/V", 3: "Kvco above 260 MHz/V"}
+
+
 def calibrate(parameter_file, folder):
+    """Codes chosen by the logic for each bandwidth, and the failures that it reported."""
     harness = load_harness()
-    results = {}
+    results, failures = {}, []
     for bandwidth in BANDWIDTHS_MHZ:
         try:
             results[bandwidth] = harness.calibrate(parameter_file, bandwidth, RATIO, folder)
         except harness.HarnessError as error:
             raise ModelError(f"calibration at the {bandwidth} MHz code failed: {error}") from None
-        if results[bandwidth]["status"] != 0:
-            raise ModelError(f"calibration at the {bandwidth} MHz code ended with status "
-                             f"{results[bandwidth]['status']}")
-    return results
+        status = results[bandwidth]["status"]
+        if status != 0:
+            reason = FAILURE_CODES.get(status, "unknown failure code")
+            failures.append(f"calibration at the {bandwidth} MHz code failed with status {status} ({reason}, "
+                            f"{results[bandwidth]['kvco_mhz_per_v']:.1f} MHz/V counted)")
+    return results, failures
+
+
+def stand_in_codes(measured, band, kvco_hz, bandwidth):
+    """Codes picked by the plan's rule from a Kvco, where the logic itself gave up.
+
+    vbcode is the gain-table entry nearest 2 pi N f / Kvco, and wcode puts the zero nearest a fifth of the
+    target. It serves only to show the loop at the codes the trim would reach.
+    """
+    tables = measured["tables"]
+    range_bit = 1 if bandwidth == 3 else 0
+    gains = gain_volts(tables)[range_bit]
+    wanted = 2 * math.pi * RATIO * bandwidth * 1e6 / kvco_hz
+    vbcode = min(range(blocks.CODES), key=lambda code: abs(gains[code] - wanted))
+    core = tables["c1"][vbcode] + tables["c2"][vbcode]
+    gm_wanted = 2 * math.pi * core * bandwidth * 1e6 / 5
+    scale = RANGE_GM_SCALE if range_bit else 1
+    wcode = min(range(8), key=lambda w: abs(tables["gm"][vbcode] * (3 + w) / 3 * scale - gm_wanted))
+    return {"band": band, "vbcode": vbcode, "wcode": wcode, "range": range_bit,
+            "kvco_mhz_per_v": kvco_hz / 1e6, "status": 0, "lock": 0}
 
 
 # linear loop at the chosen codes
@@ -320,9 +348,10 @@ def phase_step_at(measured, codes, step_s=75e-12):
     return loop.phase_step(model, step_s, measured["parameters"]["ref_hz"])
 
 
-def print_report(report, checks):
-    for name, value in checks.items():
-        figure(name, value)
+def print_report(report, prefix):
+    def figure(name, value):
+        print_figure(prefix + name, value)
+
     for bandwidth, result in report.items():
         codes = result["codes"]
         for name in ("band", "vbcode", "wcode", "range"):
@@ -334,7 +363,7 @@ def print_report(report, checks):
         figure(f"pm_deg_{bandwidth}mhz", result["margin"])
         figure(f"pm_step_deg_{bandwidth}mhz", result["step_margin"])
         figure(f"step_undershoot_found_{bandwidth}mhz", int(result["undershoot"]))
-        if not result["undershoot"]:
+        if not result["undershoot"] and not prefix:
             note(f"the {bandwidth} MHz step settles from above with no undershoot, so its damping is taken as 1")
         figure(f"closed_loop_3db_mhz_{bandwidth}mhz", result["closed_3db"] / 1e6)
         for term, value in result["budget"].items():
@@ -349,13 +378,13 @@ def print_report(report, checks):
     figure("bw_error_pct", max(abs(result["error"]) for result in report.values()) * 100)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="loop model of the PLL at the corner that signoff gives")
-    parser.add_argument("--update-table", action="store_true",
-                        help="at typical, rewrite model/gain_typical.csv and rtl/gain_table.svh from this run")
-    args = parser.parse_args(argv)
+def run(env, update_table=False):
+    """Measure the blocks at the corner, write the parameter file, calibrate in the harness and evaluate.
 
-    env = Environment.from_os()
+    Returns the measurement, the codes chosen for each bandwidth, the loop figures and the calibration
+    failures, so that the loop bench can ask phase_step_at for the response at the same codes. A failed
+    calibration leaves no loop figures.
+    """
     measured = measure(env)
     parameter_file = env.folder / "pll.params"
     params.write(parameter_file, measured["parameters"],
@@ -365,14 +394,14 @@ def main(argv=None):
     gain_table.write_csv(env.folder / "gain_corner.csv", gains)
     typical_gain = gain_table.read_csv(gain_table.CSV_PATH)
     drift = max(abs(gains[0][code] / typical_gain[0][code] - 1) for code in range(blocks.CODES))
-    if args.update_table:
+    if update_table:
         if env.corner != "typical":
             raise ModelError("the gain table is taken at the typical corner only")
         gain_table.write_csv(gain_table.CSV_PATH, gains)
         gain_table.SVH_PATH.write_text(gain_table.svh_text(gain_table.read_csv(gain_table.CSV_PATH)))
-        typical_gain = gains
+        typical_gain = gain_table.read_csv(gain_table.CSV_PATH)
     elif env.corner == "typical" and drift > TABLE_DRIFT_LIMIT:
-        note(f"the committed gain table is {drift * 100:.2f} % from this typical run; run make model to renew it")
+        note(f"the committed gain table is {drift * 100:.2f} % from this typical run; make gain-table renews it")
 
     note("the range bit is not built in the cells: its pump current is taken as 1/4 and its gm as 1/2 "
          "of the measured range-0 values")
@@ -381,10 +410,39 @@ def main(argv=None):
         figure(name, value)
     figure("gain_table_drift_pct", drift * 100)
 
-    calibration = calibrate(parameter_file, env.folder / "verilator")
+    calibration, failures = calibrate(parameter_file, env.folder / "verilator")
+    for bandwidth, codes in calibration.items():
+        figure(f"calibration_status_{bandwidth}mhz", codes["status"])
+    if failures:
+        return measured, calibration, None, failures
     report = evaluate(measured, calibration, typical_gain)
-    print_report(report, {})
-    return 0
+    return measured, calibration, report, []
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="loop model of the PLL at the corner that signoff gives")
+    parser.add_argument("--update-table", action="store_true",
+                        help="at typical, rewrite model/gain_typical.csv and rtl/gain_table.svh from this run")
+    args = parser.parse_args(argv)
+    measured, calibration, report, failures = run(Environment.from_os(), args.update_table)
+    if not failures:
+        print_report(report, "")
+        return 0
+
+    # the row figures stay unprinted; the loop at the plan's codes is shown under other names
+    for failure in failures:
+        print(f"model bench failed: {failure}", file=sys.stderr)
+    oscillator, p = measured["oscillator"], measured["parameters"]
+    band = nearest_band(oscillator, RATIO * REF_HZ, p["preset_v_1"])
+    chord = ((fit.frequency_at(oscillator, band, p["preset_v_2"]) - fit.frequency_at(oscillator, band, p["preset_v_0"]))
+             / NOMINAL_PRESET_SPACING)
+    stand_in = {bandwidth: stand_in_codes(measured, band, chord, bandwidth) for bandwidth in calibration}
+    note("calibration failed, so the loop below is evaluated at codes picked by the plan's rule from the band "
+         "nearest the target and the chord Kvco between the presets, not by the logic; these figures are not "
+         "the rows'")
+    typical_gain = gain_table.read_csv(gain_table.CSV_PATH)
+    print_report(evaluate(measured, stand_in, typical_gain), "standin_")
+    return 1
 
 
 FAILURES = (ModelError, SimulationError, fit.FitError, loop.LoopError, params.ParameterError,

@@ -92,7 +92,7 @@ def figures(log, expected, source="ngspice log"):
         match = FIGURE.match(line)
         if match:
             name = match.group(1)
-            if name in found:
+            if name in found and name in expected:
                 raise SimulationError(f"{source}: {name} printed twice")
             found[name] = float(match.group(2))
     missing = [name for name in expected if name not in found]
