@@ -26,9 +26,12 @@ FIT_VOLTS = [0.55, 0.60, 0.65, 0.70, 0.75]
 TABLE_ENDS = (0.0, 1.2)
 PROBE_STOP = 10e-9
 PROBE_SETTLE = 4e-9
-# the counters leave reset early in the fit probe, so two feedback edges fit in a short run
+# the counters leave reset early in the fit probe; fb rises as reset ends and counts its first
+# period about 10.5 ns later, so two counted edges fit in 21 ns
 PROBE_RESET = 4e-9
-PROBE_COUNT_STOP = 16e-9
+PROBE_COUNT_STOP = 21e-9
+RESET_EDGE = 1e-9
+FIRST_COUNT = 10.5e-9
 # C3 and wiring are in the filter, so this is the varactor share of the 0.19 pF on vtune
 VARACTOR = 35e-15
 
@@ -99,12 +102,14 @@ def oscillator_probe(run, vdd, band, vtune, name, counters):
     }
     if counters:
         fb = edges.crossings(t, data["fbv"], vdd / 2)
-        fb = fb[fb > PROBE_RESET]
-        if fb.size < 2:
-            raise BenchError(f"{name}: the counters gave {fb.size} feedback edges after reset, need 2")
-        osc = edges.crossings(t, data["tankdiff"], 0.0)
-        result["delay"] = corners.divider_delay(osc[osc > PROBE_SETTLE], fb)
-        result["edge"] = corners.rise_time(t[t > PROBE_RESET], data["fbv"][t > PROBE_RESET], 0.1 * vdd, 0.9 * vdd)
+        counted = fb[fb > PROBE_RESET + RESET_EDGE]
+        result["counted"] = counted.size
+        if counted.size:
+            osc = edges.crossings(t, data["tankdiff"], 0.0)
+            result["delay"] = corners.divider_delay(osc[osc > PROBE_SETTLE], counted)
+        # the edge that ends reset has the output stage's own rise time
+        after = t > PROBE_RESET
+        result["edge"] = corners.rise_time(t[after], data["fbv"][after], 0.1 * vdd, 0.9 * vdd)
     return result
 
 
@@ -114,8 +119,13 @@ def fit_oscillator(run, vdd, band, corner):
         counters = volts == whole.PRESET_VOLTS[whole.PRESET_SEL]
         points[volts] = oscillator_probe(run, vdd, band, volts, f"fit{index}", counters)
     preset = points[whole.PRESET_VOLTS[whole.PRESET_SEL]]
-    if "delay" not in preset:
+    if "counted" not in preset:
         raise BenchError("no fit point sits at the preset vtune")
+    print(f"transistor divider at {corner}: {preset['counted']} counted feedback edges in the fit probe")
+    if "delay" not in preset:
+        # the delay only sets the stand-in's fixed phase between oscillator and feedback edge
+        preset["delay"] = 1.0 / preset["frequency"]
+        print("  no count, so the stand-in takes a divider delay of one oscillator period")
     volts = np.array(FIT_VOLTS)
     hertz = np.array([points[v]["frequency"] for v in FIT_VOLTS])
     table_volts, table_hertz = corners.tuning_table(volts, hertz, *TABLE_ENDS)
@@ -126,7 +136,7 @@ def fit_oscillator(run, vdd, band, corner):
     # fixed adc, gate and oscillator delays of 1 ps each come off the divider's
     delay = max(preset["delay"] - 3e-12, 1e-12)
     fields = {
-        "half": f"{vdd / 2:.4f}", "vdd": f"{vdd:.4f}",
+        "half": f"{vdd / 2:.4f}", "vdd": f"{vdd:.4f}", "low": f"{0.45 * vdd:.4f}", "high": f"{0.55 * vdd:.4f}",
         "table_volts": " ".join(f"{v:.4f}" for v in table_volts),
         "table_hertz": " ".join(f"{f:.6e}" for f in table_hertz),
         "modulus": str(MODULUS), "high_cycles": str(MODULUS // 2),
@@ -143,6 +153,7 @@ def fit_oscillator(run, vdd, band, corner):
     for v, f in zip(volts, hertz):
         print(f"  vtune {v:.2f} V: {f / 1e9:.4f} GHz")
     report.figure("fit_kvco_mhz_per_v", corners.kvco(volts, hertz, whole.PRESET_VOLTS[whole.PRESET_SEL]) / 1e6)
+    report.figure("fit_divider_counted_edges", preset["counted"])
     report.figure("fit_divider_delay_ps", preset["delay"] * 1e12)
     report.figure("fit_fb_edge_ps", preset["edge"] * 1e12)
     report.figure("fit_vdda_ma", current * 1e3)
@@ -245,7 +256,7 @@ def settling_figures(run, vdd, step_at):
 
 def transistor_phase(run, vdd, band, vtune):
     """Feedback edges of the transistor oscillator and divider at the settled vtune."""
-    stop = TRANSISTOR_RESET + 3 * PERIOD + 2e-9
+    stop = TRANSISTOR_RESET + 4 * PERIOD
     body = whole.probe_instances(True)
     body = replace_line(body, "vpreset_level ", f"vpreset_level tune_src 0 {vtune:.5f}")
     deck = whole.deck_head("* transistor divider at the settled vtune", vdd) + controls(vdd, band, TRANSISTOR_RESET) + body
@@ -258,9 +269,7 @@ wrdata transistor_phase.txt fbv tankdiff""")
     data = waves.read_wrdata(run / "transistor_phase.txt", ["fbv", "tankdiff"])
     t = data["time"]
     fb = edges.crossings(t, data["fbv"], vdd / 2)
-    fb = fb[fb > TRANSISTOR_RESET]
-    if fb.size < 2:
-        raise BenchError(f"the transistor divider gave {fb.size} feedback edges after reset, need 2")
+    fb = fb[fb > TRANSISTOR_RESET + RESET_EDGE]
     keep = t > PROBE_SETTLE
     frequency = edges.period_frequency(t[keep], data["tankdiff"][keep], 0.0)
     return fb, frequency, whole.analysis_seconds(log)
@@ -268,7 +277,11 @@ wrdata transistor_phase.txt fbv tankdiff""")
 
 def transistor_run(run, vdd, band, fb_edges, target, state):
     # the first pair falls while the pump is still off, so the detector starts from a clean state
-    aligned = fb_edges[1] - target
+    if fb_edges.size >= 2:
+        aligned = fb_edges[1] - target
+    else:
+        # a divider that does not count in the probe still gets its run, where it is counted
+        aligned = TRANSISTOR_RESET + FIRST_COUNT + PERIOD - target
     first = aligned - PERIOD
     pump_at = aligned - 1e-9
     stop = aligned + (TRANSISTOR_CYCLES + 0.6) * PERIOD
@@ -296,6 +309,9 @@ def transistor_figures(run, vdd, aligned, settled, volts, hertz):
     osc = edges.crossings(t, data["tankdiff"], 0.0)
     counted = ref[ref > aligned - PERIOD / 2]
     miscount = corners.count_error(counted, fb, osc, MODULUS, TRANSISTOR_CYCLES)
+    window = fb[(fb > counted[0] - PERIOD / 2) & (fb < counted[TRANSISTOR_CYCLES] + PERIOD / 2)]
+    if window.size < 2:
+        return miscount, None, None, None, None
     times, errors = loop.phase_errors(counted[: TRANSISTOR_CYCLES + 1], fb)
     np.savetxt(run / "transistor_error.txt", np.column_stack([times, errors]), header="time error_s")
 
@@ -341,6 +357,7 @@ def main():
     # run 2
     vtune = settling["state"]["vtune"]
     fb_edges, probe_hertz, probe_seconds = transistor_phase(run, vdd, band, vtune)
+    print(f"transistor divider at the settled vtune: {fb_edges.size} counted feedback edges in the probe")
     offset = KNOWN_ERROR if settling["settled"] >= 0 else -KNOWN_ERROR
     transistor_seconds, aligned = transistor_run(run, vdd, band, fb_edges, settling["settled"] + offset,
                                                  settling["state"])
@@ -349,11 +366,15 @@ def main():
     print(f"run transistor, whole deck of pll_top at {corner}, ten reference cycles started in lock "
           f"at the settled vtune with the phase moved {offset * 1e12:.0f} ps from the settled phase")
     report.figure("count_error", miscount)
-    report.figure("correction_sign_ok", sign_ok)
-    report.figure("lock_start_deviation_ps", deviation * 1e12)
-    report.figure("lock_vtune_drift_mv", drift * 1e3)
-    report.figure("lock_first_error_ps", errors[0] * 1e12)
-    report.figure("lock_last_error_ps", errors[-1] * 1e12)
+    if sign_ok is None:
+        print("fewer than two feedback edges in the ten cycles, so no correction to judge")
+        report.figure("correction_sign_ok", 0)
+    else:
+        report.figure("correction_sign_ok", sign_ok)
+        report.figure("lock_start_deviation_ps", deviation * 1e12)
+        report.figure("lock_vtune_drift_mv", drift * 1e3)
+        report.figure("lock_first_error_ps", errors[0] * 1e12)
+        report.figure("lock_last_error_ps", errors[-1] * 1e12)
     report.figure("oscillator_at_vtune_ppm", (probe_hertz / (MODULUS / PERIOD) - 1) * 1e6)
     report.figure("transistor_cpu_minutes", (probe_seconds + transistor_seconds) / 60)
 

@@ -85,8 +85,11 @@ def count_error(ref_edges, fb_edges, osc_edges, modulus, cycles):
     magnitudes, 0 when the divider counts right.
     """
     ref = loop.edge_times(ref_edges, "reference")
-    fb = loop.edge_times(fb_edges, "feedback")
     osc = loop.edge_times(osc_edges, "oscillator")
+    # a divider that has stopped leaves no feedback edge, which is a count and not an input fault
+    fb = np.asarray(fb_edges, dtype=float).ravel()
+    if fb.size:
+        fb = loop.edge_times(fb, "feedback")
     if modulus < 1 or cycles < 1:
         raise MeasureError(f"modulus {modulus} and cycles {cycles} must be positive")
     if ref.size < cycles + 1:

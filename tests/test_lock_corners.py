@@ -278,3 +278,19 @@ def test_log_without_analysis_time_fails():
 def test_changed_deck_line_fails():
     with pytest.raises(bench.BenchError, match="no line beginning"):
         bench.replace_line("vrstb rstb_src 0 0\n", "vpump ", "vpump pump_en_src 0 0")
+
+
+def test_stopped_divider_counts_every_cycle():
+    ref = clock(20e-9, PERIOD, 12)
+    osc = clock(10e-9 + 20e-12, OSC, 32 * 14)
+    assert corners.count_error(ref, [], osc, 32, 10) == 11
+
+
+def test_transistor_run_with_a_stopped_divider(tmp_path):
+    write_transistor_run(tmp_path, 0.01)
+    data = np.loadtxt(tmp_path / "transistor.txt", skiprows=1)
+    data[:, 2] = VDD
+    np.savetxt(tmp_path / "transistor.txt", data, header="time refv fbv vtune tankdiff", comments="")
+    miscount, sign_ok, _, _, _ = bench.transistor_figures(tmp_path, VDD, ALIGNED, 0.0, *FIT)
+    assert miscount == 11
+    assert sign_ok is None

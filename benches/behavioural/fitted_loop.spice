@@ -1,7 +1,7 @@
 * oscillator and feedback divider fitted at one corner, for the settling run at slow and fast; the bench
-* fills the $ fields from its probes of the transistor oscillator, prescaler and counters
+* fills in the fields marked with a dollar sign from its probes of the transistor cells
 
-.model fit_gate_in adc_bridge(in_low=$half in_high=$half rise_delay=1p fall_delay=1p)
+.model fit_gate_in adc_bridge(in_low=$low in_high=$high rise_delay=1p fall_delay=1p)
 .model fit_and d_and(rise_delay=1p fall_delay=1p)
 .model fit_oscillator d_osc(cntl_array=[$table_volts] freq_array=[$table_hertz] duty_cycle=0.5 init_phase=0
 + rise_delay=1p fall_delay=1p)
