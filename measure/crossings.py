@@ -60,9 +60,11 @@ def judge(figures, checks):
             rows.append((bounds, "not printed", False))
             continue
         values = [figures[name] for name in names]
-        if any(value is None or not math.isfinite(value) for value in values):
-            missing = [name for name, value in zip(names, values) if value is None or not math.isfinite(value)]
-            rows.append((bounds, f"no number for {', '.join(missing)}", False))
+        missing = [name for name, value in zip(names, values) if value is None or not math.isfinite(value)]
+        if missing:
+            found = [value for value in values if value is not None and math.isfinite(value)]
+            shown = "".join(f"{value:.4g}, " for value in found)
+            rows.append((bounds, f"{shown}no number for {', '.join(missing)}", False))
             continue
         if how == "min":
             values = [min(values)]

@@ -70,6 +70,12 @@ def test_judge_missing_or_unparsed_figure_fails():
     assert rows[1] == ("2 <= ratio <= 2", "not printed", False)
 
 
+def test_judge_shows_the_numbers_beside_a_missing_one():
+    row = judge({"count_1": 33.8, "count_2": None}, [("count_*", 30.9, 31.1)])[0]
+
+    assert row == ("30.9 <= count_* <= 31.1", "33.8, no number for count_2", False)
+
+
 def test_judge_bad_checks():
     with pytest.raises(MeasureError, match="no bound"):
         judge({"ratio": 2.0}, [("ratio", None, None)])
