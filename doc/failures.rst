@@ -71,6 +71,16 @@ Static phase offset of the pump
    up source runs short of headroom, is still over the 5 ps that the plan asks at typical, so that row is
    open.
 
+Open: static offset at the slow corner (first attempt at the pump offset rows)
+   The matched steering instants hold only where they were tuned. At slow the pump bench gives -53, -71 and
+   -61 ps at vtune 0.55, 0.65 and 0.75 V (run pump-slow, schematic), with a reset overlap of 288 ps and a pump
+   gain 2.4 times lower than at typical. The NOR pull-ups and the NAND pull-downs that set the up and dn
+   instants scale differently with process and temperature, and about 25 fC of charge a cycle moves with them.
+   Sizing cannot match a pmos switch driven through a NOR to an nmos switch driven through a NAND at every
+   corner. A fix must remove the cause rather than balance it: keep vctl still while the switches move (more
+   capacitance at vctl, counted in the loop's margin), shrink the up source's drain capacitance, or drive both
+   steering pairs from one complementary edge with make-before-break overlap on both sides. It is not built.
+
 Planted bank fault stopped the bench instead of failing the row
    With the top bit of the bank doubled, code 63 does not oscillate at slow, so the vco bench exits there and
    signoff sees an error, not a failed overlap row. The fault is listed in signoff/pending until the bench
