@@ -21,8 +21,8 @@ BenchError = whole.BenchError
 PERIOD = whole.REF_PERIOD
 MODULUS = 32
 
-# tuning points at the chosen band, around the preset
-FIT_VOLTS = [0.55, 0.60, 0.65, 0.70, 0.75]
+# tuning points at the chosen band, over the span that vtune crosses while it settles
+FIT_VOLTS = [0.45, 0.55, 0.60, 0.65, 0.70, 0.75, 0.85, 0.95]
 TABLE_ENDS = (0.0, 1.2)
 PROBE_STOP = 10e-9
 PROBE_SETTLE = 4e-9

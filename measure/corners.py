@@ -100,10 +100,31 @@ def count_error(ref_edges, fb_edges, osc_edges, modulus, cycles):
         raise MeasureError("the oscillator edges do not span the counted reference cycles")
     inside = fb[(fb >= ref[0] - half) & (fb < ref[-1] + half)]
     error = abs(inside.size - ref.size)
-    for first, second in zip(inside[:-1], inside[1:]):
-        counted = np.count_nonzero((osc > first) & (osc <= second))
-        error += abs(counted - modulus)
+    if inside.size > 1:
+        counted = np.diff(trigger_edges(osc, inside))
+        error += int(np.sum(np.abs(counted - modulus)))
     return int(error)
+
+
+def trigger_edges(osc, fb):
+    """Index of the oscillator edge that each feedback edge follows by the common divider delay.
+
+    A feedback edge can sit within a picosecond of an oscillator edge, where
+    counting edges between feedback edges would gain or lose one on jitter
+    alone. The delay is taken as the circular mean of each edge's phase on
+    the oscillator grid, and each feedback edge is matched to the oscillator
+    edge nearest to it less that delay.
+    """
+    period = float(np.median(np.diff(osc)))
+    before = np.searchsorted(osc, fb) - 1
+    if np.any(before < 0):
+        raise MeasureError("a feedback edge comes before the first oscillator edge")
+    phase = (fb - osc[before]) / period
+    delay = (np.angle(np.mean(np.exp(2j * np.pi * phase))) / (2 * np.pi)) % 1.0 * period
+    target = fb - delay
+    after = np.searchsorted(osc, target).clip(max=osc.size - 1)
+    prior = (after - 1).clip(min=0)
+    return np.where(np.abs(osc[after] - target) < np.abs(target - osc[prior]), after, prior)
 
 
 def correction_sign_ok(deviation, drift, gain):

@@ -294,3 +294,13 @@ def test_transistor_run_with_a_stopped_divider(tmp_path):
     miscount, sign_ok, _, _, _ = bench.transistor_figures(tmp_path, VDD, ALIGNED, 0.0, *FIT)
     assert miscount == 11
     assert sign_ok is None
+
+
+def test_feedback_edge_on_an_oscillator_edge_counts_right():
+    osc = clock(10e-9, OSC, 32 * 14)
+    ref = clock(20e-9 - 3e-12, PERIOD, 12)
+    # each feedback edge falls within half a picosecond either side of an oscillator edge
+    fb = osc[64 + 32 * np.arange(11)] + np.where(np.arange(11) % 2, 0.4e-12, -0.4e-12)
+    assert corners.count_error(ref, fb, osc, 32, 10) == 0
+    fb[6:] += OSC
+    assert corners.count_error(ref, fb, osc, 32, 10) == 1
