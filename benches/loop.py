@@ -319,10 +319,12 @@ def main():
     if unknown:
         raise BenchError("no such cell: " + ", ".join(sorted(unknown)))
 
-    # the whole deck takes about an hour a corner; slow and fast need the two-run form, not built yet
+    # the whole deck takes over an hour a corner, so slow and fast take the two-run form
     corner = os.environ.get("SIGNOFF_CORNER", "typical")
     if corner != "typical" and not behavioural:
-        raise BenchError(f"no lock run at the {corner} corner: its two-run form is not built yet")
+        import lock_corners
+        lock_corners.checked_main()
+        return
 
     run = Path(os.environ["SIGNOFF_DIR"])
     run.mkdir(parents=True, exist_ok=True)
