@@ -74,7 +74,8 @@ Static phase offset of the pump
 Open: static offset at the slow corner (first attempt at the pump offset rows)
    The matched steering instants hold only where they were tuned. At slow the pump bench gives -53, -71 and
    -61 ps at vtune 0.55, 0.65 and 0.75 V (run pump-slow, schematic), with a reset overlap of 288 ps and a pump
-   gain 2.4 times lower than at typical. The NOR pull-ups and the NAND pull-downs that set the up and dn
+   gain 2.4 times lower than at typical, and at fast +101, +80 and +65 ps with 146 ps of overlap (run
+   pump-fast). The NOR pull-ups and the NAND pull-downs that set the up and dn
    instants scale differently with process and temperature, and about 25 fC of charge a cycle moves with them.
    Sizing cannot match a pmos switch driven through a NOR to an nmos switch driven through a NAND at every
    corner. A fix must remove the cause rather than balance it: keep vctl still while the switches move (more
