@@ -23,7 +23,8 @@ GMC_CHECK_CODES = ((8, 0), (24, 4))
 # the ramp reset is a sub-nanosecond pulse, and longer steps move the frequency by up to 40 %
 GMC_MAX_STEP = "200p"
 GMC_PERIODS = 4.5
-DIVIDER_HZ = (6.4e9, 5.12e9)
+# below the top of the divider at every corner: at slow it drops counts of a 5.6 GHz clock with the tank's swing
+DIVIDER_HZ = (5.0e9, 4.7e9, 4.4e9, 4.0e9)
 DIVIDER_NSEL = 1
 
 
@@ -426,9 +427,7 @@ def divider_deck(env, frequency):
     vdd = env.vdd
     period = 1 / frequency
     release = 10.5 * period
-    # the ring settles within about ten edges of release, so the edge timed is the one after 27 periods
-    settled = release + 27 * period
-    stop = release + 50 * period
+    stop = release + 100 * period
     lines = [
         "* feedback divider delay from a tank-like clock",
         env.includes(),
@@ -436,7 +435,7 @@ def divider_deck(env, frequency):
         f"vsup vdd 0 {vdd}",
         *references(vdd),
         *diode_loads(["ib1", "ib3", "ib4"]),
-        "* differential clock with the tank's swing through a source impedance",
+        "* differential clock with the tank's swing through a source impedance, rising through zero at k/f",
         f"vinp inp_src 0 sin(0.5 0.45 {frequency} 0 0 0)",
         f"vinn inn_src 0 sin(0.5 0.45 {frequency} 0 0 180)",
         "rinp inp_src inp 50",
@@ -454,8 +453,8 @@ def divider_deck(env, frequency):
     lines += control_head() + [
         "option method=trap",
         f"tran 3p {stop:.6e} 0 3p",
-        f"meas tran t_fb when v(fb)={vdd / 2} rise=1 from={settled:.6e}",
-        "echo \"fb_edge = $&t_fb\"",
+        "let fbv = v(fb)",
+        "wrdata fb.txt fbv",
         ".endc", ".end", "",
     ]
     return "\n".join(lines)
@@ -465,24 +464,41 @@ def divider_decks(env):
     return {f"divider_{index}": divider_deck(env, frequency) for index, frequency in enumerate(DIVIDER_HZ)}
 
 
-def divider_parse(logs):
-    times = [figures(logs[f"divider_{index}"], ["fb_edge"], "divider log")["fb_edge"]
-             for index in range(len(DIVIDER_HZ))]
-    return divider_delay(times, DIVIDER_HZ)
+def divider_parse(env):
+    """Last fb edge of each run, checked to follow the one before by N input periods."""
+    ratio = 2 * 15 + 1 + DIVIDER_NSEL
+    edges = []
+    for index, frequency in enumerate(DIVIDER_HZ):
+        data = read_columns(env.folder / f"divider_{index}" / "fb.txt", 2)
+        t, v = data[:, 0], data[:, 1] - env.vdd / 2
+        below = v < 0
+        rising = np.flatnonzero(below[:-1] & ~below[1:])
+        times = t[rising] - v[rising] * (t[rising + 1] - t[rising]) / (v[rising + 1] - v[rising])
+        if times.size < 2 or abs((times[-1] - times[-2]) * frequency - ratio) > 0.25:
+            raise SimulationError(f"divider at {frequency / 1e9:.2f} GHz does not divide by {ratio}")
+        edges.append(times[-1])
+    return divider_delay(edges, DIVIDER_HZ)
 
 
-def divider_delay(fb_times, frequencies):
-    """Delay from the counted tank edge to fb, from first fb edges at two clock frequencies.
+def divider_delay(fb_times, frequencies, longest=1.5e-9, tolerance=12e-12):
+    """Delay from the counted clock edge to fb from last fb edges at several clock frequencies.
 
-    Edges of the clock fall at k/f, so t_fb = M/f + d at both; M is the same whole count of edges.
+    Clock edges fall at k/f, so each run fixes the delay only modulo its period. The delay taken is the
+    one below longest that every run agrees on within tolerance; a second such value is an error.
     """
-    (t1, t2), (f1, f2) = fb_times, frequencies
-    period1, period2 = 1 / f1, 1 / f2
-    count = (t1 - t2) / (period1 - period2)
-    whole = round(count)
-    if abs(count - whole) > 0.4:
-        raise SimulationError(f"divider edge counts disagree ({count:.2f} edges): the delay is not constant")
-    delay1, delay2 = t1 - whole * period1, t2 - whole * period2
-    if not 0 < delay1 < 2e-9:
-        raise SimulationError(f"divider delay {delay1 * 1e12:.0f} ps is out of range")
-    return delay1, whole
+    periods = [1 / f for f in frequencies]
+    residues = [t % period for t, period in zip(fb_times, periods)]
+    candidates = np.arange(0, longest, 0.1e-12)
+    worst = np.zeros_like(candidates)
+    for residue, period in zip(residues, periods):
+        offset = (candidates - residue) % period
+        worst = np.maximum(worst, np.minimum(offset, period - offset))
+    fits = worst <= tolerance
+    if not fits.any():
+        raise SimulationError(f"no divider delay below {longest * 1e12:.0f} ps fits every clock frequency")
+    groups = np.split(np.flatnonzero(fits), np.flatnonzero(np.diff(np.flatnonzero(fits)) > 1) + 1)
+    if len(groups) > 1:
+        found = ", ".join(f"{candidates[g[np.argmin(worst[g])]] * 1e12:.0f}" for g in groups)
+        raise SimulationError(f"divider delay is ambiguous ({found} ps)")
+    best = groups[0][np.argmin(worst[groups[0]])]
+    return float(candidates[best]), float(worst[best])

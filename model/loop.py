@@ -253,7 +253,9 @@ def step_margin_deg(loop):
     is then taken as 1, the bound of the formula, and the second value is False.
     """
     times, phase = step_response(loop)
-    _, overshoot, undershoot = first_extrema(times, phase)
+    _, overshoot = first_peak(times, phase)
+    settles_from_above = not np.any(phase[np.argmax(phase > 1):] < 1)
+    undershoot = 0.0 if settles_from_above else first_extrema(times, phase)[2]
     if undershoot < UNDERSHOOT_FLOOR * overshoot:
         return margin_from_damping_deg(1.0), False
     return margin_from_damping_deg(damping(overshoot, undershoot)), True

@@ -161,7 +161,7 @@ def measure(env):
     oscillator, fit_error = fit.fit_oscillator(tuning, inductance)
     zclk_measured = blocks.gmcosc_parse(logs, expected)
     zclk, zclk_error = zclk_table(tables["icp"], zclk_measured)
-    div_delay, _ = blocks.divider_parse(logs)
+    div_delay, div_spread = blocks.divider_parse(env)
     c_oscillator = blocks_figure(logs["varactor"], "c_vtune_oscillator")
     if not 0 < c_oscillator < 2e-12:
         raise ModelError(f"varactor load {c_oscillator:g} F from the step run is out of range")
@@ -205,6 +205,8 @@ def measure(env):
         "wcode_icp_rule_error_pct": icp_rule * 100,
         "wcode_gm_rule_error_pct": gm_rule * 100,
         "vdda_v": vdda,
+        "div_delay_ps": div_delay * 1e12,
+        "div_delay_spread_ps": div_spread * 1e12,
     }
     return {"parameters": parameters, "tables": tables, "oscillator": oscillator, "checks": checks,
             "tuning": tuning}

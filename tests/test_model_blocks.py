@@ -57,19 +57,27 @@ def test_environment_lacking_a_variable_fails(monkeypatch):
         spice.Environment.from_os()
 
 
-@pytest.mark.parametrize("frequencies", [(6.4e9, 5.12e9), (5.12e9, 6.4e9)])
-def test_divider_delay_from_two_clocks(frequencies):
-    count, delay = 51, 398e-12
-    times = [count / f + delay + 3e-12 * (f > 6e9) for f in frequencies]
-    found, whole = blocks.divider_delay(times, frequencies)
-    assert whole == count
-    fast = 0 if frequencies[0] > frequencies[1] else 1
-    assert found == pytest.approx(delay + 3e-12 * (fast == 0), abs=1e-15)
+@pytest.mark.parametrize("frequencies", [(5.0e9, 4.7e9, 4.4e9, 4.0e9), (4.0e9, 4.4e9, 4.7e9, 5.0e9)])
+@pytest.mark.parametrize("delay", [150e-12, 398e-12, 1.1e-9])
+def test_divider_delay_from_several_clocks(frequencies, delay):
+    times = [(10 + 32 * 3) / f + delay for f in frequencies]
+    found, spread = blocks.divider_delay(times, frequencies)
+    assert found == pytest.approx(delay, abs=0.2e-12)
+    assert spread < 0.2e-12
 
 
-def test_divider_delay_fails_when_counts_disagree():
+def test_divider_delay_fails_when_runs_disagree():
+    frequencies = (5.0e9, 4.7e9, 4.4e9, 4.0e9)
+    times = [(10 + 32 * 3) / f + delay for f, delay in zip(frequencies, (400e-12, 470e-12, 330e-12, 450e-12))]
     with pytest.raises(SimulationError):
-        blocks.divider_delay([51 / 6.4e9 + 400e-12, 51 / 5.12e9 + 420e-12], (6.4e9, 5.12e9))
+        blocks.divider_delay(times, frequencies)
+
+
+def test_divider_delay_fails_when_two_values_fit():
+    frequencies = (5.0e9, 4.0e9)
+    times = [(10 + 32 * 3) / f + 300e-12 for f in frequencies]
+    with pytest.raises(SimulationError, match="ambiguous"):
+        blocks.divider_delay(times, frequencies)
 
 
 def test_code_bits_and_controls():

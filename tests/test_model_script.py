@@ -78,3 +78,37 @@ def test_missing_harness_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(pll_model, "ROOT", tmp_path)
     with pytest.raises(pll_model.ModelError, match="harness"):
         pll_model.load_harness()
+
+
+def synthetic_measurement():
+    tables = pll_model.pump_tables(filter_values())
+    oscillator = {"l": 0.9e-9, "c_fixed": 0.60e-12, "c_unit": 3.0e-15,
+                  "c_var": [24e-15, 18e-15, 12e-15, 6e-15, 0.0, 0.0, 0.0]}
+    parameters = {"preset_v_0": 0.55, "preset_v_1": 0.65, "preset_v_2": 0.75, "ref_hz": 200e6}
+    return {"tables": tables, "oscillator": oscillator, "parameters": parameters}
+
+
+@pytest.mark.parametrize("bandwidth", [3, 6, 9])
+def test_stand_in_picks_nearest_gain_entry(bandwidth):
+    measured = synthetic_measurement()
+    codes = pll_model.stand_in_codes(measured, 20, 200e6, bandwidth)
+    gains = pll_model.gain_volts(measured["tables"])[codes["range"]]
+    wanted = 2 * np.pi * 32 * bandwidth * 1e6 / 200e6
+    assert codes["range"] == (1 if bandwidth == 3 else 0)
+    assert all(abs(gains[codes["vbcode"]] - wanted) <= abs(value - wanted) for value in gains)
+
+
+def test_budget_terms_of_a_known_tuning_curve():
+    measured = synthetic_measurement()
+    codes = {"band": 20, "vbcode": 30, "wcode": 2, "range": 0}
+    typical = pll_model.gain_volts(measured["tables"])
+    shifted = [[value * 1.1 for value in row] for row in typical]
+    terms = pll_model.budget(measured, codes, 0.65, 100e6, shifted)
+    assert terms["gain_table"] == pytest.approx(1 / 1.1 - 1)
+    assert terms["preset"] == pytest.approx(0.0, abs=1e-12)
+    # the varactor here is flat above 0.70 V, so the chord is half of its lower slope
+    from model import fit
+    chord = (fit.frequency_at(measured["oscillator"], 20, 0.75) - fit.frequency_at(measured["oscillator"], 20, 0.55)) / 0.2
+    assert terms["chord"] == pytest.approx(chord / 100e6 - 1)
+    counts = chord * 0.2 / (32 * 4) * 51200e-8
+    assert terms["count"] == pytest.approx(2 / counts)
