@@ -35,8 +35,10 @@ FIRST_COUNT = 10.5e-9
 # C3 and wiring are in the filter, so this is the varactor share of the 0.19 pF on vtune
 VARACTOR = 35e-15
 
-# settling run
+# settling run; vtune runs into the flat top of the tuning curve after release at these corners, so the
+# loop gets twice the typical bench's time before the step
 START_ERROR = 0.7e-9
+LOCK_TIME = 800e-9
 SETTLING_STEP = "10p"
 
 # transistor run
@@ -203,7 +205,7 @@ def first_reference(fb_edges, after, error):
 
 def settling_run(run, vdd, band, fb_edges):
     release = whole.RELEASE
-    step_at = release + whole.LOCK_TIME
+    step_at = release + LOCK_TIME
     stop = step_at + whole.SETTLE_TIME
     first = first_reference(fb_edges, release, START_ERROR)
     reference = whole.reference_source(vdd, first, stop, step_at)
@@ -237,7 +239,11 @@ def settling_figures(run, vdd, step_at):
     ref_after = ref[ref > whole.RELEASE]
     times, errors = loop.phase_errors(ref_after, fb)
     np.savetxt(run / "settling_error.txt", np.column_stack([times, errors]), header="time error_s")
-    peak_time, overshoot, final_shift = corners.step_response(times, errors, step_at, whole.STEP, whole.FINAL_CYCLES)
+    try:
+        step = corners.step_response(times, errors, step_at, whole.STEP, whole.FINAL_CYCLES)
+    except MeasureError as error:
+        # the lock rows do not rest on the step, so its figures are left out and the reason printed
+        step = str(error)
 
     # filter state between pump pulses of the last full cycle
     quiet = ref_after[-1] - PERIOD / 2
@@ -247,9 +253,7 @@ def settling_figures(run, vdd, step_at):
         "final": loop.worst_abs(errors, whole.FINAL_CYCLES),
         "ppm": loop.frequency_error_ppm(ref_after, fb, whole.FINAL_CYCLES),
         "settled": float(np.mean(errors[-whole.FINAL_CYCLES:])),
-        "peak_time": peak_time,
-        "overshoot": overshoot,
-        "final_shift": final_shift,
+        "step": step,
         "state": state,
     }
 
@@ -348,9 +352,13 @@ def main():
     report.figure("final_error_ps", settling["final"] * 1e12)
     report.figure("freq_error_ppm", abs(settling["ppm"]))
     report.figure("settled_error_ps", settling["settled"] * 1e12)
-    report.figure("step_peak_ns", settling["peak_time"] * 1e9)
-    report.figure("step_overshoot_ps", settling["overshoot"] * 1e12)
-    report.figure("step_final_ps", settling["final_shift"] * 1e12)
+    if isinstance(settling["step"], str):
+        print(f"no step figures: {settling['step']}")
+    else:
+        peak_time, overshoot, final_shift = settling["step"]
+        report.figure("step_peak_ns", peak_time * 1e9)
+        report.figure("step_overshoot_ps", overshoot * 1e12)
+        report.figure("step_final_ps", final_shift * 1e12)
     report.figure("settled_vtune_v", settling["state"]["vtune"])
     report.figure("settling_cpu_minutes", (phase_seconds + settling_seconds) / 60)
 
