@@ -304,3 +304,55 @@ def test_feedback_edge_on_an_oscillator_edge_counts_right():
     assert corners.count_error(ref, fb, osc, 32, 10) == 0
     fb[6:] += OSC
     assert corners.count_error(ref, fb, osc, 32, 10) == 1
+
+
+# settling run figures from a written waveform
+
+def write_settling_run(folder, overshoot, follows=True):
+    step_at, stop = 300e-9, 560e-9
+    ref_plain = clock(1e-9, PERIOD, int(stop / PERIOD) + 2)
+    ref = ref_plain + np.where(ref_plain >= step_at, 75e-12, 0.0)
+    _, response, _ = second_order(75e-12, 40e-9, overshoot, 0.0)
+    zeta = -np.log(overshoot) / np.sqrt(np.pi ** 2 + np.log(overshoot) ** 2)
+    wd = np.pi / 40e-9
+    wn = wd / np.sqrt(1 - zeta ** 2)
+    after = np.clip(ref - step_at, 0, None)
+    shift = 75e-12 * (1 - np.exp(-zeta * wn * after) * (np.cos(wd * after) + zeta * wn / wd * np.sin(wd * after)))
+    errors = -20e-12 + 620e-12 * np.exp(-np.clip(ref - 45e-9, 0, None) / 30e-9)
+    errors = np.where(ref >= step_at, -20e-12 + (shift if follows else 0.0) - 75e-12, errors)
+    fb = ref + errors
+    t = np.arange(0, stop, 5e-12)
+    columns = [t, VDD / 2 * (1 + phase_wave(t, ref)), VDD / 2 * (1 + phase_wave(t, fb))]
+    columns += [np.full_like(t, value) for value in (0.62, 0.63, 0.53, 0.64, 1.0)]
+    np.savetxt(folder / "settling.txt", np.column_stack(columns), header="time refv fbv vtune vctl x vdum vdda",
+               comments="")
+    return step_at, errors[ref > 45e-9][0]
+
+
+def test_settling_run_figures(tmp_path):
+    step_at, first = write_settling_run(tmp_path, 0.2)
+    figures = bench.settling_figures(tmp_path, VDD, step_at)
+    assert figures["start"] == pytest.approx(abs(first), abs=1e-12)
+    assert figures["final"] == pytest.approx(20e-12, abs=1e-12)
+    assert figures["settled"] == pytest.approx(-20e-12, abs=1e-12)
+    assert abs(figures["ppm"]) < 5
+    peak_time, overshoot, final_shift = figures["step"]
+    assert peak_time == pytest.approx(40e-9, abs=PERIOD / 2)
+    assert overshoot == pytest.approx(15e-12, rel=0.15)
+    assert final_shift == pytest.approx(75e-12, rel=0.02)
+    assert figures["state"] == pytest.approx({"vtune": 0.62, "vctl": 0.63, "x": 0.53, "vdum": 0.64})
+
+
+def test_settling_run_with_missing_column_fails(tmp_path):
+    step_at, _ = write_settling_run(tmp_path, 0.2)
+    data = np.loadtxt(tmp_path / "settling.txt", skiprows=1)
+    np.savetxt(tmp_path / "settling.txt", data[:, :7], header="time refv fbv vtune vctl x vdum", comments="")
+    with pytest.raises(MeasureError):
+        bench.settling_figures(tmp_path, VDD, step_at)
+
+
+def test_settling_run_without_a_step_response_keeps_the_lock_figures(tmp_path):
+    step_at, _ = write_settling_run(tmp_path, 0.2, follows=False)
+    figures = bench.settling_figures(tmp_path, VDD, step_at)
+    assert figures["step"] == "the feedback phase never reached half of the step"
+    assert figures["final"] == pytest.approx(95e-12, abs=1e-12)
