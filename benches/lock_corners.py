@@ -26,8 +26,8 @@ FIT_VOLTS = [0.45, 0.55, 0.60, 0.65, 0.70, 0.75, 0.85, 0.95]
 TABLE_ENDS = (0.0, 1.2)
 PROBE_STOP = 10e-9
 PROBE_SETTLE = 4e-9
-# the counters leave reset early in the fit probe; fb rises as reset ends and counts its first
-# period about 10.5 ns later, so two counted edges fit in 21 ns
+# the counters leave reset early in the fit probe; fb rises as reset ends, before any count, and the
+# first counted edge comes 5 to 10.5 ns later, so 21 ns holds two counted edges
 PROBE_RESET = 4e-9
 PROBE_COUNT_STOP = 21e-9
 RESET_EDGE = 1e-9
