@@ -13,7 +13,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from model import blocks, fit, gain_table, loop, params  # noqa: E402
-from model.spice import Environment, SimulationError, run_deck, run_decks  # noqa: E402
+from model.spice import Environment, SimulationError, figures, run_decks  # noqa: E402
 
 REF_HZ = 200e6
 RATIO = 32
@@ -36,14 +36,11 @@ class ModelError(Exception):
     pass
 
 
-def print_figure(name, value):
+def figure(name, value):
     number = float(value)
     if not math.isfinite(number):
         raise ModelError(f"figure {name} is {number}")
     print(f"{name} = {number:.6g}", flush=True)
-
-
-figure = print_figure
 
 
 def note(text):
@@ -162,7 +159,7 @@ def measure(env):
     zclk_measured = blocks.gmcosc_parse(logs, expected)
     zclk, zclk_error = zclk_table(tables["icp"], zclk_measured)
     div_delay, div_spread = blocks.divider_parse(env)
-    c_oscillator = blocks_figure(logs["varactor"], "c_vtune_oscillator")
+    c_oscillator = figures(logs["varactor"], ["c_vtune_oscillator"], "varactor log")["c_vtune_oscillator"]
     if not 0 < c_oscillator < 2e-12:
         raise ModelError(f"varactor load {c_oscillator:g} F from the step run is out of range")
 
@@ -210,11 +207,6 @@ def measure(env):
     }
     return {"parameters": parameters, "tables": tables, "oscillator": oscillator, "checks": checks,
             "tuning": tuning}
-
-
-def blocks_figure(log, name):
-    from model.spice import figures
-    return figures(log, [name], "varactor log")[name]
 
 
 def nearest_band(model, target, tune=0.65):
@@ -351,33 +343,33 @@ def phase_step_at(measured, codes, step_s=75e-12):
 
 
 def print_report(report, prefix):
-    def figure(name, value):
-        print_figure(prefix + name, value)
+    def named(name, value):
+        figure(prefix + name, value)
 
     for bandwidth, result in report.items():
         codes = result["codes"]
         for name in ("band", "vbcode", "wcode", "range"):
-            figure(f"{name}_{bandwidth}mhz", codes[name])
-        figure(f"kvco_logic_mhz_per_v_{bandwidth}mhz", codes["kvco_mhz_per_v"])
-        figure(f"kvco_local_mhz_per_v_{bandwidth}mhz", result["kvco"] / 1e6)
-        figure(f"vtune_lock_v_{bandwidth}mhz", result["vtune"])
-        figure(f"bw_mhz_{bandwidth}mhz", result["crossover"] / 1e6)
-        figure(f"pm_deg_{bandwidth}mhz", result["margin"])
-        figure(f"pm_step_deg_{bandwidth}mhz", result["step_margin"])
-        figure(f"step_undershoot_found_{bandwidth}mhz", int(result["undershoot"]))
+            named(f"{name}_{bandwidth}mhz", codes[name])
+        named(f"kvco_logic_mhz_per_v_{bandwidth}mhz", codes["kvco_mhz_per_v"])
+        named(f"kvco_local_mhz_per_v_{bandwidth}mhz", result["kvco"] / 1e6)
+        named(f"vtune_lock_v_{bandwidth}mhz", result["vtune"])
+        named(f"bw_mhz_{bandwidth}mhz", result["crossover"] / 1e6)
+        named(f"pm_deg_{bandwidth}mhz", result["margin"])
+        named(f"pm_step_deg_{bandwidth}mhz", result["step_margin"])
+        named(f"step_undershoot_found_{bandwidth}mhz", int(result["undershoot"]))
         if not result["undershoot"] and not prefix:
             note(f"the {bandwidth} MHz step settles from above with no undershoot, so its damping is taken as 1")
-        figure(f"closed_loop_3db_mhz_{bandwidth}mhz", result["closed_3db"] / 1e6)
+        named(f"closed_loop_3db_mhz_{bandwidth}mhz", result["closed_3db"] / 1e6)
         for term, value in result["budget"].items():
-            figure(f"budget_{term}_pct_{bandwidth}mhz", value * 100)
+            named(f"budget_{term}_pct_{bandwidth}mhz", value * 100)
     margins = [result["margin"] for result in report.values()]
     for term in ("count", "chord", "preset", "vbcode_step", "gain_table"):
-        figure(f"budget_{term}_pct", max(abs(result["budget"][term]) for result in report.values()) * 100)
-    figure("pm_min_deg", min(margins))
-    figure("pm_max_deg", max(margins))
-    figure("pm_spread_deg", max(margins) - min(margins))
-    figure("pm_step_error_deg", max(abs(r["step_margin"] - r["margin"]) for r in report.values()))
-    figure("bw_error_pct", max(abs(result["error"]) for result in report.values()) * 100)
+        named(f"budget_{term}_pct", max(abs(result["budget"][term]) for result in report.values()) * 100)
+    named("pm_min_deg", min(margins))
+    named("pm_max_deg", max(margins))
+    named("pm_spread_deg", max(margins) - min(margins))
+    named("pm_step_error_deg", max(abs(r["step_margin"] - r["margin"]) for r in report.values()))
+    named("bw_error_pct", max(abs(result["error"]) for result in report.values()) * 100)
 
 
 def run(env, update_table=False):
