@@ -64,6 +64,16 @@ loop-behavioural: netlist
 test:
 	$(PYTHON) -m pytest -q tests
 
+.PHONY: model gain-table
+# the loop model bench at one corner, outside signoff
+model: netlist
+	$(call command_bench,model)
+
+# renews model/gain_typical.csv and rtl/gain_table.svh from a typical run of the model bench
+gain-table: CORNER = typical
+gain-table: netlist
+	$(call command_bench,model,--update-table)
+
 .PHONY: logic lint logic-params
 # the logic bench outside signoff
 logic:

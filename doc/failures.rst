@@ -69,7 +69,11 @@ Static phase offset of the pump
    and 24 um -1 ps at 0.65 V (runs l2/A to A6, 60 ns each). With 24 um the pump bench gives -1.7, -1.5 and
    +9.3 ps at vtune 0.55, 0.65 and 0.75 V (run pump-typical). The offset at the top of the window, where the
    up source runs short of headroom, is still over the 5 ps that the plan asks at typical, so that row is
-   open.
+   open. The whole-deck lock run with the repaired pump (run loop-typical, schematic, 68.7 CPU minutes)
+   released with 994 ps, slipped one cycle while vtune swung up to 0.98 V, locked near 150 ns, and settled to
+   -12.5 ps on average after the 75 ps step, with a worst error of 13.6 ps over the last 20 cycles, 5.0 ppm
+   and 18.8 mW. The loop's offset is larger than the pump bench's -1.5 ps at 0.65 V because vtune and the
+   supply move with the oscillator running, which the pump bench leaves out.
 
 Open: static offset at the slow corner (first attempt at the pump offset rows)
    The matched steering instants hold only where they were tuned. At slow the pump bench gives -53, -71 and
@@ -95,11 +99,11 @@ Open: vdda moves with the pump's state
    draw the same current in every state, or the oscillator needs a supply of its own.
 
 CPU time of the whole-deck lock run
-   The closed-loop part of the typical lock run takes 56 to 59 CPU minutes (ngspice analysis time, about 500
-   transistors, 3 ps steps over 745 ns), more than the 30 minutes a corner that the specification allows for the
-   whole-deck form. The slow and fast corners therefore take the two-run form (settling run with behavioural
-   oscillator and dividers fitted at the corner, and ten reference cycles on transistors started in lock), which
-   is not built yet. The loop bench refuses those corners until it is.
+   The closed-loop part of the typical lock run takes 68.7 CPU minutes (ngspice analysis time of run
+   loop-typical, 3 ps steps over 745 ns), more than the 30 minutes a corner that the specification allows for
+   the whole-deck form. The slow and fast corners therefore take the two-run form: a settling run with
+   behavioural oscillator and dividers fitted at the corner, and ten reference cycles on transistors started in
+   lock.
 
 Oscillator
 ----------
