@@ -16,13 +16,15 @@ bandwidth code moves between 3, 6 and 9 MHz. A regulator feeds the oscillator, p
                │          │ fb
                ├► refdiv2 ├─► fbdiv4 ─► fbq ──┐
                │          gmcosc ─► zclk ─────┤
-               └──────────── clk100 ─────────► control logic (not built yet)
+               └──────────── clk100 ─────────► pll_ctrl (band, vbcode, wcode, presets, lock)
  vdd 1.2 V ─► bias (beta multiplier, vref, V_B DAC) ─► ldo ─► vdda 1.0 V (vco, cpfilter, gmcosc)
 ```
 
-This release is the first cut: every analog cell exists as transistors and the whole loop is closed on them at
-the typical corner, where it locks but settles to a static phase offset of about 45 ps, over the 25 ps limit. The control logic, the model, the layout of the filter and the corner forms of the lock run are not
-built yet. Every row that is not met stands in `signoff/pending` with its reason and best figure.
+Every analog cell exists as transistors, and the whole loop locks on them at the typical corner, where it
+settles within 13.6 ps of the reference. The control logic is built and passes its own bench on real-number
+models, and the model bench measures the blocks at each corner and runs the logic's calibration on them. The
+oscillator gain, the divider's headroom, the pump's static offset at slow and fast, and the layout of the filter
+are still open. Every row that is not met stands in `signoff/pending` with its reason and best figure.
 
 ## Results
 
@@ -31,25 +33,34 @@ Figures from the schematics of this tree. "signoff" is `signoff run signoff/pll.
 
 | Figure | Limit | Value | Run | Source |
 |---|---|---|---|---|
-| Lowest oscillator frequency in the window | at most 6.15 GHz | 5.77 / 5.75 / 5.76 GHz (typical / slow / fast) | signoff, vco | schematic |
-| Highest oscillator frequency in the window | at least 6.45 GHz | 6.79 / 6.89 / 6.68 GHz | signoff, vco | schematic |
-| Least band overlap over 6.15 to 6.45 GHz | at least 50 % | 81.0 / 59.8 / 87.2 % | signoff, vco | schematic |
-| Kvco near 6.3 GHz, 0.60 to 0.70 V | 160 to 240 MHz/V by design | 187 / 112 / 267 MHz/V | signoff, vco | schematic |
-| Divider margin over the top frequency | at least 5 % | 0 / -5 / 25 % (miscounts at its own top frequency at slow) | signoff, feedback | schematic |
-| Phase error at release | at least 500 ps | 683 ps | signoff, loop, typical | schematic |
-| Worst phase error, last 20 cycles | at most 25 ps | 50.6 ps | signoff, loop, typical | schematic |
-| Frequency error, last 20 cycles | at most 100 ppm | 10.0 ppm | signoff, loop, typical | schematic |
-| Supply power in lock | at most 36 mW | 18.8 mW | signoff, loop, typical | schematic |
-| Icp R_eff at the 3, 6 and 9 MHz codes | 3, 6, 9 V | 3.40, 5.91, 8.82 V | sizing bench cpfilter_tb, typical | schematic |
+| Lowest oscillator frequency in the window | at most 6.15 GHz | 5.77 / 5.75 / 5.76 GHz (typical / slow / fast) | signoff, vco, first cut | schematic |
+| Highest oscillator frequency in the window | at least 6.45 GHz | 6.79 / 6.89 / 6.68 GHz | signoff, vco, first cut | schematic |
+| Least band overlap over 6.15 to 6.45 GHz | at least 50 % | 81.0 / 59.8 / 87.2 % | signoff, vco, first cut | schematic |
+| Divider margin over the top frequency, tank drive | at least 5 % | 0 / -5 / 15 % | feedback bench, feedback-typical, -slow, -fast | schematic |
+| Divider recovery from illegal ring states | at most 2 periods (project row) | 1.15 / no count / 1.13 periods with the counters of stage 5 on q2 and q6, not yet in the tree | feedback bench | schematic |
+| Phase error at release | at least 500 ps | 994 ps | loop bench, loop-typical | schematic |
+| Worst phase error, last 20 cycles | at most 25 ps | 13.6 ps (mean -12.5 ps) | loop bench, loop-typical | schematic |
+| Frequency error, last 20 cycles | at most 100 ppm | 5.0 ppm | loop bench, loop-typical | schematic |
+| Supply power in lock | at most 36 mW | 18.8 mW | loop bench, loop-typical | schematic |
+| vdda ripple in lock | at most 5 mV (project row) | 24.2 mV | loop bench, loop-typical | schematic |
+| Static offset of detector and pump, worst of vtune 0.55, 0.65, 0.75 V | 5 ps at typical, 10 ps at slow and fast (project rows) | 9.3 / 70.8 / 100.8 ps | pump bench, pump-typical, -slow, -fast | schematic |
+| Detector reset overlap | toward 100 ps | 206 / 288 / 146 ps | pump bench | schematic |
+| Bandwidth error after trim | at most 25 % | no figure (calibration stops on Kvco 292.5 MHz/V) / 38.2 % / no figure (347.5 MHz/V) | model bench | model |
+| Phase margin after trim | 50 to 70 degrees | 41.8 to 53.1 degrees at slow; no figure at typical and fast | model bench | model |
+| Logic bench failures and checks | 0 failures, at least 100 checks | 0 of 216 | signoff sim, logic | model |
+| Outputs unknown after reset | 0 | 0 | signoff sim, logic (Icarus) | RTL |
+| Icp R_eff at the 3, 6 and 9 MHz codes | 3, 6, 9 V | 3.40, 5.91, 8.82 V | sizing bench cpfilter_tb, typical, first cut | schematic |
 | Regulator rejection at 1 MHz, oscillator load | at least 30 dB | 37.9 dB at slow, 105 C | sizing bench ldo_vco_tb | schematic |
 | Output duty cycle, 20 seeds | 48 to 52 % | 49.23 to 50.87 % at slow | sizing bench div2_tb | schematic |
 
-Integrated jitter, reference spur, bandwidth error and phase margins come from the model and the drawn filter,
-which are not built, so no figure is given for them here.
+Integrated jitter and reference spur come from the drawn filter, which is not built, so no figure is given for
+them. The model bench at slow gives 2.08, 4.12 and 5.56 MHz of open-loop bandwidth at the 3, 6 and 9 MHz codes
+(3.59, 7.37 and 9.91 MHz closed-loop -3 dB). The varactor loads vtune with 0.57 to 0.82 pF while the tank runs,
+which costs most of the phase margin.
 
-The typical lock run takes 77 CPU minutes of ngspice's own time (the analysis time that ngspice reports for
-the closed-loop run, without the band search and the open-loop probe). That is more than 30 minutes, so the slow
-and fast corners will use the two-run form of the specification, which is not built yet.
+The typical lock run takes 68.7 CPU minutes of ngspice's own time (analysis time of the closed-loop run of
+loop-typical, without the band search and the open-loop probe). That is more than 30 minutes, so the slow and
+fast corners take the specification's two-run form.
 
 ## Use
 
@@ -60,7 +71,8 @@ Two commands set the project up and check it:
 
 `make netlist` writes the cell netlists from the xschem sources into `build/xschem`. `make sim B=benches/vco_tb.sp
 CORNER=slow` runs one sizing bench at one corner, `make vco` and `make feedback` run those benches outside
-signoff, `make tuning` plots the tuning curves, and `make loop-behavioural` closes the loop on the behavioural
+signoff, `make pump` and `make model` run the pump and model benches at one corner, `make logic` and `make lint`
+run the logic's bench and its lint, `make tuning` plots the tuning curves, and `make loop-behavioural` closes the loop on the behavioural
 stand-ins of `benches/behavioural`, which no signoff row reads.
 
 The project needs these tools on the machine: ngspice 45 with the OSDI models of the kit, xschem, the IHP SG13G2
@@ -73,8 +85,11 @@ stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-of
 | Bench | Kind | What it runs | Figures |
 |---|---|---|---|
 | vco | signoff command, every corner | the bank at both window ends with the coil, prescaler and div2 on the tank | fmin_ghz, fmax_ghz, overlap_min_pct, kvco_mhz_per_v |
-| feedback | signoff command, every corner | the top frequency of the oscillator, then the prescaler and counters at 1.00, 1.05 ... 1.40 times it for N = 31 and 32 | ftop_ghz, top_margin_pct |
-| loop | signoff command, typical | band search and phase placement on an open-loop probe, then the whole deck released from preset with 0.7 ns of phase error, a 75 ps reference step after 400 ns and 300 ns to settle | start_error_ps, final_error_ps, freq_error_ppm, power_mw, cpu_minutes |
+| feedback | signoff command, every corner | the tank's swing and the top frequency of the oscillator, then the prescaler and counters driven with that swing at 1.00, 1.05 ... 1.40 times it for N = 31 and 32, and eight illegal ring states started by .ic | ftop_ghz, top_margin_pct, recovery_periods |
+| loop | signoff command, every corner | at typical, band search and phase placement on an open-loop probe, then the whole deck released from preset with 0.7 ns of phase error, a 75 ps reference step after 400 ns and 300 ns to settle; at slow and fast, the two-run form | start_error_ps, final_error_ps, freq_error_ppm, power_mw, vdda_ripple_mv, mean_error_ps, cpu_minutes |
+| pump | signoff command, every corner | detector, pump and filter on the bias and regulator cells with vtune held at 0.55, 0.65 and 0.75 V, reference and feedback through 100 ohm at two offsets, the mean current into vtune over 20 ns | offset_*_ps, static_offset_ps, overlap_ps |
+| model | signoff command, every corner | pump, filter, tuning, replica oscillator and divider measured on the corner's cells, the parameter file, calibration in the logic's Verilator harness, the linear loop at the chosen codes | bw_error_pct, pm_min_deg, pm_max_deg, pm_spread_deg, pm_step_error_deg, budget terms, closed-loop -3 dB |
+| logic | signoff command, no corners | pll_ctrl around the real-number models in Verilator, and the reset test in Icarus | failures, checks, unknown_outputs |
 | CELL_tb | sizing deck | one cell with a real source impedance and its next stage as load | cell figures |
 
 The loop bench holds the counters in reset for the first 28 ns, so the detector pairs every reference edge with
