@@ -436,6 +436,51 @@ schematics.
      - yes
      - ``build/crossings/fbdiv4_tb-slow_fast_passives``
 
+Oscillator bench at slow_cold
+-----------------------------
+
+The sizing bench of the oscillator feeds it 1.0 V and 50 µA from ideal sources. The vco command bench, which
+runs it from the bias and regulator cells, was also run once at slow_cold (``benches/vco.py`` with the slow
+corner's header at −40 °C), beside its run at the slow corner. Both are from the schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - slow_cold
+   * - ``fmin_ghz``
+     - 5.726
+     - 5.720
+   * - ``fmax_ghz``
+     - 6.892
+     - 6.846
+   * - ``overlap_min_pct``
+     - 81.5
+     - 83.4
+   * - ``bands_dead``
+     - 0
+     - 0
+   * - ``kvco_bands``
+     - 24
+     - 25
+   * - ``kvco_min_mhz_per_v``
+     - 49.2
+     - 50.3
+   * - ``kvco_max_mhz_per_v``
+     - 1046
+     - 1117
+   * - ``kvco_ratio``
+     - 21.3
+     - 22.2
+   * - Run folder
+     - ``build/vcobench/v2-slow``
+     - ``build/vcobench/v2-slow_cold``
+
+Every band starts at slow_cold with the regulator. The regulator bench gives vdda 1.107 V there, because vref
+rises 11 %, against the 1.0 V of the sizing bench. The start of bands 27 and 63 at that crossing therefore rests
+on the vref error, and a vref held to 2 % may leave them dead again. Kvco misses its design range at both.
+
 Findings
 --------
 
