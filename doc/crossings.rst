@@ -50,10 +50,10 @@ Running
 ``scripts/crossings`` copies each bench into its own folder, ``build/crossings/BENCH-CROSSING``, with the
 corner header, the cell netlists and the kit's ``.spiceinit``, and runs ngspice there, two runs at a time.
 Names of crossings on the command line limit the run to those, and ``--judge`` holds the runs on record to the
-checks again without simulating. The script stops if the corner header does not show a crossing's temperature,
-supply or passives, because the run would then be the plain corner under the crossing's name. The script prints one line for each run, writes them to
-``build/crossings/summary.txt``, and exits 1 if any run misses a check. A bench that ngspice stops, or a figure
-that is not printed or has no number, is a miss.
+checks again without simulating. The script stops if the corner header does not show a crossing's
+temperature, supply or passives, because the run would then be the plain corner under the crossing's name. It
+prints one line for each run, writes them to ``build/crossings/summary.txt``, and exits 1 if any run misses a
+check. A bench that ngspice stops, or a figure that is not printed or has no number, is a miss.
 
 Checks
 ------
@@ -84,8 +84,8 @@ bench measures that row. The other limits show that the block still does its job
      - oscillator range rows of the specification (bands 0, 27 and 63, ideal 1.0 V vdda)
    * - prescaler
      - prescaler_tb
-     - three feedback periods of 31 input cycles at 6.85 GHz
-     - N = 31 at the bench's top input frequency
+     - three feedback periods of 31 input cycles at 7.38 GHz
+     - N = 31 at 5 % above the slow corner's top frequency
    * - counters
      - counters_tb
      - 15 clocks a feedback period at 3.8 GHz
@@ -484,26 +484,27 @@ on the vref error, and a vref held to 2 % may leave them dead again. Kvco misses
 Findings
 --------
 
-The runs recorded above were made once from the tree of this release. No cell was changed for them, and
-every miss below stands as found.
+The runs recorded above were made once, with the cells of this release and the sizing benches as committed
+with the counters' recovery cases. No cell was changed for them, and every miss below stands as found.
 
 Prescaler
-   The prescaler bench divides 6.85 GHz by 31 only at fast_slow_passives. At typical the first feedback period
+   The prescaler bench divides 7.38 GHz by 31 only at fast_slow_passives. At typical the first feedback period
    is 33.8 input cycles and no later edge follows, and at slow_cold, fast_hot_low and slow_fast_passives no
-   feedback edge comes at all. This is the open divider headroom row, at a higher input frequency than the
-   oscillator's top band with the bank brought down.
+   feedback edge comes at all. The bench runs 5 % above the slow corner's top frequency, so this is the open
+   divider headroom row.
 
 Bias and regulator
    vref is referenced to a threshold, so it moves +11.1 % at slow_cold (0.667 V), −14.0 % at fast_hot_low
    (0.516 V), −5.4 % at fast_slow_passives and +2.7 % at slow_fast_passives. vdda follows it (1.107, 0.870,
    0.949 and 1.032 V at 6 mA). At slow_cold the regulator is in dropout and rejects only 18.1 dB at 1 MHz,
-   below the 30 dB row, though that row is held at the slow corner alone. The ibias lines stay within 10 % of
+   below the 30 dB row, though that row is held at the slow corner alone. The ibias lines stay within 11 % of
    50 µA everywhere.
 
 Oscillator
    With the ideal 1.0 V vdda of its sizing bench, the oscillator does not start in bands 27 and 63 at
-   slow_cold (under 5 mV of swing and 0.10 mA drawn), and band 0 runs at 6.87 to 6.90 GHz, so both range rows
-   fail there. It works at the other crossings.
+   slow_cold (under 5 mV of swing and 0.10 mA drawn), and band 0 runs at 6.87 to 6.90 GHz, so the low edge
+   row fails there. The frequencies that the bench prints for the dead bands (7.5 to 8.0 GHz) come from the
+   ringing left by the start-up kick. It works at the other crossings.
 
 Counters
    At slow_cold ngspice stops at the initial operating point of the counters bench (time step too small at
