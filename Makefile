@@ -64,6 +64,11 @@ loop-behavioural: netlist
 test:
 	$(PYTHON) -m pytest -q tests
 
+# each block's shortest sizing bench at the crossings of the specification's ranges, outside CI
+.PHONY: crossings
+crossings: netlist
+	scripts/crossings
+
 .PHONY: model gain-table
 # the loop model bench at one corner, outside signoff
 model: netlist

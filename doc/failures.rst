@@ -29,7 +29,8 @@ Oscillator bench stopped on a misplaced bank
    With the top bit of the bank doubled (the planted fault), the fit of 1/f^2 against code mispredicted the bands
    and the search for bands enclosing 6.15 to 6.45 GHz gave up after four steps of two codes, so the bench crashed
    instead of printing the gap. Fix: the search stride doubles at each step, and the bench prints an overlap of
-   -1167 % for that fault.
+   -1167 % for that fault. With the bank run from the regulator, a band that does not start is now reported as
+   dead and the overlap row fails at slow (-1459 %, run vcobench/fault-slow) instead of the bench stopping.
 
 First transistor loop did not lock
    The first whole-deck run at typical used the prescaler and counters as they stood part way through their
@@ -107,6 +108,11 @@ CPU time of the whole-deck lock run
 
 Oscillator
 ----------
+
+Kvco read from an unsettled vtune
+   The vco bench drove vtune through 5 kohm, and the varactors pushed it up to 75 mV high as the tank started,
+   settling in about 4 ns. Kvco at 0.50 V then read 650 MHz/V instead of about 1200. Fix: vtune is driven
+   through 500 ohm and settles within 1 ns.
 
 No oscillation in the first gm cell
    A 16 um nmos and 40 um pmos pair drew 0.2 mA on the 1.0 V stack, because the two thresholds leave little

@@ -33,9 +33,10 @@ Figures from the schematics of this tree. "signoff" is `signoff run signoff/pll.
 
 | Figure | Limit | Value | Run | Source |
 |---|---|---|---|---|
-| Lowest oscillator frequency in the window | at most 6.15 GHz | 5.77 / 5.75 / 5.76 GHz (typical / slow / fast) | signoff, vco, first cut | schematic |
-| Highest oscillator frequency in the window | at least 6.45 GHz | 6.79 / 6.89 / 6.68 GHz | signoff, vco, first cut | schematic |
-| Least band overlap over 6.15 to 6.45 GHz | at least 50 % | 81.0 / 59.8 / 87.2 % | signoff, vco, first cut | schematic |
+| Lowest oscillator frequency in the window | at most 6.15 GHz | 5.72 / 5.73 / 5.74 GHz (typical / slow / fast) | vco bench on the bias and ldo cells, vcobench/v2-typical, -slow, -fast | schematic |
+| Highest oscillator frequency in the window | at least 6.45 GHz | 6.77 / 6.89 / 6.66 GHz | vco bench | schematic |
+| Least band overlap over 6.15 to 6.45 GHz | at least 50 % | 88.4 / 81.5 / 87.8 % | vco bench | schematic |
+| Local Kvco over 0.50 to 0.80 V, bands reaching 6.15 to 6.45 GHz | 160 to 240 MHz/V, ratio at most 1.3 (project rows) | 58 to 1294 / 49 to 1046 / 65 to 1202 MHz/V | vco bench | schematic |
 | Divider margin over the top frequency, tank drive | at least 5 % | 0 / -5 / 15 % | feedback bench, feedback-typical, -slow, -fast | schematic |
 | Divider recovery from illegal ring states | at most 2 periods (project row) | 1.15 / no count / 1.13 periods with the counters of stage 5 on q2 and q6, not yet in the tree | feedback bench | schematic |
 | Phase error at release | at least 500 ps | 994 ps | loop bench, loop-typical | schematic |
@@ -72,7 +73,7 @@ Two commands set the project up and check it:
 `make netlist` writes the cell netlists from the xschem sources into `build/xschem`. `make sim B=benches/vco_tb.sp
 CORNER=slow` runs one sizing bench at one corner, `make vco` and `make feedback` run those benches outside
 signoff, `make pump` and `make model` run the pump and model benches at one corner, `make logic` and `make lint`
-run the logic's bench and its lint, `make tuning` plots the tuning curves, and `make loop-behavioural` closes the loop on the behavioural
+run the logic's bench and its lint, `make crossings` runs each block's shortest sizing bench at the crossings of the ranges (doc/crossings.rst), `make tuning` plots the tuning curves, and `make loop-behavioural` closes the loop on the behavioural
 stand-ins of `benches/behavioural`, which no signoff row reads.
 
 The project needs these tools on the machine: ngspice 45 with the OSDI models of the kit, xschem, the IHP SG13G2
@@ -84,7 +85,7 @@ stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-of
 
 | Bench | Kind | What it runs | Figures |
 |---|---|---|---|
-| vco | signoff command, every corner | the bank at both window ends with the coil, prescaler and div2 on the tank | fmin_ghz, fmax_ghz, overlap_min_pct, kvco_mhz_per_v |
+| vco | signoff command, every corner | the bank run from the bias and regulator cells, at both window ends and in 0.05 V steps for the bands that reach 6.15 to 6.45 GHz, with the coil, prescaler and div2 on the tank | fmin_ghz, fmax_ghz, overlap_min_pct, bands_dead, kvco_mhz_per_v, kvco_bands, kvco_min_mhz_per_v, kvco_max_mhz_per_v, kvco_ratio |
 | feedback | signoff command, every corner | the tank's swing and the top frequency of the oscillator, then the prescaler and counters driven with that swing at 1.00, 1.05 ... 1.40 times it for N = 31 and 32, and eight illegal ring states started by .ic | ftop_ghz, top_margin_pct, recovery_periods |
 | loop | signoff command, every corner | at typical, band search and phase placement on an open-loop probe, then the whole deck released from preset with 0.7 ns of phase error, a 75 ps reference step after 400 ns and 300 ns to settle; at slow and fast, the two-run form | start_error_ps, final_error_ps, freq_error_ppm, power_mw, vdda_ripple_mv, mean_error_ps, cpu_minutes |
 | pump | signoff command, every corner | detector, pump and filter on the bias and regulator cells with vtune held at 0.55, 0.65 and 0.75 V, reference and feedback through 100 ohm at two offsets, the mean current into vtune over 20 ns | offset_*_ps, static_offset_ps, overlap_ps |
