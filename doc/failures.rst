@@ -106,6 +106,38 @@ CPU time of the whole-deck lock run
    behavioural oscillator and dividers fitted at the corner, and ten reference cycles on transistors started in
    lock.
 
+Feedback divider does not count at slow in the loop
+   At the slow corner the prescaler output stays low with the oscillator on band 24 at 6.41 GHz, fed by the
+   bias and regulator cells, so the counters never count. The tank swings about 0.55 V differential peak. The
+   oscillator probe of the two-run lock bench gives no counted edge in 17 ns after reset, and the ten transistor
+   cycles started in lock give a count error of 11 while vtune runs to 1.0 V (run corners/slow). The feedback
+   bench shows the same prescaler failing at slow with the tank's drive. Open, with the divider's other
+   failures at slow.
+
+Count check gained a cycle on an edge coincidence
+   In the first fast run of the two-run bench the feedback edge fell within a picosecond of a tank zero
+   crossing, and counting tank edges between feedback edges gave 33 once for a divider that counts 32. Fix:
+   each feedback edge is matched to its oscillator edge by the circular mean of the divider delay, and the
+   count is the difference of edge indices (a count error of 0 on the same waveform).
+
+Reset edge of the counters read as a count
+   The counters raise fb as rstb ends, before any count, and the first counted edge comes 5 ns (fast) to
+   10.5 ns (typical) later, so a 16 ns divider probe found one edge. Fix: edges within 1 ns of reset are
+   skipped and the probe runs to 21 ns.
+
+Settling at slow and fast is slewed by the flat top of the tuning curve
+   After release with 0.7 ns of phase error the pump drives vtune to 0.85 V at fast and 0.90 V at slow, where
+   Kvco is 60 to 76 MHz/V, so the error falls by only 2 to 4 ps a cycle. It crosses zero after about 330 ns at
+   fast and 200 ns at slow, and at slow it then undershoots to -324 ps. Fix: the tuning fit reaches 0.95 V and
+   the settling run gets 800 ns before the step. A flatter Kvco remains the design fix.
+
+Open: feedback-early pulse pulls vctl down by 0.4 V at fast
+   In the settling run at fast the 75 ps reference step (feedback 46 ps early) takes vctl from 0.66 to 0.26 V
+   and x from 0.53 to 0.15 V in one pulse, while the +29 ps pulses of lock move vctl by +33 mV. vtune follows
+   to 0.38 V for about 3 ns, and the phase error jumps by 112 ps in one cycle (overshoot 41.5 ps). At slow the
+   same step recovers smoothly (overshoot 2.8 ps). The oscillator's response below 0.45 V is an extrapolation
+   of the fit. The cause is not found yet.
+
 Oscillator
 ----------
 

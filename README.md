@@ -43,6 +43,10 @@ Figures from the schematics of this tree. "signoff" is `signoff run signoff/pll.
 | Worst phase error, last 20 cycles | at most 25 ps | 13.6 ps (mean -12.5 ps) | loop bench, loop-typical | schematic |
 | Frequency error, last 20 cycles | at most 100 ppm | 5.0 ppm | loop bench, loop-typical | schematic |
 | Supply power in lock | at most 36 mW | 18.8 mW | loop bench, loop-typical | schematic |
+| Phase error at release, slow / fast | at least 500 ps | 830 / 674 ps | loop bench, two-run form, settling run, corners/slow, corners/fast | schematic with fitted oscillator and dividers |
+| Worst phase error, last 20 cycles, slow / fast | at most 25 ps | 89.0 / 29.8 ps | settling run | schematic with fitted oscillator and dividers |
+| Frequency error, last 20 cycles, slow / fast | at most 100 ppm | 5.0 / 26.2 ppm | settling run | schematic with fitted oscillator and dividers |
+| Count error and correction sign over ten cycles in lock, slow / fast | 0 and right (project rows) | 11 and wrong (divider does not count) / 0 and right | ten cycles on transistors | schematic |
 | vdda ripple in lock | at most 5 mV (project row) | 24.2 mV | loop bench, loop-typical | schematic |
 | Static offset of detector and pump, worst of vtune 0.55, 0.65, 0.75 V | 5 ps at typical, 10 ps at slow and fast (project rows) | 9.3 / 70.8 / 100.8 ps | pump bench, pump-typical, -slow, -fast | schematic |
 | Detector reset overlap | toward 100 ps | 206 / 288 / 146 ps | pump bench | schematic |
@@ -87,7 +91,7 @@ stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-of
 |---|---|---|---|
 | vco | signoff command, every corner | the bank run from the bias and regulator cells, at both window ends and in 0.05 V steps for the bands that reach 6.15 to 6.45 GHz, with the coil, prescaler and div2 on the tank | fmin_ghz, fmax_ghz, overlap_min_pct, bands_dead, kvco_mhz_per_v, kvco_bands, kvco_min_mhz_per_v, kvco_max_mhz_per_v, kvco_ratio |
 | feedback | signoff command, every corner | the tank's swing and the top frequency of the oscillator, then the prescaler and counters driven with that swing at 1.00, 1.05 ... 1.40 times it for N = 31 and 32, and eight illegal ring states started by .ic | ftop_ghz, top_margin_pct, recovery_periods |
-| loop | signoff command, every corner | at typical, band search and phase placement on an open-loop probe, then the whole deck released from preset with 0.7 ns of phase error, a 75 ps reference step after 400 ns and 300 ns to settle; at slow and fast, the two-run form | start_error_ps, final_error_ps, freq_error_ppm, power_mw, vdda_ripple_mv, mean_error_ps, cpu_minutes |
+| loop | signoff command, every corner | at typical, band search and phase placement on an open-loop probe, then the whole deck released from preset with 0.7 ns of phase error, a 75 ps reference step after 400 ns and 300 ns to settle; at slow and fast, the two-run form: the oscillator fitted on eight transistor probes, a settling run on fitted stand-ins of the oscillator and dividers with transistor detector, pump, filter, bias and regulator and the 75 ps step after 800 ns, then ten cycles of the whole deck started in lock | start_error_ps, final_error_ps, freq_error_ppm, power_mw, vdda_ripple_mv, mean_error_ps, cpu_minutes; at slow and fast also count_error, correction_sign_ok, step_peak_ns, step_overshoot_ps |
 | pump | signoff command, every corner | detector, pump and filter on the bias and regulator cells with vtune held at 0.55, 0.65 and 0.75 V, reference and feedback through 100 ohm at two offsets, the mean current into vtune over 20 ns | offset_*_ps, static_offset_ps, overlap_ps |
 | model | signoff command, every corner | pump, filter, tuning, replica oscillator and divider measured on the corner's cells, the parameter file, calibration in the logic's Verilator harness, the linear loop at the chosen codes | bw_error_pct, pm_min_deg, pm_max_deg, pm_spread_deg, pm_step_error_deg, budget terms, closed-loop -3 dB |
 | logic | signoff command, no corners | pll_ctrl around the real-number models in Verilator, and the reset test in Icarus | failures, checks, unknown_outputs |
