@@ -18,6 +18,19 @@ def waveform(t, v, name="v"):
     return t, v
 
 
+def window(t, v, t0, t1, name):
+    """Samples of v inside [t0, t1], with values interpolated at both ends."""
+    t, v = waveform(t, v, name)
+    if not t0 < t1:
+        raise MeasureError(f"{name} window [{t0:g}, {t1:g}] s is empty")
+    if t0 < t[0] or t1 > t[-1]:
+        raise MeasureError(f"{name} window [{t0:g}, {t1:g}] s is not inside the waveform [{t[0]:g}, {t[-1]:g}] s")
+    inside = (t > t0) & (t < t1)
+    times = np.concatenate(([t0], t[inside], [t1]))
+    samples = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
+    return times, samples
+
+
 def crossings(t, v, level, rising=True):
     """Times at which v crosses level in one direction, by linear interpolation."""
     t, v = waveform(t, v)

@@ -1,19 +1,12 @@
 import numpy as np
 
 from measure import MeasureError
-from measure.edges import waveform
+from measure.edges import window
 
 
 def mean_current(t, i, t0, t1):
     """Charge delivered over [t0, t1] divided by its length, by the trapezoid rule."""
-    t, i = waveform(t, i, "current")
-    if not t0 < t1:
-        raise MeasureError(f"charge window [{t0:g}, {t1:g}] s is empty")
-    if t0 < t[0] or t1 > t[-1]:
-        raise MeasureError(f"charge window [{t0:g}, {t1:g}] s is not inside the waveform [{t[0]:g}, {t[-1]:g}] s")
-    inside = (t > t0) & (t < t1)
-    times = np.concatenate(([t0], t[inside], [t1]))
-    samples = np.concatenate(([np.interp(t0, t, i)], i[inside], [np.interp(t1, t, i)]))
+    times, samples = window(t, i, t0, t1, "current")
     return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(times)) / (t1 - t0))
 
 
