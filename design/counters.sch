@@ -203,13 +203,13 @@ C {lab_pin.sym} 1120 1170 0 0 {name=l149 lab=k4}
 C {lab_pin.sym} 1120 1230 0 0 {name=l150 lab=vss}
 C {lab_pin.sym} 1080 1200 0 0 {name=l151 lab=y4}
 C {lab_pin.sym} 1120 1200 0 0 {name=l152 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 1200 0 0 {name=MP5i0 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 1200 0 0 {name=MP5i0 l=0.13u w=2.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1340 1170 0 0 {name=l153 lab=vdd}
 C {lab_pin.sym} 1340 1230 0 0 {name=l154 lab=u50}
 C {lab_pin.sym} 1300 1200 0 0 {name=l155 lab=q4}
 C {lab_pin.sym} 1340 1200 0 0 {name=l156 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1540 1200 0 0 {name=MP5c l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1560 1170 0 0 {name=l157 lab=u50}
+C {lab_pin.sym} 1560 1170 0 0 {name=l157 lab=u51}
 C {lab_pin.sym} 1560 1230 0 0 {name=l158 lab=x5}
 C {lab_pin.sym} 1520 1200 0 0 {name=l159 lab=clk}
 C {lab_pin.sym} 1560 1200 0 0 {name=l160 lab=vdd}
@@ -513,3 +513,26 @@ T {wire to the prescaler, 40 um est.} 480 2790 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 660 2800 0 0 {name=CWF model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 660 2770 0 0 {name=l393 lab=fb}
 C {lab_pin.sym} 660 2830 0 0 {name=l394 lab=vss}
+T {stage 5 also takes q2 and q6 so that the ring corrects itself: x5 = nor(q4, q2 q6) agrees with the ring on its fifteen states and sends every other state back to them within eleven clocks} 40 2990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3200 0 0 {name=MP5i1 l=0.13u w=2.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3170 0 0 {name=l395 lab=u51}
+C {lab_pin.sym} 20 3230 0 0 {name=l396 lab=u50}
+C {lab_pin.sym} -20 3200 0 0 {name=l397 lab=q2}
+C {lab_pin.sym} 20 3200 0 0 {name=l398 lab=vdd}
+T {parallel pair under q4, same width as the series nor stack of stage 1} 40 3190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 3200 0 0 {name=MP5i2 l=0.13u w=2.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 240 3170 0 0 {name=l399 lab=u51}
+C {lab_pin.sym} 240 3230 0 0 {name=l400 lab=u50}
+C {lab_pin.sym} 200 3200 0 0 {name=l401 lab=q6}
+C {lab_pin.sym} 240 3200 0 0 {name=l402 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 3200 0 0 {name=MN5i1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 3170 0 0 {name=l403 lab=x5}
+C {lab_pin.sym} 460 3230 0 0 {name=l404 lab=n5}
+C {lab_pin.sym} 420 3200 0 0 {name=l405 lab=q2}
+C {lab_pin.sym} 460 3200 0 0 {name=l406 lab=vss}
+T {series pair, twice the single pull-down width} 480 3190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 3200 0 0 {name=MN5i2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 3170 0 0 {name=l407 lab=n5}
+C {lab_pin.sym} 680 3230 0 0 {name=l408 lab=vss}
+C {lab_pin.sym} 640 3200 0 0 {name=l409 lab=q6}
+C {lab_pin.sym} 680 3200 0 0 {name=l410 lab=vss}
