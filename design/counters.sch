@@ -208,6 +208,7 @@ C {lab_pin.sym} 1340 1170 0 0 {name=l153 lab=vdd}
 C {lab_pin.sym} 1340 1230 0 0 {name=l154 lab=u50}
 C {lab_pin.sym} 1300 1200 0 0 {name=l155 lab=q4}
 C {lab_pin.sym} 1340 1200 0 0 {name=l156 lab=vdd}
+T {2.25 um like stage 1, top of a three-high stack with the q2 q6 pair and the clock} 1360 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1540 1200 0 0 {name=MP5c l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1560 1170 0 0 {name=l157 lab=u51}
 C {lab_pin.sym} 1560 1230 0 0 {name=l158 lab=x5}
