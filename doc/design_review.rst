@@ -263,7 +263,8 @@ give the present status in this tree.
      - Stage 5 of the ring also takes q2 and q6, which leaves the 15 count states unchanged and brings all 241
        other states back within 11 clocks; the pump releases with the detector's pulses only.
      - feedback bench: recovery_periods from 8 illegal states started by .ic, at every corner.
-     - counters change under a separate whole-deck run before it enters the tree; listed
+     - counters built and run in the whole-deck lock (loop2-typical); row open at slow, where the prescaler
+       does not count
    * - V1
      - A vdda tap cannot centre an AC-coupled varactor whose gate sits on the tank side.
      - serious

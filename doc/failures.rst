@@ -73,7 +73,8 @@ Static phase offset of the pump
    open. The whole-deck lock run with the repaired pump (run loop-typical, schematic, 68.7 CPU minutes)
    released with 994 ps, slipped one cycle while vtune swung up to 0.98 V, locked near 150 ns, and settled to
    -12.5 ps on average after the 75 ps step, with a worst error of 13.6 ps over the last 20 cycles, 5.0 ppm
-   and 18.8 mW. The loop's offset is larger than the pump bench's -1.5 ps at 0.65 V because vtune and the
+   and 18.8 mW. The same run with the self-correcting counters (run loop2-typical, 63.4 CPU minutes) released
+   with 683 ps and ended at 13.8 ps worst, -12.7 ps mean, 7.1 ppm and 18.8 mW. The loop's offset is larger than the pump bench's -1.5 ps at 0.65 V because vtune and the
    supply move with the oscillator running, which the pump bench leaves out.
 
 Open: static offset at the slow corner (first attempt at the pump offset rows)
@@ -100,8 +101,8 @@ Open: vdda moves with the pump's state
    draw the same current in every state, or the oscillator needs a supply of its own.
 
 CPU time of the whole-deck lock run
-   The closed-loop part of the typical lock run takes 68.7 CPU minutes (ngspice analysis time of run
-   loop-typical, 3 ps steps over 745 ns), more than the 30 minutes a corner that the specification allows for
+   The closed-loop part of the typical lock run takes 63.4 CPU minutes (ngspice analysis time of run
+   loop2-typical, 3 ps steps over 745 ns; 68.7 in run loop-typical), more than the 30 minutes a corner that the specification allows for
    the whole-deck form. The slow and fast corners therefore take the two-run form: a settling run with
    behavioural oscillator and dividers fitted at the corner, and ten reference cycles on transistors started in
    lock.
@@ -240,12 +241,12 @@ Feedback divider
 Counters' ring stuck in an illegal orbit
    The eight-stage twisted ring closed by a NOR has 241 states outside its 15-state sequence, and 124 of them
    never return: they lie on or lead into five closed orbits (three of 15 states, one of 3 and one of 5). A
-   whole-deck run left the ring in one of them and the divider counted 2N + 1. Fix, not yet in the tree: stage 5
+   whole-deck run left the ring in one of them and the divider counted 2N + 1. Fix: stage 5
    also takes q2 and q6 (x5 = nor(q4, q2 q6)), which matches the ring on its 15 states and brings every other
    state back within 11 clocks (checked on the ring's logic for all 256 states). On the feedback bench eight
    illegal starting states recover within 1.15 output periods at typical and 1.13 at fast, and the counters
-   sizing deck gives 1.09 periods at slow (schematic). The change enters the tree only after a whole-deck lock
-   run with it.
+   sizing deck gives 1.09 periods at slow (schematic). It entered the tree after a whole-deck lock run with it
+   (loop2-typical).
 
 Feedback bench drove the prescaler harder than the tank does
    The bench used an ideal sine of 0.45 V a side on 0.5 V, while the tank gives 0.378 to 0.411 V a side on 0.573

@@ -21,7 +21,7 @@ bandwidth code moves between 3, 6 and 9 MHz. A regulator feeds the oscillator, p
 ```
 
 Every analog cell exists as transistors, and the whole loop locks on them at the typical corner, where it
-settles within 13.6 ps of the reference. The control logic is built and passes its own bench on real-number
+settles within 13.8 ps of the reference. The control logic is built and passes its own bench on real-number
 models, and the model bench measures the blocks at each corner and runs the logic's calibration on them. The
 oscillator gain, the divider's headroom, the pump's static offset at slow and fast, and the layout of the filter
 are still open. Every row that is not met stands in `signoff/pending` with its reason and best figure.
@@ -38,16 +38,16 @@ Figures from the schematics of this tree. "signoff" is `signoff run signoff/pll.
 | Least band overlap over 6.15 to 6.45 GHz | at least 50 % | 88.4 / 81.5 / 87.8 % | vco bench | schematic |
 | Local Kvco over 0.50 to 0.80 V, bands reaching 6.15 to 6.45 GHz | 160 to 240 MHz/V, ratio at most 1.3 (project rows) | 58 to 1294 / 49 to 1046 / 65 to 1202 MHz/V | vco bench | schematic |
 | Divider margin over the top frequency, tank drive | at least 5 % | 0 / -5 / 15 % | feedback bench, feedback-typical, -slow, -fast | schematic |
-| Divider recovery from illegal ring states | at most 2 periods (project row) | 1.15 / no count / 1.13 periods with the counters of stage 5 on q2 and q6, not yet in the tree | feedback bench | schematic |
-| Phase error at release | at least 500 ps | 994 ps | loop bench, loop-typical | schematic |
-| Worst phase error, last 20 cycles | at most 25 ps | 13.6 ps (mean -12.5 ps) | loop bench, loop-typical | schematic |
-| Frequency error, last 20 cycles | at most 100 ppm | 5.0 ppm | loop bench, loop-typical | schematic |
-| Supply power in lock | at most 36 mW | 18.8 mW | loop bench, loop-typical | schematic |
+| Divider recovery from illegal ring states | at most 2 periods (project row) | 1.15 / no count / 1.13 periods (1.09 at slow on the counters sizing deck) | feedback bench, feedback-typical, -slow, -fast | schematic |
+| Phase error at release | at least 500 ps | 683 ps | loop bench, loop2-typical | schematic |
+| Worst phase error, last 20 cycles | at most 25 ps | 13.8 ps (mean -12.7 ps) | loop bench, loop2-typical | schematic |
+| Frequency error, last 20 cycles | at most 100 ppm | 7.1 ppm | loop bench, loop2-typical | schematic |
+| Supply power in lock | at most 36 mW | 18.8 mW | loop bench, loop2-typical | schematic |
 | Phase error at release, slow / fast | at least 500 ps | 830 / 674 ps | loop bench, two-run form, settling run, corners/slow, corners/fast | schematic with fitted oscillator and dividers |
 | Worst phase error, last 20 cycles, slow / fast | at most 25 ps | 89.0 / 29.8 ps | settling run | schematic with fitted oscillator and dividers |
 | Frequency error, last 20 cycles, slow / fast | at most 100 ppm | 5.0 / 26.2 ppm | settling run | schematic with fitted oscillator and dividers |
 | Count error and correction sign over ten cycles in lock, slow / fast | 0 and right (project rows) | 11 and wrong (divider does not count) / 0 and right | ten cycles on transistors | schematic |
-| vdda ripple in lock | at most 5 mV (project row) | 24.2 mV | loop bench, loop-typical | schematic |
+| vdda ripple in lock | at most 5 mV (project row) | 24.2 mV | loop bench, loop2-typical | schematic |
 | Static offset of detector and pump, worst of vtune 0.55, 0.65, 0.75 V | 5 ps at typical, 10 ps at slow and fast (project rows) | 9.3 / 70.8 / 100.8 ps | pump bench, pump-typical, -slow, -fast | schematic |
 | Detector reset overlap | toward 100 ps | 206 / 288 / 146 ps | pump bench | schematic |
 | Bandwidth error after trim | at most 25 % | no figure (calibration stops on Kvco 292.5 MHz/V) / 38.2 % / no figure (347.5 MHz/V) | model bench | model |
@@ -63,8 +63,8 @@ them. The model bench at slow gives 2.08, 4.12 and 5.56 MHz of open-loop bandwid
 (3.59, 7.37 and 9.91 MHz closed-loop -3 dB). The varactor loads vtune with 0.57 to 0.82 pF while the tank runs,
 which costs most of the phase margin.
 
-The typical lock run takes 68.7 CPU minutes of ngspice's own time (analysis time of the closed-loop run of
-loop-typical, without the band search and the open-loop probe). That is more than 30 minutes, so the slow and
+The typical lock run takes 63.4 CPU minutes of ngspice's own time (analysis time of the closed-loop run of
+loop2-typical, without the band search and the open-loop probe). That is more than 30 minutes, so the slow and
 fast corners take the specification's two-run form.
 
 ## Use
