@@ -80,7 +80,8 @@ signoff, `make pump` and `make model` run the pump and model benches at one corn
 run the logic's bench and its lint, `make crossings` runs each block's shortest sizing bench at the crossings of the ranges (doc/crossings.rst), `make tuning` plots the tuning curves, and `make loop-behavioural` closes the loop on the behavioural
 stand-ins of `benches/behavioural`, which no signoff row reads.
 
-The project needs these tools on the machine: ngspice 45 with the OSDI models of the kit, xschem, the IHP SG13G2
+The project needs these tools on the machine: ngspice 45 with the OSDI models of the kit, xschem, Verilator, Icarus
+Verilog, yosys with read_slang, the IHP SG13G2
 PDK under `$PDK_ROOT`, Python 3.11 with numpy (pytest and matplotlib are installed by `make deps`), and `signoff`,
 the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. While rows
 stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-off.
@@ -265,5 +266,5 @@ transient and the tuning curves.
 
 ## Packages
 
-No package named in the specification has been replaced. The parts that will use Icarus Verilog, Verilator,
-OpenROAD and Magic are not built yet.
+No package named in the specification has been replaced. The logic bench uses Verilator and Icarus Verilog, and
+its lint uses yosys with read_slang. The parts that will use OpenROAD and Magic are not built yet.
