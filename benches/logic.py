@@ -15,7 +15,7 @@ from lint import synthesis_latches, verilator_lint  # noqa: E402
 CASES_DIR = ROOT / "tests" / "cases"
 RTL = [name for name in SOURCES if name.startswith("rtl/")]
 TABLE = ROOT / "rtl" / "gain_table.svh"
-PARALLEL = 2
+PARALLEL = 1
 
 # case, parameter file, parameter file at the end of a ramp
 CASES = [

@@ -24,7 +24,7 @@ TUNES = (0.55, 0.65, 0.75)
 OFFSETS = (0.0, -30e-12)
 VBCODE_9MHZ = 47
 WCODE = 4
-RUNS_AT_ONCE = 2
+RUNS_AT_ONCE = 1
 
 
 class BenchError(Exception):

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-PARALLEL_RUNS = 2
+PARALLEL_RUNS = 1
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 # ngspice drops a line it cannot read with no more than a warning, so that counts as a failure too
 FAILURE_SIGNS = ("timestep too small", "simulation(s) aborted", "simulation interrupted", "no such vector",
