@@ -261,8 +261,9 @@ generic yosys synthesis holds no latch. The bench's parameter files (`tests/case
 ## Documents
 
 `doc/design_review.rst` holds the review of the plan and of the changes made while building, with the status of
-each case. `doc/failures.rst` holds each design failure with its cause and fix. `doc/plots/` holds the lock
-transient and the tuning curves.
+each case. `doc/failures.rst` holds each design failure with its cause and fix, and each recorded attempt at a row
+that is still open. `doc/crossings.rst` records the sizing benches at the crossings of the ranges. `doc/plots/`
+holds the lock transient (run loop2-typical) and the tuning curves of the first cut.
 
 ## Packages
 
