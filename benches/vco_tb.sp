@@ -59,6 +59,7 @@ option method=trap
 let vhigh = @vsup[dc]
 let dead = 0
 let code = 0
+set silent = 0
 
 * every band at the top of the window, where the varactors load the tank most
 while code < 64
@@ -87,7 +88,7 @@ while code < 64
   alter vb0 dc = $&level
   tran 3p 2.5n 0 3p
 
-  * plots are destroyed after each case, and the crossing meas runs only on a swing that has crossings
+  * crossings are measured only on a swing that has them
   let vdiff = v(tankp) - v(tankn)
   meas tran swing pp vdiff from=1.5n to=2.5n
   meas tran supply avg v(vdda) from=1.5n to=2.5n
@@ -96,12 +97,18 @@ while code < 64
     meas tran tfirst when vdiff=0 rise=1 td=1.5n
     meas tran tlast when vdiff=0 rise=5 td=1.5n
     let freq = 4/(tlast - tfirst)/1e9
-    echo "case code $&code: f_ghz = $&freq amp_v = $&amp vdda_v = $&supply"
+    echo "case code $&code vtune 0.8: f_ghz = $&freq amp_v = $&amp vdda_v = $&supply"
   else
-    let dead = dead + 1
-    echo "case code $&code: dead, amp_v = $&amp vdda_v = $&supply"
+    set silent = 1
+    echo "case code $&code vtune 0.8: amp_v = $&amp vdda_v = $&supply"
   end
+
+  * the count lives in the const plot, which destroy all keeps, so it is raised only after it
   destroy all
+  if $silent > 0
+    let dead = dead + 1
+  end
+  set silent = 0
   let code = code + 1
 end
 echo "dead_bands = $&dead"
