@@ -13,6 +13,7 @@ from measure import MeasureError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.pump import mean_current, worst_abs, zero_offset  # noqa: E402
 from measure.report import figure  # noqa: E402
+from measure.ripple import worst_peak_to_peak  # noqa: E402
 from measure.waves import read_wrdata  # noqa: E402
 
 REF_PERIOD = 5e-9
@@ -75,19 +76,25 @@ def deck(env, vtune, offset):
         f"vfb_src fbs 0 pulse(0 {vdd} {FIRST_EDGE + offset:.4e} {EDGE:.3e} {EDGE:.3e} {high:.4e} {REF_PERIOD:.4e})",
         "rfb fbs fb 100",
         "xpfd ref fb up upb dn dnb vdd 0 pfd",
+
+        # the turned-round varactor inverts Kvco, so the detector's up drives the pump's dn and its dn the pump's up
+        "xcp vb w2 w1 w0 dn dnb up upb pump_en preset_en sel1 sel0 vtune vdda 0 cpfilter",
+
+        # vtune is held by a source that meters the charge, in place of the varactor load of the loop
         f"vhold vtune 0 {vtune}",
-        "xcp vb w2 w1 w0 up upb dn dnb pump_en preset_en sel1 sel0 vtune vdda 0 cpfilter",
         "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
-        "save v(up) i(vhold)",
+        "save v(up) i(vhold) v(vdda) v(xcp.vcp)",
         f"tran 2p {STOP:.4e} 0 2p",
         "let upv = v(up)",
         "let held = i(vhold)",
-        "wrdata pump.txt upv held",
+        "let rail = v(vdda)",
+        "let subrail = v(xcp.vcp)",
+        "wrdata pump.txt upv held rail subrail",
         ".endc",
         ".end",
     ]
@@ -111,7 +118,7 @@ def finish(folder, process, log):
     text = (folder / "pump.log").read_text(errors="replace")
     if code != 0 or re.search(r"^\s*error|simulation interrupted|timestep too small", text, re.I | re.M):
         raise BenchError(f"ngspice failed in {folder}, see pump.log")
-    data = read_wrdata(folder / "pump.txt", ["upv", "held"])
+    data = read_wrdata(folder / "pump.txt", ["upv", "held", "rail", "subrail"])
     return data
 
 
@@ -154,6 +161,11 @@ def main():
         figure(f"gain_{tag}_ua_per_ps", slope * 1e6 * 1e-12)
     figure("static_offset_ps", abs(worst_abs(offsets)) * 1e12)
     figure("overlap_ps", overlap(results[(TUNES[1], 0.0)], vdd) * 1e12)
+
+    # supply movement over the measurement window, worst of the runs
+    for name, column in (("vdda_ripple_mv", "rail"), ("subrail_ripple_mv", "subrail")):
+        swing = worst_peak_to_peak(((data["time"], data[column]) for data in results.values()), *WINDOW)
+        figure(name, swing * 1e3)
 
 
 if __name__ == "__main__":
