@@ -56,6 +56,17 @@ iload vdda 0 dc 0 pwl(0 0 36u 0 36.02u 5m 42u 5m 42.02u 0)
 *@ cdrv drvnode 0 20p
 *@ .end
 
+* The lines marked *# form a third deck, a lone copy of the pass device at 1.0 V out and 6 mA,
+* which shows how far the model's vdsat falls as the device widens.
+*# pass device alone, widened
+*# .include header.spice
+*# .param wpass=6000u fingers=500
+*# vsource s 0 {vdd}
+*# vdrain d 0 1.0
+*# vgate g 0 0.6
+*# xpass d g s s sg13_lv_pmos w={wpass} l=0.13u ng={fingers} m=1
+*# .end
+
 .control
 set num_threads=1
 option method=trap
@@ -67,6 +78,13 @@ let supply = 0
 let bit2 = 0
 let bit1 = 0
 let bit0 = 0
+let low = 0
+let high = 0
+let middle = 0
+let count = 0
+let width = 0
+let fingers = 0
+let vdsat_wide = 0
 
 * trim search at full load, code 4 is the untrimmed reset value
 op
@@ -184,6 +202,33 @@ foreach load 166.7 1000
   echo "loop_gain_1mhz_ma$&ma = $&gain_1mhz"
   echo "loop_ugf_ma$&ma = $&ugf"
   echo "phase_margin_ma$&ma = $&margin"
+end
+
+* vdsat of the pass device alone at 1, 2, 4 and 8 times its width
+shell sed -n -e "s/^[*]# //w pass.cir" deck.sp
+source pass.cir
+foreach scale 1 2 4 8
+  let const.width = 6000e-6*$scale
+  let const.fingers = 500*$scale
+  alterparam wpass = $&const.width
+  alterparam fingers = $&const.fingers
+  reset
+  let const.low = 0
+  let const.high = 1.2
+  let const.count = 0
+  while const.count < 24
+    let const.middle = (const.low + const.high)/2
+    alter vgate dc = $&const.middle
+    op
+    if abs(@n.xpass.nsg13_lv_pmos[ids]) > 6e-3
+      let const.low = const.middle
+    else
+      let const.high = const.middle
+    end
+    let const.count = const.count + 1
+  end
+  let const.vdsat_wide = @n.xpass.nsg13_lv_pmos[vdss]
+  echo "pass_vdsat_width$scale = $&const.vdsat_wide"
 end
 .endc
 .end
