@@ -103,7 +103,7 @@ C {lab_pin.sym} 300 530 0 0 {name=l58 lab=div2}
 C {sg13g2_pr/rppd.sym} 600 500 0 0 {name=R4 w=1e-6 l=38.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 470 0 0 {name=l59 lab=div2}
 C {lab_pin.sym} 600 530 0 0 {name=l60 lab=div3}
-C {sg13g2_pr/rppd.sym} 900 500 0 0 {name=R5 w=1e-6 l=23.82e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 500 0 0 {name=R5 w=1e-6 l=24.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 470 0 0 {name=l61 lab=div3}
 C {lab_pin.sym} 900 530 0 0 {name=l62 lab=trim2}
 T {rest of the 30 k bottom leg at code 4} 940 540 0 0 0.2 0.2 {}
@@ -119,14 +119,14 @@ C {sg13g2_pr/cap_cpara.sym} 1800 500 0 0 {name=C3 model=cparasitic C=100f spicep
 C {lab_pin.sym} 1800 470 0 0 {name=l67 lab=vdda}
 C {lab_pin.sym} 1800 530 0 0 {name=l68 lab=vss}
 T {wire, 500 um est.} 1840 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 750 0 0 {name=R8 w=1e-6 l=14.78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 750 0 0 {name=R8 w=1e-6 l=14.33e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 720 0 0 {name=l201 lab=trim2}
 C {lab_pin.sym} 0 780 0 0 {name=l202 lab=trim1}
-T {trim segments 4, 2 and 1 of 970 ohm, 1.1 to 1.5 % of vdda a step} 40 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 750 0 0 {name=R9 w=1e-6 l=7.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {trim segments 4, 2 and 1 of 940 ohm, 1.1 to 1.5 % of vdda a step} 40 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 750 0 0 {name=R9 w=1e-6 l=7.03e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 720 0 0 {name=l203 lab=trim1}
 C {lab_pin.sym} 300 780 0 0 {name=l204 lab=trim0}
-C {sg13g2_pr/rppd.sym} 600 750 0 0 {name=R10 w=1e-6 l=3.49e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 750 0 0 {name=R10 w=1e-6 l=3.38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 720 0 0 {name=l205 lab=trim0}
 C {lab_pin.sym} 600 780 0 0 {name=l206 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 750 0 0 {name=M12 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
