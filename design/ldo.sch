@@ -134,7 +134,7 @@ C {lab_pin.sym} 920 720 0 0 {name=l101 lab=trim2}
 C {lab_pin.sym} 880 750 0 0 {name=l102 lab=trimb2}
 C {lab_pin.sym} 920 780 0 0 {name=l103 lab=trim1}
 C {lab_pin.sym} 920 750 0 0 {name=l104 lab=vss}
-T {bypass switches, 20 u keeps each below 50 ohm} 940 790 0 0 0.2 0.2 {}
+T {bypass switches, 20 u keeps their resistance small against 940 ohm} 940 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 750 0 0 {name=M13 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 720 0 0 {name=l105 lab=trim1}
 C {lab_pin.sym} 1180 750 0 0 {name=l106 lab=trimb1}
