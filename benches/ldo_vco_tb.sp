@@ -95,5 +95,9 @@ meas tran supply_current avg supply from=0.2u to=1.2u
 meas tran swing_pp pp v(tankp) from=1.1u to=1.2u
 let rejection_vco = 20*log10(sqrt(vdd_sin^2 + vdd_cos^2)/sqrt(vdda_sin^2 + vdda_cos^2))
 echo "rejection_vco = $&rejection_vco"
+
+* a tank that never started leaves the regulator with a lighter, static load, so its figure does not count
+let oscillating = swing_pp gt 0.1
+echo "oscillating = $&oscillating"
 .endc
 .end
