@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
 import argparse
+import contextlib
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
-from measure import edges, loop, power, report, ripple, waves  # noqa: E402
+from measure import corners, edges, loop, power, report, ripple, waves  # noqa: E402
 
 REF_PERIOD = 5e-9
 TARGET_GHZ = 6.4
@@ -23,7 +26,8 @@ RESET_RELEASE = RELEASE - 17e-9
 START_ERROR = 0.7e-9
 LOCK_TIME = 400e-9
 STEP = 75e-12
-SETTLE_TIME = 300e-9
+# the typical record settles within 65 ns of the step, and 20 cycles follow for the lock rows
+SETTLE_TIME = 170e-9
 EDGE = 50e-12
 FINAL_CYCLES = 20
 
@@ -32,6 +36,7 @@ VBCODE_9MHZ = 47
 WCODE = 4
 PRESET_SEL = 1
 PRESET_VOLTS = {0: 0.55, 1: 0.65, 2: 0.75, 3: 0.65}
+AGREEMENT_BANDWIDTH_MHZ = 9
 
 LEAF_CELLS = ["bias", "ldo", "vco", "prescaler", "counters", "pfd", "cpfilter", "gmcosc", "div2", "outbuf",
               "refdiv2", "fbdiv4"]
@@ -106,7 +111,7 @@ rsupply vdd_pin vdd 0.1
 """
 
 
-def control_sources(vdd, band, release):
+def control_sources(vdd, band, release, vbcode=VBCODE_9MHZ, wcode=WCODE):
     lines = []
 
     def static(name, value):
@@ -115,9 +120,9 @@ def control_sources(vdd, band, release):
 
     for k, bit in zip(range(5, -1, -1), bits(band, 6)):
         static(f"band[{k}]", bit)
-    for k, bit in zip(range(5, -1, -1), bits(VBCODE_9MHZ, 6)):
+    for k, bit in zip(range(5, -1, -1), bits(vbcode, 6)):
         static(f"vbcode[{k}]", bit)
-    for k, bit in zip(range(2, -1, -1), bits(WCODE, 3)):
+    for k, bit in zip(range(2, -1, -1), bits(wcode, 3)):
         static(f"wcode[{k}]", bit)
     for k, bit in zip(range(1, -1, -1), bits(PRESET_SEL, 2)):
         static(f"preset_sel[{k}]", bit)
@@ -253,7 +258,7 @@ wrdata phase.txt fbv
     return fb
 
 
-def closed_loop(run, vdd, band, fb_edges):
+def closed_loop(run, vdd, codes, fb_edges):
     step_at = RELEASE + LOCK_TIME
     stop = step_at + SETTLE_TIME
     # first reference edge after release sits START_ERROR ahead of its feedback edge
@@ -265,7 +270,8 @@ def closed_loop(run, vdd, band, fb_edges):
         anchor = fb_edges[-1] + period * np.ceil((RELEASE - fb_edges[-1]) / period)
     first = anchor - START_ERROR
     first -= REF_PERIOD * np.floor((first - 1e-9) / REF_PERIOD)
-    deck = deck_head("* closed loop lock and phase step", vdd) + control_sources(vdd, band, RELEASE)
+    deck = deck_head("* closed loop lock and phase step", vdd)
+    deck += control_sources(vdd, codes["band"], RELEASE, codes["vbcode"], codes["wcode"])
     deck += reference_source(vdd, first, stop, step_at) + top_instance()
     deck += f"""
 .control
@@ -307,12 +313,54 @@ def evaluate(run, vdd, step_at, stop):
     mean_error = float(np.mean(errors[-FINAL_CYCLES:]))
     before_step = errors[times < step_at]
     np.savetxt(run / "phase_error.txt", np.column_stack([times, errors]), header="time error_s")
-    return start_error, final_error, frequency_error, supply_power, before_step, vdda_ripple, mean_error
+    try:
+        step = corners.step_response(times, errors, step_at, STEP, FINAL_CYCLES)
+    except MeasureError as error:
+        step = str(error)
+    return start_error, final_error, frequency_error, supply_power, before_step, vdda_ripple, mean_error, step
+
+
+def run_model(run):
+    """The model bench at this corner in its own folder: measurement, parameters and the logic's calibration.
+
+    Returns the measurement, the codes the logic chose and the reason when there are none.
+    """
+    from model import pll_model
+    from model.spice import Environment
+
+    env = Environment.from_os()
+    env.folder = run / "model"
+    env.folder.mkdir(parents=True, exist_ok=True)
+    try:
+        with open(env.folder / "figures.txt", "w") as out, contextlib.redirect_stdout(out):
+            measured, calibration, _, failures = pll_model.run(env)
+    except pll_model.FAILURES as error:
+        return None, None, f"the model bench failed: {error}"
+    if failures:
+        return measured, None, "; ".join(failures)
+    codes = calibration[AGREEMENT_BANDWIDTH_MHZ]
+    if codes["range"] != 0:
+        return measured, None, f"the logic chose range {codes['range']} at the 9 MHz code, which the cells lack"
+    return measured, codes, None
+
+
+def model_step(measured, codes):
+    from model import pll_model
+    peak_time, overshoot = pll_model.phase_step_at(measured, codes, STEP)
+    return peak_time, overshoot * STEP
+
+
+def print_agreement(prefix, model, deck):
+    report.figure(prefix + "model_step_peak_ns", model[0] * 1e9)
+    report.figure(prefix + "model_step_overshoot_ps", model[1] * 1e12)
+    report.figure(prefix + "agreement_pct", loop.step_agreement_pct(model[0], model[1], deck[0], deck[1]))
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--behavioural", default="", help="cells replaced by stand-ins (development only)")
+    parser.add_argument("--compare-fallback", action="store_true",
+                        help="when calibration stops, compare the model at the fixed codes (development only)")
     args = parser.parse_args()
     behavioural = [name for name in args.behavioural.split(",") if name]
     unknown = set(behavioural) - set(LEAF_CELLS)
@@ -324,19 +372,29 @@ def main():
     if corner != "typical" and not behavioural:
         import lock_corners
         lock_corners.checked_main()
-        return
+        return 0
 
     run = Path(os.environ["SIGNOFF_DIR"])
     run.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ["SIGNOFF_VDD"])
     shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", run / ".spiceinit")
     write_cells(run, behavioural)
+    wall_start = time.monotonic()
 
-    band, frequency = search_band(run, vdd)
-    print(f"preset band {band} at {frequency:.4f} GHz")
-    fb_edges = fb_phase(run, vdd, band)
-    seconds, step_at, stop = closed_loop(run, vdd, band, fb_edges)
-    start, final, ppm, supply_power, before_step, vdda_ripple, mean_error = evaluate(run, vdd, step_at, stop)
+    # model and calibration first, so the deck runs at the codes the logic chose
+    measured, codes, missing = (None, None, "stand-in cells are not modelled") if behavioural else run_model(run)
+    if codes is not None:
+        print(f"codes from the logic's calibration at {corner}: band {codes['band']}, vbcode {codes['vbcode']}, "
+              f"wcode {codes['wcode']}")
+    else:
+        band, frequency = search_band(run, vdd)
+        print(f"calibration gave no codes, so the deck runs at vbcode {VBCODE_9MHZ}, wcode {WCODE} and the "
+              f"searched band {band} ({frequency:.4f} GHz at the preset)")
+        codes = {"band": band, "vbcode": VBCODE_9MHZ, "wcode": WCODE, "range": 0}
+
+    fb_edges = fb_phase(run, vdd, codes["band"])
+    seconds, step_at, stop = closed_loop(run, vdd, codes, fb_edges)
+    start, final, ppm, supply_power, before_step, vdda_ripple, mean_error, step = evaluate(run, vdd, step_at, stop)
 
     # stand-ins never report under the rows' names
     prefix = "behavioural_" if behavioural else ""
@@ -349,12 +407,33 @@ def main():
     report.figure(prefix + "before_step_error_ps", loop.worst_abs(before_step, FINAL_CYCLES) * 1e12)
     report.figure(prefix + "vdda_ripple_mv", vdda_ripple * 1e3)
     report.figure(prefix + "mean_error_ps", mean_error * 1e12)
+    if isinstance(step, str):
+        missing = missing or f"the transistor step response has no figures ({step})"
+    else:
+        report.figure(prefix + "step_peak_ns", step[0] * 1e9)
+        report.figure(prefix + "step_overshoot_ps", step[1] * 1e12)
+        report.figure(prefix + "step_final_ps", step[2] * 1e12)
+
+    # the model step at the deck's own codes
+    if missing is None:
+        print_agreement(prefix, model_step(measured, codes), step)
+    elif args.compare_fallback and measured is not None and not isinstance(step, str):
+        print("fixed codes compared at the development switch; these figures are not the row's")
+        print_agreement("fallback_", model_step(measured, codes), step)
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
     report.figure(prefix + "cpu_minutes", seconds / 60)
+    report.figure(prefix + "bench_cpu_minutes", (children.ru_utime + children.ru_stime) / 60)
+    report.figure(prefix + "wall_minutes", (time.monotonic() - wall_start) / 60)
+    if missing is not None:
+        print(f"no agreement_pct: {missing}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (BenchError, MeasureError, KeyError, OSError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)
