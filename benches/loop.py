@@ -325,10 +325,11 @@ def run_model(run):
 
     Returns the measurement, the codes the logic chose and the reason when there are none.
     """
-    from model import pll_model
-    from model.spice import Environment
+    from model import pll_model, spice
 
-    env = Environment.from_os()
+    # the deck has not started yet, so the model may use both of the bench's cores
+    spice.PARALLEL_RUNS = 2
+    env = spice.Environment.from_os()
     env.folder = run / "model"
     env.folder.mkdir(parents=True, exist_ok=True)
     try:
