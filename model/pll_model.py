@@ -204,6 +204,7 @@ def measure(env):
         "vdda_v": vdda,
         "div_delay_ps": div_delay * 1e12,
         "div_delay_spread_ps": div_spread * 1e12,
+        "tuning_sign": fit.tuning_sign(oscillator),
     }
     return {"parameters": parameters, "tables": tables, "oscillator": oscillator, "checks": checks,
             "tuning": tuning}
@@ -281,9 +282,12 @@ def loop_at(measured, codes):
     gm = tables["gm"][vbcode] * scale * (RANGE_GM_SCALE if range_bit else 1)
     target = RATIO * p["ref_hz"]
     tune = fit.lock_vtune(measured["oscillator"], band, target)
-    kvco = fit.local_kvco(measured["oscillator"], band, tune)
-    if kvco <= 0:
-        raise ModelError(f"band {band}: Kvco {kvco:g} Hz/V at {tune:.3f} V is not positive")
+    slope = fit.local_kvco(measured["oscillator"], band, tune)
+    sign = fit.tuning_sign(measured["oscillator"])
+    # the top level swaps the pump for a negative Kvco, so the loop sees its magnitude
+    if slope * sign <= 0:
+        raise ModelError(f"band {band}: local Kvco {slope:g} Hz/V at {tune:.3f} V goes against the tuning curve")
+    kvco = abs(slope)
     model = loop.Loop(icp=icp, gm=gm, c1=tables["c1"][vbcode], c2=tables["c2"][vbcode], a=tables["a"][vbcode],
                       kvco=kvco, n=RATIO, r2=p["r2_ohm"], c3=p["c3_f"] + p["cvar_f"], cvctl=p["cvctl_f"],
                       delay=0.5 / p["ref_hz"] + p["div_delay_s"])
@@ -298,7 +302,7 @@ def budget(measured, codes, tune, kvco_local, typical_gain):
     low, high = p["preset_v_0"], p["preset_v_2"]
     f_low = fit.frequency_at(oscillator, band, low)
     f_high = fit.frequency_at(oscillator, band, high)
-    chord = (f_high - f_low) / (high - low)
+    chord = abs(f_high - f_low) / (high - low)
     counts = abs(f_high - f_low) / (RATIO * FBQ_RATIO) * COUNT_SECONDS
     gain = gain_volts(measured["tables"])[range_bit]
     neighbours = [gain[k] for k in (vbcode - 1, vbcode + 1) if 0 <= k < len(gain)]
@@ -428,7 +432,7 @@ def main(argv=None):
         print(f"model bench failed: {failure}", file=sys.stderr)
     oscillator, p = measured["oscillator"], measured["parameters"]
     band = nearest_band(oscillator, RATIO * REF_HZ, p["preset_v_1"])
-    chord = ((fit.frequency_at(oscillator, band, p["preset_v_2"]) - fit.frequency_at(oscillator, band, p["preset_v_0"]))
+    chord = (abs(fit.frequency_at(oscillator, band, p["preset_v_2"]) - fit.frequency_at(oscillator, band, p["preset_v_0"]))
              / NOMINAL_PRESET_SPACING)
     stand_in = {bandwidth: stand_in_codes(measured, band, chord, bandwidth) for bandwidth in calibration}
     note("calibration failed, so the loop below is evaluated at codes picked by the plan's rule from the band "
