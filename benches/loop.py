@@ -372,8 +372,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "typical")
     if corner != "typical" and not behavioural:
         import lock_corners
-        lock_corners.checked_main()
-        return 0
+        return lock_corners.checked_main()
 
     run = Path(os.environ["SIGNOFF_DIR"])
     run.mkdir(parents=True, exist_ok=True)

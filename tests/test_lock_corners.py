@@ -356,3 +356,68 @@ def test_settling_run_without_a_step_response_keeps_the_lock_figures(tmp_path):
     figures = bench.settling_figures(tmp_path, VDD, step_at)
     assert figures["step"] == "the feedback phase never reached half of the step"
     assert figures["final"] == pytest.approx(95e-12, abs=1e-12)
+
+
+# the two-run form with its simulations replaced
+
+def corner_bench(tmp_path, monkeypatch, model_result, step):
+    import importlib
+    from pathlib import Path
+
+    root = Path(__file__).resolve().parent.parent
+    monkeypatch.syspath_prepend(str(root / "benches"))
+    bench = importlib.import_module("lock_corners")
+    whole = bench.whole
+    seen = {}
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
+    monkeypatch.setattr(bench.shutil, "copy", lambda *args: None)
+    monkeypatch.setattr(whole, "write_cells", lambda run, behavioural: None)
+    monkeypatch.setattr(whole, "run_model", lambda run: model_result)
+    monkeypatch.setattr(whole, "search_band", lambda run, vdd: (24, 6.41))
+    monkeypatch.setattr(whole, "model_step", lambda measured, codes: (52.3e-9, 3.36e-12))
+    monkeypatch.setattr(bench, "fit_oscillator", lambda run, vdd, codes, corner: (np.array([0.5, 0.6]), np.array([6.3e9, 6.4e9])))
+    monkeypatch.setattr(bench, "settling_phase", lambda run, vdd, codes: (np.array([1e-9]), 60.0))
+
+    def settling_run(run, vdd, codes, fb_edges):
+        seen.update(codes)
+        return 600.0, 845e-9
+
+    monkeypatch.setattr(bench, "settling_run", settling_run)
+    state = {"vtune": 0.66, "vctl": 0.5, "x": 0.5, "vdum": 0.5}
+    monkeypatch.setattr(bench, "settling_figures", lambda run, vdd, step_at: {
+        "start": 0.83e-9, "final": 20e-12, "ppm": 5.0, "settled": -18e-12, "step": step, "state": state})
+    monkeypatch.setattr(bench, "transistor_phase", lambda run, vdd, codes, vtune: (np.array([1e-9, 6e-9]), 6.4e9, 60.0))
+    monkeypatch.setattr(bench, "transistor_run", lambda *args: (300.0, 20e-9))
+    monkeypatch.setattr(bench, "transistor_figures", lambda *args: (0, 1, np.array([-68e-12, -60e-12]), -50e-12, 4e-3))
+    return bench, seen
+
+
+def test_corner_agreement_at_the_logic_codes(tmp_path, monkeypatch, capsys):
+    codes = {"band": 25, "vbcode": 30, "wcode": 6, "range": 0}
+    bench, seen = corner_bench(tmp_path, monkeypatch, ({}, codes, None), (47.6e-9, 2.8e-12, 75e-12))
+    assert bench.main() == 0
+    assert seen == codes
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    # model peak 9.9 % late, overshoot 20 % high
+    assert float(figures["agreement_pct"]) == pytest.approx(20.0, rel=1e-3)
+
+
+def test_corner_without_codes_prints_the_rest_and_fails(tmp_path, monkeypatch, capsys):
+    bench, seen = corner_bench(tmp_path, monkeypatch, ({}, None, "Kvco above 260 MHz/V"), (47.6e-9, 2.8e-12, 75e-12))
+    assert bench.main() == 1
+    assert seen["band"] == 24 and seen["vbcode"] == 47
+    captured = capsys.readouterr()
+    assert "agreement_pct" not in captured.out
+    assert "count_error = 0" in captured.out
+    assert "Kvco above 260" in captured.err
+
+
+def test_corner_step_without_a_peak_leaves_the_row_out(tmp_path, monkeypatch, capsys):
+    codes = {"band": 25, "vbcode": 30, "wcode": 6, "range": 0}
+    bench, _ = corner_bench(tmp_path, monkeypatch, ({}, codes, None), "the feedback phase has no peak after the step")
+    assert bench.main() == 1
+    captured = capsys.readouterr()
+    assert "agreement_pct" not in captured.out
+    assert "no peak" in captured.err
