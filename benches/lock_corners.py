@@ -368,8 +368,11 @@ def main():
         report.figure("step_peak_ns", peak_time * 1e9)
         report.figure("step_overshoot_ps", overshoot * 1e12)
         report.figure("step_final_ps", final_shift * 1e12)
-        if missing is None:
-            whole.print_agreement("", whole.model_step(measured, codes), settling["step"])
+        model = whole.model_step(measured, codes) if missing is None else None
+        if isinstance(model, str):
+            missing = model
+        elif model is not None:
+            whole.print_agreement("", model, settling["step"])
     report.figure("settled_vtune_v", settling["state"]["vtune"])
     report.figure("settling_cpu_minutes", (phase_seconds + settling_seconds) / 60)
 

@@ -346,9 +346,25 @@ def run_model(run):
 
 
 def model_step(measured, codes):
+    """First-peak time and overshoot in seconds of the model's 75 ps step, or the reason there are none."""
     from model import pll_model
-    peak_time, overshoot = pll_model.phase_step_at(measured, codes, STEP)
+    try:
+        peak_time, overshoot = pll_model.phase_step_at(measured, codes, STEP)
+    except pll_model.FAILURES as error:
+        return f"the model's step response failed: {error}"
     return peak_time, overshoot * STEP
+
+
+def fallback_codes(measured, codes):
+    """The deck's fixed codes on the model's own band nearest the target.
+
+    The fit can put the target just outside the band that the transistor probe found, so the model takes the
+    band that reaches it.
+    """
+    from model import pll_model
+    oscillator, p = measured["oscillator"], measured["parameters"]
+    band = pll_model.nearest_band(oscillator, pll_model.RATIO * pll_model.REF_HZ, p["preset_v_1"])
+    return dict(codes, band=band)
 
 
 def print_agreement(prefix, model, deck):
@@ -416,10 +432,20 @@ def main():
 
     # the model step at the deck's own codes
     if missing is None:
-        print_agreement(prefix, model_step(measured, codes), step)
+        model = model_step(measured, codes)
+        if isinstance(model, str):
+            missing = model
+        else:
+            print_agreement(prefix, model, step)
     elif args.compare_fallback and measured is not None and not isinstance(step, str):
-        print("fixed codes compared at the development switch; these figures are not the row's")
-        print_agreement("fallback_", model_step(measured, codes), step)
+        model_codes = fallback_codes(measured, codes)
+        print(f"fixed codes compared at the development switch, model band {model_codes['band']}; "
+              "these figures are not the row's")
+        model = model_step(measured, model_codes)
+        if isinstance(model, str):
+            print(model)
+        else:
+            print_agreement("fallback_", model, step)
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     report.figure(prefix + "cpu_minutes", seconds / 60)

@@ -177,11 +177,36 @@ def test_stopped_calibration_prints_every_other_figure_then_fails(stubbed, monke
 
 def test_fallback_comparison_never_prints_the_row(stubbed, monkeypatch, capsys):
     monkeypatch.setattr(bench, "run_model", lambda run: ({}, None, "calibration stopped"))
+    monkeypatch.setattr(bench, "fallback_codes", lambda measured, codes: dict(codes, band=21))
     monkeypatch.setattr(bench.sys, "argv", ["loop.py", "--compare-fallback"])
     assert bench.main() == 1
     figures = printed(capsys.readouterr().out)
     assert "agreement_pct" not in figures
     assert float(figures["fallback_agreement_pct"]) == pytest.approx(20.0, rel=1e-3)
+
+
+def test_model_step_that_fails_leaves_the_row_out(stubbed, monkeypatch, capsys):
+    codes = {"band": 23, "vbcode": 40, "wcode": 5, "range": 0}
+    monkeypatch.setattr(bench, "run_model", lambda run: ({}, codes, None))
+    monkeypatch.setattr(bench, "model_step", lambda measured, codes: "the model's step response failed: band 23")
+    monkeypatch.setattr(bench.sys, "argv", ["loop.py"])
+    assert bench.main() == 1
+    captured = capsys.readouterr()
+    assert "agreement_pct" not in captured.out
+    assert "cpu_minutes" in captured.out
+    assert "band 23" in captured.err
+
+
+def test_fallback_takes_the_model_band_nearest_the_target():
+    from model import fit
+    oscillator = {"l": 0.9e-9, "c_fixed": 0.52e-12, "c_unit": 2.3e-15,
+                  "c_var": [0.080e-12, 0.055e-12, 0.036e-12, 0.022e-12, 0.012e-12, 0.005e-12, 0.0]}
+    measured = {"oscillator": oscillator, "parameters": {"preset_v_1": 0.65}}
+    codes = bench.fallback_codes(measured, {"band": 0, "vbcode": 47, "wcode": 4, "range": 0})
+    assert codes["vbcode"] == 47 and codes["wcode"] == 4
+    nearest = abs(fit.frequency_at(oscillator, codes["band"], 0.65) - 6.4e9)
+    for band in (codes["band"] - 1, codes["band"] + 1):
+        assert abs(fit.frequency_at(oscillator, band, 0.65) - 6.4e9) >= nearest
 
 
 def test_failed_model_bench_leaves_the_row_out(stubbed, monkeypatch, capsys):
