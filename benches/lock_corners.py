@@ -167,9 +167,10 @@ def settling_top(vdd, codes, release, reference):
     return controls(vdd, codes, whole.RESET_RELEASE, release) + reference + """
 xbias bias_en vbcode[5] vbcode[4] vbcode[3] vbcode[2] vbcode[1] vbcode[0] vb vref
 + ibias[4] ibias[3] ibias[2] ibias[1] ibias[0] vdd 0 bias
-xldo ldo_en vref ibias[0] vdda vdd 0 ldo
+xldo ldo_en vref ibias[0] vref_trim[2] vref_trim[1] vref_trim[0] vdda vdd 0 ldo
 xpfd ref fb up upb dn dnb vdd 0 pfd
-xcpfilter vb wcode[2] wcode[1] wcode[0] up upb dn dnb pump_en preset_en preset_sel[1] preset_sel[0] vtune vdda 0
+* falling tuning curve, so the detector's up drives the pump's dn as in the top level
+xcpfilter vb wcode[2] wcode[1] wcode[0] dn dnb up upb pump_en preset_en preset_sel[1] preset_sel[0] vtune vdda 0
 + cpfilter
 xfit vco_en vtune rstb fb ibias[4] ibias[3] ibias[2] ibias[1] vdda vdd 0 oscillator_divider
 """

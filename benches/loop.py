@@ -36,6 +36,8 @@ VBCODE_9MHZ = 47
 WCODE = 4
 PRESET_SEL = 1
 PRESET_VOLTS = {0: 0.55, 1: 0.65, 2: 0.75, 3: 0.65}
+# register reset code of the vdda trim
+VREF_TRIM = 4
 AGREEMENT_BANDWIDTH_MHZ = 9
 
 LEAF_CELLS = ["bias", "ldo", "vco", "prescaler", "counters", "pfd", "cpfilter", "gmcosc", "div2", "outbuf",
@@ -126,6 +128,8 @@ def control_sources(vdd, band, release, vbcode=VBCODE_9MHZ, wcode=WCODE):
         static(f"wcode[{k}]", bit)
     for k, bit in zip(range(1, -1, -1), bits(PRESET_SEL, 2)):
         static(f"preset_sel[{k}]", bit)
+    for k, bit in zip(range(2, -1, -1), bits(VREF_TRIM, 3)):
+        static(f"vref_trim[{k}]", bit)
     for name in ["nsel", "bias_en", "ldo_en", "vco_en"]:
         static(name, 1)
     static("gmc_en", 0)
@@ -161,7 +165,7 @@ def top_instance():
 + band[5] band[4] band[3] band[2] band[1] band[0]
 + vbcode[5] vbcode[4] vbcode[3] vbcode[2] vbcode[1] vbcode[0]
 + wcode[2] wcode[1] wcode[0] nsel rstb bias_en ldo_en vco_en gmc_en pump_en preset_en preset_sel[1] preset_sel[0]
-+ vdd 0 pll_top
++ vref_trim[2] vref_trim[1] vref_trim[0] vdd 0 pll_top
 * converter load on the output clock
 cloadp clkp 0 250f
 cloadn clkn 0 250f
@@ -173,7 +177,7 @@ def probe_instances(counters):
     """Open-loop probe: references, regulator, oscillator with its loads and the divider, vtune at the preset."""
     text = """xbias bias_en vbcode[5] vbcode[4] vbcode[3] vbcode[2] vbcode[1] vbcode[0] vb vref
 + ibias[4] ibias[3] ibias[2] ibias[1] ibias[0] vdd 0 bias
-xldo ldo_en vref ibias[0] vdda vdd 0 ldo
+xldo ldo_en vref ibias[0] vref_trim[2] vref_trim[1] vref_trim[0] vdda vdd 0 ldo
 xvco vco_en vtune band[5] band[4] band[3] band[2] band[1] band[0] tankp tankn ibias[1] vdda 0 vco
 xcoil tankp tankn 0 coil
 xprescaler tankp tankn mc prescaled ibias[2] vdd 0 prescaler

@@ -72,7 +72,7 @@ def deck_text(env, cases, stem, probe=None):
     codes = " ".join(f"c{bit}" for bit in reversed(range(BITS)))
     lines += [
         f"xbias en {codes} vb vref ib4 ib3 ib2 ib1 ib0 vdd 0 bias",
-        "xldo en vref ib0 vdda vdd 0 ldo",
+        "xldo en vref ib0 vdd 0 0 vdda vdd 0 ldo",
         "* pump, filter and replica oscillator draw about 1.5 mA from vdda",
         "xpump vdda 0 0 rppd w=1u l=2.56u m=1 b=0",
         "* the output buffer's bias input",

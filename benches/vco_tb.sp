@@ -20,7 +20,7 @@ rc2 c2_drv c2 1k
 rc1 c1_drv c1 1k
 rc0 c0_drv c0 1k
 xbias en c5 c4 c3 c2 c1 c0 vb vref ib4 ib3 ib2 ib1 ib0 vdd 0 bias
-xldo en vref ib0 vdda vdd 0 ldo
+xldo en vref ib0 vdd 0 0 vdda vdd 0 ldo
 * pump, filter and replica oscillator draw about 1.5 mA from vdda
 xpump vdda 0 0 rppd w=1u l=2.56u m=1 b=0
 xbuf ib4 ib4 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1

@@ -47,7 +47,7 @@ def references(vdd, code=0):
     lines += [control(f"vbcode{k}", vdd * bit) for k, bit in enumerate(bits(code, 6))]
     lines += [
         "xbias en vbcode5 vbcode4 vbcode3 vbcode2 vbcode1 vbcode0 vb vref ib4 ib3 ib2 ib1 ib0 vdd 0 bias",
-        "xldo en vref ib0 vdda vdd 0 ldo",
+        "xldo en vref ib0 vdd 0 0 vdda vdd 0 ldo",
     ]
     return lines
 
