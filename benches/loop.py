@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
 from measure import corners, edges, loop, power, report, ripple, waves  # noqa: E402
+from model import trim  # noqa: E402
 
 REF_PERIOD = 5e-9
 TARGET_GHZ = 6.4
@@ -36,8 +37,6 @@ VBCODE_9MHZ = 47
 WCODE = 4
 PRESET_SEL = 1
 PRESET_VOLTS = {0: 0.55, 1: 0.65, 2: 0.75, 3: 0.65}
-# register reset code of the vdda trim
-VREF_TRIM = 4
 AGREEMENT_BANDWIDTH_MHZ = 9
 
 LEAF_CELLS = ["bias", "ldo", "vco", "prescaler", "counters", "pfd", "cpfilter", "gmcosc", "div2", "outbuf",
@@ -128,7 +127,7 @@ def control_sources(vdd, band, release, vbcode=VBCODE_9MHZ, wcode=WCODE):
         static(f"wcode[{k}]", bit)
     for k, bit in zip(range(1, -1, -1), bits(PRESET_SEL, 2)):
         static(f"preset_sel[{k}]", bit)
-    for k, bit in zip(range(2, -1, -1), bits(VREF_TRIM, 3)):
+    for k, bit in zip(range(2, -1, -1), bits(trim.code(), 3)):
         static(f"vref_trim[{k}]", bit)
     for name in ["nsel", "bias_en", "ldo_en", "vco_en"]:
         static(name, 1)

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
+from model import trim  # noqa: E402
 from measure.pump import mean_current, worst_abs, zero_offset  # noqa: E402
 from measure.report import figure  # noqa: E402
 from measure.ripple import worst_peak_to_peak  # noqa: E402
@@ -64,7 +65,7 @@ def deck(env, vtune, offset):
     # references, regulator and the other ibias lines into their consumers' diode loads
     lines += [
         "xbias bias_en vbc5 vbc4 vbc3 vbc2 vbc1 vbc0 vb vref ib4 ib3 ib2 ib1 ib0 vdd 0 bias",
-        "xldo bias_en vref ib0 vdd 0 0 vdda vdd 0 ldo",
+        f"xldo bias_en vref ib0 {trim.pins()} vdda vdd 0 ldo",
         *(f"xload{k} ib{k} ib{k} 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1" for k in range(1, 5)),
     ]
 

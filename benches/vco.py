@@ -14,6 +14,7 @@ from measure.bands import bank_overlap_pct, coverage  # noqa: E402
 from measure.report import figure  # noqa: E402
 from measure.tuning import gain_range, gain_ratio, local_gain, step_capacitance, tank_frequency  # noqa: E402
 from measure.waves import read_wrdata  # noqa: E402
+from model import trim  # noqa: E402
 
 BITS = 6
 TOP_CODE = 2**BITS - 1
@@ -72,7 +73,7 @@ def deck_text(env, cases, stem, probe=None):
     codes = " ".join(f"c{bit}" for bit in reversed(range(BITS)))
     lines += [
         f"xbias en {codes} vb vref ib4 ib3 ib2 ib1 ib0 vdd 0 bias",
-        "xldo en vref ib0 vdd 0 0 vdda vdd 0 ldo",
+        f"xldo en vref ib0 {trim.pins()} vdda vdd 0 ldo",
         "* pump, filter and replica oscillator draw about 1.5 mA from vdda",
         "xpump vdda 0 0 rppd w=1u l=2.56u m=1 b=0",
         "* the output buffer's bias input",

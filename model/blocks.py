@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model import trim
 from model.spice import ROOT, SimulationError, figures, run_deck, run_decks
 
 CODES = 64
@@ -47,7 +48,7 @@ def references(vdd, code=0):
     lines += [control(f"vbcode{k}", vdd * bit) for k, bit in enumerate(bits(code, 6))]
     lines += [
         "xbias en vbcode5 vbcode4 vbcode3 vbcode2 vbcode1 vbcode0 vb vref ib4 ib3 ib2 ib1 ib0 vdd 0 bias",
-        "xldo en vref ib0 vdd 0 0 vdda vdd 0 ldo",
+        f"xldo en vref ib0 {trim.pins()} vdda vdd 0 ldo",
     ]
     return lines
 
