@@ -101,12 +101,12 @@ C {lab_pin.sym} 1220 770 0 0 {name=l61 lab=vdda}
 C {lab_pin.sym} 1220 830 0 0 {name=l62 lab=nb}
 C {lab_pin.sym} 1180 800 0 0 {name=l63 lab=ib}
 C {lab_pin.sym} 1220 800 0 0 {name=l64 lab=vdda}
-T {up source, b = 172 units for Icp R_eff near 9 V at the 9 MHz code, its gate set by the replica amplifier so that it equals the dn sink at the operating vctl} 1640 750 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 800 0 0 {name=MP7 l=1u w=4128u ng=516 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 770 0 0 {name=l65 lab=vcp}
+C {lab_pin.sym} 1620 770 0 0 {name=l65 lab=vdda}
 C {lab_pin.sym} 1620 830 0 0 {name=l66 lab=pu}
-C {lab_pin.sym} 1580 800 0 0 {name=l67 lab=vpu}
-C {lab_pin.sym} 1620 800 0 0 {name=l68 lab=vcp}
+C {lab_pin.sym} 1580 800 0 0 {name=l67 lab=ib}
+C {lab_pin.sym} 1620 800 0 0 {name=l68 lab=vdda}
+T {up source, b = 172 units for Icp R_eff near 9 V at the 9 MHz code} 1640 750 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 800 0 0 {name=MN3 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 770 0 0 {name=l69 lab=nb}
 C {lab_pin.sym} 2020 830 0 0 {name=l70 lab=vss}
@@ -138,20 +138,20 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MP8 l=0.13u w=120u ng=24 m=1 mod
 C {lab_pin.sym} 20 1570 0 0 {name=l89 lab=pu}
 C {lab_pin.sym} 20 1630 0 0 {name=l90 lab=vctl}
 C {lab_pin.sym} -20 1600 0 0 {name=l91 lab=gupc}
-C {lab_pin.sym} 20 1600 0 0 {name=l92 lab=vcp}
+C {lab_pin.sym} 20 1600 0 0 {name=l92 lab=vdda}
 T {steering switch, 40 mV drop at 1.4 mA} 40 1550 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1600 0 0 {name=MP9 l=0.13u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1570 0 0 {name=l93 lab=pu}
 C {lab_pin.sym} 420 1630 0 0 {name=l94 lab=vdum}
 C {lab_pin.sym} 380 1600 0 0 {name=l95 lab=gupd}
-C {lab_pin.sym} 420 1600 0 0 {name=l96 lab=vcp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1600 0 0 {name=MN8 l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1600 0 0 {name=l96 lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1600 0 0 {name=MN8 l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1570 0 0 {name=l97 lab=vctl}
 C {lab_pin.sym} 820 1630 0 0 {name=l98 lab=pd}
 C {lab_pin.sym} 780 1600 0 0 {name=l99 lab=gdnc}
 C {lab_pin.sym} 820 1600 0 0 {name=l100 lab=vss}
-T {steering switch, as wide as MP8 so every driver sees the same gate load, and pd leaves the sink saturated} 840 1550 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1600 0 0 {name=MN9 l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {steering switch, wide so pd leaves the sink saturated} 840 1550 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1600 0 0 {name=MN9 l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1570 0 0 {name=l101 lab=vdum}
 C {lab_pin.sym} 1220 1630 0 0 {name=l102 lab=pd}
 C {lab_pin.sym} 1180 1600 0 0 {name=l103 lab=gdnd}
@@ -168,15 +168,15 @@ C {lab_pin.sym} 420 2030 0 0 {name=l110 lab=bt}
 C {lab_pin.sym} 380 2000 0 0 {name=l111 lab=vdum}
 C {lab_pin.sym} 420 2000 0 0 {name=l112 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 2000 0 0 {name=MP10 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1970 0 0 {name=l113 lab=vcp}
+C {lab_pin.sym} 820 1970 0 0 {name=l113 lab=vdda}
 C {lab_pin.sym} 820 2030 0 0 {name=l114 lab=bd}
 C {lab_pin.sym} 780 2000 0 0 {name=l115 lab=bd}
-C {lab_pin.sym} 820 2000 0 0 {name=l116 lab=vcp}
+C {lab_pin.sym} 820 2000 0 0 {name=l116 lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2000 0 0 {name=MP11 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1970 0 0 {name=l117 lab=vcp}
+C {lab_pin.sym} 1220 1970 0 0 {name=l117 lab=vdda}
 C {lab_pin.sym} 1220 2030 0 0 {name=l118 lab=vdum}
 C {lab_pin.sym} 1180 2000 0 0 {name=l119 lab=bd}
-C {lab_pin.sym} 1220 2000 0 0 {name=l120 lab=vcp}
+C {lab_pin.sym} 1220 2000 0 0 {name=l120 lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2000 0 0 {name=MN12 l=1u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1970 0 0 {name=l121 lab=bt}
 C {lab_pin.sym} 1620 2030 0 0 {name=l122 lab=vss}
@@ -419,6 +419,127 @@ C {lab_pin.sym} 1220 4090 0 0 {name=l297 lab=pen}
 C {lab_pin.sym} 1220 4150 0 0 {name=l298 lab=vss}
 C {lab_pin.sym} 1180 4120 0 0 {name=l299 lab=pdis}
 C {lab_pin.sym} 1220 4120 0 0 {name=l300 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4400 0 0 {name=MPG2a l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4370 0 0 {name=l301 lab=vdrv}
+C {lab_pin.sym} 20 4430 0 0 {name=l302 lab=hupd}
+C {lab_pin.sym} -20 4400 0 0 {name=l303 lab=up}
+C {lab_pin.sym} 20 4400 0 0 {name=l304 lab=vdrv}
+T {steering drivers, two stages a switch; the 24 um NOR pull-ups line the up steering instants up with the dn ones, so no net charge flows at zero offset} 40 4350 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 4400 0 0 {name=MPG2b l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 170 4370 0 0 {name=l305 lab=vdrv}
+C {lab_pin.sym} 170 4430 0 0 {name=l306 lab=hupd}
+C {lab_pin.sym} 130 4400 0 0 {name=l307 lab=pen}
+C {lab_pin.sym} 170 4400 0 0 {name=l308 lab=vdrv}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4520 0 0 {name=MNG2a l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4490 0 0 {name=l309 lab=hupd}
+C {lab_pin.sym} 20 4550 0 0 {name=l310 lab=g2s}
+C {lab_pin.sym} -20 4520 0 0 {name=l311 lab=up}
+C {lab_pin.sym} 20 4520 0 0 {name=l312 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 4520 0 0 {name=MNG2b l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 4490 0 0 {name=l313 lab=g2s}
+C {lab_pin.sym} 170 4550 0 0 {name=l314 lab=vss}
+C {lab_pin.sym} 130 4520 0 0 {name=l315 lab=pen}
+C {lab_pin.sym} 170 4520 0 0 {name=l316 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 4400 0 0 {name=MPI8 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 4370 0 0 {name=l325 lab=vdrv}
+C {lab_pin.sym} 820 4430 0 0 {name=l326 lab=gupc}
+C {lab_pin.sym} 780 4400 0 0 {name=l327 lab=hupc}
+C {lab_pin.sym} 820 4400 0 0 {name=l328 lab=vdrv}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 4520 0 0 {name=MNI8 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 4490 0 0 {name=l329 lab=gupc}
+C {lab_pin.sym} 820 4550 0 0 {name=l330 lab=vss}
+C {lab_pin.sym} 780 4520 0 0 {name=l331 lab=hupc}
+C {lab_pin.sym} 820 4520 0 0 {name=l332 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 4400 0 0 {name=MPG3a l=0.13u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 4370 0 0 {name=l333 lab=vdrv}
+C {lab_pin.sym} 1220 4430 0 0 {name=l334 lab=g3s}
+C {lab_pin.sym} 1180 4400 0 0 {name=l335 lab=upb}
+C {lab_pin.sym} 1220 4400 0 0 {name=l336 lab=vdrv}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 4400 0 0 {name=MPG3b l=0.13u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1370 4370 0 0 {name=l337 lab=g3s}
+C {lab_pin.sym} 1370 4430 0 0 {name=l338 lab=hupc}
+C {lab_pin.sym} 1330 4400 0 0 {name=l339 lab=pdis}
+C {lab_pin.sym} 1370 4400 0 0 {name=l340 lab=vdrv}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4520 0 0 {name=MNG3a l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 4490 0 0 {name=l341 lab=hupc}
+C {lab_pin.sym} 1220 4550 0 0 {name=l342 lab=vss}
+C {lab_pin.sym} 1180 4520 0 0 {name=l343 lab=upb}
+C {lab_pin.sym} 1220 4520 0 0 {name=l344 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 4520 0 0 {name=MNG3b l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1370 4490 0 0 {name=l345 lab=hupc}
+C {lab_pin.sym} 1370 4550 0 0 {name=l346 lab=vss}
+C {lab_pin.sym} 1330 4520 0 0 {name=l347 lab=pdis}
+C {lab_pin.sym} 1370 4520 0 0 {name=l348 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 4400 0 0 {name=MPI10 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 4370 0 0 {name=l357 lab=vdrv}
+C {lab_pin.sym} 2020 4430 0 0 {name=l358 lab=gupd}
+C {lab_pin.sym} 1980 4400 0 0 {name=l359 lab=hupd}
+C {lab_pin.sym} 2020 4400 0 0 {name=l360 lab=vdrv}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 4520 0 0 {name=MNI10 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 4490 0 0 {name=l361 lab=gupd}
+C {lab_pin.sym} 2020 4550 0 0 {name=l362 lab=vss}
+C {lab_pin.sym} 1980 4520 0 0 {name=l363 lab=hupd}
+C {lab_pin.sym} 2020 4520 0 0 {name=l364 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4800 0 0 {name=MPG4a l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4770 0 0 {name=l365 lab=vdrv}
+C {lab_pin.sym} 20 4830 0 0 {name=l366 lab=hdnc}
+C {lab_pin.sym} -20 4800 0 0 {name=l367 lab=dn}
+C {lab_pin.sym} 20 4800 0 0 {name=l368 lab=vdrv}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 4800 0 0 {name=MPG4b l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 170 4770 0 0 {name=l369 lab=vdrv}
+C {lab_pin.sym} 170 4830 0 0 {name=l370 lab=hdnc}
+C {lab_pin.sym} 130 4800 0 0 {name=l371 lab=pen}
+C {lab_pin.sym} 170 4800 0 0 {name=l372 lab=vdrv}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4920 0 0 {name=MNG4a l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4890 0 0 {name=l373 lab=hdnc}
+C {lab_pin.sym} 20 4950 0 0 {name=l374 lab=g4s}
+C {lab_pin.sym} -20 4920 0 0 {name=l375 lab=dn}
+C {lab_pin.sym} 20 4920 0 0 {name=l376 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 4920 0 0 {name=MNG4b l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 4890 0 0 {name=l377 lab=g4s}
+C {lab_pin.sym} 170 4950 0 0 {name=l378 lab=vss}
+C {lab_pin.sym} 130 4920 0 0 {name=l379 lab=pen}
+C {lab_pin.sym} 170 4920 0 0 {name=l380 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 4800 0 0 {name=MPI11 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 4770 0 0 {name=l381 lab=vdrv}
+C {lab_pin.sym} 420 4830 0 0 {name=l382 lab=gdnc}
+C {lab_pin.sym} 380 4800 0 0 {name=l383 lab=hdnc}
+C {lab_pin.sym} 420 4800 0 0 {name=l384 lab=vdrv}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 4920 0 0 {name=MNI11 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 4890 0 0 {name=l385 lab=gdnc}
+C {lab_pin.sym} 420 4950 0 0 {name=l386 lab=vss}
+C {lab_pin.sym} 380 4920 0 0 {name=l387 lab=hdnc}
+C {lab_pin.sym} 420 4920 0 0 {name=l388 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 4800 0 0 {name=MPG5a l=0.13u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 4770 0 0 {name=l389 lab=vdrv}
+C {lab_pin.sym} 820 4830 0 0 {name=l390 lab=g5s}
+C {lab_pin.sym} 780 4800 0 0 {name=l391 lab=dnb}
+C {lab_pin.sym} 820 4800 0 0 {name=l392 lab=vdrv}
+C {sg13g2_pr/sg13_lv_pmos.sym} 950 4800 0 0 {name=MPG5b l=0.13u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 970 4770 0 0 {name=l393 lab=g5s}
+C {lab_pin.sym} 970 4830 0 0 {name=l394 lab=hdnd}
+C {lab_pin.sym} 930 4800 0 0 {name=l395 lab=pdis}
+C {lab_pin.sym} 970 4800 0 0 {name=l396 lab=vdrv}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 4920 0 0 {name=MNG5a l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 4890 0 0 {name=l397 lab=hdnd}
+C {lab_pin.sym} 820 4950 0 0 {name=l398 lab=vss}
+C {lab_pin.sym} 780 4920 0 0 {name=l399 lab=dnb}
+C {lab_pin.sym} 820 4920 0 0 {name=l400 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 4920 0 0 {name=MNG5b l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 970 4890 0 0 {name=l401 lab=hdnd}
+C {lab_pin.sym} 970 4950 0 0 {name=l402 lab=vss}
+C {lab_pin.sym} 930 4920 0 0 {name=l403 lab=pdis}
+C {lab_pin.sym} 970 4920 0 0 {name=l404 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 4800 0 0 {name=MPI12 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 4770 0 0 {name=l405 lab=vdrv}
+C {lab_pin.sym} 1220 4830 0 0 {name=l406 lab=gdnd}
+C {lab_pin.sym} 1180 4800 0 0 {name=l407 lab=hdnd}
+C {lab_pin.sym} 1220 4800 0 0 {name=l408 lab=vdrv}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4920 0 0 {name=MNI12 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 4890 0 0 {name=l409 lab=gdnd}
+C {lab_pin.sym} 1220 4950 0 0 {name=l410 lab=vss}
+C {lab_pin.sym} 1180 4920 0 0 {name=l411 lab=hdnd}
+C {lab_pin.sym} 1220 4920 0 0 {name=l412 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 5200 0 0 {name=MP12 l=0.13u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 5170 0 0 {name=l413 lab=vdrv}
 C {lab_pin.sym} 20 5230 0 0 {name=l414 lab=dtop}
@@ -530,10 +651,10 @@ C {lab_pin.sym} 1770 5970 0 0 {name=l493 lab=vctl}
 C {lab_pin.sym} 1770 6030 0 0 {name=l494 lab=pm2}
 C {lab_pin.sym} 1730 6000 0 0 {name=l495 lab=peb}
 C {lab_pin.sym} 1770 6000 0 0 {name=l496 lab=vdda}
-T {driver supply filter, 200 ohm from the pump sub-rail: the switch gates draw 0.1 mA on average and their edge charge stays off vdda} 3040 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3000 100 0 0 {name=R90 w=4u l=3u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3000 70 0 0 {name=l900 lab=vcp}
+C {lab_pin.sym} 3000 70 0 0 {name=l900 lab=vdda}
 C {lab_pin.sym} 3000 130 0 0 {name=l901 lab=vdrv}
+T {driver supply filter, 200 ohm: the switch gates draw 0.1 mA on average and their edge charge stays off vdda} 3040 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 300 0 0 {name=C90 model=cap_cmim w=58u l=58u m=4 spiceprefix=X}
 C {lab_pin.sym} 3000 270 0 0 {name=l902 lab=vdrv}
 C {lab_pin.sym} 3000 330 0 0 {name=l903 lab=vss}
@@ -542,294 +663,3 @@ C {sg13g2_pr/cap_cmim.sym} 3000 500 0 0 {name=C91 model=cap_cmim w=58u l=58u m=2
 C {lab_pin.sym} 3000 470 0 0 {name=l904 lab=vb}
 C {lab_pin.sym} 3000 530 0 0 {name=l905 lab=vss}
 T {vb reservoir, 10 pF against the gate kick of the pump sinks} 3040 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 0 0 0 {name=MPR1 l=1u w=96u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4020 -30 0 0 {name=l2005 lab=vcp}
-C {lab_pin.sym} 4020 30 0 0 {name=l2006 lab=pur}
-C {lab_pin.sym} 3980 0 0 0 {name=l2007 lab=vpu}
-C {lab_pin.sym} 4020 0 0 0 {name=l2008 lab=vcp}
-T {replica of MP7, MP8, MN8 and MN7 at 1/43, switches held on} 4440 -50 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4400 0 0 0 {name=MPR2 l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4420 -30 0 0 {name=l2009 lab=pur}
-C {lab_pin.sym} 4420 30 0 0 {name=l2010 lab=vrep}
-C {lab_pin.sym} 4380 0 0 0 {name=l2011 lab=vss}
-C {lab_pin.sym} 4420 0 0 0 {name=l2012 lab=vcp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 0 0 0 {name=MNR2 l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4820 -30 0 0 {name=l2013 lab=vrep}
-C {lab_pin.sym} 4820 30 0 0 {name=l2014 lab=pdr}
-C {lab_pin.sym} 4780 0 0 0 {name=l2015 lab=vdrv}
-C {lab_pin.sym} 4820 0 0 0 {name=l2016 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5200 0 0 0 {name=MNR3 l=2u w=0.15u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5220 -30 0 0 {name=l2017 lab=pdr}
-C {lab_pin.sym} 5220 30 0 0 {name=l2018 lab=vss}
-C {lab_pin.sym} 5180 0 0 0 {name=l2019 lab=vb}
-C {lab_pin.sym} 5220 0 0 0 {name=l2020 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 0 0 0 {name=MNR30 l=2u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5620 -30 0 0 {name=l2021 lab=pdr}
-C {lab_pin.sym} 5620 30 0 0 {name=l2022 lab=vss}
-C {lab_pin.sym} 5580 0 0 0 {name=l2023 lab=rg0}
-C {lab_pin.sym} 5620 0 0 0 {name=l2024 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6000 0 0 0 {name=MNR31 l=2u w=0.15u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6020 -30 0 0 {name=l2025 lab=pdr}
-C {lab_pin.sym} 6020 30 0 0 {name=l2026 lab=vss}
-C {lab_pin.sym} 5980 0 0 0 {name=l2027 lab=rg1}
-C {lab_pin.sym} 6020 0 0 0 {name=l2028 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6400 0 0 0 {name=MNR32 l=2u w=0.15u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6420 -30 0 0 {name=l2029 lab=pdr}
-C {lab_pin.sym} 6420 30 0 0 {name=l2030 lab=vss}
-C {lab_pin.sym} 6380 0 0 0 {name=l2031 lab=rg2}
-C {lab_pin.sym} 6420 0 0 0 {name=l2032 lab=vss}
-T {replica amplifier, input pair as the dummy buffer so it works over the same vctl range; it compares vrep with vctl, not vdum, because vdum sags whenever the up and dn currents differ} 4040 350 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 400 0 0 {name=MNA1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4020 370 0 0 {name=l2033 lab=ad1}
-C {lab_pin.sym} 4020 430 0 0 {name=l2034 lab=at}
-C {lab_pin.sym} 3980 400 0 0 {name=l2035 lab=vrep}
-C {lab_pin.sym} 4020 400 0 0 {name=l2036 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4400 400 0 0 {name=MNA2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4420 370 0 0 {name=l2037 lab=vpu}
-C {lab_pin.sym} 4420 430 0 0 {name=l2038 lab=at}
-C {lab_pin.sym} 4380 400 0 0 {name=l2039 lab=vctl}
-C {lab_pin.sym} 4420 400 0 0 {name=l2040 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4800 400 0 0 {name=MPA1 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4820 370 0 0 {name=l2041 lab=vcp}
-C {lab_pin.sym} 4820 430 0 0 {name=l2042 lab=ad1}
-C {lab_pin.sym} 4780 400 0 0 {name=l2043 lab=ad1}
-C {lab_pin.sym} 4820 400 0 0 {name=l2044 lab=vcp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5200 400 0 0 {name=MPA2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5220 370 0 0 {name=l2045 lab=vcp}
-C {lab_pin.sym} 5220 430 0 0 {name=l2046 lab=vpu}
-C {lab_pin.sym} 5180 400 0 0 {name=l2047 lab=ad1}
-C {lab_pin.sym} 5220 400 0 0 {name=l2048 lab=vcp}
-T {tail of 1/4 I_B, the 40 pF gate of MP7 is the dominant pole} 5640 350 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 400 0 0 {name=MNA3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5620 370 0 0 {name=l2049 lab=at}
-C {lab_pin.sym} 5620 430 0 0 {name=l2050 lab=vss}
-C {lab_pin.sym} 5580 400 0 0 {name=l2051 lab=nb}
-C {lab_pin.sym} 5620 400 0 0 {name=l2052 lab=vss}
-T {shunt to vctl, 20 kohm: carries no current at balance and puts the vrep pole far above the loop crossover} 6040 350 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 6000 400 0 0 {name=RA1 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6000 370 0 0 {name=l2900 lab=vrep}
-C {lab_pin.sym} 6000 430 0 0 {name=l2901 lab=vctl}
-T {wire, 60 um est.} 6440 350 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 6400 400 0 0 {name=CA2 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 6400 370 0 0 {name=l2055 lab=vpu}
-C {lab_pin.sym} 6400 430 0 0 {name=l2056 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 6800 400 0 0 {name=CA3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 6800 370 0 0 {name=l2057 lab=vrep}
-C {lab_pin.sym} 6800 430 0 0 {name=l2058 lab=vss}
-T {pump sub-rail, 18 ohm: 1.6 mA drops 30 mV, which leaves MP7 saturated with vctl at 0.8 V} 4040 2750 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 4000 2800 0 0 {name=R91 w=10u l=25u model=rsil body=vss b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 4000 2770 0 0 {name=l2211 lab=vdda}
-C {lab_pin.sym} 4000 2830 0 0 {name=l2212 lab=vcp}
-T {pump reservoir, 40 pF: the 0.8 ns time constant keeps switching charge off vdda} 4440 2750 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4400 2800 0 0 {name=C92 model=cap_cmim w=58u l=58u m=8 spiceprefix=X}
-C {lab_pin.sym} 4400 2770 0 0 {name=l2213 lab=vcp}
-C {lab_pin.sym} 4400 2830 0 0 {name=l2214 lab=vss}
-T {steering drivers, a chain of two stacked stages for each switch, the same for both switches of a pair, so the pair's gates move together on both edges} 4040 750 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 800 0 0 {name=MPD0a l=0.13u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4020 770 0 0 {name=l3001 lab=vdrv}
-C {lab_pin.sym} 4020 830 0 0 {name=l3002 lab=hupcs}
-C {lab_pin.sym} 3980 800 0 0 {name=l3003 lab=pdis}
-C {lab_pin.sym} 4020 800 0 0 {name=l3004 lab=vdrv}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 800 0 0 {name=MPD0b l=0.13u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4220 770 0 0 {name=l3005 lab=hupcs}
-C {lab_pin.sym} 4220 830 0 0 {name=l3006 lab=hupc}
-C {lab_pin.sym} 4180 800 0 0 {name=l3007 lab=upb}
-C {lab_pin.sym} 4220 800 0 0 {name=l3008 lab=vdrv}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4400 800 0 0 {name=MND0b l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4420 770 0 0 {name=l3009 lab=hupc}
-C {lab_pin.sym} 4420 830 0 0 {name=l3010 lab=hupct}
-C {lab_pin.sym} 4380 800 0 0 {name=l3011 lab=upb}
-C {lab_pin.sym} 4420 800 0 0 {name=l3012 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 800 0 0 {name=MND0a l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4620 770 0 0 {name=l3013 lab=hupct}
-C {lab_pin.sym} 4620 830 0 0 {name=l3014 lab=vss}
-C {lab_pin.sym} 4580 800 0 0 {name=l3015 lab=pen}
-C {lab_pin.sym} 4620 800 0 0 {name=l3016 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 800 0 0 {name=MNK0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4820 770 0 0 {name=l3017 lab=hupc}
-C {lab_pin.sym} 4820 830 0 0 {name=l3018 lab=vss}
-C {lab_pin.sym} 4780 800 0 0 {name=l3019 lab=pdis}
-C {lab_pin.sym} 4820 800 0 0 {name=l3020 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5000 800 0 0 {name=MPO0a l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5020 770 0 0 {name=l3021 lab=vdrv}
-C {lab_pin.sym} 5020 830 0 0 {name=l3022 lab=gupcs}
-C {lab_pin.sym} 4980 800 0 0 {name=l3023 lab=vss}
-C {lab_pin.sym} 5020 800 0 0 {name=l3024 lab=vdrv}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5200 800 0 0 {name=MPO0b l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5220 770 0 0 {name=l3025 lab=gupcs}
-C {lab_pin.sym} 5220 830 0 0 {name=l3026 lab=gupc}
-C {lab_pin.sym} 5180 800 0 0 {name=l3027 lab=hupc}
-C {lab_pin.sym} 5220 800 0 0 {name=l3028 lab=vdrv}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5400 800 0 0 {name=MNO0b l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5420 770 0 0 {name=l3029 lab=gupc}
-C {lab_pin.sym} 5420 830 0 0 {name=l3030 lab=gupct}
-C {lab_pin.sym} 5380 800 0 0 {name=l3031 lab=hupc}
-C {lab_pin.sym} 5420 800 0 0 {name=l3032 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 800 0 0 {name=MNO0a l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5620 770 0 0 {name=l3033 lab=gupct}
-C {lab_pin.sym} 5620 830 0 0 {name=l3034 lab=vss}
-C {lab_pin.sym} 5580 800 0 0 {name=l3035 lab=vdrv}
-C {lab_pin.sym} 5620 800 0 0 {name=l3036 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 5800 800 0 0 {name=CD0 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 5800 770 0 0 {name=l3037 lab=gupc}
-C {lab_pin.sym} 5800 830 0 0 {name=l3038 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 6000 800 0 0 {name=CH0 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 6000 770 0 0 {name=l3039 lab=hupc}
-C {lab_pin.sym} 6000 830 0 0 {name=l3040 lab=vss}
-T {first stage, 30 and 10 um stacks into the 80 um of the second; pmos three times the nmos keeps each stage near equal rise and fall} 4240 750 0 0 0 0.2 0.2 {}
-T {park device, off in normal operation, holds the state while the pump is off} 4840 750 0 0 0 0.2 0.2 {}
-T {second stage with its stack held on. The pull-down is strong in the up chains and the pull-up in the dn chains, so each pair turns on before it turns off, and each pulse starts and ends on the same kind of edge of the same chain} 5040 750 0 0 0 0.2 0.2 {}
-T {wire, 50 and 20 um est.} 5840 750 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 1200 0 0 {name=MPD1a l=0.13u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4020 1170 0 0 {name=l3041 lab=vdrv}
-C {lab_pin.sym} 4020 1230 0 0 {name=l3042 lab=hupds}
-C {lab_pin.sym} 3980 1200 0 0 {name=l3043 lab=pdis}
-C {lab_pin.sym} 4020 1200 0 0 {name=l3044 lab=vdrv}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1200 0 0 {name=MPD1b l=0.13u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4220 1170 0 0 {name=l3045 lab=hupds}
-C {lab_pin.sym} 4220 1230 0 0 {name=l3046 lab=hupd}
-C {lab_pin.sym} 4180 1200 0 0 {name=l3047 lab=up}
-C {lab_pin.sym} 4220 1200 0 0 {name=l3048 lab=vdrv}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4400 1200 0 0 {name=MND1b l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4420 1170 0 0 {name=l3049 lab=hupd}
-C {lab_pin.sym} 4420 1230 0 0 {name=l3050 lab=hupdt}
-C {lab_pin.sym} 4380 1200 0 0 {name=l3051 lab=up}
-C {lab_pin.sym} 4420 1200 0 0 {name=l3052 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 1200 0 0 {name=MND1a l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4620 1170 0 0 {name=l3053 lab=hupdt}
-C {lab_pin.sym} 4620 1230 0 0 {name=l3054 lab=vss}
-C {lab_pin.sym} 4580 1200 0 0 {name=l3055 lab=pen}
-C {lab_pin.sym} 4620 1200 0 0 {name=l3056 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4800 1200 0 0 {name=MPK1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4820 1170 0 0 {name=l3057 lab=vdrv}
-C {lab_pin.sym} 4820 1230 0 0 {name=l3058 lab=hupd}
-C {lab_pin.sym} 4780 1200 0 0 {name=l3059 lab=pen}
-C {lab_pin.sym} 4820 1200 0 0 {name=l3060 lab=vdrv}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5000 1200 0 0 {name=MPO1a l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5020 1170 0 0 {name=l3061 lab=vdrv}
-C {lab_pin.sym} 5020 1230 0 0 {name=l3062 lab=gupds}
-C {lab_pin.sym} 4980 1200 0 0 {name=l3063 lab=vss}
-C {lab_pin.sym} 5020 1200 0 0 {name=l3064 lab=vdrv}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5200 1200 0 0 {name=MPO1b l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5220 1170 0 0 {name=l3065 lab=gupds}
-C {lab_pin.sym} 5220 1230 0 0 {name=l3066 lab=gupd}
-C {lab_pin.sym} 5180 1200 0 0 {name=l3067 lab=hupd}
-C {lab_pin.sym} 5220 1200 0 0 {name=l3068 lab=vdrv}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5400 1200 0 0 {name=MNO1b l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5420 1170 0 0 {name=l3069 lab=gupd}
-C {lab_pin.sym} 5420 1230 0 0 {name=l3070 lab=gupdt}
-C {lab_pin.sym} 5380 1200 0 0 {name=l3071 lab=hupd}
-C {lab_pin.sym} 5420 1200 0 0 {name=l3072 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 1200 0 0 {name=MNO1a l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5620 1170 0 0 {name=l3073 lab=gupdt}
-C {lab_pin.sym} 5620 1230 0 0 {name=l3074 lab=vss}
-C {lab_pin.sym} 5580 1200 0 0 {name=l3075 lab=vdrv}
-C {lab_pin.sym} 5620 1200 0 0 {name=l3076 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 5800 1200 0 0 {name=CD1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 5800 1170 0 0 {name=l3077 lab=gupd}
-C {lab_pin.sym} 5800 1230 0 0 {name=l3078 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 6000 1200 0 0 {name=CH1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 6000 1170 0 0 {name=l3079 lab=hupd}
-C {lab_pin.sym} 6000 1230 0 0 {name=l3080 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 1600 0 0 {name=MPD2a l=0.13u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4020 1570 0 0 {name=l3081 lab=vdrv}
-C {lab_pin.sym} 4020 1630 0 0 {name=l3082 lab=hdncs}
-C {lab_pin.sym} 3980 1600 0 0 {name=l3083 lab=pdis}
-C {lab_pin.sym} 4020 1600 0 0 {name=l3084 lab=vdrv}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1600 0 0 {name=MPD2b l=0.13u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4220 1570 0 0 {name=l3085 lab=hdncs}
-C {lab_pin.sym} 4220 1630 0 0 {name=l3086 lab=hdnc}
-C {lab_pin.sym} 4180 1600 0 0 {name=l3087 lab=dn}
-C {lab_pin.sym} 4220 1600 0 0 {name=l3088 lab=vdrv}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4400 1600 0 0 {name=MND2b l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4420 1570 0 0 {name=l3089 lab=hdnc}
-C {lab_pin.sym} 4420 1630 0 0 {name=l3090 lab=hdnct}
-C {lab_pin.sym} 4380 1600 0 0 {name=l3091 lab=dn}
-C {lab_pin.sym} 4420 1600 0 0 {name=l3092 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 1600 0 0 {name=MND2a l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4620 1570 0 0 {name=l3093 lab=hdnct}
-C {lab_pin.sym} 4620 1630 0 0 {name=l3094 lab=vss}
-C {lab_pin.sym} 4580 1600 0 0 {name=l3095 lab=pen}
-C {lab_pin.sym} 4620 1600 0 0 {name=l3096 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4800 1600 0 0 {name=MPK2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4820 1570 0 0 {name=l3097 lab=vdrv}
-C {lab_pin.sym} 4820 1630 0 0 {name=l3098 lab=hdnc}
-C {lab_pin.sym} 4780 1600 0 0 {name=l3099 lab=pen}
-C {lab_pin.sym} 4820 1600 0 0 {name=l3100 lab=vdrv}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5000 1600 0 0 {name=MPO2a l=0.13u w=90u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5020 1570 0 0 {name=l3101 lab=vdrv}
-C {lab_pin.sym} 5020 1630 0 0 {name=l3102 lab=gdncs}
-C {lab_pin.sym} 4980 1600 0 0 {name=l3103 lab=vss}
-C {lab_pin.sym} 5020 1600 0 0 {name=l3104 lab=vdrv}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5200 1600 0 0 {name=MPO2b l=0.13u w=90u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5220 1570 0 0 {name=l3105 lab=gdncs}
-C {lab_pin.sym} 5220 1630 0 0 {name=l3106 lab=gdnc}
-C {lab_pin.sym} 5180 1600 0 0 {name=l3107 lab=hdnc}
-C {lab_pin.sym} 5220 1600 0 0 {name=l3108 lab=vdrv}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5400 1600 0 0 {name=MNO2b l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5420 1570 0 0 {name=l3109 lab=gdnc}
-C {lab_pin.sym} 5420 1630 0 0 {name=l3110 lab=gdnct}
-C {lab_pin.sym} 5380 1600 0 0 {name=l3111 lab=hdnc}
-C {lab_pin.sym} 5420 1600 0 0 {name=l3112 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 1600 0 0 {name=MNO2a l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5620 1570 0 0 {name=l3113 lab=gdnct}
-C {lab_pin.sym} 5620 1630 0 0 {name=l3114 lab=vss}
-C {lab_pin.sym} 5580 1600 0 0 {name=l3115 lab=vdrv}
-C {lab_pin.sym} 5620 1600 0 0 {name=l3116 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 5800 1600 0 0 {name=CD2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 5800 1570 0 0 {name=l3117 lab=gdnc}
-C {lab_pin.sym} 5800 1630 0 0 {name=l3118 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 6000 1600 0 0 {name=CH2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 6000 1570 0 0 {name=l3119 lab=hdnc}
-C {lab_pin.sym} 6000 1630 0 0 {name=l3120 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 2000 0 0 {name=MPD3a l=0.13u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4020 1970 0 0 {name=l3121 lab=vdrv}
-C {lab_pin.sym} 4020 2030 0 0 {name=l3122 lab=hdnds}
-C {lab_pin.sym} 3980 2000 0 0 {name=l3123 lab=pdis}
-C {lab_pin.sym} 4020 2000 0 0 {name=l3124 lab=vdrv}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 2000 0 0 {name=MPD3b l=0.13u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4220 1970 0 0 {name=l3125 lab=hdnds}
-C {lab_pin.sym} 4220 2030 0 0 {name=l3126 lab=hdnd}
-C {lab_pin.sym} 4180 2000 0 0 {name=l3127 lab=dnb}
-C {lab_pin.sym} 4220 2000 0 0 {name=l3128 lab=vdrv}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4400 2000 0 0 {name=MND3b l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4420 1970 0 0 {name=l3129 lab=hdnd}
-C {lab_pin.sym} 4420 2030 0 0 {name=l3130 lab=hdndt}
-C {lab_pin.sym} 4380 2000 0 0 {name=l3131 lab=dnb}
-C {lab_pin.sym} 4420 2000 0 0 {name=l3132 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 2000 0 0 {name=MND3a l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4620 1970 0 0 {name=l3133 lab=hdndt}
-C {lab_pin.sym} 4620 2030 0 0 {name=l3134 lab=vss}
-C {lab_pin.sym} 4580 2000 0 0 {name=l3135 lab=pen}
-C {lab_pin.sym} 4620 2000 0 0 {name=l3136 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 2000 0 0 {name=MNK3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4820 1970 0 0 {name=l3137 lab=hdnd}
-C {lab_pin.sym} 4820 2030 0 0 {name=l3138 lab=vss}
-C {lab_pin.sym} 4780 2000 0 0 {name=l3139 lab=pdis}
-C {lab_pin.sym} 4820 2000 0 0 {name=l3140 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5000 2000 0 0 {name=MPO3a l=0.13u w=90u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5020 1970 0 0 {name=l3141 lab=vdrv}
-C {lab_pin.sym} 5020 2030 0 0 {name=l3142 lab=gdnds}
-C {lab_pin.sym} 4980 2000 0 0 {name=l3143 lab=vss}
-C {lab_pin.sym} 5020 2000 0 0 {name=l3144 lab=vdrv}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5200 2000 0 0 {name=MPO3b l=0.13u w=90u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5220 1970 0 0 {name=l3145 lab=gdnds}
-C {lab_pin.sym} 5220 2030 0 0 {name=l3146 lab=gdnd}
-C {lab_pin.sym} 5180 2000 0 0 {name=l3147 lab=hdnd}
-C {lab_pin.sym} 5220 2000 0 0 {name=l3148 lab=vdrv}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5400 2000 0 0 {name=MNO3b l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5420 1970 0 0 {name=l3149 lab=gdnd}
-C {lab_pin.sym} 5420 2030 0 0 {name=l3150 lab=gdndt}
-C {lab_pin.sym} 5380 2000 0 0 {name=l3151 lab=hdnd}
-C {lab_pin.sym} 5420 2000 0 0 {name=l3152 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 2000 0 0 {name=MNO3a l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5620 1970 0 0 {name=l3153 lab=gdndt}
-C {lab_pin.sym} 5620 2030 0 0 {name=l3154 lab=vss}
-C {lab_pin.sym} 5580 2000 0 0 {name=l3155 lab=vdrv}
-C {lab_pin.sym} 5620 2000 0 0 {name=l3156 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 5800 2000 0 0 {name=CD3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 5800 1970 0 0 {name=l3157 lab=gdnd}
-C {lab_pin.sym} 5800 2030 0 0 {name=l3158 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 6000 2000 0 0 {name=CH3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 6000 1970 0 0 {name=l3159 lab=hdnd}
-C {lab_pin.sym} 6000 2030 0 0 {name=l3160 lab=vss}
