@@ -4,6 +4,9 @@ from pathlib import Path
 
 import numpy as np
 
+from measure import MeasureError
+from measure.tuning import step_capacitance
+from measure.waves import read_wrdata
 from model import trim
 from model.spice import ROOT, SimulationError, figures, run_deck, run_decks
 
@@ -337,34 +340,51 @@ def tuning_parse(env, bands, stem):
 # varactor load on vtune
 
 VARACTOR_STEP_V = 0.01
-VARACTOR_STEP_NS = 6.0
-VARACTOR_WINDOW_NS = 6.0
+VARACTOR_STEP_NS = 2.0
+VARACTOR_STOP_NS = 42.0
+VARACTOR_SETTLE_NS = 1.0
 VARACTOR_SOURCE_OHM = 500
+VARACTOR_FILE = "varactor.txt"
 
 
-def varactor_deck(env, band):
-    """Charge taken by vtune after a 10 mV step with the tank running, less the drift of the window before.
+def varactor_deck(env, band, step_volts):
+    """vtune source current with the tank running, with or without a small step on vtune.
 
-    A small-signal run with the tank at rest reads the varactor in inversion, well above what the
-    oscillating tank averages, so the load comes from the charge instead. The source is stiffened to
-    500 ohm so that vtune settles from the start-up within the first window.
+    The coupling nodes of the varactor follow their taps through 55 kohm for about 8 ns after start-up, so
+    the charge of the step is read 40 ns on, against a run without it that carries the same drift.
     """
-    before = VARACTOR_STEP_NS - 3.0
-    stop = VARACTOR_STEP_NS + VARACTOR_WINDOW_NS
-    text = oscillator_circuit(env, [], step=(VARACTOR_STEP_NS * 1e-9, VARACTOR_STEP_V))
+    text = oscillator_circuit(env, [], step=(VARACTOR_STEP_NS * 1e-9, step_volts))
     text = text.replace("rtune tune_src vtune 5k", f"rtune tune_src vtune {VARACTOR_SOURCE_OHM}")
-    scale = VARACTOR_WINDOW_NS / (VARACTOR_STEP_NS - before)
     body = "\n".join(alter_code("band", band, 6, env.vdd)) + f"""
 alter vc_tune dc = {HOLD_V}
-tran {TANK_STEP_PS}p {stop}n 0 {TANK_STEP_PS}p
-meas tran q_before integ i(vstep) from={before}n to={VARACTOR_STEP_NS}n
-meas tran q_after integ i(vstep) from={VARACTOR_STEP_NS}n to={stop}n
-let cvar = (q_before*{scale} - q_after)/{VARACTOR_STEP_V}
-let drift = q_before*{scale}/{VARACTOR_STEP_V}
-echo "c_vtune_oscillator = $&cvar"
-echo "c_vtune_drift = $&drift"
+tran {TANK_STEP_PS}p {VARACTOR_STOP_NS}n 0 {TANK_STEP_PS}p
+let source = -i(vstep)
+wrdata {VARACTOR_FILE} source
 """
     return text.replace(".endc", body + ".endc")
+
+
+def varactor_decks(env, band):
+    return {"varactor": varactor_deck(env, band, VARACTOR_STEP_V), "varactor_reference": varactor_deck(env, band, 0.0)}
+
+
+def varactor_parse(env):
+    """Capacitance on vtune from the step's charge, averaged over the last nanosecond of both runs."""
+    runs = {}
+    for name in ("varactor", "varactor_reference"):
+        path = env.folder / name / VARACTOR_FILE
+        if not path.exists():
+            raise SimulationError(f"missing {path}")
+        try:
+            wave = read_wrdata(path, ["source"])
+        except MeasureError as error:
+            raise SimulationError(f"varactor load: {error}") from None
+        runs[name] = (wave["time"], wave["source"])
+    try:
+        return step_capacitance(*runs["varactor"], *runs["varactor_reference"], VARACTOR_STEP_V,
+                                VARACTOR_SETTLE_NS * 1e-9)
+    except MeasureError as error:
+        raise SimulationError(f"varactor load: {error}") from None
 
 
 # replica oscillator

@@ -13,7 +13,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from model import blocks, fit, gain_table, loop, params  # noqa: E402
-from model.spice import Environment, SimulationError, figures, run_decks  # noqa: E402
+from model.spice import Environment, SimulationError, run_decks  # noqa: E402
 
 REF_HZ = 200e6
 RATIO = 32
@@ -151,7 +151,7 @@ def measure(env):
     decks = blocks.tuning_decks(env, near, "near") if near else {}
     decks.update(blocks.gmcosc_decks(env, expected))
     decks.update(blocks.divider_decks(env))
-    decks["varactor"] = blocks.varactor_deck(env, near[0] if near else SURVEY_BANDS[1])
+    decks.update(blocks.varactor_decks(env, near[0] if near else SURVEY_BANDS[1]))
     logs = run_decks(env, decks)
     if near:
         tuning.update(blocks.tuning_parse(env, near, "near"))
@@ -159,7 +159,7 @@ def measure(env):
     zclk_measured = blocks.gmcosc_parse(logs, expected)
     zclk, zclk_error = zclk_table(tables["icp"], zclk_measured)
     div_delay, div_spread = blocks.divider_parse(env)
-    c_oscillator = figures(logs["varactor"], ["c_vtune_oscillator"], "varactor log")["c_vtune_oscillator"]
+    c_oscillator = blocks.varactor_parse(env)
     if not 0 < c_oscillator < 2e-12:
         raise ModelError(f"varactor load {c_oscillator:g} F from the step run is out of range")
 
