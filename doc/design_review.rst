@@ -264,7 +264,8 @@ give the present status in this tree.
      - minor
      - A band that does not start is reported as missing and the overlap row fails.
      - [[fault]] on vco_band_overlap.
-     - bench reports missing bands
+     - bench reports missing bands; with the bank top at 6.57 GHz the planted fault doubles bit 4, which
+       gives an overlap of -426 % at slow (vco bench on the patched copy, schematic)
    * - L9
      - A release with the feedback edge leading left the twisted ring in an illegal orbit that divides by
        2N + 1.
