@@ -33,12 +33,13 @@ Figures from the schematics of this tree. "signoff" is `signoff run signoff/pll.
 
 | Figure | Limit | Value | Run | Source |
 |---|---|---|---|---|
-| Lowest oscillator frequency in the window | at most 6.15 GHz | 5.72 / 5.73 / 5.74 GHz (typical / slow / fast) | vco bench on the bias and ldo cells, vcobench/v2-typical, -slow, -fast | schematic |
-| Highest oscillator frequency in the window | at least 6.45 GHz | 6.77 / 6.89 / 6.66 GHz | vco bench | schematic |
-| Least band overlap over 6.15 to 6.45 GHz | at least 50 % | 88.4 / 81.5 / 87.8 % | vco bench | schematic |
-| Local Kvco over 0.50 to 0.80 V, bands reaching 6.15 to 6.45 GHz | 160 to 240 MHz/V, ratio at most 1.3 (project rows) | 58 to 1294 / 49 to 1046 / 65 to 1202 MHz/V | vco bench | schematic |
-| Divider margin over the top frequency, tank drive | at least 5 % | 0 / -5 / 15 % | feedback bench, feedback-typical, -slow, -fast | schematic |
-| Divider recovery from illegal ring states | at most 2 periods (project row) | 1.15 / no count / 1.13 periods (1.09 at slow on the counters sizing deck) | feedback bench, feedback-typical, -slow, -fast | schematic |
+| Lowest oscillator frequency in the window | at most 6.15 GHz | 5.64 / 5.55 / 5.70 GHz (typical / slow / fast) | vco bench on the bias and ldo cells, vdda trimmed, verify/vco | schematic |
+| Highest oscillator frequency in the window | at least 6.45 GHz | 6.57 / 6.59 / 6.53 GHz | vco bench, verify/vco | schematic |
+| Least band overlap over 6.15 to 6.45 GHz | at least 50 % | 69.4 / 66.8 / 71.1 % | vco bench, verify/vco | schematic |
+| Local Kvco over 0.50 to 0.80 V, bands reaching 6.15 to 6.45 GHz (magnitude, the frequency falls with vtune) | 160 to 240 MHz/V, ratio at most 1.3 (project rows) | 186 to 233 (1.26) / 193 to 243 (1.26) / 180 to 218 (1.21) MHz/V over 23 / 21 / 26 bands | vco bench, verify/vco | schematic |
+| vtune load at 0.65 V, tank running | none | 0.242 / 0.232 pF at typical / slow | vco bench, verify/vco | schematic |
+| Divider margin over the top frequency, tank drive | at least 5 % | 5 / -5 / 20 % | feedback bench, verify/feedback | schematic |
+| Divider recovery from illegal ring states | at most 2 periods (project row) | 1.15 / no count / 1.13 periods (1.09 at slow on the counters sizing deck) | feedback bench, verify/feedback | schematic |
 | Phase error at release | at least 500 ps | 683 ps | loop bench, loop2-typical | schematic |
 | Worst phase error, last 20 cycles | at most 25 ps | 13.8 ps (mean -12.7 ps) | loop bench, loop2-typical | schematic |
 | Frequency error, last 20 cycles | at most 100 ppm | 7.1 ppm | loop bench, loop2-typical | schematic |
@@ -48,14 +49,21 @@ Figures from the schematics of this tree. "signoff" is `signoff run signoff/pll.
 | Frequency error, last 20 cycles, slow / fast | at most 100 ppm | 5.0 / 26.2 ppm | settling run | schematic with fitted oscillator and dividers |
 | Count error and correction sign over ten cycles in lock, slow / fast | 0 and right (project rows) | 11 and wrong (divider does not count) / 0 and right | ten cycles on transistors | schematic |
 | vdda ripple in lock | at most 5 mV (project row) | 24.2 mV | loop bench, loop2-typical | schematic |
-| Static offset of detector and pump, worst of vtune 0.55, 0.65, 0.75 V | 5 ps at typical, 10 ps at slow and fast (project rows) | 9.3 / 70.8 / 100.8 ps | pump bench, pump-typical, -slow, -fast | schematic |
-| Detector reset overlap | toward 100 ps | 206 / 288 / 146 ps | pump bench | schematic |
+| Static offset of detector and pump, worst of vtune 0.55, 0.65, 0.75 V, detector's up on the pump's dn | 5 ps at typical, 10 ps at slow and fast (project rows) | 11.5 / 73.0 / 30.5 ps | pump bench, verify/pump | schematic |
+| vdda movement on the pump bench | none | 27.6 / 22.6 / 32.1 mV | pump bench, verify/pump | schematic |
+| Detector reset overlap | toward 100 ps | 206 / 288 / 147 ps | pump bench, verify/pump | schematic |
 | Bandwidth error after trim | at most 25 % | no figure (calibration stops on Kvco 292.5 MHz/V) / 38.2 % / no figure (347.5 MHz/V) | model bench | model |
 | Phase margin after trim | 50 to 70 degrees | 41.8 to 53.1 degrees at slow; no figure at typical and fast | model bench | model |
 | Logic bench failures and checks | 0 failures, at least 100 checks | 0 of 216 | signoff sim, logic | model |
 | Outputs unknown after reset | 0 | 0 | signoff sim, logic (Icarus) | RTL |
 | Icp R_eff at the 3, 6 and 9 MHz codes | 3, 6, 9 V | 3.40, 5.91, 8.82 V | sizing bench cpfilter_tb, typical, first cut | schematic |
-| Regulator rejection at 1 MHz, oscillator load | at least 30 dB | 37.9 dB at slow, 105 C | sizing bench ldo_vco_tb | schematic |
+| vdda before trim, code 4, 6 mA | none | +0.34 / +4.23 / -6.23 % | sizing bench ldo_tb | schematic |
+| vdda after trim, 6 mA | 1.0 V within 2 % | +0.34 / +0.84 / -0.95 % at codes 4 / 7 / 0; -0.26 % at slow and -40 C, -0.24 % at fast, 105 C and 1.14 V | sizing bench ldo_tb | schematic |
+| vdda trim step | below about 1.5 % | 1.07 to 1.45 / 1.04 to 1.35 / 1.09 to 1.47 % | sizing bench ldo_tb | schematic |
+| Pass device drop less vdsat, slow, 6 mA | at least 70 mV | -26.7 mV (131.6 less 158.3 mV) | sizing bench ldo_tb | schematic |
+| Regulator phase margin at 6 / 1 mA | none | 71.3 / 58.6 degrees at typical | sizing bench ldo_tb | schematic |
+| Regulator loop gain at 1 MHz, 6 mA | at least 32 dB | 32.6 dB at slow | sizing bench ldo_tb | schematic |
+| Regulator rejection at 1 MHz, oscillator load | at least 30 dB | 35.9 dB at slow, 105 C (36.7 typical, 34.9 fast) | sizing bench ldo_vco_tb | schematic |
 | Output duty cycle, 20 seeds | 48 to 52 % | 49.23 to 50.87 % at slow | sizing bench div2_tb | schematic |
 
 Integrated jitter and reference spur come from the drawn filter, which is not built, so no figure is given for
