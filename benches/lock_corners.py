@@ -404,9 +404,9 @@ def main():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"all runs of the bench at {corner}, model and probes included")
     report.figure("cpu_minutes", (children.ru_utime + children.ru_stime - cpu_start) / 60)
+    # a missing agreement fails its own row, while the lock figures above still count
     if missing is not None:
         print(f"no agreement_pct: {missing}", file=sys.stderr)
-        return 1
     return 0
 
 

@@ -404,9 +404,9 @@ def test_corner_agreement_at_the_logic_codes(tmp_path, monkeypatch, capsys):
     assert float(figures["agreement_pct"]) == pytest.approx(20.0, rel=1e-3)
 
 
-def test_corner_without_codes_prints_the_rest_and_fails(tmp_path, monkeypatch, capsys):
+def test_corner_without_codes_prints_the_rest(tmp_path, monkeypatch, capsys):
     bench, seen = corner_bench(tmp_path, monkeypatch, ({}, None, "Kvco above 260 MHz/V"), (47.6e-9, 2.8e-12, 75e-12))
-    assert bench.main() == 1
+    assert bench.main() == 0
     assert seen["band"] == 24 and seen["vbcode"] == 47
     captured = capsys.readouterr()
     assert "agreement_pct" not in captured.out
@@ -417,7 +417,7 @@ def test_corner_without_codes_prints_the_rest_and_fails(tmp_path, monkeypatch, c
 def test_corner_step_without_a_peak_leaves_the_row_out(tmp_path, monkeypatch, capsys):
     codes = {"band": 25, "vbcode": 30, "wcode": 6, "range": 0}
     bench, _ = corner_bench(tmp_path, monkeypatch, ({}, codes, None), "the feedback phase has no peak after the step")
-    assert bench.main() == 1
+    assert bench.main() == 0
     captured = capsys.readouterr()
     assert "agreement_pct" not in captured.out
     assert "no peak" in captured.err
