@@ -44,16 +44,16 @@ Figures from the schematics of this tree. "signoff" is `signoff run signoff/pll.
 | Worst phase error, last 20 cycles | at most 25 ps | 13.8 ps (mean -12.7 ps) | loop bench, loop2-typical | schematic |
 | Frequency error, last 20 cycles | at most 100 ppm | 7.1 ppm | loop bench, loop2-typical | schematic |
 | Supply power in lock | at most 36 mW | 18.8 mW | loop bench, loop2-typical | schematic |
-| Phase error at release, slow / fast | at least 500 ps | 830 / 674 ps | loop bench, two-run form, settling run, corners/slow, corners/fast | schematic with fitted oscillator and dividers |
-| Worst phase error, last 20 cycles, slow / fast | at most 25 ps | 89.0 / 29.8 ps | settling run | schematic with fitted oscillator and dividers |
-| Frequency error, last 20 cycles, slow / fast | at most 100 ppm | 5.0 / 26.2 ppm | settling run | schematic with fitted oscillator and dividers |
-| Count error and correction sign over ten cycles in lock, slow / fast | 0 and right (project rows) | 11 and wrong (divider does not count) / 0 and right | ten cycles on transistors | schematic |
+| Phase error at release, slow / fast | at least 500 ps | 675 / 674 ps | loop bench, two-run form, settling run, verify_loop_slow, verify_loop_fast | schematic with fitted oscillator and dividers |
+| Worst phase error, last 20 cycles, slow / fast | at most 25 ps | 45.3 / 19.5 ps | settling run | schematic with fitted oscillator and dividers |
+| Frequency error, last 20 cycles, slow / fast | at most 100 ppm | 32.6 / 1.5 ppm | settling run | schematic with fitted oscillator and dividers |
+| Count error and correction sign over ten cycles in lock, slow / fast | 0 and right (project rows) | 11 and wrong (divider does not count) / 0 and right | ten cycles on transistors, verify_loop_slow, verify_loop_fast | schematic |
 | vdda ripple in lock | at most 5 mV (project row) | 24.2 mV | loop bench, loop2-typical | schematic |
 | Static offset of detector and pump, worst of vtune 0.55, 0.65, 0.75 V, detector's up on the pump's dn | 5 ps at typical, 10 ps at slow and fast (project rows) | 11.5 / 73.0 / 30.5 ps | pump bench, verify/pump | schematic |
 | vdda movement on the pump bench | none | 27.6 / 22.6 / 32.1 mV | pump bench, verify/pump | schematic |
 | Detector reset overlap | toward 100 ps | 206 / 288 / 147 ps | pump bench, verify/pump | schematic |
-| Bandwidth error after trim | at most 25 % | no figure (calibration stops on Kvco 292.5 MHz/V) / 38.2 % / no figure (347.5 MHz/V) | model bench | model |
-| Phase margin after trim | 50 to 70 degrees | 41.8 to 53.1 degrees at slow; no figure at typical and fast | model bench | model |
+| Bandwidth error after trim | at most 25 % | no finished model run on the turned-round varactor | model bench | model |
+| Phase margin after trim | 50 to 70 degrees | no finished model run on the turned-round varactor | model bench | model |
 | Logic bench failures and checks | 0 failures, at least 100 checks | 0 of 216 | signoff sim, logic | model |
 | Outputs unknown after reset | 0 | 0 | signoff sim, logic (Icarus) | RTL |
 | Icp R_eff at the 3, 6 and 9 MHz codes | 3, 6, 9 V | 3.40, 5.91, 8.82 V | sizing bench cpfilter_tb, typical, first cut | schematic |
