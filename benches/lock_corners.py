@@ -5,6 +5,7 @@ import resource
 import shutil
 import string
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -41,6 +42,12 @@ START_ERROR = 0.7e-9
 LOCK_TIME = 800e-9
 SETTLE_TIME = 300e-9
 SETTLING_STEP = "10p"
+# the transistor run takes its state from a shorter settling run without the step, which runs beside the long
+# one; by 400 ns after release the fast correction is over at both corners and the phase creeps by under 1 ps a
+# cycle
+PRESETTLE_TIME = 400e-9
+# oscillator probes of the fit at once
+FIT_PARALLEL = 4
 
 # transistor run
 TRANSISTOR_RESET = 12e-9
@@ -117,10 +124,11 @@ def oscillator_probe(run, vdd, codes, vtune, name, counters):
 
 
 def fit_oscillator(run, vdd, codes, corner):
-    points = {}
-    for index, volts in enumerate(FIT_VOLTS):
-        counters = volts == whole.PRESET_VOLTS[whole.PRESET_SEL]
-        points[volts] = oscillator_probe(run, vdd, codes, volts, f"fit{index}", counters)
+    with ThreadPoolExecutor(max_workers=FIT_PARALLEL) as pool:
+        futures = {volts: pool.submit(oscillator_probe, run, vdd, codes, volts, f"fit{index}",
+                                      volts == whole.PRESET_VOLTS[whole.PRESET_SEL])
+                   for index, volts in enumerate(FIT_VOLTS)}
+        points = {volts: future.result() for volts, future in futures.items()}
     preset = points[whole.PRESET_VOLTS[whole.PRESET_SEL]]
     if "counted" not in preset:
         raise BenchError("no fit point sits at the preset vtune")
@@ -205,13 +213,17 @@ def first_reference(fb_edges, after, error):
     return first - PERIOD * np.floor((first - 1e-9) / PERIOD)
 
 
-def settling_run(run, vdd, codes, fb_edges):
+def settling_run(run, vdd, codes, fb_edges, name="settling", lock_time=LOCK_TIME, settle_time=SETTLE_TIME):
+    """The settling run; with settle_time None it stops lock_time after release with no step, and step_at is None."""
     release = whole.RELEASE
-    step_at = release + LOCK_TIME
-    stop = step_at + SETTLE_TIME
+    if settle_time is None:
+        step_at, stop = None, release + lock_time
+    else:
+        step_at = release + lock_time
+        stop = step_at + settle_time
     first = first_reference(fb_edges, release, START_ERROR)
     reference = whole.reference_source(vdd, first, stop, step_at)
-    deck = settling_head("* settling run, fitted oscillator and dividers", vdd) + settling_top(vdd, codes, release, reference)
+    deck = settling_head(f"* {name} run, fitted oscillator and dividers", vdd) + settling_top(vdd, codes, release, reference)
     deck += control_block(f"""save v(ref) v(fb) v(vtune) v(xcpfilter.vctl) v(xcpfilter.x) v(xcpfilter.vdum) v(vdda)
 tran 3p {stop:.4e} 0 {SETTLING_STEP}
 let refv = v(ref)
@@ -221,8 +233,8 @@ let vctl = v(xcpfilter.vctl)
 let x = v(xcpfilter.x)
 let vdum = v(xcpfilter.vdum)
 let vdda = v(vdda)
-wrdata settling.txt refv fbv vtune vctl x vdum vdda""")
-    log = whole.ngspice(run, "settling.sp", deck)
+wrdata {name}.txt refv fbv vtune vctl x vdum vdda""")
+    log = whole.ngspice(run, f"{name}.sp", deck)
     return whole.analysis_seconds(log), step_at
 
 
@@ -232,20 +244,23 @@ def sample(t, v, at):
     return float(np.interp(at, t, v))
 
 
-def settling_figures(run, vdd, step_at):
+def settling_figures(run, vdd, step_at, name="settling"):
     names = ["refv", "fbv", "vtune", "vctl", "x", "vdum", "vdda"]
-    data = waves.read_wrdata(run / "settling.txt", names)
+    data = waves.read_wrdata(run / f"{name}.txt", names)
     t = data["time"]
     ref = edges.crossings(t, data["refv"], vdd / 2)
     fb = edges.crossings(t, data["fbv"], vdd / 2)
     ref_after = ref[ref > whole.RELEASE]
     times, errors = loop.phase_errors(ref_after, fb)
-    np.savetxt(run / "settling_error.txt", np.column_stack([times, errors]), header="time error_s")
-    try:
-        step = corners.step_response(times, errors, step_at, whole.STEP, whole.FINAL_CYCLES)
-    except MeasureError as error:
-        # the lock rows do not rest on the step, so its figures are left out and the reason printed
-        step = str(error)
+    np.savetxt(run / f"{name}_error.txt", np.column_stack([times, errors]), header="time error_s")
+    if step_at is None:
+        step = "this run has no step"
+    else:
+        try:
+            step = corners.step_response(times, errors, step_at, whole.STEP, whole.FINAL_CYCLES)
+        except MeasureError as error:
+            # the lock rows do not rest on the step, so its figures are left out and the reason printed
+            step = str(error)
 
     # filter state between pump pulses of the last full cycle
     quiet = ref_after[-1] - PERIOD / 2
@@ -329,6 +344,32 @@ def transistor_figures(run, vdd, aligned, settled, volts, hertz):
     return miscount, sign_ok, errors, deviation, after - before
 
 
+def settling_chain(run, vdd, codes, fb_edges):
+    """Run 1: the long settling run with the step; its figures and analysis seconds."""
+    seconds, step_at = settling_run(run, vdd, codes, fb_edges)
+    return settling_figures(run, vdd, step_at), seconds
+
+
+def transistor_chain(run, vdd, codes, fb_edges, volts, hertz):
+    """The short settling run, then run 2 started in the state it reached.
+
+    Returns the short run's figures and, for run 2, the miscount, sign, errors, deviation, vtune drift, the phase
+    offset applied, the probe's counted edges and frequency, and the analysis seconds of the short run, probe and
+    run 2.
+    """
+    short_seconds, _ = settling_run(run, vdd, codes, fb_edges, "presettle", PRESETTLE_TIME, None)
+    presettled = settling_figures(run, vdd, None, "presettle")
+    vtune = presettled["state"]["vtune"]
+    fb, probe_hertz, probe_seconds = transistor_phase(run, vdd, codes, vtune)
+    offset = KNOWN_ERROR if presettled["settled"] >= 0 else -KNOWN_ERROR
+    transistor_seconds, aligned = transistor_run(run, vdd, codes, fb, presettled["settled"] + offset,
+                                                 presettled["state"])
+    miscount, sign_ok, errors, deviation, drift = transistor_figures(run, vdd, aligned, presettled["settled"],
+                                                                     volts, hertz)
+    return presettled, (miscount, sign_ok, errors, deviation, drift, offset, fb.size, probe_hertz,
+                        short_seconds + probe_seconds + transistor_seconds)
+
+
 def main():
     corner = os.environ.get("SIGNOFF_CORNER", "typical")
     run = Path(os.environ["SIGNOFF_DIR"])
@@ -351,10 +392,14 @@ def main():
         codes = {"band": band, "vbcode": whole.VBCODE_9MHZ, "wcode": whole.WCODE, "range": 0}
     volts, hertz = fit_oscillator(run, vdd, codes, corner)
 
-    # run 1
+    # run 1, and beside it the shorter settling run that starts run 2 in lock
     fb_edges, phase_seconds = settling_phase(run, vdd, codes)
-    settling_seconds, step_at = settling_run(run, vdd, codes, fb_edges)
-    settling = settling_figures(run, vdd, step_at)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        long_run = pool.submit(settling_chain, run, vdd, codes, fb_edges)
+        short_run = pool.submit(transistor_chain, run, vdd, codes, fb_edges, volts, hertz)
+        settling, settling_seconds = long_run.result()
+        presettled, transistor = short_run.result()
+
     print(f"run settling, behavioural oscillator and dividers fitted at {corner}, "
           "detector, pump, filter, bias and regulator on transistors")
     report.figure("start_error_ps", settling["start"] * 1e12)
@@ -378,16 +423,14 @@ def main():
     report.figure("settling_cpu_minutes", (phase_seconds + settling_seconds) / 60)
 
     # run 2
-    vtune = settling["state"]["vtune"]
-    fb_edges, probe_hertz, probe_seconds = transistor_phase(run, vdd, codes, vtune)
-    print(f"transistor divider at the settled vtune: {fb_edges.size} counted feedback edges in the probe")
-    offset = KNOWN_ERROR if settling["settled"] >= 0 else -KNOWN_ERROR
-    transistor_seconds, aligned = transistor_run(run, vdd, codes, fb_edges, settling["settled"] + offset,
-                                                 settling["state"])
-    miscount, sign_ok, errors, deviation, drift = transistor_figures(run, vdd, aligned, settling["settled"],
-                                                                     volts, hertz)
+    print(f"run presettle, the settling run stopped {PRESETTLE_TIME * 1e9:.0f} ns after release with no step, "
+          "gives the state that starts run 2")
+    report.figure("presettle_error_ps", presettled["settled"] * 1e12)
+    report.figure("presettle_vtune_v", presettled["state"]["vtune"])
+    miscount, sign_ok, errors, deviation, drift, offset, probe_edges, probe_hertz, transistor_seconds = transistor
+    print(f"transistor divider at the presettled vtune: {probe_edges} counted feedback edges in the probe")
     print(f"run transistor, whole deck of pll_top at {corner}, ten reference cycles started in lock "
-          f"at the settled vtune with the phase moved {offset * 1e12:.0f} ps from the settled phase")
+          f"at the presettled vtune with the phase moved {offset * 1e12:.0f} ps from the presettled phase")
     report.figure("count_error", miscount)
     if sign_ok is None:
         print("fewer than two feedback edges in the ten cycles, so no correction to judge")
@@ -399,7 +442,7 @@ def main():
         report.figure("lock_first_error_ps", errors[0] * 1e12)
         report.figure("lock_last_error_ps", errors[-1] * 1e12)
     report.figure("oscillator_at_vtune_ppm", (probe_hertz / (MODULUS / PERIOD) - 1) * 1e6)
-    report.figure("transistor_cpu_minutes", (probe_seconds + transistor_seconds) / 60)
+    report.figure("transistor_cpu_minutes", transistor_seconds / 60)
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"all runs of the bench at {corner}, model and probes included")

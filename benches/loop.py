@@ -29,10 +29,16 @@ LOCK_TIME = 400e-9
 STEP = 75e-12
 # the typical record settles within 65 ns of the step, and 20 cycles follow for the lock rows
 SETTLE_TIME = 170e-9
+# the whole deck releases and settles only: the 75 ps step for the agreement row is carried by the two-run form's
+# settling run, and a step run started in lock on transistors is not built, so that sign-off keeps its time
+STEP_IN_WHOLE_DECK = False
 EDGE = 50e-12
 FINAL_CYCLES = 20
 # the model waits for the whole deck at typical, to keep sign-off's CPU time
 MODEL_AT_TYPICAL = False
+# the model's first stage has eight decks and its second six; four at once put them on the bench's critical path
+# no longer than their longest decks
+MODEL_PARALLEL = 4
 
 # codes at the 9 MHz bandwidth; the band is searched by the bench
 VBCODE_9MHZ = 47
@@ -264,8 +270,11 @@ wrdata phase.txt fbv
 
 
 def closed_loop(run, vdd, codes, fb_edges):
-    step_at = RELEASE + LOCK_TIME
-    stop = step_at + SETTLE_TIME
+    if STEP_IN_WHOLE_DECK:
+        step_at = RELEASE + LOCK_TIME
+        stop = step_at + SETTLE_TIME
+    else:
+        step_at, stop = None, RELEASE + LOCK_TIME
     # first reference edge after release sits START_ERROR ahead of its feedback edge
     after = fb_edges[fb_edges > RELEASE]
     if len(after):
@@ -316,24 +325,28 @@ def evaluate(run, vdd, step_at, stop):
     supply_power = power.average_power(t, data["supply"], data["drawn"], t_begin, t_end)
     vdda_ripple = ripple.peak_to_peak(t, data["vdda"], t_begin, t_end)
     mean_error = float(np.mean(errors[-FINAL_CYCLES:]))
-    before_step = errors[times < step_at]
     np.savetxt(run / "phase_error.txt", np.column_stack([times, errors]), header="time error_s")
-    try:
-        step = corners.step_response(times, errors, step_at, STEP, FINAL_CYCLES)
-    except MeasureError as error:
-        step = str(error)
+    if step_at is None:
+        before_step = errors
+        step = "the whole deck carries no step"
+    else:
+        before_step = errors[times < step_at]
+        try:
+            step = corners.step_response(times, errors, step_at, STEP, FINAL_CYCLES)
+        except MeasureError as error:
+            step = str(error)
     return start_error, final_error, frequency_error, supply_power, before_step, vdda_ripple, mean_error, step
 
 
-def run_model(run):
+def run_model(run, parallel=MODEL_PARALLEL):
     """The model bench at this corner in its own folder: measurement, parameters and the logic's calibration.
 
     Returns the measurement, the codes the logic chose and the reason when there are none.
     """
     from model import pll_model, spice
 
-    # the deck has not started yet, so the model may use both of the bench's cores
-    spice.PARALLEL_RUNS = 2
+    # the transistor runs wait for the codes, so the model's decks run several at once
+    spice.PARALLEL_RUNS = parallel
     env = spice.Environment.from_os()
     env.folder = run / "model"
     env.folder.mkdir(parents=True, exist_ok=True)

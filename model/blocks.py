@@ -223,24 +223,32 @@ def code_names(codes, check_codes):
 LOAD_NAMES = ["vdda", "r2", "c_vtune", "c_vtune", "c_vctl_total", "preset_0", "preset_1", "preset_2"]
 
 
-def measure_filter(env):
+FILTER_SPLIT = (
+    ("filter_low", range(CODES // 2), WCODE_CHECK_CODES[:2], False),
+    ("filter_high", range(CODES // 2, CODES), WCODE_CHECK_CODES[2:], True),
+)
+
+
+def filter_decks(env):
+    """The two filter decks, started from the nodes of one operating point; run with the other first decks."""
     run_deck(env, "filter_op", filter_first_op(env))
     start = nodeset(env.folder / "filter_op")
-    half = CODES // 2
-    split = [
-        ("filter_low", range(half), WCODE_CHECK_CODES[:2], False),
-        ("filter_high", range(half, CODES), WCODE_CHECK_CODES[2:], True),
-    ]
-    decks = {name: filter_deck(env, codes, checks, loads, start) for name, codes, checks, loads in split}
-    logs = run_decks(env, decks)
+    return {name: filter_deck(env, codes, checks, loads, start) for name, codes, checks, loads in FILTER_SPLIT}
+
+
+def filter_parse(env, logs):
     values = {}
-    for name, codes, checks, loads in split:
+    for name, codes, checks, loads in FILTER_SPLIT:
         expected = code_names(codes, checks) + (sorted(set(LOAD_NAMES)) if loads else [])
         values.update(figures(logs[name], expected, f"{name} log"))
     folder = env.folder / "filter_high"
     for state in ("off", "up", "dn"):
         values[f"compliance_{state}"] = read_columns(folder / f"compliance_{state}.txt", 2)
     return values
+
+
+def measure_filter(env):
+    return filter_parse(env, run_decks(env, filter_decks(env)))
 
 
 def read_columns(path, count):

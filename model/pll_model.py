@@ -136,12 +136,15 @@ def measure(env):
     run_folder = env.folder
     run_folder.mkdir(parents=True, exist_ok=True)
 
-    values = blocks.measure_filter(env)
+    # filter, oscillator survey and divider together, then the bands that hold the two targets at the middle
+    # of the window with the replica oscillator and the varactor load
+    decks = blocks.filter_decks(env)
+    decks.update(blocks.tuning_decks(env, SURVEY_BANDS, "survey"))
+    decks.update(blocks.divider_decks(env))
+    logs = run_decks(env, decks)
+    values = blocks.filter_parse(env, logs)
     tables = pump_tables(values)
     vdda = values["vdda"]
-
-    # oscillator survey, then the bands that hold the two targets at the middle of the window
-    run_decks(env, blocks.tuning_decks(env, SURVEY_BANDS, "survey"))
     tuning = blocks.tuning_parse(env, SURVEY_BANDS, "survey")
     inductance = coil_inductance()
     survey_model, _ = fit.fit_oscillator(tuning, inductance)
@@ -150,7 +153,6 @@ def measure(env):
     expected = expected_zclk(tables["icp"])
     decks = blocks.tuning_decks(env, near, "near") if near else {}
     decks.update(blocks.gmcosc_decks(env, expected))
-    decks.update(blocks.divider_decks(env))
     decks.update(blocks.varactor_decks(env, near[0] if near else SURVEY_BANDS[1]))
     logs = run_decks(env, decks)
     if near:

@@ -79,7 +79,7 @@ def run_deck(env, name, text):
 
 
 def run_decks(env, decks):
-    """Run named decks, at most two at once, and return their logs by name."""
+    """Run named decks, at most PARALLEL_RUNS at once, and return their logs by name."""
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         futures = {name: pool.submit(run_deck, env, name, text) for name, text in decks.items()}
         return {name: future.result() for name, future in futures.items()}

@@ -380,14 +380,20 @@ def corner_bench(tmp_path, monkeypatch, model_result, step):
     monkeypatch.setattr(bench, "fit_oscillator", lambda run, vdd, codes, corner: (np.array([0.5, 0.6]), np.array([6.3e9, 6.4e9])))
     monkeypatch.setattr(bench, "settling_phase", lambda run, vdd, codes: (np.array([1e-9]), 60.0))
 
-    def settling_run(run, vdd, codes, fb_edges):
+    def settling_run(run, vdd, codes, fb_edges, name="settling", lock_time=None, settle_time=0.0):
         seen.update(codes)
-        return 600.0, 845e-9
+        seen.setdefault("runs", []).append(name)
+        return 600.0, (None if settle_time is None else 845e-9)
 
     monkeypatch.setattr(bench, "settling_run", settling_run)
     state = {"vtune": 0.66, "vctl": 0.5, "x": 0.5, "vdum": 0.5}
-    monkeypatch.setattr(bench, "settling_figures", lambda run, vdd, step_at: {
-        "start": 0.83e-9, "final": 20e-12, "ppm": 5.0, "settled": -18e-12, "step": step, "state": state})
+
+    def settling_figures(run, vdd, step_at, name="settling"):
+        short = step_at is None
+        return {"start": 0.83e-9, "final": 20e-12, "ppm": 5.0, "settled": -17e-12 if short else -18e-12,
+                "step": "this run has no step" if short else step, "state": dict(state, vtune=0.65 if short else 0.66)}
+
+    monkeypatch.setattr(bench, "settling_figures", settling_figures)
     monkeypatch.setattr(bench, "transistor_phase", lambda run, vdd, codes, vtune: (np.array([1e-9, 6e-9]), 6.4e9, 60.0))
     monkeypatch.setattr(bench, "transistor_run", lambda *args: (300.0, 20e-9))
     monkeypatch.setattr(bench, "transistor_figures", lambda *args: (0, 1, np.array([-68e-12, -60e-12]), -50e-12, 4e-3))
@@ -398,8 +404,13 @@ def test_corner_agreement_at_the_logic_codes(tmp_path, monkeypatch, capsys):
     codes = {"band": 25, "vbcode": 30, "wcode": 6, "range": 0}
     bench, seen = corner_bench(tmp_path, monkeypatch, ({}, codes, None), (47.6e-9, 2.8e-12, 75e-12))
     assert bench.main() == 0
+    assert sorted(seen.pop("runs")) == ["presettle", "settling"]
     assert seen == codes
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    # the lock rows come from the long run and run 2 from the short one
+    assert float(figures["settled_error_ps"]) == pytest.approx(-18.0)
+    assert float(figures["presettle_error_ps"]) == pytest.approx(-17.0)
+    assert float(figures["presettle_vtune_v"]) == pytest.approx(0.65)
     # model peak 9.9 % late, overshoot 20 % high
     assert float(figures["agreement_pct"]) == pytest.approx(20.0, rel=1e-3)
 

@@ -217,3 +217,13 @@ def test_failed_model_bench_leaves_the_row_out(stubbed, monkeypatch, capsys):
     captured = capsys.readouterr()
     assert "agreement_pct" not in captured.out
     assert "ngspice is not on PATH" in captured.err
+
+
+def test_release_and_settle_without_a_step(tmp_path):
+    errors = decaying_errors(COUNT, 7e-12, 0.0)
+    refs = lock_file(tmp_path, errors)
+    start, final, _, _, before_step, _, _, step = bench.evaluate(tmp_path, VDD, None, 760e-9)
+    assert start == pytest.approx(1.2e-9, rel=1e-6)
+    assert final == pytest.approx(np.max(np.abs(errors[: refs.size][-20:])), rel=1e-6)
+    assert before_step.size == refs.size
+    assert step == "the whole deck carries no step"
