@@ -43,9 +43,9 @@ LOCK_TIME = 800e-9
 SETTLE_TIME = 300e-9
 SETTLING_STEP = "10p"
 # the transistor run takes its state from a shorter settling run without the step, which runs beside the long
-# one; by 400 ns after release the fast correction is over at both corners and the phase creeps by under 1 ps a
-# cycle
-PRESETTLE_TIME = 400e-9
+# one; at fast the error undershoots to -350 ps and is back within 15 ps of its final value only 600 ns after
+# release, creeping by under 1 ps a cycle from there
+PRESETTLE_TIME = 650e-9
 # oscillator probes of the fit at once
 FIT_PARALLEL = 4
 
