@@ -125,6 +125,15 @@ CPU time of the whole-deck lock run
    behavioural oscillator and dividers fitted at the corner, and ten reference cycles on transistors started in
    lock.
 
+Sign-off passed its time limit
+   The tree that passed CI in 6085 s then ran past the 7200 s limit with no change to a bench, so the run
+   stood too near the limit. With the turned-round varactor the typical whole deck (615 ns) reached only
+   335 ns of simulated time in 54 minutes under CI load, and each two-run corner took over 70 minutes with the
+   model, the eight oscillator probes, the settling run and the ten transistor cycles one after another. Fix:
+   the whole deck at typical releases and settles without the 75 ps step; the two-run form runs the model's
+   decks four at once in two stages and the probes four at once, and its transistor run starts from a 650 ns
+   settling run beside the long one.
+
 Feedback divider does not count at slow in the loop
    At the slow corner the prescaler output stays low with the oscillator on band 24 at 6.41 GHz, fed by the
    bias and regulator cells, so the counters never count. The tank swings about 0.55 V differential peak. The
