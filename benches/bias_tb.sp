@@ -21,9 +21,9 @@ rc0 c0x c0 100
 vdut vdd vddut 0
 xdut en c5 c4 c3 c2 c1 c0 vb vref ib4 ib3 ib2 ib1 ib0 vddut 0 bias
 
-* ldo on ibias[0] and vref at trim code 4, 2u/1u diodes for the other consumers
+* ldo on ibias[0] and vref, 2u/1u diodes for the other consumers
 vs0 ib0 l0 0
-xldo en vref l0 vdd 0 0 vdda vdd 0 ldo
+xldo en vref l0 vdda vdd 0 ldo
 rload vdda 0 166.7
 cload vdda 0 1p
 vs1 ib1 d1 0

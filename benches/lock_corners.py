@@ -39,7 +39,6 @@ VARACTOR = 35e-15
 # loop gets twice the typical bench's time before the step
 START_ERROR = 0.7e-9
 LOCK_TIME = 800e-9
-SETTLE_TIME = 300e-9
 SETTLING_STEP = "10p"
 
 # transistor run
@@ -56,8 +55,8 @@ def replace_line(text, start, new):
     return pattern.sub(new, text, count=1)
 
 
-def controls(vdd, codes, reset, release=None, preset=True):
-    text = whole.control_sources(vdd, codes["band"], release, codes["vbcode"], codes["wcode"])
+def controls(vdd, band, reset, release=None, preset=True):
+    text = whole.control_sources(vdd, band, release)
     ramp = 100e-12
     text = replace_line(text, "vrstb ", f"vrstb rstb_src 0 pwl(0 0 {reset:.6e} 0 {reset + ramp:.6e} {vdd})")
     if not preset:
@@ -79,14 +78,14 @@ rusage time
 """
 
 
-def oscillator_probe(run, vdd, codes, vtune, name, counters):
+def oscillator_probe(run, vdd, band, vtune, name, counters):
     """Transistor oscillator with its loads at a held vtune: frequency, vdda current, and with counters the fb edge."""
     stop = PROBE_COUNT_STOP if counters else PROBE_STOP
     body = whole.probe_instances(counters)
     body = replace_line(body, "vpreset_level ", f"vpreset_level tune_src 0 {vtune:.4f}")
     body = replace_line(body, "xvco ", "xvco vco_en vtune band[5] band[4] band[3] band[2] band[1] band[0] tankp tankn "
                                        "ibias[1] vdda_osc 0 vco\n* oscillator current\nvsense vdda vdda_osc 0")
-    deck = whole.deck_head(f"* oscillator probe {name}", vdd) + controls(vdd, codes, PROBE_RESET) + body
+    deck = whole.deck_head(f"* oscillator probe {name}", vdd) + controls(vdd, band, PROBE_RESET) + body
     saves = "v(tankp) v(tankn) i(vsense)" + (" v(fb)" if counters else "")
     lets = "let tankdiff = v(tankp) - v(tankn)\nlet drawn = i(vsense)\n"
     names = ["tankdiff", "drawn"]
@@ -116,11 +115,11 @@ def oscillator_probe(run, vdd, codes, vtune, name, counters):
     return result
 
 
-def fit_oscillator(run, vdd, codes, corner):
+def fit_oscillator(run, vdd, band, corner):
     points = {}
     for index, volts in enumerate(FIT_VOLTS):
         counters = volts == whole.PRESET_VOLTS[whole.PRESET_SEL]
-        points[volts] = oscillator_probe(run, vdd, codes, volts, f"fit{index}", counters)
+        points[volts] = oscillator_probe(run, vdd, band, volts, f"fit{index}", counters)
     preset = points[whole.PRESET_VOLTS[whole.PRESET_SEL]]
     if "counted" not in preset:
         raise BenchError("no fit point sits at the preset vtune")
@@ -152,7 +151,7 @@ def fit_oscillator(run, vdd, codes, corner):
     except (KeyError, ValueError) as error:
         raise BenchError(f"fitted stand-in template: {error}") from None
 
-    print(f"oscillator fit at {corner}, band {codes['band']}, transistor probes")
+    print(f"oscillator fit at {corner}, band {band}, transistor probes")
     for v, f in zip(volts, hertz):
         print(f"  vtune {v:.2f} V: {f / 1e9:.4f} GHz")
     report.figure("fit_kvco_mhz_per_v", corners.kvco(volts, hertz, whole.PRESET_VOLTS[whole.PRESET_SEL]) / 1e6)
@@ -163,14 +162,13 @@ def fit_oscillator(run, vdd, codes, corner):
     return volts, hertz
 
 
-def settling_top(vdd, codes, release, reference):
-    return controls(vdd, codes, whole.RESET_RELEASE, release) + reference + """
+def settling_top(vdd, band, release, reference):
+    return controls(vdd, band, whole.RESET_RELEASE, release) + reference + """
 xbias bias_en vbcode[5] vbcode[4] vbcode[3] vbcode[2] vbcode[1] vbcode[0] vb vref
 + ibias[4] ibias[3] ibias[2] ibias[1] ibias[0] vdd 0 bias
-xldo ldo_en vref ibias[0] vref_trim[2] vref_trim[1] vref_trim[0] vdda vdd 0 ldo
+xldo ldo_en vref ibias[0] vdda vdd 0 ldo
 xpfd ref fb up upb dn dnb vdd 0 pfd
-* falling tuning curve, so the detector's up drives the pump's dn as in the top level
-xcpfilter vb wcode[2] wcode[1] wcode[0] dn dnb up upb pump_en preset_en preset_sel[1] preset_sel[0] vtune vdda 0
+xcpfilter vb wcode[2] wcode[1] wcode[0] up upb dn dnb pump_en preset_en preset_sel[1] preset_sel[0] vtune vdda 0
 + cpfilter
 xfit vco_en vtune rstb fb ibias[4] ibias[3] ibias[2] ibias[1] vdda vdd 0 oscillator_divider
 """
@@ -180,10 +178,10 @@ def settling_head(title, vdd):
     return whole.deck_head(title, vdd) + ".include fitted.spice\n"
 
 
-def settling_phase(run, vdd, codes):
+def settling_phase(run, vdd, band):
     """Feedback edges of the settling deck held at the preset, to place the reference."""
     stop = whole.RELEASE + 6e-9
-    deck = settling_head("* settling deck at the preset", vdd) + settling_top(vdd, codes, 1.0, "vref ref 0 0\n")
+    deck = settling_head("* settling deck at the preset", vdd) + settling_top(vdd, band, 1.0, "vref ref 0 0\n")
     deck += control_block(f"save v(fb)\ntran 3p {stop:.3e} 0 {SETTLING_STEP}\nlet fbv = v(fb)\nwrdata settling_phase.txt fbv")
     log = whole.ngspice(run, "settling_phase.sp", deck)
     data = waves.read_wrdata(run / "settling_phase.txt", ["fbv"])
@@ -205,13 +203,13 @@ def first_reference(fb_edges, after, error):
     return first - PERIOD * np.floor((first - 1e-9) / PERIOD)
 
 
-def settling_run(run, vdd, codes, fb_edges):
+def settling_run(run, vdd, band, fb_edges):
     release = whole.RELEASE
     step_at = release + LOCK_TIME
-    stop = step_at + SETTLE_TIME
+    stop = step_at + whole.SETTLE_TIME
     first = first_reference(fb_edges, release, START_ERROR)
     reference = whole.reference_source(vdd, first, stop, step_at)
-    deck = settling_head("* settling run, fitted oscillator and dividers", vdd) + settling_top(vdd, codes, release, reference)
+    deck = settling_head("* settling run, fitted oscillator and dividers", vdd) + settling_top(vdd, band, release, reference)
     deck += control_block(f"""save v(ref) v(fb) v(vtune) v(xcpfilter.vctl) v(xcpfilter.x) v(xcpfilter.vdum) v(vdda)
 tran 3p {stop:.4e} 0 {SETTLING_STEP}
 let refv = v(ref)
@@ -260,12 +258,12 @@ def settling_figures(run, vdd, step_at):
     }
 
 
-def transistor_phase(run, vdd, codes, vtune):
+def transistor_phase(run, vdd, band, vtune):
     """Feedback edges of the transistor oscillator and divider at the settled vtune."""
     stop = TRANSISTOR_RESET + 4 * PERIOD
     body = whole.probe_instances(True)
     body = replace_line(body, "vpreset_level ", f"vpreset_level tune_src 0 {vtune:.5f}")
-    deck = whole.deck_head("* transistor divider at the settled vtune", vdd) + controls(vdd, codes, TRANSISTOR_RESET) + body
+    deck = whole.deck_head("* transistor divider at the settled vtune", vdd) + controls(vdd, band, TRANSISTOR_RESET) + body
     deck += control_block(f"""save v(fb) v(tankp) v(tankn)
 tran 3p {stop:.3e} 0 3p
 let fbv = v(fb)
@@ -281,7 +279,7 @@ wrdata transistor_phase.txt fbv tankdiff""")
     return fb, frequency, whole.analysis_seconds(log)
 
 
-def transistor_run(run, vdd, codes, fb_edges, target, state):
+def transistor_run(run, vdd, band, fb_edges, target, state):
     # the first pair falls while the pump is still off, so the detector starts from a clean state
     if fb_edges.size >= 2:
         aligned = fb_edges[1] - target
@@ -294,7 +292,7 @@ def transistor_run(run, vdd, codes, fb_edges, target, state):
     ic = " ".join([f"v(xpll.vtune)={state['vtune']:.6f}", f"v(xpll.xcpfilter.vctl)={state['vctl']:.6f}",
                    f"v(xpll.xcpfilter.x)={state['x']:.6f}", f"v(xpll.xcpfilter.vdum)={state['vdum']:.6f}"])
     deck = whole.deck_head("* ten reference cycles on transistors, started in lock", vdd)
-    deck += controls(vdd, codes, TRANSISTOR_RESET, pump_at, preset=False)
+    deck += controls(vdd, band, TRANSISTOR_RESET, pump_at, preset=False)
     deck += whole.reference_source(vdd, first, stop) + whole.top_instance() + f".ic {ic}\n"
     deck += control_block(f"""save v(ref) v(xpll.fb) v(xpll.vtune) v(xpll.tankp) v(xpll.tankn)
 tran 3p {stop:.4e} 0 3p
@@ -339,21 +337,14 @@ def main():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_start = children.ru_utime + children.ru_stime
 
-    # model and calibration, then band and fit on transistors
-    measured, codes, missing = whole.run_model(run)
-    if codes is not None:
-        print(f"codes from the logic's calibration at {corner}: band {codes['band']}, vbcode {codes['vbcode']}, "
-              f"wcode {codes['wcode']}")
-    else:
-        band, frequency = whole.search_band(run, vdd)
-        print(f"calibration gave no codes, so the runs take vbcode {whole.VBCODE_9MHZ}, wcode {whole.WCODE} and "
-              f"the searched band {band} ({frequency:.4f} GHz at the preset, transistor probe, {corner})")
-        codes = {"band": band, "vbcode": whole.VBCODE_9MHZ, "wcode": whole.WCODE, "range": 0}
-    volts, hertz = fit_oscillator(run, vdd, codes, corner)
+    # band and fit on transistors
+    band, frequency = whole.search_band(run, vdd)
+    print(f"preset band {band} at {frequency:.4f} GHz (transistor probe, {corner})")
+    volts, hertz = fit_oscillator(run, vdd, band, corner)
 
     # run 1
-    fb_edges, phase_seconds = settling_phase(run, vdd, codes)
-    settling_seconds, step_at = settling_run(run, vdd, codes, fb_edges)
+    fb_edges, phase_seconds = settling_phase(run, vdd, band)
+    settling_seconds, step_at = settling_run(run, vdd, band, fb_edges)
     settling = settling_figures(run, vdd, step_at)
     print(f"run settling, behavioural oscillator and dividers fitted at {corner}, "
           "detector, pump, filter, bias and regulator on transistors")
@@ -363,26 +354,20 @@ def main():
     report.figure("settled_error_ps", settling["settled"] * 1e12)
     if isinstance(settling["step"], str):
         print(f"no step figures: {settling['step']}")
-        missing = missing or f"the settling run's step response has no figures ({settling['step']})"
     else:
         peak_time, overshoot, final_shift = settling["step"]
         report.figure("step_peak_ns", peak_time * 1e9)
         report.figure("step_overshoot_ps", overshoot * 1e12)
         report.figure("step_final_ps", final_shift * 1e12)
-        model = whole.model_step(measured, codes) if missing is None else None
-        if isinstance(model, str):
-            missing = model
-        elif model is not None:
-            whole.print_agreement("", model, settling["step"])
     report.figure("settled_vtune_v", settling["state"]["vtune"])
     report.figure("settling_cpu_minutes", (phase_seconds + settling_seconds) / 60)
 
     # run 2
     vtune = settling["state"]["vtune"]
-    fb_edges, probe_hertz, probe_seconds = transistor_phase(run, vdd, codes, vtune)
+    fb_edges, probe_hertz, probe_seconds = transistor_phase(run, vdd, band, vtune)
     print(f"transistor divider at the settled vtune: {fb_edges.size} counted feedback edges in the probe")
     offset = KNOWN_ERROR if settling["settled"] >= 0 else -KNOWN_ERROR
-    transistor_seconds, aligned = transistor_run(run, vdd, codes, fb_edges, settling["settled"] + offset,
+    transistor_seconds, aligned = transistor_run(run, vdd, band, fb_edges, settling["settled"] + offset,
                                                  settling["state"])
     miscount, sign_ok, errors, deviation, drift = transistor_figures(run, vdd, aligned, settling["settled"],
                                                                      volts, hertz)
@@ -402,21 +387,17 @@ def main():
     report.figure("transistor_cpu_minutes", (probe_seconds + transistor_seconds) / 60)
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"all runs of the bench at {corner}, model and probes included")
+    print(f"all ngspice runs of the bench at {corner}, probes included")
     report.figure("cpu_minutes", (children.ru_utime + children.ru_stime - cpu_start) / 60)
-    # a missing agreement fails its own row, while the lock figures above still count
-    if missing is not None:
-        print(f"no agreement_pct: {missing}", file=sys.stderr)
-    return 0
 
 
 def checked_main():
     try:
-        return main()
+        main()
     except (BenchError, MeasureError, KeyError, OSError) as error:
         print(f"lock corners bench failed: {error}", file=sys.stderr)
-        return 1
+        sys.exit(1)
 
 
 if __name__ == "__main__":
-    sys.exit(checked_main())
+    checked_main()

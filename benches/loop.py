@@ -1,13 +1,10 @@
 #!/usr/bin/env python3
 import argparse
-import contextlib
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -16,8 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
-from measure import corners, edges, loop, power, report, ripple, waves  # noqa: E402
-from model import trim  # noqa: E402
+from measure import edges, loop, power, report, ripple, waves  # noqa: E402
 
 REF_PERIOD = 5e-9
 TARGET_GHZ = 6.4
@@ -27,19 +23,15 @@ RESET_RELEASE = RELEASE - 17e-9
 START_ERROR = 0.7e-9
 LOCK_TIME = 400e-9
 STEP = 75e-12
-# the typical record settles within 65 ns of the step, and 20 cycles follow for the lock rows
-SETTLE_TIME = 170e-9
+SETTLE_TIME = 300e-9
 EDGE = 50e-12
 FINAL_CYCLES = 20
-# the model waits for the whole deck at typical, to keep sign-off's CPU time
-MODEL_AT_TYPICAL = False
 
 # codes at the 9 MHz bandwidth; the band is searched by the bench
 VBCODE_9MHZ = 47
 WCODE = 4
 PRESET_SEL = 1
 PRESET_VOLTS = {0: 0.55, 1: 0.65, 2: 0.75, 3: 0.65}
-AGREEMENT_BANDWIDTH_MHZ = 9
 
 LEAF_CELLS = ["bias", "ldo", "vco", "prescaler", "counters", "pfd", "cpfilter", "gmcosc", "div2", "outbuf",
               "refdiv2", "fbdiv4"]
@@ -114,7 +106,7 @@ rsupply vdd_pin vdd 0.1
 """
 
 
-def control_sources(vdd, band, release, vbcode=VBCODE_9MHZ, wcode=WCODE):
+def control_sources(vdd, band, release):
     lines = []
 
     def static(name, value):
@@ -123,14 +115,12 @@ def control_sources(vdd, band, release, vbcode=VBCODE_9MHZ, wcode=WCODE):
 
     for k, bit in zip(range(5, -1, -1), bits(band, 6)):
         static(f"band[{k}]", bit)
-    for k, bit in zip(range(5, -1, -1), bits(vbcode, 6)):
+    for k, bit in zip(range(5, -1, -1), bits(VBCODE_9MHZ, 6)):
         static(f"vbcode[{k}]", bit)
-    for k, bit in zip(range(2, -1, -1), bits(wcode, 3)):
+    for k, bit in zip(range(2, -1, -1), bits(WCODE, 3)):
         static(f"wcode[{k}]", bit)
     for k, bit in zip(range(1, -1, -1), bits(PRESET_SEL, 2)):
         static(f"preset_sel[{k}]", bit)
-    for k, bit in zip(range(2, -1, -1), bits(trim.code(), 3)):
-        static(f"vref_trim[{k}]", bit)
     for name in ["nsel", "bias_en", "ldo_en", "vco_en"]:
         static(name, 1)
     static("gmc_en", 0)
@@ -166,7 +156,7 @@ def top_instance():
 + band[5] band[4] band[3] band[2] band[1] band[0]
 + vbcode[5] vbcode[4] vbcode[3] vbcode[2] vbcode[1] vbcode[0]
 + wcode[2] wcode[1] wcode[0] nsel rstb bias_en ldo_en vco_en gmc_en pump_en preset_en preset_sel[1] preset_sel[0]
-+ vref_trim[2] vref_trim[1] vref_trim[0] vdd 0 pll_top
++ vdd 0 pll_top
 * converter load on the output clock
 cloadp clkp 0 250f
 cloadn clkn 0 250f
@@ -178,7 +168,7 @@ def probe_instances(counters):
     """Open-loop probe: references, regulator, oscillator with its loads and the divider, vtune at the preset."""
     text = """xbias bias_en vbcode[5] vbcode[4] vbcode[3] vbcode[2] vbcode[1] vbcode[0] vb vref
 + ibias[4] ibias[3] ibias[2] ibias[1] ibias[0] vdd 0 bias
-xldo ldo_en vref ibias[0] vref_trim[2] vref_trim[1] vref_trim[0] vdda vdd 0 ldo
+xldo ldo_en vref ibias[0] vdda vdd 0 ldo
 xvco vco_en vtune band[5] band[4] band[3] band[2] band[1] band[0] tankp tankn ibias[1] vdda 0 vco
 xcoil tankp tankn 0 coil
 xprescaler tankp tankn mc prescaled ibias[2] vdd 0 prescaler
@@ -263,7 +253,7 @@ wrdata phase.txt fbv
     return fb
 
 
-def closed_loop(run, vdd, codes, fb_edges):
+def closed_loop(run, vdd, band, fb_edges):
     step_at = RELEASE + LOCK_TIME
     stop = step_at + SETTLE_TIME
     # first reference edge after release sits START_ERROR ahead of its feedback edge
@@ -275,8 +265,7 @@ def closed_loop(run, vdd, codes, fb_edges):
         anchor = fb_edges[-1] + period * np.ceil((RELEASE - fb_edges[-1]) / period)
     first = anchor - START_ERROR
     first -= REF_PERIOD * np.floor((first - 1e-9) / REF_PERIOD)
-    deck = deck_head("* closed loop lock and phase step", vdd)
-    deck += control_sources(vdd, codes["band"], RELEASE, codes["vbcode"], codes["wcode"])
+    deck = deck_head("* closed loop lock and phase step", vdd) + control_sources(vdd, band, RELEASE)
     deck += reference_source(vdd, first, stop, step_at) + top_instance()
     deck += f"""
 .control
@@ -318,71 +307,12 @@ def evaluate(run, vdd, step_at, stop):
     mean_error = float(np.mean(errors[-FINAL_CYCLES:]))
     before_step = errors[times < step_at]
     np.savetxt(run / "phase_error.txt", np.column_stack([times, errors]), header="time error_s")
-    try:
-        step = corners.step_response(times, errors, step_at, STEP, FINAL_CYCLES)
-    except MeasureError as error:
-        step = str(error)
-    return start_error, final_error, frequency_error, supply_power, before_step, vdda_ripple, mean_error, step
-
-
-def run_model(run):
-    """The model bench at this corner in its own folder: measurement, parameters and the logic's calibration.
-
-    Returns the measurement, the codes the logic chose and the reason when there are none.
-    """
-    from model import pll_model, spice
-
-    # the deck has not started yet, so the model may use both of the bench's cores
-    spice.PARALLEL_RUNS = 2
-    env = spice.Environment.from_os()
-    env.folder = run / "model"
-    env.folder.mkdir(parents=True, exist_ok=True)
-    try:
-        with open(env.folder / "figures.txt", "w") as out, contextlib.redirect_stdout(out):
-            measured, calibration, _, failures = pll_model.run(env)
-    except pll_model.FAILURES as error:
-        return None, None, f"the model bench failed: {error}"
-    if failures:
-        return measured, None, "; ".join(failures)
-    codes = calibration[AGREEMENT_BANDWIDTH_MHZ]
-    if codes["range"] != 0:
-        return measured, None, f"the logic chose range {codes['range']} at the 9 MHz code, which the cells lack"
-    return measured, codes, None
-
-
-def model_step(measured, codes):
-    """First-peak time and overshoot in seconds of the model's 75 ps step, or the reason there are none."""
-    from model import pll_model
-    try:
-        peak_time, overshoot = pll_model.phase_step_at(measured, codes, STEP)
-    except pll_model.FAILURES as error:
-        return f"the model's step response failed: {error}"
-    return peak_time, overshoot * STEP
-
-
-def fallback_codes(measured, codes):
-    """The deck's fixed codes on the model's own band nearest the target.
-
-    The fit can put the target just outside the band that the transistor probe found, so the model takes the
-    band that reaches it.
-    """
-    from model import pll_model
-    oscillator, p = measured["oscillator"], measured["parameters"]
-    band = pll_model.nearest_band(oscillator, pll_model.RATIO * pll_model.REF_HZ, p["preset_v_1"])
-    return dict(codes, band=band)
-
-
-def print_agreement(prefix, model, deck):
-    report.figure(prefix + "model_step_peak_ns", model[0] * 1e9)
-    report.figure(prefix + "model_step_overshoot_ps", model[1] * 1e12)
-    report.figure(prefix + "agreement_pct", loop.step_agreement_pct(model[0], model[1], deck[0], deck[1]))
+    return start_error, final_error, frequency_error, supply_power, before_step, vdda_ripple, mean_error
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--behavioural", default="", help="cells replaced by stand-ins (development only)")
-    parser.add_argument("--compare-fallback", action="store_true",
-                        help="when calibration stops, compare the model at the fixed codes (development only)")
     args = parser.parse_args()
     behavioural = [name for name in args.behavioural.split(",") if name]
     unknown = set(behavioural) - set(LEAF_CELLS)
@@ -393,34 +323,20 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "typical")
     if corner != "typical" and not behavioural:
         import lock_corners
-        return lock_corners.checked_main()
+        lock_corners.checked_main()
+        return
 
     run = Path(os.environ["SIGNOFF_DIR"])
     run.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ["SIGNOFF_VDD"])
     shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", run / ".spiceinit")
     write_cells(run, behavioural)
-    wall_start = time.monotonic()
 
-    # model and calibration first, so the deck runs at the codes the logic chose
-    if behavioural:
-        measured, codes, missing = None, None, "stand-in cells are not modelled"
-    elif corner == "typical" and not MODEL_AT_TYPICAL:
-        measured, codes, missing = None, None, "the model is not run before the whole deck at typical"
-    else:
-        measured, codes, missing = run_model(run)
-    if codes is not None:
-        print(f"codes from the logic's calibration at {corner}: band {codes['band']}, vbcode {codes['vbcode']}, "
-              f"wcode {codes['wcode']}")
-    else:
-        band, frequency = search_band(run, vdd)
-        print(f"calibration gave no codes, so the deck runs at vbcode {VBCODE_9MHZ}, wcode {WCODE} and the "
-              f"searched band {band} ({frequency:.4f} GHz at the preset)")
-        codes = {"band": band, "vbcode": VBCODE_9MHZ, "wcode": WCODE, "range": 0}
-
-    fb_edges = fb_phase(run, vdd, codes["band"])
-    seconds, step_at, stop = closed_loop(run, vdd, codes, fb_edges)
-    start, final, ppm, supply_power, before_step, vdda_ripple, mean_error, step = evaluate(run, vdd, step_at, stop)
+    band, frequency = search_band(run, vdd)
+    print(f"preset band {band} at {frequency:.4f} GHz")
+    fb_edges = fb_phase(run, vdd, band)
+    seconds, step_at, stop = closed_loop(run, vdd, band, fb_edges)
+    start, final, ppm, supply_power, before_step, vdda_ripple, mean_error = evaluate(run, vdd, step_at, stop)
 
     # stand-ins never report under the rows' names
     prefix = "behavioural_" if behavioural else ""
@@ -433,43 +349,12 @@ def main():
     report.figure(prefix + "before_step_error_ps", loop.worst_abs(before_step, FINAL_CYCLES) * 1e12)
     report.figure(prefix + "vdda_ripple_mv", vdda_ripple * 1e3)
     report.figure(prefix + "mean_error_ps", mean_error * 1e12)
-    if isinstance(step, str):
-        missing = missing or f"the transistor step response has no figures ({step})"
-    else:
-        report.figure(prefix + "step_peak_ns", step[0] * 1e9)
-        report.figure(prefix + "step_overshoot_ps", step[1] * 1e12)
-        report.figure(prefix + "step_final_ps", step[2] * 1e12)
-
-    # the model step at the deck's own codes
-    if missing is None:
-        model = model_step(measured, codes)
-        if isinstance(model, str):
-            missing = model
-        else:
-            print_agreement(prefix, model, step)
-    elif args.compare_fallback and measured is not None and not isinstance(step, str):
-        model_codes = fallback_codes(measured, codes)
-        print(f"fixed codes compared at the development switch, model band {model_codes['band']}; "
-              "these figures are not the row's")
-        model = model_step(measured, model_codes)
-        if isinstance(model, str):
-            print(model)
-        else:
-            print_agreement("fallback_", model, step)
-
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
     report.figure(prefix + "cpu_minutes", seconds / 60)
-    report.figure(prefix + "bench_cpu_minutes", (children.ru_utime + children.ru_stime) / 60)
-    report.figure(prefix + "wall_minutes", (time.monotonic() - wall_start) / 60)
-    # a missing agreement fails its own row, while the lock figures above still count
-    if missing is not None:
-        print(f"no agreement_pct: {missing}", file=sys.stderr)
-    return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        main()
     except (BenchError, MeasureError, KeyError, OSError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -11,10 +11,8 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
-from model import trim  # noqa: E402
 from measure.pump import mean_current, worst_abs, zero_offset  # noqa: E402
 from measure.report import figure  # noqa: E402
-from measure.ripple import worst_peak_to_peak  # noqa: E402
 from measure.waves import read_wrdata  # noqa: E402
 
 REF_PERIOD = 5e-9
@@ -65,7 +63,7 @@ def deck(env, vtune, offset):
     # references, regulator and the other ibias lines into their consumers' diode loads
     lines += [
         "xbias bias_en vbc5 vbc4 vbc3 vbc2 vbc1 vbc0 vb vref ib4 ib3 ib2 ib1 ib0 vdd 0 bias",
-        f"xldo bias_en vref ib0 {trim.pins()} vdda vdd 0 ldo",
+        "xldo bias_en vref ib0 vdda vdd 0 ldo",
         *(f"xload{k} ib{k} ib{k} 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1" for k in range(1, 5)),
     ]
 
@@ -77,25 +75,19 @@ def deck(env, vtune, offset):
         f"vfb_src fbs 0 pulse(0 {vdd} {FIRST_EDGE + offset:.4e} {EDGE:.3e} {EDGE:.3e} {high:.4e} {REF_PERIOD:.4e})",
         "rfb fbs fb 100",
         "xpfd ref fb up upb dn dnb vdd 0 pfd",
-
-        # the turned-round varactor inverts Kvco, so the detector's up drives the pump's dn and its dn the pump's up
-        "xcp vb w2 w1 w0 dn dnb up upb pump_en preset_en sel1 sel0 vtune vdda 0 cpfilter",
-
-        # vtune is held by a source that meters the charge, in place of the varactor load of the loop
         f"vhold vtune 0 {vtune}",
+        "xcp vb w2 w1 w0 up upb dn dnb pump_en preset_en sel1 sel0 vtune vdda 0 cpfilter",
         "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
-        "save v(up) i(vhold) v(vdda) v(xcp.vdrv)",
+        "save v(up) i(vhold)",
         f"tran 2p {STOP:.4e} 0 2p",
         "let upv = v(up)",
         "let held = i(vhold)",
-        "let rail = v(vdda)",
-        "let subrail = v(xcp.vdrv)",
-        "wrdata pump.txt upv held rail subrail",
+        "wrdata pump.txt upv held",
         ".endc",
         ".end",
     ]
@@ -119,7 +111,7 @@ def finish(folder, process, log):
     text = (folder / "pump.log").read_text(errors="replace")
     if code != 0 or re.search(r"^\s*error|simulation interrupted|timestep too small", text, re.I | re.M):
         raise BenchError(f"ngspice failed in {folder}, see pump.log")
-    data = read_wrdata(folder / "pump.txt", ["upv", "held", "rail", "subrail"])
+    data = read_wrdata(folder / "pump.txt", ["upv", "held"])
     return data
 
 
@@ -162,11 +154,6 @@ def main():
         figure(f"gain_{tag}_ua_per_ps", slope * 1e6 * 1e-12)
     figure("static_offset_ps", abs(worst_abs(offsets)) * 1e12)
     figure("overlap_ps", overlap(results[(TUNES[1], 0.0)], vdd) * 1e12)
-
-    # supply movement over the measurement window, worst of the runs
-    for name, column in (("vdda_ripple_mv", "rail"), ("subrail_ripple_mv", "subrail")):
-        swing = worst_peak_to_peak(((data["time"], data[column]) for data in results.values()), *WINDOW)
-        figure(name, swing * 1e3)
 
 
 if __name__ == "__main__":

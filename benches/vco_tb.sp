@@ -1,32 +1,17 @@
-vco sizing bench: start-up of every band on the bias and regulator cells
+vco sizing bench: frequency, swing and supply current against band code and vtune
 
 .include header.spice
 .include cells.spice
 
-* supplies, bias and regulator
+* supplies and bias
+vsupa vdda 0 1.0
 vsup vdd 0 {vdd}
+iref vdd ibias dc 50u
 ven en_drv 0 {vdd}
 ren en_drv en 100
-vc5 c5_drv 0 {vdd}
-vc4 c4_drv 0 0
-vc3 c3_drv 0 {vdd}
-vc2 c2_drv 0 {vdd}
-vc1 c1_drv 0 {vdd}
-vc0 c0_drv 0 {vdd}
-rc5 c5_drv c5 1k
-rc4 c4_drv c4 1k
-rc3 c3_drv c3 1k
-rc2 c2_drv c2 1k
-rc1 c1_drv c1 1k
-rc0 c0_drv c0 1k
-xbias en c5 c4 c3 c2 c1 c0 vb vref ib4 ib3 ib2 ib1 ib0 vdd 0 bias
-xldo en vref ib0 vdd 0 0 vdda vdd 0 ldo
-* pump, filter and replica oscillator draw about 1.5 mA from vdda
-xpump vdda 0 0 rppd w=1u l=2.56u m=1 b=0
-xbuf ib4 ib4 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
 
 * vtune through the filter series resistance
-vtn vtune_drv 0 0.8
+vtn vtune_drv 0 0.65
 rtn vtune_drv vtune 5k
 
 * band code at vdd levels
@@ -43,26 +28,46 @@ rb2 b2_drv b2 100
 rb1 b1_drv b1 100
 rb0 b0_drv b0 100
 
-xvco en vtune b5 b4 b3 b2 b1 b0 tankp tankn ib1 vdda 0 vco
+xvco en vtune b5 b4 b3 b2 b1 b0 tankp tankn ibias vdda 0 vco
 xcoil tankp tankn 0 coil
 
-* next stages on the tank
-xpre tankp tankn 0 pre_out ib2 vdd 0 prescaler
-xdiv tankp tankn div_outp div_outn ib3 vdd 0 div2
+* next stages on the tank: prescaler dividing by 2 and the output divider
+ipre vdd ibias_pre dc 50u
+idiv vdd ibias_div dc 50u
+xpre tankp tankn 0 pre_out ibias_pre vdd 0 prescaler
+xdiv tankp tankn div_outp div_outn ibias_div vdd 0 div2
 
-* a kick of 0.2 V that dies within 1.5 ns unless the core sustains it
+* unbalance the tank so that it starts at once
 .ic v(tankp)=0.6 v(tankn)=0.4
 
 .control
 set num_threads=1
 option method=trap
 let vhigh = @vsup[dc]
-let dead = 0
-let code = 0
-set silent = 0
+let codes = vector(12)
+let tunes = vector(12)
+let codes[0] = 0
+let codes[1] = 0
+let codes[2] = 0
+let codes[3] = 0
+let codes[4] = 27
+let codes[5] = 27
+let codes[6] = 27
+let codes[7] = 27
+let codes[8] = 63
+let codes[9] = 63
+let codes[10] = 63
+let codes[11] = 63
+let index = 0
+while index < 12
+  let tunes[index] = 0.5 + 0.1*(index - 4*floor(index/4))
+  let index = index + 1
+end
 
-* every band at the top of the window, where the varactors load the tank most
-while code < 64
+* band sweep
+let index = 0
+while index < 12
+  let code = codes[index]
   let rest = code
   let bit5 = floor(rest/32)
   let rest = rest - 32*bit5
@@ -86,31 +91,30 @@ while code < 64
   alter vb1 dc = $&level
   let level = bit0*vhigh
   alter vb0 dc = $&level
-  tran 3p 2.5n 0 3p
+  let tune = tunes[index]
+  alter vtn dc = $&tune
+  tran 3p 8n 0 3p
 
-  * crossings are measured only on a swing that has them
+  * plots are destroyed after each case, so a meas that fails leaves no old value behind
   let vdiff = v(tankp) - v(tankn)
-  meas tran swing pp vdiff from=1.5n to=2.5n
-  meas tran supply avg v(vdda) from=1.5n to=2.5n
+  meas tran tfirst when vdiff=0 rise=1 td=5n
+  meas tran tlast when vdiff=0 rise=16 td=5n
+  meas tran swing pp vdiff from=5n to=8n
+  meas tran isup avg i(vsupa) from=5n to=8n
+  meas tran peak max v(tankp) from=5n to=8n
+  meas tran common avg v(tankp) from=5n to=8n
+  let freq = 15/(tlast - tfirst)/1e9
   let amp = swing/2
-  if amp > 0.1
-    meas tran tfirst when vdiff=0 rise=1 td=1.5n
-    meas tran tlast when vdiff=0 rise=5 td=1.5n
-    let freq = 4/(tlast - tfirst)/1e9
-    echo "case code $&code vtune 0.8: f_ghz = $&freq amp_v = $&amp vdda_v = $&supply"
-  else
-    set silent = 1
-    echo "case code $&code vtune 0.8: amp_v = $&amp vdda_v = $&supply"
-  end
-
-  * the count lives in the const plot, which destroy all keeps, so it is raised only after it
+  let current = -isup*1e3
+  echo "case code $&code vtune $&tune: f_ghz = $&freq amp_v = $&amp idda_ma = $&current peak_v = $&peak cm_v = $&common"
   destroy all
-  if $silent > 0
-    let dead = dead + 1
-  end
-  set silent = 0
-  let code = code + 1
+  let index = index + 1
 end
-echo "dead_bands = $&dead"
+
+* enable low
+alter ven dc = 0
+op
+let off_idda_ua = -i(vsupa)*1e6
+echo "off_idda_ua = $&off_idda_ua"
 .endc
 .end

@@ -109,20 +109,16 @@ C {lab_pin.sym} 280 500 0 0 {name=l68 lab=vp}
 C {lab_pin.sym} 320 470 0 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 320 500 0 0 {name=l70 lab=vdd}
 T {reference leg, copy of M3} 340 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 500 0 0 {name=R2 w=0.5e-6 l=57.00e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 500 0 0 {name=R2 w=0.5e-6 l=12.80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 470 0 0 {name=l71 lab=vref}
 C {lab_pin.sym} 600 530 0 0 {name=l72 lab=vx}
-T {PTAT part of vref, its slope cancels that of M18 over -40 to 105 C} 640 540 0 0 0.2 0.2 {}
+T {PTAT part of vref} 640 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 500 0 0 {name=M18 l=1.00u w=80.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 530 0 0 {name=l73 lab=vss}
 C {lab_pin.sym} 880 500 0 0 {name=l74 lab=vss}
 C {lab_pin.sym} 920 470 0 0 {name=l75 lab=vx}
 C {lab_pin.sym} 920 500 0 0 {name=l76 lab=vx}
-T {one wide finger in weak inversion, VSG is the falling part of vref} 940 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 2250 0 0 {name=R11 w=0.5e-6 l=410.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 2220 0 0 {name=l261 lab=vref}
-C {lab_pin.sym} 600 2280 0 0 {name=l262 lab=vss}
-T {takes most of the leg current and scales the balanced sum down to 0.6 V} 640 2290 0 0 0.2 0.2 {}
+T {one wide finger, VSG sets most of vref with a small negative TC that centers slow and fast} 940 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=M19 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 470 0 0 {name=l77 lab=tail}
 C {lab_pin.sym} 1180 500 0 0 {name=l78 lab=vn}

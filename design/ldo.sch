@@ -7,7 +7,6 @@ E {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=en}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=vref}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=ibias}
-C {ipin.sym} -400 100 0 0 {name=p7 lab=vref_trim[2:0]}
 C {iopin.sym} -400 120 0 0 {name=p4 lab=vdda}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vss}
@@ -93,7 +92,7 @@ T {disable, tail off} 1840 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2100 250 0 0 {name=R1 w=1e-6 l=38.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 220 0 0 {name=l53 lab=vdda}
 C {lab_pin.sym} 2100 280 0 0 {name=l54 lab=div1}
-T {top leg of two 10 k units, vdda = 5/3 vref at code 4} 2140 290 0 0 0.2 0.2 {}
+T {divider of five 10 k units, vdda = 5/3 vref} 2140 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=R2 w=1e-6 l=38.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 470 0 0 {name=l55 lab=div1}
 C {lab_pin.sym} 0 530 0 0 {name=l56 lab=fb}
@@ -103,10 +102,9 @@ C {lab_pin.sym} 300 530 0 0 {name=l58 lab=div2}
 C {sg13g2_pr/rppd.sym} 600 500 0 0 {name=R4 w=1e-6 l=38.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 470 0 0 {name=l59 lab=div2}
 C {lab_pin.sym} 600 530 0 0 {name=l60 lab=div3}
-C {sg13g2_pr/rppd.sym} 900 500 0 0 {name=R5 w=1e-6 l=24.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 500 0 0 {name=R5 w=1e-6 l=38.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 470 0 0 {name=l61 lab=div3}
-C {lab_pin.sym} 900 530 0 0 {name=l62 lab=trim2}
-T {rest of the 30 k bottom leg at code 4} 940 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 530 0 0 {name=l62 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1200 500 0 0 {name=C1 w=60.0e-6 l=60.0e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1200 470 0 0 {name=l63 lab=vdda}
 C {lab_pin.sym} 1200 530 0 0 {name=l64 lab=vss}
@@ -119,60 +117,3 @@ C {sg13g2_pr/cap_cpara.sym} 1800 500 0 0 {name=C3 model=cparasitic C=100f spicep
 C {lab_pin.sym} 1800 470 0 0 {name=l67 lab=vdda}
 C {lab_pin.sym} 1800 530 0 0 {name=l68 lab=vss}
 T {wire, 500 um est.} 1840 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 750 0 0 {name=R8 w=1e-6 l=14.33e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 720 0 0 {name=l201 lab=trim2}
-C {lab_pin.sym} 0 780 0 0 {name=l202 lab=trim1}
-T {trim segments 4, 2 and 1 of 940 ohm, 1.1 to 1.5 % of vdda a step} 40 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 750 0 0 {name=R9 w=1e-6 l=7.03e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 720 0 0 {name=l203 lab=trim1}
-C {lab_pin.sym} 300 780 0 0 {name=l204 lab=trim0}
-C {sg13g2_pr/rppd.sym} 600 750 0 0 {name=R10 w=1e-6 l=3.38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 720 0 0 {name=l205 lab=trim0}
-C {lab_pin.sym} 600 780 0 0 {name=l206 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 750 0 0 {name=M12 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 720 0 0 {name=l101 lab=trim2}
-C {lab_pin.sym} 880 750 0 0 {name=l102 lab=trimb2}
-C {lab_pin.sym} 920 780 0 0 {name=l103 lab=trim1}
-C {lab_pin.sym} 920 750 0 0 {name=l104 lab=vss}
-T {bypass switches, 20 u keeps their resistance small against 940 ohm} 940 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 750 0 0 {name=M13 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 720 0 0 {name=l105 lab=trim1}
-C {lab_pin.sym} 1180 750 0 0 {name=l106 lab=trimb1}
-C {lab_pin.sym} 1220 780 0 0 {name=l107 lab=trim0}
-C {lab_pin.sym} 1220 750 0 0 {name=l108 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 750 0 0 {name=M14 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 720 0 0 {name=l109 lab=trim0}
-C {lab_pin.sym} 1480 750 0 0 {name=l110 lab=trimb0}
-C {lab_pin.sym} 1520 780 0 0 {name=l111 lab=vss}
-C {lab_pin.sym} 1520 750 0 0 {name=l112 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 970 0 0 {name=l113 lab=vdd}
-C {lab_pin.sym} -20 1000 0 0 {name=l114 lab=vref_trim[2]}
-C {lab_pin.sym} 20 1030 0 0 {name=l115 lab=trimb2}
-C {lab_pin.sym} 20 1000 0 0 {name=l116 lab=vdd}
-T {a set bit opens its switch, so a higher code lowers vdda} 40 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1000 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 970 0 0 {name=l117 lab=trimb2}
-C {lab_pin.sym} 280 1000 0 0 {name=l118 lab=vref_trim[2]}
-C {lab_pin.sym} 320 1030 0 0 {name=l119 lab=vss}
-C {lab_pin.sym} 320 1000 0 0 {name=l120 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1000 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 970 0 0 {name=l121 lab=vdd}
-C {lab_pin.sym} 580 1000 0 0 {name=l122 lab=vref_trim[1]}
-C {lab_pin.sym} 620 1030 0 0 {name=l123 lab=trimb1}
-C {lab_pin.sym} 620 1000 0 0 {name=l124 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1000 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 970 0 0 {name=l125 lab=trimb1}
-C {lab_pin.sym} 880 1000 0 0 {name=l126 lab=vref_trim[1]}
-C {lab_pin.sym} 920 1030 0 0 {name=l127 lab=vss}
-C {lab_pin.sym} 920 1000 0 0 {name=l128 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 970 0 0 {name=l129 lab=vdd}
-C {lab_pin.sym} 1180 1000 0 0 {name=l130 lab=vref_trim[0]}
-C {lab_pin.sym} 1220 1030 0 0 {name=l131 lab=trimb0}
-C {lab_pin.sym} 1220 1000 0 0 {name=l132 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 970 0 0 {name=l133 lab=trimb0}
-C {lab_pin.sym} 1480 1000 0 0 {name=l134 lab=vref_trim[0]}
-C {lab_pin.sym} 1520 1030 0 0 {name=l135 lab=vss}
-C {lab_pin.sym} 1520 1000 0 0 {name=l136 lab=vss}

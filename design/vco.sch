@@ -73,6 +73,17 @@ C {lab_pin.sym} -580 270 0 0 {name=l39 sig_type=std_logic lab=enb}
 C {lab_pin.sym} -580 330 0 0 {name=l40 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -620 300 0 0 {name=l41 sig_type=std_logic lab=en}
 C {lab_pin.sym} -580 300 0 0 {name=l42 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 -300 0 0 {name=M11 l=0.5u w=10u ng=1 m=20 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {lab_pin.sym} 620 -330 0 0 {name=l43 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 620 -270 0 0 {name=l44 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 580 -300 0 0 {name=l45 sig_type=std_logic lab=tankp}
+C {lab_pin.sym} 620 -300 0 0 {name=l46 sig_type=std_logic lab=vss}
+T {varactors: single wide fingers for the lowest threshold, about 190 MHz/V at 6.3 GHz} 660 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 900 -300 0 0 {name=M12 l=0.5u w=10u ng=1 m=20 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {lab_pin.sym} 920 -330 0 0 {name=l47 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 920 -270 0 0 {name=l48 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 880 -300 0 0 {name=l49 sig_type=std_logic lab=tankn}
+C {lab_pin.sym} 920 -300 0 0 {name=l50 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 900 -100 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 900 -130 0 0 {name=l51 sig_type=std_logic lab=tankp}
 C {lab_pin.sym} 900 -70 0 0 {name=l52 sig_type=std_logic lab=vss}
@@ -247,244 +258,3 @@ C {lab_pin.sym} 920 1220 0 0 {name=l171 sig_type=std_logic lab=bandb5}
 C {lab_pin.sym} 920 1280 0 0 {name=l172 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 1250 0 0 {name=l173 sig_type=std_logic lab=band[5]}
 C {lab_pin.sym} 920 1250 0 0 {name=l174 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1300 -500 0 0 {name=C22 model=cap_cmim w=6.7u l=6.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 -530 0 0 {name=l176 sig_type=std_logic lab=tankp}
-C {lab_pin.sym} 1300 -470 0 0 {name=l177 sig_type=std_logic lab=varp0}
-T {coupling mim, 6.7 um square (about 70 fF), near the varactor's largest capacitance, so the coupling node swings less than the tank} 1320 -540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1300 -300 0 0 {name=M38 l=0.5u w=10u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {lab_pin.sym} 1320 -330 0 0 {name=l178 sig_type=std_logic lab=varp0}
-C {lab_pin.sym} 1320 -270 0 0 {name=l179 sig_type=std_logic lab=varp0}
-C {lab_pin.sym} 1280 -300 0 0 {name=l180 sig_type=std_logic lab=vtune}
-C {lab_pin.sym} 1320 -300 0 0 {name=l181 sig_type=std_logic lab=vss}
-T {varactor 10 um: section with the highest tap, sets the gain near the top of the window} 1340 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1300 -100 0 0 {name=R13 w=0.5u l=20u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1300 -130 0 0 {name=l182 sig_type=std_logic lab=varp0}
-C {lab_pin.sym} 1300 -70 0 0 {name=l183 sig_type=std_logic lab=tap0}
-T {tap feed, about 55 kohm, far above the 0.2 kohm of the coupling node at 6.3 GHz} 1320 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 -500 0 0 {name=C23 model=cap_cmim w=6.7u l=6.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 -530 0 0 {name=l184 sig_type=std_logic lab=tankn}
-C {lab_pin.sym} 1600 -470 0 0 {name=l185 sig_type=std_logic lab=varn0}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1600 -300 0 0 {name=M39 l=0.5u w=10u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {lab_pin.sym} 1620 -330 0 0 {name=l186 sig_type=std_logic lab=varn0}
-C {lab_pin.sym} 1620 -270 0 0 {name=l187 sig_type=std_logic lab=varn0}
-C {lab_pin.sym} 1580 -300 0 0 {name=l188 sig_type=std_logic lab=vtune}
-C {lab_pin.sym} 1620 -300 0 0 {name=l189 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 1600 -100 0 0 {name=R14 w=0.5u l=20u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 -130 0 0 {name=l190 sig_type=std_logic lab=varn0}
-C {lab_pin.sym} 1600 -70 0 0 {name=l191 sig_type=std_logic lab=tap0}
-C {sg13g2_pr/cap_cmim.sym} 1900 -500 0 0 {name=C24 model=cap_cmim w=6.7u l=6.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1900 -530 0 0 {name=l192 sig_type=std_logic lab=tankp}
-C {lab_pin.sym} 1900 -470 0 0 {name=l193 sig_type=std_logic lab=varp1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1900 -300 0 0 {name=M40 l=0.5u w=4.8u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {lab_pin.sym} 1920 -330 0 0 {name=l194 sig_type=std_logic lab=varp1}
-C {lab_pin.sym} 1920 -270 0 0 {name=l195 sig_type=std_logic lab=varp1}
-C {lab_pin.sym} 1880 -300 0 0 {name=l196 sig_type=std_logic lab=vtune}
-C {lab_pin.sym} 1920 -300 0 0 {name=l197 sig_type=std_logic lab=vss}
-T {varactor 4.8 um: middle section, fills the dip between the outer two when cold} 1940 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1900 -100 0 0 {name=R15 w=0.5u l=20u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1900 -130 0 0 {name=l198 sig_type=std_logic lab=varp1}
-C {lab_pin.sym} 1900 -70 0 0 {name=l199 sig_type=std_logic lab=tap1}
-C {sg13g2_pr/cap_cmim.sym} 2200 -500 0 0 {name=C25 model=cap_cmim w=6.7u l=6.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 2200 -530 0 0 {name=l200 sig_type=std_logic lab=tankn}
-C {lab_pin.sym} 2200 -470 0 0 {name=l201 sig_type=std_logic lab=varn1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2200 -300 0 0 {name=M41 l=0.5u w=4.8u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {lab_pin.sym} 2220 -330 0 0 {name=l202 sig_type=std_logic lab=varn1}
-C {lab_pin.sym} 2220 -270 0 0 {name=l203 sig_type=std_logic lab=varn1}
-C {lab_pin.sym} 2180 -300 0 0 {name=l204 sig_type=std_logic lab=vtune}
-C {lab_pin.sym} 2220 -300 0 0 {name=l205 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 2200 -100 0 0 {name=R16 w=0.5u l=20u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2200 -130 0 0 {name=l206 sig_type=std_logic lab=varn1}
-C {lab_pin.sym} 2200 -70 0 0 {name=l207 sig_type=std_logic lab=tap1}
-C {sg13g2_pr/cap_cmim.sym} 2500 -500 0 0 {name=C26 model=cap_cmim w=6.7u l=6.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 2500 -530 0 0 {name=l208 sig_type=std_logic lab=tankp}
-C {lab_pin.sym} 2500 -470 0 0 {name=l209 sig_type=std_logic lab=varp2}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2500 -300 0 0 {name=M42 l=0.5u w=9.6u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {lab_pin.sym} 2520 -330 0 0 {name=l210 sig_type=std_logic lab=varp2}
-C {lab_pin.sym} 2520 -270 0 0 {name=l211 sig_type=std_logic lab=varp2}
-C {lab_pin.sym} 2480 -300 0 0 {name=l212 sig_type=std_logic lab=vtune}
-C {lab_pin.sym} 2520 -300 0 0 {name=l213 sig_type=std_logic lab=vss}
-T {varactor 9.6 um: section with the lowest tap, sets the gain near the bottom of the window} 2540 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2500 -100 0 0 {name=R17 w=0.5u l=20u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2500 -130 0 0 {name=l214 sig_type=std_logic lab=varp2}
-C {lab_pin.sym} 2500 -70 0 0 {name=l215 sig_type=std_logic lab=tap2}
-C {sg13g2_pr/cap_cmim.sym} 2800 -500 0 0 {name=C27 model=cap_cmim w=6.7u l=6.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 2800 -530 0 0 {name=l216 sig_type=std_logic lab=tankn}
-C {lab_pin.sym} 2800 -470 0 0 {name=l217 sig_type=std_logic lab=varn2}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2800 -300 0 0 {name=M43 l=0.5u w=9.6u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {lab_pin.sym} 2820 -330 0 0 {name=l218 sig_type=std_logic lab=varn2}
-C {lab_pin.sym} 2820 -270 0 0 {name=l219 sig_type=std_logic lab=varn2}
-C {lab_pin.sym} 2780 -300 0 0 {name=l220 sig_type=std_logic lab=vtune}
-C {lab_pin.sym} 2820 -300 0 0 {name=l221 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 2800 -100 0 0 {name=R18 w=0.5u l=20u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2800 -130 0 0 {name=l222 sig_type=std_logic lab=varn2}
-C {lab_pin.sym} 2800 -70 0 0 {name=l223 sig_type=std_logic lab=tap2}
-C {sg13g2_pr/cap_cmim.sym} 1300 -1100 0 0 {name=C28 model=cap_cmim w=2.1u l=2.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 -1130 0 0 {name=l224 sig_type=std_logic lab=tankp}
-C {lab_pin.sym} 1300 -1070 0 0 {name=l225 sig_type=std_logic lab=trimp0}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1300 -900 0 0 {name=M44 l=0.5u w=0.8u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {lab_pin.sym} 1320 -930 0 0 {name=l226 sig_type=std_logic lab=trimp0}
-C {lab_pin.sym} 1320 -870 0 0 {name=l227 sig_type=std_logic lab=trimp0}
-C {lab_pin.sym} 1280 -900 0 0 {name=l228 sig_type=std_logic lab=vtune}
-C {lab_pin.sym} 1320 -900 0 0 {name=l229 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 1300 -700 0 0 {name=R19 w=0.5u l=20u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1300 -730 0 0 {name=l230 sig_type=std_logic lab=trimp0}
-C {lab_pin.sym} 1300 -670 0 0 {name=l231 sig_type=std_logic lab=trimtap0}
-C {sg13g2_pr/cap_cmim.sym} 1600 -1100 0 0 {name=C29 model=cap_cmim w=2.1u l=2.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 -1130 0 0 {name=l232 sig_type=std_logic lab=tankn}
-C {lab_pin.sym} 1600 -1070 0 0 {name=l233 sig_type=std_logic lab=trimn0}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1600 -900 0 0 {name=M45 l=0.5u w=0.8u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {lab_pin.sym} 1620 -930 0 0 {name=l234 sig_type=std_logic lab=trimn0}
-C {lab_pin.sym} 1620 -870 0 0 {name=l235 sig_type=std_logic lab=trimn0}
-C {lab_pin.sym} 1580 -900 0 0 {name=l236 sig_type=std_logic lab=vtune}
-C {lab_pin.sym} 1620 -900 0 0 {name=l237 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 1600 -700 0 0 {name=R20 w=0.5u l=20u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 -730 0 0 {name=l238 sig_type=std_logic lab=trimn0}
-C {lab_pin.sym} 1600 -670 0 0 {name=l239 sig_type=std_logic lab=trimtap0}
-T {gain trim: 8 % of each section, added from band 16 up, where the larger bank capacitance lowers the gain} 1320 -1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -1500 0 0 {name=M46 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -1530 0 0 {name=l240 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1320 -1470 0 0 {name=l241 sig_type=std_logic lab=trimtap0}
-C {lab_pin.sym} 1280 -1500 0 0 {name=l242 sig_type=std_logic lab=band[4]}
-C {lab_pin.sym} 1320 -1500 0 0 {name=l243 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -1500 0 0 {name=M47 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -1530 0 0 {name=l244 sig_type=std_logic lab=trimtap0}
-C {lab_pin.sym} 1620 -1470 0 0 {name=l245 sig_type=std_logic lab=tap0}
-C {lab_pin.sym} 1580 -1500 0 0 {name=l246 sig_type=std_logic lab=band[4]}
-C {lab_pin.sym} 1620 -1500 0 0 {name=l247 sig_type=std_logic lab=vss}
-T {trim tap select: parked at vdda the section stays depleted over the window} 1320 -1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 -1100 0 0 {name=C30 model=cap_cmim w=2.1u l=2.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 1900 -1130 0 0 {name=l248 sig_type=std_logic lab=tankp}
-C {lab_pin.sym} 1900 -1070 0 0 {name=l249 sig_type=std_logic lab=trimp1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1900 -900 0 0 {name=M48 l=0.5u w=0.4u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {lab_pin.sym} 1920 -930 0 0 {name=l250 sig_type=std_logic lab=trimp1}
-C {lab_pin.sym} 1920 -870 0 0 {name=l251 sig_type=std_logic lab=trimp1}
-C {lab_pin.sym} 1880 -900 0 0 {name=l252 sig_type=std_logic lab=vtune}
-C {lab_pin.sym} 1920 -900 0 0 {name=l253 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 1900 -700 0 0 {name=R21 w=0.5u l=20u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1900 -730 0 0 {name=l254 sig_type=std_logic lab=trimp1}
-C {lab_pin.sym} 1900 -670 0 0 {name=l255 sig_type=std_logic lab=trimtap1}
-C {sg13g2_pr/cap_cmim.sym} 2200 -1100 0 0 {name=C31 model=cap_cmim w=2.1u l=2.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 2200 -1130 0 0 {name=l256 sig_type=std_logic lab=tankn}
-C {lab_pin.sym} 2200 -1070 0 0 {name=l257 sig_type=std_logic lab=trimn1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2200 -900 0 0 {name=M49 l=0.5u w=0.4u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {lab_pin.sym} 2220 -930 0 0 {name=l258 sig_type=std_logic lab=trimn1}
-C {lab_pin.sym} 2220 -870 0 0 {name=l259 sig_type=std_logic lab=trimn1}
-C {lab_pin.sym} 2180 -900 0 0 {name=l260 sig_type=std_logic lab=vtune}
-C {lab_pin.sym} 2220 -900 0 0 {name=l261 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 2200 -700 0 0 {name=R22 w=0.5u l=20u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2200 -730 0 0 {name=l262 sig_type=std_logic lab=trimn1}
-C {lab_pin.sym} 2200 -670 0 0 {name=l263 sig_type=std_logic lab=trimtap1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -1500 0 0 {name=M50 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 -1530 0 0 {name=l264 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1920 -1470 0 0 {name=l265 sig_type=std_logic lab=trimtap1}
-C {lab_pin.sym} 1880 -1500 0 0 {name=l266 sig_type=std_logic lab=band[4]}
-C {lab_pin.sym} 1920 -1500 0 0 {name=l267 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -1500 0 0 {name=M51 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 -1530 0 0 {name=l268 sig_type=std_logic lab=trimtap1}
-C {lab_pin.sym} 2220 -1470 0 0 {name=l269 sig_type=std_logic lab=tap1}
-C {lab_pin.sym} 2180 -1500 0 0 {name=l270 sig_type=std_logic lab=band[4]}
-C {lab_pin.sym} 2220 -1500 0 0 {name=l271 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2500 -1100 0 0 {name=C32 model=cap_cmim w=2.1u l=2.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 2500 -1130 0 0 {name=l272 sig_type=std_logic lab=tankp}
-C {lab_pin.sym} 2500 -1070 0 0 {name=l273 sig_type=std_logic lab=trimp2}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2500 -900 0 0 {name=M52 l=0.5u w=0.75u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {lab_pin.sym} 2520 -930 0 0 {name=l274 sig_type=std_logic lab=trimp2}
-C {lab_pin.sym} 2520 -870 0 0 {name=l275 sig_type=std_logic lab=trimp2}
-C {lab_pin.sym} 2480 -900 0 0 {name=l276 sig_type=std_logic lab=vtune}
-C {lab_pin.sym} 2520 -900 0 0 {name=l277 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 2500 -700 0 0 {name=R23 w=0.5u l=20u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2500 -730 0 0 {name=l278 sig_type=std_logic lab=trimp2}
-C {lab_pin.sym} 2500 -670 0 0 {name=l279 sig_type=std_logic lab=trimtap2}
-C {sg13g2_pr/cap_cmim.sym} 2800 -1100 0 0 {name=C33 model=cap_cmim w=2.1u l=2.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 2800 -1130 0 0 {name=l280 sig_type=std_logic lab=tankn}
-C {lab_pin.sym} 2800 -1070 0 0 {name=l281 sig_type=std_logic lab=trimn2}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2800 -900 0 0 {name=M53 l=0.5u w=0.75u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {lab_pin.sym} 2820 -930 0 0 {name=l282 sig_type=std_logic lab=trimn2}
-C {lab_pin.sym} 2820 -870 0 0 {name=l283 sig_type=std_logic lab=trimn2}
-C {lab_pin.sym} 2780 -900 0 0 {name=l284 sig_type=std_logic lab=vtune}
-C {lab_pin.sym} 2820 -900 0 0 {name=l285 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 2800 -700 0 0 {name=R24 w=0.5u l=20u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2800 -730 0 0 {name=l286 sig_type=std_logic lab=trimn2}
-C {lab_pin.sym} 2800 -670 0 0 {name=l287 sig_type=std_logic lab=trimtap2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -1500 0 0 {name=M54 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2520 -1530 0 0 {name=l288 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 2520 -1470 0 0 {name=l289 sig_type=std_logic lab=trimtap2}
-C {lab_pin.sym} 2480 -1500 0 0 {name=l290 sig_type=std_logic lab=band[4]}
-C {lab_pin.sym} 2520 -1500 0 0 {name=l291 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -1500 0 0 {name=M55 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 -1530 0 0 {name=l292 sig_type=std_logic lab=trimtap2}
-C {lab_pin.sym} 2820 -1470 0 0 {name=l293 sig_type=std_logic lab=tap2}
-C {lab_pin.sym} 2780 -1500 0 0 {name=l294 sig_type=std_logic lab=band[4]}
-C {lab_pin.sym} 2820 -1500 0 0 {name=l295 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 300 0 0 {name=M56 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 270 0 0 {name=l296 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1320 330 0 0 {name=l297 sig_type=std_logic lab=tapsup}
-C {lab_pin.sym} 1280 300 0 0 {name=l298 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1320 300 0 0 {name=l299 sig_type=std_logic lab=vdda}
-T {tap enable, 2 um for under 10 mV at 11 uA} 1340 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1600 300 0 0 {name=R25 w=0.5u l=17u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 270 0 0 {name=l300 sig_type=std_logic lab=tapsup}
-C {lab_pin.sym} 1600 330 0 0 {name=l301 sig_type=std_logic lab=vgref}
-C {sg13g2_pr/rhigh.sym} 1600 500 0 0 {name=R26 w=0.5u l=73u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 470 0 0 {name=l302 sig_type=std_logic lab=vgref}
-C {lab_pin.sym} 1600 530 0 0 {name=l303 sig_type=std_logic lab=vss}
-T {replica gate at 0.81 of vdda, the window middle plus one stagger step} 1620 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 500 0 0 {name=C34 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 470 0 0 {name=l304 sig_type=std_logic lab=vgref}
-C {lab_pin.sym} 1800 530 0 0 {name=l305 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2100 300 0 0 {name=M57 l=0.5u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {lab_pin.sym} 2120 270 0 0 {name=l306 sig_type=std_logic lab=tapsup}
-C {lab_pin.sym} 2120 330 0 0 {name=l307 sig_type=std_logic lab=tap0}
-C {lab_pin.sym} 2080 300 0 0 {name=l308 sig_type=std_logic lab=vgref}
-C {lab_pin.sym} 2120 300 0 0 {name=l309 sig_type=std_logic lab=vss}
-T {threshold replica: same device and length as the varactors, near threshold at 5.5 uA} 2140 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 300 0 0 {name=R27 w=0.5u l=27u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 270 0 0 {name=l310 sig_type=std_logic lab=tap0}
-C {lab_pin.sym} 2400 330 0 0 {name=l311 sig_type=std_logic lab=tap1}
-T {stagger string: 0.14 V a step, set by ratio to the load resistor} 2420 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 500 0 0 {name=R28 w=0.5u l=27u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 470 0 0 {name=l312 sig_type=std_logic lab=tap1}
-C {lab_pin.sym} 2400 530 0 0 {name=l313 sig_type=std_logic lab=tap2}
-C {sg13g2_pr/rppd.sym} 2400 700 0 0 {name=R29 w=0.5u l=16u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 670 0 0 {name=l314 sig_type=std_logic lab=tap2}
-C {lab_pin.sym} 2400 730 0 0 {name=l315 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2700 500 0 0 {name=C35 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {lab_pin.sym} 2700 470 0 0 {name=l316 sig_type=std_logic lab=tap0}
-C {lab_pin.sym} 2700 530 0 0 {name=l317 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2900 500 0 0 {name=C36 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {lab_pin.sym} 2900 470 0 0 {name=l318 sig_type=std_logic lab=tap1}
-C {lab_pin.sym} 2900 530 0 0 {name=l319 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3100 500 0 0 {name=C37 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {lab_pin.sym} 3100 470 0 0 {name=l320 sig_type=std_logic lab=tap2}
-C {lab_pin.sym} 3100 530 0 0 {name=l321 sig_type=std_logic lab=vss}
-T {tap filters, 0.15 pF each} 2720 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3500 300 0 0 {name=C38 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
-C {lab_pin.sym} 3500 270 0 0 {name=l322 sig_type=std_logic lab=tankp}
-C {lab_pin.sym} 3500 330 0 0 {name=l323 sig_type=std_logic lab=vss}
-T {fixed tank mim, 14 um square: brings the bank top to about 6.65 GHz} 3520 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3800 300 0 0 {name=C39 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
-C {lab_pin.sym} 3800 270 0 0 {name=l324 sig_type=std_logic lab=tankn}
-C {lab_pin.sym} 3800 330 0 0 {name=l325 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4100 300 0 0 {name=C40 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 4100 270 0 0 {name=l326 sig_type=std_logic lab=vtune}
-C {lab_pin.sym} 4100 330 0 0 {name=l327 sig_type=std_logic lab=vss}
-T {vtune wire to the twelve gates, 80 um est.} 4120 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4300 300 0 0 {name=C41 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 4300 270 0 0 {name=l328 sig_type=std_logic lab=varp0}
-C {lab_pin.sym} 4300 330 0 0 {name=l329 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4500 300 0 0 {name=C42 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 4500 270 0 0 {name=l330 sig_type=std_logic lab=varn0}
-C {lab_pin.sym} 4500 330 0 0 {name=l331 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4700 300 0 0 {name=C43 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 4700 270 0 0 {name=l332 sig_type=std_logic lab=varp1}
-C {lab_pin.sym} 4700 330 0 0 {name=l333 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4900 300 0 0 {name=C44 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 4900 270 0 0 {name=l334 sig_type=std_logic lab=varn1}
-C {lab_pin.sym} 4900 330 0 0 {name=l335 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 5100 300 0 0 {name=C45 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 5100 270 0 0 {name=l336 sig_type=std_logic lab=varp2}
-C {lab_pin.sym} 5100 330 0 0 {name=l337 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 5300 300 0 0 {name=C46 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 5300 270 0 0 {name=l338 sig_type=std_logic lab=varn2}
-C {lab_pin.sym} 5300 330 0 0 {name=l339 sig_type=std_logic lab=vss}
-T {coupling node wires, 20 um est.} 4320 260 0 0 0.2 0.2 {}

@@ -204,14 +204,11 @@ give the present status in this tree.
      - Kvco falls from about 650 MHz/V at vtune 0.50 V to under 50 MHz/V above 0.70 V, and reaches 716 MHz/V
        at fast and 105 C, because the varactor gates sit on the tank.
      - serious
-     - Varactor turned round: vtune drives the gates of three rf nmos sections a side, each AC-coupled to the
-       tank and held at its own tap from a varactor replica, taps 0.14 V apart, 8 % trim sections from band 16
-       up; the detector's up drives the pump's dn.
+     - Varactor turned round, tank side AC-coupled and held by a filtered tap that follows a threshold
+       replica, pump polarity swapped.
      - vco bench: least and greatest Kvco over 0.50 to 0.80 V for the bands used, at every corner and at slow
        and -40 C.
-     - built; vco bench 186 to 233, 193 to 243 and 180 to 218 MHz/V at typical, slow and fast (ratio 1.26,
-       1.26, 1.21); the 240 MHz/V row is missed at slow by 3 MHz/V and slow at -40 C is not run on the bench,
-       listed
+     - not built; the vco bench prints both figures, listed
    * - L2
      - The lock settles 45 ps off with the feedback early.
      - serious
@@ -220,39 +217,33 @@ give the present status in this tree.
        stages with matched steering instants. The reset overlap is still 206 ps, and the up source has no
        replica amplifier yet.
      - pump bench: static_offset_ps, worst over vtune 0.55, 0.65 and 0.75 V; overlap_ps.
-     - two attempts recorded; 10.5 ps at typical with the swapped inputs, 70.8 and 100.8 ps at slow and fast on
-       the kept cells; the replica amplifier with paired drivers (19.3, 32.1, 16.7 ps) was not kept, listed
+     - offset -1.5 ps at 0.65 V, 9.3 ps at 0.75 V at typical (row of 5 ps open); whole-deck lock rerun
    * - L3
      - vdda moves 38 mV with the pump's state and the prescaler drops cycles at 1.16 ns of release error.
      - serious
      - Pump and drivers on an RC-isolated sub-rail with its own reservoir, dummy branch with constant draw,
        gate-dominant regulator kept.
      - loop bench prints vdda_ripple_mv in lock; regulator margin at 1 and 6 mA.
-     - ripple printed by the loop and pump benches; the sub-rail cut vdda's movement on the pump bench to
-       4.6 mV but left with the second pump attempt, listed
+     - ripple printed; sub-rail for the pump sources not built, listed
    * - L4
      - Bands 42 to 63 do not start at slow and -40 C.
      - serious
      - Every band starts at the three corners and both crossings, with the oscillator fed from the real bias
        and regulator.
      - vco bench on the bias and ldo cells; crossings run.
-     - bench built; no dead band at typical, slow or fast; band 32 does not start at slow and -40 C on the
-       trimmed 1.0 V rail, listed
+     - bench built; cell not changed, listed
    * - L5
      - The feedback divider has no margin over the top band at typical and no count at slow.
      - serious
      - Bank top toward 6.65 GHz, prescaler sped up, feedback bench driven with the tank's own swing.
      - feedback_divider_headroom at every corner.
-     - bank top 6.57 GHz at typical; top_margin_pct 5 at typical and fast met, the prescaler still does not
-       count at slow after three recorded attempts, listed
+     - bench drives from the tank; prescaler not changed, listed
    * - L6
      - vref moves -4.3 % at fast and +11 % at slow and -40 C; the pass device has 127 mV across it at slow.
      - serious
-     - Threshold and PTAT balance in bias, a 3-bit trim in the regulator's feedback leg driven by vref_trim
-       from the register block.
+     - Threshold and PTAT balance, a 3-bit trim from the register block.
      - ldo sizing bench prints headroom and vdsat at slow; vdda within 2 % at the corners and crossings.
-     - built; vdda after trim +0.34, +0.84 and -0.95 % at typical, slow and fast, -0.26 and -0.24 % at the
-       crossings (ldo_tb); headroom at slow 26.7 mV short of vdsat after three attempts, listed
+     - trim register built in the logic; cell not changed, listed
    * - L7
      - The 3 MHz code lands 19 % high at typical and 29 % high at slow and 105 C.
      - serious
@@ -264,8 +255,7 @@ give the present status in this tree.
      - minor
      - A band that does not start is reported as missing and the overlap row fails.
      - [[fault]] on vco_band_overlap.
-     - bench reports missing bands; with the bank top at 6.57 GHz the planted fault doubles bit 4, which
-       gives an overlap of -426 % at slow (vco bench on the patched copy, schematic)
+     - bench reports missing bands
    * - L9
      - A release with the feedback edge leading left the twisted ring in an illegal orbit that divides by
        2N + 1.
@@ -280,14 +270,13 @@ give the present status in this tree.
      - serious
      - As L1, with the tap near 0.2 V following a threshold replica.
      - as L1.
-     - built as L1
+     - not built, listed
    * - V2
      - An output-pole regulator cannot reach 32 dB of loop gain at 1 MHz with a 6 mA load.
      - serious
      - Gate-dominant compensation kept, pump on its own sub-rail, vref within 2 %.
      - regulator margin at 1 and 6 mA; vdda ripple in lock; regulator_rejection.
-     - compensation kept, margins 71 and 59 degrees at 6 and 1 mA at typical (ldo_tb); sub-rail not kept,
-       listed
+     - compensation unchanged; rest listed
    * - V3
      - Calibrated cold and heated while locked, vtune walks past 0.80 V and lock is lost.
      - serious

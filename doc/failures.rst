@@ -88,24 +88,6 @@ Open: static offset at the slow corner (first attempt at the pump offset rows)
    capacitance at vctl, counted in the loop's margin), shrink the up source's drain capacitance, or drive both
    steering pairs from one complementary edge with make-before-break overlap on both sides. It is not built.
 
-Open: static offset at slow and fast (second attempt at the pump offset rows)
-   The up source was set by a replica of the steering branch with an amplifier comparing the replica node
-   with vctl, the pump and its drivers moved to a sub-rail of 18 ohm and 40 pF, every steering pair was driven
-   make-before-break from matched chains, and the detector's reset was taken one stage earlier (overlap 164,
-   231 and 115 ps). The pump bench with the detector's up driving the pump's dn (the wiring of the turned-round
-   varactor) gave 19.3, 32.1 and 16.7 ps at typical, slow and fast (runs final-typical, -slow, -fast,
-   schematic), against 10.5 ps at typical for the cells kept, so the cells were not kept. The sub-rail alone
-   brought vdda's movement on the pump bench from 27.6 to 4.6 mV at typical. Partial steps on the way, each
-   at typical in short runs: an amplifier referenced to the dummy node latched with the dummy at 19 to 45 mV;
-   a replica shunt to the dummy node took 1.1 uA; a reset taken from the switch drivers gave 90 ps of overlap
-   but a dead zone (the up gate moved 50 mV); identical chains with both switches off at the crossing let the
-   switch nodes store charge and gave -70 to -86 ps; holding the dummy by the replica loop gave -12.3 ps but
-   rails the amplifier in a long one-sided state; cross-coupled inverters on the detector's outputs gave
-   -22.5 ps. Causes not yet confirmed: the dummy buffer's 8 to 21 mV offset against vctl moves the charge of
-   several pF of switch-node capacitance at each switching, and the up and dn gate pulses differ by about
-   10 ps at half rail. Next: a dummy buffer of higher gain, and smaller drain capacitance at the up source and
-   dn sink.
-
 Planted bank fault stopped the bench instead of failing the row
    With the top bit of the bank doubled, code 63 does not oscillate at slow, so the vco bench exits there and
    signoff sees an error, not a failed overlap row. The fault is listed in signoff/pending until the bench
@@ -182,40 +164,15 @@ No start in the first bench run
    The 0.5 pF tail-gate filter charges from 50 uA in about 5 ns, so a run from ``uic`` never started. Fix: the
    bench starts from the operating point with an unbalanced ``.ic`` on the tank.
 
-Open: no start at slow and -40 C on the trimmed rail
-   At ss and -40 C the two thresholds nearly use up the supply. Every band used to start there only because
-   vdda rose to 1.107 V with the +11 % error of the first reference. With vdda trimmed to 1.0 V, band 32 does
-   not start at slow and -40 C (ldo_vco_tb, schematic). A higher vdda, forward body bias of the pmos well or
-   another gm cell would be needed.
+Open: no start at slow and -40 C in the upper bank codes
+   At ss, 1.14 V and -40 C the two thresholds nearly use up the 1.0 V supply and codes 42 and 63 do not start.
+   A higher vdda, forward body bias of the pmos well or another gm cell would be needed.
 
-Varactor gain peaked in the middle of the window
-   With the varactor turned round, three equal 4 um sections on taps 70 mV apart gave 147 to 277 MHz/V over
-   bands 0, 31 and 63 at typical, because the 0.2 V swing on the coupling nodes smears each transition wider
-   than the stagger. Fix: taps 0.14 V apart, with the outer sections about twice the middle one.
-
-Kvco fell across the bands in use
-   With the gain flat inside each band, bands from 6.09 to 6.51 GHz still spread by 1.22 to 1.30, since a fixed
-   capacitance slope gives a gain that goes as the cube of frequency. Fix: trim sections of 8 % of each
-   section, switched in from band 16 up.
-
-vco bench read the turned-round tuning as reversed bands
-   The bench took the frequency at 0.50 V as the band's lower edge and stopped with "fmax is not above fmin"
-   (run v3-typical). Fix: a band is the lower and higher of its two window ends.
-
-Bank fault no longer reached the target range
-   With the bank top at 6.57 GHz the 31 to 32 carry lies below 6.15 GHz, so doubling the top bit leaves the
-   overlap row met. Fix: the planted fault doubles bit 4 instead, which opens a 260 MHz gap at the 15 to 16
-   carry at slow.
-
-Open: Kvco ratio 1.32 at fast
-   With vdda at the reset trim code, bands 3 to 15 gave 176 to 223 MHz/V and bands 16 to 28 gave 179 to
-   231 MHz/V at fast (run v4-fast, schematic). The in-band spread is 1.19 on the regulator against 1.09 on an
-   ideal 1.0 V supply, which points to vdda, 6 % low at fast before trim, through the replica gate.
-
-Open: Kvco at slow and -40 C
-   On the untrimmed vdda of 1.113 V the replica gate, at 0.81 of vdda, lifts every tap by about 90 mV, and
-   local Kvco is 136 to 230 MHz/V over bands 4, 15, 16 and 24 (four-band deck, schematic). The trimmed vdda
-   removes most of that lift, but the full vco bench has not been run at this crossing.
+Open: Kvco outside 160 to 240 MHz/V
+   Kvco is 112, 188 and 267 MHz/V at slow, typical and fast, and 716 MHz/V at fast and 105 C, and the slope
+   falls across the window (690, 201 and 70 MHz/V from 0.5 to 0.8 V on code 27). With the varactor gates on the
+   tank and the window at 0.50 to 0.80 V it cannot be flattened. AC-coupled varactor gates on a fixed bias, or
+   another window, would be needed.
 
 Output divider and buffer
 -------------------------
@@ -260,29 +217,13 @@ Replica threshold 36 mV off
    A 2/2 um replica sits 36 mV above the threshold of the filter's 0.15/2 um unit. Fix: the replica is built from
    the filter's own unit.
 
-Flat reference at 0.72 V
-   Lengthening the PTAT resistor until its slope cancels the pmos diode's puts the flat point near 0.72 V, too
-   high for the V-to-I follower at 1.14 V. Fix: a 410 um rppd from vref to ground scales the sum to 0.601 V
-   (PTAT resistor 57 um). vref still moves -6.2 % at fast and +4.2 % at slow with the diode's threshold, which
-   the vdda trim takes out.
+Open: vref spread
+   A threshold-referenced vref moves about 7 % with process, and +11 % at slow and -40 C, which puts the regulator
+   in dropout there (18 dB rejection). A trim or a bandgap reference is needed.
 
-Trim reach of -3.1 % at slow
-   895 ohm segments in the lower divider leg left +1.1 % at slow with code 7. Fix: 970 ohm segments.
-
-Trim step of 1.53 % at fast
-   The step grows toward code 0, where the lower leg is shortest. Fix: 940 ohm segments, with the fixed part of
-   the leg lengthened to hold code 4 (steps 1.04 to 1.47 %).
-
-Trim bits not applied in the regulator bench
-   Bits kept in one indexed control vector were not substituted by alter, so the bench ran at code 7 and
-   printed 0.973 V at typical. Fix: one scalar vector per bit.
-
-Open: pass device headroom of 70 mV (three attempts)
-   The row needs a drop of vdsat plus 70 mV, at least 214 mV at slow, and 1.14 V less 0.98 V leaves 160 mV.
-   Attempt 1: trimming vdda to 1.008 V raised the drop from 127 to 132 mV against 158 mV of vdsat. Attempt 2:
-   a lone copy twice as wide reaches 150.6 mV of vdsat. Attempt 3: eight times as wide reaches 144.3 mV, where
-   the model's vdsat stops falling (about 4.4 kT/q at 105 C). Out of reach with this pass device. The rejection
-   and loop-gain rows are met instead (gm/gds 8.1, loop gain 32.6 dB at 1 MHz at slow).
+Open: pass device headroom of 70 mV
+   The model's vdsat does not fall below about 140 mV at 105 C at any width. At slow the pass device has 127 mV
+   across it against 158 mV of vdsat (gm/gds of 7.6). The rejection and loop-gain rows are met instead.
 
 Detector and small dividers
 ---------------------------
@@ -323,34 +264,3 @@ Open: divider fails above the top of the band and at slow
    stage limits the ring to a 3.45 GHz clock at slow. Next: a faster closing stage, an mc one counter period
    wide and held low in reset, latch tails or more current, a converter that passes one-third duty, and
    retiming in the other phase.
-
-Open: tailed prescaler latches starved at slow (first attempt at the divider headroom row)
-   Each CML latch got a tail mirrored from the ibias diode, and the clock gates were AC-coupled onto a
-   divider at 0.68 of vdd. At slow the data inputs sit 0.15 to 0.35 V below vdd and the data pair needs about
-   0.6 V of gate voltage, so the tails are left with 0.13 to 0.26 V and fall into triode. The offset branch
-   of each master has its drain on the load and takes more than its third of the tail. The latches then
-   settle at a balanced state with q1 within 0.08 V of zero, and the prescaler does not count at slow even at
-   3 GHz. It counts 31 at 4 GHz at typical. With 8 um tail units the operating point at typical needed a
-   nodeset on ibias. Prototype netlist, runs build/divider/proto. Fix: none. The three-high stack does not fit
-   in 1.14 V, so the attempt was dropped.
-
-Open: tail-less prescaler with a stronger clock bias miscounts at slow (second attempt)
-   The latches kept their clock devices on vss, with the clock gates biased from a 0.9 um, 0.13 um diode on
-   the ibias pin. The converter became a DC-coupled pair with a pmos mirror and three inverters, and the
-   retiming latch was tried in both phases. At slow and 7.35 GHz q1 swings from -0.50 to +0.35 V and the
-   converter passes the divide-by-three. The divider still counts 30 for N = 31 at 6.2 GHz, 31 for N = 32 at
-   6.4 GHz and 33 at 7.0 GHz, and at typical and 7.35 GHz it counts 30 and 31. The supply current is 6.6,
-   8.0 and 9.3 mA at slow, typical and fast. Prototype netlist, runs build/divider/p2/v_b to v_g. Open.
-
-Open: counters' closing path and mc glitch at slow (third attempt)
-   The counters count 16 above a 3.45 GHz clock at slow because q8 reaches stage 1 late through the reset
-   NAND (q8b). Widening that NAND from 1 to 3 um and the stage 8 output from 1.5 and 1 um to 3 and 2 um gives a
-   count of 15 at 3.7 GHz, but 4.0 GHz still counts 16. Widening the stacks of stages 1 and 5 alone changed
-   nothing. The TSPC output of stage 9 also dips for about 0.3 input cycles inside a two-clock mc pulse.
-   Widening the stage 9 evaluate devices from 1 to 3 um and narrowing its output pull-down from 2 to 1 um
-   removes the dip, and typical then counts 31 and 32 right at 7.35 GHz. At slow, mc still reaches the
-   retiming latch about one prescaler cycle early or late depending on frequency. With the retiming latch on
-   ckp 6.4 GHz counts 31 for 32. On ckn 6.4 GHz counts 32, but 6.2 GHz counts 30 and 7.35 GHz does not count.
-   Prototype netlists, runs build/divider/cnt and build/divider/p2/v_h, v_i. Open. Next: retime mc from the
-   prescaler's own state (q1) rather than from the input clock alone, give mc a glitch-free static output,
-   and set the clock current with a replica at each corner so that the prescaler returns to about 4 mA.

@@ -83,17 +83,3 @@ def counts_exactly(cycles, modulus, slack=0.25):
     if cycles.size == 0:
         raise MeasureError("no counted periods")
     return bool(np.all(np.abs(cycles - modulus) < slack))
-
-
-def step_agreement_pct(model_peak, model_overshoot, deck_peak, deck_overshoot):
-    """Larger relative error of first-peak time and first overshoot, model against transistors, in %."""
-    values = np.array([model_peak, model_overshoot, deck_peak, deck_overshoot], dtype=float)
-    if not np.all(np.isfinite(values)):
-        raise MeasureError("step figures must be finite")
-    if model_peak <= 0 or deck_peak <= 0:
-        raise MeasureError(f"peak times must be positive, got {model_peak} and {deck_peak}")
-    if deck_overshoot == 0:
-        raise MeasureError("a transistor overshoot of zero leaves no relative error")
-    peak_error = abs(model_peak / deck_peak - 1)
-    overshoot_error = abs(model_overshoot / deck_overshoot - 1)
-    return float(100 * max(peak_error, overshoot_error))

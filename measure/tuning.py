@@ -1,7 +1,7 @@
 import numpy as np
 
 from measure import MeasureError
-from measure.edges import crossings, waveform, window
+from measure.edges import crossings, waveform
 
 
 def tank_frequency(t, v, start, swing_min):
@@ -43,12 +43,10 @@ def local_gain(tunes, frequencies):
     return np.diff(frequencies) / np.diff(tunes)
 
 
-def gain_range(curves, falling=False):
+def gain_range(curves):
     """Least and greatest local gain over several tuning curves.
 
-    curves maps a band code to (tunes, frequencies). With falling set, the frequency
-    is expected to fall as the tuning voltage rises and the gain is the slope negated,
-    so a curve that rises anywhere gives a gain below zero there. Returns
+    curves maps a band code to (tunes, frequencies). Returns
     (least, band of least, greatest, band of greatest).
     """
     if not curves:
@@ -56,8 +54,6 @@ def gain_range(curves, falling=False):
     least = greatest = None
     for code, (tunes, frequencies) in curves.items():
         gains = local_gain(tunes, frequencies)
-        if falling:
-            gains = -gains
         low, high = float(gains.min()), float(gains.max())
         if least is None or low < least[0]:
             least = (low, code)
@@ -75,35 +71,3 @@ def gain_ratio(least, greatest):
     if greatest < least:
         raise MeasureError(f"greatest gain {greatest:g} is below least gain {least:g}")
     return float(greatest / least)
-
-
-def step_capacitance(t, current, reference_t, reference_current, step_volts, settle):
-    """Small-signal capacitance that takes the charge of a voltage step.
-
-    current flows into the node through its source in a run with the step, and
-    reference_current in the same run without it. The difference of their integrals,
-    averaged over the last settle of both waveforms, is the step's charge; the
-    average cancels ripple at the tank frequency and the reference cancels the drift
-    of start-up.
-    """
-    t, current = waveform(t, current, "step current")
-    reference_t, reference_current = waveform(reference_t, reference_current, "reference current")
-    if step_volts == 0 or not np.isfinite(step_volts):
-        raise MeasureError(f"step of {step_volts:g} V cannot give a capacitance")
-    if settle <= 0:
-        raise MeasureError(f"settling window must be positive, got {settle:g}")
-    end = min(t[-1], reference_t[-1])
-    if abs(t[-1] - reference_t[-1]) > settle / 10:
-        raise MeasureError(f"runs end at {t[-1]:g} and {reference_t[-1]:g} s, not together")
-    if end - settle < max(t[0], reference_t[0]):
-        raise MeasureError(f"runs are shorter than the {settle:g} s settling window")
-
-    means = []
-    for times, values, name in ((t, current, "step"), (reference_t, reference_current, "reference")):
-        charge = np.concatenate(([0.0], np.cumsum(np.diff(times) * (values[1:] + values[:-1]) / 2)))
-        means.append(_mean(*window(times, charge, end - settle, end, f"charge of the {name} run")))
-    return float((means[0] - means[1]) / step_volts)
-
-
-def _mean(t, v):
-    return float(np.sum(np.diff(t) * (v[1:] + v[:-1]) / 2) / (t[-1] - t[0]))

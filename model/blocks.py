@@ -4,10 +4,6 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError
-from measure.tuning import step_capacitance
-from measure.waves import read_wrdata
-from model import trim
 from model.spice import ROOT, SimulationError, figures, run_deck, run_decks
 
 CODES = 64
@@ -51,7 +47,7 @@ def references(vdd, code=0):
     lines += [control(f"vbcode{k}", vdd * bit) for k, bit in enumerate(bits(code, 6))]
     lines += [
         "xbias en vbcode5 vbcode4 vbcode3 vbcode2 vbcode1 vbcode0 vb vref ib4 ib3 ib2 ib1 ib0 vdd 0 bias",
-        f"xldo en vref ib0 {trim.pins()} vdda vdd 0 ldo",
+        "xldo en vref ib0 vdda vdd 0 ldo",
     ]
     return lines
 
@@ -340,51 +336,34 @@ def tuning_parse(env, bands, stem):
 # varactor load on vtune
 
 VARACTOR_STEP_V = 0.01
-VARACTOR_STEP_NS = 2.0
-VARACTOR_STOP_NS = 42.0
-VARACTOR_SETTLE_NS = 1.0
+VARACTOR_STEP_NS = 6.0
+VARACTOR_WINDOW_NS = 6.0
 VARACTOR_SOURCE_OHM = 500
-VARACTOR_FILE = "varactor.txt"
 
 
-def varactor_deck(env, band, step_volts):
-    """vtune source current with the tank running, with or without a small step on vtune.
+def varactor_deck(env, band):
+    """Charge taken by vtune after a 10 mV step with the tank running, less the drift of the window before.
 
-    The coupling nodes of the varactor follow their taps through 55 kohm for about 8 ns after start-up, so
-    the charge of the step is read 40 ns on, against a run without it that carries the same drift.
+    A small-signal run with the tank at rest reads the varactor in inversion, well above what the
+    oscillating tank averages, so the load comes from the charge instead. The source is stiffened to
+    500 ohm so that vtune settles from the start-up within the first window.
     """
-    text = oscillator_circuit(env, [], step=(VARACTOR_STEP_NS * 1e-9, step_volts))
+    before = VARACTOR_STEP_NS - 3.0
+    stop = VARACTOR_STEP_NS + VARACTOR_WINDOW_NS
+    text = oscillator_circuit(env, [], step=(VARACTOR_STEP_NS * 1e-9, VARACTOR_STEP_V))
     text = text.replace("rtune tune_src vtune 5k", f"rtune tune_src vtune {VARACTOR_SOURCE_OHM}")
+    scale = VARACTOR_WINDOW_NS / (VARACTOR_STEP_NS - before)
     body = "\n".join(alter_code("band", band, 6, env.vdd)) + f"""
 alter vc_tune dc = {HOLD_V}
-tran {TANK_STEP_PS}p {VARACTOR_STOP_NS}n 0 {TANK_STEP_PS}p
-let source = -i(vstep)
-wrdata {VARACTOR_FILE} source
+tran {TANK_STEP_PS}p {stop}n 0 {TANK_STEP_PS}p
+meas tran q_before integ i(vstep) from={before}n to={VARACTOR_STEP_NS}n
+meas tran q_after integ i(vstep) from={VARACTOR_STEP_NS}n to={stop}n
+let cvar = (q_before*{scale} - q_after)/{VARACTOR_STEP_V}
+let drift = q_before*{scale}/{VARACTOR_STEP_V}
+echo "c_vtune_oscillator = $&cvar"
+echo "c_vtune_drift = $&drift"
 """
     return text.replace(".endc", body + ".endc")
-
-
-def varactor_decks(env, band):
-    return {"varactor": varactor_deck(env, band, VARACTOR_STEP_V), "varactor_reference": varactor_deck(env, band, 0.0)}
-
-
-def varactor_parse(env):
-    """Capacitance on vtune from the step's charge, averaged over the last nanosecond of both runs."""
-    runs = {}
-    for name in ("varactor", "varactor_reference"):
-        path = env.folder / name / VARACTOR_FILE
-        if not path.exists():
-            raise SimulationError(f"missing {path}")
-        try:
-            wave = read_wrdata(path, ["source"])
-        except MeasureError as error:
-            raise SimulationError(f"varactor load: {error}") from None
-        runs[name] = (wave["time"], wave["source"])
-    try:
-        return step_capacitance(*runs["varactor"], *runs["varactor_reference"], VARACTOR_STEP_V,
-                                VARACTOR_SETTLE_NS * 1e-9)
-    except MeasureError as error:
-        raise SimulationError(f"varactor load: {error}") from None
 
 
 # replica oscillator

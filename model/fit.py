@@ -75,14 +75,6 @@ def smooth_c_var(model, tune):
     return float(np.polyval(coefficients, tune)), float(np.polyval(np.polyder(coefficients), tune))
 
 
-def tuning_sign(model):
-    """+1 when the frequency rises with vtune, -1 when the varactor capacitance rises with it."""
-    first, last = model["c_var"][0], model["c_var"][-1]
-    if first == last:
-        raise FitError("the fitted varactor capacitance does not change over the window, so Kvco has no sign")
-    return 1 if first > last else -1
-
-
 def local_kvco(model, band, tune):
     """df/dvtune in Hz/V of the fitted curve at tune."""
     value, slope = smooth_c_var(model, tune)

@@ -13,7 +13,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from model import blocks, fit, gain_table, loop, params  # noqa: E402
-from model.spice import Environment, SimulationError, run_decks  # noqa: E402
+from model.spice import Environment, SimulationError, figures, run_decks  # noqa: E402
 
 REF_HZ = 200e6
 RATIO = 32
@@ -151,7 +151,7 @@ def measure(env):
     decks = blocks.tuning_decks(env, near, "near") if near else {}
     decks.update(blocks.gmcosc_decks(env, expected))
     decks.update(blocks.divider_decks(env))
-    decks.update(blocks.varactor_decks(env, near[0] if near else SURVEY_BANDS[1]))
+    decks["varactor"] = blocks.varactor_deck(env, near[0] if near else SURVEY_BANDS[1])
     logs = run_decks(env, decks)
     if near:
         tuning.update(blocks.tuning_parse(env, near, "near"))
@@ -159,7 +159,7 @@ def measure(env):
     zclk_measured = blocks.gmcosc_parse(logs, expected)
     zclk, zclk_error = zclk_table(tables["icp"], zclk_measured)
     div_delay, div_spread = blocks.divider_parse(env)
-    c_oscillator = blocks.varactor_parse(env)
+    c_oscillator = figures(logs["varactor"], ["c_vtune_oscillator"], "varactor log")["c_vtune_oscillator"]
     if not 0 < c_oscillator < 2e-12:
         raise ModelError(f"varactor load {c_oscillator:g} F from the step run is out of range")
 
@@ -204,7 +204,6 @@ def measure(env):
         "vdda_v": vdda,
         "div_delay_ps": div_delay * 1e12,
         "div_delay_spread_ps": div_spread * 1e12,
-        "tuning_sign": fit.tuning_sign(oscillator),
     }
     return {"parameters": parameters, "tables": tables, "oscillator": oscillator, "checks": checks,
             "tuning": tuning}
@@ -282,12 +281,9 @@ def loop_at(measured, codes):
     gm = tables["gm"][vbcode] * scale * (RANGE_GM_SCALE if range_bit else 1)
     target = RATIO * p["ref_hz"]
     tune = fit.lock_vtune(measured["oscillator"], band, target)
-    slope = fit.local_kvco(measured["oscillator"], band, tune)
-    sign = fit.tuning_sign(measured["oscillator"])
-    # the top level swaps the pump for a negative Kvco, so the loop sees its magnitude
-    if slope * sign <= 0:
-        raise ModelError(f"band {band}: local Kvco {slope:g} Hz/V at {tune:.3f} V goes against the tuning curve")
-    kvco = abs(slope)
+    kvco = fit.local_kvco(measured["oscillator"], band, tune)
+    if kvco <= 0:
+        raise ModelError(f"band {band}: Kvco {kvco:g} Hz/V at {tune:.3f} V is not positive")
     model = loop.Loop(icp=icp, gm=gm, c1=tables["c1"][vbcode], c2=tables["c2"][vbcode], a=tables["a"][vbcode],
                       kvco=kvco, n=RATIO, r2=p["r2_ohm"], c3=p["c3_f"] + p["cvar_f"], cvctl=p["cvctl_f"],
                       delay=0.5 / p["ref_hz"] + p["div_delay_s"])
@@ -302,7 +298,7 @@ def budget(measured, codes, tune, kvco_local, typical_gain):
     low, high = p["preset_v_0"], p["preset_v_2"]
     f_low = fit.frequency_at(oscillator, band, low)
     f_high = fit.frequency_at(oscillator, band, high)
-    chord = abs(f_high - f_low) / (high - low)
+    chord = (f_high - f_low) / (high - low)
     counts = abs(f_high - f_low) / (RATIO * FBQ_RATIO) * COUNT_SECONDS
     gain = gain_volts(measured["tables"])[range_bit]
     neighbours = [gain[k] for k in (vbcode - 1, vbcode + 1) if 0 <= k < len(gain)]
@@ -432,7 +428,7 @@ def main(argv=None):
         print(f"model bench failed: {failure}", file=sys.stderr)
     oscillator, p = measured["oscillator"], measured["parameters"]
     band = nearest_band(oscillator, RATIO * REF_HZ, p["preset_v_1"])
-    chord = (abs(fit.frequency_at(oscillator, band, p["preset_v_2"]) - fit.frequency_at(oscillator, band, p["preset_v_0"]))
+    chord = ((fit.frequency_at(oscillator, band, p["preset_v_2"]) - fit.frequency_at(oscillator, band, p["preset_v_0"]))
              / NOMINAL_PRESET_SPACING)
     stand_in = {bandwidth: stand_in_codes(measured, band, chord, bandwidth) for bandwidth in calibration}
     note("calibration failed, so the loop below is evaluated at codes picked by the plan's rule from the band "

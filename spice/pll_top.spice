@@ -3,12 +3,12 @@
 + band[5] band[4] band[3] band[2] band[1] band[0]
 + vbcode[5] vbcode[4] vbcode[3] vbcode[2] vbcode[1] vbcode[0]
 + wcode[2] wcode[1] wcode[0] nsel rstb bias_en ldo_en vco_en gmc_en pump_en preset_en preset_sel[1] preset_sel[0]
-+ vref_trim[2] vref_trim[1] vref_trim[0] vdd vss
++ vdd vss
 
 * references and regulator
 xbias bias_en vbcode[5] vbcode[4] vbcode[3] vbcode[2] vbcode[1] vbcode[0] vb vref
 + ibias[4] ibias[3] ibias[2] ibias[1] ibias[0] vdd vss bias
-xldo ldo_en vref ibias[0] vref_trim[2] vref_trim[1] vref_trim[0] vdda vdd vss ldo
+xldo ldo_en vref ibias[0] vdda vdd vss ldo
 
 * oscillator and tank
 xvco vco_en vtune band[5] band[4] band[3] band[2] band[1] band[0] tankp tankn ibias[1] vdda vss vco
@@ -19,9 +19,8 @@ xprescaler tankp tankn mc prescaled ibias[2] vdd vss prescaler
 xcounters prescaled nsel mc fb rstb vdd vss counters
 
 * detector, pump and filter
-* the turned-round varactor lowers the frequency as vtune rises, so the detector's up drives the pump's dn
 xpfd ref fb up upb dn dnb vdd vss pfd
-xcpfilter vb wcode[2] wcode[1] wcode[0] dn dnb up upb pump_en preset_en preset_sel[1] preset_sel[0] vtune vdda vss cpfilter
+xcpfilter vb wcode[2] wcode[1] wcode[0] up upb dn dnb pump_en preset_en preset_sel[1] preset_sel[0] vtune vdda vss cpfilter
 xgmcosc gmc_en vb wcode[2] wcode[1] wcode[0] zclk vdda vss gmcosc
 
 * output clock

@@ -82,7 +82,7 @@ module loop_model (
     parameters.blend(first_parameters, last_parameters, blend_fraction);
     vco.load(parameters);
     divider.load(parameters);
-    pump.load(parameters, vco.tuning_sign());
+    pump.load(parameters);
     filter.load(parameters);
     window.load(parameters);
     for (int code = 0; code < 64; code++) begin

@@ -119,12 +119,6 @@ package loop_models;
       return varactor[index] + (varactor[index + 1] - varactor[index]) * (position - index);
     endfunction
 
-    // +1 when the frequency rises with vtune, -1 for a varactor turned round
-    function real tuning_sign();
-      assert (varactor[0] != varactor[6]) else $fatal(1, "varactor table is flat, so Kvco has no sign");
-      return varactor[0] > varactor[6] ? 1.0 : -1.0;
-    endfunction
-
     function real frequency(int band, real vtune);
       real total = fixed + band * unit + varactor_capacitance(vtune);
       if (ranges_armed && (vtune < 0.50 || vtune > 0.80)) range_violation("oscillator", "vtune", vtune, 0.50, 0.80);
@@ -184,14 +178,12 @@ package loop_models;
   class detector_pump;
     bit up = 1'b0;
     bit down = 1'b0;
-    real sign, direction, low, high;
+    real sign, low, high;
     real reference_period;
     real last_error = 0.0;
 
-    function void load(parameter_set parameters, real tuning_sign);
+    function void load(parameter_set parameters);
       sign = parameters.get("pump_sign");
-      // the top level swaps up and down between detector and pump when Kvco is negative
-      direction = sign * tuning_sign;
       low = parameters.get("vctl_min_v");
       high = parameters.get("vctl_max_v");
       reference_period = 1.0 / parameters.get("ref_hz");
@@ -229,8 +221,8 @@ package loop_models;
       if (!enabled) return 0.0;
 
       if (ranges_armed && (vctl < low || vctl > high)) range_violation("pump", "vctl", vctl, low, high);
-      source_time = direction > 0 ? up_time : down_time;
-      sink_time = direction > 0 ? down_time : up_time;
+      source_time = sign > 0 ? up_time : down_time;
+      sink_time = sign > 0 ? down_time : up_time;
       source = icp * clamp((high - vctl) / 0.1, 0.0, 1.0);
       sink = icp * clamp((vctl - low) / 0.1, 0.0, 1.0);
       return (source * source_time - sink * sink_time) / step;

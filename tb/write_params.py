@@ -18,7 +18,7 @@ def tank_capacitance(frequency, inductance):
     return 1 / ((2 * math.pi * frequency) ** 2 * inductance)
 
 
-def base(beta=1.0, cfixed_shift=0.0, kvco_scale=1.0, temp=27.0, bank_shift=0.0, kvco_sign=1):
+def base(beta=1.0, cfixed_shift=0.0, kvco_scale=1.0, temp=27.0, bank_shift=0.0):
     inductance = 0.9e-9
     c1, c2, a_ratio = 4.4e-12, 0.28e-12, 2.0
 
@@ -27,9 +27,6 @@ def base(beta=1.0, cfixed_shift=0.0, kvco_scale=1.0, temp=27.0, bank_shift=0.0, 
     cvar = [30e-15]
     for slope in slopes:
         cvar.append(cvar[-1] - slope * kvco_scale)
-    # a varactor turned round mirrors the table, so the capacitance rises with vtune
-    if kvco_sign < 0:
-        cvar.reverse()
     middle = cvar[3]
 
     # bank from 6.65 GHz at code 0 to 6.0 GHz at code 63, both at 0.65 V
@@ -89,7 +86,6 @@ PARTS = {
     "logic_kvco_high": ("varactor too strong, Kvco near 300 MHz/V", {"kvco_scale": 1.45}),
     "logic_bank_slow": ("bank below 6.4 GHz at every code", {"bank_shift": 80e-15}),
     "logic_bank_fast": ("bank above 6.2 GHz at every code", {"bank_shift": -90e-15}),
-    "logic_inverted": ("varactor turned round, frequency falling as vtune rises", {"kvco_sign": -1}),
 }
 
 

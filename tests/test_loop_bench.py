@@ -72,7 +72,7 @@ def decaying_errors(count, last_offset, drift):
 def test_figures_of_a_known_lock(tmp_path):
     errors = decaying_errors(COUNT, 7e-12, 0.25e-12)
     refs = lock_file(tmp_path, errors)
-    start, final, ppm, power, _, vdda_ripple, mean_error, _ = bench.evaluate(tmp_path, VDD, 450e-9, 760e-9)
+    start, final, ppm, power, _, vdda_ripple, mean_error = bench.evaluate(tmp_path, VDD, 450e-9, 760e-9)
     used = errors[: refs.size]
     assert vdda_ripple == pytest.approx(3e-3, rel=1e-6)
     assert mean_error == pytest.approx(np.mean(used[-20:]), rel=1e-9)
@@ -89,7 +89,7 @@ def test_figures_of_a_known_lock(tmp_path):
 def test_early_feedback_gives_the_same_size_and_opposite_sign(tmp_path):
     errors = -decaying_errors(COUNT, 7e-12, 0.25e-12)
     lock_file(tmp_path, errors)
-    start, final, ppm, _, _, _, mean_error, _ = bench.evaluate(tmp_path, VDD, 450e-9, 760e-9)
+    start, final, ppm, _, _, _, mean_error = bench.evaluate(tmp_path, VDD, 450e-9, 760e-9)
     assert start == pytest.approx(1.2e-9, rel=1e-6)
     assert final > 7e-12
     assert mean_error < -7e-12
@@ -103,7 +103,7 @@ def test_worst_error_anywhere_in_the_window(tmp_path):
         count = refs.size
         errors[count - 20 if spike_first else count - 1] = -30e-12
         lock_file(tmp_path, errors)
-        _, final, _, _, _, _, _, _ = bench.evaluate(tmp_path, VDD, 450e-9, 760e-9)
+        _, final, _, _, _, _, _ = bench.evaluate(tmp_path, VDD, 450e-9, 760e-9)
         assert final == pytest.approx(30e-12, rel=1e-6)
 
 
@@ -116,104 +116,3 @@ def test_waveform_without_feedback_fails(tmp_path):
     (tmp_path / "lock.txt").write_text(" time refv vtune supply drawn\n0 0 0.6 1.2 0.01\n1e-9 1.2 0.6 1.2 0.01\n")
     with pytest.raises(MeasureError, match="fbv"):
         bench.evaluate(tmp_path, VDD, 450e-9, 760e-9)
-
-
-LOCK_FIGURES = (0.68e-9, 16.7e-12, 19.1, 18.8e-3, np.array([-22e-12] * 20), 24.2e-3, -13.9e-12,
-                (38.5e-9, 18.3e-12, 84.4e-12))
-
-
-@pytest.fixture
-def stubbed(tmp_path, monkeypatch):
-    """The bench with its simulations replaced, recording the codes that reach the deck."""
-    seen = {}
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_CORNER", "typical")
-    monkeypatch.setattr(bench, "MODEL_AT_TYPICAL", True)
-    monkeypatch.setattr(bench.shutil, "copy", lambda *args: None)
-    monkeypatch.setattr(bench, "write_cells", lambda run, behavioural: None)
-    monkeypatch.setattr(bench, "search_band", lambda run, vdd: (22, 6.398))
-    monkeypatch.setattr(bench, "fb_phase", lambda run, vdd, band: np.array([1e-9, 6e-9, 11e-9]))
-
-    def closed_loop(run, vdd, codes, fb_edges):
-        seen.update(codes)
-        return 3000.0, 445e-9, 615e-9
-
-    monkeypatch.setattr(bench, "closed_loop", closed_loop)
-    monkeypatch.setattr(bench, "evaluate", lambda run, vdd, step_at, stop: LOCK_FIGURES)
-    monkeypatch.setattr(bench, "model_step", lambda measured, codes: (42.35e-9, 21.96e-12))
-    return seen
-
-
-def printed(text):
-    return dict(line.split(" = ") for line in text.splitlines() if " = " in line)
-
-
-def test_codes_from_the_logic_reach_the_deck_and_agreement_is_printed(stubbed, monkeypatch, capsys):
-    codes = {"band": 23, "vbcode": 40, "wcode": 5, "range": 0}
-    monkeypatch.setattr(bench, "run_model", lambda run: ({}, codes, None))
-    monkeypatch.setattr(bench.sys, "argv", ["loop.py"])
-    assert bench.main() == 0
-    assert stubbed == codes
-    figures = printed(capsys.readouterr().out)
-    # model peak 10 % late and overshoot 20 % high against the transistors
-    assert float(figures["agreement_pct"]) == pytest.approx(20.0, rel=1e-3)
-    assert float(figures["final_error_ps"]) == pytest.approx(16.7)
-
-
-def test_stopped_calibration_prints_every_other_figure(stubbed, monkeypatch, capsys):
-    reason = "calibration at the 9 MHz code failed with status 3 (Kvco above 260 MHz/V, 292.5 MHz/V counted)"
-    monkeypatch.setattr(bench, "run_model", lambda run: ({}, None, reason))
-    monkeypatch.setattr(bench.sys, "argv", ["loop.py"])
-    assert bench.main() == 0
-    assert stubbed == {"band": 22, "vbcode": bench.VBCODE_9MHZ, "wcode": bench.WCODE, "range": 0}
-    captured = capsys.readouterr()
-    figures = printed(captured.out)
-    assert "agreement_pct" not in figures
-    for name in ("start_error_ps", "final_error_ps", "freq_error_ppm", "power_mw", "vdda_ripple_mv",
-                 "step_peak_ns", "step_overshoot_ps", "cpu_minutes"):
-        assert name in figures
-    assert "no agreement_pct" in captured.err and "Kvco above 260" in captured.err
-
-
-def test_fallback_comparison_never_prints_the_row(stubbed, monkeypatch, capsys):
-    monkeypatch.setattr(bench, "run_model", lambda run: ({}, None, "calibration stopped"))
-    monkeypatch.setattr(bench, "fallback_codes", lambda measured, codes: dict(codes, band=21))
-    monkeypatch.setattr(bench.sys, "argv", ["loop.py", "--compare-fallback"])
-    assert bench.main() == 0
-    figures = printed(capsys.readouterr().out)
-    assert "agreement_pct" not in figures
-    assert float(figures["fallback_agreement_pct"]) == pytest.approx(20.0, rel=1e-3)
-
-
-def test_model_step_that_fails_leaves_the_row_out(stubbed, monkeypatch, capsys):
-    codes = {"band": 23, "vbcode": 40, "wcode": 5, "range": 0}
-    monkeypatch.setattr(bench, "run_model", lambda run: ({}, codes, None))
-    monkeypatch.setattr(bench, "model_step", lambda measured, codes: "the model's step response failed: band 23")
-    monkeypatch.setattr(bench.sys, "argv", ["loop.py"])
-    assert bench.main() == 0
-    captured = capsys.readouterr()
-    assert "agreement_pct" not in captured.out
-    assert "cpu_minutes" in captured.out
-    assert "band 23" in captured.err
-
-
-def test_fallback_takes_the_model_band_nearest_the_target():
-    from model import fit
-    oscillator = {"l": 0.9e-9, "c_fixed": 0.52e-12, "c_unit": 2.3e-15,
-                  "c_var": [0.080e-12, 0.055e-12, 0.036e-12, 0.022e-12, 0.012e-12, 0.005e-12, 0.0]}
-    measured = {"oscillator": oscillator, "parameters": {"preset_v_1": 0.65}}
-    codes = bench.fallback_codes(measured, {"band": 0, "vbcode": 47, "wcode": 4, "range": 0})
-    assert codes["vbcode"] == 47 and codes["wcode"] == 4
-    nearest = abs(fit.frequency_at(oscillator, codes["band"], 0.65) - 6.4e9)
-    for band in (codes["band"] - 1, codes["band"] + 1):
-        assert abs(fit.frequency_at(oscillator, band, 0.65) - 6.4e9) >= nearest
-
-
-def test_failed_model_bench_leaves_the_row_out(stubbed, monkeypatch, capsys):
-    monkeypatch.setattr(bench, "run_model", lambda run: (None, None, "the model bench failed: ngspice is not on PATH"))
-    monkeypatch.setattr(bench.sys, "argv", ["loop.py", "--compare-fallback"])
-    assert bench.main() == 0
-    captured = capsys.readouterr()
-    assert "agreement_pct" not in captured.out
-    assert "ngspice is not on PATH" in captured.err

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.loop import frequency_error_ppm, phase_errors, step_agreement_pct, worst_abs
+from measure.loop import frequency_error_ppm, phase_errors, worst_abs
 
 REF_PERIOD = 20e-9
 
@@ -106,61 +106,3 @@ def test_ppm_needs_enough_edges():
 def test_bad_edges(ref, fb, message):
     with pytest.raises(MeasureError, match=message):
         phase_errors(ref, fb)
-
-
-def second_order(times, zeta, omega):
-    """Unit step response of wn^2 / (s^2 + 2 zeta wn s + wn^2), with its peak time and overshoot."""
-    damped = omega * np.sqrt(1 - zeta**2)
-    response = 1 - np.exp(-zeta * omega * times) * (np.cos(damped * times)
-                                                    + zeta / np.sqrt(1 - zeta**2) * np.sin(damped * times))
-    return response, np.pi / damped, np.exp(-np.pi * zeta / np.sqrt(1 - zeta**2))
-
-
-def transistor_record(zeta, omega, step=75e-12, settled=-13e-12):
-    """Phase errors at finely spaced edges for a reference step at 100 ns, as the loop bench records them."""
-    times = np.arange(1, 4000) * 0.1e-9
-    shift, _, _ = second_order(np.clip(times - 100e-9, 0, None), zeta, omega)
-    errors = settled + step * (shift - 1) * (times >= 100e-9)
-    return times, errors
-
-
-def test_step_agreement_of_a_known_response_is_near_zero():
-    from measure.corners import step_response
-    zeta, omega = 0.4, 2 * np.pi * 12e6
-    _, peak, overshoot = second_order(np.zeros(1), zeta, omega)
-    times, errors = transistor_record(zeta, omega)
-    deck_peak, deck_overshoot, final = step_response(times, errors, 100e-9, 75e-12, 20)
-    assert final == pytest.approx(75e-12, rel=1e-3)
-    assert deck_peak == pytest.approx(peak, abs=0.1e-9)
-    assert step_agreement_pct(peak, overshoot * 75e-12, deck_peak, deck_overshoot) < 1.0
-
-
-def test_transistors_twice_as_slow_give_fifty_percent():
-    from measure.corners import step_response
-    zeta, omega = 0.4, 2 * np.pi * 12e6
-    _, peak, overshoot = second_order(np.zeros(1), zeta, omega)
-    times, errors = transistor_record(zeta, omega / 2)
-    deck_peak, deck_overshoot, _ = step_response(times, errors, 100e-9, 75e-12, 20)
-    assert step_agreement_pct(peak, overshoot * 75e-12, deck_peak, deck_overshoot) == pytest.approx(50, abs=1)
-
-
-@pytest.mark.parametrize("model, deck, expected", [
-    ((40e-9, 20e-12), (40e-9, 10e-12), 100),
-    ((40e-9, 10e-12), (40e-9, 20e-12), 50),
-    ((80e-9, 10e-12), (40e-9, 10e-12), 100),
-    ((20e-9, 10e-12), (40e-9, 10e-12), 50),
-    ((44e-9, 13e-12), (40e-9, 10e-12), 30),
-    ((52e-9, 11e-12), (40e-9, 10e-12), 30),
-])
-def test_agreement_takes_the_larger_error_either_way_round(model, deck, expected):
-    assert step_agreement_pct(*model, *deck) == pytest.approx(expected)
-
-
-@pytest.mark.parametrize("figures, message", [
-    ((float("nan"), 10e-12, 40e-9, 10e-12), "finite"),
-    ((40e-9, 10e-12, 0.0, 10e-12), "positive"),
-    ((40e-9, 10e-12, 40e-9, 0.0), "zero"),
-])
-def test_agreement_refuses_bad_figures(figures, message):
-    with pytest.raises(MeasureError, match=message):
-        step_agreement_pct(*figures)

@@ -3,7 +3,7 @@ import pytest
 
 from measure import MeasureError
 from measure.pump import mean_current, worst_abs, zero_offset
-from measure.ripple import peak_to_peak, worst_peak_to_peak
+from measure.ripple import peak_to_peak
 
 
 def pulses(period=5e-9, width=200e-12, amplitude=1e-3, cycles=4):
@@ -95,19 +95,3 @@ def test_peak_to_peak_rejects_bad_window():
     t = np.linspace(0.0, 1e-6, 11)
     with pytest.raises(MeasureError):
         peak_to_peak(t, np.ones(11), 0.0, 2e-6)
-
-
-def test_worst_peak_to_peak_in_both_orders():
-    t = np.linspace(0.0, 1e-6, 20001)
-    small = 1.0 + 1e-3 * np.sin(2 * np.pi * 20e6 * t)
-    large = 1.0 + 3e-3 * np.sin(2 * np.pi * 20e6 * t)
-    assert worst_peak_to_peak([(t, small), (t, large)], 0.5e-6, 1e-6) == pytest.approx(6e-3, rel=1e-3)
-    assert worst_peak_to_peak([(t, large), (t, small)], 0.5e-6, 1e-6) == pytest.approx(6e-3, rel=1e-3)
-
-
-def test_worst_peak_to_peak_rejects_missing_or_garbled_input():
-    t = np.linspace(0.0, 1e-6, 11)
-    with pytest.raises(MeasureError):
-        worst_peak_to_peak([], 0.0, 1e-6)
-    with pytest.raises(MeasureError):
-        worst_peak_to_peak([(t, np.full(11, np.nan))], 0.0, 1e-6)

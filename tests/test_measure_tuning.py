@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.tuning import gain_range, gain_ratio, local_gain, step_capacitance, tank_frequency
+from measure.tuning import gain_range, gain_ratio, local_gain, tank_frequency
 
 STEP = 3e-12
 
@@ -101,26 +101,6 @@ def test_gain_range_steep_band_last():
     assert gain_range({12: FLAT, 13: STEEP}) == pytest.approx((20.0, 12, 800.0, 13))
 
 
-FALLING_STEEP = ([0.5, 0.55, 0.6], [6050.0, 6040.0, 6000.0])
-FALLING_FLAT = ([0.5, 0.55, 0.6], [6211.0, 6210.0, 6200.0])
-
-
-def test_falling_gain_is_a_magnitude_steep_band_first():
-    assert gain_range({12: FALLING_STEEP, 13: FALLING_FLAT}, falling=True) == pytest.approx((20.0, 13, 800.0, 12))
-
-
-def test_falling_gain_is_a_magnitude_steep_band_last():
-    assert gain_range({12: FALLING_FLAT, 13: FALLING_STEEP}, falling=True) == pytest.approx((20.0, 12, 800.0, 13))
-
-
-def test_rising_step_in_a_falling_curve_is_negative():
-    least, code, _, _ = gain_range({7: ([0.5, 0.55, 0.6], [6050.0, 6060.0, 6000.0])}, falling=True)
-
-    assert (least, code) == pytest.approx((-200.0, 7))
-    with pytest.raises(MeasureError, match="not positive"):
-        gain_ratio(least, 1200.0)
-
-
 def test_gain_range_empty():
     with pytest.raises(MeasureError, match="no tuning curves"):
         gain_range({})
@@ -142,68 +122,3 @@ def test_gain_ratio():
 def test_bad_gain_ratio(least, greatest, message):
     with pytest.raises(MeasureError, match=message):
         gain_ratio(least, greatest)
-
-
-def charging(capacitance, step=0.02, resistance=2e3, step_time=1.5e-9, stop=6e-9, ripple=50e-6, drift=2e-6, grid=1e-12):
-    """Current into a node through resistance for a step, with tank ripple and start-up drift on top.
-
-    The ripple of 50 uA at twice the tank frequency carries about 0.6 fC, a fifth of a 3 fC step charge.
-    """
-    t = np.arange(0.0, stop, grid)
-    tau = resistance * capacitance
-    current = np.where(t >= step_time, step / resistance * np.exp(-(t - step_time) / tau), 0.0)
-    return t, current + ripple * np.sin(2 * np.pi * 12.6e9 * t + 0.4) + drift * np.exp(-t / 1e-9)
-
-
-def test_step_capacitance_known():
-    t, current = charging(0.15e-12)
-    reference = charging(0.15e-12, step=0.0, grid=1.3e-12)
-
-    assert step_capacitance(t, current, *reference, 0.02, 0.5e-9) == pytest.approx(0.15e-12, rel=0.02)
-
-
-def test_step_capacitance_twice_the_load():
-    t, current = charging(0.3e-12)
-    reference = charging(0.3e-12, step=0.0)
-
-    assert step_capacitance(t, current, *reference, 0.02, 0.5e-9) == pytest.approx(0.3e-12, rel=0.02)
-
-
-def test_step_capacitance_of_a_falling_step():
-    t, current = charging(0.15e-12, step=-0.02)
-    reference = charging(0.15e-12, step=0.0)
-
-    assert step_capacitance(t, current, *reference, -0.02, 0.5e-9) == pytest.approx(0.15e-12, rel=0.02)
-
-
-def test_step_capacitance_runs_swapped_is_negative():
-    t, current = charging(0.15e-12)
-    reference = charging(0.15e-12, step=0.0)
-
-    assert step_capacitance(*reference, t, current, 0.02, 0.5e-9) == pytest.approx(-0.15e-12, rel=0.02)
-
-
-@pytest.mark.parametrize(
-    "reference_stop, step_volts, settle, message",
-    [
-        (6e-9, 0.0, 0.5e-9, "cannot give"),
-        (6e-9, 0.02, 0.0, "must be positive"),
-        (5e-9, 0.02, 0.5e-9, "not together"),
-        (6e-9, 0.02, 7e-9, "shorter than"),
-    ],
-)
-def test_step_capacitance_bad_request(reference_stop, step_volts, settle, message):
-    t, current = charging(0.15e-12)
-    reference = charging(0.15e-12, step=0.0, stop=reference_stop)
-
-    with pytest.raises(MeasureError, match=message):
-        step_capacitance(t, current, *reference, step_volts, settle)
-
-
-def test_step_capacitance_garbled_current():
-    t, current = charging(0.15e-12)
-    reference = charging(0.15e-12, step=0.0)
-    current[100] = np.nan
-
-    with pytest.raises(MeasureError, match="not finite"):
-        step_capacitance(t, current, *reference, 0.02, 0.5e-9)

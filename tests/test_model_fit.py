@@ -77,33 +77,3 @@ def test_lock_outside_the_band_fails():
 def test_frequency_formula():
     total = TRUE["c_fixed"] + 10 * TRUE["c_unit"] + TRUE["c_var"][3]
     assert fit.frequency_at(TRUE, 10, 0.65) == pytest.approx(1 / (2 * math.pi * math.sqrt(L_COIL * total)))
-
-
-def mirrored(model):
-    """The same tank with its varactor turned round, so that f(v) becomes f(1.30 - v)."""
-    c_var = list(reversed(model["c_var"]))
-    return dict(model, c_var=c_var)
-
-
-def test_inverted_curve_fits_with_a_rising_table_and_negative_kvco():
-    inverted = mirrored(TRUE)
-    fitted, error = fit.fit_oscillator(synthetic(model=inverted), L_COIL)
-    assert error < 1e-9
-    assert all(later > earlier for earlier, later in zip(fitted["c_var"], fitted["c_var"][1:]))
-    assert fit.tuning_sign(fitted) == -1
-    assert fit.tuning_sign(TRUE) == 1
-    assert fit.local_kvco(fitted, 30, 0.60) < 0
-    assert fit.local_kvco(fitted, 30, 0.60) == pytest.approx(-fit.local_kvco(TRUE, 30, 0.70), rel=1e-6)
-
-
-def test_lock_vtune_on_a_falling_curve():
-    inverted = mirrored(TRUE)
-    target = fit.frequency_at(TRUE, 30, 0.62)
-    tune = fit.lock_vtune(inverted, 30, target)
-    assert tune == pytest.approx(0.68, abs=1e-6)
-    assert fit.frequency_at(inverted, 30, tune) == pytest.approx(target, rel=1e-9)
-
-
-def test_flat_varactor_has_no_sign():
-    with pytest.raises(fit.FitError, match="no sign"):
-        fit.tuning_sign(dict(TRUE, c_var=[0.0] * 7))

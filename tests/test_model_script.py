@@ -112,28 +112,3 @@ def test_budget_terms_of_a_known_tuning_curve():
     assert terms["chord"] == pytest.approx(chord / 100e6 - 1)
     counts = chord * 0.2 / (32 * 4) * 51200e-8
     assert terms["count"] == pytest.approx(2 / counts)
-
-
-def loop_measurement(c_var):
-    measured = synthetic_measurement()
-    measured["oscillator"] = {"l": 0.9e-9, "c_fixed": 0.52e-12, "c_unit": 2.3e-15, "c_var": c_var}
-    measured["parameters"].update(r2_ohm=5e3, c3_f=0.15e-12, cvar_f=0.2e-12, cvctl_f=0.05e-12, div_delay_s=0.5e-9)
-    return measured
-
-
-def test_inverted_tuning_curve_gives_the_same_loop():
-    rising = [0.080e-12, 0.055e-12, 0.036e-12, 0.022e-12, 0.012e-12, 0.005e-12, 0.0]
-    normal = loop_measurement(rising)
-    inverted = loop_measurement(list(reversed(rising)))
-    band = pll_model.nearest_band(normal["oscillator"], 6.4e9)
-    codes = {"band": band, "vbcode": 40, "wcode": 4, "range": 0}
-    model, tune = pll_model.loop_at(normal, codes)
-    turned, turned_tune = pll_model.loop_at(inverted, codes)
-    assert turned_tune == pytest.approx(1.30 - tune, abs=1e-6)
-    assert turned.kvco == pytest.approx(model.kvco, rel=1e-6)
-    assert model.kvco > 0
-    normal_terms = pll_model.budget(normal, codes, tune, model.kvco, pll_model.gain_volts(normal["tables"]))
-    turned_terms = pll_model.budget(inverted, codes, turned_tune, turned.kvco,
-                                    pll_model.gain_volts(inverted["tables"]))
-    assert turned_terms["chord"] == pytest.approx(normal_terms["chord"], rel=1e-6)
-    assert turned_terms["count"] == pytest.approx(normal_terms["count"], rel=1e-6)

@@ -24,7 +24,7 @@ i3 vdd ibias[3] 50u
 i4 vdd ibias[4] 50u
 .ends bias
 
-.subckt ldo en vref ibias vref_trim[2] vref_trim[1] vref_trim[0] vdda vdd vss
+.subckt ldo en vref ibias vdda vdd vss
 rin ibias vss 2k
 bout int vss v = 1.0*(v(en)>0.6)
 rout int vdda 0.5
@@ -34,7 +34,7 @@ rout int vdda 0.5
 .param ftop=6.85g fstep=17.5meg kvco=200meg
 rin ibias vss 2k
 bcode code vss v = (v(band[5])>0.6)*32 + (v(band[4])>0.6)*16 + (v(band[3])>0.6)*8 + (v(band[2])>0.6)*4 + (v(band[1])>0.6)*2 + (v(band[0])>0.6)
-bfreq freq vss v = (ftop - fstep*v(code) + kvco*(0.5-min(max(v(vtune),0.3),1.0)))/1g
+bfreq freq vss v = (ftop - fstep*v(code) + kvco*(min(max(v(vtune),0.3),1.0)-0.8))/1g
 * quadrature integrator with amplitude control, frequency in GHz on node freq
 cx x vss 1n
 cy y vss 1n

@@ -33,37 +33,29 @@ Figures from the schematics of this tree. "signoff" is `signoff run signoff/pll.
 
 | Figure | Limit | Value | Run | Source |
 |---|---|---|---|---|
-| Lowest oscillator frequency in the window | at most 6.15 GHz | 5.64 / 5.55 / 5.70 GHz (typical / slow / fast) | vco bench on the bias and ldo cells, vdda trimmed, verify/vco | schematic |
-| Highest oscillator frequency in the window | at least 6.45 GHz | 6.57 / 6.59 / 6.53 GHz | vco bench, verify/vco | schematic |
-| Least band overlap over 6.15 to 6.45 GHz | at least 50 % | 69.4 / 66.8 / 71.1 % | vco bench, verify/vco | schematic |
-| Local Kvco over 0.50 to 0.80 V, bands reaching 6.15 to 6.45 GHz (magnitude, the frequency falls with vtune) | 160 to 240 MHz/V, ratio at most 1.3 (project rows) | 186 to 233 (1.26) / 193 to 243 (1.26) / 180 to 218 (1.21) MHz/V over 23 / 21 / 26 bands | vco bench, verify/vco | schematic |
-| vtune load at 0.65 V, tank running | none | 0.242 / 0.232 pF at typical / slow | vco bench, verify/vco | schematic |
-| Divider margin over the top frequency, tank drive | at least 5 % | 5 / -5 / 20 % | feedback bench, verify/feedback | schematic |
-| Divider recovery from illegal ring states | at most 2 periods (project row) | 1.15 / no count / 1.13 periods (1.09 at slow on the counters sizing deck) | feedback bench, verify/feedback | schematic |
+| Lowest oscillator frequency in the window | at most 6.15 GHz | 5.72 / 5.73 / 5.74 GHz (typical / slow / fast) | vco bench on the bias and ldo cells, vcobench/v2-typical, -slow, -fast | schematic |
+| Highest oscillator frequency in the window | at least 6.45 GHz | 6.77 / 6.89 / 6.66 GHz | vco bench | schematic |
+| Least band overlap over 6.15 to 6.45 GHz | at least 50 % | 88.4 / 81.5 / 87.8 % | vco bench | schematic |
+| Local Kvco over 0.50 to 0.80 V, bands reaching 6.15 to 6.45 GHz | 160 to 240 MHz/V, ratio at most 1.3 (project rows) | 58 to 1294 / 49 to 1046 / 65 to 1202 MHz/V | vco bench | schematic |
+| Divider margin over the top frequency, tank drive | at least 5 % | 0 / -5 / 15 % | feedback bench, feedback-typical, -slow, -fast | schematic |
+| Divider recovery from illegal ring states | at most 2 periods (project row) | 1.15 / no count / 1.13 periods (1.09 at slow on the counters sizing deck) | feedback bench, feedback-typical, -slow, -fast | schematic |
 | Phase error at release | at least 500 ps | 683 ps | loop bench, loop2-typical | schematic |
 | Worst phase error, last 20 cycles | at most 25 ps | 13.8 ps (mean -12.7 ps) | loop bench, loop2-typical | schematic |
 | Frequency error, last 20 cycles | at most 100 ppm | 7.1 ppm | loop bench, loop2-typical | schematic |
 | Supply power in lock | at most 36 mW | 18.8 mW | loop bench, loop2-typical | schematic |
-| Phase error at release, slow / fast | at least 500 ps | 675 / 674 ps | loop bench, two-run form, settling run, verify_loop_slow, verify_loop_fast | schematic with fitted oscillator and dividers |
-| Worst phase error, last 20 cycles, slow / fast | at most 25 ps | 45.3 / 19.5 ps | settling run | schematic with fitted oscillator and dividers |
-| Frequency error, last 20 cycles, slow / fast | at most 100 ppm | 32.6 / 1.5 ppm | settling run | schematic with fitted oscillator and dividers |
-| Count error and correction sign over ten cycles in lock, slow / fast | 0 and right (project rows) | 11 and wrong (divider does not count) / 0 and right | ten cycles on transistors, verify_loop_slow, verify_loop_fast | schematic |
+| Phase error at release, slow / fast | at least 500 ps | 830 / 674 ps | loop bench, two-run form, settling run, corners/slow, corners/fast | schematic with fitted oscillator and dividers |
+| Worst phase error, last 20 cycles, slow / fast | at most 25 ps | 89.0 / 29.8 ps | settling run | schematic with fitted oscillator and dividers |
+| Frequency error, last 20 cycles, slow / fast | at most 100 ppm | 5.0 / 26.2 ppm | settling run | schematic with fitted oscillator and dividers |
+| Count error and correction sign over ten cycles in lock, slow / fast | 0 and right (project rows) | 11 and wrong (divider does not count) / 0 and right | ten cycles on transistors | schematic |
 | vdda ripple in lock | at most 5 mV (project row) | 24.2 mV | loop bench, loop2-typical | schematic |
-| Static offset of detector and pump, worst of vtune 0.55, 0.65, 0.75 V, detector's up on the pump's dn | 5 ps at typical, 10 ps at slow and fast (project rows) | 11.5 / 73.0 / 30.5 ps | pump bench, verify/pump | schematic |
-| vdda movement on the pump bench | none | 27.6 / 22.6 / 32.1 mV | pump bench, verify/pump | schematic |
-| Detector reset overlap | toward 100 ps | 206 / 288 / 147 ps | pump bench, verify/pump | schematic |
-| Bandwidth error after trim | at most 25 % | no finished model run on the turned-round varactor | model bench | model |
-| Phase margin after trim | 50 to 70 degrees | no finished model run on the turned-round varactor | model bench | model |
+| Static offset of detector and pump, worst of vtune 0.55, 0.65, 0.75 V | 5 ps at typical, 10 ps at slow and fast (project rows) | 9.3 / 70.8 / 100.8 ps | pump bench, pump-typical, -slow, -fast | schematic |
+| Detector reset overlap | toward 100 ps | 206 / 288 / 146 ps | pump bench | schematic |
+| Bandwidth error after trim | at most 25 % | no figure (calibration stops on Kvco 292.5 MHz/V) / 38.2 % / no figure (347.5 MHz/V) | model bench | model |
+| Phase margin after trim | 50 to 70 degrees | 41.8 to 53.1 degrees at slow; no figure at typical and fast | model bench | model |
 | Logic bench failures and checks | 0 failures, at least 100 checks | 0 of 216 | signoff sim, logic | model |
 | Outputs unknown after reset | 0 | 0 | signoff sim, logic (Icarus) | RTL |
 | Icp R_eff at the 3, 6 and 9 MHz codes | 3, 6, 9 V | 3.40, 5.91, 8.82 V | sizing bench cpfilter_tb, typical, first cut | schematic |
-| vdda before trim, code 4, 6 mA | none | +0.34 / +4.23 / -6.23 % | sizing bench ldo_tb | schematic |
-| vdda after trim, 6 mA | 1.0 V within 2 % | +0.34 / +0.84 / -0.95 % at codes 4 / 7 / 0; -0.26 % at slow and -40 C, -0.24 % at fast, 105 C and 1.14 V | sizing bench ldo_tb | schematic |
-| vdda trim step | below about 1.5 % | 1.07 to 1.45 / 1.04 to 1.35 / 1.09 to 1.47 % | sizing bench ldo_tb | schematic |
-| Pass device drop less vdsat, slow, 6 mA | at least 70 mV | -26.7 mV (131.6 less 158.3 mV) | sizing bench ldo_tb | schematic |
-| Regulator phase margin at 6 / 1 mA | none | 71.3 / 58.6 degrees at typical | sizing bench ldo_tb | schematic |
-| Regulator loop gain at 1 MHz, 6 mA | at least 32 dB | 32.6 dB at slow | sizing bench ldo_tb | schematic |
-| Regulator rejection at 1 MHz, oscillator load | at least 30 dB | 35.9 dB at slow, 105 C (36.7 typical, 34.9 fast) | sizing bench ldo_vco_tb | schematic |
+| Regulator rejection at 1 MHz, oscillator load | at least 30 dB | 37.9 dB at slow, 105 C | sizing bench ldo_vco_tb | schematic |
 | Output duty cycle, 20 seeds | 48 to 52 % | 49.23 to 50.87 % at slow | sizing bench div2_tb | schematic |
 
 Integrated jitter and reference spur come from the drawn filter, which is not built, so no figure is given for
@@ -98,10 +90,10 @@ stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-of
 
 | Bench | Kind | What it runs | Figures |
 |---|---|---|---|
-| vco | signoff command, every corner | the bank run from the bias and regulator cells, at both window ends and in 0.05 V steps for the bands that reach 6.15 to 6.45 GHz, with the coil, prescaler and div2 on the tank | fmin_ghz, fmax_ghz, overlap_min_pct, bands_dead, kvco_mhz_per_v, kvco_bands, kvco_min_mhz_per_v, kvco_max_mhz_per_v, kvco_ratio (magnitudes, the frequency falls with vtune), vtune_load_pf |
+| vco | signoff command, every corner | the bank run from the bias and regulator cells, at both window ends and in 0.05 V steps for the bands that reach 6.15 to 6.45 GHz, with the coil, prescaler and div2 on the tank | fmin_ghz, fmax_ghz, overlap_min_pct, bands_dead, kvco_mhz_per_v, kvco_bands, kvco_min_mhz_per_v, kvco_max_mhz_per_v, kvco_ratio |
 | feedback | signoff command, every corner | the tank's swing and the top frequency of the oscillator, then the prescaler and counters driven with that swing at 1.00, 1.05 ... 1.40 times it for N = 31 and 32, and eight illegal ring states started by .ic | ftop_ghz, top_margin_pct, recovery_periods |
-| loop | signoff command, every corner | at typical, the model and the logic's calibration, then band search and phase placement on an open-loop probe and the whole deck at the logic's 9 MHz codes (band search with vbcode 47 and wcode 4 when calibration gives none), released from preset with 0.7 ns of phase error, a 75 ps reference step after 400 ns and 170 ns to settle; at slow and fast, the model first and then the two-run form: the oscillator fitted on eight transistor probes, a settling run on fitted stand-ins of the oscillator and dividers with transistor detector, pump, filter, bias and regulator and the 75 ps step after 800 ns, then ten cycles of the whole deck started in lock | start_error_ps, final_error_ps, freq_error_ppm, power_mw, vdda_ripple_mv, mean_error_ps, step_peak_ns, step_overshoot_ps, agreement_pct, cpu_minutes, bench_cpu_minutes, wall_minutes; at slow and fast also count_error, correction_sign_ok |
-| pump | signoff command, every corner | detector, pump and filter on the bias and regulator cells with vtune held at 0.55, 0.65 and 0.75 V, reference and feedback through 100 ohm at two offsets, the mean current into vtune over 20 ns | offset_*_ps, static_offset_ps, overlap_ps, vdda_ripple_mv, subrail_ripple_mv |
+| loop | signoff command, every corner | at typical, band search and phase placement on an open-loop probe, then the whole deck released from preset with 0.7 ns of phase error, a 75 ps reference step after 400 ns and 300 ns to settle; at slow and fast, the two-run form: the oscillator fitted on eight transistor probes, a settling run on fitted stand-ins of the oscillator and dividers with transistor detector, pump, filter, bias and regulator and the 75 ps step after 800 ns, then ten cycles of the whole deck started in lock | start_error_ps, final_error_ps, freq_error_ppm, power_mw, vdda_ripple_mv, mean_error_ps, cpu_minutes; at slow and fast also count_error, correction_sign_ok, step_peak_ns, step_overshoot_ps |
+| pump | signoff command, every corner | detector, pump and filter on the bias and regulator cells with vtune held at 0.55, 0.65 and 0.75 V, reference and feedback through 100 ohm at two offsets, the mean current into vtune over 20 ns | offset_*_ps, static_offset_ps, overlap_ps |
 | model | signoff command, every corner | pump, filter, tuning, replica oscillator and divider measured on the corner's cells, the parameter file, calibration in the logic's Verilator harness, the linear loop at the chosen codes | bw_error_pct, pm_min_deg, pm_max_deg, pm_spread_deg, pm_step_error_deg, budget terms, closed-loop -3 dB |
 | logic | signoff command, no corners | pll_ctrl around the real-number models in Verilator, and the reset test in Icarus | failures, checks, unknown_outputs |
 | CELL_tb | sizing deck | one cell with a real source impedance and its next stage as load | cell figures |
@@ -121,7 +113,7 @@ end). Junction areas come from the kit's pre-layout estimate from w and ng, and 
 | Cell | Supply | Ports |
 |---|---|---|
 | bias | vdd | en, vbcode[5:0], vb, vref, ibias[4:0] |
-| ldo | vdd | en, vref, ibias, vref_trim[2:0], vdda |
+| ldo | vdd | en, vref, ibias, vdda |
 | vco | vdda | en, vtune, band[5:0], tankp, tankn, ibias |
 | prescaler | vdd | inp, inn, mc, out, ibias |
 | counters | vdd | clk, nsel, mc, fb, rstb |
@@ -137,29 +129,18 @@ Control inputs are CMOS levels of the vdd domain. Each ibias line sources 50 uA 
 consumer (0 ldo, 1 vco, 2 prescaler, 3 div2, 4 outbuf).
 
 **bias.** A beta-multiplier reference with start-up sets 10 uA through vref over an rppd resistor, and pmos
-mirrors give the five 50 uA lines. vref is the drop of a pmos diode plus a PTAT term whose resistor (57 um rppd)
-cancels the diode's temperature slope, scaled to 0.601 V at typical by a 410 um rppd to ground. It still follows
-the diode's threshold with process (+4.2 % at slow, -6.2 % at fast), which the regulator's trim takes out. V_B sits
-on a replica of the filter unit at 2 uA and adds V_ov from a DAC of six binary-weighted rppd segments, each
-bypassed by a 12 um transmission gate, carrying 2 uA. Codes 3, 24 and 46 give V_ov of 0.12, 0.24 and 0.36 V at
-typical (steps of 5.6 mV from 0.10 to 0.45 V).
+mirrors give the five 50 uA lines. vref is the drop of a pmos diode plus a PTAT term (0.600 V at typical, +0.9 %
+at slow, -4.3 % at fast). V_B sits on a replica of the filter unit at 2 uA and adds V_ov from a DAC of six
+binary-weighted rppd segments, each bypassed by a 12 um transmission gate, carrying 2 uA. Codes 3, 24 and 46 give
+V_ov of 0.12, 0.24 and 0.36 V at typical (steps of 5.6 mV from 0.10 to 0.45 V).
 
 **ldo.** A five-transistor error amplifier (400 uA tail) drives a 6000/0.13 um pmos pass device, with an rppd
-divider and 5.4 pF of MIM at the output. The lower leg of the divider holds three binary rppd segments (940, 1880
-and 3760 ohm), each bypassed by a 20/0.13 um nmos switch, so vref_trim moves vdda in steps of 1.0 to 1.5 % over
-+5.6 to -3.3 % (a higher code lowers vdda, code 4 is the untrimmed point). The reference is filtered by 100 kohm
-and 20 pF. At 6 mA the loop gain at 1 MHz is 36.8 dB at typical and 32.6 dB at slow, with 71 and 75 degrees of
-margin. The benches run the part trimmed at each corner, codes 4, 7 and 0 at typical, slow and fast
-(`model/trim.py`, picked by the ldo sizing bench at 6 mA).
+divider and 5.4 pF of MIM at the output. The reference is filtered by 100 kohm and 20 pF. At 6 mA the loop gain at
+1 MHz is 36.8 dB at typical and 32.0 dB at slow, with 71 and 77 degrees of margin.
 
 **vco.** A complementary cross-coupled pair (180 um pmos, 80 um nmos) on vdda with an nmos tail of 44 times the
-50 uA line, a 6-bit bank of MIM pairs with lv nmos switches built from identical units, and a 14 um square MIM from
-each tank node to ground that sets the bank top. vtune drives the gates of three rf nmos varactor sections a side
-(10, 4.8 and 9.6 um, 0.5 um long). Each couples to the tank through a 6.7 um square MIM and is held through
-55 kohm at its own tap. A varactor replica with its gate at 0.81 of vdda sets the highest tap, and a resistor
-string places the others 0.14 and 0.28 V lower, so the transitions spread over the window and follow the
-threshold. Sections of 8 % of each join from band 16 up. The frequency falls as vtune rises, so the top level
-drives the pump's dn from the detector's up. Bands step by 13 to 17 MHz.
+50 uA line, twenty 10/0.5 um rf nmos varactors a side with gates on the tank and drain and source on vtune, and a
+6-bit bank of MIM pairs with lv nmos switches built from identical units. Bands step by 15 to 17 MHz.
 
 **prescaler and counters.** A CML 2/3 prescaler whose gates are merged into the master latches, with tail-less
 clock devices biased from the ibias diode, a CML latch that retimes mc in the master phase, and an AC-coupled CML
