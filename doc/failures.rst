@@ -88,6 +88,24 @@ Open: static offset at the slow corner (first attempt at the pump offset rows)
    capacitance at vctl, counted in the loop's margin), shrink the up source's drain capacitance, or drive both
    steering pairs from one complementary edge with make-before-break overlap on both sides. It is not built.
 
+Open: static offset at slow and fast (second attempt at the pump offset rows)
+   The up source was set by a replica of the steering branch with an amplifier comparing the replica node
+   with vctl, the pump and its drivers moved to a sub-rail of 18 ohm and 40 pF, every steering pair was driven
+   make-before-break from matched chains, and the detector's reset was taken one stage earlier (overlap 164,
+   231 and 115 ps). The pump bench, wired with the detector's up on the pump's dn as a turned-round varactor
+   needs, gave 19.3, 32.1 and 16.7 ps at typical, slow and fast (runs final-typical, -slow, -fast,
+   schematic), against 10.5 ps at typical for the present cells in the same wiring, so the cells were not kept.
+   The sub-rail alone brought vdda's movement on the pump bench from 27.6 to 4.6 mV at typical. Partial steps
+   on the way, each at typical in short runs: an amplifier referenced to the dummy node latched with the dummy
+   at 19 to 45 mV; a replica shunt to the dummy node took 1.1 uA; a reset taken from the switch drivers gave
+   90 ps of overlap but a dead zone (the up gate moved 50 mV); identical chains with both switches off at the
+   crossing let the switch nodes store charge and gave -70 to -86 ps; holding the dummy by the replica loop gave
+   -12.3 ps but rails the amplifier in a long one-sided state; cross-coupled inverters on the detector's
+   outputs gave -22.5 ps. Causes not yet confirmed: the dummy buffer's 8 to 21 mV offset against vctl moves the
+   charge of several pF of switch-node capacitance at each switching, and the up and dn gate pulses differ by
+   about 10 ps at half rail. Next: a dummy buffer of higher gain, and smaller drain capacitance at the up
+   source and dn sink.
+
 Planted bank fault stopped the bench instead of failing the row
    With the top bit of the bank doubled, code 63 does not oscillate at slow, so the vco bench exits there and
    signoff sees an error, not a failed overlap row. The fault is listed in signoff/pending until the bench
@@ -264,3 +282,34 @@ Open: divider fails above the top of the band and at slow
    stage limits the ring to a 3.45 GHz clock at slow. Next: a faster closing stage, an mc one counter period
    wide and held low in reset, latch tails or more current, a converter that passes one-third duty, and
    retiming in the other phase.
+
+Open: tailed prescaler latches starved at slow (first attempt at the divider headroom row)
+   Each CML latch got a tail mirrored from the ibias diode, and the clock gates were AC-coupled onto a
+   divider at 0.68 of vdd. At slow the data inputs sit 0.15 to 0.35 V below vdd and the data pair needs about
+   0.6 V of gate voltage, so the tails are left with 0.13 to 0.26 V and fall into triode. The offset branch
+   of each master has its drain on the load and takes more than its third of the tail. The latches then
+   settle at a balanced state with q1 within 0.08 V of zero, and the prescaler does not count at slow even at
+   3 GHz. It counts 31 at 4 GHz at typical. With 8 um tail units the operating point at typical needed a
+   nodeset on ibias. Prototype netlist, runs build/divider/proto. Fix: none. The three-high stack does not fit
+   in 1.14 V, so the attempt was dropped.
+
+Open: tail-less prescaler with a stronger clock bias miscounts at slow (second attempt)
+   The latches kept their clock devices on vss, with the clock gates biased from a 0.9 um, 0.13 um diode on
+   the ibias pin. The converter became a DC-coupled pair with a pmos mirror and three inverters, and the
+   retiming latch was tried in both phases. At slow and 7.35 GHz q1 swings from -0.50 to +0.35 V and the
+   converter passes the divide-by-three. The divider still counts 30 for N = 31 at 6.2 GHz, 31 for N = 32 at
+   6.4 GHz and 33 at 7.0 GHz, and at typical and 7.35 GHz it counts 30 and 31. The supply current is 6.6,
+   8.0 and 9.3 mA at slow, typical and fast. Prototype netlist, runs build/divider/p2/v_b to v_g. Open.
+
+Open: counters' closing path and mc glitch at slow (third attempt)
+   The counters count 16 above a 3.45 GHz clock at slow because q8 reaches stage 1 late through the reset
+   NAND (q8b). Widening that NAND from 1 to 3 um and the stage 8 output from 1.5 and 1 um to 3 and 2 um gives a
+   count of 15 at 3.7 GHz, but 4.0 GHz still counts 16. Widening the stacks of stages 1 and 5 alone changed
+   nothing. The TSPC output of stage 9 also dips for about 0.3 input cycles inside a two-clock mc pulse.
+   Widening the stage 9 evaluate devices from 1 to 3 um and narrowing its output pull-down from 2 to 1 um
+   removes the dip, and typical then counts 31 and 32 right at 7.35 GHz. At slow, mc still reaches the
+   retiming latch about one prescaler cycle early or late depending on frequency. With the retiming latch on
+   ckp 6.4 GHz counts 31 for 32. On ckn 6.4 GHz counts 32, but 6.2 GHz counts 30 and 7.35 GHz does not count.
+   Prototype netlists, runs build/divider/cnt and build/divider/p2/v_h, v_i. Open. Next: retime mc from the
+   prescaler's own state (q1) rather than from the input clock alone, give mc a glitch-free static output,
+   and set the clock current with a replica at each corner so that the prescaler returns to about 4 mA.
