@@ -3,6 +3,7 @@ import os
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,6 +28,8 @@ SOURCE_OHMS = 100
 UPSET_STATES = ["00010110", "00010010", "00010100", "00011100", "00110110",
                 "10110100", "11100100", "11110100"]
 UPSET_FRAMES = 6
+# the ring upsets run four at once beside the margin search, whose two moduli run together
+UPSET_PARALLEL = 4
 RECOVERY_CONFIRM = 3
 
 
@@ -162,11 +165,21 @@ def counts_right(folder, frequency, nsel, vdd, drive):
 
     # a divider that stops or skips is a miscount, not a measurement failure
     if rising.size < 3:
-        print(f"{frequency / 1e9:.4f} GHz, N = {modulus}: {rising.size} fb edges, no count")
-        return False
+        return False, f"{frequency / 1e9:.4f} GHz, N = {modulus}: {rising.size} fb edges, no count"
     cycles = loop.cycles_per_period(rising, frequency)
-    print(f"{frequency / 1e9:.4f} GHz, N = {modulus}: " + " ".join(f"{c:.2f}" for c in cycles))
-    return loop.counts_exactly(cycles, modulus, SLACK_CYCLES)
+    line = f"{frequency / 1e9:.4f} GHz, N = {modulus}: " + " ".join(f"{c:.2f}" for c in cycles)
+    return loop.counts_exactly(cycles, modulus, SLACK_CYCLES), line
+
+
+def counts_right_both(folder, frequency, vdd, drive):
+    """Both moduli at one frequency, run together; the lines are printed in modulus order."""
+    with ThreadPoolExecutor(max_workers=len(MODULI)) as pool:
+        futures = [pool.submit(counts_right, folder, MODULI[nsel] * REFERENCE if frequency is None else frequency,
+                               nsel, vdd, drive) for nsel in MODULI]
+        results = [future.result() for future in futures]
+    for _, line in results:
+        print(line)
+    return all(ok for ok, _ in results)
 
 
 def recovers(folder, frequency, nsel, vdd, drive, upset):
@@ -185,10 +198,8 @@ def recovers(folder, frequency, nsel, vdd, drive, upset):
         periods = divider.recovery_periods(rising, frequency, modulus, 0.0, SLACK_CYCLES, RECOVERY_CONFIRM)
     counted = " ".join(f"{c:.2f}" for c in loop.cycles_per_period(rising, frequency)) if rising.size > 1 else "none"
     if periods is None:
-        print(f"ring {upset}, N = {modulus}: no recovery in {UPSET_FRAMES} periods, counts {counted}")
-        return float(UPSET_FRAMES)
-    print(f"ring {upset}, N = {modulus}: right after {periods:.2f} periods, counts {counted}")
-    return periods
+        return float(UPSET_FRAMES), f"ring {upset}, N = {modulus}: no recovery in {UPSET_FRAMES} periods, counts {counted}"
+    return periods, f"ring {upset}, N = {modulus}: right after {periods:.2f} periods, counts {counted}"
 
 
 def main():
@@ -201,25 +212,28 @@ def main():
     report.figure("tank_amplitude_v", amplitude)
     report.figure("tank_common_v", common)
 
-    # operating points first, because a margin above a divider that fails there means nothing
-    operating = all(counts_right(folder, MODULI[nsel] * REFERENCE, nsel, vdd, drive) for nsel in MODULI)
+    # upsets strike in lock, so they run at the operating point
+    with ThreadPoolExecutor(max_workers=UPSET_PARALLEL) as pool:
+        upsets = [pool.submit(recovers, folder, MODULI[0] * REFERENCE, 0, vdd, drive, upset) for upset in UPSET_STATES]
 
-    margin = None
-    if operating:
-        for step in STEPS_PCT:
-            frequency = ftop * (1 + step / 100)
-            if not all(counts_right(folder, frequency, nsel, vdd, drive) for nsel in MODULI):
-                break
-            margin = step
+        # operating points first, because a margin above a divider that fails there means nothing
+        operating = counts_right_both(folder, None, vdd, drive)
+        margin = None
+        if operating:
+            for step in STEPS_PCT:
+                if not counts_right_both(folder, ftop * (1 + step / 100), vdd, drive):
+                    break
+                margin = step
+        recovery = [future.result() for future in upsets]
 
     # a miss at the oscillator's own top reads as one step below zero
     if margin is None:
         margin = -STEPS_PCT[1]
     report.figure("top_margin_pct", margin)
 
-    # upsets strike in lock, so they run at the operating point
-    worst = max(recovers(folder, MODULI[0] * REFERENCE, 0, vdd, drive, upset) for upset in UPSET_STATES)
-    report.figure("recovery_periods", worst)
+    for _, line in recovery:
+        print(line)
+    report.figure("recovery_periods", max(periods for periods, _ in recovery))
 
 
 if __name__ == "__main__":

@@ -30,7 +30,8 @@ START_NS = 1.0
 STOP_NS = 2.0
 SWING_MIN = 0.1
 MAX_EXTENSIONS = 6
-RUNS_AT_ONCE = 2
+# four decks at once, so that the bench hands its slot to the lock runs early in sign-off
+RUNS_AT_ONCE = 4
 LOAD_TUNE = 0.65
 LOAD_STEP = 0.02
 LOAD_STEP_NS = 2.0
@@ -137,7 +138,7 @@ def simulate(env, cases, stem):
     for code, tune in cases:
         (folder / wave_name(stem, code, tune)).unlink(missing_ok=True)
 
-    # two decks side by side, each with every other case
+    # decks side by side, each with its share of the cases
     child = dict(os.environ, PDK="ihp-sg13g2")
     runs = []
     for part in range(min(RUNS_AT_ONCE, len(cases))):
