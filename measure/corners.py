@@ -142,15 +142,41 @@ def correction_sign_ok(deviation, drift, gain):
     return int(np.sign(drift) * np.sign(gain) == np.sign(deviation))
 
 
+def lock_trend(times, errors, block, later):
+    """Phase error that the lock before a step would have gone on to, at the later times.
+
+    The last three blocks of block cycles are averaged. When their steps shrink in the same direction the
+    error is taken to decay exponentially to a level, as the tail of a settling loop does; steps that do
+    not shrink are carried on as a straight line, and steps of opposite sign or too few cycles give the
+    mean of the last three errors.
+    """
+    later = np.asarray(later, dtype=float)
+    if errors.size < 3 * block:
+        return np.full_like(later, np.mean(errors[-3:]))
+    means = [np.mean(errors[-(3 - k) * block:errors.size - (2 - k) * block or None]) for k in range(3)]
+    centres = [np.mean(times[-(3 - k) * block:times.size - (2 - k) * block or None]) for k in range(3)]
+    first, second = means[1] - means[0], means[2] - means[1]
+    length = centres[2] - centres[1]
+    if first == 0 or second == 0 or np.sign(first) != np.sign(second):
+        return np.full_like(later, np.mean(errors[-3:]))
+    ratio = second / first
+    if ratio >= 1:
+        return means[2] + second * (later - centres[2]) / length
+    remaining = second * ratio / (1 - ratio)
+    return means[2] + remaining * (1 - ratio ** ((later - centres[2]) / length))
+
+
 def step_response(times, errors, step_at, step, tail):
     """First peak and overshoot of the feedback phase after a reference phase step.
 
     errors are feedback minus reference at each reference edge, and the
     reference moves later by step at step_at. The feedback phase shift is
     the error change since before the step plus the step, which goes from 0
-    to step. Returns the time from the step to the first peak, the overshoot
-    past the final value (mean of the last tail cycles) in the direction of
-    the step, and that final shift.
+    to step. A loop that holds its frequency ends exactly one step on, so
+    the overshoot is taken past the step itself; the mean of the last tail
+    cycles is returned as the final shift only as a check. Returns the time
+    from the step to the first peak, that overshoot in the direction of the
+    step, and the final shift.
     """
     times = loop.edge_times(times, "error")
     errors = np.asarray(errors, dtype=float).ravel()
@@ -160,13 +186,16 @@ def step_response(times, errors, step_at, step, tail):
         raise MeasureError("phase errors contain values that are not finite")
     if step == 0:
         raise MeasureError("a zero step has no response")
-    before = errors[times < step_at]
+    before_times, before = times[times < step_at], errors[times < step_at]
     after_times, after = times[times >= step_at], errors[times >= step_at]
     if before.size < 3 or after.size < tail + 3:
         raise MeasureError(f"{before.size} errors before and {after.size} after the step, need 3 and {tail + 3}")
 
+    # the lock before the step may still be creeping, so its trend is carried on and taken off
+    baseline = lock_trend(before_times, before, tail, after_times)
+
     direction = np.sign(step)
-    shift = (after - np.mean(before[-3:]) + step) * direction
+    shift = (after - baseline + step) * direction
     final = float(np.mean(shift[-tail:]))
     rising = np.flatnonzero(shift > 0.5 * abs(step))
     if rising.size == 0:
@@ -178,4 +207,4 @@ def step_response(times, errors, step_at, step, tail):
             break
     if peak is None:
         raise MeasureError("the feedback phase has no peak after the step")
-    return float(after_times[peak] - step_at), float(shift[peak] - final), final * direction
+    return float(after_times[peak] - step_at), float(shift[peak] - abs(step)), final * direction

@@ -171,6 +171,38 @@ def test_larger_overshoot_reads_larger():
     assert overshoot == pytest.approx(0.4 * 75e-12, rel=0.1)
 
 
+def creeping_record(creep):
+    """A 20 % overshoot at 40 ns after a step at 400 ns, on a lock error that creeps as creep(time)."""
+    step_at = 400e-9
+    times = clock(5e-9, PERIOD, 140)
+    _, errors, _ = second_order(75e-12, 40e-9, 0.2, 0.0)
+    response = np.interp(times - step_at + 100e-9, clock(5e-9, PERIOD, 120), errors, left=0.0)
+    return times, creep(times) + np.where(times >= step_at, response, 0.0), step_at
+
+
+@pytest.mark.parametrize("creep", [
+    lambda t: 60e-12 + 20e-12 * np.exp(-t / 300e-9),
+    lambda t: 60e-12 - 20e-12 * np.exp(-t / 300e-9),
+    lambda t: 60e-12 + 2e-5 * t,
+])
+def test_step_on_a_creeping_lock(creep):
+    times, errors, step_at = creeping_record(creep)
+    peak_time, overshoot, final = corners.step_response(times, errors, step_at, 75e-12, 20)
+    assert peak_time == pytest.approx(40e-9, abs=PERIOD / 2)
+    assert overshoot == pytest.approx(15e-12, abs=1e-12)
+    assert final == pytest.approx(75e-12, abs=1e-12)
+
+
+def test_overshoot_is_taken_past_the_step_not_the_record_end():
+    times, errors, step_at = second_order(75e-12, 40e-9, 0.2, 0.0)
+    after = np.clip(times - step_at, 0, None)
+    # a slow tail 10 ps above the step that has not died out by the end of the record
+    errors = errors + np.where(times >= step_at, 10e-12 * (1 - np.exp(-after / 20e-9)) * np.exp(-after / 2e-6), 0.0)
+    peak_time, overshoot, final = corners.step_response(times, errors, step_at, 75e-12, 20)
+    assert final > 80e-12
+    assert overshoot == pytest.approx(errors[times >= step_at].max(), abs=0.5e-12)
+
+
 def test_step_that_is_never_followed_fails():
     times = clock(5e-9, PERIOD, 120)
     errors = np.where(times >= 100e-9, -75e-12, 0.0)
