@@ -33,11 +33,12 @@ PROBE_RESET = 4e-9
 PROBE_COUNT_STOP = 21e-9
 RESET_EDGE = 1e-9
 FIRST_COUNT = 10.5e-9
-# C3 and wiring are in the filter, so this is the varactor share of the 0.19 pF on vtune
-VARACTOR = 35e-15
+# varactor load on vtune when the model gives none; the model's varactor run reads 0.23 pF at slow and 0.25 pF at
+# fast, while C3 and the wiring stay in the filter cell
+VARACTOR = 0.23e-12
 
-# settling run; vtune runs into the flat top of the tuning curve after release at these corners, so the
-# loop gets twice the typical bench's time before the step
+# settling run; the frequency error left by the band at the preset takes up to 600 ns to settle through the
+# zero's slow tail, so the step comes 800 ns after release
 START_ERROR = 0.7e-9
 LOCK_TIME = 800e-9
 SETTLE_TIME = 300e-9
@@ -123,7 +124,7 @@ def oscillator_probe(run, vdd, codes, vtune, name, counters):
     return result
 
 
-def fit_oscillator(run, vdd, codes, corner):
+def fit_oscillator(run, vdd, codes, corner, varactor=VARACTOR):
     with ThreadPoolExecutor(max_workers=FIT_PARALLEL) as pool:
         futures = {volts: pool.submit(oscillator_probe, run, vdd, codes, volts, f"fit{index}",
                                       volts == whole.PRESET_VOLTS[whole.PRESET_SEL])
@@ -152,7 +153,7 @@ def fit_oscillator(run, vdd, codes, corner):
         "table_hertz": " ".join(f"{f:.6e}" for f in table_hertz),
         "modulus": str(MODULUS), "high_cycles": str(MODULUS // 2),
         "delay": f"{delay:.4e}", "edge": f"{preset['edge'] / 0.8:.4e}",
-        "vdda_ohms": f"{1.0 / current:.2f}", "varactor": f"{VARACTOR:.3e}",
+        "vdda_ohms": f"{1.0 / current:.2f}", "varactor": f"{varactor:.3e}",
     }
     template = string.Template((ROOT / "benches/behavioural/fitted_loop.spice").read_text())
     try:
@@ -168,6 +169,7 @@ def fit_oscillator(run, vdd, codes, corner):
     report.figure("fit_divider_delay_ps", preset["delay"] * 1e12)
     report.figure("fit_fb_edge_ps", preset["edge"] * 1e12)
     report.figure("fit_vdda_ma", current * 1e3)
+    report.figure("fit_varactor_pf", varactor * 1e12)
     return volts, hertz
 
 
@@ -390,7 +392,8 @@ def main():
         print(f"calibration gave no codes, so the runs take vbcode {whole.VBCODE_9MHZ}, wcode {whole.WCODE} and "
               f"the searched band {band} ({frequency:.4f} GHz at the preset, transistor probe, {corner})")
         codes = {"band": band, "vbcode": whole.VBCODE_9MHZ, "wcode": whole.WCODE, "range": 0}
-    volts, hertz = fit_oscillator(run, vdd, codes, corner)
+    varactor = measured["parameters"]["cvar_f"] if measured is not None else VARACTOR
+    volts, hertz = fit_oscillator(run, vdd, codes, corner, varactor)
 
     # run 1, and beside it the shorter settling run that starts run 2 in lock
     fb_edges, phase_seconds = settling_phase(run, vdd, codes)

@@ -409,7 +409,11 @@ def corner_bench(tmp_path, monkeypatch, model_result, step):
     monkeypatch.setattr(whole, "run_model", lambda run: model_result)
     monkeypatch.setattr(whole, "search_band", lambda run, vdd: (24, 6.41))
     monkeypatch.setattr(whole, "model_step", lambda measured, codes: (52.3e-9, 3.36e-12))
-    monkeypatch.setattr(bench, "fit_oscillator", lambda run, vdd, codes, corner: (np.array([0.5, 0.6]), np.array([6.3e9, 6.4e9])))
+    def fit_oscillator(run, vdd, codes, corner, varactor):
+        seen["varactor"] = varactor
+        return np.array([0.5, 0.6]), np.array([6.3e9, 6.4e9])
+
+    monkeypatch.setattr(bench, "fit_oscillator", fit_oscillator)
     monkeypatch.setattr(bench, "settling_phase", lambda run, vdd, codes: (np.array([1e-9]), 60.0))
 
     def settling_run(run, vdd, codes, fb_edges, name="settling", lock_time=None, settle_time=0.0):
@@ -434,9 +438,11 @@ def corner_bench(tmp_path, monkeypatch, model_result, step):
 
 def test_corner_agreement_at_the_logic_codes(tmp_path, monkeypatch, capsys):
     codes = {"band": 25, "vbcode": 30, "wcode": 6, "range": 0}
-    bench, seen = corner_bench(tmp_path, monkeypatch, ({}, codes, None), (47.6e-9, 2.8e-12, 75e-12))
+    bench, seen = corner_bench(tmp_path, monkeypatch, ({"parameters": {"cvar_f": 0.23e-12}}, codes, None), (47.6e-9, 2.8e-12, 75e-12))
     assert bench.main() == 0
     assert sorted(seen.pop("runs")) == ["presettle", "settling"]
+    # the stand-in's varactor takes the model's measured load
+    assert seen.pop("varactor") == pytest.approx(0.23e-12)
     assert seen == codes
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     # the lock rows come from the long run and run 2 from the short one
@@ -448,7 +454,7 @@ def test_corner_agreement_at_the_logic_codes(tmp_path, monkeypatch, capsys):
 
 
 def test_corner_without_codes_prints_the_rest(tmp_path, monkeypatch, capsys):
-    bench, seen = corner_bench(tmp_path, monkeypatch, ({}, None, "Kvco above 260 MHz/V"), (47.6e-9, 2.8e-12, 75e-12))
+    bench, seen = corner_bench(tmp_path, monkeypatch, ({"parameters": {"cvar_f": 0.23e-12}}, None, "Kvco above 260 MHz/V"), (47.6e-9, 2.8e-12, 75e-12))
     assert bench.main() == 0
     assert seen["band"] == 24 and seen["vbcode"] == 47
     captured = capsys.readouterr()
@@ -459,7 +465,7 @@ def test_corner_without_codes_prints_the_rest(tmp_path, monkeypatch, capsys):
 
 def test_corner_step_without_a_peak_leaves_the_row_out(tmp_path, monkeypatch, capsys):
     codes = {"band": 25, "vbcode": 30, "wcode": 6, "range": 0}
-    bench, _ = corner_bench(tmp_path, monkeypatch, ({}, codes, None), "the feedback phase has no peak after the step")
+    bench, _ = corner_bench(tmp_path, monkeypatch, ({"parameters": {"cvar_f": 0.23e-12}}, codes, None), "the feedback phase has no peak after the step")
     assert bench.main() == 0
     captured = capsys.readouterr()
     assert "agreement_pct" not in captured.out
