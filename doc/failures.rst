@@ -134,6 +134,33 @@ Sign-off passed its time limit
    decks four at once in two stages and the probes four at once, and its transistor run starts from a 650 ns
    settling run beside the long one.
 
+Open: model step three times faster than the transistor loop
+   On the 75 ps step the model's first peak came at 54 and 57 ns against 178 and 168 ns in the settling runs at
+   slow and fast (agreement 857 and 909 %). An ac sweep of cpfilter alone at the slow codes matches the model's
+   transimpedance within 5 % from 100 kHz to 1 GHz, and the stand-in oscillator moves by its table's slope
+   within a cycle, so neither is the cause. The pump is: pulsed by the detector in lock at slow it gives
+   0.24 fC per ps of offset (236 uA) against the 670 uA that the model takes from its dc measurement, because
+   vctl and x swing by +70 and -300 mV within each pulse at the detector's reset and the up branch's tail after
+   reset grows as a longer down pulse pulls vctl lower. A model that measures the pump's charge against phase
+   offset with detector, pump and filter pulsing at the chosen codes brought the agreement to 20.1 % at slow
+   and 285 % at fast. It is not in the tree, because its three pulsed decks add about 20 CPU minutes to each of
+   the five model runs of sign-off, and the pump's swing at reset is the fault to mend.
+
+Settling overshoot read against a record that had not settled
+   The step's final value was the mean of the last 20 cycles of a 300 ns record that still carried the slow
+   tail and the lock's creep, so the overshoot at slow read 2.3 ps in place of 13.1 ps. Fix: the overshoot is
+   taken past the step itself, and the creep before the step is carried on and taken off.
+
+Open: model's tuning runs read the oscillator before it settles
+   The tank frequency still rises by about 19 MHz at fast between 3 to 5 ns and 8 to 14 ns after start-up, and
+   the model reads it at 3 to 5 ns, so its fit locks at 0.644 V where the settling run locks at 0.771 V, with
+   a different Kvco and pump current. Runs of about 35 ns would be needed.
+
+Stand-in oscillator loaded vtune with 35 fF
+   The two-run form's stand-in took 35 fF of varactor on vtune, a figure of the first plan, while the model's
+   varactor run reads 0.23 pF at slow and 0.25 pF at fast. Fix: the stand-in takes the model's figure at the
+   corner.
+
 Feedback divider does not count at slow in the loop
    At the slow corner the prescaler output stays low with the oscillator on band 24 at 6.41 GHz, fed by the
    bias and regulator cells, so the counters never count. The tank swings about 0.55 V differential peak. The
