@@ -4,7 +4,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import pll_model  # noqa: E402
+from model import pll_model, spice  # noqa: E402
+
+# two decks at once hold the bench within its time-out on a loaded machine
+spice.PARALLEL_RUNS = 2
 
 if __name__ == "__main__":
     try:
