@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from model import trim  # noqa: E402
-from measure.pump import mean_current, worst_abs, zero_offset  # noqa: E402
+from measure.pump import mean_current, swing_at_offset, worst_abs, zero_offset  # noqa: E402
 from measure.report import figure  # noqa: E402
 from measure.ripple import worst_peak_to_peak  # noqa: E402
 from measure.waves import read_wrdata  # noqa: E402
@@ -89,13 +89,14 @@ def deck(env, vtune, offset):
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
-        "save v(up) i(vhold) v(vdda) v(xcp.vdrv)",
+        "save v(up) i(vhold) v(vdda) v(xcp.vdrv) v(xcp.vctl)",
         f"tran 2p {STOP:.4e} 0 2p",
         "let upv = v(up)",
         "let held = i(vhold)",
         "let rail = v(vdda)",
         "let subrail = v(xcp.vdrv)",
-        "wrdata pump.txt upv held rail subrail",
+        "let control = v(xcp.vctl)",
+        "wrdata pump.txt upv held rail subrail control",
         ".endc",
         ".end",
     ]
@@ -119,7 +120,7 @@ def finish(folder, process, log):
     text = (folder / "pump.log").read_text(errors="replace")
     if code != 0 or re.search(r"^\s*error|simulation interrupted|timestep too small", text, re.I | re.M):
         raise BenchError(f"ngspice failed in {folder}, see pump.log")
-    data = read_wrdata(folder / "pump.txt", ["upv", "held", "rail", "subrail"])
+    data = read_wrdata(folder / "pump.txt", ["upv", "held", "rail", "subrail", "control"])
     return data
 
 
@@ -150,7 +151,8 @@ def main():
         for case, handles in started:
             results[case] = finish(*handles)
 
-    offsets = []
+    offsets, swings = [], []
+    cycle = (WINDOW[1] - REF_PERIOD, WINDOW[1])
     for vtune in TUNES:
         currents = [mean_current(results[(vtune, o)]["time"], results[(vtune, o)]["held"], *WINDOW) for o in OFFSETS]
         offset = zero_offset(OFFSETS, currents)
@@ -160,7 +162,14 @@ def main():
         # charge settles into the filter with R2 (1 + a) C1, so this reads low by a common factor
         slope = (currents[0] - currents[1]) / (OFFSETS[0] - OFFSETS[1])
         figure(f"gain_{tag}_ua_per_ps", slope * 1e6 * 1e-12)
+
+        # vctl over the last cycle, interpolated between the two offsets to the zero of the net charge
+        waves = [(results[(vtune, o)]["time"], results[(vtune, o)]["control"]) for o in OFFSETS]
+        swing = swing_at_offset(OFFSETS, waves, offset, *cycle)
+        swings.append(swing)
+        figure(f"vctl_excursion_{tag}_mv", swing * 1e3)
     figure("static_offset_ps", abs(worst_abs(offsets)) * 1e12)
+    figure("vctl_excursion_mv", worst_abs(swings) * 1e3)
     figure("overlap_ps", overlap(results[(TUNES[1], 0.0)], vdd) * 1e12)
 
     # supply movement over the measurement window, worst of the runs

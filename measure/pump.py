@@ -49,3 +49,36 @@ def worst_abs(values):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise MeasureError("need finite values to pick the worst")
     return float(values[np.argmax(np.abs(values))])
+
+
+def swing_at_offset(offsets, waves, target, t0, t1, step=1e-12):
+    """Peak-to-peak over [t0, t1] of the waveform interpolated to the input offset target.
+
+    waves holds one (t, v) pair per offset. Every waveform is resampled on one
+    grid, and the two offsets that bracket target, or the two nearest when
+    none do, are interpolated sample by sample.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    waves = list(waves)
+    if offsets.ndim != 1 or offsets.size < 2 or offsets.size != len(waves):
+        raise MeasureError("need at least two offsets with one waveform each")
+    if not (np.all(np.isfinite(offsets)) and np.isfinite(target)):
+        raise MeasureError("offsets and target must be finite")
+    if not step > 0 or (t1 - t0) / step > 1e7:
+        raise MeasureError(f"resampling step {step:g} s does not suit the window")
+    order = np.argsort(offsets)
+    offsets = offsets[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasureError("offsets must differ")
+    waves = [waves[k] for k in order]
+
+    grid = np.linspace(t0, t1, int(round((t1 - t0) / step)) + 1)
+    samples = []
+    for t, v in waves:
+        times, values = window(t, v, t0, t1, "voltage")
+        samples.append(np.interp(grid, times, values))
+
+    k = int(np.clip(np.searchsorted(offsets, target) - 1, 0, offsets.size - 2))
+    weight = (target - offsets[k]) / (offsets[k + 1] - offsets[k])
+    wave = samples[k] + weight * (samples[k + 1] - samples[k])
+    return float(wave.max() - wave.min())

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.pump import mean_current, worst_abs, zero_offset
+from measure.pump import mean_current, swing_at_offset, worst_abs, zero_offset
 from measure.ripple import peak_to_peak, worst_peak_to_peak
 
 
@@ -111,3 +111,42 @@ def test_worst_peak_to_peak_rejects_missing_or_garbled_input():
         worst_peak_to_peak([], 0.0, 1e-6)
     with pytest.raises(MeasureError):
         worst_peak_to_peak([(t, np.full(11, np.nan))], 0.0, 1e-6)
+
+
+def bump(amplitude, t0=1e-9, period=5e-9):
+    """One reference cycle with a triangular vctl bump of the given height on 0.65 V."""
+    t = np.linspace(t0, t0 + period, 5001)
+    v = 0.65 + amplitude * np.clip(1.0 - np.abs(t - t0 - 0.5e-9) / 0.2e-9, 0.0, None)
+    return t, v
+
+
+def test_swing_at_offset_interpolates_in_either_order():
+    # 40 mV at -30 ps and 100 mV at 0 ps give 80 mV at -10 ps
+    waves = [bump(0.100), bump(0.040)]
+    offsets = [0.0, -30e-12]
+    assert swing_at_offset(offsets, waves, -10e-12, 1e-9, 6e-9) == pytest.approx(0.080, rel=1e-3)
+    assert swing_at_offset(offsets[::-1], waves[::-1], -10e-12, 1e-9, 6e-9) == pytest.approx(0.080, rel=1e-3)
+
+
+def test_swing_at_offset_extrapolates_from_the_nearest_pair():
+    waves = [bump(0.040), bump(0.100), bump(0.010)]
+    offsets = [-30e-12, 0.0, -60e-12]
+    assert swing_at_offset(offsets, waves, 15e-12, 1e-9, 6e-9) == pytest.approx(0.130, rel=1e-3)
+    assert swing_at_offset(offsets, waves, -45e-12, 1e-9, 6e-9) == pytest.approx(0.025, rel=1e-3)
+
+
+def test_swing_at_offset_rejects_missing_or_garbled_input():
+    with pytest.raises(MeasureError):
+        swing_at_offset([0.0], [bump(0.1)], 0.0, 1e-9, 6e-9)
+    with pytest.raises(MeasureError):
+        swing_at_offset([0.0, -30e-12], [bump(0.1)], 0.0, 1e-9, 6e-9)
+    with pytest.raises(MeasureError):
+        swing_at_offset([0.0, 0.0], [bump(0.1), bump(0.2)], 0.0, 1e-9, 6e-9)
+    with pytest.raises(MeasureError):
+        swing_at_offset([0.0, -30e-12], [bump(0.1), bump(0.2)], float("nan"), 1e-9, 6e-9)
+    with pytest.raises(MeasureError):
+        swing_at_offset([0.0, -30e-12], [bump(0.1), bump(0.2)], 0.0, 1e-9, 8e-9)
+    t, v = bump(0.1)
+    v[100] = np.nan
+    with pytest.raises(MeasureError):
+        swing_at_offset([0.0, -30e-12], [(t, v), bump(0.2)], 0.0, 1e-9, 6e-9)
