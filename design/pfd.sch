@@ -175,33 +175,33 @@ C {lab_pin.sym} 2100 690 0 0 {name=l120 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 880 0 0 {name=MPr1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 850 0 0 {name=l121 lab=vdd}
 C {lab_pin.sym} 20 910 0 0 {name=l122 lab=r1}
-C {lab_pin.sym} -20 880 0 0 {name=l123 lab=upb}
+C {lab_pin.sym} -20 880 0 0 {name=l123 lab=yu}
 C {lab_pin.sym} 20 880 0 0 {name=l124 lab=vdd}
-T {reset nor: fed from the driven outputs so the later pulse settles first, which keeps the gain flat near zero} 40 820 0 0 0 0.2 0.2 {}
+T {reset nor: fed from the first stage, which cuts the overlap to three gate delays; the pump still reaches full current within it at the fast corner} 40 820 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 880 0 0 {name=MPr2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 850 0 0 {name=l125 lab=r1}
 C {lab_pin.sym} 320 910 0 0 {name=l126 lab=rst}
-C {lab_pin.sym} 280 880 0 0 {name=l127 lab=dnb}
+C {lab_pin.sym} 280 880 0 0 {name=l127 lab=yd}
 C {lab_pin.sym} 320 880 0 0 {name=l128 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 880 0 0 {name=MPr3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 850 0 0 {name=l129 lab=vdd}
 C {lab_pin.sym} 620 910 0 0 {name=l130 lab=r2}
-C {lab_pin.sym} 580 880 0 0 {name=l131 lab=dnb}
+C {lab_pin.sym} 580 880 0 0 {name=l131 lab=yd}
 C {lab_pin.sym} 620 880 0 0 {name=l132 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 880 0 0 {name=MPr4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 850 0 0 {name=l133 lab=r2}
 C {lab_pin.sym} 920 910 0 0 {name=l134 lab=rst}
-C {lab_pin.sym} 880 880 0 0 {name=l135 lab=upb}
+C {lab_pin.sym} 880 880 0 0 {name=l135 lab=yu}
 C {lab_pin.sym} 920 880 0 0 {name=l136 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 880 0 0 {name=MNr1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 850 0 0 {name=l137 lab=rst}
 C {lab_pin.sym} 1220 910 0 0 {name=l138 lab=vss}
-C {lab_pin.sym} 1180 880 0 0 {name=l139 lab=upb}
+C {lab_pin.sym} 1180 880 0 0 {name=l139 lab=yu}
 C {lab_pin.sym} 1220 880 0 0 {name=l140 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 880 0 0 {name=MNr2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 850 0 0 {name=l141 lab=rst}
 C {lab_pin.sym} 1520 910 0 0 {name=l142 lab=vss}
-C {lab_pin.sym} 1480 880 0 0 {name=l143 lab=dnb}
+C {lab_pin.sym} 1480 880 0 0 {name=l143 lab=yd}
 C {lab_pin.sym} 1520 880 0 0 {name=l144 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1800 880 0 0 {name=Cwr model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1800 850 0 0 {name=l145 lab=rst}
