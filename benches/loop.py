@@ -8,6 +8,7 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -39,6 +40,10 @@ MODEL_AT_TYPICAL = False
 # the model's first stage has eight decks and its second six; four at once put them on the bench's critical path
 # no longer than their longest decks
 MODEL_PARALLEL = 4
+
+# band probes at once in the bench's own search
+SEARCH_PROBES = 3
+CODES = 64
 
 # codes at the 9 MHz bandwidth; the band is searched by the bench
 VBCODE_9MHZ = 47
@@ -228,18 +233,32 @@ wrdata band{index}.txt tankdiff
 
 
 def search_band(run, vdd):
-    """Binary search of the band code nearest the target at the preset vtune, as the logic does."""
-    low, high, index, seen = 0, 63, 0, {}
-    while low < high and index < 7:
-        middle = (low + high) // 2
-        seen[middle] = band_frequency(run, vdd, middle, index)
-        index += 1
-        if seen[middle] > TARGET_GHZ:
-            low = middle + 1
+    """Band code nearest the target at the preset vtune, found three probes at a time.
+
+    The frequency falls as the code rises, so the search narrows to the first code at or below the target and
+    then takes whichever probed code lies nearest.
+    """
+    low, high, seen = 0, CODES - 1, {}
+    while True:
+        unseen = [code for code in range(low, high + 1) if code not in seen]
+        if len(unseen) > SEARCH_PROBES:
+            width = (high - low + 1) / (SEARCH_PROBES + 1)
+            quarters = {low + int(round(width * k)) for k in range(1, SEARCH_PROBES + 1)} - set(seen)
+            probes = sorted(quarters) or unseen[:SEARCH_PROBES]
         else:
-            high = middle
-    if low not in seen:
-        seen[low] = band_frequency(run, vdd, low, index)
+            probes = unseen
+        if not probes:
+            break
+        with ThreadPoolExecutor(max_workers=SEARCH_PROBES) as pool:
+            futures = {code: pool.submit(band_frequency, run, vdd, code, len(seen) + k)
+                       for k, code in enumerate(probes)}
+            seen.update({code: future.result() for code, future in futures.items()})
+        above = [code for code in range(low, high + 1) if code in seen and seen[code] > TARGET_GHZ]
+        below = [code for code in range(low, high + 1) if code in seen and seen[code] <= TARGET_GHZ]
+        low = max(above) + 1 if above else low
+        high = min(below) if below else high
+        if low >= high:
+            break
     best = min(seen, key=lambda code: abs(seen[code] - TARGET_GHZ))
     return best, seen[best]
 

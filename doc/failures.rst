@@ -106,6 +106,22 @@ Open: static offset at slow and fast (second attempt at the pump offset rows)
    10 ps at half rail. Next: a dummy buffer of higher gain, and smaller drain capacitance at the up source and
    dn sink.
 
+Open: static offset at typical and fast (third attempt at the pump offset rows)
+   In lock at slow, vctl and x moved by +70 and -270 mV at every detector reset. Pump runs with the steering
+   nets saved showed why: MN8 turning on pushed its channel and overlap charge into vctl 86 ps before MP8
+   turned on and pulled its own out (slow, 0.65 V), because the NOR on MP8's gate had its enable pmos between
+   the signal device and the output. The up dummy switch also let go about 70 ps before MP8 took over, so pu
+   rose 85 mV and emptied into vctl in a 2.2 mA spike. Fix: the enable devices sit at the rail at four times
+   the signal width, the last inverter of every steering chain turns its switch on fast and off slowly, so
+   both pairs make before they break, and the detector's reset is taken from its first stage (overlap 104,
+   146 and 70 ps). The pump bench gives a static offset of 8.3, 9.9 and 10.9 ps, a vctl excursion of 69, 85
+   and 59 mV and a vdda movement of 13.7, 9.3 and 24.7 mV at typical, slow and fast (runs k1-typical, -slow,
+   -fast, schematic). A wider nmos switch, a slower fall on the nmos gates, a stronger pull-up on MP8's gate
+   and weaker reset pull-ups each moved every corner the same way: the net charge a cycle shifts by about
+   40 fC from slow to fast in every variant. Open: the typical row (5 ps) and fast (10.9 against 10 ps); the
+   up source has only 11 to 26 mV of headroom at vctl 0.8 V, and the switch timing still follows the
+   pmos-to-nmos strength ratio.
+
 Planted bank fault stopped the bench instead of failing the row
    With the top bit of the bank doubled, code 63 does not oscillate at slow, so the vco bench exits there and
    signoff sees an error, not a failed overlap row. The fault is listed in signoff/pending until the bench

@@ -227,3 +227,22 @@ def test_release_and_settle_without_a_step(tmp_path):
     assert final == pytest.approx(np.max(np.abs(errors[: refs.size][-20:])), rel=1e-6)
     assert before_step.size == refs.size
     assert step == "the whole deck carries no step"
+
+
+@pytest.mark.parametrize("target, expected", [(6.40, 22), (6.3945, 22), (6.3925, 23), (7.5, 0), (5.0, 63)])
+def test_band_search_finds_the_nearest_code(tmp_path, monkeypatch, target, expected):
+    # 12 MHz a code, falling from 6.664 GHz at code 0
+    frequency = {code: 6.664 - 0.012 * code for code in range(64)}
+    probed = []
+
+    def probe(run, vdd, band, index):
+        probed.append(band)
+        return frequency[band]
+
+    monkeypatch.setattr(bench, "band_frequency", probe)
+    monkeypatch.setattr(bench, "TARGET_GHZ", target)
+    band, found = bench.search_band(tmp_path, VDD)
+    assert band == expected
+    assert found == pytest.approx(frequency[expected])
+    assert len(probed) == len(set(probed)) <= 12
+
