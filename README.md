@@ -40,20 +40,21 @@ Figures from the schematics of this tree. "signoff" is `signoff run signoff/pll.
 | vtune load at 0.65 V, tank running | none | 0.242 / 0.232 pF at typical / slow | vco bench, verify/vco | schematic |
 | Divider margin over the top frequency, tank drive | at least 5 % | 5 / -5 / 20 % | feedback bench, verify/feedback | schematic |
 | Divider recovery from illegal ring states | at most 2 periods (project row) | 1.15 / no count / 1.13 periods (1.09 at slow on the counters sizing deck) | feedback bench, verify/feedback | schematic |
-| Phase error at release | at least 500 ps | 683 ps | loop bench, loop2-typical | schematic |
-| Worst phase error, last 20 cycles | at most 25 ps | 13.8 ps (mean -12.7 ps) | loop bench, loop2-typical | schematic |
-| Frequency error, last 20 cycles | at most 100 ppm | 7.1 ppm | loop bench, loop2-typical | schematic |
-| Supply power in lock | at most 36 mW | 18.8 mW | loop bench, loop2-typical | schematic |
+| Phase error at release | at least 500 ps | 665 ps | loop bench, whole deck at vbcode 47 and wcode 4, band 10, verify_A (cells before the third pump attempt) | schematic |
+| Worst phase error, last 20 cycles | at most 25 ps | 8.0 ps (mean -4.1 ps) | loop bench, verify_A | schematic |
+| Frequency error, last 20 cycles | at most 100 ppm | 68 ppm | loop bench, verify_A | schematic |
+| Supply power in lock | at most 36 mW | 19.1 mW | loop bench, verify_A | schematic |
 | Phase error at release, slow / fast | at least 500 ps | 675 / 674 ps | loop bench, two-run form, settling run, verify_loop_slow, verify_loop_fast | schematic with fitted oscillator and dividers |
 | Worst phase error, last 20 cycles, slow / fast | at most 25 ps | 45.3 / 19.5 ps | settling run | schematic with fitted oscillator and dividers |
 | Frequency error, last 20 cycles, slow / fast | at most 100 ppm | 32.6 / 1.5 ppm | settling run | schematic with fitted oscillator and dividers |
 | Count error and correction sign over ten cycles in lock, slow / fast | 0 and right (project rows) | 11 and wrong (divider does not count) / 0 and right | ten cycles on transistors, verify_loop_slow, verify_loop_fast | schematic |
-| vdda ripple in lock | at most 5 mV (project row) | 24.2 mV | loop bench, loop2-typical | schematic |
-| Static offset of detector and pump, worst of vtune 0.55, 0.65, 0.75 V, detector's up on the pump's dn | 5 ps at typical, 10 ps at slow and fast (project rows) | 11.5 / 73.0 / 30.5 ps | pump bench, verify/pump | schematic |
-| vdda movement on the pump bench | none | 27.6 / 22.6 / 32.1 mV | pump bench, verify/pump | schematic |
-| Detector reset overlap | toward 100 ps | 206 / 288 / 147 ps | pump bench, verify/pump | schematic |
-| Bandwidth error after trim | at most 25 % | no finished model run on the turned-round varactor | model bench | model |
-| Phase margin after trim | 50 to 70 degrees | no finished model run on the turned-round varactor | model bench | model |
+| vdda ripple in lock | at most 5 mV (project row) | 22.9 mV | loop bench, verify_A | schematic |
+| Static offset of detector and pump, worst of vtune 0.55, 0.65, 0.75 V, detector's up on the pump's dn | 5 ps at typical, 10 ps at slow and fast (project rows) | 8.3 / 9.9 / 10.9 ps | pump bench, k1-typical, -slow, -fast | schematic |
+| vctl excursion over one cycle at the static offset, worst vtune | at most 30 mV (project stretch row) | 69.4 / 84.7 / 59.5 mV | pump bench, k1-* | schematic |
+| vdda movement on the pump bench | none | 13.7 / 9.3 / 24.7 mV | pump bench, k1-* | schematic |
+| Detector reset overlap | toward 100 ps | 104 / 146 / 70 ps | pump bench, k1-* | schematic |
+| Bandwidth error after trim | at most 25 % | 11.6 / 8.1 / 15.6 % (7.96 / 8.27 MHz at the 9 MHz code at typical / slow) | model bench, verify_model3, verify_model_fast (pump before its third attempt, dc pump current) | model |
+| Phase margin after trim | 50 to 70 degrees | 45.5 to 57.1 / 45.0 to 55.2 / 48.6 to 56.0 degrees | model bench, verify_model3, verify_model_fast | model |
 | Logic bench failures and checks | 0 failures, at least 100 checks | 0 of 216 | signoff sim, logic | model |
 | Outputs unknown after reset | 0 | 0 | signoff sim, logic (Icarus) | RTL |
 | Icp R_eff at the 3, 6 and 9 MHz codes | 3, 6, 9 V | 3.40, 5.91, 8.82 V | sizing bench cpfilter_tb, typical, first cut | schematic |
@@ -67,13 +68,13 @@ Figures from the schematics of this tree. "signoff" is `signoff run signoff/pll.
 | Output duty cycle, 20 seeds | 48 to 52 % | 49.23 to 50.87 % at slow | sizing bench div2_tb | schematic |
 
 Integrated jitter and reference spur come from the drawn filter, which is not built, so no figure is given for
-them. The model bench at slow gives 2.08, 4.12 and 5.56 MHz of open-loop bandwidth at the 3, 6 and 9 MHz codes
-(3.59, 7.37 and 9.91 MHz closed-loop -3 dB). The varactor loads vtune with 0.57 to 0.82 pF while the tank runs,
-which costs most of the phase margin.
+them. The model's bandwidth rests on the pump's dc current. Pulsed by the detector in lock at slow, the pump as
+it stood before its third attempt gave only 0.24 fC per ps of phase offset against its 670 uA, because vctl
+swung by 300 mV at each reset (doc/failures.rst), so the transistor loop ran slower than the model. The third
+attempt cuts that swing to 60 to 85 mV.
 
-The typical lock run takes 63.4 CPU minutes of ngspice's own time (analysis time of the closed-loop run of
-loop2-typical, without the band search and the open-loop probe). That is more than 30 minutes, so the slow and
-fast corners take the specification's two-run form.
+The typical whole deck takes 71.6 CPU minutes of ngspice's own time for 445 ns (run verify_A). The slow and fast
+corners take the specification's two-run form.
 
 ## Use
 
@@ -282,7 +283,7 @@ generic yosys synthesis holds no latch. The bench's parameter files (`tests/case
 `doc/design_review.rst` holds the review of the plan and of the changes made while building, with the status of
 each case. `doc/failures.rst` holds each design failure with its cause and fix, and each recorded attempt at a row
 that is still open. `doc/crossings.rst` records the sizing benches at the crossings of the ranges. `doc/plots/`
-holds the lock transient (run loop2-typical) and the tuning curves of the first cut.
+holds the lock transient of the typical whole deck (run verify_A, cells before the third pump attempt) and the tuning curves of the first cut.
 
 ## Packages
 
