@@ -220,8 +220,10 @@ give the present status in this tree.
        stages with matched steering instants. The reset overlap is still 206 ps, and the up source has no
        replica amplifier yet.
      - pump bench: static_offset_ps, worst over vtune 0.55, 0.65 and 0.75 V; overlap_ps.
-     - two attempts recorded; 10.5 ps at typical with the swapped inputs, 70.8 and 100.8 ps at slow and fast on
-       the kept cells; the replica amplifier with paired drivers (19.3, 32.1, 16.7 ps) was not kept, listed
+     - three attempts recorded; the third moved the enable devices of the steering gates to the rail, made
+       every pair make before it breaks and took the reset from the detector's first stage: 8.3, 9.9 and
+       10.9 ps at typical, slow and fast, overlap 104, 146 and 70 ps, vctl excursion 69, 85 and 59 mV (pump
+       bench, runs k1-*); the typical and fast rows are still missed, listed
    * - L3
      - vdda moves 38 mV with the pump's state and the prescaler drops cycles at 1.16 ns of release error.
      - serious
@@ -300,10 +302,12 @@ give the present status in this tree.
      - serious
      - Budget shared out, Kvco counts of 51200 cycles, gain-table error measured at each corner.
      - bandwidth_error at every corner; the model bench prints each budget term.
-     - counts of 51200 cycles in the logic; model bench in progress, listed
+     - counts of 51200 cycles in the logic; bandwidth error 11.6, 8.1 and 15.6 % at typical, slow and fast
+       (model bench, runs verify_model3 and verify_model_fast) on the pump's dc current
    * - V5
      - The whole-deck typical run needs 38 to 77 CPU minutes and the documents disagree on its cost.
      - serious
      - One cost figure named by its run; two-run form at slow and fast.
      - cpu_minutes printed by the loop bench.
-     - typical run whole-deck; two-run form in progress, listed
+     - typical run whole-deck, 445 ns without the step, 71.6 CPU minutes (run verify_A); two-run form at slow
+       and fast, with the model's decks, the oscillator probes and the two settling runs side by side
