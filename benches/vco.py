@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError  # noqa: E402
 from measure.bands import bank_overlap_pct, coverage  # noqa: E402
 from measure.report import figure  # noqa: E402
-from measure.tuning import gain_range, gain_ratio, local_gain, step_capacitance, tank_frequency  # noqa: E402
+from measure.tuning import gain_range, gain_ratio, local_gain, tank_frequency  # noqa: E402
 from measure.waves import read_wrdata  # noqa: E402
 from model import trim  # noqa: E402
 
@@ -32,11 +32,6 @@ SWING_MIN = 0.1
 MAX_EXTENSIONS = 6
 # four decks at once, so that the bench hands its slot to the lock runs early in sign-off
 RUNS_AT_ONCE = 4
-LOAD_TUNE = 0.65
-LOAD_STEP = 0.02
-LOAD_STEP_NS = 2.0
-LOAD_SETTLE_NS = 1.0
-LOAD_STOP_NS = 42.0
 
 TUNES = [round(WINDOW_LOW + step * (WINDOW_HIGH - WINDOW_LOW) / TUNE_STEPS, 3) for step in range(TUNE_STEPS + 1)]
 
@@ -53,7 +48,7 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def deck_text(env, cases, stem, probe=None):
+def deck_text(env, cases, stem):
     vdd = float(env["SIGNOFF_VDD"])
     netlists = env["SIGNOFF_NETLIST"].split()
     lines = [
@@ -84,12 +79,7 @@ def deck_text(env, cases, stem, probe=None):
 
     # a stiff tune source, so that the charge that the varactors pump into vtune at start-up
     # drains within the first nanosecond; through the filter's 5k it takes over 10 ns
-    if probe is not None:
-        start, stop = LOAD_STEP_NS, LOAD_STEP_NS + 0.02
-        lines += [f"vtn vtune_drv 0 pwl(0 {LOAD_TUNE} {start}n {LOAD_TUNE} {stop}n {LOAD_TUNE + probe})",
-                  "xrtn vtune_drv vtune 0 rppd w=0.5u l=2u m=1 b=0"]
-    else:
-        lines += [f"vtn vtune_drv 0 {WINDOW_LOW}", "rtn vtune_drv vtune 500"]
+    lines += [f"vtn vtune_drv 0 {WINDOW_LOW}", "rtn vtune_drv vtune 500"]
     for bit in range(BITS):
         lines += [f"vb{bit} b{bit}_drv 0 0", f"rb{bit} b{bit}_drv b{bit} 100"]
     bands = " ".join(f"b{bit}" for bit in reversed(range(BITS)))
@@ -114,9 +104,6 @@ def deck_text(env, cases, stem, probe=None):
         for bit in range(BITS):
             level = vdd if code >> bit & 1 else 0.0
             lines.append(f"alter vb{bit} dc = {level}")
-        if probe is not None:
-            lines += [f"tran {STEP_PS}p {LOAD_STOP_NS}n 0 {STEP_PS}p", f"wrdata {stem}.txt v(tankp) v(tankn) i(vtn)"]
-            continue
         lines += [
             f"alter vtn dc = {tune}",
             f"tran {STEP_PS}p {STOP_NS}n {START_NS}n {STEP_PS}p",
@@ -169,41 +156,6 @@ def simulate(env, cases, stem):
         frequency = tank_frequency(wave["time"], wave["v(tankp)"] - wave["v(tankn)"], START_NS * 1e-9, SWING_MIN)
         frequencies[code, tune] = None if frequency is None else frequency / 1e9
     return frequencies
-
-
-def vtune_load(env, code):
-    """Small-signal capacitance on vtune at LOAD_TUNE with the tank of one band running."""
-    folder = Path(env["SIGNOFF_DIR"])
-    child = dict(os.environ, PDK="ihp-sg13g2")
-    runs = {}
-    for name, step in (("step", LOAD_STEP), ("reference", 0.0)):
-        stem = f"load_{name}_code{code:02d}"
-        (folder / f"{stem}.txt").unlink(missing_ok=True)
-        (folder / f"{stem}.sp").write_text(deck_text(env, [(code, LOAD_TUNE)], stem, probe=step))
-        handle = open(folder / f"{stem}.log", "w")
-        process = subprocess.Popen(["ngspice", "-b", f"{stem}.sp"], cwd=folder, stdout=handle,
-                                   stderr=subprocess.STDOUT, env=child)
-        runs[name] = (process, handle, stem)
-
-    currents = {}
-    for name, (process, handle, stem) in runs.items():
-        status = process.wait()
-        handle.close()
-        if status != 0:
-            raise BenchError(f"ngspice exited with {status}, see {folder / stem}.log")
-        wave = read_wrdata(folder / f"{stem}.txt", ["v(tankp)", "v(tankn)", "i(vtn)"])
-        if tank_frequency(wave["time"], wave["v(tankp)"] - wave["v(tankn)"], START_NS * 1e-9, SWING_MIN) is None:
-            raise BenchError(f"band {code} does not oscillate in the vtune load run, see {folder / stem}.log")
-
-        # the source current is negative while it charges vtune
-        currents[name] = (wave["time"], -wave["i(vtn)"])
-
-    # the coupling nodes follow their taps through 55 kohm within about 8 ns, so the runs go on
-    # for 40 ns after the step to take the charge at loop frequencies
-    capacitance = step_capacitance(*currents["step"], *currents["reference"], LOAD_STEP, LOAD_SETTLE_NS * 1e-9)
-    if capacitance <= 0:
-        raise BenchError(f"vtune takes {capacitance * 1e15:.1f} fF for a rising step, so the probe is wrong")
-    return capacitance
 
 
 def band_of(measured, code):
@@ -314,7 +266,6 @@ def main():
     figure("kvco_max_mhz_per_v", greatest)
     figure("kvco_ratio", gain_ratio(least, greatest))
 
-    figure("vtune_load_pf", vtune_load(env, centre) * 1e12)
 
 
 if __name__ == "__main__":

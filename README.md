@@ -37,7 +37,7 @@ Figures from the schematics of this tree. "signoff" is `signoff run signoff/pll.
 | Highest oscillator frequency in the window | at least 6.45 GHz | 6.57 / 6.59 / 6.53 GHz | vco bench, verify/vco | schematic |
 | Least band overlap over 6.15 to 6.45 GHz | at least 50 % | 69.4 / 66.8 / 71.1 % | vco bench, verify/vco | schematic |
 | Local Kvco over 0.50 to 0.80 V, bands reaching 6.15 to 6.45 GHz (magnitude, the frequency falls with vtune) | 160 to 240 MHz/V, ratio at most 1.3 (project rows) | 186 to 233 (1.26) / 193 to 243 (1.26) / 180 to 218 (1.21) MHz/V over 23 / 21 / 26 bands | vco bench, verify/vco | schematic |
-| vtune load at 0.65 V, tank running | none | 0.242 / 0.232 pF at typical / slow | vco bench, verify/vco | schematic |
+| Varactor load on vtune, tank running | none | 0.240 / 0.230 / 0.254 pF | model bench's varactor step against a run without it, verify_model3 and verify_model_fast | schematic |
 | Divider margin over the top frequency, tank drive | at least 5 % | 5 / -5 / 20 % | feedback bench, verify/feedback | schematic |
 | Divider recovery from illegal ring states | at most 2 periods (project row) | 1.15 / no count / 1.13 periods (1.09 at slow on the counters sizing deck) | feedback bench, verify/feedback | schematic |
 | Phase error at release | at least 500 ps | 665 ps | loop bench, whole deck at vbcode 47 and wcode 4, band 10, verify_A (cells before the third pump attempt) | schematic |
@@ -99,7 +99,7 @@ stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-of
 
 | Bench | Kind | What it runs | Figures |
 |---|---|---|---|
-| vco | signoff command, every corner | the bank run from the bias and regulator cells, at both window ends and in 0.05 V steps for the bands that reach 6.15 to 6.45 GHz, with the coil, prescaler and div2 on the tank | fmin_ghz, fmax_ghz, overlap_min_pct, bands_dead, kvco_mhz_per_v, kvco_bands, kvco_min_mhz_per_v, kvco_max_mhz_per_v, kvco_ratio (magnitudes, the frequency falls with vtune), vtune_load_pf |
+| vco | signoff command, every corner | the bank run from the bias and regulator cells, at both window ends and in 0.05 V steps for the bands that reach 6.15 to 6.45 GHz, with the coil, prescaler and div2 on the tank | fmin_ghz, fmax_ghz, overlap_min_pct, bands_dead, kvco_mhz_per_v, kvco_bands, kvco_min_mhz_per_v, kvco_max_mhz_per_v, kvco_ratio (magnitudes, the frequency falls with vtune) |
 | feedback | signoff command, every corner | the tank's swing and the top frequency of the oscillator, then the prescaler and counters driven with that swing at 1.00, 1.05 ... 1.40 times it for N = 31 and 32, and eight illegal ring states started by .ic | ftop_ghz, top_margin_pct, recovery_periods |
 | loop | signoff command, every corner | at typical, band search and phase placement on an open-loop probe, then the whole deck at vbcode 47 and wcode 4, released from preset with 0.7 ns of phase error and run for 400 ns after release, with no step; at slow and fast, the model and the logic's calibration first (four decks at once), then the two-run form at the logic's codes: the oscillator fitted on eight transistor probes (four at once), a settling run on fitted stand-ins of the oscillator and dividers with transistor detector, pump, filter, bias and regulator and the 75 ps step after 800 ns, and beside it a 650 ns settling run without the step whose end state starts ten cycles of the whole deck in lock | start_error_ps, final_error_ps, freq_error_ppm, power_mw, vdda_ripple_mv, mean_error_ps, cpu_minutes, bench_cpu_minutes, wall_minutes at typical; at slow and fast the same lock figures, step_peak_ns, step_overshoot_ps, agreement_pct, presettle_error_ps, count_error, correction_sign_ok and cpu_minutes |
 | pump | signoff command, every corner | detector, pump and filter on the bias and regulator cells with vtune held at 0.55, 0.65 and 0.75 V, reference and feedback through 100 ohm at two offsets, the mean current into vtune over 20 ns | offset_*_ps, static_offset_ps, overlap_ps, vdda_ripple_mv, subrail_ripple_mv |
