@@ -26,11 +26,8 @@ RELEASE = 45e-9
 # counters held in reset meanwhile, so the detector pairs each reference edge with the feedback edge after it
 RESET_RELEASE = RELEASE - 17e-9
 START_ERROR = 0.7e-9
-LOCK_TIME = 375e-9
+LOCK_TIME = 400e-9
 STEP = 75e-12
-# 39 points an oscillator cycle: trapezoidal steps lower the tank's frequency by 0.2 % (0.1 % at 3 ps), which
-# the loop takes up in vtune, and the whole deck runs 9 % faster
-DECK_STEP = "4p"
 # the typical record settles within 65 ns of the step, and 20 cycles follow for the lock rows
 SETTLE_TIME = 170e-9
 # the whole deck releases and settles only: the 75 ps step for the agreement row is carried by the two-run form's
@@ -223,7 +220,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v(tankp) v(tankn)
-tran {DECK_STEP} {stop:.3e} 0 {DECK_STEP}
+tran 3p {stop:.3e} 0 3p
 let tankdiff = v(tankp) - v(tankn)
 wrdata band{index}.txt tankdiff
 .endc
@@ -277,7 +274,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v(fb)
-tran {DECK_STEP} {stop:.3e} 0 {DECK_STEP}
+tran 3p {stop:.3e} 0 3p
 let fbv = v(fb)
 wrdata phase.txt fbv
 .endc
@@ -316,7 +313,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v(ref) v(xpll.fb) v(xpll.vtune) v(xpll.vdda) v(vdd) i(vsupply)
-tran {DECK_STEP} {stop:.4e} 0 {DECK_STEP}
+tran 3p {stop:.4e} 0 3p
 let refv = v(ref)
 let fbv = v(xpll.fb)
 let vtune = v(xpll.vtune)
