@@ -26,7 +26,9 @@ RELEASE = 45e-9
 # counters held in reset meanwhile, so the detector pairs each reference edge with the feedback edge after it
 RESET_RELEASE = RELEASE - 17e-9
 START_ERROR = 0.7e-9
-LOCK_TIME = 400e-9
+# with the third pump attempt the whole deck at typical settles about 170 ns after release, and the lock rows
+# take the 20 cycles before the stop
+LOCK_TIME = 275e-9
 STEP = 75e-12
 # the typical record settles within 65 ns of the step, and 20 cycles follow for the lock rows
 SETTLE_TIME = 170e-9

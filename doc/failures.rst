@@ -177,6 +177,13 @@ Stand-in oscillator loaded vtune with 35 fF
    varactor run reads 0.23 pF at slow and 0.25 pF at fast. Fix: the stand-in takes the model's figure at the
    corner.
 
+Whole deck at 4 ps steps wrote a repeated time stamp
+   To shorten the typical whole deck, it was run with 4 ps steps in place of 3 ps (9 % less CPU time on a
+   60 ns test). The 420 ns run took 88 CPU minutes and then stopped in the waveform reader, because two time
+   points 33 ns in printed the same at twelve digits (run verify_A2). The step stays at 3 ps. Fix: the third
+   pump attempt settles the loop about 170 ns after release, so the run stops 275 ns after release, and the
+   lock figures of the first 320 ns of the 445 ns record (run ci-1221) are those the bench now prints.
+
 Feedback divider does not count at slow in the loop
    At the slow corner the prescaler output stays low with the oscillator on band 24 at 6.41 GHz, fed by the
    bias and regulator cells, so the counters never count. The tank swings about 0.55 V differential peak. The

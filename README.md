@@ -40,15 +40,16 @@ Figures from the schematics of this tree. "signoff" is `signoff run signoff/pll.
 | Varactor load on vtune, tank running | none | 0.240 / 0.230 / 0.254 pF | model bench's varactor step against a run without it, verify_model3 and verify_model_fast | schematic |
 | Divider margin over the top frequency, tank drive | at least 5 % | 5 / -5 / 20 % | feedback bench, verify/feedback | schematic |
 | Divider recovery from illegal ring states | at most 2 periods (project row) | 1.15 / no count / 1.13 periods (1.09 at slow on the counters sizing deck) | feedback bench, verify/feedback | schematic |
-| Phase error at release | at least 500 ps | 665 ps | loop bench, whole deck at vbcode 47 and wcode 4, band 10, verify_A (cells before the third pump attempt) | schematic |
-| Worst phase error, last 20 cycles | at most 25 ps | 8.0 ps (mean -4.1 ps) | loop bench, verify_A | schematic |
-| Frequency error, last 20 cycles | at most 100 ppm | 68 ppm | loop bench, verify_A | schematic |
-| Supply power in lock | at most 36 mW | 19.1 mW | loop bench, verify_A | schematic |
-| Phase error at release, slow / fast | at least 500 ps | 675 / 674 ps | loop bench, two-run form, settling run, verify_loop_slow, verify_loop_fast | schematic with fitted oscillator and dividers |
-| Worst phase error, last 20 cycles, slow / fast | at most 25 ps | 45.3 / 19.5 ps | settling run | schematic with fitted oscillator and dividers |
-| Frequency error, last 20 cycles, slow / fast | at most 100 ppm | 32.6 / 1.5 ppm | settling run | schematic with fitted oscillator and dividers |
-| Count error and correction sign over ten cycles in lock, slow / fast | 0 and right (project rows) | 11 and wrong (divider does not count) / 0 and right | ten cycles on transistors, verify_loop_slow, verify_loop_fast | schematic |
-| vdda ripple in lock | at most 5 mV (project row) | 22.9 mV | loop bench, verify_A | schematic |
+| Phase error at release | at least 500 ps | 665 ps | loop bench, whole deck at vbcode 47 and wcode 4, band 10, sign-off run ci-1221 (445 ns record; the figures below are its first 320 ns, where the bench now stops) | schematic |
+| Worst phase error, last 20 cycles | at most 25 ps | 15.7 ps (mean -13.4 ps) | loop bench, ci-1221 | schematic |
+| Frequency error, last 20 cycles | at most 100 ppm | 3.7 ppm | loop bench, ci-1221 | schematic |
+| Supply power in lock | at most 36 mW | 19.1 mW | loop bench, ci-1221 | schematic |
+| Phase error at release, slow / fast | at least 500 ps | 674 / 674 ps | loop bench, two-run form, settling run, ci-1221 | schematic with fitted oscillator and dividers |
+| Worst phase error, last 20 cycles, slow / fast | at most 25 ps | 6.3 / 0.6 ps | settling run, ci-1221 | schematic with fitted oscillator and dividers |
+| Frequency error, last 20 cycles, slow / fast | at most 100 ppm | 4.9 / 4.1 ppm | settling run, ci-1221 | schematic with fitted oscillator and dividers |
+| Step agreement with the model, slow / fast | at most 20 % | 64 / 240 % (first peak 42.7 / 62.6 ns against 53.7 / 57.1 ns, overshoot 13.3 / 5.7 ps against 21.9 / 19.3 ps) | settling run against the model, ci-1221 | schematic with fitted oscillator and dividers, and model |
+| Count error and correction sign over ten cycles in lock, slow / fast | 0 and right (project rows) | 11 and wrong (divider does not count) / 0 and right | ten cycles on transistors, ci-1221 | schematic |
+| vdda ripple in lock | at most 5 mV (project row) | 6.8 mV (22.9 mV before the third pump attempt, verify_A) | loop bench, ci-1221 | schematic |
 | Static offset of detector and pump, worst of vtune 0.55, 0.65, 0.75 V, detector's up on the pump's dn | 5 ps at typical, 10 ps at slow and fast (project rows) | 8.3 / 9.9 / 10.9 ps | pump bench, k1-typical, -slow, -fast | schematic |
 | vctl excursion over one cycle at the static offset, worst vtune | at most 30 mV (project stretch row) | 69.4 / 84.7 / 59.5 mV | pump bench, k1-* | schematic |
 | vdda movement on the pump bench | none | 13.7 / 9.3 / 24.7 mV | pump bench, k1-* | schematic |
@@ -73,7 +74,7 @@ it stood before its third attempt gave only 0.24 fC per ps of phase offset again
 swung by 300 mV at each reset (doc/failures.rst), so the transistor loop ran slower than the model. The third
 attempt cuts that swing to 60 to 85 mV.
 
-The typical whole deck takes 71.6 CPU minutes of ngspice's own time for 445 ns (run verify_A). The slow and fast
+The typical whole deck took 88.2 CPU minutes of ngspice's own time for 445 ns in run ci-1221 (71.6 before the third pump attempt, verify_A); the bench now stops at 320 ns. The slow and fast
 corners take the specification's two-run form.
 
 ## Use
@@ -101,7 +102,7 @@ stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-of
 |---|---|---|---|
 | vco | signoff command, every corner | the bank run from the bias and regulator cells, at both window ends and in 0.05 V steps for the bands that reach 6.15 to 6.45 GHz, with the coil, prescaler and div2 on the tank | fmin_ghz, fmax_ghz, overlap_min_pct, bands_dead, kvco_mhz_per_v, kvco_bands, kvco_min_mhz_per_v, kvco_max_mhz_per_v, kvco_ratio (magnitudes, the frequency falls with vtune) |
 | feedback | signoff command, every corner | the tank's swing and the top frequency of the oscillator, then the prescaler and counters driven with that swing at 1.00, 1.05 ... 1.40 times it for N = 31 and 32, and eight illegal ring states started by .ic | ftop_ghz, top_margin_pct, recovery_periods |
-| loop | signoff command, every corner | at typical, band search and phase placement on an open-loop probe, then the whole deck at vbcode 47 and wcode 4, released from preset with 0.7 ns of phase error and run for 400 ns after release, with no step; at slow and fast, the model and the logic's calibration first (four decks at once), then the two-run form at the logic's codes: the oscillator fitted on eight transistor probes (four at once), a settling run on fitted stand-ins of the oscillator and dividers with transistor detector, pump, filter, bias and regulator and the 75 ps step after 800 ns, and beside it a 650 ns settling run without the step whose end state starts ten cycles of the whole deck in lock | start_error_ps, final_error_ps, freq_error_ppm, power_mw, vdda_ripple_mv, mean_error_ps, cpu_minutes, bench_cpu_minutes, wall_minutes at typical; at slow and fast the same lock figures, step_peak_ns, step_overshoot_ps, agreement_pct, presettle_error_ps, count_error, correction_sign_ok and cpu_minutes |
+| loop | signoff command, every corner | at typical, band search and phase placement on an open-loop probe, then the whole deck at vbcode 47 and wcode 4, released from preset with 0.7 ns of phase error and run for 275 ns after release, with no step; at slow and fast, the model and the logic's calibration first (four decks at once), then the two-run form at the logic's codes: the oscillator fitted on eight transistor probes (four at once), a settling run on fitted stand-ins of the oscillator and dividers with transistor detector, pump, filter, bias and regulator and the 75 ps step after 800 ns, and beside it a 650 ns settling run without the step whose end state starts ten cycles of the whole deck in lock | start_error_ps, final_error_ps, freq_error_ppm, power_mw, vdda_ripple_mv, mean_error_ps, cpu_minutes, bench_cpu_minutes, wall_minutes at typical; at slow and fast the same lock figures, step_peak_ns, step_overshoot_ps, agreement_pct, presettle_error_ps, count_error, correction_sign_ok and cpu_minutes |
 | pump | signoff command, every corner | detector, pump and filter on the bias and regulator cells with vtune held at 0.55, 0.65 and 0.75 V, reference and feedback through 100 ohm at two offsets, the mean current into vtune over 20 ns | offset_*_ps, static_offset_ps, overlap_ps, vdda_ripple_mv, subrail_ripple_mv |
 | model | signoff command, every corner | pump, filter, tuning, replica oscillator and divider measured on the corner's cells, the parameter file, calibration in the logic's Verilator harness, the linear loop at the chosen codes | bw_error_pct, pm_min_deg, pm_max_deg, pm_spread_deg, pm_step_error_deg, budget terms, closed-loop -3 dB |
 | logic | signoff command, no corners | pll_ctrl around the real-number models in Verilator, and the reset test in Icarus | failures, checks, unknown_outputs |
