@@ -93,9 +93,9 @@ lint:
 logic-params:
 	$(PYTHON) tb/write_params.py
 
-# tests, then the whole sign-off of every configuration; two slots more than the eight cores let the typical lock
-# run start at once, while the block benches run beneath it at lower priority (signoff/pll.toml)
-SIGNOFF_JOBS ?= 10
+# tests, then the whole sign-off of every configuration; four slots more than the eight cores let the three lock
+# runs start at once, while the block benches run beneath them at lower priority (signoff/pll.toml)
+SIGNOFF_JOBS ?= 12
 check: netlist test
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run -j $(SIGNOFF_JOBS) $$config || exit 1 ;; esac; done
 
