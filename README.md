@@ -42,7 +42,7 @@ Figures from the schematics of this tree. "signoff" is `signoff run signoff/pll.
 | Divider recovery from illegal ring states | at most 2 periods (project row) | 1.15 / no count / 1.13 periods (1.09 at slow on the counters sizing deck) | feedback bench, verify/feedback | schematic |
 | Phase error at release | at least 500 ps | 665 ps | loop bench, whole deck at vbcode 47 and wcode 4, band 10, sign-off run ci-1221 (445 ns record; the figures below are its first 320 ns, where the bench now stops) | schematic |
 | Worst phase error, last 20 cycles | at most 25 ps | 15.7 ps (mean -13.4 ps) | loop bench, ci-1221 | schematic |
-| Frequency error, last 20 cycles | at most 100 ppm | 3.7 ppm | loop bench, ci-1221 | schematic |
+| Frequency error, last 20 cycles | at most 100 ppm | 2.5 ppm | loop bench, ci-1221 | schematic |
 | Supply power in lock | at most 36 mW | 19.1 mW | loop bench, ci-1221 | schematic |
 | Phase error at release, slow / fast | at least 500 ps | 674 / 674 ps | loop bench, two-run form, settling run, ci-1221 | schematic with fitted oscillator and dividers |
 | Worst phase error, last 20 cycles, slow / fast | at most 25 ps | 6.3 / 0.6 ps | settling run, ci-1221 | schematic with fitted oscillator and dividers |
