@@ -309,5 +309,6 @@ give the present status in this tree.
      - serious
      - One cost figure named by its run; two-run form at slow and fast.
      - cpu_minutes printed by the loop bench.
-     - typical run whole-deck, 445 ns without the step, 71.6 CPU minutes (run verify_A); two-run form at slow
-       and fast, with the model's decks, the oscillator probes and the two settling runs side by side
+     - typical run whole-deck without the step, stopped 275 ns after release (88.2 CPU minutes for 445 ns in
+       run ci-1221, 71.6 before the third pump attempt); two-run form at slow and fast, with the model's decks,
+       the oscillator probes and the two settling runs side by side
