@@ -436,16 +436,19 @@ C {lab_pin.sym} 20 4550 0 0 {name=l310 lab=g2s}
 C {lab_pin.sym} -20 4520 0 0 {name=l311 lab=up}
 C {lab_pin.sym} 20 4520 0 0 {name=l312 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 150 4520 0 0 {name=MNG2b l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {enable at the rail, 4x the signal width} 190 4470 0 0 0.15 0.15 {}
 C {lab_pin.sym} 170 4490 0 0 {name=l313 lab=g2s}
 C {lab_pin.sym} 170 4550 0 0 {name=l314 lab=vss}
 C {lab_pin.sym} 130 4520 0 0 {name=l315 lab=pen}
 C {lab_pin.sym} 170 4520 0 0 {name=l316 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 4400 0 0 {name=MPI8 l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak: pmos switch off slowly} 840 4350 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 4370 0 0 {name=l325 lab=vdrv}
 C {lab_pin.sym} 820 4430 0 0 {name=l326 lab=gupc}
 C {lab_pin.sym} 780 4400 0 0 {name=l327 lab=hupc}
 C {lab_pin.sym} 820 4400 0 0 {name=l328 lab=vdrv}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 4520 0 0 {name=MNI8 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {strong: pmos switch on fast} 840 4470 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 4490 0 0 {name=l329 lab=gupc}
 C {lab_pin.sym} 820 4550 0 0 {name=l330 lab=vss}
 C {lab_pin.sym} 780 4520 0 0 {name=l331 lab=hupc}
@@ -456,6 +459,7 @@ C {lab_pin.sym} 1220 4430 0 0 {name=l334 lab=hupc}
 C {lab_pin.sym} 1180 4400 0 0 {name=l335 lab=upb}
 C {lab_pin.sym} 1220 4400 0 0 {name=l336 lab=vdrv}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1350 4400 0 0 {name=MPG3b l=0.13u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {enable at the rail, 4x the 24u signal device} 1390 4350 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1370 4370 0 0 {name=l337 lab=vdrv}
 C {lab_pin.sym} 1370 4430 0 0 {name=l338 lab=g3s}
 C {lab_pin.sym} 1330 4400 0 0 {name=l339 lab=pdis}
@@ -471,11 +475,13 @@ C {lab_pin.sym} 1370 4550 0 0 {name=l346 lab=vss}
 C {lab_pin.sym} 1330 4520 0 0 {name=l347 lab=pdis}
 C {lab_pin.sym} 1370 4520 0 0 {name=l348 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 4400 0 0 {name=MPI10 l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak: pmos switch off slowly} 2040 4350 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2020 4370 0 0 {name=l357 lab=vdrv}
 C {lab_pin.sym} 2020 4430 0 0 {name=l358 lab=gupd}
 C {lab_pin.sym} 1980 4400 0 0 {name=l359 lab=hupd}
 C {lab_pin.sym} 2020 4400 0 0 {name=l360 lab=vdrv}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 4520 0 0 {name=MNI10 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {strong: pmos switch on fast} 2040 4470 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2020 4490 0 0 {name=l361 lab=gupd}
 C {lab_pin.sym} 2020 4550 0 0 {name=l362 lab=vss}
 C {lab_pin.sym} 1980 4520 0 0 {name=l363 lab=hupd}
@@ -496,16 +502,19 @@ C {lab_pin.sym} 20 4950 0 0 {name=l374 lab=g4s}
 C {lab_pin.sym} -20 4920 0 0 {name=l375 lab=dn}
 C {lab_pin.sym} 20 4920 0 0 {name=l376 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 150 4920 0 0 {name=MNG4b l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {enable at the rail, 4x the signal width} 190 4870 0 0 0.15 0.15 {}
 C {lab_pin.sym} 170 4890 0 0 {name=l377 lab=g4s}
 C {lab_pin.sym} 170 4950 0 0 {name=l378 lab=vss}
 C {lab_pin.sym} 130 4920 0 0 {name=l379 lab=pen}
 C {lab_pin.sym} 170 4920 0 0 {name=l380 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 4800 0 0 {name=MPI11 l=0.13u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {strong: nmos switch on fast} 440 4750 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 4770 0 0 {name=l381 lab=vdrv}
 C {lab_pin.sym} 420 4830 0 0 {name=l382 lab=gdnc}
 C {lab_pin.sym} 380 4800 0 0 {name=l383 lab=hdnc}
 C {lab_pin.sym} 420 4800 0 0 {name=l384 lab=vdrv}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 4920 0 0 {name=MNI11 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak: nmos switch off slowly} 440 4870 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 4890 0 0 {name=l385 lab=gdnc}
 C {lab_pin.sym} 420 4950 0 0 {name=l386 lab=vss}
 C {lab_pin.sym} 380 4920 0 0 {name=l387 lab=hdnc}
@@ -516,6 +525,7 @@ C {lab_pin.sym} 820 4830 0 0 {name=l390 lab=hdnd}
 C {lab_pin.sym} 780 4800 0 0 {name=l391 lab=dnb}
 C {lab_pin.sym} 820 4800 0 0 {name=l392 lab=vdrv}
 C {sg13g2_pr/sg13_lv_pmos.sym} 950 4800 0 0 {name=MPG5b l=0.13u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {enable at the rail, 4x the 24u signal device} 990 4750 0 0 0.15 0.15 {}
 C {lab_pin.sym} 970 4770 0 0 {name=l393 lab=vdrv}
 C {lab_pin.sym} 970 4830 0 0 {name=l394 lab=g5s}
 C {lab_pin.sym} 930 4800 0 0 {name=l395 lab=pdis}
@@ -531,11 +541,13 @@ C {lab_pin.sym} 970 4950 0 0 {name=l402 lab=vss}
 C {lab_pin.sym} 930 4920 0 0 {name=l403 lab=pdis}
 C {lab_pin.sym} 970 4920 0 0 {name=l404 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 4800 0 0 {name=MPI12 l=0.13u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {strong: nmos switch on fast} 1240 4750 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 4770 0 0 {name=l405 lab=vdrv}
 C {lab_pin.sym} 1220 4830 0 0 {name=l406 lab=gdnd}
 C {lab_pin.sym} 1180 4800 0 0 {name=l407 lab=hdnd}
 C {lab_pin.sym} 1220 4800 0 0 {name=l408 lab=vdrv}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4920 0 0 {name=MNI12 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak: nmos switch off slowly} 1240 4870 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 4890 0 0 {name=l409 lab=gdnd}
 C {lab_pin.sym} 1220 4950 0 0 {name=l410 lab=vss}
 C {lab_pin.sym} 1180 4920 0 0 {name=l411 lab=hdnd}

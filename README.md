@@ -29,7 +29,10 @@ are still open. Every row that is not met stands in `signoff/pending` with its r
 ## Results
 
 Figures from the schematics of this tree. "signoff" is `signoff run signoff/pll.toml` (the bench named), and
-"sizing bench" is the cell's own deck in `benches/`, run with `scripts/sim` at the corner named.
+"sizing bench" is the cell's own deck in `benches/`, run with `scripts/sim` at the corner named. Run ci-1221 is the
+whole `.ci/run` of 2026-12-21 on a clean clone of the tree before its last four changes (whole-deck stop, vco
+load runs, slot count, pending rows); the verify_* and k1-* runs are single benches of `signoff sim` at the
+corners named.
 
 | Figure | Limit | Value | Run | Source |
 |---|---|---|---|---|
