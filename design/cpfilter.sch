@@ -199,10 +199,10 @@ C {sg13g2_pr/rppd.sym} 800 2400 0 0 {name=R2 w=1u l=19u model=rppd body=vss spic
 C {lab_pin.sym} 800 2370 0 0 {name=l131 lab=vctl}
 C {lab_pin.sym} 800 2430 0 0 {name=l132 lab=vtune}
 T {R2, 5 kohm} 840 2350 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 2400 0 0 {name=C3 w=10u l=10u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1200 2400 0 0 {name=C3 w=5.6u l=5.6u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 1200 2370 0 0 {name=l133 lab=vtune}
 C {lab_pin.sym} 1200 2430 0 0 {name=l134 lab=vss}
-T {C3, 0.15 pF} 1240 2350 0 0 0 0.2 0.2 {}
+T {C3, 50 fF, with the 0.24 pF varactor load the third pole sits near 110 MHz} 1240 2350 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1600 2400 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1600 2370 0 0 {name=l135 lab=vctl}
 C {lab_pin.sym} 1600 2430 0 0 {name=l136 lab=vss}
