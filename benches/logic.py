@@ -127,7 +127,7 @@ def run_refusal(binary, folder, case):
 def reset_test(folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "gain_table.svh").write_text(icarus_table(TABLE.read_text()))
-    compile_command = ["iverilog", "-g2012", "-I", str(folder), "-o", str(folder / "reset_test"),
+    compile_command = ["iverilog", "-g2012", "-I", str(folder), "-I", str(ROOT / "rtl"), "-o", str(folder / "reset_test"),
                        str(ROOT / "tb" / "reset_test.sv"), *[str(ROOT / name) for name in RTL]]
     code, _ = run(compile_command, folder, "compile.log")
     if code != 0:

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model import blocks, fit, gain_table, loop, params  # noqa: E402
+from model import blocks, fit, gain_table, loop, params, zero_target  # noqa: E402
 from model.spice import Environment, SimulationError, run_decks  # noqa: E402
 
 REF_HZ = 200e6
@@ -26,6 +26,7 @@ RAMP_VOLTS = 0.5
 NOMINAL_PRESET_SPACING = 0.2
 # the logic counts fbq (fb/4) over 51200 cycles of clk100 at each preset
 COUNT_SECONDS = 51200 / 100e6
+ZERO_SECONDS = 16384 / 100e6
 FBQ_RATIO = 4
 WINDOW_LOW_V, WINDOW_HIGH_V = 0.53, 0.77
 RANGE_ICP_SCALE, RANGE_GM_SCALE = 0.25, 0.5
@@ -296,6 +297,19 @@ def loop_at(measured, codes):
     return model, tune
 
 
+def zero_rows(measured, calibration):
+    """The loop and the logic's zclk count at wcode 4 and the codes chosen, one row for each bandwidth."""
+    rows = []
+    for bandwidth in BANDWIDTHS_MHZ:
+        codes = dict(calibration[bandwidth], wcode=4)
+        model, _ = loop_at(measured, codes)
+        count = measured["parameters"][f"zclk_hz_{codes['vbcode']}"] * 7 / 3 * ZERO_SECONDS
+        if codes["range"]:
+            count *= RANGE_GM_SCALE
+        rows.append(zero_target.row_from_loop(bandwidth, codes["range"], codes["vbcode"], model, count))
+    return rows
+
+
 def budget(measured, codes, tune, kvco_local, typical_gain):
     """Terms of the bandwidth budget at one code, each as a relative error."""
     p = measured["parameters"]
@@ -415,6 +429,12 @@ def run(env, update_table=False):
         figure(f"calibration_status_{bandwidth}mhz", codes["status"])
     if failures:
         return measured, calibration, None, failures
+    rows = zero_rows(measured, calibration)
+    zero_target.write_csv(env.folder / "zero_corner.csv", rows)
+    if update_table:
+        zero_target.write_csv(zero_target.CSV_PATH, rows)
+        zero_target.SVH_PATH.write_text(zero_target.svh_text(zero_target.read_csv(zero_target.CSV_PATH)))
+        note("the zclk target was renewed after this run's calibration, which used the previous one")
     report = evaluate(measured, calibration, typical_gain)
     return measured, calibration, report, []
 
@@ -422,7 +442,8 @@ def run(env, update_table=False):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="loop model of the PLL at the corner that signoff gives")
     parser.add_argument("--update-table", action="store_true",
-                        help="at typical, rewrite model/gain_typical.csv and rtl/gain_table.svh from this run")
+                        help="at typical, rewrite the gain table and the zclk target (model/gain_typical.csv, "
+                             "model/zero_typical.csv and their headers in rtl) from this run")
     args = parser.parse_args(argv)
     measured, calibration, report, failures = run(Environment.from_os(), args.update_table)
     if not failures:
@@ -446,7 +467,7 @@ def main(argv=None):
 
 
 FAILURES = (ModelError, SimulationError, fit.FitError, loop.LoopError, params.ParameterError,
-            gain_table.TableError, OSError)
+            gain_table.TableError, zero_target.TargetError, OSError)
 
 if __name__ == "__main__":
     try:

@@ -27,6 +27,7 @@ module pll_ctrl (
 );
 
   `include "gain_table.svh"
+  `include "zclk_target.svh"
 
   // register addresses
   localparam logic [3:0] ADDR_CONTROL = 4'h0;
@@ -185,26 +186,36 @@ module pll_ctrl (
   // bandwidth code 3 is reserved and runs as the 6 MHz code
   logic        narrow;
   logic [31:0] gain_target;
-  logic [16:0] scaled_target;
+  logic [17:0] scaled_target;
 
   assign narrow = bandwidth == 2'd0;
+
+  // the 3 and 9 MHz zclk targets are fixed fractions of the register, in 1/1024
+  logic [11:0] target_scale;
+  // the fraction below 1/1024 of a count is dropped
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [27:0] target_product;
+  /* verilator lint_on UNUSEDSIGNAL */
 
   always_comb begin
     case (bandwidth)
       2'd0: begin
         gain_target = GAIN_TARGET_3MHZ;
-        scaled_target = {2'b00, zclk_target[15:1]};
+        target_scale = 12'(ZCLK_SCALE_3MHZ);
       end
       2'd2: begin
         gain_target = GAIN_TARGET_9MHZ;
-        scaled_target = {1'b0, zclk_target} + {2'b00, zclk_target[15:1]};
+        target_scale = 12'(ZCLK_SCALE_9MHZ);
       end
       default: begin
         gain_target = GAIN_TARGET_6MHZ;
-        scaled_target = {1'b0, zclk_target};
+        target_scale = 12'd1024;
       end
     endcase
   end
+
+  assign target_product = 28'(zclk_target) * 28'(target_scale);
+  assign scaled_target = target_product[27:10];
 
   // band search
   logic        band_fast;
@@ -294,7 +305,7 @@ module pll_ctrl (
       recal_enable <= 1'b0;
       track_enable <= 1'b1;
       vref_trim <= 3'd4;
-      zclk_target <= 16'd1000;
+      zclk_target <= ZCLK_TARGET_RESET;
       ready_wait <= 16'd1000;
     end else if (reg_write) begin
       case (reg_addr)

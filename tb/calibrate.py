@@ -32,14 +32,14 @@ def build(folder, include=None):
     if not table.is_file():
         raise HarnessError(f"{table} is missing")
     stamp = folder / "sources.txt"
-    inputs = [ROOT / name for name in SOURCES] + [table]
+    inputs = [ROOT / name for name in SOURCES] + [table, ROOT / "rtl" / "zclk_target.svh"]
     signature = "\n".join(f"{path} {path.stat().st_mtime_ns}" for path in inputs)
     if binary.is_file() and stamp.is_file() and stamp.read_text() == signature:
         return binary
     folder.mkdir(parents=True, exist_ok=True)
     command = [
         "verilator", "--binary", "--timing", "--assert", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-        "-O3", "-j", "2", f"-I{table.parent}", "--top-module", "pll_bench",
+        "-O3", "-j", "2", f"-I{table.parent}", f"-I{ROOT / 'rtl'}", "--top-module", "pll_bench",
         "--Mdir", str(folder), "-o", "pll_bench", *[str(ROOT / name) for name in SOURCES],
     ]
     log = folder / "build.log"

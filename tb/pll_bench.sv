@@ -7,6 +7,7 @@ module pll_bench;
   import loop_models::*;
 
   `include "gain_table.svh"
+  `include "zclk_target.svh"
 
   localparam logic [3:0] CONTROL = 4'h0;
   localparam logic [3:0] STATUS = 4'h1;
@@ -139,12 +140,17 @@ module pll_bench;
     return count * 4.0 * ratio * 100e6 / window;
   endfunction
 
+  function automatic real zclk_target_hz(logic [15:0] target_word, int bandwidth_mhz);
+    real scale = bandwidth_mhz == 3 ? ZCLK_SCALE_3MHZ : bandwidth_mhz == 9 ? ZCLK_SCALE_9MHZ : 1024;
+    return target_word * scale / 1024.0 / 163.84e-6;
+  endfunction
+
   // what the logic should have picked, from the model at the calibrated codes
   task automatic check_calibration(int bandwidth_mhz, int ratio);
     logic [15:0] codes, kvco_word, low_count, high_count, zero_word, target_word;
     real target_hz = ratio * 200e6;
     real best = 1e30;
-    real chosen, chord, measured, ideal_mv, best_mv_error, zclk_target_hz, best_zclk_error, chosen_zclk_error;
+    real chosen, chord, measured, ideal_mv, best_mv_error, target_hz_wanted, best_zclk_error, chosen_zclk_error;
     int best_band = 0;
     int nearest_vbcode = 0;
     int table_range = bandwidth_mhz == 3 ? 1 : 0;
@@ -193,19 +199,19 @@ module pll_bench;
     check("range_bit", range == (bandwidth_mhz == 3), $sformatf("range %0d at %0d MHz", range, bandwidth_mhz));
     check("divide_ratio", nsel == (ratio == 32), $sformatf("nsel %0d for N = %0d", nsel, ratio));
 
-    zclk_target_hz = target_word / 163.84e-6 * bandwidth_mhz / 6.0;
+    target_hz_wanted = zclk_target_hz(target_word, bandwidth_mhz);
     best_zclk_error = 1e30;
     for (int width = 0; width < 8; width++) begin
-      real error = loop.replica_frequency(vbcode, width, range) - zclk_target_hz;
+      real error = loop.replica_frequency(vbcode, width, range) - target_hz_wanted;
       if (error < 0) error = -error;
       if (error < best_zclk_error) best_zclk_error = error;
     end
-    chosen_zclk_error = loop.replica_frequency(vbcode, wcode, range) - zclk_target_hz;
+    chosen_zclk_error = loop.replica_frequency(vbcode, wcode, range) - target_hz_wanted;
     if (chosen_zclk_error < 0) chosen_zclk_error = -chosen_zclk_error;
     read_register(ZCLK_COUNT, zero_word);
     check("wcode_nearest", chosen_zclk_error <= best_zclk_error * 1.01 + 2 / 163.84e-6,
           $sformatf("wcode %0d gives zclk %.3f MHz against %.3f MHz (count %0d)", wcode,
-                    loop.replica_frequency(vbcode, wcode, range) / 1e6, zclk_target_hz / 1e6, zero_word));
+                    loop.replica_frequency(vbcode, wcode, range) / 1e6, target_hz_wanted / 1e6, zero_word));
   endtask
 
   // loop behaviour over a number of lock windows, measured on the model
@@ -331,7 +337,7 @@ module pll_bench;
     logic [15:0] target_word;
     real target_hz, ideal;
     read_register(ZCLK_TARGET, target_word);
-    target_hz = target_word / 163.84e-6 * bandwidth_mhz / 6.0;
+    target_hz = zclk_target_hz(target_word, bandwidth_mhz);
     ideal = 3 * target_hz / loop.replica_frequency(vbcode, 0, range) - 3;
     check("wcode_tracked", (ideal - wcode < 0.76 && wcode - ideal < 0.76) || (ideal > 7 && wcode == 3'd7)
           || (ideal < 0 && wcode == 3'd0), $sformatf("wcode %0d, ideal %.2f", wcode, ideal));
@@ -409,7 +415,7 @@ module pll_bench;
     read_register(VREF_TRIM, value);
     check("vref_trim_reset", value == 16'd4 && vref_trim == 3'd4, $sformatf("VREF_TRIM %h", value));
     read_register(ZCLK_TARGET, value);
-    check("zclk_target_reset", value == 16'd1000, $sformatf("ZCLK_TARGET %0d", value));
+    check("zclk_target_reset", value == ZCLK_TARGET_RESET, $sformatf("ZCLK_TARGET %0d", value));
     read_register(READY_WAIT, value);
     check("ready_wait_reset", value == 16'd1000, $sformatf("READY_WAIT %0d", value));
     for (int address = 3; address <= 8; address++) begin
