@@ -1,17 +1,45 @@
 #!/usr/bin/env python3
 # usage: python3 tb/write_params.py [OUTPUT_FOLDER]   (default tests/cases)
-# The values are round figures of the plan, not fitted to transistor benches.
+# The pump, filter core, replica oscillator, divider delay and Kvco of the typical part follow the typical model
+# bench (model/gain_typical.csv and model/zero_typical.csv). The bank, the third pole, the limits and the
+# temperature and fault variants are round figures of the plan.
 import math
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CODES = 64
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
 
-# Icp R_eff at wcode 4 runs in equal ratios between the end points of the typical gain table
-GAIN_FIRST, GAIN_LAST = 3.79, 12.84
-STEP = (GAIN_LAST / GAIN_FIRST) ** (1 / 63)
-NOMINAL_CODE = round(math.log(6.0 / GAIN_FIRST) / math.log(STEP))
+from model import gain_table, zero_target  # noqa: E402
+
+CODES = 64
+REF_HZ = 200e6
+ZERO_SECONDS = 16384 / 100e6
+# brings the chord Kvco counted at the middle bands from 238.8 to the 220 MHz/V of the typical model bench
+KVCO_FIT = 220 / 238.8
+
+
+def measured():
+    """Typical pump and filter tables at wcode 0 and range 0, fitted to the two range-0 rows of the zero table."""
+    gains = gain_table.read_csv(gain_table.CSV_PATH)[0]
+    rows = zero_target.read_csv(zero_target.CSV_PATH)
+    low, high = rows[6], rows[9]
+    low_code, high_code = int(low["vbcode"]), int(high["vbcode"])
+    # pump current against Icp R_eff, a power law through the 6 and 9 MHz codes
+    exponent = math.log(high["icp_a"] / low["icp_a"]) / math.log(gains[high_code] / gains[low_code])
+    icp = [low["icp_a"] * 3 / 7 * (gains[code] / gains[low_code]) ** exponent for code in range(CODES)]
+    return {
+        "gains": gains,
+        "icp": icp,
+        # the replica runs at I_D over its ramp capacitance, so it follows the pump current rather than gm
+        "zclk_per_amp": low["zclk_count"] / ZERO_SECONDS / low["icp_a"],
+        "c1": low["c1_f"],
+        "c2": low["c2_f"],
+        "a_ratio": low["a_ratio"],
+        "div_delay": low["delay_s"] - 0.5 / REF_HZ,
+        "cvctl": low["cvctl_f"],
+    }
 
 
 def tank_capacitance(frequency, inductance):
@@ -19,11 +47,12 @@ def tank_capacitance(frequency, inductance):
 
 
 def base(beta=1.0, cfixed_shift=0.0, kvco_scale=1.0, temp=27.0, bank_shift=0.0, kvco_sign=1):
+    fitted = measured()
     inductance = 0.9e-9
-    c1, c2, a_ratio = 4.4e-12, 0.28e-12, 2.0
+    c1, c2, a_ratio = fitted["c1"], fitted["c2"], fitted["a_ratio"]
 
     # varactor: frequency rises with vtune, Kvco falling slowly toward the top of the window
-    slopes = [2.8e-15, 2.7e-15, 2.6e-15, 2.5e-15, 2.4e-15, 2.3e-15]
+    slopes = [KVCO_FIT * slope for slope in (2.8e-15, 2.7e-15, 2.6e-15, 2.5e-15, 2.4e-15, 2.3e-15)]
     cvar = [30e-15]
     for slope in slopes:
         cvar.append(cvar[-1] - slope * kvco_scale)
@@ -38,26 +67,22 @@ def base(beta=1.0, cfixed_shift=0.0, kvco_scale=1.0, temp=27.0, bank_shift=0.0, 
     cunit = (bottom - top) / 63
     cfixed = top - middle + cfixed_shift + bank_shift
 
-    # Icp goes as the square of V_B - V_T, and Icp R_eff as V_B - V_T
     share = (c1 + c2) / (c1 * (1 + a_ratio))
-    nominal_icp = 600e-6 * 3 / 7
     values = {
-        "ref_hz": 200e6,
+        "ref_hz": REF_HZ,
         "osc_l_h": inductance,
         "osc_cfixed_f": cfixed,
         "osc_cunit_f": cunit,
-        "div_delay_s": 250e-12,
+        "div_delay_s": fitted["div_delay"],
     }
     for index, capacitance in enumerate(cvar):
         values[f"osc_cvar_f_{index}"] = capacitance
     for code in range(CODES):
-        values[f"icp_a_{code}"] = beta * nominal_icp * (GAIN_FIRST * STEP**code / 6.0) ** 2
+        values[f"icp_a_{code}"] = beta * fitted["icp"][code]
     for code in range(CODES):
-        gain = GAIN_FIRST * STEP**code
-        values[f"gm_s_{code}"] = values[f"icp_a_{code}"] * share / gain
+        values[f"gm_s_{code}"] = values[f"icp_a_{code}"] * share / fitted["gains"][code]
     for code in range(CODES):
-        # 1000 counts in 16384 cycles of clk100 at the nominal code and wcode 4, typical
-        values[f"zclk_hz_{code}"] = beta * 1000 / 163.84e-6 * 3 / 7 * STEP ** (code - NOMINAL_CODE)
+        values[f"zclk_hz_{code}"] = fitted["zclk_per_amp"] * values[f"icp_a_{code}"]
     values.update({
         "c1_f": c1,
         "c2_f": c2,
@@ -65,7 +90,7 @@ def base(beta=1.0, cfixed_shift=0.0, kvco_scale=1.0, temp=27.0, bank_shift=0.0, 
         "r2_ohm": 5e3,
         "c3_f": 0.15e-12,
         "cvar_f": 0.15e-12,
-        "cvctl_f": 0.05e-12,
+        "cvctl_f": fitted["cvctl"],
         "vctl_min_v": 0.2,
         "vctl_max_v": 0.9,
         "vtune_min_v": 0.15,
