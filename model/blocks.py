@@ -30,6 +30,9 @@ GMC_PERIODS = 4.5
 # below the top of the divider at every corner: at slow it drops counts of a 5.6 GHz clock with the tank's swing
 DIVIDER_HZ = (5.0e9, 4.7e9, 4.4e9, 4.0e9)
 DIVIDER_NSEL = 1
+WINDOW_SWEEP_V = (0.45, 0.85)
+WINDOW_STEP_V = 0.0005
+WINDOW_FILES = {"up": "window_up.txt", "down": "window_down.txt"}
 
 
 def bits(value, width):
@@ -393,6 +396,101 @@ def varactor_parse(env):
                                 VARACTOR_SETTLE_NS * 1e-9)
     except MeasureError as error:
         raise SimulationError(f"varactor load: {error}") from None
+
+
+# vtune window comparators
+
+def window_deck(env):
+    """vtune swept up and then back down in dc steps, each started from the step before, so the hysteresis shows."""
+    vdd = env.vdd
+    low, high = WINDOW_SWEEP_V
+    lines = [
+        "* vtune window comparators on the corner's regulator",
+        env.includes(),
+        "",
+        f"vsup vdd 0 {vdd}",
+        *references(vdd),
+        *diode_loads(["ib1", "ib2", "ib3", "ib4"]),
+        "* oscillator, pump and filter in lock, the load at which the trim was picked",
+        "rload vdda 0 166.7",
+        control("pump_en", vdd),
+        control("tune", HOLD_V, 5000),
+        "xwindow pump_en tune win_lo win_hi vdda vdd 0 vwindow",
+        "* synchroniser inputs of the logic",
+        "xlo_p lo_b win_lo vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1",
+        "xlo_n lo_b win_lo 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1",
+        "xhi_p hi_b win_hi vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1",
+        "xhi_n hi_b win_hi 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1",
+    ]
+    lines += control_head() + [
+        f"dc vc_tune {low} {high} {WINDOW_STEP_V}",
+        f"wrdata {WINDOW_FILES['up']} v(tune) v(win_lo) v(win_hi) v(vdda)",
+        f"dc vc_tune {high} {low} {-WINDOW_STEP_V}",
+        f"wrdata {WINDOW_FILES['down']} v(tune) v(win_lo) v(win_hi) v(vdda)",
+        ".endc", ".end", "",
+    ]
+    return "\n".join(lines)
+
+
+def window_decks(env):
+    return {"window": window_deck(env)}
+
+
+def crossing(tune, output, level, rising):
+    """vtune where an output crosses level once in the given direction; none or several is an error."""
+    above = output > level
+    edges = np.flatnonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))
+    back = np.flatnonzero((above[:-1] & ~above[1:]) if rising else (~above[:-1] & above[1:]))
+    if edges.size != 1 or back.size:
+        return None, edges.size + back.size
+    k = edges[0]
+    fraction = (level - output[k]) / (output[k + 1] - output[k])
+    return float(tune[k] + fraction * (tune[k + 1] - tune[k])), 1
+
+
+def window_thresholds(up, down, vdd):
+    """Thresholds of both comparators from a sweep up and a sweep back down.
+
+    up and down hold rows of vtune, win_lo and win_hi. win_lo_falling and win_hi_rising are where vtune
+    leaving the window raises a flag, win_lo_rising and win_hi_falling where it clears on the way back.
+    """
+    sweeps = {}
+    for direction, sweep in (("up", up), ("down", down)):
+        sweep = np.asarray(sweep, dtype=float)
+        if sweep.ndim != 2 or sweep.shape[1] != 3 or len(sweep) < 3 or not np.isfinite(sweep).all():
+            raise SimulationError(f"window sweep {direction}: expected finite rows of vtune, win_lo and win_hi")
+        steps = np.diff(sweep[:, 0])
+        if not ((steps > 0) if direction == "up" else (steps < 0)).all():
+            raise SimulationError(f"window sweep {direction}: vtune does not run {direction} throughout")
+        sweeps[direction] = sweep
+    cases = {
+        "win_lo_rising": ("up", 1, False),
+        "win_hi_rising": ("up", 2, True),
+        "win_hi_falling": ("down", 2, False),
+        "win_lo_falling": ("down", 1, True),
+    }
+    result = {}
+    for name, (direction, column, rising) in cases.items():
+        sweep = sweeps[direction]
+        value, count = crossing(sweep[:, 0], sweep[:, column], vdd / 2, rising)
+        if value is None:
+            found = "no threshold" if count == 0 else f"{count} crossings"
+            raise SimulationError(f"{name}: {found} between {sweep[0, 0]:.3f} and {sweep[-1, 0]:.3f} V")
+        result[name] = value
+    if not (result["win_lo_falling"] <= result["win_lo_rising"] < result["win_hi_falling"] <= result["win_hi_rising"]):
+        shown = ", ".join(f"{name} {value:.4f} V" for name, value in result.items())
+        raise SimulationError(f"window thresholds out of order or with negative hysteresis: {shown}")
+    return result
+
+
+def window_parse(env):
+    """Thresholds of both comparators and the mean vdda over the sweeps."""
+    sweeps, rail = {}, []
+    for direction, name in WINDOW_FILES.items():
+        data = read_columns(env.folder / "window" / name, 5)
+        sweeps[direction] = data[:, 1:4]
+        rail.append(data[:, 4])
+    return window_thresholds(sweeps["up"], sweeps["down"], env.vdd), float(np.mean(np.concatenate(rail)))
 
 
 # replica oscillator

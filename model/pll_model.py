@@ -27,7 +27,6 @@ NOMINAL_PRESET_SPACING = 0.2
 # the logic counts fbq (fb/4) over 51200 cycles of clk100 at each preset
 COUNT_SECONDS = 51200 / 100e6
 FBQ_RATIO = 4
-WINDOW_LOW_V, WINDOW_HIGH_V = 0.53, 0.77
 RANGE_ICP_SCALE, RANGE_GM_SCALE = 0.25, 0.5
 TABLE_DRIFT_LIMIT = 0.005
 
@@ -141,8 +140,10 @@ def measure(env):
     decks = blocks.filter_decks(env)
     decks.update(blocks.tuning_decks(env, SURVEY_BANDS, "survey"))
     decks.update(blocks.divider_decks(env))
+    decks.update(blocks.window_decks(env))
     logs = run_decks(env, decks)
     values = blocks.filter_parse(env, logs)
+    window, window_vdda = blocks.window_parse(env)
     tables = pump_tables(values)
     vdda = values["vdda"]
     tuning = blocks.tuning_parse(env, SURVEY_BANDS, "survey")
@@ -192,8 +193,9 @@ def measure(env):
         "preset_v_0": values["preset_0"],
         "preset_v_1": values["preset_1"],
         "preset_v_2": values["preset_2"],
-        "win_lo_v": WINDOW_LOW_V,
-        "win_hi_v": WINDOW_HIGH_V,
+        # the thresholds at which a drift out of the window raises a flag
+        "win_lo_v": window["win_lo_falling"],
+        "win_hi_v": window["win_hi_rising"],
         "temp_c": env.temp,
         "pump_sign": 1.0 if values["iup_0_0"] > 0 else -1.0,
     }
@@ -207,6 +209,10 @@ def measure(env):
         "div_delay_ps": div_delay * 1e12,
         "div_delay_spread_ps": div_spread * 1e12,
         "tuning_sign": fit.tuning_sign(oscillator),
+        **{f"{name}_v": value for name, value in window.items()},
+        "win_lo_hysteresis_mv": (window["win_lo_rising"] - window["win_lo_falling"]) * 1e3,
+        "win_hi_hysteresis_mv": (window["win_hi_rising"] - window["win_hi_falling"]) * 1e3,
+        "window_vdda_v": window_vdda,
     }
     return {"parameters": parameters, "tables": tables, "oscillator": oscillator, "checks": checks,
             "tuning": tuning}
@@ -405,7 +411,6 @@ def run(env, update_table=False):
 
     note("the range bit is not built in the cells: its pump current is taken as 1/4 and its gm as 1/2 "
          "of the measured range-0 values")
-    note("the vtune window comparators are not built: win_lo_v and win_hi_v are the planned 0.53 and 0.77 V")
     for name, value in measured["checks"].items():
         figure(name, value)
     figure("gain_table_drift_pct", drift * 100)
