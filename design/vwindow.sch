@@ -30,7 +30,7 @@ C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=vdda}
 C {lab_pin.sym} 820 30 0 0 {name=l10 lab=top}
 C {lab_pin.sym} 780 0 0 0 {name=l11 lab=enb}
 C {lab_pin.sym} 820 0 0 0 {name=l12 lab=vdda}
-T {ladder switch, about 400 ohm, 0.2 % of the ladder and taken off R1} 840 -50 0 0 0.2 0.2 {}
+T {ladder switch, about 600 ohm, 0.3 % of the ladder and taken off R1} 840 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R1 w=0.5u l=84.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l13 lab=top}
 C {lab_pin.sym} 1200 30 0 0 {name=l14 lab=t4}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 20 770 0 0 {name=l39 lab=dh}
 C {lab_pin.sym} 20 830 0 0 {name=l40 lab=th}
 C {lab_pin.sym} -20 800 0 0 {name=l41 lab=vtune}
 C {lab_pin.sym} 20 800 0 0 {name=l42 lab=vss}
-T {vtune input, diode side so the output swing stays off vtune; 1 um square keeps the load near 2 fF} 40 750 0 0 0.2 0.2 {}
+T {vtune input, diode side so the output swing stays off vtune; 1 um square keeps each input near 3 fF on vtune} 40 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MNH2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 770 0 0 {name=l43 lab=oh}
 C {lab_pin.sym} 420 830 0 0 {name=l44 lab=th}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 2020 770 0 0 {name=l59 lab=dl}
 C {lab_pin.sym} 2020 830 0 0 {name=l60 lab=tl}
 C {lab_pin.sym} 1980 800 0 0 {name=l61 lab=vtune}
 C {lab_pin.sym} 2020 800 0 0 {name=l62 lab=vss}
-T {vtune input, diode side so the output swing stays off vtune; 1 um square keeps the load near 2 fF} 2040 750 0 0 0.2 0.2 {}
+T {vtune input, diode side so the output swing stays off vtune; 1 um square keeps each input near 3 fF on vtune} 2040 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MNL2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l63 lab=ol}
 C {lab_pin.sym} 20 1230 0 0 {name=l64 lab=tl}
