@@ -182,6 +182,7 @@ xpfd ref fb up upb dn dnb vdd 0 pfd
 * falling tuning curve, so the detector's up drives the pump's dn as in the top level
 xcpfilter vb wcode[2] wcode[1] wcode[0] dn dnb up upb pump_en preset_en preset_sel[1] preset_sel[0] vtune vdda 0
 + cpfilter
+xvwindow pump_en vtune win_lo win_hi vdda vdd 0 vwindow
 xfit vco_en vtune rstb fb ibias[4] ibias[3] ibias[2] ibias[1] vdda vdd 0 oscillator_divider
 """
 

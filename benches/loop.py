@@ -179,7 +179,7 @@ def top_instance():
 + band[5] band[4] band[3] band[2] band[1] band[0]
 + vbcode[5] vbcode[4] vbcode[3] vbcode[2] vbcode[1] vbcode[0]
 + wcode[2] wcode[1] wcode[0] nsel rstb bias_en ldo_en vco_en gmc_en pump_en preset_en preset_sel[1] preset_sel[0]
-+ vref_trim[2] vref_trim[1] vref_trim[0] vdd 0 pll_top
++ vref_trim[2] vref_trim[1] vref_trim[0] win_lo win_hi vdd 0 pll_top
 * converter load on the output clock
 cloadp clkp 0 250f
 cloadn clkn 0 250f

@@ -3,7 +3,7 @@
 + band[5] band[4] band[3] band[2] band[1] band[0]
 + vbcode[5] vbcode[4] vbcode[3] vbcode[2] vbcode[1] vbcode[0]
 + wcode[2] wcode[1] wcode[0] nsel rstb bias_en ldo_en vco_en gmc_en pump_en preset_en preset_sel[1] preset_sel[0]
-+ vref_trim[2] vref_trim[1] vref_trim[0] vdd vss
++ vref_trim[2] vref_trim[1] vref_trim[0] win_lo win_hi vdd vss
 
 * references and regulator
 xbias bias_en vbcode[5] vbcode[4] vbcode[3] vbcode[2] vbcode[1] vbcode[0] vb vref
@@ -22,6 +22,8 @@ xcounters prescaled nsel mc fb rstb vdd vss counters
 * the turned-round varactor lowers the frequency as vtune rises, so the detector's up drives the pump's dn
 xpfd ref fb up upb dn dnb vdd vss pfd
 xcpfilter vb wcode[2] wcode[1] wcode[0] dn dnb up upb pump_en preset_en preset_sel[1] preset_sel[0] vtune vdda vss cpfilter
+* vtune window, read by the logic only in closed loop
+xvwindow pump_en vtune win_lo win_hi vdda vdd vss vwindow
 xgmcosc gmc_en vb wcode[2] wcode[1] wcode[0] zclk vdda vss gmcosc
 
 * output clock
