@@ -21,7 +21,9 @@ COMPLIANCE_CODE, COMPLIANCE_WCODE = 46, 4
 LOAD_CODE = 46
 VTUNE_POINTS = tuple(round(0.50 + 0.05 * k, 2) for k in range(7))
 TANK_STEP_PS = 3
-TANK_START_NS, TANK_STOP_NS = 3.0, 5.0
+# the varactor's coupling nodes follow their taps through 55 kohm with about 4 ns after start-up, and the tank
+# is still 20 MHz low at 3 to 5 ns at fast, so the frequency is read once it is within about 1 MHz
+TANK_START_NS, TANK_STOP_NS = 10.0, 14.0
 GMC_FIT_CODES = (16, 40, 63)
 GMC_CHECK_CODES = ((8, 0), (24, 4))
 # the ramp reset is a sub-nanosecond pulse, and longer steps move the frequency by up to 40 %
@@ -326,20 +328,20 @@ def tank_frequency(path):
     return float((crossing.size - 1) / (crossing[-1] - crossing[0]))
 
 
-def tuning_cases(bands, stem):
-    cases = [(band, tune) for band in bands for tune in VTUNE_POINTS]
+def tuning_cases(bands, stem, points=VTUNE_POINTS):
+    cases = [(band, tune) for band in bands for tune in points]
     middle = (len(cases) + 1) // 2
     halves = {f"{stem}_a": cases[:middle], f"{stem}_b": cases[middle:]}
     return {name: part for name, part in halves.items() if part}
 
 
-def tuning_decks(env, bands, stem):
-    return {name: oscillator_circuit(env, part) for name, part in tuning_cases(bands, stem).items()}
+def tuning_decks(env, bands, stem, points=VTUNE_POINTS):
+    return {name: oscillator_circuit(env, part) for name, part in tuning_cases(bands, stem, points).items()}
 
 
-def tuning_parse(env, bands, stem):
+def tuning_parse(env, bands, stem, points=VTUNE_POINTS):
     result = {}
-    for name, part in tuning_cases(bands, stem).items():
+    for name, part in tuning_cases(bands, stem, points).items():
         for band, tune in part:
             result[band, tune] = tank_frequency(env.folder / name / tank_file(band, tune))
     return result

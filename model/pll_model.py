@@ -18,7 +18,9 @@ from model.spice import Environment, SimulationError, run_decks  # noqa: E402
 REF_HZ = 200e6
 RATIO = 32
 BANDWIDTHS_MHZ = (3, 6, 9)
+BANDS = 64
 SURVEY_BANDS = (0, 21, 42, 63)
+SURVEY_VOLTS = (0.65,)
 LOCK_TARGETS_HZ = (6.2e9, 6.4e9)
 PUMP_UNITS = 172
 RAMP_FARAD = 0.76e-12
@@ -139,24 +141,22 @@ def measure(env):
     # filter, oscillator survey and divider together, then the bands that hold the two targets at the middle
     # of the window with the replica oscillator and the varactor load
     decks = blocks.filter_decks(env)
-    decks.update(blocks.tuning_decks(env, SURVEY_BANDS, "survey"))
+    decks.update(blocks.tuning_decks(env, SURVEY_BANDS, "survey", SURVEY_VOLTS))
     decks.update(blocks.divider_decks(env))
     logs = run_decks(env, decks)
     values = blocks.filter_parse(env, logs)
     tables = pump_tables(values)
     vdda = values["vdda"]
-    tuning = blocks.tuning_parse(env, SURVEY_BANDS, "survey")
+    tuning = blocks.tuning_parse(env, SURVEY_BANDS, "survey", SURVEY_VOLTS)
     inductance = coil_inductance()
-    survey_model, _ = fit.fit_oscillator(tuning, inductance)
-    near = sorted({nearest_band(survey_model, target) for target in LOCK_TARGETS_HZ} - set(SURVEY_BANDS))
+    near = sorted({survey_band(tuning, target) for target in LOCK_TARGETS_HZ})
 
     expected = expected_zclk(tables["icp"])
-    decks = blocks.tuning_decks(env, near, "near") if near else {}
+    decks = blocks.tuning_decks(env, near, "near")
     decks.update(blocks.gmcosc_decks(env, expected))
-    decks.update(blocks.varactor_decks(env, near[0] if near else SURVEY_BANDS[1]))
+    decks.update(blocks.varactor_decks(env, near[0]))
     logs = run_decks(env, decks)
-    if near:
-        tuning.update(blocks.tuning_parse(env, near, "near"))
+    tuning.update(blocks.tuning_parse(env, near, "near"))
     oscillator, fit_error = fit.fit_oscillator(tuning, inductance)
     zclk_measured = blocks.gmcosc_parse(logs, expected)
     zclk, zclk_error = zclk_table(tables["icp"], zclk_measured)
@@ -210,6 +210,19 @@ def measure(env):
     }
     return {"parameters": parameters, "tables": tables, "oscillator": oscillator, "checks": checks,
             "tuning": tuning}
+
+
+def survey_band(survey, target):
+    """Band nearest target at the window middle, from 1/f^2 straight in the band code over the survey."""
+    bands = sorted(band for band, _ in survey)
+    if len(bands) < 2:
+        raise ModelError(f"the survey needs at least two bands, got {len(bands)}")
+    inverse = [1 / survey[band, tune] ** 2 for band, tune in sorted(survey)]
+    slope, offset = np.polyfit(bands, inverse, 1)
+    if slope == 0:
+        raise ModelError("the survey frequency does not change with the band code")
+    band = (1 / target**2 - offset) / slope
+    return int(np.clip(round(band), 0, BANDS - 1))
 
 
 def nearest_band(model, target, tune=0.65):
