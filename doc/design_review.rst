@@ -138,8 +138,8 @@ kept because a 64-tap multiplexer adds about 260 devices and about 27 CPU minute
      - C3 cut to about 0.05 pF so that C3 plus the varactor is about 0.2 pF, and the vctl capacitance counted
        when the loop is sized.
      - phase_margin_low at slow and fast at the 9 MHz code; the cpfilter bench prints the vctl capacitance.
-     - open, listed: C3 is still 0.15 pF (0.19 pF on vtune in all) and C2 was trimmed for the gate load on x;
-       settled with the model's margin rows
+     - C3 cut to 50 fF (third pole near 110 MHz with the varactors' 0.24 pF), and the model counts the
+       capacitance on vctl; the margin row is settled by the model bench at every corner
 
 Second review of the plan
 -------------------------
@@ -296,7 +296,11 @@ give the present status in this tree.
      - Threshold-tracking tap; window comparators on vtune, read by the logic, which flags the drift and
        recalibrates when enabled.
      - logic bench cases heating, cooling and heating without recalibration.
-     - logic built and its cases pass on the model; comparators not in cpfilter yet, listed
+     - comparators built as the cell vwindow beside cpfilter on vtune, enabled by pump_en, so the drawn
+       filter block does not grow and their switching stays off the core's nodes: trips at 0.519 / 0.539 and
+       0.759 / 0.779 V on a 1.0 V vdda at typical, slow, fast, slow -40 C and fast 105 C, 5 uA from vdda,
+       8 to 13 fF on vtune (vwindow_tb, schematic); the model bench measures both thresholds at the corner for
+       the parameter file; logic cases pass on the model
    * - V4
      - The trim's errors add to about 30 % against the 25 % row.
      - serious

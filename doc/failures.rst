@@ -167,10 +167,16 @@ Settling overshoot read against a record that had not settled
    tail and the lock's creep, so the overshoot at slow read 2.3 ps in place of 13.1 ps. Fix: the overshoot is
    taken past the step itself, and the creep before the step is carried on and taken off.
 
-Open: model's tuning runs read the oscillator before it settles
-   The tank frequency still rises by about 19 MHz at fast between 3 to 5 ns and 8 to 14 ns after start-up, and
-   the model reads it at 3 to 5 ns, so its fit locks at 0.644 V where the settling run locks at 0.771 V, with
-   a different Kvco and pump current. Runs of about 35 ns would be needed.
+Model's tuning runs read the oscillator before it settled (second attempt at model_agreement)
+   The tank frequency still rose by about 20 MHz at fast between 3 to 5 ns and 10 to 14 ns after start-up,
+   because the varactor's coupling nodes follow their taps through 55 kohm with about 4 ns, and the model read
+   it at 3 to 5 ns. Its fit picked band 8 at fast and locked there at 0.644 V, where the settling run on that
+   band locked at 0.771 V, so the 75 ps step drove vtune to 0.85 V and vctl to 0.91 V, into the pump's
+   compliance, and the transistor loop slewed at a constant 8.8 ps a cycle. Fix: the model reads the tank from
+   10 to 14 ns, surveys four bands at the window middle only and measures every point on the bands near the
+   targets, so the tuning runs cost about a fifth more. At fast the model now picks band 10 and locks at
+   0.601 V, which matches the settling run's 0.771 V on band 8 less two band steps (run t-fast, model bench
+   alone, schematic).
 
 Stand-in oscillator loaded vtune with 35 fF
    The two-run form's stand-in took 35 fF of varactor on vtune, a figure of the first plan, while the model's
@@ -413,3 +419,27 @@ Open: counters' closing path and mc glitch at slow (third attempt)
    Prototype netlists, runs build/divider/cnt and build/divider/p2/v_h, v_i. Open. Next: retime mc from the
    prescaler's own state (q1) rather than from the input clock alone, give mc a glitch-free static output,
    and set the clock current with a replica at each corner so that the prescaler returns to about 4 mA.
+
+Window comparators
+------------------
+
+Single-stage comparator tripped away from its tap
+   The first cut drove the output gate straight from a five-transistor stage, whose output cannot fall below
+   its tail node (0.2 to 0.3 V), while the gate after it switched near 0.5 V. The low comparator tripped at
+   0.494 V going down and 0.533 V going up against taps of 0.52 and 0.54 V (sizing bench, typical). Fix: a
+   second stage, a pmos of the load's size against a sink of half the tail, balanced at the first stage's rest
+   point. The trips now sit within 1 mV of the taps at typical.
+
+win_hi pulsed at enable
+   While the cell is off, the upper comparator's first stage floats up through its mirror, which reads as vtune
+   above the tap, so win_hi went high for about 17 ns after enable (sizing bench, typical). Fix: an nmos holds
+   that node low while the cell is off. Both outputs now stay below 0.2 mV through enable at every corner.
+
+Threshold read late on a fast ramp
+   Ramped at 1 mV/us, the upper rising trip read 6.6 mV high at slow and -40 C, because the first stage takes
+   microseconds near balance. Fix: the sizing bench ramps at 50 uV/us near the taps, and the model reads the
+   trips from dc sweeps. The bench still reads 2.1 mV above the static 0.779 V there.
+
+Window thresholds high on an unloaded regulator
+   The model's first window deck left the regulator unloaded, where vdda sits at 1.019 V, and read every trip
+   10 to 15 mV high. Fix: the deck loads vdda with 166.7 ohm, the 6 mA at which the trim was picked.

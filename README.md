@@ -61,6 +61,9 @@ corners named.
 | Phase margin after trim | 50 to 70 degrees | 45.5 to 57.1 / 45.0 to 55.2 / 48.6 to 56.0 degrees | model bench, verify_model3, verify_model_fast | model |
 | Logic bench failures and checks | 0 failures, at least 100 checks | 0 of 216 | signoff sim, logic | model |
 | Outputs unknown after reset | 0 | 0 | signoff sim, logic (Icarus) | RTL |
+| vtune window thresholds, flag / clear, vdda 1.0 V | about 0.53 and 0.77 V | 0.519 / 0.539 V and 0.779 / 0.759 V at typical, slow, fast, slow -40 C and fast 105 C (0.781 V at slow -40 C) | sizing bench vwindow_tb | schematic |
+| vtune window thresholds on the trimmed regulator at 6 mA | about 0.53 and 0.77 V | 0.521 / 0.541 and 0.782 / 0.762 V at typical, 0.524 / 0.544 and 0.786 / 0.766 V at slow, 0.514 / 0.534 and 0.772 / 0.752 V at fast | the model's window deck, window5-modeltry | schematic |
+| Window comparator current, on | none | 5.1 / 4.5 / 5.7 uA from vdda, 3.6 / 2.1 / 5.9 uA from vdd | sizing bench vwindow_tb | schematic |
 | Icp R_eff at the 3, 6 and 9 MHz codes | 3, 6, 9 V | 3.40, 5.91, 8.82 V | sizing bench cpfilter_tb, typical, first cut | schematic |
 | vdda before trim, code 4, 6 mA | none | +0.34 / +4.23 / -6.23 % | sizing bench ldo_tb | schematic |
 | vdda after trim, 6 mA | 1.0 V within 2 % | +0.34 / +0.84 / -0.95 % at codes 4 / 7 / 0; -0.26 % at slow and -40 C, -0.24 % at fast, 105 C and 1.14 V | sizing bench ldo_tb | schematic |
@@ -132,6 +135,7 @@ end). Junction areas come from the kit's pre-layout estimate from w and ng, and 
 | counters | vdd | clk, nsel, mc, fb, rstb |
 | pfd | vdd | ref, fb, up, upb, dn, dnb |
 | cpfilter | vdda | vb, wcode[2:0], up, upb, dn, dnb, pump_en, preset_en, preset_sel[1:0], vtune |
+| vwindow | vdda (ladder), vdd | en, vtune, win_lo, win_hi |
 | gmcosc | vdda | en, vb, wcode[2:0], zclk |
 | div2 | vdd | inp, inn, outp, outn, ibias |
 | outbuf | vdd | inp, inn, clkp, clkn, ibias |
@@ -180,10 +184,17 @@ zone.
 device diode-connected at x and twice that device sinking from vctl (a = 2), which gives a zero at gm/(C1+C2) and
 a pole at (1+a)gm/C2. The filter unit is 0.15/2 um, three base units and 1, 2 and 4 switched by wcode. The pump
 steers b = 172 units of the replica current between vctl and a dummy node held by a unity-gain buffer. R2
-(4.95 kohm) and C3 (0.15 pF) form the third pole in front of vtune, 0.19 pF in all with the varactors. Presets of
+(4.95 kohm) and C3 (50 fF) form the third pole in front of vtune, near 110 MHz with the varactors' 0.24 pF. Presets of
 0.549, 0.648 and 0.746 V come from an rppd divider on vdda that is on only during preset. The steering drivers run from
 their own node behind 200 ohm with 20 pF of MIM, and vb carries 10 pF of MIM, so that switching edges stay off vdda
 and vb.
+
+**vwindow.** A 200 kohm rppd ladder on vdda, switched at its top, sets taps at 0.52, 0.54, 0.76 and 0.78 of vdda
+at 5 uA. Each comparator is a two-stage amplifier on vdd with a 1 um square nmos pair and vtune on the diode side
+of its mirror, and it selects its own tap through transmission gates. win_lo rises at 0.52 V and clears at
+0.54 V, and win_hi rises at 0.78 V and clears at 0.76 V. The cell runs on pump_en, because the logic reads the
+window only in closed loop. While pump_en is low the ladder and bias are off and both outputs are held low. It
+loads vtune with 8 to 13 fF.
 
 **gmcosc.** A replica of the filter device at V_B and wcode charges (C1+C2)/6 through a pmos mirror, and a reset
 fires at an inverter threshold, so the frequency follows I_D/C (2.3, 9.4 and 21.7 MHz at the three codes at
