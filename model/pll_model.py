@@ -18,7 +18,9 @@ from model.spice import Environment, SimulationError, run_decks  # noqa: E402
 REF_HZ = 200e6
 RATIO = 32
 BANDWIDTHS_MHZ = (3, 6, 9)
+BANDS = 64
 SURVEY_BANDS = (0, 21, 42, 63)
+SURVEY_VOLTS = (0.65,)
 LOCK_TARGETS_HZ = (6.2e9, 6.4e9)
 PUMP_UNITS = 172
 RAMP_FARAD = 0.76e-12
@@ -28,7 +30,6 @@ NOMINAL_PRESET_SPACING = 0.2
 COUNT_SECONDS = 51200 / 100e6
 ZERO_SECONDS = 16384 / 100e6
 FBQ_RATIO = 4
-WINDOW_LOW_V, WINDOW_HIGH_V = 0.53, 0.77
 RANGE_ICP_SCALE, RANGE_GM_SCALE = 0.25, 0.5
 TABLE_DRIFT_LIMIT = 0.005
 
@@ -140,24 +141,24 @@ def measure(env):
     # filter, oscillator survey and divider together, then the bands that hold the two targets at the middle
     # of the window with the replica oscillator and the varactor load
     decks = blocks.filter_decks(env)
-    decks.update(blocks.tuning_decks(env, SURVEY_BANDS, "survey"))
+    decks.update(blocks.tuning_decks(env, SURVEY_BANDS, "survey", SURVEY_VOLTS))
     decks.update(blocks.divider_decks(env))
+    decks.update(blocks.window_decks(env))
     logs = run_decks(env, decks)
     values = blocks.filter_parse(env, logs)
+    window, window_vdda = blocks.window_parse(env)
     tables = pump_tables(values)
     vdda = values["vdda"]
-    tuning = blocks.tuning_parse(env, SURVEY_BANDS, "survey")
+    tuning = blocks.tuning_parse(env, SURVEY_BANDS, "survey", SURVEY_VOLTS)
     inductance = coil_inductance()
-    survey_model, _ = fit.fit_oscillator(tuning, inductance)
-    near = sorted({nearest_band(survey_model, target) for target in LOCK_TARGETS_HZ} - set(SURVEY_BANDS))
+    near = sorted({survey_band(tuning, target) for target in LOCK_TARGETS_HZ})
 
     expected = expected_zclk(tables["icp"])
-    decks = blocks.tuning_decks(env, near, "near") if near else {}
+    decks = blocks.tuning_decks(env, near, "near")
     decks.update(blocks.gmcosc_decks(env, expected))
-    decks.update(blocks.varactor_decks(env, near[0] if near else SURVEY_BANDS[1]))
+    decks.update(blocks.varactor_decks(env, near[0]))
     logs = run_decks(env, decks)
-    if near:
-        tuning.update(blocks.tuning_parse(env, near, "near"))
+    tuning.update(blocks.tuning_parse(env, near, "near"))
     oscillator, fit_error = fit.fit_oscillator(tuning, inductance)
     zclk_measured = blocks.gmcosc_parse(logs, expected)
     zclk, zclk_error = zclk_table(tables["icp"], zclk_measured)
@@ -193,8 +194,9 @@ def measure(env):
         "preset_v_0": values["preset_0"],
         "preset_v_1": values["preset_1"],
         "preset_v_2": values["preset_2"],
-        "win_lo_v": WINDOW_LOW_V,
-        "win_hi_v": WINDOW_HIGH_V,
+        # the thresholds at which a drift out of the window raises a flag
+        "win_lo_v": window["win_lo_falling"],
+        "win_hi_v": window["win_hi_rising"],
         "temp_c": env.temp,
         "pump_sign": 1.0 if values["iup_0_0"] > 0 else -1.0,
     }
@@ -208,9 +210,26 @@ def measure(env):
         "div_delay_ps": div_delay * 1e12,
         "div_delay_spread_ps": div_spread * 1e12,
         "tuning_sign": fit.tuning_sign(oscillator),
+        **{f"{name}_v": value for name, value in window.items()},
+        "win_lo_hysteresis_mv": (window["win_lo_rising"] - window["win_lo_falling"]) * 1e3,
+        "win_hi_hysteresis_mv": (window["win_hi_rising"] - window["win_hi_falling"]) * 1e3,
+        "window_vdda_v": window_vdda,
     }
     return {"parameters": parameters, "tables": tables, "oscillator": oscillator, "checks": checks,
             "tuning": tuning}
+
+
+def survey_band(survey, target):
+    """Band nearest target at the window middle, from 1/f^2 straight in the band code over the survey."""
+    bands = sorted(band for band, _ in survey)
+    if len(bands) < 2:
+        raise ModelError(f"the survey needs at least two bands, got {len(bands)}")
+    inverse = [1 / survey[band, tune] ** 2 for band, tune in sorted(survey)]
+    slope, offset = np.polyfit(bands, inverse, 1)
+    if slope == 0:
+        raise ModelError("the survey frequency does not change with the band code")
+    band = (1 / target**2 - offset) / slope
+    return int(np.clip(round(band), 0, BANDS - 1))
 
 
 def nearest_band(model, target, tune=0.65):
@@ -419,7 +438,6 @@ def run(env, update_table=False):
 
     note("the range bit is not built in the cells: its pump current is taken as 1/4 and its gm as 1/2 "
          "of the measured range-0 values")
-    note("the vtune window comparators are not built: win_lo_v and win_hi_v are the planned 0.53 and 0.77 V")
     for name, value in measured["checks"].items():
         figure(name, value)
     figure("gain_table_drift_pct", drift * 100)
