@@ -74,7 +74,8 @@ crossings: netlist
 model: netlist
 	$(call command_bench,model)
 
-# renews model/gain_typical.csv and rtl/gain_table.svh from a typical run of the model bench
+# renews model/gain_typical.csv, model/zero_typical.csv, rtl/gain_table.svh and rtl/zclk_target.svh from a typical
+# run of the model bench; run make logic-params after it
 gain-table: CORNER = typical
 gain-table: netlist
 	$(call command_bench,model,--update-table)

@@ -167,6 +167,18 @@ Settling overshoot read against a record that had not settled
    tail and the lock's creep, so the overshoot at slow read 2.3 ps in place of 13.1 ps. Fix: the overshoot is
    taken past the step itself, and the creep before the step is carried on and taken off.
 
+Zero trim placed the zero by a round target
+   The zclk target reset to 1000 counts, a round figure of the plan, and the 3 and 9 MHz codes took 1/2 and
+   3/2 of it. The replica's frequency follows I_D/C while the zero follows gm/(C1+C2), so the count for a given
+   zero rises with V_B - V_T, and the 9 MHz code at vbcode 33 needs about twice the 6 MHz target. At typical
+   the trim put the zero at 0.84 MHz at the 6 MHz code and 0.94 MHz at the 9 MHz code, against about 1.25 and
+   1.8 MHz for the greatest margin, and the least margin was 45.5 / 45.0 / 48.6 degrees at typical / slow /
+   fast. Fix: `model/zero_target.py` finds the best-margin width of the linear loop at each code from the
+   typical model bench and writes the reset value (1441 counts) and the 3 and 9 MHz fractions (525/1024 and
+   2101/1024) into `rtl/zclk_target.svh`. With C3 at 50 fF the least margin is 51.97 / 50.29 / 52.38 degrees
+   (runs zero5-typical, zero5-slow, zero5-fast, model bench, schematic). At slow the width stays at code 7,
+   where about 12 is wanted.
+
 Model's tuning runs read the oscillator before it settled (second attempt at model_agreement)
    The tank frequency still rose by about 20 MHz at fast between 3 to 5 ns and 10 to 14 ns after start-up,
    because the varactor's coupling nodes follow their taps through 55 kohm with about 4 ns, and the model read

@@ -220,8 +220,11 @@ synchronisers. A write of 1 to CONTROL bit 0 starts the sequence:
    gain-table entry is nearest 2 pi N f_target / Kvco. The 3 MHz code uses the range-1 table and sets the range
    bit.
 4. Zero trim. zclk is counted for 16384 cycles at wcode 4, and the wcode whose predicted count,
-   count (3 + wcode) / 7, is nearest the target is taken. The target is ZCLK_TARGET at 6 MHz, half of it at
-   3 MHz and 1.5 times it at 9 MHz.
+   count (3 + wcode) / 7, is nearest the target is taken. The target is ZCLK_TARGET at 6 MHz, and 525/1024 and
+   2101/1024 of it at 3 and 9 MHz. The reset value and both fractions are in `rtl/zclk_target.svh`, written by
+   `model/zero_target.py` from the typical model bench (`model/zero_typical.csv`). At each code the width with
+   the greatest phase margin of the linear loop is found, with the zero near a fifth of the crossover, and its
+   zclk count is taken.
 5. Release. The preset returns to 0.65 V, the counters are held in reset for 8 cycles, and the pump is enabled
    4 cycles after they restart.
 
@@ -279,7 +282,7 @@ lock 0.82 ms later (logic bench, model).
 | 0x7 | ZCLK_COUNT | 15:0 | R | 0 | zclk count over 16384 cycles |
 | 0x8 | LOCK_ERROR | 15:0 | R | 0 | cumulative fbq count error, signed |
 | 0x9 | VREF_TRIM | 2:0 | RW | 4 | vref_trim output |
-| 0xA | ZCLK_TARGET | 15:0 | RW | 1000 | zclk count over 16384 cycles wanted at the 6 MHz code |
+| 0xA | ZCLK_TARGET | 15:0 | RW | 1441 | zclk count over 16384 cycles wanted at the 6 MHz code (the 3 and 9 MHz codes take 525/1024 and 2101/1024 of it) |
 | 0xB | READY_WAIT | 15:0 | RW | 1000 | wait after each enable and after a vbcode change, in cycles |
 | 0xC | EVENTS | 15:8, 7:0 | R | 0 | wcode steps in lock, recalibrations (both saturating) |
 | 0xD to 0xF | | | R | 0 | reserved |
@@ -290,8 +293,10 @@ gm-C core, the third pole with the varactor load and gmcosc, stepped at 250 ps. 
 N = 31 and 32 at every bandwidth code, Kvco out of range, a bank that misses the target, a slipping loop, heating
 and cooling between -40 and 105 C while locked, register access and a reset in the middle of calibration. An
 Icarus test counts outputs still unknown after reset. `make lint` runs Verilator -Wall and checks that the
-generic yosys synthesis holds no latch. The bench's parameter files (`tests/cases/logic_*.params`, written by
-`tb/write_params.py`) are round figures of the plan and are not fitted at the corners.
+generic yosys synthesis holds no latch. The typical part of the bench's parameter files (`tests/cases/logic_*.params`, written by
+`tb/write_params.py`) takes its pump current, filter core, replica frequency, divider delay and Kvco from the
+typical model bench. The bank, the third pole, the limits, the cold and hot parts and the fault files are round
+figures of the plan.
 
 ## Documents
 
