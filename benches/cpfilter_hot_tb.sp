@@ -8,6 +8,7 @@ vdda vdda 0 1.0
 vw2 wcode2 0 {vdd}
 vw1 wcode1 0 0
 vw0 wcode0 0 0
+vrange range 0 0
 vpen pump_en 0 {vdd}
 vpre preset_en 0 0
 vs1 sel1 0 0
@@ -25,7 +26,7 @@ vvb vbs 0 0.5
 rvb vbs vb 1k
 vhold xdut.vctl 0 0.65
 
-xdut vb wcode2 wcode1 wcode0 up upb dn dnb pump_en preset_en sel1 sel0 vtune vdda 0 cpfilter
+xdut vb wcode2 wcode1 wcode0 range up upb dn dnb pump_en preset_en sel1 sel0 vtune vdda 0 cpfilter
 
 .control
 set num_threads=1
@@ -40,8 +41,8 @@ foreach code 3 6 9
   let vbv = $vt + 0.04*$code
   alter vvb dc = $&vbv
   op
-  let gm4 = @n.xdut.xmn4.nsg13_lv_nmos[gm] + @n.xdut.xmn42.nsg13_lv_nmos[gm]
-  let id4 = @n.xdut.xmn4.nsg13_lv_nmos[ids] + @n.xdut.xmn42.nsg13_lv_nmos[ids]
+  let gm4 = @n.xdut.xmn4.nsg13_lv_nmos[gm] + @n.xdut.xmn4r.nsg13_lv_nmos[gm] + @n.xdut.xmn42.nsg13_lv_nmos[gm] + @n.xdut.xmn42r.nsg13_lv_nmos[gm]
+  let id4 = @n.xdut.xmn4.nsg13_lv_nmos[ids] + @n.xdut.xmn4r.nsg13_lv_nmos[ids] + @n.xdut.xmn42.nsg13_lv_nmos[ids] + @n.xdut.xmn42r.nsg13_lv_nmos[ids]
   let ratio = id4/gm4
   set ratio{$code} = "$&ratio"
   echo "gm_{$code} = $&gm4"

@@ -9,6 +9,7 @@ vdda vdda 0 1.0
 vw2 wcode2 0 {vdd}
 vw1 wcode1 0 0
 vw0 wcode0 0 0
+vrange range 0 0
 
 * preset 0, 1, 2, 3 for 1.5 us each, release at 6 us, pump parked from 9 us
 vpre pres 0 pwl(0 {vdd} 6u {vdd} 6.0001u 0)
@@ -46,7 +47,7 @@ vtank tank 0 0.5
 xvar1 vtune tank vtune 0 sg13_lv_nmos w=10u l=0.5u ng=10 m=1 rfmode=1
 xvar2 vtune tank vtune 0 sg13_lv_nmos w=10u l=0.5u ng=10 m=1 rfmode=1
 
-xdut vb wcode2 wcode1 wcode0 up upb dn dnb pump_en preset_en sel1 sel0 vtune vdda 0 cpfilter
+xdut vb wcode2 wcode1 wcode0 range up upb dn dnb pump_en preset_en sel1 sel0 vtune vdda 0 cpfilter
 
 .control
 set num_threads=1

@@ -9,6 +9,7 @@ vdda vdda 0 1.0
 vw2 wcode2 0 {vdd}
 vw1 wcode1 0 0
 vw0 wcode0 0 0
+vrange range 0 0
 vpen pump_en 0 {vdd}
 vpre preset_en 0 0
 vs1 sel1 0 0
@@ -47,7 +48,7 @@ xvar2 vtune tank vtune 0 sg13_lv_nmos w=10u l=0.5u ng=10 m=1 rfmode=1
 vr2 r2a 0 1
 xr2 r2a 0 0 rppd w=1u l=19u m=1 b=0
 
-xdut vb wcode2 wcode1 wcode0 up upb dn dnb pump_en preset_en sel1 sel0 vtune vdda 0 cpfilter
+xdut vb wcode2 wcode1 wcode0 range up upb dn dnb pump_en preset_en sel1 sel0 vtune vdda 0 cpfilter
 
 .control
 set num_threads=1
@@ -69,8 +70,8 @@ foreach code 3 6 9
   * gm and drain current of MN4 at the nominal width code
   alter vhold dc = 0.65
   op
-  let gm4 = @n.xdut.xmn4.nsg13_lv_nmos[gm] + @n.xdut.xmn42.nsg13_lv_nmos[gm]
-  let id4 = @n.xdut.xmn4.nsg13_lv_nmos[ids] + @n.xdut.xmn42.nsg13_lv_nmos[ids]
+  let gm4 = @n.xdut.xmn4.nsg13_lv_nmos[gm] + @n.xdut.xmn4r.nsg13_lv_nmos[gm] + @n.xdut.xmn42.nsg13_lv_nmos[gm] + @n.xdut.xmn42r.nsg13_lv_nmos[gm]
+  let id4 = @n.xdut.xmn4.nsg13_lv_nmos[ids] + @n.xdut.xmn4r.nsg13_lv_nmos[ids] + @n.xdut.xmn42.nsg13_lv_nmos[ids] + @n.xdut.xmn42r.nsg13_lv_nmos[ids]
   let ratio = id4/gm4
   set gm4 = "$&gm4"
   echo "vb_{$code} = $vbv"

@@ -10,6 +10,7 @@ ren ens en 1k
 vw2 wcode2 0 {vdd}
 vw1 wcode1 0 0
 vw0 wcode0 0 0
+vrange range 0 0
 
 * threshold of one filter unit: V_GS of a diode at 100 nA times W/L
 ivt vdda nvt 7.5n
@@ -18,7 +19,7 @@ xvt nvt nvt 0 0 sg13_lv_nmos w=0.15u l=2u ng=1 m=1
 vvb vbs 0 0.5
 rvb vbs vb 1k
 
-xdut en vb wcode2 wcode1 wcode0 zclk vdda 0 gmcosc
+xdut en vb wcode2 wcode1 wcode0 range zclk vdda 0 gmcosc
 
 * counter input stand-in
 xlp zb zclk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1

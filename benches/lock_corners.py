@@ -65,7 +65,7 @@ def replace_line(text, start, new):
 
 
 def controls(vdd, codes, reset, release=None, preset=True):
-    text = whole.control_sources(vdd, codes["band"], release, codes["vbcode"], codes["wcode"])
+    text = whole.control_sources(vdd, codes["band"], release, codes["vbcode"], codes["wcode"], codes["range"])
     ramp = 100e-12
     text = replace_line(text, "vrstb ", f"vrstb rstb_src 0 pwl(0 0 {reset:.6e} 0 {reset + ramp:.6e} {vdd})")
     if not preset:
@@ -180,7 +180,7 @@ xbias bias_en vbcode[5] vbcode[4] vbcode[3] vbcode[2] vbcode[1] vbcode[0] vb vre
 xldo ldo_en vref ibias[0] vref_trim[2] vref_trim[1] vref_trim[0] vdda vdd 0 ldo
 xpfd ref fb up upb dn dnb vdd 0 pfd
 * falling tuning curve, so the detector's up drives the pump's dn as in the top level
-xcpfilter vb wcode[2] wcode[1] wcode[0] dn dnb up upb pump_en preset_en preset_sel[1] preset_sel[0] vtune vdda 0
+xcpfilter vb wcode[2] wcode[1] wcode[0] range dn dnb up upb pump_en preset_en preset_sel[1] preset_sel[0] vtune vdda 0
 + cpfilter
 xfit vco_en vtune rstb fb ibias[4] ibias[3] ibias[2] ibias[1] vdda vdd 0 oscillator_divider
 """

@@ -127,7 +127,7 @@ rsupply vdd_pin vdd 0.1
 """
 
 
-def control_sources(vdd, band, release, vbcode=VBCODE_9MHZ, wcode=WCODE):
+def control_sources(vdd, band, release, vbcode=VBCODE_9MHZ, wcode=WCODE, range_bit=0):
     lines = []
 
     def static(name, value):
@@ -140,6 +140,7 @@ def control_sources(vdd, band, release, vbcode=VBCODE_9MHZ, wcode=WCODE):
         static(f"vbcode[{k}]", bit)
     for k, bit in zip(range(2, -1, -1), bits(wcode, 3)):
         static(f"wcode[{k}]", bit)
+    static("range", range_bit)
     for k, bit in zip(range(1, -1, -1), bits(PRESET_SEL, 2)):
         static(f"preset_sel[{k}]", bit)
     for k, bit in zip(range(2, -1, -1), bits(trim.code(), 3)):
@@ -178,7 +179,7 @@ def top_instance():
     return """xpll ref clkp clkn clk100 fbq zclk
 + band[5] band[4] band[3] band[2] band[1] band[0]
 + vbcode[5] vbcode[4] vbcode[3] vbcode[2] vbcode[1] vbcode[0]
-+ wcode[2] wcode[1] wcode[0] nsel rstb bias_en ldo_en vco_en gmc_en pump_en preset_en preset_sel[1] preset_sel[0]
++ wcode[2] wcode[1] wcode[0] range nsel rstb bias_en ldo_en vco_en gmc_en pump_en preset_en preset_sel[1] preset_sel[0]
 + vref_trim[2] vref_trim[1] vref_trim[0] vdd 0 pll_top
 * converter load on the output clock
 cloadp clkp 0 250f
@@ -306,7 +307,7 @@ def closed_loop(run, vdd, codes, fb_edges):
     first = anchor - START_ERROR
     first -= REF_PERIOD * np.floor((first - 1e-9) / REF_PERIOD)
     deck = deck_head("* closed loop lock and phase step", vdd)
-    deck += control_sources(vdd, codes["band"], RELEASE, codes["vbcode"], codes["wcode"])
+    deck += control_sources(vdd, codes["band"], RELEASE, codes["vbcode"], codes["wcode"], codes["range"])
     deck += reference_source(vdd, first, stop, step_at) + top_instance()
     deck += f"""
 .control
@@ -380,7 +381,7 @@ def run_model(run, parallel=MODEL_PARALLEL):
         return measured, None, "; ".join(failures)
     codes = calibration[AGREEMENT_BANDWIDTH_MHZ]
     if codes["range"] != 0:
-        return measured, None, f"the logic chose range {codes['range']} at the 9 MHz code, which the cells lack"
+        return measured, None, f"the logic chose range {codes['range']} at the 9 MHz code, which runs at range 0"
     return measured, codes, None
 
 

@@ -24,13 +24,14 @@ rvb vbs vb 1k
 vw2 wcode2 0 {vdd}
 vw1 wcode1 0 0
 vw0 wcode0 0 0
+vrange range 0 0
 vpen pump_en 0 {vdd}
 vpre preset_en 0 0
 vs1 sel1 0 0
 vs0 sel0 0 0
 * vtune held mid-window, as in lock
 vhold vtune 0 0.65
-xpump vb wcode2 wcode1 wcode0 up upb dn dnb pump_en preset_en sel1 sel0 vtune vdda 0 cpfilter
+xpump vb wcode2 wcode1 wcode0 range up upb dn dnb pump_en preset_en sel1 sel0 vtune vdda 0 cpfilter
 
 .control
 set num_threads=1

@@ -56,7 +56,7 @@ def deck(env, vtune, offset):
     ]
 
     # static controls through 1 kohm
-    levels = {"bias_en": 1, "pump_en": 1, "preset_en": 0, "sel1": 0, "sel0": 0}
+    levels = {"bias_en": 1, "pump_en": 1, "preset_en": 0, "sel1": 0, "sel0": 0, "range": 0}
     levels.update({f"vbc{k}": bit for k, bit in zip(range(5, -1, -1), bits(VBCODE_9MHZ, 6))})
     levels.update({f"w{k}": bit for k, bit in zip(range(2, -1, -1), bits(WCODE, 3))})
     for name, bit in levels.items():
@@ -79,7 +79,7 @@ def deck(env, vtune, offset):
         "xpfd ref fb up upb dn dnb vdd 0 pfd",
 
         # the turned-round varactor inverts Kvco, so the detector's up drives the pump's dn and its dn the pump's up
-        "xcp vb w2 w1 w0 dn dnb up upb pump_en preset_en sel1 sel0 vtune vdda 0 cpfilter",
+        "xcp vb w2 w1 w0 range dn dnb up upb pump_en preset_en sel1 sel0 vtune vdda 0 cpfilter",
 
         # vtune is held by a source that meters the charge, in place of the varactor load of the loop
         f"vhold vtune 0 {vtune}",

@@ -7,26 +7,27 @@ E {}
 C {ipin.sym} -1200 -600 0 0 {name=p1 lab=en}
 C {ipin.sym} -1200 -560 0 0 {name=p2 lab=vb}
 C {ipin.sym} -1200 -520 0 0 {name=p3 lab=wcode[2:0]}
+C {ipin.sym} -1000 -520 0 0 {name=p7 lab=range}
 C {opin.sym} -1200 -480 0 0 {name=p4 lab=zclk}
 C {iopin.sym} -1200 -440 0 0 {name=p5 lab=vdda}
 C {iopin.sym} -1200 -400 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=2u w=0.15u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=rd}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=vb}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {replica of the filter device, base of 3 units} 40 -50 0 0 0 0.2 0.2 {}
+T {replica of the filter device, base of 3 units: 1 here, 2 in MN1r} 40 -50 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN10 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=rd}
 C {lab_pin.sym} 420 30 0 0 {name=l6 lab=vss}
-C {lab_pin.sym} 380 0 0 0 {name=l7 lab=rg0}
+C {lab_pin.sym} 380 0 0 0 {name=l7 lab=rg0r}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MN11 l=2u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MN11 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=rd}
 C {lab_pin.sym} 820 30 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 780 0 0 0 {name=l11 lab=rg1}
 C {lab_pin.sym} 820 0 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MN12 l=2u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MN12 l=2u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=rd}
 C {lab_pin.sym} 1220 30 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 1180 0 0 0 {name=l15 lab=rg2}
@@ -137,31 +138,21 @@ C {lab_pin.sym} 20 1290 0 0 {name=l89 lab=wb0}
 C {lab_pin.sym} 20 1350 0 0 {name=l90 lab=vss}
 C {lab_pin.sym} -20 1320 0 0 {name=l91 lab=wcode[0]}
 C {lab_pin.sym} 20 1320 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=MPI60 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 1170 0 0 {name=l93 lab=vdda}
-C {lab_pin.sym} 420 1230 0 0 {name=l94 lab=w0}
-C {lab_pin.sym} 380 1200 0 0 {name=l95 lab=wb0}
-C {lab_pin.sym} 420 1200 0 0 {name=l96 lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1320 0 0 {name=MNI60 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1290 0 0 {name=l97 lab=w0}
-C {lab_pin.sym} 420 1350 0 0 {name=l98 lab=vss}
-C {lab_pin.sym} 380 1320 0 0 {name=l99 lab=wb0}
-C {lab_pin.sym} 420 1320 0 0 {name=l100 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MNT0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 0 {name=l101 lab=vb}
-C {lab_pin.sym} 820 1230 0 0 {name=l102 lab=rg0}
-C {lab_pin.sym} 780 1200 0 0 {name=l103 lab=w0}
+C {lab_pin.sym} 820 1230 0 0 {name=l102 lab=rg0r}
+C {lab_pin.sym} 780 1200 0 0 {name=l103 lab=wr0}
 C {lab_pin.sym} 820 1200 0 0 {name=l104 lab=vss}
 T {gate switches, off units grounded} 840 1150 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 950 1200 0 0 {name=MPT0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 970 1170 0 0 {name=l105 lab=rg0}
+C {lab_pin.sym} 970 1170 0 0 {name=l105 lab=rg0r}
 C {lab_pin.sym} 970 1230 0 0 {name=l106 lab=vb}
-C {lab_pin.sym} 930 1200 0 0 {name=l107 lab=wb0}
+C {lab_pin.sym} 930 1200 0 0 {name=l107 lab=wr0b}
 C {lab_pin.sym} 970 1200 0 0 {name=l108 lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MN40 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 0 {name=l109 lab=rg0}
+C {lab_pin.sym} 1220 1170 0 0 {name=l109 lab=rg0r}
 C {lab_pin.sym} 1220 1230 0 0 {name=l110 lab=vss}
-C {lab_pin.sym} 1180 1200 0 0 {name=l111 lab=wb0}
+C {lab_pin.sym} 1180 1200 0 0 {name=l111 lab=wr0b}
 C {lab_pin.sym} 1220 1200 0 0 {name=l112 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MPI51 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 0 {name=l113 lab=vdda}
@@ -233,3 +224,258 @@ C {lab_pin.sym} 1220 1970 0 0 {name=l165 lab=rg2}
 C {lab_pin.sym} 1220 2030 0 0 {name=l166 lab=vss}
 C {lab_pin.sym} 1180 2000 0 0 {name=l167 lab=wb2}
 C {lab_pin.sym} 1220 2000 0 0 {name=l168 lab=vss}
+T {replica units off at range high, split as the filter device} 40 2750 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2800 0 0 {name=MN1r l=2u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2770 0 0 {name=l1001 lab=rd}
+C {lab_pin.sym} 20 2830 0 0 {name=l1002 lab=vss}
+C {lab_pin.sym} -20 2800 0 0 {name=l1003 lab=rgr}
+C {lab_pin.sym} 20 2800 0 0 {name=l1004 lab=vss}
+T {half unit at range high: two units in series, as in the filter} 440 2750 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2800 0 0 {name=MN1h l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2770 0 0 {name=l1005 lab=rd}
+C {lab_pin.sym} 420 2830 0 0 {name=l1006 lab=rdh}
+C {lab_pin.sym} 380 2800 0 0 {name=l1007 lab=rgh}
+C {lab_pin.sym} 420 2800 0 0 {name=l1008 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2920 0 0 {name=MN1hs l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2890 0 0 {name=l1009 lab=rdh}
+C {lab_pin.sym} 420 2950 0 0 {name=l1010 lab=vss}
+C {lab_pin.sym} 380 2920 0 0 {name=l1011 lab=rgh}
+C {lab_pin.sym} 420 2920 0 0 {name=l1012 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2800 0 0 {name=MN10h l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2770 0 0 {name=l1013 lab=rd}
+C {lab_pin.sym} 820 2830 0 0 {name=l1014 lab=rd0h}
+C {lab_pin.sym} 780 2800 0 0 {name=l1015 lab=rg0h}
+C {lab_pin.sym} 820 2800 0 0 {name=l1016 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2920 0 0 {name=MN10hs l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2890 0 0 {name=l1017 lab=rd0h}
+C {lab_pin.sym} 820 2950 0 0 {name=l1018 lab=vss}
+C {lab_pin.sym} 780 2920 0 0 {name=l1019 lab=rg0h}
+C {lab_pin.sym} 820 2920 0 0 {name=l1020 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2800 0 0 {name=MN11r l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2770 0 0 {name=l1021 lab=rd}
+C {lab_pin.sym} 1220 2830 0 0 {name=l1022 lab=vss}
+C {lab_pin.sym} 1180 2800 0 0 {name=l1023 lab=rg1r}
+C {lab_pin.sym} 1220 2800 0 0 {name=l1024 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2800 0 0 {name=MN12r l=2u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2770 0 0 {name=l1025 lab=rd}
+C {lab_pin.sym} 1620 2830 0 0 {name=l1026 lab=vss}
+C {lab_pin.sym} 1580 2800 0 0 {name=l1027 lab=rg2r}
+C {lab_pin.sym} 1620 2800 0 0 {name=l1028 lab=vss}
+T {range buffers, sized as the width code buffers} 40 3150 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3200 0 0 {name=MPIRa l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3170 0 0 {name=l1029 lab=vdda}
+C {lab_pin.sym} 20 3230 0 0 {name=l1030 lab=rngb}
+C {lab_pin.sym} -20 3200 0 0 {name=l1031 lab=range}
+C {lab_pin.sym} 20 3200 0 0 {name=l1032 lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3320 0 0 {name=MNIRa l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3290 0 0 {name=l1033 lab=rngb}
+C {lab_pin.sym} 20 3350 0 0 {name=l1034 lab=vss}
+C {lab_pin.sym} -20 3320 0 0 {name=l1035 lab=range}
+C {lab_pin.sym} 20 3320 0 0 {name=l1036 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 3200 0 0 {name=MPIRb l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 3170 0 0 {name=l1037 lab=vdda}
+C {lab_pin.sym} 420 3230 0 0 {name=l1038 lab=rng}
+C {lab_pin.sym} 380 3200 0 0 {name=l1039 lab=rngb}
+C {lab_pin.sym} 420 3200 0 0 {name=l1040 lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 3320 0 0 {name=MNIRb l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 3290 0 0 {name=l1041 lab=rng}
+C {lab_pin.sym} 420 3350 0 0 {name=l1042 lab=vss}
+C {lab_pin.sym} 380 3320 0 0 {name=l1043 lab=rngb}
+C {lab_pin.sym} 420 3320 0 0 {name=l1044 lab=vss}
+T {width bit and range, series pmos twice the buffer width} 840 3150 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 3200 0 0 {name=MPNwr0a l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 3170 0 0 {name=l1045 lab=vdda}
+C {lab_pin.sym} 820 3230 0 0 {name=l1046 lab=nwr0}
+C {lab_pin.sym} 780 3200 0 0 {name=l1047 lab=wb0}
+C {lab_pin.sym} 820 3200 0 0 {name=l1048 lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 950 3200 0 0 {name=MPNwr0b l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 970 3170 0 0 {name=l1049 lab=nwr0}
+C {lab_pin.sym} 970 3230 0 0 {name=l1050 lab=wr0}
+C {lab_pin.sym} 930 3200 0 0 {name=l1051 lab=rng}
+C {lab_pin.sym} 970 3200 0 0 {name=l1052 lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 3320 0 0 {name=MNNwr0a l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 3290 0 0 {name=l1053 lab=wr0}
+C {lab_pin.sym} 820 3350 0 0 {name=l1054 lab=vss}
+C {lab_pin.sym} 780 3320 0 0 {name=l1055 lab=wb0}
+C {lab_pin.sym} 820 3320 0 0 {name=l1056 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 3320 0 0 {name=MNNwr0b l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 970 3290 0 0 {name=l1057 lab=wr0}
+C {lab_pin.sym} 970 3350 0 0 {name=l1058 lab=vss}
+C {lab_pin.sym} 930 3320 0 0 {name=l1059 lab=rng}
+C {lab_pin.sym} 970 3320 0 0 {name=l1060 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3200 0 0 {name=MPNwr0c l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 3170 0 0 {name=l1061 lab=vdda}
+C {lab_pin.sym} 1220 3230 0 0 {name=l1062 lab=wr0b}
+C {lab_pin.sym} 1180 3200 0 0 {name=l1063 lab=wr0}
+C {lab_pin.sym} 1220 3200 0 0 {name=l1064 lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3320 0 0 {name=MNNwr0c l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 3290 0 0 {name=l1065 lab=wr0b}
+C {lab_pin.sym} 1220 3350 0 0 {name=l1066 lab=vss}
+C {lab_pin.sym} 1180 3320 0 0 {name=l1067 lab=wr0}
+C {lab_pin.sym} 1220 3320 0 0 {name=l1068 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3200 0 0 {name=MPNwr1a l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 3170 0 0 {name=l1069 lab=vdda}
+C {lab_pin.sym} 1620 3230 0 0 {name=l1070 lab=nwr1}
+C {lab_pin.sym} 1580 3200 0 0 {name=l1071 lab=wb1}
+C {lab_pin.sym} 1620 3200 0 0 {name=l1072 lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 3200 0 0 {name=MPNwr1b l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1770 3170 0 0 {name=l1073 lab=nwr1}
+C {lab_pin.sym} 1770 3230 0 0 {name=l1074 lab=wr1}
+C {lab_pin.sym} 1730 3200 0 0 {name=l1075 lab=rng}
+C {lab_pin.sym} 1770 3200 0 0 {name=l1076 lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3320 0 0 {name=MNNwr1a l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 3290 0 0 {name=l1077 lab=wr1}
+C {lab_pin.sym} 1620 3350 0 0 {name=l1078 lab=vss}
+C {lab_pin.sym} 1580 3320 0 0 {name=l1079 lab=wb1}
+C {lab_pin.sym} 1620 3320 0 0 {name=l1080 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 3320 0 0 {name=MNNwr1b l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1770 3290 0 0 {name=l1081 lab=wr1}
+C {lab_pin.sym} 1770 3350 0 0 {name=l1082 lab=vss}
+C {lab_pin.sym} 1730 3320 0 0 {name=l1083 lab=rng}
+C {lab_pin.sym} 1770 3320 0 0 {name=l1084 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3200 0 0 {name=MPNwr1c l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 3170 0 0 {name=l1085 lab=vdda}
+C {lab_pin.sym} 2020 3230 0 0 {name=l1086 lab=wr1b}
+C {lab_pin.sym} 1980 3200 0 0 {name=l1087 lab=wr1}
+C {lab_pin.sym} 2020 3200 0 0 {name=l1088 lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3320 0 0 {name=MNNwr1c l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 3290 0 0 {name=l1089 lab=wr1b}
+C {lab_pin.sym} 2020 3350 0 0 {name=l1090 lab=vss}
+C {lab_pin.sym} 1980 3320 0 0 {name=l1091 lab=wr1}
+C {lab_pin.sym} 2020 3320 0 0 {name=l1092 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 3200 0 0 {name=MPNwr2a l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 3170 0 0 {name=l1093 lab=vdda}
+C {lab_pin.sym} 2420 3230 0 0 {name=l1094 lab=nwr2}
+C {lab_pin.sym} 2380 3200 0 0 {name=l1095 lab=wb2}
+C {lab_pin.sym} 2420 3200 0 0 {name=l1096 lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2550 3200 0 0 {name=MPNwr2b l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2570 3170 0 0 {name=l1097 lab=nwr2}
+C {lab_pin.sym} 2570 3230 0 0 {name=l1098 lab=wr2}
+C {lab_pin.sym} 2530 3200 0 0 {name=l1099 lab=rng}
+C {lab_pin.sym} 2570 3200 0 0 {name=l1100 lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 3320 0 0 {name=MNNwr2a l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 3290 0 0 {name=l1101 lab=wr2}
+C {lab_pin.sym} 2420 3350 0 0 {name=l1102 lab=vss}
+C {lab_pin.sym} 2380 3320 0 0 {name=l1103 lab=wb2}
+C {lab_pin.sym} 2420 3320 0 0 {name=l1104 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2550 3320 0 0 {name=MNNwr2b l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2570 3290 0 0 {name=l1105 lab=wr2}
+C {lab_pin.sym} 2570 3350 0 0 {name=l1106 lab=vss}
+C {lab_pin.sym} 2530 3320 0 0 {name=l1107 lab=rng}
+C {lab_pin.sym} 2570 3320 0 0 {name=l1108 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 3200 0 0 {name=MPNwr2c l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 3170 0 0 {name=l1109 lab=vdda}
+C {lab_pin.sym} 2820 3230 0 0 {name=l1110 lab=wr2b}
+C {lab_pin.sym} 2780 3200 0 0 {name=l1111 lab=wr2}
+C {lab_pin.sym} 2820 3200 0 0 {name=l1112 lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 3320 0 0 {name=MNNwr2c l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 3290 0 0 {name=l1113 lab=wr2b}
+C {lab_pin.sym} 2820 3350 0 0 {name=l1114 lab=vss}
+C {lab_pin.sym} 2780 3320 0 0 {name=l1115 lab=wr2}
+C {lab_pin.sym} 2820 3320 0 0 {name=l1116 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 3200 0 0 {name=MPNwh0a l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 3170 0 0 {name=l1117 lab=vdda}
+C {lab_pin.sym} 3220 3230 0 0 {name=l1118 lab=nwh0}
+C {lab_pin.sym} 3180 3200 0 0 {name=l1119 lab=wb0}
+C {lab_pin.sym} 3220 3200 0 0 {name=l1120 lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3350 3200 0 0 {name=MPNwh0b l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3370 3170 0 0 {name=l1121 lab=nwh0}
+C {lab_pin.sym} 3370 3230 0 0 {name=l1122 lab=wh0}
+C {lab_pin.sym} 3330 3200 0 0 {name=l1123 lab=rngb}
+C {lab_pin.sym} 3370 3200 0 0 {name=l1124 lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 3320 0 0 {name=MNNwh0a l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 3290 0 0 {name=l1125 lab=wh0}
+C {lab_pin.sym} 3220 3350 0 0 {name=l1126 lab=vss}
+C {lab_pin.sym} 3180 3320 0 0 {name=l1127 lab=wb0}
+C {lab_pin.sym} 3220 3320 0 0 {name=l1128 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3350 3320 0 0 {name=MNNwh0b l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3370 3290 0 0 {name=l1129 lab=wh0}
+C {lab_pin.sym} 3370 3350 0 0 {name=l1130 lab=vss}
+C {lab_pin.sym} 3330 3320 0 0 {name=l1131 lab=rngb}
+C {lab_pin.sym} 3370 3320 0 0 {name=l1132 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 3200 0 0 {name=MPNwh0c l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 3170 0 0 {name=l1133 lab=vdda}
+C {lab_pin.sym} 3620 3230 0 0 {name=l1134 lab=wh0b}
+C {lab_pin.sym} 3580 3200 0 0 {name=l1135 lab=wh0}
+C {lab_pin.sym} 3620 3200 0 0 {name=l1136 lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 3320 0 0 {name=MNNwh0c l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 3290 0 0 {name=l1137 lab=wh0b}
+C {lab_pin.sym} 3620 3350 0 0 {name=l1138 lab=vss}
+C {lab_pin.sym} 3580 3320 0 0 {name=l1139 lab=wh0}
+C {lab_pin.sym} 3620 3320 0 0 {name=l1140 lab=vss}
+T {gate switches, off units grounded} 40 3550 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3600 0 0 {name=MNTrgr l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3570 0 0 {name=l1141 lab=vb}
+C {lab_pin.sym} 20 3630 0 0 {name=l1142 lab=rgr}
+C {lab_pin.sym} -20 3600 0 0 {name=l1143 lab=rngb}
+C {lab_pin.sym} 20 3600 0 0 {name=l1144 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 3600 0 0 {name=MPTrgr l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 170 3570 0 0 {name=l1145 lab=vb}
+C {lab_pin.sym} 170 3630 0 0 {name=l1146 lab=rgr}
+C {lab_pin.sym} 130 3600 0 0 {name=l1147 lab=rng}
+C {lab_pin.sym} 170 3600 0 0 {name=l1148 lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3600 0 0 {name=MNGrgr l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3570 0 0 {name=l1149 lab=rgr}
+C {lab_pin.sym} 320 3630 0 0 {name=l1150 lab=vss}
+C {lab_pin.sym} 280 3600 0 0 {name=l1151 lab=rng}
+C {lab_pin.sym} 320 3600 0 0 {name=l1152 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3600 0 0 {name=MNTrgh l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 3570 0 0 {name=l1153 lab=vb}
+C {lab_pin.sym} 620 3630 0 0 {name=l1154 lab=rgh}
+C {lab_pin.sym} 580 3600 0 0 {name=l1155 lab=rng}
+C {lab_pin.sym} 620 3600 0 0 {name=l1156 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 3600 0 0 {name=MPTrgh l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 770 3570 0 0 {name=l1157 lab=vb}
+C {lab_pin.sym} 770 3630 0 0 {name=l1158 lab=rgh}
+C {lab_pin.sym} 730 3600 0 0 {name=l1159 lab=rngb}
+C {lab_pin.sym} 770 3600 0 0 {name=l1160 lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3600 0 0 {name=MNGrgh l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 3570 0 0 {name=l1161 lab=rgh}
+C {lab_pin.sym} 920 3630 0 0 {name=l1162 lab=vss}
+C {lab_pin.sym} 880 3600 0 0 {name=l1163 lab=rngb}
+C {lab_pin.sym} 920 3600 0 0 {name=l1164 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3600 0 0 {name=MNTrg0h l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 3570 0 0 {name=l1165 lab=vb}
+C {lab_pin.sym} 1220 3630 0 0 {name=l1166 lab=rg0h}
+C {lab_pin.sym} 1180 3600 0 0 {name=l1167 lab=wh0}
+C {lab_pin.sym} 1220 3600 0 0 {name=l1168 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 3600 0 0 {name=MPTrg0h l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1370 3570 0 0 {name=l1169 lab=vb}
+C {lab_pin.sym} 1370 3630 0 0 {name=l1170 lab=rg0h}
+C {lab_pin.sym} 1330 3600 0 0 {name=l1171 lab=wh0b}
+C {lab_pin.sym} 1370 3600 0 0 {name=l1172 lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3600 0 0 {name=MNGrg0h l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 3570 0 0 {name=l1173 lab=rg0h}
+C {lab_pin.sym} 1520 3630 0 0 {name=l1174 lab=vss}
+C {lab_pin.sym} 1480 3600 0 0 {name=l1175 lab=wh0b}
+C {lab_pin.sym} 1520 3600 0 0 {name=l1176 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 3600 0 0 {name=MNTrg1r l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 3570 0 0 {name=l1177 lab=vb}
+C {lab_pin.sym} 1820 3630 0 0 {name=l1178 lab=rg1r}
+C {lab_pin.sym} 1780 3600 0 0 {name=l1179 lab=wr1}
+C {lab_pin.sym} 1820 3600 0 0 {name=l1180 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1950 3600 0 0 {name=MPTrg1r l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1970 3570 0 0 {name=l1181 lab=vb}
+C {lab_pin.sym} 1970 3630 0 0 {name=l1182 lab=rg1r}
+C {lab_pin.sym} 1930 3600 0 0 {name=l1183 lab=wr1b}
+C {lab_pin.sym} 1970 3600 0 0 {name=l1184 lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3600 0 0 {name=MNGrg1r l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 3570 0 0 {name=l1185 lab=rg1r}
+C {lab_pin.sym} 2120 3630 0 0 {name=l1186 lab=vss}
+C {lab_pin.sym} 2080 3600 0 0 {name=l1187 lab=wr1b}
+C {lab_pin.sym} 2120 3600 0 0 {name=l1188 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 3600 0 0 {name=MNTrg2r l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 3570 0 0 {name=l1189 lab=vb}
+C {lab_pin.sym} 2420 3630 0 0 {name=l1190 lab=rg2r}
+C {lab_pin.sym} 2380 3600 0 0 {name=l1191 lab=wr2}
+C {lab_pin.sym} 2420 3600 0 0 {name=l1192 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2550 3600 0 0 {name=MPTrg2r l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2570 3570 0 0 {name=l1193 lab=vb}
+C {lab_pin.sym} 2570 3630 0 0 {name=l1194 lab=rg2r}
+C {lab_pin.sym} 2530 3600 0 0 {name=l1195 lab=wr2b}
+C {lab_pin.sym} 2570 3600 0 0 {name=l1196 lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 3600 0 0 {name=MNGrg2r l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 3570 0 0 {name=l1197 lab=rg2r}
+C {lab_pin.sym} 2720 3630 0 0 {name=l1198 lab=vss}
+C {lab_pin.sym} 2680 3600 0 0 {name=l1199 lab=wr2b}
+C {lab_pin.sym} 2720 3600 0 0 {name=l1200 lab=vss}

@@ -2,7 +2,7 @@
 .subckt pll_top ref clkp clkn clk100 fbq zclk
 + band[5] band[4] band[3] band[2] band[1] band[0]
 + vbcode[5] vbcode[4] vbcode[3] vbcode[2] vbcode[1] vbcode[0]
-+ wcode[2] wcode[1] wcode[0] nsel rstb bias_en ldo_en vco_en gmc_en pump_en preset_en preset_sel[1] preset_sel[0]
++ wcode[2] wcode[1] wcode[0] range nsel rstb bias_en ldo_en vco_en gmc_en pump_en preset_en preset_sel[1] preset_sel[0]
 + vref_trim[2] vref_trim[1] vref_trim[0] vdd vss
 
 * references and regulator
@@ -21,8 +21,8 @@ xcounters prescaled nsel mc fb rstb vdd vss counters
 * detector, pump and filter
 * the turned-round varactor lowers the frequency as vtune rises, so the detector's up drives the pump's dn
 xpfd ref fb up upb dn dnb vdd vss pfd
-xcpfilter vb wcode[2] wcode[1] wcode[0] dn dnb up upb pump_en preset_en preset_sel[1] preset_sel[0] vtune vdda vss cpfilter
-xgmcosc gmc_en vb wcode[2] wcode[1] wcode[0] zclk vdda vss gmcosc
+xcpfilter vb wcode[2] wcode[1] wcode[0] range dn dnb up upb pump_en preset_en preset_sel[1] preset_sel[0] vtune vdda vss cpfilter
+xgmcosc gmc_en vb wcode[2] wcode[1] wcode[0] range zclk vdda vss gmcosc
 
 * output clock
 xdiv2 tankp tankn half_p half_n ibias[3] vdd vss div2

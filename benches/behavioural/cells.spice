@@ -71,7 +71,7 @@ arst [dup ddn] drst and_reset
 aout [dup dupb ddn ddnb] [up upb dn dnb] dac_vdd
 .ends pfd
 
-.subckt cpfilter vb wcode[2] wcode[1] wcode[0] up upb dn dnb pump_en preset_en preset_sel[1] preset_sel[0] vtune vdda vss
+.subckt cpfilter vb wcode[2] wcode[1] wcode[0] range up upb dn dnb pump_en preset_en preset_sel[1] preset_sel[0] vtune vdda vss
 .param vt=0.45 b=141 beta=148u c1=4.4p c2=0.28p a=2 r2=5k c3=0.15p
 bvov vov vss v = max(v(vb)-vt, 0.02)
 * pump, parked by pump_en and preset_en, with the compliance of its rails
@@ -90,7 +90,7 @@ sw pre vctl preset_en vss swpre
 .model swpre sw(vt=0.6 vh=0.05 ron=200 roff=1e12)
 .ends cpfilter
 
-.subckt gmcosc en vb wcode[2] wcode[1] wcode[0] zclk vdda vss
+.subckt gmcosc en vb wcode[2] wcode[1] wcode[0] range zclk vdda vss
 rz zclk vss 1meg
 .ends gmcosc
 
