@@ -53,8 +53,24 @@ foreach code 3 6 9
   let f = 5/(t2 - t1)
   echo "f_zclk_{$code} = $&f"
   echo "pulse_width_{$code} = $&tw"
+  set f{$code} = "$&f"
   destroy
 end
+
+* range high at the 6 MHz code's overdrive halves the replica, so zclk halves
+set supply = "$&v(vdd)"
+let vbv = $vt + 0.24
+alter vvb dc = $&vbv
+alter vrange dc = $supply
+tran 20p 5u 0 50p
+meas tran t1 when v(zclk)=0.5 rise=3
+meas tran t2 when v(zclk)=0.5 rise=8
+let f = 5/(t2 - t1)
+let ratio = f/$f6
+echo "f_zclk_range_6 = $&f"
+echo "range_zclk_ratio = $&ratio"
+destroy
+alter vrange dc = 0
 
 * en low holds the ramp at ground
 alter ven dc = 0
