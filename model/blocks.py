@@ -165,6 +165,7 @@ def filter_deck(env, codes, check_codes, loads, start_nodes):
             lines += alter_code("wcode", wcode, 3, vdd)
             lines += measure_code(f"{code}_{wcode}", vdd)
         lines += alter_code("wcode", 0, 3, vdd)
+        lines += [f"alter vc_range dc = {vdd}"] + measure_code(f"{code}_r1", vdd) + ["alter vc_range dc = 0"]
     if loads:
         lines += filter_loads(vdd)
     lines += [".endc", ".end", ""]
@@ -218,6 +219,7 @@ def filter_loads(vdd):
 
 def code_names(codes, check_codes):
     tags = [f"{code}_0" for code in codes] + [f"{code}_{w}" for code in check_codes for w in range(1, WCODES)]
+    tags += [f"{code}_r1" for code in check_codes]
     return [f"{kind}_{tag}" for tag in tags for kind in ("vb", "iup", "idn", "gm", "agm", "cx", "c1")]
 
 

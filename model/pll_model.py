@@ -29,6 +29,7 @@ COUNT_SECONDS = 51200 / 100e6
 FBQ_RATIO = 4
 WINDOW_LOW_V, WINDOW_HIGH_V = 0.53, 0.77
 RANGE_ICP_SCALE, RANGE_GM_SCALE = 0.25, 0.5
+RANGE_RATIO_LIMIT = 0.1
 TABLE_DRIFT_LIMIT = 0.005
 
 
@@ -76,7 +77,34 @@ def pump_tables(values):
             raise ModelError(f"{name} is not positive at every vbcode")
     if np.any(np.diff(tables["icp"]) <= 0):
         raise ModelError("pump current does not rise with vbcode")
+    tables.update(range_scales(values))
     return tables
+
+
+def range_scales(values):
+    """Pump current and gm at range 1 over range 0, measured at the checked codes and interpolated over vbcode."""
+    codes = list(blocks.WCODE_CHECK_CODES)
+    icp, gm = [], []
+    for code in codes:
+        try:
+            low = (values[f"iup_{code}_0"] + values[f"idn_{code}_0"]) / 2
+            high = (values[f"iup_{code}_r1"] + values[f"idn_{code}_r1"]) / 2
+            icp.append(high / low)
+            gm.append(values[f"gm_{code}_r1"] / values[f"gm_{code}_0"])
+        except KeyError as error:
+            raise ModelError(f"vbcode {code}: no range-1 figure {error}") from None
+    for name, ratios, rule in (("pump current", icp, RANGE_ICP_SCALE), ("gm", gm, RANGE_GM_SCALE)):
+        for code, ratio in zip(codes, ratios):
+            if not (math.isfinite(ratio) and abs(ratio / rule - 1) < RANGE_RATIO_LIMIT):
+                raise ModelError(f"vbcode {code}: range-1 {name} is {ratio:g} of range 0, planned {rule:g}")
+    every = np.arange(blocks.CODES)
+    return {"range_icp": np.interp(every, codes, icp), "range_gm": np.interp(every, codes, gm)}
+
+
+def range_error(tables):
+    """Worst departure of the measured range-1 ratios from the planned 1/4 and 1/2."""
+    return (float(np.max(np.abs(tables["range_icp"] / RANGE_ICP_SCALE - 1))),
+            float(np.max(np.abs(tables["range_gm"] / RANGE_GM_SCALE - 1))))
 
 
 def wcode_error(values):
@@ -198,11 +226,14 @@ def measure(env):
         "pump_sign": 1.0 if values["iup_0_0"] > 0 else -1.0,
     }
     icp_rule, gm_rule = wcode_error(values)
+    range_icp, range_gm = range_error(tables)
     checks = {
         "osc_fit_error_pct": fit_error * 100,
         "zclk_fit_error_pct": zclk_error * 100,
         "wcode_icp_rule_error_pct": icp_rule * 100,
         "wcode_gm_rule_error_pct": gm_rule * 100,
+        "range_icp_rule_error_pct": range_icp * 100,
+        "range_gm_rule_error_pct": range_gm * 100,
         "vdda_v": vdda,
         "div_delay_ps": div_delay * 1e12,
         "div_delay_spread_ps": div_spread * 1e12,
@@ -219,7 +250,7 @@ def nearest_band(model, target, tune=0.65):
 def gain_volts(tables):
     reff = (tables["c1"] + tables["c2"]) / (tables["c1"] * (1 + tables["a"]) * tables["gm"])
     range0 = tables["icp"] * reff
-    return [list(range0), list(range0 * RANGE_ICP_SCALE / RANGE_GM_SCALE)]
+    return [list(range0), list(range0 * tables["range_icp"] / tables["range_gm"])]
 
 
 # calibration in the logic's harness
@@ -267,7 +298,7 @@ def stand_in_codes(measured, band, kvco_hz, bandwidth):
     vbcode = min(range(blocks.CODES), key=lambda code: abs(gains[code] - wanted))
     core = tables["c1"][vbcode] + tables["c2"][vbcode]
     gm_wanted = 2 * math.pi * core * bandwidth * 1e6 / 5
-    scale = RANGE_GM_SCALE if range_bit else 1
+    scale = tables["range_gm"][vbcode] if range_bit else 1
     wcode = min(range(8), key=lambda w: abs(tables["gm"][vbcode] * (3 + w) / 3 * scale - gm_wanted))
     return {"band": band, "vbcode": vbcode, "wcode": wcode, "range": range_bit,
             "kvco_mhz_per_v": kvco_hz / 1e6, "status": 0, "lock": 0}
@@ -280,8 +311,8 @@ def loop_at(measured, codes):
     tables = measured["tables"]
     vbcode, wcode, range_bit, band = codes["vbcode"], codes["wcode"], codes["range"], codes["band"]
     scale = (3 + wcode) / 3
-    icp = tables["icp"][vbcode] * scale * (RANGE_ICP_SCALE if range_bit else 1)
-    gm = tables["gm"][vbcode] * scale * (RANGE_GM_SCALE if range_bit else 1)
+    icp = tables["icp"][vbcode] * scale * (tables["range_icp"][vbcode] if range_bit else 1)
+    gm = tables["gm"][vbcode] * scale * (tables["range_gm"][vbcode] if range_bit else 1)
     target = RATIO * p["ref_hz"]
     tune = fit.lock_vtune(measured["oscillator"], band, target)
     slope = fit.local_kvco(measured["oscillator"], band, tune)
@@ -403,8 +434,8 @@ def run(env, update_table=False):
     elif env.corner == "typical" and drift > TABLE_DRIFT_LIMIT:
         note(f"the committed gain table is {drift * 100:.2f} % from this typical run; make gain-table renews it")
 
-    note("the range bit is not built in the cells: its pump current is taken as 1/4 and its gm as 1/2 "
-         "of the measured range-0 values")
+    note("the trim and the loop take range 1 from its measured pump current and gm; the parameter file and "
+         "zclk keep the planned 1/4 and 1/2")
     note("the vtune window comparators are not built: win_lo_v and win_hi_v are the planned 0.53 and 0.77 V")
     for name, value in measured["checks"].items():
         figure(name, value)

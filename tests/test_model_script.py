@@ -56,7 +56,61 @@ def filter_values(icp_step=1e-5):
         values.update({f"iup_{tag}": 7e-5 + icp_step * code, f"idn_{tag}": 7e-5 + icp_step * code,
                        f"gm_{tag}": 6e-6 + 4e-7 * code, f"agm_{tag}": 2 * (6e-6 + 4e-7 * code),
                        f"c1_{tag}": 4.4e-12, f"cx_{tag}": 4.68e-12})
+    for code in blocks.WCODE_CHECK_CODES:
+        values.update({f"iup_{code}_r1": values[f"iup_{code}_0"] / 4, f"idn_{code}_r1": values[f"idn_{code}_0"] / 4,
+                       f"gm_{code}_r1": values[f"gm_{code}_0"] / 2})
     return values
+
+
+def test_range_scales_interpolate_between_checked_codes():
+    values = filter_values()
+    low, high = blocks.WCODE_CHECK_CODES[0], blocks.WCODE_CHECK_CODES[1]
+    values[f"iup_{high}_r1"] = values[f"iup_{high}_0"] * 0.27
+    values[f"idn_{high}_r1"] = values[f"idn_{high}_0"] * 0.27
+    scales = pll_model.range_scales(values)
+    middle = (low + high) // 2
+    share = (middle - low) / (high - low)
+    assert scales["range_icp"][low] == pytest.approx(0.25)
+    assert scales["range_icp"][middle] == pytest.approx(0.25 + 0.02 * share)
+    assert scales["range_gm"][middle] == pytest.approx(0.5)
+
+
+def test_range_gain_column_follows_the_measured_ratios():
+    values = filter_values()
+    for code in blocks.WCODE_CHECK_CODES:
+        values[f"gm_{code}_r1"] = values[f"gm_{code}_0"] * 0.52
+    tables = pll_model.pump_tables(values)
+    gains = pll_model.gain_volts(tables)
+    assert gains[1][30] == pytest.approx(gains[0][30] * 0.25 / 0.52)
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_range_error_takes_the_worst_code(first):
+    values = filter_values()
+    worse, better = (blocks.WCODE_CHECK_CODES[0], blocks.WCODE_CHECK_CODES[-1])
+    if not first:
+        worse, better = better, worse
+    values[f"gm_{worse}_r1"] = values[f"gm_{worse}_0"] * 0.46
+    values[f"gm_{better}_r1"] = values[f"gm_{better}_0"] * 0.51
+    icp_error, gm_error = pll_model.range_error(pll_model.pump_tables(values))
+    assert icp_error == pytest.approx(0.0, abs=1e-12)
+    assert gm_error == pytest.approx(0.08)
+
+
+def test_range_scales_without_range_figures_fail():
+    values = filter_values()
+    del values[f"gm_{blocks.WCODE_CHECK_CODES[2]}_r1"]
+    with pytest.raises(pll_model.ModelError, match="range-1"):
+        pll_model.range_scales(values)
+
+
+def test_range_scales_with_the_bit_ignored_fail():
+    values = filter_values()
+    for code in blocks.WCODE_CHECK_CODES:
+        for kind in ("iup", "idn", "gm"):
+            values[f"{kind}_{code}_r1"] = values[f"{kind}_{code}_0"]
+    with pytest.raises(pll_model.ModelError, match="planned"):
+        pll_model.range_scales(values)
 
 
 def test_pump_tables_and_gain():
