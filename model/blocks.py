@@ -96,17 +96,18 @@ def filter_circuit(env):
         f"vsup vdd 0 {vdd}",
         *references(vdd),
         *diode_loads(["ib1", "ib2", "ib3", "ib4"]),
-        "xgmcosc gmc_en vb wcode2 wcode1 wcode0 zclk vdda 0 gmcosc",
+        "xgmcosc gmc_en vb wcode2 wcode1 wcode0 range zclk vdda 0 gmcosc",
         control("gmc_en", 0),
         "",
         "* pump inputs through the detector's source impedance",
         *[control(name, level, 200) for name, level in (("up", 0), ("upb", vdd), ("dn", 0), ("dnb", vdd))],
         *[control(f"wcode{k}", 0) for k in range(3)],
+        control("range", 0),
         control("pump_en", vdd),
         control("preset_en", 0),
         control("sel1", 0),
         control("sel0", 0),
-        "xdut vb wcode2 wcode1 wcode0 up upb dn dnb pump_en preset_en sel1 sel0 vtune vdda 0 cpfilter",
+        "xdut vb wcode2 wcode1 wcode0 range up upb dn dnb pump_en preset_en sel1 sel0 vtune vdda 0 cpfilter",
         "",
         "* vctl held, so vtune sits at the same level through R2",
         f"vhold hold 0 {HOLD_V}",
@@ -169,6 +170,7 @@ def filter_deck(env, codes, check_codes, loads, start_nodes):
             lines += alter_code("wcode", wcode, 3, vdd)
             lines += measure_code(f"{code}_{wcode}", vdd)
         lines += alter_code("wcode", 0, 3, vdd)
+        lines += [f"alter vc_range dc = {vdd}"] + measure_code(f"{code}_r1", vdd) + ["alter vc_range dc = 0"]
     if loads:
         lines += filter_loads(vdd)
     lines += [".endc", ".end", ""]
@@ -222,6 +224,7 @@ def filter_loads(vdd):
 
 def code_names(codes, check_codes):
     tags = [f"{code}_0" for code in codes] + [f"{code}_{w}" for code in check_codes for w in range(1, WCODES)]
+    tags += [f"{code}_r1" for code in check_codes]
     return [f"{kind}_{tag}" for tag in tags for kind in ("vb", "iup", "idn", "gm", "agm", "cx", "c1")]
 
 
@@ -507,8 +510,9 @@ def gmcosc_deck(env, cases):
         *references(vdd),
         *diode_loads(["ib1", "ib2", "ib3", "ib4"]),
         *[control(f"wcode{k}", 0) for k in range(3)],
+        control("range", 0),
         control("gmc_en", vdd),
-        "xgmcosc gmc_en vb wcode2 wcode1 wcode0 zclk vdda 0 gmcosc",
+        "xgmcosc gmc_en vb wcode2 wcode1 wcode0 range zclk vdda 0 gmcosc",
         "* counter input",
         "xlp zb zclk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
         "xln zb zclk 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
