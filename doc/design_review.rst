@@ -120,7 +120,10 @@ kept because a 64-tap multiplexer adds about 260 devices and about 27 CPU minute
        which keeps the zero and Icp and moves the code to the 6 MHz code's current density.
      - bandwidth_error at every corner with Kvco at 160 and 240 MHz/V; the bias bench prints I_D/gm at codes 0
        and 63.
-     - open, listed (S1 is the same case)
+     - range bit built in cpfilter and gmcosc: at range high the pump current is 0.252 to 0.253 and gm 0.499
+       to 0.500 of range low, and the 3 MHz code lands 3.8 / 6.0 / 2.5 % high at typical / slow / fast, 21.4 /
+       31.0 / 15.4 % without it (cpfilter_hot_tb, schematic); the model measures range 1 and the bandwidth row
+       covers the code at every corner (S1 is the same case)
    * - D2
      - The DAC's switches carry its current, so their on-resistance adds to V_ov. With 10 uA and 2 um lv
        switches, code 0 reads 6.7 LSB high at slow and one step goes backwards at slow-cold.
@@ -163,7 +166,7 @@ Three more cases were found by reading the plan and the specification.
      - serious
      - As D1: switch out units at the 3 MHz code so that V_B - V_T stays above about 0.15 V.
      - bandwidth_error at every corner, with all three codes checked at 105 C in the cpfilter bench.
-     - open, listed
+     - fixed with D1's range bit
    * - S2
      - A part calibrated at 105 C and cooled to -40 C while locked keeps its wcode. The zero moves 3.2 times and
        the 9 MHz code falls to about 41 degrees. Heating from -40 C fails at about 44 degrees. Rows that

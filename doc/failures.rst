@@ -432,6 +432,27 @@ Open: counters' closing path and mc glitch at slow (third attempt)
    prescaler's own state (q1) rather than from the input clock alone, give mc a glitch-free static output,
    and set the clock current with a replica at each corner so that the prescaler returns to about 4 mA.
 
+Range bit
+---------
+
+Range switches moved the core pole
+   The range switches and half units added about 20 fF on x, which lowered the core's pole by 6 % at range
+   low. Fix: C2 cut from 9 to 8.25 um square, which brings the pole back within 2.2 % at every corner
+   (cpfilter_tb, schematic).
+
+Half unit of one device was off
+   A single 0.15/4 um device gave 0.53 to 0.60 of a unit, because of short-channel effects. Fix: two 0.15/2 um
+   units in series, which give 0.49 to 0.51.
+
+Range buffers drove a net of another name
+   xschem stopped with an undriven node, because the range buffers drove nets named differently from the nets
+   the switches used. Fix: each net has one name.
+
+Open: pump excursion with range low
+   With range low the vctl excursion at vtune 0.75 V rose by 2.9 mV (4 %) and the static offset by 0.14 ps
+   at typical (pump bench, same decks before and after). Wider range switches did not remove it, and the cause
+   is not isolated.
+
 Window comparators
 ------------------
 

@@ -134,9 +134,9 @@ end). Junction areas come from the kit's pre-layout estimate from w and ng, and 
 | prescaler | vdd | inp, inn, mc, out, ibias |
 | counters | vdd | clk, nsel, mc, fb, rstb |
 | pfd | vdd | ref, fb, up, upb, dn, dnb |
-| cpfilter | vdda | vb, wcode[2:0], up, upb, dn, dnb, pump_en, preset_en, preset_sel[1:0], vtune |
+| cpfilter | vdda | vb, wcode[2:0], range, up, upb, dn, dnb, pump_en, preset_en, preset_sel[1:0], vtune |
 | vwindow | vdda (ladder), vdd | en, vtune, win_lo, win_hi |
-| gmcosc | vdda | en, vb, wcode[2:0], zclk |
+| gmcosc | vdda | en, vb, wcode[2:0], range, zclk |
 | div2 | vdd | inp, inn, outp, outn, ibias |
 | outbuf | vdd | inp, inn, clkp, clkn, ibias |
 | refdiv2 | vdd | ref, clk100 |
@@ -184,7 +184,10 @@ zone.
 device diode-connected at x and twice that device sinking from vctl (a = 2), which gives a zero at gm/(C1+C2) and
 a pole at (1+a)gm/C2. The filter unit is 0.15/2 um, three base units and 1, 2 and 4 switched by wcode. The pump
 steers b = 172 units of the replica current between vctl and a dummy node held by a unity-gain buffer. R2
-(4.95 kohm) and C3 (50 fF) form the third pole in front of vtune, near 110 MHz with the varactors' 0.24 pF. Presets of
+(4.95 kohm) and C3 (50 fF) form the third pole in front of vtune, near 110 MHz with the varactors' 0.24 pF. The range bit, set at
+the 3 MHz code, turns off half of each filter and replica unit group (odd halves are two units in series), half
+of the up source and three quarters of each dn sink group, so the pump current falls to 0.25 and gm to 0.50 of
+range low at the same V_B, at the 6 MHz code's current density. C2 is 0.10 pF. Presets of
 0.549, 0.648 and 0.746 V come from an rppd divider on vdda that is on only during preset. The steering drivers run from
 their own node behind 200 ohm with 20 pF of MIM, and vb carries 10 pF of MIM, so that switching edges stay off vdda
 and vb.
@@ -198,7 +201,7 @@ loads vtune with 8 to 13 fF.
 
 **gmcosc.** A replica of the filter device at V_B and wcode charges (C1+C2)/6 through a pmos mirror, and a reset
 fires at an inverter threshold, so the frequency follows I_D/C (2.3, 9.4 and 21.7 MHz at the three codes at
-typical).
+typical). The range bit halves the replica the same way.
 
 **div2 and outbuf.** A CML master-slave divider with 300 fF coupling capacitors and identical latches, and a
 single-stage buffer into 0.25 pF a side, 6.1 mA together at typical.
