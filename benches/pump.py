@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from model import trim  # noqa: E402
-from measure.pump import mean_current, swing_at_offset, worst_abs, zero_offset  # noqa: E402
+from measure.pump import least_average, mean_current, swing_at_offset, worst_abs, zero_offset  # noqa: E402
 from measure.report import figure  # noqa: E402
 from measure.ripple import worst_peak_to_peak  # noqa: E402
 from measure.waves import read_wrdata  # noqa: E402
@@ -90,13 +90,15 @@ def deck(env, vtune, offset):
         "set wr_vecnames",
         "set numdgt=12",
         "save v(up) i(vhold) v(vdda) v(xcp.vdrv) v(xcp.vctl)",
+        "save @n.xcp.xmp7.nsg13_lv_pmos[vds] @n.xcp.xmp7.nsg13_lv_pmos[vdss]",
         f"tran 2p {STOP:.4e} 0 2p",
         "let upv = v(up)",
         "let held = i(vhold)",
         "let rail = v(vdda)",
         "let subrail = v(xcp.vdrv)",
         "let control = v(xcp.vctl)",
-        "wrdata pump.txt upv held rail subrail control",
+        "let headroom = abs(@n.xcp.xmp7.nsg13_lv_pmos[vds]) - abs(@n.xcp.xmp7.nsg13_lv_pmos[vdss])",
+        "wrdata pump.txt upv held rail subrail control headroom",
         ".endc",
         ".end",
     ]
@@ -120,7 +122,7 @@ def finish(folder, process, log):
     text = (folder / "pump.log").read_text(errors="replace")
     if code != 0 or re.search(r"^\s*error|simulation interrupted|timestep too small", text, re.I | re.M):
         raise BenchError(f"ngspice failed in {folder}, see pump.log")
-    data = read_wrdata(folder / "pump.txt", ["upv", "held", "rail", "subrail", "control"])
+    data = read_wrdata(folder / "pump.txt", ["upv", "held", "rail", "subrail", "control", "headroom"])
     return data
 
 
@@ -171,6 +173,12 @@ def main():
     figure("static_offset_ps", abs(worst_abs(offsets)) * 1e12)
     figure("vctl_excursion_mv", worst_abs(swings) * 1e3)
     figure("overlap_ps", overlap(results[(TUNES[1], 0.0)], vdd) * 1e12)
+
+    # up source's drain-source voltage above vdsat at zero offset, averaged over the window
+    waves = {vtune: (results[(vtune, 0.0)]["time"], results[(vtune, 0.0)]["headroom"]) for vtune in TUNES}
+    for vtune, wave in waves.items():
+        figure(f"up_headroom_{round(vtune * 100):03d}_mv", least_average([wave], *WINDOW) * 1e3)
+    figure("up_headroom_mv", least_average(waves.values(), *WINDOW) * 1e3)
 
     # supply movement over the measurement window, worst of the runs
     for name, column in (("vdda_ripple_mv", "rail"), ("subrail_ripple_mv", "subrail")):

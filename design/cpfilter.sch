@@ -105,7 +105,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1600 800 0 0 {name=MP7 l=1u w=4128u ng=516 m=1 mo
 C {lab_pin.sym} 1620 770 0 0 {name=l65 lab=vdda}
 C {lab_pin.sym} 1620 830 0 0 {name=l66 lab=pu}
 C {lab_pin.sym} 1580 800 0 0 {name=l67 lab=ib}
-C {lab_pin.sym} 1620 800 0 0 {name=l68 lab=vdda}
+C {lab_pin.sym} 1620 800 0 0 {name=l68 lab=vwp}
 T {up source, b = 172 units for Icp R_eff near 9 V at the 9 MHz code} 1640 750 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 800 0 0 {name=MN3 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 770 0 0 {name=l69 lab=nb}
@@ -138,13 +138,13 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MP8 l=0.13u w=120u ng=24 m=1 mod
 C {lab_pin.sym} 20 1570 0 0 {name=l89 lab=pu}
 C {lab_pin.sym} 20 1630 0 0 {name=l90 lab=vctl}
 C {lab_pin.sym} -20 1600 0 0 {name=l91 lab=gupc}
-C {lab_pin.sym} 20 1600 0 0 {name=l92 lab=vdda}
+C {lab_pin.sym} 20 1600 0 0 {name=l92 lab=vwp}
 T {steering switch, 40 mV drop at 1.4 mA} 40 1550 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1600 0 0 {name=MP9 l=0.13u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1570 0 0 {name=l93 lab=pu}
 C {lab_pin.sym} 420 1630 0 0 {name=l94 lab=vdum}
 C {lab_pin.sym} 380 1600 0 0 {name=l95 lab=gupd}
-C {lab_pin.sym} 420 1600 0 0 {name=l96 lab=vdda}
+C {lab_pin.sym} 420 1600 0 0 {name=l96 lab=vwp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1600 0 0 {name=MN8 l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1570 0 0 {name=l97 lab=vctl}
 C {lab_pin.sym} 820 1630 0 0 {name=l98 lab=pd}
@@ -167,16 +167,16 @@ C {lab_pin.sym} 420 1970 0 0 {name=l109 lab=vdum}
 C {lab_pin.sym} 420 2030 0 0 {name=l110 lab=bt}
 C {lab_pin.sym} 380 2000 0 0 {name=l111 lab=vdum}
 C {lab_pin.sym} 420 2000 0 0 {name=l112 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2000 0 0 {name=MP10 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1970 0 0 {name=l113 lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2000 0 0 {name=MP10 l=0.5u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1970 0 0 {name=l113 lab=vbuf}
 C {lab_pin.sym} 820 2030 0 0 {name=l114 lab=bd}
 C {lab_pin.sym} 780 2000 0 0 {name=l115 lab=bd}
-C {lab_pin.sym} 820 2000 0 0 {name=l116 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2000 0 0 {name=MP11 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1970 0 0 {name=l117 lab=vdda}
+C {lab_pin.sym} 820 2000 0 0 {name=l116 lab=vbuf}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2000 0 0 {name=MP11 l=0.5u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1970 0 0 {name=l117 lab=vbuf}
 C {lab_pin.sym} 1220 2030 0 0 {name=l118 lab=vdum}
 C {lab_pin.sym} 1180 2000 0 0 {name=l119 lab=bd}
-C {lab_pin.sym} 1220 2000 0 0 {name=l120 lab=vdda}
+C {lab_pin.sym} 1220 2000 0 0 {name=l120 lab=vbuf}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2000 0 0 {name=MN12 l=1u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1970 0 0 {name=l121 lab=bt}
 C {lab_pin.sym} 1620 2030 0 0 {name=l122 lab=vss}
@@ -187,6 +187,23 @@ C {sg13g2_pr/cap_cmim.sym} 2000 2000 0 0 {name=C4 w=25u l=25u model=cap_cmim spi
 C {lab_pin.sym} 2000 1970 0 0 {name=l125 lab=vdum}
 C {lab_pin.sym} 2000 2030 0 0 {name=l126 lab=vss}
 T {holds vdum through one-sided pulses} 2040 1950 0 0 0 0.2 0.2 {}
+T {buffer load, 48 um: three times the first width holds vdum nearer vctl at the top of the window in spite of the sub-rail drop} 840 1950 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3000 700 0 0 {name=R91 w=1u l=7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3000 670 0 0 {name=l906 lab=vdda}
+C {lab_pin.sym} 3000 730 0 0 {name=l907 lab=vwp}
+T {well of the up source MP7 and the steering pmos, fed through about 2 kohm: the well carries no dc current, so the up source keeps its headroom} 3040 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 900 0 0 {name=C92 model=cap_cmim w=58u l=58u m=4 spiceprefix=X}
+C {lab_pin.sym} 3000 870 0 0 {name=l908 lab=vwp}
+C {lab_pin.sym} 3000 930 0 0 {name=l909 lab=vss}
+T {pump well reservoir, 20 pF: the 4 pF drain junction of MP7 and the switch junctions on pu swing with every pulse, and their charge lands here instead of on vdda} 3040 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3000 1100 0 0 {name=R93 w=4u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3000 1070 0 0 {name=l910 lab=vdda}
+C {lab_pin.sym} 3000 1130 0 0 {name=l911 lab=vbuf}
+T {dummy buffer sub-rail, 150 ohm: about 35 mV drop at its 0.23 mA} 3040 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 1300 0 0 {name=C93 model=cap_cmim w=58u l=58u m=12 spiceprefix=X}
+C {lab_pin.sym} 3000 1270 0 0 {name=l912 lab=vbuf}
+C {lab_pin.sym} 3000 1330 0 0 {name=l913 lab=vss}
+T {buffer reservoir, 60 pF, 9 ns with R93: vdum follows every vctl excursion, and that charge now comes from here rather than vdda} 3040 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=C1 w=54u l=54u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 0 2370 0 0 {name=l127 lab=vctl}
 C {lab_pin.sym} 0 2430 0 0 {name=l128 lab=x}
@@ -667,10 +684,10 @@ C {sg13g2_pr/rppd.sym} 3000 100 0 0 {name=R90 w=4u l=3u model=rppd body=vss spic
 C {lab_pin.sym} 3000 70 0 0 {name=l900 lab=vdda}
 C {lab_pin.sym} 3000 130 0 0 {name=l901 lab=vdrv}
 T {driver supply filter, 200 ohm: the switch gates draw 0.1 mA on average and their edge charge stays off vdda} 3040 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3000 300 0 0 {name=C90 model=cap_cmim w=58u l=58u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3000 300 0 0 {name=C90 model=cap_cmim w=58u l=58u m=16 spiceprefix=X}
 C {lab_pin.sym} 3000 270 0 0 {name=l902 lab=vdrv}
 C {lab_pin.sym} 3000 330 0 0 {name=l903 lab=vss}
-T {driver reservoir, 20 pF: 0.3 pC an edge moves vdrv by 15 mV} 3040 260 0 0 0.2 0.2 {}
+T {driver reservoir, 80 pF: with R90 the refill of each cycle spreads over 16 ns, so little of the drivers' 200 MHz draw reaches vdda} 3040 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 500 0 0 {name=C91 model=cap_cmim w=58u l=58u m=2 spiceprefix=X}
 C {lab_pin.sym} 3000 470 0 0 {name=l904 lab=vb}
 C {lab_pin.sym} 3000 530 0 0 {name=l905 lab=vss}

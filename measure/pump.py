@@ -4,10 +4,23 @@ from measure import MeasureError
 from measure.edges import window
 
 
-def mean_current(t, i, t0, t1):
-    """Charge delivered over [t0, t1] divided by its length, by the trapezoid rule."""
-    times, samples = window(t, i, t0, t1, "current")
+def time_average(t, v, t0, t1, name="waveform"):
+    """Integral of v over [t0, t1] by the trapezoid rule, divided by the window's length."""
+    times, samples = window(t, v, t0, t1, name)
     return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(times)) / (t1 - t0))
+
+
+def mean_current(t, i, t0, t1):
+    """Charge delivered over [t0, t1] divided by its length."""
+    return time_average(t, i, t0, t1, "current")
+
+
+def least_average(waves, t0, t1):
+    """Smallest time average over [t0, t1] among (t, v) pairs."""
+    waves = list(waves)
+    if not waves:
+        raise MeasureError("no waveform to average")
+    return min(time_average(t, v, t0, t1) for t, v in waves)
 
 
 def zero_offset(offsets, currents):

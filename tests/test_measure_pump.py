@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.pump import mean_current, swing_at_offset, worst_abs, zero_offset
+from measure.pump import least_average, mean_current, swing_at_offset, time_average, worst_abs, zero_offset
 from measure.ripple import peak_to_peak, worst_peak_to_peak
 
 
@@ -150,3 +150,32 @@ def test_swing_at_offset_rejects_missing_or_garbled_input():
     v[100] = np.nan
     with pytest.raises(MeasureError):
         swing_at_offset([0.0, -30e-12], [(t, v), bump(0.2)], 0.0, 1e-9, 6e-9)
+
+
+def test_time_average_of_ramp():
+    t = np.array([0.0, 1e-9])
+    v = np.array([0.0, 0.2])
+    assert time_average(t, v, 0.0, 1e-9) == pytest.approx(0.1, rel=1e-12)
+    assert time_average(t, v, 0.5e-9, 1e-9) == pytest.approx(0.15, rel=1e-12)
+
+
+def test_least_average_in_both_orders():
+    # headroom of 20 mV against 50 mV, each with a 30 mV dip for a fifth of the window
+    t = np.linspace(0.0, 5e-9, 5001)
+    dip = np.where((t > 1e-9) & (t < 2e-9), -0.030, 0.0)
+    low, high = 0.026 + dip, 0.056 + dip
+    assert least_average([(t, low), (t, high)], 0.0, 5e-9) == pytest.approx(0.020, abs=1e-5)
+    assert least_average([(t, high), (t, low)], 0.0, 5e-9) == pytest.approx(0.020, abs=1e-5)
+    assert least_average([(t, -low), (t, high)], 0.0, 5e-9) == pytest.approx(-0.020, abs=1e-5)
+
+
+def test_least_average_rejects_missing_or_garbled_input():
+    t = np.linspace(0.0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        least_average([], 0.0, 1e-9)
+    with pytest.raises(MeasureError):
+        least_average([(t, np.full(11, np.nan))], 0.0, 1e-9)
+    with pytest.raises(MeasureError):
+        least_average([(t, np.zeros(10))], 0.0, 1e-9)
+    with pytest.raises(MeasureError):
+        least_average([(t, np.zeros(11))], 0.0, 2e-9)
