@@ -167,12 +167,12 @@ C {lab_pin.sym} 420 1970 0 0 {name=l109 lab=vdum}
 C {lab_pin.sym} 420 2030 0 0 {name=l110 lab=bt}
 C {lab_pin.sym} 380 2000 0 0 {name=l111 lab=vdum}
 C {lab_pin.sym} 420 2000 0 0 {name=l112 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2000 0 0 {name=MP10 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2000 0 0 {name=MP10 l=0.5u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1970 0 0 {name=l113 lab=vbuf}
 C {lab_pin.sym} 820 2030 0 0 {name=l114 lab=bd}
 C {lab_pin.sym} 780 2000 0 0 {name=l115 lab=bd}
 C {lab_pin.sym} 820 2000 0 0 {name=l116 lab=vbuf}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2000 0 0 {name=MP11 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2000 0 0 {name=MP11 l=0.5u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1970 0 0 {name=l117 lab=vbuf}
 C {lab_pin.sym} 1220 2030 0 0 {name=l118 lab=vdum}
 C {lab_pin.sym} 1180 2000 0 0 {name=l119 lab=bd}
@@ -187,7 +187,7 @@ C {sg13g2_pr/cap_cmim.sym} 2000 2000 0 0 {name=C4 w=25u l=25u model=cap_cmim spi
 C {lab_pin.sym} 2000 1970 0 0 {name=l125 lab=vdum}
 C {lab_pin.sym} 2000 2030 0 0 {name=l126 lab=vss}
 T {holds vdum through one-sided pulses} 2040 1950 0 0 0 0.2 0.2 {}
-T {buffer load, 16 um: a 48 um pair on the sub-rail lifted vdum and moved the static offset at slow by +2.7 ps} 840 1950 0 0 0 0.2 0.2 {}
+T {buffer load, 48 um: three times the first width holds vdum nearer vctl at the top of the window in spite of the sub-rail drop} 840 1950 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3000 700 0 0 {name=R91 w=1u l=7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 670 0 0 {name=l906 lab=vdda}
 C {lab_pin.sym} 3000 730 0 0 {name=l907 lab=vwp}
