@@ -127,12 +127,27 @@ Planted bank fault stopped the bench instead of failing the row
    signoff sees an error, not a failed overlap row. The fault is listed in signoff/pending until the bench
    reports a band that does not start as a missing band.
 
-Open: vdda moves with the pump's state
-   The regulator's output moves by up to 38 mV while the pump is on for more than a few hundred picoseconds,
-   because the steering pump's draw from vdda changes with its state and the regulator's output impedance is
-   high above 10 MHz. A 40 pF reservoir behind 50 ohm kept the regulator stable (69 and 55 degrees at 6 and
-   1 mA) but cut the droop of a 5 mA step by less than 1 mV, so it was not kept. The pump's dummy branch must
-   draw the same current in every state, or the oscillator needs a supply of its own.
+vdda moved with the pump's pulses
+   The regulator's output moved by up to 38 mV while the pump was on for more than a few hundred picoseconds in
+   the first cut, and a 40 pF reservoir behind 50 ohm on vdda cut the droop of a 5 mA step by less than 1 mV.
+   After the third pump attempt a copy of the pump bench with the cell's supply branches metered apart (typical,
+   feedback 30 ps early, vtune 0.55 and 0.75 V) split vdda's 12.8 mV movement into three parts. The drain
+   junctions on pu (about 4 pF of MP7 and those of the steering pmos) sat in a well tied to vdda, so each swing
+   of pu moved up to 100 fC through vdda within 200 ps. The dummy buffer followed vctl's 0.2 V excursion after
+   each one-sided pulse and drew 130 fC from vdda at 0.55 V. The drivers refilled 20 pF through 200 ohm with a
+   4 ns time constant, close to the reference period, so about 90 fC a cycle reached vdda. Fix: the well of the
+   up source and steering pmos is fed through 1.9 kohm with 20 pF, which costs the up source no headroom
+   because the well carries no dc current (49.7 mV above vdsat at vctl 0.75 V before and after). The dummy
+   buffer runs from a 150 ohm, 60 pF sub-rail with 48 um pmos, and the driver reservoir is 80 pF. The pump
+   bench's vdda movement fell from 13.7, 9.3 and 24.7 mV to 4.2, 2.2 and 9.1 mV at typical, slow and fast
+   (runs s1-typical, -slow, -fast, schematic, before the range bit). The rest at fast (about 9 mV with the
+   feedback early) is not traced.
+
+Open: dummy node level moves the static offset
+   On its sub-rail the dummy buffer's width sets how near vdum sits to vctl, and that shifts the static offset
+   the same way at every corner. With 48 um the pump bench gives 5.0, 12.2 and 9.5 ps at typical, slow and
+   fast, and with 16 um 10.8, 9.4 and 12.9 ps (runs s1-*, s2-*, schematic). No width holds typical and slow
+   together. The 48 um pair is kept, and the offset at slow rose from 9.9 to 12.2 ps.
 
 CPU time of the whole-deck lock run
    The closed-loop part of the typical lock run takes 63.4 CPU minutes (ngspice analysis time of run

@@ -189,8 +189,9 @@ the 3 MHz code, turns off half of each filter and replica unit group (odd halves
 of the up source and three quarters of each dn sink group, so the pump current falls to 0.25 and gm to 0.50 of
 range low at the same V_B, at the 6 MHz code's current density. C2 is 0.10 pF. Presets of
 0.549, 0.648 and 0.746 V come from an rppd divider on vdda that is on only during preset. The steering drivers run from
-their own node behind 200 ohm with 20 pF of MIM, and vb carries 10 pF of MIM, so that switching edges stay off vdda
-and vb.
+their own node behind 200 ohm with 80 pF of MIM, the up source and steering pmos sit in a well fed through
+1.9 kohm with 20 pF, the dummy buffer runs from a 150 ohm, 60 pF sub-rail, and vb carries 10 pF of MIM, so that
+switching edges stay off vdda and vb.
 
 **vwindow.** A 200 kohm rppd ladder on vdda, switched at its top, sets taps at 0.52, 0.54, 0.76 and 0.78 of vdda
 at 5 uA. Each comparator is a two-stage amplifier on vdd with a 1 um square nmos pair and vtune on the diode side
