@@ -182,6 +182,14 @@ Settling overshoot read against a record that had not settled
    tail and the lock's creep, so the overshoot at slow read 2.3 ps in place of 13.1 ps. Fix: the overshoot is
    taken past the step itself, and the creep before the step is carried on and taken off.
 
+Open: settled tuning curve is steeper at the lock point at slow
+   Read once the varactor's coupling nodes have settled, the tuning curve at slow is steeper near the window
+   middle than the early read showed: 270 MHz/V locally at 0.633 V against a chord of 227.5 MHz/V between the
+   presets (243 and 248 in the early read). The trim, which counts the chord, then sets the 9 MHz code 11 %
+   wide and its margin falls to 48.5 degrees (run m1-slow, model bench, schematic; 50.3 degrees in run
+   zero5-slow with the early read). The chord term of the bandwidth budget is 13.8 % against the 10 % allotted.
+   The vco bench, which reads the tank 1 to 2 ns after start-up, has not been moved to the settled read.
+
 Zero trim placed the zero by a round target
    The zclk target reset to 1000 counts, a round figure of the plan, and the 3 and 9 MHz codes took 1/2 and
    3/2 of it. The replica's frequency follows I_D/C while the zero follows gm/(C1+C2), so the count for a given
