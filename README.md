@@ -31,8 +31,9 @@ are still open. Every row that is not met stands in `signoff/pending` with its r
 Figures from the schematics of this tree. "signoff" is `signoff run signoff/pll.toml` (the bench named), and
 "sizing bench" is the cell's own deck in `benches/`, run with `scripts/sim` at the corner named. Run ci-1221 is the
 whole `.ci/run` of 2026-12-21 on a clean clone of the tree before its last four changes (whole-deck stop, vco
-load runs, slot count, pending rows); the verify_* and k1-* runs are single benches of `signoff sim` at the
-corners named.
+load runs, slot count, pending rows); the verify_*, k1-*, s1-*, s2-*, zero5-*, t-fast and m1-*
+runs are single benches of `signoff sim` at the corners named (m1-* on this tree less the last documentation
+changes, s1-* and s2-* before the range bit), and window5-modeltry is the model's window deck run alone.
 
 | Figure | Limit | Value | Run | Source |
 |---|---|---|---|---|
@@ -40,7 +41,7 @@ corners named.
 | Highest oscillator frequency in the window | at least 6.45 GHz | 6.57 / 6.59 / 6.53 GHz | vco bench, verify/vco | schematic |
 | Least band overlap over 6.15 to 6.45 GHz | at least 50 % | 69.4 / 66.8 / 71.1 % | vco bench, verify/vco | schematic |
 | Local Kvco over 0.50 to 0.80 V, bands reaching 6.15 to 6.45 GHz (magnitude, the frequency falls with vtune) | 160 to 240 MHz/V, ratio at most 1.3 (project rows) | 186 to 233 (1.26) / 193 to 243 (1.26) / 180 to 218 (1.21) MHz/V over 23 / 21 / 26 bands | vco bench, verify/vco | schematic |
-| Varactor load on vtune, tank running | none | 0.240 / 0.230 / 0.254 pF | model bench's varactor step against a run without it, verify_model3 and verify_model_fast | schematic |
+| Varactor load on vtune, tank running | none | 0.239 / 0.229 / 0.255 pF | model bench's varactor step against a run without it, m1-typical, -slow, -fast | schematic |
 | Divider margin over the top frequency, tank drive | at least 5 % | 5 / -5 / 20 % | feedback bench, verify/feedback | schematic |
 | Divider recovery from illegal ring states | at most 2 periods (project row) | 1.15 / no count / 1.13 periods (1.09 at slow on the counters sizing deck) | feedback bench, verify/feedback | schematic |
 | Phase error at release | at least 500 ps | 665 ps | loop bench, whole deck at vbcode 47 and wcode 4, band 10, sign-off run ci-1221 (445 ns record; the figures below are its first 320 ns, where the bench now stops) | schematic |
@@ -53,12 +54,14 @@ corners named.
 | Step agreement with the model, slow / fast | at most 20 % | 64 / 240 % (first peak 42.7 / 62.6 ns against 53.7 / 57.1 ns, overshoot 13.3 / 5.7 ps against 21.9 / 19.3 ps) | settling run against the model, ci-1221 | schematic with fitted oscillator and dividers, and model |
 | Count error and correction sign over ten cycles in lock, slow / fast | 0 and right (project rows) | 11 and wrong (divider does not count) / 0 and right | ten cycles on transistors, ci-1221 | schematic |
 | vdda ripple in lock | at most 5 mV (project row) | 6.8 mV (22.9 mV before the third pump attempt, verify_A) | loop bench, ci-1221 | schematic |
-| Static offset of detector and pump, worst of vtune 0.55, 0.65, 0.75 V, detector's up on the pump's dn | 5 ps at typical, 10 ps at slow and fast (project rows) | 8.3 / 9.9 / 10.9 ps | pump bench, k1-typical, -slow, -fast | schematic |
-| vctl excursion over one cycle at the static offset, worst vtune | at most 30 mV (project stretch row) | 69.4 / 84.7 / 59.5 mV | pump bench, k1-* | schematic |
-| vdda movement on the pump bench | none | 13.7 / 9.3 / 24.7 mV | pump bench, k1-* | schematic |
-| Detector reset overlap | toward 100 ps | 104 / 146 / 70 ps | pump bench, k1-* | schematic |
-| Bandwidth error after trim | at most 25 % | 11.6 / 8.1 / 15.6 % (7.96 / 8.27 MHz at the 9 MHz code at typical / slow) | model bench, verify_model3, verify_model_fast (pump before its third attempt, dc pump current) | model |
-| Phase margin after trim | 50 to 70 degrees | 45.5 to 57.1 / 45.0 to 55.2 / 48.6 to 56.0 degrees | model bench, verify_model3, verify_model_fast | model |
+| Static offset of detector and pump, worst of vtune 0.55, 0.65, 0.75 V, detector's up on the pump's dn | 5 ps at typical, 10 ps at slow and fast (project rows) | 5.02 / 12.2 / 9.5 ps | pump bench, m1-typical (s1-slow, s1-fast before the range bit) | schematic |
+| vctl excursion over one cycle at the static offset, worst vtune | at most 30 mV (project stretch row) | 66.9 / 95.1 / 54.5 mV | pump bench, m1-typical, s1-slow, s1-fast | schematic |
+| vdda movement on the pump bench | none | 4.2 / 2.2 / 9.1 mV (13.7 / 9.3 / 24.7 mV before the pump's own reservoirs, k1-*) | pump bench, m1-typical, s1-slow, s1-fast | schematic |
+| Detector reset overlap | toward 100 ps | 104 / 146 / 70 ps | pump bench, m1-typical, s1-slow, s1-fast | schematic |
+| Up source headroom at vtune 0.75 V | none | 68.7 / 55.6 / 79.7 mV | pump bench, m1-typical, s1-slow, s1-fast | schematic |
+| Bandwidth error after trim | at most 25 % | 8.7 / 15.2 / 9.5 % (8.22 / 10.01 / 8.24 MHz at the 9 MHz code) | model bench, m1-typical, -slow, -fast | model |
+| Phase margin after trim | 50 to 70 degrees | 53.6 to 61.9 / 48.5 to 57.2 / 53.1 to 60.9 degrees | model bench, m1-typical, -slow, -fast | model |
+| 3 MHz code with the range bit, Icp over gm against the 9 MHz code | toward 0 | 3.8 / 6.0 / 2.5 % high (21.4 / 31.0 / 15.4 % without it) | sizing bench cpfilter_hot_tb, range5 branch | schematic |
 | Logic bench failures and checks | 0 failures, at least 100 checks | 0 of 216 | signoff sim, logic | model |
 | Outputs unknown after reset | 0 | 0 | signoff sim, logic (Icarus) | RTL |
 | vtune window thresholds, flag / clear, vdda 1.0 V | about 0.53 and 0.77 V | 0.519 / 0.539 V and 0.779 / 0.759 V at typical, slow, fast, slow -40 C and fast 105 C (0.781 V at slow -40 C) | sizing bench vwindow_tb | schematic |
