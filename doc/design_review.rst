@@ -263,7 +263,10 @@ give the present status in this tree.
      - serious
      - Range bit in cpfilter, gmcosc and bias.
      - bandwidth_error at every corner (model).
-     - range bit built in the logic and the model's scaling; not in the cells, listed
+     - range bit built in cpfilter and gmcosc (bias needs none, since the replica and V_B string serve both
+       ranges): the 3 MHz code lands 3.8 / 6.0 / 2.5 % high at typical / slow / fast on the cpfilter hot bench,
+       and the model measures range 1, with bandwidth errors of 8.7 / 15.2 / 9.5 % over the three codes (runs
+       m1-*, model)
    * - L8
      - The planted bank fault stops the vco bench at slow instead of failing the overlap row.
      - minor
