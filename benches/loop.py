@@ -413,6 +413,9 @@ def print_agreement(prefix, model, deck):
     report.figure(prefix + "agreement_pct", loop.step_agreement_pct(model[0], model[1], deck[0], deck[1]))
 
 
+LOCK_CORNERS_NICE = 10
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--behavioural", default="", help="cells replaced by stand-ins (development only)")
@@ -427,6 +430,9 @@ def main():
     # the whole deck takes over an hour a corner, so slow and fast take the two-run form
     corner = os.environ.get("SIGNOFF_CORNER", "typical")
     if corner != "typical" and not behavioural:
+        # the typical whole deck is sign-off's longest serial run, so the two-run form yields to it and runs at
+        # the block benches' priority
+        os.nice(LOCK_CORNERS_NICE)
         import lock_corners
         return lock_corners.checked_main()
 
