@@ -233,8 +233,10 @@ give the present status in this tree.
      - Pump and drivers on an RC-isolated sub-rail with its own reservoir, dummy branch with constant draw,
        gate-dominant regulator kept.
      - loop bench prints vdda_ripple_mv in lock; regulator margin at 1 and 6 mA.
-     - ripple printed by the loop and pump benches; the sub-rail cut vdda's movement on the pump bench to
-       4.6 mV but left with the second pump attempt, listed
+     - the pump's well, dummy buffer and drivers sit behind their own reservoirs (20, 60 and 80 pF); vdda's
+       movement on the pump bench is 4.2 / 2.2 / 9.1 mV at typical / slow / fast (runs m1-typical, s1-slow,
+       s1-fast), 13.7 / 9.3 / 24.7 mV before; the whole deck's vdda_ripple_mv with these cells has not yet
+       been read to the end of a run
    * - L4
      - Bands 42 to 63 do not start at slow and -40 C.
      - serious
@@ -294,8 +296,8 @@ give the present status in this tree.
      - serious
      - Gate-dominant compensation kept, pump on its own sub-rail, vref within 2 %.
      - regulator margin at 1 and 6 mA; vdda ripple in lock; regulator_rejection.
-     - compensation kept, margins 71 and 59 degrees at 6 and 1 mA at typical (ldo_tb); sub-rail not kept,
-       listed
+     - compensation kept, margins 71 and 59 degrees at 6 and 1 mA at typical (ldo_tb); the pump's own
+       reservoirs sit behind resistances the regulator does not see as output capacitance (see L3)
    * - V3
      - Calibrated cold and heated while locked, vtune walks past 0.80 V and lock is lost.
      - serious
