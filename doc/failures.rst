@@ -218,6 +218,15 @@ Stand-in oscillator loaded vtune with 35 fF
    varactor run reads 0.23 pF at slow and 0.25 pF at fast. Fix: the stand-in takes the model's figure at the
    corner.
 
+Open: whole deck slower with the window comparators, range bit and pump reservoirs
+   With these cells the typical whole deck took about 0.25 CPU minutes a nanosecond where the cells before them
+   took 0.19 (runs m1-typical, stopped at 263 ns, and c3, 59.7 CPU minutes for 320 ns). A short comparison of
+   the first 20 ns on the same machine put about 12 % of it on vwindow. In the sign-off run on a clean clone of
+   this tree the whole deck then ran at 70 % of a core beside the two-run form's settling runs, and reached only
+   88 ns in 46 minutes, so that run could not end inside sign-off's time and was stopped. Fix in part: the
+   two-run form now runs at the block benches' priority, so the whole deck keeps a core. The cause of the rest
+   of the slowdown is not found.
+
 Whole deck at 4 ps steps wrote a repeated time stamp
    To shorten the typical whole deck, it was run with 4 ps steps in place of 3 ps (9 % less CPU time on a
    60 ns test). The 420 ns run took 88 CPU minutes and then stopped in the waveform reader, because two time
