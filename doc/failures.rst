@@ -211,7 +211,10 @@ Model's tuning runs read the oscillator before it settled (second attempt at mod
    10 to 14 ns, surveys four bands at the window middle only and measures every point on the bands near the
    targets, so the tuning runs cost about a fifth more. At fast the model now picks band 10 and locks at
    0.601 V, which matches the settling run's 0.771 V on band 8 less two band steps (run t-fast, model bench
-   alone, schematic).
+   alone, schematic). In the sign-off run on a clean clone of this tree, stopped before its end
+   (run ci-1221b), the settling run at fast took band 10 and peaked 37.6 ns after the step with 8.5 ps of
+   overshoot (62.6 ns and 5.7 ps on band 8), and at slow 42.7 ns with 10.6 ps, read from its records by the
+   bench's own step measurement; the model's step figures of that run were not read.
 
 Stand-in oscillator loaded vtune with 35 fF
    The two-run form's stand-in took 35 fF of varactor on vtune, a figure of the first plan, while the model's
