@@ -122,6 +122,8 @@ def deck_head(title, vdd):
 .include {os.environ['SIGNOFF_HEADER']}
 .include cells.spice
 .option method=trap
+* the KLU solver takes about a quarter off the whole deck's time with the same time points (60 ns from reset)
+.option klu
 vsupply vdd_pin 0 {vdd}
 rsupply vdd_pin vdd 0.1
 """
@@ -413,7 +415,7 @@ def print_agreement(prefix, model, deck):
     report.figure(prefix + "agreement_pct", loop.step_agreement_pct(model[0], model[1], deck[0], deck[1]))
 
 
-LOCK_CORNERS_NICE = 10
+LOCK_CORNERS_NICE = 19
 
 
 def main():
