@@ -1,11 +1,15 @@
 #!/usr/bin/env python3
-import argparse
 import csv
 import math
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model import header  # noqa: E402
+
 CSV_PATH = ROOT / "model" / "gain_typical.csv"
 SVH_PATH = ROOT / "rtl" / "gain_table.svh"
 CODES = 64
@@ -70,19 +74,6 @@ def svh_text(gains):
             "localparam int unsigned GAIN_MV [2][64] = '{\n" + ",\n".join(rows) + "\n};\n")
 
 
-def main():
-    parser = argparse.ArgumentParser(description="write the gain table header from the typical measurement")
-    parser.add_argument("--csv", default=str(CSV_PATH))
-    parser.add_argument("--out", default=str(SVH_PATH))
-    args = parser.parse_args()
-    text = svh_text(read_csv(args.csv))
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text(text)
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except TableError as error:
-        print(f"gain table: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(header.main("write the gain table header from the typical measurement", CSV_PATH, SVH_PATH,
+                         read_csv, svh_text, TableError, "gain table"))

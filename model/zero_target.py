@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import csv
 import math
 import sys
@@ -11,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model import loop  # noqa: E402
+from model import header, loop  # noqa: E402
 
 CSV_PATH = ROOT / "model" / "zero_typical.csv"
 SVH_PATH = ROOT / "rtl" / "zclk_target.svh"
@@ -136,19 +135,6 @@ def svh_text(rows):
     return "\n".join(lines) + "\n"
 
 
-def main():
-    parser = argparse.ArgumentParser(description="write the zclk target header from the typical measurement")
-    parser.add_argument("--csv", default=str(CSV_PATH))
-    parser.add_argument("--out", default=str(SVH_PATH))
-    args = parser.parse_args()
-    text = svh_text(read_csv(args.csv))
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text(text)
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except TargetError as error:
-        print(f"zclk target: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(header.main("write the zclk target header from the typical measurement", CSV_PATH, SVH_PATH,
+                         read_csv, svh_text, TargetError, "zclk target"))
