@@ -61,7 +61,7 @@ changes, s1-* and s2-* before the range bit), and window5-modeltry is the model'
 | Up source headroom at vtune 0.75 V | none | 68.7 / 55.6 / 79.7 mV | pump bench, m1-typical, s1-slow, s1-fast | schematic |
 | Bandwidth error after trim | at most 25 % | 8.7 / 15.2 / 9.5 % (8.22 / 10.01 / 8.24 MHz at the 9 MHz code) | model bench, m1-typical, -slow, -fast | model |
 | Phase margin after trim | 50 to 70 degrees | 53.6 to 61.9 / 48.5 to 57.2 / 53.1 to 60.9 degrees | model bench, m1-typical, -slow, -fast | model |
-| 3 MHz code with the range bit, Icp over gm against the 9 MHz code | toward 0 | 3.8 / 6.0 / 2.5 % high (21.4 / 31.0 / 15.4 % without it) | sizing bench cpfilter_hot_tb, range5 branch | schematic |
+| 3 MHz code with the range bit, Icp over gm against the 9 MHz code | toward 0 | 3.8 / 6.0 / 2.5 % high (21.4 / 31.0 / 15.4 % without it) | sizing bench cpfilter_hot_tb, runs hot-1221-typical, -slow, -fast | schematic |
 | Logic bench failures and checks | 0 failures, at least 100 checks | 0 of 216 | signoff sim, logic | model |
 | Outputs unknown after reset | 0 | 0 | signoff sim, logic (Icarus) | RTL |
 | vtune window thresholds, flag / clear, vdda 1.0 V | about 0.53 and 0.77 V | 0.519 / 0.539 V and 0.779 / 0.759 V at typical, slow, fast, slow -40 C and fast 105 C (0.781 V at slow -40 C) | sizing bench vwindow_tb | schematic |
