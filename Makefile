@@ -94,9 +94,9 @@ lint:
 logic-params:
 	$(PYTHON) tb/write_params.py
 
-# tests, then the whole sign-off of every configuration; four slots more than the eight cores let the three lock
-# runs start at once, while the block benches run beneath them at lower priority (signoff/pll.toml)
-SIGNOFF_JOBS ?= 12
+# tests, then the whole sign-off of every configuration; a slot for each of the sixteen bench points lets the
+# typical whole deck start at once, while the block benches and the two-run form run beneath it at nice 19
+SIGNOFF_JOBS ?= 16
 check: netlist test
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run -j $(SIGNOFF_JOBS) $$config || exit 1 ;; esac; done
 

@@ -268,19 +268,25 @@ def search_band(run, vdd):
     return best, seen[best]
 
 
-def fb_phase(run, vdd, band):
-    """Feedback edge times of the open-loop probe, to place the reference for the wanted start error."""
+def fb_phase(run, vdd, codes):
+    """Feedback edge times of the whole deck held at preset, to place the reference for the wanted start error.
+
+    The pump's reservoirs charge from vdda as the regulator starts, so a probe without cpfilter ran its
+    divider about 350 ps off the whole deck's and the start error fell short of its row.
+    """
     stop = RELEASE + 6e-9
-    deck = deck_head("* open loop phase", vdd) + control_sources(vdd, band, None) + probe_instances(True)
+    deck = deck_head("* whole deck held at preset, feedback phase", vdd)
+    deck += control_sources(vdd, codes["band"], None, codes["vbcode"], codes["wcode"], codes["range"])
+    deck += "vref ref_src 0 0\nrref ref_src ref 100\n" + top_instance()
     deck += f"""
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(fb)
+save v(xpll.fb)
 tran 3p {stop:.3e} 0 3p
-let fbv = v(fb)
+let fbv = v(xpll.fb)
 wrdata phase.txt fbv
 .endc
 .end
@@ -461,7 +467,7 @@ def main():
               f"searched band {band} ({frequency:.4f} GHz at the preset)")
         codes = {"band": band, "vbcode": VBCODE_9MHZ, "wcode": WCODE, "range": 0}
 
-    fb_edges = fb_phase(run, vdd, codes["band"])
+    fb_edges = fb_phase(run, vdd, codes)
     seconds, step_at, stop = closed_loop(run, vdd, codes, fb_edges)
     start, final, ppm, supply_power, before_step, vdda_ripple, mean_error, step = evaluate(run, vdd, step_at, stop)
 

@@ -221,14 +221,20 @@ Stand-in oscillator loaded vtune with 35 fF
    varactor run reads 0.23 pF at slow and 0.25 pF at fast. Fix: the stand-in takes the model's figure at the
    corner.
 
-Open: whole deck slower with the window comparators, range bit and pump reservoirs
+Whole deck slower with the window comparators, range bit and pump reservoirs
    With these cells the typical whole deck took about 0.25 CPU minutes a nanosecond where the cells before them
-   took 0.19 (runs m1-typical, stopped at 263 ns, and c3, 59.7 CPU minutes for 320 ns). A short comparison of
-   the first 20 ns on the same machine put about 12 % of it on vwindow. In the sign-off run on a clean clone of
-   this tree the whole deck then ran at 70 % of a core beside the two-run form's settling runs, and reached only
-   88 ns in 46 minutes, so that run could not end inside sign-off's time and was stopped. Fix in part: the
-   two-run form now runs at the block benches' priority, so the whole deck keeps a core. The cause of the rest
-   of the slowdown is not found.
+   took 0.19 (runs m1-typical, stopped at 263 ns, and c3, 59.7 CPU minutes for 320 ns). In the sign-off run on
+   a clean clone of that tree (ci-1221b) the whole deck ran at 70 % of a core beside the two-run form's
+   settling runs at equal priority and reached only 88 ns in 46 minutes, and the landed tree's sign-off then
+   ran past its 120 minutes. Four 60 ns decks from reset, run side by side (runs prof/base, klu, base_nowin,
+   klu_nowin), took 534, 408, 462 and 376 s with the same 20,225 time points and 3.2 Newton iterations a
+   point, so the 3 ps step alone sets the time points, vwindow costs 8 to 13 %, and the KLU solver takes a
+   quarter off. Without KLU these decks take about 0.15 CPU minutes a nanosecond, so most of the rise to 0.25
+   came from sign-off's load. Fix: the whole deck and its probes run with `.option klu`, the block benches and
+   the two-run form run at nice 19, and sign-off gives each of the sixteen bench points its own slot. The typical whole deck then took 34.5 CPU minutes for
+   320 ns and its bench 37.7 minutes of wall time beside the slow two-run form and two model runs (run
+   klu-typ, schematic). The model's decks gained nothing from KLU (20.7 and 20.8 CPU minutes, runs model-t and
+   model-klu-t), so they keep the default solver.
 
 Whole deck at 4 ps steps wrote a repeated time stamp
    To shorten the typical whole deck, it was run with 4 ps steps in place of 3 ps (9 % less CPU time on a

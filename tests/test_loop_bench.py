@@ -133,7 +133,7 @@ def stubbed(tmp_path, monkeypatch):
     monkeypatch.setattr(bench.shutil, "copy", lambda *args: None)
     monkeypatch.setattr(bench, "write_cells", lambda run, behavioural: None)
     monkeypatch.setattr(bench, "search_band", lambda run, vdd: (22, 6.398))
-    monkeypatch.setattr(bench, "fb_phase", lambda run, vdd, band: np.array([1e-9, 6e-9, 11e-9]))
+    monkeypatch.setattr(bench, "fb_phase", lambda run, vdd, codes: np.array([1e-9, 6e-9, 11e-9]))
 
     def closed_loop(run, vdd, codes, fb_edges):
         seen.update(codes)
