@@ -175,8 +175,10 @@ def step_response(times, errors, step_at, step, tail):
     to step. A loop that holds its frequency ends exactly one step on, so
     the overshoot is taken past the step itself; the mean of the last tail
     cycles is returned as the final shift only as a check. Returns the time
-    from the step to the first peak, that overshoot in the direction of the
-    step, and the final shift.
+    from the first moved reference edge to the first peak, that overshoot in
+    the direction of the step, and the final shift. Peak time and overshoot
+    come from a parabola through the three edges about the highest, since a
+    well-damped top is nearly flat over a reference period.
     """
     times = loop.edge_times(times, "error")
     errors = np.asarray(errors, dtype=float).ravel()
@@ -207,4 +209,17 @@ def step_response(times, errors, step_at, step, tail):
             break
     if peak is None:
         raise MeasureError("the feedback phase has no peak after the step")
-    return float(after_times[peak] - step_at), float(shift[peak] - abs(step)), final * direction
+    offset, top = parabola_vertex(shift[peak - 1:peak + 2]) if peak > 0 else (0.0, shift[peak])
+    peak_time = after_times[peak] + offset * (after_times[peak + 1] - after_times[peak])
+    return float(peak_time - after_times[0]), float(top - abs(step)), final * direction
+
+
+def parabola_vertex(samples):
+    """Offset in sample steps from the middle of three equally spaced samples to their parabola's vertex, and
+    its value; a straight line gives the middle sample."""
+    before, middle, after = (float(value) for value in samples)
+    curvature = before - 2 * middle + after
+    if curvature == 0:
+        return 0.0, middle
+    offset = 0.5 * (before - after) / curvature
+    return offset, middle - 0.25 * (before - after) * offset

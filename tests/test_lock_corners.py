@@ -165,6 +165,37 @@ def test_step_peak_and_overshoot(step):
     assert final == pytest.approx(step, rel=0.01)
 
 
+def test_peak_is_timed_from_the_first_moved_edge_and_read_between_edges():
+    # the step lands 2.6 ns before an edge, and the true peak falls 2.5 ns after an edge
+    times = clock(5e-9, PERIOD, 120)
+    first_edge, peak_at, overshoot = 100e-9, 42.5e-9, 0.2
+    zeta = -np.log(overshoot) / np.sqrt(np.pi ** 2 + np.log(overshoot) ** 2)
+    wd = np.pi / peak_at
+    wn = wd / np.sqrt(1 - zeta ** 2)
+    after = np.clip(times - first_edge, 0, None)
+    shift = 75e-12 * (1 - np.exp(-zeta * wn * after) * (np.cos(wd * after) + zeta * wn / wd * np.sin(wd * after)))
+    errors = np.where(times >= first_edge, shift - 75e-12, 0.0)
+    peak_time, read, _ = corners.step_response(times, errors, first_edge - 2.6e-9, 75e-12, 20)
+    assert peak_time == pytest.approx(peak_at, abs=0.5e-9)
+    assert read == pytest.approx(overshoot * 75e-12, rel=0.02)
+
+
+@pytest.mark.parametrize("samples, offset, top", [
+    ((1.0, 3.0, 1.0), 0.0, 3.0),
+    ((0.0, 1.0, 0.0), 0.0, 1.0),
+    ((0.75, 1.0, 0.75), 0.0, 1.0),
+    ((1.0, 2.0, 3.0), 0.0, 2.0),
+    ((-1.25, 0.75, 0.75), 0.5, 1.0),
+    ((0.75, 0.75, -1.25), -0.5, 1.0),
+    ((-0.5625, 0.9375, 0.4375), 0.25, 1.0),
+])
+def test_parabola_vertex_known_answers(samples, offset, top):
+    # y = 1 - (k - v)^2 sampled at k = -1, 0, 1 for v = 0 and +-0.5, and a straight line
+    found_offset, found_top = corners.parabola_vertex(samples)
+    assert found_offset == pytest.approx(offset)
+    assert found_top == pytest.approx(top)
+
+
 def test_larger_overshoot_reads_larger():
     times, errors, step_at = second_order(75e-12, 40e-9, 0.4, 0.0)
     _, overshoot, _ = corners.step_response(times, errors, step_at, 75e-12, 20)
