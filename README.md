@@ -48,11 +48,11 @@ changes, s1-* and s2-* before the range bit), and window5-modeltry is the model'
 | Worst phase error, last 20 cycles | at most 25 ps | 15.7 ps (mean -13.4 ps) | loop bench, ci-1221 | schematic |
 | Frequency error, last 20 cycles | at most 100 ppm | 2.5 ppm | loop bench, ci-1221 | schematic |
 | Supply power in lock | at most 36 mW | 19.1 mW | loop bench, ci-1221 | schematic |
-| Phase error at release, slow / fast | at least 500 ps | 674 / 674 ps | loop bench, two-run form, settling run, ci-1221 | schematic with fitted oscillator and dividers |
-| Worst phase error, last 20 cycles, slow / fast | at most 25 ps | 6.3 / 0.6 ps | settling run, ci-1221 | schematic with fitted oscillator and dividers |
-| Frequency error, last 20 cycles, slow / fast | at most 100 ppm | 4.9 / 4.1 ppm | settling run, ci-1221 | schematic with fitted oscillator and dividers |
-| Step agreement with the model, slow / fast | at most 20 % | 64 / 240 % (first peak 42.7 / 62.6 ns against 53.7 / 57.1 ns, overshoot 13.3 / 5.7 ps against 21.9 / 19.3 ps) | settling run against the model, ci-1221 | schematic with fitted oscillator and dividers, and model |
-| Count error and correction sign over ten cycles in lock, slow / fast | 0 and right (project rows) | 11 and wrong (divider does not count) / 0 and right | ten cycles on transistors, ci-1221 | schematic |
+| Phase error at release, slow / fast | at least 500 ps | 674 / 674 ps | loop bench, two-run form, settling runs klu-slow / ci-1221 | schematic with fitted oscillator and dividers |
+| Worst phase error, last 20 cycles, slow / fast | at most 25 ps | 9.6 / 0.6 ps | settling runs klu-slow / ci-1221 | schematic with fitted oscillator and dividers |
+| Frequency error, last 20 cycles, slow / fast | at most 100 ppm | 7.9 / 4.1 ppm | settling runs klu-slow / ci-1221 | schematic with fitted oscillator and dividers |
+| Step agreement with the model, slow / fast | at most 20 % | 77.8 / 240 % (first peak 42.66 / 62.6 ns against 42.96 / 57.1 ns, overshoot 10.57 / 5.7 ps against 18.80 / 19.3 ps) | settling runs against the model, klu-slow / ci-1221 (fast before the model's settled tuning read) | schematic with fitted oscillator and dividers, and model |
+| Count error and correction sign over ten cycles in lock, slow / fast | 0 and right (project rows) | 11 and wrong (divider does not count) / 0 and right | ten cycles on transistors, klu-slow / ci-1221 | schematic |
 | vdda ripple in lock | at most 5 mV (project row) | 6.8 mV (22.9 mV before the third pump attempt, verify_A) | loop bench, ci-1221 | schematic |
 | Static offset of detector and pump, worst of vtune 0.55, 0.65, 0.75 V, detector's up on the pump's dn | 5 ps at typical, 10 ps at slow and fast (project rows) | 5.02 / 12.2 / 9.5 ps | pump bench, m1-typical (s1-slow, s1-fast before the range bit) | schematic |
 | vctl excursion over one cycle at the static offset, worst vtune | at most 30 mV (project stretch row) | 66.9 / 95.1 / 54.5 mV | pump bench, m1-typical, s1-slow, s1-fast | schematic |
