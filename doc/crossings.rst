@@ -4,7 +4,7 @@ Crossings
 The sign-off corners move process, supply and temperature together. The slow corner has slow transistors and
 slow passives at 1.14 V and 105 °C, and the fast corner has fast ones at 1.26 V and −40 °C. The specification's
 ranges also allow slow transistors when cold, fast transistors when hot at the low supply, and passives that sit
-at the other end of their spread from the transistors. Each block's shortest sizing bench is run once at these
+at the other end of their spread from the transistors. Each block's shortest sizing bench is run at these
 crossings, outside CI, by ``make crossings``.
 
 .. list-table::
@@ -72,16 +72,18 @@ bench measures that row. The other limits show that the block still does its job
    * - bias
      - bias_tb
      - vref 0.588 to 0.612 V, every ibias line 25 to 100 µA, V_B steps not negative
-     - vref within 2 % of 0.6 V as the plan holds it, currents within a factor of two of the 50 µA design
+     - vref within 2 % of 0.6 V before the vdda trim, currents within a factor of two of the 50 µA design
        value, a monotonic V_B DAC
    * - ldo
      - ldo_tb
      - vdda 0.98 to 1.02 V at 1 and 6 mA, rejection at 1 MHz at least 30 dB at 6 mA
-     - vdda follows vref, rejection row of the specification (resistive load here)
+     - vdda after the bench's own trim search, rejection row of the specification (resistive load here)
    * - vco
      - vco_tb
-     - every case swings at least 0.1 V, lowest frequency at most 6.15 GHz, highest at least 6.45 GHz
-     - oscillator range rows of the specification (bands 0, 27 and 63, ideal 1.0 V vdda)
+     - every band swings at least 0.1 V at vtune 0.8 V, lowest frequency at most 6.15 GHz, highest at least
+       6.45 GHz
+     - start-up of all 64 bands on the bias and regulator cells (trim at its reset code), oscillator range rows
+       of the specification read at the top of the window only
    * - prescaler
      - prescaler_tb
      - three feedback periods of 31 input cycles at 7.38 GHz
@@ -92,12 +94,20 @@ bench measures that row. The other limits show that the block still does its job
      - N = 32 as 13 divisions by two and 2 by three
    * - pfd
      - pfd_tb
-     - reset pulse up to 500 ps, up reaching 90 % of vdd
+     - reset pulse up to 500 ps, up reaching 90 % of vdd with aligned inputs
      - a tenth of the reference period
    * - cpfilter
      - cpfilter_hot_tb
      - filter device gm at least 1 µS at each code, 3 MHz code at most 25 % high
      - bandwidth row of the specification, from I_D/gm
+   * - vwindow
+     - vwindow_tb
+     - every trip of the low comparator 0.505 to 0.555 V and of the high one 0.745 to 0.795 V, hysteresis 5
+       to 40 mV, at most 10 µA from vdda and from vdd (1 µA disabled), outputs above 1.0 V when set and below
+       0.1 V when clear, through enable and while disabled, at most 20 fF on vtune
+     - trips near 0.53 and 0.77 V inside the 0.50 to 0.80 V tuning window, read only on the bench's slow
+       ramps, which span these ranges. At typical the cell draws 5 µA from vdda with 20 mV of hysteresis
+       and loads vtune with 8 to 12 fF.
    * - gmcosc
      - gmcosc_tb
      - zclk runs at every code, and stays below 0.1 V when disabled
@@ -122,398 +132,367 @@ bench measures that row. The other limits show that the block still does its job
 Results
 -------
 
-Figures are as the benches print them, in volts, amperes, hertz, decibels or the unit that the name gives.
-A block that misses a check is marked "no" and the check is marked "missed". All figures are from the
-schematics.
+The tables below are from run crossings-1221, one pass of ``make crossings`` over the schematics of this
+release with the turned-round varactor, the vdda trim and the window comparators. Figures are as the benches
+print them, in volts, amperes, hertz, decibels or the unit that the name gives. A pattern that matches several
+figures shows their least and greatest value. A check that misses is marked "missed", and a run with any missed
+check is a miss.
 
-.. list-table::
+.. list-table:: bias (bias_tb), run crossings-1221
    :header-rows: 1
-   :widths: 10 16 48 6 20
+   :widths: 18 70 12
 
-   * - Block
-     - Crossing
+   * - Crossing
      - Figures
-     - Works
-     - Run folder
-   * - bias
-     - typical
-     - ``vref`` 0.6004; ``ibias_min`` 5.016e-05; ``ibias_max`` 5.096e-05; ``step_min`` 0.005268
-     - yes
-     - ``build/crossings/bias_tb-typical``
-   * - bias
-     - slow_cold
-     - ``vref`` 0.6668 (missed); ``ibias_min`` 4.721e-05; ``ibias_max`` 4.808e-05; ``step_min`` 0.002311
-     - no
-     - ``build/crossings/bias_tb-slow_cold``
-   * - bias
-     - fast_hot_low
-     - ``vref`` 0.5159 (missed); ``ibias_min`` 4.78e-05; ``ibias_max`` 4.858e-05; ``step_min`` 0.00468
-     - no
-     - ``build/crossings/bias_tb-fast_hot_low``
-   * - bias
-     - fast_slow_passives
-     - ``vref`` 0.5679 (missed); ``ibias_min`` 4.505e-05; ``ibias_max`` 4.561e-05; ``step_min`` 0.005138
-     - no
-     - ``build/crossings/bias_tb-fast_slow_passives``
-   * - bias
-     - slow_fast_passives
-     - ``vref`` 0.6161 (missed); ``ibias_min`` 5.399e-05; ``ibias_max`` 5.521e-05; ``step_min`` 0.005155
-     - no
-     - ``build/crossings/bias_tb-slow_fast_passives``
-   * - ldo
-     - typical
-     - ``vdda_6ma`` 1.005; ``vdda_1ma`` 1.01; ``psrr_1mhz_6ma`` 37.85
-     - yes
-     - ``build/crossings/ldo_tb-typical``
-   * - ldo
-     - slow_cold
-     - ``vdda_6ma`` 1.107 (missed); ``vdda_1ma`` 1.113 (missed); ``psrr_1mhz_6ma`` 18.08 (missed)
-     - no
-     - ``build/crossings/ldo_tb-slow_cold``
-   * - ldo
-     - fast_hot_low
-     - ``vdda_6ma`` 0.8696 (missed); ``vdda_1ma`` 0.879 (missed); ``psrr_1mhz_6ma`` 39.17
-     - no
-     - ``build/crossings/ldo_tb-fast_hot_low``
-   * - ldo
-     - fast_slow_passives
-     - ``vdda_6ma`` 0.9489 (missed); ``vdda_1ma`` 0.9526 (missed); ``psrr_1mhz_6ma`` 39.82
-     - no
-     - ``build/crossings/ldo_tb-fast_slow_passives``
-   * - ldo
-     - slow_fast_passives
-     - ``vdda_6ma`` 1.032 (missed); ``vdda_1ma`` 1.04 (missed); ``psrr_1mhz_6ma`` 31.25
-     - no
-     - ``build/crossings/ldo_tb-slow_fast_passives``
-   * - vco
-     - typical
-     - ``amp_v_*`` 0.5883 to 0.7802; ``min:f_ghz_*`` 5.768; ``max:f_ghz_*`` 6.795
-     - yes
-     - ``build/crossings/vco_tb-typical``
-   * - vco
-     - slow_cold
-     - ``amp_v_*`` 0.0008011 to 0.744 (missed); ``min:f_ghz_*`` 6.872 (missed); ``max:f_ghz_*`` 8.016
-     - no
-     - ``build/crossings/vco_tb-slow_cold``
-   * - vco
-     - fast_hot_low
-     - ``amp_v_*`` 0.5457 to 0.7347; ``min:f_ghz_*`` 5.623; ``max:f_ghz_*`` 6.66
-     - yes
-     - ``build/crossings/vco_tb-fast_hot_low``
-   * - vco
-     - fast_slow_passives
-     - ``amp_v_*`` 0.6182 to 0.7926; ``min:f_ghz_*`` 5.58; ``max:f_ghz_*`` 6.651
-     - yes
-     - ``build/crossings/vco_tb-fast_slow_passives``
-   * - vco
-     - slow_fast_passives
-     - ``amp_v_*`` 0.3737 to 0.7287; ``min:f_ghz_*`` 5.965; ``max:f_ghz_*`` 6.93
-     - yes
-     - ``build/crossings/vco_tb-slow_fast_passives``
-   * - prescaler
-     - typical
-     - ``count_*`` 33.83, no number for count_2, count_3 (missed)
-     - no
-     - ``build/crossings/prescaler_tb-typical``
-   * - prescaler
-     - slow_cold
-     - ``count_*`` no number for count_1, count_2, count_3 (missed)
-     - no
-     - ``build/crossings/prescaler_tb-slow_cold``
-   * - prescaler
-     - fast_hot_low
-     - ``count_*`` no number for count_1, count_2, count_3 (missed)
-     - no
-     - ``build/crossings/prescaler_tb-fast_hot_low``
-   * - prescaler
-     - fast_slow_passives
-     - ``count_*`` 31 to 31
-     - yes
-     - ``build/crossings/prescaler_tb-fast_slow_passives``
-   * - prescaler
-     - slow_fast_passives
-     - ``count_*`` no number for count_1, count_2, count_3 (missed)
-     - no
-     - ``build/crossings/prescaler_tb-slow_fast_passives``
-   * - counters
-     - typical
-     - ``clocks_per_fb`` 15
-     - yes
-     - ``build/crossings/counters_tb-typical``
-   * - counters
-     - slow_cold
-     - ngspice exited with 1 (missed)
-     - no
-     - ``build/crossings/counters_tb-slow_cold``
-   * - counters
-     - fast_hot_low
-     - ``clocks_per_fb`` 15
-     - yes
-     - ``build/crossings/counters_tb-fast_hot_low``
-   * - counters
-     - fast_slow_passives
-     - ``clocks_per_fb`` 15
-     - yes
-     - ``build/crossings/counters_tb-fast_slow_passives``
-   * - counters
-     - slow_fast_passives
-     - ``clocks_per_fb`` 16 (missed)
-     - no
-     - ``build/crossings/counters_tb-slow_fast_passives``
-   * - pfd
-     - typical
-     - ``reset_ps`` 206; ``up_peak`` 1.021
-     - yes
-     - ``build/crossings/pfd_tb-typical``
-   * - pfd
-     - slow_cold
-     - ``reset_ps`` 271.2; ``up_peak`` 1.035
-     - yes
-     - ``build/crossings/pfd_tb-slow_cold``
-   * - pfd
-     - fast_hot_low
-     - ``reset_ps`` 184.4; ``up_peak`` 1.013
-     - yes
-     - ``build/crossings/pfd_tb-fast_hot_low``
-   * - pfd
-     - fast_slow_passives
-     - ``reset_ps`` 150; ``up_peak`` 1.023
-     - yes
-     - ``build/crossings/pfd_tb-fast_slow_passives``
-   * - pfd
-     - slow_fast_passives
-     - ``reset_ps`` 282.4; ``up_peak`` 1.02
-     - yes
-     - ``build/crossings/pfd_tb-slow_fast_passives``
-   * - cpfilter
-     - typical
-     - ``gm_*`` 1.333e-05 to 5.224e-05; ``code3_bandwidth_high_pct`` 19.34
-     - yes
-     - ``build/crossings/cpfilter_hot_tb-typical``
-   * - cpfilter
-     - slow_cold
-     - ``gm_*`` 1.917e-05 to 7.083e-05; ``code3_bandwidth_high_pct`` 13.93
-     - yes
-     - ``build/crossings/cpfilter_hot_tb-slow_cold``
-   * - cpfilter
-     - fast_hot_low
-     - ``gm_*`` 1.062e-05 to 3.742e-05; ``code3_bandwidth_high_pct`` 36.52 (missed)
-     - no
-     - ``build/crossings/cpfilter_hot_tb-fast_hot_low``
-   * - cpfilter
-     - fast_slow_passives
-     - ``gm_*`` 2.112e-05 to 8.058e-05; ``code3_bandwidth_high_pct`` 13.66
-     - yes
-     - ``build/crossings/cpfilter_hot_tb-fast_slow_passives``
-   * - cpfilter
-     - slow_fast_passives
-     - ``gm_*`` 8.163e-06 to 3.202e-05; ``code3_bandwidth_high_pct`` 29.35 (missed)
-     - no
-     - ``build/crossings/cpfilter_hot_tb-slow_fast_passives``
-   * - gmcosc
-     - typical
-     - ``f_zclk_*`` 2.343e+06 to 2.168e+07; ``zclk_max_disabled`` 1.023e-07
-     - yes
-     - ``build/crossings/gmcosc_tb-typical``
-   * - gmcosc
-     - slow_cold
-     - ``f_zclk_*`` 2.78e+06 to 2.504e+07; ``zclk_max_disabled`` 7.101e-09
-     - yes
-     - ``build/crossings/gmcosc_tb-slow_cold``
-   * - gmcosc
-     - fast_hot_low
-     - ``f_zclk_*`` 2.63e+06 to 1.919e+07; ``zclk_max_disabled`` 1.177e-05
-     - yes
-     - ``build/crossings/gmcosc_tb-fast_hot_low``
-   * - gmcosc
-     - fast_slow_passives
-     - ``f_zclk_*`` 3.286e+06 to 3.101e+07; ``zclk_max_disabled`` 1.004e-07
-     - yes
-     - ``build/crossings/gmcosc_tb-fast_slow_passives``
-   * - gmcosc
-     - slow_fast_passives
-     - ``f_zclk_*`` 1.686e+06 to 1.454e+07; ``zclk_max_disabled`` 3.444e-07
-     - yes
-     - ``build/crossings/gmcosc_tb-slow_fast_passives``
-   * - div2
-     - typical
-     - ``ratio_*`` 2 to 2; ``duty_pct`` 50; ``failed_meas`` 0
-     - yes
-     - ``build/crossings/div2_tb-typical``
-   * - div2
-     - slow_cold
-     - ``ratio_*`` 2 to 2; ``duty_pct`` 50; ``failed_meas`` 0
-     - yes
-     - ``build/crossings/div2_tb-slow_cold``
-   * - div2
-     - fast_hot_low
-     - ``ratio_*`` 2 to 2; ``duty_pct`` 50; ``failed_meas`` 0
-     - yes
-     - ``build/crossings/div2_tb-fast_hot_low``
-   * - div2
-     - fast_slow_passives
-     - ``ratio_*`` 2 to 2; ``duty_pct`` 50; ``failed_meas`` 0
-     - yes
-     - ``build/crossings/div2_tb-fast_slow_passives``
-   * - div2
-     - slow_fast_passives
-     - ``ratio_*`` 2 to 2; ``duty_pct`` 50; ``failed_meas`` 0
-     - yes
-     - ``build/crossings/div2_tb-slow_fast_passives``
-   * - outbuf
-     - typical
-     - ``fout_ghz`` 3.2; ``duty_pct`` 50; ``failed_meas`` 0
-     - yes
-     - ``build/crossings/outbuf_tb-typical``
-   * - outbuf
-     - slow_cold
-     - ``fout_ghz`` 3.2; ``duty_pct`` 50; ``failed_meas`` 0
-     - yes
-     - ``build/crossings/outbuf_tb-slow_cold``
-   * - outbuf
-     - fast_hot_low
-     - ``fout_ghz`` 3.2; ``duty_pct`` 50; ``failed_meas`` 0
-     - yes
-     - ``build/crossings/outbuf_tb-fast_hot_low``
-   * - outbuf
-     - fast_slow_passives
-     - ``fout_ghz`` 3.2; ``duty_pct`` 50; ``failed_meas`` 0
-     - yes
-     - ``build/crossings/outbuf_tb-fast_slow_passives``
-   * - outbuf
-     - slow_fast_passives
-     - ``fout_ghz`` 3.2; ``duty_pct`` 50; ``failed_meas`` 0
-     - yes
-     - ``build/crossings/outbuf_tb-slow_fast_passives``
-   * - refdiv2
-     - typical
-     - ``ratio`` 2; ``duty_pct`` 48.94
-     - yes
-     - ``build/crossings/refdiv2_tb-typical``
-   * - refdiv2
-     - slow_cold
-     - ``ratio`` 2; ``duty_pct`` 48.82
-     - yes
-     - ``build/crossings/refdiv2_tb-slow_cold``
-   * - refdiv2
-     - fast_hot_low
-     - ``ratio`` 2; ``duty_pct`` 48.85
-     - yes
-     - ``build/crossings/refdiv2_tb-fast_hot_low``
-   * - refdiv2
-     - fast_slow_passives
-     - ``ratio`` 2; ``duty_pct`` 49.23
-     - yes
-     - ``build/crossings/refdiv2_tb-fast_slow_passives``
-   * - refdiv2
-     - slow_fast_passives
-     - ``ratio`` 2; ``duty_pct`` 48.57
-     - yes
-     - ``build/crossings/refdiv2_tb-slow_fast_passives``
-   * - fbdiv4
-     - typical
-     - ``ratio`` 4; ``ratio_puls4.01`` 4
-     - yes
-     - ``build/crossings/fbdiv4_tb-typical``
-   * - fbdiv4
-     - slow_cold
-     - ``ratio`` 4; ``ratio_puls4.01`` 4
-     - yes
-     - ``build/crossings/fbdiv4_tb-slow_cold``
-   * - fbdiv4
-     - fast_hot_low
-     - ``ratio`` 4; ``ratio_puls4.01`` 4
-     - yes
-     - ``build/crossings/fbdiv4_tb-fast_hot_low``
-   * - fbdiv4
-     - fast_slow_passives
-     - ``ratio`` 4; ``ratio_puls4.01`` 4
-     - yes
-     - ``build/crossings/fbdiv4_tb-fast_slow_passives``
-   * - fbdiv4
-     - slow_fast_passives
-     - ``ratio`` 4; ``ratio_puls4.01`` 4
-     - yes
-     - ``build/crossings/fbdiv4_tb-slow_fast_passives``
+     - Result
+   * - typical
+     - ``vref`` 0.6011; ``ibias_min`` 5.022e-05; ``ibias_max`` 5.101e-05; ``step_min`` 0.005273
+     - pass
+   * - slow_cold
+     - ``vref`` 0.6213 (missed); ``ibias_min`` 4.607e-05; ``ibias_max`` 4.69e-05; ``step_min`` 0.002118
+     - miss
+   * - fast_hot_low
+     - ``vref`` 0.5626 (missed); ``ibias_min`` 5.174e-05; ``ibias_max`` 5.264e-05; ``step_min`` 0.005038
+     - miss
+   * - fast_slow_passives
+     - ``vref`` 0.5578 (missed); ``ibias_min`` 4.43e-05; ``ibias_max`` 4.485e-05; ``step_min`` 0.005061
+     - miss
+   * - slow_fast_passives
+     - ``vref`` 0.6315 (missed); ``ibias_min`` 5.498e-05; ``ibias_max`` 5.624e-05; ``step_min`` 0.005237
+     - miss
 
-Oscillator bench at slow_cold
------------------------------
-
-The sizing bench of the oscillator feeds it 1.0 V and 50 µA from ideal sources. The vco command bench, which
-runs it from the bias and regulator cells, was also run once at slow_cold (``benches/vco.py`` with the slow
-corner's header at −40 °C), beside its run at the slow corner. Both are from the schematics.
-
-.. list-table::
+.. list-table:: ldo (ldo_tb), run crossings-1221
    :header-rows: 1
+   :widths: 18 70 12
 
-   * - Figure
-     - slow
-     - slow_cold
-   * - ``fmin_ghz``
-     - 5.726
-     - 5.720
-   * - ``fmax_ghz``
-     - 6.892
-     - 6.846
-   * - ``overlap_min_pct``
-     - 81.5
-     - 83.4
-   * - ``bands_dead``
-     - 0
-     - 0
-   * - ``kvco_bands``
-     - 24
-     - 25
-   * - ``kvco_min_mhz_per_v``
-     - 49.2
-     - 50.3
-   * - ``kvco_max_mhz_per_v``
-     - 1046
-     - 1117
-   * - ``kvco_ratio``
-     - 21.3
-     - 22.2
-   * - Run folder
-     - ``build/vcobench/v2-slow``
-     - ``build/vcobench/v2-slow_cold``
+   * - Crossing
+     - Figures
+     - Result
+   * - typical
+     - ``vdda_6ma`` 1.003; ``vdda_1ma`` 1.009; ``psrr_1mhz_6ma`` 34.81
+     - pass
+   * - slow_cold
+     - ``vdda_6ma`` 0.9974; ``vdda_1ma`` 1.002; ``psrr_1mhz_6ma`` 33.46
+     - pass
+   * - fast_hot_low
+     - ``vdda_6ma`` 0.9976; ``vdda_1ma`` 1.008; ``psrr_1mhz_6ma`` 32.12
+     - pass
+   * - fast_slow_passives
+     - ``vdda_6ma`` 0.9824; ``vdda_1ma`` 0.9863; ``psrr_1mhz_6ma`` 36.36
+     - pass
+   * - slow_fast_passives
+     - ``vdda_6ma`` 1.02; ``vdda_1ma`` 1.028 (missed); ``psrr_1mhz_6ma`` 30.53
+     - miss
 
-Every band starts at slow_cold with the regulator. The regulator bench gives vdda 1.107 V there, because vref
-rises 11 %, against the 1.0 V of the sizing bench. The start of bands 27 and 63 at that crossing therefore rests
-on the vref error, and a vref held to 2 % may leave them dead again. Kvco misses its design range at both.
+.. list-table:: vco (vco_tb), run crossings-1221
+   :header-rows: 1
+   :widths: 18 70 12
 
-Findings
---------
+   * - Crossing
+     - Figures
+     - Result
+   * - typical
+     - ``amp_v_*`` 0.6851 to 0.8142; ``min:f_ghz_*`` 5.64; ``max:f_ghz_*`` 6.51
+     - pass
+   * - slow_cold
+     - ``amp_v_*`` 0.384 to 0.769; ``min:f_ghz_*`` 5.536; ``max:f_ghz_*`` 6.533
+     - pass
+   * - fast_hot_low
+     - ``amp_v_*`` 0.674 to 0.7669; ``min:f_ghz_*`` 5.697; ``max:f_ghz_*`` 6.47
+     - pass
+   * - fast_slow_passives
+     - ``amp_v_*`` 0.5764 to 0.7184; ``min:f_ghz_*`` 5.457; ``max:f_ghz_*`` 6.358 (missed)
+     - miss
+   * - slow_fast_passives
+     - ``amp_v_*`` 0.7209 to 0.8531; ``min:f_ghz_*`` 5.837; ``max:f_ghz_*`` 6.676
+     - pass
 
-The runs recorded above were made once, with the cells of this release and the sizing benches as committed
-with the counters' recovery cases. No cell was changed for them, and every miss below stands as found.
+.. list-table:: prescaler (prescaler_tb), run crossings-1221
+   :header-rows: 1
+   :widths: 18 70 12
+
+   * - Crossing
+     - Figures
+     - Result
+   * - typical
+     - ``count_*`` 30.89, no number for count_2, count_3 (missed)
+     - miss
+   * - slow_cold
+     - ``count_*`` no number for count_1, count_2, count_3 (missed)
+     - miss
+   * - fast_hot_low
+     - ``count_*`` no number for count_1, count_2, count_3 (missed)
+     - miss
+   * - fast_slow_passives
+     - ``count_*`` 31 to 31
+     - pass
+   * - slow_fast_passives
+     - ``count_*`` no number for count_1, count_2, count_3 (missed)
+     - miss
+
+.. list-table:: counters (counters_tb), run crossings-1221
+   :header-rows: 1
+   :widths: 18 70 12
+
+   * - Crossing
+     - Figures
+     - Result
+   * - typical
+     - ``clocks_per_fb`` 15
+     - pass
+   * - slow_cold
+     - ngspice stopped (exit status 1), no figures
+     - miss
+   * - fast_hot_low
+     - ``clocks_per_fb`` 15
+     - pass
+   * - fast_slow_passives
+     - ``clocks_per_fb`` 15
+     - pass
+   * - slow_fast_passives
+     - ``clocks_per_fb`` 16 (missed)
+     - miss
+
+.. list-table:: pfd (pfd_tb), run crossings-1221
+   :header-rows: 1
+   :widths: 18 70 12
+
+   * - Crossing
+     - Figures
+     - Result
+   * - typical
+     - ``reset_ps`` 103.9; ``up_peak`` 0.8543 (missed)
+     - miss
+   * - slow_cold
+     - ``reset_ps`` 134.4; ``up_peak`` 0.8541 (missed)
+     - miss
+   * - fast_hot_low
+     - ``reset_ps`` 80.01; ``up_peak`` 0.8184 (missed)
+     - miss
+   * - fast_slow_passives
+     - ``reset_ps`` 72.53; ``up_peak`` 0.8361 (missed)
+     - miss
+   * - slow_fast_passives
+     - ``reset_ps`` 139.6; ``up_peak`` 0.8581 (missed)
+     - miss
+
+.. list-table:: cpfilter (cpfilter_hot_tb), run crossings-1221
+   :header-rows: 1
+   :widths: 18 70 12
+
+   * - Crossing
+     - Figures
+     - Result
+   * - typical
+     - ``gm_*`` 1.333e-05 to 5.436e-05; ``code3_bandwidth_high_pct`` 3.828
+     - pass
+   * - slow_cold
+     - ``gm_*`` 1.917e-05 to 7.443e-05; ``code3_bandwidth_high_pct`` 3.719
+     - pass
+   * - fast_hot_low
+     - ``gm_*`` 1.057e-05 to 3.91e-05; ``code3_bandwidth_high_pct`` 13.4
+     - pass
+   * - fast_slow_passives
+     - ``gm_*`` 2.112e-05 to 8.42e-05; ``code3_bandwidth_high_pct`` 2.457
+     - pass
+   * - slow_fast_passives
+     - ``gm_*`` 8.163e-06 to 3.32e-05; ``code3_bandwidth_high_pct`` 5.963
+     - pass
+
+.. list-table:: vwindow (vwindow_tb), run crossings-1221
+   :header-rows: 1
+   :widths: 18 70 12
+
+   * - Crossing
+     - Figures
+     - Result
+   * - typical
+     - ``lo_threshold_*`` 0.5192 to 0.5392; ``hi_threshold_*`` 0.7592 to 0.7793; ``*_hysteresis_mv`` 19.98 to 20.1;
+       ``vdda_ua`` 5.054; ``vdd_ua`` 3.552; ``vdda_ua_off`` 1.086e-06; ``vdd_ua_off`` 0.002104; ``win_*_high_v``
+       1.2 to 1.2; ``win_*_low_v`` 1.374e-07 to 2.412e-07; ``win_*_start_max_v`` 8.209e-05 to 0.0001612;
+       ``win_*_off_v`` 3.098e-08 to 3.098e-08; ``vtune_load_ff_*`` 8.423 to 12.14
+     - pass
+   * - slow_cold
+     - ``lo_threshold_*`` 0.5193 to 0.5393; ``hi_threshold_*`` 0.7593 to 0.7814; ``*_hysteresis_mv`` 19.99 to
+       22.07; ``vdda_ua`` 4.639; ``vdd_ua`` 3.071; ``vdda_ua_off`` -3.639e-09; ``vdd_ua_off`` 4.667e-05;
+       ``win_*_high_v`` 1.14 to 1.14; ``win_*_low_v`` 5.143e-09 to 5.731e-09; ``win_*_start_max_v`` 6.258e-05 to
+       0.0001272; ``win_*_off_v`` 2.735e-09 to 2.735e-09; ``vtune_load_ff_*`` 8.672 to 12.53
+     - pass
+   * - fast_hot_low
+     - ``lo_threshold_*`` 0.5193 to 0.5393; ``hi_threshold_*`` 0.7595 to 0.7795; ``*_hysteresis_mv`` 19.99 to
+       20.01; ``vdda_ua`` 5.531; ``vdd_ua`` 3.255; ``vdda_ua_off`` 0.001521; ``vdd_ua_off`` 0.1252;
+       ``win_*_high_v`` 1.14 to 1.14; ``win_*_low_v`` 2.083e-05 to 4.006e-05; ``win_*_start_max_v`` 9.418e-05 to
+       0.0001677; ``win_*_off_v`` 3.367e-06 to 3.377e-06; ``vtune_load_ff_*`` 8.354 to 11.67
+     - pass
+   * - fast_slow_passives
+     - ``lo_threshold_*`` 0.5197 to 0.5396; ``hi_threshold_*`` 0.7598 to 0.7798; ``*_hysteresis_mv`` 19.95 to
+       20.02; ``vdda_ua`` 4.644; ``vdd_ua`` 5.857; ``vdda_ua_off`` -3.531e-07; ``vdd_ua_off`` 0.0007468;
+       ``win_*_high_v`` 1.26 to 1.26; ``win_*_low_v`` 9.12e-08 to 1.442e-07; ``win_*_start_max_v`` 7.063e-05 to
+       0.0001405; ``win_*_off_v`` 3.827e-08 to 3.827e-08; ``vtune_load_ff_*`` 8.734 to 13.5
+     - pass
+   * - slow_fast_passives
+     - ``lo_threshold_*`` 0.5187 to 0.5386; ``hi_threshold_*`` 0.7586 to 0.7787; ``*_hysteresis_mv`` 19.99 to
+       20.15; ``vdda_ua`` 5.522; ``vdd_ua`` 2.13; ``vdda_ua_off`` 0.0001152; ``vdd_ua_off`` 0.01293;
+       ``win_*_high_v`` 1.14 to 1.14; ``win_*_low_v`` 5.434e-07 to 8.518e-07; ``win_*_start_max_v`` 9.336e-05 to
+       0.0001924; ``win_*_off_v`` 1.206e-07 to 1.207e-07; ``vtune_load_ff_*`` 8.386 to 10.64
+     - pass
+
+.. list-table:: gmcosc (gmcosc_tb), run crossings-1221
+   :header-rows: 1
+   :widths: 18 70 12
+
+   * - Crossing
+     - Figures
+     - Result
+   * - typical
+     - ``f_zclk_*`` 2.343e+06 to 2.168e+07; ``zclk_max_disabled`` 1.023e-07
+     - pass
+   * - slow_cold
+     - ``f_zclk_*`` 2.78e+06 to 2.504e+07; ``zclk_max_disabled`` 7.101e-09
+     - pass
+   * - fast_hot_low
+     - ``f_zclk_*`` 2.651e+06 to 1.921e+07; ``zclk_max_disabled`` 1.177e-05
+     - pass
+   * - fast_slow_passives
+     - ``f_zclk_*`` 3.286e+06 to 3.101e+07; ``zclk_max_disabled`` 1.004e-07
+     - pass
+   * - slow_fast_passives
+     - ``f_zclk_*`` 1.687e+06 to 1.454e+07; ``zclk_max_disabled`` 3.444e-07
+     - pass
+
+.. list-table:: div2 (div2_tb), run crossings-1221
+   :header-rows: 1
+   :widths: 18 70 12
+
+   * - Crossing
+     - Figures
+     - Result
+   * - typical
+     - ``ratio_*`` 2 to 2; ``duty_pct`` 50; ``failed_meas`` 0
+     - pass
+   * - slow_cold
+     - ``ratio_*`` 2 to 2; ``duty_pct`` 50; ``failed_meas`` 0
+     - pass
+   * - fast_hot_low
+     - ``ratio_*`` 2 to 2; ``duty_pct`` 50; ``failed_meas`` 0
+     - pass
+   * - fast_slow_passives
+     - ``ratio_*`` 2 to 2; ``duty_pct`` 50; ``failed_meas`` 0
+     - pass
+   * - slow_fast_passives
+     - ``ratio_*`` 2 to 2; ``duty_pct`` 50; ``failed_meas`` 0
+     - pass
+
+.. list-table:: outbuf (outbuf_tb), run crossings-1221
+   :header-rows: 1
+   :widths: 18 70 12
+
+   * - Crossing
+     - Figures
+     - Result
+   * - typical
+     - ``fout_ghz`` 3.2; ``duty_pct`` 50; ``failed_meas`` 0
+     - pass
+   * - slow_cold
+     - ``fout_ghz`` 3.2; ``duty_pct`` 50; ``failed_meas`` 0
+     - pass
+   * - fast_hot_low
+     - ``fout_ghz`` 3.2; ``duty_pct`` 50; ``failed_meas`` 0
+     - pass
+   * - fast_slow_passives
+     - ``fout_ghz`` 3.2; ``duty_pct`` 50; ``failed_meas`` 0
+     - pass
+   * - slow_fast_passives
+     - ``fout_ghz`` 3.2; ``duty_pct`` 50; ``failed_meas`` 0
+     - pass
+
+.. list-table:: refdiv2 (refdiv2_tb), run crossings-1221
+   :header-rows: 1
+   :widths: 18 70 12
+
+   * - Crossing
+     - Figures
+     - Result
+   * - typical
+     - ``ratio`` 2; ``duty_pct`` 48.94
+     - pass
+   * - slow_cold
+     - ``ratio`` 2; ``duty_pct`` 48.82
+     - pass
+   * - fast_hot_low
+     - ``ratio`` 2; ``duty_pct`` 48.85
+     - pass
+   * - fast_slow_passives
+     - ``ratio`` 2; ``duty_pct`` 49.23
+     - pass
+   * - slow_fast_passives
+     - ``ratio`` 2; ``duty_pct`` 48.57
+     - pass
+
+.. list-table:: fbdiv4 (fbdiv4_tb), run crossings-1221
+   :header-rows: 1
+   :widths: 18 70 12
+
+   * - Crossing
+     - Figures
+     - Result
+   * - typical
+     - ``ratio`` 4; ``ratio_pulse`` 4
+     - pass
+   * - slow_cold
+     - ``ratio`` 4; ``ratio_pulse`` 4
+     - pass
+   * - fast_hot_low
+     - ``ratio`` 4; ``ratio_pulse`` 4
+     - pass
+   * - fast_slow_passives
+     - ``ratio`` 4; ``ratio_pulse`` 4
+     - pass
+   * - slow_fast_passives
+     - ``ratio`` 4; ``ratio_pulse`` 4
+     - pass
+
+Misses
+------
+
+Of the 65 runs, 17 miss a check. No block was changed for this page, and every miss stands as found.
+
+Reference
+   vref is 0.6213 V (+3.6 %) at slow_cold, 0.5626 V (−6.2 %) at fast_hot_low, 0.5578 V (−7.0 %) at
+   fast_slow_passives and 0.6315 V (+5.3 %) at slow_fast_passives. It follows the threshold of the pmos diode,
+   and the vdda trim in the regulator takes the error out (Design failures, Bias and regulator, flat reference at
+   0.72 V). The ibias lines stay between 44.3 and 56.2 µA.
+
+Regulator at slow_fast_passives
+   The trim search ends at code 7, the end of its reach, and vdda is 1.020 V at 6 mA and 1.028 V at 1 mA. The
+   reference diode's current follows the absolute rppd value, which the open sign-off row vdda_trim_passives
+   records. The regulator meets its checks at the other four crossings.
+
+Oscillator at fast_slow_passives
+   Every band starts, but the top band runs at only 6.358 GHz at vtune 0.8 V, against 6.45 GHz. The bench holds
+   the trim at its reset code, so vdda is 0.921 to 0.924 V there with vref 7 % low. No cause is recorded, and the
+   vco bench, which trims vdda and reads both ends of the window, has not been run at this crossing. Every band
+   starts at every crossing with at least 0.38 V of amplitude, slow_cold included, where the untrimmed vdda is
+   1.02 to 1.04 V.
 
 Prescaler
-   The prescaler bench divides 7.38 GHz by 31 only at fast_slow_passives. At typical the first feedback period
-   is 33.8 input cycles and no later edge follows, and at slow_cold, fast_hot_low and slow_fast_passives no
-   feedback edge comes at all. The bench runs 5 % above the slow corner's top frequency, so this is the open
-   divider headroom row.
-
-Bias and regulator
-   vref is referenced to a threshold, so it moves +11.1 % at slow_cold (0.667 V), −14.0 % at fast_hot_low
-   (0.516 V), −5.4 % at fast_slow_passives and +2.7 % at slow_fast_passives. vdda follows it (1.107, 0.870,
-   0.949 and 1.032 V at 6 mA). At slow_cold the regulator is in dropout and rejects only 18.1 dB at 1 MHz,
-   below the 30 dB row, though that row is held at the slow corner alone. The ibias lines stay within 11 % of
-   50 µA everywhere.
-
-Oscillator
-   With the ideal 1.0 V vdda of its sizing bench, the oscillator does not start in bands 27 and 63 at
-   slow_cold (under 5 mV of swing and 0.10 mA drawn), and band 0 runs at 6.87 to 6.90 GHz, so the low edge
-   row fails there. The frequencies that the bench prints for the dead bands (7.5 to 8.0 GHz) come from the
-   ringing left by the start-up kick. It works at the other crossings.
+   At typical the first feedback period is 30.89 input cycles and no later edge follows, and at slow_cold,
+   fast_hot_low and slow_fast_passives no feedback edge comes at all. Only fast_slow_passives counts 31 in
+   every period. This is the open divider headroom at 7.38 GHz (Design failures, Feedback divider).
 
 Counters
-   At slow_cold ngspice stops at the initial operating point of the counters bench (time step too small at
-   node clk), so that bench gives no figure there. At slow_fast_passives the counters take 16 clocks a feedback
-   period at 3.8 GHz in place of 15.
+   At slow_cold ngspice stops at the initial time point of the counters bench (time step too small at node
+   clk), so that bench gives no figure there, and no cause is recorded. At slow_fast_passives the counters take
+   16 clocks a feedback period at 3.8 GHz in place of 15, because q8 reaches stage 1 late through the reset NAND
+   (Design failures, Feedback divider, counters' closing path and mc glitch at slow).
 
-Filter
-   The 3 MHz code lands 36.5 % high at fast_hot_low and 29.4 % high at slow_fast_passives, against the 25 %
-   bandwidth row. This is the open range bit case.
+Detector
+   With aligned inputs up peaks at 0.818 to 0.858 of vdd at every crossing, typical included, against the 0.9
+   of the check. up is then a pulse of the reset overlap alone, which the reset taken from the detector's
+   first stage cut to 73 to 140 ps (Design failures, Loop and benches, third attempt at the pump offset rows).
+   The check was set before that change, and this bench does not show whether the pump still turns fully on in
+   such a pulse.
 
-The detector, replica oscillator, divide-by-two, output buffer and both logic clock dividers work at every
-crossing.
+The filter, window comparators, replica oscillator, divide-by-two, output buffer and both logic clock dividers
+pass at every crossing. The 3 MHz code lands 2.5 to 13.4 % high, and the window trips stay within 0.519 to
+0.540 V and 0.759 to 0.781 V with 20 to 22 mV of hysteresis.
