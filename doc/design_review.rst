@@ -87,9 +87,9 @@ Review of the plan
      - a unit test of the model's bandwidth on a loop with a known answer.
      - pending (model)
 
-The phase-margin spread stretch of 5 degrees is out of reach with a fixed third pole and a 200 MHz reference,
-because the sampling delay alone moves the margin by 5.4 degrees between the 3 and 9 MHz codes. It stays a
-printed stretch row.
+The phase-margin spread stretch of 5 degrees was judged out of reach with a fixed third pole and a 200 MHz
+reference, because a sampling delay of half a reference period moves the margin by 5.4 degrees between the 3
+and 9 MHz codes. The model no longer carries that delay (review of the loop model's sampling delay, below).
 
 Review of the changes made while building
 -----------------------------------------
@@ -321,6 +321,68 @@ give the present status in this tree.
      - serious
      - One cost figure named by its run; two-run form at slow and fast.
      - cpu_minutes printed by the loop bench.
-     - typical run whole-deck without the step, stopped 275 ns after release (88.2 CPU minutes for 445 ns in
-       run ci-1221, 71.6 before the third pump attempt); two-run form at slow and fast, with the model's decks,
-       the oscillator probes and the two settling runs side by side
+     - typical run whole-deck without the step, stopped 275 ns after release, with the KLU solver: 34.5 CPU
+       minutes for 320 ns (run klu-typ; 88.2 for 445 ns without KLU in run ci-1221); two-run form at slow and
+       fast at nice 19, with the model's decks, the oscillator probes and the two settling runs side by side
+
+Review of the loop model's sampling delay
+-----------------------------------------
+
+The linear loop carried half a reference period of delay for the detector's sampling, on top of the feedback
+divider's delay. The change drops the half period: the pump's pulses (the phase error plus a reset overlap of
+70 to 146 ps) are far narrower than the 5 ns period, so the detector acts as an impulse sampler, whose baseband
+term carries no delay. At the slow corner's 9 MHz code the 75 ps step of the linear loop peaked 18.80 ps over
+with the half period and 11.64 ps over without it, an event-driven run with the pump's charge as an impulse at
+each reference edge gave 11.75 ps, and the transistor settling run 10.57 ps (run klu-slow). The review wrote
+its own event-driven loop and the exact discrete-time loop gain for the 3, 6 and 9 MHz codes at typical and
+slow: the sampled margin lies within 0.25 degrees of the loop without the half period, and the half period
+understated it by 2.6 to 9.0 degrees. The loaded filter's third pole sits at 220 to 240 MHz, and its aliases
+cost at most 0.24 degrees.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 20 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - M1
+     - The logic's parameter writer took the divider delay as the zero table's loop delay less half a
+       period. With the table renewed without the half period, every logic part would get -2.10 ns.
+     - major
+     - The writer takes the table's delay as the divider's and refuses one outside 0 to 2 ns.
+     - test_logic_params: the divider delay equals the table's, and -2.1 and 2.9 ns are refused.
+     - fixed
+   * - M2
+     - The plan's margin table and the spread argument rest on the half-period delay.
+     - minor
+     - Corrected here; the zclk target and the gain table are renewed from a typical model run without it.
+     - model bench at every corner; test_model_loop compares the linear loop with an impulse-sampled loop.
+     - fixed
+   * - M3
+     - The settling run timed the step's first peak from the step time, up to one period before the first
+       moved reference edge (2.66 ns in run klu-slow), and read it at the edge nearest the top, which is
+       nearly flat.
+     - minor
+     - The peak is timed from the first moved edge and read from a parabola through the three edges about it.
+     - test_lock_corners: a known second-order step landing 2.6 ns before an edge with its peak between edges.
+     - fixed
+   * - M4
+     - At slow the transistor divider counts no edge, so the settling run's stand-in takes a delay of one
+       oscillator period (about 0.22 ns) against the model's 0.55 ns, and its slope at the lock point is 288
+       against the model's 270 MHz/V.
+     - minor
+     - None here; the prescaler at slow is open (feedback_divider_headroom).
+     - loop bench at slow.
+     - open
+   * - M5
+     - The 75 ps step kicks vctl by 210 to 280 mV, where the up source sags 8 to 20 %, so the first pulse
+       carries 0.79 to 0.95 of its charge; the detector's reference-to-pump delay is not in the model
+       (about 0.36 degrees per 100 ps at 10 MHz).
+     - minor
+     - None yet; the agreement note records the charge sag.
+     - loop bench at slow and fast.
+     - open

@@ -201,6 +201,9 @@ Zero trim placed the zero by a round target
    2101/1024) into `rtl/zclk_target.svh`. With C3 at 50 fF the least margin is 51.97 / 50.29 / 52.38 degrees
    (runs zero5-typical, zero5-slow, zero5-fast, model bench, schematic). At slow the width stays at code 7,
    where about 12 is wanted.
+   The target was renewed (reset 1365, fractions 509/1024 and 2160/1024) from the typical model bench once
+   the model read the settled tuning curve and dropped the half-period sampling delay (run gain-1221, make
+   gain-table, schematic).
 
 Model's tuning runs read the oscillator before it settled (second attempt at model_agreement)
    The tank frequency still rose by about 20 MHz at fast between 3 to 5 ns and 10 to 14 ns after start-up,
@@ -215,6 +218,10 @@ Model's tuning runs read the oscillator before it settled (second attempt at mod
    (run ci-1221b), the settling run at fast took band 10 and peaked 37.6 ns after the step with 8.5 ps of
    overshoot (62.6 ns and 5.7 ps on band 8), and at slow 42.7 ns with 10.6 ps, read from its records by the
    bench's own step measurement; the model's step figures of that run were not read.
+   The loop bench run to its end at slow with the settled read (run klu-slow, band 9, vbcode 31, wcode 7)
+   gave a first peak 42.66 ns after the step against the model's 42.96 ns, but an overshoot of 10.57 ps
+   against the model's 18.80 ps, so agreement_pct is 77.8. The model's peak time now holds within 1 %, while
+   the transistor loop is better damped than the linear loop predicts.
 
 Stand-in oscillator loaded vtune with 35 fF
    The two-run form's stand-in took 35 fF of varactor on vtune, a figure of the first plan, while the model's
@@ -235,6 +242,15 @@ Whole deck slower with the window comparators, range bit and pump reservoirs
    320 ns and its bench 37.7 minutes of wall time beside the slow two-run form and two model runs (run
    klu-typ, schematic). The model's decks gained nothing from KLU (20.7 and 20.8 CPU minutes, runs model-t and
    model-klu-t), so they keep the default solver.
+
+Start error placed on a probe without the filter
+   The typical whole deck with the pump's reservoirs released with only 351 ps of phase error against the
+   700 ps aimed at, so lock_typical_start failed (run klu-typ). The reference was placed from an open-loop
+   probe of bias, regulator, oscillator and dividers, while in the whole deck the 160 pF of the pump's
+   reservoirs charge from vdda as the regulator starts, and the feedback edge before release came 322 ps
+   earlier. Fix: the phase probe is the whole deck itself, held at preset with the pump off, run to 6 ns past
+   release. The first cycle after release then read 673 ps (run startchk, whole deck to 15 ns past release,
+   schematic).
 
 Whole deck at 4 ps steps wrote a repeated time stamp
    To shorten the typical whole deck, it was run with 4 ps steps in place of 3 ps (9 % less CPU time on a

@@ -341,9 +341,11 @@ def loop_at(measured, codes):
     if slope * sign <= 0:
         raise ModelError(f"band {band}: local Kvco {slope:g} Hz/V at {tune:.3f} V goes against the tuning curve")
     kvco = abs(slope)
+    # the pump's pulses are far narrower than the reference period, so the detector samples as an impulse
+    # train, whose baseband term carries no half-period delay; the divider's delay alone stays in the loop
     model = loop.Loop(icp=icp, gm=gm, c1=tables["c1"][vbcode], c2=tables["c2"][vbcode], a=tables["a"][vbcode],
                       kvco=kvco, n=RATIO, r2=p["r2_ohm"], c3=p["c3_f"] + p["cvar_f"], cvctl=p["cvctl_f"],
-                      delay=0.5 / p["ref_hz"] + p["div_delay_s"])
+                      delay=p["div_delay_s"])
     return model, tune
 
 

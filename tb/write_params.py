@@ -26,6 +26,9 @@ def measured(zero_path=zero_target.CSV_PATH):
     rows = zero_target.read_csv(zero_path)
     low, high = rows[6], rows[9]
     low_code, high_code = int(low["vbcode"]), int(high["vbcode"])
+    # the table's loop delay is the feedback divider's alone
+    if not 0 < low["delay_s"] < 2e-9:
+        raise zero_target.TargetError(f"the divider delay {low['delay_s']:g} s is outside 0 to 2 ns")
     # pump current against Icp R_eff, a power law through the 6 and 9 MHz codes
     exponent = math.log(high["icp_a"] / low["icp_a"]) / math.log(gains[high_code] / gains[low_code])
     icp = [low["icp_a"] * 3 / 7 * (gains[code] / gains[low_code]) ** exponent for code in range(CODES)]
@@ -37,7 +40,7 @@ def measured(zero_path=zero_target.CSV_PATH):
         "c1": low["c1_f"],
         "c2": low["c2_f"],
         "a_ratio": low["a_ratio"],
-        "div_delay": low["delay_s"] - 0.5 / REF_HZ,
+        "div_delay": low["delay_s"],
         "cvctl": low["cvctl_f"],
     }
 

@@ -42,3 +42,14 @@ def test_committed_files_match_the_generator(tmp_path):
 def test_missing_zero_table_fails(tmp_path):
     with pytest.raises(zero_target.TargetError, match="cannot read"):
         write_params.measured(tmp_path / "none.csv")
+
+
+def test_divider_delay_is_the_tables_loop_delay(tmp_path):
+    rows = zero_target.read_csv(zero_target.CSV_PATH)
+    assert write_params.measured()["div_delay"] == rows[6]["delay_s"]
+    for delay in (-2.1e-9, 2.9e-9):
+        changed = {bandwidth: dict(row, delay_s=delay) for bandwidth, row in rows.items()}
+        path = tmp_path / "zero.csv"
+        zero_target.write_csv(path, [changed[bandwidth] for bandwidth in (3, 6, 9)])
+        with pytest.raises(zero_target.TargetError, match="divider delay"):
+            write_params.measured(path)

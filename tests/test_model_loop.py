@@ -136,3 +136,38 @@ def test_loop_rejects_bad_values():
         loop.Loop(icp=-1e-3, gm=GM, c1=C1, c2=C2, a=A, kvco=KVCO, n=N)
     with pytest.raises(loop.LoopError):
         loop.Loop(icp=1e-3, gm=float("nan"), c1=C1, c2=C2, a=A, kvco=KVCO, n=N)
+
+# 9 MHz code at slow, wcode 7 (model bench, run klu-slow)
+SLOW_9MHZ = dict(icp=0.000659838 * 10 / 7, gm=2.79508e-05 * 10 / 7, c1=4.83414e-12, c2=1.4874e-13, a=1.98274,
+                 kvco=2.70258e+08, n=32, r2=5518.66, c3=2.8892e-13, cvctl=1.798e-13)
+REF_HZ = 200e6
+DIVIDER_DELAY = 0.5507e-9
+
+
+def impulse_step(model, step_s, ref_hz, stop=300e-9, per_period=50):
+    """Feedback time shift after a reference step, with the pump's charge as an impulse at each reference edge."""
+    a_matrix, b_vector = loop.state_space(model)
+    period = 1 / ref_hz
+    dt = period / per_period
+    propagate = loop.expm(a_matrix * dt)
+    omega = 2 * math.pi * ref_hz
+    steps = int(stop / dt)
+    lag = int(round(DIVIDER_DELAY / dt))
+    state = np.zeros(a_matrix.shape[0])
+    shift = np.zeros(steps + 1)
+    for k in range(steps):
+        if k % per_period == per_period // 2:
+            error = step_s - (shift[k - lag] if k >= lag else 0.0)
+            state = state + b_vector * model.icp * error
+        state = propagate @ state
+        shift[k + 1] = state[-1] / omega
+    return np.arange(steps + 1) * dt, shift
+
+
+def test_impulse_sampled_step_matches_the_divider_delay_loop():
+    times, shift = impulse_step(loop.Loop(delay=0.0, **SLOW_9MHZ), 75e-12, REF_HZ)
+    sampled_overshoot = shift.max() - 75e-12
+    continuous = loop.phase_step(loop.Loop(delay=DIVIDER_DELAY, **SLOW_9MHZ), 75e-12, REF_HZ)
+    held = loop.phase_step(loop.Loop(delay=DIVIDER_DELAY + 0.5 / REF_HZ, **SLOW_9MHZ), 75e-12, REF_HZ)
+    assert abs(continuous[1] * 75e-12 / sampled_overshoot - 1) < 0.05
+    assert held[1] * 75e-12 / sampled_overshoot > 1.4
