@@ -189,6 +189,8 @@ Open: settled tuning curve is steeper at the lock point at slow
    wide and its margin falls to 48.5 degrees (run m1-slow, model bench, schematic; 50.3 degrees in run
    zero5-slow with the early read). The chord term of the bandwidth budget is 13.8 % against the 10 % allotted.
    The vco bench, which reads the tank 1 to 2 ns after start-up, has not been moved to the settled read.
+   With the sampling delay dropped from the model (entry "Model took half a reference period of sampling
+   delay") the least margin at slow is 57.5 degrees (run nohalf-slow); the chord term stays.
 
 Zero trim placed the zero by a round target
    The zclk target reset to 1000 counts, a round figure of the plan, and the 3 and 9 MHz codes took 1/2 and
@@ -242,6 +244,17 @@ Whole deck slower with the window comparators, range bit and pump reservoirs
    320 ns and its bench 37.7 minutes of wall time beside the slow two-run form and two model runs (run
    klu-typ, schematic). The model's decks gained nothing from KLU (20.7 and 20.8 CPU minutes, runs model-t and
    model-klu-t), so they keep the default solver.
+
+Model took half a reference period of sampling delay
+   The linear loop carried half a reference period of delay for the detector on top of the divider's, a
+   zero-order-hold picture of a pump that delivers narrow pulses. At the slow 9 MHz code its 75 ps step
+   overshot by 18.80 ps where the transistor settling run overshot by 10.57 ps (run klu-slow), and its least
+   margin at slow read 48.5 degrees. An event-driven loop with the pump's charge as an impulse at each
+   reference edge gave 11.75 ps, and the loop with the divider's delay alone 11.64 ps. Fix, after a review
+   (doc/design_review.rst, loop model's sampling delay): the loop's delay is the divider's, and the gain table,
+   zclk target and logic parameters are renewed from the typical model bench (run gain-1221). The least
+   margins are now 61.0 / 57.5 / 60.5 degrees at typical / slow / fast (runs gain-1221, nohalf-slow,
+   nohalf-fast, model bench, schematic).
 
 Start error placed on a probe without the filter
    The typical whole deck with the pump's reservoirs released with only 351 ps of phase error against the

@@ -59,8 +59,8 @@ changes, s1-* and s2-* before the range bit), and window5-modeltry is the model'
 | vdda movement on the pump bench | none | 4.2 / 2.2 / 9.1 mV (13.7 / 9.3 / 24.7 mV before the pump's own reservoirs, k1-*) | pump bench, m1-typical, s1-slow, s1-fast | schematic |
 | Detector reset overlap | toward 100 ps | 104 / 146 / 70 ps | pump bench, m1-typical, s1-slow, s1-fast | schematic |
 | Up source headroom at vtune 0.75 V | none | 68.7 / 55.6 / 79.7 mV | pump bench, m1-typical, s1-slow, s1-fast | schematic |
-| Bandwidth error after trim | at most 25 % | 8.7 / 15.2 / 9.5 % (8.22 / 10.01 / 8.24 MHz at the 9 MHz code) | model bench, m1-typical, -slow, -fast | model |
-| Phase margin after trim | 50 to 70 degrees | 53.6 to 61.9 / 48.5 to 57.2 / 53.1 to 60.9 degrees | model bench, m1-typical, -slow, -fast | model |
+| Bandwidth error after trim | at most 25 % | 8.7 / 15.2 / 11.0 % (8.22 / 10.01 / 8.14 MHz at the 9 MHz code) | model bench, gain-1221 (typical), nohalf-slow, nohalf-fast | model |
+| Phase margin after trim | 50 to 70 degrees | 61.0 to 64.4 / 57.5 to 60.3 / 60.5 to 63.2 degrees (spread 3.4 / 2.8 / 2.7 degrees) | model bench, gain-1221, nohalf-slow, nohalf-fast, loop delay of the divider alone | model |
 | 3 MHz code with the range bit, Icp over gm against the 9 MHz code | toward 0 | 3.8 / 6.0 / 2.5 % high (21.4 / 31.0 / 15.4 % without it) | sizing bench cpfilter_hot_tb, runs hot-1221-typical, -slow, -fast | schematic |
 | Logic bench failures and checks | 0 failures, at least 100 checks | 0 of 216 | signoff sim, logic | model |
 | Outputs unknown after reset | 0 | 0 | signoff sim, logic (Icarus) | RTL |
