@@ -44,16 +44,16 @@ changes, s1-* and s2-* before the range bit), and window5-modeltry is the model'
 | Varactor load on vtune, tank running | none | 0.239 / 0.229 / 0.255 pF | model bench's varactor step against a run without it, m1-typical, -slow, -fast | schematic |
 | Divider margin over the top frequency, tank drive | at least 5 % | 5 / -5 / 20 % | feedback bench, verify/feedback | schematic |
 | Divider recovery from illegal ring states | at most 2 periods (project row) | 1.15 / no count / 1.13 periods (1.09 at slow on the counters sizing deck) | feedback bench, verify/feedback | schematic |
-| Phase error at release | at least 500 ps | 665 ps | loop bench, whole deck at vbcode 47 and wcode 4, band 10, sign-off run ci-1221 (445 ns record; the figures below are its first 320 ns, where the bench now stops) | schematic |
-| Worst phase error, last 20 cycles | at most 25 ps | 15.7 ps (mean -13.4 ps) | loop bench, ci-1221 | schematic |
-| Frequency error, last 20 cycles | at most 100 ppm | 2.5 ppm | loop bench, ci-1221 | schematic |
-| Supply power in lock | at most 36 mW | 19.1 mW | loop bench, ci-1221 | schematic |
+| Phase error at release | at least 500 ps | 673 ps | loop bench, whole deck at vbcode 47 and wcode 4, band 10, run typ-1221 (320 ns) | schematic |
+| Worst phase error, last 20 cycles | at most 25 ps | 14.8 ps (mean -12.9 ps) | loop bench, typ-1221 | schematic |
+| Frequency error, last 20 cycles | at most 100 ppm | 39.4 ppm | loop bench, typ-1221 | schematic |
+| Supply power in lock | at most 36 mW | 19.1 mW | loop bench, typ-1221 | schematic |
 | Phase error at release, slow / fast | at least 500 ps | 674 / 674 ps | loop bench, two-run form, settling runs klu-slow / ci-1221 | schematic with fitted oscillator and dividers |
 | Worst phase error, last 20 cycles, slow / fast | at most 25 ps | 9.6 / 0.6 ps | settling runs klu-slow / ci-1221 | schematic with fitted oscillator and dividers |
 | Frequency error, last 20 cycles, slow / fast | at most 100 ppm | 7.9 / 4.1 ppm | settling runs klu-slow / ci-1221 | schematic with fitted oscillator and dividers |
 | Step agreement with the model, slow / fast | at most 20 % | 77.8 / 240 % (first peak 42.66 / 62.6 ns against 42.96 / 57.1 ns, overshoot 10.57 / 5.7 ps against 18.80 / 19.3 ps) | settling runs against the model, klu-slow / ci-1221 (fast before the model's settled tuning read) | schematic with fitted oscillator and dividers, and model |
 | Count error and correction sign over ten cycles in lock, slow / fast | 0 and right (project rows) | 11 and wrong (divider does not count) / 0 and right | ten cycles on transistors, klu-slow / ci-1221 | schematic |
-| vdda ripple in lock | at most 5 mV (project row) | 6.8 mV (22.9 mV before the third pump attempt, verify_A) | loop bench, ci-1221 | schematic |
+| vdda ripple in lock | at most 5 mV (project row) | 3.4 mV with the pump's own reservoirs (6.8 mV in ci-1221 before them, 22.9 mV before the third pump attempt, verify_A) | loop bench, typ-1221 | schematic |
 | Static offset of detector and pump, worst of vtune 0.55, 0.65, 0.75 V, detector's up on the pump's dn | 5 ps at typical, 10 ps at slow and fast (project rows) | 5.02 / 12.2 / 9.5 ps | pump bench, m1-typical (s1-slow, s1-fast before the range bit) | schematic |
 | vctl excursion over one cycle at the static offset, worst vtune | at most 30 mV (project stretch row) | 66.9 / 95.1 / 54.5 mV | pump bench, m1-typical, s1-slow, s1-fast | schematic |
 | vdda movement on the pump bench | none | 4.2 / 2.2 / 9.1 mV (13.7 / 9.3 / 24.7 mV before the pump's own reservoirs, k1-*) | pump bench, m1-typical, s1-slow, s1-fast | schematic |
@@ -83,8 +83,9 @@ it stood before its third attempt gave only 0.24 fC per ps of phase offset again
 swung by 300 mV at each reset (doc/failures.rst), so the transistor loop ran slower than the model. The third
 attempt cuts that swing to 60 to 85 mV.
 
-The typical whole deck took 88.2 CPU minutes of ngspice's own time for 445 ns in run ci-1221 (71.6 before the third pump attempt, verify_A); the bench now stops at 320 ns. The slow and fast
-corners take the specification's two-run form.
+The typical whole deck runs on ngspice's KLU solver and took 30.9 CPU minutes of ngspice's own time for 320 ns
+in run typ-1221, and the whole loop bench 37.6 minutes of wall time. The slow and fast corners take the
+specification's two-run form.
 
 ## Use
 
