@@ -29,7 +29,9 @@ Review of the plan
        5 kohm, C1 = 4.4 pF = 15.7 C2, Icp 150, 600 and 1350 uA.
      - phase_margin_low and phase_margin_high with the measured vtune load; the cpfilter bench prints the
        capacitance on vtune and vctl.
-     - cpfilter sized to it; margin rows pending (model)
+     - cpfilter sized to it; least and greatest margins 61.0 / 64.4, 57.5 / 60.3 and 60.5 / 63.2 degrees at
+       typical, slow and fast with the measured vtune load (runs gain-1221, nohalf-slow, nohalf-fast, model
+       bench, schematic)
    * - R2
      - Trimming V_B from Kvco alone holds the bandwidth but not its ratio to the zero, which goes as
        Kvco b C / beta. beta moves 0.57 to 1.84 times over temperature, so the margin falls to 42 degrees at
@@ -38,7 +40,8 @@ Review of the plan
      - A zero trim: gmcosc runs at a frequency proportional to gm/C, the logic counts it and sets wcode, which
        scales the filter device, its replica and the pump units together.
      - phase_margin_low at every corner; logic bench cases with gm/C at both extremes.
-     - wcode built in cpfilter and gmcosc; trim pending (logic, model)
+     - wcode built in cpfilter and gmcosc, zero trim in the logic and the model; phase_margin_low met at every
+       corner (as R1); at slow the trim sits at the top code 7 (wcode_range in signoff/pending)
    * - R3
      - Covering Kvco 130 to 320 MHz/V with V_B alone needs V_B - V_T from 0.075 to 0.55 V. The 3 MHz code then
        misses by 22 to 61 % in moderate inversion, and the sinks need vtune above 0.6 V.
@@ -47,7 +50,8 @@ Review of the plan
        0.10 to 0.45 V. Trim from a gain table taken from the transistor bench. Window 0.50 to 0.80 V.
      - bandwidth_error at every corner; crossings at slow-cold and fast-hot; the cpfilter bench at the 9 MHz
        code with vtune at both window ends.
-     - window and Kvco in the vco bench; bandwidth row pending (model)
+     - window and Kvco in the vco bench; bandwidth error 8.7 / 15.2 / 11.0 % at typical, slow and fast (runs
+       gain-1221, nohalf-slow, nohalf-fast, model bench, schematic)
    * - R4
      - At the slow corner the regulator has 140 mV of headroom. A pass device sized to drop all of it sits in
        triode and the rejection at 1 MHz is a few dB.
@@ -142,7 +146,8 @@ kept because a 64-tap multiplexer adds about 260 devices and about 27 CPU minute
        when the loop is sized.
      - phase_margin_low at slow and fast at the 9 MHz code; the cpfilter bench prints the vctl capacitance.
      - C3 cut to 50 fF (third pole near 110 MHz with the varactors' 0.24 pF), and the model counts the
-       capacitance on vctl; the margin row is settled by the model bench at every corner
+       capacitance on vctl; the 9 MHz code's margin is 61.0 / 57.5 / 60.5 degrees at typical, slow and fast
+       (as R1)
 
 Second review of the plan
 -------------------------
