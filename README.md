@@ -32,9 +32,8 @@ Figures from the schematics of this tree. "signoff" is `signoff run signoff/pll.
 "sizing bench" is the cell's own deck in `benches/`, run with `scripts/sim` at the corner named. Run ci-1221 is a
 whole `.ci/run` on a clean clone of an earlier tree (before the window comparators, the range bit and the pump's
 reservoirs). The verify_*, k1-*, s1-*, s2-*, m1-*, klu-*, typ-1221, gain-1221 (`make gain-table`) and nohalf-*
-runs are single benches of `signoff sim` at the corners named: s1-* and s2-* before the range bit, m1-* before
-the model's settled tuning read, klu-slow and m1-* with the model's half-period sampling delay, and typ-1221,
-gain-1221 and nohalf-* on this tree. window5-modeltry is the model's window deck run alone.
+runs are single benches of `signoff sim` at the corners named: s1-* and s2-* before the range bit, m1-* and
+klu-slow with the model's half-period sampling delay, and typ-1221, gain-1221 and nohalf-* on this tree. window5-modeltry is the model's window deck run alone.
 
 | Figure | Limit | Value | Run | Source |
 |---|---|---|---|---|
