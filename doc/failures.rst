@@ -245,7 +245,7 @@ Whole deck slower with the window comparators, range bit and pump reservoirs
    klu-typ, schematic). The model's decks gained nothing from KLU (20.7 and 20.8 CPU minutes, runs model-t and
    model-klu-t), so they keep the default solver.
 
-Model took half a reference period of sampling delay
+Model took half a reference period of sampling delay (third attempt at model_agreement)
    The linear loop carried half a reference period of delay for the detector on top of the divider's, a
    zero-order-hold picture of a pump that delivers narrow pulses. At the slow 9 MHz code its 75 ps step
    overshot by 18.80 ps where the transistor settling run overshot by 10.57 ps (run klu-slow), and its least
@@ -255,6 +255,16 @@ Model took half a reference period of sampling delay
    zclk target and logic parameters are renewed from the typical model bench (run gain-1221). The least
    margins are now 61.0 / 57.5 / 60.5 degrees at typical / slow / fast (runs gain-1221, nohalf-slow,
    nohalf-fast, model bench, schematic).
+   In sign-off run ci-1221c the step agreement is 12.2 % at slow (first peak 40.5 ns against 45.4 ns,
+   overshoot 10.58 ps against 11.64 ps) and 71.1 % at fast (36.4 ns against 62.3 ns, 8.99 ps against
+   12.34 ps), where the logic now picks wcode 1. The cause at fast is open.
+
+Correction sign read from vtune's drift at fast
+   In sign-off run ci-1221c the ten transistor cycles at fast started 76 ps early and the phase error fell
+   from -78 to -6 ps, but vtune fell 37 mV where the check wants it to rise against an early feedback edge, so
+   correction_sign_ok read 0 (1 in run ci-1221 at the earlier codes). The check reads vtune at the ends of the
+   run, and a start state of the filter's nodes taken from the stand-in settling run can move vtune by more
+   than the pump's correction does in ten cycles. Open, not traced.
 
 Start error placed on a probe without the filter
    The typical whole deck with the pump's reservoirs released with only 351 ps of phase error against the
