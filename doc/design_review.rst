@@ -231,7 +231,10 @@ give the present status in this tree.
      - three attempts recorded; the third moved the enable devices of the steering gates to the rail, made
        every pair make before it breaks and took the reset from the detector's first stage: 8.3, 9.9 and
        10.9 ps at typical, slow and fast, overlap 104, 146 and 70 ps, vctl excursion 69, 85 and 59 mV (pump
-       bench, runs k1-*); the typical and fast rows are still missed, listed
+       bench, runs k1-*); with the pump's own reservoirs and the dummy buffer's load pair at 64 um, 4.60 ps
+       at typical and 12.83 ps at slow (runs dum64-typical, dum64-slow), so the typical row is met and slow
+       stays listed; at fast the 70 ps overlap sits on the switches' turn-on knee, a dead zone in effect
+       (doc/failures.rst, third attempt at model_agreement), so the overlap must grow again at fast
    * - L3
      - vdda moves 38 mV with the pump's state and the prescaler drops cycles at 1.16 ns of release error.
      - serious

@@ -147,7 +147,10 @@ Open: dummy node level moves the static offset
    On its sub-rail the dummy buffer's width sets how near vdum sits to vctl, and that shifts the static offset
    the same way at every corner. With 48 um the pump bench gives 5.0, 12.2 and 9.5 ps at typical, slow and
    fast, and with 16 um 10.8, 9.4 and 12.9 ps (runs s1-*, s2-*, schematic). No width holds typical and slow
-   together. The 48 um pair is kept, and the offset at slow rose from 9.9 to 12.2 ps.
+   together. The 48 um pair was kept, and the offset at slow rose from 9.9 to 12.2 ps. A fourth attempt
+   widened the pair to 56 and 64 um: 64 um gives 4.60 ps at typical and 12.83 ps at slow (runs dum64-typical,
+   dum64-slow, pump bench, schematic; 56 um gives 12.62 ps at slow in run dum56-slow), so the typical row is
+   met while slow, already over its 10 ps, rises by 0.5 ps. The 64 um pair is kept.
 
 CPU time of the whole-deck lock run
    The closed-loop part of the typical lock run takes 63.4 CPU minutes (ngspice analysis time of run
@@ -257,14 +260,29 @@ Model took half a reference period of sampling delay (third attempt at model_agr
    nohalf-fast, model bench, schematic).
    In sign-off run ci-1221c the step agreement is 12.2 % at slow (first peak 40.5 ns against 45.4 ns,
    overshoot 10.58 ps against 11.64 ps) and 71.1 % at fast (36.4 ns against 62.3 ns, 8.99 ps against
-   12.34 ps), where the logic now picks wcode 1. The cause at fast is open.
+   12.34 ps), where the logic now picks wcode 1. At fast the settling run is not a linear loop. Replayed from
+   its own reference and feedback records with current sensors on the four pump switches (an analysis run
+   outside the tree, settling deck from 795 to 935 ns at fast), the detector's pulses in lock are 72 ps wide
+   and each switch delivers 67 to 71 fC, but a switch pulse narrower than about 64 ps delivers almost nothing
+   (2.0 fC at 52 ps, 72.5 fC at 73 ps), and the late branch's pulse narrows to 52 to 61 ps as the error grows.
+   A few picoseconds of error then add or remove a whole switch pulse of about 65 fC, a near bang-bang term
+   that sets the 36 ns peak and a ringing of about 30 ns. The model's Kvco, pump current, capacitances and
+   divider delay match the settling run within 3 % at fast. The 70 ps reset overlap at fast (L2 cut it toward
+   100 ps) sits on the switches' turn-on knee, which is a dead zone in effect. Fix, not yet built: a reset
+   overlap of about twice the knee at fast (130 to 150 ps) or stronger switch drivers, a pump bench that
+   prints charge per cycle against error from 2 to 75 ps at every corner, and the static offset and spur rows
+   rechecked.
 
 Correction sign read from vtune's drift at fast
    In sign-off run ci-1221c the ten transistor cycles at fast started 76 ps early and the phase error fell
    from -78 to -6 ps, but vtune fell 37 mV where the check wants it to rise against an early feedback edge, so
    correction_sign_ok read 0 (1 in run ci-1221 at the earlier codes). The check reads vtune at the ends of the
    run, and a start state of the filter's nodes taken from the stand-in settling run can move vtune by more
-   than the pump's correction does in ten cycles. Open, not traced.
+   than the pump's correction does in ten cycles. The same replay shows the pump's first correction with the
+   right sign (vtune up 81 mV at the first edge and 70 to 89 mV up for five cycles); the end reading lands in
+   the ringing of the entry above, and vtune had sagged 13 mV during the 12 ns reset, when only four nodes
+   are set. A pure phase deviation leaves vtune at its lock value, so the end-point drift has no defined
+   sign. Fix, not yet built: take the sign from the first three cycles against the start value.
 
 Start error placed on a probe without the filter
    The typical whole deck with the pump's reservoirs released with only 351 ps of phase error against the

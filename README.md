@@ -55,7 +55,7 @@ klu-slow with the model's half-period sampling delay, and typ-1221, gain-1221 an
 | Step agreement with the model, slow / fast | at most 20 % | 12.2 / 71.1 % (first peak 40.5 / 36.4 ns against 45.4 / 62.3 ns, overshoot 10.58 / 8.99 ps against 11.64 / 12.34 ps) | settling runs against the model, ci-1221c | schematic with fitted oscillator and dividers, and model |
 | Count error and correction sign over ten cycles in lock, slow / fast | 0 and right (project rows) | 11 and wrong (divider does not count) / 0, and wrong by the vtune drift (vtune -37 mV against -76 ps) while the error fell from -78 to -6 ps | ten cycles on transistors, ci-1221c | schematic |
 | vdda ripple in lock | at most 5 mV (project row) | 3.4 mV with the pump's own reservoirs (6.8 mV in ci-1221 before them, 22.9 mV before the third pump attempt, verify_A) | loop bench, typ-1221 and ci-1221c | schematic |
-| Static offset of detector and pump, worst of vtune 0.55, 0.65, 0.75 V, detector's up on the pump's dn | 5 ps at typical, 10 ps at slow and fast (project rows) | 5.02 / 12.4 / 9.5 ps | pump bench, ci-1221c | schematic |
+| Static offset of detector and pump, worst of vtune 0.55, 0.65, 0.75 V, detector's up on the pump's dn | 5 ps at typical, 10 ps at slow and fast (project rows) | 4.60 / 12.83 / 9.5 ps with the dummy buffer's load pair at 64 um (5.02 / 12.4 / 9.5 ps at 48 um) | pump bench, dum64-typical, dum64-slow (fast and 48 um: ci-1221c) | schematic |
 | vctl excursion over one cycle at the static offset, worst vtune | at most 30 mV (project stretch row) | 66.9 / 101.0 / 55.3 mV | pump bench, ci-1221c | schematic |
 | vdda movement on the pump bench | none | 4.2 / 2.2 / 9.1 mV (13.7 / 9.3 / 24.7 mV before the pump's own reservoirs, k1-*) | pump bench, ci-1221c | schematic |
 | Detector reset overlap | toward 100 ps | 104 / 146 / 70 ps | pump bench, ci-1221c | schematic |
