@@ -29,10 +29,10 @@ are still open. Every row that is not met stands in `signoff/pending` with its r
 ## Results
 
 Figures from the schematics of this tree. "signoff" is `signoff run signoff/pll.toml` (the bench named), and
-"sizing bench" is the cell's own deck in `benches/`, run with `scripts/sim` at the corner named. Run ci-1221c is
-the whole `.ci/run` on a clean clone of this tree before its last documentation changes (64.7 minutes on 8
-cores), and ci-1221 one on an earlier tree (before the window comparators, the range bit and the pump's
-reservoirs). The verify_*, k1-*, s1-*, s2-*, m1-*, klu-*, typ-1221, gain-1221 (`make gain-table`) and nohalf-*
+"sizing bench" is the cell's own deck in `benches/`, run with `scripts/sim` at the corner named. Run ci-1221d is
+the whole `.ci/run` on a clean clone of this tree before its last documentation changes, ci-1221c the same on
+the tree before the dummy buffer's load pair went from 48 to 64 um (64.7 minutes on 8 cores), and ci-1221 one
+on an earlier tree (before the window comparators, the range bit and the pump's reservoirs). The verify_*, k1-*, s1-*, s2-*, m1-*, klu-*, typ-1221, gain-1221 (`make gain-table`) and nohalf-*
 runs are single benches of `signoff sim` at the corners named: s1-* and s2-* before the range bit, m1-* and
 klu-slow with the model's half-period sampling delay, and typ-1221, gain-1221 and nohalf-* on this tree. window5-modeltry is the model's window deck run alone.
 
@@ -45,21 +45,21 @@ klu-slow with the model's half-period sampling delay, and typ-1221, gain-1221 an
 | Varactor load on vtune, tank running | none | 0.239 / 0.229 / 0.255 pF | model bench's varactor step against a run without it, m1-typical, -slow, -fast | schematic |
 | Divider margin over the top frequency, tank drive | at least 5 % | 5 / -5 / 20 % | feedback bench, verify/feedback and ci-1221c | schematic |
 | Divider recovery from illegal ring states | at most 2 periods (project row) | 1.15 / no count / 1.13 periods (1.09 at slow on the counters sizing deck) | feedback bench, verify/feedback and ci-1221c | schematic |
-| Phase error at release | at least 500 ps | 673 ps | loop bench, whole deck at vbcode 47 and wcode 4, band 10, runs typ-1221 and ci-1221c (320 ns) | schematic |
-| Worst phase error, last 20 cycles | at most 25 ps | 14.8 ps (mean -12.9 ps) | loop bench, typ-1221 and ci-1221c | schematic |
-| Frequency error, last 20 cycles | at most 100 ppm | 39.4 ppm | loop bench, typ-1221 and ci-1221c | schematic |
-| Supply power in lock | at most 36 mW | 19.1 mW | loop bench, typ-1221 and ci-1221c | schematic |
-| Phase error at release, slow / fast | at least 500 ps | 674 / 674 ps | loop bench, two-run form, settling runs, sign-off run ci-1221c | schematic with fitted oscillator and dividers |
-| Worst phase error, last 20 cycles, slow / fast | at most 25 ps | 9.6 / 1.2 ps | settling runs, ci-1221c | schematic with fitted oscillator and dividers |
-| Frequency error, last 20 cycles, slow / fast | at most 100 ppm | 7.9 / 4.3 ppm | settling runs, ci-1221c | schematic with fitted oscillator and dividers |
-| Step agreement with the model, slow / fast | at most 20 % | 12.2 / 71.1 % (first peak 40.5 / 36.4 ns against 45.4 / 62.3 ns, overshoot 10.58 / 8.99 ps against 11.64 / 12.34 ps) | settling runs against the model, ci-1221c | schematic with fitted oscillator and dividers, and model |
-| Count error and correction sign over ten cycles in lock, slow / fast | 0 and right (project rows) | 11 and wrong (divider does not count) / 0, and wrong by the vtune drift (vtune -37 mV against -76 ps) while the error fell from -78 to -6 ps | ten cycles on transistors, ci-1221c | schematic |
-| vdda ripple in lock | at most 5 mV (project row) | 3.4 mV with the pump's own reservoirs (6.8 mV in ci-1221 before them, 22.9 mV before the third pump attempt, verify_A) | loop bench, typ-1221 and ci-1221c | schematic |
-| Static offset of detector and pump, worst of vtune 0.55, 0.65, 0.75 V, detector's up on the pump's dn | 5 ps at typical, 10 ps at slow and fast (project rows) | 4.60 / 12.83 / 9.5 ps with the dummy buffer's load pair at 64 um (5.02 / 12.4 / 9.5 ps at 48 um) | pump bench, dum64-typical, dum64-slow (fast and 48 um: ci-1221c) | schematic |
-| vctl excursion over one cycle at the static offset, worst vtune | at most 30 mV (project stretch row) | 66.9 / 101.0 / 55.3 mV | pump bench, ci-1221c | schematic |
-| vdda movement on the pump bench | none | 4.2 / 2.2 / 9.1 mV (13.7 / 9.3 / 24.7 mV before the pump's own reservoirs, k1-*) | pump bench, ci-1221c | schematic |
-| Detector reset overlap | toward 100 ps | 104 / 146 / 70 ps | pump bench, ci-1221c | schematic |
-| Up source headroom at vtune 0.75 V | none | 68.7 / 55.6 / 79.7 mV | pump bench, ci-1221c | schematic |
+| Phase error at release | at least 500 ps | 673 ps | loop bench, whole deck at vbcode 47 and wcode 4, band 10, sign-off run ci-1221d (320 ns) | schematic |
+| Worst phase error, last 20 cycles | at most 25 ps | 14.6 ps (mean -12.7 ps) | loop bench, ci-1221d | schematic |
+| Frequency error, last 20 cycles | at most 100 ppm | 40.4 ppm | loop bench, ci-1221d | schematic |
+| Supply power in lock | at most 36 mW | 19.1 mW | loop bench, ci-1221d | schematic |
+| Phase error at release, slow / fast | at least 500 ps | 674 / 674 ps | loop bench, two-run form, settling runs, sign-off run ci-1221d | schematic with fitted oscillator and dividers |
+| Worst phase error, last 20 cycles, slow / fast | at most 25 ps | 9.2 / 1.1 ps | settling runs, ci-1221d | schematic with fitted oscillator and dividers |
+| Frequency error, last 20 cycles, slow / fast | at most 100 ppm | 7.5 / 4.3 ppm | settling runs, ci-1221d | schematic with fitted oscillator and dividers |
+| Step agreement with the model, slow / fast | at most 20 % | 12.1 / 70.9 % (first peak 40.5 / 36.5 ns against 45.4 / 62.4 ns, overshoot 10.64 / 8.86 ps against 11.64 / 12.33 ps) | settling runs against the model, ci-1221d | schematic with fitted oscillator and dividers, and model |
+| Count error and correction sign over ten cycles in lock, slow / fast | 0 and right (project rows) | 11 and wrong (divider does not count) / 0, and wrong by the vtune drift (vtune -37 mV against -76 ps) while the error fell from -78 to -6 ps in ci-1221c | ten cycles on transistors, ci-1221d | schematic |
+| vdda ripple in lock | at most 5 mV (project row) | 3.4 mV with the pump's own reservoirs (6.8 mV in ci-1221 before them, 22.9 mV before the third pump attempt, verify_A) | loop bench, ci-1221d | schematic |
+| Static offset of detector and pump, worst of vtune 0.55, 0.65, 0.75 V, detector's up on the pump's dn | 5 ps at typical, 10 ps at slow and fast (project rows) | 4.60 / 12.83 / 9.35 ps with the dummy buffer's load pair at 64 um (5.02 / 12.4 / 9.5 ps at 48 um in ci-1221c) | pump bench, ci-1221d | schematic |
+| vctl excursion over one cycle at the static offset, worst vtune | at most 30 mV (project stretch row) | 66.3 / 103.6 / 55.3 mV | pump bench, ci-1221d | schematic |
+| vdda movement on the pump bench | none | 4.2 / 2.2 / 9.1 mV (13.7 / 9.3 / 24.7 mV before the pump's own reservoirs, k1-*) | pump bench, ci-1221d | schematic |
+| Detector reset overlap | toward 100 ps | 104 / 146 / 70 ps | pump bench, ci-1221d | schematic |
+| Up source headroom at vtune 0.75 V | none | 67.0 / 53.9 / 77.9 mV | pump bench, ci-1221d | schematic |
 | Bandwidth error after trim | at most 25 % | 8.7 / 15.2 / 11.0 % (8.22 / 10.01 / 8.14 MHz at the 9 MHz code) | model bench, gain-1221 (typical), nohalf-slow, nohalf-fast | model |
 | Phase margin after trim | 50 to 70 degrees | 61.0 to 64.4 / 57.5 to 60.3 / 60.5 to 63.2 degrees (spread 3.4 / 2.8 / 2.7 degrees) | model bench, gain-1221, nohalf-slow, nohalf-fast, loop delay of the divider alone | model |
 | 3 MHz code with the range bit, Icp over gm against the 9 MHz code | toward 0 | 3.8 / 6.0 / 2.5 % high (21.4 / 31.0 / 15.4 % without it) | sizing bench cpfilter_hot_tb, runs hot-1221-typical, -slow, -fast | schematic |
@@ -85,7 +85,8 @@ swung by 300 mV at each reset (doc/failures.rst), so the transistor loop ran slo
 attempt cuts that swing to 60 to 85 mV.
 
 The typical whole deck runs on ngspice's KLU solver and took 30.9 CPU minutes of ngspice's own time for 320 ns
-in run typ-1221 (30.3 in sign-off run ci-1221c), and the whole loop bench 37.6 minutes of wall time (37.4). The slow and fast corners take the
+in run typ-1221 (30.3 and 25.1 in sign-off runs ci-1221c and ci-1221d), and the whole loop bench 37.6 minutes
+of wall time (37.4 and 32.2). The slow and fast corners take the
 specification's two-run form.
 
 ## Use
