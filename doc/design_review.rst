@@ -342,8 +342,8 @@ divider's delay. The change drops the half period: the pump's pulses (the phase 
 term carries no delay. At the slow corner's 9 MHz code the 75 ps step of the linear loop peaked 18.80 ps over
 with the half period and 11.64 ps over without it, an event-driven run with the pump's charge as an impulse at
 each reference edge gave 11.75 ps, and the transistor settling run 10.57 ps (run klu-slow). The review wrote
-its own event-driven loop and the exact discrete-time loop gain for the 3, 6 and 9 MHz codes at typical and
-slow: the sampled margin lies within 0.25 degrees of the loop without the half period, and the half period
+its own event-driven loop and the exact discrete-time loop gain (analysis review-sampling, model parameters
+of runs klu-slow and model-klu-t) for the 3, 6 and 9 MHz codes at typical and slow: the sampled margin lies within 0.25 degrees of the loop without the half period, and the half period
 understated it by 2.6 to 9.0 degrees. The loaded filter's third pole sits at 220 to 240 MHz, and its aliases
 cost at most 0.24 degrees.
 

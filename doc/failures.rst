@@ -261,8 +261,8 @@ Model took half a reference period of sampling delay (third attempt at model_agr
    In sign-off run ci-1221c the step agreement is 12.2 % at slow (first peak 40.5 ns against 45.4 ns,
    overshoot 10.58 ps against 11.64 ps) and 71.1 % at fast (36.4 ns against 62.3 ns, 8.99 ps against
    12.34 ps), where the logic now picks wcode 1. At fast the settling run is not a linear loop. Replayed from
-   its own reference and feedback records with current sensors on the four pump switches (an analysis run
-   outside the tree, settling deck from 795 to 935 ns at fast), the detector's pulses in lock are 72 ps wide
+   its own reference and feedback records with current sensors on the four pump switches (run replay-fast,
+   the settling deck of ci-1221c from 795 to 935 ns at fast, schematic), the detector's pulses in lock are 72 ps wide
    and each switch delivers 67 to 71 fC, but a switch pulse narrower than about 64 ps delivers almost nothing
    (2.0 fC at 52 ps, 72.5 fC at 73 ps), and the late branch's pulse narrows to 52 to 61 ps as the error grows.
    A few picoseconds of error then add or remove a whole switch pulse of about 65 fC, a near bang-bang term
@@ -291,7 +291,8 @@ Start error placed on a probe without the filter
    reservoirs charge from vdda as the regulator starts, and the feedback edge before release came 322 ps
    earlier. Fix: the phase probe is the whole deck itself, held at preset with the pump off, run to 6 ns past
    release. The first cycle after release then read 673 ps (run startchk, whole deck to 15 ns past release,
-   schematic).
+   schematic). The probe holds the reference input low, so the detector and refdiv2 do not switch before
+   release as they do in the run, which may account for the 27 ps short of the 700 ps aimed at; not traced.
 
 Whole deck at 4 ps steps wrote a repeated time stamp
    To shorten the typical whole deck, it was run with 4 ps steps in place of 3 ps (9 % less CPU time on a
