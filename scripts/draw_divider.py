@@ -1,0 +1,214 @@
+#!/usr/bin/env python3
+"""Writes design/prescaler.sch and design/counters.sch from the device lists below.
+
+The schematics are generated: edit the lists here and rerun the script, never the .sch files.
+"""
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+COLUMNS = 8
+PITCH_X = 220
+PITCH_Y = 200
+
+
+class Sheet:
+    def __init__(self, pins):
+        self.pins = pins
+        self.items = []
+
+    def nmos(self, name, d, g, s, w, l="0.13u", ng=1, m=1, note=None, b="vss"):
+        self.items.append(("sg13_lv_nmos", name, dict(d=d, g=g, s=s, b=b), dict(w=w, l=l, ng=ng, m=m), note))
+
+    def pmos(self, name, d, g, s, w, l="0.13u", ng=1, m=1, note=None, b="vdd"):
+        self.items.append(("sg13_lv_pmos", name, dict(d=d, g=g, s=s, b=b), dict(w=w, l=l, ng=ng, m=m), note))
+
+    def resistor(self, model, name, top, bottom, w, l, note=None):
+        self.items.append((model, name, dict(top=top, bottom=bottom), dict(w=w, l=l), note))
+
+    def mim(self, name, top, bottom, w, l, note=None):
+        self.items.append(("cap_cmim", name, dict(top=top, bottom=bottom), dict(w=w, l=l), note))
+
+    def wire(self, name, node, farads, note=None):
+        self.items.append(("cap_cpara", name, dict(top=node, bottom="vss"), dict(C=farads), note))
+
+    def text(self):
+        lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+        for index, (kind, label) in enumerate(self.pins, 1):
+            lines.append(f"C {{{kind}.sym}} -800 {-400 + 40 * (index - 1)} 0 0 {{name=p{index} lab={label}}}")
+        labels = 0
+
+        def label(x, y, net):
+            nonlocal labels
+            labels += 1
+            lines.append(f"C {{lab_pin.sym}} {x} {y} 0 0 {{name=l{labels} lab={net}}}")
+
+        for index, (kind, name, nets, values, note) in enumerate(self.items):
+            x = (index % COLUMNS) * PITCH_X
+            y = 400 + (index // COLUMNS) * PITCH_Y
+            if kind in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                attributes = (f"name={name} l={values['l']} w={values['w']} ng={values['ng']} m={values['m']} "
+                              f"model={kind} spiceprefix=X")
+                lines.append(f"C {{sg13g2_pr/{kind}.sym}} {x} {y} 0 0 {{{attributes}}}")
+                top, bottom = ("d", "s") if kind == "sg13_lv_nmos" else ("s", "d")
+                label(x + 20, y - 30, nets[top])
+                label(x + 20, y + 30, nets[bottom])
+                label(x - 20, y, nets["g"])
+                label(x + 20, y, nets["b"])
+            elif kind in ("rppd", "rhigh"):
+                attributes = f"name={name} w={values['w']} l={values['l']} model={kind} body=vss spiceprefix=X b=0 m=1"
+                lines.append(f"C {{sg13g2_pr/{kind}.sym}} {x} {y} 0 0 {{{attributes}}}")
+                label(x, y - 30, nets["top"])
+                label(x, y + 30, nets["bottom"])
+            elif kind == "cap_cmim":
+                attributes = f"name={name} model=cap_cmim w={values['w']} l={values['l']} m=1 spiceprefix=X"
+                lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{{attributes}}}")
+                label(x, y - 30, nets["top"])
+                label(x, y + 30, nets["bottom"])
+            else:
+                attributes = f"name={name} model=cparasitic C={values['C']} spiceprefix=X"
+                lines.append(f"C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 0 {{{attributes}}}")
+                label(x, y - 30, nets["top"])
+                label(x, y + 30, nets["bottom"])
+            if note:
+                lines.append(f"T {{{note}}} {x + 40} {y - 10} 0 0 0.2 0.2 {{}}")
+        return "\n".join(lines) + "\n"
+
+
+def fingers(width):
+    """Fingers of at most about 3 um."""
+    return max(1, round(float(width.rstrip("u")) / 3))
+
+
+def latch(sheet, name, ck_track, ck_hold, track, out, load, tail, sizes, notes=None, skew=None):
+    """CML latch on its own tail: track holds the (gate, drain) pairs of the data stage."""
+    notes = notes or {}
+    data, hold, switch = sizes
+    outp, outn = out
+    for index, (gate, drain) in enumerate(track):
+        sheet.nmos(f"MD{name}{index}", drain, gate, f"s{name}", data, ng=fingers(data),
+                   note=notes.get("data") if index == 0 else None)
+    sheet.nmos(f"MH{name}p", outp, outn, f"h{name}", hold, ng=fingers(hold), note=notes.get("hold"))
+    sheet.nmos(f"MH{name}n", outn, outp, f"h{name}", hold, ng=fingers(hold))
+    sheet.nmos(f"MK{name}t", f"s{name}", ck_track, f"t{name}", switch, ng=fingers(switch), note=notes.get("switch"))
+    sheet.nmos(f"MK{name}h", f"h{name}", ck_hold, f"t{name}", switch, ng=fingers(switch))
+    sheet.nmos(f"MT{name}", f"t{name}", "ibias", "vss", tail, l="0.5u", ng=4, note=notes.get("tail"))
+    sheet.resistor("rppd", f"RL{name}p", "vdd", outp, "1u", load, note=notes.get("load"))
+    sheet.resistor("rppd", f"RL{name}n", "vdd", outn, "1u", skew or load, note=notes.get("skew"))
+    sheet.wire(f"CW{name}p", outp, "3f", note=notes.get("wire"))
+    sheet.wire(f"CW{name}n", outn, "3f")
+
+
+def inverter(sheet, name, out, inp, wp, wn, note=None):
+    sheet.pmos(f"MP{name}", out, inp, "vdd", wp, ng=2 if wp not in ("1u", "2u") else 1, note=note)
+    sheet.nmos(f"MN{name}", out, inp, "vss", wn, ng=2 if wn not in ("1u", "0.5u") else 1)
+
+
+P = {
+    "core_tail": "40u", "core_load": "2.0u", "core_sizes": ("12u", "10u", "16u"),
+    "div_tail": "20u", "div_load": "4.0u", "div_sizes": ("6u", "5u", "8u"),
+    "gate_tail": "10u", "gate_load": "8.0u",
+    "mid_load": "16u", "mid_sink": "2.5u",
+    "rep_switch": "1.6u", "rep_res": "16u",
+}
+
+
+def prescaler():
+    sheet = Sheet([("ipin", "inp"), ("ipin", "inn"), ("ipin", "mc"), ("opin", "out"), ("ipin", "rstb"),
+                   ("iopin", "ibias"), ("iopin", "vdd"), ("iopin", "vss")])
+
+    # bias
+    sheet.nmos("MB", "ibias", "ibias", "vss", "4u", l="0.5u", note="50 uA input diode, every tail a multiple at 0.5 um")
+    sheet.mim("CB", "ibias", "vss", "10u", "10u", note="bias decoupling")
+    sheet.nmos("MRN", "rp", "ibias", "vss", "4u", l="0.5u", note="50 uA into the clock bias replica")
+    sheet.pmos("MRP1", "rp", "rp", "vdd", "4u", l="0.5u")
+    sheet.pmos("MRP2", "vck", "rp", "vdd", "4u", l="0.5u")
+    sheet.nmos("MRC", "vck", "vck", "vrt", P["rep_switch"], l="0.13u",
+               note="replica clock switch at the density of a balanced switch")
+    sheet.resistor("rppd", "RRT", "vrt", "vss", "1u", P["rep_res"],
+                   note="tail node of the replica, about 0.25 V, so the tails keep 0.1 V over vdsat")
+    sheet.mim("CCK", "vck", "vss", "10u", "10u", note="clock bias decoupling")
+    sheet.resistor("rppd", "RMID", "vdd", "vmid", "1u", P["mid_load"],
+                   note="eight loads at a sixteenth of the tail, so vmid sits half a swing below vdd")
+    sheet.nmos("MMID", "vmid", "ibias", "vss", P["mid_sink"], l="0.5u")
+    sheet.mim("CMID", "vmid", "vss", "8u", "8u", note="reference decoupling")
+
+    # input coupling
+    sheet.mim("CIP", "inp", "ckp", "14u", "14u", note="input coupling, about 5 times the clock gate load")
+    sheet.mim("CIN", "inn", "ckn", "14u", "14u")
+    sheet.resistor("rhigh", "RIP", "ckp", "vck", "0.5u", "4u", note="11 k, corner well below the input")
+    sheet.resistor("rhigh", "RIN", "ckn", "vck", "0.5u", "4u")
+    sheet.wire("CWKp", "ckp", "8f", note="clock wire, 60 um est.")
+    sheet.wire("CWKn", "ckn", "8f")
+
+    # 2/3 core
+    core = dict(load=P["core_load"], tail=P["core_tail"], sizes=P["core_sizes"])
+    latch(sheet, "1", "ckn", "ckp", [("q1p", "a1p"), ("q2p", "a1p"), ("vmid", "a1n")], ("a1p", "a1n"), **core,
+          notes={"data": "a1 = nor(q1, q2) against vmid, one device an input",
+                 "hold": "regeneration", "switch": "clock switch, 0.10 V across it at the full tail",
+                 "tail": "500 uA, vdsat 0.12 to 0.15 V at slow", "load": "0.3 V swing at 500 uA",
+                 "wire": "wire, 30 um est."})
+    latch(sheet, "2", "ckp", "ckn", [("a1p", "q1n"), ("a1n", "q1p")], ("q1p", "q1n"), **core,
+          notes={"data": "slave of the first flip-flop"})
+    latch(sheet, "3", "ckn", "ckp", [("q1n", "a2p"), ("mn", "a2p"), ("vmid", "a2n")], ("a2p", "a2n"), **core,
+          notes={"data": "a2 = q1 m = nor(not q1, not m) against vmid"})
+    latch(sheet, "4", "ckp", "ckn", [("a2p", "q2n"), ("a2n", "q2p")], ("q2p", "q2n"), **core,
+          notes={"data": "slave of the second flip-flop"})
+    sheet.wire("CWQp", "q1p", "4f", note="q1 also reaches the divide-by-two, 40 um est.")
+    sheet.wire("CWQn", "q1n", "4f")
+
+    # divide-by-two clocked by q1, toggling on its falling edge
+    sheet.mim("CDP", "q1p", "dkp", "5u", "5u", note="ac coupling onto the clock bias, four times the gate load")
+    sheet.mim("CDN", "q1n", "dkn", "5u", "5u")
+    sheet.resistor("rhigh", "RDP", "dkp", "vck", "0.5u", "8u", note="22 k")
+    sheet.resistor("rhigh", "RDN", "dkn", "vck", "0.5u", "8u")
+    half = dict(load=P["div_load"], tail=P["div_tail"], sizes=P["div_sizes"])
+    latch(sheet, "5", "dkp", "dkn", [("qdp", "bp"), ("qdn", "bn")], ("bp", "bn"), **half,
+          notes={"data": "master takes not qd", "tail": "250 uA at a third of the core rate",
+                 "load": "0.3 V swing at 250 uA",
+                 "skew": "2 % long, so that the divider leaves its balanced operating point"},
+          skew="4.08u")
+    latch(sheet, "6", "dkn", "dkp", [("bp", "qdn"), ("bn", "qdp")], ("qdp", "qdn"), **half,
+          notes={"data": "slave, so qd moves just after the edge that samples m"})
+
+    # swallow gate m = mc and not qd
+    sheet.pmos("MPG1", "mcb", "mc", "vdd", "1u", note="mc is taken only while rstb is high")
+    sheet.pmos("MPG2", "mcb", "rstb", "vdd", "1u")
+    sheet.nmos("MNG1", "mcb", "mc", "ng", "1u")
+    sheet.nmos("MNG2", "ng", "rstb", "vss", "1u")
+    inverter(sheet, "G3", "mce", "mcb", "2u", "1u")
+    sheet.nmos("MDG0", "mp", "qdp", "sg", "3u", note="m follows not qd while mc is high")
+    sheet.nmos("MDG1", "mn", "qdn", "sg", "3u")
+    sheet.nmos("MKG0", "sg", "mce", "tg", "3u", note="cmos switches steer the tail, a static level")
+    sheet.nmos("MKG1", "mp", "mcb", "tg", "3u")
+    sheet.nmos("MTG", "tg", "ibias", "vss", P["gate_tail"], l="0.5u", ng=2, note="125 uA")
+    sheet.resistor("rppd", "RLGp", "vdd", "mp", "1u", P["gate_load"], note="0.3 V swing at 125 uA")
+    sheet.resistor("rppd", "RLGn", "vdd", "mn", "1u", P["gate_load"])
+    sheet.wire("CWGp", "mp", "3f", note="wire, 30 um est.")
+    sheet.wire("CWGn", "mn", "3f")
+
+    # converter to cmos
+    sheet.nmos("MCV0", "cvd", "qdn", "tc", "4u", ng=2, note="dc-coupled pair on qd")
+    sheet.nmos("MCV1", "cvo", "qdp", "tc", "4u", ng=2)
+    sheet.nmos("MTC", "tc", "ibias", "vss", P["gate_tail"], l="0.5u", ng=2, note="125 uA")
+    sheet.pmos("MCV2", "cvd", "cvd", "vdd", "4u", ng=2, note="mirror turns the pair single-ended")
+    sheet.pmos("MCV3", "cvo", "cvd", "vdd", "4u", ng=2)
+    inverter(sheet, "C1", "cy1", "cvo", "2u", "1u", note="inverter held at its threshold by RFB")
+    sheet.resistor("rhigh", "RFB", "cy1", "cvo", "0.5u", "20u", note="about 50 k, well above the mirror's swing")
+    inverter(sheet, "C2", "cy2", "cy1", "4u", "2u")
+    inverter(sheet, "C3", "out", "cy2", "10u", "5u", note="drives the counters' clock wire")
+    sheet.wire("CWO", "out", "5f", note="wire to the counters, 40 um est.")
+    return sheet
+
+
+CELLS = {"prescaler": prescaler}
+
+
+def main():
+    names = sys.argv[1:] or list(CELLS)
+    for name in names:
+        (ROOT / "design" / f"{name}.sch").write_text(CELLS[name]().text())
+
+
+if __name__ == "__main__":
+    main()
