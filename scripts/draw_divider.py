@@ -85,8 +85,9 @@ def latch(sheet, name, ck_track, ck_hold, track, out, load, tail, sizes, notes=N
     notes = notes or {}
     data, hold, switch = sizes
     outp, outn = out
-    for index, (gate, drain) in enumerate(track):
-        sheet.nmos(f"MD{name}{index}", drain, gate, f"s{name}", data, ng=fingers(data),
+    for index, (gate, drain, *scale) in enumerate(track):
+        width = f"{float(data.rstrip('u')) * (scale[0] if scale else 1):g}u"
+        sheet.nmos(f"MD{name}{index}", drain, gate, f"s{name}", width, ng=fingers(width),
                    note=notes.get("data") if index == 0 else None)
     sheet.nmos(f"MH{name}p", outp, outn, f"h{name}", hold, ng=fingers(hold), note=notes.get("hold"))
     sheet.nmos(f"MH{name}n", outn, outp, f"h{name}", hold, ng=fingers(hold))
@@ -100,16 +101,17 @@ def latch(sheet, name, ck_track, ck_hold, track, out, load, tail, sizes, notes=N
 
 
 def inverter(sheet, name, out, inp, wp, wn, note=None):
-    sheet.pmos(f"MP{name}", out, inp, "vdd", wp, ng=2 if wp not in ("1u", "2u") else 1, note=note)
-    sheet.nmos(f"MN{name}", out, inp, "vss", wn, ng=2 if wn not in ("1u", "0.5u") else 1)
+    sheet.pmos(f"MP{name}", out, inp, "vdd", wp, ng=fingers(wp), note=note)
+    sheet.nmos(f"MN{name}", out, inp, "vss", wn, ng=fingers(wn))
 
 
 P = {
-    "core_tail": "40u", "core_load": "2.0u", "core_sizes": ("12u", "10u", "16u"),
-    "div_tail": "20u", "div_load": "4.0u", "div_sizes": ("6u", "5u", "8u"),
-    "gate_tail": "10u", "gate_load": "8.0u",
-    "mid_load": "16u", "mid_sink": "2.5u",
-    "rep_switch": "1.6u", "rep_res": "16u",
+    "core_tail": "60u", "core_load": "2.0u", "slave_load": "2.0u", "core_sizes": ("10u", "10u", "20u"),
+    "div_tail": "40u", "div_load": "3u", "div_sizes": ("10u", "10u", "12u"),
+    "buffer_pair": "6u", "buffer_tail": "20u", "buffer_load": "9u",
+    "gate_tail": "10u", "conv_tail": "20u", "conv_inv": ("4u", "2u"), "conv_fb": "10u", "gate_load": "8.0u",
+    "mid_load": "24u", "mid_sink": "2.5u",
+    "rep_switch": "1.6u", "rep_res": "8u", "rep_top": "8u",
 }
 
 
@@ -123,15 +125,13 @@ def prescaler():
     sheet.nmos("MRN", "rp", "ibias", "vss", "4u", l="0.5u", note="50 uA into the clock bias replica")
     sheet.pmos("MRP1", "rp", "rp", "vdd", "4u", l="0.5u")
     sheet.pmos("MRP2", "vck", "rp", "vdd", "4u", l="0.5u")
-    sheet.nmos("MRC", "vck", "vck", "vrt", P["rep_switch"], l="0.13u",
+    sheet.resistor("rppd", "RRK", "vck", "vcg", "1u", P["rep_top"],
+                   note="the core's clock bias sits about 0.12 V above that of the divide-by-two")
+    sheet.nmos("MRC", "vcg", "vcg", "vrt", P["rep_switch"], l="0.13u",
                note="replica clock switch at the density of a balanced switch")
     sheet.resistor("rppd", "RRT", "vrt", "vss", "1u", P["rep_res"],
                    note="tail node of the replica, about 0.25 V, so the tails keep 0.1 V over vdsat")
     sheet.mim("CCK", "vck", "vss", "10u", "10u", note="clock bias decoupling")
-    sheet.resistor("rppd", "RMID", "vdd", "vmid", "1u", P["mid_load"],
-                   note="eight loads at a sixteenth of the tail, so vmid sits half a swing below vdd")
-    sheet.nmos("MMID", "vmid", "ibias", "vss", P["mid_sink"], l="0.5u")
-    sheet.mim("CMID", "vmid", "vss", "8u", "8u", note="reference decoupling")
 
     # input coupling
     sheet.mim("CIP", "inp", "ckp", "14u", "14u", note="input coupling, about 5 times the clock gate load")
@@ -143,31 +143,38 @@ def prescaler():
 
     # 2/3 core
     core = dict(load=P["core_load"], tail=P["core_tail"], sizes=P["core_sizes"])
-    latch(sheet, "1", "ckn", "ckp", [("q1p", "a1p"), ("q2p", "a1p"), ("vmid", "a1n")], ("a1p", "a1n"), **core,
-          notes={"data": "a1 = nor(q1, q2) against vmid, one device an input",
+    latch(sheet, "1", "ckn", "ckp", [("q1p", "a1p"), ("q2p", "a1p", 2), ("q1n", "a1n")], ("a1p", "a1n"), **core,
+          notes={"data": "a1 = nor(q1, q2): q2 is high only while q1 is low, so its device is twice as wide to win",
                  "hold": "regeneration", "switch": "clock switch, 0.10 V across it at the full tail",
                  "tail": "500 uA, vdsat 0.12 to 0.15 V at slow", "load": "0.3 V swing at 500 uA",
                  "wire": "wire, 30 um est."})
-    latch(sheet, "2", "ckp", "ckn", [("a1p", "q1n"), ("a1n", "q1p")], ("q1p", "q1n"), **core,
+    slave = dict(core, load=P["slave_load"])
+    latch(sheet, "2", "ckp", "ckn", [("a1p", "q1n"), ("a1n", "q1p")], ("q1p", "q1n"), **slave,
           notes={"data": "slave of the first flip-flop"})
-    latch(sheet, "3", "ckn", "ckp", [("q1n", "a2p"), ("mn", "a2p"), ("vmid", "a2n")], ("a2p", "a2n"), **core,
-          notes={"data": "a2 = q1 m = nor(not q1, not m) against vmid"})
-    latch(sheet, "4", "ckp", "ckn", [("a2p", "q2n"), ("a2n", "q2p")], ("q2p", "q2n"), **core,
+    latch(sheet, "3", "ckn", "ckp", [("q1n", "a2p"), ("mn", "a2p", 2), ("q1p", "a2n")], ("a2p", "a2n"), **core,
+          notes={"data": "a2 = q1 m, with the not m device twice as wide to win against q1"})
+    latch(sheet, "4", "ckp", "ckn", [("a2p", "q2n"), ("a2n", "q2p")], ("q2p", "q2n"), **slave,
           notes={"data": "slave of the second flip-flop"})
     sheet.wire("CWQp", "q1p", "4f", note="q1 also reaches the divide-by-two, 40 um est.")
     sheet.wire("CWQn", "q1n", "4f")
 
     # divide-by-two clocked by q1, toggling on its falling edge
-    sheet.mim("CDP", "q1p", "dkp", "5u", "5u", note="ac coupling onto the clock bias, four times the gate load")
-    sheet.mim("CDN", "q1n", "dkn", "5u", "5u")
-    sheet.resistor("rhigh", "RDP", "dkp", "vck", "0.5u", "8u", note="22 k")
-    sheet.resistor("rhigh", "RDN", "dkn", "vck", "0.5u", "8u")
+    sheet.nmos("MEB0", "ebn", "q1p", "te", P["buffer_pair"], ng=fingers(P["buffer_pair"]),
+               note="buffer lifts q1 to a 0.6 V clock and keeps the divide-by-two off the core's outputs")
+    sheet.nmos("MEB1", "ebp", "q1n", "te", P["buffer_pair"], ng=fingers(P["buffer_pair"]))
+    sheet.nmos("MTE", "te", "ibias", "vss", P["buffer_tail"], l="0.5u", ng=2, note="250 uA")
+    sheet.resistor("rppd", "RLEp", "vdd", "ebp", "1u", P["buffer_load"], note="0.6 V swing at 250 uA")
+    sheet.resistor("rppd", "RLEn", "vdd", "ebn", "1u", P["buffer_load"])
+    sheet.mim("CDP", "ebp", "dkp", "12u", "12u", note="ac coupling onto the clock bias, four times the gate load")
+    sheet.mim("CDN", "ebn", "dkn", "12u", "12u")
+    sheet.resistor("rhigh", "RDP", "dkp", "vcg", "0.5u", "8u", note="22 k")
+    sheet.resistor("rhigh", "RDN", "dkn", "vcg", "0.5u", "8u")
     half = dict(load=P["div_load"], tail=P["div_tail"], sizes=P["div_sizes"])
     latch(sheet, "5", "dkp", "dkn", [("qdp", "bp"), ("qdn", "bn")], ("bp", "bn"), **half,
           notes={"data": "master takes not qd", "tail": "250 uA at a third of the core rate",
                  "load": "0.3 V swing at 250 uA",
                  "skew": "2 % long, so that the divider leaves its balanced operating point"},
-          skew="4.08u")
+          skew=f"{float(P['div_load'].rstrip('u')) * 1.02:.3g}u")
     latch(sheet, "6", "dkn", "dkp", [("bp", "qdn"), ("bn", "qdp")], ("qdp", "qdn"), **half,
           notes={"data": "slave, so qd moves just after the edge that samples m"})
 
@@ -190,13 +197,13 @@ def prescaler():
     # converter to cmos
     sheet.nmos("MCV0", "cvd", "qdn", "tc", "4u", ng=2, note="dc-coupled pair on qd")
     sheet.nmos("MCV1", "cvo", "qdp", "tc", "4u", ng=2)
-    sheet.nmos("MTC", "tc", "ibias", "vss", P["gate_tail"], l="0.5u", ng=2, note="125 uA")
+    sheet.nmos("MTC", "tc", "ibias", "vss", P["conv_tail"], l="0.5u", ng=2, note="250 uA, so the mirror slews 0.5 V in about 60 ps")
     sheet.pmos("MCV2", "cvd", "cvd", "vdd", "4u", ng=2, note="mirror turns the pair single-ended")
     sheet.pmos("MCV3", "cvo", "cvd", "vdd", "4u", ng=2)
-    inverter(sheet, "C1", "cy1", "cvo", "2u", "1u", note="inverter held at its threshold by RFB")
-    sheet.resistor("rhigh", "RFB", "cy1", "cvo", "0.5u", "20u", note="about 50 k, well above the mirror's swing")
-    inverter(sheet, "C2", "cy2", "cy1", "4u", "2u")
-    inverter(sheet, "C3", "out", "cy2", "10u", "5u", note="drives the counters' clock wire")
+    inverter(sheet, "C1", "cy1", "cvo", P["conv_inv"][0], P["conv_inv"][1], note="inverter held at its threshold by RFB")
+    sheet.resistor("rhigh", "RFB", "cy1", "cvo", "0.5u", P["conv_fb"], note="about 25 k, far above the mirror's output resistance")
+    inverter(sheet, "C2", "cy2", "cy1", "8u", "4u")
+    inverter(sheet, "C3", "out", "cy2", "16u", "8u", note="drives the counters' clock wire")
     sheet.wire("CWO", "out", "5f", note="wire to the counters, 40 um est.")
     return sheet
 
