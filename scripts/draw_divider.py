@@ -151,10 +151,10 @@ def prescaler():
     slave = dict(core, load=P["slave_load"])
     latch(sheet, "2", "ckp", "ckn", [("a1p", "q1n"), ("a1n", "q1p")], ("q1p", "q1n"), **slave,
           notes={"data": "slave of the first flip-flop"})
-    latch(sheet, "3", "ckn", "ckp", [("q1n", "a2p"), ("mn", "a2p", 2), ("q1p", "a2n")], ("a2p", "a2n"), **core,
-          notes={"data": "a2 = q1 m, with the not m device twice as wide to win against q1"})
-    latch(sheet, "4", "ckp", "ckn", [("a2p", "q2n"), ("a2n", "q2p")], ("q2p", "q2n"), **slave,
-          notes={"data": "slave of the second flip-flop"})
+    latch(sheet, "3", "ckn", "ckp", [("q1p", "a2n"), ("q1n", "a2p")], ("a2p", "a2n"), **core,
+          notes={"data": "master of the second flip-flop"})
+    latch(sheet, "4", "ckp", "ckn", [("a2n", "q2p"), ("mn", "q2p", 2), ("a2p", "q2n")], ("q2p", "q2n"), **slave,
+          notes={"data": "q2 = a2 m, taken in the slave so that m has half a period more to settle"})
     sheet.wire("CWQp", "q1p", "4f", note="q1 also reaches the divide-by-two, 40 um est.")
     sheet.wire("CWQn", "q1n", "4f")
 
