@@ -184,68 +184,68 @@ C {sg13g2_pr/cap_cpara.sym} 1100 1200 0 0 {name=CW2n model=cparasitic C=3f spice
 C {lab_pin.sym} 1100 1170 0 0 {name=l115 lab=q1n}
 C {lab_pin.sym} 1100 1230 0 0 {name=l116 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 1200 0 0 {name=MD30 l=0.13u w=10u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1340 1170 0 0 {name=l117 lab=a2p}
+C {lab_pin.sym} 1340 1170 0 0 {name=l117 lab=a2n}
 C {lab_pin.sym} 1340 1230 0 0 {name=l118 lab=s3}
-C {lab_pin.sym} 1300 1200 0 0 {name=l119 lab=q1n}
+C {lab_pin.sym} 1300 1200 0 0 {name=l119 lab=q1p}
 C {lab_pin.sym} 1340 1200 0 0 {name=l120 lab=vss}
-T {a2 = q1 m, with the not m device twice as wide to win against q1} 1360 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 1200 0 0 {name=MD31 l=0.13u w=20u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {master of the second flip-flop} 1360 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 1200 0 0 {name=MD31 l=0.13u w=10u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1560 1170 0 0 {name=l121 lab=a2p}
 C {lab_pin.sym} 1560 1230 0 0 {name=l122 lab=s3}
-C {lab_pin.sym} 1520 1200 0 0 {name=l123 lab=mn}
+C {lab_pin.sym} 1520 1200 0 0 {name=l123 lab=q1n}
 C {lab_pin.sym} 1560 1200 0 0 {name=l124 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MD32 l=0.13u w=10u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1370 0 0 {name=l125 lab=a2n}
-C {lab_pin.sym} 20 1430 0 0 {name=l126 lab=s3}
-C {lab_pin.sym} -20 1400 0 0 {name=l127 lab=q1p}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MH3p l=0.13u w=10u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 0 {name=l125 lab=a2p}
+C {lab_pin.sym} 20 1430 0 0 {name=l126 lab=h3}
+C {lab_pin.sym} -20 1400 0 0 {name=l127 lab=a2n}
 C {lab_pin.sym} 20 1400 0 0 {name=l128 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 1400 0 0 {name=MH3p l=0.13u w=10u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 240 1370 0 0 {name=l129 lab=a2p}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 1400 0 0 {name=MH3n l=0.13u w=10u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 1370 0 0 {name=l129 lab=a2n}
 C {lab_pin.sym} 240 1430 0 0 {name=l130 lab=h3}
-C {lab_pin.sym} 200 1400 0 0 {name=l131 lab=a2n}
+C {lab_pin.sym} 200 1400 0 0 {name=l131 lab=a2p}
 C {lab_pin.sym} 240 1400 0 0 {name=l132 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 1400 0 0 {name=MH3n l=0.13u w=10u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 1370 0 0 {name=l133 lab=a2n}
-C {lab_pin.sym} 460 1430 0 0 {name=l134 lab=h3}
-C {lab_pin.sym} 420 1400 0 0 {name=l135 lab=a2p}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 1400 0 0 {name=MK3t l=0.13u w=20u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 1370 0 0 {name=l133 lab=s3}
+C {lab_pin.sym} 460 1430 0 0 {name=l134 lab=t3}
+C {lab_pin.sym} 420 1400 0 0 {name=l135 lab=ckn}
 C {lab_pin.sym} 460 1400 0 0 {name=l136 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 1400 0 0 {name=MK3t l=0.13u w=20u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 1370 0 0 {name=l137 lab=s3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 1400 0 0 {name=MK3h l=0.13u w=20u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 1370 0 0 {name=l137 lab=h3}
 C {lab_pin.sym} 680 1430 0 0 {name=l138 lab=t3}
-C {lab_pin.sym} 640 1400 0 0 {name=l139 lab=ckn}
+C {lab_pin.sym} 640 1400 0 0 {name=l139 lab=ckp}
 C {lab_pin.sym} 680 1400 0 0 {name=l140 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 1400 0 0 {name=MK3h l=0.13u w=20u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 900 1370 0 0 {name=l141 lab=h3}
-C {lab_pin.sym} 900 1430 0 0 {name=l142 lab=t3}
-C {lab_pin.sym} 860 1400 0 0 {name=l143 lab=ckp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 1400 0 0 {name=MT3 l=0.5u w=60u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 1370 0 0 {name=l141 lab=t3}
+C {lab_pin.sym} 900 1430 0 0 {name=l142 lab=vss}
+C {lab_pin.sym} 860 1400 0 0 {name=l143 lab=ibias}
 C {lab_pin.sym} 900 1400 0 0 {name=l144 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1400 0 0 {name=MT3 l=0.5u w=60u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 1370 0 0 {name=l145 lab=t3}
-C {lab_pin.sym} 1120 1430 0 0 {name=l146 lab=vss}
-C {lab_pin.sym} 1080 1400 0 0 {name=l147 lab=ibias}
-C {lab_pin.sym} 1120 1400 0 0 {name=l148 lab=vss}
-C {sg13g2_pr/rppd.sym} 1320 1400 0 0 {name=RL3p w=1u l=2.0u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1320 1370 0 0 {name=l149 lab=vdd}
-C {lab_pin.sym} 1320 1430 0 0 {name=l150 lab=a2p}
-C {sg13g2_pr/rppd.sym} 1540 1400 0 0 {name=RL3n w=1u l=2.0u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1540 1370 0 0 {name=l151 lab=vdd}
-C {lab_pin.sym} 1540 1430 0 0 {name=l152 lab=a2n}
-C {sg13g2_pr/cap_cpara.sym} 0 1600 0 0 {name=CW3p model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 1570 0 0 {name=l153 lab=a2p}
-C {lab_pin.sym} 0 1630 0 0 {name=l154 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 220 1600 0 0 {name=CW3n model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 220 1570 0 0 {name=l155 lab=a2n}
-C {lab_pin.sym} 220 1630 0 0 {name=l156 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 1600 0 0 {name=MD40 l=0.13u w=10u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 1570 0 0 {name=l157 lab=q2n}
+C {sg13g2_pr/rppd.sym} 1100 1400 0 0 {name=RL3p w=1u l=2.0u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 1370 0 0 {name=l145 lab=vdd}
+C {lab_pin.sym} 1100 1430 0 0 {name=l146 lab=a2p}
+C {sg13g2_pr/rppd.sym} 1320 1400 0 0 {name=RL3n w=1u l=2.0u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1320 1370 0 0 {name=l147 lab=vdd}
+C {lab_pin.sym} 1320 1430 0 0 {name=l148 lab=a2n}
+C {sg13g2_pr/cap_cpara.sym} 1540 1400 0 0 {name=CW3p model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1540 1370 0 0 {name=l149 lab=a2p}
+C {lab_pin.sym} 1540 1430 0 0 {name=l150 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 1600 0 0 {name=CW3n model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 0 1570 0 0 {name=l151 lab=a2n}
+C {lab_pin.sym} 0 1630 0 0 {name=l152 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 1600 0 0 {name=MD40 l=0.13u w=10u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 1570 0 0 {name=l153 lab=q2p}
+C {lab_pin.sym} 240 1630 0 0 {name=l154 lab=s4}
+C {lab_pin.sym} 200 1600 0 0 {name=l155 lab=a2n}
+C {lab_pin.sym} 240 1600 0 0 {name=l156 lab=vss}
+T {q2 = a2 m, taken in the slave so that m has half a period more to settle} 260 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 1600 0 0 {name=MD41 l=0.13u w=20u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 1570 0 0 {name=l157 lab=q2p}
 C {lab_pin.sym} 460 1630 0 0 {name=l158 lab=s4}
-C {lab_pin.sym} 420 1600 0 0 {name=l159 lab=a2p}
+C {lab_pin.sym} 420 1600 0 0 {name=l159 lab=mn}
 C {lab_pin.sym} 460 1600 0 0 {name=l160 lab=vss}
-T {slave of the second flip-flop} 480 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 1600 0 0 {name=MD41 l=0.13u w=10u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 1570 0 0 {name=l161 lab=q2p}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 1600 0 0 {name=MD42 l=0.13u w=10u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 1570 0 0 {name=l161 lab=q2n}
 C {lab_pin.sym} 680 1630 0 0 {name=l162 lab=s4}
-C {lab_pin.sym} 640 1600 0 0 {name=l163 lab=a2n}
+C {lab_pin.sym} 640 1600 0 0 {name=l163 lab=a2p}
 C {lab_pin.sym} 680 1600 0 0 {name=l164 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 1600 0 0 {name=MH4p l=0.13u w=10u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 1570 0 0 {name=l165 lab=q2p}

@@ -208,7 +208,76 @@ def prescaler():
     return sheet
 
 
-CELLS = {"prescaler": prescaler}
+def tspc(sheet, stage, q, pull_up, pull_down, notes=None):
+    """Positive-edge TSPC stage: q takes the complement of the pull-down function at the clock's rise.
+
+    pull_up lists pmos (drain, gate, source) from vdd to u{stage}, pull_down lists nmos from x{stage} to vss.
+    """
+    notes = notes or {}
+    for index, (drain, gate, source, width) in enumerate(pull_up):
+        sheet.pmos(f"MP{stage}i{index}", drain, gate, source, width, note=notes.get("input") if index == 0 else None)
+    sheet.pmos(f"MP{stage}c", f"x{stage}", "clk", f"u{stage}", "1.5u")
+    for index, (drain, gate, source, width) in enumerate(pull_down):
+        sheet.nmos(f"MN{stage}i{index}", drain, gate, source, width)
+    sheet.pmos(f"MP{stage}y", f"y{stage}", "clk", "vdd", "1u")
+    sheet.nmos(f"MN{stage}x", f"y{stage}", f"x{stage}", f"m{stage}", "3u",
+               note=notes.get("evaluate", "evaluate devices wide and output pull-down narrow, so q does not dip "
+                                         "while it stays high"))
+    sheet.nmos(f"MN{stage}c", f"m{stage}", "clk", "vss", "3u")
+    sheet.pmos(f"MP{stage}q", q, f"y{stage}", "vdd", "1.5u")
+    sheet.nmos(f"MN{stage}q", q, "clk", f"k{stage}", "1u")
+    sheet.nmos(f"MN{stage}k", f"k{stage}", f"y{stage}", "vss", "1u")
+
+
+def counters():
+    sheet = Sheet([("ipin", "clk"), ("ipin", "nsel"), ("opin", "mc"), ("opin", "fb"), ("ipin", "rstb"),
+                   ("iopin", "vdd"), ("iopin", "vss")])
+
+    # stage 1: q1 = nor(q4b, q3 (nselb + q2))
+    tspc(sheet, 1, "q1",
+         [("u1a", "q4b", "vdd", "3u"), ("u1", "q3", "u1a", "3u"), ("u1b", "nselb", "u1a", "3u"),
+          ("u1", "q2", "u1b", "3u")],
+         [("x1", "q4b", "vss", "1u"), ("x1", "q3", "n1", "1u"), ("n1", "nselb", "vss", "1u"),
+          ("n1", "q2", "vss", "1u")],
+         notes={"input": "q1 = nor(q4b, q3 (nselb + q2)) closes the ring at 7 (nsel low) or 8 states, and the "
+                         "q2 term returns every other state within five clocks"})
+
+    # stages 2 to 4 invert
+    for stage in (2, 3, 4):
+        tspc(sheet, stage, f"q{stage}", [(f"u{stage}", f"q{stage - 1}", "vdd", "1.5u")],
+             [(f"x{stage}", f"q{stage - 1}", "vss", "0.5u")],
+             notes={"input": "tspc stage at minimum length for speed"} if stage == 2 else None)
+
+    # ring closure and reset
+    sheet.pmos("MPR1", "q4b", "q4", "vdd", "2u", note="rstb low holds q4b high, so the ring fills with q1 low")
+    sheet.pmos("MPR2", "q4b", "rstb", "vdd", "2u")
+    sheet.nmos("MNR1", "q4b", "q4", "r1", "2u")
+    sheet.nmos("MNR2", "r1", "rstb", "vss", "2u")
+    inverter(sheet, "S", "nselb", "nsel", "1u", "0.5u")
+
+    # swallow request, static and low in reset
+    sheet.pmos("MPM1", "mcb", "q1", "vdd", "1u", note="mc = q1 nselb rstb: three swallows in seven counts at N = 31")
+    sheet.pmos("MPM2", "mcb", "nselb", "vdd", "1u")
+    sheet.pmos("MPM3", "mcb", "rstb", "vdd", "1u")
+    sheet.nmos("MNM1", "mcb", "q1", "w1", "1.5u")
+    sheet.nmos("MNM2", "w1", "nselb", "w2", "1.5u")
+    sheet.nmos("MNM3", "w2", "rstb", "vss", "1.5u")
+    inverter(sheet, "M", "mc", "mcb", "2u", "1u", note="drives the wire to the prescaler")
+
+    # feedback output, low in reset
+    sheet.pmos("MPF1", "fbb", "q4b", "vdd", "1u", note="fb = q4b rstb")
+    sheet.pmos("MPF2", "fbb", "rstb", "vdd", "1u")
+    sheet.nmos("MNF1", "fbb", "q4b", "f1", "1.5u")
+    sheet.nmos("MNF2", "f1", "rstb", "vss", "1.5u")
+    inverter(sheet, "F", "fb", "fbb", "4u", "2u", note="drives the pfd and the divide-by-four")
+
+    sheet.wire("CWK", "clk", "8f", note="clock wire, 80 um est.")
+    sheet.wire("CWM", "mc", "4f", note="wire to the prescaler, 40 um est.")
+    sheet.wire("CWF", "fb", "4f", note="wire to the pfd, 40 um est.")
+    return sheet
+
+
+CELLS = {"prescaler": prescaler, "counters": counters}
 
 
 def main():
