@@ -258,47 +258,47 @@ C {lab_pin.sym} 1560 1370 0 0 {name=l189 lab=nselb}
 C {lab_pin.sym} 1560 1430 0 0 {name=l190 lab=vss}
 C {lab_pin.sym} 1520 1400 0 0 {name=l191 lab=nsel}
 C {lab_pin.sym} 1560 1400 0 0 {name=l192 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MPM1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MPE1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 0 {name=l193 lab=vdd}
-C {lab_pin.sym} 20 1630 0 0 {name=l194 lab=mcb}
-C {lab_pin.sym} -20 1600 0 0 {name=l195 lab=q1}
+C {lab_pin.sym} 20 1630 0 0 {name=l194 lab=enb}
+C {lab_pin.sym} -20 1600 0 0 {name=l195 lab=nselb}
 C {lab_pin.sym} 20 1600 0 0 {name=l196 lab=vdd}
-T {mc = q1 nselb rstb: three swallows in seven counts at N = 31} 40 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 1600 0 0 {name=MPM2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {swallows enabled at N = 31 out of reset} 40 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 1600 0 0 {name=MPE2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 1570 0 0 {name=l197 lab=vdd}
-C {lab_pin.sym} 240 1630 0 0 {name=l198 lab=mcb}
-C {lab_pin.sym} 200 1600 0 0 {name=l199 lab=nselb}
+C {lab_pin.sym} 240 1630 0 0 {name=l198 lab=enb}
+C {lab_pin.sym} 200 1600 0 0 {name=l199 lab=rstb}
 C {lab_pin.sym} 240 1600 0 0 {name=l200 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 1600 0 0 {name=MPM3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 460 1570 0 0 {name=l201 lab=vdd}
-C {lab_pin.sym} 460 1630 0 0 {name=l202 lab=mcb}
-C {lab_pin.sym} 420 1600 0 0 {name=l203 lab=rstb}
-C {lab_pin.sym} 460 1600 0 0 {name=l204 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 1600 0 0 {name=MNM1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 1570 0 0 {name=l205 lab=mcb}
-C {lab_pin.sym} 680 1630 0 0 {name=l206 lab=w1}
-C {lab_pin.sym} 640 1600 0 0 {name=l207 lab=q1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 1600 0 0 {name=MNE1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 1570 0 0 {name=l201 lab=enb}
+C {lab_pin.sym} 460 1630 0 0 {name=l202 lab=e1}
+C {lab_pin.sym} 420 1600 0 0 {name=l203 lab=nselb}
+C {lab_pin.sym} 460 1600 0 0 {name=l204 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 1600 0 0 {name=MNE2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 1570 0 0 {name=l205 lab=e1}
+C {lab_pin.sym} 680 1630 0 0 {name=l206 lab=vss}
+C {lab_pin.sym} 640 1600 0 0 {name=l207 lab=rstb}
 C {lab_pin.sym} 680 1600 0 0 {name=l208 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 1600 0 0 {name=MNM2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 900 1570 0 0 {name=l209 lab=w1}
-C {lab_pin.sym} 900 1630 0 0 {name=l210 lab=w2}
-C {lab_pin.sym} 860 1600 0 0 {name=l211 lab=nselb}
-C {lab_pin.sym} 900 1600 0 0 {name=l212 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1600 0 0 {name=MNM3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 1570 0 0 {name=l213 lab=w2}
-C {lab_pin.sym} 1120 1630 0 0 {name=l214 lab=vss}
-C {lab_pin.sym} 1080 1600 0 0 {name=l215 lab=rstb}
-C {lab_pin.sym} 1120 1600 0 0 {name=l216 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 1600 0 0 {name=MPM l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1340 1570 0 0 {name=l217 lab=vdd}
-C {lab_pin.sym} 1340 1630 0 0 {name=l218 lab=mc}
-C {lab_pin.sym} 1300 1600 0 0 {name=l219 lab=mcb}
-C {lab_pin.sym} 1340 1600 0 0 {name=l220 lab=vdd}
-T {drives the wire to the prescaler} 1360 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 1600 0 0 {name=MNM l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 1600 0 0 {name=MPM1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 1570 0 0 {name=l209 lab=vdd}
+C {lab_pin.sym} 900 1630 0 0 {name=l210 lab=w1}
+C {lab_pin.sym} 860 1600 0 0 {name=l211 lab=q2}
+C {lab_pin.sym} 900 1600 0 0 {name=l212 lab=vdd}
+T {mc = nor(q2, enb): three swallows in seven counts at N = 31, one gate after the ring to keep the mc loop short} 920 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1600 0 0 {name=MPM2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 1570 0 0 {name=l213 lab=w1}
+C {lab_pin.sym} 1120 1630 0 0 {name=l214 lab=mc}
+C {lab_pin.sym} 1080 1600 0 0 {name=l215 lab=enb}
+C {lab_pin.sym} 1120 1600 0 0 {name=l216 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 1600 0 0 {name=MNM1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1340 1570 0 0 {name=l217 lab=mc}
+C {lab_pin.sym} 1340 1630 0 0 {name=l218 lab=vss}
+C {lab_pin.sym} 1300 1600 0 0 {name=l219 lab=q2}
+C {lab_pin.sym} 1340 1600 0 0 {name=l220 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 1600 0 0 {name=MNM2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1560 1570 0 0 {name=l221 lab=mc}
 C {lab_pin.sym} 1560 1630 0 0 {name=l222 lab=vss}
-C {lab_pin.sym} 1520 1600 0 0 {name=l223 lab=mcb}
+C {lab_pin.sym} 1520 1600 0 0 {name=l223 lab=enb}
 C {lab_pin.sym} 1560 1600 0 0 {name=l224 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MPF1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 0 {name=l225 lab=vdd}

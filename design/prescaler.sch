@@ -428,144 +428,124 @@ C {lab_pin.sym} 880 2630 0 0 {name=l290 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1100 2600 0 0 {name=CW6n model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1100 2570 0 0 {name=l291 lab=qdn}
 C {lab_pin.sym} 1100 2630 0 0 {name=l292 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 2600 0 0 {name=MPG1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 2600 0 0 {name=MPG1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1340 2570 0 0 {name=l293 lab=vdd}
 C {lab_pin.sym} 1340 2630 0 0 {name=l294 lab=mcb}
 C {lab_pin.sym} 1300 2600 0 0 {name=l295 lab=mc}
 C {lab_pin.sym} 1340 2600 0 0 {name=l296 lab=vdd}
-T {mc is taken only while rstb is high} 1360 2590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1540 2600 0 0 {name=MPG2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {rstb low holds the swallow switch off} 1360 2590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 2600 0 0 {name=MPG2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1560 2570 0 0 {name=l297 lab=vdd}
 C {lab_pin.sym} 1560 2630 0 0 {name=l298 lab=mcb}
 C {lab_pin.sym} 1520 2600 0 0 {name=l299 lab=rstb}
 C {lab_pin.sym} 1560 2600 0 0 {name=l300 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2800 0 0 {name=MNG1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2800 0 0 {name=MNG1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2770 0 0 {name=l301 lab=mcb}
-C {lab_pin.sym} 20 2830 0 0 {name=l302 lab=ng}
+C {lab_pin.sym} 20 2830 0 0 {name=l302 lab=gn}
 C {lab_pin.sym} -20 2800 0 0 {name=l303 lab=mc}
 C {lab_pin.sym} 20 2800 0 0 {name=l304 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 2800 0 0 {name=MNG2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 240 2770 0 0 {name=l305 lab=ng}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 2800 0 0 {name=MNG2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 2770 0 0 {name=l305 lab=gn}
 C {lab_pin.sym} 240 2830 0 0 {name=l306 lab=vss}
 C {lab_pin.sym} 200 2800 0 0 {name=l307 lab=rstb}
 C {lab_pin.sym} 240 2800 0 0 {name=l308 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 2800 0 0 {name=MPG3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 460 2770 0 0 {name=l309 lab=vdd}
-C {lab_pin.sym} 460 2830 0 0 {name=l310 lab=mce}
-C {lab_pin.sym} 420 2800 0 0 {name=l311 lab=mcb}
-C {lab_pin.sym} 460 2800 0 0 {name=l312 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 2800 0 0 {name=MNG3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 2770 0 0 {name=l313 lab=mce}
-C {lab_pin.sym} 680 2830 0 0 {name=l314 lab=vss}
-C {lab_pin.sym} 640 2800 0 0 {name=l315 lab=mcb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 2800 0 0 {name=MDG0 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 2770 0 0 {name=l309 lab=mp}
+C {lab_pin.sym} 460 2830 0 0 {name=l310 lab=sg}
+C {lab_pin.sym} 420 2800 0 0 {name=l311 lab=qdp}
+C {lab_pin.sym} 460 2800 0 0 {name=l312 lab=vss}
+T {m follows not qd while mc is high} 480 2790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 2800 0 0 {name=MDG1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 2770 0 0 {name=l313 lab=mn}
+C {lab_pin.sym} 680 2830 0 0 {name=l314 lab=sg}
+C {lab_pin.sym} 640 2800 0 0 {name=l315 lab=qdn}
 C {lab_pin.sym} 680 2800 0 0 {name=l316 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 2800 0 0 {name=MDG0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 900 2770 0 0 {name=l317 lab=mp}
-C {lab_pin.sym} 900 2830 0 0 {name=l318 lab=sg}
-C {lab_pin.sym} 860 2800 0 0 {name=l319 lab=qdp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 2800 0 0 {name=MKG0 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 2770 0 0 {name=l317 lab=sg}
+C {lab_pin.sym} 900 2830 0 0 {name=l318 lab=tg}
+C {lab_pin.sym} 860 2800 0 0 {name=l319 lab=mc}
 C {lab_pin.sym} 900 2800 0 0 {name=l320 lab=vss}
-T {m follows not qd while mc is high} 920 2790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2800 0 0 {name=MDG1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 2770 0 0 {name=l321 lab=mn}
-C {lab_pin.sym} 1120 2830 0 0 {name=l322 lab=sg}
-C {lab_pin.sym} 1080 2800 0 0 {name=l323 lab=qdn}
+T {cmos switches steer the tail, mc straight from the counters} 920 2790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2800 0 0 {name=MKG1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 2770 0 0 {name=l321 lab=mp}
+C {lab_pin.sym} 1120 2830 0 0 {name=l322 lab=tg}
+C {lab_pin.sym} 1080 2800 0 0 {name=l323 lab=mcb}
 C {lab_pin.sym} 1120 2800 0 0 {name=l324 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 2800 0 0 {name=MKG0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1340 2770 0 0 {name=l325 lab=sg}
-C {lab_pin.sym} 1340 2830 0 0 {name=l326 lab=tg}
-C {lab_pin.sym} 1300 2800 0 0 {name=l327 lab=mce}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 2800 0 0 {name=MTG l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1340 2770 0 0 {name=l325 lab=tg}
+C {lab_pin.sym} 1340 2830 0 0 {name=l326 lab=vss}
+C {lab_pin.sym} 1300 2800 0 0 {name=l327 lab=ibias}
 C {lab_pin.sym} 1340 2800 0 0 {name=l328 lab=vss}
-T {cmos switches steer the tail, a static level} 1360 2790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 2800 0 0 {name=MKG1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1560 2770 0 0 {name=l329 lab=mp}
-C {lab_pin.sym} 1560 2830 0 0 {name=l330 lab=tg}
-C {lab_pin.sym} 1520 2800 0 0 {name=l331 lab=mcb}
-C {lab_pin.sym} 1560 2800 0 0 {name=l332 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=MTG l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2970 0 0 {name=l333 lab=tg}
-C {lab_pin.sym} 20 3030 0 0 {name=l334 lab=vss}
-C {lab_pin.sym} -20 3000 0 0 {name=l335 lab=ibias}
-C {lab_pin.sym} 20 3000 0 0 {name=l336 lab=vss}
-T {125 uA} 40 2990 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 220 3000 0 0 {name=RLGp w=1u l=8.0u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 220 2970 0 0 {name=l337 lab=vdd}
-C {lab_pin.sym} 220 3030 0 0 {name=l338 lab=mp}
-T {0.3 V swing at 125 uA} 260 2990 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 440 3000 0 0 {name=RLGn w=1u l=8.0u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 440 2970 0 0 {name=l339 lab=vdd}
-C {lab_pin.sym} 440 3030 0 0 {name=l340 lab=mn}
-C {sg13g2_pr/cap_cpara.sym} 660 3000 0 0 {name=CWGp model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 660 2970 0 0 {name=l341 lab=mp}
-C {lab_pin.sym} 660 3030 0 0 {name=l342 lab=vss}
-T {wire, 30 um est.} 700 2990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 880 3000 0 0 {name=CWGn model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 880 2970 0 0 {name=l343 lab=mn}
-C {lab_pin.sym} 880 3030 0 0 {name=l344 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 3000 0 0 {name=MCV0 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 2970 0 0 {name=l345 lab=cvd}
-C {lab_pin.sym} 1120 3030 0 0 {name=l346 lab=tc}
-C {lab_pin.sym} 1080 3000 0 0 {name=l347 lab=qdn}
+T {250 uA, so m settles within 40 ps on the wide swallow device} 1360 2790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1540 2800 0 0 {name=RLGp w=1u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1540 2770 0 0 {name=l329 lab=vdd}
+C {lab_pin.sym} 1540 2830 0 0 {name=l330 lab=mp}
+T {0.6 V swing at 250 uA, so the off swallow device is well off} 1580 2790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 3000 0 0 {name=RLGn w=1u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2970 0 0 {name=l331 lab=vdd}
+C {lab_pin.sym} 0 3030 0 0 {name=l332 lab=mn}
+C {sg13g2_pr/cap_cpara.sym} 220 3000 0 0 {name=CWGp model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 220 2970 0 0 {name=l333 lab=mp}
+C {lab_pin.sym} 220 3030 0 0 {name=l334 lab=vss}
+T {wire, 30 um est.} 260 2990 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 440 3000 0 0 {name=CWGn model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 440 2970 0 0 {name=l335 lab=mn}
+C {lab_pin.sym} 440 3030 0 0 {name=l336 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 3000 0 0 {name=MCV0 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 2970 0 0 {name=l337 lab=cvd}
+C {lab_pin.sym} 680 3030 0 0 {name=l338 lab=tc}
+C {lab_pin.sym} 640 3000 0 0 {name=l339 lab=bp}
+C {lab_pin.sym} 680 3000 0 0 {name=l340 lab=vss}
+T {dc-coupled pair on the divide-by-two's master, which leads qd by one input period and so shortens the mc loop by as much} 700 2990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 3000 0 0 {name=MCV1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 2970 0 0 {name=l341 lab=cvo}
+C {lab_pin.sym} 900 3030 0 0 {name=l342 lab=tc}
+C {lab_pin.sym} 860 3000 0 0 {name=l343 lab=bn}
+C {lab_pin.sym} 900 3000 0 0 {name=l344 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 3000 0 0 {name=MTC l=0.5u w=32u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 2970 0 0 {name=l345 lab=tc}
+C {lab_pin.sym} 1120 3030 0 0 {name=l346 lab=vss}
+C {lab_pin.sym} 1080 3000 0 0 {name=l347 lab=ibias}
 C {lab_pin.sym} 1120 3000 0 0 {name=l348 lab=vss}
-T {dc-coupled pair on qd} 1140 2990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 3000 0 0 {name=MCV1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1340 2970 0 0 {name=l349 lab=cvo}
-C {lab_pin.sym} 1340 3030 0 0 {name=l350 lab=tc}
-C {lab_pin.sym} 1300 3000 0 0 {name=l351 lab=qdp}
-C {lab_pin.sym} 1340 3000 0 0 {name=l352 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 3000 0 0 {name=MTC l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1560 2970 0 0 {name=l353 lab=tc}
-C {lab_pin.sym} 1560 3030 0 0 {name=l354 lab=vss}
-C {lab_pin.sym} 1520 3000 0 0 {name=l355 lab=ibias}
-C {lab_pin.sym} 1560 3000 0 0 {name=l356 lab=vss}
-T {250 uA, so the mirror slews 0.5 V in about 60 ps} 1580 2990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3200 0 0 {name=MCV2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {400 uA, so the mirror slews 0.5 V in about 40 ps} 1140 2990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 3000 0 0 {name=MCV2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1340 2970 0 0 {name=l349 lab=vdd}
+C {lab_pin.sym} 1340 3030 0 0 {name=l350 lab=cvd}
+C {lab_pin.sym} 1300 3000 0 0 {name=l351 lab=cvd}
+C {lab_pin.sym} 1340 3000 0 0 {name=l352 lab=vdd}
+T {mirror turns the pair single-ended} 1360 2990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 3000 0 0 {name=MCV3 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1560 2970 0 0 {name=l353 lab=vdd}
+C {lab_pin.sym} 1560 3030 0 0 {name=l354 lab=cvo}
+C {lab_pin.sym} 1520 3000 0 0 {name=l355 lab=cvd}
+C {lab_pin.sym} 1560 3000 0 0 {name=l356 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3200 0 0 {name=MPC1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3170 0 0 {name=l357 lab=vdd}
-C {lab_pin.sym} 20 3230 0 0 {name=l358 lab=cvd}
-C {lab_pin.sym} -20 3200 0 0 {name=l359 lab=cvd}
+C {lab_pin.sym} 20 3230 0 0 {name=l358 lab=cy1}
+C {lab_pin.sym} -20 3200 0 0 {name=l359 lab=cvo}
 C {lab_pin.sym} 20 3200 0 0 {name=l360 lab=vdd}
-T {mirror turns the pair single-ended} 40 3190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 3200 0 0 {name=MCV3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 240 3170 0 0 {name=l361 lab=vdd}
-C {lab_pin.sym} 240 3230 0 0 {name=l362 lab=cvo}
-C {lab_pin.sym} 200 3200 0 0 {name=l363 lab=cvd}
-C {lab_pin.sym} 240 3200 0 0 {name=l364 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 3200 0 0 {name=MPC1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 460 3170 0 0 {name=l365 lab=vdd}
-C {lab_pin.sym} 460 3230 0 0 {name=l366 lab=cy1}
-C {lab_pin.sym} 420 3200 0 0 {name=l367 lab=cvo}
-C {lab_pin.sym} 460 3200 0 0 {name=l368 lab=vdd}
-T {inverter held at its threshold by RFB} 480 3190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 3200 0 0 {name=MNC1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 3170 0 0 {name=l369 lab=cy1}
-C {lab_pin.sym} 680 3230 0 0 {name=l370 lab=vss}
-C {lab_pin.sym} 640 3200 0 0 {name=l371 lab=cvo}
-C {lab_pin.sym} 680 3200 0 0 {name=l372 lab=vss}
-C {sg13g2_pr/rhigh.sym} 880 3200 0 0 {name=RFB w=0.5u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 880 3170 0 0 {name=l373 lab=cy1}
-C {lab_pin.sym} 880 3230 0 0 {name=l374 lab=cvo}
-T {about 25 k, far above the mirror's output resistance} 920 3190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 3200 0 0 {name=MPC2 l=0.13u w=8u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 3170 0 0 {name=l375 lab=vdd}
-C {lab_pin.sym} 1120 3230 0 0 {name=l376 lab=cy2}
-C {lab_pin.sym} 1080 3200 0 0 {name=l377 lab=cy1}
-C {lab_pin.sym} 1120 3200 0 0 {name=l378 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 3200 0 0 {name=MNC2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1340 3170 0 0 {name=l379 lab=cy2}
-C {lab_pin.sym} 1340 3230 0 0 {name=l380 lab=vss}
-C {lab_pin.sym} 1300 3200 0 0 {name=l381 lab=cy1}
-C {lab_pin.sym} 1340 3200 0 0 {name=l382 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1540 3200 0 0 {name=MPC3 l=0.13u w=16u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1560 3170 0 0 {name=l383 lab=vdd}
-C {lab_pin.sym} 1560 3230 0 0 {name=l384 lab=out}
-C {lab_pin.sym} 1520 3200 0 0 {name=l385 lab=cy2}
-C {lab_pin.sym} 1560 3200 0 0 {name=l386 lab=vdd}
-T {drives the counters' clock wire} 1580 3190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3400 0 0 {name=MNC3 l=0.13u w=8u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3370 0 0 {name=l387 lab=out}
-C {lab_pin.sym} 20 3430 0 0 {name=l388 lab=vss}
-C {lab_pin.sym} -20 3400 0 0 {name=l389 lab=cy2}
-C {lab_pin.sym} 20 3400 0 0 {name=l390 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 220 3400 0 0 {name=CWO model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 220 3370 0 0 {name=l391 lab=out}
-C {lab_pin.sym} 220 3430 0 0 {name=l392 lab=vss}
-T {wire to the counters, 40 um est.} 260 3390 0 0 0.2 0.2 {}
+T {inverter held at its threshold by RFB} 40 3190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 3200 0 0 {name=MNC1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 3170 0 0 {name=l361 lab=cy1}
+C {lab_pin.sym} 240 3230 0 0 {name=l362 lab=vss}
+C {lab_pin.sym} 200 3200 0 0 {name=l363 lab=cvo}
+C {lab_pin.sym} 240 3200 0 0 {name=l364 lab=vss}
+C {sg13g2_pr/rhigh.sym} 440 3200 0 0 {name=RFB w=0.5u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 440 3170 0 0 {name=l365 lab=cy1}
+C {lab_pin.sym} 440 3230 0 0 {name=l366 lab=cvo}
+T {about 25 k, far above the mirror's output resistance} 480 3190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 3200 0 0 {name=MPC3 l=0.13u w=16u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 3170 0 0 {name=l367 lab=vdd}
+C {lab_pin.sym} 680 3230 0 0 {name=l368 lab=out}
+C {lab_pin.sym} 640 3200 0 0 {name=l369 lab=cy1}
+C {lab_pin.sym} 680 3200 0 0 {name=l370 lab=vdd}
+T {drives the counters' clock wire} 700 3190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 3200 0 0 {name=MNC3 l=0.13u w=8u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 3170 0 0 {name=l371 lab=out}
+C {lab_pin.sym} 900 3230 0 0 {name=l372 lab=vss}
+C {lab_pin.sym} 860 3200 0 0 {name=l373 lab=cy1}
+C {lab_pin.sym} 900 3200 0 0 {name=l374 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1100 3200 0 0 {name=CWO model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1100 3170 0 0 {name=l375 lab=out}
+C {lab_pin.sym} 1100 3230 0 0 {name=l376 lab=vss}
+T {wire to the counters, 40 um est.} 1140 3190 0 0 0.2 0.2 {}

@@ -109,7 +109,7 @@ P = {
     "core_tail": "60u", "core_load": "2.0u", "slave_load": "2.0u", "core_sizes": ("10u", "10u", "20u"),
     "div_tail": "40u", "div_load": "3u", "div_sizes": ("10u", "10u", "12u"),
     "buffer_pair": "6u", "buffer_tail": "20u", "buffer_load": "9u",
-    "gate_tail": "10u", "conv_tail": "20u", "conv_inv": ("4u", "2u"), "conv_fb": "10u", "gate_load": "8.0u",
+    "gate_tail": "20u", "gate_load": "8u", "conv_tail": "32u", "conv_inv": ("6u", "3u"), "conv_fb": "10u",
     "mid_load": "24u", "mid_sink": "2.5u",
     "rep_switch": "1.6u", "rep_res": "8u", "rep_top": "8u",
 }
@@ -179,31 +179,32 @@ def prescaler():
           notes={"data": "slave, so qd moves just after the edge that samples m"})
 
     # swallow gate m = mc and not qd
-    sheet.pmos("MPG1", "mcb", "mc", "vdd", "1u", note="mc is taken only while rstb is high")
-    sheet.pmos("MPG2", "mcb", "rstb", "vdd", "1u")
-    sheet.nmos("MNG1", "mcb", "mc", "ng", "1u")
-    sheet.nmos("MNG2", "ng", "rstb", "vss", "1u")
-    inverter(sheet, "G3", "mce", "mcb", "2u", "1u")
-    sheet.nmos("MDG0", "mp", "qdp", "sg", "3u", note="m follows not qd while mc is high")
-    sheet.nmos("MDG1", "mn", "qdn", "sg", "3u")
-    sheet.nmos("MKG0", "sg", "mce", "tg", "3u", note="cmos switches steer the tail, a static level")
-    sheet.nmos("MKG1", "mp", "mcb", "tg", "3u")
-    sheet.nmos("MTG", "tg", "ibias", "vss", P["gate_tail"], l="0.5u", ng=2, note="125 uA")
-    sheet.resistor("rppd", "RLGp", "vdd", "mp", "1u", P["gate_load"], note="0.3 V swing at 125 uA")
+    sheet.pmos("MPG1", "mcb", "mc", "vdd", "2u", note="rstb low holds the swallow switch off")
+    sheet.pmos("MPG2", "mcb", "rstb", "vdd", "2u")
+    sheet.nmos("MNG1", "mcb", "mc", "gn", "2u")
+    sheet.nmos("MNG2", "gn", "rstb", "vss", "2u")
+    sheet.nmos("MDG0", "mp", "qdp", "sg", "6u", ng=2, note="m follows not qd while mc is high")
+    sheet.nmos("MDG1", "mn", "qdn", "sg", "6u", ng=2)
+    sheet.nmos("MKG0", "sg", "mc", "tg", "6u", ng=2, note="cmos switches steer the tail, mc straight from the counters")
+    sheet.nmos("MKG1", "mp", "mcb", "tg", "6u", ng=2)
+    sheet.nmos("MTG", "tg", "ibias", "vss", P["gate_tail"], l="0.5u", ng=2,
+               note="250 uA, so m settles within 40 ps on the wide swallow device")
+    sheet.resistor("rppd", "RLGp", "vdd", "mp", "1u", P["gate_load"], note="0.6 V swing at 250 uA, so the off swallow device is well off")
     sheet.resistor("rppd", "RLGn", "vdd", "mn", "1u", P["gate_load"])
     sheet.wire("CWGp", "mp", "3f", note="wire, 30 um est.")
     sheet.wire("CWGn", "mn", "3f")
 
     # converter to cmos
-    sheet.nmos("MCV0", "cvd", "qdn", "tc", "4u", ng=2, note="dc-coupled pair on qd")
-    sheet.nmos("MCV1", "cvo", "qdp", "tc", "4u", ng=2)
-    sheet.nmos("MTC", "tc", "ibias", "vss", P["conv_tail"], l="0.5u", ng=2, note="250 uA, so the mirror slews 0.5 V in about 60 ps")
-    sheet.pmos("MCV2", "cvd", "cvd", "vdd", "4u", ng=2, note="mirror turns the pair single-ended")
-    sheet.pmos("MCV3", "cvo", "cvd", "vdd", "4u", ng=2)
+    sheet.nmos("MCV0", "cvd", "bp", "tc", "6u", ng=2,
+               note="dc-coupled pair on the divide-by-two's master, which leads qd by one input period and so "
+                    "shortens the mc loop by as much")
+    sheet.nmos("MCV1", "cvo", "bn", "tc", "6u", ng=2)
+    sheet.nmos("MTC", "tc", "ibias", "vss", P["conv_tail"], l="0.5u", ng=2, note="400 uA, so the mirror slews 0.5 V in about 40 ps")
+    sheet.pmos("MCV2", "cvd", "cvd", "vdd", "6u", ng=2, note="mirror turns the pair single-ended")
+    sheet.pmos("MCV3", "cvo", "cvd", "vdd", "6u", ng=2)
     inverter(sheet, "C1", "cy1", "cvo", P["conv_inv"][0], P["conv_inv"][1], note="inverter held at its threshold by RFB")
     sheet.resistor("rhigh", "RFB", "cy1", "cvo", "0.5u", P["conv_fb"], note="about 25 k, far above the mirror's output resistance")
-    inverter(sheet, "C2", "cy2", "cy1", "8u", "4u")
-    inverter(sheet, "C3", "out", "cy2", "16u", "8u", note="drives the counters' clock wire")
+    inverter(sheet, "C3", "out", "cy1", "16u", "8u", note="drives the counters' clock wire")
     sheet.wire("CWO", "out", "5f", note="wire to the counters, 40 um est.")
     return sheet
 
@@ -256,13 +257,15 @@ def counters():
     inverter(sheet, "S", "nselb", "nsel", "1u", "0.5u")
 
     # swallow request, static and low in reset
-    sheet.pmos("MPM1", "mcb", "q1", "vdd", "1u", note="mc = q1 nselb rstb: three swallows in seven counts at N = 31")
-    sheet.pmos("MPM2", "mcb", "nselb", "vdd", "1u")
-    sheet.pmos("MPM3", "mcb", "rstb", "vdd", "1u")
-    sheet.nmos("MNM1", "mcb", "q1", "w1", "1.5u")
-    sheet.nmos("MNM2", "w1", "nselb", "w2", "1.5u")
-    sheet.nmos("MNM3", "w2", "rstb", "vss", "1.5u")
-    inverter(sheet, "M", "mc", "mcb", "2u", "1u", note="drives the wire to the prescaler")
+    sheet.pmos("MPE1", "enb", "nselb", "vdd", "1u", note="swallows enabled at N = 31 out of reset")
+    sheet.pmos("MPE2", "enb", "rstb", "vdd", "1u")
+    sheet.nmos("MNE1", "enb", "nselb", "e1", "1u")
+    sheet.nmos("MNE2", "e1", "rstb", "vss", "1u")
+    sheet.pmos("MPM1", "w1", "q2", "vdd", "8u", note="mc = nor(q2, enb): three swallows in seven counts at N = 31, "
+                                                     "one gate after the ring to keep the mc loop short")
+    sheet.pmos("MPM2", "mc", "enb", "w1", "8u")
+    sheet.nmos("MNM1", "mc", "q2", "vss", "3u")
+    sheet.nmos("MNM2", "mc", "enb", "vss", "3u")
 
     # feedback output, low in reset
     sheet.pmos("MPF1", "fbb", "q4b", "vdd", "1u", note="fb = q4b rstb")
