@@ -88,7 +88,7 @@ def deck_text(env, cases, stem):
         "xcoil tankp tankn 0 coil",
         "",
         "* next stages on the tank",
-        "xpre tankp tankn 0 pre_out ib2 vdd 0 prescaler",
+        "xpre tankp tankn 0 pre_out 0 ib2 vdd 0 prescaler",
         "xdiv tankp tankn div_outp div_outn ib3 vdd 0 div2",
         "",
         "* unbalance the tank so that it starts at once",

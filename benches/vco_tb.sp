@@ -47,7 +47,7 @@ xvco en vtune b5 b4 b3 b2 b1 b0 tankp tankn ib1 vdda 0 vco
 xcoil tankp tankn 0 coil
 
 * next stages on the tank
-xpre tankp tankn 0 pre_out ib2 vdd 0 prescaler
+xpre tankp tankn 0 pre_out 0 ib2 vdd 0 prescaler
 xdiv tankp tankn div_outp div_outn ib3 vdd 0 div2
 
 * a kick of 0.2 V that dies within 1.5 ns unless the core sustains it

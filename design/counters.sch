@@ -300,47 +300,67 @@ C {lab_pin.sym} 1560 1570 0 0 {name=l221 lab=mc}
 C {lab_pin.sym} 1560 1630 0 0 {name=l222 lab=vss}
 C {lab_pin.sym} 1520 1600 0 0 {name=l223 lab=enb}
 C {lab_pin.sym} 1560 1600 0 0 {name=l224 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MPF1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MPR l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 0 {name=l225 lab=vdd}
-C {lab_pin.sym} 20 1830 0 0 {name=l226 lab=fbb}
-C {lab_pin.sym} -20 1800 0 0 {name=l227 lab=q4b}
+C {lab_pin.sym} 20 1830 0 0 {name=l226 lab=rst}
+C {lab_pin.sym} -20 1800 0 0 {name=l227 lab=rstb}
 C {lab_pin.sym} 20 1800 0 0 {name=l228 lab=vdd}
-T {fb = q4b rstb} 40 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 1800 0 0 {name=MPF2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 240 1770 0 0 {name=l229 lab=vdd}
-C {lab_pin.sym} 240 1830 0 0 {name=l230 lab=fbb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 1800 0 0 {name=MNR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 1770 0 0 {name=l229 lab=rst}
+C {lab_pin.sym} 240 1830 0 0 {name=l230 lab=vss}
 C {lab_pin.sym} 200 1800 0 0 {name=l231 lab=rstb}
-C {lab_pin.sym} 240 1800 0 0 {name=l232 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 1800 0 0 {name=MNF1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 1770 0 0 {name=l233 lab=fbb}
+C {lab_pin.sym} 240 1800 0 0 {name=l232 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 1800 0 0 {name=MPO1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 1770 0 0 {name=l233 lab=vdd}
 C {lab_pin.sym} 460 1830 0 0 {name=l234 lab=f1}
-C {lab_pin.sym} 420 1800 0 0 {name=l235 lab=q4b}
-C {lab_pin.sym} 460 1800 0 0 {name=l236 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 1800 0 0 {name=MNF2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1800 0 0 {name=l235 lab=q4}
+C {lab_pin.sym} 460 1800 0 0 {name=l236 lab=vdd}
+T {fb = nor(q4, rst): q4 is high in the flushed ring, so fb stays low through the release of rstb} 480 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 1800 0 0 {name=MPO2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 1770 0 0 {name=l237 lab=f1}
-C {lab_pin.sym} 680 1830 0 0 {name=l238 lab=vss}
-C {lab_pin.sym} 640 1800 0 0 {name=l239 lab=rstb}
-C {lab_pin.sym} 680 1800 0 0 {name=l240 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 1800 0 0 {name=MPF l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 900 1770 0 0 {name=l241 lab=vdd}
-C {lab_pin.sym} 900 1830 0 0 {name=l242 lab=fb}
-C {lab_pin.sym} 860 1800 0 0 {name=l243 lab=fbb}
-C {lab_pin.sym} 900 1800 0 0 {name=l244 lab=vdd}
-T {drives the pfd and the divide-by-four} 920 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1800 0 0 {name=MNF l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 1770 0 0 {name=l245 lab=fb}
+C {lab_pin.sym} 680 1830 0 0 {name=l238 lab=fbn}
+C {lab_pin.sym} 640 1800 0 0 {name=l239 lab=rst}
+C {lab_pin.sym} 680 1800 0 0 {name=l240 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 1800 0 0 {name=MNO1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 1770 0 0 {name=l241 lab=fbn}
+C {lab_pin.sym} 900 1830 0 0 {name=l242 lab=vss}
+C {lab_pin.sym} 860 1800 0 0 {name=l243 lab=q4}
+C {lab_pin.sym} 900 1800 0 0 {name=l244 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1800 0 0 {name=MNO2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 1770 0 0 {name=l245 lab=fbn}
 C {lab_pin.sym} 1120 1830 0 0 {name=l246 lab=vss}
-C {lab_pin.sym} 1080 1800 0 0 {name=l247 lab=fbb}
+C {lab_pin.sym} 1080 1800 0 0 {name=l247 lab=rst}
 C {lab_pin.sym} 1120 1800 0 0 {name=l248 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1320 1800 0 0 {name=CWK model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1320 1770 0 0 {name=l249 lab=clk}
-C {lab_pin.sym} 1320 1830 0 0 {name=l250 lab=vss}
-T {clock wire, 80 um est.} 1360 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1540 1800 0 0 {name=CWM model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1540 1770 0 0 {name=l251 lab=mc}
-C {lab_pin.sym} 1540 1830 0 0 {name=l252 lab=vss}
-T {wire to the prescaler, 40 um est.} 1580 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2000 0 0 {name=CWF model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 0 1970 0 0 {name=l253 lab=fb}
-C {lab_pin.sym} 0 2030 0 0 {name=l254 lab=vss}
-T {wire to the pfd, 40 um est.} 40 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 1800 0 0 {name=MPB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1340 1770 0 0 {name=l249 lab=vdd}
+C {lab_pin.sym} 1340 1830 0 0 {name=l250 lab=fbb}
+C {lab_pin.sym} 1300 1800 0 0 {name=l251 lab=fbn}
+C {lab_pin.sym} 1340 1800 0 0 {name=l252 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 1800 0 0 {name=MNB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1560 1770 0 0 {name=l253 lab=fbb}
+C {lab_pin.sym} 1560 1830 0 0 {name=l254 lab=vss}
+C {lab_pin.sym} 1520 1800 0 0 {name=l255 lab=fbn}
+C {lab_pin.sym} 1560 1800 0 0 {name=l256 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=MPF l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 0 {name=l257 lab=vdd}
+C {lab_pin.sym} 20 2030 0 0 {name=l258 lab=fb}
+C {lab_pin.sym} -20 2000 0 0 {name=l259 lab=fbb}
+C {lab_pin.sym} 20 2000 0 0 {name=l260 lab=vdd}
+T {drives the pfd and the divide-by-four} 40 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 2000 0 0 {name=MNF l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 1970 0 0 {name=l261 lab=fb}
+C {lab_pin.sym} 240 2030 0 0 {name=l262 lab=vss}
+C {lab_pin.sym} 200 2000 0 0 {name=l263 lab=fbb}
+C {lab_pin.sym} 240 2000 0 0 {name=l264 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 440 2000 0 0 {name=CWK model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 440 1970 0 0 {name=l265 lab=clk}
+C {lab_pin.sym} 440 2030 0 0 {name=l266 lab=vss}
+T {clock wire, 80 um est.} 480 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 660 2000 0 0 {name=CWM model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 660 1970 0 0 {name=l267 lab=mc}
+C {lab_pin.sym} 660 2030 0 0 {name=l268 lab=vss}
+T {wire to the prescaler, 40 um est.} 700 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 880 2000 0 0 {name=CWF model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 880 1970 0 0 {name=l269 lab=fb}
+C {lab_pin.sym} 880 2030 0 0 {name=l270 lab=vss}
+T {wire to the pfd, 40 um est.} 920 1990 0 0 0.2 0.2 {}

@@ -29,7 +29,7 @@ GMC_CHECK_CODES = ((8, 0), (24, 4))
 # the ramp reset is a sub-nanosecond pulse, and longer steps move the frequency by up to 40 %
 GMC_MAX_STEP = "200p"
 GMC_PERIODS = 4.5
-# below the top of the divider at every corner: at slow it drops counts of a 5.6 GHz clock with the tank's swing
+# well below the top of the divider at every corner
 DIVIDER_HZ = (5.0e9, 4.7e9, 4.4e9, 4.0e9)
 DIVIDER_NSEL = 1
 WINDOW_SWEEP_V = (0.45, 0.85)
@@ -293,7 +293,7 @@ def oscillator_circuit(env, cases, step=None):
         "rtune tune_src vtune 5k",
         "xvco en vtune band5 band4 band3 band2 band1 band0 tankp tankn ib1 vdda 0 vco",
         "xcoil tankp tankn 0 coil",
-        "xpre tankp tankn mc pre_out ib2 vdd 0 prescaler",
+        "xpre tankp tankn mc pre_out 0 ib2 vdd 0 prescaler",
         "rmc mc 0 10k",
         "cpre pre_out 0 10f",
         "xdiv tankp tankn div_p div_n ib3 vdd 0 div2",
@@ -573,7 +573,7 @@ def divider_deck(env, frequency):
         f"vinn inn_src 0 sin(0.5 0.45 {frequency} 0 0 180)",
         "rinp inp_src inp 50",
         "rinn inn_src inn 50",
-        "xpre inp inn mc pre_out ib2 vdd 0 prescaler",
+        "xpre inp inn mc pre_out rstb ib2 vdd 0 prescaler",
         control("nsel", vdd * DIVIDER_NSEL),
         f"vc_rstb c_rstb 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {vdd})",
         "rc_rstb c_rstb rstb 1k",
@@ -599,7 +599,7 @@ def divider_decks(env):
 
 def divider_parse(env):
     """Last fb edge of each run, checked to follow the one before by N input periods."""
-    ratio = 2 * 15 + 1 + DIVIDER_NSEL
+    ratio = 31 + DIVIDER_NSEL
     edges = []
     for index, frequency in enumerate(DIVIDER_HZ):
         data = read_columns(env.folder / f"divider_{index}" / "fb.txt", 2)

@@ -268,10 +268,13 @@ def counters():
     sheet.nmos("MNM2", "mc", "enb", "vss", "3u")
 
     # feedback output, low in reset
-    sheet.pmos("MPF1", "fbb", "q4b", "vdd", "1u", note="fb = q4b rstb")
-    sheet.pmos("MPF2", "fbb", "rstb", "vdd", "1u")
-    sheet.nmos("MNF1", "fbb", "q4b", "f1", "1.5u")
-    sheet.nmos("MNF2", "f1", "rstb", "vss", "1.5u")
+    inverter(sheet, "R", "rst", "rstb", "1u", "0.5u")
+    sheet.pmos("MPO1", "f1", "q4", "vdd", "2u", note="fb = nor(q4, rst): q4 is high in the flushed ring, so "
+                                                    "fb stays low through the release of rstb")
+    sheet.pmos("MPO2", "fbn", "rst", "f1", "2u")
+    sheet.nmos("MNO1", "fbn", "q4", "vss", "1u")
+    sheet.nmos("MNO2", "fbn", "rst", "vss", "1u")
+    inverter(sheet, "B", "fbb", "fbn", "2u", "1u")
     inverter(sheet, "F", "fb", "fbb", "4u", "2u", note="drives the pfd and the divide-by-four")
 
     sheet.wire("CWK", "clk", "8f", note="clock wire, 80 um est.")

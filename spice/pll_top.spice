@@ -15,7 +15,7 @@ xvco vco_en vtune band[5] band[4] band[3] band[2] band[1] band[0] tankp tankn ib
 xcoil tankp tankn vss coil
 
 * feedback divider
-xprescaler tankp tankn mc prescaled ibias[2] vdd vss prescaler
+xprescaler tankp tankn mc prescaled rstb ibias[2] vdd vss prescaler
 xcounters prescaled nsel mc fb rstb vdd vss counters
 
 * detector, pump and filter
