@@ -23,13 +23,11 @@ COUNTED_FRAMES = 4
 SLACK_CYCLES = 0.25
 SOURCE_OHMS = 100
 
-# illegal ring states q1..q8: one from each closed orbit of the uncorrected ring, then
-# the three that take longest (eleven clocks) to reach the count sequence
-UPSET_STATES = ["00010110", "00010010", "00010100", "00011100", "00110110",
-                "10110100", "11100100", "11110100"]
+# every state of the four-stage ring outside its seven-state count at N = 31, as q1..q4
+UPSET_STATES = ["0000", "0001", "0011", "0111", "1000", "1010", "1100", "1110", "1111"]
 UPSET_FRAMES = 6
-# the ring upsets run four at once beside the margin search, whose two moduli run together
-UPSET_PARALLEL = 4
+# at most two ngspice runs at once, the two moduli of a step or two ring upsets
+PARALLEL = 2
 RECOVERY_CONFIRM = 3
 
 
@@ -104,7 +102,7 @@ def top_frequency(folder, vdd):
         "xvco en vtune band band band band band band tankp tankn ibias_osc vdda 0 vco",
         "xcoil tankp tankn 0 coil",
         "vmc mc 0 0",
-        "xpre tankp tankn mc out ibias_pre vdd 0 prescaler",
+        "xpre tankp tankn mc out 0 ibias_pre vdd 0 prescaler",
         ".ic v(tankp)=0.6 v(tankn)=0.4",
         control(folder / "osc.txt", ["v(tankp)", "v(tankn)"], stop, 1e-12),
     ])
@@ -121,8 +119,9 @@ def count_deck(frequency, nsel, vdd, drive, wave, stop, upset=None):
     # the tank's own swing and common mode, behind a source resistance
     amplitude, common = drive
     if upset is None:
+        # the loop bench's reset: low from the operating point, released by a 100 ps ramp through 1 kohm
         title = f"* feedback divider count at {frequency / 1e9:.4f} GHz, nsel {nsel}"
-        reset = f"vrst rst_drive 0 pwl(0 0 {RESET_RELEASE:.3g} 0 {RESET_RELEASE + 50e-12:.4g} {vdd})"
+        reset = f"vrst rst_drive 0 pwl(0 0 {RESET_RELEASE:.3g} 0 {RESET_RELEASE + 100e-12:.4g} {vdd})"
         start = []
     else:
         title = f"* feedback divider recovery from ring state {upset} at {frequency / 1e9:.4f} GHz, nsel {nsel}"
@@ -141,7 +140,7 @@ def count_deck(frequency, nsel, vdd, drive, wave, stop, upset=None):
         "rrst rst_drive rstb 1k",
         f"vsel sel_drive 0 {nsel * vdd}",
         "rsel sel_drive nsel 1k",
-        "xpre inp inn mc out ibias vdd 0 prescaler",
+        "xpre inp inn mc out rstb ibias vdd 0 prescaler",
         "xcnt out nsel mc fb rstb vdd 0 counters",
         "xpfd fb_pfd fb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
         "xpfdn fb_pfd fb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
@@ -171,12 +170,11 @@ def counts_right(folder, frequency, nsel, vdd, drive):
     return loop.counts_exactly(cycles, modulus, SLACK_CYCLES), line
 
 
-def counts_right_both(folder, frequency, vdd, drive):
+def counts_right_both(pool, folder, frequency, vdd, drive):
     """Both moduli at one frequency, run together; the lines are printed in modulus order."""
-    with ThreadPoolExecutor(max_workers=len(MODULI)) as pool:
-        futures = [pool.submit(counts_right, folder, MODULI[nsel] * REFERENCE if frequency is None else frequency,
-                               nsel, vdd, drive) for nsel in MODULI]
-        results = [future.result() for future in futures]
+    futures = [pool.submit(counts_right, folder, MODULI[nsel] * REFERENCE if frequency is None else frequency,
+                           nsel, vdd, drive) for nsel in MODULI]
+    results = [future.result() for future in futures]
     for _, line in results:
         print(line)
     return all(ok for ok, _ in results)
@@ -212,18 +210,18 @@ def main():
     report.figure("tank_amplitude_v", amplitude)
     report.figure("tank_common_v", common)
 
-    # upsets strike in lock, so they run at the operating point
-    with ThreadPoolExecutor(max_workers=UPSET_PARALLEL) as pool:
-        upsets = [pool.submit(recovers, folder, MODULI[0] * REFERENCE, 0, vdd, drive, upset) for upset in UPSET_STATES]
-
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         # operating points first, because a margin above a divider that fails there means nothing
-        operating = counts_right_both(folder, None, vdd, drive)
+        operating = counts_right_both(pool, folder, None, vdd, drive)
         margin = None
         if operating:
             for step in STEPS_PCT:
-                if not counts_right_both(folder, ftop * (1 + step / 100), vdd, drive):
+                if not counts_right_both(pool, folder, ftop * (1 + step / 100), vdd, drive):
                     break
                 margin = step
+
+        # upsets strike in lock, so they run at the operating point
+        upsets = [pool.submit(recovers, folder, MODULI[0] * REFERENCE, 0, vdd, drive, upset) for upset in UPSET_STATES]
         recovery = [future.result() for future in upsets]
 
     # a miss at the oscillator's own top reads as one step below zero

@@ -433,12 +433,14 @@ module pll_ctrl (
           if (timer == 0) begin
             state <= VCO_WAIT;
             vco_en <= 1'b1;
-            rstb <= 1'b1;
             timer <= ready_wait;
           end
+
+        // the counters leave reset only once the tank runs, because their flush needs the prescaler's clock
         VCO_WAIT:
           if (timer == 0) begin
             state <= GMC_WAIT;
+            rstb <= 1'b1;
             gmc_en <= 1'b1;
             timer <= ready_wait;
           end

@@ -83,7 +83,7 @@ module pll_bench;
 
   // enable order, watched every cycle
   longint cycle = 0;
-  longint bias_on = -1, ldo_on = -1, vco_on = -1, gmc_on = -1;
+  longint bias_on = -1, ldo_on = -1, vco_on = -1, gmc_on = -1, counters_on = -1;
   longint lock_cycles = 0;
   int lock_rises = 0;
   int wcode_ups = 0, wcode_downs = 0;
@@ -96,6 +96,7 @@ module pll_bench;
     if (ldo_en && ldo_on < 0) ldo_on <= cycle;
     if (vco_en && vco_on < 0) vco_on <= cycle;
     if (gmc_en && gmc_on < 0) gmc_on <= cycle;
+    if (rstb && counters_on < 0) counters_on <= cycle;
     if (lock) lock_cycles <= lock_cycles + 1;
     if (lock && !lock_before) lock_rises <= lock_rises + 1;
     if (lock_before && pump_en && wcode == wcode_before + 3'd1) wcode_ups <= wcode_ups + 1;
@@ -243,6 +244,8 @@ module pll_bench;
     check("calibrated", closed, $sformatf("closed loop reached %0d, failed %0d", closed, failed_state));
     check("power_order", bias_on >= 0 && ldo_on - bias_on >= ready && vco_on - ldo_on >= ready && gmc_on - vco_on >= ready,
           $sformatf("bias %0d, ldo %0d, vco %0d, gmcosc %0d cycles, ready wait %0d", bias_on, ldo_on, vco_on, gmc_on, ready));
+    check("counters_after_tank", vco_on >= 0 && counters_on - vco_on >= ready,
+          $sformatf("vco_en at %0d, rstb at %0d cycles, ready wait %0d", vco_on, counters_on, ready));
     if (!closed) return;
     check_calibration(bandwidth_mhz, ratio);
 
@@ -482,6 +485,7 @@ module pll_bench;
     ldo_on = -1;
     vco_on = -1;
     gmc_on = -1;
+    counters_on = -1;
     lock_rises = 0;
     run_cold_start(9, 31);
   endtask
