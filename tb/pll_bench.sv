@@ -89,7 +89,6 @@ module pll_bench;
   int wcode_ups = 0, wcode_downs = 0;
   logic lock_before = 1'b0;
   logic [2:0] wcode_before = 3'd4;
-  logic [2:0] wcode_at_unlock = 3'd4;
 
   always @(posedge clk100) begin
     cycle <= cycle + 1;
@@ -100,7 +99,6 @@ module pll_bench;
     if (rstb && counters_on < 0) counters_on <= cycle;
     if (lock) lock_cycles <= lock_cycles + 1;
     if (lock && !lock_before) lock_rises <= lock_rises + 1;
-    if (!lock && lock_before) wcode_at_unlock <= wcode;
     if (lock_before && pump_en && wcode == wcode_before + 3'd1) wcode_ups <= wcode_ups + 1;
     if (lock_before && pump_en && wcode == wcode_before - 3'd1) wcode_downs <= wcode_downs + 1;
     lock_before <= lock;
@@ -376,10 +374,7 @@ module pll_bench;
     wait_lock(10, waited);
     check("wcode_tracking", heating ? steps_up > 0 && steps_down == 0 : steps_down > 0 && steps_up == 0,
           $sformatf("%0d steps up, %0d down while locked", steps_up, steps_down));
-    // tracking runs only in lock, so a loop that ran out of range keeps the code it had when lock fell
-    if (lock || recalibrate) check_wcode_tracked(6);
-    else check("wcode_tracked", wcode == wcode_at_unlock,
-               $sformatf("wcode %0d, %0d when lock fell", wcode, wcode_at_unlock));
+    check_wcode_tracked(6);
     // four windows, so a slip of more than 3 counts (about 92 ppm) reaches the detector
     range_violations = 0;
     ranges_armed = recalibrate;
