@@ -2,73 +2,68 @@
 .include header.spice
 .include cells.spice
 
-.param fclk=3.8g fop=3.1g nsel=1
-.tran {0.02/fclk} {4n + 10*15/fclk} 0 {0.02/fclk}
+.param fclk=1.94g fop=1.55g nsel=0
+.tran {0.02/fclk} {4n + 12*7/fclk} 0 {0.02/fclk}
 
 vvdd vdd 0 {vdd}
 
 * clock through a kit inverter stand-in for the prescaler output stage
-vclk ck 0 pulse(0 {vdd} 0 20p 20p {0.5/fclk - 20p} {1/fclk})
-xd1 clk ck vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 m=1
-xd2 clk ck 0 0 sg13_lv_nmos w=12u l=0.13u ng=2 m=1
+vclk ck 0 pulse(0 {vdd} 0 40p 40p {0.5/fclk - 40p} {1/fclk})
+xd1 clk ck vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1
+xd2 clk ck 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 
 * controls
-vrst rsts 0 pwl(0 0 2n 0 2.05n {vdd})
+vrst rsts 0 pwl(0 0 2n 0 2.1n {vdd})
 rrst rsts rstb 1k
 vsel nsels 0 {nsel*vdd}
 rsel nsels nsel 1k
 
 x1 clk nsel mc fb rstb vdd 0 counters
 
-* eight more rings held in illegal states q1..q8 at the start and never reset,
-* one from each closed orbit of the uncorrected ring and the three slowest to return,
-* each with its own clock buffer at the prescaler output rate in lock (6.2 GHz / 2)
-vclkop ckop 0 pulse(0 {vdd} 0 20p 20p {0.5/fop - 20p} {1/fop})
+* nine more rings started in the nine states q1..q4 outside the seven-state count at N = 31 and never reset,
+* each with its own clock buffer at the prescaler output rate in lock (6.2 GHz / 4)
+vclkop ckop 0 pulse(0 {vdd} 0 40p 40p {0.5/fop - 40p} {1/fop})
 xu1 clk1 nsel mc1 fb1 vdd vdd 0 counters
-xud1p clk1 ckop vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 m=1
-xud1n clk1 ckop 0 0 sg13_lv_nmos w=12u l=0.13u ng=2 m=1
-xum1 mcl1 mc1 0 0 sg13_lv_nmos w=5u l=0.13u ng=2 m=1
+xud1p clk1 ckop vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1
+xud1n clk1 ckop 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 xu2 clk2 nsel mc2 fb2 vdd vdd 0 counters
-xud2p clk2 ckop vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 m=1
-xud2n clk2 ckop 0 0 sg13_lv_nmos w=12u l=0.13u ng=2 m=1
-xum2 mcl2 mc2 0 0 sg13_lv_nmos w=5u l=0.13u ng=2 m=1
+xud2p clk2 ckop vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1
+xud2n clk2 ckop 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 xu3 clk3 nsel mc3 fb3 vdd vdd 0 counters
-xud3p clk3 ckop vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 m=1
-xud3n clk3 ckop 0 0 sg13_lv_nmos w=12u l=0.13u ng=2 m=1
-xum3 mcl3 mc3 0 0 sg13_lv_nmos w=5u l=0.13u ng=2 m=1
+xud3p clk3 ckop vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1
+xud3n clk3 ckop 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 xu4 clk4 nsel mc4 fb4 vdd vdd 0 counters
-xud4p clk4 ckop vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 m=1
-xud4n clk4 ckop 0 0 sg13_lv_nmos w=12u l=0.13u ng=2 m=1
-xum4 mcl4 mc4 0 0 sg13_lv_nmos w=5u l=0.13u ng=2 m=1
+xud4p clk4 ckop vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1
+xud4n clk4 ckop 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 xu5 clk5 nsel mc5 fb5 vdd vdd 0 counters
-xud5p clk5 ckop vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 m=1
-xud5n clk5 ckop 0 0 sg13_lv_nmos w=12u l=0.13u ng=2 m=1
-xum5 mcl5 mc5 0 0 sg13_lv_nmos w=5u l=0.13u ng=2 m=1
+xud5p clk5 ckop vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1
+xud5n clk5 ckop 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 xu6 clk6 nsel mc6 fb6 vdd vdd 0 counters
-xud6p clk6 ckop vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 m=1
-xud6n clk6 ckop 0 0 sg13_lv_nmos w=12u l=0.13u ng=2 m=1
-xum6 mcl6 mc6 0 0 sg13_lv_nmos w=5u l=0.13u ng=2 m=1
+xud6p clk6 ckop vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1
+xud6n clk6 ckop 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 xu7 clk7 nsel mc7 fb7 vdd vdd 0 counters
-xud7p clk7 ckop vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 m=1
-xud7n clk7 ckop 0 0 sg13_lv_nmos w=12u l=0.13u ng=2 m=1
-xum7 mcl7 mc7 0 0 sg13_lv_nmos w=5u l=0.13u ng=2 m=1
+xud7p clk7 ckop vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1
+xud7n clk7 ckop 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 xu8 clk8 nsel mc8 fb8 vdd vdd 0 counters
-xud8p clk8 ckop vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 m=1
-xud8n clk8 ckop 0 0 sg13_lv_nmos w=12u l=0.13u ng=2 m=1
-xum8 mcl8 mc8 0 0 sg13_lv_nmos w=5u l=0.13u ng=2 m=1
-.ic v(xu1.q1)={0*vdd} v(xu1.q2)={0*vdd} v(xu1.q3)={0*vdd} v(xu1.q4)={1*vdd} v(xu1.q5)={0*vdd} v(xu1.q6)={1*vdd} v(xu1.q7)={1*vdd} v(xu1.q8)={0*vdd}
-.ic v(xu2.q1)={0*vdd} v(xu2.q2)={0*vdd} v(xu2.q3)={0*vdd} v(xu2.q4)={1*vdd} v(xu2.q5)={0*vdd} v(xu2.q6)={0*vdd} v(xu2.q7)={1*vdd} v(xu2.q8)={0*vdd}
-.ic v(xu3.q1)={0*vdd} v(xu3.q2)={0*vdd} v(xu3.q3)={0*vdd} v(xu3.q4)={1*vdd} v(xu3.q5)={0*vdd} v(xu3.q6)={1*vdd} v(xu3.q7)={0*vdd} v(xu3.q8)={0*vdd}
-.ic v(xu4.q1)={0*vdd} v(xu4.q2)={0*vdd} v(xu4.q3)={0*vdd} v(xu4.q4)={1*vdd} v(xu4.q5)={1*vdd} v(xu4.q6)={1*vdd} v(xu4.q7)={0*vdd} v(xu4.q8)={0*vdd}
-.ic v(xu5.q1)={0*vdd} v(xu5.q2)={0*vdd} v(xu5.q3)={1*vdd} v(xu5.q4)={1*vdd} v(xu5.q5)={0*vdd} v(xu5.q6)={1*vdd} v(xu5.q7)={1*vdd} v(xu5.q8)={0*vdd}
-.ic v(xu6.q1)={1*vdd} v(xu6.q2)={0*vdd} v(xu6.q3)={1*vdd} v(xu6.q4)={1*vdd} v(xu6.q5)={0*vdd} v(xu6.q6)={1*vdd} v(xu6.q7)={0*vdd} v(xu6.q8)={0*vdd}
-.ic v(xu7.q1)={1*vdd} v(xu7.q2)={1*vdd} v(xu7.q3)={1*vdd} v(xu7.q4)={0*vdd} v(xu7.q5)={0*vdd} v(xu7.q6)={1*vdd} v(xu7.q7)={0*vdd} v(xu7.q8)={0*vdd}
-.ic v(xu8.q1)={1*vdd} v(xu8.q2)={1*vdd} v(xu8.q3)={1*vdd} v(xu8.q4)={1*vdd} v(xu8.q5)={0*vdd} v(xu8.q6)={1*vdd} v(xu8.q7)={0*vdd} v(xu8.q8)={0*vdd}
+xud8p clk8 ckop vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1
+xud8n clk8 ckop 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=1
+xu9 clk9 nsel mc9 fb9 vdd vdd 0 counters
+xud9p clk9 ckop vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1
+xud9n clk9 ckop 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=1
+.ic v(xu1.q1)={0*vdd} v(xu1.q2)={0*vdd} v(xu1.q3)={0*vdd} v(xu1.q4)={0*vdd}
+.ic v(xu2.q1)={0*vdd} v(xu2.q2)={0*vdd} v(xu2.q3)={0*vdd} v(xu2.q4)={1*vdd}
+.ic v(xu3.q1)={0*vdd} v(xu3.q2)={0*vdd} v(xu3.q3)={1*vdd} v(xu3.q4)={1*vdd}
+.ic v(xu4.q1)={0*vdd} v(xu4.q2)={1*vdd} v(xu4.q3)={1*vdd} v(xu4.q4)={1*vdd}
+.ic v(xu5.q1)={1*vdd} v(xu5.q2)={0*vdd} v(xu5.q3)={0*vdd} v(xu5.q4)={0*vdd}
+.ic v(xu6.q1)={1*vdd} v(xu6.q2)={0*vdd} v(xu6.q3)={1*vdd} v(xu6.q4)={0*vdd}
+.ic v(xu7.q1)={1*vdd} v(xu7.q2)={1*vdd} v(xu7.q3)={0*vdd} v(xu7.q4)={0*vdd}
+.ic v(xu8.q1)={1*vdd} v(xu8.q2)={1*vdd} v(xu8.q3)={1*vdd} v(xu8.q4)={0*vdd}
+.ic v(xu9.q1)={1*vdd} v(xu9.q2)={1*vdd} v(xu9.q3)={1*vdd} v(xu9.q4)={1*vdd}
 
 * prescaler mc input and pfd, divide-by-four stand-ins
 xm1 mcl mc vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xm2 mcl mc 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xm3 mrl mc 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xm2 mcl mc 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xm3 mrl mc 0 0 sg13_lv_nmos w=6u l=0.13u ng=2 m=1
 xl1 fbl1 fb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xl2 fbl1 fb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xl3 fbl2 fb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
@@ -93,16 +88,16 @@ let mc_clocks = (tmf - tmr) / tclk
 echo "mc_width_clocks = $&mc_clocks"
 
 * clock to mc delay
-let tstart = tmr - 0.6 * tclk
+let tstart = tmr - 0.9 * tclk
 meas tran tck when v(clk)=0.6 rise=1 from=$&tstart
 let clk_to_mc_ps = (tmr - tck) * 1e12
 echo "clk_to_mc_ps = $&clk_to_mc_ps"
 
-* clocks from the start to the first fb edge after which every period is fifteen clocks;
+* clocks from the start to the first fb edge after which every period is seven clocks;
 * a failed meas keeps its old value, so both are cleared first
-let fop = 3.1e9
+let fop = 1.55e9
 let recovery_worst = 0
-foreach ring 1 2 3 4 5 6 7 8
+foreach ring 1 2 3 4 5 6 7 8 9
   let first = 1
   let edge = 6
   while edge >= 1
@@ -112,7 +107,7 @@ foreach ring 1 2 3 4 5 6 7 8
     let next = edge + 1
     meas tran tb when v(fb$ring)=0.6 rise=$&next
     let clocks_between = (tb - ta) * fop
-    if abs(clocks_between - 15) < 0.25
+    if abs(clocks_between - 7) < 0.25
       let first = ta
       let edge = edge - 1
     else

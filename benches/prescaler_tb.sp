@@ -9,20 +9,20 @@
 vvdd vdd 0 {vdd}
 iibias vdd ibias 50u
 
-* tank stand-in at the slow corner's own drive (feedback bench at slow: 7.03 GHz top,
-* 0.378 V peak a side on 0.573 V), run 5 % above the top, 100 ohm source
-vinp sp 0 sin(0.573 0.378 {fin} 0 0 0)
-vinn sn 0 sin(0.573 0.378 {fin} 0 0 180)
+* tank stand-in at the slow corner's own drive (feedback bench at slow: 6.57 GHz top,
+* 0.371 V peak a side on 0.574 V), run 12 % above the top, 100 ohm source
+vinp sp 0 sin(0.574 0.371 {fin} 0 0 0)
+vinn sn 0 sin(0.574 0.371 {fin} 0 0 180)
 rsp sp inp 100
 rsn sn inn 100
 
-* controls
-vrst rsts 0 pwl(0 0 3n 0 3.05n {vdd})
+* controls, with the loop bench's reset from the operating point
+vrst rsts 0 pwl(0 0 3n 0 3.1n {vdd})
 rrst rsts rstb 1k
 vsel nsels 0 {nsel*vdd}
 rsel nsels nsel 1k
 
-x1 inp inn mc out ibias vdd 0 prescaler
+x1 inp inn mc out rstb ibias vdd 0 prescaler
 x2 out nsel mc fb rstb vdd 0 counters
 
 * pfd and divide-by-four stand-ins
@@ -53,44 +53,27 @@ echo "count_1 = $&count_1"
 echo "count_2 = $&count_2"
 echo "count_3 = $&count_3"
 
-* mc against the deadlines of the retiming latch
-* a deadline is the first closing edge of that latch after a rise of q1, and mc
-* must fall between two of them with room on both sides
-let setup_worst = 1
-let hold_worst = 1
+* core swing, differential peak to peak of q1
+meas tran q1_max max v(x1.q1p,x1.q1n) from=8n
+meas tran q1_min min v(x1.q1p,x1.q1n) from=8n
+let q1_swing_v = q1_max - q1_min
+echo "q1_swing_v = $&q1_swing_v"
+
+* mc loop: the swallow decision is sampled one divide-by-two delay before qd next rises, so the time from
+* each mc edge to that rise is the room left in the four input periods
+let slack_worst = 1
 let edge = 1
 while edge <= 4
   meas tran tmc when v(mc)=0.6 cross=$&edge from=8n
-  let start = tmc - 4 * tin
-  let before = 0
-  let after = 0
-  let pass = 0
-  while pass < 6
-    meas tran tq when v(x1.q1p)=v(x1.q1n) rise=1 from=$&start
-    meas tran tdl when v(x1.ckp)=v(x1.ckn) rise=1 from=$&tq
-    if tdl < tmc
-      let before = tdl
-      let start = tdl
-    else
-      let after = tdl
-      let pass = 6
-    end
-    let pass = pass + 1
-  end
-  let setup = after - tmc
-  let hold = tmc - before
-  if setup < setup_worst
-    let setup_worst = setup
-  end
-  if hold < hold_worst
-    let hold_worst = hold
+  meas tran tqd when v(x1.qdp)=v(x1.qdn) rise=1 from=$&tmc
+  let slack = tqd - tmc
+  if slack < slack_worst
+    let slack_worst = slack
   end
   let edge = edge + 1
 end
-let mc_setup_ps = setup_worst * 1e12
-let mc_hold_ps = hold_worst * 1e12
-echo "mc_setup_ps = $&mc_setup_ps"
-echo "mc_hold_ps = $&mc_hold_ps"
+let mc_slack_ps = slack_worst * 1e12
+echo "mc_slack_ps = $&mc_slack_ps"
 
 * supply current
 meas tran ivdd avg i(vvdd) from=8n
