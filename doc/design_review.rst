@@ -394,3 +394,66 @@ cost at most 0.24 degrees.
      - None yet; the agreement note records the charge sag.
      - loop bench at slow and fast.
      - open
+
+Third round
+-----------
+
+The third review worked the loop at slow, fast and the crossings and changed the plan's feedback divider and the
+logic's release order. The rows below are the divider's part of that review with their status in this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 20 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - W1
+     - At slow mc was a dynamic TSPC node that floated high while the counters' clock was stopped, so the
+       prescaler stayed in divide-by-3 and no clock reached the counters (prescaler_tb: out peaked at 0.42 V).
+     - fatal
+     - mc is a static NOR of the ring and an enable that rstb clears, and the prescaler's swallow switch is held
+       off while rstb is low, so the prescaler starts in divide-by-4.
+     - feedback bench from the operating point with the loop bench's reset: 31 and 32 at every corner and at
+       slow and -40 C (runs div-typical, div-slow, div-fast, div-slow-cold, schematic).
+     - fixed
+   * - W2
+     - The AC-coupled single-ended converter gave about 0.26 V at an inverter threshold and failed at slow in
+       divide-by-2 as well.
+     - serious
+     - A DC-coupled pair with a pmos mirror into an inverter held at its threshold by a feedback resistor, fed
+       from the divide-by-two's master.
+     - feedback bench at every corner, N = 31 and 32, up to the margin printed.
+     - fixed
+   * - W3
+     - The latches had no tail and q1 swung only +-0.17 V in divide-by-2 at slow.
+     - serious
+     - Tailed latches (750 uA in the 2/3 core, 500 uA in the divide-by-two) with clock gates biased from a
+       replica switch, 0.84 V for the core and 0.72 V for the divide-by-two at slow. The core swings 0.45 V
+       rather than 0.3 V, because at 0.3 V the pairs' gain at slow stays near 1.2 and the core does not toggle
+       above 5 GHz. At ss and 1.14 V the core's stack is: high output 1.14 V, pair source about 0.5 V, clock
+       switch 0.05 to 0.10 V, tail node 0.17 to 0.21 V against a tail vdsat of about 0.12 V.
+     - prescaler_tb prints q1's swing; feedback bench at slow up to 20 % over the band top.
+     - fixed, swing above the plan's
+   * - W4
+     - mc was retimed in the second master's phase with 68 ps to land, and the ring ran to 3.45 GHz at slow
+       against 3.69 GHz needed.
+     - serious
+     - A 4/5 front end (X2) with the swallow taken in the second slave, gated by the divide-by-two's own state,
+       and a four-stage ring below 2 GHz.
+     - feedback bench: feedback_divider_headroom and feedback_divider_recovery at every corner.
+     - fixed
+   * - X2
+     - A bare 2/3 cell captures mc once an output period, inside the 400 to 480 ps that the mc loop takes at
+       slow; the logic released rstb with vco_en, before the tank ran.
+     - serious
+     - The CML divide-by-two in the prescaler closes a 4/5 front end, N = 4 × 7 + 3 and 4 × 8 + 0. mc has four
+       input periods less the divide-by-two's delay, which at slow and 7.75 GHz leaves about 420 ps, and the
+       converter taps the divide-by-two's master, one input period ahead of its output. pll_ctrl releases rstb
+       one ready wait after vco_en.
+     - feedback bench at every corner and at slow and -40 C; logic bench check counters_after_tank in every
+       cold start.
+     - fixed; the logic bench has one failure since the change (doc/failures.rst)
