@@ -531,6 +531,49 @@ Open: counters' closing path and mc glitch at slow (third attempt)
    prescaler's own state (q1) rather than from the input clock alone, give mc a glitch-free static output,
    and set the clock current with a replica at each corner so that the prescaler returns to about 4 mA.
 
+Merged gates against a mid-level reference stalled the core at slow
+   The first cut of the new 2/3 core took nor(q1, q2) and q1 m against a replica of the logic's middle level
+   (vmid), so each gate saw only half the swing. With 0.3 V of swing the toggle's loop gain stayed below one,
+   and at slow q1 settled near vmid with 40 mV of swing even at 4 GHz (prototype netlists, runs
+   /v_a to /v_j, schematic). Fix: each merged gate takes the complement of its fast input on the other side,
+   and the second input (q2, or not m) is twice as wide, so in divide-by-2 the gate is fully differential.
+
+Tailed latches at 0.3 V of swing too slow at slow
+   At 0.3 V the pairs' swing over their overdrive at ss and 105 C is about 1.2, and the core toggled at 5 GHz
+   but not at 6.5 GHz. Fix: 0.45 V of swing (600 ohm at 750 uA in the core), which counts at 7.75 GHz at
+   slow. The plan's 0.3 V is exceeded, and the stack still leaves the tails 0.17 to 0.21 V at slow.
+
+Divide-by-two held at its balanced point
+   Clocked from q1 through MIM onto the core's clock bias, the divide-by-two's clock reached only +-0.15 V
+   while its low level still left both clock switches on, so both latches sat balanced at slow even at 4 GHz.
+   Fix: a CML buffer lifts q1 to 0.6 V, the divide-by-two's clock gates sit 0.12 V below the core's on the
+   same replica, and one load of the master is 2 % long so that the divider leaves its balanced operating
+   point in simulation.
+
+Swallow lost with m taken in the second master
+   With q2 = q1 m in the second master, m settled within the master's tracking phase at 7.75 GHz and the
+   4/5 front end divided by 4 with mc held high at typical. Fix: the second master takes q1 alone and the
+   second slave takes a2 m, which gives m half an input period more.
+
+mc loop too long at slow (counts 30 for N = 31)
+   At slow and 7.75 GHz the converter took 205 ps, the ring's stage and the decode 230 ps and the swallow
+   gate 96 ps, so the first of the three swallows landed after its sample and the divider counted 30. Fix:
+   the converter taps the divide-by-two's master, which leads qd by one input period, mc is one NOR after the
+   ring, and the swallow gate runs at 250 uA with 0.6 V of swing on a 6 um pair. The divider then counts 31
+   and 32 up to 7.75 GHz at slow and 105 C and at -40 C (prototype runs /c1, schematic).
+
+fb pulsed as rstb rose
+   fb = q4b rstb, with q4b = nand(q4, rstb), raced its own inputs while rstb ramped and gave an early edge
+   5 input cycles after release. Fix: fb = nor(q4, rst), which stays low while q4 is high in the flushed ring.
+
+Open: logic bench case heating_no_recalibration after the release order change
+   With rstb released one ready wait after vco_en the cold starts pass and check the order, but in the case
+   heating_no_recalibration the calibration picks vbcode 17 in place of 16 (the Kvco counts most likely start
+   from another divider phase), the loop runs to the top of vtune during the ramp and loses lock, and wcode
+   stops at 6 against an ideal of 6.94, one code short of the check's 0.76 (make logic, 1 failure in 223
+   checks). Before the change the ideal was 7.45 and the check passed on its clause for codes above 7. Not
+   mended: the check reads a tracker that stops when lock falls.
+
 Range bit
 ---------
 
