@@ -534,8 +534,8 @@ Open: counters' closing path and mc glitch at slow (third attempt)
 Merged gates against a mid-level reference stalled the core at slow
    The first cut of the new 2/3 core took nor(q1, q2) and q1 m against a replica of the logic's middle level
    (vmid), so each gate saw only half the swing. With 0.3 V of swing the toggle's loop gain stayed below one,
-   and at slow q1 settled near vmid with 40 mV of swing even at 4 GHz (prototype netlists, runs
-   /v_a to /v_j, schematic). Fix: each merged gate takes the complement of its fast input on the other side,
+   and at slow q1 settled near vmid with 40 mV of swing even at 4 GHz (prototype netlists, runs not kept,
+   schematic). Fix: each merged gate takes the complement of its fast input on the other side,
    and the second input (q2, or not m) is twice as wide, so in divide-by-2 the gate is fully differential.
 
 Tailed latches at 0.3 V of swing too slow at slow
@@ -560,7 +560,8 @@ mc loop too long at slow (counts 30 for N = 31)
    gate 96 ps, so the first of the three swallows landed after its sample and the divider counted 30. Fix:
    the converter taps the divide-by-two's master, which leads qd by one input period, mc is one NOR after the
    ring, and the swallow gate runs at 250 uA with 0.6 V of swing on a 6 um pair. The divider then counts 31
-   and 32 up to 7.75 GHz at slow and 105 C and at -40 C (prototype runs /c1, schematic).
+   and 32 up to 7.75 GHz at slow and 105 C and at -40 C (prototype runs, schematic; feedback bench run
+   div-slow).
 
 fb pulsed as rstb rose
    fb = q4b rstb, with q4b = nand(q4, rstb), raced its own inputs while rstb ramped and gave an early edge
