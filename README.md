@@ -113,7 +113,7 @@ stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-of
 | Bench | Kind | What it runs | Figures |
 |---|---|---|---|
 | vco | signoff command, every corner | the bank run from the bias and regulator cells, at both window ends and in 0.05 V steps for the bands that reach 6.15 to 6.45 GHz, with the coil, prescaler and div2 on the tank | fmin_ghz, fmax_ghz, overlap_min_pct, bands_dead, kvco_mhz_per_v, kvco_bands, kvco_min_mhz_per_v, kvco_max_mhz_per_v, kvco_ratio (magnitudes, the frequency falls with vtune) |
-| feedback | signoff command, every corner | the tank's swing and the top frequency of the oscillator, then the prescaler and counters driven with that swing at 1.00, 1.05 ... 1.40 times it for N = 31 and 32, and eight illegal ring states started by .ic | ftop_ghz, top_margin_pct, recovery_periods |
+| feedback | signoff command, every corner | the tank's swing and the top frequency of the oscillator, then the prescaler and counters driven with that swing at 1.00, 1.05 ... 1.40 times it for N = 31 and 32, each started from its operating point with the loop bench's reset, and the ring's nine states outside its count at N = 31 started by .ic, at most two runs at once | ftop_ghz, top_margin_pct, recovery_periods |
 | loop | signoff command, every corner | at typical, band search on an open-loop probe and phase placement on the whole deck held at preset, then the whole deck at vbcode 47 and wcode 4, released from preset with 0.7 ns of phase error and run for 275 ns after release, with no step; at slow and fast, the model and the logic's calibration first (four decks at once), then the two-run form at the logic's codes: the oscillator fitted on eight transistor probes (four at once), a settling run on fitted stand-ins of the oscillator and dividers with transistor detector, pump, filter, bias and regulator and the 75 ps step after 800 ns, and beside it a 650 ns settling run without the step whose end state starts ten cycles of the whole deck in lock | start_error_ps, final_error_ps, freq_error_ppm, power_mw, vdda_ripple_mv, mean_error_ps, cpu_minutes, bench_cpu_minutes, wall_minutes at typical; at slow and fast the same lock figures, step_peak_ns, step_overshoot_ps, agreement_pct, presettle_error_ps, count_error, correction_sign_ok and cpu_minutes |
 | pump | signoff command, every corner | detector, pump and filter on the bias and regulator cells with vtune held at 0.55, 0.65 and 0.75 V, reference and feedback through 100 ohm at two offsets, the mean current into vtune over 20 ns | offset_*_ps, static_offset_ps, overlap_ps, vdda_ripple_mv, subrail_ripple_mv |
 | model | signoff command, every corner | pump, filter, tuning, replica oscillator and divider measured on the corner's cells, the parameter file, calibration in the logic's Verilator harness, the linear loop at the chosen codes | bw_error_pct, pm_min_deg, pm_max_deg, pm_spread_deg, pm_step_error_deg, budget terms, closed-loop -3 dB |
@@ -146,7 +146,7 @@ end). Junction areas come from the kit's pre-layout estimate from w and ng, and 
 | bias | vdd | en, vbcode[5:0], vb, vref, ibias[4:0] |
 | ldo | vdd | en, vref, ibias, vref_trim[2:0], vdda |
 | vco | vdda | en, vtune, band[5:0], tankp, tankn, ibias |
-| prescaler | vdd | inp, inn, mc, out, ibias |
+| prescaler | vdd | inp, inn, mc, out, rstb, ibias |
 | counters | vdd | clk, nsel, mc, fb, rstb |
 | pfd | vdd | ref, fb, up, upb, dn, dnb |
 | cpfilter | vdda | vb, wcode[2:0], range, up, upb, dn, dnb, pump_en, preset_en, preset_sel[1:0], vtune |
@@ -185,11 +185,21 @@ string places the others 0.14 and 0.28 V lower, so the transitions spread over t
 threshold. Sections of 8 % of each join from band 16 up. The frequency falls as vtune rises, so the top level
 drives the pump's dn from the detector's up. Bands step by 13 to 17 MHz.
 
-**prescaler and counters.** A CML 2/3 prescaler whose gates are merged into the master latches, with tail-less
-clock devices biased from the ibias diode, a CML latch that retimes mc in the master phase, and an AC-coupled CML
-to CMOS converter. The counters are an eight-stage TSPC twisted ring closed at 15 states (P = 15) with the
-swallow decode (S = 1 or 2) one state early in a registered stage, so N = 2P + S. rstb low flushes the ring while
-the clock runs.
+**prescaler and counters.** The prescaler holds a CML 2/3 core, a CML divide-by-two that closes a 4/5 front
+end with it, a swallow gate and a converter to CMOS. The core's four latches have their own 750 uA tails and
+0.45 V of swing, and their clock gates sit on the tank through MIM, biased from a replica clock switch. The two
+merged gates, nor(q1, q2) in the first master and a2 m in the second slave, take the complement of their fast
+input on the other side of the pair and a second input device of twice the width. The divide-by-two is clocked
+from q1 through a 0.6 V buffer and toggles as q1 falls. The swallow gate gives m = mc and not qd, so a high mc
+turns one 2/3 cycle in two into a divide-by-3 and the front end divides by 5; mc then has four input periods
+less the divide-by-two's delay to land. The converter is a DC-coupled pair with a pmos mirror on the
+divide-by-two's master, which leads qd by one input period, into an inverter held at its threshold by a
+feedback resistor, and out runs at fin/4 or fin/5. The counters are a four-stage TSPC ring closed at 7
+(nsel low) or 8 states, with mc = nor(q2, not (not nsel and rstb)) high for 3 of the 7 counts, so
+N = 4 × 7 + 3 = 31 or 4 × 8 + 0 = 32. Every state outside the count returns within five clocks. rstb low holds
+mc low, so the prescaler divides by 4, and flushes the ring while the prescaler's clock runs. The schematics are
+written by `scripts/draw_divider.py` from its device lists. The two cells draw 5.4 / 6.1 / 6.6 mA at slow /
+typical / fast at 7.75 GHz (prototype runs of the cells, schematic).
 
 **pfd.** A precharge three-state detector of its own transistors with a NOR reset from the driven outputs. The
 overlap is 198 ps at typical (273 ps at slow, 143 ps at fast), the gain is 1.05 near zero and there is no dead
@@ -228,8 +238,9 @@ pll_ctrl (`rtl/`) runs on clk100 from refdiv2. Its asynchronous active-low reset
 on clk100. fbq and zclk are counted by 16-bit Gray counters in their own clock domains and read through two-flop
 synchronisers. A write of 1 to CONTROL bit 0 starts the sequence:
 
-1. Power-up. bias_en, ldo_en, vco_en (with rstb released) and gmc_en rise in turn, each READY_WAIT cycles after
-   the one before.
+1. Power-up. bias_en, ldo_en, vco_en and gmc_en rise in turn, each READY_WAIT cycles after
+   the one before. rstb rises with gmc_en, one ready wait after vco_en, so the counters are flushed by the
+   running tank before they count.
 2. Band search. The pump is off and vtune is held at the 0.65 V preset. A binary search runs over band[5:0],
    counting fbq for 4096 cycles a step against 2048 counts (fbq is a quarter of the reference in lock, for
    N = 31 and 32 alike). The nearer of the last band kept and the last one rejected is chosen. Calibration
