@@ -109,7 +109,7 @@ C {lab_pin.sym} 900 770 0 0 {name=l61 lab=s1}
 C {lab_pin.sym} 900 830 0 0 {name=l62 lab=t1}
 C {lab_pin.sym} 860 800 0 0 {name=l63 lab=ckn}
 C {lab_pin.sym} 900 800 0 0 {name=l64 lab=vss}
-T {clock switch, 0.10 V across it at the full tail} 920 790 0 0 0.2 0.2 {}
+T {headroom at ss and 1.14 V: outputs 0.69 to 1.14 V, pair source about 0.5 V, this switch 0.05 to 0.10 V, tail node 0.17 to 0.21 V against a vdsat near 0.12 V, 0.05 to 0.09 V spare} 920 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 800 0 0 {name=MK1h l=0.13u w=20u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 770 0 0 {name=l65 lab=h1}
 C {lab_pin.sym} 1120 830 0 0 {name=l66 lab=t1}
@@ -120,11 +120,11 @@ C {lab_pin.sym} 1340 770 0 0 {name=l69 lab=t1}
 C {lab_pin.sym} 1340 830 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} 1300 800 0 0 {name=l71 lab=ibias}
 C {lab_pin.sym} 1340 800 0 0 {name=l72 lab=vss}
-T {500 uA, vdsat 0.12 to 0.15 V at slow} 1360 790 0 0 0.2 0.2 {}
+T {750 uA} 1360 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1540 800 0 0 {name=RL1p w=1u l=2.0u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1540 770 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 1540 830 0 0 {name=l74 lab=a1p}
-T {0.3 V swing at 500 uA} 1580 790 0 0 0.2 0.2 {}
+T {0.45 V swing at 750 uA, since 0.3 V leaves the pairs too little gain at slow} 1580 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=RL1n w=1u l=2.0u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 970 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 0 1030 0 0 {name=l76 lab=a1n}
@@ -365,11 +365,11 @@ C {lab_pin.sym} 1340 2170 0 0 {name=l245 lab=t5}
 C {lab_pin.sym} 1340 2230 0 0 {name=l246 lab=vss}
 C {lab_pin.sym} 1300 2200 0 0 {name=l247 lab=ibias}
 C {lab_pin.sym} 1340 2200 0 0 {name=l248 lab=vss}
-T {250 uA at a third of the core rate} 1360 2190 0 0 0.2 0.2 {}
+T {500 uA at half the core rate} 1360 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1540 2200 0 0 {name=RL5p w=1u l=3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1540 2170 0 0 {name=l249 lab=vdd}
 C {lab_pin.sym} 1540 2230 0 0 {name=l250 lab=bp}
-T {0.3 V swing at 250 uA} 1580 2190 0 0 0.2 0.2 {}
+T {0.45 V swing at 500 uA} 1580 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 2400 0 0 {name=RL5n w=1u l=3.06u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2370 0 0 {name=l251 lab=vdd}
 C {lab_pin.sym} 0 2430 0 0 {name=l252 lab=bn}

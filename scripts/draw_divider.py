@@ -110,7 +110,6 @@ P = {
     "div_tail": "40u", "div_load": "3u", "div_sizes": ("10u", "10u", "12u"),
     "buffer_pair": "6u", "buffer_tail": "20u", "buffer_load": "9u",
     "gate_tail": "20u", "gate_load": "8u", "conv_tail": "32u", "conv_inv": ("6u", "3u"), "conv_fb": "10u",
-    "mid_load": "24u", "mid_sink": "2.5u",
     "rep_switch": "1.6u", "rep_res": "8u", "rep_top": "8u",
 }
 
@@ -145,8 +144,10 @@ def prescaler():
     core = dict(load=P["core_load"], tail=P["core_tail"], sizes=P["core_sizes"])
     latch(sheet, "1", "ckn", "ckp", [("q1p", "a1p"), ("q2p", "a1p", 2), ("q1n", "a1n")], ("a1p", "a1n"), **core,
           notes={"data": "a1 = nor(q1, q2): q2 is high only while q1 is low, so its device is twice as wide to win",
-                 "hold": "regeneration", "switch": "clock switch, 0.10 V across it at the full tail",
-                 "tail": "500 uA, vdsat 0.12 to 0.15 V at slow", "load": "0.3 V swing at 500 uA",
+                 "hold": "regeneration",
+                 "switch": "headroom at ss and 1.14 V: outputs 0.69 to 1.14 V, pair source about 0.5 V, this switch "
+                           "0.05 to 0.10 V, tail node 0.17 to 0.21 V against a vdsat near 0.12 V, 0.05 to 0.09 V spare",
+                 "tail": "750 uA", "load": "0.45 V swing at 750 uA, since 0.3 V leaves the pairs too little gain at slow",
                  "wire": "wire, 30 um est."})
     slave = dict(core, load=P["slave_load"])
     latch(sheet, "2", "ckp", "ckn", [("a1p", "q1n"), ("a1n", "q1p")], ("q1p", "q1n"), **slave,
@@ -171,8 +172,8 @@ def prescaler():
     sheet.resistor("rhigh", "RDN", "dkn", "vcg", "0.5u", "8u")
     half = dict(load=P["div_load"], tail=P["div_tail"], sizes=P["div_sizes"])
     latch(sheet, "5", "dkp", "dkn", [("qdp", "bp"), ("qdn", "bn")], ("bp", "bn"), **half,
-          notes={"data": "master takes not qd", "tail": "250 uA at a third of the core rate",
-                 "load": "0.3 V swing at 250 uA",
+          notes={"data": "master takes not qd", "tail": "500 uA at half the core rate",
+                 "load": "0.45 V swing at 500 uA",
                  "skew": "2 % long, so that the divider leaves its balanced operating point"},
           skew=f"{float(P['div_load'].rstrip('u')) * 1.02:.3g}u")
     latch(sheet, "6", "dkn", "dkp", [("bp", "qdn"), ("bn", "qdp")], ("qdp", "qdn"), **half,
