@@ -306,8 +306,8 @@ Feedback divider does not count at slow in the loop
    bias and regulator cells, so the counters never count. The tank swings about 0.55 V differential peak. The
    oscillator probe of the two-run lock bench gives no counted edge in 17 ns after reset, and the ten transistor
    cycles started in lock give a count error of 11 while vtune runs to 1.0 V (run corners/slow). The feedback
-   bench shows the same prescaler failing at slow with the tank's drive. Open, with the divider's other
-   failures at slow.
+   bench shows the same prescaler failing at slow with the tank's drive. The new divider counts at slow
+   (feedback bench, run div-slow); the loop bench has not been rerun with it.
 
 Count check gained a cycle on an edge coincidence
    In the first fast run of the two-run bench the feedback edge fell within a picosecond of a tank zero
@@ -488,7 +488,7 @@ Feedback bench drove the prescaler harder than the tank does
    to 0.591 V. Fix: the bench measures the tank's swing and common mode on the oscillator with its coil and
    drives the divider with them. The margin at fast then drops from 25 to 15 %.
 
-Open: divider fails above the top of the band and at slow
+Divider failed above the top of the band and at slow
    Exploratory runs at slow with the tank's drive, which were not kept, showed these causes. The latches have no
    tail, so their current is set by the 50 uA diode and q1 swings only 30 mV a side at 7.4 GHz (a 0.9 um diode
    gives 0.4 V but raises the prescaler from 3.8 to 5.95 mA). The AC-coupled CML-to-CMOS converter gives about
@@ -496,11 +496,9 @@ Open: divider fails above the top of the band and at slow
    divide-by-three. mc floats high while the counters' clock is stopped at start-up, so the prescaler stays in
    divide-by-three with no output. The retiming latch is transparent in the same phase as the second master, so
    a late mc races through both, and mc is high for only about 1.56 input cycles at slow. The counters' closing
-   stage limits the ring to a 3.45 GHz clock at slow. Next: a faster closing stage, an mc one counter period
-   wide and held low in reset, latch tails or more current, a converter that passes one-third duty, and
-   retiming in the other phase.
+   stage limits the ring to a 3.45 GHz clock at slow. Closed by the 4/5 front end below.
 
-Open: tailed prescaler latches starved at slow (first attempt at the divider headroom row)
+Tailed prescaler latches starved at slow (first attempt at the divider headroom row)
    Each CML latch got a tail mirrored from the ibias diode, and the clock gates were AC-coupled onto a
    divider at 0.68 of vdd. At slow the data inputs sit 0.15 to 0.35 V below vdd and the data pair needs about
    0.6 V of gate voltage, so the tails are left with 0.13 to 0.26 V and fall into triode. The offset branch
@@ -508,17 +506,18 @@ Open: tailed prescaler latches starved at slow (first attempt at the divider hea
    settle at a balanced state with q1 within 0.08 V of zero, and the prescaler does not count at slow even at
    3 GHz. It counts 31 at 4 GHz at typical. With 8 um tail units the operating point at typical needed a
    nodeset on ibias. Prototype netlist, runs build/divider/proto. Fix: none. The three-high stack does not fit
-   in 1.14 V, so the attempt was dropped.
+   in 1.14 V, so the attempt was dropped. The 4/5 front end below fits it with the clock gates on a replica.
 
-Open: tail-less prescaler with a stronger clock bias miscounts at slow (second attempt)
+Tail-less prescaler with a stronger clock bias miscounted at slow (second attempt)
    The latches kept their clock devices on vss, with the clock gates biased from a 0.9 um, 0.13 um diode on
    the ibias pin. The converter became a DC-coupled pair with a pmos mirror and three inverters, and the
    retiming latch was tried in both phases. At slow and 7.35 GHz q1 swings from -0.50 to +0.35 V and the
    converter passes the divide-by-three. The divider still counts 30 for N = 31 at 6.2 GHz, 31 for N = 32 at
    6.4 GHz and 33 at 7.0 GHz, and at typical and 7.35 GHz it counts 30 and 31. The supply current is 6.6,
-   8.0 and 9.3 mA at slow, typical and fast. Prototype netlist, runs build/divider/p2/v_b to v_g. Open.
+   8.0 and 9.3 mA at slow, typical and fast. Prototype netlist, runs build/divider/p2/v_b to v_g. Closed by
+   the 4/5 front end below.
 
-Open: counters' closing path and mc glitch at slow (third attempt)
+Counters' closing path and mc glitch at slow (third attempt)
    The counters count 16 above a 3.45 GHz clock at slow because q8 reaches stage 1 late through the reset
    NAND (q8b). Widening that NAND from 1 to 3 um and the stage 8 output from 1.5 and 1 um to 3 and 2 um gives a
    count of 15 at 3.7 GHz, but 4.0 GHz still counts 16. Widening the stacks of stages 1 and 5 alone changed
@@ -527,9 +526,8 @@ Open: counters' closing path and mc glitch at slow (third attempt)
    removes the dip, and typical then counts 31 and 32 right at 7.35 GHz. At slow, mc still reaches the
    retiming latch about one prescaler cycle early or late depending on frequency. With the retiming latch on
    ckp 6.4 GHz counts 31 for 32. On ckn 6.4 GHz counts 32, but 6.2 GHz counts 30 and 7.35 GHz does not count.
-   Prototype netlists, runs build/divider/cnt and build/divider/p2/v_h, v_i. Open. Next: retime mc from the
-   prescaler's own state (q1) rather than from the input clock alone, give mc a glitch-free static output,
-   and set the clock current with a replica at each corner so that the prescaler returns to about 4 mA.
+   Prototype netlists, runs build/divider/cnt and build/divider/p2/v_h, v_i. Closed by the 4/5 front end
+   below, whose swallow gate takes mc with the divide-by-two's own state.
 
 Merged gates against a mid-level reference stalled the core at slow
    The first cut of the new 2/3 core took nor(q1, q2) and q1 m against a replica of the logic's middle level
