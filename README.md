@@ -198,8 +198,8 @@ turns one 2/3 cycle in two into a divide-by-3 and the front end divides by 5; mc
 less the divide-by-two's delay to land. The converter is a DC-coupled pair with a pmos mirror on the
 divide-by-two's master, which leads qd by one input period, into an inverter held at its threshold by a
 feedback resistor, and out runs at fin/4 or fin/5. The counters are a four-stage TSPC ring closed at 7
-(nsel low) or 8 states, with mc = nor(q2, not (not nsel and rstb)) high for 3 of the 7 counts, so
-N = 4 × 7 + 3 = 31 or 4 × 8 + 0 = 32. Every state outside the count returns within five clocks. rstb low holds
+(nsel low) or 8 states. mc is a NOR of the ring's q2 and an enable that is low only with nsel low and rstb
+high, so it is high for 3 of the 7 counts and N = 4 × 7 + 3 = 31 or 4 × 8 + 0 = 32. Every state outside the count returns within five clocks. rstb low holds
 mc low, so the prescaler divides by 4, and flushes the ring while the prescaler's clock runs. The schematics are
 written by `scripts/draw_divider.py` from its device lists. The two cells draw 5.4 / 6.1 / 6.6 mA at slow /
 typical / fast at 7.75 GHz (prototype runs of the cells, schematic).
