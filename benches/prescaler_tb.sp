@@ -54,8 +54,9 @@ echo "count_2 = $&count_2"
 echo "count_3 = $&count_3"
 
 * core swing, differential peak to peak of q1
-meas tran q1_max max v(x1.q1p,x1.q1n) from=8n
-meas tran q1_min min v(x1.q1p,x1.q1n) from=8n
+let q1_diff = v(x1.q1p) - v(x1.q1n)
+meas tran q1_max max q1_diff from=8n
+meas tran q1_min min q1_diff from=8n
 let q1_swing_v = q1_max - q1_min
 echo "q1_swing_v = $&q1_swing_v"
 
