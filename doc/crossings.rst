@@ -87,11 +87,11 @@ bench measures that row. The other limits show that the block still does its job
    * - prescaler
      - prescaler_tb
      - three feedback periods of 31 input cycles at 7.38 GHz
-     - N = 31 at 5 % above the slow corner's top frequency
+     - N = 31 at 12 % above the slow corner's top frequency, from the operating point with the loop's reset
    * - counters
      - counters_tb
-     - 15 clocks a feedback period at 3.8 GHz
-     - N = 32 as 13 divisions by two and 2 by three
+     - 7 clocks a feedback period at 1.94 GHz
+     - N = 31 as 4 divisions by four and 3 by five
    * - pfd
      - pfd_tb
      - reset pulse up to 500 ps, up reaching 90 % of vdd with aligned inputs
@@ -207,7 +207,7 @@ check is a miss.
      - ``amp_v_*`` 0.7209 to 0.8531; ``min:f_ghz_*`` 5.837; ``max:f_ghz_*`` 6.676
      - pass
 
-.. list-table:: prescaler (prescaler_tb), run crossings-1221
+.. list-table:: prescaler (prescaler_tb), run crossings-div
    :header-rows: 1
    :widths: 18 70 12
 
@@ -215,22 +215,22 @@ check is a miss.
      - Figures
      - Result
    * - typical
-     - ``count_*`` 30.89, no number for count_2, count_3 (missed)
-     - miss
+     - ``count_*`` 30.98 to 30.99, q1 0.81 V peak to peak, 6.13 mA
+     - pass
    * - slow_cold
-     - ``count_*`` no number for count_1, count_2, count_3 (missed)
-     - miss
+     - ``count_*`` 30.98 to 30.99, q1 0.84 V peak to peak, 5.91 mA
+     - pass
    * - fast_hot_low
-     - ``count_*`` no number for count_1, count_2, count_3 (missed)
-     - miss
+     - ``count_*`` 30.98 to 31.00, q1 0.58 V peak to peak, 5.90 mA
+     - pass
    * - fast_slow_passives
-     - ``count_*`` 31 to 31
+     - ``count_*`` 30.98 to 30.99, q1 1.00 V peak to peak, 6.61 mA
      - pass
    * - slow_fast_passives
-     - ``count_*`` no number for count_1, count_2, count_3 (missed)
+     - ``count_*`` no number for count_1, count_2, count_3 (missed), q1 0.41 V peak to peak
      - miss
 
-.. list-table:: counters (counters_tb), run crossings-1221
+.. list-table:: counters (counters_tb), run crossings-div
    :header-rows: 1
    :widths: 18 70 12
 
@@ -238,20 +238,20 @@ check is a miss.
      - Figures
      - Result
    * - typical
-     - ``clocks_per_fb`` 15
+     - ``clocks_per_fb`` 7.00, every ring state outside the count back within 7.9 clocks
      - pass
    * - slow_cold
-     - ngspice stopped (exit status 1), no figures
-     - miss
+     - ``clocks_per_fb`` 7.00, within 8.0 clocks
+     - pass
    * - fast_hot_low
-     - ``clocks_per_fb`` 15
+     - ``clocks_per_fb`` 7.00, within 7.9 clocks
      - pass
    * - fast_slow_passives
-     - ``clocks_per_fb`` 15
+     - ``clocks_per_fb`` 7.00, within 7.8 clocks
      - pass
    * - slow_fast_passives
-     - ``clocks_per_fb`` 16 (missed)
-     - miss
+     - ``clocks_per_fb`` 7.00, within 8.0 clocks
+     - pass
 
 .. list-table:: pfd (pfd_tb), run crossings-1221
    :header-rows: 1
@@ -476,15 +476,16 @@ Oscillator at fast_slow_passives
    1.02 to 1.04 V.
 
 Prescaler
-   At typical the first feedback period is 30.89 input cycles and no later edge follows, and at slow_cold,
-   fast_hot_low and slow_fast_passives no feedback edge comes at all. Only fast_slow_passives counts 31 in
-   every period. This is the open divider headroom at 7.38 GHz (Design failures, Feedback divider).
+   The 4/5 front end counts 31 at 7.38 GHz at every crossing but slow_fast_passives, where the low rppd values
+   cut the swing to 0.41 V peak to peak on q1 with the bench's fixed 50 uA and no feedback edge comes. With
+   54.9 uA, the bias cell's current for those resistors, q1 swings 0.57 V and the divider counts 30 (sizing
+   deck alone, run sfp-div). The feedback bench has not been run at this crossing, so the margin that holds
+   there is not known.
 
 Counters
-   At slow_cold ngspice stops at the initial time point of the counters bench (time step too small at node
-   clk), so that bench gives no figure there, and no cause is recorded. At slow_fast_passives the counters take
-   16 clocks a feedback period at 3.8 GHz in place of 15, because q8 reaches stage 1 late through the reset NAND
-   (Design failures, Feedback divider, counters' closing path and mc glitch at slow).
+   The four-stage ring counts 7 clocks a feedback period at 1.94 GHz and every ring state outside the count
+   returns within 8 clocks at every crossing (run crossings-div, the two sizing decks run one by one with
+   scripts/sim rather than by ``make crossings``).
 
 Detector
    With aligned inputs up peaks at 0.818 to 0.858 of vdd at every crossing, typical included, against the 0.9
