@@ -136,7 +136,8 @@ The tables below are from run crossings-1221, one pass of ``make crossings`` ove
 release with the turned-round varactor, the vdda trim and the window comparators. Figures are as the benches
 print them, in volts, amperes, hertz, decibels or the unit that the name gives. A pattern that matches several
 figures shows their least and greatest value. A check that misses is marked "missed", and a run with any missed
-check is a miss.
+check is a miss. The prescaler and counters tables are from run crossings-div, the same decks rerun on the 4/5
+front end and the four-stage ring.
 
 .. list-table:: bias (bias_tb), run crossings-1221
    :header-rows: 1
