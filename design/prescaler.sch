@@ -109,7 +109,7 @@ C {lab_pin.sym} 900 770 0 0 {name=l61 lab=s1}
 C {lab_pin.sym} 900 830 0 0 {name=l62 lab=t1}
 C {lab_pin.sym} 860 800 0 0 {name=l63 lab=ckn}
 C {lab_pin.sym} 900 800 0 0 {name=l64 lab=vss}
-T {headroom at ss and 1.14 V: outputs 0.69 to 1.14 V, pair source about 0.5 V, this switch 0.05 to 0.10 V, tail node 0.17 to 0.21 V against a vdsat near 0.12 V, 0.05 to 0.09 V spare} 920 790 0 0 0.2 0.2 {}
+T {headroom at ss and 1.14 V: outputs 0.69 to 1.14 V, pair source 0.23 to 0.5 V, tail node 0.16 to 0.20 V at 105 C and 0.13 to 0.17 V at -40 C with the clock bias at 0.85 and 0.90 V} 920 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 800 0 0 {name=MK1h l=0.13u w=20u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 770 0 0 {name=l65 lab=h1}
 C {lab_pin.sym} 1120 830 0 0 {name=l66 lab=t1}

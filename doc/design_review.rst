@@ -432,10 +432,11 @@ logic's release order. The rows below are the divider's part of that review with
      - The latches had no tail and q1 swung only +-0.17 V in divide-by-2 at slow.
      - serious
      - Tailed latches (750 uA in the 2/3 core, 500 uA in the divide-by-two) with clock gates biased from a
-       replica switch, 0.84 V for the core and 0.72 V for the divide-by-two at slow. The core swings 0.45 V
-       rather than 0.3 V, because at 0.3 V the pairs' gain at slow stays near 1.2 and the core does not toggle
-       above 5 GHz. At ss and 1.14 V the core's stack is: high output 1.14 V, pair source about 0.5 V, clock
-       switch 0.05 to 0.10 V, tail node 0.17 to 0.21 V against a tail vdsat of about 0.12 V.
+       replica switch, at 0.85 V for the core and 0.75 V for the divide-by-two at slow and 105 C (0.90 and
+       0.81 V at -40 C). The core swings 0.45 V rather than 0.3 V, because at 0.3 V the pairs' gain at slow
+       stays near 1.2 and the core does not toggle above 5 GHz. With the tank's drive at 6.57 GHz the core's
+       tail nodes sit at 0.16 to 0.20 V at slow and 105 C and 0.13 to 0.17 V at slow and -40 C (run op-div,
+       schematic); the tails' own vdsat was not read.
      - prescaler_tb prints q1's swing; feedback bench at slow up to 20 % over the band top.
      - fixed, swing above the plan's
    * - W4

@@ -145,8 +145,8 @@ def prescaler():
     latch(sheet, "1", "ckn", "ckp", [("q1p", "a1p"), ("q2p", "a1p", 2), ("q1n", "a1n")], ("a1p", "a1n"), **core,
           notes={"data": "a1 = nor(q1, q2): q2 is high only while q1 is low, so its device is twice as wide to win",
                  "hold": "regeneration",
-                 "switch": "headroom at ss and 1.14 V: outputs 0.69 to 1.14 V, pair source about 0.5 V, this switch "
-                           "0.05 to 0.10 V, tail node 0.17 to 0.21 V against a vdsat near 0.12 V, 0.05 to 0.09 V spare",
+                 "switch": "headroom at ss and 1.14 V: outputs 0.69 to 1.14 V, pair source 0.23 to 0.5 V, tail node "
+                           "0.16 to 0.20 V at 105 C and 0.13 to 0.17 V at -40 C with the clock bias at 0.85 and 0.90 V",
                  "tail": "750 uA", "load": "0.45 V swing at 750 uA, since 0.3 V leaves the pairs too little gain at slow",
                  "wire": "wire, 30 um est."})
     slave = dict(core, load=P["slave_load"])
