@@ -539,7 +539,8 @@ Merged gates against a mid-level reference stalled the core at slow
 Tailed latches at 0.3 V of swing too slow at slow
    At 0.3 V the pairs' swing over their overdrive at ss and 105 C is about 1.2, and the core toggled at 5 GHz
    but not at 6.5 GHz. Fix: 0.45 V of swing (600 ohm at 750 uA in the core), which counts at 7.75 GHz at
-   slow. The plan's 0.3 V is exceeded, and the stack still leaves the tails 0.17 to 0.21 V at slow.
+   slow. The plan's 0.3 V is exceeded. The tail nodes sit at 0.16 to 0.20 V at slow and 105 C and 0.13 to
+   0.17 V at slow and -40 C (run op-div).
 
 Divide-by-two held at its balanced point
    Clocked from q1 through MIM onto the core's clock bias, the divide-by-two's clock reached only +-0.15 V

@@ -201,8 +201,8 @@ feedback resistor, and out runs at fin/4 or fin/5. The counters are a four-stage
 (nsel low) or 8 states. mc is a NOR of the ring's q2 and an enable that is low only with nsel low and rstb
 high, so it is high for 3 of the 7 counts and N = 4 × 7 + 3 = 31 or 4 × 8 + 0 = 32. Every state outside the count returns within five clocks. rstb low holds
 mc low, so the prescaler divides by 4, and flushes the ring while the prescaler's clock runs. The schematics are
-written by `scripts/draw_divider.py` from its device lists. The two cells draw 5.4 / 6.1 / 6.6 mA at slow /
-typical / fast at 7.75 GHz (prototype runs of the cells, schematic).
+written by `scripts/draw_divider.py` from its device lists. The two cells draw 5.44 / 6.13 mA at slow / typical
+at 7.38 GHz (prescaler_tb, run crossings-div, schematic), against about 5 mA planned.
 
 **pfd.** A precharge three-state detector of its own transistors with a NOR reset from the driven outputs. The
 overlap is 198 ps at typical (273 ps at slow, 143 ps at fast), the gain is 1.05 near zero and there is no dead
