@@ -47,6 +47,7 @@ whole-deck and sign-off runs above predate the new divider.
 | Varactor load on vtune, tank running | none | 0.239 / 0.229 / 0.255 pF | model bench's varactor step against a run without it, m1-typical, -slow, -fast | schematic |
 | Divider margin over the top frequency, tank drive, N = 31 and 32 | at least 5 % | 40 / 20 / 40 % over 6.578 / 6.569 / 6.570 GHz (40 % is the bench's last step) | feedback bench, runs div-typical, div-slow, div-fast | schematic |
 | Divider margin at slow and -40 C | at least 5 % (project row) | 25 % over 6.574 GHz, recovery within 1.54 periods | feedback bench, run div-slow-cold | schematic |
+| Feedback divider delay, input edge to fb | none | 496 / 647 ps at typical / slow (397 ps at typical with the old divider, in the logic's parameter files), about 0.3 degrees of phase at 9 MHz | the model bench's divider decks run alone, run mdl-div | schematic |
 | Divider recovery from the ring's states outside its count | at most 2 periods (project row) | 1.45 / 1.54 / 1.43 periods over 9 states | feedback bench, runs div-typical, div-slow, div-fast | schematic |
 | Phase error at release | at least 500 ps | 673 ps | loop bench, whole deck at vbcode 47 and wcode 4, band 10, sign-off run ci-1221d (320 ns) | schematic |
 | Worst phase error, last 20 cycles | at most 25 ps | 14.6 ps (mean -12.7 ps) | loop bench, ci-1221d | schematic |
