@@ -480,8 +480,10 @@ Prescaler
    The 4/5 front end counts 31 at 7.38 GHz at every crossing but slow_fast_passives, where the low rppd values
    cut the swing to 0.41 V peak to peak on q1 with the bench's fixed 50 uA and no feedback edge comes. With
    54.9 uA, the bias cell's current for those resistors, q1 swings 0.57 V and the divider counts 30 (sizing
-   deck alone, run sfp-div). The feedback bench has not been run at this crossing, so the margin that holds
-   there is not known.
+   deck alone, run sfp-div). The feedback bench at this crossing, with its fixed 50 uA, counts 36 for N = 32
+   at 6.4 GHz and recovers from only four of the nine ring states (run div-slow-bcs). With 54.9 uA the
+   prescaler and counters count 32 at 6.4 GHz and 31 at 6.9 GHz (run bcs55-div), 2 % over this crossing's
+   band top of 6.77 GHz, and higher frequencies were not run.
 
 Counters
    The four-stage ring counts 7 clocks a feedback period at 1.94 GHz and every ring state outside the count

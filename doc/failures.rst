@@ -566,6 +566,14 @@ fb pulsed as rstb rose
    fb = q4b rstb, with q4b = nand(q4, rstb), raced its own inputs while rstb ramped and gave an early edge
    5 input cycles after release. Fix: fb = nor(q4, rst), which stays low while q4 is high in the flushed ring.
 
+Open: divider at slow transistors with bcs passives on a fixed bias current
+   The core's swing is its tail current times an rppd load, and the bias cell's current is vref over rppd,
+   so the two track. The benches feed the prescaler a fixed 50 uA, and with the bcs rppd values at slow the
+   core swings 0.41 V peak to peak on q1 and the feedback bench counts 36 for N = 32 at 6.4 GHz (run
+   div-slow-bcs). With 54.9 uA, the bias cell's current for those resistors, it counts 32 at 6.4 GHz and 31 at
+   6.9 GHz (run bcs55-div) but 30 at 7.38 GHz (run sfp-div). Open: neither a replica that holds the swing
+   against the load's own resistance nor a feedback bench fed from the bias cell is built.
+
 Open: logic bench case heating_no_recalibration after the release order change
    With rstb released one ready wait after vco_en the cold starts pass and check the order, but in the case
    heating_no_recalibration the calibration picks vbcode 17 in place of 16 (the Kvco counts most likely start

@@ -37,7 +37,8 @@ runs are single benches of `signoff sim` at the corners named: s1-* and s2-* bef
 klu-slow with the model's half-period sampling delay, and typ-1221, gain-1221 and nohalf-* on this tree. window5-modeltry is the model's window deck run alone. div-typical, div-slow and div-fast are `make feedback` on
 this tree's divider, div-slow-cold the same at slow and -40 C, logic-div is `make logic` on this tree, mdl-div
 the model bench's divider decks run alone at typical and slow, op-div a transient of the prescaler alone at slow
-for its bias and tail nodes, and crossings-div and sfp-div the divider's
+for its bias and tail nodes, div-slow-bcs the feedback bench at slow with bcs passives, bcs55-div a
+prototype of the two cells there with 54.9 uA of bias, and crossings-div and sfp-div the divider's
 sizing decks at the crossings (doc/crossings.rst). The whole-deck, model and sign-off runs above predate the new
 divider.
 
