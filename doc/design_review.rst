@@ -438,7 +438,8 @@ logic's release order. The rows below are the divider's part of that review with
        tail nodes sit at 0.16 to 0.20 V at slow and 105 C and 0.13 to 0.17 V at slow and -40 C (run op-div,
        schematic); the tails' own vdsat was not read.
      - prescaler_tb prints q1's swing; feedback bench at slow up to 20 % over the band top.
-     - fixed, swing above the plan's
+     - open: the swing is 0.45 V and follows the bias current rather than a replica, and at slow with bcs
+       passives on a fixed 50 uA the divider miscounts (doc/failures.rst)
    * - W4
      - mc was retimed in the second master's phase with 68 ps to land, and the ring ran to 3.45 GHz at slow
        against 3.69 GHz needed.
