@@ -15,7 +15,7 @@ vref srcref 0 pulse({vdd} 0 2n 50p 50p 2.45n 5n)
 vfb srcfb 0 pulse({vdd} 0 2n 50p 50p 2.45n 5n)
 xdref srcref ref vdd 0 driver
 xdfb srcfb fb vdd 0 driver
-xdut ref fb up upb dn dnb vddd 0 pfd
+xdut ref fb pump_en up upb dn dnb vddd 0 pfd
 
 * pump enabled so its switch gates carry their own miller load
 vdda vdda 0 1.0

@@ -579,7 +579,7 @@ def divider_deck(env, frequency):
         "rc_rstb c_rstb rstb 1k",
         "xcnt pre_out nsel mc fb rstb vdd 0 counters",
         "* detector and divide-by-four on fb",
-        "xpfd ref fb up upb dn dnb vdd 0 pfd",
+        "xpfd ref fb vdd up upb dn dnb vdd 0 pfd",
         "vref ref 0 0",
         "xfb4 fb fbq vdd 0 fbdiv4",
     ]

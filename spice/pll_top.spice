@@ -20,7 +20,7 @@ xcounters prescaled nsel mc fb rstb vdd vss counters
 
 * detector, pump and filter
 * the turned-round varactor lowers the frequency as vtune rises, so the detector's up drives the pump's dn
-xpfd ref fb up upb dn dnb vdd vss pfd
+xpfd ref fb pump_en up upb dn dnb vdd vss pfd
 xcpfilter vb wcode[2] wcode[1] wcode[0] range dn dnb up upb pump_en preset_en preset_sel[1] preset_sel[0] vtune vdda vss cpfilter
 * vtune window, read by the logic only in closed loop
 xvwindow pump_en vtune win_lo win_hi vdda vdd vss vwindow
