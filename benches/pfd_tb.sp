@@ -42,7 +42,8 @@ set vsup = "$&vs"
 
 * zero phase error: reset pulse, delay match, current
 tran 5p 22n
-meas tran tref when v(ref)=0.6 rise=3
+* the detector lets go at the first falling edge of ref, so its first pulse answers the second ref edge
+meas tran tref when v(ref)=0.6 rise=4
 meas tran tup when v(up)=0.6 rise=3
 meas tran tupf when v(up)=0.6 fall=3
 meas tran tdn when v(dn)=0.6 rise=3

@@ -6,13 +6,18 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from model import trim  # noqa: E402
-from measure.pump import least_average, mean_current, swing_at_offset, worst_abs, zero_offset  # noqa: E402
+from measure.pump import (  # noqa: E402
+    cycle_drift, edge_offset, first_pulse_sign, gain_error_pct, least_average, swing_at_offset, worst_abs,
+    zero_offset,
+)
 from measure.report import figure  # noqa: E402
 from measure.ripple import worst_peak_to_peak  # noqa: E402
 from measure.waves import read_wrdata  # noqa: E402
@@ -20,13 +25,33 @@ from measure.waves import read_wrdata  # noqa: E402
 REF_PERIOD = 5e-9
 FIRST_EDGE = 2e-9
 EDGE = 50e-12
-STOP = 62e-9
-WINDOW = (42e-9, 62e-9)
-TUNES = (0.55, 0.65, 0.75)
-OFFSETS = (0.0, -30e-12)
 VBCODE_9MHZ = 47
 WCODE = 4
 RUNS_AT_ONCE = 1
+
+# preset taps of the filter, and the offsets read at each
+PRESETS = {0.55: (0, 0), 0.65: (0, 1), 0.75: (1, 0)}
+STATIC_OFFSETS = (0.0, -30e-12)
+SWEEP_TUNE = 0.65
+SWEEP_OFFSETS = (-30e-12, -15e-12, 0.0, 15e-12, 30e-12)
+
+# pump and filter released together, the detector at the next falling edge of ref; the drift is read on pairs
+# of cycles, because refdiv2 loads ref differently on alternate edges
+RELEASE = 3e-9
+FIRST_CYCLE = 5
+CYCLES = 6
+STOP = FIRST_EDGE + (FIRST_CYCLE + CYCLES) * REF_PERIOD + 1e-9
+CALIBRATION_STOP = FIRST_EDGE + 3 * REF_PERIOD + 1e-9
+
+# oscillator at the middle of the window while the loop is open, fb ahead or behind at the first ref edge
+RELEASE_LATE = 10.5e-9
+RELEASE_STOP = 22e-9
+OPEN_LOOP_HZ = 6.3e9
+MODULI = (31, 32)
+RELEASE_SHIFT = 2e-9
+
+# varactor's load on vtune with the tank running, 0.24 pF at typical
+VARACTOR_SIDE = "12.3u"
 
 
 class BenchError(Exception):
@@ -45,10 +70,16 @@ def bits(value, width):
     return [(value >> k) & 1 for k in reversed(range(width))]
 
 
-def deck(env, vtune, offset):
+def feedback_source(vdd, first, period):
+    high = period / 2 - EDGE
+    return f"vfb_src fbs 0 pulse(0 {vdd} {first:.5e} {EDGE:.3e} {EDGE:.3e} {high:.5e} {period:.5e})"
+
+
+def deck(env, vtune, fb_source, release, stop):
     vdd = float(env["SIGNOFF_VDD"])
+    sel1, sel0 = PRESETS[vtune]
     lines = [
-        "pump net charge against detector input offset, vtune held",
+        "detector, pump and filter in the loop's conditions, released from preset",
         f".include {Path(env['SIGNOFF_HEADER']).resolve()}",
         *(f".include {Path(path).resolve()}" for path in env["SIGNOFF_NETLIST"].split()),
         ".option method=trap",
@@ -56,81 +87,113 @@ def deck(env, vtune, offset):
     ]
 
     # static controls through 1 kohm
-    levels = {"bias_en": 1, "pump_en": 1, "preset_en": 0, "sel1": 0, "sel0": 0, "range": 0}
+    levels = {"bias_en": 1, "sel1": sel1, "sel0": sel0, "range": 0, "rstb": 1}
     levels.update({f"vbc{k}": bit for k, bit in zip(range(5, -1, -1), bits(VBCODE_9MHZ, 6))})
     levels.update({f"w{k}": bit for k, bit in zip(range(2, -1, -1), bits(WCODE, 3))})
     for name, bit in levels.items():
         lines += [f"v{name} {name}_src 0 {bit * vdd}", f"r{name} {name}_src {name} 1k"]
 
-    # references, regulator and the other ibias lines into their consumers' diode loads
+    # the logic's release, as in the loop bench
+    ramp = 100e-12
+    lines += [
+        f"vpump pump_en_src 0 pwl(0 0 {release:.5e} 0 {release + ramp:.5e} {vdd})",
+        f"vpreset preset_en_src 0 pwl(0 {vdd} {release:.5e} {vdd} {release + ramp:.5e} 0)",
+        "rpump pump_en_src pump_en 1k",
+        "rpreset preset_en_src preset_en 1k",
+    ]
+
     lines += [
         "xbias bias_en vbc5 vbc4 vbc3 vbc2 vbc1 vbc0 vb vref ib4 ib3 ib2 ib1 ib0 vdd 0 bias",
         f"xldo bias_en vref ib0 {trim.pins()} vdda vdd 0 ldo",
         *(f"xload{k} ib{k} ib{k} 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1" for k in range(1, 5)),
     ]
 
-    # detector inputs through 100 ohm with 50 ps edges; a positive offset delays the feedback edge
+    # reference through the loop's 100 ohm, loaded by refdiv2
     high = REF_PERIOD / 2 - EDGE
     lines += [
-        f"vref_src refs 0 pulse(0 {vdd} {FIRST_EDGE:.4e} {EDGE:.3e} {EDGE:.3e} {high:.4e} {REF_PERIOD:.4e})",
+        f"vref_src refs 0 pulse(0 {vdd} {FIRST_EDGE:.5e} {EDGE:.3e} {EDGE:.3e} {high:.5e} {REF_PERIOD:.5e})",
         "rref refs ref 100",
-        f"vfb_src fbs 0 pulse(0 {vdd} {FIRST_EDGE + offset:.4e} {EDGE:.3e} {EDGE:.3e} {high:.4e} {REF_PERIOD:.4e})",
-        "rfb fbs fb 100",
-        "xpfd ref fb up upb dn dnb vdd 0 pfd",
+        "xrefdiv2 ref clk100 vdd 0 refdiv2",
+    ]
+
+    # fb from a copy of the counters' output stage, loaded by its wire and fbdiv4
+    lines += [
+        fb_source,
+        "rfb fbs q8 100",
+        "xmpr1 q8b q8 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1",
+        "xmpr2 q8b rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1",
+        "xmnr1 q8b q8 r1 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
+        "xmnr2 r1 rstb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
+        "xmpf fb q8b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1",
+        "xmnf fb q8b 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1",
+        "xcwf fb 0 cparasitic C=4f",
+        "xfbdiv4 fb fbq vdd 0 fbdiv4",
+    ]
+
+    lines += [
+        "xpfd ref fb pump_en up upb dn dnb vdd 0 pfd",
 
         # the turned-round varactor inverts Kvco, so the detector's up drives the pump's dn and its dn the pump's up
         "xcp vb w2 w1 w0 range dn dnb up upb pump_en preset_en sel1 sel0 vtune vdda 0 cpfilter",
 
-        # vtune is held by a source that meters the charge, in place of the varactor load of the loop
-        f"vhold vtune 0 {vtune}",
+        # vtune free on C3, the varactor's load and the window comparators, as in the loop
+        f"xcvar vtune 0 cap_cmim w={VARACTOR_SIDE} l={VARACTOR_SIDE} m=1",
+        "xvwindow pump_en vtune win_lo win_hi vdda vdd 0 vwindow",
         "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
-        "save v(up) i(vhold) v(vdda) v(xcp.vdrv) v(xcp.vctl)",
+        "save v(ref) v(fb) v(up) v(dn) v(vtune) v(vdda) v(xcp.vdrv) v(xcp.vctl)",
         "save @n.xcp.xmp7.nsg13_lv_pmos[vds] @n.xcp.xmp7.nsg13_lv_pmos[vdss]",
-        f"tran 2p {STOP:.4e} 0 2p",
+        f"tran 2p {stop:.5e} 0 2p",
+        "let refv = v(ref)",
+        "let fbv = v(fb)",
         "let upv = v(up)",
-        "let held = i(vhold)",
+        "let dnv = v(dn)",
+        "let tune = v(vtune)",
         "let rail = v(vdda)",
         "let subrail = v(xcp.vdrv)",
         "let control = v(xcp.vctl)",
         "let headroom = abs(@n.xcp.xmp7.nsg13_lv_pmos[vds]) - abs(@n.xcp.xmp7.nsg13_lv_pmos[vdss])",
-        "wrdata pump.txt upv held rail subrail control headroom",
+        "wrdata pump.txt refv fbv upv dnv tune rail subrail control headroom",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def start(run, env, vtune, offset):
-    folder = run / f"v{vtune:.2f}_o{offset * 1e12:+.0f}ps"
+COLUMNS = ["refv", "fbv", "upv", "dnv", "tune", "rail", "subrail", "control", "headroom"]
+
+
+def run(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    (folder / "pump.sp").write_text(deck(env, vtune, offset))
-    log = open(folder / "pump.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", "pump.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                               env=dict(os.environ, PDK="ihp-sg13g2"))
-    return folder, process, log
-
-
-def finish(folder, process, log):
-    code = process.wait()
-    log.close()
+    (folder / "pump.sp").write_text(text)
+    with open(folder / "pump.log", "w") as log:
+        code = subprocess.run(["ngspice", "-b", "pump.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                              env=dict(os.environ, PDK="ihp-sg13g2")).returncode
     text = (folder / "pump.log").read_text(errors="replace")
     if code != 0 or re.search(r"^\s*error|simulation interrupted|timestep too small", text, re.I | re.M):
         raise BenchError(f"ngspice failed in {folder}, see pump.log")
-    data = read_wrdata(folder / "pump.txt", ["upv", "held", "rail", "subrail", "control", "headroom"])
-    return data
+    return read_wrdata(folder / "pump.txt", COLUMNS)
 
 
-def overlap(data, vdd):
-    """Width of the last up pulse at zero offset, which is the detector's reset overlap."""
+def ref_edges(count):
+    return FIRST_EDGE + REF_PERIOD * np.arange(count)
+
+
+def window():
+    edges = ref_edges(FIRST_CYCLE + CYCLES + 1)
+    return edges[FIRST_CYCLE], edges[FIRST_CYCLE + CYCLES]
+
+
+def overlap(data, vdd, t0, t1):
+    """Width of the last up pulse in [t0, t1] at zero offset, which is the detector's reset overlap."""
     rises = crossings(data["time"], data["upv"], vdd / 2, rising=True)
     falls = crossings(data["time"], data["upv"], vdd / 2, rising=False)
-    rises = rises[rises > WINDOW[0]]
+    rises = rises[(rises > t0) & (rises < t1)]
     if len(rises) == 0:
         raise BenchError("no up pulse in the measurement window")
     later = falls[falls > rises[-1]]
@@ -139,51 +202,110 @@ def overlap(data, vdd):
     return later[0] - rises[-1]
 
 
+class Locked:
+    """Runs with fb at the reference's frequency, placed so that its edge reaches the detector at an offset."""
+
+    def __init__(self, env, folder):
+        self.env, self.folder = env, folder
+        self.vdd = float(env["SIGNOFF_VDD"])
+        self.results = {}
+
+        # delay of the output stage copy, read on a short run and taken off the source's timing after it
+        source = feedback_source(self.vdd, FIRST_EDGE, REF_PERIOD)
+        data = run(folder / "stage", deck(env, SWEEP_TUNE, source, RELEASE, CALIBRATION_STOP))
+        self.stage_delay = edge_offset(data["time"], data["refv"], data["fbv"], self.vdd / 2,
+                                       FIRST_EDGE + REF_PERIOD / 2, CALIBRATION_STOP)
+
+    def __call__(self, vtune, target):
+        key = (vtune, round(target * 1e13))
+        if key in self.results:
+            return self.results[key]
+
+        source = feedback_source(self.vdd, FIRST_EDGE + target - self.stage_delay, REF_PERIOD)
+        name = f"v{vtune:.2f}_o{target * 1e12:+.0f}ps"
+        data = run(self.folder / name, deck(self.env, vtune, source, RELEASE, STOP))
+        t0, t1 = window()
+        offset = edge_offset(data["time"], data["refv"], data["fbv"], self.vdd / 2, t0, t1)
+        pairs = ref_edges(FIRST_CYCLE + CYCLES + 1)[FIRST_CYCLE::2]
+        drift = cycle_drift(data["time"], data["tune"], pairs) / 2
+        self.results[key] = (offset, drift, data)
+        return self.results[key]
+
+
+def release_case(env, folder, modulus, ahead):
+    """fb ahead (or behind) of the first ref edge after the detector lets go; returns the first pulse's sign."""
+    vdd = float(env["SIGNOFF_VDD"])
+    period = modulus / OPEN_LOOP_HZ
+    letgo = FIRST_EDGE + REF_PERIOD * np.ceil((RELEASE_LATE - FIRST_EDGE) / REF_PERIOD) + REF_PERIOD / 2
+    first_ref = letgo + REF_PERIOD / 2
+    target = first_ref - RELEASE_SHIFT if ahead else first_ref + RELEASE_SHIFT
+    first_fb = target - period * np.floor((target - 1e-9) / period)
+    source = feedback_source(vdd, first_fb, period)
+    name = f"release_n{modulus}_{'ahead' if ahead else 'behind'}"
+    data = run(folder / name, deck(env, SWEEP_TUNE, source, RELEASE_LATE, RELEASE_STOP))
+    return first_pulse_sign(data["time"], data["upv"], data["dnv"], vdd / 2, RELEASE_LATE)
+
+
 def main():
     env = environment()
-    run = Path(env["SIGNOFF_DIR"])
-    run.mkdir(parents=True, exist_ok=True)
+    folder = Path(env["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
     vdd = float(env["SIGNOFF_VDD"])
+    locked = Locked(env, folder)
+    t0, t1 = window()
 
-    cases = [(vtune, offset) for vtune in TUNES for offset in OFFSETS]
-    results, pending = {}, list(cases)
-    while pending:
-        batch, pending = pending[:RUNS_AT_ONCE], pending[RUNS_AT_ONCE:]
-        started = [(case, start(run, env, *case)) for case in batch]
-        for case, handles in started:
-            results[case] = finish(*handles)
-
-    offsets, swings = [], []
-    cycle = (WINDOW[1] - REF_PERIOD, WINDOW[1])
-    for vtune in TUNES:
-        currents = [mean_current(results[(vtune, o)]["time"], results[(vtune, o)]["held"], *WINDOW) for o in OFFSETS]
-        offset = zero_offset(OFFSETS, currents)
+    # zero of the net charge at each preset, from vtune's drift per cycle
+    offsets, swings, tunes = [], [], {}
+    for vtune in PRESETS:
+        points = [locked(vtune, target) for target in STATIC_OFFSETS]
+        measured = [p[0] for p in points]
+        drifts = [p[1] for p in points]
+        offset = zero_offset(measured, drifts)
         offsets.append(offset)
         tag = f"{round(vtune * 100):03d}"
         figure(f"offset_{tag}_ps", offset * 1e12)
-        # charge settles into the filter with R2 (1 + a) C1, so this reads low by a common factor
-        slope = (currents[0] - currents[1]) / (OFFSETS[0] - OFFSETS[1])
-        figure(f"gain_{tag}_ua_per_ps", slope * 1e6 * 1e-12)
+        tunes[vtune] = float(np.mean([np.mean(p[2]["tune"][(p[2]["time"] > t0) & (p[2]["time"] < t1)])
+                                      for p in points]))
+        figure(f"vtune_{tag}_v", tunes[vtune])
 
         # vctl over the last cycle, interpolated between the two offsets to the zero of the net charge
-        waves = [(results[(vtune, o)]["time"], results[(vtune, o)]["control"]) for o in OFFSETS]
-        swing = swing_at_offset(OFFSETS, waves, offset, *cycle)
+        waves = [(p[2]["time"], p[2]["control"]) for p in points]
+        swing = swing_at_offset(measured, waves, offset, t1 - REF_PERIOD, t1)
         swings.append(swing)
         figure(f"vctl_excursion_{tag}_mv", swing * 1e3)
     figure("static_offset_ps", abs(worst_abs(offsets)) * 1e12)
+    figure("loop_codes_offset_ps", offsets[list(PRESETS).index(SWEEP_TUNE)] * 1e12)
     figure("vctl_excursion_mv", worst_abs(swings) * 1e3)
-    figure("overlap_ps", overlap(results[(TUNES[1], 0.0)], vdd) * 1e12)
+    figure("stage_delay_ps", locked.stage_delay * 1e12)
 
-    # up source's drain-source voltage above vdsat at zero offset, averaged over the window
-    waves = {vtune: (results[(vtune, 0.0)]["time"], results[(vtune, 0.0)]["headroom"]) for vtune in TUNES}
+    # net charge against offset, as vtune's drift per cycle, and its linearity
+    sweep = [locked(SWEEP_TUNE, target) for target in SWEEP_OFFSETS]
+    for offset, drift, _ in sweep:
+        figure(f"drift_{offset * 1e12:+.1f}ps_uv", drift * 1e6)
+    figure("gain_error_pct", gain_error_pct([p[0] for p in sweep], [p[1] for p in sweep]))
+    zero = locked(SWEEP_TUNE, 0.0)[2]
+    figure("overlap_ps", overlap(zero, vdd, t0, t1) * 1e12)
+
+    # up source's drain-source voltage above vdsat at zero offset
+    waves = {vtune: (locked(vtune, 0.0)[2]["time"], locked(vtune, 0.0)[2]["headroom"]) for vtune in PRESETS}
     for vtune, wave in waves.items():
-        figure(f"up_headroom_{round(vtune * 100):03d}_mv", least_average([wave], *WINDOW) * 1e3)
-    figure("up_headroom_mv", least_average(waves.values(), *WINDOW) * 1e3)
+        figure(f"up_headroom_{round(vtune * 100):03d}_mv", least_average([wave], t0, t1) * 1e3)
+    figure("up_headroom_mv", least_average(waves.values(), t0, t1) * 1e3)
 
     # supply movement over the measurement window, worst of the runs
+    results = [data for _, _, data in locked.results.values()]
     for name, column in (("vdda_ripple_mv", "rail"), ("subrail_ripple_mv", "subrail")):
-        swing = worst_peak_to_peak(((data["time"], data[column]) for data in results.values()), *WINDOW)
+        swing = worst_peak_to_peak(((data["time"], data[column]) for data in results), t0, t1)
         figure(name, swing * 1e3)
+
+    # release with fb ahead and behind at both moduli: dn first when fb is ahead
+    right = 0
+    for modulus in MODULI:
+        for ahead in (True, False):
+            sign = release_case(env, folder, modulus, ahead)
+            figure(f"release_n{modulus}_{'ahead' if ahead else 'behind'}_sign", sign)
+            right += sign == (-1 if ahead else 1)
+    figure("release_sign_ok", 1 if right == 2 * len(MODULI) else 0)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 import numpy as np
 
 from measure import MeasureError
-from measure.edges import window
+from measure.edges import crossings, window
 
 
 def time_average(t, v, t0, t1, name="waveform"):
@@ -95,3 +95,70 @@ def swing_at_offset(offsets, waves, target, t0, t1, step=1e-12):
     weight = (target - offsets[k]) / (offsets[k + 1] - offsets[k])
     wave = samples[k] + weight * (samples[k + 1] - samples[k])
     return float(wave.max() - wave.min())
+
+
+def cycle_drift(t, v, edges):
+    """Least-squares slope of v's cycle means against cycle number, in volts per cycle.
+
+    edges are the cycle boundaries, at least three, so that the periodic ripple
+    of each cycle averages out and only the net charge's ramp is left.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 3 or np.any(np.diff(edges) <= 0):
+        raise MeasureError("need at least three increasing cycle edges")
+    means = np.array([time_average(t, v, a, b, "drift waveform") for a, b in zip(edges[:-1], edges[1:])])
+    cycles = np.arange(means.size, dtype=float)
+    return float(np.polyfit(cycles, means, 1)[0])
+
+
+def edge_offset(t, ref, fb, level, t0, t1):
+    """Mean of fb's rising crossings in [t0, t1] less the nearest rising crossing of ref."""
+    ref_edges = crossings(t, ref, level, rising=True)
+    fb_edges = crossings(t, fb, level, rising=True)
+    fb_edges = fb_edges[(fb_edges >= t0) & (fb_edges <= t1)]
+    if fb_edges.size == 0 or ref_edges.size == 0:
+        raise MeasureError(f"no fb or ref edge in [{t0:g}, {t1:g}] s")
+    nearest = ref_edges[np.argmin(np.abs(fb_edges[:, None] - ref_edges[None, :]), axis=1)]
+    return float(np.mean(fb_edges - nearest))
+
+
+def first_pulse_sign(t, up, dn, level, after):
+    """+1 when the first up pulse after the time given is wider than the first dn pulse, -1 when narrower."""
+    widths = []
+    for name, v in (("up", up), ("dn", dn)):
+        rises = crossings(t, v, level, rising=True)
+        falls = crossings(t, v, level, rising=False)
+        rises = rises[rises > after]
+        if rises.size == 0:
+            raise MeasureError(f"no {name} pulse after {after:g} s")
+        ends = falls[falls > rises[0]]
+        if ends.size == 0:
+            raise MeasureError(f"the first {name} pulse after {after:g} s does not end")
+        widths.append(ends[0] - rises[0])
+    if widths[0] == widths[1]:
+        raise MeasureError("the first up and dn pulses are equal, so the sign is undefined")
+    return 1 if widths[0] > widths[1] else -1
+
+
+def gain_error_pct(offsets, charges):
+    """Largest departure of a segment's slope from the least-squares slope, in percent of it.
+
+    offsets are the input offsets and charges the net charge (or any quantity
+    proportional to it) at each; a dead zone or a knee shows as a segment far
+    flatter or steeper than the line.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.shape != charges.shape or offsets.ndim != 1 or offsets.size < 3:
+        raise MeasureError("need at least three offsets with one charge each")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise MeasureError("offsets and charges must be finite")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasureError("offsets must differ")
+    slope = np.polyfit(offsets, charges, 1)[0]
+    if abs(slope) * np.ptp(offsets) <= 1e-9 * np.max(np.abs(charges)):
+        raise MeasureError("the charge does not change with the offset")
+    segments = np.diff(charges) / np.diff(offsets)
+    return float(np.max(np.abs(segments / slope - 1.0)) * 100.0)

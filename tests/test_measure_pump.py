@@ -2,7 +2,10 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.pump import least_average, mean_current, swing_at_offset, time_average, worst_abs, zero_offset
+from measure.pump import (
+    cycle_drift, edge_offset, first_pulse_sign, gain_error_pct, least_average, mean_current, swing_at_offset,
+    time_average, worst_abs, zero_offset,
+)
 from measure.ripple import peak_to_peak, worst_peak_to_peak
 
 
@@ -179,3 +182,130 @@ def test_least_average_rejects_missing_or_garbled_input():
         least_average([(t, np.zeros(10))], 0.0, 1e-9)
     with pytest.raises(MeasureError):
         least_average([(t, np.zeros(11))], 0.0, 2e-9)
+
+
+def ramp_with_ripple(slope_per_cycle, cycles=6, period=5e-9):
+    """A ramp of the given volts per cycle with a 50 mV pulse at the start of every cycle."""
+    t = np.linspace(0.0, cycles * period, cycles * 2000 + 1)
+    phase = np.mod(t, period)
+    ripple = 0.05 * np.clip(1.0 - np.abs(phase - 0.4e-9) / 0.2e-9, 0.0, None)
+    return t, 0.65 + slope_per_cycle * t / period + ripple
+
+
+def test_cycle_drift_reads_the_ramp_under_the_ripple():
+    edges = 5e-9 * np.arange(7)
+    for slope in (1.5e-3, -0.75e-3, 3e-3):
+        t, v = ramp_with_ripple(slope)
+        assert cycle_drift(t, v, edges) == pytest.approx(slope, rel=1e-6)
+
+
+def test_cycle_drift_rejects_missing_or_garbled_input():
+    t, v = ramp_with_ripple(1e-3)
+    with pytest.raises(MeasureError):
+        cycle_drift(t, v, [0.0, 5e-9])
+    with pytest.raises(MeasureError):
+        cycle_drift(t, v, [0.0, 10e-9, 5e-9])
+    with pytest.raises(MeasureError):
+        cycle_drift(t, v, 5e-9 * np.arange(9))
+    v[50] = np.nan
+    with pytest.raises(MeasureError):
+        cycle_drift(t, v, 5e-9 * np.arange(7))
+
+
+def square(first, period=5e-9, stop=30e-9, edge=50e-12, high=2.45e-9):
+    """Rectangular clock from 0 to 1.2 V with linear edges, first rising edge starting at first."""
+    t, v = [0.0], [0.0]
+    start = first
+    while start + period <= stop:
+        t += [start, start + edge, start + edge + high, start + 2 * edge + high]
+        v += [0.0, 1.2, 1.2, 0.0]
+        start += period
+    t.append(stop)
+    v.append(0.0)
+    return np.array(t), np.array(v)
+
+
+def on_grid(*waves, step=1e-12, stop=30e-9):
+    grid = np.arange(0.0, stop, step)
+    return (grid, *[np.interp(grid, t, v) for t, v in waves])
+
+
+def test_edge_offset_sign_and_size():
+    # fb 20 ps late, then 40 ps early
+    t, ref, fb = on_grid(square(2e-9), square(2.02e-9))
+    assert edge_offset(t, ref, fb, 0.6, 6e-9, 28e-9) == pytest.approx(20e-12, abs=0.05e-12)
+    t, ref, fb = on_grid(square(2e-9), square(1.96e-9))
+    assert edge_offset(t, ref, fb, 0.6, 6e-9, 28e-9) == pytest.approx(-40e-12, abs=0.05e-12)
+    t, ref, fb = on_grid(square(1.96e-9), square(2e-9))
+    assert edge_offset(t, ref, fb, 0.6, 6e-9, 28e-9) == pytest.approx(40e-12, abs=0.05e-12)
+
+
+def test_edge_offset_rejects_missing_edges():
+    t, ref, fb = on_grid(square(2e-9), square(2.02e-9))
+    with pytest.raises(MeasureError):
+        edge_offset(t, ref, np.zeros_like(t), 0.6, 6e-9, 28e-9)
+    with pytest.raises(MeasureError):
+        edge_offset(t, ref, fb[:-1], 0.6, 6e-9, 28e-9)
+
+
+def pulse_pair(up_start, up_width, dn_start, dn_width, stop=20e-9):
+    t = np.arange(0.0, stop, 1e-12)
+    up = np.where((t >= up_start) & (t < up_start + up_width), 1.2, 0.0)
+    dn = np.where((t >= dn_start) & (t < dn_start + dn_width), 1.2, 0.0)
+    return t, up, dn
+
+
+def test_first_pulse_sign_both_ways():
+    # fb 2 ns ahead: dn from 15 ns, up from 17 ns, both reset at 17.15 ns
+    t, up, dn = pulse_pair(17e-9, 0.15e-9, 15e-9, 2.15e-9)
+    assert first_pulse_sign(t, up, dn, 0.6, 10e-9) == -1
+    assert first_pulse_sign(t, dn, up, 0.6, 10e-9) == 1
+    t, up, dn = pulse_pair(12e-9, 3.15e-9, 15e-9, 0.15e-9)
+    assert first_pulse_sign(t, up, dn, 0.6, 10e-9) == 1
+
+
+def test_first_pulse_sign_ignores_pulses_before_release():
+    t, up, dn = pulse_pair(5e-9, 3e-9, 15e-9, 2.15e-9)
+    up = up + np.where((t >= 17e-9) & (t < 17.15e-9), 1.2, 0.0)
+    assert first_pulse_sign(t, up, dn, 0.6, 10e-9) == -1
+
+
+def test_first_pulse_sign_rejects_missing_pulses():
+    t, up, dn = pulse_pair(17e-9, 0.15e-9, 15e-9, 2.15e-9)
+    with pytest.raises(MeasureError):
+        first_pulse_sign(t, np.zeros_like(t), dn, 0.6, 10e-9)
+    with pytest.raises(MeasureError):
+        first_pulse_sign(t, up, dn, 0.6, 18e-9)
+    open_ended = np.where(t >= 15e-9, 1.2, 0.0)
+    with pytest.raises(MeasureError):
+        first_pulse_sign(t, up, open_ended, 0.6, 10e-9)
+
+
+def test_gain_error_of_a_line_is_zero_in_either_order_and_sign():
+    offsets = np.array([-30e-12, -15e-12, 0.0, 15e-12, 30e-12])
+    assert gain_error_pct(offsets, -2.0 * offsets + 1e-13) == pytest.approx(0.0, abs=1e-9)
+    assert gain_error_pct(offsets[::-1], 3.0 * offsets[::-1]) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_gain_error_finds_a_dead_zone_and_a_doubled_segment():
+    offsets = np.array([-30e-12, -15e-12, 0.0, 15e-12, 30e-12])
+    # the slope halves between 0 and 15 ps: segment slopes 1, 1, 0.5, 1 against a fit of 1912.5 / 2250 = 0.85
+    charges = np.array([-30.0, -15.0, 0.0, 7.5, 22.5]) * 1e-12
+    assert gain_error_pct(offsets, charges) == pytest.approx((1 - 0.5 / 0.85) * 100, rel=1e-9)
+    assert gain_error_pct(offsets[::-1], charges[::-1]) == pytest.approx((1 - 0.5 / 0.85) * 100, rel=1e-9)
+    # one segment twice as steep: slopes 1, 1, 2, 1 against a fit of 2925 / 2250 = 1.3
+    charges = np.array([-30.0, -15.0, 0.0, 30.0, 45.0]) * 1e-12
+    assert gain_error_pct(offsets, charges) == pytest.approx((2 / 1.3 - 1) * 100, rel=1e-9)
+
+
+def test_gain_error_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        gain_error_pct([0.0, 1e-12], [0.0, 1.0])
+    with pytest.raises(MeasureError):
+        gain_error_pct([0.0, 0.0, 1e-12], [0.0, 1.0, 2.0])
+    with pytest.raises(MeasureError):
+        gain_error_pct([0.0, 1e-12, 2e-12], [0.0, np.nan, 2.0])
+    with pytest.raises(MeasureError):
+        gain_error_pct([0.0, 1e-12, 2e-12], [1.0, 1.0, 1.0])
+    with pytest.raises(MeasureError):
+        gain_error_pct([0.0, 1e-12, 2e-12], [1.0, 1.0])
