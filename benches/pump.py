@@ -280,8 +280,10 @@ def main():
 
     # net charge against offset, as vtune's drift per cycle, and its linearity
     sweep = [locked(SWEEP_TUNE, target) for target in SWEEP_OFFSETS]
-    for offset, drift, _ in sweep:
-        figure(f"drift_{offset * 1e12:+.1f}ps_uv", drift * 1e6)
+    for target, (offset, drift, _) in zip(SWEEP_OFFSETS, sweep):
+        tag = f"{'m' if target < 0 else 'p'}{abs(round(target * 1e12)):02d}"
+        figure(f"sweep_{tag}_offset_ps", offset * 1e12)
+        figure(f"sweep_{tag}_drift_uv", drift * 1e6)
     figure("gain_error_pct", gain_error_pct([p[0] for p in sweep], [p[1] for p in sweep]))
     zero = locked(SWEEP_TUNE, 0.0)[2]
     figure("overlap_ps", overlap(zero, vdd, t0, t1) * 1e12)

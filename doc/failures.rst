@@ -470,6 +470,51 @@ Detector gain of 1.56 near zero
 Time step too small in the detector bench
    Reference and feedback edges 5 ps apart with a 2 ps step stopped ngspice. Fix: a 5 ps step in that bench.
 
+Reset overlap on the switches' turn-on knee at fast
+   The reset overlap of 73, 104 and 142 ps at fast, typical and slow came from a NOR of the first stages, whose
+   series pmos slow down far more with heat than the pump's steering chains do. From the detector's output edge
+   to half swing on the switch gates the chains take 57 to 62, 73 to 78 and 98 to 100 ps (runs char-1222-fast,
+   -typical, -slow, schematic), so at fast the overlap left about 10 ps over the switches' turn-on, and the
+   settling run rang on the knee. Fix: the reset runs through a quarter-scale copy of the pump's dn steering
+   chain. Fed from the detector's au and ad nodes the copy gave 212 ps at typical (run proto-1222-p0), because
+   those nodes also drive the output buffers and the first stage falls slowly. Fed from inverters of its own,
+   with the first stage's reset devices doubled and the copy sized as in the pump (run proto-1222-p6b), the
+   overlap is 105, 145 and 198 ps in the detector bench with the pump as load (runs proto-1222-p6), and 157 ps
+   at typical on the pump bench (run pump-1222-typical). The overlap is now 1.7 to 2 times the chain delay at
+   every corner, against the plan's chain delay plus about 30 ps, because the detector's own reset path (the
+   first stage's inverter, its discharge and its recharge) adds three more gate delays.
+
+Enable retiming skewed the detector
+   The flip-flop that retimes pump_en took its clock from ref, which loaded ref with about 3 um more gate than fb.
+   The up output then started later and the dn pulse was 11 ps wider at zero offset (run proto-1222-p6, typical).
+   Fix: the flip-flop is clocked through two minimum inverters, and fb carries a dummy inverter of the same size.
+   Both pulses are now 150 ps wide (run proto-1222-p6b).
+
+Release paired the feedback edge with the wrong reference edge
+   The detector ran while the pump was held, so at release its state decided the pairing. A feedback edge ahead
+   of the reference was paired with the reference edge before it, and the pump drove the oscillator the wrong way
+   for nearly a period in every cycle until cycle slips ended it. Fix: while pump_en is low the reset is held, and
+   a flip-flop clocked on the falling edge of ref releases it half a period from either rising edge. The pump
+   bench releases the detector with the feedback 2 ns ahead and behind at the open-loop frequency of N = 31 and
+   32 and checks the sign of the first pulse (release_sign_ok).
+
+Pump bench did not predict the loop's offset
+   The pump bench held vtune with a source and drove both inputs through 100 ohm with 50 ps edges. It gave a
+   static offset of 4.6 ps at typical, while the whole deck settled with a mean error of -12.7 ps. With the new
+   detector the held bench gives -1.1, -3.8 and -14.0 ps at 0.55, 0.65 and 0.75 V (run held-1222-typical,
+   schematic). The bench now runs in the loop's conditions: fb through a copy of the counters' output stage,
+   ref loaded by refdiv2, vtune free on C3, the varactor's load and the window comparators, and the offset read
+   at the detector's pins from vtune's drift. It gives -12.8, -12.7 and -16.9 ps at typical (run
+   pump-1222-typical). Most of the difference comes from the feedback edge. The counters' 4/2 um output stage
+   gives fb a 10 to 90 % time of 66 ps against 40 ps for the reference, and the difference lies above mid-rail,
+   where the detector's evaluate devices take their current. The detector's dn then answers 8.8 ps after its up
+   for inputs crossing mid-rail together (run asym-1222-now, typical). Input buffers of low threshold in the
+   detector cut that only to 5.1 ps (run asym-1222-b2) and were not kept. A sharper output stage in the counters
+   would remove most of it.
+   The drift is read on pairs of cycles, because refdiv2 loads ref differently on alternate edges and the cycle
+   means of vtune alternate by about 2 mV, and from the sixth cycle after release, by which the filter's release
+   transient has settled (run pump-1222-try1 read from the third cycle and moved the zero by 5 ps).
+
 Feedback divider
 ----------------
 

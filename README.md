@@ -115,7 +115,7 @@ stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-of
 | vco | signoff command, every corner | the bank run from the bias and regulator cells, at both window ends and in 0.05 V steps for the bands that reach 6.15 to 6.45 GHz, with the coil, prescaler and div2 on the tank | fmin_ghz, fmax_ghz, overlap_min_pct, bands_dead, kvco_mhz_per_v, kvco_bands, kvco_min_mhz_per_v, kvco_max_mhz_per_v, kvco_ratio (magnitudes, the frequency falls with vtune) |
 | feedback | signoff command, every corner | the tank's swing and the top frequency of the oscillator, then the prescaler and counters driven with that swing at 1.00, 1.05 ... 1.40 times it for N = 31 and 32, and eight illegal ring states started by .ic | ftop_ghz, top_margin_pct, recovery_periods |
 | loop | signoff command, every corner | at typical, band search on an open-loop probe and phase placement on the whole deck held at preset, then the whole deck at vbcode 47 and wcode 4, released from preset with 0.7 ns of phase error and run for 275 ns after release, with no step; at slow and fast, the model and the logic's calibration first (four decks at once), then the two-run form at the logic's codes: the oscillator fitted on eight transistor probes (four at once), a settling run on fitted stand-ins of the oscillator and dividers with transistor detector, pump, filter, bias and regulator and the 75 ps step after 800 ns, and beside it a 650 ns settling run without the step whose end state starts ten cycles of the whole deck in lock | start_error_ps, final_error_ps, freq_error_ppm, power_mw, vdda_ripple_mv, mean_error_ps, cpu_minutes, bench_cpu_minutes, wall_minutes at typical; at slow and fast the same lock figures, step_peak_ns, step_overshoot_ps, agreement_pct, presettle_error_ps, count_error, correction_sign_ok and cpu_minutes |
-| pump | signoff command, every corner | detector, pump and filter on the bias and regulator cells with vtune held at 0.55, 0.65 and 0.75 V, reference and feedback through 100 ohm at two offsets, the mean current into vtune over 20 ns | offset_*_ps, static_offset_ps, overlap_ps, vdda_ripple_mv, subrail_ripple_mv |
+| pump | signoff command, every corner | detector, pump and filter on the bias and regulator cells in the loop's conditions: the reference through 100 ohm loaded by refdiv2, the feedback through a copy of the counters' output stage loaded by fbdiv4, vtune free on C3, a 0.24 pF MIM for the varactor and the window comparators. Each run starts from a preset (0.55, 0.65 or 0.75 V), releases pump and detector as the logic does, and reads vtune's drift over three pairs of cycles from 27 to 57 ns, which is proportional to the net charge. Offsets are read at the detector's pins. Four short runs release the detector with the feedback 2 ns ahead and behind at the open-loop frequency of N = 31 and 32 | offset_*_ps, static_offset_ps, loop_codes_offset_ps, drift_*_uv, gain_error_pct, overlap_ps, release_*_sign, release_sign_ok, vtune_*_v, up_headroom_*_mv, vdda_ripple_mv, subrail_ripple_mv |
 | model | signoff command, every corner | pump, filter, tuning, replica oscillator and divider measured on the corner's cells, the parameter file, calibration in the logic's Verilator harness, the linear loop at the chosen codes | bw_error_pct, pm_min_deg, pm_max_deg, pm_spread_deg, pm_step_error_deg, budget terms, closed-loop -3 dB |
 | logic | signoff command, no corners | pll_ctrl around the real-number models in Verilator, and the reset test in Icarus | failures, checks, unknown_outputs |
 | CELL_tb | sizing deck | one cell with a real source impedance and its next stage as load | cell figures |
@@ -148,7 +148,7 @@ end). Junction areas come from the kit's pre-layout estimate from w and ng, and 
 | vco | vdda | en, vtune, band[5:0], tankp, tankn, ibias |
 | prescaler | vdd | inp, inn, mc, out, ibias |
 | counters | vdd | clk, nsel, mc, fb, rstb |
-| pfd | vdd | ref, fb, up, upb, dn, dnb |
+| pfd | vdd | ref, fb, pump_en, up, upb, dn, dnb |
 | cpfilter | vdda | vb, wcode[2:0], range, up, upb, dn, dnb, pump_en, preset_en, preset_sel[1:0], vtune |
 | vwindow | vdda (ladder), vdd | en, vtune, win_lo, win_hi |
 | gmcosc | vdda | en, vb, wcode[2:0], range, zclk |
@@ -191,9 +191,14 @@ to CMOS converter. The counters are an eight-stage TSPC twisted ring closed at 1
 swallow decode (S = 1 or 2) one state early in a registered stage, so N = 2P + S. rstb low flushes the ring while
 the clock runs.
 
-**pfd.** A precharge three-state detector of its own transistors with a NOR reset from the driven outputs. The
-overlap is 198 ps at typical (273 ps at slow, 143 ps at fast), the gain is 1.05 near zero and there is no dead
-zone.
+**pfd.** A precharge three-state detector of its own transistors. The reset runs through a quarter-scale copy
+of the pump's dn steering chain: a NAND with its rail device at four times the signal width, fed from the first
+stage of each half through its own inverter, then a switch driver with a strong pull-up into a quarter of the nmos
+switch's gate. The reset therefore waits until a copy of the switch has turned on, and the overlap follows the
+switches' turn-on over process and temperature. While pump_en is low the reset is held. A flip-flop clocked on
+the falling edge of ref lets it go, half a period from either rising edge, so the first feedback edge after
+release pairs with its nearest reference edge. Its clock inverter on ref is matched by a dummy inverter on fb, to
+avoid a static offset.
 
 **cpfilter.** The gm-C core has C1 (4.4 pF MIM) from the pump node vctl to x, C2 from x to ground, the filter
 device diode-connected at x and twice that device sinking from vctl (a = 2), which gives a zero at gm/(C1+C2) and
