@@ -13,13 +13,13 @@ C {opin.sym} -400 -240 0 0 {name=p5 lab=dn}
 C {opin.sym} -400 -200 0 0 {name=p6 lab=dnb}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1u l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1u l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=pu}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=ref}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {precharge: 2.5 ns window, small} 40 -60 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP2u l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {precharge: 2u, so x is ready within 0.5 ns of release at slow} 40 -60 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP2u l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=pu}
 C {lab_pin.sym} 320 30 0 0 {name=l6 lab=xu}
 C {lab_pin.sym} 280 0 0 0 {name=l7 lab=rst}
@@ -97,12 +97,12 @@ T {wire, 30 um est.} 1840 160 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2100 220 0 0 {name=Cwupb model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 2100 190 0 0 {name=l59 lab=upb}
 C {lab_pin.sym} 2100 250 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=MP1d l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=MP1d l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 20 470 0 0 {name=l62 lab=pd}
 C {lab_pin.sym} -20 440 0 0 {name=l63 lab=fb}
 C {lab_pin.sym} 20 440 0 0 {name=l64 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 440 0 0 {name=MP2d l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 440 0 0 {name=MP2d l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 410 0 0 {name=l65 lab=pd}
 C {lab_pin.sym} 320 470 0 0 {name=l66 lab=xd}
 C {lab_pin.sym} 280 440 0 0 {name=l67 lab=rst}
