@@ -394,3 +394,62 @@ cost at most 0.24 degrees.
      - None yet; the agreement note records the charge sag.
      - loop bench at slow and fast.
      - open
+
+Third round
+-----------
+
+The third review worked the second landing's cells and runs through the plan. The rows below cover the
+detector, the pump and the pump bench. The figures are from the pump bench in the loop's conditions (runs
+pump-1222-typical, -slow and -fast, schematic) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 20 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - W6
+     - At fast the reset overlap (70 ps) sits on the pump switches' turn-on knee (about 64 ps), so a few
+       picoseconds of error add or remove a whole switch pulse, the settling run rings and the model
+       agreement is 70.9 %.
+     - serious
+     - The reset runs through a quarter-scale copy of the pump's dn steering chain, so it waits until a copy
+       of the switch has turned on. The overlap is now FASTOVL, 157 and 222 ps at fast, typical and slow,
+       1.7 to 2.2 times the chain delay rather than the chain delay plus 30 ps, because the detector's own
+       reset path adds three gate delays.
+     - pump bench: overlap_ps, and gain_error_pct over -30 to +30 ps at vtune 0.65 V (21.2 % at typical,
+       13.8 % at slow, FASTGAIN at fast); model_agreement at fast is the loop bench's.
+     - open
+   * - W7
+     - The detector runs while the pump is held, so at release a feedback edge ahead of the reference pairs
+       with the reference edge before it and drives the oscillator the wrong way until cycle slips end it.
+     - serious
+     - The reset is held while pump_en is low and released by a flip-flop on the falling edge of ref. The
+       precharge devices were widened to 2 um after the first release at slow missed a feedback edge 0.65 ns
+       after release.
+     - pump bench: release_sign_ok, feedback 2 ns ahead and behind at the open-loop frequency of N = 31 and
+       32; the loop bench's second whole-deck release is not run here.
+     - RELSTATUS
+   * - X3
+     - A longer overlap turns the up and dn current difference at the top of the window into static offset.
+     - serious
+     - Not fixed. With both switches on and vctl held, up and dn differ by +1.9, +0.9 and -1.0 % at 0.55,
+       0.65 and 0.75 V (run idc-1222-typical), worth about 1.5 ps at 150 ps of overlap. With vtune held the
+       offset at 0.75 V went from -4.6 to -14.0 ps as the overlap went from 104 to 150 ps (run
+       held-1222-typical), so the larger part is not the static current difference.
+     - pump bench: offset_055_ps, offset_065_ps, offset_075_ps; pump_offset_typical and pump_offset.
+     - open
+   * - W11
+     - The pump bench's static offset (4.6 ps at typical) does not predict the whole deck's mean error of
+       -12.7 ps.
+     - serious
+     - The bench runs in the loop's conditions and reads the offset at the detector's pins from vtune's
+       drift. The feedback edge from the counters' output stage is slower above mid-rail than the
+       reference's, which delays the detector's dn by 8.8 ps against its up (run asym-1222-now).
+     - pump bench: loop_codes_offset_ps, -12.7 ps at typical with the new detector, beside the loop bench's
+       mean_error_ps of the same sign-off run; OLDPFD
+     - open

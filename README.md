@@ -23,7 +23,7 @@ bandwidth code moves between 3, 6 and 9 MHz. A regulator feeds the oscillator, p
 Every analog cell exists as transistors, and the whole loop locks on them at the typical corner, where it
 settles within 13.8 ps of the reference. The control logic is built and passes its own bench on real-number
 models, and the model bench measures the blocks at each corner and runs the logic's calibration on them. The
-oscillator gain, the divider's headroom, the pump's static offset at slow and fast, and the layout of the filter
+oscillator gain, the divider's headroom, the pump's static offset and linearity, and the layout of the filter
 are still open. Every row that is not met stands in `signoff/pending` with its reason and best figure.
 
 ## Results
@@ -34,7 +34,11 @@ the whole `.ci/run` on a clean clone of this tree before its last documentation 
 the tree before the dummy buffer's load pair went from 48 to 64 um (64.7 minutes on 8 cores), and ci-1221 one
 on an earlier tree (before the window comparators, the range bit and the pump's reservoirs). The verify_*, k1-*, s1-*, s2-*, m1-*, klu-*, typ-1221, gain-1221 (`make gain-table`) and nohalf-*
 runs are single benches of `signoff sim` at the corners named: s1-* and s2-* before the range bit, m1-* and
-klu-slow with the model's half-period sampling delay, and typ-1221, gain-1221 and nohalf-* on this tree. window5-modeltry is the model's window deck run alone.
+klu-slow with the model's half-period sampling delay, and typ-1221, gain-1221 and nohalf-* on this tree. window5-modeltry is the model's window deck run alone. The pump-1222-* runs are the pump bench (`make pump`) on this tree
+before the detector's precharge devices went from 1 to 2 um, which changes only its release, and release-1222-*
+rerun the four release cases on the tree as it stands. held-1222-typical is the former pump bench, with vtune
+held, on the new detector. char-1222-*, proto-1222-*, asym-1222-* and idc-1222-typical are analysis decks at the
+corners named, kept out of the tree.
 
 | Figure | Limit | Value | Run | Source |
 |---|---|---|---|---|
@@ -55,11 +59,14 @@ klu-slow with the model's half-period sampling delay, and typ-1221, gain-1221 an
 | Step agreement with the model, slow / fast | at most 20 % | 12.1 / 70.9 % (first peak 40.5 / 36.5 ns against 45.4 / 62.4 ns, overshoot 10.64 / 8.86 ps against 11.64 / 12.33 ps) | settling runs against the model, ci-1221d | schematic with fitted oscillator and dividers, and model |
 | Count error and correction sign over ten cycles in lock, slow / fast | 0 and right (project rows) | 11 and wrong (divider does not count) / 0, and wrong by the vtune drift (vtune -37 mV against -76 ps) while the error fell from -78 to -6 ps in ci-1221c | ten cycles on transistors, ci-1221d | schematic |
 | vdda ripple in lock | at most 5 mV (project row) | 3.4 mV with the pump's own reservoirs (6.8 mV in ci-1221 before them, 22.9 mV before the third pump attempt, verify_A) | loop bench, ci-1221d | schematic |
-| Static offset of detector and pump, worst of vtune 0.55, 0.65, 0.75 V, detector's up on the pump's dn | 5 ps at typical, 10 ps at slow and fast (project rows) | 4.60 / 12.83 / 9.35 ps with the dummy buffer's load pair at 64 um (5.02 / 12.4 / 9.5 ps at 48 um in ci-1221c) | pump bench, ci-1221d | schematic |
-| vctl excursion over one cycle at the static offset, worst vtune | at most 30 mV (project stretch row) | 66.3 / 103.6 / 55.3 mV | pump bench, ci-1221d | schematic |
-| vdda movement on the pump bench | none | 4.2 / 2.2 / 9.1 mV (13.7 / 9.3 / 24.7 mV before the pump's own reservoirs, k1-*) | pump bench, ci-1221d | schematic |
-| Detector reset overlap | toward 100 ps | 104 / 146 / 70 ps | pump bench, ci-1221d | schematic |
-| Up source headroom at vtune 0.75 V | none | 67.0 / 53.9 / 77.9 mV | pump bench, ci-1221d | schematic |
+| Static offset of detector and pump in the loop's conditions, worst of the presets 0.55, 0.65, 0.75 V, detector's up on the pump's dn | 5 ps at typical, 10 ps at slow and fast (project rows) | 16.86 / 21.08 / FASTOFF ps (-12.8, -12.7, -16.9 ps at typical; 4.60 / 12.83 / 9.35 ps with vtune held on the old detector in ci-1221d) | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
+| Offset at the loop's codes (vbcode 47, wcode 4) and the 0.65 V preset | beside the loop bench's mean_error_ps | -12.7 / +20.7 / FASTLOOP ps | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
+| Departure of the charge per ps from a line over -30 to +30 ps at 0.65 V | at most 10 % (project row) | 21.2 / 13.8 / FASTGAIN % | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
+| Detector's first pulse after release, feedback 2 ns ahead and behind, N = 31 and 32 | right sign in all four (project row) | RELTYP / RELSLOW / RELFAST (0 at slow with 1 um precharge devices, run pump-1222-slow) | release runs of the pump bench, runs release-1222-typical, -slow, -fast | schematic |
+| vctl excursion over one cycle at the static offset, worst preset | at most 30 mV (project stretch row) | 53.4 / 212.3 / FASTEXC mV | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
+| vdda movement on the pump bench | none | 3.1 / 2.8 / FASTRIP mV (4.2 / 2.2 / 9.1 mV with vtune held in ci-1221d) | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
+| Detector reset overlap | chain delay plus about 30 ps (95 / 125 / 165 ps) | 157 / 222 / FASTOVL ps (104 / 146 / 70 ps on the old detector in ci-1221d) | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
+| Up source headroom at the 0.75 V preset | none | 74.7 / 54.9 / FASTHEAD mV | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
 | Bandwidth error after trim | at most 25 % | 8.7 / 15.2 / 11.0 % (8.22 / 10.01 / 8.14 MHz at the 9 MHz code) | model bench, gain-1221 (typical), nohalf-slow, nohalf-fast | model |
 | Phase margin after trim | 50 to 70 degrees | 61.0 to 64.4 / 57.5 to 60.3 / 60.5 to 63.2 degrees (spread 3.4 / 2.8 / 2.7 degrees) | model bench, gain-1221, nohalf-slow, nohalf-fast, loop delay of the divider alone | model |
 | 3 MHz code with the range bit, Icp over gm against the 9 MHz code | toward 0 | 3.8 / 6.0 / 2.5 % high (21.4 / 31.0 / 15.4 % without it) | sizing bench cpfilter_hot_tb, runs hot-1221-typical, -slow, -fast | schematic |
