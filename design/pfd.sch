@@ -173,7 +173,7 @@ C {lab_pin.sym} 1800 690 0 0 {name=l118 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2100 660 0 0 {name=Cwdnb model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 2100 630 0 0 {name=l119 lab=dnb}
 C {lab_pin.sym} 2100 690 0 0 {name=l120 lab=vss}
-T {replica of the pump's dn steering chain at a quarter: NAND with the rail device at four times the signal width, then a switch driver with a strong pull-up, loaded by a quarter of MN8's gate. The reset waits for the copy of the switch to turn on, so the overlap follows the switches' turn-on at every corner.} 40 820 0 0 0 0.2 0.2 {}
+T {replica of the pump's dn steering chain at a quarter of its size, a NAND with its rail device at four times the signal width and a switch driver with a strong pull-up into a quarter of MN8's gate. The reset waits until the copy of the switch has turned on, so the overlap follows the switches' turn-on at every corner.} 40 820 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 880 0 0 {name=MPar l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 850 0 0 {name=l1000 lab=vdd}
 C {lab_pin.sym} 20 910 0 0 {name=l1001 lab=aur}
@@ -271,7 +271,7 @@ C {sg13g2_pr/cap_cpara.sym} 300 1320 0 0 {name=Cwr model=cparasitic C=2f spicepr
 C {lab_pin.sym} 300 1290 0 0 {name=l1068 lab=rst}
 C {lab_pin.sym} 300 1350 0 0 {name=l1069 lab=vss}
 T {wire, 20 um est.} 340 1280 0 0 0 0.2 0.2 {}
-T {release retimed to the falling edge of ref: the reset lets go half a period from either rising edge, so each fb edge pairs with its nearest ref edge. Minimum devices, since pump_en is static} 40 1480 0 0 0 0.2 0.2 {}
+T {pump_en retimed to the falling edge of ref, so the reset lets go half a period from either rising edge and each fb edge pairs with its nearest ref edge. Minimum devices, since pump_en is static.} 40 1480 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1540 0 0 {name=MPc l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1510 0 0 {name=l1070 lab=vdd}
 C {lab_pin.sym} 20 1570 0 0 {name=l1071 lab=refb}
