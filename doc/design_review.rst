@@ -451,5 +451,6 @@ pump-1222-typical, -slow and -fast, schematic) unless another run is named.
        drift. The feedback edge from the counters' output stage is slower above mid-rail than the
        reference's, which delays the detector's dn by 8.8 ps against its up (run asym-1222-now).
      - pump bench: loop_codes_offset_ps, -12.7 ps at typical with the new detector, beside the loop bench's
-       mean_error_ps of the same sign-off run; OLDPFD
-     - open
+       mean_error_ps of the same sign-off run. The old detector in this bench gives -12.74 ps at the 0.65 V
+       preset (run oldpfd-1222-typical), against the loop bench's -12.7 ps on the same detector in ci-1221d.
+     - met at typical on the old detector

@@ -510,10 +510,21 @@ Pump bench did not predict the loop's offset
    where the detector's evaluate devices take their current. The detector's dn then answers 8.8 ps after its up
    for inputs crossing mid-rail together (run asym-1222-now, typical). Input buffers of low threshold in the
    detector cut that only to 5.1 ps (run asym-1222-b2) and were not kept. A sharper output stage in the counters
-   would remove most of it.
+   would remove most of it. The old detector in this bench gives -12.74 ps at the 0.65 V preset (run
+   oldpfd-1222-typical), within 0.1 ps of the whole deck's mean error on the same detector.
    The drift is read on pairs of cycles, because refdiv2 loads ref differently on alternate edges and the cycle
    means of vtune alternate by about 2 mV, and from the sixth cycle after release, by which the filter's release
    transient has settled (run pump-1222-try1 read from the third cycle and moved the zero by 5 ps).
+
+Open: static offset with the replica reset (fifth attempt at the pump offset rows)
+   With the replica reset and the bench in the loop's conditions the static offset is -12.8, -12.7 and -16.9 ps
+   at typical, +8.0, +20.7 and +21.1 ps at slow and -16.5, -19.5 and -24.9 ps at fast, at the presets 0.55, 0.65 and 0.75 V
+   (runs pump-1222-typical, -slow, -fast, schematic). The typical row, met at 4.6 ps on the held bench, is
+   missed because the bench now sees the feedback edge of the loop. At slow the overlap of 222 ps, against
+   146 ps before, lets vctl move by up to 212 mV in a cycle, and the offset turns positive. The up and dn
+   current difference at the top of the window was not cut (design review, third round, X3). Open: a shorter
+   reset path in the detector, so that the overlap comes nearer the chain delay plus 30 ps, a sharper feedback
+   edge from the counters, and the dynamic part of the offset at the top of the window.
 
 Feedback divider
 ----------------
