@@ -433,7 +433,7 @@ pump-1222-typical, -slow and -fast, schematic) unless another run is named.
        after release.
      - pump bench: release_sign_ok, feedback 2 ns ahead and behind at the open-loop frequency of N = 31 and
        32; the loop bench's second whole-deck release is not run here.
-     - RELSTATUS
+     - met at every corner
    * - X3
      - A longer overlap turns the up and dn current difference at the top of the window into static offset.
      - serious

@@ -496,7 +496,10 @@ Release paired the feedback edge with the wrong reference edge
    for nearly a period in every cycle until cycle slips ended it. Fix: while pump_en is low the reset is held, and
    a flip-flop clocked on the falling edge of ref releases it half a period from either rising edge. The pump
    bench releases the detector with the feedback 2 ns ahead and behind at the open-loop frequency of N = 31 and
-   32 and checks the sign of the first pulse (release_sign_ok).
+   32 and checks the sign of the first pulse (release_sign_ok). At slow the first version missed a feedback edge
+   that came 0.65 ns after release, because the first stage's 1 um precharge devices had not yet recharged x
+   (run pump-1222-slow), so the first pulse was up. With 2 um precharge devices every case gives the right sign
+   at every corner (runs release-1222-typical, -slow, -fast).
 
 Pump bench did not predict the loop's offset
    The pump bench held vtune with a source and drove both inputs through 100 ohm with 50 ps edges. It gave a
@@ -525,6 +528,14 @@ Open: static offset with the replica reset (fifth attempt at the pump offset row
    current difference at the top of the window was not cut (design review, third round, X3). Open: a shorter
    reset path in the detector, so that the overlap comes nearer the chain delay plus 30 ps, a sharper feedback
    edge from the counters, and the dynamic part of the offset at the top of the window.
+
+Open: charge per picosecond not linear within 10 %
+   Over -30 to +30 ps at the 0.65 V preset, vtune's drift per cycle steps by 47 uV/ps with the feedback early and
+   70 uV/ps with it late at typical, 21.2 % off the line (run pump-1222-typical), and 13.8 % at slow and FASTGAIN %
+   at fast (runs pump-1222-slow, -fast). The curve is smooth, with no dead zone. Each point starts from the same
+   preset, but the filter's step at release leaves vtune at 0.59 to 0.66 V over the sweep, and the held bench's
+   charge per picosecond fell by a third from 0.55 to 0.75 V (run held-1222-typical), so part of the curvature may be the vtune level
+   rather than the offset. Not yet separated.
 
 Feedback divider
 ----------------
