@@ -418,11 +418,11 @@ pump-1222-typical, -slow and -fast, schematic) unless another run is named.
        agreement is 70.9 %.
      - serious
      - The reset runs through a quarter-scale copy of the pump's dn steering chain, so it waits until a copy
-       of the switch has turned on. The overlap is now FASTOVL, 157 and 222 ps at fast, typical and slow,
+       of the switch has turned on. The overlap is now 108, 157 and 222 ps at fast, typical and slow,
        1.7 to 2.2 times the chain delay rather than the chain delay plus 30 ps, because the detector's own
        reset path adds three gate delays.
      - pump bench: overlap_ps, and gain_error_pct over -30 to +30 ps at vtune 0.65 V (21.2 % at typical,
-       13.8 % at slow, FASTGAIN at fast); model_agreement at fast is the loop bench's.
+       13.8 % at slow, 25.5 at fast); model_agreement at fast is the loop bench's.
      - open
    * - W7
      - The detector runs while the pump is held, so at release a feedback edge ahead of the reference pairs

@@ -531,11 +531,13 @@ Open: static offset with the replica reset (fifth attempt at the pump offset row
 
 Open: charge per picosecond not linear within 10 %
    Over -30 to +30 ps at the 0.65 V preset, vtune's drift per cycle steps by 47 uV/ps with the feedback early and
-   70 uV/ps with it late at typical, 21.2 % off the line (run pump-1222-typical), and 13.8 % at slow and FASTGAIN %
+   70 uV/ps with it late at typical, 21.2 % off the line (run pump-1222-typical), and 13.8 % at slow and 25.5 %
    at fast (runs pump-1222-slow, -fast). The curve is smooth, with no dead zone. Each point starts from the same
    preset, but the filter's step at release leaves vtune at 0.59 to 0.66 V over the sweep, and the held bench's
    charge per picosecond fell by a third from 0.55 to 0.75 V (run held-1222-typical), so part of the curvature may be the vtune level
-   rather than the offset. Not yet separated.
+   rather than the offset. Not yet separated. At fast the flattest segment is -30 to -15 ps (76 against 100 to
+   120 uV/ps), where the narrower detector pulse is about 74 ps wide, some 10 ps above the switches' knee, so
+   the 108 ps overlap at fast leaves too little margin for the full 30 ps.
 
 Feedback divider
 ----------------

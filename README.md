@@ -61,12 +61,12 @@ corners named, kept out of the tree.
 | vdda ripple in lock | at most 5 mV (project row) | 3.4 mV with the pump's own reservoirs (6.8 mV in ci-1221 before them, 22.9 mV before the third pump attempt, verify_A) | loop bench, ci-1221d | schematic |
 | Static offset of detector and pump in the loop's conditions, worst of the presets 0.55, 0.65, 0.75 V, detector's up on the pump's dn | 5 ps at typical, 10 ps at slow and fast (project rows) | 16.86 / 21.08 / 24.90 ps (-12.8, -12.7, -16.9 ps at typical; 4.60 / 12.83 / 9.35 ps with vtune held on the old detector in ci-1221d) | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
 | Offset at the loop's codes (vbcode 47, wcode 4) and the 0.65 V preset | beside the loop bench's mean_error_ps | -12.7 / +20.7 / -19.5 ps | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
-| Departure of the charge per ps from a line over -30 to +30 ps at 0.65 V | at most 10 % (project row) | 21.2 / 13.8 / FASTGAIN % | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
+| Departure of the charge per ps from a line over -30 to +30 ps at 0.65 V | at most 10 % (project row) | 21.2 / 13.8 / 25.5 % | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
 | Detector's first pulse after release, feedback 2 ns ahead and behind, N = 31 and 32 | right sign in all four (project row) | 1 / 1 / 1 (0 at slow with 1 um precharge devices, run pump-1222-slow) | release runs of the pump bench, runs release-1222-typical, -slow, -fast | schematic |
 | vctl excursion over one cycle at the static offset, worst preset | at most 30 mV (project stretch row) | 53.4 / 212.3 / 82.9 mV | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
-| vdda movement on the pump bench | none | 3.1 / 2.8 / FASTRIP mV (4.2 / 2.2 / 9.1 mV with vtune held in ci-1221d) | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
-| Detector reset overlap | chain delay plus about 30 ps (95 / 125 / 165 ps) | 157 / 222 / FASTOVL ps (104 / 146 / 70 ps on the old detector in ci-1221d) | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
-| Up source headroom at the 0.75 V preset | none | 74.7 / 54.9 / FASTHEAD mV | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
+| vdda movement on the pump bench | none | 3.1 / 2.8 / 3.6 mV (4.2 / 2.2 / 9.1 mV with vtune held in ci-1221d) | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
+| Detector reset overlap | chain delay plus about 30 ps (95 / 125 / 165 ps) | 157 / 222 / 108 ps (104 / 146 / 70 ps on the old detector in ci-1221d) | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
+| Up source headroom at the 0.75 V preset | none | 74.7 / 54.9 / 91.3 mV | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
 | Bandwidth error after trim | at most 25 % | 8.7 / 15.2 / 11.0 % (8.22 / 10.01 / 8.14 MHz at the 9 MHz code) | model bench, gain-1221 (typical), nohalf-slow, nohalf-fast | model |
 | Phase margin after trim | 50 to 70 degrees | 61.0 to 64.4 / 57.5 to 60.3 / 60.5 to 63.2 degrees (spread 3.4 / 2.8 / 2.7 degrees) | model bench, gain-1221, nohalf-slow, nohalf-fast, loop delay of the divider alone | model |
 | 3 MHz code with the range bit, Icp over gm against the 9 MHz code | toward 0 | 3.8 / 6.0 / 2.5 % high (21.4 / 31.0 / 15.4 % without it) | sizing bench cpfilter_hot_tb, runs hot-1221-typical, -slow, -fast | schematic |
