@@ -15,7 +15,7 @@ vref srcref 0 pulse({vdd} 0 2n 50p 50p 2.45n 5n)
 vfb srcfb 0 pulse({vdd} 0 2n 50p 50p 2.45n 5n)
 xdref srcref ref vdd 0 driver
 xdfb srcfb fb vdd 0 driver
-xdut ref fb up upb dn dnb vddd 0 pfd
+xdut ref fb pump_en up upb dn dnb vddd 0 pfd
 
 * pump enabled so its switch gates carry their own miller load
 vdda vdda 0 1.0
@@ -42,7 +42,8 @@ set vsup = "$&vs"
 
 * zero phase error: reset pulse, delay match, current
 tran 5p 22n
-meas tran tref when v(ref)=0.6 rise=3
+* the detector lets go at the first falling edge of ref, so its first pulse answers the second ref edge
+meas tran tref when v(ref)=0.6 rise=4
 meas tran tup when v(up)=0.6 rise=3
 meas tran tupf when v(up)=0.6 fall=3
 meas tran tdn when v(dn)=0.6 rise=3

@@ -23,7 +23,7 @@ bandwidth code moves between 3, 6 and 9 MHz. A regulator feeds the oscillator, p
 Every analog cell exists as transistors, and the whole loop locks on them at the typical corner, where it
 settles within 13.8 ps of the reference. The control logic is built and passes its own bench on real-number
 models, and the model bench measures the blocks at each corner and runs the logic's calibration on them. The
-oscillator gain, the pump's static offset at slow and fast, and the layout of the filter
+oscillator gain, the pump's static offset and linearity, and the layout of the filter
 are still open. Every row that is not met stands in `signoff/pending` with its reason and best figure.
 
 ## Results
@@ -41,6 +41,11 @@ for its bias and tail nodes, div-slow-bcs the feedback bench at slow with bcs pa
 prototype of the two cells there with 54.9 uA of bias, and crossings-div and sfp-div the divider's
 sizing decks at the crossings (doc/crossings.rst). The whole-deck, model and sign-off runs above predate the new
 divider.
+klu-slow with the model's half-period sampling delay, and typ-1221, gain-1221 and nohalf-* on this tree. window5-modeltry is the model's window deck run alone. The pump-1222-* runs are the pump bench (`make pump`) on this tree
+before the detector's precharge devices went from 1 to 2 um, which changes only its release, and release-1222-*
+rerun the four release cases on the tree as it stands. held-1222-typical is the former pump bench, with vtune
+held, on the new detector, and oldpfd-1222-typical the present bench on the old detector. char-1222-*, proto-1222-*, asym-1222-* and idc-1222-typical are analysis decks at the
+corners named, kept out of the tree.
 
 | Figure | Limit | Value | Run | Source |
 |---|---|---|---|---|
@@ -63,11 +68,14 @@ divider.
 | Step agreement with the model, slow / fast | at most 20 % | 12.1 / 70.9 % (first peak 40.5 / 36.5 ns against 45.4 / 62.4 ns, overshoot 10.64 / 8.86 ps against 11.64 / 12.33 ps) | settling runs against the model, ci-1221d | schematic with fitted oscillator and dividers, and model |
 | Count error and correction sign over ten cycles in lock, slow / fast | 0 and right (project rows) | 11 and wrong (divider does not count) / 0, and wrong by the vtune drift (vtune -37 mV against -76 ps) while the error fell from -78 to -6 ps in ci-1221c | ten cycles on transistors, ci-1221d | schematic |
 | vdda ripple in lock | at most 5 mV (project row) | 3.4 mV with the pump's own reservoirs (6.8 mV in ci-1221 before them, 22.9 mV before the third pump attempt, verify_A) | loop bench, ci-1221d | schematic |
-| Static offset of detector and pump, worst of vtune 0.55, 0.65, 0.75 V, detector's up on the pump's dn | 5 ps at typical, 10 ps at slow and fast (project rows) | 4.60 / 12.83 / 9.35 ps with the dummy buffer's load pair at 64 um (5.02 / 12.4 / 9.5 ps at 48 um in ci-1221c) | pump bench, ci-1221d | schematic |
-| vctl excursion over one cycle at the static offset, worst vtune | at most 30 mV (project stretch row) | 66.3 / 103.6 / 55.3 mV | pump bench, ci-1221d | schematic |
-| vdda movement on the pump bench | none | 4.2 / 2.2 / 9.1 mV (13.7 / 9.3 / 24.7 mV before the pump's own reservoirs, k1-*) | pump bench, ci-1221d | schematic |
-| Detector reset overlap | toward 100 ps | 104 / 146 / 70 ps | pump bench, ci-1221d | schematic |
-| Up source headroom at vtune 0.75 V | none | 67.0 / 53.9 / 77.9 mV | pump bench, ci-1221d | schematic |
+| Static offset of detector and pump in the loop's conditions, worst of the presets 0.55, 0.65, 0.75 V, detector's up on the pump's dn | 5 ps at typical, 10 ps at slow and fast (project rows) | 16.86 / 21.08 / 24.90 ps (-12.8, -12.7, -16.9 ps at typical; 4.60 / 12.83 / 9.35 ps with vtune held on the old detector in ci-1221d) | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
+| Offset at the loop's codes (vbcode 47, wcode 4) and the 0.65 V preset | beside the loop bench's mean_error_ps | -12.7 / +20.7 / -19.5 ps | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
+| Departure of the charge per ps from a line over -30 to +30 ps at 0.65 V | at most 10 % (project row) | 21.2 / 13.8 / 25.5 % | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
+| Detector's first pulse after release, feedback 2 ns ahead and behind, N = 31 and 32 | right sign in all four (project row) | 1 / 1 / 1 (0 at slow with 1 um precharge devices, run pump-1222-slow) | release runs of the pump bench, runs release-1222-typical, -slow, -fast | schematic |
+| vctl excursion over one cycle at the static offset, worst preset | at most 30 mV (project stretch row) | 53.4 / 212.3 / 82.9 mV | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
+| vdda movement on the pump bench | none | 3.1 / 2.8 / 3.6 mV (4.2 / 2.2 / 9.1 mV with vtune held in ci-1221d) | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
+| Detector reset overlap | chain delay plus about 30 ps (95 / 125 / 165 ps) | 157 / 222 / 108 ps (104 / 146 / 70 ps on the old detector in ci-1221d) | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
+| Up source headroom at the 0.75 V preset | none | 74.7 / 54.9 / 91.3 mV | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
 | Bandwidth error after trim | at most 25 % | 8.7 / 15.2 / 11.0 % (8.22 / 10.01 / 8.14 MHz at the 9 MHz code) | model bench, gain-1221 (typical), nohalf-slow, nohalf-fast | model |
 | Phase margin after trim | 50 to 70 degrees | 61.0 to 64.4 / 57.5 to 60.3 / 60.5 to 63.2 degrees (spread 3.4 / 2.8 / 2.7 degrees) | model bench, gain-1221, nohalf-slow, nohalf-fast, loop delay of the divider alone | model |
 | 3 MHz code with the range bit, Icp over gm against the 9 MHz code | toward 0 | 3.8 / 6.0 / 2.5 % high (21.4 / 31.0 / 15.4 % without it) | sizing bench cpfilter_hot_tb, runs hot-1221-typical, -slow, -fast | schematic |
@@ -123,7 +131,7 @@ stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-of
 | vco | signoff command, every corner | the bank run from the bias and regulator cells, at both window ends and in 0.05 V steps for the bands that reach 6.15 to 6.45 GHz, with the coil, prescaler and div2 on the tank | fmin_ghz, fmax_ghz, overlap_min_pct, bands_dead, kvco_mhz_per_v, kvco_bands, kvco_min_mhz_per_v, kvco_max_mhz_per_v, kvco_ratio (magnitudes, the frequency falls with vtune) |
 | feedback | signoff command, every corner | the tank's swing and the top frequency of the oscillator, then the prescaler and counters driven with that swing at 1.00, 1.05 ... 1.40 times it for N = 31 and 32, each started from its operating point with the loop bench's reset, and the ring's nine states outside its count at N = 31 started by .ic, at most two runs at once | ftop_ghz, top_margin_pct, recovery_periods |
 | loop | signoff command, every corner | at typical, band search on an open-loop probe and phase placement on the whole deck held at preset, then the whole deck at vbcode 47 and wcode 4, released from preset with 0.7 ns of phase error and run for 275 ns after release, with no step; at slow and fast, the model and the logic's calibration first (four decks at once), then the two-run form at the logic's codes: the oscillator fitted on eight transistor probes (four at once), a settling run on fitted stand-ins of the oscillator and dividers with transistor detector, pump, filter, bias and regulator and the 75 ps step after 800 ns, and beside it a 650 ns settling run without the step whose end state starts ten cycles of the whole deck in lock | start_error_ps, final_error_ps, freq_error_ppm, power_mw, vdda_ripple_mv, mean_error_ps, cpu_minutes, bench_cpu_minutes, wall_minutes at typical; at slow and fast the same lock figures, step_peak_ns, step_overshoot_ps, agreement_pct, presettle_error_ps, count_error, correction_sign_ok and cpu_minutes |
-| pump | signoff command, every corner | detector, pump and filter on the bias and regulator cells with vtune held at 0.55, 0.65 and 0.75 V, reference and feedback through 100 ohm at two offsets, the mean current into vtune over 20 ns | offset_*_ps, static_offset_ps, overlap_ps, vdda_ripple_mv, subrail_ripple_mv |
+| pump | signoff command, every corner | detector, pump and filter on the bias and regulator cells in the loop's conditions: the reference through 100 ohm loaded by refdiv2, the feedback through a copy of the counters' output stage loaded by fbdiv4, vtune free on C3, a 0.24 pF MIM for the varactor and the window comparators. Each run starts from a preset (0.55, 0.65 or 0.75 V), releases pump and detector as the logic does, and reads vtune's drift over three pairs of cycles from 27 to 57 ns, which is proportional to the net charge. Offsets are read at the detector's pins. Four short runs release the detector with the feedback 2 ns ahead and behind at the open-loop frequency of N = 31 and 32 | offset_*_ps, static_offset_ps, loop_codes_offset_ps, drift_*_uv, gain_error_pct, overlap_ps, release_*_sign, release_sign_ok, vtune_*_v, up_headroom_*_mv, vdda_ripple_mv, subrail_ripple_mv |
 | model | signoff command, every corner | pump, filter, tuning, replica oscillator and divider measured on the corner's cells, the parameter file, calibration in the logic's Verilator harness, the linear loop at the chosen codes | bw_error_pct, pm_min_deg, pm_max_deg, pm_spread_deg, pm_step_error_deg, budget terms, closed-loop -3 dB |
 | logic | signoff command, no corners | pll_ctrl around the real-number models in Verilator, and the reset test in Icarus | failures, checks, unknown_outputs |
 | CELL_tb | sizing deck | one cell with a real source impedance and its next stage as load | cell figures |
@@ -156,7 +164,7 @@ end). Junction areas come from the kit's pre-layout estimate from w and ng, and 
 | vco | vdda | en, vtune, band[5:0], tankp, tankn, ibias |
 | prescaler | vdd | inp, inn, mc, out, rstb, ibias |
 | counters | vdd | clk, nsel, mc, fb, rstb |
-| pfd | vdd | ref, fb, up, upb, dn, dnb |
+| pfd | vdd | ref, fb, pump_en, up, upb, dn, dnb |
 | cpfilter | vdda | vb, wcode[2:0], range, up, upb, dn, dnb, pump_en, preset_en, preset_sel[1:0], vtune |
 | vwindow | vdda (ladder), vdd | en, vtune, win_lo, win_hi |
 | gmcosc | vdda | en, vb, wcode[2:0], range, zclk |
@@ -209,9 +217,14 @@ mc low, so the prescaler divides by 4, and flushes the ring while the prescaler'
 written by `scripts/draw_divider.py` from its device lists. The two cells draw 5.44 / 6.13 mA at slow / typical
 at 7.38 GHz (prescaler_tb, run crossings-div, schematic), against about 5 mA planned.
 
-**pfd.** A precharge three-state detector of its own transistors with a NOR reset from the driven outputs. The
-overlap is 198 ps at typical (273 ps at slow, 143 ps at fast), the gain is 1.05 near zero and there is no dead
-zone.
+**pfd.** A precharge three-state detector of its own transistors. The reset runs through a quarter-scale copy
+of the pump's dn steering chain: a NAND with its rail device at four times the signal width, fed from the first
+stage of each half through its own inverter, then a switch driver with a strong pull-up into a quarter of the nmos
+switch's gate. The reset therefore waits until a copy of the switch has turned on, and the overlap follows the
+switches' turn-on over process and temperature. While pump_en is low the reset is held. A flip-flop clocked on
+the falling edge of ref lets it go, half a period from either rising edge, so the first feedback edge after
+release pairs with its nearest reference edge. Its clock inverter on ref is matched by a dummy inverter on fb, to
+avoid a static offset.
 
 **cpfilter.** The gm-C core has C1 (4.4 pF MIM) from the pump node vctl to x, C2 from x to ground, the filter
 device diode-connected at x and twice that device sinking from vctl (a = 2), which gives a zero at gm/(C1+C2) and
