@@ -15,31 +15,31 @@ C {iopin.sym} -800 -120 0 0 {name=p8 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M1 l=0.13u w=180u ng=90 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l1 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 -270 0 0 {name=l2 sig_type=std_logic lab=tankp}
-C {lab_pin.sym} -20 -300 0 0 {name=l3 sig_type=std_logic lab=tankn}
+C {lab_pin.sym} -20 -300 0 0 {name=l3 sig_type=std_logic lab=gp1}
 C {lab_pin.sym} 20 -300 0 0 {name=l4 sig_type=std_logic lab=vdda}
-T {pmos pair: sets the tank common mode near 0.6 V} 60 -340 0 0 0.2 0.2 {}
+T {pmos pair, 180 um: about half the start gm; its gates sit at vbp from the common-mode loop} 60 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=M2 l=0.13u w=180u ng=90 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -330 0 0 {name=l5 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 320 -270 0 0 {name=l6 sig_type=std_logic lab=tankn}
-C {lab_pin.sym} 280 -300 0 0 {name=l7 sig_type=std_logic lab=tankp}
+C {lab_pin.sym} 280 -300 0 0 {name=l7 sig_type=std_logic lab=gp2}
 C {lab_pin.sym} 320 -300 0 0 {name=l8 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M3 l=0.13u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l9 sig_type=std_logic lab=tankp}
 C {lab_pin.sym} 20 -70 0 0 {name=l10 sig_type=std_logic lab=tail}
-C {lab_pin.sym} -20 -100 0 0 {name=l11 sig_type=std_logic lab=tankn}
+C {lab_pin.sym} -20 -100 0 0 {name=l11 sig_type=std_logic lab=gn1}
 C {lab_pin.sym} 20 -100 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {nmos pair: wide, so the 1.0 V stack still carries about 1.9 mA} 60 -140 0 0 0.2 0.2 {}
+T {nmos pair, 80 um: gates at vbn, so the stack needs a VGS and the tail's drop, not both thresholds} 60 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M4 l=0.13u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 0 {name=l13 sig_type=std_logic lab=tankn}
 C {lab_pin.sym} 320 -70 0 0 {name=l14 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 280 -100 0 0 {name=l15 sig_type=std_logic lab=tankp}
+C {lab_pin.sym} 280 -100 0 0 {name=l15 sig_type=std_logic lab=gn2}
 C {lab_pin.sym} 320 -100 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M5 l=0.5u w=176u ng=44 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M5 l=0.5u w=240u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l17 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 130 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 100 0 0 {name=l19 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 20 100 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {tail: 44 x the diode, 2.2 mA ceiling} 60 60 0 0 0.2 0.2 {}
+T {tail: 60 x the diode, 2.2 mA at slow and 2.9 mA at fast} 60 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 100 0 0 {name=M6 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 70 0 0 {name=l21 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -280 130 0 0 {name=l22 sig_type=std_logic lab=vss}
@@ -488,3 +488,123 @@ C {sg13g2_pr/cap_cpara.sym} 5300 300 0 0 {name=C46 model=cparasitic C=2f spicepr
 C {lab_pin.sym} 5300 270 0 0 {name=l338 sig_type=std_logic lab=varn2}
 C {lab_pin.sym} 5300 330 0 0 {name=l339 sig_type=std_logic lab=vss}
 T {coupling node wires, 20 um est.} 4320 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -1200 -300 0 0 {name=C60 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} -1200 -330 0 0 {name=l400 sig_type=std_logic lab=gp1}
+C {lab_pin.sym} -1200 -270 0 0 {name=l401 sig_type=std_logic lab=tankn}
+C {sg13g2_pr/cap_cmim.sym} -1000 -300 0 0 {name=C61 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} -1000 -330 0 0 {name=l402 sig_type=std_logic lab=gp2}
+C {lab_pin.sym} -1000 -270 0 0 {name=l403 sig_type=std_logic lab=tankp}
+T {pmos coupling, 1.0 pF against about 0.3 pF of gate: 0.77 of the swing reaches the gate} -1180 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -1200 -100 0 0 {name=C62 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} -1200 -130 0 0 {name=l404 sig_type=std_logic lab=gn1}
+C {lab_pin.sym} -1200 -70 0 0 {name=l405 sig_type=std_logic lab=tankn}
+C {sg13g2_pr/cap_cmim.sym} -1000 -100 0 0 {name=C63 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} -1000 -130 0 0 {name=l406 sig_type=std_logic lab=gn2}
+C {lab_pin.sym} -1000 -70 0 0 {name=l407 sig_type=std_logic lab=tankp}
+T {nmos coupling, 0.6 pF against about 0.15 pF of gate; bottom plates on the tank} -1180 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -1600 -300 0 0 {name=R60 w=0.5u l=6.7u model=rhigh body=vss b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} -1600 -330 0 0 {name=l408 sig_type=std_logic lab=gp1}
+C {lab_pin.sym} -1600 -270 0 0 {name=l409 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/rhigh.sym} -1400 -300 0 0 {name=R61 w=0.5u l=6.7u model=rhigh body=vss b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} -1400 -330 0 0 {name=l410 sig_type=std_logic lab=gp2}
+C {lab_pin.sym} -1400 -270 0 0 {name=l411 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/rhigh.sym} -1600 -100 0 0 {name=R62 w=0.5u l=6.7u model=rhigh body=vss b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} -1600 -130 0 0 {name=l412 sig_type=std_logic lab=gn1}
+C {lab_pin.sym} -1600 -70 0 0 {name=l413 sig_type=std_logic lab=vbn}
+C {sg13g2_pr/rhigh.sym} -1400 -100 0 0 {name=R63 w=0.5u l=6.7u model=rhigh body=vss b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} -1400 -130 0 0 {name=l414 sig_type=std_logic lab=gn2}
+C {lab_pin.sym} -1400 -70 0 0 {name=l415 sig_type=std_logic lab=vbn}
+T {gate bias 22 kohm: coupling corner near 5.5 MHz (pmos) and 10 MHz (nmos); the four load the tank by 45 uS, 1.5 % of the coil} -1580 -380 0 0 0.2 0.2 {}
+T {near the carrier their noise current is that of 45 uS against 3.4 mS of coil, so under 1 % of the 300 fs oscillator share; their low-frequency noise through pushing is not estimated} -1580 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -800 -300 0 0 {name=C64 model=cparasitic C=13f spiceprefix=X}
+C {lab_pin.sym} -800 -330 0 0 {name=l416 sig_type=std_logic lab=tankp}
+C {lab_pin.sym} -800 -270 0 0 {name=l417 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -800 -100 0 0 {name=C65 model=cparasitic C=13f spiceprefix=X}
+C {lab_pin.sym} -800 -130 0 0 {name=l418 sig_type=std_logic lab=tankn}
+C {lab_pin.sym} -800 -70 0 0 {name=l419 sig_type=std_logic lab=vss}
+T {coupling bottom plates and wires, 1100 um2 of plate a side est.} -780 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1600 300 0 0 {name=M60 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1580 270 0 0 {name=l420 sig_type=std_logic lab=pmir}
+C {lab_pin.sym} -1580 330 0 0 {name=l421 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1620 300 0 0 {name=l422 sig_type=std_logic lab=ngate}
+C {lab_pin.sym} -1580 300 0 0 {name=l423 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1600 100 0 0 {name=M61 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1580 70 0 0 {name=l424 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -1580 130 0 0 {name=l425 sig_type=std_logic lab=pmir}
+C {lab_pin.sym} -1620 100 0 0 {name=l426 sig_type=std_logic lab=pmir}
+C {lab_pin.sym} -1580 100 0 0 {name=l427 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1300 100 0 0 {name=M62 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1280 70 0 0 {name=l428 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -1280 130 0 0 {name=l429 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} -1320 100 0 0 {name=l430 sig_type=std_logic lab=pmir}
+C {lab_pin.sym} -1280 100 0 0 {name=l431 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1300 300 0 0 {name=M63 l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1280 270 0 0 {name=l432 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} -1280 330 0 0 {name=l433 sig_type=std_logic lab=xrep}
+C {lab_pin.sym} -1320 300 0 0 {name=l434 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} -1280 300 0 0 {name=l435 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} -1300 500 0 0 {name=R64 w=0.5u l=12u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} -1300 470 0 0 {name=l436 sig_type=std_logic lab=xrep}
+C {lab_pin.sym} -1300 530 0 0 {name=l437 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -1100 500 0 0 {name=C66 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} -1100 470 0 0 {name=l438 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} -1100 530 0 0 {name=l439 sig_type=std_logic lab=vss}
+T {vbn replica: a pair device at the pair's current density on 6.2 kohm, whose drop stands for the tail's} -1580 40 0 0 0.2 0.2 {}
+T {3.6 um is 80 um scaled by the 50 uA against 1.1 mA} -1280 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -1000 700 0 0 {name=R65 w=0.5u l=3.3u model=rhigh body=vss b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} -1000 670 0 0 {name=l440 sig_type=std_logic lab=tankp}
+C {lab_pin.sym} -1000 730 0 0 {name=l441 sig_type=std_logic lab=vcm}
+C {sg13g2_pr/rhigh.sym} -800 700 0 0 {name=R66 w=0.5u l=3.3u model=rhigh body=vss b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} -800 670 0 0 {name=l442 sig_type=std_logic lab=tankn}
+C {lab_pin.sym} -800 730 0 0 {name=l443 sig_type=std_logic lab=vcm}
+T {midpoint sense, 11 kohm a side} -980 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -600 700 0 0 {name=C67 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} -600 670 0 0 {name=l444 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} -600 730 0 0 {name=l445 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} -1000 900 0 0 {name=R67 w=0.5u l=40u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} -1000 870 0 0 {name=l446 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -1000 930 0 0 {name=l447 sig_type=std_logic lab=vhalf}
+C {sg13g2_pr/rppd.sym} -1000 1100 0 0 {name=R68 w=0.5u l=40u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} -1000 1070 0 0 {name=l448 sig_type=std_logic lab=vhalf}
+C {lab_pin.sym} -1000 1130 0 0 {name=l449 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -800 1100 0 0 {name=C68 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} -800 1070 0 0 {name=l450 sig_type=std_logic lab=vhalf}
+C {lab_pin.sym} -800 1130 0 0 {name=l451 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1600 900 0 0 {name=M64 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1580 870 0 0 {name=l452 sig_type=std_logic lab=cma}
+C {lab_pin.sym} -1580 930 0 0 {name=l453 sig_type=std_logic lab=cmsa}
+C {lab_pin.sym} -1620 900 0 0 {name=l454 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} -1580 900 0 0 {name=l455 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1300 900 0 0 {name=M65 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1280 870 0 0 {name=l456 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} -1280 930 0 0 {name=l457 sig_type=std_logic lab=cmsb}
+C {lab_pin.sym} -1320 900 0 0 {name=l458 sig_type=std_logic lab=vhalf}
+C {lab_pin.sym} -1280 900 0 0 {name=l459 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} -1450 1050 0 0 {name=R69 w=0.5u l=40u model=rhigh body=vss b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} -1450 1020 0 0 {name=l460 sig_type=std_logic lab=cmsa}
+C {lab_pin.sym} -1450 1080 0 0 {name=l461 sig_type=std_logic lab=cmsb}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1600 1200 0 0 {name=M66 l=0.5u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1580 1170 0 0 {name=l462 sig_type=std_logic lab=cmsa}
+C {lab_pin.sym} -1580 1230 0 0 {name=l463 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1620 1200 0 0 {name=l464 sig_type=std_logic lab=ngate}
+C {lab_pin.sym} -1580 1200 0 0 {name=l465 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1300 1200 0 0 {name=M67 l=0.5u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1280 1170 0 0 {name=l466 sig_type=std_logic lab=cmsb}
+C {lab_pin.sym} -1280 1230 0 0 {name=l467 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1320 1200 0 0 {name=l468 sig_type=std_logic lab=ngate}
+C {lab_pin.sym} -1280 1200 0 0 {name=l469 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1600 700 0 0 {name=M68 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1580 670 0 0 {name=l470 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -1580 730 0 0 {name=l471 sig_type=std_logic lab=cma}
+C {lab_pin.sym} -1620 700 0 0 {name=l472 sig_type=std_logic lab=cma}
+C {lab_pin.sym} -1580 700 0 0 {name=l473 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1300 700 0 0 {name=M69 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1280 670 0 0 {name=l474 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -1280 730 0 0 {name=l475 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} -1320 700 0 0 {name=l476 sig_type=std_logic lab=cma}
+C {lab_pin.sym} -1280 700 0 0 {name=l477 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/cap_cmim.sym} -1100 700 0 0 {name=C69 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} -1100 670 0 0 {name=l478 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -1100 730 0 0 {name=l479 sig_type=std_logic lab=vbp}
+T {common-mode amplifier: a rise of the tank midpoint raises vbp; 5 uA a side, 130 kohm degeneration} -1580 640 0 0 0.2 0.2 {}
+T {the coupling capacitors, Miller-multiplied through the pmos pair, make the dominant pole, so the loop crosses near 1 MHz} -1580 620 0 0 0.2 0.2 {}
