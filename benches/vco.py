@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError  # noqa: E402
 from measure.bands import bank_overlap_pct, coverage  # noqa: E402
 from measure.report import figure  # noqa: E402
+from measure.start import least, start_ratio  # noqa: E402
 from measure.tuning import gain_range, gain_ratio, local_gain, tank_frequency  # noqa: E402
 from measure.waves import read_wrdata  # noqa: E402
 from model import trim  # noqa: E402
@@ -30,8 +31,14 @@ START_NS = 1.0
 STOP_NS = 2.0
 SWING_MIN = 0.1
 MAX_EXTENSIONS = 6
-# four decks at once, so that the bench hands its slot to the lock runs early in sign-off
-RUNS_AT_ONCE = 4
+# four decks at once, so that the bench hands its slot to the lock runs early in sign-off; VCO_RUNS_AT_ONCE
+# lowers it on a shared machine
+RUNS_AT_ONCE = int(os.environ.get("VCO_RUNS_AT_ONCE", "4"))
+
+SWEEP_LOW_GHZ, SWEEP_HIGH_GHZ, SWEEP_POINTS = 5.0, 7.6, 261
+START_RUNS = 2
+HOLD_NS = 4.0
+SETTLED_NS = 2.0
 
 TUNES = [round(WINDOW_LOW + step * (WINDOW_HIGH - WINDOW_LOW) / TUNE_STEPS, 3) for step in range(TUNE_STEPS + 1)]
 
@@ -48,11 +55,11 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def deck_text(env, cases, stem):
+def circuit(env, title):
     vdd = float(env["SIGNOFF_VDD"])
     netlists = env["SIGNOFF_NETLIST"].split()
     lines = [
-        "vco band and tuning sweep on the bias and regulator cells",
+        title,
         f".include {Path(env['SIGNOFF_HEADER']).resolve()}",
         *(f".include {Path(path).resolve()}" for path in netlists),
         f".include {ROOT / 'spice' / 'coil.spice'}",
@@ -94,6 +101,18 @@ def deck_text(env, cases, stem):
         "* unbalance the tank so that it starts at once",
         ".ic v(tankp)=0.6 v(tankn)=0.4",
         "",
+    ]
+    return lines
+
+
+def band_levels(vdd, code):
+    return [f"alter vb{bit} dc = {vdd if code >> bit & 1 else 0.0}" for bit in range(BITS)]
+
+
+def deck_text(env, cases, stem):
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = circuit(env, "vco band and tuning sweep on the bias and regulator cells")
+    lines += [
         ".control",
         "set num_threads=1",
         "option method=trap",
@@ -101,9 +120,7 @@ def deck_text(env, cases, stem):
         "set wr_vecnames",
     ]
     for code, tune in cases:
-        for bit in range(BITS):
-            level = vdd if code >> bit & 1 else 0.0
-            lines.append(f"alter vb{bit} dc = {level}")
+        lines += band_levels(vdd, code)
         lines += [
             f"alter vtn dc = {tune}",
             f"tran {STEP_PS}p {STOP_NS}n {START_NS}n {STEP_PS}p",
@@ -126,11 +143,24 @@ def simulate(env, cases, stem):
         (folder / wave_name(stem, code, tune)).unlink(missing_ok=True)
 
     # decks side by side, each with its share of the cases
+    decks = {}
+    for part in range(min(RUNS_AT_ONCE, len(cases))):
+        decks[f"{stem}_{part}"] = deck_text(env, cases[part::RUNS_AT_ONCE], stem)
+    run_decks(folder, decks)
+
+    frequencies = {}
+    for code, tune in cases:
+        wave = read_wrdata(folder / wave_name(stem, code, tune), ["v(tankp)", "v(tankn)"])
+        frequency = tank_frequency(wave["time"], wave["v(tankp)"] - wave["v(tankn)"], START_NS * 1e-9, SWING_MIN)
+        frequencies[code, tune] = None if frequency is None else frequency / 1e9
+    return frequencies
+
+
+def run_decks(folder, decks):
     child = dict(os.environ, PDK="ihp-sg13g2")
     runs = []
-    for part in range(min(RUNS_AT_ONCE, len(cases))):
-        name = f"{stem}_{part}"
-        (folder / f"{name}.sp").write_text(deck_text(env, cases[part::RUNS_AT_ONCE], stem))
+    for name, text in decks.items():
+        (folder / f"{name}.sp").write_text(text)
         log = folder / f"{name}.log"
         handle = open(log, "w")
         process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
@@ -149,13 +179,6 @@ def simulate(env, cases, stem):
                 failures.append(f"ngspice reported '{sign}', see {log}")
     if failures:
         raise BenchError("; ".join(failures))
-
-    frequencies = {}
-    for code, tune in cases:
-        wave = read_wrdata(folder / wave_name(stem, code, tune), ["v(tankp)", "v(tankn)"])
-        frequency = tank_frequency(wave["time"], wave["v(tankp)"] - wave["v(tankn)"], START_NS * 1e-9, SWING_MIN)
-        frequencies[code, tune] = None if frequency is None else frequency / 1e9
-    return frequencies
 
 
 def band_of(measured, code):
@@ -268,9 +291,117 @@ def main():
 
 
 
+def start_deck(env, cases, stem):
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = circuit(env, "vco start ratio from the small-signal admittance across the tank")
+    lines += [
+        "* a current probe into the tank, and a lone copy of the coil driven differentially",
+        "iprobe tankn tankp dc 0 ac 1",
+        "vcoilp coilp 0 dc 0 ac 0.5",
+        "vcoiln coiln 0 dc 0 ac 0.5 180",
+        "xcoilref coilp coiln 0 coil",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    for code, tune in cases:
+        lines += band_levels(vdd, code)
+        lines += [
+            f"alter vtn dc = {tune}",
+            "op",
+            f"ac lin {SWEEP_POINTS} {SWEEP_LOW_GHZ}g {SWEEP_HIGH_GHZ}g",
+            "let tank = 1/(v(tankp) - v(tankn))",
+            "let coil = -i(vcoilp)",
+            "let tank_re = real(tank)",
+            "let tank_im = imag(tank)",
+            "let coil_re = real(coil)",
+            "let coil_im = imag(coil)",
+            f"wrdata {wave_name(stem, code, tune)} tank_re tank_im coil_re coil_im",
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def hold_deck(env, code, tune, name):
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = circuit(env, "vco common mode and tail while oscillating")
+    lines += [".control", "set num_threads=1", "option method=trap", "set wr_singlescale",
+              "set wr_vecnames"]
+    lines += band_levels(vdd, code)
+    lines += [
+        f"alter vtn dc = {tune}",
+        f"tran {STEP_PS}p {HOLD_NS}n {SETTLED_NS}n {STEP_PS}p",
+        f"wrdata {name} v(tankp) v(tankn) v(xvco.tail) v(xvco.vbn) v(xvco.vbp)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def start_ratios(env, cases, stem):
+    """Start ratio and small-signal resonance in GHz of each (code, tune) case."""
+    folder = Path(env["SIGNOFF_DIR"])
+    for code, tune in cases:
+        (folder / wave_name(stem, code, tune)).unlink(missing_ok=True)
+    runs = min(START_RUNS, RUNS_AT_ONCE, len(cases))
+    run_decks(folder, {f"{stem}_{part}": start_deck(env, cases[part::runs], stem) for part in range(runs)})
+
+    results = {}
+    for code, tune in cases:
+        names = ["tank_re", "tank_im", "coil_re", "coil_im"]
+        sweep = read_wrdata(folder / wave_name(stem, code, tune), names)
+        tank = sweep["tank_re"] + 1j * sweep["tank_im"]
+        coil = sweep["coil_re"] + 1j * sweep["coil_im"]
+        ratio, where = start_ratio(sweep["time"], tank, coil)
+        results[code, tune] = ratio, where / 1e9
+    return results
+
+
+def start_main():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+
+    # every band at both window ends
+    ends = (WINDOW_LOW, WINDOW_HIGH)
+    results = start_ratios(env, [(code, tune) for code in range(TOP_CODE + 1) for tune in ends], "start")
+    used = []
+    for code in range(TOP_CODE + 1):
+        band = sorted(results[code, tune][1] for tune in ends)
+        print(f"band {code:2d}: resonance {band[0]:.4f} to {band[1]:.4f} GHz, start ratio "
+              f"{results[code, WINDOW_LOW][0]:.2f} / {results[code, WINDOW_HIGH][0]:.2f}", file=sys.stderr)
+        if reaches(band):
+            used.append(code)
+    if not used:
+        raise BenchError(f"no band resonates within {TARGET_LOW_GHZ} to {TARGET_HIGH_GHZ} GHz")
+
+    worst_used, ratio_used = least({case: results[case][0] for case in results if case[0] in used})
+    _, ratio_all = least({case: results[case][0] for case in results})
+    figure("start_ratio_min", ratio_used)
+    figure("start_ratio_band", worst_used[0])
+    figure("start_ratio_all_min", ratio_all)
+    figure("start_bands", len(used))
+
+    # the worst case used, oscillating, before the common-mode loop has moved vbp
+    name = "hold.txt"
+    (folder / name).unlink(missing_ok=True)
+    run_decks(folder, {"hold": hold_deck(env, *worst_used, name)})
+    wave = read_wrdata(folder / name, ["v(tankp)", "v(tankn)", "v(xvco.tail)", "v(xvco.vbn)", "v(xvco.vbp)"])
+    figure("tank_swing_v", np.ptp(wave["v(tankp)"] - wave["v(tankn)"]) / 2)
+    figure("tank_cm_v", np.mean(wave["v(tankp)"] + wave["v(tankn)"]) / 2)
+    figure("tail_v", np.mean(wave["v(xvco.tail)"]))
+    figure("vbn_v", np.mean(wave["v(xvco.vbn)"]))
+    figure("vbp_v", np.mean(wave["v(xvco.vbp)"]))
+
+
 if __name__ == "__main__":
     try:
-        main()
+        start_main() if "--start" in sys.argv[1:] else main()
     except (BenchError, MeasureError, OSError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         sys.exit(1)
