@@ -35,7 +35,7 @@ MAX_EXTENSIONS = 6
 # lowers it on a shared machine
 RUNS_AT_ONCE = int(os.environ.get("VCO_RUNS_AT_ONCE", "4"))
 
-SWEEP_LOW_GHZ, SWEEP_HIGH_GHZ, SWEEP_POINTS = 5.0, 7.6, 261
+SWEEP_LOW_GHZ, SWEEP_HIGH_GHZ, SWEEP_POINTS = 5.0, 7.6, 131
 START_RUNS = 2
 HOLD_NS = 4.0
 SETTLED_NS = 2.0
@@ -310,7 +310,6 @@ def start_deck(env, cases, stem):
         lines += band_levels(vdd, code)
         lines += [
             f"alter vtn dc = {tune}",
-            "op",
             f"ac lin {SWEEP_POINTS} {SWEEP_LOW_GHZ}g {SWEEP_HIGH_GHZ}g",
             "let tank = 1/(v(tankp) - v(tankn))",
             "let coil = -i(vcoilp)",
