@@ -398,9 +398,30 @@ def start_main():
     figure("vbp_v", np.mean(wave["v(xvco.vbp)"]))
 
 
+def every_band_main():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+
+    measured = simulate(env, [(code, tune) for code in range(TOP_CODE + 1) for tune in (WINDOW_LOW, WINDOW_HIGH)],
+                        "every")
+    dead = [code for code in range(TOP_CODE + 1) if band_of(measured, code) is None]
+    for code in range(TOP_CODE + 1):
+        band = band_of(measured, code)
+        text = "does not oscillate at a window end" if band is None else f"{band[0]:.4f} to {band[1]:.4f} GHz"
+        print(f"band {code:2d}: {text}", file=sys.stderr)
+    figure("bands_dead", len(dead))
+
+
 if __name__ == "__main__":
     try:
-        start_main() if "--start" in sys.argv[1:] else main()
+        if "--start" in sys.argv[1:]:
+            start_main()
+        elif "--every-band" in sys.argv[1:]:
+            every_band_main()
+        else:
+            main()
     except (BenchError, MeasureError, OSError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         sys.exit(1)
