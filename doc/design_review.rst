@@ -394,3 +394,40 @@ cost at most 0.24 degrees.
      - None yet; the agreement note records the charge sag.
      - loop bench at slow and fast.
      - open
+
+Third round
+-----------
+
+The second landing was reviewed against the specification and its own netlists. The rows below are those of the
+oscillator core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 20 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - W5
+     - The oscillator cannot start at slow and -40 C: at band 32 and vtune 0.8 V on the 1.0 V rail the start
+       ratio is 0.22, because Vthn + abs(Vthp) is about 1.04 V; at slow and 105 C it is 1.08.
+     - fatal
+     - Both pairs cross-coupled through MIM, nmos gates at vbn from a replica (0.81 V at slow and -40 C), pmos
+       gates at vbp, tail of 60 units (2.2 to 2.9 mA). The bank is retuned for the lighter gate load.
+     - vco_start bench: start ratio over the bands used at every corner and at -40 and 105 C (project rows
+       vco_start_ratio and vco_start_every_band); every-band start-up at slow and -40 C and at fast, 105 C and
+       1.14 V.
+     - fixed (see below for figures)
+   * - X1
+     - With the gates AC-coupled and no centre tap, nothing sets the tank's common mode; the pmos pair pushes it
+       into triode and clips the swing, which a small-signal start ratio cannot see.
+     - serious
+     - A common-mode loop senses the tank midpoint through two 11 kohm rhigh resistors and drives vbp against
+       vdda/2. The coupling capacitors, Miller-multiplied through the pmos pair, set its dominant pole, and it
+       crosses near 0.9 MHz against a coupling corner near 5.5 MHz.
+     - vco_start bench prints tank_cm_v, tail_v and tank_swing_v while oscillating, at every corner and both
+       temperature ends.
+     - fixed (see below for figures)

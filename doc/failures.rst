@@ -358,11 +358,36 @@ No start in the first bench run
    The 0.5 pF tail-gate filter charges from 50 uA in about 5 ns, so a run from ``uic`` never started. Fix: the
    bench starts from the operating point with an unbalanced ``.ic`` on the tank.
 
-Open: no start at slow and -40 C on the trimmed rail
-   At ss and -40 C the two thresholds nearly use up the supply. Every band used to start there only because
-   vdda rose to 1.107 V with the +11 % error of the first reference. With vdda trimmed to 1.0 V, band 32 does
-   not start at slow and -40 C (ldo_vco_tb, schematic). A higher vdda, forward body bias of the pmos well or
-   another gm cell would be needed.
+No start at slow and -40 C on the trimmed rail
+   At ss and -40 C the two thresholds of the directly cross-coupled pairs add to about 1.04 V. Every band used
+   to start there only because vdda rose to 1.107 V with the +11 % error of the first reference. With vdda
+   trimmed to 1.0 V, band 32 did not start at slow and -40 C (ldo_vco_tb, schematic), and the small-signal start
+   ratio at band 32 and vtune 0.8 V was 0.22. Neither a larger tail nor forward well bias was enough. Fix: both
+   pairs are cross-coupled through MIM, the nmos gates sit at a replica's vbn and the pmos gates at vbp from a
+   common-mode loop, so the stack needs one VGS and the tail's drop. Band 32 at 0.8 V now has a start ratio of
+   2.87 there (run start-slow-m40, schematic).
+
+Tail current of 1.9 mA at slow
+   With the tail at 44 units of the 50 uA line, the coupled core drew 1.90 mA at slow at both ends of the
+   temperature range, and its start ratio at slow and 105 C was 2.04 at band 32 (prototype deck, schematic).
+   Fix: 60 units, which give 2.2 mA at slow and 2.9 mA at fast.
+
+Common-mode loop read with the loop opened at vbp
+   An ideal source on vbp, with the amplifier's output on a large inductor, showed a crossing at 2.2 MHz with
+   about 10 degrees of margin. The source hid the load that sets the dominant pole: the coupling capacitors,
+   Miller-multiplied through the pmos pair, behind the gate-bias resistors. Opened at the amplifier's gate
+   instead, the loop crosses near 0.9 MHz with about 80 degrees at typical (prototype deck, schematic).
+
+Bank and Kvco moved up at fast with the coupled gates
+   Behind the coupling MIMs the pairs' gates load the tank less, most of all at fast and -40 C, where the bank top
+   rose from 6.53 to 6.70 GHz. The bands used at fast then ran up to band 37, across the 31 to 32 carry where
+   the gain trim switched off, and Kvco spread from 152 to 248 MHz/V (ratio 1.63, run core1-fast, schematic),
+   with the gain at 0.50 V about 25 % above that at 0.80 V inside each band. Three probes on six bands at fast
+   (kp-v1 to kp-v3) moved the fixed MIM and the varactor sections without flattening the bands. Fix: the fixed
+   MIM grows from 14 to 15 um square, the replica gate goes from 0.81 to 0.86 of vdda, which lifts every tap by
+   about 50 mV, and the trim is switched in from band 16 up (band[5] or band[4]). Kvco is then 178 to 230 MHz/V
+   (1.29) at fast, 175 to 211 (1.21) at slow and 178 to 217 (1.22) at typical (runs core2-fast, core2-slow,
+   core2-typical, schematic). The bank top at slow is 6.464 GHz, 14 MHz above the row.
 
 Varactor gain peaked in the middle of the window
    With the varactor turned round, three equal 4 um sections on taps 70 mV apart gave 147 to 277 MHz/V over
@@ -383,10 +408,11 @@ Bank fault no longer reached the target range
    overlap row met. Fix: the planted fault doubles bit 4 instead, which opens a 260 MHz gap at the 15 to 16
    carry at slow.
 
-Open: Kvco ratio 1.32 at fast
+Kvco ratio 1.32 at fast
    With vdda at the reset trim code, bands 3 to 15 gave 176 to 223 MHz/V and bands 16 to 28 gave 179 to
    231 MHz/V at fast (run v4-fast, schematic). The in-band spread is 1.19 on the regulator against 1.09 on an
-   ideal 1.0 V supply, which points to vdda, 6 % low at fast before trim, through the replica gate.
+   ideal 1.0 V supply, which points to vdda, 6 % low at fast before trim, through the replica gate. Fix: vdda
+   trimmed at each corner (1.21 at fast), and later the retune above (1.29 with the coupled core).
 
 Open: Kvco at slow and -40 C
    On the untrimmed vdda of 1.113 V the replica gate, at 0.81 of vdda, lifts every tap by about 90 mV, and

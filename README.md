@@ -113,6 +113,7 @@ stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-of
 | Bench | Kind | What it runs | Figures |
 |---|---|---|---|
 | vco | signoff command, every corner | the bank run from the bias and regulator cells, at both window ends and in 0.05 V steps for the bands that reach 6.15 to 6.45 GHz, with the coil, prescaler and div2 on the tank | fmin_ghz, fmax_ghz, overlap_min_pct, bands_dead, kvco_mhz_per_v, kvco_bands, kvco_min_mhz_per_v, kvco_max_mhz_per_v, kvco_ratio (magnitudes, the frequency falls with vtune) |
+| vco_start | signoff command, every corner and at -40 and 105 C | the same circuit as vco, every band at both window ends: an .ac probe current into the tank and a lone copy of the coil, giving the start ratio at the tank's resonance; then the worst band used runs 4 ns and is read from 2 ns, before the common-mode loop has moved vbp. `benches/vco.py --start`, about 1.5 CPU minutes a run against 7 to 11 for the vco bench, so its rows carry `at` | start_ratio_min (bands that resonate within 6.15 to 6.45 GHz), start_ratio_band, start_ratio_all_min (all 64 bands), start_bands, tank_swing_v, tank_cm_v, tail_v, vbn_v, vbp_v |
 | feedback | signoff command, every corner | the tank's swing and the top frequency of the oscillator, then the prescaler and counters driven with that swing at 1.00, 1.05 ... 1.40 times it for N = 31 and 32, and eight illegal ring states started by .ic | ftop_ghz, top_margin_pct, recovery_periods |
 | loop | signoff command, every corner | at typical, band search on an open-loop probe and phase placement on the whole deck held at preset, then the whole deck at vbcode 47 and wcode 4, released from preset with 0.7 ns of phase error and run for 275 ns after release, with no step; at slow and fast, the model and the logic's calibration first (four decks at once), then the two-run form at the logic's codes: the oscillator fitted on eight transistor probes (four at once), a settling run on fitted stand-ins of the oscillator and dividers with transistor detector, pump, filter, bias and regulator and the 75 ps step after 800 ns, and beside it a 650 ns settling run without the step whose end state starts ten cycles of the whole deck in lock | start_error_ps, final_error_ps, freq_error_ppm, power_mw, vdda_ripple_mv, mean_error_ps, cpu_minutes, bench_cpu_minutes, wall_minutes at typical; at slow and fast the same lock figures, step_peak_ns, step_overshoot_ps, agreement_pct, presettle_error_ps, count_error, correction_sign_ok and cpu_minutes |
 | pump | signoff command, every corner | detector, pump and filter on the bias and regulator cells with vtune held at 0.55, 0.65 and 0.75 V, reference and feedback through 100 ohm at two offsets, the mean current into vtune over 20 ns | offset_*_ps, static_offset_ps, overlap_ps, vdda_ripple_mv, subrail_ripple_mv |
@@ -176,11 +177,17 @@ and 20 pF. At 6 mA the loop gain at 1 MHz is 36.8 dB at typical and 32.6 dB at s
 margin. The benches run the part trimmed at each corner, codes 4, 7 and 0 at typical, slow and fast
 (`model/trim.py`, picked by the ldo sizing bench at 6 mA).
 
-**vco.** A complementary cross-coupled pair (180 um pmos, 80 um nmos) on vdda with an nmos tail of 44 times the
-50 uA line, a 6-bit bank of MIM pairs with lv nmos switches built from identical units, and a 14 um square MIM from
-each tank node to ground that sets the bank top. vtune drives the gates of three rf nmos varactor sections a side
-(10, 4.8 and 9.6 um, 0.5 um long). Each couples to the tank through a 6.7 um square MIM and is held through
-55 kohm at its own tap. A varactor replica with its gate at 0.81 of vdda sets the highest tap, and a resistor
+**vco.** A complementary cross-coupled gm cell (180 um pmos, 80 um nmos) on vdda with an nmos tail of 60 times the
+50 uA line (2.2 mA at slow, 2.9 mA at fast). Each gate is coupled to the opposite tank node through a MIM (1.0 pF
+for the pmos, 0.6 pF for the nmos) and held through 22 kohm at its bias, so the stack needs one VGS and the tail's
+drop rather than both thresholds. The nmos gates sit at vbn from a replica of a pair device at the pair's current
+density on 6.2 kohm (0.81 V at slow and -40 C). The pmos gates sit at vbp from a common-mode loop that senses the
+tank midpoint through two 11 kohm resistors and compares it with vdda/2. The coupling capacitors, Miller-multiplied
+through the pmos pair, set the loop's dominant pole, so it crosses near 0.9 MHz, below the coupling corners near
+5.5 and 10 MHz. The bank is a 6-bit set of MIM pairs with lv nmos switches built from identical units, and a 15 um
+square MIM from each tank node to ground sets its top. vtune drives the gates of three rf nmos varactor sections a
+side (10, 4.8 and 9.6 um, 0.5 um long). Each couples to the tank through a 6.7 um square MIM and is held through
+55 kohm at its own tap. A varactor replica with its gate at 0.86 of vdda sets the highest tap, and a resistor
 string places the others 0.14 and 0.28 V lower, so the transitions spread over the window and follow the
 threshold. Sections of 8 % of each join from band 16 up. The frequency falls as vtune rises, so the top level
 drives the pump's dn from the detector's up. Bands step by 13 to 17 MHz.
