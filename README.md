@@ -34,14 +34,19 @@ the whole `.ci/run` on a clean clone of this tree before its last documentation 
 the tree before the dummy buffer's load pair went from 48 to 64 um (64.7 minutes on 8 cores), and ci-1221 one
 on an earlier tree (before the window comparators, the range bit and the pump's reservoirs). The verify_*, k1-*, s1-*, s2-*, m1-*, klu-*, typ-1221, gain-1221 (`make gain-table`) and nohalf-*
 runs are single benches of `signoff sim` at the corners named: s1-* and s2-* before the range bit, m1-* and
-klu-slow with the model's half-period sampling delay, and typ-1221, gain-1221 and nohalf-* on this tree. window5-modeltry is the model's window deck run alone.
+klu-slow with the model's half-period sampling delay, and typ-1221, gain-1221 and nohalf-* on this tree. window5-modeltry is the model's window deck run alone. core2-typical, -slow and -fast are `make vco` on this tree, st-* the vco_start bench at the corner and temperature named, and eb-* its every-band start-up mode (`benches/vco.py --every-band`) at the crossings.
 
 | Figure | Limit | Value | Run | Source |
 |---|---|---|---|---|
-| Lowest oscillator frequency in the window | at most 6.15 GHz | 5.64 / 5.55 / 5.70 GHz (typical / slow / fast) | vco bench on the bias and ldo cells, vdda trimmed, verify/vco and ci-1221c | schematic |
-| Highest oscillator frequency in the window | at least 6.45 GHz | 6.57 / 6.59 / 6.53 GHz | vco bench, verify/vco and ci-1221c | schematic |
-| Least band overlap over 6.15 to 6.45 GHz | at least 50 % | 69.4 / 66.8 / 71.1 % | vco bench, verify/vco and ci-1221c | schematic |
-| Local Kvco over 0.50 to 0.80 V, bands reaching 6.15 to 6.45 GHz (magnitude, the frequency falls with vtune) | 160 to 240 MHz/V, ratio at most 1.3 (project rows) | 186 to 233 (1.26) / 193 to 243 (1.26) / 180 to 218 (1.21) MHz/V over 23 / 21 / 26 bands | vco bench, verify/vco and ci-1221c | schematic |
+| Lowest oscillator frequency in the window | at most 6.15 GHz | 5.59 / 5.49 / 5.73 GHz (typical / slow / fast) | vco bench on the bias and ldo cells, vdda trimmed, core2-typical, -slow, -fast (`make vco`) | schematic |
+| Highest oscillator frequency in the window | at least 6.45 GHz | 6.51 / 6.46 / 6.60 GHz | vco bench, core2-* | schematic |
+| Least band overlap over 6.15 to 6.45 GHz | at least 50 % | 66.9 / 64.8 / 67.2 % | vco bench, core2-* | schematic |
+| Local Kvco over 0.50 to 0.80 V, bands reaching 6.15 to 6.45 GHz (magnitude, the frequency falls with vtune) | 160 to 240 MHz/V, ratio at most 1.3 (project rows) | 178 to 217 (1.22) / 175 to 211 (1.21) / 178 to 230 (1.29) MHz/V over 23 / 19 / 25 bands | vco bench, core2-* | schematic |
+| Least start ratio over the bands used, -Re Y of the cell and its next stages over the coil's conductance | at least 2 at every corner and at -40 and 105 C (project row); 2.5 planned at slow and -40 C | 2.87 / 2.39 / 3.26 at the corners' own temperature, 3.11 and 2.49 at typical -40 and 105 C, 3.00 at slow -40 C, 2.65 at fast 105 C | vco_start bench (`benches/vco.py --start`), runs st-typical-27, st-slow-105, st-fast-m40, st-typical-m40, st-typical-105, st-slow-m40, st-fast-105 | schematic, small-signal |
+| Least start ratio over all 64 bands | above 1 (project row) | 2.46 / 1.94 / 2.91, and 2.66, 2.14, 2.45, 2.39 at the other temperatures in the same order | vco_start bench, st-* | schematic, small-signal |
+| Band 32 at vtune 0.8 V, slow and -40 C, start ratio | the failing case of review W5 (0.22 before) | 2.87 | vco_start bench, start-slow-m40 (before the bank retune) | schematic, small-signal |
+| Tank common mode, tail drain and differential swing amplitude, worst band used, 2 to 4 ns after start | vdda/2 once the loop settles | 0.539 / 0.550 / 0.491 V, 0.188 / 0.203 / 0.145 V, 0.77 / 0.70 / 0.80 V; 0.478 V, 0.143 V and 0.73 V at slow and -40 C; 0.625 V, 0.260 V and 0.77 V at fast and 105 C | vco_start bench, st-* (vbp still at its quiescent value) | schematic |
+| Common-mode loop crossing and margin | below the coupling corner (about 5.5 MHz) | 0.9 MHz, about 80 degrees at typical | prototype deck opened at the amplifier's gate, cmloop-typical | schematic |
 | Varactor load on vtune, tank running | none | 0.239 / 0.229 / 0.255 pF | model bench's varactor step against a run without it, m1-typical, -slow, -fast | schematic |
 | Divider margin over the top frequency, tank drive | at least 5 % | 5 / -5 / 20 % | feedback bench, verify/feedback and ci-1221c | schematic |
 | Divider recovery from illegal ring states | at most 2 periods (project row) | 1.15 / no count / 1.13 periods (1.09 at slow on the counters sizing deck) | feedback bench, verify/feedback and ci-1221c | schematic |
