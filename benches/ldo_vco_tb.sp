@@ -93,6 +93,10 @@ meas tran vdda_mean avg v(vdda) from=0.2u to=1.2u
 let supply = -i(vsup)
 meas tran supply_current avg supply from=0.2u to=1.2u
 meas tran swing_pp pp v(tankp) from=1.1u to=1.2u
+let tank_mid = (v(tankp) + v(tankn))/2
+meas tran tank_cm avg tank_mid from=1.1u to=1.2u
+meas tran vbp_settled avg v(xvco.vbp) from=1.1u to=1.2u
+meas tran tail_settled avg v(xvco.tail) from=1.1u to=1.2u
 let rejection_vco = 20*log10(sqrt(vdd_sin^2 + vdd_cos^2)/sqrt(vdda_sin^2 + vdda_cos^2))
 echo "rejection_vco = $&rejection_vco"
 

@@ -23,8 +23,10 @@ bandwidth code moves between 3, 6 and 9 MHz. A regulator feeds the oscillator, p
 Every analog cell exists as transistors, and the whole loop locks on them at the typical corner, where it
 settles within 13.8 ps of the reference. The control logic is built and passes its own bench on real-number
 models, and the model bench measures the blocks at each corner and runs the logic's calibration on them. The
-oscillator gain, the divider's headroom, the pump's static offset at slow and fast, and the layout of the filter
-are still open. Every row that is not met stands in `signoff/pending` with its reason and best figure.
+divider's headroom, the pump's static offset at slow and fast, and the layout of the filter are still open. Every
+row that is not met stands in `signoff/pending` with its reason and best figure. The oscillator core was since
+rebuilt with coupled gates (see Cells), and the feedback, pump, model and loop figures below come from runs on
+the earlier core, which have not been repeated on it.
 
 ## Results
 
@@ -46,6 +48,7 @@ klu-slow with the model's half-period sampling delay, and typ-1221, gain-1221 an
 | Least start ratio over all 64 bands | above 1 (project row) | 2.46 / 1.94 / 2.91, and 2.66, 2.14, 2.45, 2.39 at the other temperatures in the same order | vco_start bench, st-* | schematic, small-signal |
 | Band 32 at vtune 0.8 V, slow and -40 C, start ratio | the failing case of review W5 (0.22 before) | 2.87 | vco_start bench, start-slow-m40 (before the bank retune) | schematic, small-signal |
 | Tank common mode, tail drain and differential swing amplitude, worst band used, 2 to 4 ns after start | vdda/2 once the loop settles | 0.539 / 0.550 / 0.491 V, 0.188 / 0.203 / 0.145 V, 0.77 / 0.70 / 0.80 V; 0.478 V, 0.143 V and 0.73 V at slow and -40 C; 0.625 V, 0.260 V and 0.77 V at fast and 105 C | vco_start bench, st-* (vbp still at its quiescent value) | schematic |
+| Bands that do not oscillate at a window end, all 64 bands | 0 | 0 at slow and -40 C, 0 at fast, 105 C and 1.14 V | every-band start-up (`benches/vco.py --every-band`), eb-slow-m40, eb-fast-105-v114 | schematic |
 | Common-mode loop crossing and margin | below the coupling corner (about 5.5 MHz) | 0.9 MHz, about 80 degrees at typical | prototype deck opened at the amplifier's gate, cmloop-typical | schematic |
 | Varactor load on vtune, tank running | none | 0.239 / 0.229 / 0.255 pF | model bench's varactor step against a run without it, m1-typical, -slow, -fast | schematic |
 | Divider margin over the top frequency, tank drive | at least 5 % | 5 / -5 / 20 % | feedback bench, verify/feedback and ci-1221c | schematic |
