@@ -121,7 +121,7 @@ stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-of
 | Bench | Kind | What it runs | Figures |
 |---|---|---|---|
 | vco | signoff command, every corner | the bank run from the bias and regulator cells, at both window ends and in 0.05 V steps for the bands that reach 6.15 to 6.45 GHz, with the coil, prescaler and div2 on the tank | fmin_ghz, fmax_ghz, overlap_min_pct, bands_dead, kvco_mhz_per_v, kvco_bands, kvco_min_mhz_per_v, kvco_max_mhz_per_v, kvco_ratio (magnitudes, the frequency falls with vtune) |
-| vco_start | signoff command, every corner and at -40 and 105 C | the same circuit as vco, every band at both window ends: an .ac probe current into the tank and a lone copy of the coil, giving the start ratio at the tank's resonance; then the worst band used runs 4 ns and is read from 2 ns, before the common-mode loop has moved vbp. `benches/vco.py --start`, about 1.5 CPU minutes a run against 7 to 11 for the vco bench, so its rows carry `at` | start_ratio_min (bands that resonate within 6.15 to 6.45 GHz), start_ratio_band, start_ratio_all_min (all 64 bands), start_bands, tank_swing_v, tank_cm_v, tail_v, vbn_v, vbp_v |
+| vco_start | signoff command, every corner and at -40 and 105 C | the same circuit as vco, every band at both window ends: an .ac probe current into the tank and a lone copy of the coil, giving the start ratio at the tank's resonance; then the worst band used runs 4 ns and is read from 2 ns, before the common-mode loop has moved vbp. `benches/vco.py --start`, about 1.5 CPU minutes a run against 7 to 11 for the vco bench, so its rows carry `at`; outside signoff, `--every-band` runs both window ends of all 64 bands in transient (about 7 CPU minutes) | start_ratio_min (bands that resonate within 6.15 to 6.45 GHz), start_ratio_band, start_ratio_all_min (all 64 bands), start_bands, tank_swing_v, tank_cm_v, tail_v, vbn_v, vbp_v |
 | feedback | signoff command, every corner | the tank's swing and the top frequency of the oscillator, then the prescaler and counters driven with that swing at 1.00, 1.05 ... 1.40 times it for N = 31 and 32, and eight illegal ring states started by .ic | ftop_ghz, top_margin_pct, recovery_periods |
 | loop | signoff command, every corner | at typical, band search on an open-loop probe and phase placement on the whole deck held at preset, then the whole deck at vbcode 47 and wcode 4, released from preset with 0.7 ns of phase error and run for 275 ns after release, with no step; at slow and fast, the model and the logic's calibration first (four decks at once), then the two-run form at the logic's codes: the oscillator fitted on eight transistor probes (four at once), a settling run on fitted stand-ins of the oscillator and dividers with transistor detector, pump, filter, bias and regulator and the 75 ps step after 800 ns, and beside it a 650 ns settling run without the step whose end state starts ten cycles of the whole deck in lock | start_error_ps, final_error_ps, freq_error_ppm, power_mw, vdda_ripple_mv, mean_error_ps, cpu_minutes, bench_cpu_minutes, wall_minutes at typical; at slow and fast the same lock figures, step_peak_ns, step_overshoot_ps, agreement_pct, presettle_error_ps, count_error, correction_sign_ok and cpu_minutes |
 | pump | signoff command, every corner | detector, pump and filter on the bias and regulator cells with vtune held at 0.55, 0.65 and 0.75 V, reference and feedback through 100 ohm at two offsets, the mean current into vtune over 20 ns | offset_*_ps, static_offset_ps, overlap_ps, vdda_ripple_mv, subrail_ripple_mv |
