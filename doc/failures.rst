@@ -416,8 +416,9 @@ Kvco ratio 1.32 at fast
 
 Open: Kvco at slow and -40 C
    On the untrimmed vdda of 1.113 V the replica gate, at 0.81 of vdda, lifts every tap by about 90 mV, and
-   local Kvco is 136 to 230 MHz/V over bands 4, 15, 16 and 24 (four-band deck, schematic). The trimmed vdda
-   removes most of that lift, but the full vco bench has not been run at this crossing.
+   local Kvco is 136 to 230 MHz/V over bands 4, 15, 16 and 24 (four-band deck, schematic). With the coupled core
+   and the trimmed vdda the full vco bench gives 190 to 242 MHz/V (ratio 1.27) over 20 bands, just above the
+   240 MHz/V row (run core2-slow-m40, schematic).
 
 Output divider and buffer
 -------------------------
