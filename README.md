@@ -43,7 +43,7 @@ klu-slow with the model's half-period sampling delay, and typ-1221, gain-1221 an
 | Lowest oscillator frequency in the window | at most 6.15 GHz | 5.59 / 5.49 / 5.73 GHz (typical / slow / fast) | vco bench on the bias and ldo cells, vdda trimmed, core2-typical, -slow, -fast (`make vco`) | schematic |
 | Highest oscillator frequency in the window | at least 6.45 GHz | 6.51 / 6.46 / 6.60 GHz | vco bench, core2-* | schematic |
 | Least band overlap over 6.15 to 6.45 GHz | at least 50 % | 66.9 / 64.8 / 67.2 % | vco bench, core2-* | schematic |
-| Local Kvco over 0.50 to 0.80 V, bands reaching 6.15 to 6.45 GHz (magnitude, the frequency falls with vtune) | 160 to 240 MHz/V, ratio at most 1.3 (project rows) | 178 to 217 (1.22) / 175 to 211 (1.21) / 178 to 230 (1.29) MHz/V over 23 / 19 / 25 bands | vco bench, core2-* | schematic |
+| Local Kvco over 0.50 to 0.80 V, bands reaching 6.15 to 6.45 GHz (magnitude, the frequency falls with vtune) | 160 to 240 MHz/V, ratio at most 1.3 (project rows) | 178 to 217 (1.22) / 175 to 211 (1.21) / 178 to 230 (1.29) MHz/V over 23 / 19 / 25 bands; 190 to 242 (1.27) over 20 bands at slow and -40 C, a crossing outside CI | vco bench, core2-*, core2-slow-m40 | schematic |
 | Least start ratio over the bands used, -Re Y of the cell and its next stages over the coil's conductance | at least 2 at every corner and at -40 and 105 C (project row); 2.5 planned at slow and -40 C | 2.87 / 2.39 / 3.26 at the corners' own temperature, 3.11 and 2.49 at typical -40 and 105 C, 3.00 at slow -40 C, 2.65 at fast 105 C | vco_start bench (`benches/vco.py --start`), runs st-typical-27, st-slow-105, st-fast-m40, st-typical-m40, st-typical-105, st-slow-m40, st-fast-105 | schematic, small-signal |
 | Least start ratio over all 64 bands | above 1 (project row) | 2.46 / 1.94 / 2.91, and 2.66, 2.14, 2.45, 2.39 at the other temperatures in the same order | vco_start bench, st-* | schematic, small-signal |
 | Band 32 at vtune 0.8 V, slow and -40 C, start ratio | the failing case of review W5 (0.22 before) | 2.87 | vco_start bench, start-slow-m40 (before the bank retune) | schematic, small-signal |
