@@ -420,7 +420,9 @@ oscillator core.
      - vco_start bench: start ratio over the bands used at every corner and at -40 and 105 C (project rows
        vco_start_ratio and vco_start_every_band); every-band start-up at slow and -40 C and at fast, 105 C and
        1.14 V.
-     - fixed (see below for figures)
+     - fixed: least start ratio over the bands used 2.39 (slow, 105 C) to 3.26 (fast, -40 C), 3.00 at slow and
+       -40 C; 2.87 at band 32 and 0.8 V there; no dead band at slow and -40 C or at fast, 105 C and 1.14 V
+       (runs st-*, start-slow-m40, eb-slow-m40, eb-fast-105-v114, schematic)
    * - X1
      - With the gates AC-coupled and no centre tap, nothing sets the tank's common mode; the pmos pair pushes it
        into triode and clips the swing, which a small-signal start ratio cannot see.
@@ -430,4 +432,6 @@ oscillator core.
        crosses near 0.9 MHz against a coupling corner near 5.5 MHz.
      - vco_start bench prints tank_cm_v, tail_v and tank_swing_v while oscillating, at every corner and both
        temperature ends.
-     - fixed (see below for figures)
+     - fixed: tank common mode 0.468 to 0.625 V and tail drain 0.133 to 0.260 V 2 to 4 ns after start, before
+       the loop moves vbp, with 0.70 to 0.80 V of differential amplitude (runs st-*, schematic); settled after
+       1.2 us at slow and -40 C it is 0.505 V on a vdda of 0.999 V (ldo_vco_tb, run ldo-vco-slow-m40)

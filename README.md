@@ -83,7 +83,8 @@ klu-slow with the model's half-period sampling delay, and typ-1221, gain-1221 an
 | Pass device drop less vdsat, slow, 6 mA | at least 70 mV | -26.7 mV (131.6 less 158.3 mV) | sizing bench ldo_tb | schematic |
 | Regulator phase margin at 6 / 1 mA | none | 71.3 / 58.6 degrees at typical | sizing bench ldo_tb | schematic |
 | Regulator loop gain at 1 MHz, 6 mA | at least 32 dB | 32.6 dB at slow | sizing bench ldo_tb | schematic |
-| Regulator rejection at 1 MHz, oscillator load | at least 30 dB | 35.9 dB at slow, 105 C (36.7 typical, 34.9 fast) | sizing bench ldo_vco_tb | schematic |
+| Regulator rejection at 1 MHz, oscillator load | at least 30 dB | 35.9 dB at slow, 105 C (36.7 typical, 34.9 fast) on the earlier core; 35.3 dB at slow and -40 C on the coupled core | sizing bench ldo_vco_tb, the last in run ldo-vco-slow-m40 | schematic |
+| Tank common mode after the common-mode loop has settled, 1.1 to 1.2 us, band 32 at vtune 0.65 V, slow and -40 C | vdda/2 | 0.505 V on a vdda of 0.999 V (vbp 0.472 V against 0.433 V at rest, tail drain 0.149 V, 0.79 V peak to peak a side) | sizing bench ldo_vco_tb, ldo-vco-slow-m40 | schematic |
 | Output duty cycle, 20 seeds | 48 to 52 % | 49.23 to 50.87 % at slow | sizing bench div2_tb | schematic |
 
 Integrated jitter and reference spur come from the drawn filter, which is not built, so no figure is given for
