@@ -140,7 +140,7 @@ to a copy of the tree, and each must fail a row that passes without it.
 
 | Patch | Slip | Row that fails |
 |---|---|---|
-| vco_bank_bit4_doubled.patch | bank bit 4 drawn with 32 units in place of 16 | vco_band_overlap |
+| vco_bank_bit4_doubled.patch | bank bit 4 drawn with 32 units in place of 16 (overlap -444.6 % at slow on the coupled core, `make vco` on a patched copy, run fault-bit4-slow) | vco_band_overlap |
 | model_mn5_doubled.patch | the core's vctl sink MN5 placed with twice its units, so a rises from 2.0 to 3.1 and the bandwidth falls by a third (37.3 % error at typical, run fault-mn5-t, model bench, schematic) | bandwidth_error |
 | logic_lock_per_window.patch | the lock detector judges each window alone and forgets the carried count error | logic_failures |
 
