@@ -23,8 +23,10 @@ bandwidth code moves between 3, 6 and 9 MHz. A regulator feeds the oscillator, p
 Every analog cell exists as transistors, and the whole loop locks on them at the typical corner, where it
 settles within 13.8 ps of the reference. The control logic is built and passes its own bench on real-number
 models, and the model bench measures the blocks at each corner and runs the logic's calibration on them. The
-oscillator gain, the pump's static offset and linearity, and the layout of the filter
-are still open. Every row that is not met stands in `signoff/pending` with its reason and best figure.
+pump's static offset and linearity, the regulator's rejection bench and the layout of the filter are still
+open. Every row that is not met stands in `signoff/pending` with its reason and best figure. The oscillator
+core, the feedback divider and the detector have since been rebuilt (see Cells), and figures below that name
+a ci-1221 run come from the earlier cells.
 
 ## Results
 
@@ -40,19 +42,25 @@ the model bench's divider decks run alone at typical and slow, op-div a transien
 for its bias and tail nodes, div-slow-bcs the feedback bench at slow with bcs passives, bcs55-div a
 prototype of the two cells there with 54.9 uA of bias, and crossings-div and sfp-div the divider's
 sizing decks at the crossings (doc/crossings.rst). The whole-deck, model and sign-off runs above predate the new
-divider.
-klu-slow with the model's half-period sampling delay, and typ-1221, gain-1221 and nohalf-* on this tree. window5-modeltry is the model's window deck run alone. The pump-1222-* runs are the pump bench (`make pump`) on this tree
+divider. The pump-1222-* runs are the pump bench (`make pump`) on this tree
 before the detector's precharge devices went from 1 to 2 um, which changes only its release, and release-1222-*
 rerun the four release cases on the tree as it stands. held-1222-typical is the former pump bench, with vtune
 held, on the new detector, and oldpfd-1222-typical the present bench on the old detector. char-1222-*, proto-1222-*, asym-1222-* and idc-1222-typical are analysis decks at the
 corners named, kept out of the tree.
+core2-typical, -slow and -fast are `make vco` on this tree, st-* the vco_start bench at the corner and temperature named, and eb-* its every-band start-up mode (`benches/vco.py --every-band`) at the crossings.
 
 | Figure | Limit | Value | Run | Source |
 |---|---|---|---|---|
-| Lowest oscillator frequency in the window | at most 6.15 GHz | 5.64 / 5.55 / 5.70 GHz (typical / slow / fast) | vco bench on the bias and ldo cells, vdda trimmed, verify/vco and ci-1221c | schematic |
-| Highest oscillator frequency in the window | at least 6.45 GHz | 6.57 / 6.59 / 6.53 GHz | vco bench, verify/vco and ci-1221c | schematic |
-| Least band overlap over 6.15 to 6.45 GHz | at least 50 % | 69.4 / 66.8 / 71.1 % | vco bench, verify/vco and ci-1221c | schematic |
-| Local Kvco over 0.50 to 0.80 V, bands reaching 6.15 to 6.45 GHz (magnitude, the frequency falls with vtune) | 160 to 240 MHz/V, ratio at most 1.3 (project rows) | 186 to 233 (1.26) / 193 to 243 (1.26) / 180 to 218 (1.21) MHz/V over 23 / 21 / 26 bands | vco bench, verify/vco and ci-1221c | schematic |
+| Lowest oscillator frequency in the window | at most 6.15 GHz | 5.59 / 5.49 / 5.73 GHz (typical / slow / fast) | vco bench on the bias and ldo cells, vdda trimmed, core2-typical, -slow, -fast (`make vco`) | schematic |
+| Highest oscillator frequency in the window | at least 6.45 GHz | 6.51 / 6.46 / 6.60 GHz | vco bench, core2-* | schematic |
+| Least band overlap over 6.15 to 6.45 GHz | at least 50 % | 66.9 / 64.8 / 67.2 % | vco bench, core2-* | schematic |
+| Local Kvco over 0.50 to 0.80 V, bands reaching 6.15 to 6.45 GHz (magnitude, the frequency falls with vtune) | 160 to 240 MHz/V, ratio at most 1.3 (project rows) | 178 to 217 (1.22) / 175 to 211 (1.21) / 178 to 230 (1.29) MHz/V over 23 / 19 / 25 bands; 190 to 242 (1.27) over 20 bands at slow and -40 C, a crossing outside CI | vco bench, core2-*, core2-slow-m40 | schematic |
+| Least start ratio over the bands used, -Re Y of the cell and its next stages over the coil's conductance | at least 2 at every corner and at -40 and 105 C (project row); 2.5 planned at slow and -40 C | 2.87 / 2.39 / 3.26 at the corners' own temperature, 3.11 and 2.49 at typical -40 and 105 C, 3.00 at slow -40 C, 2.65 at fast 105 C | vco_start bench (`benches/vco.py --start`), runs st-typical-27, st-slow-105, st-fast-m40, st-typical-m40, st-typical-105, st-slow-m40, st-fast-105 | schematic, small-signal |
+| Least start ratio over all 64 bands | above 1 (project row) | 2.46 / 1.94 / 2.91, and 2.66, 2.14, 2.45, 2.39 at the other temperatures in the same order | vco_start bench, st-* | schematic, small-signal |
+| Band 32 at vtune 0.8 V, slow and -40 C, start ratio | the failing case of review W5 (0.22 before) | 2.87 | vco_start bench, start-slow-m40 (before the bank retune) | schematic, small-signal |
+| Tank common mode, tail drain and differential swing amplitude, worst band used, 2 to 4 ns after start | vdda/2 once the loop settles | 0.539 / 0.550 / 0.491 V, 0.188 / 0.203 / 0.145 V, 0.77 / 0.70 / 0.80 V; 0.478 V, 0.143 V and 0.73 V at slow and -40 C; 0.625 V, 0.260 V and 0.77 V at fast and 105 C | vco_start bench, st-* (vbp still at its quiescent value) | schematic |
+| Bands that do not oscillate at a window end, all 64 bands | 0 | 0 at slow and -40 C, 0 at fast, 105 C and 1.14 V | every-band start-up (`benches/vco.py --every-band`), eb-slow-m40, eb-fast-105-v114 | schematic |
+| Common-mode loop crossing and margin | below the coupling corner (about 5.5 MHz) | 0.9 MHz, about 80 degrees at typical | prototype deck opened at the amplifier's gate, cmloop-typical | schematic |
 | Varactor load on vtune, tank running | none | 0.239 / 0.229 / 0.255 pF | model bench's varactor step against a run without it, m1-typical, -slow, -fast | schematic |
 | Divider margin over the top frequency, tank drive, N = 31 and 32 | at least 5 % | 40 / 20 / 40 % over 6.578 / 6.569 / 6.570 GHz (40 % is the bench's last step) | feedback bench, runs div-typical, div-slow, div-fast | schematic |
 | Divider margin at slow and -40 C | at least 5 % (project row) | 25 % over 6.574 GHz, recovery within 1.54 periods | feedback bench, run div-slow-cold | schematic |
@@ -91,7 +99,8 @@ corners named, kept out of the tree.
 | Pass device drop less vdsat, slow, 6 mA | at least 70 mV | -26.7 mV (131.6 less 158.3 mV) | sizing bench ldo_tb | schematic |
 | Regulator phase margin at 6 / 1 mA | none | 71.3 / 58.6 degrees at typical | sizing bench ldo_tb | schematic |
 | Regulator loop gain at 1 MHz, 6 mA | at least 32 dB | 32.6 dB at slow | sizing bench ldo_tb | schematic |
-| Regulator rejection at 1 MHz, oscillator load | at least 30 dB | 35.9 dB at slow, 105 C (36.7 typical, 34.9 fast) | sizing bench ldo_vco_tb | schematic |
+| Regulator rejection at 1 MHz, oscillator load | at least 30 dB | 35.9 dB at slow, 105 C (36.7 typical, 34.9 fast) on the earlier core; 35.3 dB at slow and -40 C on the coupled core | sizing bench ldo_vco_tb, the last in run ldo-vco-slow-m40 | schematic |
+| Tank common mode after the common-mode loop has settled, 1.1 to 1.2 us, band 32 at vtune 0.65 V, slow and -40 C | vdda/2 | 0.505 V on a vdda of 0.999 V (vbp 0.472 V against 0.433 V at rest, tail drain 0.149 V, 0.79 V peak to peak a side) | sizing bench ldo_vco_tb, ldo-vco-slow-m40 | schematic |
 | Output duty cycle, 20 seeds | 48 to 52 % | 49.23 to 50.87 % at slow | sizing bench div2_tb | schematic |
 
 Integrated jitter and reference spur come from the drawn filter, which is not built, so no figure is given for
@@ -129,6 +138,7 @@ stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-of
 | Bench | Kind | What it runs | Figures |
 |---|---|---|---|
 | vco | signoff command, every corner | the bank run from the bias and regulator cells, at both window ends and in 0.05 V steps for the bands that reach 6.15 to 6.45 GHz, with the coil, prescaler and div2 on the tank | fmin_ghz, fmax_ghz, overlap_min_pct, bands_dead, kvco_mhz_per_v, kvco_bands, kvco_min_mhz_per_v, kvco_max_mhz_per_v, kvco_ratio (magnitudes, the frequency falls with vtune) |
+| vco_start | signoff command, every corner and at -40 and 105 C | the same circuit as vco, every band at both window ends: an .ac probe current into the tank and a lone copy of the coil, giving the start ratio at the tank's resonance; then the worst band used runs 4 ns and is read from 2 ns, before the common-mode loop has moved vbp. `benches/vco.py --start`, about 1.5 CPU minutes a run against 7 to 11 for the vco bench, so its rows carry `at`; outside signoff, `--every-band` runs both window ends of all 64 bands in transient (about 7 CPU minutes) | start_ratio_min (bands that resonate within 6.15 to 6.45 GHz), start_ratio_band, start_ratio_all_min (all 64 bands), start_bands, tank_swing_v, tank_cm_v, tail_v, vbn_v, vbp_v |
 | feedback | signoff command, every corner | the tank's swing and the top frequency of the oscillator, then the prescaler and counters driven with that swing at 1.00, 1.05 ... 1.40 times it for N = 31 and 32, each started from its operating point with the loop bench's reset, and the ring's nine states outside its count at N = 31 started by .ic, at most two runs at once | ftop_ghz, top_margin_pct, recovery_periods |
 | loop | signoff command, every corner | at typical, band search on an open-loop probe and phase placement on the whole deck held at preset, then the whole deck at vbcode 47 and wcode 4, released from preset with 0.7 ns of phase error and run for 275 ns after release, with no step; at slow and fast, the model and the logic's calibration first (four decks at once), then the two-run form at the logic's codes: the oscillator fitted on eight transistor probes (four at once), a settling run on fitted stand-ins of the oscillator and dividers with transistor detector, pump, filter, bias and regulator and the 75 ps step after 800 ns, and beside it a 650 ns settling run without the step whose end state starts ten cycles of the whole deck in lock | start_error_ps, final_error_ps, freq_error_ppm, power_mw, vdda_ripple_mv, mean_error_ps, cpu_minutes, bench_cpu_minutes, wall_minutes at typical; at slow and fast the same lock figures, step_peak_ns, step_overshoot_ps, agreement_pct, presettle_error_ps, count_error, correction_sign_ok and cpu_minutes |
 | pump | signoff command, every corner | detector, pump and filter on the bias and regulator cells in the loop's conditions: the reference through 100 ohm loaded by refdiv2, the feedback through a copy of the counters' output stage loaded by fbdiv4, vtune free on C3, a 0.24 pF MIM for the varactor and the window comparators. Each run starts from a preset (0.55, 0.65 or 0.75 V), releases pump and detector as the logic does, and reads vtune's drift over three pairs of cycles from 27 to 57 ns, which is proportional to the net charge. Offsets are read at the detector's pins. Four short runs release the detector with the feedback 2 ns ahead and behind at the open-loop frequency of N = 31 and 32 | offset_*_ps, static_offset_ps, loop_codes_offset_ps, drift_*_uv, gain_error_pct, overlap_ps, release_*_sign, release_sign_ok, vtune_*_v, up_headroom_*_mv, vdda_ripple_mv, subrail_ripple_mv |
@@ -146,7 +156,7 @@ to a copy of the tree, and each must fail a row that passes without it.
 
 | Patch | Slip | Row that fails |
 |---|---|---|
-| vco_bank_bit4_doubled.patch | bank bit 4 drawn with 32 units in place of 16 | vco_band_overlap |
+| vco_bank_bit4_doubled.patch | bank bit 4 drawn with 32 units in place of 16 (overlap -444.6 % at slow on the coupled core, `make vco` on a patched copy, run fault-bit4-slow) | vco_band_overlap |
 | model_mn5_doubled.patch | the core's vctl sink MN5 placed with twice its units, so a rises from 2.0 to 3.1 and the bandwidth falls by a third (37.3 % error at typical, run fault-mn5-t, model bench, schematic) | bandwidth_error |
 | logic_lock_per_window.patch | the lock detector judges each window alone and forgets the carried count error | logic_failures |
 
@@ -192,11 +202,17 @@ and 20 pF. At 6 mA the loop gain at 1 MHz is 36.8 dB at typical and 32.6 dB at s
 margin. The benches run the part trimmed at each corner, codes 4, 7 and 0 at typical, slow and fast
 (`model/trim.py`, picked by the ldo sizing bench at 6 mA).
 
-**vco.** A complementary cross-coupled pair (180 um pmos, 80 um nmos) on vdda with an nmos tail of 44 times the
-50 uA line, a 6-bit bank of MIM pairs with lv nmos switches built from identical units, and a 14 um square MIM from
-each tank node to ground that sets the bank top. vtune drives the gates of three rf nmos varactor sections a side
-(10, 4.8 and 9.6 um, 0.5 um long). Each couples to the tank through a 6.7 um square MIM and is held through
-55 kohm at its own tap. A varactor replica with its gate at 0.81 of vdda sets the highest tap, and a resistor
+**vco.** A complementary cross-coupled gm cell (180 um pmos, 80 um nmos) on vdda with an nmos tail of 60 times the
+50 uA line (2.2 mA at slow, 2.9 mA at fast). Each gate is coupled to the opposite tank node through a MIM (1.0 pF
+for the pmos, 0.6 pF for the nmos) and held through 22 kohm at its bias, so the stack needs one VGS and the tail's
+drop rather than both thresholds. The nmos gates sit at vbn from a replica of a pair device at the pair's current
+density on 6.2 kohm (0.81 V at slow and -40 C). The pmos gates sit at vbp from a common-mode loop that senses the
+tank midpoint through two 11 kohm resistors and compares it with vdda/2. The coupling capacitors, Miller-multiplied
+through the pmos pair, set the loop's dominant pole, so it crosses near 0.9 MHz, below the coupling corners near
+5.5 and 10 MHz. The bank is a 6-bit set of MIM pairs with lv nmos switches built from identical units, and a 15 um
+square MIM from each tank node to ground sets its top. vtune drives the gates of three rf nmos varactor sections a
+side (10, 4.8 and 9.6 um, 0.5 um long). Each couples to the tank through a 6.7 um square MIM and is held through
+55 kohm at its own tap. A varactor replica with its gate at 0.86 of vdda sets the highest tap, and a resistor
 string places the others 0.14 and 0.28 V lower, so the transitions spread over the window and follow the
 threshold. Sections of 8 % of each join from band 16 up. The frequency falls as vtune rises, so the top level
 drives the pump's dn from the detector's up. Bands step by 13 to 17 MHz.
