@@ -90,6 +90,17 @@ module pll_bench;
   logic lock_before = 1'b0;
   logic [2:0] wcode_before = 3'd4;
 
+  // replica base frequency over the last two lock windows
+  real replica_history [2 * LOCK_WINDOW];
+  int history_index = 0;
+  real earlier_window_sum = 0.0;
+  real later_window_sum = 0.0;
+  int unlocks = 0;
+  logic [2:0] wcode_at_unlock = 3'd4;
+  real replica_at_unlock = 0.0;
+
+  initial foreach (replica_history[index]) replica_history[index] = 0.0;
+
   always @(posedge clk100) begin
     cycle <= cycle + 1;
     if (bias_en && bias_on < 0) bias_on <= cycle;
@@ -103,6 +114,26 @@ module pll_bench;
     if (lock_before && pump_en && wcode == wcode_before - 3'd1) wcode_downs <= wcode_downs + 1;
     lock_before <= lock;
     wcode_before <= wcode;
+  end
+
+  // the tracker's last step before lock falls is taken on the window before the one that slipped, so its
+  // replica count is the mean over the earlier of the two windows
+  always @(posedge clk100) begin
+    real base;
+    int middle;
+    base = loop.replica_frequency(vbcode, 0, range);
+    middle = (history_index + LOCK_WINDOW) % (2 * LOCK_WINDOW);
+    earlier_window_sum += replica_history[middle] - replica_history[history_index];
+    later_window_sum += base - replica_history[middle];
+    replica_history[history_index] = base;
+    history_index = (history_index + 1) % (2 * LOCK_WINDOW);
+    if (!lock && lock_before && pump_en) begin
+      unlocks++;
+      if (unlocks == 1) begin
+        wcode_at_unlock = wcode;
+        replica_at_unlock = earlier_window_sum / LOCK_WINDOW;
+      end
+    end
   end
 
   function automatic logic [15:0] control_word(int bandwidth_mhz, int ratio, bit recalibrate, bit track, bit go);
@@ -342,8 +373,24 @@ module pll_bench;
     read_register(ZCLK_TARGET, target_word);
     target_hz = zclk_target_hz(target_word, bandwidth_mhz);
     ideal = 3 * target_hz / loop.replica_frequency(vbcode, 0, range) - 3;
-    check("wcode_tracked", (ideal - wcode < 0.76 && wcode - ideal < 0.76) || (ideal > 7 && wcode == 3'd7)
-          || (ideal < 0 && wcode == 3'd0), $sformatf("wcode %0d, ideal %.2f", wcode, ideal));
+    check("wcode_tracked", near_ideal(wcode, ideal), $sformatf("wcode %0d, ideal %.2f", wcode, ideal));
+  endtask
+
+  function automatic bit near_ideal(logic [2:0] code, real ideal);
+    return (ideal - code < 0.76 && code - ideal < 0.76) || (ideal > 7 && code == 3'd7) || (ideal < 0 && code == 3'd0);
+  endfunction
+
+  // tracking stops when lock falls, so the code must fit the replica of the last locked window and be kept
+  task automatic check_wcode_held(int bandwidth_mhz);
+    logic [15:0] target_word;
+    real target_hz, ideal;
+    read_register(ZCLK_TARGET, target_word);
+    target_hz = zclk_target_hz(target_word, bandwidth_mhz);
+    ideal = replica_at_unlock > 0 ? 3 * target_hz / replica_at_unlock - 3 : -100;
+    check("wcode_tracked", unlocks > 0 && replica_at_unlock > 0 && near_ideal(wcode_at_unlock, ideal)
+          && wcode == wcode_at_unlock,
+          $sformatf("wcode %0d at loss of lock against an ideal of %.2f over the last locked window, %0d at the end",
+                    wcode_at_unlock, ideal, wcode));
   endtask
 
   // parts ramped between temperature limits while locked
@@ -372,9 +419,13 @@ module pll_bench;
              wcode, steps_up, steps_down, events[7:0], loop.vtune);
     wait_calibration(400, closed, failed_state);
     wait_lock(10, waited);
+
+    // the tracker steps once a window on the count of the window before, so it lags the ramp by up to two
+    cycles(2 * LOCK_WINDOW);
     check("wcode_tracking", heating ? steps_up > 0 && steps_down == 0 : steps_down > 0 && steps_up == 0,
           $sformatf("%0d steps up, %0d down while locked", steps_up, steps_down));
-    check_wcode_tracked(6);
+    if (lock || recalibrate) check_wcode_tracked(6);
+    else check_wcode_held(6);
     // four windows, so a slip of more than 3 counts (about 92 ppm) reaches the detector
     range_violations = 0;
     ranges_armed = recalibrate;
