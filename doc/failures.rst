@@ -580,22 +580,22 @@ Wcode checked before the tracker had seen the hot limit (logic bench, heating_no
    logic was not at fault. The later release moves the divider's phase at the Kvco windows, and the span of
    the cold part's two counts came out 164 in place of 165, against 164.40 from the model's tuning curve at
    band 43. That puts the ideal gain entry at 5885 in place of 5849 mV, on either side of the 5872.5 mV
-   midpoint between codes 16 and 17 (the model's own 5870 mV lies 0.04 % below it), so vbcode 17 was picked
-   in place of 16. Both picks are within one count of the window. The check itself was wrong in two ways.
-   It read wcode as soon as the ramp ended, while the tracker steps once a window on the count of the
-   window before and still lagged. It also expected the ideal at the hot limit from a loop that had run to
-   the top of vtune and lost lock within two windows of the ramp's end, after which the tracker holds its code. Before the
+   midpoint between codes 16 and 17 (the model's own 5870 mV lies 0.04 % below it), so vbcode 17 was picked in
+   place of 16. Both picks are within one count of the window. The check itself was wrong in two ways. It read
+   wcode as soon as the ramp ended, while the tracker steps once a window on the count of the window before
+   and still lagged. It also expected the ideal at the hot limit from a loop that had run to the top of vtune
+   and lost lock within two windows of the ramp's end, after which the tracker holds its code. Before the
    change the ideal was 7.45, so the clause for codes above 7 hid both.
-   A first attempt compared wcode with the code held when lock fell, but only when lock was already low at
-   the check. Lock was still high at the end of the ramp, so the case took the old check and failed the
-   same way, and the attempt was reverted.
+   A first attempt compared wcode with the code held when lock fell, but only when lock was already low at the
+   check. Lock was still high at the end of the ramp, so the case took the old check and failed the same way,
+   and the attempt was reverted.
    Fix: the check waits two lock windows after the ramp. If lock holds, wcode must lie within 0.76 of the
-   ideal at the hot limit as before. If lock has fallen, the code held at the fall must lie within 0.76 of
-   the ideal from the replica's mean frequency over the last window the tracker acted on, and wcode must not
-   move after the fall. The case now passes with wcode 6 against an ideal of 6.36 over that window, and it
-   passes with the earlier release order (wcode 7 against 6.85). A tracker that keeps stepping once lock
-   has fallen fails it (wcode 6 at the fall, 7 at the end), as tried on a modified copy of pll_ctrl that
-   was not kept.
+   ideal at the hot limit as before. If lock has fallen, the code held at the fall must lie within 0.76 of the
+   ideal from the replica's mean frequency over the last window the tracker acted on, and wcode must not move
+   after the fall. The case now passes with wcode 6 against an ideal of 6.36 over that window (run logic-fix,
+   model), and it passes with the earlier release order (wcode 7 against 6.85, run heat-oldrelease). A tracker
+   that keeps stepping once lock has fallen fails it (wcode 6 at the fall, 7 at the end, run heat-trackfree on
+   a modified copy of pll_ctrl that was not kept).
 
 Range bit
 ---------
