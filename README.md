@@ -35,7 +35,7 @@ the tree before the dummy buffer's load pair went from 48 to 64 um (64.7 minutes
 on an earlier tree (before the window comparators, the range bit and the pump's reservoirs). The verify_*, k1-*, s1-*, s2-*, m1-*, klu-*, typ-1221, gain-1221 (`make gain-table`) and nohalf-*
 runs are single benches of `signoff sim` at the corners named: s1-* and s2-* before the range bit, m1-* and
 klu-slow with the model's half-period sampling delay, and typ-1221, gain-1221 and nohalf-* on this tree. window5-modeltry is the model's window deck run alone. div-typical, div-slow and div-fast are `make feedback` on
-this tree's divider, div-slow-cold the same at slow and -40 C, logic-div is `make logic` on this tree, mdl-div
+this tree's divider, div-slow-cold the same at slow and -40 C, logic-div and logic-fix are `make logic` on this tree before and after the wcode check was mended, heat-oldrelease and heat-trackfree the case heating_no_recalibration alone with the earlier release order and with a tracker left running out of lock, mdl-div
 the model bench's divider decks run alone at typical and slow, op-div a transient of the prescaler alone at slow
 for its bias and tail nodes, div-slow-bcs the feedback bench at slow with bcs passives, bcs55-div a
 prototype of the two cells there with 54.9 uA of bias, and crossings-div and sfp-div the divider's
@@ -71,7 +71,7 @@ divider.
 | Bandwidth error after trim | at most 25 % | 8.7 / 15.2 / 11.0 % (8.22 / 10.01 / 8.14 MHz at the 9 MHz code) | model bench, gain-1221 (typical), nohalf-slow, nohalf-fast | model |
 | Phase margin after trim | 50 to 70 degrees | 61.0 to 64.4 / 57.5 to 60.3 / 60.5 to 63.2 degrees (spread 3.4 / 2.8 / 2.7 degrees) | model bench, gain-1221, nohalf-slow, nohalf-fast, loop delay of the divider alone | model |
 | 3 MHz code with the range bit, Icp over gm against the 9 MHz code | toward 0 | 3.8 / 6.0 / 2.5 % high (21.4 / 31.0 / 15.4 % without it) | sizing bench cpfilter_hot_tb, runs hot-1221-typical, -slow, -fast | schematic |
-| Logic bench failures and checks | 0 failures, at least 100 checks | 1 of 223 (heating_no_recalibration.wcode_tracked) with rstb released one ready wait after vco_en, 0 of 216 before | make logic, run logic-div | model |
+| Logic bench failures and checks | 0 failures, at least 100 checks | 0 of 223, with rstb released one ready wait after vco_en | make logic, run logic-fix | model |
 | Outputs unknown after reset | 0 | 0 | signoff sim, logic (Icarus) | RTL |
 | vtune window thresholds, flag / clear, vdda 1.0 V | about 0.53 and 0.77 V | 0.519 / 0.539 V and 0.779 / 0.759 V at typical, slow, fast, slow -40 C and fast 105 C (0.781 V at slow -40 C) | sizing bench vwindow_tb | schematic |
 | vtune window thresholds on the trimmed regulator at 6 mA | about 0.53 and 0.77 V | 0.521 / 0.541 and 0.782 / 0.762 V at typical, 0.524 / 0.544 and 0.786 / 0.766 V at slow, 0.514 / 0.534 and 0.772 / 0.752 V at fast | the model's window deck, window5-modeltry | schematic |
