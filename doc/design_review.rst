@@ -458,4 +458,4 @@ logic's release order. The rows below are the divider's part of that review with
        one ready wait after vco_en.
      - feedback bench at every corner and at slow and -40 C; logic bench check counters_after_tank in every
        cold start.
-     - fixed; the logic bench has one failure since the change (doc/failures.rst)
+     - fixed; the logic bench passes with the change, 0 of 223 (run logic-fix, doc/failures.rst)
