@@ -460,7 +460,7 @@ pump-1222-typical, -slow and -fast, schematic) unless another run is named.
        one ready wait after vco_en.
      - feedback bench at every corner and at slow and -40 C; logic bench check counters_after_tank in every
        cold start.
-     - fixed; the logic bench has one failure since the change (doc/failures.rst)
+     - fixed; the logic bench passes with the change, 0 of 223 (run logic-fix, doc/failures.rst)
    * - W6
      - At fast the reset overlap (70 ps) sits on the pump switches' turn-on knee (about 64 ps), so a few
        picoseconds of error add or remove a whole switch pulse, the settling run rings and the model
