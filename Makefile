@@ -39,14 +39,15 @@ endef
 vco feedback pump: netlist
 	$(call command_bench,$@)
 
-# tuning curves of a few bands at the corner
+# tuning curves of a few bands at the corner: make tuning RUN_NAME=name
+RUN_NAME ?= tuning-$(CORNER)
 tuning: netlist
 	@mkdir -p $(call RUN,tuning)
 	scripts/corner_header $(CORNER) > $(call RUN,tuning)/header.spice
 	SIGNOFF_HEADER=$(CURDIR)/$(call RUN,tuning)/header.spice SIGNOFF_NETLIST="$(abspath $(NETLISTS))" \
 	SIGNOFF_DIR=$(CURDIR)/$(call RUN,tuning) SIGNOFF_CORNER=$(CORNER) \
 	SIGNOFF_VDD=$$(sed -n 's/^.param vdd=//p' $(call RUN,tuning)/header.spice) \
-	$(PYTHON) scripts/plot_tuning.py doc/plots/tuning_$(CORNER).png
+	$(PYTHON) scripts/plot_tuning.py doc/plots/tuning_$(CORNER).png $(RUN_NAME)
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib

@@ -18,7 +18,7 @@ CODES = (0, 16, 24, 32, 48, 63)
 TUNES = tuple(np.round(np.arange(0.40, 0.901, 0.05), 2))
 
 
-def main(target):
+def main(target, run):
     env = vco.environment()
     folder = Path(env["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
@@ -34,7 +34,7 @@ def main(target):
     axes.axhspan(vco.TARGET_LOW_GHZ, vco.TARGET_HIGH_GHZ, color="tab:green", alpha=0.1, zorder=0)
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"oscillator tuning, {env['SIGNOFF_CORNER']} corner, schematic with coil and loads", fontsize=9)
+    axes.set_title(f"oscillator tuning, {env['SIGNOFF_CORNER']} corner, run {run}, schematic with coil and loads", fontsize=9)
     axes.legend(fontsize=7, ncol=2)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -42,4 +42,6 @@ def main(target):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1])
+    if len(sys.argv) != 3:
+        sys.exit("usage: plot_tuning.py PNG RUN_NAME")
+    main(sys.argv[1], sys.argv[2])

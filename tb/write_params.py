@@ -16,8 +16,8 @@ from model import gain_table, zero_target  # noqa: E402
 CODES = 64
 REF_HZ = 200e6
 ZERO_SECONDS = 16384 / 100e6
-# brings the chord Kvco counted at the middle bands from 238.8 to the 220 MHz/V of the typical model bench
-KVCO_FIT = 220 / 238.8
+# brings the chord Kvco counted at the middle bands from 238.8 to the 195 MHz/V of the typical model bench
+KVCO_FIT = 195 / 238.8
 
 
 def measured(zero_path=zero_target.CSV_PATH):
