@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import os
-import re
 import resource
 import shutil
 import string
@@ -14,12 +13,14 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(1, str(ROOT / "benches"))
 
-import loop as whole  # noqa: E402
+import deck  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure import corners, edges, loop, report, waves  # noqa: E402
 
-BenchError = whole.BenchError
-PERIOD = whole.REF_PERIOD
+BenchError = deck.BenchError
+replace_line = deck.replace_line
+control_block = deck.control_block
+PERIOD = deck.REF_PERIOD
 MODULUS = 32
 
 # tuning points at the chosen band, over the span that vtune crosses while it settles
@@ -56,16 +57,8 @@ TRANSISTOR_CYCLES = 10
 KNOWN_ERROR = 50e-12
 
 
-def replace_line(text, start, new):
-    """Swap the line of a generated deck that begins with start."""
-    pattern = re.compile(r"^" + re.escape(start) + r".*$", re.M)
-    if not pattern.search(text):
-        raise BenchError(f"no line beginning {start!r} in the generated deck")
-    return pattern.sub(new, text, count=1)
-
-
 def controls(vdd, codes, reset, release=None, preset=True):
-    text = whole.control_sources(vdd, codes["band"], release, codes["vbcode"], codes["wcode"], codes["range"])
+    text = deck.control_sources(vdd, codes["band"], release, codes["vbcode"], codes["wcode"], codes["range"])
     ramp = 100e-12
     text = replace_line(text, "vrstb ", f"vrstb rstb_src 0 pwl(0 0 {reset:.6e} 0 {reset + ramp:.6e} {vdd})")
     if not preset:
@@ -73,36 +66,22 @@ def controls(vdd, codes, reset, release=None, preset=True):
     return text
 
 
-def control_block(body):
-    return f"""
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-{body}
-rusage time
-.endc
-.end
-"""
-
-
 def oscillator_probe(run, vdd, codes, vtune, name, counters):
     """Transistor oscillator with its loads at a held vtune: frequency, vdda current, and with counters the fb edge."""
     stop = PROBE_COUNT_STOP if counters else PROBE_STOP
-    body = whole.probe_instances(counters)
+    body = deck.probe_instances(counters)
     body = replace_line(body, "vpreset_level ", f"vpreset_level tune_src 0 {vtune:.4f}")
     body = replace_line(body, "xvco ", "xvco vco_en vtune band[5] band[4] band[3] band[2] band[1] band[0] tankp tankn "
                                        "ibias[1] vdda_osc 0 vco\n* oscillator current\nvsense vdda vdda_osc 0")
-    deck = whole.deck_head(f"* oscillator probe {name}", vdd) + controls(vdd, codes, PROBE_RESET) + body
+    text = deck.deck_head(f"* oscillator probe {name}", vdd) + controls(vdd, codes, PROBE_RESET) + body
     saves = "v(tankp) v(tankn) i(vsense)" + (" v(fb)" if counters else "")
     lets = "let tankdiff = v(tankp) - v(tankn)\nlet drawn = i(vsense)\n"
     names = ["tankdiff", "drawn"]
     if counters:
         lets += "let fbv = v(fb)\n"
         names.append("fbv")
-    deck += control_block(f"save {saves}\ntran 3p {stop:.3e} 0 3p\n{lets}wrdata {name}.txt {' '.join(names)}")
-    whole.ngspice(run, f"{name}.sp", deck)
+    text += control_block(f"save {saves}\ntran 3p {stop:.3e} 0 3p\n{lets}wrdata {name}.txt {' '.join(names)}")
+    deck.ngspice(run, f"{name}.sp", text)
 
     data = waves.read_wrdata(run / f"{name}.txt", names)
     t = data["time"]
@@ -127,10 +106,10 @@ def oscillator_probe(run, vdd, codes, vtune, name, counters):
 def fit_oscillator(run, vdd, codes, corner, varactor=VARACTOR):
     with ThreadPoolExecutor(max_workers=FIT_PARALLEL) as pool:
         futures = {volts: pool.submit(oscillator_probe, run, vdd, codes, volts, f"fit{index}",
-                                      volts == whole.PRESET_VOLTS[whole.PRESET_SEL])
+                                      volts == deck.PRESET_VOLTS[deck.PRESET_SEL])
                    for index, volts in enumerate(FIT_VOLTS)}
         points = {volts: future.result() for volts, future in futures.items()}
-    preset = points[whole.PRESET_VOLTS[whole.PRESET_SEL]]
+    preset = points[deck.PRESET_VOLTS[deck.PRESET_SEL]]
     if "counted" not in preset:
         raise BenchError("no fit point sits at the preset vtune")
     print(f"transistor divider at {corner}: {preset['counted']} counted feedback edges in the fit probe")
@@ -164,7 +143,7 @@ def fit_oscillator(run, vdd, codes, corner, varactor=VARACTOR):
     print(f"oscillator fit at {corner}, band {codes['band']}, transistor probes")
     for v, f in zip(volts, hertz):
         print(f"  vtune {v:.2f} V: {f / 1e9:.4f} GHz")
-    report.figure("fit_kvco_mhz_per_v", corners.kvco(volts, hertz, whole.PRESET_VOLTS[whole.PRESET_SEL]) / 1e6)
+    report.figure("fit_kvco_mhz_per_v", corners.kvco(volts, hertz, deck.PRESET_VOLTS[deck.PRESET_SEL]) / 1e6)
     report.figure("fit_divider_counted_edges", preset["counted"])
     report.figure("fit_divider_delay_ps", preset["delay"] * 1e12)
     report.figure("fit_fb_edge_ps", preset["edge"] * 1e12)
@@ -174,7 +153,7 @@ def fit_oscillator(run, vdd, codes, corner, varactor=VARACTOR):
 
 
 def settling_top(vdd, codes, release, reference):
-    return controls(vdd, codes, whole.RESET_RELEASE, release) + reference + """
+    return controls(vdd, codes, deck.RESET_RELEASE, release) + reference + """
 xbias bias_en vbcode[5] vbcode[4] vbcode[3] vbcode[2] vbcode[1] vbcode[0] vb vref
 + ibias[4] ibias[3] ibias[2] ibias[1] ibias[0] vdd 0 bias
 xldo ldo_en vref ibias[0] vref_trim[2] vref_trim[1] vref_trim[0] vdda vdd 0 ldo
@@ -188,20 +167,20 @@ xfit vco_en vtune rstb fb ibias[4] ibias[3] ibias[2] ibias[1] vdda vdd 0 oscilla
 
 
 def settling_head(title, vdd):
-    return whole.deck_head(title, vdd) + ".include fitted.spice\n"
+    return deck.deck_head(title, vdd) + ".include fitted.spice\n"
 
 
 def settling_phase(run, vdd, codes):
     """Feedback edges of the settling deck held at the preset, to place the reference."""
-    stop = whole.RELEASE + 6e-9
-    deck = settling_head("* settling deck at the preset", vdd) + settling_top(vdd, codes, 1.0, "vref ref 0 0\n")
-    deck += control_block(f"save v(fb)\ntran 3p {stop:.3e} 0 {SETTLING_STEP}\nlet fbv = v(fb)\nwrdata settling_phase.txt fbv")
-    log = whole.ngspice(run, "settling_phase.sp", deck)
+    stop = deck.RELEASE + 6e-9
+    text = settling_head("* settling deck at the preset", vdd) + settling_top(vdd, codes, 1.0, "vref ref 0 0\n")
+    text += control_block(f"save v(fb)\ntran 3p {stop:.3e} 0 {SETTLING_STEP}\nlet fbv = v(fb)\nwrdata settling_phase.txt fbv")
+    log = deck.ngspice(run, "settling_phase.sp", text)
     data = waves.read_wrdata(run / "settling_phase.txt", ["fbv"])
     fb = edges.crossings(data["time"], data["fbv"], vdd / 2)
     if len(fb) < 3:
         raise BenchError("the fitted divider gave fewer than three edges before release")
-    return fb, whole.analysis_seconds(log)
+    return fb, deck.analysis_seconds(log)
 
 
 def first_reference(fb_edges, after, error):
@@ -218,16 +197,16 @@ def first_reference(fb_edges, after, error):
 
 def settling_run(run, vdd, codes, fb_edges, name="settling", lock_time=LOCK_TIME, settle_time=SETTLE_TIME):
     """The settling run; with settle_time None it stops lock_time after release with no step, and step_at is None."""
-    release = whole.RELEASE
+    release = deck.RELEASE
     if settle_time is None:
         step_at, stop = None, release + lock_time
     else:
         step_at = release + lock_time
         stop = step_at + settle_time
     first = first_reference(fb_edges, release, START_ERROR)
-    reference = whole.reference_source(vdd, first, stop, step_at)
-    deck = settling_head(f"* {name} run, fitted oscillator and dividers", vdd) + settling_top(vdd, codes, release, reference)
-    deck += control_block(f"""save v(ref) v(fb) v(vtune) v(xcpfilter.vctl) v(xcpfilter.x) v(xcpfilter.vdum) v(vdda)
+    reference = deck.reference_source(vdd, first, stop, step_at)
+    text = settling_head(f"* {name} run, fitted oscillator and dividers", vdd) + settling_top(vdd, codes, release, reference)
+    text += control_block(f"""save v(ref) v(fb) v(vtune) v(xcpfilter.vctl) v(xcpfilter.x) v(xcpfilter.vdum) v(vdda)
 tran 3p {stop:.4e} 0 {SETTLING_STEP}
 let refv = v(ref)
 let fbv = v(fb)
@@ -237,8 +216,8 @@ let x = v(xcpfilter.x)
 let vdum = v(xcpfilter.vdum)
 let vdda = v(vdda)
 wrdata {name}.txt refv fbv vtune vctl x vdum vdda""")
-    log = whole.ngspice(run, f"{name}.sp", deck)
-    return whole.analysis_seconds(log), step_at
+    log = deck.ngspice(run, f"{name}.sp", text)
+    return deck.analysis_seconds(log), step_at
 
 
 def sample(t, v, at):
@@ -253,14 +232,14 @@ def settling_figures(run, vdd, step_at, name="settling"):
     t = data["time"]
     ref = edges.crossings(t, data["refv"], vdd / 2)
     fb = edges.crossings(t, data["fbv"], vdd / 2)
-    ref_after = ref[ref > whole.RELEASE]
+    ref_after = ref[ref > deck.RELEASE]
     times, errors = loop.phase_errors(ref_after, fb)
     np.savetxt(run / f"{name}_error.txt", np.column_stack([times, errors]), header="time error_s")
     if step_at is None:
         step = "this run has no step"
     else:
         try:
-            step = corners.step_response(times, errors, step_at, whole.STEP, whole.FINAL_CYCLES)
+            step = corners.step_response(times, errors, step_at, deck.STEP, deck.FINAL_CYCLES)
         except MeasureError as error:
             # the lock rows do not rest on the step, so its figures are left out and the reason printed
             step = str(error)
@@ -270,9 +249,9 @@ def settling_figures(run, vdd, step_at, name="settling"):
     state = {name: sample(t, data[name], quiet) for name in ["vtune", "vctl", "x", "vdum"]}
     return {
         "start": abs(errors[0]),
-        "final": loop.worst_abs(errors, whole.FINAL_CYCLES),
-        "ppm": loop.frequency_error_ppm(ref_after, fb, whole.FINAL_CYCLES),
-        "settled": float(np.mean(errors[-whole.FINAL_CYCLES:])),
+        "final": loop.worst_abs(errors, deck.FINAL_CYCLES),
+        "ppm": loop.frequency_error_ppm(ref_after, fb, deck.FINAL_CYCLES),
+        "settled": float(np.mean(errors[-deck.FINAL_CYCLES:])),
         "step": step,
         "state": state,
     }
@@ -281,22 +260,22 @@ def settling_figures(run, vdd, step_at, name="settling"):
 def transistor_phase(run, vdd, codes, vtune):
     """Feedback edges of the transistor oscillator and divider at the settled vtune."""
     stop = TRANSISTOR_RESET + 4 * PERIOD
-    body = whole.probe_instances(True)
+    body = deck.probe_instances(True)
     body = replace_line(body, "vpreset_level ", f"vpreset_level tune_src 0 {vtune:.5f}")
-    deck = whole.deck_head("* transistor divider at the settled vtune", vdd) + controls(vdd, codes, TRANSISTOR_RESET) + body
-    deck += control_block(f"""save v(fb) v(tankp) v(tankn)
+    text = deck.deck_head("* transistor divider at the settled vtune", vdd) + controls(vdd, codes, TRANSISTOR_RESET) + body
+    text += control_block(f"""save v(fb) v(tankp) v(tankn)
 tran 3p {stop:.3e} 0 3p
 let fbv = v(fb)
 let tankdiff = v(tankp) - v(tankn)
 wrdata transistor_phase.txt fbv tankdiff""")
-    log = whole.ngspice(run, "transistor_phase.sp", deck)
+    log = deck.ngspice(run, "transistor_phase.sp", text)
     data = waves.read_wrdata(run / "transistor_phase.txt", ["fbv", "tankdiff"])
     t = data["time"]
     fb = edges.crossings(t, data["fbv"], vdd / 2)
     fb = fb[fb > TRANSISTOR_RESET + RESET_EDGE]
     keep = t > PROBE_SETTLE
     frequency = edges.period_frequency(t[keep], data["tankdiff"][keep], 0.0)
-    return fb, frequency, whole.analysis_seconds(log)
+    return fb, frequency, deck.analysis_seconds(log)
 
 
 def transistor_run(run, vdd, codes, fb_edges, target, state):
@@ -311,18 +290,18 @@ def transistor_run(run, vdd, codes, fb_edges, target, state):
     stop = aligned + (TRANSISTOR_CYCLES + 0.6) * PERIOD
     ic = " ".join([f"v(xpll.vtune)={state['vtune']:.6f}", f"v(xpll.xcpfilter.vctl)={state['vctl']:.6f}",
                    f"v(xpll.xcpfilter.x)={state['x']:.6f}", f"v(xpll.xcpfilter.vdum)={state['vdum']:.6f}"])
-    deck = whole.deck_head("* ten reference cycles on transistors, started in lock", vdd)
-    deck += controls(vdd, codes, TRANSISTOR_RESET, pump_at, preset=False)
-    deck += whole.reference_source(vdd, first, stop) + whole.top_instance() + f".ic {ic}\n"
-    deck += control_block(f"""save v(ref) v(xpll.fb) v(xpll.vtune) v(xpll.tankp) v(xpll.tankn)
+    text = deck.deck_head("* ten reference cycles on transistors, started in lock", vdd)
+    text += controls(vdd, codes, TRANSISTOR_RESET, pump_at, preset=False)
+    text += deck.reference_source(vdd, first, stop) + deck.top_instance() + f".ic {ic}\n"
+    text += control_block(f"""save v(ref) v(xpll.fb) v(xpll.vtune) v(xpll.tankp) v(xpll.tankn)
 tran 3p {stop:.4e} 0 3p
 let refv = v(ref)
 let fbv = v(xpll.fb)
 let vtune = v(xpll.vtune)
 let tankdiff = v(xpll.tankp) - v(xpll.tankn)
 wrdata transistor.txt refv fbv vtune tankdiff""")
-    log = whole.ngspice(run, "transistor.sp", deck)
-    return whole.analysis_seconds(log), aligned
+    log = deck.ngspice(run, "transistor.sp", text)
+    return deck.analysis_seconds(log), aligned
 
 
 def transistor_figures(run, vdd, aligned, settled, volts, hertz):
@@ -379,20 +358,20 @@ def main():
     run.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ["SIGNOFF_VDD"])
     shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", run / ".spiceinit")
-    whole.write_cells(run, [])
+    deck.write_cells(run, [])
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_start = children.ru_utime + children.ru_stime
 
     # model and calibration, then band and fit on transistors
-    measured, codes, missing = whole.run_model(run)
+    measured, codes, missing = deck.run_model(run)
     if codes is not None:
         print(f"codes from the logic's calibration at {corner}: band {codes['band']}, vbcode {codes['vbcode']}, "
               f"wcode {codes['wcode']}")
     else:
-        band, frequency = whole.search_band(run, vdd)
-        print(f"calibration gave no codes, so the runs take vbcode {whole.VBCODE_9MHZ}, wcode {whole.WCODE} and "
+        band, frequency = deck.search_band(run, vdd)
+        print(f"calibration gave no codes, so the runs take vbcode {deck.VBCODE_9MHZ}, wcode {deck.WCODE} and "
               f"the searched band {band} ({frequency:.4f} GHz at the preset, transistor probe, {corner})")
-        codes = {"band": band, "vbcode": whole.VBCODE_9MHZ, "wcode": whole.WCODE, "range": 0}
+        codes = {"band": band, "vbcode": deck.VBCODE_9MHZ, "wcode": deck.WCODE, "range": 0}
     varactor = measured["parameters"]["cvar_f"] if measured is not None else VARACTOR
     volts, hertz = fit_oscillator(run, vdd, codes, corner, varactor)
 
@@ -418,11 +397,11 @@ def main():
         report.figure("step_peak_ns", peak_time * 1e9)
         report.figure("step_overshoot_ps", overshoot * 1e12)
         report.figure("step_final_ps", final_shift * 1e12)
-        model = whole.model_step(measured, codes) if missing is None else None
+        model = deck.model_step(measured, codes) if missing is None else None
         if isinstance(model, str):
             missing = model
         elif model is not None:
-            whole.print_agreement("", model, settling["step"])
+            deck.print_agreement("", model, settling["step"])
     report.figure("settled_vtune_v", settling["state"]["vtune"])
     report.figure("settling_cpu_minutes", (phase_seconds + settling_seconds) / 60)
 

@@ -335,7 +335,7 @@ def test_transistor_run_with_missing_output_fails(tmp_path):
 
 def test_log_without_analysis_time_fails():
     with pytest.raises(bench.BenchError, match="analysis time"):
-        bench.whole.analysis_seconds("Circuit: * ten cycles\nDoing analysis at TEMP = 105\n")
+        bench.deck.analysis_seconds("Circuit: * ten cycles\nDoing analysis at TEMP = 105\n")
 
 
 def test_changed_deck_line_fails():
@@ -430,7 +430,7 @@ def corner_bench(tmp_path, monkeypatch, model_result, step):
     root = Path(__file__).resolve().parent.parent
     monkeypatch.syspath_prepend(str(root / "benches"))
     bench = importlib.import_module("lock_corners")
-    whole = bench.whole
+    whole = bench.deck
     seen = {}
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")

@@ -1,4 +1,5 @@
 import importlib.util
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches/loop.py")
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
+deck = sys.modules["deck"]
 
 VDD = 1.2
 PERIOD = 5e-9
@@ -203,7 +205,7 @@ def test_fallback_takes_the_model_band_nearest_the_target():
     oscillator = {"l": 0.9e-9, "c_fixed": 0.52e-12, "c_unit": 2.3e-15,
                   "c_var": [0.080e-12, 0.055e-12, 0.036e-12, 0.022e-12, 0.012e-12, 0.005e-12, 0.0]}
     measured = {"oscillator": oscillator, "parameters": {"preset_v_1": 0.65}}
-    codes = bench.fallback_codes(measured, {"band": 0, "vbcode": 47, "wcode": 4, "range": 0})
+    codes = deck.fallback_codes(measured, {"band": 0, "vbcode": 47, "wcode": 4, "range": 0})
     assert codes["vbcode"] == 47 and codes["wcode"] == 4
     nearest = abs(fit.frequency_at(oscillator, codes["band"], 0.65) - 6.4e9)
     for band in (codes["band"] - 1, codes["band"] + 1):
@@ -239,9 +241,9 @@ def test_band_search_finds_the_nearest_code(tmp_path, monkeypatch, target, expec
         probed.append(band)
         return frequency[band]
 
-    monkeypatch.setattr(bench, "band_frequency", probe)
-    monkeypatch.setattr(bench, "TARGET_GHZ", target)
-    band, found = bench.search_band(tmp_path, VDD)
+    monkeypatch.setattr(deck, "band_frequency", probe)
+    monkeypatch.setattr(deck, "TARGET_GHZ", target)
+    band, found = deck.search_band(tmp_path, VDD)
     assert band == expected
     assert found == pytest.approx(frequency[expected])
     assert len(probed) == len(set(probed)) <= 12
