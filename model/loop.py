@@ -243,22 +243,47 @@ def margin_from_damping_deg(zeta):
     return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta**4) - 2 * zeta**2)))
 
 
+# an undershoot below this fraction of the overshoot is taken as none, since it sits at the grid's rounding
 UNDERSHOOT_FLOOR = 1e-4
 
 
-def step_margin_deg(loop):
-    """Margin read from the damping of the reference step response, and whether an undershoot was found.
+def step_damping(times, phase, final=1.0):
+    """Damping from the first overshoot A1 and the undershoot A2 after it, or None and the reason.
 
-    A loop whose zero sits well below crossover overshoots once and settles from above. Its damping
-    is then taken as 1, the bound of the formula, and the second value is False.
+    The phase error (final less phase) passes zero at the first overshoot and swings back past it at the
+    undershoot, so both extremes must exist in the record for the ratio to mean anything. A response that
+    never passes its final value, or settles from above, has no damping read and gets none.
+    """
+    times = np.asarray(times, dtype=float)
+    error = 1 - np.asarray(phase, dtype=float) / final
+    if times.shape != error.shape or times.size < 3:
+        raise LoopError(f"{times.size} times and {error.size} samples, need equal counts of at least 3")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(error))):
+        raise LoopError("the step response has values that are not finite")
+    past = np.flatnonzero(error < 0)
+    if past.size == 0:
+        return None, "the step response never passes its final value"
+    back = np.flatnonzero(error[past[0]:] > 0)
+    if back.size == 0:
+        return None, "the step response settles from above with no undershoot"
+    _, overshoot, undershoot = first_extrema(times, 1 - error)
+    if undershoot < UNDERSHOOT_FLOOR * overshoot:
+        return None, (f"the undershoot is {undershoot / overshoot:.1e} of the overshoot, below the floor of "
+                      f"{UNDERSHOOT_FLOOR:.0e}")
+    return damping(overshoot, undershoot), None
+
+
+def step_margin_deg(loop):
+    """Margin read from the damping of the reference step response, or None and the reason it has none.
+
+    A loop whose zero sits well below crossover overshoots once and settles from above, and then no
+    damping margin is given.
     """
     times, phase = step_response(loop)
-    _, overshoot = first_peak(times, phase)
-    settles_from_above = not np.any(phase[np.argmax(phase > 1):] < 1)
-    undershoot = 0.0 if settles_from_above else first_extrema(times, phase)[2]
-    if undershoot < UNDERSHOOT_FLOOR * overshoot:
-        return margin_from_damping_deg(1.0), False
-    return margin_from_damping_deg(damping(overshoot, undershoot)), True
+    zeta, reason = step_damping(times, phase)
+    if zeta is None:
+        return None, reason
+    return margin_from_damping_deg(zeta), None
 
 
 def phase_step(loop, step_s=75e-12, ref_hz=200e6):

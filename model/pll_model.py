@@ -391,7 +391,7 @@ def evaluate(measured, calibration, typical_gain):
         model, tune = loop_at(measured, codes)
         crossover = loop.unity_gain_hz(model)
         margin = loop.phase_margin_deg(model, crossover)
-        step_margin, undershoot = loop.step_margin_deg(model)
+        step_margin, no_damping = loop.step_margin_deg(model)
         report[bandwidth] = {
             "codes": codes,
             "vtune": tune,
@@ -400,7 +400,7 @@ def evaluate(measured, calibration, typical_gain):
             "error": crossover / (bandwidth * 1e6) - 1,
             "margin": margin,
             "step_margin": step_margin,
-            "undershoot": undershoot,
+            "no_damping": no_damping,
             "closed_3db": loop.closed_loop_3db_hz(model),
             "zero": model.zero_hz,
             "budget": budget(measured, codes, tune, model.kvco, typical_gain),
@@ -427,10 +427,11 @@ def print_report(report, prefix):
         named(f"vtune_lock_v_{bandwidth}mhz", result["vtune"])
         named(f"bw_mhz_{bandwidth}mhz", result["crossover"] / 1e6)
         named(f"pm_deg_{bandwidth}mhz", result["margin"])
-        named(f"pm_step_deg_{bandwidth}mhz", result["step_margin"])
-        named(f"step_undershoot_found_{bandwidth}mhz", int(result["undershoot"]))
-        if not result["undershoot"] and not prefix:
-            note(f"the {bandwidth} MHz step settles from above with no undershoot, so its damping is taken as 1")
+        named(f"step_undershoot_found_{bandwidth}mhz", int(result["step_margin"] is not None))
+        if result["step_margin"] is not None:
+            named(f"pm_step_deg_{bandwidth}mhz", result["step_margin"])
+        elif not prefix:
+            note(f"no damping margin at the {bandwidth} MHz code: {result['no_damping']}")
         named(f"closed_loop_3db_mhz_{bandwidth}mhz", result["closed_3db"] / 1e6)
         for term, value in result["budget"].items():
             named(f"budget_{term}_pct_{bandwidth}mhz", value * 100)
@@ -440,7 +441,11 @@ def print_report(report, prefix):
     named("pm_min_deg", min(margins))
     named("pm_max_deg", max(margins))
     named("pm_spread_deg", max(margins) - min(margins))
-    named("pm_step_error_deg", max(abs(r["step_margin"] - r["margin"]) for r in report.values()))
+    # the row is left without a figure unless every code has both extremes
+    if all(r["step_margin"] is not None for r in report.values()):
+        named("pm_step_error_deg", max(abs(r["step_margin"] - r["margin"]) for r in report.values()))
+    elif not prefix:
+        note("no pm_step_error_deg, since a step response has no undershoot to read the damping from")
     named("bw_error_pct", max(abs(result["error"]) for result in report.values()) * 100)
 
 

@@ -171,3 +171,65 @@ def test_impulse_sampled_step_matches_the_divider_delay_loop():
     held = loop.phase_step(loop.Loop(delay=DIVIDER_DELAY + 0.5 / REF_HZ, **SLOW_9MHZ), 75e-12, REF_HZ)
     assert abs(continuous[1] * 75e-12 / sampled_overshoot - 1) < 0.05
     assert held[1] * 75e-12 / sampled_overshoot > 1.4
+
+
+# damping margin from the step's own extremes
+
+@pytest.mark.parametrize("zeta", [0.3, 0.6])
+def test_step_damping_reads_a_synthesized_second_order_step(zeta):
+    times = np.linspace(0, 3e-6, 300001)
+    found, reason = loop.step_damping(times, second_order_step(zeta, times))
+    assert reason is None
+    assert found == pytest.approx(zeta, abs=2e-4)
+
+
+def test_step_damping_scales_with_the_final_value():
+    times = np.linspace(0, 3e-6, 300001)
+    found, _ = loop.step_damping(times, 0.47 * second_order_step(0.4, times), final=0.47)
+    assert found == pytest.approx(0.4, abs=2e-4)
+
+
+def test_step_damping_of_a_lighter_loop_is_smaller():
+    times = np.linspace(0, 3e-6, 300001)
+    light, _ = loop.step_damping(times, second_order_step(0.25, times))
+    heavy, _ = loop.step_damping(times, second_order_step(0.5, times))
+    assert light < heavy
+    assert loop.margin_from_damping_deg(light) < loop.margin_from_damping_deg(heavy)
+
+
+def test_step_settling_from_above_gives_no_damping():
+    times = np.linspace(0, 2e-6, 20001)
+    # one overshoot of 20 % that decays back to the final value without passing it
+    phase = 1 - np.exp(-times / 50e-9) + 0.2 * (times / 100e-9) * np.exp(1 - times / 100e-9)
+    found, reason = loop.step_damping(times, phase)
+    assert found is None
+    assert "no undershoot" in reason
+
+
+def test_step_that_never_overshoots_gives_no_damping():
+    times = np.linspace(0, 2e-6, 20001)
+    found, reason = loop.step_damping(times, 1 - np.exp(-times / 1e-7))
+    assert found is None
+    assert "never passes" in reason
+
+
+def test_step_damping_of_garbled_input_fails():
+    times = np.linspace(0, 1e-6, 1001)
+    phase = second_order_step(0.3, times)
+    phase[500] = np.nan
+    with pytest.raises(loop.LoopError, match="not finite"):
+        loop.step_damping(times, phase)
+    with pytest.raises(loop.LoopError, match="equal counts"):
+        loop.step_damping(times[:-1], second_order_step(0.3, times))
+
+
+def test_step_margin_of_the_core_loop_with_and_without_undershoot():
+    # at 3 MHz crossover the core rings once below its final value, at 9 MHz it settles from above
+    ringing, _, _ = core_loop(crossover_hz=3e6, delay=0.55e-9)
+    margin, reason = loop.step_margin_deg(ringing)
+    assert reason is None
+    assert 60 < margin < 80
+    settling, _, _ = core_loop(crossover_hz=9e6, delay=0.55e-9)
+    margin, reason = loop.step_margin_deg(settling)
+    assert margin is None
+    assert "no undershoot" in reason
