@@ -314,7 +314,7 @@ def transistor_figures(run, vdd, aligned, settled, volts, hertz):
     miscount = corners.count_error(counted, fb, osc, MODULUS, TRANSISTOR_CYCLES)
     window = fb[(fb > counted[0] - PERIOD / 2) & (fb < counted[TRANSISTOR_CYCLES] + PERIOD / 2)]
     if window.size < 2:
-        return miscount, None, None, None, None
+        return miscount, None, None, None, None, None
     times, errors = loop.phase_errors(counted[: TRANSISTOR_CYCLES + 1], fb)
     np.savetxt(run / "transistor_error.txt", np.column_stack([times, errors]), header="time error_s")
 
@@ -322,8 +322,10 @@ def transistor_figures(run, vdd, aligned, settled, volts, hertz):
     before = sample(t, data["vtune"], counted[0] - PERIOD / 2)
     after = sample(t, data["vtune"], counted[TRANSISTOR_CYCLES - 1] + PERIOD / 2)
     gain = corners.kvco(volts, hertz, before)
-    sign_ok = corners.correction_sign_ok(deviation, after - before, gain)
-    return miscount, sign_ok, errors, deviation, after - before
+    # the first pulse after the deviation is judged, since the drift over ten cycles has no defined sign
+    move = corners.first_correction(t, data["vtune"], counted[0], PERIOD)
+    sign_ok = corners.correction_sign_ok(deviation, move, gain)
+    return miscount, sign_ok, errors, deviation, move, after - before
 
 
 def settling_chain(run, vdd, codes, fb_edges):
@@ -335,7 +337,8 @@ def settling_chain(run, vdd, codes, fb_edges):
 def transistor_chain(run, vdd, codes, fb_edges, volts, hertz):
     """The short settling run, then run 2 started in the state it reached.
 
-    Returns the short run's figures and, for run 2, the miscount, sign, errors, deviation, vtune drift, the phase
+    Returns the short run's figures and, for run 2, the miscount, sign, errors, deviation, first
+    correction, vtune drift, the phase
     offset applied, the probe's counted edges and frequency, and the analysis seconds of the short run, probe and
     run 2.
     """
@@ -346,9 +349,9 @@ def transistor_chain(run, vdd, codes, fb_edges, volts, hertz):
     offset = KNOWN_ERROR if presettled["settled"] >= 0 else -KNOWN_ERROR
     transistor_seconds, aligned = transistor_run(run, vdd, codes, fb, presettled["settled"] + offset,
                                                  presettled["state"])
-    miscount, sign_ok, errors, deviation, drift = transistor_figures(run, vdd, aligned, presettled["settled"],
-                                                                     volts, hertz)
-    return presettled, (miscount, sign_ok, errors, deviation, drift, offset, fb.size, probe_hertz,
+    miscount, sign_ok, errors, deviation, move, drift = transistor_figures(run, vdd, aligned, presettled["settled"],
+                                                                           volts, hertz)
+    return presettled, (miscount, sign_ok, errors, deviation, move, drift, offset, fb.size, probe_hertz,
                         short_seconds + probe_seconds + transistor_seconds)
 
 
@@ -410,7 +413,7 @@ def main():
           "gives the state that starts run 2")
     report.figure("presettle_error_ps", presettled["settled"] * 1e12)
     report.figure("presettle_vtune_v", presettled["state"]["vtune"])
-    miscount, sign_ok, errors, deviation, drift, offset, probe_edges, probe_hertz, transistor_seconds = transistor
+    miscount, sign_ok, errors, deviation, move, drift, offset, probe_edges, probe_hertz, transistor_seconds = transistor
     print(f"transistor divider at the presettled vtune: {probe_edges} counted feedback edges in the probe")
     print(f"run transistor, whole deck of pll_top at {corner}, ten reference cycles started in lock "
           f"at the presettled vtune with the phase moved {offset * 1e12:.0f} ps from the presettled phase")
@@ -421,6 +424,7 @@ def main():
     else:
         report.figure("correction_sign_ok", sign_ok)
         report.figure("lock_start_deviation_ps", deviation * 1e12)
+        report.figure("lock_first_correction_mv", move * 1e3)
         report.figure("lock_vtune_drift_mv", drift * 1e3)
         report.figure("lock_first_error_ps", errors[0] * 1e12)
         report.figure("lock_last_error_ps", errors[-1] * 1e12)

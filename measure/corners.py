@@ -127,19 +127,43 @@ def trigger_edges(osc, fb):
     return np.where(np.abs(osc[after] - target) < np.abs(target - osc[prior]), after, prior)
 
 
-def correction_sign_ok(deviation, drift, gain):
-    """1 when the vtune drift moves the frequency so as to cancel the phase deviation.
+def correction_sign_ok(deviation, move, gain):
+    """1 when a vtune move shifts the frequency so as to cancel the phase deviation.
 
     deviation is the feedback edge minus the reference edge (positive when
-    the feedback is late, so the oscillator must speed up), drift is the
-    change of vtune and gain the oscillator's Hz/V.
+    the feedback is late, so the oscillator must speed up), move is the
+    change of vtune and gain the oscillator's Hz/V, negative on the turned
+    varactor where the frequency falls as vtune rises.
     """
-    values = np.array([deviation, drift, gain], dtype=float)
+    values = np.array([deviation, move, gain], dtype=float)
     if not np.all(np.isfinite(values)):
-        raise MeasureError("deviation, drift and gain must be finite")
+        raise MeasureError("deviation, move and gain must be finite")
     if deviation == 0 or gain == 0:
         raise MeasureError("a zero deviation or a zero gain leaves no sign to check")
-    return int(np.sign(drift) * np.sign(gain) == np.sign(deviation))
+    if move == 0:
+        raise MeasureError("vtune did not move, so there is no correction to judge")
+    return int(np.sign(move) * np.sign(gain) == np.sign(deviation))
+
+
+def first_correction(t, vtune, edge, period):
+    """vtune's move across the first pump pulse, from half a period before the edge to half a period after.
+
+    Both samples fall between pulses, so the move is the charge of that one
+    correction and not the filter's ringing over the cycles that follow.
+    """
+    t = loop.edge_times(t, "time")
+    vtune = np.asarray(vtune, dtype=float).ravel()
+    if vtune.shape != t.shape:
+        raise MeasureError(f"{t.size} times but {vtune.size} vtune samples")
+    if not np.all(np.isfinite(vtune)):
+        raise MeasureError("vtune has values that are not finite")
+    if not (np.isfinite(edge) and np.isfinite(period) and period > 0):
+        raise MeasureError(f"edge {edge} and period {period} must be finite, with a positive period")
+    before, after = edge - period / 2, edge + period / 2
+    if before < t[0] or after > t[-1]:
+        raise MeasureError(f"the record from {t[0] * 1e9:.3f} to {t[-1] * 1e9:.3f} ns does not hold "
+                           f"{before * 1e9:.3f} to {after * 1e9:.3f} ns")
+    return float(np.interp(after, t, vtune) - np.interp(before, t, vtune))
 
 
 def lock_trend(times, errors, block, later):

@@ -128,7 +128,6 @@ def test_count_needs_enough_reference_edges():
     (-50e-12, 0.01, 200e6, 0),
     (50e-12, -0.01, -200e6, 1),
     (50e-12, 0.01, -200e6, 0),
-    (50e-12, 0.0, 200e6, 0),
 ])
 def test_correction_sign(deviation, drift, gain, ok):
     assert corners.correction_sign_ok(deviation, drift, gain) == ok
@@ -139,6 +138,49 @@ def test_correction_sign_needs_a_deviation():
         corners.correction_sign_ok(0.0, 0.01, 200e6)
     with pytest.raises(MeasureError, match="finite"):
         corners.correction_sign_ok(np.nan, 0.01, 200e6)
+    with pytest.raises(MeasureError, match="did not move"):
+        corners.correction_sign_ok(50e-12, 0.0, 200e6)
+
+
+def kicked_vtune(first, drift, edge=100e-9):
+    """vtune kicked by first at the edge, then ramping by drift over the ten cycles after it."""
+    t = np.arange(0, edge + 12 * PERIOD, 10e-12)
+    ramp = np.clip((t - edge - PERIOD / 2) / (10 * PERIOD), 0, 1)
+    return t, 0.65 + first * (t > edge + 60e-12) + drift * ramp
+
+
+@pytest.mark.parametrize("first, drift", [(0.02, -0.05), (-0.02, 0.05), (0.003, 0.0), (-0.003, -0.04)])
+def test_first_correction_takes_the_pulse_and_not_the_drift(first, drift):
+    t, vtune = kicked_vtune(first, drift)
+    assert corners.first_correction(t, vtune, 100e-9, PERIOD) == pytest.approx(first, abs=1e-9)
+
+
+def test_first_correction_outside_the_record_fails():
+    t, vtune = kicked_vtune(0.02, 0.0)
+    with pytest.raises(MeasureError, match="does not hold"):
+        corners.first_correction(t, vtune, t[-1] - 1e-9, PERIOD)
+    with pytest.raises(MeasureError, match="vtune samples"):
+        corners.first_correction(t, vtune[:-1], 100e-9, PERIOD)
+    vtune[3] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        corners.first_correction(t, vtune, 100e-9, PERIOD)
+
+
+@pytest.mark.parametrize("deviation, first, gain, ok", [
+    # late feedback on the turned varactor: vtune must fall to speed the oscillator up
+    (60e-12, -0.02, -200e6, 1),
+    (60e-12, 0.02, -200e6, 0),
+    # early feedback: vtune must rise
+    (-60e-12, 0.02, -200e6, 1),
+    (-60e-12, -0.02, -200e6, 0),
+])
+def test_correction_sign_from_the_first_pulse_against_a_later_drift(deviation, first, gain, ok):
+    # the ten-cycle drift runs the other way each time, as the pump's ringing can
+    t, vtune = kicked_vtune(first, -2.5 * first)
+    move = corners.first_correction(t, vtune, 100e-9, PERIOD)
+    assert corners.correction_sign_ok(deviation, move, gain) == ok
+    drift = vtune[-1] - vtune[0]
+    assert corners.correction_sign_ok(deviation, drift, gain) == 1 - ok
 
 
 # step response
@@ -277,7 +319,7 @@ def phase_wave(t, edge_times):
     return np.sin(2 * np.pi * phase)
 
 
-def write_transistor_run(folder, drift, extra_cycle=False):
+def write_transistor_run(folder, drift, extra_cycle=False, first=0.0):
     t = np.arange(0, ALIGNED + 10.6 * PERIOD, 2e-12)
     ref = clock(ALIGNED - 3 * PERIOD, PERIOD, 16)
     errors = 50e-12 * np.exp(-np.arange(ref.size) / 8.0)
@@ -288,6 +330,7 @@ def write_transistor_run(folder, drift, extra_cycle=False):
         osc.append(fb[k] - 60e-12 + (fb[k + 1] - fb[k]) * np.arange(count) / count)
     osc = np.concatenate(osc + [fb[-1] - 60e-12 + OSC * np.arange(40)])
     vtune = 0.65 + drift * np.clip((t - (ALIGNED - PERIOD / 2)) / (10 * PERIOD), 0, 1)
+    vtune = vtune + first * (t > ALIGNED + 60e-12)
     columns = [t, VDD / 2 * (1 + phase_wave(t, ref)), VDD / 2 * (1 + phase_wave(t, fb)), vtune,
                0.4 * phase_wave(t, osc)]
     np.savetxt(folder / "transistor.txt", np.column_stack(columns), header="time refv fbv vtune tankdiff",
@@ -299,7 +342,7 @@ FIT = (np.array([0.55, 0.65, 0.75]), np.array([6.38e9, 6.40e9, 6.42e9]))
 
 def test_transistor_run_in_lock(tmp_path):
     write_transistor_run(tmp_path, 0.01)
-    miscount, sign_ok, errors, deviation, drift = bench.transistor_figures(tmp_path, VDD, ALIGNED, 0.0, *FIT)
+    miscount, sign_ok, errors, deviation, move, drift = bench.transistor_figures(tmp_path, VDD, ALIGNED, 0.0, *FIT)
     assert miscount == 0
     assert sign_ok == 1
     assert deviation == pytest.approx(50e-12 * np.exp(-3 / 8.0), abs=1e-12)
@@ -309,13 +352,24 @@ def test_transistor_run_in_lock(tmp_path):
 
 def test_transistor_run_driven_the_wrong_way(tmp_path):
     write_transistor_run(tmp_path, -0.01)
-    _, sign_ok, _, _, _ = bench.transistor_figures(tmp_path, VDD, ALIGNED, 0.0, *FIT)
+    _, sign_ok, _, _, _, _ = bench.transistor_figures(tmp_path, VDD, ALIGNED, 0.0, *FIT)
     assert sign_ok == 0
+
+
+@pytest.mark.parametrize("first, ok", [(0.015, 1), (-0.015, 0)])
+def test_transistor_run_judged_by_its_first_correction(tmp_path, first, ok):
+    # a ten-cycle drift of the opposite sign is left unjudged
+    write_transistor_run(tmp_path, -2 * first, first=first)
+    _, sign_ok, _, deviation, move, drift = bench.transistor_figures(tmp_path, VDD, ALIGNED, 0.0, *FIT)
+    assert deviation > 0
+    assert move == pytest.approx(first - 0.2 * first, abs=1e-4)
+    assert np.sign(drift) == -np.sign(first)
+    assert sign_ok == ok
 
 
 def test_transistor_run_with_a_period_of_33(tmp_path):
     write_transistor_run(tmp_path, 0.01, extra_cycle=True)
-    miscount, _, _, _, _ = bench.transistor_figures(tmp_path, VDD, ALIGNED, 0.0, *FIT)
+    miscount, _, _, _, _, _ = bench.transistor_figures(tmp_path, VDD, ALIGNED, 0.0, *FIT)
     assert miscount == 1
 
 
@@ -354,7 +408,7 @@ def test_transistor_run_with_a_stopped_divider(tmp_path):
     data = np.loadtxt(tmp_path / "transistor.txt", skiprows=1)
     data[:, 2] = VDD
     np.savetxt(tmp_path / "transistor.txt", data, header="time refv fbv vtune tankdiff", comments="")
-    miscount, sign_ok, _, _, _ = bench.transistor_figures(tmp_path, VDD, ALIGNED, 0.0, *FIT)
+    miscount, sign_ok, _, _, _, _ = bench.transistor_figures(tmp_path, VDD, ALIGNED, 0.0, *FIT)
     assert miscount == 11
     assert sign_ok is None
 
@@ -463,7 +517,7 @@ def corner_bench(tmp_path, monkeypatch, model_result, step):
     monkeypatch.setattr(bench, "settling_figures", settling_figures)
     monkeypatch.setattr(bench, "transistor_phase", lambda run, vdd, codes, vtune: (np.array([1e-9, 6e-9]), 6.4e9, 60.0))
     monkeypatch.setattr(bench, "transistor_run", lambda *args: (300.0, 20e-9))
-    monkeypatch.setattr(bench, "transistor_figures", lambda *args: (0, 1, np.array([-68e-12, -60e-12]), -50e-12, 4e-3))
+    monkeypatch.setattr(bench, "transistor_figures", lambda *args: (0, 1, np.array([-68e-12, -60e-12]), -50e-12, 9e-3, 4e-3))
     return bench, seen
 
 
