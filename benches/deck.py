@@ -33,6 +33,9 @@ PRESET_SEL = 1
 PRESET_VOLTS = {0: 0.55, 1: 0.65, 2: 0.75, 3: 0.65}
 AGREEMENT_BANDWIDTH_MHZ = 9
 
+# with a semaphore here, every deck of the bench waits for one of its slots
+SLOTS = None
+
 LEAF_CELLS = ["bias", "ldo", "vco", "prescaler", "counters", "pfd", "cpfilter", "gmcosc", "div2", "outbuf",
               "refdiv2", "fbdiv4"]
 
@@ -80,7 +83,7 @@ def write_cells(run, behavioural):
 def ngspice(run, deck_name, text):
     (run / deck_name).write_text(text)
     log = run / (Path(deck_name).stem + ".log")
-    with open(log, "w") as out:
+    with SLOTS or contextlib.nullcontext(), open(log, "w") as out:
         code = subprocess.run(["ngspice", "-b", deck_name], cwd=run, stdout=out, stderr=subprocess.STDOUT,
                               env=dict(os.environ, PDK="ihp-sg13g2")).returncode
     body = log.read_text(errors="replace")

@@ -74,7 +74,9 @@ def decaying_errors(count, last_offset, drift):
 def test_figures_of_a_known_lock(tmp_path):
     errors = decaying_errors(COUNT, 7e-12, 0.25e-12)
     refs = lock_file(tmp_path, errors)
-    start, final, ppm, power, _, vdda_ripple, mean_error, _ = bench.evaluate(tmp_path, VDD, 450e-9, 760e-9)
+    figures = bench.evaluate(tmp_path, VDD, 450e-9, 760e-9)
+    start, final, ppm, power = figures["start"], figures["final"], figures["ppm"], figures["power"]
+    vdda_ripple, mean_error = figures["vdda_ripple"], figures["mean"]
     used = errors[: refs.size]
     assert vdda_ripple == pytest.approx(3e-3, rel=1e-6)
     assert mean_error == pytest.approx(np.mean(used[-20:]), rel=1e-9)
@@ -91,8 +93,10 @@ def test_figures_of_a_known_lock(tmp_path):
 def test_early_feedback_gives_the_same_size_and_opposite_sign(tmp_path):
     errors = -decaying_errors(COUNT, 7e-12, 0.25e-12)
     lock_file(tmp_path, errors)
-    start, final, ppm, _, _, _, mean_error, _ = bench.evaluate(tmp_path, VDD, 450e-9, 760e-9)
+    figures = bench.evaluate(tmp_path, VDD, 450e-9, 760e-9)
+    start, final, ppm, mean_error = figures["start"], figures["final"], figures["ppm"], figures["mean"]
     assert start == pytest.approx(1.2e-9, rel=1e-6)
+    assert figures["first"] == pytest.approx(-1.2e-9, rel=1e-6)
     assert final > 7e-12
     assert mean_error < -7e-12
     assert ppm == pytest.approx(-50.0, rel=1e-3)
@@ -105,7 +109,7 @@ def test_worst_error_anywhere_in_the_window(tmp_path):
         count = refs.size
         errors[count - 20 if spike_first else count - 1] = -30e-12
         lock_file(tmp_path, errors)
-        _, final, _, _, _, _, _, _ = bench.evaluate(tmp_path, VDD, 450e-9, 760e-9)
+        final = bench.evaluate(tmp_path, VDD, 450e-9, 760e-9)["final"]
         assert final == pytest.approx(30e-12, rel=1e-6)
 
 
@@ -120,29 +124,31 @@ def test_waveform_without_feedback_fails(tmp_path):
         bench.evaluate(tmp_path, VDD, 450e-9, 760e-9)
 
 
-LOCK_FIGURES = (0.68e-9, 16.7e-12, 19.1, 18.8e-3, np.array([-22e-12] * 20), 24.2e-3, -13.9e-12,
-                (38.5e-9, 18.3e-12, 84.4e-12))
+LOCK_FIGURES = {"start": 0.68e-9, "first": 0.68e-9, "final": 16.7e-12, "ppm": 19.1, "power": 18.8e-3,
+                "before_step": np.array([-22e-12] * 20), "vdda_ripple": 24.2e-3, "mean": -13.9e-12,
+                "step": (38.5e-9, 18.3e-12, 84.4e-12)}
+LEAD_FIGURES = dict(LOCK_FIGURES, start=0.66e-9, first=-0.66e-9, final=18.2e-12, ppm=-31.0, step="no step")
 
 
 @pytest.fixture
 def stubbed(tmp_path, monkeypatch):
-    """The bench with its simulations replaced, recording the codes that reach the deck."""
+    """The bench with its simulations replaced, recording the codes that reach each deck."""
     seen = {}
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setenv("SIGNOFF_CORNER", "typical")
-    monkeypatch.setattr(bench, "MODEL_AT_TYPICAL", True)
     monkeypatch.setattr(bench.shutil, "copy", lambda *args: None)
     monkeypatch.setattr(bench, "write_cells", lambda run, behavioural: None)
     monkeypatch.setattr(bench, "search_band", lambda run, vdd: (22, 6.398))
-    monkeypatch.setattr(bench, "fb_phase", lambda run, vdd, codes: np.array([1e-9, 6e-9, 11e-9]))
+    monkeypatch.setattr(bench, "fb_phase", lambda run, vdd, codes, name="phase": np.array([1e-9, 6e-9, 11e-9]))
 
-    def closed_loop(run, vdd, codes, fb_edges):
-        seen.update(codes)
-        return 3000.0, 445e-9, 615e-9
+    def closed_loop(run, vdd, codes, fb_edges, name="lock", start_error=bench.START_ERROR, step=True):
+        seen[name] = dict(codes, start_error=start_error, step=step)
+        return 3000.0 if name == "lock" else 2400.0, (445e-9 if step else None), 615e-9
 
     monkeypatch.setattr(bench, "closed_loop", closed_loop)
-    monkeypatch.setattr(bench, "evaluate", lambda run, vdd, step_at, stop: LOCK_FIGURES)
+    monkeypatch.setattr(bench, "evaluate",
+                        lambda run, vdd, step_at, stop, name="lock": LOCK_FIGURES if name == "lock" else LEAD_FIGURES)
     monkeypatch.setattr(bench, "model_step", lambda measured, codes: (42.35e-9, 21.96e-12))
     return seen
 
@@ -153,22 +159,58 @@ def printed(text):
 
 def test_codes_from_the_logic_reach_the_deck_and_agreement_is_printed(stubbed, monkeypatch, capsys):
     codes = {"band": 23, "vbcode": 40, "wcode": 5, "range": 0}
-    monkeypatch.setattr(bench, "run_model", lambda run: ({}, codes, None))
+    monkeypatch.setattr(bench, "run_model", lambda run, parallel: ({}, codes, None))
     monkeypatch.setattr(bench.sys, "argv", ["loop.py"])
     assert bench.main() == 0
-    assert stubbed == codes
+    assert stubbed["lock"] == dict(codes, start_error=bench.START_ERROR, step=True)
+    # the lead release keeps the preset codes on the searched band, with the feedback edge ahead
+    assert stubbed["lead"] == {"band": 22, "vbcode": bench.VBCODE_9MHZ, "wcode": bench.WCODE, "range": 0,
+                               "start_error": bench.LEAD_START_ERROR, "step": False}
+    assert bench.LEAD_START_ERROR <= -0.5e-9
     figures = printed(capsys.readouterr().out)
     # model peak 10 % late and overshoot 20 % high against the transistors
     assert float(figures["agreement_pct"]) == pytest.approx(20.0, rel=1e-3)
     assert float(figures["final_error_ps"]) == pytest.approx(16.7)
+    assert float(figures["lead_start_error_ps"]) == pytest.approx(660.0)
+    assert float(figures["lead_final_error_ps"]) == pytest.approx(18.2)
+    assert float(figures["lead_freq_error_ppm"]) == pytest.approx(31.0)
+    assert float(figures["cpu_minutes"]) == pytest.approx(50.0)
+    assert float(figures["lead_cpu_minutes"]) == pytest.approx(40.0)
+
+
+def test_lead_release_on_the_wrong_side_prints_a_negative_start(stubbed, monkeypatch, capsys):
+    monkeypatch.setitem(LEAD_FIGURES, "first", 0.66e-9)
+    monkeypatch.setattr(bench, "run_model", lambda run, parallel: ({}, {"band": 23, "vbcode": 40, "wcode": 5,
+                                                                        "range": 0}, None))
+    monkeypatch.setattr(bench.sys, "argv", ["loop.py"])
+    assert bench.main() == 0
+    figures = printed(capsys.readouterr().out)
+    assert float(figures["lead_start_error_ps"]) == pytest.approx(-660.0)
+
+
+def test_failed_lead_release_keeps_the_release_figures_and_fails_the_bench(stubbed, monkeypatch, capsys):
+    def failing(*args, **kwargs):
+        raise bench.BenchError("ngspice failed on lead.sp")
+
+    monkeypatch.setattr(bench, "lead_release", failing)
+    monkeypatch.setattr(bench, "run_model", lambda run, parallel: ({}, {"band": 23, "vbcode": 40, "wcode": 5,
+                                                                        "range": 0}, None))
+    monkeypatch.setattr(bench.sys, "argv", ["loop.py"])
+    assert bench.main() == 1
+    captured = capsys.readouterr()
+    figures = printed(captured.out)
+    assert "lead_start_error_ps" not in figures
+    assert "agreement_pct" in figures and "final_error_ps" in figures
+    assert "lead.sp" in captured.err
 
 
 def test_stopped_calibration_prints_every_other_figure(stubbed, monkeypatch, capsys):
     reason = "calibration at the 9 MHz code failed with status 3 (Kvco above 260 MHz/V, 292.5 MHz/V counted)"
-    monkeypatch.setattr(bench, "run_model", lambda run: ({}, None, reason))
+    monkeypatch.setattr(bench, "run_model", lambda run, parallel: ({}, None, reason))
     monkeypatch.setattr(bench.sys, "argv", ["loop.py"])
     assert bench.main() == 0
-    assert stubbed == {"band": 22, "vbcode": bench.VBCODE_9MHZ, "wcode": bench.WCODE, "range": 0}
+    assert stubbed["lock"] == {"band": 22, "vbcode": bench.VBCODE_9MHZ, "wcode": bench.WCODE, "range": 0,
+                               "start_error": bench.START_ERROR, "step": True}
     captured = capsys.readouterr()
     figures = printed(captured.out)
     assert "agreement_pct" not in figures
@@ -179,7 +221,7 @@ def test_stopped_calibration_prints_every_other_figure(stubbed, monkeypatch, cap
 
 
 def test_fallback_comparison_never_prints_the_row(stubbed, monkeypatch, capsys):
-    monkeypatch.setattr(bench, "run_model", lambda run: ({}, None, "calibration stopped"))
+    monkeypatch.setattr(bench, "run_model", lambda run, parallel: ({}, None, "calibration stopped"))
     monkeypatch.setattr(bench, "fallback_codes", lambda measured, codes: dict(codes, band=21))
     monkeypatch.setattr(bench.sys, "argv", ["loop.py", "--compare-fallback"])
     assert bench.main() == 0
@@ -190,7 +232,7 @@ def test_fallback_comparison_never_prints_the_row(stubbed, monkeypatch, capsys):
 
 def test_model_step_that_fails_leaves_the_row_out(stubbed, monkeypatch, capsys):
     codes = {"band": 23, "vbcode": 40, "wcode": 5, "range": 0}
-    monkeypatch.setattr(bench, "run_model", lambda run: ({}, codes, None))
+    monkeypatch.setattr(bench, "run_model", lambda run, parallel: ({}, codes, None))
     monkeypatch.setattr(bench, "model_step", lambda measured, codes: "the model's step response failed: band 23")
     monkeypatch.setattr(bench.sys, "argv", ["loop.py"])
     assert bench.main() == 0
@@ -213,7 +255,7 @@ def test_fallback_takes_the_model_band_nearest_the_target():
 
 
 def test_failed_model_bench_leaves_the_row_out(stubbed, monkeypatch, capsys):
-    monkeypatch.setattr(bench, "run_model", lambda run: (None, None, "the model bench failed: ngspice is not on PATH"))
+    monkeypatch.setattr(bench, "run_model", lambda run, parallel: (None, None, "the model bench failed: ngspice is not on PATH"))
     monkeypatch.setattr(bench.sys, "argv", ["loop.py", "--compare-fallback"])
     assert bench.main() == 0
     captured = capsys.readouterr()
@@ -224,11 +266,12 @@ def test_failed_model_bench_leaves_the_row_out(stubbed, monkeypatch, capsys):
 def test_release_and_settle_without_a_step(tmp_path):
     errors = decaying_errors(COUNT, 7e-12, 0.0)
     refs = lock_file(tmp_path, errors)
-    start, final, _, _, before_step, _, _, step = bench.evaluate(tmp_path, VDD, None, 760e-9)
-    assert start == pytest.approx(1.2e-9, rel=1e-6)
-    assert final == pytest.approx(np.max(np.abs(errors[: refs.size][-20:])), rel=1e-6)
-    assert before_step.size == refs.size
-    assert step == "the whole deck carries no step"
+    figures = bench.evaluate(tmp_path, VDD, None, 760e-9)
+    assert figures["start"] == pytest.approx(1.2e-9, rel=1e-6)
+    assert figures["first"] == pytest.approx(1.2e-9, rel=1e-6)
+    assert figures["final"] == pytest.approx(np.max(np.abs(errors[: refs.size][-20:])), rel=1e-6)
+    assert figures["before_step"].size == refs.size
+    assert figures["step"] == "the run carries no step"
 
 
 @pytest.mark.parametrize("target, expected", [(6.40, 22), (6.3945, 22), (6.3925, 23), (7.5, 0), (5.0, 63)])
@@ -248,3 +291,15 @@ def test_band_search_finds_the_nearest_code(tmp_path, monkeypatch, target, expec
     assert found == pytest.approx(frequency[expected])
     assert len(probed) == len(set(probed)) <= 12
 
+
+
+@pytest.mark.parametrize("start_error", [0.7e-9, -0.7e-9])
+def test_first_reference_sits_on_the_wanted_side_of_the_feedback_edge(start_error):
+    fb = 2.3e-9 + 5.0002e-9 * np.arange(10)
+    first = bench.first_reference(fb, start_error)
+    assert 1e-9 <= first < 1e-9 + PERIOD
+    ref = first + PERIOD * np.arange(12)
+    after = ref[ref > bench.RELEASE][0]
+    nearest = fb[np.argmin(np.abs(fb - after))]
+    # fb minus ref: late feedback for a positive start error, early for a negative one
+    assert nearest - after == pytest.approx(start_error, abs=20e-12)
