@@ -51,9 +51,10 @@ tuning: netlist
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib
 
-# the typical lock run on transistors and its plot
+# the typical lock run on transistors and its plot; LOOP_ARGS="--jobs 2" caps the bench at two ngspice runs
+LOOP_ARGS ?=
 loop: netlist
-	$(call command_bench,loop)
+	$(call command_bench,loop,$(LOOP_ARGS))
 	$(PYTHON) scripts/plot_lock.py $(call RUN,loop) doc/plots/lock_transient.png
 
 # the same run with stand-ins for the cells named in BEHAVIOURAL (development only)
