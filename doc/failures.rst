@@ -282,7 +282,18 @@ Correction sign read from vtune's drift at fast
    right sign (vtune up 81 mV at the first edge and 70 to 89 mV up for five cycles); the end reading lands in
    the ringing of the entry above, and vtune had sagged 13 mV during the 12 ns reset, when only four nodes
    are set. A pure phase deviation leaves vtune at its lock value, so the end-point drift has no defined
-   sign. Fix, not yet built: take the sign from the first three cycles against the start value.
+   sign. Fix: the check reads vtune's move across the first pump pulse, from half a period before the first
+   counted reference edge to half a period after it, where both samples fall between pulses, and judges its
+   sign against the deviation through the fitted slope (test_lock_corners: a first pulse of either sign
+   against a ten-cycle drift of the other). The two-run form has not been rerun at slow and fast with it.
+
+Damping margin made up where the step has no undershoot
+   The read of phase_margin_from_step took the damping from the first overshoot and the undershoot after it,
+   and where the step response settled from above it took a damping of 1, so it returned 76.3 degrees at every
+   code and did not read the loop. Fix: the damping is read only where both extremes exist in the response,
+   and otherwise the model bench prints no damping margin for that code, no pm_step_error_deg, and a note with
+   the reason (test_model_loop: synthesised second-order steps, a step settling from above, and the core loop
+   at 3 and 9 MHz crossover).
 
 Start error placed on a probe without the filter
    The typical whole deck with the pump's reservoirs released with only 351 ps of phase error against the
