@@ -25,7 +25,13 @@ def main(run, target):
     top.plot(t[keep] * 1e9, data["vtune"][keep], color="tab:blue")
     top.set_ylabel("vtune (V)")
     top.grid(alpha=0.3)
-    bottom.plot(phase[:, 0] * 1e9, phase[:, 1] * 1e12, ".", markersize=3, color="tab:red")
+    bottom.plot(phase[:, 0] * 1e9, phase[:, 1] * 1e12, ".", markersize=3, color="tab:red", label="release")
+    lead_file = run / "lead_phase_error.txt"
+    if lead_file.exists():
+        lead = np.loadtxt(lead_file)
+        bottom.plot(lead[:, 0] * 1e9, lead[:, 1] * 1e12, ".", markersize=3, color="tab:green",
+                    label="lead release, preset codes")
+        bottom.legend(fontsize=7)
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(alpha=0.3)
