@@ -394,3 +394,56 @@ cost at most 0.24 degrees.
      - None yet; the agreement note records the charge sag.
      - loop bench at slow and fast.
      - open
+
+Third round
+-----------
+
+The third round of the shared design review (W1 to W11, X1 to X3) is built block by block. The rows below are
+the loop bench's part, with their status in this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 20 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - W7
+     - The detector runs while the pump is held, so a feedback edge ahead of the reference at release pairs
+       with the reference edge before it and the pump drives the oscillator the wrong way; no bench released
+       the loop with the feedback edge ahead.
+     - serious
+     - The loop bench at typical runs a second whole-deck release at preset codes with the feedback edge
+       0.7 ns ahead, beside the model, and prints lead_start_error_ps, lead_final_error_ps and
+       lead_freq_error_ppm, judged by project rows at the lock rows' limits. The detector's own fix (reset held
+       until pump_en, released on the reference's falling edge) is the detector's.
+     - LEAD_RESULT
+     - LEAD_STATUS
+   * - W8
+     - The whole deck at typical ran fixed codes and no step, so model_agreement had no typical figure.
+     - serious
+     - At typical the model and the logic's calibration run first, and the whole deck runs at the logic's
+       9 MHz codes with the 75 ps step 275 ns after release.
+     - AGREE_RESULT
+     - AGREE_STATUS
+   * - W9
+     - The correction sign read vtune's drift over ten cycles, which has no defined sign after a pure phase
+       deviation and at fast lands in the pump's ringing.
+     - minor
+     - The sign is read from vtune's move across the first pump pulse, between the samples half a period
+       either side of the first counted reference edge.
+     - test_lock_corners: a first pulse of either sign against a ten-cycle drift of the other, on both sides
+       of the deviation and on the falling tuning curve. The two-run form was not rerun at slow and fast.
+     - built, not rerun
+   * - W10
+     - The damping read took a damping of 1 where the step had no undershoot and returned 76.3 degrees at
+       every code.
+     - minor
+     - The damping comes from the first overshoot and the undershoot after it where both exist; otherwise no
+       damping margin and no pm_step_error_deg are printed, and a note gives the reason.
+     - test_model_loop: synthesised second-order steps at two dampings and scaled, a step settling from
+       above, one that never overshoots, garbled input, and the core loop at 3 and 9 MHz crossover.
+     - built; the row stays listed (``model`` in ``signoff/pending``)
