@@ -287,6 +287,15 @@ Correction sign read from vtune's drift at fast
    sign against the deviation through the fitted slope (test_lock_corners: a first pulse of either sign
    against a ten-cycle drift of the other). The two-run form has not been rerun at slow and fast with it.
 
+Open: lead release slips cycles on the detector of the second landing
+   The whole deck at typical, released at preset codes (vbcode 47, wcode 4, band 10) with the feedback edge
+   727 ps ahead of the reference, drove the phase error the wrong way by about 63 ps a cycle, from -727 ps to
+   -2441 ps in 28 cycles, slipped a cycle and was still 2073 ps off with a frequency error of 11844 ppm 275 ns
+   after release (run lb-typ-1222, schematic). The detector runs while the pump is held, so at release it
+   pairs the early feedback edge with the reference edge before it. The behavioural stand-ins gave the same
+   (1877 ps after 120 ns, run beh1). The fix is the detector's, held in reset until pump_en and released on
+   the reference's falling edge; the lead release is to be rerun on that cell.
+
 Damping margin made up where the step has no undershoot
    The read of phase_margin_from_step took the damping from the first overshoot and the undershoot after it,
    and where the step response settled from above it took a damping of 1, so it returned 76.3 degrees at every
