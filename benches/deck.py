@@ -5,6 +5,8 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from measure import edges, loop, report, waves
 from model import trim
 
@@ -16,6 +18,8 @@ RELEASE = 45e-9
 # counters held in reset meanwhile, so the detector pairs each reference edge with the feedback edge after it
 RESET_RELEASE = RELEASE - 17e-9
 STEP = 75e-12
+# pump_en leaves the logic's clk100 flop this long after a reference rising edge
+LOGIC_DELAY = 0.5e-9
 EDGE = 50e-12
 FINAL_CYCLES = 20
 # the model's first stage has eight decks and its second six; four at once put them on the bench's critical path
@@ -144,6 +148,15 @@ def control_sources(vdd, band, release, vbcode=VBCODE_9MHZ, wcode=WCODE, range_b
     lines.append("rpump pump_en_src pump_en 1k")
     lines.append("rpreset preset_en_src preset_en 1k")
     return "\n".join(lines) + "\n"
+
+
+def pump_release(first_edge):
+    """pump_en's rise after the first reference edge at or after RELEASE, as the logic's clk100 flop gives it.
+
+    The detector takes pump_en on the reference's falling edge, so the rise must keep clear of that edge.
+    """
+    edge = first_edge + REF_PERIOD * np.ceil((RELEASE - first_edge) / REF_PERIOD - 1e-9)
+    return float(edge + LOGIC_DELAY)
 
 
 def reference_source(vdd, first_edge, stop, step_at=None):

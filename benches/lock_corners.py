@@ -205,7 +205,8 @@ def settling_run(run, vdd, codes, fb_edges, name="settling", lock_time=LOCK_TIME
         stop = step_at + settle_time
     first = first_reference(fb_edges, release, START_ERROR)
     reference = deck.reference_source(vdd, first, stop, step_at)
-    text = settling_head(f"* {name} run, fitted oscillator and dividers", vdd) + settling_top(vdd, codes, release, reference)
+    text = settling_head(f"* {name} run, fitted oscillator and dividers", vdd)
+    text += settling_top(vdd, codes, deck.pump_release(first), reference)
     text += control_block(f"""save v(ref) v(fb) v(vtune) v(xcpfilter.vctl) v(xcpfilter.x) v(xcpfilter.vdum) v(vdda)
 tran 3p {stop:.4e} 0 {SETTLING_STEP}
 let refv = v(ref)
@@ -286,7 +287,9 @@ def transistor_run(run, vdd, codes, fb_edges, target, state):
         # a divider that does not count in the probe still gets its run, where it is counted
         aligned = TRANSISTOR_RESET + FIRST_COUNT + PERIOD - target
     first = aligned - PERIOD
-    pump_at = aligned - 1e-9
+    # pump_en rises between the first pair and the falling edge before the aligned one, where the detector
+    # takes it, so the aligned pair is the first that the pump acts on
+    pump_at = aligned - PERIOD / 2 - 1e-9
     stop = aligned + (TRANSISTOR_CYCLES + 0.6) * PERIOD
     ic = " ".join([f"v(xpll.vtune)={state['vtune']:.6f}", f"v(xpll.xcpfilter.vctl)={state['vctl']:.6f}",
                    f"v(xpll.xcpfilter.x)={state['x']:.6f}", f"v(xpll.xcpfilter.vdum)={state['vdum']:.6f}"])

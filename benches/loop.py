@@ -18,8 +18,8 @@ sys.path.insert(1, str(ROOT / "benches"))
 import deck  # noqa: E402
 from deck import (FINAL_CYCLES, LEAF_CELLS, MODEL_PARALLEL, REF_PERIOD, RELEASE, STEP, VBCODE_9MHZ,  # noqa: E402
                   WCODE, BenchError, analysis_seconds, control_block, control_sources, deck_head, fallback_codes,
-                  model_step, ngspice, print_agreement, reference_source, run_model, search_band, top_instance,
-                  write_cells)
+                  model_step, ngspice, print_agreement, pump_release, reference_source, run_model, search_band,
+                  top_instance, write_cells)
 from measure import MeasureError  # noqa: E402
 from measure import corners, edges, loop, power, report, ripple, waves  # noqa: E402
 
@@ -81,7 +81,8 @@ def closed_loop(run, vdd, codes, fb_edges, name="lock", start_error=START_ERROR,
         step_at, stop = None, RELEASE + LOCK_TIME
     first = first_reference(fb_edges, start_error)
     text = deck_head(f"* closed loop {name}", vdd)
-    text += control_sources(vdd, codes["band"], RELEASE, codes["vbcode"], codes["wcode"], codes["range"])
+    text += control_sources(vdd, codes["band"], pump_release(first), codes["vbcode"], codes["wcode"],
+                            codes["range"])
     text += reference_source(vdd, first, stop, step_at) + top_instance()
     text += control_block(f"""save v(ref) v(xpll.fb) v(xpll.vtune) v(xpll.vdda) v(vdd) i(vsupply)
 tran 3p {stop:.4e} 0 3p

@@ -303,3 +303,17 @@ def test_first_reference_sits_on_the_wanted_side_of_the_feedback_edge(start_erro
     nearest = fb[np.argmin(np.abs(fb - after))]
     # fb minus ref: late feedback for a positive start error, early for a negative one
     assert nearest - after == pytest.approx(start_error, abs=20e-12)
+
+
+@pytest.mark.parametrize("first", [1.0e-9, 3.7e-9, 5.99e-9])
+def test_pump_release_follows_a_reference_edge_clear_of_the_falling_one(first):
+    release = deck.pump_release(first)
+    edge = release - deck.LOGIC_DELAY
+    assert bench.RELEASE <= edge < bench.RELEASE + PERIOD
+    assert (edge - first) / PERIOD == pytest.approx(round((edge - first) / PERIOD), abs=1e-6)
+    # at least a nanosecond either side of the falling edge at edge + PERIOD / 2
+    assert 1e-9 <= edge + PERIOD / 2 - release
+
+
+def test_pump_release_on_an_edge_at_release():
+    assert deck.pump_release(bench.RELEASE - 8 * PERIOD) == pytest.approx(bench.RELEASE + deck.LOGIC_DELAY)

@@ -120,8 +120,9 @@ stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-of
 | logic | signoff command, no corners | pll_ctrl around the real-number models in Verilator, and the reset test in Icarus | failures, checks, unknown_outputs |
 | CELL_tb | sizing deck | one cell with a real source impedance and its next stage as load | cell figures |
 
-The loop bench holds the counters in reset for the first 28 ns and releases the pump, with the detector's
-pump_en, at 45 ns. The preset codes of the lead release are vbcode 47 with wcode 4. Phase error is the feedback
+The loop bench holds the counters in reset for the first 28 ns and releases the pump and the detector's pump_en
+0.5 ns after the first reference edge at or after 45 ns, as the logic's clk100 flop does, so the detector takes
+it cleanly on the next falling edge. The preset codes of the lead release are vbcode 47 with wcode 4. Phase error is the feedback
 edge minus the nearest reference edge at the detector's inputs, and the final figure is the worst over the last
 20 reference cycles, which at typical follow the step. `--jobs 2` caps the bench at two ngspice runs at once and
 runs the model's decks one at a time, for runs outside sign-off.
