@@ -268,8 +268,8 @@ def step_damping(times, phase, final=1.0):
         return None, "the step response settles from above with no undershoot"
     _, overshoot, undershoot = first_extrema(times, 1 - error)
     if undershoot < UNDERSHOOT_FLOOR * overshoot:
-        return None, (f"the undershoot is {undershoot / overshoot:.1e} of the overshoot, below the floor of "
-                      f"{UNDERSHOOT_FLOOR:.0e}")
+        return None, (f"the step settles from above with no undershoot beyond rounding ({undershoot / overshoot:.1e} "
+                      f"of the overshoot, below {UNDERSHOOT_FLOOR:.0e})")
     return damping(overshoot, undershoot), None
 
 
