@@ -420,15 +420,17 @@ the loop bench's part, with their status in this tree.
        0.7 ns ahead, beside the model, and prints lead_start_error_ps, lead_final_error_ps and
        lead_freq_error_ppm, judged by project rows at the lock rows' limits. The detector's own fix (reset held
        until pump_en, released on the reference's falling edge) is the detector's.
-     - loop bench at typical, run lb-typ-1222 (whole deck, schematic)
-     - built, figures pending
+     - loop bench at typical, run lb-typ-1222 (whole deck, schematic): on the second landing's detector the
+       lead release starts 727 ps ahead, slips a cycle and ends 2073 ps and 11844 ppm off, as the case says.
+     - bench built; rows fail until the new detector is run
    * - W8
      - The whole deck at typical ran fixed codes and no step, so model_agreement had no typical figure.
      - serious
      - At typical the model and the logic's calibration run first, and the whole deck runs at the logic's
        9 MHz codes with the 75 ps step 275 ns after release.
-     - loop bench at typical, run lb-typ-1222 (whole deck and model, schematic)
-     - built, figures pending
+     - loop bench at typical, run lb-typ-1222 (whole deck and model, schematic): agreement_pct 23.9 %, first
+       peak 50.5 ns against 62.6 ns and overshoot 15.07 ps against 12.10 ps.
+     - built; the row has its typical figure and misses it
    * - W9
      - The correction sign read vtune's drift over ten cycles, which has no defined sign after a pure phase
        deviation and at fast lands in the pump's ringing.

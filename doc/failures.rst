@@ -287,6 +287,16 @@ Correction sign read from vtune's drift at fast
    sign against the deviation through the fitted slope (test_lock_corners: a first pulse of either sign
    against a ten-cycle drift of the other). The two-run form has not been rerun at slow and fast with it.
 
+Open: model agreement of 23.9 % at typical
+   With the model and the logic's calibration run first at typical, the logic chose band 10, vbcode 35 and
+   wcode 4 for the 9 MHz code, and the whole deck at those codes, released with 673 ps of error and stepped by
+   75 ps 275 ns after release, peaked 50.5 ns after the first moved edge and overshot by 15.07 ps, against the
+   model's 62.6 ns and 12.10 ps at the same codes (run lb-typ-1222, schematic and model). Both figures say the
+   transistor loop is faster and less damped than the linear loop, by about a fifth; the pump's pulsed charge,
+   the divider's delay and the varactor load at the lock point are the terms to compare. The lock settled to
+   -11 to -13 ps before the step and to -5 to -8 ps after it, so the step's last shift reads 80.0 ps. Not traced
+   yet; first attempt at typical.
+
 Open: lead release slips cycles on the detector of the second landing
    The whole deck at typical, released at preset codes (vbcode 47, wcode 4, band 10) with the feedback edge
    727 ps ahead of the reference, drove the phase error the wrong way by about 63 ps a cycle, from -727 ps to

@@ -34,7 +34,7 @@ the whole `.ci/run` on a clean clone of this tree before its last documentation 
 the tree before the dummy buffer's load pair went from 48 to 64 um (64.7 minutes on 8 cores), and ci-1221 one
 on an earlier tree (before the window comparators, the range bit and the pump's reservoirs). The verify_*, k1-*, s1-*, s2-*, m1-*, klu-*, typ-1221, gain-1221 (`make gain-table`) and nohalf-*
 runs are single benches of `signoff sim` at the corners named: s1-* and s2-* before the range bit, m1-* and
-klu-slow with the model's half-period sampling delay, and typ-1221, gain-1221 and nohalf-* on this tree. window5-modeltry is the model's window deck run alone.
+klu-slow with the model's half-period sampling delay, and typ-1221, gain-1221 and nohalf-* on this tree. window5-modeltry is the model's window deck run alone. Run lb-typ-1222 is the loop bench at typical run alone with `--jobs 2`, and m-typ-1222 the model bench at typical with its decks one at a time, both on this tree's cells.
 
 | Figure | Limit | Value | Run | Source |
 |---|---|---|---|---|
@@ -45,21 +45,24 @@ klu-slow with the model's half-period sampling delay, and typ-1221, gain-1221 an
 | Varactor load on vtune, tank running | none | 0.239 / 0.229 / 0.255 pF | model bench's varactor step against a run without it, m1-typical, -slow, -fast | schematic |
 | Divider margin over the top frequency, tank drive | at least 5 % | 5 / -5 / 20 % | feedback bench, verify/feedback and ci-1221c | schematic |
 | Divider recovery from illegal ring states | at most 2 periods (project row) | 1.15 / no count / 1.13 periods (1.09 at slow on the counters sizing deck) | feedback bench, verify/feedback and ci-1221c | schematic |
-| Phase error at release | at least 500 ps | 673 ps | loop bench, whole deck at vbcode 47 and wcode 4, band 10, sign-off run ci-1221d (320 ns) | schematic |
-| Worst phase error, last 20 cycles | at most 25 ps | 14.6 ps (mean -12.7 ps) | loop bench, ci-1221d | schematic |
-| Frequency error, last 20 cycles | at most 100 ppm | 40.4 ppm | loop bench, ci-1221d | schematic |
-| Supply power in lock | at most 36 mW | 19.1 mW | loop bench, ci-1221d | schematic |
+| Phase error at release | at least 500 ps | 673 ps | loop bench, whole deck at the logic's 9 MHz codes (band 10, vbcode 35, wcode 4), run lb-typ-1222 (490 ns) | schematic |
+| Worst phase error, last 20 cycles | at most 25 ps | 8.25 ps after the step (mean -5.96 ps), 13.3 ps in the 20 cycles before it | loop bench, lb-typ-1222 | schematic |
+| Frequency error, last 20 cycles | at most 100 ppm | 63.6 ppm | loop bench, lb-typ-1222 | schematic |
+| Supply power in lock | at most 36 mW | 18.3 mW | loop bench, lb-typ-1222 | schematic |
+| Lead release at typical: start, worst phase error and frequency error of the last 20 cycles | at least 500 ps, at most 25 ps and 100 ppm (project rows) | 727 ps, 2073 ps and 11844 ppm (the loop slips a cycle on the second landing's detector) | loop bench, whole deck at vbcode 47, wcode 4 and band 10, lb-typ-1222 (320 ns) | schematic |
+| Step agreement with the model, typical | at most 20 % | 23.9 % (first peak 50.5 ns against the model's 62.6 ns, overshoot 15.07 ps against 12.10 ps) | whole deck against the model at the same codes, lb-typ-1222 | schematic and model |
 | Phase error at release, slow / fast | at least 500 ps | 674 / 674 ps | loop bench, two-run form, settling runs, sign-off run ci-1221d | schematic with fitted oscillator and dividers |
 | Worst phase error, last 20 cycles, slow / fast | at most 25 ps | 9.2 / 1.1 ps | settling runs, ci-1221d | schematic with fitted oscillator and dividers |
 | Frequency error, last 20 cycles, slow / fast | at most 100 ppm | 7.5 / 4.3 ppm | settling runs, ci-1221d | schematic with fitted oscillator and dividers |
 | Step agreement with the model, slow / fast | at most 20 % | 12.1 / 70.9 % (first peak 40.5 / 36.5 ns against 45.4 / 62.4 ns, overshoot 10.64 / 8.86 ps against 11.64 / 12.33 ps) | settling runs against the model, ci-1221d | schematic with fitted oscillator and dividers, and model |
 | Count error and correction sign over ten cycles in lock, slow / fast | 0 and right (project rows) | 11 and wrong (divider does not count) / 0, and wrong by the vtune drift (vtune -37 mV against -76 ps) while the error fell from -78 to -6 ps in ci-1221c | ten cycles on transistors, ci-1221d | schematic |
-| vdda ripple in lock | at most 5 mV (project row) | 3.4 mV with the pump's own reservoirs (6.8 mV in ci-1221 before them, 22.9 mV before the third pump attempt, verify_A) | loop bench, ci-1221d | schematic |
+| vdda ripple in lock | at most 5 mV (project row) | 3.79 mV (3.4 mV in ci-1221d at vbcode 47, 6.8 mV in ci-1221 before the pump's own reservoirs, 22.9 mV before the third pump attempt, verify_A) | loop bench, lb-typ-1222 | schematic |
 | Static offset of detector and pump, worst of vtune 0.55, 0.65, 0.75 V, detector's up on the pump's dn | 5 ps at typical, 10 ps at slow and fast (project rows) | 4.60 / 12.83 / 9.35 ps with the dummy buffer's load pair at 64 um (5.02 / 12.4 / 9.5 ps at 48 um in ci-1221c) | pump bench, ci-1221d | schematic |
 | vctl excursion over one cycle at the static offset, worst vtune | at most 30 mV (project stretch row) | 66.3 / 103.6 / 55.3 mV | pump bench, ci-1221d | schematic |
 | vdda movement on the pump bench | none | 4.2 / 2.2 / 9.1 mV (13.7 / 9.3 / 24.7 mV before the pump's own reservoirs, k1-*) | pump bench, ci-1221d | schematic |
 | Detector reset overlap | toward 100 ps | 104 / 146 / 70 ps | pump bench, ci-1221d | schematic |
 | Up source headroom at vtune 0.75 V | none | 67.0 / 53.9 / 77.9 mV | pump bench, ci-1221d | schematic |
+| Phase margin read from the step's damping | within 5 degrees of the open-loop figure (stretch) | no figure: the step settles from above with no undershoot at the 3, 6 and 9 MHz codes | model bench, m-typ-1222 | model |
 | Bandwidth error after trim | at most 25 % | 8.7 / 15.2 / 11.0 % (8.22 / 10.01 / 8.14 MHz at the 9 MHz code) | model bench, gain-1221 (typical), nohalf-slow, nohalf-fast | model |
 | Phase margin after trim | 50 to 70 degrees | 61.0 to 64.4 / 57.5 to 60.3 / 60.5 to 63.2 degrees (spread 3.4 / 2.8 / 2.7 degrees) | model bench, gain-1221, nohalf-slow, nohalf-fast, loop delay of the divider alone | model |
 | 3 MHz code with the range bit, Icp over gm against the 9 MHz code | toward 0 | 3.8 / 6.0 / 2.5 % high (21.4 / 31.0 / 15.4 % without it) | sizing bench cpfilter_hot_tb, runs hot-1221-typical, -slow, -fast | schematic |
@@ -84,10 +87,15 @@ it stood before its third attempt gave only 0.24 fC per ps of phase offset again
 swung by 300 mV at each reset (doc/failures.rst), so the transistor loop ran slower than the model. The third
 attempt cuts that swing to 60 to 85 mV.
 
-The typical whole deck runs on ngspice's KLU solver and took 30.9 CPU minutes of ngspice's own time for 320 ns
-in run typ-1221 (30.3 and 25.1 in sign-off runs ci-1221c and ci-1221d), and the whole loop bench 37.6 minutes
-of wall time (37.4 and 32.2). The slow and fast corners take the
-specification's two-run form.
+The typical whole deck runs on ngspice's KLU solver. In run lb-typ-1222 (`benches/loop.py --jobs 2` with sign-off's
+variables, typical, on the tree before the release was timed from a reference edge) the release with the step
+took 33.1 CPU minutes of ngspice's own time for 490 ns and the lead release 21.3 for 320 ns, and the bench 76.5
+CPU minutes and 50.2 minutes of wall time: 1.8 for the band search, 11.6 more for the model with its decks one at
+a time, 3.6 for the phase placement and 33.1 for the release, while the lead release ran beside them. The model's
+decks take 20.7 CPU minutes (run model-t), so with four at once in sign-off the bench is estimated at 40 to 45
+minutes of wall time, about 10 more than in sign-off run ci-1221d (32.2), and the whole `.ci/run` at about 70
+minutes on 8 cores against 57.6 before. Neither sign-off nor CI was run on this tree. The slow and fast corners
+take the specification's two-run form.
 
 ## Use
 
@@ -116,7 +124,7 @@ stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-of
 | feedback | signoff command, every corner | the tank's swing and the top frequency of the oscillator, then the prescaler and counters driven with that swing at 1.00, 1.05 ... 1.40 times it for N = 31 and 32, and eight illegal ring states started by .ic | ftop_ghz, top_margin_pct, recovery_periods |
 | loop | signoff command, every corner | at typical, the model and the logic's calibration (four decks at once) beside a band search on an open-loop probe at the preset and the lead release, the whole deck at vbcode 47, wcode 4 and the searched band, released with the feedback edge 0.7 ns ahead of the reference and run for 275 ns after release; then phase placement on the whole deck held at preset at the logic's 9 MHz codes, and the release from preset with the reference 0.7 ns ahead, the 75 ps step 275 ns after release and 170 ns after the step; at slow and fast, the model and the logic's calibration first (four decks at once), then the two-run form at the logic's codes: the oscillator fitted on eight transistor probes (four at once), a settling run on fitted stand-ins of the oscillator and dividers with transistor detector, pump, filter, bias and regulator and the 75 ps step after 800 ns, and beside it a 650 ns settling run without the step whose end state starts ten cycles of the whole deck in lock | start_error_ps, final_error_ps, freq_error_ppm, power_mw, vdda_ripple_mv, mean_error_ps, step_peak_ns, step_overshoot_ps, agreement_pct, lead_start_error_ps (negative when the feedback edge lags), lead_final_error_ps, lead_freq_error_ppm, cpu_minutes, lead_cpu_minutes, bench_cpu_minutes, wall_minutes at typical; at slow and fast the same lock figures, step_peak_ns, step_overshoot_ps, agreement_pct, presettle_error_ps, count_error, correction_sign_ok (vtune's move across the first pump pulse), lock_first_correction_mv and cpu_minutes |
 | pump | signoff command, every corner | detector, pump and filter on the bias and regulator cells with vtune held at 0.55, 0.65 and 0.75 V, reference and feedback through 100 ohm at two offsets, the mean current into vtune over 20 ns | offset_*_ps, static_offset_ps, overlap_ps, vdda_ripple_mv, subrail_ripple_mv |
-| model | signoff command, every corner | pump, filter, tuning, replica oscillator and divider measured on the corner's cells, the parameter file, calibration in the logic's Verilator harness, the linear loop at the chosen codes | bw_error_pct, pm_min_deg, pm_max_deg, pm_spread_deg, pm_step_error_deg, budget terms, closed-loop -3 dB |
+| model | signoff command, every corner | pump, filter, tuning, replica oscillator and divider measured on the corner's cells, the parameter file, calibration in the logic's Verilator harness, the linear loop at the chosen codes | bw_error_pct, pm_min_deg, pm_max_deg, pm_spread_deg, pm_step_error_deg (only where every code's step has an undershoot), budget terms, closed-loop -3 dB |
 | logic | signoff command, no corners | pll_ctrl around the real-number models in Verilator, and the reset test in Icarus | failures, checks, unknown_outputs |
 | CELL_tb | sizing deck | one cell with a real source impedance and its next stage as load | cell figures |
 
