@@ -192,7 +192,7 @@ def probe_instances(counters):
 xldo ldo_en vref ibias[0] vref_trim[2] vref_trim[1] vref_trim[0] vdda vdd 0 ldo
 xvco vco_en vtune band[5] band[4] band[3] band[2] band[1] band[0] tankp tankn ibias[1] vdda 0 vco
 xcoil tankp tankn 0 coil
-xprescaler tankp tankn mc prescaled ibias[2] vdd 0 prescaler
+xprescaler tankp tankn mc prescaled rstb ibias[2] vdd 0 prescaler
 xdiv2 tankp tankn half_p half_n ibias[3] vdd 0 div2
 xoutbuf half_p half_n clkp clkn ibias[4] vdd 0 outbuf
 cloadp clkp 0 250f

@@ -23,7 +23,7 @@ bandwidth code moves between 3, 6 and 9 MHz. A regulator feeds the oscillator, p
 Every analog cell exists as transistors, and the whole loop locks on them at the typical corner, where it
 settles within 13.8 ps of the reference. The control logic is built and passes its own bench on real-number
 models, and the model bench measures the blocks at each corner and runs the logic's calibration on them. The
-oscillator gain, the divider's headroom, the pump's static offset at slow and fast, and the layout of the filter
+oscillator gain, the pump's static offset at slow and fast, and the layout of the filter
 are still open. Every row that is not met stands in `signoff/pending` with its reason and best figure.
 
 ## Results
@@ -34,7 +34,13 @@ the whole `.ci/run` on a clean clone of this tree before its last documentation 
 the tree before the dummy buffer's load pair went from 48 to 64 um (64.7 minutes on 8 cores), and ci-1221 one
 on an earlier tree (before the window comparators, the range bit and the pump's reservoirs). The verify_*, k1-*, s1-*, s2-*, m1-*, klu-*, typ-1221, gain-1221 (`make gain-table`) and nohalf-*
 runs are single benches of `signoff sim` at the corners named: s1-* and s2-* before the range bit, m1-* and
-klu-slow with the model's half-period sampling delay, and typ-1221, gain-1221 and nohalf-* on this tree. window5-modeltry is the model's window deck run alone. Run lb-typ-1222 is the loop bench at typical run alone with `--jobs 2`, and m-typ-1222 the model bench at typical with its decks one at a time, both on this tree's cells.
+klu-slow with the model's half-period sampling delay, and typ-1221, gain-1221 and nohalf-* on this tree. window5-modeltry is the model's window deck run alone. div-typical, div-slow and div-fast are `make feedback` on
+this tree's divider, div-slow-cold the same at slow and -40 C, logic-div is `make logic` on this tree, mdl-div
+the model bench's divider decks run alone at typical and slow, op-div a transient of the prescaler alone at slow
+for its bias and tail nodes, div-slow-bcs the feedback bench at slow with bcs passives, bcs55-div a
+prototype of the two cells there with 54.9 uA of bias, and crossings-div and sfp-div the divider's
+sizing decks at the crossings (doc/crossings.rst). The whole-deck, model and sign-off runs above predate the new
+divider. Run lb-typ-1222 is the loop bench at typical run alone with `--jobs 2`, and m-typ-1222 the model bench at typical with its decks one at a time, both on the cells before the new divider.
 
 | Figure | Limit | Value | Run | Source |
 |---|---|---|---|---|
@@ -43,8 +49,10 @@ klu-slow with the model's half-period sampling delay, and typ-1221, gain-1221 an
 | Least band overlap over 6.15 to 6.45 GHz | at least 50 % | 69.4 / 66.8 / 71.1 % | vco bench, verify/vco and ci-1221c | schematic |
 | Local Kvco over 0.50 to 0.80 V, bands reaching 6.15 to 6.45 GHz (magnitude, the frequency falls with vtune) | 160 to 240 MHz/V, ratio at most 1.3 (project rows) | 186 to 233 (1.26) / 193 to 243 (1.26) / 180 to 218 (1.21) MHz/V over 23 / 21 / 26 bands | vco bench, verify/vco and ci-1221c | schematic |
 | Varactor load on vtune, tank running | none | 0.239 / 0.229 / 0.255 pF | model bench's varactor step against a run without it, m1-typical, -slow, -fast | schematic |
-| Divider margin over the top frequency, tank drive | at least 5 % | 5 / -5 / 20 % | feedback bench, verify/feedback and ci-1221c | schematic |
-| Divider recovery from illegal ring states | at most 2 periods (project row) | 1.15 / no count / 1.13 periods (1.09 at slow on the counters sizing deck) | feedback bench, verify/feedback and ci-1221c | schematic |
+| Divider margin over the top frequency, tank drive, N = 31 and 32 | at least 5 % | 40 / 20 / 40 % over 6.578 / 6.569 / 6.570 GHz (40 % is the bench's last step) | feedback bench, runs div-typical, div-slow, div-fast | schematic |
+| Divider margin at slow and -40 C | at least 5 % (project row) | 25 % over 6.574 GHz, recovery within 1.54 periods | feedback bench, run div-slow-cold | schematic |
+| Feedback divider delay, input edge to fb | none | 496 / 647 ps at typical / slow (397 ps at typical with the old divider, in the logic's parameter files), about 0.3 degrees of phase at 9 MHz | the model bench's divider decks run alone, run mdl-div | schematic |
+| Divider recovery from the ring's states outside its count | at most 2 periods (project row) | 1.45 / 1.54 / 1.43 periods over 9 states | feedback bench, runs div-typical, div-slow, div-fast | schematic |
 | Phase error at release | at least 500 ps | 673 ps | loop bench, whole deck at the logic's 9 MHz codes (band 10, vbcode 35, wcode 4), run lb-typ-1222 (490 ns) | schematic |
 | Worst phase error, last 20 cycles | at most 25 ps | 8.25 ps after the step (mean -5.96 ps), 13.3 ps in the 20 cycles before it | loop bench, lb-typ-1222 | schematic |
 | Frequency error, last 20 cycles | at most 100 ppm | 63.6 ppm | loop bench, lb-typ-1222 | schematic |
@@ -66,7 +74,7 @@ klu-slow with the model's half-period sampling delay, and typ-1221, gain-1221 an
 | Bandwidth error after trim | at most 25 % | 8.7 / 15.2 / 11.0 % (8.22 / 10.01 / 8.14 MHz at the 9 MHz code) | model bench, gain-1221 (typical), nohalf-slow, nohalf-fast | model |
 | Phase margin after trim | 50 to 70 degrees | 61.0 to 64.4 / 57.5 to 60.3 / 60.5 to 63.2 degrees (spread 3.4 / 2.8 / 2.7 degrees) | model bench, gain-1221, nohalf-slow, nohalf-fast, loop delay of the divider alone | model |
 | 3 MHz code with the range bit, Icp over gm against the 9 MHz code | toward 0 | 3.8 / 6.0 / 2.5 % high (21.4 / 31.0 / 15.4 % without it) | sizing bench cpfilter_hot_tb, runs hot-1221-typical, -slow, -fast | schematic |
-| Logic bench failures and checks | 0 failures, at least 100 checks | 0 of 216 | signoff sim, logic | model |
+| Logic bench failures and checks | 0 failures, at least 100 checks | 1 of 223 (heating_no_recalibration.wcode_tracked) with rstb released one ready wait after vco_en, 0 of 216 before | make logic, run logic-div | model |
 | Outputs unknown after reset | 0 | 0 | signoff sim, logic (Icarus) | RTL |
 | vtune window thresholds, flag / clear, vdda 1.0 V | about 0.53 and 0.77 V | 0.519 / 0.539 V and 0.779 / 0.759 V at typical, slow, fast, slow -40 C and fast 105 C (0.781 V at slow -40 C) | sizing bench vwindow_tb | schematic |
 | vtune window thresholds on the trimmed regulator at 6 mA | about 0.53 and 0.77 V | 0.521 / 0.541 and 0.782 / 0.762 V at typical, 0.524 / 0.544 and 0.786 / 0.766 V at slow, 0.514 / 0.534 and 0.772 / 0.752 V at fast | the model's window deck, window5-modeltry | schematic |
@@ -121,7 +129,7 @@ stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-of
 | Bench | Kind | What it runs | Figures |
 |---|---|---|---|
 | vco | signoff command, every corner | the bank run from the bias and regulator cells, at both window ends and in 0.05 V steps for the bands that reach 6.15 to 6.45 GHz, with the coil, prescaler and div2 on the tank | fmin_ghz, fmax_ghz, overlap_min_pct, bands_dead, kvco_mhz_per_v, kvco_bands, kvco_min_mhz_per_v, kvco_max_mhz_per_v, kvco_ratio (magnitudes, the frequency falls with vtune) |
-| feedback | signoff command, every corner | the tank's swing and the top frequency of the oscillator, then the prescaler and counters driven with that swing at 1.00, 1.05 ... 1.40 times it for N = 31 and 32, and eight illegal ring states started by .ic | ftop_ghz, top_margin_pct, recovery_periods |
+| feedback | signoff command, every corner | the tank's swing and the top frequency of the oscillator, then the prescaler and counters driven with that swing at 1.00, 1.05 ... 1.40 times it for N = 31 and 32, each started from its operating point with the loop bench's reset, and the ring's nine states outside its count at N = 31 started by .ic, at most two runs at once | ftop_ghz, top_margin_pct, recovery_periods |
 | loop | signoff command, every corner | at typical, the model and the logic's calibration (four decks at once) beside a band search on an open-loop probe at the preset and the lead release, the whole deck at vbcode 47, wcode 4 and the searched band, released with the feedback edge 0.7 ns ahead of the reference and run for 275 ns after release; then phase placement on the whole deck held at preset at the logic's 9 MHz codes, and the release from preset with the reference 0.7 ns ahead, the 75 ps step 275 ns after release and 170 ns after the step; at slow and fast, the model and the logic's calibration first (four decks at once), then the two-run form at the logic's codes: the oscillator fitted on eight transistor probes (four at once), a settling run on fitted stand-ins of the oscillator and dividers with transistor detector, pump, filter, bias and regulator and the 75 ps step after 800 ns, and beside it a 650 ns settling run without the step whose end state starts ten cycles of the whole deck in lock | start_error_ps, final_error_ps, freq_error_ppm, power_mw, vdda_ripple_mv, mean_error_ps, step_peak_ns, step_overshoot_ps, agreement_pct, lead_start_error_ps (negative when the feedback edge lags), lead_final_error_ps, lead_freq_error_ppm, cpu_minutes, lead_cpu_minutes, bench_cpu_minutes, wall_minutes at typical; at slow and fast the same lock figures, step_peak_ns, step_overshoot_ps, agreement_pct, presettle_error_ps, count_error, correction_sign_ok (vtune's move across the first pump pulse), lock_first_correction_mv and cpu_minutes |
 | pump | signoff command, every corner | detector, pump and filter on the bias and regulator cells with vtune held at 0.55, 0.65 and 0.75 V, reference and feedback through 100 ohm at two offsets, the mean current into vtune over 20 ns | offset_*_ps, static_offset_ps, overlap_ps, vdda_ripple_mv, subrail_ripple_mv |
 | model | signoff command, every corner | pump, filter, tuning, replica oscillator and divider measured on the corner's cells, the parameter file, calibration in the logic's Verilator harness, the linear loop at the chosen codes | bw_error_pct, pm_min_deg, pm_max_deg, pm_spread_deg, pm_step_error_deg (only where every code's step has an undershoot), budget terms, closed-loop -3 dB |
@@ -156,7 +164,7 @@ end). Junction areas come from the kit's pre-layout estimate from w and ng, and 
 | bias | vdd | en, vbcode[5:0], vb, vref, ibias[4:0] |
 | ldo | vdd | en, vref, ibias, vref_trim[2:0], vdda |
 | vco | vdda | en, vtune, band[5:0], tankp, tankn, ibias |
-| prescaler | vdd | inp, inn, mc, out, ibias |
+| prescaler | vdd | inp, inn, mc, out, rstb, ibias |
 | counters | vdd | clk, nsel, mc, fb, rstb |
 | pfd | vdd | ref, fb, up, upb, dn, dnb |
 | cpfilter | vdda | vb, wcode[2:0], range, up, upb, dn, dnb, pump_en, preset_en, preset_sel[1:0], vtune |
@@ -195,11 +203,21 @@ string places the others 0.14 and 0.28 V lower, so the transitions spread over t
 threshold. Sections of 8 % of each join from band 16 up. The frequency falls as vtune rises, so the top level
 drives the pump's dn from the detector's up. Bands step by 13 to 17 MHz.
 
-**prescaler and counters.** A CML 2/3 prescaler whose gates are merged into the master latches, with tail-less
-clock devices biased from the ibias diode, a CML latch that retimes mc in the master phase, and an AC-coupled CML
-to CMOS converter. The counters are an eight-stage TSPC twisted ring closed at 15 states (P = 15) with the
-swallow decode (S = 1 or 2) one state early in a registered stage, so N = 2P + S. rstb low flushes the ring while
-the clock runs.
+**prescaler and counters.** The prescaler holds a CML 2/3 core, a CML divide-by-two that closes a 4/5 front
+end with it, a swallow gate and a converter to CMOS. The core's four latches have their own 750 uA tails and
+0.45 V of swing, and their clock gates sit on the tank through MIM, biased from a replica clock switch. The two
+merged gates, nor(q1, q2) in the first master and a2 m in the second slave, take the complement of their fast
+input on the other side of the pair and a second input device of twice the width. The divide-by-two is clocked
+from q1 through a 0.6 V buffer and toggles as q1 falls. The swallow gate gives m = mc and not qd, so a high mc
+turns one 2/3 cycle in two into a divide-by-3 and the front end divides by 5; mc then has four input periods
+less the divide-by-two's delay to land. The converter is a DC-coupled pair with a pmos mirror on the
+divide-by-two's master, which leads qd by one input period, into an inverter held at its threshold by a
+feedback resistor, and out runs at fin/4 or fin/5. The counters are a four-stage TSPC ring closed at 7
+(nsel low) or 8 states. mc is a NOR of the ring's q2 and an enable that is low only with nsel low and rstb
+high, so it is high for 3 of the 7 counts and N = 4 × 7 + 3 = 31 or 4 × 8 + 0 = 32. Every state outside the count returns within five clocks. rstb low holds
+mc low, so the prescaler divides by 4, and flushes the ring while the prescaler's clock runs. The schematics are
+written by `scripts/draw_divider.py` from its device lists. The two cells draw 5.44 / 6.13 mA at slow / typical
+at 7.38 GHz (prescaler_tb, run crossings-div, schematic), against about 5 mA planned.
 
 **pfd.** A precharge three-state detector of its own transistors with a NOR reset from the driven outputs. The
 overlap is 198 ps at typical (273 ps at slow, 143 ps at fast), the gain is 1.05 near zero and there is no dead
@@ -238,8 +256,9 @@ pll_ctrl (`rtl/`) runs on clk100 from refdiv2. Its asynchronous active-low reset
 on clk100. fbq and zclk are counted by 16-bit Gray counters in their own clock domains and read through two-flop
 synchronisers. A write of 1 to CONTROL bit 0 starts the sequence:
 
-1. Power-up. bias_en, ldo_en, vco_en (with rstb released) and gmc_en rise in turn, each READY_WAIT cycles after
-   the one before.
+1. Power-up. bias_en, ldo_en, vco_en and gmc_en rise in turn, each READY_WAIT cycles after
+   the one before. rstb rises with gmc_en, one ready wait after vco_en, so the counters are flushed by the
+   running tank before they count.
 2. Band search. The pump is off and vtune is held at the 0.65 V preset. A binary search runs over band[5:0],
    counting fbq for 4096 cycles a step against 2048 counts (fbq is a quarter of the reference in lock, for
    N = 31 and 32 alike). The nearer of the last band kept and the last one rejected is chosen. Calibration
