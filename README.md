@@ -112,7 +112,7 @@ Two commands set the project up and check it:
     make loop     # the typical lock run on transistors and its plot, doc/plots/lock_transient.png
     make check    # the measurement tests and `signoff run` on every configuration in signoff/
 
-`make netlist` writes the cell netlists from the xschem sources into `build/xschem`. `make sim B=benches/vco_tb.sp
+`make loop LOOP_ARGS="--jobs 2"` holds the loop bench to two ngspice runs at once. `make netlist` writes the cell netlists from the xschem sources into `build/xschem`. `make sim B=benches/vco_tb.sp
 CORNER=slow` runs one sizing bench at one corner, `make vco` and `make feedback` run those benches outside
 signoff, `make pump` and `make model` run the pump and model benches at one corner, `make logic` and `make lint`
 run the logic's bench and its lint, `make crossings` runs each block's shortest sizing bench at the crossings of the ranges (doc/crossings.rst), `make tuning` plots the tuning curves, and `make loop-behavioural` closes the loop on the behavioural
