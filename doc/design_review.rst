@@ -487,8 +487,9 @@ their status in this tree.
      - The sign is read from vtune's move across the first pump pulse, between the samples half a period
        either side of the first counted reference edge.
      - test_lock_corners: a first pulse of either sign against a ten-cycle drift of the other, on both sides
-       of the deviation and on the falling tuning curve. The two-run form was not rerun at slow and fast.
-     - built, not rerun
+       of the deviation and on the falling tuning curve; loop bench at fast, run lc-fast-1222: vtune up
+       84.2 mV across the first pulse against -77.8 ps, correction_sign_ok 1.
+     - fixed at fast; slow not rerun
    * - W10
      - The damping read took a damping of 1 where the step had no undershoot and returned 76.3 degrees at
        every code.

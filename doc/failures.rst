@@ -285,7 +285,9 @@ Correction sign read from vtune's drift at fast
    sign. Fix: the check reads vtune's move across the first pump pulse, from half a period before the first
    counted reference edge to half a period after it, where both samples fall between pulses, and judges its
    sign against the deviation through the fitted slope (test_lock_corners: a first pulse of either sign
-   against a ten-cycle drift of the other). The two-run form has not been rerun at slow and fast with it.
+   against a ten-cycle drift of the other). Rerun at fast, the first pulse moved vtune up 84.2 mV against a
+   -77.8 ps deviation and the check reads 1, while vtune's drift over the ten cycles was -34.9 mV (run
+   lc-fast-1222, ten cycles on transistors, cells before the new divider, schematic). Slow was not rerun.
 
 Open: model agreement of 23.9 % at typical
    With the model and the logic's calibration run first at typical, the logic chose band 10, vbcode 35 and

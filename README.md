@@ -40,7 +40,7 @@ the model bench's divider decks run alone at typical and slow, op-div a transien
 for its bias and tail nodes, div-slow-bcs the feedback bench at slow with bcs passives, bcs55-div a
 prototype of the two cells there with 54.9 uA of bias, and crossings-div and sfp-div the divider's
 sizing decks at the crossings (doc/crossings.rst). The whole-deck, model and sign-off runs above predate the new
-divider. Run lb-typ-1222 is the loop bench at typical run alone with `--jobs 2`, and m-typ-1222 the model bench at typical with its decks one at a time, both on the cells before the new divider.
+divider. Run lb-typ-1222 is the loop bench at typical run alone with `--jobs 2`, lc-fast-1222 the same at fast with at most two ngspice runs at once, and m-typ-1222 the model bench at typical with its decks one at a time, both on the cells before the new divider.
 
 | Figure | Limit | Value | Run | Source |
 |---|---|---|---|---|
@@ -62,8 +62,8 @@ divider. Run lb-typ-1222 is the loop bench at typical run alone with `--jobs 2`,
 | Phase error at release, slow / fast | at least 500 ps | 674 / 674 ps | loop bench, two-run form, settling runs, sign-off run ci-1221d | schematic with fitted oscillator and dividers |
 | Worst phase error, last 20 cycles, slow / fast | at most 25 ps | 9.2 / 1.1 ps | settling runs, ci-1221d | schematic with fitted oscillator and dividers |
 | Frequency error, last 20 cycles, slow / fast | at most 100 ppm | 7.5 / 4.3 ppm | settling runs, ci-1221d | schematic with fitted oscillator and dividers |
-| Step agreement with the model, slow / fast | at most 20 % | 12.1 / 70.9 % (first peak 40.5 / 36.5 ns against 45.4 / 62.4 ns, overshoot 10.64 / 8.86 ps against 11.64 / 12.33 ps) | settling runs against the model, ci-1221d | schematic with fitted oscillator and dividers, and model |
-| Count error and correction sign over ten cycles in lock, slow / fast | 0 and right (project rows) | 11 and wrong (divider does not count) / 0, and wrong by the vtune drift (vtune -37 mV against -76 ps) while the error fell from -78 to -6 ps in ci-1221c | ten cycles on transistors, ci-1221d | schematic |
+| Step agreement with the model, slow / fast | at most 20 % | 12.1 / 70.9 % (first peak 40.5 / 36.5 ns against 45.4 / 62.4 ns, overshoot 10.64 / 8.86 ps against 11.64 / 12.33 ps; 70.96 % at fast in run lc-fast-1222) | settling runs against the model, ci-1221d and lc-fast-1222 | schematic with fitted oscillator and dividers, and model |
+| Count error and correction sign over ten cycles in lock, slow / fast | 0 and right (project rows) | 11 and wrong (divider does not count, ci-1221d) / 0 and right: vtune up 84.2 mV across the first pump pulse against a -77.8 ps deviation, while over the ten cycles it fell 34.9 mV and the error went from -79.3 to -5.8 ps | ten cycles on transistors, ci-1221d at slow, run lc-fast-1222 at fast | schematic |
 | vdda ripple in lock | at most 5 mV (project row) | 3.79 mV (3.4 mV in ci-1221d at vbcode 47, 6.8 mV in ci-1221 before the pump's own reservoirs, 22.9 mV before the third pump attempt, verify_A) | loop bench, lb-typ-1222 | schematic |
 | Static offset of detector and pump, worst of vtune 0.55, 0.65, 0.75 V, detector's up on the pump's dn | 5 ps at typical, 10 ps at slow and fast (project rows) | 4.60 / 12.83 / 9.35 ps with the dummy buffer's load pair at 64 um (5.02 / 12.4 / 9.5 ps at 48 um in ci-1221c) | pump bench, ci-1221d | schematic |
 | vctl excursion over one cycle at the static offset, worst vtune | at most 30 mV (project stretch row) | 66.3 / 103.6 / 55.3 mV | pump bench, ci-1221d | schematic |
