@@ -157,7 +157,7 @@ def settling_top(vdd, codes, release, reference):
 xbias bias_en vbcode[5] vbcode[4] vbcode[3] vbcode[2] vbcode[1] vbcode[0] vb vref
 + ibias[4] ibias[3] ibias[2] ibias[1] ibias[0] vdd 0 bias
 xldo ldo_en vref ibias[0] vref_trim[2] vref_trim[1] vref_trim[0] vdda vdd 0 ldo
-xpfd ref fb up upb dn dnb vdd 0 pfd
+xpfd ref fb pump_en up upb dn dnb vdd 0 pfd
 * falling tuning curve, so the detector's up drives the pump's dn as in the top level
 xcpfilter vb wcode[2] wcode[1] wcode[0] range dn dnb up upb pump_en preset_en preset_sel[1] preset_sel[0] vtune vdda 0
 + cpfilter

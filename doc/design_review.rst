@@ -398,9 +398,10 @@ cost at most 0.24 degrees.
 Third round
 -----------
 
-The third review worked the loop at slow, fast and the crossings and changed the plan's feedback divider and the
-logic's release order. The rows below are the divider's and the loop bench's parts of that review with
-their status in this tree.
+The third review worked the loop at slow, fast and the crossings, and changed the plan's oscillator core,
+feedback divider, detector and pump bench and the logic's release order. The rows below give each item's status
+in this tree. The detector's and pump's figures are from the pump bench in the loop's conditions (runs
+pump-1222-typical, -slow and -fast, schematic) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -459,8 +460,74 @@ their status in this tree.
        one ready wait after vco_en.
      - feedback bench at every corner and at slow and -40 C; logic bench check counters_after_tank in every
        cold start.
-     - fixed; the logic bench has one failure since the change (doc/failures.rst)
+     - fixed; the logic bench passes with the change, 0 of 223 (run logic-fix, doc/failures.rst)
+   * - W6
+     - At fast the reset overlap (70 ps) sits on the pump switches' turn-on knee (about 64 ps), so a few
+       picoseconds of error add or remove a whole switch pulse, the settling run rings and the model
+       agreement is 70.9 %.
+     - serious
+     - The reset runs through a quarter-scale copy of the pump's dn steering chain, so it waits until a copy
+       of the switch has turned on. The overlap is now 108, 157 and 222 ps at fast, typical and slow,
+       1.7 to 2.2 times the chain delay rather than the chain delay plus 30 ps, because the detector's own
+       reset path adds three gate delays.
+     - pump bench: overlap_ps, and gain_error_pct over -30 to +30 ps at vtune 0.65 V (21.2 % at typical,
+       13.8 % at slow, 25.5 at fast); model_agreement at fast is the loop bench's.
+     - open
    * - W7
+     - The detector runs while the pump is held, so at release a feedback edge ahead of the reference pairs
+       with the reference edge before it and drives the oscillator the wrong way until cycle slips end it.
+     - serious
+     - The reset is held while pump_en is low and released by a flip-flop on the falling edge of ref. The
+       precharge devices were widened to 2 um after the first release at slow missed a feedback edge 0.65 ns
+       after release.
+     - pump bench: release_sign_ok, feedback 2 ns ahead and behind at the open-loop frequency of N = 31 and
+       32; the loop bench's second whole-deck release is not run here.
+     - met at every corner
+   * - X3
+     - A longer overlap turns the up and dn current difference at the top of the window into static offset.
+     - serious
+     - Not fixed. With both switches on and vctl held, up and dn differ by +1.9, +0.9 and -1.0 % at 0.55,
+       0.65 and 0.75 V (run idc-1222-typical), worth about 1.5 ps at 150 ps of overlap. With vtune held the
+       offset at 0.75 V went from -4.6 to -14.0 ps as the overlap went from 104 to 150 ps (run
+       held-1222-typical), so the larger part is not the static current difference.
+     - pump bench: offset_055_ps, offset_065_ps, offset_075_ps; pump_offset_typical and pump_offset.
+     - open
+   * - W11
+     - The pump bench's static offset (4.6 ps at typical) does not predict the whole deck's mean error of
+       -12.7 ps.
+     - serious
+     - The bench runs in the loop's conditions and reads the offset at the detector's pins from vtune's
+       drift. The feedback edge from the counters' output stage is slower above mid-rail than the
+       reference's, which delays the detector's dn by 8.8 ps against its up (run asym-1222-now).
+     - pump bench: loop_codes_offset_ps, -12.7 ps at typical with the new detector, beside the loop bench's
+       mean_error_ps of the same sign-off run. The old detector in this bench gives -12.74 ps at the 0.65 V
+       preset (run oldpfd-1222-typical), against the loop bench's -12.7 ps on the same detector in ci-1221d.
+     - met at typical on the old detector
+   * - W5
+     - The oscillator cannot start at slow and -40 C: at band 32 and vtune 0.8 V on the 1.0 V rail the start
+       ratio is 0.22, because Vthn + abs(Vthp) is about 1.04 V; at slow and 105 C it is 1.08.
+     - fatal
+     - Both pairs cross-coupled through MIM, nmos gates at vbn from a replica (0.81 V at slow and -40 C), pmos
+       gates at vbp, tail of 60 units (2.2 to 2.9 mA). The bank is retuned for the lighter gate load.
+     - vco_start bench: start ratio over the bands used at every corner and at -40 and 105 C (project rows
+       vco_start_ratio and vco_start_every_band); every-band start-up at slow and -40 C and at fast, 105 C and
+       1.14 V.
+     - fixed: least start ratio over the bands used 2.39 (slow, 105 C) to 3.26 (fast, -40 C), 3.00 at slow and
+       -40 C; 2.87 at band 32 and 0.8 V there; no dead band at slow and -40 C or at fast, 105 C and 1.14 V
+       (runs st-*, start-slow-m40, eb-slow-m40, eb-fast-105-v114, schematic)
+   * - X1
+     - With the gates AC-coupled and no centre tap, nothing sets the tank's common mode; the pmos pair pushes it
+       into triode and clips the swing, which a small-signal start ratio cannot see.
+     - serious
+     - A common-mode loop senses the tank midpoint through two 11 kohm rhigh resistors and drives vbp against
+       vdda/2. The coupling capacitors, Miller-multiplied through the pmos pair, set its dominant pole, and it
+       crosses near 0.9 MHz against a coupling corner near 5.5 MHz.
+     - vco_start bench prints tank_cm_v, tail_v and tank_swing_v while oscillating, at every corner and both
+       temperature ends.
+     - fixed: tank common mode 0.468 to 0.625 V and tail drain 0.133 to 0.260 V 2 to 4 ns after start, before
+       the loop moves vbp, with 0.70 to 0.80 V of differential amplitude (runs st-*, schematic); settled after
+       1.2 us at slow and -40 C it is 0.505 V on a vdda of 0.999 V (ldo_vco_tb, run ldo-vco-slow-m40)
+   * - W7 (loop bench)
      - The detector runs while the pump is held, so a feedback edge ahead of the reference at release pairs
        with the reference edge before it and the pump drives the oscillator the wrong way; no bench released
        the loop with the feedback edge ahead.
@@ -468,7 +535,7 @@ their status in this tree.
      - The loop bench at typical runs a second whole-deck release at preset codes with the feedback edge
        0.7 ns ahead, beside the model, and prints lead_start_error_ps, lead_final_error_ps and
        lead_freq_error_ppm, judged by project rows at the lock rows' limits. The detector's own fix (reset held
-       until pump_en, released on the reference's falling edge) is the detector's.
+       until pump_en, released on the reference's falling edge) is the row above.
      - loop bench at typical, run lb-typ-1222 (whole deck, schematic): on the second landing's detector the
        lead release starts 727 ps ahead, slips a cycle and ends 2073 ps and 11844 ppm off, as the case says.
      - bench built; rows fail until the new detector is run

@@ -390,11 +390,36 @@ No start in the first bench run
    The 0.5 pF tail-gate filter charges from 50 uA in about 5 ns, so a run from ``uic`` never started. Fix: the
    bench starts from the operating point with an unbalanced ``.ic`` on the tank.
 
-Open: no start at slow and -40 C on the trimmed rail
-   At ss and -40 C the two thresholds nearly use up the supply. Every band used to start there only because
-   vdda rose to 1.107 V with the +11 % error of the first reference. With vdda trimmed to 1.0 V, band 32 does
-   not start at slow and -40 C (ldo_vco_tb, schematic). A higher vdda, forward body bias of the pmos well or
-   another gm cell would be needed.
+No start at slow and -40 C on the trimmed rail
+   At ss and -40 C the two thresholds of the directly cross-coupled pairs add to about 1.04 V. Every band used
+   to start there only because vdda rose to 1.107 V with the +11 % error of the first reference. With vdda
+   trimmed to 1.0 V, band 32 did not start at slow and -40 C (ldo_vco_tb, schematic), and the small-signal start
+   ratio at band 32 and vtune 0.8 V was 0.22. Neither a larger tail nor forward well bias was enough. Fix: both
+   pairs are cross-coupled through MIM, the nmos gates sit at a replica's vbn and the pmos gates at vbp from a
+   common-mode loop, so the stack needs one VGS and the tail's drop. Band 32 at 0.8 V now has a start ratio of
+   2.87 there (run start-slow-m40, schematic).
+
+Tail current of 1.9 mA at slow
+   With the tail at 44 units of the 50 uA line, the coupled core drew 1.90 mA at slow at both ends of the
+   temperature range, and its start ratio at slow and 105 C was 2.04 at band 32 (prototype deck, schematic).
+   Fix: 60 units, which give 2.2 mA at slow and 2.9 mA at fast.
+
+Common-mode loop read with the loop opened at vbp
+   An ideal source on vbp, with the amplifier's output on a large inductor, showed a crossing at 2.2 MHz with
+   about 10 degrees of margin. The source hid the load that sets the dominant pole: the coupling capacitors,
+   Miller-multiplied through the pmos pair, behind the gate-bias resistors. Opened at the amplifier's gate
+   instead, the loop crosses near 0.9 MHz with about 80 degrees at typical (prototype deck, schematic).
+
+Bank and Kvco moved up at fast with the coupled gates
+   Behind the coupling MIMs the pairs' gates load the tank less, most of all at fast and -40 C, where the bank top
+   rose from 6.53 to 6.70 GHz. The bands used at fast then ran up to band 37, across the 31 to 32 carry where
+   the gain trim switched off, and Kvco spread from 152 to 248 MHz/V (ratio 1.63, run core1-fast, schematic),
+   with the gain at 0.50 V about 25 % above that at 0.80 V inside each band. Three probes on six bands at fast
+   (kp-v1 to kp-v3) moved the fixed MIM and the varactor sections without flattening the bands. Fix: the fixed
+   MIM grows from 14 to 15 um square, the replica gate goes from 0.81 to 0.86 of vdda, which lifts every tap by
+   about 50 mV, and the trim is switched in from band 16 up (band[5] or band[4]). Kvco is then 178 to 230 MHz/V
+   (1.29) at fast, 175 to 211 (1.21) at slow and 178 to 217 (1.22) at typical (runs core2-fast, core2-slow,
+   core2-typical, schematic). The bank top at slow is 6.464 GHz, 14 MHz above the row.
 
 Varactor gain peaked in the middle of the window
    With the varactor turned round, three equal 4 um sections on taps 70 mV apart gave 147 to 277 MHz/V over
@@ -415,15 +440,17 @@ Bank fault no longer reached the target range
    overlap row met. Fix: the planted fault doubles bit 4 instead, which opens a 260 MHz gap at the 15 to 16
    carry at slow.
 
-Open: Kvco ratio 1.32 at fast
+Kvco ratio 1.32 at fast
    With vdda at the reset trim code, bands 3 to 15 gave 176 to 223 MHz/V and bands 16 to 28 gave 179 to
    231 MHz/V at fast (run v4-fast, schematic). The in-band spread is 1.19 on the regulator against 1.09 on an
-   ideal 1.0 V supply, which points to vdda, 6 % low at fast before trim, through the replica gate.
+   ideal 1.0 V supply, which points to vdda, 6 % low at fast before trim, through the replica gate. Fix: vdda
+   trimmed at each corner (1.21 at fast), and later the retune above (1.29 with the coupled core).
 
 Open: Kvco at slow and -40 C
    On the untrimmed vdda of 1.113 V the replica gate, at 0.81 of vdda, lifts every tap by about 90 mV, and
-   local Kvco is 136 to 230 MHz/V over bands 4, 15, 16 and 24 (four-band deck, schematic). The trimmed vdda
-   removes most of that lift, but the full vco bench has not been run at this crossing.
+   local Kvco is 136 to 230 MHz/V over bands 4, 15, 16 and 24 (four-band deck, schematic). With the coupled core
+   and the trimmed vdda the full vco bench gives 190 to 242 MHz/V (ratio 1.27) over 20 bands, just above the
+   240 MHz/V row (run core2-slow-m40, schematic).
 
 Output divider and buffer
 -------------------------
@@ -501,6 +528,75 @@ Detector gain of 1.56 near zero
 
 Time step too small in the detector bench
    Reference and feedback edges 5 ps apart with a 2 ps step stopped ngspice. Fix: a 5 ps step in that bench.
+
+Reset overlap on the switches' turn-on knee at fast
+   The reset overlap of 73, 104 and 142 ps at fast, typical and slow came from a NOR of the first stages, whose
+   series pmos slow down far more with heat than the pump's steering chains do. From the detector's output edge
+   to half swing on the switch gates the chains take 57 to 62, 73 to 78 and 98 to 100 ps (runs char-1222-fast,
+   -typical, -slow, schematic), so at fast the overlap left about 10 ps over the switches' turn-on, and the
+   settling run rang on the knee. Fix: the reset runs through a quarter-scale copy of the pump's dn steering
+   chain. Fed from the detector's au and ad nodes the copy gave 212 ps at typical (run proto-1222-p0), because
+   those nodes also drive the output buffers and the first stage falls slowly. Fed from inverters of its own,
+   with the first stage's reset devices doubled and the copy sized as in the pump (run proto-1222-p6b), the
+   overlap is 105, 145 and 198 ps in the detector bench with the pump as load (runs proto-1222-p6), and 157 ps
+   at typical on the pump bench (run pump-1222-typical). The overlap is now 1.7 to 2 times the chain delay at
+   every corner, against the plan's chain delay plus about 30 ps, because the detector's own reset path (the
+   first stage's inverter, its discharge and its recharge) adds three more gate delays.
+
+Enable retiming skewed the detector
+   The flip-flop that retimes pump_en took its clock from ref, which loaded ref with about 3 um more gate than fb.
+   The up output then started later and the dn pulse was 11 ps wider at zero offset (run proto-1222-p6, typical).
+   Fix: the flip-flop is clocked through two minimum inverters, and fb carries a dummy inverter of the same size.
+   Both pulses are now 150 ps wide (run proto-1222-p6b).
+
+Release paired the feedback edge with the wrong reference edge
+   The detector ran while the pump was held, so at release its state decided the pairing. A feedback edge ahead
+   of the reference was paired with the reference edge before it, and the pump drove the oscillator the wrong way
+   for nearly a period in every cycle until cycle slips ended it. Fix: while pump_en is low the reset is held, and
+   a flip-flop clocked on the falling edge of ref releases it half a period from either rising edge. The pump
+   bench releases the detector with the feedback 2 ns ahead and behind at the open-loop frequency of N = 31 and
+   32 and checks the sign of the first pulse (release_sign_ok). At slow the first version missed a feedback edge
+   that came 0.65 ns after release, because the first stage's 1 um precharge devices had not yet recharged x
+   (run pump-1222-slow), so the first pulse was up. With 2 um precharge devices every case gives the right sign
+   at every corner (runs release-1222-typical, -slow, -fast).
+
+Pump bench did not predict the loop's offset
+   The pump bench held vtune with a source and drove both inputs through 100 ohm with 50 ps edges. It gave a
+   static offset of 4.6 ps at typical, while the whole deck settled with a mean error of -12.7 ps. With the new
+   detector the held bench gives -1.1, -3.8 and -14.0 ps at 0.55, 0.65 and 0.75 V (run held-1222-typical,
+   schematic). The bench now runs in the loop's conditions: fb through a copy of the counters' output stage,
+   ref loaded by refdiv2, vtune free on C3, the varactor's load and the window comparators, and the offset read
+   at the detector's pins from vtune's drift. It gives -12.8, -12.7 and -16.9 ps at typical (run
+   pump-1222-typical). Most of the difference comes from the feedback edge. The counters' 4/2 um output stage
+   gives fb a 10 to 90 % time of 66 ps against 40 ps for the reference, and the difference lies above mid-rail,
+   where the detector's evaluate devices take their current. The detector's dn then answers 8.8 ps after its up
+   for inputs crossing mid-rail together (run asym-1222-now, typical). Input buffers of low threshold in the
+   detector cut that only to 5.1 ps (run asym-1222-b2) and were not kept. A sharper output stage in the counters
+   would remove most of it. The old detector in this bench gives -12.74 ps at the 0.65 V preset (run
+   oldpfd-1222-typical), within 0.1 ps of the whole deck's mean error on the same detector.
+   The drift is read on pairs of cycles, because refdiv2 loads ref differently on alternate edges and the cycle
+   means of vtune alternate by about 2 mV, and from the sixth cycle after release, by which the filter's release
+   transient has settled (run pump-1222-try1 read from the third cycle and moved the zero by 5 ps).
+
+Open: static offset with the replica reset (fifth attempt at the pump offset rows)
+   With the replica reset and the bench in the loop's conditions the static offset is -12.8, -12.7 and -16.9 ps
+   at typical, +8.0, +20.7 and +21.1 ps at slow and -16.5, -19.5 and -24.9 ps at fast, at the presets 0.55, 0.65 and 0.75 V
+   (runs pump-1222-typical, -slow, -fast, schematic). The typical row, met at 4.6 ps on the held bench, is
+   missed because the bench now sees the feedback edge of the loop. At slow the overlap of 222 ps, against
+   146 ps before, lets vctl move by up to 212 mV in a cycle, and the offset turns positive. The up and dn
+   current difference at the top of the window was not cut (design review, third round, X3). Open: a shorter
+   reset path in the detector, so that the overlap comes nearer the chain delay plus 30 ps, a sharper feedback
+   edge from the counters, and the dynamic part of the offset at the top of the window.
+
+Open: charge per picosecond not linear within 10 %
+   Over -30 to +30 ps at the 0.65 V preset, vtune's drift per cycle steps by 47 uV/ps with the feedback early and
+   70 uV/ps with it late at typical, 21.2 % off the line (run pump-1222-typical), and 13.8 % at slow and 25.5 %
+   at fast (runs pump-1222-slow, -fast). The curve is smooth, with no dead zone. Each point starts from the same
+   preset, but the filter's step at release leaves vtune at 0.59 to 0.66 V over the sweep, and the held bench's
+   charge per picosecond fell by a third from 0.55 to 0.75 V (run held-1222-typical), so part of the curvature may be the vtune level
+   rather than the offset. Not yet separated. At fast the flattest segment is -30 to -15 ps (76 against 100 to
+   120 uV/ps), where the narrower detector pulse is about 74 ps wide, some 10 ps above the switches' knee, so
+   the 108 ps overlap at fast leaves too little margin for the full 30 ps.
 
 Feedback divider
 ----------------
@@ -606,13 +702,28 @@ Open: divider at slow transistors with bcs passives on a fixed bias current
    6.9 GHz (run bcs55-div) but 30 at 7.38 GHz (run sfp-div). Open: neither a replica that holds the swing
    against the load's own resistance nor a feedback bench fed from the bias cell is built.
 
-Open: logic bench case heating_no_recalibration after the release order change
-   With rstb released one ready wait after vco_en the cold starts pass and check the order, but in the case
-   heating_no_recalibration the calibration picks vbcode 17 in place of 16 (the Kvco counts most likely start
-   from another divider phase), the loop runs to the top of vtune during the ramp and loses lock, and wcode
-   stops at 6 against an ideal of 6.94, one code short of the check's 0.76 (make logic, 1 failure in 223
-   checks). Before the change the ideal was 7.45 and the check passed on its clause for codes above 7. Not
-   mended: the check reads a tracker that stops when lock falls.
+Wcode checked before the tracker had seen the hot limit (logic bench, heating_no_recalibration)
+   With rstb released one ready wait after vco_en, the case heating_no_recalibration failed its check
+   wcode_tracked with wcode 6 against an ideal of 6.94 (run logic-div, 1 failure in 223 checks, model). The
+   logic was not at fault. The later release moves the divider's phase at the Kvco windows, and the span of
+   the cold part's two counts came out 164 in place of 165, against 164.40 from the model's tuning curve at
+   band 43. That puts the ideal gain entry at 5885 in place of 5849 mV, on either side of the 5872.5 mV
+   midpoint between codes 16 and 17 (the model's own 5870 mV lies 0.04 % below it), so vbcode 17 was picked in
+   place of 16. Both picks are within one count of the window. The check itself was wrong in two ways. It read
+   wcode as soon as the ramp ended, while the tracker steps once a window on the count of the window before
+   and still lagged. It also expected the ideal at the hot limit from a loop that had run to the top of vtune
+   and lost lock within two windows of the ramp's end, after which the tracker holds its code. Before the
+   change the ideal was 7.45, so the clause for codes above 7 hid both.
+   A first attempt compared wcode with the code held when lock fell, but only when lock was already low at the
+   check. Lock was still high at the end of the ramp, so the case took the old check and failed the same way,
+   and the attempt was reverted.
+   Fix: the check waits two lock windows after the ramp. If lock holds, wcode must lie within 0.76 of the
+   ideal at the hot limit as before. If lock has fallen, the code held at the fall must lie within 0.76 of the
+   ideal from the replica's mean frequency over the last window the tracker acted on, and wcode must not move
+   after the fall. The case now passes with wcode 6 against an ideal of 6.36 over that window (run logic-fix,
+   model), and it passes with the earlier release order (wcode 7 against 6.85, run heat-oldrelease). A tracker
+   that keeps stepping once lock has fallen fails it (wcode 6 at the fall, 7 at the end, run heat-trackfree on
+   a modified copy of pll_ctrl that was not kept).
 
 Range bit
 ---------

@@ -66,13 +66,17 @@ afb [dfb] [fb] dac_vdd
 rmc mc vss 1meg
 .ends counters
 
-.subckt pfd ref fb up upb dn dnb vdd vss
-aref [ref] [dref] adc_half
-afb [fb] [dfb] adc_half
+.subckt pfd ref fb pump_en up upb dn dnb vdd vss
+aref [ref fb pump_en] [dref dfb den] adc_half
 aone one high
+* pump_en is taken on the reference's falling edge, and both flip-flops stay reset until then
+arefn dref drefn inv_fast
+aenable den drefn NULL NULL denq NULL dff_fast
+ahold denq dhold inv_fast
 aup one dref NULL drst dup dupb dff_fast
 adn one dfb NULL drst ddn ddnb dff_fast
-arst [dup ddn] drst and_reset
+aboth [dup ddn] dboth and_reset
+arst [dboth dhold] drst or_gate
 aout [dup dupb ddn ddnb] [up upb dn dnb] dac_vdd
 .ends pfd
 

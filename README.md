@@ -23,8 +23,10 @@ bandwidth code moves between 3, 6 and 9 MHz. A regulator feeds the oscillator, p
 Every analog cell exists as transistors, and the whole loop locks on them at the typical corner, where it
 settles within 13.8 ps of the reference. The control logic is built and passes its own bench on real-number
 models, and the model bench measures the blocks at each corner and runs the logic's calibration on them. The
-oscillator gain, the pump's static offset at slow and fast, and the layout of the filter
-are still open. Every row that is not met stands in `signoff/pending` with its reason and best figure.
+pump's static offset and linearity, the regulator's rejection bench and the layout of the filter are still
+open. Every row that is not met stands in `signoff/pending` with its reason and best figure. The oscillator
+core, the feedback divider and the detector have since been rebuilt (see Cells), and figures below that name
+a ci-1221 run come from the earlier cells.
 
 ## Results
 
@@ -35,19 +37,30 @@ the tree before the dummy buffer's load pair went from 48 to 64 um (64.7 minutes
 on an earlier tree (before the window comparators, the range bit and the pump's reservoirs). The verify_*, k1-*, s1-*, s2-*, m1-*, klu-*, typ-1221, gain-1221 (`make gain-table`) and nohalf-*
 runs are single benches of `signoff sim` at the corners named: s1-* and s2-* before the range bit, m1-* and
 klu-slow with the model's half-period sampling delay, and typ-1221, gain-1221 and nohalf-* on this tree. window5-modeltry is the model's window deck run alone. div-typical, div-slow and div-fast are `make feedback` on
-this tree's divider, div-slow-cold the same at slow and -40 C, logic-div is `make logic` on this tree, mdl-div
+this tree's divider, div-slow-cold the same at slow and -40 C, logic-div and logic-fix are `make logic` on this tree before and after the wcode check was mended, heat-oldrelease and heat-trackfree the case heating_no_recalibration alone with the earlier release order and with a tracker left running out of lock, mdl-div
 the model bench's divider decks run alone at typical and slow, op-div a transient of the prescaler alone at slow
 for its bias and tail nodes, div-slow-bcs the feedback bench at slow with bcs passives, bcs55-div a
 prototype of the two cells there with 54.9 uA of bias, and crossings-div and sfp-div the divider's
 sizing decks at the crossings (doc/crossings.rst). The whole-deck, model and sign-off runs above predate the new
-divider. Run lb-typ-1222 is the loop bench at typical run alone with `--jobs 2`, lc-fast-1222 the same at fast with at most two ngspice runs at once, and m-typ-1222 the model bench at typical with its decks one at a time, both on the cells before the new divider.
+divider. The pump-1222-* runs are the pump bench (`make pump`) on this tree
+before the detector's precharge devices went from 1 to 2 um, which changes only its release, and release-1222-*
+rerun the four release cases on the tree as it stands. held-1222-typical is the former pump bench, with vtune
+held, on the new detector, and oldpfd-1222-typical the present bench on the old detector. char-1222-*, proto-1222-*, asym-1222-* and idc-1222-typical are analysis decks at the
+corners named, kept out of the tree.
+core2-typical, -slow and -fast are `make vco` on this tree, st-* the vco_start bench at the corner and temperature named, and eb-* its every-band start-up mode (`benches/vco.py --every-band`) at the crossings. Run lb-typ-1222 is the loop bench at typical run alone with `--jobs 2`, lc-fast-1222 the same at fast with at most two ngspice runs at once, and m-typ-1222 the model bench at typical with its decks one at a time, all three on the cells before the new divider, detector and oscillator core.
 
 | Figure | Limit | Value | Run | Source |
 |---|---|---|---|---|
-| Lowest oscillator frequency in the window | at most 6.15 GHz | 5.64 / 5.55 / 5.70 GHz (typical / slow / fast) | vco bench on the bias and ldo cells, vdda trimmed, verify/vco and ci-1221c | schematic |
-| Highest oscillator frequency in the window | at least 6.45 GHz | 6.57 / 6.59 / 6.53 GHz | vco bench, verify/vco and ci-1221c | schematic |
-| Least band overlap over 6.15 to 6.45 GHz | at least 50 % | 69.4 / 66.8 / 71.1 % | vco bench, verify/vco and ci-1221c | schematic |
-| Local Kvco over 0.50 to 0.80 V, bands reaching 6.15 to 6.45 GHz (magnitude, the frequency falls with vtune) | 160 to 240 MHz/V, ratio at most 1.3 (project rows) | 186 to 233 (1.26) / 193 to 243 (1.26) / 180 to 218 (1.21) MHz/V over 23 / 21 / 26 bands | vco bench, verify/vco and ci-1221c | schematic |
+| Lowest oscillator frequency in the window | at most 6.15 GHz | 5.59 / 5.49 / 5.73 GHz (typical / slow / fast) | vco bench on the bias and ldo cells, vdda trimmed, core2-typical, -slow, -fast (`make vco`) | schematic |
+| Highest oscillator frequency in the window | at least 6.45 GHz | 6.51 / 6.46 / 6.60 GHz | vco bench, core2-* | schematic |
+| Least band overlap over 6.15 to 6.45 GHz | at least 50 % | 66.9 / 64.8 / 67.2 % | vco bench, core2-* | schematic |
+| Local Kvco over 0.50 to 0.80 V, bands reaching 6.15 to 6.45 GHz (magnitude, the frequency falls with vtune) | 160 to 240 MHz/V, ratio at most 1.3 (project rows) | 178 to 217 (1.22) / 175 to 211 (1.21) / 178 to 230 (1.29) MHz/V over 23 / 19 / 25 bands; 190 to 242 (1.27) over 20 bands at slow and -40 C, a crossing outside CI | vco bench, core2-*, core2-slow-m40 | schematic |
+| Least start ratio over the bands used, -Re Y of the cell and its next stages over the coil's conductance | at least 2 at every corner and at -40 and 105 C (project row); 2.5 planned at slow and -40 C | 2.87 / 2.39 / 3.26 at the corners' own temperature, 3.11 and 2.49 at typical -40 and 105 C, 3.00 at slow -40 C, 2.65 at fast 105 C | vco_start bench (`benches/vco.py --start`), runs st-typical-27, st-slow-105, st-fast-m40, st-typical-m40, st-typical-105, st-slow-m40, st-fast-105 | schematic, small-signal |
+| Least start ratio over all 64 bands | above 1 (project row) | 2.46 / 1.94 / 2.91, and 2.66, 2.14, 2.45, 2.39 at the other temperatures in the same order | vco_start bench, st-* | schematic, small-signal |
+| Band 32 at vtune 0.8 V, slow and -40 C, start ratio | the failing case of review W5 (0.22 before) | 2.87 | vco_start bench, start-slow-m40 (before the bank retune) | schematic, small-signal |
+| Tank common mode, tail drain and differential swing amplitude, worst band used, 2 to 4 ns after start | vdda/2 once the loop settles | 0.539 / 0.550 / 0.491 V, 0.188 / 0.203 / 0.145 V, 0.77 / 0.70 / 0.80 V; 0.478 V, 0.143 V and 0.73 V at slow and -40 C; 0.625 V, 0.260 V and 0.77 V at fast and 105 C | vco_start bench, st-* (vbp still at its quiescent value) | schematic |
+| Bands that do not oscillate at a window end, all 64 bands | 0 | 0 at slow and -40 C, 0 at fast, 105 C and 1.14 V | every-band start-up (`benches/vco.py --every-band`), eb-slow-m40, eb-fast-105-v114 | schematic |
+| Common-mode loop crossing and margin | below the coupling corner (about 5.5 MHz) | 0.9 MHz, about 80 degrees at typical | prototype deck opened at the amplifier's gate, cmloop-typical | schematic |
 | Varactor load on vtune, tank running | none | 0.239 / 0.229 / 0.255 pF | model bench's varactor step against a run without it, m1-typical, -slow, -fast | schematic |
 | Divider margin over the top frequency, tank drive, N = 31 and 32 | at least 5 % | 40 / 20 / 40 % over 6.578 / 6.569 / 6.570 GHz (40 % is the bench's last step) | feedback bench, runs div-typical, div-slow, div-fast | schematic |
 | Divider margin at slow and -40 C | at least 5 % (project row) | 25 % over 6.574 GHz, recovery within 1.54 periods | feedback bench, run div-slow-cold | schematic |
@@ -65,16 +78,19 @@ divider. Run lb-typ-1222 is the loop bench at typical run alone with `--jobs 2`,
 | Step agreement with the model, slow / fast | at most 20 % | 12.1 / 70.9 % (first peak 40.5 / 36.5 ns against 45.4 / 62.4 ns, overshoot 10.64 / 8.86 ps against 11.64 / 12.33 ps; 70.96 % at fast in run lc-fast-1222) | settling runs against the model, ci-1221d and lc-fast-1222 | schematic with fitted oscillator and dividers, and model |
 | Count error and correction sign over ten cycles in lock, slow / fast | 0 and right (project rows) | 11 and wrong (divider does not count, ci-1221d) / 0 and right: vtune up 84.2 mV across the first pump pulse against a -77.8 ps deviation, while over the ten cycles it fell 34.9 mV and the error went from -79.3 to -5.8 ps | ten cycles on transistors, ci-1221d at slow, run lc-fast-1222 at fast | schematic |
 | vdda ripple in lock | at most 5 mV (project row) | 3.79 mV (3.4 mV in ci-1221d at vbcode 47, 6.8 mV in ci-1221 before the pump's own reservoirs, 22.9 mV before the third pump attempt, verify_A) | loop bench, lb-typ-1222 | schematic |
-| Static offset of detector and pump, worst of vtune 0.55, 0.65, 0.75 V, detector's up on the pump's dn | 5 ps at typical, 10 ps at slow and fast (project rows) | 4.60 / 12.83 / 9.35 ps with the dummy buffer's load pair at 64 um (5.02 / 12.4 / 9.5 ps at 48 um in ci-1221c) | pump bench, ci-1221d | schematic |
-| vctl excursion over one cycle at the static offset, worst vtune | at most 30 mV (project stretch row) | 66.3 / 103.6 / 55.3 mV | pump bench, ci-1221d | schematic |
-| vdda movement on the pump bench | none | 4.2 / 2.2 / 9.1 mV (13.7 / 9.3 / 24.7 mV before the pump's own reservoirs, k1-*) | pump bench, ci-1221d | schematic |
-| Detector reset overlap | toward 100 ps | 104 / 146 / 70 ps | pump bench, ci-1221d | schematic |
-| Up source headroom at vtune 0.75 V | none | 67.0 / 53.9 / 77.9 mV | pump bench, ci-1221d | schematic |
+| Static offset of detector and pump in the loop's conditions, worst of the presets 0.55, 0.65, 0.75 V, detector's up on the pump's dn | 5 ps at typical, 10 ps at slow and fast (project rows) | 16.86 / 21.08 / 24.90 ps (-12.8, -12.7, -16.9 ps at typical; 4.60 / 12.83 / 9.35 ps with vtune held on the old detector in ci-1221d) | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
+| Offset at the loop's codes (vbcode 47, wcode 4) and the 0.65 V preset | beside the loop bench's mean_error_ps | -12.7 / +20.7 / -19.5 ps | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
+| Departure of the charge per ps from a line over -30 to +30 ps at 0.65 V | at most 10 % (project row) | 21.2 / 13.8 / 25.5 % | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
+| Detector's first pulse after release, feedback 2 ns ahead and behind, N = 31 and 32 | right sign in all four (project row) | 1 / 1 / 1 (0 at slow with 1 um precharge devices, run pump-1222-slow) | release runs of the pump bench, runs release-1222-typical, -slow, -fast | schematic |
+| vctl excursion over one cycle at the static offset, worst preset | at most 30 mV (project stretch row) | 53.4 / 212.3 / 82.9 mV | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
+| vdda movement on the pump bench | none | 3.1 / 2.8 / 3.6 mV (4.2 / 2.2 / 9.1 mV with vtune held in ci-1221d) | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
+| Detector reset overlap | chain delay plus about 30 ps (95 / 125 / 165 ps) | 157 / 222 / 108 ps (104 / 146 / 70 ps on the old detector in ci-1221d) | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
+| Up source headroom at the 0.75 V preset | none | 74.7 / 54.9 / 91.3 mV | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
 | Phase margin read from the step's damping | within 5 degrees of the open-loop figure (stretch) | no figure: the step settles from above with no undershoot at the 3, 6 and 9 MHz codes | model bench, m-typ-1222 | model |
 | Bandwidth error after trim | at most 25 % | 8.7 / 15.2 / 11.0 % (8.22 / 10.01 / 8.14 MHz at the 9 MHz code) | model bench, gain-1221 (typical), nohalf-slow, nohalf-fast | model |
 | Phase margin after trim | 50 to 70 degrees | 61.0 to 64.4 / 57.5 to 60.3 / 60.5 to 63.2 degrees (spread 3.4 / 2.8 / 2.7 degrees) | model bench, gain-1221, nohalf-slow, nohalf-fast, loop delay of the divider alone | model |
 | 3 MHz code with the range bit, Icp over gm against the 9 MHz code | toward 0 | 3.8 / 6.0 / 2.5 % high (21.4 / 31.0 / 15.4 % without it) | sizing bench cpfilter_hot_tb, runs hot-1221-typical, -slow, -fast | schematic |
-| Logic bench failures and checks | 0 failures, at least 100 checks | 1 of 223 (heating_no_recalibration.wcode_tracked) with rstb released one ready wait after vco_en, 0 of 216 before | make logic, run logic-div | model |
+| Logic bench failures and checks | 0 failures, at least 100 checks | 0 of 223, with rstb released one ready wait after vco_en | make logic, run logic-fix | model |
 | Outputs unknown after reset | 0 | 0 | signoff sim, logic (Icarus) | RTL |
 | vtune window thresholds, flag / clear, vdda 1.0 V | about 0.53 and 0.77 V | 0.519 / 0.539 V and 0.779 / 0.759 V at typical, slow, fast, slow -40 C and fast 105 C (0.781 V at slow -40 C) | sizing bench vwindow_tb | schematic |
 | vtune window thresholds on the trimmed regulator at 6 mA | about 0.53 and 0.77 V | 0.521 / 0.541 and 0.782 / 0.762 V at typical, 0.524 / 0.544 and 0.786 / 0.766 V at slow, 0.514 / 0.534 and 0.772 / 0.752 V at fast | the model's window deck, window5-modeltry | schematic |
@@ -86,7 +102,8 @@ divider. Run lb-typ-1222 is the loop bench at typical run alone with `--jobs 2`,
 | Pass device drop less vdsat, slow, 6 mA | at least 70 mV | -26.7 mV (131.6 less 158.3 mV) | sizing bench ldo_tb | schematic |
 | Regulator phase margin at 6 / 1 mA | none | 71.3 / 58.6 degrees at typical | sizing bench ldo_tb | schematic |
 | Regulator loop gain at 1 MHz, 6 mA | at least 32 dB | 32.6 dB at slow | sizing bench ldo_tb | schematic |
-| Regulator rejection at 1 MHz, oscillator load | at least 30 dB | 35.9 dB at slow, 105 C (36.7 typical, 34.9 fast) | sizing bench ldo_vco_tb | schematic |
+| Regulator rejection at 1 MHz, oscillator load | at least 30 dB | 35.9 dB at slow, 105 C (36.7 typical, 34.9 fast) on the earlier core; 35.3 dB at slow and -40 C on the coupled core | sizing bench ldo_vco_tb, the last in run ldo-vco-slow-m40 | schematic |
+| Tank common mode after the common-mode loop has settled, 1.1 to 1.2 us, band 32 at vtune 0.65 V, slow and -40 C | vdda/2 | 0.505 V on a vdda of 0.999 V (vbp 0.472 V against 0.433 V at rest, tail drain 0.149 V, 0.79 V peak to peak a side) | sizing bench ldo_vco_tb, ldo-vco-slow-m40 | schematic |
 | Output duty cycle, 20 seeds | 48 to 52 % | 49.23 to 50.87 % at slow | sizing bench div2_tb | schematic |
 
 Integrated jitter and reference spur come from the drawn filter, which is not built, so no figure is given for
@@ -129,9 +146,10 @@ stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-of
 | Bench | Kind | What it runs | Figures |
 |---|---|---|---|
 | vco | signoff command, every corner | the bank run from the bias and regulator cells, at both window ends and in 0.05 V steps for the bands that reach 6.15 to 6.45 GHz, with the coil, prescaler and div2 on the tank | fmin_ghz, fmax_ghz, overlap_min_pct, bands_dead, kvco_mhz_per_v, kvco_bands, kvco_min_mhz_per_v, kvco_max_mhz_per_v, kvco_ratio (magnitudes, the frequency falls with vtune) |
+| vco_start | signoff command, every corner and at -40 and 105 C | the same circuit as vco, every band at both window ends: an .ac probe current into the tank and a lone copy of the coil, giving the start ratio at the tank's resonance; then the worst band used runs 4 ns and is read from 2 ns, before the common-mode loop has moved vbp. `benches/vco.py --start`, about 1.5 CPU minutes a run against 7 to 11 for the vco bench, so its rows carry `at`; outside signoff, `--every-band` runs both window ends of all 64 bands in transient (about 7 CPU minutes) | start_ratio_min (bands that resonate within 6.15 to 6.45 GHz), start_ratio_band, start_ratio_all_min (all 64 bands), start_bands, tank_swing_v, tank_cm_v, tail_v, vbn_v, vbp_v |
 | feedback | signoff command, every corner | the tank's swing and the top frequency of the oscillator, then the prescaler and counters driven with that swing at 1.00, 1.05 ... 1.40 times it for N = 31 and 32, each started from its operating point with the loop bench's reset, and the ring's nine states outside its count at N = 31 started by .ic, at most two runs at once | ftop_ghz, top_margin_pct, recovery_periods |
 | loop | signoff command, every corner | at typical, the model and the logic's calibration (four decks at once) beside a band search on an open-loop probe at the preset and the lead release, the whole deck at vbcode 47, wcode 4 and the searched band, released with the feedback edge 0.7 ns ahead of the reference and run for 275 ns after release; then phase placement on the whole deck held at preset at the logic's 9 MHz codes, and the release from preset with the reference 0.7 ns ahead, the 75 ps step 275 ns after release and 170 ns after the step; at slow and fast, the model and the logic's calibration first (four decks at once), then the two-run form at the logic's codes: the oscillator fitted on eight transistor probes (four at once), a settling run on fitted stand-ins of the oscillator and dividers with transistor detector, pump, filter, bias and regulator and the 75 ps step after 800 ns, and beside it a 650 ns settling run without the step whose end state starts ten cycles of the whole deck in lock | start_error_ps, final_error_ps, freq_error_ppm, power_mw, vdda_ripple_mv, mean_error_ps, step_peak_ns, step_overshoot_ps, agreement_pct, lead_start_error_ps (negative when the feedback edge lags), lead_final_error_ps, lead_freq_error_ppm, cpu_minutes, lead_cpu_minutes, bench_cpu_minutes, wall_minutes at typical; at slow and fast the same lock figures, step_peak_ns, step_overshoot_ps, agreement_pct, presettle_error_ps, count_error, correction_sign_ok (vtune's move across the first pump pulse), lock_first_correction_mv and cpu_minutes |
-| pump | signoff command, every corner | detector, pump and filter on the bias and regulator cells with vtune held at 0.55, 0.65 and 0.75 V, reference and feedback through 100 ohm at two offsets, the mean current into vtune over 20 ns | offset_*_ps, static_offset_ps, overlap_ps, vdda_ripple_mv, subrail_ripple_mv |
+| pump | signoff command, every corner | detector, pump and filter on the bias and regulator cells in the loop's conditions: the reference through 100 ohm loaded by refdiv2, the feedback through a copy of the counters' output stage loaded by fbdiv4, vtune free on C3, a 0.24 pF MIM for the varactor and the window comparators. Each run starts from a preset (0.55, 0.65 or 0.75 V), releases pump and detector as the logic does, and reads vtune's drift over three pairs of cycles from 27 to 57 ns, which is proportional to the net charge. Offsets are read at the detector's pins. Four short runs release the detector with the feedback 2 ns ahead and behind at the open-loop frequency of N = 31 and 32 | offset_*_ps, static_offset_ps, loop_codes_offset_ps, drift_*_uv, gain_error_pct, overlap_ps, release_*_sign, release_sign_ok, vtune_*_v, up_headroom_*_mv, vdda_ripple_mv, subrail_ripple_mv |
 | model | signoff command, every corner | pump, filter, tuning, replica oscillator and divider measured on the corner's cells, the parameter file, calibration in the logic's Verilator harness, the linear loop at the chosen codes | bw_error_pct, pm_min_deg, pm_max_deg, pm_spread_deg, pm_step_error_deg (only where every code's step has an undershoot), budget terms, closed-loop -3 dB |
 | logic | signoff command, no corners | pll_ctrl around the real-number models in Verilator, and the reset test in Icarus | failures, checks, unknown_outputs |
 | CELL_tb | sizing deck | one cell with a real source impedance and its next stage as load | cell figures |
@@ -148,7 +166,7 @@ to a copy of the tree, and each must fail a row that passes without it.
 
 | Patch | Slip | Row that fails |
 |---|---|---|
-| vco_bank_bit4_doubled.patch | bank bit 4 drawn with 32 units in place of 16 | vco_band_overlap |
+| vco_bank_bit4_doubled.patch | bank bit 4 drawn with 32 units in place of 16 (overlap -444.6 % at slow on the coupled core, `make vco` on a patched copy, run fault-bit4-slow) | vco_band_overlap |
 | model_mn5_doubled.patch | the core's vctl sink MN5 placed with twice its units, so a rises from 2.0 to 3.1 and the bandwidth falls by a third (37.3 % error at typical, run fault-mn5-t, model bench, schematic) | bandwidth_error |
 | logic_lock_per_window.patch | the lock detector judges each window alone and forgets the carried count error | logic_failures |
 
@@ -166,7 +184,7 @@ end). Junction areas come from the kit's pre-layout estimate from w and ng, and 
 | vco | vdda | en, vtune, band[5:0], tankp, tankn, ibias |
 | prescaler | vdd | inp, inn, mc, out, rstb, ibias |
 | counters | vdd | clk, nsel, mc, fb, rstb |
-| pfd | vdd | ref, fb, up, upb, dn, dnb |
+| pfd | vdd | ref, fb, pump_en, up, upb, dn, dnb |
 | cpfilter | vdda | vb, wcode[2:0], range, up, upb, dn, dnb, pump_en, preset_en, preset_sel[1:0], vtune |
 | vwindow | vdda (ladder), vdd | en, vtune, win_lo, win_hi |
 | gmcosc | vdda | en, vb, wcode[2:0], range, zclk |
@@ -194,11 +212,17 @@ and 20 pF. At 6 mA the loop gain at 1 MHz is 36.8 dB at typical and 32.6 dB at s
 margin. The benches run the part trimmed at each corner, codes 4, 7 and 0 at typical, slow and fast
 (`model/trim.py`, picked by the ldo sizing bench at 6 mA).
 
-**vco.** A complementary cross-coupled pair (180 um pmos, 80 um nmos) on vdda with an nmos tail of 44 times the
-50 uA line, a 6-bit bank of MIM pairs with lv nmos switches built from identical units, and a 14 um square MIM from
-each tank node to ground that sets the bank top. vtune drives the gates of three rf nmos varactor sections a side
-(10, 4.8 and 9.6 um, 0.5 um long). Each couples to the tank through a 6.7 um square MIM and is held through
-55 kohm at its own tap. A varactor replica with its gate at 0.81 of vdda sets the highest tap, and a resistor
+**vco.** A complementary cross-coupled gm cell (180 um pmos, 80 um nmos) on vdda with an nmos tail of 60 times the
+50 uA line (2.2 mA at slow, 2.9 mA at fast). Each gate is coupled to the opposite tank node through a MIM (1.0 pF
+for the pmos, 0.6 pF for the nmos) and held through 22 kohm at its bias, so the stack needs one VGS and the tail's
+drop rather than both thresholds. The nmos gates sit at vbn from a replica of a pair device at the pair's current
+density on 6.2 kohm (0.81 V at slow and -40 C). The pmos gates sit at vbp from a common-mode loop that senses the
+tank midpoint through two 11 kohm resistors and compares it with vdda/2. The coupling capacitors, Miller-multiplied
+through the pmos pair, set the loop's dominant pole, so it crosses near 0.9 MHz, below the coupling corners near
+5.5 and 10 MHz. The bank is a 6-bit set of MIM pairs with lv nmos switches built from identical units, and a 15 um
+square MIM from each tank node to ground sets its top. vtune drives the gates of three rf nmos varactor sections a
+side (10, 4.8 and 9.6 um, 0.5 um long). Each couples to the tank through a 6.7 um square MIM and is held through
+55 kohm at its own tap. A varactor replica with its gate at 0.86 of vdda sets the highest tap, and a resistor
 string places the others 0.14 and 0.28 V lower, so the transitions spread over the window and follow the
 threshold. Sections of 8 % of each join from band 16 up. The frequency falls as vtune rises, so the top level
 drives the pump's dn from the detector's up. Bands step by 13 to 17 MHz.
@@ -219,9 +243,14 @@ mc low, so the prescaler divides by 4, and flushes the ring while the prescaler'
 written by `scripts/draw_divider.py` from its device lists. The two cells draw 5.44 / 6.13 mA at slow / typical
 at 7.38 GHz (prescaler_tb, run crossings-div, schematic), against about 5 mA planned.
 
-**pfd.** A precharge three-state detector of its own transistors with a NOR reset from the driven outputs. The
-overlap is 198 ps at typical (273 ps at slow, 143 ps at fast), the gain is 1.05 near zero and there is no dead
-zone.
+**pfd.** A precharge three-state detector of its own transistors. The reset runs through a quarter-scale copy
+of the pump's dn steering chain: a NAND with its rail device at four times the signal width, fed from the first
+stage of each half through its own inverter, then a switch driver with a strong pull-up into a quarter of the nmos
+switch's gate. The reset therefore waits until a copy of the switch has turned on, and the overlap follows the
+switches' turn-on over process and temperature. While pump_en is low the reset is held. A flip-flop clocked on
+the falling edge of ref lets it go, half a period from either rising edge, so the first feedback edge after
+release pairs with its nearest reference edge. Its clock inverter on ref is matched by a dummy inverter on fb, to
+avoid a static offset.
 
 **cpfilter.** The gm-C core has C1 (4.4 pF MIM) from the pump node vctl to x, C2 from x to ground, the filter
 device diode-connected at x and twice that device sinking from vctl (a = 2), which gives a zero at gm/(C1+C2) and
