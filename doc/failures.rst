@@ -299,14 +299,18 @@ Open: model agreement of 23.9 % at typical
    -11 to -13 ps before the step and to -5 to -8 ps after it, so the step's last shift reads 80.0 ps. Not traced
    yet; first attempt at typical.
 
-Open: lead release slips cycles on the detector of the second landing
+Open: lead release on the detector of the second landing, and its settling on the new one
    The whole deck at typical, released at preset codes (vbcode 47, wcode 4, band 10) with the feedback edge
    727 ps ahead of the reference, drove the phase error the wrong way by about 63 ps a cycle, from -727 ps to
    -2441 ps in 28 cycles, slipped a cycle and was still 2073 ps off with a frequency error of 11844 ppm 275 ns
    after release (run lb-typ-1222, schematic). The detector runs while the pump is held, so at release it
    pairs the early feedback edge with the reference edge before it. The behavioural stand-ins gave the same
    (1877 ps after 120 ns, run beh1). The fix is the detector's, held in reset until pump_en and released on
-   the reference's falling edge; the lead release is to be rerun on that cell.
+   the reference's falling edge. On that detector, with the new divider and oscillator core, the same release
+   corrected the right way with no slip, crossed zero 22 cycles after release and overshot to +199 ps, and was
+   back at +42 ps with 1556 ppm of frequency error 275 ns after release (run lb-typ-1222b, schematic), so the
+   direction is mended and the lead rows now wait on the settling time at the preset codes, which was not
+   traced.
 
 Damping margin made up where the step has no undershoot
    The read of phase_margin_from_step took the damping from the first overshoot and the undershoot after it,

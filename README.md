@@ -47,7 +47,8 @@ before the detector's precharge devices went from 1 to 2 um, which changes only 
 rerun the four release cases on the tree as it stands. held-1222-typical is the former pump bench, with vtune
 held, on the new detector, and oldpfd-1222-typical the present bench on the old detector. char-1222-*, proto-1222-*, asym-1222-* and idc-1222-typical are analysis decks at the
 corners named, kept out of the tree.
-core2-typical, -slow and -fast are `make vco` on this tree, st-* the vco_start bench at the corner and temperature named, and eb-* its every-band start-up mode (`benches/vco.py --every-band`) at the crossings. Run lb-typ-1222 is the loop bench at typical run alone with `--jobs 2`, lc-fast-1222 the same at fast with at most two ngspice runs at once, and m-typ-1222 the model bench at typical with its decks one at a time, all three on the cells before the new divider, detector and oscillator core.
+core2-typical, -slow and -fast are `make vco` on this tree, st-* the vco_start bench at the corner and temperature named, and eb-* its every-band start-up mode (`benches/vco.py --every-band`) at the crossings. Run lb-typ-1222 is the loop bench at typical run alone with `--jobs 2`, lb-typ-1222b the same on the tree with the new divider, detector and oscillator core but without the model (lead release and release at the preset codes),
+lc-fast-1222 the loop bench at fast with at most two ngspice runs at once, and m-typ-1222 the model bench at typical with its decks one at a time, all three on the cells before the new divider, detector and oscillator core.
 
 | Figure | Limit | Value | Run | Source |
 |---|---|---|---|---|
@@ -70,7 +71,7 @@ core2-typical, -slow and -fast are `make vco` on this tree, st-* the vco_start b
 | Worst phase error, last 20 cycles | at most 25 ps | 8.25 ps after the step (mean -5.96 ps), 13.3 ps in the 20 cycles before it | loop bench, lb-typ-1222 | schematic |
 | Frequency error, last 20 cycles | at most 100 ppm | 63.6 ppm | loop bench, lb-typ-1222 | schematic |
 | Supply power in lock | at most 36 mW | 18.3 mW | loop bench, lb-typ-1222 | schematic |
-| Lead release at typical: start, worst phase error and frequency error of the last 20 cycles | at least 500 ps, at most 25 ps and 100 ppm (project rows) | 727 ps, 2073 ps and 11844 ppm (the loop slips a cycle on the second landing's detector) | loop bench, whole deck at vbcode 47, wcode 4 and band 10, lb-typ-1222 (320 ns) | schematic |
+| Lead release at typical: start, worst phase error and frequency error of the last 20 cycles | at least 500 ps, at most 25 ps and 100 ppm (project rows) | 727 ps, 199 ps and 1556 ppm on the new detector, corrected the right way and still settling from a +199 ps overshoot (727 ps, 2073 ps and 11844 ppm with a cycle slip on the old detector, lb-typ-1222) | loop bench, whole deck at vbcode 47, wcode 4 and the searched band (320 ns), lb-typ-1222b | schematic |
 | Step agreement with the model, typical | at most 20 % | 23.9 % (first peak 50.5 ns against the model's 62.6 ns, overshoot 15.07 ps against 12.10 ps) | whole deck against the model at the same codes, lb-typ-1222 | schematic and model |
 | Phase error at release, slow / fast | at least 500 ps | 674 / 674 ps | loop bench, two-run form, settling runs, sign-off run ci-1221d | schematic with fitted oscillator and dividers |
 | Worst phase error, last 20 cycles, slow / fast | at most 25 ps | 9.2 / 1.1 ps | settling runs, ci-1221d | schematic with fitted oscillator and dividers |
