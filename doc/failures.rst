@@ -299,6 +299,13 @@ Open: model agreement of 23.9 % at typical
    -11 to -13 ps before the step and to -5 to -8 ps after it, so the step's last shift reads 80.0 ps. Not traced
    yet; first attempt at typical.
 
+Open: whole deck slow to settle on the new cells at the preset codes
+   On the tree with the new divider, detector and oscillator core, the release at vbcode 47, wcode 4 and the
+   searched band 2, without the model, started 673 ps off and was still 128 ps off in the 20 cycles before the
+   75 ps step 275 ns after release, and 78.5 ps and 949 ppm off at the end, with 21.3 mW and 5.29 mV of vdda
+   ripple (run lb-typ-1222b, schematic). The logic's codes on these cells were not run, and the cause is not
+   traced.
+
 Open: lead release on the detector of the second landing, and its settling on the new one
    The whole deck at typical, released at preset codes (vbcode 47, wcode 4, band 10) with the feedback edge
    727 ps ahead of the reference, drove the phase error the wrong way by about 63 ps a cycle, from -727 ps to

@@ -121,7 +121,7 @@ a time, 3.6 for the phase placement and 33.1 for the release, while the lead rel
 decks take 20.7 CPU minutes (run model-t), so with four at once in sign-off the bench is estimated at 40 to 45
 minutes of wall time, about 10 more than in sign-off run ci-1221d (32.2), and the whole `.ci/run` at about 70
 minutes on 8 cores against 57.6 before. Neither sign-off nor CI was run on this tree. The slow and fast corners
-take the specification's two-run form.
+take the specification's two-run form. On the tree with the new divider, detector and oscillator core the bench ran without the model in 48.0 minutes of wall time (run lb-typ-1222b, 41.2 CPU minutes for the release and 26.5 for the lead release), and at the preset codes the release had not settled by the step (doc/failures.rst).
 
 ## Use
 
