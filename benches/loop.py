@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
 import argparse
-import contextlib
 import os
-import re
 import resource
 import shutil
-import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,315 +13,78 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(1, str(ROOT / "benches"))
 
+import deck  # noqa: E402
+from deck import (FINAL_CYCLES, LEAF_CELLS, MODEL_PARALLEL, REF_PERIOD, RELEASE, STEP, VBCODE_9MHZ,  # noqa: E402
+                  WCODE, BenchError, analysis_seconds, control_block, control_sources, deck_head, fallback_codes,
+                  model_step, ngspice, print_agreement, pump_release, reference_source, run_model, search_band,
+                  top_instance, write_cells)
 from measure import MeasureError  # noqa: E402
 from measure import corners, edges, loop, power, report, ripple, waves  # noqa: E402
-from model import trim  # noqa: E402
 
-REF_PERIOD = 5e-9
-TARGET_GHZ = 6.4
-RELEASE = 45e-9
-# counters held in reset meanwhile, so the detector pairs each reference edge with the feedback edge after it
-RESET_RELEASE = RELEASE - 17e-9
+# the release places the first reference edge this far ahead of its feedback edge, and the lead release this far
+# behind it, so that the feedback edge leads
 START_ERROR = 0.7e-9
-# with the third pump attempt the whole deck at typical settles about 170 ns after release, and the lock rows
-# take the 20 cycles before the stop
+LEAD_START_ERROR = -0.7e-9
+# with the third pump attempt the whole deck at typical settles about 170 ns after release, so the step comes
+# 275 ns after release
 LOCK_TIME = 275e-9
-STEP = 75e-12
 # the typical record settles within 65 ns of the step, and 20 cycles follow for the lock rows
 SETTLE_TIME = 170e-9
-# the whole deck releases and settles only: the 75 ps step for the agreement row is carried by the two-run form's
-# settling run, and a step run started in lock on transistors is not built, so that sign-off keeps its time
-STEP_IN_WHOLE_DECK = False
-EDGE = 50e-12
-FINAL_CYCLES = 20
-# the model waits for the whole deck at typical, to keep sign-off's CPU time
-MODEL_AT_TYPICAL = False
-# the model's first stage has eight decks and its second six; four at once put them on the bench's critical path
-# no longer than their longest decks
-MODEL_PARALLEL = 4
-
-# band probes at once in the bench's own search
-SEARCH_PROBES = 3
-CODES = 64
-
-# codes at the 9 MHz bandwidth; the band is searched by the bench
-VBCODE_9MHZ = 47
-WCODE = 4
-PRESET_SEL = 1
-PRESET_VOLTS = {0: 0.55, 1: 0.65, 2: 0.75, 3: 0.65}
-AGREEMENT_BANDWIDTH_MHZ = 9
-
-LEAF_CELLS = ["bias", "ldo", "vco", "prescaler", "counters", "pfd", "cpfilter", "gmcosc", "div2", "outbuf",
-              "refdiv2", "fbdiv4"]
+LOCK_CORNERS_NICE = 19
 
 
-class BenchError(Exception):
-    pass
-
-
-def bits(value, width):
-    return [(value >> k) & 1 for k in reversed(range(width))]
-
-
-def subckt_names(text):
-    return {m.group(1).lower() for m in re.finditer(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
-
-
-def strip_subckts(text, names):
-    keep, skipping = [], False
-    for line in text.splitlines():
-        head = line.strip().lower().split()
-        if head[:1] == [".subckt"] and len(head) > 1 and head[1] in names:
-            skipping = True
-        if not skipping:
-            keep.append(line)
-        if skipping and head[:1] == [".ends"]:
-            skipping = False
-    return "\n".join(keep) + "\n"
-
-
-def write_cells(run, behavioural):
-    """Leaf netlists, coil and top level in one file; named cells replaced by their behavioural stand-ins."""
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    if behavioural:
-        netlist = strip_subckts(netlist, set(behavioural))
-        stand_ins = (ROOT / "benches/behavioural/cells.spice").read_text()
-        other = set(LEAF_CELLS) - set(behavioural)
-        netlist += strip_subckts(stand_ins, other)
-    missing = set(LEAF_CELLS) - subckt_names(netlist)
-    if missing:
-        raise BenchError("no netlist for " + ", ".join(sorted(missing)))
-    text = netlist + (ROOT / "spice/coil.spice").read_text() + (ROOT / "spice/pll_top.spice").read_text()
-    (run / "cells.spice").write_text(text)
-
-
-def ngspice(run, deck_name, text):
-    (run / deck_name).write_text(text)
-    log = run / (Path(deck_name).stem + ".log")
-    with open(log, "w") as out:
-        code = subprocess.run(["ngspice", "-b", deck_name], cwd=run, stdout=out, stderr=subprocess.STDOUT,
-                              env=dict(os.environ, PDK="ihp-sg13g2")).returncode
-    body = log.read_text(errors="replace")
-    if code != 0 or re.search(r"^\s*error|simulation interrupted|timestep too small", body, re.I | re.M):
-        raise BenchError(f"ngspice failed on {deck_name}, see {log}")
-    return body
-
-
-def analysis_seconds(log_text):
-    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log_text)
-    if not found:
-        raise BenchError("ngspice printed no analysis time")
-    return float(found[-1])
-
-
-def deck_head(title, vdd):
-    return f"""{title}
-.include {os.environ['SIGNOFF_HEADER']}
-.include cells.spice
-.option method=trap
-* the KLU solver takes about a quarter off the whole deck's time with the same time points (60 ns from reset)
-.option klu
-vsupply vdd_pin 0 {vdd}
-rsupply vdd_pin vdd 0.1
-"""
-
-
-def control_sources(vdd, band, release, vbcode=VBCODE_9MHZ, wcode=WCODE, range_bit=0):
-    lines = []
-
-    def static(name, value):
-        lines.append(f"v{name.replace('[', '_').replace(']', '')} {name}_src 0 {value * vdd}")
-        lines.append(f"r{name.replace('[', '_').replace(']', '')} {name}_src {name} 1k")
-
-    for k, bit in zip(range(5, -1, -1), bits(band, 6)):
-        static(f"band[{k}]", bit)
-    for k, bit in zip(range(5, -1, -1), bits(vbcode, 6)):
-        static(f"vbcode[{k}]", bit)
-    for k, bit in zip(range(2, -1, -1), bits(wcode, 3)):
-        static(f"wcode[{k}]", bit)
-    static("range", range_bit)
-    for k, bit in zip(range(1, -1, -1), bits(PRESET_SEL, 2)):
-        static(f"preset_sel[{k}]", bit)
-    for k, bit in zip(range(2, -1, -1), bits(trim.code(), 3)):
-        static(f"vref_trim[{k}]", bit)
-    for name in ["nsel", "bias_en", "ldo_en", "vco_en"]:
-        static(name, 1)
-    static("gmc_en", 0)
-    ramp = 100e-12
-    lines.append(f"vrstb rstb_src 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + ramp} {vdd})")
-    lines.append("rrstb rstb_src rstb 1k")
-    if release is None:
-        lines.append("vpump pump_en_src 0 0")
-        lines.append(f"vpreset preset_en_src 0 {vdd}")
-    else:
-        lines.append(f"vpump pump_en_src 0 pwl(0 0 {release} 0 {release + ramp} {vdd})")
-        lines.append(f"vpreset preset_en_src 0 pwl(0 {vdd} {release} {vdd} {release + ramp} 0)")
-    lines.append("rpump pump_en_src pump_en 1k")
-    lines.append("rpreset preset_en_src preset_en 1k")
-    return "\n".join(lines) + "\n"
-
-
-def reference_source(vdd, first_edge, stop, step_at=None):
-    points, t, shift = ["0 0"], first_edge, 0.0
-    while t < stop:
-        if step_at is not None and t >= step_at:
-            shift = STEP
-        rise = t + shift
-        points.append(f"{rise:.6e} 0 {rise + EDGE:.6e} {vdd}")
-        fall = rise + REF_PERIOD / 2
-        points.append(f"{fall:.6e} {vdd} {fall + EDGE:.6e} 0")
-        t += REF_PERIOD
-    return "vref ref_src 0 pwl(" + " ".join(points) + ")\nrref ref_src ref 100\n"
-
-
-def top_instance():
-    return """xpll ref clkp clkn clk100 fbq zclk
-+ band[5] band[4] band[3] band[2] band[1] band[0]
-+ vbcode[5] vbcode[4] vbcode[3] vbcode[2] vbcode[1] vbcode[0]
-+ wcode[2] wcode[1] wcode[0] range nsel rstb bias_en ldo_en vco_en gmc_en pump_en preset_en preset_sel[1] preset_sel[0]
-+ vref_trim[2] vref_trim[1] vref_trim[0] win_lo win_hi vdd 0 pll_top
-* converter load on the output clock
-cloadp clkp 0 250f
-cloadn clkn 0 250f
-.ic v(xpll.tankp)=0.7 v(xpll.tankn)=0.3
-"""
-
-
-def probe_instances(counters):
-    """Open-loop probe: references, regulator, oscillator with its loads and the divider, vtune at the preset."""
-    text = """xbias bias_en vbcode[5] vbcode[4] vbcode[3] vbcode[2] vbcode[1] vbcode[0] vb vref
-+ ibias[4] ibias[3] ibias[2] ibias[1] ibias[0] vdd 0 bias
-xldo ldo_en vref ibias[0] vref_trim[2] vref_trim[1] vref_trim[0] vdda vdd 0 ldo
-xvco vco_en vtune band[5] band[4] band[3] band[2] band[1] band[0] tankp tankn ibias[1] vdda 0 vco
-xcoil tankp tankn 0 coil
-xprescaler tankp tankn mc prescaled ibias[2] vdd 0 prescaler
-xdiv2 tankp tankn half_p half_n ibias[3] vdd 0 div2
-xoutbuf half_p half_n clkp clkn ibias[4] vdd 0 outbuf
-cloadp clkp 0 250f
-cloadn clkn 0 250f
-* vtune at the preset level through the filter's output resistance
-vpreset_level tune_src 0 PRESET
-rtune tune_src vtune 5k
-.ic v(tankp)=0.7 v(tankn)=0.3
-""".replace("PRESET", f"{PRESET_VOLTS[PRESET_SEL]}")
-    if counters:
-        text += "xcounters prescaled nsel mc fb rstb vdd 0 counters\n* detector and divide-by-four inputs\ncfb fb 0 10f\n"
-    else:
-        text += "rmc mc 0 10k\n"
-    return text
-
-
-def band_frequency(run, vdd, band, index):
-    """Oscillator frequency at the preset vtune, from a short open-loop probe."""
-    stop = 10e-9
-    deck = deck_head(f"* band probe {band}", vdd) + control_sources(vdd, band, None) + probe_instances(False)
-    deck += f"""
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-save v(tankp) v(tankn)
-tran 3p {stop:.3e} 0 3p
-let tankdiff = v(tankp) - v(tankn)
-wrdata band{index}.txt tankdiff
-.endc
-.end
-"""
-    ngspice(run, f"band{index}.sp", deck)
-    data = waves.read_wrdata(run / f"band{index}.txt", ["tankdiff"])
-    keep = data["time"] > 4e-9
-    return edges.period_frequency(data["time"][keep], data["tankdiff"][keep], 0.0) / 1e9
-
-
-def search_band(run, vdd):
-    """Band code nearest the target at the preset vtune, found three probes at a time.
-
-    The frequency falls as the code rises, so the search narrows to the first code at or below the target and
-    then takes whichever probed code lies nearest.
-    """
-    low, high, seen = 0, CODES - 1, {}
-    while True:
-        unseen = [code for code in range(low, high + 1) if code not in seen]
-        if len(unseen) > SEARCH_PROBES:
-            width = (high - low + 1) / (SEARCH_PROBES + 1)
-            quarters = {low + int(round(width * k)) for k in range(1, SEARCH_PROBES + 1)} - set(seen)
-            probes = sorted(quarters) or unseen[:SEARCH_PROBES]
-        else:
-            probes = unseen
-        if not probes:
-            break
-        with ThreadPoolExecutor(max_workers=SEARCH_PROBES) as pool:
-            futures = {code: pool.submit(band_frequency, run, vdd, code, len(seen) + k)
-                       for k, code in enumerate(probes)}
-            seen.update({code: future.result() for code, future in futures.items()})
-        above = [code for code in range(low, high + 1) if code in seen and seen[code] > TARGET_GHZ]
-        below = [code for code in range(low, high + 1) if code in seen and seen[code] <= TARGET_GHZ]
-        low = max(above) + 1 if above else low
-        high = min(below) if below else high
-        if low >= high:
-            break
-    best = min(seen, key=lambda code: abs(seen[code] - TARGET_GHZ))
-    return best, seen[best]
-
-
-def fb_phase(run, vdd, codes):
+def fb_phase(run, vdd, codes, name="phase"):
     """Feedback edge times of the whole deck held at preset, to place the reference for the wanted start error.
 
     The pump's reservoirs charge from vdda as the regulator starts, so a probe without cpfilter ran its
     divider about 350 ps off the whole deck's and the start error fell short of its row.
     """
     stop = RELEASE + 6e-9
-    deck = deck_head("* whole deck held at preset, feedback phase", vdd)
-    deck += control_sources(vdd, codes["band"], None, codes["vbcode"], codes["wcode"], codes["range"])
-    deck += "vref ref_src 0 0\nrref ref_src ref 100\n" + top_instance()
-    deck += f"""
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-save v(xpll.fb)
+    text = deck_head("* whole deck held at preset, feedback phase", vdd)
+    text += control_sources(vdd, codes["band"], None, codes["vbcode"], codes["wcode"], codes["range"])
+    text += "vref ref_src 0 0\nrref ref_src ref 100\n" + top_instance()
+    text += control_block(f"""save v(xpll.fb)
 tran 3p {stop:.3e} 0 3p
 let fbv = v(xpll.fb)
-wrdata phase.txt fbv
-.endc
-.end
-"""
-    ngspice(run, "phase.sp", deck)
-    data = waves.read_wrdata(run / "phase.txt", ["fbv"])
+wrdata {name}.txt fbv""")
+    ngspice(run, f"{name}.sp", text)
+    data = waves.read_wrdata(run / f"{name}.txt", ["fbv"])
     fb = edges.crossings(data["time"], data["fbv"], vdd / 2)
     if len(fb) < 3:
         raise BenchError("the feedback divider gave fewer than three edges before release")
     return fb
 
 
-def closed_loop(run, vdd, codes, fb_edges):
-    if STEP_IN_WHOLE_DECK:
-        step_at = RELEASE + LOCK_TIME
-        stop = step_at + SETTLE_TIME
-    else:
-        step_at, stop = None, RELEASE + LOCK_TIME
-    # first reference edge after release sits START_ERROR ahead of its feedback edge
+def first_reference(fb_edges, start_error):
+    """First reference edge, whole periods ahead of the one placed start_error before the first fb edge past release.
+
+    A negative start_error puts the reference edge after its feedback edge.
+    """
     after = fb_edges[fb_edges > RELEASE]
     if len(after):
         anchor = after[0]
     else:
         period = float(np.mean(np.diff(fb_edges)))
         anchor = fb_edges[-1] + period * np.ceil((RELEASE - fb_edges[-1]) / period)
-    first = anchor - START_ERROR
-    first -= REF_PERIOD * np.floor((first - 1e-9) / REF_PERIOD)
-    deck = deck_head("* closed loop lock and phase step", vdd)
-    deck += control_sources(vdd, codes["band"], RELEASE, codes["vbcode"], codes["wcode"], codes["range"])
-    deck += reference_source(vdd, first, stop, step_at) + top_instance()
-    deck += f"""
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-save v(ref) v(xpll.fb) v(xpll.vtune) v(xpll.vdda) v(vdd) i(vsupply)
+    first = anchor - start_error
+    return first - REF_PERIOD * np.floor((first - 1e-9) / REF_PERIOD)
+
+
+def closed_loop(run, vdd, codes, fb_edges, name="lock", start_error=START_ERROR, step=True):
+    """The whole deck released from preset; with step, the 75 ps step comes LOCK_TIME after release."""
+    if step:
+        step_at = RELEASE + LOCK_TIME
+        stop = step_at + SETTLE_TIME
+    else:
+        step_at, stop = None, RELEASE + LOCK_TIME
+    first = first_reference(fb_edges, start_error)
+    text = deck_head(f"* closed loop {name}", vdd)
+    text += control_sources(vdd, codes["band"], pump_release(first), codes["vbcode"], codes["wcode"],
+                            codes["range"])
+    text += reference_source(vdd, first, stop, step_at) + top_instance()
+    text += control_block(f"""save v(ref) v(xpll.fb) v(xpll.vtune) v(xpll.vdda) v(vdd) i(vsupply)
 tran 3p {stop:.4e} 0 3p
 let refv = v(ref)
 let fbv = v(xpll.fb)
@@ -331,97 +92,75 @@ let vtune = v(xpll.vtune)
 let supply = v(vdd)
 let drawn = -i(vsupply)
 let vdda = v(xpll.vdda)
-wrdata lock.txt refv fbv vtune supply drawn vdda
-rusage time
-.endc
-.end
-"""
-    log = ngspice(run, "lock.sp", deck)
+wrdata {name}.txt refv fbv vtune supply drawn vdda""")
+    log = ngspice(run, f"{name}.sp", text)
     return analysis_seconds(log), step_at, stop
 
 
-def evaluate(run, vdd, step_at, stop):
-    data = waves.read_wrdata(run / "lock.txt", ["refv", "fbv", "vtune", "supply", "drawn", "vdda"])
+def evaluate(run, vdd, step_at, stop, name="lock"):
+    data = waves.read_wrdata(run / f"{name}.txt", ["refv", "fbv", "vtune", "supply", "drawn", "vdda"])
     t = data["time"]
     ref = edges.crossings(t, data["refv"], vdd / 2)
     fb = edges.crossings(t, data["fbv"], vdd / 2)
     ref_after = ref[ref > RELEASE]
     times, errors = loop.phase_errors(ref_after, fb)
-    start_error = abs(errors[0])
-    final_error = loop.worst_abs(errors, FINAL_CYCLES)
-    frequency_error = loop.frequency_error_ppm(ref_after, fb, FINAL_CYCLES)
     t_end = ref_after[-1]
     t_begin = t_end - FINAL_CYCLES * REF_PERIOD
-    supply_power = power.average_power(t, data["supply"], data["drawn"], t_begin, t_end)
-    vdda_ripple = ripple.peak_to_peak(t, data["vdda"], t_begin, t_end)
-    mean_error = float(np.mean(errors[-FINAL_CYCLES:]))
-    np.savetxt(run / "phase_error.txt", np.column_stack([times, errors]), header="time error_s")
+    error_file = "phase_error.txt" if name == "lock" else f"{name}_phase_error.txt"
+    np.savetxt(run / error_file, np.column_stack([times, errors]), header="time error_s")
+    figures = {
+        "start": abs(errors[0]),
+        "first": float(errors[0]),
+        "final": loop.worst_abs(errors, FINAL_CYCLES),
+        "ppm": loop.frequency_error_ppm(ref_after, fb, FINAL_CYCLES),
+        "power": power.average_power(t, data["supply"], data["drawn"], t_begin, t_end),
+        "vdda_ripple": ripple.peak_to_peak(t, data["vdda"], t_begin, t_end),
+        "mean": float(np.mean(errors[-FINAL_CYCLES:])),
+    }
     if step_at is None:
-        before_step = errors
-        step = "the whole deck carries no step"
+        figures["before_step"] = errors
+        figures["step"] = "the run carries no step"
     else:
-        before_step = errors[times < step_at]
+        figures["before_step"] = errors[times < step_at]
         try:
-            step = corners.step_response(times, errors, step_at, STEP, FINAL_CYCLES)
+            figures["step"] = corners.step_response(times, errors, step_at, STEP, FINAL_CYCLES)
         except MeasureError as error:
-            step = str(error)
-    return start_error, final_error, frequency_error, supply_power, before_step, vdda_ripple, mean_error, step
+            figures["step"] = str(error)
+    return figures
 
 
-def run_model(run, parallel=MODEL_PARALLEL):
-    """The model bench at this corner in its own folder: measurement, parameters and the logic's calibration.
-
-    Returns the measurement, the codes the logic chose and the reason when there are none.
-    """
-    from model import pll_model, spice
-
-    # the transistor runs wait for the codes, so the model's decks run several at once
-    spice.PARALLEL_RUNS = parallel
-    env = spice.Environment.from_os()
-    env.folder = run / "model"
-    env.folder.mkdir(parents=True, exist_ok=True)
-    try:
-        with open(env.folder / "figures.txt", "w") as out, contextlib.redirect_stdout(out):
-            measured, calibration, _, failures = pll_model.run(env)
-    except pll_model.FAILURES as error:
-        return None, None, f"the model bench failed: {error}"
-    if failures:
-        return measured, None, "; ".join(failures)
-    codes = calibration[AGREEMENT_BANDWIDTH_MHZ]
-    if codes["range"] != 0:
-        return measured, None, f"the logic chose range {codes['range']} at the 9 MHz code, which runs at range 0"
-    return measured, codes, None
+def lead_release(run, vdd, codes, seconds):
+    """The lead release at preset codes: phase placement, then the whole deck with the feedback edge ahead."""
+    fb_edges = fb_phase(run, vdd, codes, "lead_phase")
+    analysis, step_at, stop = closed_loop(run, vdd, codes, fb_edges, "lead", LEAD_START_ERROR, step=False)
+    seconds.append(analysis)
+    return evaluate(run, vdd, step_at, stop, "lead")
 
 
-def model_step(measured, codes):
-    """First-peak time and overshoot in seconds of the model's 75 ps step, or the reason there are none."""
-    from model import pll_model
-    try:
-        peak_time, overshoot = pll_model.phase_step_at(measured, codes, STEP)
-    except pll_model.FAILURES as error:
-        return f"the model's step response failed: {error}"
-    return peak_time, overshoot * STEP
+def model_slot(run, slots, parallel):
+    """The model bench, holding one of the bench's ngspice slots while it runs its decks one at a time."""
+    if slots is None:
+        return run_model(run, parallel)
+    with slots:
+        return run_model(run, 1)
 
 
-def fallback_codes(measured, codes):
-    """The deck's fixed codes on the model's own band nearest the target.
-
-    The fit can put the target just outside the band that the transistor probe found, so the model takes the
-    band that reaches it.
-    """
-    from model import pll_model
-    oscillator, p = measured["oscillator"], measured["parameters"]
-    band = pll_model.nearest_band(oscillator, pll_model.RATIO * pll_model.REF_HZ, p["preset_v_1"])
-    return dict(codes, band=band)
+def print_lock(prefix, figures):
+    report.figure(prefix + "start_error_ps", figures["start"] * 1e12)
+    report.figure(prefix + "final_error_ps", figures["final"] * 1e12)
+    report.figure(prefix + "freq_error_ppm", abs(figures["ppm"]))
+    report.figure(prefix + "power_mw", figures["power"] * 1e3)
+    report.figure(prefix + "before_step_error_ps", loop.worst_abs(figures["before_step"], FINAL_CYCLES) * 1e12)
+    report.figure(prefix + "vdda_ripple_mv", figures["vdda_ripple"] * 1e3)
+    report.figure(prefix + "mean_error_ps", figures["mean"] * 1e12)
 
 
-def print_agreement(prefix, model, deck):
-    report.figure(prefix + "model_step_peak_ns", model[0] * 1e9)
-    report.figure(prefix + "model_step_overshoot_ps", model[1] * 1e12)
-    report.figure(prefix + "agreement_pct", loop.step_agreement_pct(model[0], model[1], deck[0], deck[1]))
-
-
-LOCK_CORNERS_NICE = 19
+def print_lead(prefix, figures):
+    # positive when the feedback edge leads, so a release on the wrong side fails the start row
+    report.figure(prefix + "lead_start_error_ps", -figures["first"] * 1e12)
+    report.figure(prefix + "lead_final_error_ps", figures["final"] * 1e12)
+    report.figure(prefix + "lead_freq_error_ppm", abs(figures["ppm"]))
+    report.figure(prefix + "lead_mean_error_ps", figures["mean"] * 1e12)
 
 
 def main():
@@ -429,11 +168,16 @@ def main():
     parser.add_argument("--behavioural", default="", help="cells replaced by stand-ins (development only)")
     parser.add_argument("--compare-fallback", action="store_true",
                         help="when calibration stops, compare the model at the fixed codes (development only)")
+    parser.add_argument("--jobs", type=int, default=0,
+                        help="at most this many ngspice runs at once, the model's decks one at a time "
+                             "(development only; sign-off runs unlimited)")
     args = parser.parse_args()
     behavioural = [name for name in args.behavioural.split(",") if name]
     unknown = set(behavioural) - set(LEAF_CELLS)
     if unknown:
         raise BenchError("no such cell: " + ", ".join(sorted(unknown)))
+    if args.jobs < 0 or args.jobs == 1:
+        raise BenchError("--jobs takes 2 or more, since the model and the lead release hold one each")
 
     # the whole deck takes over an hour a corner, so slow and fast take the two-run form
     corner = os.environ.get("SIGNOFF_CORNER", "typical")
@@ -450,70 +194,96 @@ def main():
     shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", run / ".spiceinit")
     write_cells(run, behavioural)
     wall_start = time.monotonic()
+    slots = threading.BoundedSemaphore(args.jobs) if args.jobs else None
+    deck.SLOTS = slots
+    preset_codes = {"vbcode": VBCODE_9MHZ, "wcode": WCODE, "range": 0}
 
-    # model and calibration first, so the deck runs at the codes the logic chose
-    if behavioural:
-        measured, codes, missing = None, None, "stand-in cells are not modelled"
-    elif corner == "typical" and not MODEL_AT_TYPICAL:
-        measured, codes, missing = None, None, "the model is not run before the whole deck at typical"
-    else:
-        measured, codes, missing = run_model(run)
-    if codes is not None:
-        print(f"codes from the logic's calibration at {corner}: band {codes['band']}, vbcode {codes['vbcode']}, "
-              f"wcode {codes['wcode']}")
-    else:
-        band, frequency = search_band(run, vdd)
-        print(f"calibration gave no codes, so the deck runs at vbcode {VBCODE_9MHZ}, wcode {WCODE} and the "
-              f"searched band {band} ({frequency:.4f} GHz at the preset)")
-        codes = {"band": band, "vbcode": VBCODE_9MHZ, "wcode": WCODE, "range": 0}
+    # model and calibration beside the band search and the lead release at preset codes; the release at the
+    # logic's codes, which carries the step, waits for the model
+    lead_seconds = []
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        band_future = pool.submit(search_band, run, vdd)
+        lead_future = pool.submit(lambda: lead_release(run, vdd, dict(preset_codes, band=band_future.result()[0]),
+                                                       lead_seconds))
+        if behavioural:
+            measured, codes, missing = None, None, "stand-in cells are not modelled"
+        else:
+            measured, codes, missing = model_slot(run, slots, MODEL_PARALLEL)
+        if codes is not None:
+            print(f"codes from the logic's calibration at {corner}: band {codes['band']}, "
+                  f"vbcode {codes['vbcode']}, wcode {codes['wcode']}")
+        else:
+            band, frequency = band_future.result()
+            print(f"calibration gave no codes, so the release runs at vbcode {VBCODE_9MHZ}, wcode {WCODE} and "
+                  f"the searched band {band} ({frequency:.4f} GHz at the preset)")
+            codes = dict(preset_codes, band=band)
 
-    fb_edges = fb_phase(run, vdd, codes)
-    seconds, step_at, stop = closed_loop(run, vdd, codes, fb_edges)
-    start, final, ppm, supply_power, before_step, vdda_ripple, mean_error, step = evaluate(run, vdd, step_at, stop)
+        release_error = None
+        try:
+            fb_edges = fb_phase(run, vdd, codes)
+            seconds, step_at, stop = closed_loop(run, vdd, codes, fb_edges)
+            figures = evaluate(run, vdd, step_at, stop)
+        except (BenchError, MeasureError) as error:
+            release_error, figures, seconds = error, None, None
+        try:
+            lead = lead_future.result()
+            lead_error = None
+        except (BenchError, MeasureError) as error:
+            lead, lead_error = None, error
 
     # stand-ins never report under the rows' names
     prefix = "behavioural_" if behavioural else ""
     if behavioural:
         print("behavioural cells: " + ", ".join(behavioural))
-    report.figure(prefix + "start_error_ps", start * 1e12)
-    report.figure(prefix + "final_error_ps", final * 1e12)
-    report.figure(prefix + "freq_error_ppm", abs(ppm))
-    report.figure(prefix + "power_mw", supply_power * 1e3)
-    report.figure(prefix + "before_step_error_ps", loop.worst_abs(before_step, FINAL_CYCLES) * 1e12)
-    report.figure(prefix + "vdda_ripple_mv", vdda_ripple * 1e3)
-    report.figure(prefix + "mean_error_ps", mean_error * 1e12)
-    if isinstance(step, str):
-        missing = missing or f"the transistor step response has no figures ({step})"
+    band = band_future.result()[0]
+    print(f"run lead: whole deck at preset codes (vbcode {VBCODE_9MHZ}, wcode {WCODE}, searched band {band}), "
+          f"released with the feedback edge {-LEAD_START_ERROR * 1e12:.0f} ps ahead of the reference, no step")
+    if lead is not None:
+        print_lead(prefix, lead)
+        report.figure(prefix + "lead_cpu_minutes", lead_seconds[0] / 60)
     else:
-        report.figure(prefix + "step_peak_ns", step[0] * 1e9)
-        report.figure(prefix + "step_overshoot_ps", step[1] * 1e12)
-        report.figure(prefix + "step_final_ps", step[2] * 1e12)
+        print(f"lead release failed: {lead_error}", file=sys.stderr)
 
-    # the model step at the deck's own codes
-    if missing is None:
-        model = model_step(measured, codes)
-        if isinstance(model, str):
-            missing = model
+    if figures is not None:
+        print(f"run lock: whole deck at band {codes['band']}, vbcode {codes['vbcode']}, wcode {codes['wcode']}, "
+              f"released with the reference {START_ERROR * 1e12:.0f} ps ahead, "
+              f"{STEP * 1e12:.0f} ps step {LOCK_TIME * 1e9:.0f} ns after release")
+        print_lock(prefix, figures)
+        step = figures["step"]
+        if isinstance(step, str):
+            missing = missing or f"the transistor step response has no figures ({step})"
         else:
-            print_agreement(prefix, model, step)
-    elif args.compare_fallback and measured is not None and not isinstance(step, str):
-        model_codes = fallback_codes(measured, codes)
-        print(f"fixed codes compared at the development switch, model band {model_codes['band']}; "
-              "these figures are not the row's")
-        model = model_step(measured, model_codes)
-        if isinstance(model, str):
-            print(model)
-        else:
-            print_agreement("fallback_", model, step)
+            report.figure(prefix + "step_peak_ns", step[0] * 1e9)
+            report.figure(prefix + "step_overshoot_ps", step[1] * 1e12)
+            report.figure(prefix + "step_final_ps", step[2] * 1e12)
+
+        # the model step at the deck's own codes
+        if missing is None:
+            model = model_step(measured, codes)
+            if isinstance(model, str):
+                missing = model
+            else:
+                print_agreement(prefix, model, step)
+        elif args.compare_fallback and measured is not None and not isinstance(step, str):
+            model_codes = fallback_codes(measured, codes)
+            print(f"fixed codes compared at the development switch, model band {model_codes['band']}; "
+                  "these figures are not the row's")
+            model = model_step(measured, model_codes)
+            if isinstance(model, str):
+                print(model)
+            else:
+                print_agreement("fallback_", model, step)
+        report.figure(prefix + "cpu_minutes", seconds / 60)
+    else:
+        print(f"release failed: {release_error}", file=sys.stderr)
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    report.figure(prefix + "cpu_minutes", seconds / 60)
     report.figure(prefix + "bench_cpu_minutes", (children.ru_utime + children.ru_stime) / 60)
     report.figure(prefix + "wall_minutes", (time.monotonic() - wall_start) / 60)
     # a missing agreement fails its own row, while the lock figures above still count
-    if missing is not None:
+    if missing is not None and figures is not None:
         print(f"no agreement_pct: {missing}", file=sys.stderr)
-    return 0
+    return 0 if figures is not None and lead is not None else 1
 
 
 if __name__ == "__main__":

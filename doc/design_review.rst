@@ -527,3 +527,44 @@ pump-1222-typical, -slow and -fast, schematic) unless another run is named.
      - fixed: tank common mode 0.468 to 0.625 V and tail drain 0.133 to 0.260 V 2 to 4 ns after start, before
        the loop moves vbp, with 0.70 to 0.80 V of differential amplitude (runs st-*, schematic); settled after
        1.2 us at slow and -40 C it is 0.505 V on a vdda of 0.999 V (ldo_vco_tb, run ldo-vco-slow-m40)
+   * - W7 (loop bench)
+     - The detector runs while the pump is held, so a feedback edge ahead of the reference at release pairs
+       with the reference edge before it and the pump drives the oscillator the wrong way; no bench released
+       the loop with the feedback edge ahead.
+     - serious
+     - The loop bench at typical runs a second whole-deck release at preset codes with the feedback edge
+       0.7 ns ahead, beside the model, and prints lead_start_error_ps, lead_final_error_ps and
+       lead_freq_error_ppm, judged by project rows at the lock rows' limits. The detector's own fix (reset held
+       until pump_en, released on the reference's falling edge) is the row above.
+     - loop bench at typical, run lb-typ-1222 (whole deck, schematic): on the second landing's detector the
+       lead release starts 727 ps ahead, slips a cycle and ends 2073 ps and 11844 ppm off, as the case says.
+       On the new detector (run lb-typ-1222b) it corrects the right way with no slip, overshoots to +199 ps
+       and ends 199 ps and 1556 ppm off 275 ns after release.
+     - bench built; direction mended, rows open on the settling time
+   * - W8
+     - The whole deck at typical ran fixed codes and no step, so model_agreement had no typical figure.
+     - serious
+     - At typical the model and the logic's calibration run first, and the whole deck runs at the logic's
+       9 MHz codes with the 75 ps step 275 ns after release.
+     - loop bench at typical, run lb-typ-1222 (whole deck and model, schematic): agreement_pct 23.9 %, first
+       peak 50.5 ns against 62.6 ns and overshoot 15.07 ps against 12.10 ps.
+     - built; the row has its typical figure and misses it
+   * - W9
+     - The correction sign read vtune's drift over ten cycles, which has no defined sign after a pure phase
+       deviation and at fast lands in the pump's ringing.
+     - minor
+     - The sign is read from vtune's move across the first pump pulse, between the samples half a period
+       either side of the first counted reference edge.
+     - test_lock_corners: a first pulse of either sign against a ten-cycle drift of the other, on both sides
+       of the deviation and on the falling tuning curve; loop bench at fast, run lc-fast-1222: vtune up
+       84.2 mV across the first pulse against -77.8 ps, correction_sign_ok 1.
+     - fixed at fast; slow not rerun
+   * - W10
+     - The damping read took a damping of 1 where the step had no undershoot and returned 76.3 degrees at
+       every code.
+     - minor
+     - The damping comes from the first overshoot and the undershoot after it where both exist; otherwise no
+       damping margin and no pm_step_error_deg are printed, and a note gives the reason.
+     - test_model_loop: synthesised second-order steps at two dampings and scaled, a step settling from
+       above, one that never overshoots, garbled input, and the core loop at 3 and 9 MHz crossover.
+     - built; the row stays listed (``model`` in ``signoff/pending``)

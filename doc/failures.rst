@@ -282,7 +282,50 @@ Correction sign read from vtune's drift at fast
    right sign (vtune up 81 mV at the first edge and 70 to 89 mV up for five cycles); the end reading lands in
    the ringing of the entry above, and vtune had sagged 13 mV during the 12 ns reset, when only four nodes
    are set. A pure phase deviation leaves vtune at its lock value, so the end-point drift has no defined
-   sign. Fix, not yet built: take the sign from the first three cycles against the start value.
+   sign. Fix: the check reads vtune's move across the first pump pulse, from half a period before the first
+   counted reference edge to half a period after it, where both samples fall between pulses, and judges its
+   sign against the deviation through the fitted slope (test_lock_corners: a first pulse of either sign
+   against a ten-cycle drift of the other). Rerun at fast, the first pulse moved vtune up 84.2 mV against a
+   -77.8 ps deviation and the check reads 1, while vtune's drift over the ten cycles was -34.9 mV (run
+   lc-fast-1222, ten cycles on transistors, cells before the new divider, schematic). Slow was not rerun.
+
+Open: model agreement of 23.9 % at typical
+   With the model and the logic's calibration run first at typical, the logic chose band 10, vbcode 35 and
+   wcode 4 for the 9 MHz code, and the whole deck at those codes, released with 673 ps of error and stepped by
+   75 ps 275 ns after release, peaked 50.5 ns after the first moved edge and overshot by 15.07 ps, against the
+   model's 62.6 ns and 12.10 ps at the same codes (run lb-typ-1222, schematic and model). Both figures say the
+   transistor loop is faster and less damped than the linear loop, by about a fifth; the pump's pulsed charge,
+   the divider's delay and the varactor load at the lock point are the terms to compare. The lock settled to
+   -11 to -13 ps before the step and to -5 to -8 ps after it, so the step's last shift reads 80.0 ps. Not traced
+   yet; first attempt at typical.
+
+Open: whole deck slow to settle on the new cells at the preset codes
+   On the tree with the new divider, detector and oscillator core, the release at vbcode 47, wcode 4 and the
+   searched band 2, without the model, started 673 ps off and was still 128 ps off in the 20 cycles before the
+   75 ps step 275 ns after release, and 78.5 ps and 949 ppm off at the end, with 21.3 mW and 5.29 mV of vdda
+   ripple (run lb-typ-1222b, schematic). The logic's codes on these cells were not run, and the cause is not
+   traced.
+
+Open: lead release on the detector of the second landing, and its settling on the new one
+   The whole deck at typical, released at preset codes (vbcode 47, wcode 4, band 10) with the feedback edge
+   727 ps ahead of the reference, drove the phase error the wrong way by about 63 ps a cycle, from -727 ps to
+   -2441 ps in 28 cycles, slipped a cycle and was still 2073 ps off with a frequency error of 11844 ppm 275 ns
+   after release (run lb-typ-1222, schematic). The detector runs while the pump is held, so at release it
+   pairs the early feedback edge with the reference edge before it. The behavioural stand-ins gave the same
+   (1877 ps after 120 ns, run beh1). The fix is the detector's, held in reset until pump_en and released on
+   the reference's falling edge. On that detector, with the new divider and oscillator core, the same release
+   corrected the right way with no slip, crossed zero 22 cycles after release and overshot to +199 ps, and was
+   back at +42 ps with 1556 ppm of frequency error 275 ns after release (run lb-typ-1222b, schematic), so the
+   direction is mended and the lead rows now wait on the settling time at the preset codes, which was not
+   traced.
+
+Damping margin made up where the step has no undershoot
+   The read of phase_margin_from_step took the damping from the first overshoot and the undershoot after it,
+   and where the step response settled from above it took a damping of 1, so it returned 76.3 degrees at every
+   code and did not read the loop. Fix: the damping is read only where both extremes exist in the response,
+   and otherwise the model bench prints no damping margin for that code, no pm_step_error_deg, and a note with
+   the reason (test_model_loop: synthesised second-order steps, a step settling from above, and the core loop
+   at 3 and 9 MHz crossover).
 
 Start error placed on a probe without the filter
    The typical whole deck with the pump's reservoirs released with only 351 ps of phase error against the

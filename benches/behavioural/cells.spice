@@ -7,6 +7,7 @@
 .model dff_fast d_dff(clk_delay=20p set_delay=20p reset_delay=20p rise_delay=10p fall_delay=10p)
 .model and_reset d_and(rise_delay=100p fall_delay=20p)
 .model and_gate d_and(rise_delay=1p fall_delay=1p)
+.model or_gate d_or(rise_delay=1p fall_delay=1p)
 .model inv_fast d_inverter(rise_delay=5p fall_delay=5p)
 .model high d_pullup(load=0)
 .model div_two d_fdiv(div_factor=2 high_cycles=1 i_count=0 rise_delay=10p fall_delay=10p)
@@ -44,15 +45,19 @@ btp tankp vss v = 0.5 + 0.45*v(x)
 btn tankn vss v = 0.5 - 0.45*v(x)
 .ends vco
 
-.subckt prescaler inp inn mc out ibias vdd vss
+.subckt prescaler inp inn mc out rstb ibias vdd vss
+* fixed divide-by-4 front end, so the counters' 8 makes N = 32; mc is left unread
 rin ibias vss 2k
 bdiff diff vss v = v(inp) - v(inn)
 aclk [diff] [dclk] adc_diff
-aout [dclk] [out] dac_vdd
+arun [rstb] [drun] adc_half
+agate [dclk drun] dgated and_gate
+adiv dgated dquarter div_four
+aout [dquarter] [out] dac_vdd
 .ends prescaler
 
 .subckt counters clk nsel mc fb rstb vdd vss
-.param n=32
+.param n=8
 .model div_n d_fdiv(div_factor={n} high_cycles={floor(n/2)} i_count=0 rise_delay=20p fall_delay=20p)
 aclk [clk rstb] [dclk drun] adc_half
 agate [dclk drun] dgated and_gate
@@ -61,13 +66,17 @@ afb [dfb] [fb] dac_vdd
 rmc mc vss 1meg
 .ends counters
 
-.subckt pfd ref fb up upb dn dnb vdd vss
-aref [ref] [dref] adc_half
-afb [fb] [dfb] adc_half
+.subckt pfd ref fb pump_en up upb dn dnb vdd vss
+aref [ref fb pump_en] [dref dfb den] adc_half
 aone one high
+* pump_en is taken on the reference's falling edge, and both flip-flops stay reset until then
+arefn dref drefn inv_fast
+aenable den drefn NULL NULL denq NULL dff_fast
+ahold denq dhold inv_fast
 aup one dref NULL drst dup dupb dff_fast
 adn one dfb NULL drst ddn ddnb dff_fast
-arst [dup ddn] drst and_reset
+aboth [dup ddn] dboth and_reset
+arst [dboth dhold] drst or_gate
 aout [dup dupb ddn ddnb] [up upb dn dnb] dac_vdd
 .ends pfd
 

@@ -47,7 +47,8 @@ before the detector's precharge devices went from 1 to 2 um, which changes only 
 rerun the four release cases on the tree as it stands. held-1222-typical is the former pump bench, with vtune
 held, on the new detector, and oldpfd-1222-typical the present bench on the old detector. char-1222-*, proto-1222-*, asym-1222-* and idc-1222-typical are analysis decks at the
 corners named, kept out of the tree.
-core2-typical, -slow and -fast are `make vco` on this tree, st-* the vco_start bench at the corner and temperature named, and eb-* its every-band start-up mode (`benches/vco.py --every-band`) at the crossings.
+core2-typical, -slow and -fast are `make vco` on this tree, st-* the vco_start bench at the corner and temperature named, and eb-* its every-band start-up mode (`benches/vco.py --every-band`) at the crossings. Run lb-typ-1222 is the loop bench at typical run alone with `--jobs 2`, lb-typ-1222b the same on the tree with the new divider, detector and oscillator core but without the model (lead release and release at the preset codes),
+lc-fast-1222 the loop bench at fast with at most two ngspice runs at once, and m-typ-1222 the model bench at typical with its decks one at a time, all three on the cells before the new divider, detector and oscillator core.
 
 | Figure | Limit | Value | Run | Source |
 |---|---|---|---|---|
@@ -66,16 +67,18 @@ core2-typical, -slow and -fast are `make vco` on this tree, st-* the vco_start b
 | Divider margin at slow and -40 C | at least 5 % (project row) | 25 % over 6.574 GHz, recovery within 1.54 periods | feedback bench, run div-slow-cold | schematic |
 | Feedback divider delay, input edge to fb | none | 496 / 647 ps at typical / slow (397 ps at typical with the old divider, in the logic's parameter files), about 0.3 degrees of phase at 9 MHz | the model bench's divider decks run alone, run mdl-div | schematic |
 | Divider recovery from the ring's states outside its count | at most 2 periods (project row) | 1.45 / 1.54 / 1.43 periods over 9 states | feedback bench, runs div-typical, div-slow, div-fast | schematic |
-| Phase error at release | at least 500 ps | 673 ps | loop bench, whole deck at vbcode 47 and wcode 4, band 10, sign-off run ci-1221d (320 ns) | schematic |
-| Worst phase error, last 20 cycles | at most 25 ps | 14.6 ps (mean -12.7 ps) | loop bench, ci-1221d | schematic |
-| Frequency error, last 20 cycles | at most 100 ppm | 40.4 ppm | loop bench, ci-1221d | schematic |
-| Supply power in lock | at most 36 mW | 19.1 mW | loop bench, ci-1221d | schematic |
+| Phase error at release | at least 500 ps | 673 ps | loop bench, whole deck at the logic's 9 MHz codes (band 10, vbcode 35, wcode 4), run lb-typ-1222 (490 ns) | schematic |
+| Worst phase error, last 20 cycles | at most 25 ps | 8.25 ps after the step (mean -5.96 ps), 13.3 ps in the 20 cycles before it | loop bench, lb-typ-1222 | schematic |
+| Frequency error, last 20 cycles | at most 100 ppm | 63.6 ppm | loop bench, lb-typ-1222 | schematic |
+| Supply power in lock | at most 36 mW | 18.3 mW | loop bench, lb-typ-1222 | schematic |
+| Lead release at typical: start, worst phase error and frequency error of the last 20 cycles | at least 500 ps, at most 25 ps and 100 ppm (project rows) | 727 ps, 199 ps and 1556 ppm on the new detector, corrected the right way and still settling from a +199 ps overshoot (727 ps, 2073 ps and 11844 ppm with a cycle slip on the old detector, lb-typ-1222) | loop bench, whole deck at vbcode 47, wcode 4 and the searched band (320 ns), lb-typ-1222b | schematic |
+| Step agreement with the model, typical | at most 20 % | 23.9 % (first peak 50.5 ns against the model's 62.6 ns, overshoot 15.07 ps against 12.10 ps) | whole deck against the model at the same codes, lb-typ-1222 | schematic and model |
 | Phase error at release, slow / fast | at least 500 ps | 674 / 674 ps | loop bench, two-run form, settling runs, sign-off run ci-1221d | schematic with fitted oscillator and dividers |
 | Worst phase error, last 20 cycles, slow / fast | at most 25 ps | 9.2 / 1.1 ps | settling runs, ci-1221d | schematic with fitted oscillator and dividers |
 | Frequency error, last 20 cycles, slow / fast | at most 100 ppm | 7.5 / 4.3 ppm | settling runs, ci-1221d | schematic with fitted oscillator and dividers |
-| Step agreement with the model, slow / fast | at most 20 % | 12.1 / 70.9 % (first peak 40.5 / 36.5 ns against 45.4 / 62.4 ns, overshoot 10.64 / 8.86 ps against 11.64 / 12.33 ps) | settling runs against the model, ci-1221d | schematic with fitted oscillator and dividers, and model |
-| Count error and correction sign over ten cycles in lock, slow / fast | 0 and right (project rows) | 11 and wrong (divider does not count) / 0, and wrong by the vtune drift (vtune -37 mV against -76 ps) while the error fell from -78 to -6 ps in ci-1221c | ten cycles on transistors, ci-1221d | schematic |
-| vdda ripple in lock | at most 5 mV (project row) | 3.4 mV with the pump's own reservoirs (6.8 mV in ci-1221 before them, 22.9 mV before the third pump attempt, verify_A) | loop bench, ci-1221d | schematic |
+| Step agreement with the model, slow / fast | at most 20 % | 12.1 / 70.9 % (first peak 40.5 / 36.5 ns against 45.4 / 62.4 ns, overshoot 10.64 / 8.86 ps against 11.64 / 12.33 ps; 70.96 % at fast in run lc-fast-1222) | settling runs against the model, ci-1221d and lc-fast-1222 | schematic with fitted oscillator and dividers, and model |
+| Count error and correction sign over ten cycles in lock, slow / fast | 0 and right (project rows) | 11 and wrong (divider does not count, ci-1221d) / 0 and right: vtune up 84.2 mV across the first pump pulse against a -77.8 ps deviation, while over the ten cycles it fell 34.9 mV and the error went from -79.3 to -5.8 ps | ten cycles on transistors, ci-1221d at slow, run lc-fast-1222 at fast | schematic |
+| vdda ripple in lock | at most 5 mV (project row) | 3.79 mV (3.4 mV in ci-1221d at vbcode 47, 6.8 mV in ci-1221 before the pump's own reservoirs, 22.9 mV before the third pump attempt, verify_A) | loop bench, lb-typ-1222 | schematic |
 | Static offset of detector and pump in the loop's conditions, worst of the presets 0.55, 0.65, 0.75 V, detector's up on the pump's dn | 5 ps at typical, 10 ps at slow and fast (project rows) | 16.86 / 21.08 / 24.90 ps (-12.8, -12.7, -16.9 ps at typical; 4.60 / 12.83 / 9.35 ps with vtune held on the old detector in ci-1221d) | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
 | Offset at the loop's codes (vbcode 47, wcode 4) and the 0.65 V preset | beside the loop bench's mean_error_ps | -12.7 / +20.7 / -19.5 ps | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
 | Departure of the charge per ps from a line over -30 to +30 ps at 0.65 V | at most 10 % (project row) | 21.2 / 13.8 / 25.5 % | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
@@ -84,6 +87,7 @@ core2-typical, -slow and -fast are `make vco` on this tree, st-* the vco_start b
 | vdda movement on the pump bench | none | 3.1 / 2.8 / 3.6 mV (4.2 / 2.2 / 9.1 mV with vtune held in ci-1221d) | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
 | Detector reset overlap | chain delay plus about 30 ps (95 / 125 / 165 ps) | 157 / 222 / 108 ps (104 / 146 / 70 ps on the old detector in ci-1221d) | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
 | Up source headroom at the 0.75 V preset | none | 74.7 / 54.9 / 91.3 mV | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
+| Phase margin read from the step's damping | within 5 degrees of the open-loop figure (stretch) | no figure: the step settles from above with no undershoot at the 3, 6 and 9 MHz codes | model bench, m-typ-1222 | model |
 | Bandwidth error after trim | at most 25 % | 8.7 / 15.2 / 11.0 % (8.22 / 10.01 / 8.14 MHz at the 9 MHz code) | model bench, gain-1221 (typical), nohalf-slow, nohalf-fast | model |
 | Phase margin after trim | 50 to 70 degrees | 61.0 to 64.4 / 57.5 to 60.3 / 60.5 to 63.2 degrees (spread 3.4 / 2.8 / 2.7 degrees) | model bench, gain-1221, nohalf-slow, nohalf-fast, loop delay of the divider alone | model |
 | 3 MHz code with the range bit, Icp over gm against the 9 MHz code | toward 0 | 3.8 / 6.0 / 2.5 % high (21.4 / 31.0 / 15.4 % without it) | sizing bench cpfilter_hot_tb, runs hot-1221-typical, -slow, -fast | schematic |
@@ -109,10 +113,15 @@ it stood before its third attempt gave only 0.24 fC per ps of phase offset again
 swung by 300 mV at each reset (doc/failures.rst), so the transistor loop ran slower than the model. The third
 attempt cuts that swing to 60 to 85 mV.
 
-The typical whole deck runs on ngspice's KLU solver and took 30.9 CPU minutes of ngspice's own time for 320 ns
-in run typ-1221 (30.3 and 25.1 in sign-off runs ci-1221c and ci-1221d), and the whole loop bench 37.6 minutes
-of wall time (37.4 and 32.2). The slow and fast corners take the
-specification's two-run form.
+The typical whole deck runs on ngspice's KLU solver. In run lb-typ-1222 (`benches/loop.py --jobs 2` with sign-off's
+variables, typical, on the tree before the release was timed from a reference edge) the release with the step
+took 33.1 CPU minutes of ngspice's own time for 490 ns and the lead release 21.3 for 320 ns, and the bench 76.5
+CPU minutes and 50.2 minutes of wall time: 1.8 for the band search, 11.6 more for the model with its decks one at
+a time, 3.6 for the phase placement and 33.1 for the release, while the lead release ran beside them. The model's
+decks take 20.7 CPU minutes (run model-t), so with four at once in sign-off the bench is estimated at 40 to 45
+minutes of wall time, about 10 more than in sign-off run ci-1221d (32.2), and the whole `.ci/run` at about 70
+minutes on 8 cores against 57.6 before. Neither sign-off nor CI was run on this tree. The slow and fast corners
+take the specification's two-run form. On the tree with the new divider, detector and oscillator core the bench ran without the model in 48.0 minutes of wall time (run lb-typ-1222b, 41.2 CPU minutes for the release and 26.5 for the lead release), and at the preset codes the release had not settled by the step (doc/failures.rst).
 
 ## Use
 
@@ -121,7 +130,7 @@ Two commands set the project up and check it:
     make loop     # the typical lock run on transistors and its plot, doc/plots/lock_transient.png
     make check    # the measurement tests and `signoff run` on every configuration in signoff/
 
-`make netlist` writes the cell netlists from the xschem sources into `build/xschem`. `make sim B=benches/vco_tb.sp
+`make loop LOOP_ARGS="--jobs 2"` holds the loop bench to two ngspice runs at once. `make netlist` writes the cell netlists from the xschem sources into `build/xschem`. `make sim B=benches/vco_tb.sp
 CORNER=slow` runs one sizing bench at one corner, `make vco` and `make feedback` run those benches outside
 signoff, `make pump` and `make model` run the pump and model benches at one corner, `make logic` and `make lint`
 run the logic's bench and its lint, `make crossings` runs each block's shortest sizing bench at the crossings of the ranges (doc/crossings.rst), `make tuning` plots the tuning curves, and `make loop-behavioural` closes the loop on the behavioural
@@ -140,16 +149,18 @@ stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-of
 | vco | signoff command, every corner | the bank run from the bias and regulator cells, at both window ends and in 0.05 V steps for the bands that reach 6.15 to 6.45 GHz, with the coil, prescaler and div2 on the tank | fmin_ghz, fmax_ghz, overlap_min_pct, bands_dead, kvco_mhz_per_v, kvco_bands, kvco_min_mhz_per_v, kvco_max_mhz_per_v, kvco_ratio (magnitudes, the frequency falls with vtune) |
 | vco_start | signoff command, every corner and at -40 and 105 C | the same circuit as vco, every band at both window ends: an .ac probe current into the tank and a lone copy of the coil, giving the start ratio at the tank's resonance; then the worst band used runs 4 ns and is read from 2 ns, before the common-mode loop has moved vbp. `benches/vco.py --start`, about 1.5 CPU minutes a run against 7 to 11 for the vco bench, so its rows carry `at`; outside signoff, `--every-band` runs both window ends of all 64 bands in transient (about 7 CPU minutes) | start_ratio_min (bands that resonate within 6.15 to 6.45 GHz), start_ratio_band, start_ratio_all_min (all 64 bands), start_bands, tank_swing_v, tank_cm_v, tail_v, vbn_v, vbp_v |
 | feedback | signoff command, every corner | the tank's swing and the top frequency of the oscillator, then the prescaler and counters driven with that swing at 1.00, 1.05 ... 1.40 times it for N = 31 and 32, each started from its operating point with the loop bench's reset, and the ring's nine states outside its count at N = 31 started by .ic, at most two runs at once | ftop_ghz, top_margin_pct, recovery_periods |
-| loop | signoff command, every corner | at typical, band search on an open-loop probe and phase placement on the whole deck held at preset, then the whole deck at vbcode 47 and wcode 4, released from preset with 0.7 ns of phase error and run for 275 ns after release, with no step; at slow and fast, the model and the logic's calibration first (four decks at once), then the two-run form at the logic's codes: the oscillator fitted on eight transistor probes (four at once), a settling run on fitted stand-ins of the oscillator and dividers with transistor detector, pump, filter, bias and regulator and the 75 ps step after 800 ns, and beside it a 650 ns settling run without the step whose end state starts ten cycles of the whole deck in lock | start_error_ps, final_error_ps, freq_error_ppm, power_mw, vdda_ripple_mv, mean_error_ps, cpu_minutes, bench_cpu_minutes, wall_minutes at typical; at slow and fast the same lock figures, step_peak_ns, step_overshoot_ps, agreement_pct, presettle_error_ps, count_error, correction_sign_ok and cpu_minutes |
+| loop | signoff command, every corner | at typical, the model and the logic's calibration (four decks at once) beside a band search on an open-loop probe at the preset and the lead release, the whole deck at vbcode 47, wcode 4 and the searched band, released with the feedback edge 0.7 ns ahead of the reference and run for 275 ns after release; then phase placement on the whole deck held at preset at the logic's 9 MHz codes, and the release from preset with the reference 0.7 ns ahead, the 75 ps step 275 ns after release and 170 ns after the step; at slow and fast, the model and the logic's calibration first (four decks at once), then the two-run form at the logic's codes: the oscillator fitted on eight transistor probes (four at once), a settling run on fitted stand-ins of the oscillator and dividers with transistor detector, pump, filter, bias and regulator and the 75 ps step after 800 ns, and beside it a 650 ns settling run without the step whose end state starts ten cycles of the whole deck in lock | start_error_ps, final_error_ps, freq_error_ppm, power_mw, vdda_ripple_mv, mean_error_ps, step_peak_ns, step_overshoot_ps, agreement_pct, lead_start_error_ps (negative when the feedback edge lags), lead_final_error_ps, lead_freq_error_ppm, cpu_minutes, lead_cpu_minutes, bench_cpu_minutes, wall_minutes at typical; at slow and fast the same lock figures, step_peak_ns, step_overshoot_ps, agreement_pct, presettle_error_ps, count_error, correction_sign_ok (vtune's move across the first pump pulse), lock_first_correction_mv and cpu_minutes |
 | pump | signoff command, every corner | detector, pump and filter on the bias and regulator cells in the loop's conditions: the reference through 100 ohm loaded by refdiv2, the feedback through a copy of the counters' output stage loaded by fbdiv4, vtune free on C3, a 0.24 pF MIM for the varactor and the window comparators. Each run starts from a preset (0.55, 0.65 or 0.75 V), releases pump and detector as the logic does, and reads vtune's drift over three pairs of cycles from 27 to 57 ns, which is proportional to the net charge. Offsets are read at the detector's pins. Four short runs release the detector with the feedback 2 ns ahead and behind at the open-loop frequency of N = 31 and 32 | offset_*_ps, static_offset_ps, loop_codes_offset_ps, drift_*_uv, gain_error_pct, overlap_ps, release_*_sign, release_sign_ok, vtune_*_v, up_headroom_*_mv, vdda_ripple_mv, subrail_ripple_mv |
-| model | signoff command, every corner | pump, filter, tuning, replica oscillator and divider measured on the corner's cells, the parameter file, calibration in the logic's Verilator harness, the linear loop at the chosen codes | bw_error_pct, pm_min_deg, pm_max_deg, pm_spread_deg, pm_step_error_deg, budget terms, closed-loop -3 dB |
+| model | signoff command, every corner | pump, filter, tuning, replica oscillator and divider measured on the corner's cells, the parameter file, calibration in the logic's Verilator harness, the linear loop at the chosen codes | bw_error_pct, pm_min_deg, pm_max_deg, pm_spread_deg, pm_step_error_deg (only where every code's step has an undershoot), budget terms, closed-loop -3 dB |
 | logic | signoff command, no corners | pll_ctrl around the real-number models in Verilator, and the reset test in Icarus | failures, checks, unknown_outputs |
 | CELL_tb | sizing deck | one cell with a real source impedance and its next stage as load | cell figures |
 
-The loop bench holds the counters in reset for the first 28 ns, so the detector pairs every reference edge with
-the feedback edge after it, and releases the pump at 45 ns. The 9 MHz code is vbcode 47 with wcode 4. Phase error is
-the feedback edge minus the nearest reference edge at the detector's inputs, and the final figure is the worst
-over the last 20 reference cycles.
+The loop bench holds the counters in reset for the first 28 ns and releases the pump and the detector's pump_en
+0.5 ns after the first reference edge at or after 45 ns, as the logic's clk100 flop does, so the detector takes
+it cleanly on the next falling edge. The preset codes of the lead release are vbcode 47 with wcode 4. Phase error is the feedback
+edge minus the nearest reference edge at the detector's inputs, and the final figure is the worst over the last
+20 reference cycles, which at typical follow the step. `--jobs 2` caps the bench at two ngspice runs at once and
+runs the model's decks one at a time, for runs outside sign-off.
 
 Three planted slips are sign-off's [[fault]] entries. Each is a patch under tests/faults that sign-off applies
 to a copy of the tree, and each must fail a row that passes without it.
