@@ -25,7 +25,8 @@ def test_calibrated_loop_locks_with_either_sign_of_kvco(build, part):
     values = harness().calibrate(CASES / f"{part}.params", 9, 32, build)
     assert values["status"] == 0
     assert values["lock"] == 1
-    assert 200 < values["kvco_mhz_per_v"] < 260
+    # the parameter files carry the 195 MHz/V chord gain of the typical model bench
+    assert 175 < values["kvco_mhz_per_v"] < 215
 
 
 def test_inverted_part_has_a_rising_varactor_table():
