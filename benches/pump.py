@@ -120,12 +120,12 @@ def deck(env, vtune, fb_source, release, stop):
     lines += [
         fb_source,
         "rfb fbs q8 100",
-        "xmpr1 q8b q8 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1",
-        "xmpr2 q8b rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1",
-        "xmnr1 q8b q8 r1 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
-        "xmnr2 r1 rstb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
-        "xmpf fb q8b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1",
-        "xmnf fb q8b 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1",
+        "xmpr1 q8b q8 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1",
+        "xmpr2 q8b rstb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1",
+        "xmnr1 q8b q8 r1 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1",
+        "xmnr2 r1 rstb 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1",
+        "xmpf fb q8b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 m=1",
+        "xmnf fb q8b 0 0 sg13_lv_nmos w=6u l=0.13u ng=2 m=1",
         "xcwf fb 0 cparasitic C=4f",
         "xfbdiv4 fb fbq vdd 0 fbdiv4",
     ]

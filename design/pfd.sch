@@ -174,23 +174,23 @@ C {sg13g2_pr/cap_cpara.sym} 2100 660 0 0 {name=Cwdnb model=cparasitic C=3f spice
 C {lab_pin.sym} 2100 630 0 0 {name=l119 lab=dnb}
 C {lab_pin.sym} 2100 690 0 0 {name=l120 lab=vss}
 T {replica of the pump's dn steering chain at a quarter of its size, a NAND with its rail device at four times the signal width and a switch driver with a strong pull-up into a quarter of MN8's gate. The reset waits until the copy of the switch has turned on, so the overlap follows the switches' turn-on at every corner.} 40 820 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 880 0 0 {name=MPar l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 880 0 0 {name=MPar l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 850 0 0 {name=l1000 lab=vdd}
 C {lab_pin.sym} 20 910 0 0 {name=l1001 lab=aur}
 C {lab_pin.sym} -20 880 0 0 {name=l1002 lab=yu}
 C {lab_pin.sym} 20 880 0 0 {name=l1003 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 880 0 0 {name=MNar l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 880 0 0 {name=MNar l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 850 0 0 {name=l1004 lab=aur}
 C {lab_pin.sym} 320 910 0 0 {name=l1005 lab=vss}
 C {lab_pin.sym} 280 880 0 0 {name=l1006 lab=yu}
 C {lab_pin.sym} 320 880 0 0 {name=l1007 lab=vss}
-T {own input inverters, so au and ad keep their load} 340 840 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 880 0 0 {name=MPdr l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {own input inverters, so au and ad keep their load. Skewed high, so they answer early on the slow fall of y and barely load it; only their rising edge starts the reset.} 340 840 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 880 0 0 {name=MPdr l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 850 0 0 {name=l1008 lab=vdd}
 C {lab_pin.sym} 620 910 0 0 {name=l1009 lab=adr}
 C {lab_pin.sym} 580 880 0 0 {name=l1010 lab=yd}
 C {lab_pin.sym} 620 880 0 0 {name=l1011 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 880 0 0 {name=MNdr l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 880 0 0 {name=MNdr l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 850 0 0 {name=l1012 lab=adr}
 C {lab_pin.sym} 920 910 0 0 {name=l1013 lab=vss}
 C {lab_pin.sym} 880 880 0 0 {name=l1014 lab=yd}
@@ -216,13 +216,13 @@ C {lab_pin.sym} 2120 850 0 0 {name=l1028 lab=rb}
 C {lab_pin.sym} 2120 910 0 0 {name=l1029 lab=vss}
 C {lab_pin.sym} 2080 880 0 0 {name=l1030 lab=aur}
 C {lab_pin.sym} 2120 880 0 0 {name=l1031 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=MPra l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=MPra l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 0 {name=l1032 lab=vdd}
 C {lab_pin.sym} 20 1130 0 0 {name=l1033 lab=hr}
 C {lab_pin.sym} -20 1100 0 0 {name=l1034 lab=aur}
 C {lab_pin.sym} 20 1100 0 0 {name=l1035 lab=vdd}
-T {NAND pull-ups, quarter of 8u, a little up for the stack} 40 1060 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1100 0 0 {name=MPrb l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NAND pull-ups at 1u: only the release uses them, and small they keep aur and adr light} 40 1060 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1100 0 0 {name=MPrb l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1070 0 0 {name=l1036 lab=vdd}
 C {lab_pin.sym} 320 1130 0 0 {name=l1037 lab=hr}
 C {lab_pin.sym} 280 1100 0 0 {name=l1038 lab=adr}

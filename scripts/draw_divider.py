@@ -276,8 +276,10 @@ def counters():
     sheet.pmos("MPO2", "fbn", "rst", "f1", "2u")
     sheet.nmos("MNO1", "fbn", "q4", "vss", "1u")
     sheet.nmos("MNO2", "fbn", "rst", "vss", "1u")
-    inverter(sheet, "B", "fbb", "fbn", "2u", "1u")
-    inverter(sheet, "F", "fb", "fbb", "4u", "2u", note="drives the pfd and the divide-by-four")
+    inverter(sheet, "B", "fbb", "fbn", "4u", "2u")
+    inverter(sheet, "F", "fb", "fbb", "12u", "6u", note="drives the pfd and the divide-by-four. Sized so that fb "
+                                                         "rises as fast as ref, because the pfd answers a slow "
+                                                         "edge late")
 
     sheet.wire("CWK", "clk", "8f", note="clock wire, 80 um est.")
     sheet.wire("CWM", "mc", "4f", note="wire to the prescaler, 40 um est.")
