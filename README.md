@@ -229,13 +229,15 @@ divide-by-two's master, which leads qd by one input period, into an inverter hel
 feedback resistor, and out runs at fin/4 or fin/5. The counters are a four-stage TSPC ring closed at 7
 (nsel low) or 8 states. mc is a NOR of the ring's q2 and an enable that is low only with nsel low and rstb
 high, so it is high for 3 of the 7 counts and N = 4 × 7 + 3 = 31 or 4 × 8 + 0 = 32. Every state outside the count returns within five clocks. rstb low holds
-mc low, so the prescaler divides by 4, and flushes the ring while the prescaler's clock runs. The schematics are
+mc low, so the prescaler divides by 4, and flushes the ring while the prescaler's clock runs. fb leaves through
+a 12/6 um inverter, so that its edge at the detector is as fast as the reference's. The schematics are
 written by `scripts/draw_divider.py` from its device lists. The two cells draw 5.44 / 6.13 mA at slow / typical
 at 7.38 GHz (prescaler_tb, run crossings-div, schematic), against about 5 mA planned.
 
 **pfd.** A precharge three-state detector of its own transistors. The reset runs through a quarter-scale copy
 of the pump's dn steering chain: a NAND with its rail device at four times the signal width, fed from the first
-stage of each half through its own inverter, then a switch driver with a strong pull-up into a quarter of the nmos
+stage of each half through its own inverter, skewed high so that it answers early on the first stage's slow falling
+edge, then a switch driver with a strong pull-up into a quarter of the nmos
 switch's gate. The reset therefore waits until a copy of the switch has turned on, and the overlap follows the
 switches' turn-on over process and temperature. While pump_en is low the reset is held. A flip-flop clocked on
 the falling edge of ref lets it go, half a period from either rising edge, so the first feedback edge after
