@@ -546,15 +546,36 @@ Pump bench did not predict the loop's offset
    means of vtune alternate by about 2 mV, and from the sixth cycle after release, by which the filter's release
    transient has settled (run pump-1222-try1 read from the third cycle and moved the zero by 5 ps).
 
-Open: static offset with the replica reset (fifth attempt at the pump offset rows)
+Static offset with the replica reset (fifth attempt at the pump offset rows)
    With the replica reset and the bench in the loop's conditions the static offset is -12.8, -12.7 and -16.9 ps
    at typical, +8.0, +20.7 and +21.1 ps at slow and -16.5, -19.5 and -24.9 ps at fast, at the presets 0.55, 0.65 and 0.75 V
    (runs pump-1222-typical, -slow, -fast, schematic). The typical row, met at 4.6 ps on the held bench, is
    missed because the bench now sees the feedback edge of the loop. At slow the overlap of 222 ps, against
    146 ps before, lets vctl move by up to 212 mV in a cycle, and the offset turns positive. The up and dn
-   current difference at the top of the window was not cut (design review, third round, X3). Open: a shorter
-   reset path in the detector, so that the overlap comes nearer the chain delay plus 30 ps, a sharper feedback
-   edge from the counters, and the dynamic part of the offset at the top of the window.
+   current difference at the top of the window was not cut (design review, third round, X3). The sixth attempt
+   shortens the reset and sharpens the feedback edge.
+
+Open: static offset after the shorter reset and the sharper feedback edge (sixth attempt at the pump offset rows)
+   With the detector's pins driven as in the loop and vtune held at 0.65 V, the first stage's y node fell 47 ps
+   after ref, the copy's own inverter answered 45 ps later on that slow edge, the copy's NAND and driver took
+   78 ps to rst, and the first stage's discharge and recharge took another 49 ps, so y stayed low for 172 ps
+   (run rst-1222-base, typical, schematic). Wider evaluate, discharge and recharge devices or wider copy
+   inverters gained 10 to 16 ps, and a pull-up on y from the NAND's output, with or without a device that opens
+   the evaluate stack, loaded the NAND and gained at most 22 ps (runs rst-1222-k1 to -k123, -a and -h1, -h2).
+   Fix: the copy's input inverters are skewed high (6 um pmos, 0.5 um nmos) and the NAND's pull-ups are 1 um,
+   so the reset starts about 30 ps sooner and y carries less load. The copy of the pump's NAND and driver is
+   unchanged. The counters' feedback stage went from 4/2 um to 12/6 um, with 4/2 um before it, and the pump
+   bench's copy with it. fb's 10 to 90 % time at the detector is now 39 ps against ref's 40 ps at typical (68 ps
+   before), and the detector's dn follows its up by 1.1 ps instead of 11.4 ps; at slow and fast the figures are
+   63 against 42 ps with 5.8 ps, and 26 against 38 ps with -2.9 ps (runs rst-1222-s1g-typical, -slow, -fast).
+   On the pump bench the overlap is 123.7 ps at typical and 175.4 ps at slow (157 and 222 ps before), and the
+   static offset is -4.5, -4.3 and -7.4 ps at typical and +16.1, +23.9 and +23.1 ps at slow at the presets
+   0.55, 0.65 and 0.75 V (runs pump-1223-typical, -slow, schematic). The sharper feedback edge moved the offset
+   by about +9 ps at typical and slow alike, which brings typical within the 10 ps row but not the 5 ps one
+   and takes slow further from zero. The positive part at slow grows with the vctl excursion (167 mV at slow
+   against 53 mV at typical) and is the pump's, not the detector's. The up and dn current difference at the top
+   of the window was not cut, because one bench run at one corner takes about 30 minutes and no design change
+   was left to try in this attempt. Open: the pump's dynamic offset at slow.
 
 Open: charge per picosecond not linear within 10 %
    Over -30 to +30 ps at the 0.65 V preset, vtune's drift per cycle steps by 47 uV/ps with the feedback early and
@@ -565,6 +586,11 @@ Open: charge per picosecond not linear within 10 %
    rather than the offset. Not yet separated. At fast the flattest segment is -30 to -15 ps (76 against 100 to
    120 uV/ps), where the narrower detector pulse is about 74 ps wide, some 10 ps above the switches' knee, so
    the 108 ps overlap at fast leaves too little margin for the full 30 ps.
+   With the shorter reset and the sharper feedback edge the departure is 35.8 % at typical and 28.2 % at slow
+   (runs pump-1223-typical, -slow). At typical the drift steps by 53, 77, 97 and 101 uV/ps from -30 to +30 ps, and
+   at slow by 25, 32, 39 and 44 uV/ps, so the charge per picosecond still rises from early to late feedback and
+   now more steeply. The overlap is no longer the cause at typical and slow, where the narrower pulse at 30 ps
+   stays above 90 ps. Not yet separated from the vtune level of each point.
 
 Feedback divider
 ----------------
