@@ -566,14 +566,15 @@ Open: static offset after the shorter reset and the sharper feedback edge (sixth
    so the reset starts about 30 ps sooner and y carries less load. The copy of the pump's NAND and driver is
    unchanged. The counters' feedback stage went from 4/2 um to 12/6 um, with 4/2 um before it, and the pump
    bench's copy with it. fb's 10 to 90 % time at the detector is now 39 ps against ref's 40 ps at typical (68 ps
-   before), and the detector's dn follows its up by 1.1 ps instead of 11.4 ps; at slow and fast the figures are
-   63 against 42 ps with 5.8 ps, and 26 against 38 ps with -2.9 ps (runs rst-1222-s1g-typical, -slow, -fast).
+   before), and the detector's dn follows its up by 1.1 ps instead of 11.4 ps. At slow the edges take 63 and
+   42 ps with dn 5.8 ps late, and at fast 26 and 38 ps with dn 2.9 ps early (runs rst-1222-s1g-typical, -slow,
+   -fast).
    On the pump bench the overlap is 123.7 ps at typical and 175.4 ps at slow (157 and 222 ps before), and the
    static offset is -4.5, -4.3 and -7.4 ps at typical and +16.1, +23.9 and +23.1 ps at slow at the presets
-   0.55, 0.65 and 0.75 V (runs pump-1223-typical, -slow, schematic). The sharper feedback edge moved the offset
+   0.55, 0.65 and 0.75 V (runs pump-rst-typical, -slow, schematic). The sharper feedback edge moved the offset
    by about +9 ps at typical and slow alike, which brings typical within the 10 ps row but not the 5 ps one
-   and takes slow further from zero. The positive part at slow grows with the vctl excursion (167 mV at slow
-   against 53 mV at typical) and is the pump's, not the detector's. The up and dn current difference at the top
+   and takes slow further from zero. The positive part at slow comes with a vctl excursion of 167 mV against
+   53 mV at typical, which points to the pump rather than the detector, but it was not separated. The up and dn current difference at the top
    of the window was not cut, because one bench run at one corner takes about 30 minutes and no design change
    was left to try in this attempt. Open: the pump's dynamic offset at slow.
 
@@ -587,7 +588,7 @@ Open: charge per picosecond not linear within 10 %
    120 uV/ps), where the narrower detector pulse is about 74 ps wide, some 10 ps above the switches' knee, so
    the 108 ps overlap at fast leaves too little margin for the full 30 ps.
    With the shorter reset and the sharper feedback edge the departure is 35.8 % at typical and 28.2 % at slow
-   (runs pump-1223-typical, -slow). At typical the drift steps by 53, 77, 97 and 101 uV/ps from -30 to +30 ps, and
+   (runs pump-rst-typical, -slow). At typical the drift steps by 53, 77, 97 and 101 uV/ps from -30 to +30 ps, and
    at slow by 25, 32, 39 and 44 uV/ps, so the charge per picosecond still rises from early to late feedback and
    now more steeply. The overlap is no longer the cause at typical and slow, where the narrower pulse at 30 ps
    stays above 90 ps. Not yet separated from the vtune level of each point.
