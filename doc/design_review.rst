@@ -467,12 +467,13 @@ pump-1222-typical, -slow and -fast, schematic) unless another run is named.
        agreement is 70.9 %.
      - serious
      - The reset runs through a quarter-scale copy of the pump's dn steering chain, so it waits until a copy
-       of the switch has turned on. The overlap is now 108, 157 and 222 ps at fast, typical and slow,
-       1.7 to 2.2 times the chain delay rather than the chain delay plus 30 ps, because the detector's own
-       reset path adds three gate delays.
-     - pump bench: overlap_ps, and gain_error_pct over -30 to +30 ps at vtune 0.65 V (21.2 % at typical,
-       13.8 % at slow, 25.5 at fast); model_agreement at fast is the loop bench's.
-     - open
+       of the switch has turned on. The copy's input inverters are skewed high, so they answer early on the
+       first stage's slow falling edge. The overlap is 123.7 and 175.4 ps at typical and slow (runs
+       pump-rst-typical, -slow), against switch turn-on delays of 69 to 80 and 91 to 99 ps, and about 89 ps
+       at fast against 53 to 64 ps in the detector bench (run rst-1222-s1g-fast).
+     - pump bench: overlap_ps, and gain_error_pct over -30 to +30 ps at vtune 0.65 V (35.8 % at typical and
+       28.2 % at slow, fast not rerun); model_agreement at fast is the loop bench's.
+     - overlap near the plan at typical and slow, linearity open
    * - W7
      - The detector runs while the pump is held, so at release a feedback edge ahead of the reference pairs
        with the reference edge before it and drives the oscillator the wrong way until cycle slips end it.
@@ -489,7 +490,9 @@ pump-1222-typical, -slow and -fast, schematic) unless another run is named.
      - Not fixed. With both switches on and vctl held, up and dn differ by +1.9, +0.9 and -1.0 % at 0.55,
        0.65 and 0.75 V (run idc-1222-typical), worth about 1.5 ps at 150 ps of overlap. With vtune held the
        offset at 0.75 V went from -4.6 to -14.0 ps as the overlap went from 104 to 150 ps (run
-       held-1222-typical), so the larger part is not the static current difference.
+       held-1222-typical), so the larger part is not the static current difference. With the shorter overlap
+       and the sharper feedback edge the offset is -4.5, -4.3 and -7.4 ps at typical and +16.1, +23.9 and
+       +23.1 ps at slow (runs pump-rst-typical, -slow).
      - pump bench: offset_055_ps, offset_065_ps, offset_075_ps; pump_offset_typical and pump_offset.
      - open
    * - W11
@@ -497,11 +500,13 @@ pump-1222-typical, -slow and -fast, schematic) unless another run is named.
        -12.7 ps.
      - serious
      - The bench runs in the loop's conditions and reads the offset at the detector's pins from vtune's
-       drift. The feedback edge from the counters' output stage is slower above mid-rail than the
-       reference's, which delays the detector's dn by 8.8 ps against its up (run asym-1222-now).
+       drift. The feedback edge from the counters' output stage was slower above mid-rail than the
+       reference's, which delayed the detector's dn by 8.8 ps against its up (run asym-1222-now). The stage
+       is now 12/6 um, and the dn delay is 1.1 ps at typical (run rst-1222-s1g-typical).
      - pump bench: loop_codes_offset_ps, -12.7 ps at typical with the new detector, beside the loop bench's
        mean_error_ps of the same sign-off run. The old detector in this bench gives -12.74 ps at the 0.65 V
        preset (run oldpfd-1222-typical), against the loop bench's -12.7 ps on the same detector in ci-1221d.
+       The loop bench was not rerun with the new feedback stage.
      - met at typical on the old detector
    * - W5
      - The oscillator cannot start at slow and -40 C: at band 32 and vtune 0.8 V on the 1.0 V rail the start
