@@ -232,7 +232,9 @@ feedback resistor, and out runs at fin/4 or fin/5. The counters are a four-stage
 (nsel low) or 8 states. mc is a NOR of the ring's q2 and an enable that is low only with nsel low and rstb
 high, so it is high for 3 of the 7 counts and N = 4 × 7 + 3 = 31 or 4 × 8 + 0 = 32. Every state outside the count returns within five clocks. rstb low holds
 mc low, so the prescaler divides by 4, and flushes the ring while the prescaler's clock runs. fb leaves through
-a 12/6 um inverter, so that its edge at the detector is as fast as the reference's. The schematics are
+a 12/6 um inverter, so that its edge at the detector is as fast as the reference's. At slow this adds 31 ps to
+fb's delay and 0.12 mA, and the counters still give 7.00 clocks per fb, mc 2.98 clocks wide and recovery within
+8.07 clocks (counters_tb, run cnt-rst-slow, schematic). The schematics are
 written by `scripts/draw_divider.py` from its device lists. The two cells draw 5.44 / 6.13 mA at slow / typical
 at 7.38 GHz (prescaler_tb, run crossings-div, schematic), against about 5 mA planned.
 
