@@ -81,7 +81,7 @@ core2-typical, -slow and -fast are `make vco` on this tree, st-* the vco_start b
 | Static offset of detector and pump in the loop's conditions, worst of the presets 0.55, 0.65, 0.75 V, detector's up on the pump's dn | 5 ps at typical, 10 ps at slow and fast (project rows) | 7.43 / 23.92 ps at typical / slow (-4.5, -4.3, -7.4 ps at typical), fast not rerun (16.86 / 21.08 / 24.90 ps before the shorter reset and the 12/6 um feedback stage, runs pump-1222-*) | pump bench, runs pump-rst-typical, -slow | schematic |
 | Offset at the loop's codes (vbcode 47, wcode 4) and the 0.65 V preset | beside the loop bench's mean_error_ps | -4.3 / +23.9 ps at typical / slow, fast not rerun (-12.7 / +20.7 / -19.5 ps in runs pump-1222-*) | pump bench, runs pump-rst-typical, -slow | schematic |
 | Departure of the charge per ps from a line over -30 to +30 ps at 0.65 V | at most 10 % (project row) | 35.8 / 28.2 % at typical / slow, fast not rerun (21.2 / 13.8 / 25.5 % in runs pump-1222-*) | pump bench, runs pump-rst-typical, -slow | schematic |
-| Detector's first pulse after release, feedback 2 ns ahead and behind, N = 31 and 32 | right sign in all four (project row) | 1 / 1 at typical / slow with the skewed reset copy (runs pump-rst-typical, -slow), 1 at fast before it (run release-1222-fast) | release runs of the pump bench | schematic |
+| Detector's first pulse after release, feedback 2 ns ahead and behind, N = 31 and 32 | right sign in all four (project row) | 1 / 1 / 1 with the skewed reset copy (runs pump-rst-typical, -slow, and rel-rst-fast, the bench's four release cases alone at fast) | release runs of the pump bench | schematic |
 | vctl excursion over one cycle at the static offset, worst preset | at most 30 mV (project stretch row) | 52.8 / 166.8 mV at typical / slow, fast not rerun (53.4 / 212.3 / 82.9 mV in runs pump-1222-*) | pump bench, runs pump-rst-typical, -slow | schematic |
 | vdda movement on the pump bench | none | 3.0 / 2.8 mV at typical / slow (3.1 / 2.8 / 3.6 mV in runs pump-1222-*, 4.2 / 2.2 / 9.1 mV with vtune held in ci-1221d) | pump bench, runs pump-rst-typical, -slow | schematic |
 | Detector reset overlap | chain delay plus about 30 ps (95 / 125 / 165 ps) | 123.7 / 175.4 ps at typical / slow (157 / 222 / 108 ps before, runs pump-1222-*), about 89 ps at fast in the detector bench (run rst-1222-s1g-fast) | pump bench, runs pump-rst-typical, -slow | schematic |
