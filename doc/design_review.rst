@@ -469,8 +469,8 @@ pump-1222-typical, -slow and -fast, schematic) unless another run is named.
      - The reset runs through a quarter-scale copy of the pump's dn steering chain, so it waits until a copy
        of the switch has turned on. The copy's input inverters are skewed high, so they answer early on the
        first stage's slow falling edge. The overlap is 123.7 and 175.4 ps at typical and slow (runs
-       pump-rst-typical, -slow), against switch turn-on delays of 69 to 80 and 91 to 99 ps, and about 89 ps
-       at fast against 53 to 64 ps in the detector bench (run rst-1222-s1g-fast).
+       pump-rst-typical, -slow), against switch turn-on delays of 69 to 80 and 91 to 99 ps, and 84.7 ps at
+       fast (run pump-rst-fast) against 53 to 64 ps (detector bench, runs rst-1222-s1g-*).
      - pump bench: overlap_ps, and gain_error_pct over -30 to +30 ps at vtune 0.65 V (35.8 % at typical and
        28.2 % at slow, fast not rerun); model_agreement at fast is the loop bench's.
      - overlap near the plan at typical and slow, linearity open
@@ -492,7 +492,7 @@ pump-1222-typical, -slow and -fast, schematic) unless another run is named.
        offset at 0.75 V went from -4.6 to -14.0 ps as the overlap went from 104 to 150 ps (run
        held-1222-typical), so the larger part is not the static current difference. With the shorter overlap
        and the sharper feedback edge the offset is -4.5, -4.3 and -7.4 ps at typical and +16.1, +23.9 and
-       +23.1 ps at slow (runs pump-rst-typical, -slow).
+       +23.1 ps at slow and -8.3, -10.3 and -14.4 ps at fast (runs pump-rst-typical, -slow, -fast).
      - pump bench: offset_055_ps, offset_065_ps, offset_075_ps; pump_offset_typical and pump_offset.
      - open
    * - W11

@@ -571,9 +571,10 @@ Open: static offset after the shorter reset and the sharper feedback edge (sixth
    -fast).
    On the pump bench the overlap is 123.7 ps at typical and 175.4 ps at slow (157 and 222 ps before), and the
    static offset is -4.5, -4.3 and -7.4 ps at typical and +16.1, +23.9 and +23.1 ps at slow at the presets
-   0.55, 0.65 and 0.75 V (runs pump-rst-typical, -slow, schematic). The sharper feedback edge moved the offset
-   by about +9 ps at typical and slow alike, which brings typical within the 10 ps row but not the 5 ps one
-   and takes slow further from zero. The positive part at slow comes with a vctl excursion of 167 mV against
+   0.55, 0.65 and 0.75 V (runs pump-rst-typical, -slow, schematic). At fast the overlap is 84.7 ps and the
+   offset -8.3, -10.3 and -14.4 ps (run pump-rst-fast, its six static runs; the sweep was not finished). The sharper feedback edge moved the offset
+   by about +9 ps at every corner, which brings typical within the 10 ps row but not the 5 ps one, leaves
+   fast at 14.4 ps and takes slow further from zero. The positive part at slow comes with a vctl excursion of 167 mV against
    53 mV at typical, which points to the pump rather than the detector, but it was not separated. The up and dn current difference at the top
    of the window was not cut, because one bench run at one corner takes about 30 minutes and no design change
    was left to try in this attempt. Open: the pump's dynamic offset at slow.

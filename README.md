@@ -78,13 +78,13 @@ core2-typical, -slow and -fast are `make vco` on this tree, st-* the vco_start b
 | Step agreement with the model, slow / fast | at most 20 % | 12.1 / 70.9 % (first peak 40.5 / 36.5 ns against 45.4 / 62.4 ns, overshoot 10.64 / 8.86 ps against 11.64 / 12.33 ps) | settling runs against the model, ci-1221d | schematic with fitted oscillator and dividers, and model |
 | Count error and correction sign over ten cycles in lock, slow / fast | 0 and right (project rows) | 11 and wrong (divider does not count) / 0, and wrong by the vtune drift (vtune -37 mV against -76 ps) while the error fell from -78 to -6 ps in ci-1221c | ten cycles on transistors, ci-1221d | schematic |
 | vdda ripple in lock | at most 5 mV (project row) | 3.4 mV with the pump's own reservoirs (6.8 mV in ci-1221 before them, 22.9 mV before the third pump attempt, verify_A) | loop bench, ci-1221d | schematic |
-| Static offset of detector and pump in the loop's conditions, worst of the presets 0.55, 0.65, 0.75 V, detector's up on the pump's dn | 5 ps at typical, 10 ps at slow and fast (project rows) | 7.43 / 23.92 ps at typical / slow (-4.5, -4.3, -7.4 ps at typical), fast not rerun (16.86 / 21.08 / 24.90 ps before the shorter reset and the 12/6 um feedback stage, runs pump-1222-*) | pump bench, runs pump-rst-typical, -slow | schematic |
-| Offset at the loop's codes (vbcode 47, wcode 4) and the 0.65 V preset | beside the loop bench's mean_error_ps | -4.3 / +23.9 ps at typical / slow, fast not rerun (-12.7 / +20.7 / -19.5 ps in runs pump-1222-*) | pump bench, runs pump-rst-typical, -slow | schematic |
+| Static offset of detector and pump in the loop's conditions, worst of the presets 0.55, 0.65, 0.75 V, detector's up on the pump's dn | 5 ps at typical, 10 ps at slow and fast (project rows) | 7.43 / 23.92 / 14.35 ps (-4.5, -4.3, -7.4 ps at typical; 16.86 / 21.08 / 24.90 ps before the shorter reset and the 12/6 um feedback stage, runs pump-1222-*) | pump bench, runs pump-rst-typical, -slow, -fast (fast: the six static runs only) | schematic |
+| Offset at the loop's codes (vbcode 47, wcode 4) and the 0.65 V preset | beside the loop bench's mean_error_ps | -4.3 / +23.9 / -10.3 ps (-12.7 / +20.7 / -19.5 ps in runs pump-1222-*) | pump bench, runs pump-rst-typical, -slow, -fast | schematic |
 | Departure of the charge per ps from a line over -30 to +30 ps at 0.65 V | at most 10 % (project row) | 35.8 / 28.2 % at typical / slow, fast not rerun (21.2 / 13.8 / 25.5 % in runs pump-1222-*) | pump bench, runs pump-rst-typical, -slow | schematic |
 | Detector's first pulse after release, feedback 2 ns ahead and behind, N = 31 and 32 | right sign in all four (project row) | 1 / 1 / 1 with the skewed reset copy (runs pump-rst-typical, -slow, and rel-rst-fast, the bench's four release cases alone at fast) | release runs of the pump bench | schematic |
 | vctl excursion over one cycle at the static offset, worst preset | at most 30 mV (project stretch row) | 52.8 / 166.8 mV at typical / slow, fast not rerun (53.4 / 212.3 / 82.9 mV in runs pump-1222-*) | pump bench, runs pump-rst-typical, -slow | schematic |
 | vdda movement on the pump bench | none | 3.0 / 2.8 mV at typical / slow (3.1 / 2.8 / 3.6 mV in runs pump-1222-*, 4.2 / 2.2 / 9.1 mV with vtune held in ci-1221d) | pump bench, runs pump-rst-typical, -slow | schematic |
-| Detector reset overlap | chain delay plus about 30 ps (95 / 125 / 165 ps) | 123.7 / 175.4 ps at typical / slow (157 / 222 / 108 ps before, runs pump-1222-*), about 89 ps at fast in the detector bench (run rst-1222-s1g-fast) | pump bench, runs pump-rst-typical, -slow | schematic |
+| Detector reset overlap | chain delay plus about 30 ps (95 / 125 / 165 ps) | 123.7 / 175.4 / 84.7 ps (157 / 222 / 108 ps before, runs pump-1222-*) | pump bench, runs pump-rst-typical, -slow, -fast | schematic |
 | Up source headroom at the 0.75 V preset | none | 72.9 / 53.5 mV at typical / slow (74.7 / 54.9 / 91.3 mV in runs pump-1222-*) | pump bench, runs pump-rst-typical, -slow | schematic |
 | Bandwidth error after trim | at most 25 % | 8.7 / 15.2 / 11.0 % (8.22 / 10.01 / 8.14 MHz at the 9 MHz code) | model bench, gain-1221 (typical), nohalf-slow, nohalf-fast | model |
 | Phase margin after trim | 50 to 70 degrees | 61.0 to 64.4 / 57.5 to 60.3 / 60.5 to 63.2 degrees (spread 3.4 / 2.8 / 2.7 degrees) | model bench, gain-1221, nohalf-slow, nohalf-fast, loop delay of the divider alone | model |
