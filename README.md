@@ -44,9 +44,10 @@ prototype of the two cells there with 54.9 uA of bias, and crossings-div and sfp
 sizing decks at the crossings (doc/crossings.rst). The whole-deck, model and sign-off runs above predate the new
 divider. The pump-1222-* runs are the pump bench (`make pump`) on this tree
 before the detector's precharge devices went from 1 to 2 um, which changes only its release, and release-1222-*
-rerun the four release cases on that tree. pump-rst-typical and -slow are the pump bench after the reset copy's
-inverters were skewed and the counters' feedback stage went to 12/6 um, and rst-1222-* the detector bench with the
-loop's input edges used to size them. held-1222-typical is the former pump bench, with vtune
+rerun the four release cases on that tree. pump-rst-typical, -slow and -fast are the pump bench after the reset
+copy's inverters were skewed and the counters' feedback stage went to 12/6 um (at fast only its six static runs
+were finished), rel-rst-fast its four release cases alone at fast, cnt-rst-slow the counters' bench at slow, and
+rst-1222-* the detector bench with the loop's input edges, used to size both changes. held-1222-typical is the former pump bench, with vtune
 held, on the new detector, and oldpfd-1222-typical the present bench on the old detector. char-1222-*, proto-1222-*, asym-1222-* and idc-1222-typical are analysis decks at the
 corners named, kept out of the tree.
 core2-typical, -slow and -fast are `make vco` on this tree, st-* the vco_start bench at the corner and temperature named, and eb-* its every-band start-up mode (`benches/vco.py --every-band`) at the crossings.
