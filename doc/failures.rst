@@ -589,7 +589,7 @@ Open: charge per picosecond not linear within 10 %
    120 uV/ps), where the narrower detector pulse is about 74 ps wide, some 10 ps above the switches' knee, so
    the 108 ps overlap at fast leaves too little margin for the full 30 ps.
    With the shorter reset and the sharper feedback edge the departure is 35.8 % at typical and 28.2 % at slow
-   (runs pump-rst-typical, -slow). At typical the drift steps by 53, 77, 97 and 101 uV/ps from -30 to +30 ps, and
+   (runs pump-rst-typical, -slow), and 44.5 % at fast (run pump-rst-fast). At typical the drift steps by 53, 77, 97 and 101 uV/ps from -30 to +30 ps, and
    at slow by 25, 32, 39 and 44 uV/ps, so the charge per picosecond still rises from early to late feedback and
    now more steeply. The overlap is no longer the cause at typical and slow, where the narrower pulse at 30 ps
    stays above 90 ps. Not yet separated from the vtune level of each point.

@@ -81,7 +81,7 @@ core2-typical, -slow and -fast are `make vco` on this tree, st-* the vco_start b
 | vdda ripple in lock | at most 5 mV (project row) | 3.4 mV with the pump's own reservoirs (6.8 mV in ci-1221 before them, 22.9 mV before the third pump attempt, verify_A) | loop bench, ci-1221d | schematic |
 | Static offset of detector and pump in the loop's conditions, worst of the presets 0.55, 0.65, 0.75 V, detector's up on the pump's dn | 5 ps at typical, 10 ps at slow and fast (project rows) | 7.43 / 23.92 / 14.35 ps (-4.5, -4.3, -7.4 ps at typical; 16.86 / 21.08 / 24.90 ps before the shorter reset and the 12/6 um feedback stage, runs pump-1222-*) | pump bench, runs pump-rst-typical, -slow, -fast (fast: the six static runs only) | schematic |
 | Offset at the loop's codes (vbcode 47, wcode 4) and the 0.65 V preset | beside the loop bench's mean_error_ps | -4.3 / +23.9 / -10.3 ps (-12.7 / +20.7 / -19.5 ps in runs pump-1222-*) | pump bench, runs pump-rst-typical, -slow, -fast | schematic |
-| Departure of the charge per ps from a line over -30 to +30 ps at 0.65 V | at most 10 % (project row) | 35.8 / 28.2 % at typical / slow, fast not rerun (21.2 / 13.8 / 25.5 % in runs pump-1222-*) | pump bench, runs pump-rst-typical, -slow | schematic |
+| Departure of the charge per ps from a line over -30 to +30 ps at 0.65 V | at most 10 % (project row) | 35.8 / 28.2 / 44.5 % (21.2 / 13.8 / 25.5 % in runs pump-1222-*) | pump bench, runs pump-rst-typical, -slow, -fast | schematic |
 | Detector's first pulse after release, feedback 2 ns ahead and behind, N = 31 and 32 | right sign in all four (project row) | 1 / 1 / 1 with the skewed reset copy (runs pump-rst-typical, -slow, and rel-rst-fast, the bench's four release cases alone at fast) | release runs of the pump bench | schematic |
 | vctl excursion over one cycle at the static offset, worst preset | at most 30 mV (project stretch row) | 52.8 / 166.8 mV at typical / slow, fast not rerun (53.4 / 212.3 / 82.9 mV in runs pump-1222-*) | pump bench, runs pump-rst-typical, -slow | schematic |
 | vdda movement on the pump bench | none | 3.0 / 2.8 mV at typical / slow (3.1 / 2.8 / 3.6 mV in runs pump-1222-*, 4.2 / 2.2 / 9.1 mV with vtune held in ci-1221d) | pump bench, runs pump-rst-typical, -slow | schematic |
