@@ -44,7 +44,10 @@ prototype of the two cells there with 54.9 uA of bias, and crossings-div and sfp
 sizing decks at the crossings (doc/crossings.rst). The whole-deck, model and sign-off runs above predate the new
 divider. The pump-1222-* runs are the pump bench (`make pump`) on this tree
 before the detector's precharge devices went from 1 to 2 um, which changes only its release, and release-1222-*
-rerun the four release cases on the tree as it stands. held-1222-typical is the former pump bench, with vtune
+rerun the four release cases on that tree. pump-rst-typical, -slow and -fast are the pump bench after the reset
+copy's inverters were skewed and the counters' feedback stage went to 12/6 um (at fast only its six static runs
+were finished), rel-rst-fast its four release cases alone at fast, cnt-rst-slow the counters' bench at slow, and
+rst-1222-* the detector bench with the loop's input edges, used to size both changes. held-1222-typical is the former pump bench, with vtune
 held, on the new detector, and oldpfd-1222-typical the present bench on the old detector. char-1222-*, proto-1222-*, asym-1222-* and idc-1222-typical are analysis decks at the
 corners named, kept out of the tree.
 core2-typical, -slow and -fast are `make vco` on this tree, st-* the vco_start bench at the corner and temperature named, and eb-* its every-band start-up mode (`benches/vco.py --every-band`) at the crossings. Run lb-typ-1222 is the loop bench at typical run alone with `--jobs 2`, lb-typ-1222b the same on the tree with the new divider, detector and oscillator core but without the model (lead release and release at the preset codes),
@@ -79,14 +82,14 @@ lc-fast-1222 the loop bench at fast with at most two ngspice runs at once, and m
 | Step agreement with the model, slow / fast | at most 20 % | 12.1 / 70.9 % (first peak 40.5 / 36.5 ns against 45.4 / 62.4 ns, overshoot 10.64 / 8.86 ps against 11.64 / 12.33 ps; 70.96 % at fast in run lc-fast-1222) | settling runs against the model, ci-1221d and lc-fast-1222 | schematic with fitted oscillator and dividers, and model |
 | Count error and correction sign over ten cycles in lock, slow / fast | 0 and right (project rows) | 11 and wrong (divider does not count, ci-1221d) / 0 and right: vtune up 84.2 mV across the first pump pulse against a -77.8 ps deviation, while over the ten cycles it fell 34.9 mV and the error went from -79.3 to -5.8 ps | ten cycles on transistors, ci-1221d at slow, run lc-fast-1222 at fast | schematic |
 | vdda ripple in lock | at most 5 mV (project row) | 3.79 mV (3.4 mV in ci-1221d at vbcode 47, 6.8 mV in ci-1221 before the pump's own reservoirs, 22.9 mV before the third pump attempt, verify_A) | loop bench, lb-typ-1222 | schematic |
-| Static offset of detector and pump in the loop's conditions, worst of the presets 0.55, 0.65, 0.75 V, detector's up on the pump's dn | 5 ps at typical, 10 ps at slow and fast (project rows) | 16.86 / 21.08 / 24.90 ps (-12.8, -12.7, -16.9 ps at typical; 4.60 / 12.83 / 9.35 ps with vtune held on the old detector in ci-1221d) | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
-| Offset at the loop's codes (vbcode 47, wcode 4) and the 0.65 V preset | beside the loop bench's mean_error_ps | -12.7 / +20.7 / -19.5 ps | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
-| Departure of the charge per ps from a line over -30 to +30 ps at 0.65 V | at most 10 % (project row) | 21.2 / 13.8 / 25.5 % | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
-| Detector's first pulse after release, feedback 2 ns ahead and behind, N = 31 and 32 | right sign in all four (project row) | 1 / 1 / 1 (0 at slow with 1 um precharge devices, run pump-1222-slow) | release runs of the pump bench, runs release-1222-typical, -slow, -fast | schematic |
-| vctl excursion over one cycle at the static offset, worst preset | at most 30 mV (project stretch row) | 53.4 / 212.3 / 82.9 mV | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
-| vdda movement on the pump bench | none | 3.1 / 2.8 / 3.6 mV (4.2 / 2.2 / 9.1 mV with vtune held in ci-1221d) | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
-| Detector reset overlap | chain delay plus about 30 ps (95 / 125 / 165 ps) | 157 / 222 / 108 ps (104 / 146 / 70 ps on the old detector in ci-1221d) | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
-| Up source headroom at the 0.75 V preset | none | 74.7 / 54.9 / 91.3 mV | pump bench, runs pump-1222-typical, -slow, -fast | schematic |
+| Static offset of detector and pump in the loop's conditions, worst of the presets 0.55, 0.65, 0.75 V, detector's up on the pump's dn | 5 ps at typical, 10 ps at slow and fast (project rows) | 7.43 / 23.92 / 14.35 ps (-4.5, -4.3, -7.4 ps at typical; 16.86 / 21.08 / 24.90 ps before the shorter reset and the 12/6 um feedback stage, runs pump-1222-*) | pump bench, runs pump-rst-typical, -slow, -fast (fast: the six static runs only) | schematic |
+| Offset at the loop's codes (vbcode 47, wcode 4) and the 0.65 V preset | beside the loop bench's mean_error_ps | -4.3 / +23.9 / -10.3 ps (-12.7 / +20.7 / -19.5 ps in runs pump-1222-*) | pump bench, runs pump-rst-typical, -slow, -fast | schematic |
+| Departure of the charge per ps from a line over -30 to +30 ps at 0.65 V | at most 10 % (project row) | 35.8 / 28.2 / 44.5 % (21.2 / 13.8 / 25.5 % in runs pump-1222-*) | pump bench, runs pump-rst-typical, -slow, -fast | schematic |
+| Detector's first pulse after release, feedback 2 ns ahead and behind, N = 31 and 32 | right sign in all four (project row) | 1 / 1 / 1 with the skewed reset copy (runs pump-rst-typical, -slow, and rel-rst-fast, the bench's four release cases alone at fast) | release runs of the pump bench | schematic |
+| vctl excursion over one cycle at the static offset, worst preset | at most 30 mV (project stretch row) | 52.8 / 166.8 mV at typical / slow, fast not rerun (53.4 / 212.3 / 82.9 mV in runs pump-1222-*) | pump bench, runs pump-rst-typical, -slow | schematic |
+| vdda movement on the pump bench | none | 3.0 / 2.8 mV at typical / slow (3.1 / 2.8 / 3.6 mV in runs pump-1222-*, 4.2 / 2.2 / 9.1 mV with vtune held in ci-1221d) | pump bench, runs pump-rst-typical, -slow | schematic |
+| Detector reset overlap | chain delay plus about 30 ps (95 / 125 / 165 ps) | 123.7 / 175.4 / 84.7 ps (157 / 222 / 108 ps before, runs pump-1222-*) | pump bench, runs pump-rst-typical, -slow, -fast | schematic |
+| Up source headroom at the 0.75 V preset | none | 72.9 / 53.5 mV at typical / slow (74.7 / 54.9 / 91.3 mV in runs pump-1222-*) | pump bench, runs pump-rst-typical, -slow | schematic |
 | Phase margin read from the step's damping | within 5 degrees of the open-loop figure (stretch) | no figure: the step settles from above with no undershoot at the 3, 6 and 9 MHz codes | model bench, m-typ-1222 | model |
 | Bandwidth error after trim | at most 25 % | 8.7 / 15.2 / 11.0 % (8.22 / 10.01 / 8.14 MHz at the 9 MHz code) | model bench, gain-1221 (typical), nohalf-slow, nohalf-fast | model |
 | Phase margin after trim | 50 to 70 degrees | 61.0 to 64.4 / 57.5 to 60.3 / 60.5 to 63.2 degrees (spread 3.4 / 2.8 / 2.7 degrees) | model bench, gain-1221, nohalf-slow, nohalf-fast, loop delay of the divider alone | model |
@@ -240,13 +243,17 @@ divide-by-two's master, which leads qd by one input period, into an inverter hel
 feedback resistor, and out runs at fin/4 or fin/5. The counters are a four-stage TSPC ring closed at 7
 (nsel low) or 8 states. mc is a NOR of the ring's q2 and an enable that is low only with nsel low and rstb
 high, so it is high for 3 of the 7 counts and N = 4 × 7 + 3 = 31 or 4 × 8 + 0 = 32. Every state outside the count returns within five clocks. rstb low holds
-mc low, so the prescaler divides by 4, and flushes the ring while the prescaler's clock runs. The schematics are
+mc low, so the prescaler divides by 4, and flushes the ring while the prescaler's clock runs. fb leaves through
+a 12/6 um inverter, so that its edge at the detector is as fast as the reference's. At slow this adds 31 ps to
+fb's delay and 0.12 mA, and the counters still give 7.00 clocks per fb, mc 2.98 clocks wide and recovery within
+8.07 clocks (counters_tb, run cnt-rst-slow, schematic). The schematics are
 written by `scripts/draw_divider.py` from its device lists. The two cells draw 5.44 / 6.13 mA at slow / typical
 at 7.38 GHz (prescaler_tb, run crossings-div, schematic), against about 5 mA planned.
 
 **pfd.** A precharge three-state detector of its own transistors. The reset runs through a quarter-scale copy
 of the pump's dn steering chain: a NAND with its rail device at four times the signal width, fed from the first
-stage of each half through its own inverter, then a switch driver with a strong pull-up into a quarter of the nmos
+stage of each half through its own inverter, skewed high so that it answers early on the first stage's slow falling
+edge, then a switch driver with a strong pull-up into a quarter of the nmos
 switch's gate. The reset therefore waits until a copy of the switch has turned on, and the overlap follows the
 switches' turn-on over process and temperature. While pump_en is low the reset is held. A flip-flop clocked on
 the falling edge of ref lets it go, half a period from either rising edge, so the first feedback edge after
