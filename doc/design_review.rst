@@ -450,17 +450,18 @@ pump-1222-typical, -slow and -fast, schematic) unless another run is named.
        and a four-stage ring below 2 GHz.
      - feedback bench: feedback_divider_headroom and feedback_divider_recovery at every corner.
      - fixed
-   * - X2
-     - A bare 2/3 cell captures mc once an output period, inside the 400 to 480 ps that the mc loop takes at
-       slow; the logic released rstb with vco_en, before the tank ran.
-     - serious
-     - The CML divide-by-two in the prescaler closes a 4/5 front end, N = 4 × 7 + 3 and 4 × 8 + 0. mc has four
-       input periods less the divide-by-two's delay, which at slow and 7.75 GHz leaves about 420 ps, and the
-       converter taps the divide-by-two's master, one input period ahead of its output. pll_ctrl releases rstb
-       one ready wait after vco_en.
-     - feedback bench at every corner and at slow and -40 C; logic bench check counters_after_tank in every
-       cold start.
-     - fixed; the logic bench passes with the change, 0 of 223 (run logic-fix, doc/failures.rst)
+   * - W5
+     - The oscillator cannot start at slow and -40 C: at band 32 and vtune 0.8 V on the 1.0 V rail the start
+       ratio is 0.22, because Vthn + abs(Vthp) is about 1.04 V; at slow and 105 C it is 1.08.
+     - fatal
+     - Both pairs cross-coupled through MIM, nmos gates at vbn from a replica (0.81 V at slow and -40 C), pmos
+       gates at vbp, tail of 60 units (2.2 to 2.9 mA). The bank is retuned for the lighter gate load.
+     - vco_start bench: start ratio over the bands used at every corner and at -40 and 105 C (project rows
+       vco_start_ratio and vco_start_every_band); every-band start-up at slow and -40 C and at fast, 105 C and
+       1.14 V.
+     - fixed: least start ratio over the bands used 2.39 (slow, 105 C) to 3.26 (fast, -40 C), 3.00 at slow and
+       -40 C; 2.87 at band 32 and 0.8 V there; no dead band at slow and -40 C or at fast, 105 C and 1.14 V
+       (runs st-*, start-slow-m40, eb-slow-m40, eb-fast-105-v114, schematic)
    * - W6
      - At fast the reset overlap (70 ps) sits on the pump switches' turn-on knee (about 64 ps), so a few
        picoseconds of error add or remove a whole switch pulse, the settling run rings and the model
@@ -484,54 +485,6 @@ pump-1222-typical, -slow and -fast, schematic) unless another run is named.
      - pump bench: release_sign_ok, feedback 2 ns ahead and behind at the open-loop frequency of N = 31 and
        32; the loop bench's second whole-deck release is not run here.
      - met at every corner
-   * - X3
-     - A longer overlap turns the up and dn current difference at the top of the window into static offset.
-     - serious
-     - Not fixed. With both switches on and vctl held, up and dn differ by +1.9, +0.9 and -1.0 % at 0.55,
-       0.65 and 0.75 V (run idc-1222-typical), worth about 1.5 ps at 150 ps of overlap. With vtune held the
-       offset at 0.75 V went from -4.6 to -14.0 ps as the overlap went from 104 to 150 ps (run
-       held-1222-typical), so the larger part is not the static current difference. With the shorter overlap
-       and the sharper feedback edge the offset is -4.5, -4.3 and -7.4 ps at typical and +16.1, +23.9 and
-       +23.1 ps at slow and -8.3, -10.3 and -14.4 ps at fast (runs pump-rst-typical, -slow, -fast).
-     - pump bench: offset_055_ps, offset_065_ps, offset_075_ps; pump_offset_typical and pump_offset.
-     - open
-   * - W11
-     - The pump bench's static offset (4.6 ps at typical) does not predict the whole deck's mean error of
-       -12.7 ps.
-     - serious
-     - The bench runs in the loop's conditions and reads the offset at the detector's pins from vtune's
-       drift. The feedback edge from the counters' output stage was slower above mid-rail than the
-       reference's, which delayed the detector's dn by 8.8 ps against its up (run asym-1222-now). The stage
-       is now 12/6 um, and the dn delay is 1.1 ps at typical (run rst-1222-s1g-typical).
-     - pump bench: loop_codes_offset_ps, -12.7 ps at typical with the new detector, beside the loop bench's
-       mean_error_ps of the same sign-off run. The old detector in this bench gives -12.74 ps at the 0.65 V
-       preset (run oldpfd-1222-typical), against the loop bench's -12.7 ps on the same detector in ci-1221d.
-       The loop bench was not rerun with the new feedback stage.
-     - met at typical on the old detector
-   * - W5
-     - The oscillator cannot start at slow and -40 C: at band 32 and vtune 0.8 V on the 1.0 V rail the start
-       ratio is 0.22, because Vthn + abs(Vthp) is about 1.04 V; at slow and 105 C it is 1.08.
-     - fatal
-     - Both pairs cross-coupled through MIM, nmos gates at vbn from a replica (0.81 V at slow and -40 C), pmos
-       gates at vbp, tail of 60 units (2.2 to 2.9 mA). The bank is retuned for the lighter gate load.
-     - vco_start bench: start ratio over the bands used at every corner and at -40 and 105 C (project rows
-       vco_start_ratio and vco_start_every_band); every-band start-up at slow and -40 C and at fast, 105 C and
-       1.14 V.
-     - fixed: least start ratio over the bands used 2.39 (slow, 105 C) to 3.26 (fast, -40 C), 3.00 at slow and
-       -40 C; 2.87 at band 32 and 0.8 V there; no dead band at slow and -40 C or at fast, 105 C and 1.14 V
-       (runs st-*, start-slow-m40, eb-slow-m40, eb-fast-105-v114, schematic)
-   * - X1
-     - With the gates AC-coupled and no centre tap, nothing sets the tank's common mode; the pmos pair pushes it
-       into triode and clips the swing, which a small-signal start ratio cannot see.
-     - serious
-     - A common-mode loop senses the tank midpoint through two 11 kohm rhigh resistors and drives vbp against
-       vdda/2. The coupling capacitors, Miller-multiplied through the pmos pair, set its dominant pole, and it
-       crosses near 0.9 MHz against a coupling corner near 5.5 MHz.
-     - vco_start bench prints tank_cm_v, tail_v and tank_swing_v while oscillating, at every corner and both
-       temperature ends.
-     - fixed: tank common mode 0.468 to 0.625 V and tail drain 0.133 to 0.260 V 2 to 4 ns after start, before
-       the loop moves vbp, with 0.70 to 0.80 V of differential amplitude (runs st-*, schematic); settled after
-       1.2 us at slow and -40 C it is 0.505 V on a vdda of 0.999 V (ldo_vco_tb, run ldo-vco-slow-m40)
    * - W7 (loop bench)
      - The detector runs while the pump is held, so a feedback edge ahead of the reference at release pairs
        with the reference edge before it and the pump drives the oscillator the wrong way; no bench released
@@ -573,3 +526,50 @@ pump-1222-typical, -slow and -fast, schematic) unless another run is named.
      - test_model_loop: synthesised second-order steps at two dampings and scaled, a step settling from
        above, one that never overshoots, garbled input, and the core loop at 3 and 9 MHz crossover.
      - built; the row stays listed (``model`` in ``signoff/pending``)
+   * - W11
+     - The pump bench's static offset (4.6 ps at typical) does not predict the whole deck's mean error of
+       -12.7 ps.
+     - serious
+     - The bench runs in the loop's conditions and reads the offset at the detector's pins from vtune's
+       drift. The feedback edge from the counters' output stage was slower above mid-rail than the
+       reference's, which delayed the detector's dn by 8.8 ps against its up (run asym-1222-now). The stage
+       is now 12/6 um, and the dn delay is 1.1 ps at typical (run rst-1222-s1g-typical).
+     - pump bench: loop_codes_offset_ps, -12.7 ps at typical with the new detector, beside the loop bench's
+       mean_error_ps of the same sign-off run. The old detector in this bench gives -12.74 ps at the 0.65 V
+       preset (run oldpfd-1222-typical), against the loop bench's -12.7 ps on the same detector in ci-1221d.
+       The loop bench was not rerun with the new feedback stage.
+     - met at typical on the old detector
+   * - X1
+     - With the gates AC-coupled and no centre tap, nothing sets the tank's common mode; the pmos pair pushes it
+       into triode and clips the swing, which a small-signal start ratio cannot see.
+     - serious
+     - A common-mode loop senses the tank midpoint through two 11 kohm rhigh resistors and drives vbp against
+       vdda/2. The coupling capacitors, Miller-multiplied through the pmos pair, set its dominant pole, and it
+       crosses near 0.9 MHz against a coupling corner near 5.5 MHz.
+     - vco_start bench prints tank_cm_v, tail_v and tank_swing_v while oscillating, at every corner and both
+       temperature ends.
+     - fixed: tank common mode 0.468 to 0.625 V and tail drain 0.133 to 0.260 V 2 to 4 ns after start, before
+       the loop moves vbp, with 0.70 to 0.80 V of differential amplitude (runs st-*, schematic); settled after
+       1.2 us at slow and -40 C it is 0.505 V on a vdda of 0.999 V (ldo_vco_tb, run ldo-vco-slow-m40)
+   * - X2
+     - A bare 2/3 cell captures mc once an output period, inside the 400 to 480 ps that the mc loop takes at
+       slow; the logic released rstb with vco_en, before the tank ran.
+     - serious
+     - The CML divide-by-two in the prescaler closes a 4/5 front end, N = 4 × 7 + 3 and 4 × 8 + 0. mc has four
+       input periods less the divide-by-two's delay, which at slow and 7.75 GHz leaves about 420 ps, and the
+       converter taps the divide-by-two's master, one input period ahead of its output. pll_ctrl releases rstb
+       one ready wait after vco_en.
+     - feedback bench at every corner and at slow and -40 C; logic bench check counters_after_tank in every
+       cold start.
+     - fixed; the logic bench passes with the change, 0 of 223 (run logic-fix, doc/failures.rst)
+   * - X3
+     - A longer overlap turns the up and dn current difference at the top of the window into static offset.
+     - serious
+     - Not fixed. With both switches on and vctl held, up and dn differ by +1.9, +0.9 and -1.0 % at 0.55,
+       0.65 and 0.75 V (run idc-1222-typical), worth about 1.5 ps at 150 ps of overlap. With vtune held the
+       offset at 0.75 V went from -4.6 to -14.0 ps as the overlap went from 104 to 150 ps (run
+       held-1222-typical), so the larger part is not the static current difference. With the shorter overlap
+       and the sharper feedback edge the offset is -4.5, -4.3 and -7.4 ps at typical and +16.1, +23.9 and
+       +23.1 ps at slow and -8.3, -10.3 and -14.4 ps at fast (runs pump-rst-typical, -slow, -fast).
+     - pump bench: offset_055_ps, offset_065_ps, offset_075_ps; pump_offset_typical and pump_offset.
+     - open
