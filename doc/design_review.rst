@@ -461,7 +461,9 @@ pump-1222-typical, -slow and -fast, schematic) unless another run is named.
        1.14 V.
      - fixed: least start ratio over the bands used 2.39 (slow, 105 C) to 3.26 (fast, -40 C), 3.00 at slow and
        -40 C; 2.87 at band 32 and 0.8 V there; no dead band at slow and -40 C or at fast, 105 C and 1.14 V
-       (runs st-*, start-slow-m40, eb-slow-m40, eb-fast-105-v114, schematic)
+       (runs st-*, start-slow-m40, eb-slow-m40, eb-fast-105-v114, schematic), the same in sign-off run
+       ci-1222; the retuned bank's top fell below 6.45 GHz at slow once the new prescaler loaded the tank in
+       ci-1222 (open, doc/failures.rst)
    * - W6
      - At fast the reset overlap (70 ps) sits on the pump switches' turn-on knee (about 64 ps), so a few
        picoseconds of error add or remove a whole switch pulse, the settling run rings and the model
@@ -506,7 +508,8 @@ pump-1222-typical, -slow and -fast, schematic) unless another run is named.
        9 MHz codes with the 75 ps step 275 ns after release.
      - loop bench at typical, run lb-typ-1222 (whole deck and model, schematic): agreement_pct 23.9 %, first
        peak 50.5 ns against 62.6 ns and overshoot 15.07 ps against 12.10 ps.
-     - built; the row has its typical figure and misses it
+     - built; the row had its typical figure on the earlier cells and missed it; in sign-off run ci-1222 the
+       whole deck at the logic's codes had not settled at the step, so no corner has a figure (open)
    * - W9
      - The correction sign read vtune's drift over ten cycles, which has no defined sign after a pure phase
        deviation and at fast lands in the pump's ringing.

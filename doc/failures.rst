@@ -457,6 +457,37 @@ Kvco ratio 1.32 at fast
    ideal 1.0 V supply, which points to vdda, 6 % low at fast before trim, through the replica gate. Fix: vdda
    trimmed at each corner (1.21 at fast), and later the retune above (1.29 with the coupled core).
 
+Open: bank top at slow below the row under the new prescaler
+   The fixed tank MIM was sized while the vco bench still loaded the tank with the old prescaler. The new
+   prescaler couples its clock gates to the tank through 14 um MIMs (CIP and CIN), so with C38 and C39 at 15 um
+   square sign-off run ci-1222 (the whole .ci/run on this tree) read a bank top of 6.451, 6.403 and 6.542 GHz at typical, slow
+   and fast (schematic), against 6.51, 6.46 and 6.60 GHz with the old prescaler. Slow missed the 6.45 GHz row,
+   and Kvco at fast spread from 168 to 223 MHz/V (ratio 1.326). At slow band 0 reaches only 6.3925 GHz in the
+   window, so the logic's calibration finds no band for N = 32 and the model and the two-run form have no codes.
+   At typical the logic takes band 0, and the whole deck settles near vtune 0.75 to 0.82 V at the top of the
+   window, where the up source has about 73 mV of headroom and the local gain falls to about 140 MHz/V. The
+   release overshot to -235 ps and was 172.7 ps and 1426 ppm off 490 ns after release, and the lead release
+   154.3 ps and 1535 ppm off (run ci-1222, loop bench, schematic), so the lock rows at typical fail there.
+
+   C38 and C39 were shrunk together. At 14.4 um square the top rose to 6.472 GHz at slow and 6.602 GHz at fast,
+   with Kvco 171 to 216 MHz/V (1.26) at slow and 178 to 228 MHz/V (1.29) at fast (runs bank144-slow and
+   bank144-fast, schematic). The top moves by about 0.06 % per um2 of MIM, about half of the first estimate,
+   so 14.4 um left slow only 22 MHz above the row. The proposed fix is 14 um square, the size from before the retune for Kvco at
+   fast above, with that retune's replica gate and trim kept. It gives the figures below on the vco bench alone
+   (schematic), and it is not in this tree, because it has not been through the whole sign-off.
+
+   ===============  ========  ========  ===========  ==========  ============  =====  =============
+   Run              fmin GHz  fmax GHz  Overlap (%)  Dead bands  Kvco (MHz/V)  Ratio  Bands in Kvco
+   ===============  ========  ========  ===========  ==========  ============  =====  =============
+   bank140-typical  5.622     6.557     67.0         0           177 to 219    1.238  23
+   bank140-slow     5.522     6.518     64.2         0           166 to 215    1.297  20
+   bank140-fast     5.755     6.642     67.0         0           179 to 233    1.299  25
+   ===============  ========  ========  ===========  ==========  ============  =====  =============
+
+   Kvco at fast keeps its spread from the trim step at band 16 (233 MHz/V) to band 33 (179 MHz/V), so the
+   ratio sits at the 1.3 row. The 166 MHz/V at slow is the step of band 14 from 0.75 to 0.80 V, while its
+   other steps read 182 to 202 MHz/V.
+
 Open: Kvco at slow and -40 C
    On the untrimmed vdda of 1.113 V the replica gate, at 0.81 of vdda, lifts every tap by about 90 mV, and
    local Kvco is 136 to 230 MHz/V over bands 4, 15, 16 and 24 (four-band deck, schematic). With the coupled core

@@ -30,7 +30,39 @@ a ci-1221 run come from the earlier cells.
 
 ## Results
 
-Figures from the schematics of this tree. "signoff" is `signoff run signoff/pll.toml` (the bench named), and
+### Sign-off run ci-1222
+
+Run ci-1222 is the whole `.ci/run` on a clean clone of this tree, with an empty home folder and the shared
+documents beside it, at commit 92cc422, whose circuits, benches and logic are those of this tree. Every figure
+is from the schematics (the model rows from the model), at typical / slow / fast.
+
+| Figure | Limit | typical | slow | fast |
+|---|---|---|---|---|
+| Lowest and highest oscillator frequency in the window (GHz) | at most 6.15, at least 6.45 | 5.553, 6.451 | 5.450, 6.403 (missed) | 5.689, 6.542 |
+| Least band overlap (%) | at least 50 | 66.3 | 69.7 | 66.7 |
+| Local Kvco (MHz/V) and its ratio | 160 to 240, at most 1.3 (project rows) | 172 to 212, 1.23 | 170 to 205, 1.21 | 168 to 223, 1.33 (missed) |
+| Least start ratio over the bands used, at -40 / 105 C | at least 2 (project row) | 3.13 / 2.51 | 3.04 / 2.41 | 3.27 / 2.65 |
+| Tank common mode and tail drain while oscillating, at -40 / 105 C (V) | none | 0.468, 0.133 / 0.555, 0.206 | 0.479, 0.142 / 0.549, 0.201 | 0.490, 0.145 / 0.625, 0.260 |
+| Divider margin over the top frequency (%), recovery (periods) | at least 5, at most 2 | 40, 1.46 | 20, 1.55 (30 and 1.54 at -40 C) | 40, 1.44 |
+| Static offset, worst of 0.55, 0.65, 0.75 V (ps) | 5 at typical, 10 (project rows) | 7.43 (missed) | 23.92 (missed) | 14.35 (missed) |
+| Departure of the charge per ps from a line over -30 to +30 ps (%) | at most 10 (project row) | 35.8 (missed) | 28.2 (missed) | 44.5 (missed) |
+| Detector reset overlap (ps), first pulse after release right | none, all four right | 123.7, yes | 175.4, yes | 84.7, yes |
+| Bandwidth error (%), phase margin (degrees) | at most 25, 50 to 70 | 14.1, 61.1 to 64.6 | no figure: no band reaches 6.4 GHz | 11.4, 60.4 to 63.4 |
+| Release: start error, worst error and frequency error of the last 20 cycles | at least 500 ps, at most 25 ps and 100 ppm | 673 ps, 172.7 ps, 1426 ppm (missed) | 674 ps, 21.1 ps, 11.1 ppm | 674 ps, 6.8 ps, 114.5 ppm (missed) |
+| Lead release, feedback 700 ps ahead | the same rows (project rows) | 727 ps, 154.3 ps, 1535 ppm (missed) | | |
+| Power and vdda ripple in lock | at most 36 mW, at most 5 mV (project row) | 20.6 mW, 8.29 mV (missed) | | |
+| Count error and correction sign, ten transistor cycles started in lock | 0 and right (project rows) | | 0, wrong | 0, right |
+| Step agreement with the model | at most 20 % | no figure | no figure | no figure |
+
+At typical the logic chose band 0, vbcode 40 and wcode 3 for the 9 MHz code, and at fast band 5, vbcode 39
+and wcode 1. At slow the bank's top band reaches only 6.3925 GHz within the window, so the calibration found no
+band and the two-run form ran at the preset codes. The whole deck at typical settled near vtune 0.75 to 0.82 V
+at the top of the window, where it had not locked by the end of the run. The cause, the bank's top pulled down
+by the new prescaler's input load, and a proposed fix are in doc/failures.rst.
+
+### Earlier runs
+
+The figures below come from single benches and earlier sign-off runs, each named in its row. "signoff" is `signoff run signoff/pll.toml` (the bench named), and
 "sizing bench" is the cell's own deck in `benches/`, run with `scripts/sim` at the corner named. Run ci-1221d is
 the whole `.ci/run` on a clean clone of this tree before its last documentation changes, ci-1221c the same on
 the tree before the dummy buffer's load pair went from 48 to 64 um (64.7 minutes on 8 cores), and ci-1221 one
