@@ -33,8 +33,12 @@ a ci-1221 run come from the earlier cells.
 ### Sign-off run ci-1222
 
 Run ci-1222 is the whole `.ci/run` on a clean clone of this tree, with an empty home folder and the shared
-documents beside it, at commit 92cc422, whose circuits, benches and logic are those of this tree. Every figure
-is from the schematics (the model rows from the model), at typical / slow / fast.
+documents beside it, at commit 92cc422, whose circuits, benches and logic are those of this tree. It took 86.5
+minutes of wall time and 553 CPU minutes of its children on 8 cores (the sign-off's spec stage 71 minutes, its
+faults 15 minutes). Its verdict was SIGNOFF FAIL, because the pending list of that commit did not yet hold the
+rows that the run found failing. Those rows, with the figures below, and the model-row fault that cannot be
+judged while bandwidth_error has no slow figure, are now in `signoff/pending`, and the run was not repeated.
+Every figure is from the schematics (the model rows from the model), at typical / slow / fast.
 
 | Figure | Limit | typical | slow | fast |
 |---|---|---|---|---|
