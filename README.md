@@ -64,6 +64,10 @@ band and the two-run form ran at the preset codes. The whole deck at typical set
 at the top of the window, where it had not locked by the end of the run. The cause, the bank's top pulled down
 by the new prescaler's input load, and a proposed fix are in doc/failures.rst.
 
+The plots in doc/plots come from this tree. tuning_typical.png is `make tuning` at typical (run
+tune-1222-typical, schematic), and lock_transient.png shows vtune and the phase error of the release and the
+lead release of run ci-1222 at typical (schematic), drawn by `scripts/plot_lock.py` from that run's folder.
+
 ### Earlier runs
 
 The figures below come from single benches and earlier sign-off runs, each named in its row. "signoff" is `signoff run signoff/pll.toml` (the bench named), and
