@@ -303,8 +303,10 @@ Open: whole deck slow to settle on the new cells at the preset codes
    On the tree with the new divider, detector and oscillator core, the release at vbcode 47, wcode 4 and the
    searched band 2, without the model, started 673 ps off and was still 128 ps off in the 20 cycles before the
    75 ps step 275 ns after release, and 78.5 ps and 949 ppm off at the end, with 21.3 mW and 5.29 mV of vdda
-   ripple (run lb-typ-1222b, schematic). The logic's codes on these cells were not run, and the cause is not
-   traced.
+   ripple (run lb-typ-1222b, schematic). In sign-off run ci-1222 the logic's codes (band 0, vbcode 40, wcode 3)
+   behaved the same, and the cycle-by-cycle frequency of that run shows the cause: the lock point sits near
+   vtune 0.75 to 0.82 V at the top of the window, where the up source has little headroom and the gain is low,
+   because the bank's top fell under the new prescaler's load (entry on the bank top at slow, Oscillator).
 
 Open: lead release on the detector of the second landing, and its settling on the new one
    The whole deck at typical, released at preset codes (vbcode 47, wcode 4, band 10) with the feedback edge
