@@ -23,7 +23,7 @@ from deck import (FINAL_CYCLES, LEAF_CELLS, MODEL_PARALLEL, REF_PERIOD, RELEASE,
 from measure import MeasureError  # noqa: E402
 from measure import corners, edges, loop, power, report, ripple, waves  # noqa: E402
 
-# the release places the first reference edge this far ahead of its feedback edge, and the lead release this far
+# the release places the first reference edge this far ahead of its feedback edge, and the early-feedback release this far
 # behind it, so that the feedback edge leads
 START_ERROR = 0.7e-9
 LEAD_START_ERROR = -0.7e-9
@@ -130,7 +130,7 @@ def evaluate(run, vdd, step_at, stop, name="lock"):
 
 
 def lead_release(run, vdd, codes, seconds):
-    """The lead release at preset codes: phase placement, then the whole deck with the feedback edge ahead."""
+    """The early-feedback release at preset codes: phase placement, then the whole deck with the feedback edge ahead."""
     fb_edges = fb_phase(run, vdd, codes, "lead_phase")
     analysis, step_at, stop = closed_loop(run, vdd, codes, fb_edges, "lead", LEAD_START_ERROR, step=False)
     seconds.append(analysis)
@@ -177,7 +177,7 @@ def main():
     if unknown:
         raise BenchError("no such cell: " + ", ".join(sorted(unknown)))
     if args.jobs < 0 or args.jobs == 1:
-        raise BenchError("--jobs takes 2 or more, since the model and the lead release hold one each")
+        raise BenchError("--jobs takes 2 or more, since the model and the early-feedback release hold one each")
 
     # the whole deck takes over an hour a corner, so slow and fast take the two-run form
     corner = os.environ.get("SIGNOFF_CORNER", "typical")
@@ -198,7 +198,7 @@ def main():
     deck.SLOTS = slots
     preset_codes = {"vbcode": VBCODE_9MHZ, "wcode": WCODE, "range": 0}
 
-    # model and calibration beside the band search and the lead release at preset codes; the release at the
+    # model and calibration beside the band search and the early-feedback release at preset codes; the release at the
     # logic's codes, which carries the step, waits for the model
     lead_seconds = []
     with ThreadPoolExecutor(max_workers=3) as pool:
@@ -236,13 +236,13 @@ def main():
     if behavioural:
         print("behavioural cells: " + ", ".join(behavioural))
     band = band_future.result()[0]
-    print(f"run lead: whole deck at preset codes (vbcode {VBCODE_9MHZ}, wcode {WCODE}, searched band {band}), "
+    print(f"run early-feedback: whole deck at preset codes (vbcode {VBCODE_9MHZ}, wcode {WCODE}, searched band {band}), "
           f"released with the feedback edge {-LEAD_START_ERROR * 1e12:.0f} ps ahead of the reference, no step")
     if lead is not None:
         print_lead(prefix, lead)
         report.figure(prefix + "lead_cpu_minutes", lead_seconds[0] / 60)
     else:
-        print(f"lead release failed: {lead_error}", file=sys.stderr)
+        print(f"early-feedback release failed: {lead_error}", file=sys.stderr)
 
     if figures is not None:
         print(f"run lock: whole deck at band {codes['band']}, vbcode {codes['vbcode']}, wcode {codes['wcode']}, "

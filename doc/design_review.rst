@@ -497,7 +497,7 @@ pump-1222-typical, -slow and -fast, schematic) unless another run is named.
        lead_freq_error_ppm, judged by project rows at the lock rows' limits. The detector's own fix (reset held
        until pump_en, released on the reference's falling edge) is the row above.
      - loop bench at typical, run lb-typ-1222 (whole deck, schematic): on the second landing's detector the
-       lead release starts 727 ps ahead, slips a cycle and ends 2073 ps and 11844 ppm off, as the case says.
+       early-feedback release starts 727 ps ahead, slips a cycle and ends 2073 ps and 11844 ppm off, as the case says.
        On the new detector (run lb-typ-1222b) it corrects the right way with no slip, overshoots to +199 ps
        and ends 199 ps and 1556 ppm off 275 ns after release.
      - bench built; direction mended, rows open on the settling time

@@ -308,7 +308,7 @@ Open: whole deck slow to settle on the new cells at the preset codes
    vtune 0.75 to 0.82 V at the top of the window, where the up source has little headroom and the gain is low,
    because the bank's top fell under the new prescaler's load (entry on the bank top at slow, Oscillator).
 
-Open: lead release on the detector of the second landing, and its settling on the new one
+Open: early-feedback release on the detector of the second landing, and its settling on the new one
    The whole deck at typical, released at preset codes (vbcode 47, wcode 4, band 10) with the feedback edge
    727 ps ahead of the reference, drove the phase error the wrong way by about 63 ps a cycle, from -727 ps to
    -2441 ps in 28 cycles, slipped a cycle and was still 2073 ps off with a frequency error of 11844 ppm 275 ns
@@ -318,7 +318,7 @@ Open: lead release on the detector of the second landing, and its settling on th
    the reference's falling edge. On that detector, with the new divider and oscillator core, the same release
    corrected the right way with no slip, crossed zero 22 cycles after release and overshot to +199 ps, and was
    back at +42 ps with 1556 ppm of frequency error 275 ns after release (run lb-typ-1222b, schematic), so the
-   direction is mended and the lead rows now wait on the settling time at the preset codes, which was not
+   direction is mended and the early-feedback rows now wait on the settling time at the preset codes, which was not
    traced.
 
 Damping margin made up where the step has no undershoot
@@ -468,7 +468,7 @@ Open: bank top at slow below the row under the new prescaler
    window, so the logic's calibration finds no band for N = 32 and the model and the two-run form have no codes.
    At typical the logic takes band 0, and the whole deck settles near vtune 0.75 to 0.82 V at the top of the
    window, where the up source has about 73 mV of headroom and the local gain falls to about 140 MHz/V. The
-   release overshot to -235 ps and was 172.7 ps and 1426 ppm off 490 ns after release, and the lead release
+   release overshot to -235 ps and was 172.7 ps and 1426 ppm off 490 ns after release, and the early-feedback release
    154.3 ps and 1535 ppm off (run ci-1222, loop bench, schematic), so the lock rows at typical fail there.
 
    C38 and C39 were shrunk together. At 14.4 um square the top rose to 6.472 GHz at slow and 6.602 GHz at fast,
@@ -675,7 +675,7 @@ Feedback divider
 
 Counters' ring stuck in an illegal orbit
    The eight-stage twisted ring closed by a NOR has 241 states outside its 15-state sequence, and 124 of them
-   never return: they lie on or lead into five closed orbits (three of 15 states, one of 3 and one of 5). A
+   never return: they lie on or fall into five closed orbits (three of 15 states, one of 3 and one of 5). A
    whole-deck run left the ring in one of them and the divider counted 2N + 1. Fix: stage 5
    also takes q2 and q6 (x5 = nor(q4, q2 q6)), which matches the ring on its 15 states and brings every other
    state back within 11 clocks (checked on the ring's logic for all 256 states). On the feedback bench eight

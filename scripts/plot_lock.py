@@ -30,7 +30,7 @@ def main(run, target):
     if lead_file.exists():
         lead = np.loadtxt(lead_file)
         bottom.plot(lead[:, 0] * 1e9, lead[:, 1] * 1e12, ".", markersize=3, color="tab:green",
-                    label="lead release, preset codes")
+                    label="early-feedback release, preset codes")
         bottom.legend(fontsize=7)
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_xlabel("time (ns)")

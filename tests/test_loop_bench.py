@@ -163,7 +163,7 @@ def test_codes_from_the_logic_reach_the_deck_and_agreement_is_printed(stubbed, m
     monkeypatch.setattr(bench.sys, "argv", ["loop.py"])
     assert bench.main() == 0
     assert stubbed["lock"] == dict(codes, start_error=bench.START_ERROR, step=True)
-    # the lead release keeps the preset codes on the searched band, with the feedback edge ahead
+    # the early-feedback release keeps the preset codes on the searched band, with the feedback edge ahead
     assert stubbed["lead"] == {"band": 22, "vbcode": bench.VBCODE_9MHZ, "wcode": bench.WCODE, "range": 0,
                                "start_error": bench.LEAD_START_ERROR, "step": False}
     assert bench.LEAD_START_ERROR <= -0.5e-9

@@ -53,7 +53,7 @@ Every figure is from the schematics (the model rows from the model), at typical 
 | Detector reset overlap (ps), first pulse after release right | none, all four right | 123.7, yes | 175.4, yes | 84.7, yes |
 | Bandwidth error (%), phase margin (degrees) | at most 25, 50 to 70 | 14.1, 61.1 to 64.6 | no figure: no band reaches 6.4 GHz | 11.4, 60.4 to 63.4 |
 | Release: start error, worst error and frequency error of the last 20 cycles | at least 500 ps, at most 25 ps and 100 ppm | 673 ps, 172.7 ps, 1426 ppm (missed) | 674 ps, 21.1 ps, 11.1 ppm | 674 ps, 6.8 ps, 114.5 ppm (missed) |
-| Lead release, feedback 700 ps ahead | the same rows (project rows) | 727 ps, 154.3 ps, 1535 ppm (missed) | | |
+| Early-feedback release, feedback 700 ps ahead | the same rows (project rows) | 727 ps, 154.3 ps, 1535 ppm (missed) | | |
 | Power and vdda ripple in lock | at most 36 mW, at most 5 mV (project row) | 20.6 mW, 8.29 mV (missed) | | |
 | Count error and correction sign, ten transistor cycles started in lock | 0 and right (project rows) | | 0, wrong | 0, right |
 | Step agreement with the model | at most 20 % | no figure | no figure | no figure |
@@ -66,7 +66,7 @@ by the new prescaler's input load, and a proposed fix are in doc/failures.rst.
 
 The plots in doc/plots come from this tree. tuning_typical.png is `make tuning` at typical (run
 tune-1222-typical, schematic), and lock_transient.png shows vtune and the phase error of the release and the
-lead release of run ci-1222 at typical (schematic), drawn by `scripts/plot_lock.py` from that run's folder.
+early-feedback release of run ci-1222 at typical (schematic), drawn by `scripts/plot_lock.py` from that run's folder.
 
 ### Earlier runs
 
@@ -90,7 +90,7 @@ were finished), rel-rst-fast its four release cases alone at fast, cnt-rst-slow 
 rst-1222-* the detector bench with the loop's input edges, used to size both changes. held-1222-typical is the former pump bench, with vtune
 held, on the new detector, and oldpfd-1222-typical the present bench on the old detector. char-1222-*, proto-1222-*, asym-1222-* and idc-1222-typical are analysis decks at the
 corners named, kept out of the tree.
-core2-typical, -slow and -fast are `make vco` on this tree, st-* the vco_start bench at the corner and temperature named, and eb-* its every-band start-up mode (`benches/vco.py --every-band`) at the crossings. Run lb-typ-1222 is the loop bench at typical run alone with `--jobs 2`, lb-typ-1222b the same on the tree with the new divider, detector and oscillator core but without the model (lead release and release at the preset codes),
+core2-typical, -slow and -fast are `make vco` on this tree, st-* the vco_start bench at the corner and temperature named, and eb-* its every-band start-up mode (`benches/vco.py --every-band`) at the crossings. Run lb-typ-1222 is the loop bench at typical run alone with `--jobs 2`, lb-typ-1222b the same on the tree with the new divider, detector and oscillator core but without the model (early-feedback release and release at the preset codes),
 lc-fast-1222 the loop bench at fast with at most two ngspice runs at once, and m-typ-1222 the model bench at typical with its decks one at a time, all three on the cells before the new divider, detector and oscillator core.
 
 | Figure | Limit | Value | Run | Source |
@@ -114,7 +114,7 @@ lc-fast-1222 the loop bench at fast with at most two ngspice runs at once, and m
 | Worst phase error, last 20 cycles | at most 25 ps | 8.25 ps after the step (mean -5.96 ps), 13.3 ps in the 20 cycles before it | loop bench, lb-typ-1222 | schematic |
 | Frequency error, last 20 cycles | at most 100 ppm | 63.6 ppm | loop bench, lb-typ-1222 | schematic |
 | Supply power in lock | at most 36 mW | 18.3 mW | loop bench, lb-typ-1222 | schematic |
-| Lead release at typical: start, worst phase error and frequency error of the last 20 cycles | at least 500 ps, at most 25 ps and 100 ppm (project rows) | 727 ps, 199 ps and 1556 ppm on the new detector, corrected the right way and still settling from a +199 ps overshoot (727 ps, 2073 ps and 11844 ppm with a cycle slip on the old detector, lb-typ-1222) | loop bench, whole deck at vbcode 47, wcode 4 and the searched band (320 ns), lb-typ-1222b | schematic |
+| Early-feedback release at typical: start, worst phase error and frequency error of the last 20 cycles | at least 500 ps, at most 25 ps and 100 ppm (project rows) | 727 ps, 199 ps and 1556 ppm on the new detector, corrected the right way and still settling from a +199 ps overshoot (727 ps, 2073 ps and 11844 ppm with a cycle slip on the old detector, lb-typ-1222) | loop bench, whole deck at vbcode 47, wcode 4 and the searched band (320 ns), lb-typ-1222b | schematic |
 | Step agreement with the model, typical | at most 20 % | 23.9 % (first peak 50.5 ns against the model's 62.6 ns, overshoot 15.07 ps against 12.10 ps) | whole deck against the model at the same codes, lb-typ-1222 | schematic and model |
 | Phase error at release, slow / fast | at least 500 ps | 674 / 674 ps | loop bench, two-run form, settling runs, sign-off run ci-1221d | schematic with fitted oscillator and dividers |
 | Worst phase error, last 20 cycles, slow / fast | at most 25 ps | 9.2 / 1.1 ps | settling runs, ci-1221d | schematic with fitted oscillator and dividers |
@@ -158,13 +158,13 @@ attempt cuts that swing to 60 to 85 mV.
 
 The typical whole deck runs on ngspice's KLU solver. In run lb-typ-1222 (`benches/loop.py --jobs 2` with sign-off's
 variables, typical, on the tree before the release was timed from a reference edge) the release with the step
-took 33.1 CPU minutes of ngspice's own time for 490 ns and the lead release 21.3 for 320 ns, and the bench 76.5
+took 33.1 CPU minutes of ngspice's own time for 490 ns and the early-feedback release 21.3 for 320 ns, and the bench 76.5
 CPU minutes and 50.2 minutes of wall time: 1.8 for the band search, 11.6 more for the model with its decks one at
-a time, 3.6 for the phase placement and 33.1 for the release, while the lead release ran beside them. The model's
+a time, 3.6 for the phase placement and 33.1 for the release, while the early-feedback release ran beside them. The model's
 decks take 20.7 CPU minutes (run model-t), so with four at once in sign-off the bench is estimated at 40 to 45
 minutes of wall time, about 10 more than in sign-off run ci-1221d (32.2), and the whole `.ci/run` at about 70
 minutes on 8 cores against 57.6 before. Neither sign-off nor CI was run on this tree. The slow and fast corners
-take the specification's two-run form. On the tree with the new divider, detector and oscillator core the bench ran without the model in 48.0 minutes of wall time (run lb-typ-1222b, 41.2 CPU minutes for the release and 26.5 for the lead release), and at the preset codes the release had not settled by the step (doc/failures.rst).
+take the specification's two-run form. On the tree with the new divider, detector and oscillator core the bench ran without the model in 48.0 minutes of wall time (run lb-typ-1222b, 41.2 CPU minutes for the release and 26.5 for the early-feedback release), and at the preset codes the release had not settled by the step (doc/failures.rst).
 
 ## Use
 
@@ -192,7 +192,7 @@ stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-of
 | vco | signoff command, every corner | the bank run from the bias and regulator cells, at both window ends and in 0.05 V steps for the bands that reach 6.15 to 6.45 GHz, with the coil, prescaler and div2 on the tank | fmin_ghz, fmax_ghz, overlap_min_pct, bands_dead, kvco_mhz_per_v, kvco_bands, kvco_min_mhz_per_v, kvco_max_mhz_per_v, kvco_ratio (magnitudes, the frequency falls with vtune) |
 | vco_start | signoff command, every corner and at -40 and 105 C | the same circuit as vco, every band at both window ends: an .ac probe current into the tank and a lone copy of the coil, giving the start ratio at the tank's resonance; then the worst band used runs 4 ns and is read from 2 ns, before the common-mode loop has moved vbp. `benches/vco.py --start`, about 1.5 CPU minutes a run against 7 to 11 for the vco bench, so its rows carry `at`; outside signoff, `--every-band` runs both window ends of all 64 bands in transient (about 7 CPU minutes) | start_ratio_min (bands that resonate within 6.15 to 6.45 GHz), start_ratio_band, start_ratio_all_min (all 64 bands), start_bands, tank_swing_v, tank_cm_v, tail_v, vbn_v, vbp_v |
 | feedback | signoff command, every corner | the tank's swing and the top frequency of the oscillator, then the prescaler and counters driven with that swing at 1.00, 1.05 ... 1.40 times it for N = 31 and 32, each started from its operating point with the loop bench's reset, and the ring's nine states outside its count at N = 31 started by .ic, at most two runs at once | ftop_ghz, top_margin_pct, recovery_periods |
-| loop | signoff command, every corner | at typical, the model and the logic's calibration (four decks at once) beside a band search on an open-loop probe at the preset and the lead release, the whole deck at vbcode 47, wcode 4 and the searched band, released with the feedback edge 0.7 ns ahead of the reference and run for 275 ns after release; then phase placement on the whole deck held at preset at the logic's 9 MHz codes, and the release from preset with the reference 0.7 ns ahead, the 75 ps step 275 ns after release and 170 ns after the step; at slow and fast, the model and the logic's calibration first (four decks at once), then the two-run form at the logic's codes: the oscillator fitted on eight transistor probes (four at once), a settling run on fitted stand-ins of the oscillator and dividers with transistor detector, pump, filter, bias and regulator and the 75 ps step after 800 ns, and beside it a 650 ns settling run without the step whose end state starts ten cycles of the whole deck in lock | start_error_ps, final_error_ps, freq_error_ppm, power_mw, vdda_ripple_mv, mean_error_ps, step_peak_ns, step_overshoot_ps, agreement_pct, lead_start_error_ps (negative when the feedback edge lags), lead_final_error_ps, lead_freq_error_ppm, cpu_minutes, lead_cpu_minutes, bench_cpu_minutes, wall_minutes at typical; at slow and fast the same lock figures, step_peak_ns, step_overshoot_ps, agreement_pct, presettle_error_ps, count_error, correction_sign_ok (vtune's move across the first pump pulse), lock_first_correction_mv and cpu_minutes |
+| loop | signoff command, every corner | at typical, the model and the logic's calibration (four decks at once) beside a band search on an open-loop probe at the preset and the early-feedback release, the whole deck at vbcode 47, wcode 4 and the searched band, released with the feedback edge 0.7 ns ahead of the reference and run for 275 ns after release; then phase placement on the whole deck held at preset at the logic's 9 MHz codes, and the release from preset with the reference 0.7 ns ahead, the 75 ps step 275 ns after release and 170 ns after the step; at slow and fast, the model and the logic's calibration first (four decks at once), then the two-run form at the logic's codes: the oscillator fitted on eight transistor probes (four at once), a settling run on fitted stand-ins of the oscillator and dividers with transistor detector, pump, filter, bias and regulator and the 75 ps step after 800 ns, and beside it a 650 ns settling run without the step whose end state starts ten cycles of the whole deck in lock | start_error_ps, final_error_ps, freq_error_ppm, power_mw, vdda_ripple_mv, mean_error_ps, step_peak_ns, step_overshoot_ps, agreement_pct, lead_start_error_ps (negative when the feedback edge lags), lead_final_error_ps, lead_freq_error_ppm, cpu_minutes, lead_cpu_minutes, bench_cpu_minutes, wall_minutes at typical; at slow and fast the same lock figures, step_peak_ns, step_overshoot_ps, agreement_pct, presettle_error_ps, count_error, correction_sign_ok (vtune's move across the first pump pulse), lock_first_correction_mv and cpu_minutes |
 | pump | signoff command, every corner | detector, pump and filter on the bias and regulator cells in the loop's conditions: the reference through 100 ohm loaded by refdiv2, the feedback through a copy of the counters' output stage loaded by fbdiv4, vtune free on C3, a 0.24 pF MIM for the varactor and the window comparators. Each run starts from a preset (0.55, 0.65 or 0.75 V), releases pump and detector as the logic does, and reads vtune's drift over three pairs of cycles from 27 to 57 ns, which is proportional to the net charge. Offsets are read at the detector's pins. Four short runs release the detector with the feedback 2 ns ahead and behind at the open-loop frequency of N = 31 and 32 | offset_*_ps, static_offset_ps, loop_codes_offset_ps, drift_*_uv, gain_error_pct, overlap_ps, release_*_sign, release_sign_ok, vtune_*_v, up_headroom_*_mv, vdda_ripple_mv, subrail_ripple_mv |
 | model | signoff command, every corner | pump, filter, tuning, replica oscillator and divider measured on the corner's cells, the parameter file, calibration in the logic's Verilator harness, the linear loop at the chosen codes | bw_error_pct, pm_min_deg, pm_max_deg, pm_spread_deg, pm_step_error_deg (only where every code's step has an undershoot), budget terms, closed-loop -3 dB |
 | logic | signoff command, no corners | pll_ctrl around the real-number models in Verilator, and the reset test in Icarus | failures, checks, unknown_outputs |
@@ -200,7 +200,7 @@ stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-of
 
 The loop bench holds the counters in reset for the first 28 ns and releases the pump and the detector's pump_en
 0.5 ns after the first reference edge at or after 45 ns, as the logic's clk100 flop does, so the detector takes
-it cleanly on the next falling edge. The preset codes of the lead release are vbcode 47 with wcode 4. Phase error is the feedback
+it cleanly on the next falling edge. The preset codes of the early-feedback release are vbcode 47 with wcode 4. Phase error is the feedback
 edge minus the nearest reference edge at the detector's inputs, and the final figure is the worst over the last
 20 reference cycles, which at typical follow the step. `--jobs 2` caps the bench at two ngspice runs at once and
 runs the model's decks one at a time, for runs outside sign-off.
