@@ -467,7 +467,8 @@ Open: bank top at slow below the row under the new prescaler
    and Kvco at fast spread from 168 to 223 MHz/V (ratio 1.326). At slow band 0 reaches only 6.3925 GHz in the
    window, so the logic's calibration finds no band for N = 32 and the model and the two-run form have no codes.
    At typical the logic takes band 0, and the whole deck settles near vtune 0.75 to 0.82 V at the top of the
-   window, where the up source has about 73 mV of headroom and the local gain falls to about 140 MHz/V. The
+   window, where the up source has 72.9 mV of headroom (pump bench at the 0.75 V preset, run ci-1222) and the
+   gain read from that run's cycle frequencies between 0.73 and 0.81 V is about 140 MHz/V. The
    release overshot to -235 ps and was 172.7 ps and 1426 ppm off 490 ns after release, and the early-feedback release
    154.3 ps and 1535 ppm off (run ci-1222, loop bench, schematic), so the lock rows at typical fail there.
 
