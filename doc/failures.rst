@@ -459,7 +459,7 @@ Kvco ratio 1.32 at fast
    ideal 1.0 V supply, which points to vdda, 6 % low at fast before trim, through the replica gate. Fix: vdda
    trimmed at each corner (1.21 at fast), and later the retune above (1.29 with the coupled core).
 
-Open: bank top at slow below the row under the new prescaler
+Bank top at slow below the row under the new prescaler
    The fixed tank MIM was sized while the vco bench still loaded the tank with the old prescaler. The new
    prescaler couples its clock gates to the tank through 14 um MIMs (CIP and CIN), so with C38 and C39 at 15 um
    square sign-off run ci-1222 (the whole .ci/run on this tree) read a bank top of 6.451, 6.403 and 6.542 GHz at typical, slow
@@ -475,9 +475,9 @@ Open: bank top at slow below the row under the new prescaler
    C38 and C39 were shrunk together. At 14.4 um square the top rose to 6.472 GHz at slow and 6.602 GHz at fast,
    with Kvco 171 to 216 MHz/V (1.26) at slow and 178 to 228 MHz/V (1.29) at fast (runs bank144-slow and
    bank144-fast, schematic). The top moves by about 0.06 % per um2 of MIM, about half of the first estimate,
-   so 14.4 um left slow only 22 MHz above the row. The proposed fix is 14 um square, the size from before the retune for Kvco at
-   fast above, with that retune's replica gate and trim kept. It gives the figures below on the vco bench alone
-   (schematic), and it is not in this tree, because it has not been through the whole sign-off.
+   so 14.4 um left slow only 22 MHz above the row. Fix: 14 um square, the size from before the retune for Kvco at fast above, with that
+   retune's replica gate and trim kept. It gives the figures below on the vco bench alone (schematic), and the
+   same figures at slow and fast on the merged tree (runs mim14-slow, mim14-fast).
 
    ===============  ========  ========  ===========  ==========  ============  =====  =============
    Run              fmin GHz  fmax GHz  Overlap (%)  Dead bands  Kvco (MHz/V)  Ratio  Bands in Kvco

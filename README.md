@@ -263,7 +263,7 @@ drop rather than both thresholds. The nmos gates sit at vbn from a replica of a 
 density on 6.2 kohm (0.81 V at slow and -40 C). The pmos gates sit at vbp from a common-mode loop that senses the
 tank midpoint through two 11 kohm resistors and compares it with vdda/2. The coupling capacitors, Miller-multiplied
 through the pmos pair, set the loop's dominant pole, so it crosses near 0.9 MHz, below the coupling corners near
-5.5 and 10 MHz. The bank is a 6-bit set of MIM pairs with lv nmos switches built from identical units, and a 15 um
+5.5 and 10 MHz. The bank is a 6-bit set of MIM pairs with lv nmos switches built from identical units, and a 14 um
 square MIM from each tank node to ground sets its top. vtune drives the gates of three rf nmos varactor sections a
 side (10, 4.8 and 9.6 um, 0.5 um long). Each couples to the tank through a 6.7 um square MIM and is held through
 55 kohm at its own tap. A varactor replica with its gate at 0.86 of vdda sets the highest tap, and a resistor
