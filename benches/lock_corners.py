@@ -26,8 +26,10 @@ MODULUS = 32
 # tuning points at the chosen band, over the span that vtune crosses while it settles
 FIT_VOLTS = [0.45, 0.55, 0.60, 0.65, 0.70, 0.75, 0.85, 0.95]
 TABLE_ENDS = (0.0, 1.2)
-PROBE_STOP = 10e-9
 PROBE_SETTLE = 4e-9
+# the tank still drifts by about 0.4 % after 4 ns while the taps and the regulator settle, so every fit probe
+# runs as long as the counting one and its frequency is read from 12 ns
+FIT_SETTLE = 12e-9
 # the counters leave reset early in the fit probe; fb rises as reset ends, before any count, and the
 # first counted edge comes 5 to 10.5 ns later, so 21 ns holds two counted edges
 PROBE_RESET = 4e-9
@@ -68,7 +70,7 @@ def controls(vdd, codes, reset, release=None, preset=True):
 
 def oscillator_probe(run, vdd, codes, vtune, name, counters):
     """Transistor oscillator with its loads at a held vtune: frequency, vdda current, and with counters the fb edge."""
-    stop = PROBE_COUNT_STOP if counters else PROBE_STOP
+    stop = PROBE_COUNT_STOP
     body = deck.probe_instances(counters)
     body = replace_line(body, "vpreset_level ", f"vpreset_level tune_src 0 {vtune:.4f}")
     body = replace_line(body, "xvco ", "xvco vco_en vtune band[5] band[4] band[3] band[2] band[1] band[0] tankp tankn "
@@ -85,7 +87,7 @@ def oscillator_probe(run, vdd, codes, vtune, name, counters):
 
     data = waves.read_wrdata(run / f"{name}.txt", names)
     t = data["time"]
-    keep = t > PROBE_SETTLE
+    keep = t > FIT_SETTLE
     result = {
         "frequency": edges.period_frequency(t[keep], data["tankdiff"][keep], 0.0),
         "current": float(np.mean(data["drawn"][keep])),

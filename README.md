@@ -65,7 +65,7 @@ at the top of the window, where it had not locked by the end of the run. The cau
 by the new prescaler's input load, and a proposed fix are in doc/failures.rst.
 
 The plots in doc/plots come from this tree. tuning_typical.png is `make tuning` at typical (run
-tune-1222-typical, schematic), and lock_transient.png shows vtune and the phase error of the release and the
+tune-1222b-typical, schematic), and lock_transient.png shows vtune and the phase error of the release and the
 early-feedback release of run ci-1222 at typical (schematic), drawn by `scripts/plot_lock.py` from that run's folder.
 
 ### Earlier runs
