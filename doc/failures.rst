@@ -371,6 +371,15 @@ Settling at slow and fast is slewed by the flat top of the tuning curve
    fast and 200 ns at slow, and at slow it then undershoots to -324 ps. Fix: the tuning fit reaches 0.95 V and
    the settling run gets 800 ns before the step. A flatter Kvco remains the design fix.
 
+Notch in the fitted tuning curve at the preset
+   In sign-off run ci-1222 the fit at slow and fast gave the 0.65 V point 13 to 17 MHz below the line through
+   its neighbours (6.3839 GHz between 6.4068 and 6.3866 GHz at slow), so the stand-in's tuning curve turned
+   round between 0.65 and 0.70 V (fit_kvco_mhz_per_v -456 at slow and -495 at fast). Only the 0.65 V probe
+   carries the counters, and it ran to 21 ns while the others stopped at 10 ns. The tank still drifts after
+   4 ns while the taps and the regulator settle: one 0.60 V probe at fast read 6.4451, 6.4239 and 6.4201 GHz
+   over 4 to 10, 10 to 16 and 16 to 21 ns (run probe21, schematic). Fix: every probe runs to 21 ns and is read
+   from 12 ns.
+
 Open: feedback-early pulse pulls vctl down by 0.4 V at fast
    In the settling run at fast the 75 ps reference step (feedback 46 ps early) takes vctl from 0.66 to 0.26 V
    and x from 0.53 to 0.15 V in one pulse, while the +29 ps pulses of lock move vctl by +33 mV. vtune follows
