@@ -98,7 +98,7 @@ def fingers(width):
     return max(1, round(float(width.rstrip("u")) / 3))
 
 
-def latch(sheet, name, ck_track, ck_hold, track, out, load, tail, sizes, notes=None, skew=None):
+def latch(sheet, name, ck_track, ck_hold, track, out, load, tail, sizes, notes=None, skew=None, bias="vtail"):
     """CML latch on its own tail: track holds the (gate, drain) pairs of the data stage."""
     notes = notes or {}
     data, hold, switch = sizes
@@ -111,7 +111,7 @@ def latch(sheet, name, ck_track, ck_hold, track, out, load, tail, sizes, notes=N
     sheet.nmos(f"MH{name}n", outn, outp, f"h{name}", hold, ng=fingers(hold))
     sheet.nmos(f"MK{name}t", f"s{name}", ck_track, f"t{name}", switch, ng=fingers(switch), note=notes.get("switch"))
     sheet.nmos(f"MK{name}h", f"h{name}", ck_hold, f"t{name}", switch, ng=fingers(switch))
-    sheet.nmos(f"MT{name}", f"t{name}", "ibias", "vss", tail, l="0.5u", ng=4, note=notes.get("tail"))
+    sheet.nmos(f"MT{name}", f"t{name}", bias, "vss", tail, l="0.5u", ng=4, note=notes.get("tail"))
     sheet.resistor("rppd", f"RL{name}p", "vdd", outp, "1u", load, note=notes.get("load"))
     sheet.resistor("rppd", f"RL{name}n", "vdd", outn, "1u", skew or load, note=notes.get("skew"))
     sheet.wire(f"CW{name}p", outp, "3f", note=notes.get("wire"))
@@ -129,6 +129,8 @@ P = {
     "buffer_pair": "6u", "buffer_tail": "20u", "buffer_load": "9u",
     "gate_tail": "20u", "gate_load": "8u", "conv_tail": "32u", "conv_inv": ("6u", "3u"), "conv_fb": "10u",
     "rep_switch": "1.6u", "rep_res": "8u", "rep_top": "8u",
+    "swing_units": 8, "ref_top": 2, "ref_bottom": 3, "ref_unit": "10u",
+    "amp_pair": "4u", "amp_mirror": "4u", "amp_tail": "4u",
 }
 
 
@@ -149,6 +151,38 @@ def prescaler():
     sheet.resistor("rppd", "RRT", "vrt", "vss", "1u", P["rep_res"],
                    note="tail node of the replica, about 0.25 V, so the tails keep 0.1 V over vdsat")
     sheet.mim("CCK", "vck", "vss", "10u", "10u", note="clock bias decoupling")
+
+    # swing replica: a half latch at 1/8 of the core's current
+    units = P["swing_units"]
+    chain = ["vdd"] + [f"rr{index}" for index in range(1, units)] + ["vsr"]
+    for index in range(units):
+        sheet.resistor("rppd", f"RR{index}", chain[index], chain[index + 1], "1u", P["core_load"],
+                       note="eight core loads in series" if index == 0 else None)
+    core_data, _, core_switch = P["core_sizes"]
+    sheet.nmos("MDR", "vsr", "vdd", "sr", f"{float(core_data.rstrip('u')) / units:g}u",
+               note="data device on, gate at the high output level")
+    sheet.nmos("MKR", "sr", "vck", "tr", f"{2 * float(core_switch.rstrip('u')) / units:g}u",
+               note="clock switch at the density of a balanced pair")
+    sheet.nmos("MTR", "tr", "vtail", "vss", f"{float(P['core_tail'].rstrip('u')) / units:g}u", l="0.5u",
+               note="tail at 1/8 of a core tail")
+
+    # swing reference, a fixed fraction of vdd
+    steps = P["ref_top"] + P["ref_bottom"]
+    taps = ["vdd"] + [f"rv{index}" for index in range(1, steps)] + ["vss"]
+    taps[P["ref_top"]] = "vsw"
+    for index in range(steps):
+        sheet.resistor("rppd", f"RV{index}", taps[index], taps[index + 1], "1u", P["ref_unit"],
+                       note="equal units, so the reference drop is 2/5 of vdd whatever the sheet resistance"
+                       if index == 0 else None)
+
+    # amplifier setting the replica's drop to the reference
+    sheet.nmos("MA1", "ad", "vsr", "ta", P["amp_pair"], l="0.5u", note="replica side, so vtail rises as the drop falls")
+    sheet.nmos("MA2", "vtail", "vsw", "ta", P["amp_pair"], l="0.5u")
+    sheet.pmos("MA3", "ad", "ad", "vdd", P["amp_mirror"], l="0.5u", note="mirror load")
+    sheet.pmos("MA4", "vtail", "ad", "vdd", P["amp_mirror"], l="0.5u")
+    sheet.nmos("MTA", "ta", "ibias", "vss", P["amp_tail"], l="0.5u", note="50 uA")
+    sheet.mim("CT", "vtail", "vss", "20u", "20u", note="dominant pole of the swing loop, and holds the tails' gates "
+                                                       "against the clock's kick")
 
     # input coupling
     sheet.mim("CIP", "inp", "ckp", "14u", "14u", note="input coupling, about 5 times the clock gate load")
@@ -181,7 +215,7 @@ def prescaler():
     sheet.nmos("MEB0", "ebn", "q1p", "te", P["buffer_pair"], ng=fingers(P["buffer_pair"]),
                note="buffer lifts q1 to a 0.6 V clock and keeps the divide-by-two off the core's outputs")
     sheet.nmos("MEB1", "ebp", "q1n", "te", P["buffer_pair"], ng=fingers(P["buffer_pair"]))
-    sheet.nmos("MTE", "te", "ibias", "vss", P["buffer_tail"], l="0.5u", ng=2, note="250 uA")
+    sheet.nmos("MTE", "te", "vtail", "vss", P["buffer_tail"], l="0.5u", ng=2, note="250 uA")
     sheet.resistor("rppd", "RLEp", "vdd", "ebp", "1u", P["buffer_load"], note="0.6 V swing at 250 uA")
     sheet.resistor("rppd", "RLEn", "vdd", "ebn", "1u", P["buffer_load"])
     sheet.mim("CDP", "ebp", "dkp", "12u", "12u", note="ac coupling onto the clock bias, four times the gate load")
@@ -206,7 +240,7 @@ def prescaler():
     sheet.nmos("MDG1", "mn", "qdn", "sg", "6u", ng=2)
     sheet.nmos("MKG0", "sg", "mc", "tg", "6u", ng=2, note="cmos switches steer the tail, mc straight from the counters")
     sheet.nmos("MKG1", "mp", "mcb", "tg", "6u", ng=2)
-    sheet.nmos("MTG", "tg", "ibias", "vss", P["gate_tail"], l="0.5u", ng=2,
+    sheet.nmos("MTG", "tg", "vtail", "vss", P["gate_tail"], l="0.5u", ng=2,
                note="250 uA, so m settles within 40 ps on the wide swallow device")
     sheet.resistor("rppd", "RLGp", "vdd", "mp", "1u", P["gate_load"], note="0.6 V swing at 250 uA, so the off swallow device is well off")
     sheet.resistor("rppd", "RLGn", "vdd", "mn", "1u", P["gate_load"])
