@@ -60,6 +60,15 @@ meas tran q1_min min q1_diff from=8n
 let q1_swing_v = q1_max - q1_min
 echo "q1_swing_v = $&q1_swing_v"
 
+* swing that the replica holds, and the core's tail node
+let held = v(vdd) - v(x1.vsr)
+meas tran swing_held_v avg held from=8n
+meas tran tail_node_v min v(x1.t1) from=8n
+meas tran vtail_max max v(x1.vtail) from=8n
+meas tran vtail_min min v(x1.vtail) from=8n
+let vtail_ripple_mv = (vtail_max - vtail_min) * 1e3
+echo "vtail_ripple_mv = $&vtail_ripple_mv"
+
 * mc loop: the swallow decision is sampled one divide-by-two delay before qd next rises, so the time from
 * each mc edge to that rise is the room left in the four input periods
 let slack_worst = 1

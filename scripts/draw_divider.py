@@ -98,6 +98,11 @@ def fingers(width):
     return max(1, round(float(width.rstrip("u")) / 3))
 
 
+def tail_fingers(width):
+    """Tail fingers of the replica tail's 5 um, so that the tails copy it exactly."""
+    return round(float(width.rstrip("u")) / 5)
+
+
 def latch(sheet, name, ck_track, ck_hold, track, out, load, tail, sizes, notes=None, skew=None, bias="vtail"):
     """CML latch on its own tail: track holds the (gate, drain) pairs of the data stage."""
     notes = notes or {}
@@ -111,7 +116,7 @@ def latch(sheet, name, ck_track, ck_hold, track, out, load, tail, sizes, notes=N
     sheet.nmos(f"MH{name}n", outn, outp, f"h{name}", hold, ng=fingers(hold))
     sheet.nmos(f"MK{name}t", f"s{name}", ck_track, f"t{name}", switch, ng=fingers(switch), note=notes.get("switch"))
     sheet.nmos(f"MK{name}h", f"h{name}", ck_hold, f"t{name}", switch, ng=fingers(switch))
-    sheet.nmos(f"MT{name}", f"t{name}", bias, "vss", tail, l="0.5u", ng=4, note=notes.get("tail"))
+    sheet.nmos(f"MT{name}", f"t{name}", bias, "vss", tail, l="0.5u", ng=tail_fingers(tail), note=notes.get("tail"))
     sheet.resistor("rppd", f"RL{name}p", "vdd", outp, "1u", load, note=notes.get("load"))
     sheet.resistor("rppd", f"RL{name}n", "vdd", outn, "1u", skew or load, note=notes.get("skew"))
     sheet.wire(f"CW{name}p", outp, "3f", note=notes.get("wire"))
@@ -129,7 +134,7 @@ P = {
     "buffer_pair": "6u", "buffer_tail": "20u", "buffer_load": "9u",
     "gate_tail": "20u", "gate_load": "8u", "conv_tail": "32u", "conv_inv": ("6u", "3u"), "conv_fb": "10u",
     "rep_switch": "1.6u", "rep_res": "8u", "rep_top": "8u",
-    "swing_units": 8, "ref_top": 2, "ref_bottom": 3, "ref_unit": "10u",
+    "swing_units": 12, "ref_top": 2, "ref_bottom": 3, "ref_unit": "10u",
     "amp_pair": "4u", "amp_mirror": "4u", "amp_tail": "4u",
 }
 
@@ -153,17 +158,17 @@ def prescaler():
     sheet.mim("CCK", "vck", "vss", "10u", "10u", note="clock bias decoupling")
 
     # swing replica: a half latch at 1/8 of the core's current
-    units = P["swing_units"]
-    chain = ["vdd"] + [f"rr{index}" for index in range(1, units)] + ["vsr"]
-    for index in range(units):
+    share = P["swing_units"]
+    chain = ["vdd"] + [f"rr{index}" for index in range(1, share)] + ["vsr"]
+    for index in range(share):
         sheet.resistor("rppd", f"RR{index}", chain[index], chain[index + 1], "1u", P["core_load"],
                        note="eight core loads in series" if index == 0 else None)
     core_data, _, core_switch = P["core_sizes"]
-    sheet.nmos("MDR", "vsr", "vdd", "sr", f"{float(core_data.rstrip('u')) / units:g}u",
+    sheet.nmos("MDR", "vsr", "vdd", "sr", f"{float(core_data.rstrip('u')) / share:g}u",
                note="data device on, gate at the high output level")
-    sheet.nmos("MKR", "sr", "vck", "tr", f"{2 * float(core_switch.rstrip('u')) / units:g}u",
+    sheet.nmos("MKR", "sr", "vck", "tr", f"{2 * float(core_switch.rstrip('u')) / share:g}u",
                note="clock switch at the density of a balanced pair")
-    sheet.nmos("MTR", "tr", "vtail", "vss", f"{float(P['core_tail'].rstrip('u')) / units:g}u", l="0.5u",
+    sheet.nmos("MTR", "tr", "vtail", "vss", f"{float(P['core_tail'].rstrip('u')) / share:g}u", l="0.5u",
                note="tail at 1/8 of a core tail")
 
     # swing reference, a fixed fraction of vdd
@@ -215,7 +220,7 @@ def prescaler():
     sheet.nmos("MEB0", "ebn", "q1p", "te", P["buffer_pair"], ng=fingers(P["buffer_pair"]),
                note="buffer lifts q1 to a 0.6 V clock and keeps the divide-by-two off the core's outputs")
     sheet.nmos("MEB1", "ebp", "q1n", "te", P["buffer_pair"], ng=fingers(P["buffer_pair"]))
-    sheet.nmos("MTE", "te", "vtail", "vss", P["buffer_tail"], l="0.5u", ng=2, note="250 uA")
+    sheet.nmos("MTE", "te", "vtail", "vss", P["buffer_tail"], l="0.5u", ng=tail_fingers(P["buffer_tail"]), note="250 uA")
     sheet.resistor("rppd", "RLEp", "vdd", "ebp", "1u", P["buffer_load"], note="0.6 V swing at 250 uA")
     sheet.resistor("rppd", "RLEn", "vdd", "ebn", "1u", P["buffer_load"])
     sheet.mim("CDP", "ebp", "dkp", "12u", "12u", note="ac coupling onto the clock bias, four times the gate load")
@@ -240,7 +245,7 @@ def prescaler():
     sheet.nmos("MDG1", "mn", "qdn", "sg", "6u", ng=2)
     sheet.nmos("MKG0", "sg", "mc", "tg", "6u", ng=2, note="cmos switches steer the tail, mc straight from the counters")
     sheet.nmos("MKG1", "mp", "mcb", "tg", "6u", ng=2)
-    sheet.nmos("MTG", "tg", "vtail", "vss", P["gate_tail"], l="0.5u", ng=2,
+    sheet.nmos("MTG", "tg", "vtail", "vss", P["gate_tail"], l="0.5u", ng=tail_fingers(P["gate_tail"]),
                note="250 uA, so m settles within 40 ps on the wide swallow device")
     sheet.resistor("rppd", "RLGp", "vdd", "mp", "1u", P["gate_load"], note="0.6 V swing at 250 uA, so the off swallow device is well off")
     sheet.resistor("rppd", "RLGn", "vdd", "mn", "1u", P["gate_load"])
