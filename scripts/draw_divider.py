@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = 8
 PITCH_X = 220
 PITCH_Y = 200
+TAIL_FINGER = 5.0
 
 
 class Sheet:
@@ -99,8 +100,11 @@ def fingers(width):
 
 
 def tail_fingers(width):
-    """Tail fingers of the replica tail's 5 um, so that the tails copy it exactly."""
-    return round(float(width.rstrip("u")) / 5)
+    """Fingers of the replica's 5 um tail, so that every held tail copies it exactly."""
+    count = float(width.rstrip("u")) / TAIL_FINGER
+    if count < 1 or abs(count - round(count)) > 1e-9:
+        raise ValueError(f"tail width {width} is not a whole number of {TAIL_FINGER:g} um fingers")
+    return round(count)
 
 
 def latch(sheet, name, ck_track, ck_hold, track, out, load, tail, sizes, notes=None, skew=None, bias="vtail"):
@@ -164,9 +168,9 @@ def prescaler():
         sheet.resistor("rppd", f"RR{index}", chain[index], chain[index + 1], "1u", P["core_load"],
                        note="eight core loads in series" if index == 0 else None)
     core_data, _, core_switch = P["core_sizes"]
-    sheet.nmos("MDR", "vsr", "vdd", "sr", f"{float(core_data.rstrip('u')) / share:g}u",
+    sheet.nmos("MDR", "vsr", "vdd", "sr", f"{float(core_data.rstrip('u')) / share:.2f}u",
                note="data device on, gate at the high output level")
-    sheet.nmos("MKR", "sr", "vck", "tr", f"{2 * float(core_switch.rstrip('u')) / share:g}u",
+    sheet.nmos("MKR", "sr", "vck", "tr", f"{2 * float(core_switch.rstrip('u')) / share:.2f}u",
                note="clock switch at the density of a balanced pair")
     sheet.nmos("MTR", "tr", "vtail", "vss", f"{float(P['core_tail'].rstrip('u')) / share:g}u", l="0.5u",
                note="tail at 1/8 of a core tail")
