@@ -138,7 +138,7 @@ P = {
     "buffer_pair": "6u", "buffer_tail": "20u", "buffer_load": "9u",
     "gate_tail": "20u", "gate_load": "8u", "conv_tail": "32u", "conv_inv": ("6u", "3u"), "conv_fb": "10u",
     "rep_switch": "1.6u", "rep_res": "8u", "rep_top": "8u",
-    "swing_units": 12, "ref_top": 2, "ref_bottom": 3, "ref_unit": "10u",
+    "swing_units": 12, "rep_load": "26.5u", "ref_top": "20u", "ref_bottom": "30u",
     "amp_pair": "4u", "amp_mirror": "4u", "amp_tail": "4u",
 }
 
@@ -161,28 +161,24 @@ def prescaler():
                    note="tail node of the replica, about 0.25 V, so the tails keep 0.1 V over vdsat")
     sheet.mim("CCK", "vck", "vss", "10u", "10u", note="clock bias decoupling")
 
-    # swing replica: a half latch at 1/8 of the core's current
+    # swing replica, a half latch at 1/12 of a core latch
     share = P["swing_units"]
-    chain = ["vdd"] + [f"rr{index}" for index in range(1, share)] + ["vsr"]
-    for index in range(share):
-        sheet.resistor("rppd", f"RR{index}", chain[index], chain[index + 1], "1u", P["core_load"],
-                       note="eight core loads in series" if index == 0 else None)
+    sheet.resistor("rppd", "RR", "vdd", "vsr", "1u", P["rep_load"],
+                   note="twelve core loads at slow in one piece, since a chain of twelve stops the operating point "
+                        "on a singular matrix; its two heads against their 24 leave it 2 % short at typical and 4 % "
+                        "at fast, where the swing has room")
     core_data, _, core_switch = P["core_sizes"]
     sheet.nmos("MDR", "vsr", "vdd", "sr", f"{float(core_data.rstrip('u')) / share:.2f}u",
                note="data device on, gate at the high output level")
     sheet.nmos("MKR", "sr", "vck", "tr", f"{2 * float(core_switch.rstrip('u')) / share:.2f}u",
                note="clock switch at the density of a balanced pair")
     sheet.nmos("MTR", "tr", "vtail", "vss", f"{float(P['core_tail'].rstrip('u')) / share:g}u", l="0.5u",
-               note="tail at 1/8 of a core tail")
+               note="one tail finger, 1/12 of a core tail")
 
-    # swing reference, a fixed fraction of vdd
-    steps = P["ref_top"] + P["ref_bottom"]
-    taps = ["vdd"] + [f"rv{index}" for index in range(1, steps)] + ["vss"]
-    taps[P["ref_top"]] = "vsw"
-    for index in range(steps):
-        sheet.resistor("rppd", f"RV{index}", taps[index], taps[index + 1], "1u", P["ref_unit"],
-                       note="equal units, so the reference drop is 2/5 of vdd whatever the sheet resistance"
-                       if index == 0 else None)
+    # swing reference, 2/5 of vdd below vdd
+    sheet.resistor("rppd", "RVT", "vdd", "vsw", "1u", P["ref_top"],
+                   note="ratio of lengths, so the reference drop is 2/5 of vdd whatever the sheet resistance")
+    sheet.resistor("rppd", "RVB", "vsw", "vss", "1u", P["ref_bottom"], note="21 uA at 1.14 V")
 
     # amplifier setting the replica's drop to the reference
     sheet.nmos("MA1", "ad", "vsr", "ta", P["amp_pair"], l="0.5u", note="replica side, so vtail rises as the drop falls")

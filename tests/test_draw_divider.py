@@ -42,18 +42,25 @@ def test_input_coupling_and_clock_devices_unchanged(prescaler):
     assert switches == ["20u"] * 8
 
 
+def rppd_ohms(values):
+    """The kit's rppd at its typical sheet resistance: body over the drawn width plus two heads."""
+    width = float(microns(values["w"]))
+    return 260 * float(microns(values["l"])) / (width + 0.006) + 2 * 35 / width
+
+
 def test_replica_is_a_scaled_core_latch(prescaler):
     share = draw.P["swing_units"]
-    chain = [values for kind, nets, values in prescaler.values() if kind == "rppd" and nets["top"].startswith(("rr", "vdd"))
-             and (nets["bottom"].startswith("rr") or nets["bottom"] == "vsr")]
-    assert len(chain) == share
-    assert all((values["w"], values["l"]) == ("1u", draw.P["core_load"]) for values in chain)
+    kind, nets, load = prescaler["RR"]
+    assert (kind, nets["top"], nets["bottom"]) == ("rppd", "vdd", "vsr")
+    assert load["w"] == prescaler["RL1p"][2]["w"]
+    assert rppd_ohms(load) / (share * rppd_ohms(prescaler["RL1p"][2])) == pytest.approx(0.985, abs=0.01)
     core_tail = prescaler["MT1"][2]
     replica_tail = prescaler["MTR"][2]
     assert microns(replica_tail["w"]) * share == microns(core_tail["w"])
     assert replica_tail["l"] == core_tail["l"]
     assert float(microns(prescaler["MDR"][2]["w"]) * share) == pytest.approx(10, rel=0.01)
     assert float(microns(prescaler["MKR"][2]["w"]) * share) == pytest.approx(2 * 20, rel=0.01)
+    assert prescaler["MKR"][1]["g"] == "vck" and prescaler["MDR"][1]["g"] == "vdd"
 
 
 def test_every_held_tail_has_the_replica_finger(prescaler):
@@ -66,14 +73,18 @@ def test_every_held_tail_has_the_replica_finger(prescaler):
 
 
 def test_swing_reference_is_two_fifths_of_vdd(prescaler):
-    divider = [nets for kind, nets, values in prescaler.values() if kind == "rppd" and (
-        nets["top"].startswith("rv") or nets["bottom"].startswith("rv") or "vsw" in nets.values())]
-    above = 0
-    node = "vdd"
-    while node != "vsw":
-        node = next(nets["bottom"] for nets in divider if nets["top"] == node)
-        above += 1
-    assert Fraction(above, len(divider)) == Fraction(2, 5)
+    top, bottom = prescaler["RVT"], prescaler["RVB"]
+    assert (top[1]["top"], top[1]["bottom"], bottom[1]["top"], bottom[1]["bottom"]) == ("vdd", "vsw", "vsw", "vss")
+    assert top[2]["w"] == bottom[2]["w"]
+    assert rppd_ohms(top[2]) / (rppd_ohms(top[2]) + rppd_ohms(bottom[2])) == pytest.approx(0.4, abs=0.002)
+
+
+def test_amplifier_closes_the_swing_loop_negative(prescaler):
+    # a rising replica node (too little drop) must raise vtail: the replica drives the mirror's diode side
+    assert (prescaler["MA1"][1]["g"], prescaler["MA1"][1]["d"]) == ("vsr", "ad")
+    assert (prescaler["MA2"][1]["g"], prescaler["MA2"][1]["d"]) == ("vsw", "vtail")
+    assert (prescaler["MA3"][1]["g"], prescaler["MA3"][1]["d"]) == ("ad", "ad")
+    assert (prescaler["MA4"][1]["g"], prescaler["MA4"][1]["d"]) == ("ad", "vtail")
 
 
 def test_tail_width_off_the_finger_fails():
