@@ -138,7 +138,7 @@ P = {
     "buffer_pair": "6u", "buffer_tail": "20u", "buffer_load": "9u",
     "gate_tail": "20u", "gate_load": "8u", "conv_tail": "32u", "conv_inv": ("6u", "3u"), "conv_fb": "10u",
     "rep_switch": "1.6u", "rep_res": "8u", "rep_top": "8u",
-    "swing_units": 12, "rep_load": "26.5u", "ref_top": "20u", "ref_bottom": "30u",
+    "swing_units": 12, "rep_load": "26.5u", "ref_top": "40u", "ref_bottom": "60u", "ref_width": "0.5u",
     "amp_pair": "4u", "amp_mirror": "4u", "amp_tail": "4u",
 }
 
@@ -176,9 +176,9 @@ def prescaler():
                note="one tail finger, 1/12 of a core tail")
 
     # swing reference, 2/5 of vdd below vdd
-    sheet.resistor("rppd", "RVT", "vdd", "vsw", "1u", P["ref_top"],
+    sheet.resistor("rppd", "RVT", "vdd", "vsw", P["ref_width"], P["ref_top"],
                    note="ratio of lengths, so the reference drop is 2/5 of vdd whatever the sheet resistance")
-    sheet.resistor("rppd", "RVB", "vsw", "vss", "1u", P["ref_bottom"], note="21 uA at 1.14 V")
+    sheet.resistor("rppd", "RVB", "vsw", "vss", P["ref_width"], P["ref_bottom"], note="about 22 uA")
 
     # amplifier setting the replica's drop to the reference
     sheet.nmos("MA1", "ad", "vsr", "ta", P["amp_pair"], l="0.5u", note="replica side, so vtail rises as the drop falls")
