@@ -148,7 +148,8 @@ def prescaler():
                    ("iopin", "ibias"), ("iopin", "vdd"), ("iopin", "vss")])
 
     # bias
-    sheet.nmos("MB", "ibias", "ibias", "vss", "4u", l="0.5u", note="50 uA input diode, every tail a multiple at 0.5 um")
+    sheet.nmos("MB", "ibias", "ibias", "vss", "4u", l="0.5u",
+               note="50 uA input diode for the amplifier, the clock bias and the converter")
     sheet.mim("CB", "ibias", "vss", "10u", "10u", note="bias decoupling")
     sheet.nmos("MRN", "rp", "ibias", "vss", "4u", l="0.5u", note="50 uA into the clock bias replica")
     sheet.pmos("MRP1", "rp", "rp", "vdd", "4u", l="0.5u")
@@ -158,20 +159,21 @@ def prescaler():
     sheet.nmos("MRC", "vcg", "vcg", "vrt", P["rep_switch"], l="0.13u",
                note="replica clock switch at the density of a balanced switch")
     sheet.resistor("rppd", "RRT", "vrt", "vss", "1u", P["rep_res"],
-                   note="tail node of the replica, about 0.25 V, so the tails keep 0.1 V over vdsat")
+                   note="lifts the clock bias by about 0.1 V, which puts the core's tail nodes near 0.17 V at slow")
     sheet.mim("CCK", "vck", "vss", "10u", "10u", note="clock bias decoupling")
 
     # swing replica, a half latch at 1/12 of a core latch
     share = P["swing_units"]
     sheet.resistor("rppd", "RR", "vdd", "vsr", "1u", P["rep_load"],
-                   note="twelve core loads at slow in one piece, since a chain of twelve stops the operating point "
-                        "on a singular matrix; its two heads against their 24 leave it 2 % short at typical and 4 % "
-                        "at fast, where the swing has room")
+                   note="twelve core loads at slow in one piece, because a chain of twelve stopped the operating "
+                        "point on a singular matrix. Its two heads against their 24 leave it 2 % short at typical "
+                        "and 4 % at fast, where the swing has room")
     core_data, _, core_switch = P["core_sizes"]
     sheet.nmos("MDR", "vsr", "vdd", "sr", f"{float(core_data.rstrip('u')) / share:.2f}u",
                note="data device on, gate at the high output level")
     sheet.nmos("MKR", "sr", "vck", "tr", f"{2 * float(core_switch.rstrip('u')) / share:.2f}u",
-               note="clock switch at the density of a balanced pair")
+               note="clock switch on vck at the density of a balanced pair, so tr sits at the core's tail node "
+                    "and the replica tail copies the core tails' vds")
     sheet.nmos("MTR", "tr", "vtail", "vss", f"{float(P['core_tail'].rstrip('u')) / share:g}u", l="0.5u",
                note="one tail finger, 1/12 of a core tail")
 
@@ -187,7 +189,7 @@ def prescaler():
     sheet.pmos("MA4", "vtail", "ad", "vdd", P["amp_mirror"], l="0.5u")
     sheet.nmos("MTA", "ta", "ibias", "vss", P["amp_tail"], l="0.5u", note="50 uA")
     sheet.mim("CT", "vtail", "vss", "20u", "20u", note="dominant pole of the swing loop, and holds the tails' gates "
-                                                       "against the clock's kick")
+                                                       "against the clock's kick (7 to 9 mV at slow)")
 
     # input coupling
     sheet.mim("CIP", "inp", "ckp", "14u", "14u", note="input coupling, about 5 times the clock gate load")
@@ -201,10 +203,13 @@ def prescaler():
     core = dict(load=P["core_load"], tail=P["core_tail"], sizes=P["core_sizes"])
     latch(sheet, "1", "ckn", "ckp", [("q1p", "a1p"), ("q2p", "a1p", 2), ("q1n", "a1n")], ("a1p", "a1n"), **core,
           notes={"data": "a1 = nor(q1, q2): q2 is high only while q1 is low, so its device is twice as wide to win",
-                 "hold": "regeneration",
-                 "switch": "headroom at ss and 1.14 V: outputs 0.69 to 1.14 V, pair source 0.23 to 0.5 V, tail node "
-                           "0.16 to 0.20 V at 105 C and 0.13 to 0.17 V at -40 C with the clock bias at 0.85 and 0.90 V",
-                 "tail": "750 uA", "load": "0.45 V swing at 750 uA, since 0.3 V leaves the pairs too little gain at slow",
+                 "hold": "regeneration. Every pair keeps at least 0.25 V of vds at ss and 1.14 V",
+                 "switch": "clock gates at 0.85 V (0.90 V at -40 C), 0.60 to 1.09 V with the tank's drive at ss "
+                           "and 1.14 V",
+                 "tail": "about 750 uA from the replica. At ss and 1.14 V its vds is 0.17 to 0.19 V at 105 C and "
+                         "@COLD@ V at -40 C, under the model's vdss of 0.26 V, which the replica tail shares",
+                 "load": "0.45 V of swing at slow, held at 2/5 of vdd by the replica. 0.3 V leaves the pairs a gain "
+                         "near 1.2 at slow, and the core stops above 5 GHz",
                  "wire": "wire, 30 um est."})
     slave = dict(core, load=P["slave_load"])
     latch(sheet, "2", "ckp", "ckn", [("a1p", "q1n"), ("a1n", "q1p")], ("q1p", "q1n"), **slave,
@@ -220,7 +225,8 @@ def prescaler():
     sheet.nmos("MEB0", "ebn", "q1p", "te", P["buffer_pair"], ng=fingers(P["buffer_pair"]),
                note="buffer lifts q1 to a 0.6 V clock and keeps the divide-by-two off the core's outputs")
     sheet.nmos("MEB1", "ebp", "q1n", "te", P["buffer_pair"], ng=fingers(P["buffer_pair"]))
-    sheet.nmos("MTE", "te", "vtail", "vss", P["buffer_tail"], l="0.5u", ng=tail_fingers(P["buffer_tail"]), note="250 uA")
+    sheet.nmos("MTE", "te", "vtail", "vss", P["buffer_tail"], l="0.5u", ng=tail_fingers(P["buffer_tail"]),
+               note="a third of a core tail")
     sheet.resistor("rppd", "RLEp", "vdd", "ebp", "1u", P["buffer_load"], note="0.6 V swing at 250 uA")
     sheet.resistor("rppd", "RLEn", "vdd", "ebn", "1u", P["buffer_load"])
     sheet.mim("CDP", "ebp", "dkp", "12u", "12u", note="ac coupling onto the clock bias, four times the gate load")
@@ -229,8 +235,9 @@ def prescaler():
     sheet.resistor("rhigh", "RDN", "dkn", "vcg", "0.5u", "8u")
     half = dict(load=P["div_load"], tail=P["div_tail"], sizes=P["div_sizes"])
     latch(sheet, "5", "dkp", "dkn", [("qdp", "bp"), ("qdn", "bn")], ("bp", "bn"), **half,
-          notes={"data": "master takes not qd", "tail": "500 uA at half the core rate",
-                 "load": "0.45 V swing at 500 uA",
+          notes={"data": "master takes not qd",
+                 "tail": "two thirds of a core tail at half its rate, vds down to 0.12 V at slow",
+                 "load": "the core's swing at two thirds of its current",
                  "skew": "2 % long, so that the divider leaves its balanced operating point"},
           skew=f"{float(P['div_load'].rstrip('u')) * 1.02:.3g}u")
     latch(sheet, "6", "dkn", "dkp", [("bp", "qdn"), ("bn", "qdp")], ("qdp", "qdn"), **half,
