@@ -207,7 +207,8 @@ def prescaler():
                  "switch": "clock gates at 0.85 V (0.90 V at -40 C), 0.60 to 1.09 V with the tank's drive at ss "
                            "and 1.14 V",
                  "tail": "about 750 uA from the replica. At ss and 1.14 V its vds is 0.17 to 0.19 V at 105 C and "
-                         "@COLD@ V at -40 C, under the model's vdss of 0.26 V, which the replica tail shares",
+                         "0.15 to 0.18 V at -40 C, at or under the model's vdss (0.26 and 0.17 V), which the "
+                         "replica tail shares",
                  "load": "0.45 V of swing at slow, held at 2/5 of vdd by the replica. 0.3 V leaves the pairs a gain "
                          "near 1.2 at slow, and the core stops above 5 GHz",
                  "wire": "wire, 30 um est."})
