@@ -136,8 +136,8 @@ The tables below are from run crossings-1221, one pass of ``make crossings`` ove
 release with the turned-round varactor, the vdda trim and the window comparators. Figures are as the benches
 print them, in volts, amperes, hertz, decibels or the unit that the name gives. A pattern that matches several
 figures shows their least and greatest value. A check that misses is marked "missed", and a run with any missed
-check is a miss. The prescaler and counters tables are from run crossings-div, the same decks rerun on the 4/5
-front end and the four-stage ring.
+check is a miss. The prescaler and counters tables are from run w3-crossings, the same decks rerun one by one
+on the prescaler with the replica-held swing, the 4/5 front end and the four-stage ring.
 
 .. list-table:: bias (bias_tb), run crossings-1221
    :header-rows: 1
@@ -208,7 +208,7 @@ front end and the four-stage ring.
      - ``amp_v_*`` 0.7209 to 0.8531; ``min:f_ghz_*`` 5.837; ``max:f_ghz_*`` 6.676
      - pass
 
-.. list-table:: prescaler (prescaler_tb), run crossings-div
+.. list-table:: prescaler (prescaler_tb), run w3-crossings
    :header-rows: 1
    :widths: 18 70 12
 
@@ -216,22 +216,22 @@ front end and the four-stage ring.
      - Figures
      - Result
    * - typical
-     - ``count_*`` 30.98 to 30.99, q1 0.81 V peak to peak, 6.13 mA
+     - ``count_*`` 30.98 to 30.99, q1 0.80 V peak to peak, 0.486 V held, 6.34 mA
      - pass
    * - slow_cold
-     - ``count_*`` 30.98 to 30.99, q1 0.84 V peak to peak, 5.91 mA
+     - ``count_*`` 30.98 to 30.99, q1 0.73 V peak to peak, 0.453 V held, 5.44 mA
      - pass
    * - fast_hot_low
-     - ``count_*`` 30.98 to 31.00, q1 0.58 V peak to peak, 5.90 mA
+     - ``count_*`` 30.99 to 31.00, q1 0.70 V peak to peak, 0.473 V held, 6.77 mA
      - pass
    * - fast_slow_passives
-     - ``count_*`` 30.98 to 30.99, q1 1.00 V peak to peak, 6.61 mA
+     - ``count_*`` 30.98 to 30.99, q1 0.88 V peak to peak, 0.520 V held, 6.33 mA
      - pass
    * - slow_fast_passives
-     - ``count_*`` no number for count_1, count_2, count_3 (missed), q1 0.41 V peak to peak
-     - miss
+     - ``count_*`` 30.98 to 31.00, q1 0.68 V peak to peak, 0.450 V held, 6.57 mA
+     - pass
 
-.. list-table:: counters (counters_tb), run crossings-div
+.. list-table:: counters (counters_tb), run w3-crossings
    :header-rows: 1
    :widths: 18 70 12
 
@@ -242,16 +242,16 @@ front end and the four-stage ring.
      - ``clocks_per_fb`` 7.00, every ring state outside the count back within 7.9 clocks
      - pass
    * - slow_cold
-     - ``clocks_per_fb`` 7.00, within 8.0 clocks
+     - ``clocks_per_fb`` 7.00, every ring state outside the count back within 8.1 clocks
      - pass
    * - fast_hot_low
-     - ``clocks_per_fb`` 7.00, within 7.9 clocks
+     - ``clocks_per_fb`` 7.00, every ring state outside the count back within 7.9 clocks
      - pass
    * - fast_slow_passives
-     - ``clocks_per_fb`` 7.00, within 7.8 clocks
+     - ``clocks_per_fb`` 7.00, every ring state outside the count back within 7.8 clocks
      - pass
    * - slow_fast_passives
-     - ``clocks_per_fb`` 7.00, within 8.0 clocks
+     - ``clocks_per_fb`` 7.00, every ring state outside the count back within 8.1 clocks
      - pass
 
 .. list-table:: pfd (pfd_tb), run crossings-1221
@@ -456,7 +456,8 @@ front end and the four-stage ring.
 Misses
 ------
 
-Of the 65 runs, 17 miss a check. No block was changed for this page, and every miss stands as found.
+Of the 65 runs of crossings-1221, 17 miss a check, and with the prescaler and counters decks of run
+w3-crossings in their place 11 do. No block was changed for this page, and every miss stands as found.
 
 Reference
    vref is 0.6213 V (+3.6 %) at slow_cold, 0.5626 V (−6.2 %) at fast_hot_low, 0.5578 V (−7.0 %) at
@@ -477,18 +478,16 @@ Oscillator at fast_slow_passives
    1.02 to 1.04 V.
 
 Prescaler
-   The 4/5 front end counts 31 at 7.38 GHz at every crossing but slow_fast_passives, where the low rppd values
-   cut the swing to 0.41 V peak to peak on q1 with the bench's fixed 50 uA and no feedback edge comes. With
-   54.9 uA, the bias cell's current for those resistors, q1 swings 0.57 V and the divider counts 30 (sizing
-   deck alone, run sfp-div). The feedback bench at this crossing, with its fixed 50 uA, counts 36 for N = 32
-   at 6.4 GHz and recovers from only four of the nine ring states (run div-slow-bcs). With 54.9 uA the
-   prescaler and counters count 32 at 6.4 GHz and 31 at 6.9 GHz (run bcs55-div), 2 % over this crossing's
-   band top of 6.77 GHz, and higher frequencies were not run.
+   The 4/5 front end counts 31 at 7.38 GHz at every crossing. Its tails are held by a swing replica at 2/5 of
+   vdd, so the core's swing no longer follows the rppd sheet resistance or the deck's fixed 50 uA. At
+   slow_fast_passives, where the old core swung 0.41 V peak to peak on q1 and gave no feedback edge (run
+   crossings-div), the replica holds 0.450 V and q1 swings 0.68 V (run w3-crossings). The supply current
+   follows the held swing over the load, from 5.44 mA at slow_cold to 6.77 mA at fast_hot_low.
 
 Counters
    The four-stage ring counts 7 clocks a feedback period at 1.94 GHz and every ring state outside the count
-   returns within 8 clocks at every crossing (run crossings-div, the two sizing decks run one by one with
-   scripts/sim rather than by ``make crossings``).
+   returns within 8.1 clocks at every crossing (run w3-crossings, the two sizing decks run one by one rather
+   than by ``make crossings``).
 
 Detector
    With aligned inputs up peaks at 0.818 to 0.858 of vdd at every crossing, typical included, against the 0.9

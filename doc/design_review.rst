@@ -433,15 +433,20 @@ pump-1222-typical, -slow and -fast, schematic) unless another run is named.
    * - W3
      - The latches had no tail and q1 swung only +-0.17 V in divide-by-2 at slow.
      - serious
-     - Tailed latches (750 uA in the 2/3 core, 500 uA in the divide-by-two) with clock gates biased from a
-       replica switch, at 0.85 V for the core and 0.75 V for the divide-by-two at slow and 105 C (0.90 and
-       0.81 V at -40 C). The core swings 0.45 V rather than 0.3 V, because at 0.3 V the pairs' gain at slow
-       stays near 1.2 and the core does not toggle above 5 GHz. With the tank's drive at 6.57 GHz the core's
-       tail nodes sit at 0.16 to 0.20 V at slow and 105 C and 0.13 to 0.17 V at slow and -40 C (run op-div,
-       schematic); the tails' own vdsat was not read.
-     - prescaler_tb prints q1's swing; feedback bench at slow up to 20 % over the band top.
-     - open: the swing is 0.45 V and follows the bias current rather than a replica, and at slow with bcs
-       passives on a fixed 50 uA the divider miscounts (doc/failures.rst)
+     - Tailed latches (about 750 uA in the 2/3 core, 500 uA in the divide-by-two) whose tails take their gate
+       bias from a swing replica, a half latch at 1/12 of a core latch whose drop an amplifier holds at 2/5 of
+       vdd (0.456 V at 1.14 V). The clock gates are biased from a replica switch at 0.85 V for the core and
+       0.75 V for the divide-by-two at slow and 105 C (0.90 and 0.81 V at -40 C). The swing is 0.45 V at slow
+       rather than 0.3 V, because at 0.3 V the pairs' gain at slow stays near 1.2 and the core does not toggle
+       above 5 GHz. At ss and 1.14 V with the tank's drive at 7.38 GHz the core's tail nodes sit at 0.17 to
+       0.19 V at 105 C and 0.15 to 0.18 V at -40 C, at or under the model's vdss (0.26 and 0.17 V), which the
+       replica's tail shares, and every pair keeps at least 0.25 V of vds (runs w3b-slow and w3b-slow_cold,
+       schematic).
+     - prescaler_tb prints q1's swing, the held swing and the core's tail node; feedback bench at slow, at -40
+       and 105 C, up to 25 % over the band top.
+     - fixed: the divider counts at 15 % over the band top at slow and 105 C and 25 % at -40 C (run
+       w3-fb-slow), and the sizing deck counts 31 at 7.38 GHz at every crossing, slow transistors with bcs
+       passives on a fixed 50 uA included (run w3-crossings)
    * - W4
      - mc was retimed in the second master's phase with 68 ps to land, and the ring ran to 3.45 GHz at slow
        against 3.69 GHz needed.

@@ -767,13 +767,43 @@ fb pulsed as rstb rose
    fb = q4b rstb, with q4b = nand(q4, rstb), raced its own inputs while rstb ramped and gave an early edge
    5 input cycles after release. Fix: fb = nor(q4, rst), which stays low while q4 is high in the flushed ring.
 
-Open: divider at slow transistors with bcs passives on a fixed bias current
-   The core's swing is its tail current times an rppd load, and the bias cell's current is vref over rppd,
-   so the two track. The benches feed the prescaler a fixed 50 uA, and with the bcs rppd values at slow the
-   core swings 0.41 V peak to peak on q1 and the feedback bench counts 36 for N = 32 at 6.4 GHz (run
-   div-slow-bcs). With 54.9 uA, the bias cell's current for those resistors, it counts 32 at 6.4 GHz and 31 at
-   6.9 GHz (run bcs55-div) but 30 at 7.38 GHz (run sfp-div). Open: neither a replica that holds the swing
-   against the load's own resistance nor a feedback bench fed from the bias cell is built.
+Divider at slow transistors with bcs passives on a fixed bias current
+   The core's swing was its tail current times an rppd load, and the bias cell's current is vref over rppd,
+   so the two tracked only on the bias cell. The benches feed the prescaler a fixed 50 uA, and with the bcs
+   rppd values at slow the core swung 0.41 V peak to peak on q1 and the feedback bench counted 36 for N = 32
+   at 6.4 GHz (run div-slow-bcs). With 54.9 uA, the bias cell's current for those resistors, it counted 32 at
+   6.4 GHz and 31 at 6.9 GHz (run bcs55-div) but 30 at 7.38 GHz (run sfp-div). Fix: the tails take their
+   gate bias from a swing replica, a half latch at 1/12 of a core latch (load, a data device held on, a clock
+   switch on vck and one 5 um tail finger), whose drop an amplifier holds at 2/5 of vdd from an rppd divider,
+   0.456 V at 1.14 V. The three attempts below led to it. The sizing deck at 7.38 GHz now counts 31 at this
+   crossing on the deck's fixed 50 uA with 0.450 V held and the core's tail node at 0.13 V or more (run
+   w3-crossings, schematic).
+
+Core tails on a data input (first attempt at the replica-held swing)
+   The generator's latch loop named its data gates with the same word as the new tail-bias argument, so each
+   core tail took its last data input as gate. At typical the first operating point put the tail nodes at
+   0.06 V and the cell at 9.2 mA (a probe run that was not kept, schematic). Fix: the argument was renamed,
+   and the generator's tests now check that every tail on vtail has the replica tail's finger and length.
+
+Core tails drew 9 times a replica of one eighth (second attempt)
+   A replica at 1/8 of a core latch had a 7.5 um tail in one finger, against core tails of 60 um in four
+   15 um fingers. At the operating point the core tails drew 8.7 to 9.15 times the replica's current from
+   slow to fast, so the core swung about 10 % over the held drop (probe runs w3-vd1, schematic). Fix: the
+   replica is 1/12 of a core latch, and every tail on vtail is drawn in the replica tail's 5 um fingers. The
+   ratio is then 11.9 to 12.3 at typical, slow, slow and -40 C, slow with bcs passives and fast (runs w3-vd2).
+
+Resistor chains stopped the ring-state operating points (third attempt)
+   The replica's load was twelve core loads in series and the reference five equal rppd units. The feedback
+   bench at slow then counted right to 15 % over the band top at 105 C and to 25 % at -40 C, with recovery
+   within 1.48 periods at -40 C, but at 105 C four of the nine ring-state decks, which start with rstb high,
+   reported a singular matrix at a node of the replica's chain before gmin stepping found the operating point,
+   and the bench stops on that report (run w3-fb-slow-a). With the chain replaced by one device the singular
+   pivot moved to the reference chain. Fix: the replica's load is one rppd of 26.5 um, twelve core loads at
+   slow. It has two heads against the 24 of twelve loads, and the heads follow neither the sheet's corner nor
+   its temperature coefficient, so it is 11.8 core loads at typical and 11.5 at fast, where the swing has room
+   (probe runs w3-rr at 26 and 27 um). The reference is two rppd of 40 and 60 um. No deck reports a singular
+   matrix at the nine ring states and both moduli at slow, slow and -40 C, typical, fast and slow with bcs
+   passives (probe runs w3-sing, schematic).
 
 Wcode checked before the tracker had seen the hot limit (logic bench, heating_no_recalibration)
    With rstb released one ready wait after vco_en, the case heating_no_recalibration failed its check

@@ -90,6 +90,11 @@ were finished), rel-rst-fast its four release cases alone at fast, cnt-rst-slow 
 rst-1222-* the detector bench with the loop's input edges, used to size both changes. held-1222-typical is the former pump bench, with vtune
 held, on the new detector, and oldpfd-1222-typical the present bench on the old detector. char-1222-*, proto-1222-*, asym-1222-* and idc-1222-typical are analysis decks at the
 corners named, kept out of the tree.
+The w3-* runs are on the prescaler with the replica-held swing: w3-fb-slow is `signoff sim` of the feedback
+bench at slow at 105 and -40 C, w3-fb-typical and w3-fb-fast the same bench at typical and fast,
+w3-fb-slow-bcs the feedback bench by `make feedback` at slow with bcs passives, w3-crossings the prescaler and
+counters sizing decks at the crossings, and w3b-* the prescaler's sizing deck with the headroom nodes printed.
+Runs op-div, crossings-div, sfp-div, bcs55-div, div-slow-bcs and the div-* runs predate it.
 core2-typical, -slow and -fast are `make vco` on this tree, st-* the vco_start bench at the corner and temperature named, and eb-* its every-band start-up mode (`benches/vco.py --every-band`) at the crossings. Run lb-typ-1222 is the loop bench at typical run alone with `--jobs 2`, lb-typ-1222b the same on the tree with the new divider, detector and oscillator core but without the model (early-feedback release and release at the preset codes),
 lc-fast-1222 the loop bench at fast with at most two ngspice runs at once, and m-typ-1222 the model bench at typical with its decks one at a time, all three on the cells before the new divider, detector and oscillator core.
 
@@ -272,8 +277,11 @@ threshold. Sections of 8 % of each join from band 16 up. The frequency falls as 
 drives the pump's dn from the detector's up. Bands step by 13 to 17 MHz.
 
 **prescaler and counters.** The prescaler holds a CML 2/3 core, a CML divide-by-two that closes a 4/5 front
-end with it, a swallow gate and a converter to CMOS. The core's four latches have their own 750 uA tails and
-0.45 V of swing, and their clock gates sit on the tank through MIM, biased from a replica clock switch. The two
+end with it, a swallow gate and a converter to CMOS. The core's four latches have their own tails of about
+750 uA and their clock gates sit on the tank through MIM, biased from a replica clock switch. Every tail with an
+rppd load takes its gate bias from a swing replica, a half latch at 1/12 of a core latch whose drop an
+amplifier holds at 2/5 of vdd, so the core swings 0.45 V at slow (0.49 V at typical, 0.52 V at fast) whatever
+the sheet resistance or the bias current. The two
 merged gates, nor(q1, q2) in the first master and a2 m in the second slave, take the complement of their fast
 input on the other side of the pair and a second input device of twice the width. The divide-by-two is clocked
 from q1 through a 0.6 V buffer and toggles as q1 falls. The swallow gate gives m = mc and not qd, so a high mc
@@ -287,8 +295,8 @@ mc low, so the prescaler divides by 4, and flushes the ring while the prescaler'
 a 12/6 um inverter, so that its edge at the detector is as fast as the reference's. At slow this adds 31 ps to
 fb's delay and 0.12 mA, and the counters still give 7.00 clocks per fb, mc 2.98 clocks wide and recovery within
 8.07 clocks (counters_tb, run cnt-rst-slow, schematic). The schematics are
-written by `scripts/draw_divider.py` from its device lists. The two cells draw 5.44 / 6.13 mA at slow / typical
-at 7.38 GHz (prescaler_tb, run crossings-div, schematic), against about 5 mA planned.
+written by `scripts/draw_divider.py` from its device lists. The two cells draw 5.39 / 6.34 / 7.47 mA at slow /
+typical / fast at 7.38 GHz (prescaler_tb, run w3-crossings, schematic), against about 5 mA planned.
 
 **pfd.** A precharge three-state detector of its own transistors. The reset runs through a quarter-scale copy
 of the pump's dn steering chain: a NAND with its rail device at four times the signal width, fed from the first
