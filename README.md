@@ -111,10 +111,10 @@ lc-fast-1222 the loop bench at fast with at most two ngspice runs at once, and m
 | Bands that do not oscillate at a window end, all 64 bands | 0 | 0 at slow and -40 C, 0 at fast, 105 C and 1.14 V | every-band start-up (`benches/vco.py --every-band`), eb-slow-m40, eb-fast-105-v114 | schematic |
 | Common-mode loop crossing and margin | below the coupling corner (about 5.5 MHz) | 0.9 MHz, about 80 degrees at typical | prototype deck opened at the amplifier's gate, cmloop-typical | schematic |
 | Varactor load on vtune, tank running | none | 0.239 / 0.229 / 0.255 pF | model bench's varactor step against a run without it, m1-typical, -slow, -fast | schematic |
-| Divider margin over the top frequency, tank drive, N = 31 and 32 | at least 5 % | 40 / 20 / 40 % over 6.578 / 6.569 / 6.570 GHz (40 % is the bench's last step) | feedback bench, runs div-typical, div-slow, div-fast | schematic |
-| Divider margin at slow and -40 C | at least 5 % (project row) | 25 % over 6.574 GHz, recovery within 1.54 periods | feedback bench, run div-slow-cold | schematic |
+| Divider margin over the top frequency, tank drive, N = 31 and 32 | at least 5 % | 40 / 15 / 40 % over 6.626 / 6.573 / 6.688 GHz (40 % is the bench's last step) | feedback bench, runs w3-fb-typical, w3-fb-slow, w3-fb-fast | schematic |
+| Divider margin at slow and -40 C | at least 5 % (project row) | 25 % over 6.546 GHz, recovery within 1.55 periods | feedback bench, run w3-fb-slow | schematic |
 | Feedback divider delay, input edge to fb | none | 496 / 647 ps at typical / slow (397 ps at typical with the old divider, in the logic's parameter files), about 0.3 degrees of phase at 9 MHz | the model bench's divider decks run alone, run mdl-div | schematic |
-| Divider recovery from the ring's states outside its count | at most 2 periods (project row) | 1.45 / 1.54 / 1.43 periods over 9 states | feedback bench, runs div-typical, div-slow, div-fast | schematic |
+| Divider recovery from the ring's states outside its count | at most 2 periods (project row) | 1.46 / 1.45 / 1.44 periods over 9 states | feedback bench, runs w3-fb-typical, w3-fb-slow, w3-fb-fast | schematic |
 | Phase error at release | at least 500 ps | 673 ps | loop bench, whole deck at the logic's 9 MHz codes (band 10, vbcode 35, wcode 4), run lb-typ-1222 (490 ns) | schematic |
 | Worst phase error, last 20 cycles | at most 25 ps | 8.25 ps after the step (mean -5.96 ps), 13.3 ps in the 20 cycles before it | loop bench, lb-typ-1222 | schematic |
 | Frequency error, last 20 cycles | at most 100 ppm | 63.6 ppm | loop bench, lb-typ-1222 | schematic |
