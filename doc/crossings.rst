@@ -481,8 +481,10 @@ Prescaler
    The 4/5 front end counts 31 at 7.38 GHz at every crossing. Its tails are held by a swing replica at 2/5 of
    vdd, so the core's swing no longer follows the rppd sheet resistance or the deck's fixed 50 uA. At
    slow_fast_passives, where the old core swung 0.41 V peak to peak on q1 and gave no feedback edge (run
-   crossings-div), the replica holds 0.450 V and q1 swings 0.68 V (run w3-crossings). The supply current
-   follows the held swing over the load, from 5.44 mA at slow_cold to 6.77 mA at fast_hot_low.
+   crossings-div), the replica holds 0.450 V and q1 swings 0.68 V (run w3-crossings). The feedback bench at
+   this crossing, which counted 36 for N = 32 at 6.4 GHz on the old core (run div-slow-bcs), now counts 31 and
+   32 up to 20 % over the band top of 6.84 GHz and recovers within 1.67 periods (run w3-fb-slow-bcs). The
+   supply current follows the held swing over the load, from 5.44 mA at slow_cold to 6.77 mA at fast_hot_low.
 
 Counters
    The four-stage ring counts 7 clocks a feedback period at 1.94 GHz and every ring state outside the count

@@ -446,7 +446,8 @@ pump-1222-typical, -slow and -fast, schematic) unless another run is named.
        and 105 C, up to 25 % over the band top.
      - fixed: the divider counts at 15 % over the band top at slow and 105 C and 25 % at -40 C (run
        w3-fb-slow), and the sizing deck counts 31 at 7.38 GHz at every crossing, slow transistors with bcs
-       passives on a fixed 50 uA included (run w3-crossings)
+       passives on a fixed 50 uA included (run w3-crossings), where the feedback bench counts to 20 % over
+       the band top (run w3-fb-slow-bcs)
    * - W4
      - mc was retimed in the second master's phase with 68 ps to land, and the ring ran to 3.45 GHz at slow
        against 3.69 GHz needed.

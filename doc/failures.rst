@@ -777,7 +777,9 @@ Divider at slow transistors with bcs passives on a fixed bias current
    switch on vck and one 5 um tail finger), whose drop an amplifier holds at 2/5 of vdd from an rppd divider,
    0.456 V at 1.14 V. The three attempts below led to it. The sizing deck at 7.38 GHz now counts 31 at this
    crossing on the deck's fixed 50 uA with 0.450 V held and the core's tail node at 0.13 V or more (run
-   w3-crossings, schematic).
+   w3-crossings, schematic). The feedback bench at slow with bcs passives, on its fixed 50 uA, counts 31 and 32
+   up to 20 % over its band top of 6.84 GHz and recovers from every ring state within 1.67 periods (run
+   w3-fb-slow-bcs, schematic).
 
 Core tails on a data input (first attempt at the replica-held swing)
    The generator's latch loop named its data gates with the same word as the new tail-bias argument, so each
