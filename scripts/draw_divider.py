@@ -189,7 +189,7 @@ def prescaler():
     sheet.pmos("MA4", "vtail", "ad", "vdd", P["amp_mirror"], l="0.5u")
     sheet.nmos("MTA", "ta", "ibias", "vss", P["amp_tail"], l="0.5u", note="50 uA")
     sheet.mim("CT", "vtail", "vss", "20u", "20u", note="dominant pole of the swing loop, and holds the tails' gates "
-                                                       "against the clock's kick (7 to 9 mV at slow)")
+                                                       "against the clock's kick (7 to 9 mV of ripple at slow)")
 
     # input coupling
     sheet.mim("CIP", "inp", "ckp", "14u", "14u", note="input coupling, about 5 times the clock gate load")
