@@ -775,7 +775,7 @@ Divider at slow transistors with bcs passives on a fixed bias current
    6.4 GHz and 31 at 6.9 GHz (run bcs55-div) but 30 at 7.38 GHz (run sfp-div). Fix: the tails take their
    gate bias from a swing replica, a half latch at 1/12 of a core latch (load, a data device held on, a clock
    switch on vck and one 5 um tail finger), whose drop an amplifier holds at 2/5 of vdd from an rppd divider,
-   0.456 V at 1.14 V. A 50 mV step of vdd moves the held drop by 2 to 4 mV without ringing, and the
+   0.456 V at 1.14 V. A 50 mV step of vdd moves the held drop by 3 to 4 mV without ringing, and the
    amplifier's own offset leaves the drop 2.5 mV low at slow and 13 mV high at fast (probe runs w3-step,
    schematic). The three attempts below led to it. The sizing deck at 7.38 GHz now counts 31 at this
    crossing on the deck's fixed 50 uA with 0.450 V held and the core's tail node at 0.13 V or more (run
