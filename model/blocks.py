@@ -24,6 +24,13 @@ TANK_STEP_PS = 3
 # the varactor's coupling nodes follow their taps through 55 kohm with about 4 ns after start-up, and the tank
 # is still 20 MHz low at 3 to 5 ns at fast, so the frequency is read once it is within about 1 MHz
 TANK_START_NS, TANK_STOP_NS = 10.0, 14.0
+# the common-mode loop on the pmos gates and the bias taps settle over about a microsecond, and by then the tank
+# runs about 0.3 % above its 10 to 14 ns read at typical; one long run at the middle of the bank gives the
+# factor that every tuning point takes
+SETTLE_BAND = 21
+SETTLE_STOP_NS = 600.0
+SETTLE_READ_NS = 20.0
+SETTLE_LIMIT = 0.02
 GMC_FIT_CODES = (16, 40, 63)
 GMC_CHECK_CODES = ((8, 0), (24, 4))
 # the ramp reset is a sub-nanosecond pulse, and longer steps move the frequency by up to 40 %
@@ -272,7 +279,7 @@ def read_columns(path, count):
 
 # oscillator tuning
 
-def oscillator_circuit(env, cases, step=None):
+def oscillator_circuit(env, cases, step=None, stop_ns=TANK_STOP_NS):
     vdd = env.vdd
     if step is None:
         step_source = "vstep tune_src tune_dc 0"
@@ -307,7 +314,7 @@ def oscillator_circuit(env, cases, step=None):
         lines += alter_code("band", band, 6, vdd)
         lines += [
             f"alter vc_tune dc = {tune}",
-            f"tran {TANK_STEP_PS}p {TANK_STOP_NS}n {TANK_START_NS}n {TANK_STEP_PS}p",
+            f"tran {TANK_STEP_PS}p {stop_ns}n {TANK_START_NS}n {TANK_STEP_PS}p",
             "let tank = v(tankp) - v(tankn)",
             f"wrdata {tank_file(band, tune)} tank",
             "destroy all",
@@ -320,9 +327,14 @@ def tank_file(band, tune):
     return f"tank_b{band:02d}_v{round(tune * 1000):04d}.txt"
 
 
-def tank_frequency(path):
+def tank_frequency(path, start=None, stop=None):
     data = read_columns(path, 2)
     t, v = data[:, 0], data[:, 1]
+    if start is not None:
+        keep = (t >= start) & (t <= stop)
+        t, v = t[keep], v[keep]
+        if t.size < 3:
+            raise SimulationError(f"{path}: no samples between {start:g} and {stop:g} s")
     if np.ptp(v) / 2 < 0.1:
         raise SimulationError(f"{path}: {np.ptp(v) / 2:.3f} V peak, the oscillator is not running")
     below = v < 0
@@ -351,6 +363,22 @@ def tuning_parse(env, bands, stem, points=VTUNE_POINTS):
         for band, tune in part:
             result[band, tune] = tank_frequency(env.folder / name / tank_file(band, tune))
     return result
+
+
+def settle_decks(env):
+    return {"settle": oscillator_circuit(env, [(SETTLE_BAND, HOLD_V)], stop_ns=SETTLE_STOP_NS)}
+
+
+def settle_parse(env):
+    """Settled over early tank frequency of the long run."""
+    path = env.folder / "settle" / tank_file(SETTLE_BAND, HOLD_V)
+    early = tank_frequency(path, TANK_START_NS * 1e-9, TANK_STOP_NS * 1e-9)
+    late = tank_frequency(path, (SETTLE_STOP_NS - SETTLE_READ_NS) * 1e-9, SETTLE_STOP_NS * 1e-9)
+    ratio = late / early
+    if abs(ratio - 1) > SETTLE_LIMIT:
+        raise SimulationError(f"{path}: the tank moved by {(ratio - 1) * 100:.2f} % while settling, "
+                              f"more than {SETTLE_LIMIT * 100:g} %")
+    return ratio
 
 
 # varactor load on vtune

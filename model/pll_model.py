@@ -162,13 +162,18 @@ def zclk_table(icp, measured):
     return table, max(errors)
 
 
+def settled(tuning, ratio):
+    return {point: frequency * ratio for point, frequency in tuning.items()}
+
+
 def measure(env):
     run_folder = env.folder
     run_folder.mkdir(parents=True, exist_ok=True)
 
     # filter, oscillator survey and divider together, then the bands that hold the two targets at the middle
     # of the window with the replica oscillator and the varactor load
-    decks = blocks.filter_decks(env)
+    decks = blocks.settle_decks(env)
+    decks.update(blocks.filter_decks(env))
     decks.update(blocks.tuning_decks(env, SURVEY_BANDS, "survey", SURVEY_VOLTS))
     decks.update(blocks.divider_decks(env))
     decks.update(blocks.window_decks(env))
@@ -177,7 +182,8 @@ def measure(env):
     window, window_vdda = blocks.window_parse(env)
     tables = pump_tables(values)
     vdda = values["vdda"]
-    tuning = blocks.tuning_parse(env, SURVEY_BANDS, "survey", SURVEY_VOLTS)
+    settle = blocks.settle_parse(env)
+    tuning = settled(blocks.tuning_parse(env, SURVEY_BANDS, "survey", SURVEY_VOLTS), settle)
     inductance = coil_inductance()
     near = sorted({survey_band(tuning, target) for target in LOCK_TARGETS_HZ})
 
@@ -186,7 +192,7 @@ def measure(env):
     decks.update(blocks.gmcosc_decks(env, expected))
     decks.update(blocks.varactor_decks(env, near[0]))
     logs = run_decks(env, decks)
-    tuning.update(blocks.tuning_parse(env, near, "near"))
+    tuning.update(settled(blocks.tuning_parse(env, near, "near"), settle))
     oscillator, fit_error = fit.fit_oscillator(tuning, inductance)
     zclk_measured = blocks.gmcosc_parse(logs, expected)
     zclk, zclk_error = zclk_table(tables["icp"], zclk_measured)
@@ -232,6 +238,7 @@ def measure(env):
     range_icp, range_gm = range_error(tables)
     checks = {
         "osc_fit_error_pct": fit_error * 100,
+        "osc_settle_ppm": (settle - 1) * 1e6,
         "zclk_fit_error_pct": zclk_error * 100,
         "wcode_icp_rule_error_pct": icp_rule * 100,
         "wcode_gm_rule_error_pct": gm_rule * 100,

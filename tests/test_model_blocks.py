@@ -18,6 +18,49 @@ def test_tank_frequency_fails_on_bad_file(cases, name):
         blocks.tank_frequency(cases / name)
 
 
+def write_settle(folder, early_hz, late_hz):
+    """Tank of the long run: early_hz up to 300 ns, then late_hz."""
+    run = folder / "settle"
+    run.mkdir()
+    t = np.arange(10e-9, blocks.SETTLE_STOP_NS * 1e-9, 2e-12)
+    switch = 300e-9
+    phase = np.where(t < switch, early_hz * t, early_hz * switch + late_hz * (t - switch))
+    np.savetxt(run / blocks.tank_file(blocks.SETTLE_BAND, blocks.HOLD_V),
+               np.column_stack([t, 0.6 * np.sin(2 * math.pi * phase)]))
+
+
+class Folder:
+    def __init__(self, folder):
+        self.folder = folder
+
+
+@pytest.mark.parametrize("early, late", [(6.40e9, 6.42e9), (6.42e9, 6.40e9)])
+def test_settle_ratio_is_late_over_early(tmp_path, early, late):
+    write_settle(tmp_path, early, late)
+    assert blocks.settle_parse(Folder(tmp_path)) == pytest.approx(late / early, rel=2e-5)
+
+
+def test_settle_ratio_fails_beyond_its_limit(tmp_path):
+    write_settle(tmp_path, 6.0e9, 6.4e9)
+    with pytest.raises(SimulationError, match="while settling"):
+        blocks.settle_parse(Folder(tmp_path))
+
+
+def test_settle_ratio_fails_without_its_file(tmp_path):
+    with pytest.raises(SimulationError):
+        blocks.settle_parse(Folder(tmp_path))
+
+
+def test_settle_ratio_fails_on_a_short_run(tmp_path):
+    run = tmp_path / "settle"
+    run.mkdir()
+    t = np.arange(10e-9, 100e-9, 2e-12)
+    np.savetxt(run / blocks.tank_file(blocks.SETTLE_BAND, blocks.HOLD_V),
+               np.column_stack([t, 0.6 * np.sin(2 * math.pi * 6.4e9 * t)]))
+    with pytest.raises(SimulationError, match="no samples"):
+        blocks.settle_parse(Folder(tmp_path))
+
+
 def test_figures_reads_every_expected_name(cases):
     found = spice.figures((cases / "model_log_good.txt").read_text(), ["vdda", "r2", "c_vtune"])
     assert found["r2"] == pytest.approx(4951.43)
