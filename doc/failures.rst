@@ -228,6 +228,17 @@ Model's tuning runs read the oscillator before it settled (second attempt at mod
    against the model's 18.80 ps, so agreement_pct is 77.8. The model's peak time now holds within 1 %, while
    the transistor loop is better damped than the linear loop predicts.
 
+Model's tuning table below the settled tank
+   In the whole deck at typical the logic took band 6, where the model placed lock at 0.674 V, and the deck
+   went to 0.85 V and had not locked 440 ns after release (232.3 ps, 1547 ppm, run loop-1222c-typical,
+   schematic). The model reads each tuning point from 10 to 14 ns. One oscillator deck at band 6 and 0.674 V,
+   run for 300 ns, read 6.4024 GHz at 12 ns, 6.4108 GHz at 100 ns and 6.4178 GHz at 290 ns, still rising
+   (run mdl, schematic). The common-mode loop on the pmos gates crosses near 1 MHz, so the tank settles over
+   about a microsecond, while the logic's ready wait of 10 us lets the part settle before the band search. The
+   loop bench's probe deck, started from another initial state, joins the same curve by 100 ns (run pl). Fix:
+   the model runs one deck for 600 ns at band 21 and 0.65 V and scales every tuning point by its settled over
+   early frequency (osc_settle_ppm).
+
 Stand-in oscillator loaded vtune with 35 fF
    The two-run form's stand-in took 35 fF of varactor on vtune, a figure of the first plan, while the model's
    varactor run reads 0.23 pF at slow and 0.25 pF at fast. Fix: the stand-in takes the model's figure at the
