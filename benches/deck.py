@@ -233,7 +233,8 @@ rusage time
 
 def band_frequency(run, vdd, band, index):
     """Oscillator frequency at the preset vtune, from a short open-loop probe."""
-    stop = 10e-9
+    # the tank falls by about 0.3 % over its first 10 ns while the taps settle, so it is read from 12 ns
+    stop = 21e-9
     deck = deck_head(f"* band probe {band}", vdd) + control_sources(vdd, band, None) + probe_instances(False)
     deck += f"""
 .control
@@ -250,7 +251,7 @@ wrdata band{index}.txt tankdiff
 """
     ngspice(run, f"band{index}.sp", deck)
     data = waves.read_wrdata(run / f"band{index}.txt", ["tankdiff"])
-    keep = data["time"] > 4e-9
+    keep = data["time"] > 12e-9
     return edges.period_frequency(data["time"][keep], data["tankdiff"][keep], 0.0) / 1e9
 
 
