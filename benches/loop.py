@@ -32,6 +32,9 @@ LEAD_START_ERROR = -0.7e-9
 LOCK_TIME = 275e-9
 # the typical record settles within 65 ns of the step, and 20 cycles follow for the lock rows
 SETTLE_TIME = 170e-9
+# the early-feedback release has no step and runs as long as the release with its step, so that its last 20
+# cycles come after the release's slow frequency tail
+LEAD_TIME = LOCK_TIME + SETTLE_TIME
 LOCK_CORNERS_NICE = 19
 
 
@@ -78,7 +81,7 @@ def closed_loop(run, vdd, codes, fb_edges, name="lock", start_error=START_ERROR,
         step_at = RELEASE + LOCK_TIME
         stop = step_at + SETTLE_TIME
     else:
-        step_at, stop = None, RELEASE + LOCK_TIME
+        step_at, stop = None, RELEASE + LEAD_TIME
     first = first_reference(fb_edges, start_error)
     text = deck_head(f"* closed loop {name}", vdd)
     text += control_sources(vdd, codes["band"], pump_release(first), codes["vbcode"], codes["wcode"],
