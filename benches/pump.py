@@ -15,8 +15,8 @@ from measure import MeasureError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from model import trim  # noqa: E402
 from measure.pump import (  # noqa: E402
-    cycle_drift, edge_offset, first_pulse_sign, gain_error_pct, least_average, swing_at_offset, worst_abs,
-    zero_offset,
+    centred_offsets, cycle_drift, edge_offset, first_pulse_sign, gain_error_pct, least_average, swing_at_offset,
+    time_average, worst_abs, zero_offset,
 )
 from measure.report import figure  # noqa: E402
 from measure.ripple import worst_peak_to_peak  # noqa: E402
@@ -73,6 +73,16 @@ def bits(value, width):
 def feedback_source(vdd, first, period):
     high = period / 2 - EDGE
     return f"vfb_src fbs 0 pulse(0 {vdd} {first:.5e} {EDGE:.3e} {EDGE:.3e} {high:.5e} {period:.5e})"
+
+
+def feedback_steps(vdd, first, period, offsets):
+    """fb with its own offset on each cycle, edges as in feedback_source."""
+    points = ["0 0"]
+    for k, offset in enumerate(offsets):
+        rise = first + k * period + offset
+        points += [f"{rise:.5e} 0", f"{rise + EDGE:.5e} {vdd}", f"{rise + period / 2:.5e} {vdd}",
+                   f"{rise + period / 2 + EDGE:.5e} 0"]
+    return f"vfb_src fbs 0 pwl({' '.join(points)})"
 
 
 def deck(env, vtune, fb_source, release, stop):
@@ -216,13 +226,19 @@ class Locked:
         self.stage_delay = edge_offset(data["time"], data["refv"], data["fbv"], self.vdd / 2,
                                        FIRST_EDGE + REF_PERIOD / 2, CALIBRATION_STOP)
 
-    def __call__(self, vtune, target):
-        key = (vtune, round(target * 1e13))
+    def __call__(self, vtune, target, centred=False):
+        centred = centred and target != 0
+        key = (vtune, round(target * 1e13), centred)
         if key in self.results:
             return self.results[key]
 
-        source = feedback_source(self.vdd, FIRST_EDGE + target - self.stage_delay, REF_PERIOD)
-        name = f"v{vtune:.2f}_o{target * 1e12:+.0f}ps"
+        if centred:
+            cycles = int(np.ceil((STOP - FIRST_EDGE) / REF_PERIOD)) + 1
+            offsets = centred_offsets(target, cycles, FIRST_CYCLE, CYCLES)
+            source = feedback_steps(self.vdd, FIRST_EDGE - self.stage_delay, REF_PERIOD, offsets)
+        else:
+            source = feedback_source(self.vdd, FIRST_EDGE + target - self.stage_delay, REF_PERIOD)
+        name = f"v{vtune:.2f}_o{target * 1e12:+.0f}ps{'_c' if centred else ''}"
         data = run(self.folder / name, deck(self.env, vtune, source, RELEASE, STOP))
         t0, t1 = window()
         offset = edge_offset(data["time"], data["refv"], data["fbv"], self.vdd / 2, t0, t1)
@@ -278,12 +294,17 @@ def main():
     figure("vctl_excursion_mv", worst_abs(swings) * 1e3)
     figure("stage_delay_ps", locked.stage_delay * 1e12)
 
-    # net charge against offset, as vtune's drift per cycle, and its linearity
-    sweep = [locked(SWEEP_TUNE, target) for target in SWEEP_OFFSETS]
-    for target, (offset, drift, _) in zip(SWEEP_OFFSETS, sweep):
+    # net charge against offset, as vtune's drift per cycle, and its linearity; each point is read at the vtune
+    # of the zero-offset run, because the charge per picosecond changes along the window
+    sweep = [locked(SWEEP_TUNE, target, centred=True) for target in SWEEP_OFFSETS]
+    levels = []
+    for target, (offset, drift, data) in zip(SWEEP_OFFSETS, sweep):
         tag = f"{'m' if target < 0 else 'p'}{abs(round(target * 1e12)):02d}"
+        levels.append(time_average(data["time"], data["tune"], t0, t1))
         figure(f"sweep_{tag}_offset_ps", offset * 1e12)
         figure(f"sweep_{tag}_drift_uv", drift * 1e6)
+        figure(f"sweep_{tag}_vtune_v", levels[-1])
+    figure("sweep_vtune_spread_mv", np.ptp(levels) * 1e3)
     figure("gain_error_pct", gain_error_pct([p[0] for p in sweep], [p[1] for p in sweep]))
     zero = locked(SWEEP_TUNE, 0.0)[2]
     figure("overlap_ps", overlap(zero, vdd, t0, t1) * 1e12)

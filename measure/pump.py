@@ -162,3 +162,25 @@ def gain_error_pct(offsets, charges):
         raise MeasureError("the charge does not change with the offset")
     segments = np.diff(charges) / np.diff(offsets)
     return float(np.max(np.abs(segments / slope - 1.0)) * 100.0)
+
+
+def centred_offsets(target, cycles, start, length):
+    """Input offset for each reference cycle of a sweep point read over cycles start to start + length.
+
+    The point's offset holds from start on. The length / 2 cycles just before start take the opposite offset,
+    so that, for a drift linear in the offset, vtune averaged over the read cycles sits where it sits with no
+    offset at all, and every point of a sweep is read at one vtune.
+    """
+    if not np.isfinite(target):
+        raise MeasureError("offset must be finite")
+    if any(not isinstance(n, (int, np.integer)) for n in (cycles, start, length)):
+        raise MeasureError("cycle counts must be whole numbers")
+    if length < 2 or length % 2:
+        raise MeasureError("the read window needs an even number of cycles, at least two")
+    lead = length // 2
+    if start < lead or start + length > cycles:
+        raise MeasureError(f"cycles {start} to {start + length} with {lead} before them do not fit in {cycles}")
+    offsets = np.zeros(cycles)
+    offsets[start - lead:start] = -target
+    offsets[start:] = target
+    return offsets

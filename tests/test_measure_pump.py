@@ -3,7 +3,7 @@ import pytest
 
 from measure import MeasureError
 from measure.pump import (
-    cycle_drift, edge_offset, first_pulse_sign, gain_error_pct, least_average, mean_current, swing_at_offset,
+    centred_offsets, cycle_drift, edge_offset, first_pulse_sign, gain_error_pct, least_average, mean_current, swing_at_offset,
     time_average, worst_abs, zero_offset,
 )
 from measure.ripple import peak_to_peak, worst_peak_to_peak
@@ -309,3 +309,34 @@ def test_gain_error_rejects_bad_input():
         gain_error_pct([0.0, 1e-12, 2e-12], [1.0, 1.0, 1.0])
     with pytest.raises(MeasureError):
         gain_error_pct([0.0, 1e-12, 2e-12], [1.0, 1.0])
+
+
+def test_centred_offsets_known_schedule():
+    offsets = centred_offsets(30e-12, 12, 5, 6)
+    assert offsets.tolist() == [0.0, 0.0, -30e-12, -30e-12, -30e-12] + [30e-12] * 7
+
+
+def test_centred_offsets_keep_the_read_level_of_a_linear_drift():
+    # vtune's cycle means climb by 3 mV a cycle per 30 ps of offset; the read window's mean must not move
+    start, length = 5, 6
+    for target in (30e-12, -15e-12):
+        steps = centred_offsets(target, 12, start, length) / 30e-12 * 3e-3
+        levels = 0.65 + np.concatenate(([0.0], np.cumsum(steps)))
+        means = 0.5 * (levels[:-1] + levels[1:])
+        assert np.mean(means[start:start + length]) == pytest.approx(0.65, abs=1e-12)
+    # with the offset from the first cycle on, the same point would be read 24 mV higher
+    plain = 0.65 + np.arange(13) * 3e-3
+    assert np.mean(0.5 * (plain[:-1] + plain[1:])[start:start + length]) == pytest.approx(0.674, abs=1e-9)
+
+
+def test_centred_offsets_reject_bad_input():
+    with pytest.raises(MeasureError):
+        centred_offsets(float("nan"), 12, 5, 6)
+    with pytest.raises(MeasureError):
+        centred_offsets(30e-12, 12, 2, 6)
+    with pytest.raises(MeasureError):
+        centred_offsets(30e-12, 10, 5, 6)
+    with pytest.raises(MeasureError):
+        centred_offsets(30e-12, 12, 5, 5)
+    with pytest.raises(MeasureError):
+        centred_offsets(30e-12, 12.0, 5, 6)
