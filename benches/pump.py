@@ -15,7 +15,7 @@ from measure import MeasureError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from model import trim  # noqa: E402
 from measure.pump import (  # noqa: E402
-    centred_offsets, cycle_drift, edge_offset, first_pulse_sign, gain_error_pct, least_average, swing_at_offset,
+    at_level, cycle_drift, edge_offset, first_pulse_sign, gain_error_pct, least_average, swing_at_offset,
     time_average, worst_abs, zero_offset,
 )
 from measure.report import figure  # noqa: E402
@@ -73,16 +73,6 @@ def bits(value, width):
 def feedback_source(vdd, first, period):
     high = period / 2 - EDGE
     return f"vfb_src fbs 0 pulse(0 {vdd} {first:.5e} {EDGE:.3e} {EDGE:.3e} {high:.5e} {period:.5e})"
-
-
-def feedback_steps(vdd, first, period, offsets):
-    """fb with its own offset on each cycle, edges as in feedback_source."""
-    points = ["0 0"]
-    for k, offset in enumerate(offsets):
-        rise = first + k * period + offset
-        points += [f"{rise:.5e} 0", f"{rise + EDGE:.5e} {vdd}", f"{rise + period / 2:.5e} {vdd}",
-                   f"{rise + period / 2 + EDGE:.5e} 0"]
-    return f"vfb_src fbs 0 pwl({' '.join(points)})"
 
 
 def deck(env, vtune, fb_source, release, stop):
@@ -226,19 +216,13 @@ class Locked:
         self.stage_delay = edge_offset(data["time"], data["refv"], data["fbv"], self.vdd / 2,
                                        FIRST_EDGE + REF_PERIOD / 2, CALIBRATION_STOP)
 
-    def __call__(self, vtune, target, centred=False):
-        centred = centred and target != 0
-        key = (vtune, round(target * 1e13), centred)
+    def __call__(self, vtune, target):
+        key = (vtune, round(target * 1e13))
         if key in self.results:
             return self.results[key]
 
-        if centred:
-            cycles = int(np.ceil((STOP - FIRST_EDGE) / REF_PERIOD)) + 1
-            offsets = centred_offsets(target, cycles, FIRST_CYCLE, CYCLES)
-            source = feedback_steps(self.vdd, FIRST_EDGE - self.stage_delay, REF_PERIOD, offsets)
-        else:
-            source = feedback_source(self.vdd, FIRST_EDGE + target - self.stage_delay, REF_PERIOD)
-        name = f"v{vtune:.2f}_o{target * 1e12:+.0f}ps{'_c' if centred else ''}"
+        source = feedback_source(self.vdd, FIRST_EDGE + target - self.stage_delay, REF_PERIOD)
+        name = f"v{vtune:.2f}_o{target * 1e12:+.0f}ps"
         data = run(self.folder / name, deck(self.env, vtune, source, RELEASE, STOP))
         t0, t1 = window()
         offset = edge_offset(data["time"], data["refv"], data["fbv"], self.vdd / 2, t0, t1)
@@ -294,18 +278,26 @@ def main():
     figure("vctl_excursion_mv", worst_abs(swings) * 1e3)
     figure("stage_delay_ps", locked.stage_delay * 1e12)
 
-    # net charge against offset, as vtune's drift per cycle, and its linearity; each point is read at the vtune
-    # of the zero-offset run, because the charge per picosecond changes along the window
-    sweep = [locked(SWEEP_TUNE, target, centred=True) for target in SWEEP_OFFSETS]
-    levels = []
-    for target, (offset, drift, data) in zip(SWEEP_OFFSETS, sweep):
+    # net charge against offset, as vtune's drift per cycle, and its linearity. The charge per picosecond changes
+    # along the window and each point drifts off its preset before it is read, so every offset also runs from
+    # the preset on the far side of SWEEP_TUNE and the drift is interpolated to SWEEP_TUNE between the two
+    sweep, drifts = [], []
+    for target in SWEEP_OFFSETS:
+        offset, drift, data = locked(SWEEP_TUNE, target)
+        level = time_average(data["time"], data["tune"], t0, t1)
+        partner = min(PRESETS) if level > SWEEP_TUNE else max(PRESETS)
+        other_offset, other_drift, other = locked(partner, target)
+        other_level = time_average(other["time"], other["tune"], t0, t1)
+        sweep.append((offset, drift))
+        drifts.append(at_level([level, other_level], [drift, other_drift], SWEEP_TUNE))
         tag = f"{'m' if target < 0 else 'p'}{abs(round(target * 1e12)):02d}"
-        levels.append(time_average(data["time"], data["tune"], t0, t1))
         figure(f"sweep_{tag}_offset_ps", offset * 1e12)
-        figure(f"sweep_{tag}_drift_uv", drift * 1e6)
-        figure(f"sweep_{tag}_vtune_v", levels[-1])
-    figure("sweep_vtune_spread_mv", np.ptp(levels) * 1e3)
-    figure("gain_error_pct", gain_error_pct([p[0] for p in sweep], [p[1] for p in sweep]))
+        figure(f"sweep_{tag}_vtune_v", level)
+        figure(f"sweep_{tag}_partner_vtune_v", other_level)
+        figure(f"sweep_{tag}_preset_drift_uv", drift * 1e6)
+        figure(f"sweep_{tag}_drift_uv", drifts[-1] * 1e6)
+    figure("gain_error_preset_pct", gain_error_pct([p[0] for p in sweep], [p[1] for p in sweep]))
+    figure("gain_error_pct", gain_error_pct([p[0] for p in sweep], drifts))
     zero = locked(SWEEP_TUNE, 0.0)[2]
     figure("overlap_ps", overlap(zero, vdd, t0, t1) * 1e12)
 

@@ -164,23 +164,21 @@ def gain_error_pct(offsets, charges):
     return float(np.max(np.abs(segments / slope - 1.0)) * 100.0)
 
 
-def centred_offsets(target, cycles, start, length):
-    """Input offset for each reference cycle of a sweep point read over cycles start to start + length.
+def at_level(levels, values, target, reach=0.5):
+    """values read at two vtune levels, interpolated linearly to the level target.
 
-    The point's offset holds from start on. The length / 2 cycles just before start take the opposite offset,
-    so that, for a drift linear in the offset, vtune averaged over the read cycles sits where it sits with no
-    offset at all, and every point of a sweep is read at one vtune.
+    The target may lie outside the pair by at most reach times their spacing, where the line is extrapolated.
     """
-    if not np.isfinite(target):
-        raise MeasureError("offset must be finite")
-    if any(not isinstance(n, (int, np.integer)) for n in (cycles, start, length)):
-        raise MeasureError("cycle counts must be whole numbers")
-    if length < 2 or length % 2:
-        raise MeasureError("the read window needs an even number of cycles, at least two")
-    lead = length // 2
-    if start < lead or start + length > cycles:
-        raise MeasureError(f"cycles {start} to {start + length} with {lead} before them do not fit in {cycles}")
-    offsets = np.zeros(cycles)
-    offsets[start - lead:start] = -target
-    offsets[start:] = target
-    return offsets
+    levels = np.asarray(levels, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if levels.shape != (2,) or values.shape != (2,):
+        raise MeasureError("need two levels with one value each")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(values)) and np.isfinite(target)):
+        raise MeasureError("levels, values and target must be finite")
+    spacing = abs(levels[1] - levels[0])
+    if spacing == 0:
+        raise MeasureError("the two levels are equal")
+    outside = max(levels.min() - target, target - levels.max(), 0.0)
+    if outside > reach * spacing:
+        raise MeasureError(f"level {target:g} lies {outside:g} outside the pair {levels[0]:g}, {levels[1]:g}")
+    return float(values[0] + (target - levels[0]) * (values[1] - values[0]) / (levels[1] - levels[0]))

@@ -3,7 +3,7 @@ import pytest
 
 from measure import MeasureError
 from measure.pump import (
-    centred_offsets, cycle_drift, edge_offset, first_pulse_sign, gain_error_pct, least_average, mean_current, swing_at_offset,
+    at_level, cycle_drift, edge_offset, first_pulse_sign, gain_error_pct, least_average, mean_current, swing_at_offset,
     time_average, worst_abs, zero_offset,
 )
 from measure.ripple import peak_to_peak, worst_peak_to_peak
@@ -311,32 +311,30 @@ def test_gain_error_rejects_bad_input():
         gain_error_pct([0.0, 1e-12, 2e-12], [1.0, 1.0])
 
 
-def test_centred_offsets_known_schedule():
-    offsets = centred_offsets(30e-12, 12, 5, 6)
-    assert offsets.tolist() == [0.0, 0.0, -30e-12, -30e-12, -30e-12] + [30e-12] * 7
+def test_at_level_interpolates_in_either_order():
+    # 84 uV a cycle at 0.55 V and 48 at 0.75 V give 66 at 0.65 V
+    assert at_level([0.55, 0.75], [84e-6, 48e-6], 0.65) == pytest.approx(66e-6, rel=1e-12)
+    assert at_level([0.75, 0.55], [48e-6, 84e-6], 0.65) == pytest.approx(66e-6, rel=1e-12)
+    assert at_level([0.60, 0.70], [-1e-3, 3e-3], 0.625) == pytest.approx(0.0, abs=1e-15)
 
 
-def test_centred_offsets_keep_the_read_level_of_a_linear_drift():
-    # vtune's cycle means climb by 3 mV a cycle per 30 ps of offset; the read window's mean must not move
-    start, length = 5, 6
-    for target in (30e-12, -15e-12):
-        steps = centred_offsets(target, 12, start, length) / 30e-12 * 3e-3
-        levels = 0.65 + np.concatenate(([0.0], np.cumsum(steps)))
-        means = 0.5 * (levels[:-1] + levels[1:])
-        assert np.mean(means[start:start + length]) == pytest.approx(0.65, abs=1e-12)
-    # with the offset from the first cycle on, the same point would be read 24 mV higher
-    plain = 0.65 + np.arange(13) * 3e-3
-    assert np.mean(0.5 * (plain[:-1] + plain[1:])[start:start + length]) == pytest.approx(0.674, abs=1e-9)
+def test_at_level_extrapolates_only_within_reach():
+    assert at_level([0.60, 0.70], [1.0, 2.0], 0.74) == pytest.approx(2.4, rel=1e-12)
+    assert at_level([0.70, 0.60], [2.0, 1.0], 0.56) == pytest.approx(0.6, rel=1e-12)
+    with pytest.raises(MeasureError):
+        at_level([0.60, 0.70], [1.0, 2.0], 0.76)
+    with pytest.raises(MeasureError):
+        at_level([0.70, 0.60], [2.0, 1.0], 0.54)
 
 
-def test_centred_offsets_reject_bad_input():
+def test_at_level_rejects_bad_input():
     with pytest.raises(MeasureError):
-        centred_offsets(float("nan"), 12, 5, 6)
+        at_level([0.6, 0.6], [1.0, 2.0], 0.6)
     with pytest.raises(MeasureError):
-        centred_offsets(30e-12, 12, 2, 6)
+        at_level([0.6], [1.0], 0.6)
     with pytest.raises(MeasureError):
-        centred_offsets(30e-12, 10, 5, 6)
+        at_level([0.6, 0.7, 0.8], [1.0, 2.0, 3.0], 0.65)
     with pytest.raises(MeasureError):
-        centred_offsets(30e-12, 12, 5, 5)
+        at_level([0.6, float("nan")], [1.0, 2.0], 0.65)
     with pytest.raises(MeasureError):
-        centred_offsets(30e-12, 12.0, 5, 6)
+        at_level([0.6, 0.7], [1.0, 2.0], float("inf"))
