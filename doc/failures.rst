@@ -671,6 +671,63 @@ Open: charge per picosecond not linear within 10 %
    now more steeply. The overlap is no longer the cause at typical and slow, where the narrower pulse at 30 ps
    stays above 90 ps. Not yet separated from the vtune level of each point.
 
+Up and dn currents across the window (design review, third round, X3)
+   The cpfilter sizing bench holds vctl and reads both currents at the 9 MHz code (runs cpf-1222-typical, -slow,
+   -fast, schematic). The up source loses 3.4 to 5.1 % from 0.50 to 0.80 V, because at the top it has only 11 to
+   26 mV across it above vdsat, while the dn sink gains about 0.6 %. Up less dn, in percent of their mean:
+
+   =======  =======  =======  =======
+   Corner   0.50 V   0.65 V   0.80 V
+   =======  =======  =======  =======
+   typical  +2.4     +1.1     -2.4
+   slow     +3.2     +2.1     -0.9
+   fast     +2.0     +0.5     -3.7
+   =======  =======  =======  =======
+
+   Through the reset overlaps of 124, 175 and 85 ps the difference at 0.80 V is worth about 3.0, 1.6 and 3.1 ps
+   of offset at typical, slow and fast. The filter core adds a larger term of the same sign. With the pump parked the core itself draws 0.54 uA from vctl
+   at 0.65 V and 1.33 uA at 0.80 V at typical (0.29 and 0.71 uA at slow, 1.05 and 2.46 uA at fast), because MP6
+   and MN5 work at vctl while MP4 and MN4 work at x. Over one reference period that is the charge of 1.9 and 4.7
+   ps of pump current at typical, 1.6 and 4.0 ps at slow and 2.4 and 5.6 ps at fast, so the core sets most of the offset's growth toward
+   the top of the window.
+   Attempt: every pmos mirror device twice as wide (MP1, MP3, MP4, MP6, MP7 and MP7r) for 10 to 16 mV more
+   headroom. The top comes to -0.7, +0.8 and -2.2 %, but 0.50 and 0.65 V rise by about 1 % as well, to +3.4,
+   +4.1 and +3.1 % at 0.50 V, and the core's parked current hardly moves (0.51 against 0.54 uA at 0.65 V, typical) (runs
+   cpf-1222-w2-typical, -slow, -fast). Not kept, because it moves the middle preset by about as much as it gains at
+   the top and doubles the 4 pF on pu, and it was not run on the pump bench. A cascode does not fit, since at
+   0.80 V the up source has 0.16 V across it.
+
+Open: up steering chain stretches its pulse more at slow (seventh attempt at the pump offset rows)
+   The pump bench's deck at the 0.65 V preset and zero offset, with the switch currents saved (runs
+   steer-1222-slow, -typical, -fast, schematic), shows where the net charge comes from. Delays are from the
+   detector's output edge to half swing on the switch gates, and widths are taken at half the peak switch current.
+
+   ======================================  ==========  ==========  =========
+   Cycle 7 after release                   slow        typical     fast
+   ======================================  ==========  ==========  =========
+   up switch on, off (ps)                  94, 206     81, 158     74, 125
+   dn switch on, off (ps)                  93, 184     70, 161     56, 147
+   switch current width, up and dn (ps)    182, 169    116, 124    68, 93
+   charge, up and dn (fC)                  251, 230    256, 257    207, 246
+   ======================================  ==========  ==========  =========
+
+   The dn chain stretches its pulse by 91 ps at every corner and the up chain by 51 ps at fast, 77 ps at typical
+   and 112 ps at slow. The up switch turns off through the NOR's 4 um pull-down and the weak pmos of its inverter,
+   and that path slows from fast to slow far more than its turn-on. At slow the up pulse carries 21 fC more than
+   the dn pulse, about 24 ps of the 0.88 mA pump current, which is the whole offset there, and at fast the dn
+   pulse carries 40 fC more (18 ps of 2.2 mA). Each pulse carries 1.4 to 1.6 times the dc current times its width,
+   so the charge that pu and pd give up at each edge is as large as the current difference.
+   Attempt 1: MPI8 at 24 um (runs steer-1222-i8-slow, -typical, -fast) turned the up switch off 34 to 40 ps sooner
+   at every corner. The net charge went from +21 to +12 fC at slow, from -1 to -23 fC at typical and from -40 to
+   -103 fC at fast. Attempt 2: MNG3a at 12 um (runs steer-1222-g3-slow, -typical) turned it off 46 ps sooner at
+   slow and 32 ps sooner at typical, for -15 and -46 fC. Neither was kept. Both move every corner by nearly the
+   same amount, while slow needs less up charge and typical and fast need more. The up chain's stretch has to
+   follow the dn chain's over the corners, for example by turning the up switch off through an nmos-led path as
+   the dn switch is, and that was not reached.
+   At fast this tree gives -18.9 ps at the 0.65 V preset with vtune at 0.585 V in the read window (run
+   pumpq-1222-fast, the bench's own pair of static runs), against -10.3 ps in run pump-rst-fast, and the filter's
+   release step takes vtune from the 0.65 V tap to 0.55 V within five cycles there.
+
 Feedback divider
 ----------------
 
