@@ -669,7 +669,22 @@ Open: charge per picosecond not linear within 10 %
    (runs pump-rst-typical, -slow), and 44.5 % at fast (run pump-rst-fast). At typical the drift steps by 53, 77, 97 and 101 uV/ps from -30 to +30 ps, and
    at slow by 25, 32, 39 and 44 uV/ps, so the charge per picosecond still rises from early to late feedback and
    now more steeply. The overlap is no longer the cause at typical and slow, where the narrower pulse at 30 ps
-   stays above 90 ps. Not yet separated from the vtune level of each point.
+   stays above 90 ps.
+   Third attempt: the sweep is read at one vtune. In the static runs at typical the drift between 0 and -30 ps is
+   84, 65 and 48 uV/ps at the 0.55, 0.65 and 0.75 V presets, and the sweep's own runs from the 0.65 V preset
+   read at 0.571 to 0.678 V, because each point's charge moves vtune before and during the read (run
+   pump-lv-typical). Each offset now also runs from the preset on the far side of 0.65 V (0.55 V when the 0.65 V
+   run reads above 0.65 V, 0.75 V otherwise), and its drift is interpolated linearly in the read window's mean
+   vtune to 0.65 V. The departure is then 17.9 % at typical and 9.8 % at slow, against 35.8 and 28.2 % read at
+   the preset (runs pump-lv-typical, pump-lv-slow, schematic). At 0.65 V the drift steps by 62, 79, 84 and 70
+   uV/ps from -30 to +30 ps at typical and by 35, 40, 40 and 41 uV/ps at slow, so about half of the curvature
+   at typical was the vtune level, and what is left is an early-feedback segment (-30 to -15 ps) 18 % flatter
+   than the line.
+   A first form put the opposite offset on the three cycles before the read window, so that the window would
+   sit where the zero-offset run sits (run pump-c-typical, stopped after its sweep). It was not kept. The level
+   at -30 ps moved only from 45 to 26 mV off the zero-offset run, and the read fell on the filter's answer to
+   the offset step at the window's start (5514 against 1664 uV per cycle at -30 ps), which also carries the
+   opposite offset's charge into the reading.
 
 Up and dn currents across the window (design review, third round, X3)
    The cpfilter sizing bench holds vctl and reads both currents at the 9 MHz code (runs cpf-1222-typical, -slow,
