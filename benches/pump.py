@@ -289,15 +289,23 @@ def main():
         other_offset, other_drift, other = locked(partner, target)
         other_level = time_average(other["time"], other["tune"], t0, t1)
         sweep.append((offset, drift))
-        drifts.append(at_level([level, other_level], [drift, other_drift], SWEEP_TUNE))
         tag = f"{'m' if target < 0 else 'p'}{abs(round(target * 1e12)):02d}"
         figure(f"sweep_{tag}_offset_ps", offset * 1e12)
         figure(f"sweep_{tag}_vtune_v", level)
         figure(f"sweep_{tag}_partner_vtune_v", other_level)
         figure(f"sweep_{tag}_preset_drift_uv", drift * 1e6)
-        figure(f"sweep_{tag}_drift_uv", drifts[-1] * 1e6)
+
+        # a point whose two runs do not reach SWEEP_TUNE leaves gain_error_pct unprinted, so its row fails
+        try:
+            drifts.append(at_level([level, other_level], [drift, other_drift], SWEEP_TUNE))
+            figure(f"sweep_{tag}_drift_uv", drifts[-1] * 1e6)
+        except MeasureError as error:
+            print(f"pump bench: sweep point {target * 1e12:+.0f} ps not read at {SWEEP_TUNE} V: {error}",
+                  file=sys.stderr)
+            drifts.append(None)
     figure("gain_error_preset_pct", gain_error_pct([p[0] for p in sweep], [p[1] for p in sweep]))
-    figure("gain_error_pct", gain_error_pct([p[0] for p in sweep], drifts))
+    if None not in drifts:
+        figure("gain_error_pct", gain_error_pct([p[0] for p in sweep], drifts))
     zero = locked(SWEEP_TUNE, 0.0)[2]
     figure("overlap_ps", overlap(zero, vdd, t0, t1) * 1e12)
 
