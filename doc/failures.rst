@@ -679,7 +679,9 @@ Open: charge per picosecond not linear within 10 %
    the preset (runs pump-lv-typical, pump-lv-slow, schematic). At 0.65 V the drift steps by 62, 79, 84 and 70
    uV/ps from -30 to +30 ps at typical and by 35, 40, 40 and 41 uV/ps at slow, so about half of the curvature
    at typical was the vtune level, and what is left is an early-feedback segment (-30 to -15 ps) 18 % flatter
-   than the line.
+   than the line. At fast the 0.65 V preset's runs read at 0.45 to 0.62 V and the +15 ps point reads at 0.49 and
+   0.58 V from its two presets, too far below 0.65 V to extrapolate, so the bench prints no departure there
+   (71.3 % read at the preset, run pump-lv-fast, its static and sweep runs alone).
    A first form put the opposite offset on the three cycles before the read window, so that the window would
    sit where the zero-offset run sits (run pump-c-typical, stopped after its sweep). It was not kept. The level
    at -30 ps moved only from 45 to 26 mV off the zero-offset run, and the read fell on the filter's answer to
@@ -741,7 +743,8 @@ Open: up steering chain stretches its pulse more at slow (seventh attempt at the
    the dn switch is, and that was not reached.
    At fast this tree gives -18.9 ps at the 0.65 V preset with vtune at 0.585 V in the read window (run
    pumpq-1222-fast, the bench's own pair of static runs), against -10.3 ps in run pump-rst-fast, and the filter's
-   release step takes vtune from the 0.65 V tap to 0.55 V within five cycles there.
+   release step takes vtune from the 0.65 V tap to 0.55 V within five cycles there. The three presets give
+   -15.8, -18.9 and -22.8 ps at 0.50, 0.58 and 0.67 V (run pump-lv-fast), so the worst at fast is now 22.8 ps.
 
 Feedback divider
 ----------------

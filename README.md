@@ -88,7 +88,7 @@ rerun the four release cases on that tree. pump-rst-typical, -slow and -fast are
 copy's inverters were skewed and the counters' feedback stage went to 12/6 um (at fast only its six static runs
 were finished), rel-rst-fast its four release cases alone at fast, cnt-rst-slow the counters' bench at slow, and
 rst-1222-* the detector bench with the loop's input edges, used to size both changes. held-1222-typical is the former pump bench, with vtune
-held, on the new detector, and oldpfd-1222-typical the present bench on the old detector. char-1222-*, proto-1222-*, asym-1222-* and idc-1222-typical are analysis decks at the
+held, on the new detector, and oldpfd-1222-typical the present bench on the old detector. pump-lv-typical (`signoff sim`) and pump-lv-slow (`make pump`) are the pump bench with the linearity sweep read at 0.65 V, both stopped in their release runs, and pump-lv-fast its static and sweep runs alone at fast, pumpq-1222-fast the bench's static pair at the 0.65 V preset alone at fast, and pump-c-typical an earlier form of the sweep, stopped after it. steer-1222-* are the bench's deck at zero offset with the switch currents saved, cpf-1222-* the cpfilter sizing bench at the corner named, and steer-1222-i8-*, steer-1222-g3-* and cpf-1222-w2-* the same on driver and mirror variants kept out of the tree. char-1222-*, proto-1222-*, asym-1222-* and idc-1222-typical are analysis decks at the
 corners named, kept out of the tree.
 core2-typical, -slow and -fast are `make vco` on this tree, st-* the vco_start bench at the corner and temperature named, and eb-* its every-band start-up mode (`benches/vco.py --every-band`) at the crossings. Run lb-typ-1222 is the loop bench at typical run alone with `--jobs 2`, lb-typ-1222b the same on the tree with the new divider, detector and oscillator core but without the model (early-feedback release and release at the preset codes),
 lc-fast-1222 the loop bench at fast with at most two ngspice runs at once, and m-typ-1222 the model bench at typical with its decks one at a time, all three on the cells before the new divider, detector and oscillator core.
@@ -122,9 +122,9 @@ lc-fast-1222 the loop bench at fast with at most two ngspice runs at once, and m
 | Step agreement with the model, slow / fast | at most 20 % | 12.1 / 70.9 % (first peak 40.5 / 36.5 ns against 45.4 / 62.4 ns, overshoot 10.64 / 8.86 ps against 11.64 / 12.33 ps; 70.96 % at fast in run lc-fast-1222) | settling runs against the model, ci-1221d and lc-fast-1222 | schematic with fitted oscillator and dividers, and model |
 | Count error and correction sign over ten cycles in lock, slow / fast | 0 and right (project rows) | 11 and wrong (divider does not count, ci-1221d) / 0 and right: vtune up 84.2 mV across the first pump pulse against a -77.8 ps deviation, while over the ten cycles it fell 34.9 mV and the error went from -79.3 to -5.8 ps | ten cycles on transistors, ci-1221d at slow, run lc-fast-1222 at fast | schematic |
 | vdda ripple in lock | at most 5 mV (project row) | 3.79 mV (3.4 mV in ci-1221d at vbcode 47, 6.8 mV in ci-1221 before the pump's own reservoirs, 22.9 mV before the third pump attempt, verify_A) | loop bench, lb-typ-1222 | schematic |
-| Static offset of detector and pump in the loop's conditions, worst of the presets 0.55, 0.65, 0.75 V, detector's up on the pump's dn | 5 ps at typical, 10 ps at slow and fast (project rows) | 7.43 / 23.92 / 14.35 ps (-4.5, -4.3, -7.4 ps at typical; 16.86 / 21.08 / 24.90 ps before the shorter reset and the 12/6 um feedback stage, runs pump-1222-*) | pump bench, runs pump-rst-typical, -slow, -fast (fast: the six static runs only) | schematic |
-| Offset at the loop's codes (vbcode 47, wcode 4) and the 0.65 V preset | beside the loop bench's mean_error_ps | -4.3 / +23.9 / -10.3 ps (-12.7 / +20.7 / -19.5 ps in runs pump-1222-*) | pump bench, runs pump-rst-typical, -slow, -fast | schematic |
-| Departure of the charge per ps from a line over -30 to +30 ps at 0.65 V | at most 10 % (project row) | 35.8 / 28.2 / 44.5 % (21.2 / 13.8 / 25.5 % in runs pump-1222-*) | pump bench, runs pump-rst-typical, -slow, -fast | schematic |
+| Static offset of detector and pump in the loop's conditions, worst of the presets 0.55, 0.65, 0.75 V, detector's up on the pump's dn | 5 ps at typical, 10 ps at slow and fast (project rows) | 7.43 / 23.92 / 22.8 ps (-4.5, -4.3, -7.4 ps at typical; -15.8, -18.9, -22.8 ps at fast with vtune at 0.50, 0.58 and 0.67 V; 14.35 ps at fast in run pump-rst-fast; 16.86 / 21.08 / 24.90 ps before the shorter reset and the 12/6 um feedback stage, runs pump-1222-*) | pump bench, runs pump-lv-typical, -slow, -fast (fast: static and sweep runs only) | schematic |
+| Offset at the loop's codes (vbcode 47, wcode 4) and the 0.65 V preset | beside the loop bench's mean_error_ps | -4.3 / +23.9 / -18.9 ps (-10.3 ps at fast in run pump-rst-fast, -12.7 / +20.7 / -19.5 ps in runs pump-1222-*) | pump bench, runs pump-lv-typical, -slow, -fast | schematic |
+| Departure of the charge per ps from a line over -30 to +30 ps at 0.65 V | at most 10 % (project row) | 17.9 / 9.8 % at typical / slow with each point interpolated to 0.65 V; no figure at fast, where the +15 ps point reads at 0.49 and 0.58 V from its two presets (71.3 % read at the preset; 35.8 / 28.2 / 44.5 % read at the preset in runs pump-rst-*) | pump bench, runs pump-lv-typical, -slow, -fast | schematic |
 | Detector's first pulse after release, feedback 2 ns ahead and behind, N = 31 and 32 | right sign in all four (project row) | 1 / 1 / 1 with the skewed reset copy (runs pump-rst-typical, -slow, and rel-rst-fast, the bench's four release cases alone at fast) | release runs of the pump bench | schematic |
 | vctl excursion over one cycle at the static offset, worst preset | at most 30 mV (project stretch row) | 52.8 / 166.8 mV at typical / slow, fast not rerun (53.4 / 212.3 / 82.9 mV in runs pump-1222-*) | pump bench, runs pump-rst-typical, -slow | schematic |
 | vdda movement on the pump bench | none | 3.0 / 2.8 mV at typical / slow (3.1 / 2.8 / 3.6 mV in runs pump-1222-*, 4.2 / 2.2 / 9.1 mV with vtune held in ci-1221d) | pump bench, runs pump-rst-typical, -slow | schematic |
