@@ -15,8 +15,8 @@ from measure import MeasureError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from model import trim  # noqa: E402
 from measure.pump import (  # noqa: E402
-    cycle_drift, edge_offset, first_pulse_sign, gain_error_pct, least_average, swing_at_offset, worst_abs,
-    zero_offset,
+    at_level, cycle_drift, edge_offset, first_pulse_sign, gain_error_pct, least_average, swing_at_offset,
+    time_average, worst_abs, zero_offset,
 )
 from measure.report import figure  # noqa: E402
 from measure.ripple import worst_peak_to_peak  # noqa: E402
@@ -278,13 +278,34 @@ def main():
     figure("vctl_excursion_mv", worst_abs(swings) * 1e3)
     figure("stage_delay_ps", locked.stage_delay * 1e12)
 
-    # net charge against offset, as vtune's drift per cycle, and its linearity
-    sweep = [locked(SWEEP_TUNE, target) for target in SWEEP_OFFSETS]
-    for target, (offset, drift, _) in zip(SWEEP_OFFSETS, sweep):
+    # net charge against offset, as vtune's drift per cycle, and its linearity. The charge per picosecond changes
+    # along the window and each point drifts off its preset before it is read, so every offset also runs from
+    # the preset on the far side of SWEEP_TUNE and the drift is interpolated to SWEEP_TUNE between the two
+    sweep, drifts = [], []
+    for target in SWEEP_OFFSETS:
+        offset, drift, data = locked(SWEEP_TUNE, target)
+        level = time_average(data["time"], data["tune"], t0, t1)
+        partner = min(PRESETS) if level > SWEEP_TUNE else max(PRESETS)
+        other_offset, other_drift, other = locked(partner, target)
+        other_level = time_average(other["time"], other["tune"], t0, t1)
+        sweep.append((offset, drift))
         tag = f"{'m' if target < 0 else 'p'}{abs(round(target * 1e12)):02d}"
         figure(f"sweep_{tag}_offset_ps", offset * 1e12)
-        figure(f"sweep_{tag}_drift_uv", drift * 1e6)
-    figure("gain_error_pct", gain_error_pct([p[0] for p in sweep], [p[1] for p in sweep]))
+        figure(f"sweep_{tag}_vtune_v", level)
+        figure(f"sweep_{tag}_partner_vtune_v", other_level)
+        figure(f"sweep_{tag}_preset_drift_uv", drift * 1e6)
+
+        # a point whose two runs do not reach SWEEP_TUNE leaves gain_error_pct unprinted, so its row fails
+        try:
+            drifts.append(at_level([level, other_level], [drift, other_drift], SWEEP_TUNE))
+            figure(f"sweep_{tag}_drift_uv", drifts[-1] * 1e6)
+        except MeasureError as error:
+            print(f"pump bench: sweep point {target * 1e12:+.0f} ps not read at {SWEEP_TUNE} V: {error}",
+                  file=sys.stderr)
+            drifts.append(None)
+    figure("gain_error_preset_pct", gain_error_pct([p[0] for p in sweep], [p[1] for p in sweep]))
+    if None not in drifts:
+        figure("gain_error_pct", gain_error_pct([p[0] for p in sweep], drifts))
     zero = locked(SWEEP_TUNE, 0.0)[2]
     figure("overlap_ps", overlap(zero, vdd, t0, t1) * 1e12)
 

@@ -689,7 +689,82 @@ Open: charge per picosecond not linear within 10 %
    (runs pump-rst-typical, -slow), and 44.5 % at fast (run pump-rst-fast). At typical the drift steps by 53, 77, 97 and 101 uV/ps from -30 to +30 ps, and
    at slow by 25, 32, 39 and 44 uV/ps, so the charge per picosecond still rises from early to late feedback and
    now more steeply. The overlap is no longer the cause at typical and slow, where the narrower pulse at 30 ps
-   stays above 90 ps. Not yet separated from the vtune level of each point.
+   stays above 90 ps.
+   Third attempt: the sweep is read at one vtune. In the static runs at typical the drift between 0 and -30 ps is
+   84, 65 and 48 uV/ps at the 0.55, 0.65 and 0.75 V presets, and the sweep's own runs from the 0.65 V preset
+   read at 0.571 to 0.678 V, because each point's charge moves vtune before and during the read (run
+   pump-lv-typical). Each offset now also runs from the preset on the far side of 0.65 V (0.55 V when the 0.65 V
+   run reads above 0.65 V, 0.75 V otherwise), and its drift is interpolated linearly in the read window's mean
+   vtune to 0.65 V. The departure is then 17.9 % at typical and 9.8 % at slow, against 35.8 and 28.2 % read at
+   the preset (runs pump-lv-typical, pump-lv-slow, schematic). At 0.65 V the drift steps by 62, 79, 84 and 70
+   uV/ps from -30 to +30 ps at typical and by 35, 40, 40 and 41 uV/ps at slow, so about half of the curvature
+   at typical was the vtune level, and what is left is an early-feedback segment (-30 to -15 ps) 18 % flatter
+   than the line. At fast the 0.65 V preset's runs read at 0.45 to 0.62 V and the +15 ps point reads at 0.49 and
+   0.58 V from its two presets, too far below 0.65 V to extrapolate, so the bench prints no departure there
+   (71.3 % read at the preset, run pump-lv-fast, its static and sweep runs alone).
+   A first form put the opposite offset on the three cycles before the read window, so that the window would
+   sit where the zero-offset run sits (run pump-c-typical, stopped after its sweep). It was not kept. The level
+   at -30 ps moved only from 45 to 26 mV off the zero-offset run, and the read fell on the filter's answer to
+   the offset step at the window's start (5514 against 1664 uV per cycle at -30 ps), which also carries the
+   opposite offset's charge into the reading.
+
+Up and dn currents across the window (design review, third round, X3)
+   The cpfilter sizing bench holds vctl and reads both currents at the 9 MHz code (runs cpf-1222-typical, -slow,
+   -fast, schematic). The up source loses 3.4 to 5.1 % from 0.50 to 0.80 V, because at the top it has only 11 to
+   26 mV across it above vdsat, while the dn sink gains about 0.6 %. Up less dn, in percent of their mean:
+
+   =======  =======  =======  =======
+   Corner   0.50 V   0.65 V   0.80 V
+   =======  =======  =======  =======
+   typical  +2.4     +1.1     -2.4
+   slow     +3.2     +2.1     -0.9
+   fast     +2.0     +0.5     -3.7
+   =======  =======  =======  =======
+
+   Through the reset overlaps of 124, 175 and 85 ps the difference at 0.80 V is worth about 3.0, 1.6 and 3.1 ps
+   of offset at typical, slow and fast. The filter core adds a larger term of the same sign. With the pump parked the core itself draws 0.54 uA from vctl
+   at 0.65 V and 1.33 uA at 0.80 V at typical (0.29 and 0.71 uA at slow, 1.05 and 2.46 uA at fast), because MP6
+   and MN5 work at vctl while MP4 and MN4 work at x. Over one reference period that is the charge of 1.9 and 4.7
+   ps of pump current at typical, 1.6 and 4.0 ps at slow and 2.4 and 5.6 ps at fast, so the core sets most of the offset's growth toward
+   the top of the window.
+   Attempt: every pmos mirror device twice as wide (MP1, MP3, MP4, MP6, MP7 and MP7r) for 10 to 16 mV more
+   headroom. The top comes to -0.7, +0.8 and -2.2 %, but 0.50 and 0.65 V rise by about 1 % as well, to +3.4,
+   +4.1 and +3.1 % at 0.50 V, and the core's parked current hardly moves (0.51 against 0.54 uA at 0.65 V, typical) (runs
+   cpf-1222-w2-typical, -slow, -fast). Not kept, because it moves the middle preset by about as much as it gains at
+   the top and doubles the 4 pF on pu, and it was not run on the pump bench. A cascode does not fit, since at
+   0.80 V the up source has 0.16 V across it.
+
+Open: up steering chain stretches its pulse more at slow (seventh attempt at the pump offset rows)
+   The pump bench's deck at the 0.65 V preset and zero offset, with the switch currents saved (runs
+   steer-1222-slow, -typical, -fast, schematic), shows where the net charge comes from. Delays are from the
+   detector's output edge to half swing on the switch gates, and widths are taken at half the peak switch current.
+
+   ======================================  ==========  ==========  =========
+   Cycle 7 after release                   slow        typical     fast
+   ======================================  ==========  ==========  =========
+   up switch on, off (ps)                  94, 206     81, 158     74, 125
+   dn switch on, off (ps)                  93, 184     70, 161     56, 147
+   switch current width, up and dn (ps)    182, 169    116, 124    68, 93
+   charge, up and dn (fC)                  251, 230    256, 257    207, 246
+   ======================================  ==========  ==========  =========
+
+   The dn chain stretches its pulse by 91 ps at every corner and the up chain by 51 ps at fast, 77 ps at typical
+   and 112 ps at slow. The up switch turns off through the NOR's 4 um pull-down and the weak pmos of its inverter,
+   and that path slows from fast to slow far more than its turn-on. At slow the up pulse carries 21 fC more than
+   the dn pulse, about 24 ps of the 0.88 mA pump current, which is the whole offset there, and at fast the dn
+   pulse carries 40 fC more (18 ps of 2.2 mA). Each pulse carries 1.4 to 1.6 times the dc current times its width,
+   so the charge that pu and pd give up at each edge is as large as the current difference.
+   Attempt 1: MPI8 at 24 um (runs steer-1222-i8-slow, -typical, -fast) turned the up switch off 34 to 40 ps sooner
+   at every corner. The net charge went from +21 to +12 fC at slow, from -1 to -23 fC at typical and from -40 to
+   -103 fC at fast. Attempt 2: MNG3a at 12 um (runs steer-1222-g3-slow, -typical) turned it off 46 ps sooner at
+   slow and 32 ps sooner at typical, for -15 and -46 fC. Neither was kept. Both move every corner by nearly the
+   same amount, while slow needs less up charge and typical and fast need more. The up chain's stretch has to
+   follow the dn chain's over the corners, for example by turning the up switch off through an nmos-led path as
+   the dn switch is, and that was not reached.
+   At fast this tree gives -18.9 ps at the 0.65 V preset with vtune at 0.585 V in the read window (run
+   pumpq-1222-fast, the bench's own pair of static runs), against -10.3 ps in run pump-rst-fast, and the filter's
+   release step takes vtune from the 0.65 V tap to 0.55 V within five cycles there. The three presets give
+   -15.8, -18.9 and -22.8 ps at 0.50, 0.58 and 0.67 V (run pump-lv-fast), so the worst at fast is now 22.8 ps.
 
 Feedback divider
 ----------------

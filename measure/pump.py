@@ -162,3 +162,23 @@ def gain_error_pct(offsets, charges):
         raise MeasureError("the charge does not change with the offset")
     segments = np.diff(charges) / np.diff(offsets)
     return float(np.max(np.abs(segments / slope - 1.0)) * 100.0)
+
+
+def at_level(levels, values, target, reach=0.5):
+    """values read at two vtune levels, interpolated linearly to the level target.
+
+    The target may lie outside the pair by at most reach times their spacing, where the line is extrapolated.
+    """
+    levels = np.asarray(levels, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if levels.shape != (2,) or values.shape != (2,):
+        raise MeasureError("need two levels with one value each")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(values)) and np.isfinite(target)):
+        raise MeasureError("levels, values and target must be finite")
+    spacing = abs(levels[1] - levels[0])
+    if spacing == 0:
+        raise MeasureError("the two levels are equal")
+    outside = max(levels.min() - target, target - levels.max(), 0.0)
+    if outside > reach * spacing:
+        raise MeasureError(f"level {target:g} lies {outside:g} outside the pair {levels[0]:g}, {levels[1]:g}")
+    return float(values[0] + (target - levels[0]) * (values[1] - values[0]) / (levels[1] - levels[0]))
