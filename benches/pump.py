@@ -4,6 +4,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -27,7 +28,8 @@ FIRST_EDGE = 2e-9
 EDGE = 50e-12
 VBCODE_9MHZ = 47
 WCODE = 4
-RUNS_AT_ONCE = 1
+# the runs are independent and each has its own folder, so two go at once
+RUNS_AT_ONCE = 2
 
 # preset taps of the filter, and the offsets read at each
 PRESETS = {0.55: (0, 0), 0.65: (0, 1), 0.75: (1, 0)}
@@ -216,6 +218,15 @@ class Locked:
         self.stage_delay = edge_offset(data["time"], data["refv"], data["fbv"], self.vdd / 2,
                                        FIRST_EDGE + REF_PERIOD / 2, CALIBRATION_STOP)
 
+    def prefetch(self, keys, pool):
+        """Runs for every (vtune, target) not yet held, RUNS_AT_ONCE at a time."""
+        wanted = []
+        for vtune, target in keys:
+            if (vtune, round(target * 1e13)) not in self.results and (vtune, target) not in wanted:
+                wanted.append((vtune, target))
+        for future in [pool.submit(self, vtune, target) for vtune, target in wanted]:
+            future.result()
+
     def __call__(self, vtune, target):
         key = (vtune, round(target * 1e13))
         if key in self.results:
@@ -253,6 +264,20 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     locked = Locked(env, folder)
     t0, t1 = window()
+
+    # the release cases, the static runs and the sweep at SWEEP_TUNE start together, then each sweep point's
+    # run from the far preset
+    pool = ThreadPoolExecutor(max_workers=RUNS_AT_ONCE)
+    releases = {(modulus, ahead): pool.submit(release_case, env, folder, modulus, ahead)
+                for modulus in MODULI for ahead in (True, False)}
+    locked.prefetch([(vtune, target) for vtune in PRESETS for target in STATIC_OFFSETS]
+                    + [(SWEEP_TUNE, target) for target in SWEEP_OFFSETS], pool)
+    partners = []
+    for target in SWEEP_OFFSETS:
+        data = locked(SWEEP_TUNE, target)[2]
+        level = time_average(data["time"], data["tune"], t0, t1)
+        partners.append((min(PRESETS) if level > SWEEP_TUNE else max(PRESETS), target))
+    locked.prefetch(partners, pool)
 
     # zero of the net charge at each preset, from vtune's drift per cycle
     offsets, swings, tunes = [], [], {}
@@ -325,10 +350,11 @@ def main():
     right = 0
     for modulus in MODULI:
         for ahead in (True, False):
-            sign = release_case(env, folder, modulus, ahead)
+            sign = releases[modulus, ahead].result()
             figure(f"release_n{modulus}_{'ahead' if ahead else 'behind'}_sign", sign)
             right += sign == (-1 if ahead else 1)
     figure("release_sign_ok", 1 if right == 2 * len(MODULI) else 0)
+    pool.shutdown()
 
 
 if __name__ == "__main__":
