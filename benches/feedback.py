@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
 from measure import divider, edges, loop, report, waves  # noqa: E402
+from model import trim  # noqa: E402
 
 STEPS_PCT = [0, 5, 10, 15, 20, 25, 30, 35, 40]
 MODULI = {0: 31, 1: 32}
@@ -22,6 +23,12 @@ SETTLE_FRAMES = 2
 COUNTED_FRAMES = 4
 SLACK_CYCLES = 0.25
 SOURCE_OHMS = 100
+SUPPLY_OHMS = 0.1
+VBCODE = 47
+BITS = 6
+REFERENCE_EDGE = 50e-12
+PROBE_STOP = 6e-9
+PROBE_RESET_RELEASE = 1e-9
 
 # every state of the four-stage ring outside its seven-state count at N = 31, as q1..q4
 UPSET_STATES = ["0000", "0001", "0011", "0111", "1000", "1010", "1100", "1110", "1111"]
@@ -29,6 +36,8 @@ UPSET_FRAMES = 6
 # at most two ngspice runs at once, the two moduli of a step or two ring upsets
 PARALLEL = 2
 RECOVERY_CONFIRM = 3
+# drain current of the bias cell's mirror device that feeds the prescaler
+PRESCALER_BIAS = "@n.xbias.xm28.nsg13_lv_pmos[ids]"
 
 
 class BenchError(Exception):
@@ -36,7 +45,7 @@ class BenchError(Exception):
 
 
 def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"missing environment: {', '.join(missing)}")
@@ -75,6 +84,7 @@ def control(wave, vectors, stop, step):
         ".control",
         "set num_threads=1",
         "option method=trap",
+        f"save {' '.join(vectors)}",
         f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -84,35 +94,87 @@ def control(wave, vectors, stop, step):
     ])
 
 
+def static(name, level):
+    return [f"v{name} {name}_drive 0 {level:.4g}", f"r{name} {name}_drive {name} 1k"]
+
+
+def references(vdd):
+    """Supply, bias cell and regulator as in the loop, at the 9 MHz bias code and the corner's vdda trim."""
+    lines = [
+        f"vsup vdd_pin 0 {vdd}",
+        f"rsup vdd_pin vdd {SUPPLY_OHMS}",
+        *static("en", vdd),
+    ]
+    for bit in range(BITS):
+        lines += static(f"c{bit}", vdd if VBCODE >> bit & 1 else 0.0)
+    codes = " ".join(f"c{bit}" for bit in reversed(range(BITS)))
+    lines += [
+        f"xbias en {codes} vb vref ib4 ib3 ib2 ib1 ib0 vdd 0 bias",
+        f"xldo en vref ib0 {trim.pins()} vdda vdd 0 ldo",
+        "* pump, filter and replica oscillator draw about 1.5 mA from vdda",
+        "xrest vdda 0 0 rppd w=1u l=2.56u m=1 b=0",
+    ]
+    return lines
+
+
+def feedback_loads(vdd):
+    """Detector and fbdiv4 on fb, the detector running on a 200 MHz reference through the loop's 100 ohm."""
+    high = 1 / (2 * REFERENCE) - REFERENCE_EDGE
+    return [
+        f"vref ref_drive 0 pulse(0 {vdd} 1n {REFERENCE_EDGE:.3g} {REFERENCE_EDGE:.3g} {high:.5g} {1 / REFERENCE:.5g})",
+        "rref ref_drive ref 100",
+        *static("pump_en", vdd),
+        "xcwire fb 0 cparasitic C=4f",
+        "xpfd ref fb pump_en up upb dn dnb vdd 0 pfd",
+        "xfbdiv4 fb fbq vdd 0 fbdiv4",
+        "* gates of the pump's first driver stage, 16 um on up and dn and 28 um on upb and dnb",
+        "xcup up 0 cparasitic C=20f",
+        "xcdn dn 0 cparasitic C=20f",
+        "xcupb upb 0 cparasitic C=35f",
+        "xcdnb dnb 0 cparasitic C=35f",
+        "* the logic's clock pin and its wire",
+        "xcfbq fbq 0 cparasitic C=10f",
+    ]
+
+
 def top_frequency(folder, vdd):
-    # the prescaler stays on the tank so that the oscillator sees its real load
-    stop = 6e-9
+    # the whole feedback chain and the output divider stay on the tank, so that the oscillator sees its real load
+    stop = PROBE_STOP
     deck = "\n".join([
         "* oscillator top frequency, band code 0 at the top of the tuning window",
         includes(),
-        "vsupa vdda 0 1.0",
-        f"vsup vdd 0 {vdd}",
-        "iosc vdd ibias_osc dc 50u",
-        "ipre vdd ibias_pre dc 50u",
-        f"ven en_drive 0 {vdd}",
-        "ren en_drive en 100",
+        *references(vdd),
+
+        # vtune held like the vco bench's, stiff enough to drain the varactors' start-up charge early
         f"vtn tune_drive 0 {VTUNE_TOP}",
-        "rtn tune_drive vtune 5k",
+        "rtn tune_drive vtune 500",
         "rband band 0 100",
-        "xvco en vtune band band band band band band tankp tankn ibias_osc vdda 0 vco",
+        "xvco en vtune band band band band band band tankp tankn ib1 vdda 0 vco",
         "xcoil tankp tankn 0 coil",
-        "vmc mc 0 0",
-        "xpre tankp tankn mc out 0 ibias_pre vdd 0 prescaler",
+
+        f"vrst rst_drive 0 pwl(0 0 {PROBE_RESET_RELEASE:.3g} 0 {PROBE_RESET_RELEASE + 100e-12:.4g} {vdd})",
+        "rrst rst_drive rstb 1k",
+        *static("nsel", vdd),
+        "xpre tankp tankn mc prescaled rstb ib2 vdd 0 prescaler",
+        "xcnt prescaled nsel mc fb rstb vdd 0 counters",
+        *feedback_loads(vdd),
+
+        "xdiv tankp tankn half_p half_n ib3 vdd 0 div2",
+        "xbuf half_p half_n clkp clkn ib4 vdd 0 outbuf",
+        "cloadp clkp 0 250f",
+        "cloadn clkn 0 250f",
         ".ic v(tankp)=0.6 v(tankn)=0.4",
-        control(folder / "osc.txt", ["v(tankp)", "v(tankn)"], stop, 1e-12),
+        control(folder / "osc.txt", ["v(tankp)", "v(tankn)", "v(vdda)", PRESCALER_BIAS], stop, 1e-12),
     ])
     run(folder, "osc", deck)
-    data = waves.read_wrdata(folder / "osc.txt", ["v(tankp)", "v(tankn)"])
+    data = waves.read_wrdata(folder / "osc.txt", ["v(tankp)", "v(tankn)", "v(vdda)", PRESCALER_BIAS])
     late = data["time"] > stop / 2
     time, positive, negative = data["time"][late], data["v(tankp)"][late], data["v(tankn)"][late]
     frequency = edges.period_frequency(time, positive - negative, 0.0)
     amplitude, common = divider.tank_drive(time, positive, negative)
-    return frequency, amplitude, common
+    supply = float(data["v(vdda)"][late].mean())
+    bias = float(abs(data[PRESCALER_BIAS][late]).mean())
+    return frequency, amplitude, common, supply, bias
 
 
 def count_deck(frequency, nsel, vdd, drive, wave, stop, upset=None):
@@ -130,22 +192,20 @@ def count_deck(frequency, nsel, vdd, drive, wave, stop, upset=None):
     return "\n".join([
         title,
         includes(),
-        f"vsup vdd 0 {vdd}",
-        "ipre vdd ibias dc 50u",
+        *references(vdd),
+        "* oscillator, divide-by-two and output buffer bias lines as in the pump bench",
+        *(f"xload{k} ib{k} ib{k} 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1" for k in (1, 3, 4)),
+
         f"vinp sp 0 sin({common:.4g} {amplitude:.4g} {frequency:.6g} 0 0 0)",
         f"vinn sn 0 sin({common:.4g} {amplitude:.4g} {frequency:.6g} 0 0 180)",
         f"rsp sp inp {SOURCE_OHMS}",
         f"rsn sn inn {SOURCE_OHMS}",
         reset,
         "rrst rst_drive rstb 1k",
-        f"vsel sel_drive 0 {nsel * vdd}",
-        "rsel sel_drive nsel 1k",
-        "xpre inp inn mc out rstb ibias vdd 0 prescaler",
+        *static("nsel", nsel * vdd),
+        "xpre inp inn mc out rstb ib2 vdd 0 prescaler",
         "xcnt out nsel mc fb rstb vdd 0 counters",
-        "xpfd fb_pfd fb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
-        "xpfdn fb_pfd fb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
-        "xdiv fb_div fb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
-        "xdivn fb_div fb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
+        *feedback_loads(vdd),
         *start,
         control(wave, ["v(fb)"], stop, 1 / (POINTS_PER_CYCLE * frequency)),
     ])
@@ -204,11 +264,13 @@ def main():
     folder, vdd = environment()
     if ".subckt vco " not in Path(os.environ["SIGNOFF_NETLIST"]).read_text().lower():
         raise BenchError("the netlist has no vco, so the oscillator's top frequency is unknown")
-    ftop, amplitude, common = top_frequency(folder, vdd)
+    ftop, amplitude, common, supply, bias = top_frequency(folder, vdd)
     drive = (amplitude, common)
     report.figure("ftop_ghz", ftop / 1e9)
     report.figure("tank_amplitude_v", amplitude)
     report.figure("tank_common_v", common)
+    report.figure("vdda_v", supply)
+    report.figure("prescaler_bias_ua", bias * 1e6)
 
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         # operating points first, because a margin above a divider that fails there means nothing
