@@ -60,6 +60,8 @@ def includes():
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'spice/coil.spice'}",
+        "* without a shunt on every node the operating point fails at slow and -40 C",
+        ".option rshunt=1e12",
     ])
 
 
@@ -98,8 +100,8 @@ def static(name, level):
     return [f"v{name} {name}_drive 0 {level:.4g}", f"r{name} {name}_drive {name} 1k"]
 
 
-def references(vdd):
-    """Supply, bias cell and regulator as in the loop, at the 9 MHz bias code and the corner's vdda trim."""
+def references(vdd, regulator=True):
+    """Supply and bias cell as in the loop at the 9 MHz bias code, and the regulator at the corner's vdda trim."""
     lines = [
         f"vsup vdd_pin 0 {vdd}",
         f"rsup vdd_pin vdd {SUPPLY_OHMS}",
@@ -108,13 +110,14 @@ def references(vdd):
     for bit in range(BITS):
         lines += static(f"c{bit}", vdd if VBCODE >> bit & 1 else 0.0)
     codes = " ".join(f"c{bit}" for bit in reversed(range(BITS)))
-    lines += [
-        f"xbias en {codes} vb vref ib4 ib3 ib2 ib1 ib0 vdd 0 bias",
+    lines.append(f"xbias en {codes} vb vref ib4 ib3 ib2 ib1 ib0 vdd 0 bias")
+    if not regulator:
+        return lines
+    return lines + [
         f"xldo en vref ib0 {trim.pins()} vdda vdd 0 ldo",
         "* pump, filter and replica oscillator draw about 1.5 mA from vdda",
         "xrest vdda 0 0 rppd w=1u l=2.56u m=1 b=0",
     ]
-    return lines
 
 
 def feedback_loads(vdd):
@@ -192,9 +195,11 @@ def count_deck(frequency, nsel, vdd, drive, wave, stop, upset=None):
     return "\n".join([
         title,
         includes(),
-        *references(vdd),
-        "* oscillator, divide-by-two and output buffer bias lines as in the pump bench",
-        *(f"xload{k} ib{k} ib{k} 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1" for k in (1, 3, 4)),
+        *references(vdd, regulator=False),
+
+        # the prescaler runs on vdd, and the regulator's operating point did not converge at fast in these decks
+        "* regulator, oscillator, divide-by-two and output buffer bias lines as in the pump bench",
+        *(f"xload{k} ib{k} ib{k} 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1" for k in (0, 1, 3, 4)),
 
         f"vinp sp 0 sin({common:.4g} {amplitude:.4g} {frequency:.6g} 0 0 0)",
         f"vinn sn 0 sin({common:.4g} {amplitude:.4g} {frequency:.6g} 0 0 180)",

@@ -72,7 +72,13 @@ def test_prescaler_fed_from_the_bias_cell(signoff):
         bias = instance(deck, "xbias")
         prescaler = instance(deck, "xpre")
         assert prescaler[6] == bias[-6] == "ib2"
-        assert instance(deck, "xldo")[3] == bias[-4] == "ib0"
+    assert instance(probe(signoff), "xldo")[3] == "ib0"
+
+
+def test_every_bias_line_loaded_once(signoff):
+    for deck in (count(), probe(signoff)):
+        for line in ("ib0", "ib1", "ib2", "ib3", "ib4"):
+            assert len([fields for fields in elements(deck) if fields[0] != "xbias" and line in fields[1:]]) == 1
 
 
 def test_oscillator_on_the_regulator_and_its_bias_line(signoff):
@@ -90,9 +96,9 @@ def test_fb_loaded_by_detector_and_fbdiv4(signoff):
 
 
 def test_trim_follows_the_corner(signoff, monkeypatch):
-    assert instance(count(), "xldo")[4:7] == ["vdd", "vdd", "vdd"]
+    assert instance(probe(signoff), "xldo")[4:7] == ["vdd", "vdd", "vdd"]
     monkeypatch.setenv("SIGNOFF_CORNER", "fast")
-    assert instance(count(), "xldo")[4:7] == ["0", "0", "0"]
+    assert instance(probe(signoff), "xldo")[4:7] == ["0", "0", "0"]
 
 
 def test_missing_corner_fails(signoff, monkeypatch):
