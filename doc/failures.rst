@@ -767,13 +767,32 @@ fb pulsed as rstb rose
    fb = q4b rstb, with q4b = nand(q4, rstb), raced its own inputs while rstb ramped and gave an early edge
    5 input cycles after release. Fix: fb = nor(q4, rst), which stays low while q4 is high in the flushed ring.
 
-Open: divider at slow transistors with bcs passives on a fixed bias current
+Divider at slow transistors with bcs passives on a fixed bias current
    The core's swing is its tail current times an rppd load, and the bias cell's current is vref over rppd,
-   so the two track. The benches feed the prescaler a fixed 50 uA, and with the bcs rppd values at slow the
-   core swings 0.41 V peak to peak on q1 and the feedback bench counts 36 for N = 32 at 6.4 GHz (run
-   div-slow-bcs). With 54.9 uA, the bias cell's current for those resistors, it counts 32 at 6.4 GHz and 31 at
-   6.9 GHz (run bcs55-div) but 30 at 7.38 GHz (run sfp-div). Open: neither a replica that holds the swing
-   against the load's own resistance nor a feedback bench fed from the bias cell is built.
+   so the two track. With a fixed 50 uA and the bcs rppd values at slow the core swung 0.41 V peak to peak on
+   q1 and the feedback bench counted 36 for N = 32 at 6.4 GHz (run div-slow-bcs). Fix: the feedback bench
+   takes the prescaler's bias from the bias cell, which gives 55.9 uA there. The divider then counts 31 and
+   32 up to 7.306 GHz, 10 % over that crossing's band top of 6.641 GHz, and 30 for N = 31 at 7.638 GHz (run
+   fb2-slow-bcs, schematic).
+
+Open: divide-by-two held balanced after a start with mc high (slow transistors, bcs passives)
+   At slow transistors with bcs passives five of the nine ring states outside the count give no fb edge
+   within six periods on the feedback bench (run fb2-slow-bcs). They are the states with q2 low, which start
+   the prescaler with mc high. In state 0000 the 2/3 core toggles from the operating point, but the
+   divide-by-two after it stays within 13 mV of balance (qdp against qdn) for the whole 30 ns, so the
+   prescaler's output never moves (run diag-bcs, a copy of that deck with the prescaler's nodes saved). The
+   count decks start in reset with mc low and count, and the loop releases the counters from reset in the
+   same way, but the balanced point is still a resting state of the divide-by-two under a running clock at
+   this crossing. The four states with q2 high recover within 1.75 periods. The prescaler is not changed
+   here, because its swing bias is being reworked.
+
+Operating point of the feedback bench on the bias cell and regulator
+   With the bias cell, the regulator and the dynamic counters and detector in one deck, the top-frequency
+   run at slow and -40 C failed its operating point after gmin and source stepping (transient op, time step
+   too small at vdd, run fb2-slow-cold). At fast a count deck's source stepping reported a singular matrix at
+   the regulator's divider (run fb2-fast). The bench stopped on both. Fix: a 1e12 ohm shunt on every node,
+   and the count decks leave out the regulator, which feeds nothing there. Its bias line then ends in a diode
+   as in the pump bench. Both decks then converge by dynamic gmin stepping (run diag-op).
 
 Wcode checked before the tracker had seen the hot limit (logic bench, heating_no_recalibration)
    With rstb released one ready wait after vco_en, the case heating_no_recalibration failed its check

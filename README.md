@@ -81,7 +81,7 @@ this tree's divider, div-slow-cold the same at slow and -40 C, logic-div and log
 the model bench's divider decks run alone at typical and slow, op-div a transient of the prescaler alone at slow
 for its bias and tail nodes, div-slow-bcs the feedback bench at slow with bcs passives, bcs55-div a
 prototype of the two cells there with 54.9 uA of bias, and crossings-div and sfp-div the divider's
-sizing decks at the crossings (doc/crossings.rst). The whole-deck, model and sign-off runs above predate the new
+sizing decks at the crossings (doc/crossings.rst). fb2-typical, fb2-slow and fb2-slow-bcs are the feedback bench on the bias cell and regulator with the detector and fbdiv4 on fb, run as `make feedback` runs it (with PASSIVES=bcs for the last), while its count decks still held the regulator and had no node shunt. fb3-fast and fb3-slow-cold are the bench in its present form, the second at slow and -40 C. diag-bcs is one ring-upset deck of fb2-slow-bcs rerun with the prescaler's nodes saved, and diag-op the operating points of the two decks that failed there, rerun with the node shunt. The whole-deck, model and sign-off runs above predate the new
 divider. The pump-1222-* runs are the pump bench (`make pump`) on this tree
 before the detector's precharge devices went from 1 to 2 um, which changes only its release, and release-1222-*
 rerun the four release cases on that tree. pump-rst-typical, -slow and -fast are the pump bench after the reset
@@ -106,10 +106,11 @@ lc-fast-1222 the loop bench at fast with at most two ngspice runs at once, and m
 | Bands that do not oscillate at a window end, all 64 bands | 0 | 0 at slow and -40 C, 0 at fast, 105 C and 1.14 V | every-band start-up (`benches/vco.py --every-band`), eb-slow-m40, eb-fast-105-v114 | schematic |
 | Common-mode loop crossing and margin | below the coupling corner (about 5.5 MHz) | 0.9 MHz, about 80 degrees at typical | prototype deck opened at the amplifier's gate, cmloop-typical | schematic |
 | Varactor load on vtune, tank running | none | 0.239 / 0.229 / 0.255 pF | model bench's varactor step against a run without it, m1-typical, -slow, -fast | schematic |
-| Divider margin over the top frequency, tank drive, N = 31 and 32 | at least 5 % | 40 / 20 / 40 % over 6.578 / 6.569 / 6.570 GHz (40 % is the bench's last step) | feedback bench, runs div-typical, div-slow, div-fast | schematic |
+| Divider margin over the top frequency, tank drive, N = 31 and 32 | at least 5 % | 40 / 15 / 40 % over 6.495 / 6.459 / 6.571 GHz (40 % is the bench's last step); at slow 7.427 GHz counts and 7.750 GHz gives no count for N = 31 | feedback bench on the bias cell and regulator, runs fb2-typical, fb2-slow, fb3-fast | schematic |
 | Divider margin at slow and -40 C | at least 5 % (project row) | 25 % over 6.574 GHz, recovery within 1.54 periods | feedback bench, run div-slow-cold | schematic |
 | Feedback divider delay, input edge to fb | none | 496 / 647 ps at typical / slow (397 ps at typical with the old divider, in the logic's parameter files), about 0.3 degrees of phase at 9 MHz | the model bench's divider decks run alone, run mdl-div | schematic |
-| Divider recovery from the ring's states outside its count | at most 2 periods (project row) | 1.45 / 1.54 / 1.43 periods over 9 states | feedback bench, runs div-typical, div-slow, div-fast | schematic |
+| Divider recovery from the ring's states outside its count | at most 2 periods (project row) | 1.46 / 1.68 / 1.44 periods over 9 states | feedback bench on the bias cell and regulator, runs fb2-typical, fb2-slow, fb3-fast | schematic |
+| Divider at slow transistors with bcs passives, a crossing outside CI | margin at least 5 %, recovery at most 2 periods (project rows) | 10 % over 6.641 GHz on 55.9 uA from the bias cell; 5 of 9 ring states, those starting with mc high, give no fb edge in 6 periods (missed) | feedback bench, run fb2-slow-bcs | schematic |
 | Phase error at release | at least 500 ps | 673 ps | loop bench, whole deck at the logic's 9 MHz codes (band 10, vbcode 35, wcode 4), run lb-typ-1222 (490 ns) | schematic |
 | Worst phase error, last 20 cycles | at most 25 ps | 8.25 ps after the step (mean -5.96 ps), 13.3 ps in the 20 cycles before it | loop bench, lb-typ-1222 | schematic |
 | Frequency error, last 20 cycles | at most 100 ppm | 63.6 ppm | loop bench, lb-typ-1222 | schematic |
@@ -191,7 +192,7 @@ stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-of
 |---|---|---|---|
 | vco | signoff command, every corner | the bank run from the bias and regulator cells, at both window ends and in 0.05 V steps for the bands that reach 6.15 to 6.45 GHz, with the coil, prescaler and div2 on the tank | fmin_ghz, fmax_ghz, overlap_min_pct, bands_dead, kvco_mhz_per_v, kvco_bands, kvco_min_mhz_per_v, kvco_max_mhz_per_v, kvco_ratio (magnitudes, the frequency falls with vtune) |
 | vco_start | signoff command, every corner and at -40 and 105 C | the same circuit as vco, every band at both window ends: an .ac probe current into the tank and a lone copy of the coil, giving the start ratio at the tank's resonance; then the worst band used runs 4 ns and is read from 2 ns, before the common-mode loop has moved vbp. `benches/vco.py --start`, about 1.5 CPU minutes a run against 7 to 11 for the vco bench, so its rows carry `at`; outside signoff, `--every-band` runs both window ends of all 64 bands in transient (about 7 CPU minutes) | start_ratio_min (bands that resonate within 6.15 to 6.45 GHz), start_ratio_band, start_ratio_all_min (all 64 bands), start_bands, tank_swing_v, tank_cm_v, tail_v, vbn_v, vbp_v |
-| feedback | signoff command, every corner | the tank's swing and the top frequency of the oscillator, then the prescaler and counters driven with that swing at 1.00, 1.05 ... 1.40 times it for N = 31 and 32, each started from its operating point with the loop bench's reset, and the ring's nine states outside its count at N = 31 started by .ic, at most two runs at once | ftop_ghz, top_margin_pct, recovery_periods |
+| feedback | signoff command, every corner | the oscillator at band 0 and vtune 0.8 V on the bias cell and the regulator at the corner's trim, with prescaler, counters, detector, fbdiv4, div2 and output buffer on the tank, for the tank's swing and the top frequency; then the prescaler and counters on the bias cell's current, with the detector (on a 200 MHz reference through 100 ohm) and fbdiv4 on fb, driven through 100 ohm with that swing at 1.00, 1.05 ... 1.40 times the top frequency for N = 31 and 32, each started from its operating point with the loop bench's reset, and the ring's nine states outside its count at N = 31 started by .ic, at most two runs at once | ftop_ghz, tank_amplitude_v, tank_common_v, vdda_v, prescaler_bias_ua, top_margin_pct, recovery_periods |
 | loop | signoff command, every corner | at typical, the model and the logic's calibration (four decks at once) beside a band search on an open-loop probe at the preset and the early-feedback release, the whole deck at vbcode 47, wcode 4 and the searched band, released with the feedback edge 0.7 ns ahead of the reference and run for 275 ns after release; then phase placement on the whole deck held at preset at the logic's 9 MHz codes, and the release from preset with the reference 0.7 ns ahead, the 75 ps step 275 ns after release and 170 ns after the step; at slow and fast, the model and the logic's calibration first (four decks at once), then the two-run form at the logic's codes: the oscillator fitted on eight transistor probes (four at once), a settling run on fitted stand-ins of the oscillator and dividers with transistor detector, pump, filter, bias and regulator and the 75 ps step after 800 ns, and beside it a 650 ns settling run without the step whose end state starts ten cycles of the whole deck in lock | start_error_ps, final_error_ps, freq_error_ppm, power_mw, vdda_ripple_mv, mean_error_ps, step_peak_ns, step_overshoot_ps, agreement_pct, lead_start_error_ps (negative when the feedback edge lags), lead_final_error_ps, lead_freq_error_ppm, cpu_minutes, lead_cpu_minutes, bench_cpu_minutes, wall_minutes at typical; at slow and fast the same lock figures, step_peak_ns, step_overshoot_ps, agreement_pct, presettle_error_ps, count_error, correction_sign_ok (vtune's move across the first pump pulse), lock_first_correction_mv and cpu_minutes |
 | pump | signoff command, every corner | detector, pump and filter on the bias and regulator cells in the loop's conditions: the reference through 100 ohm loaded by refdiv2, the feedback through a copy of the counters' output stage loaded by fbdiv4, vtune free on C3, a 0.24 pF MIM for the varactor and the window comparators. Each run starts from a preset (0.55, 0.65 or 0.75 V), releases pump and detector as the logic does, and reads vtune's drift over three pairs of cycles from 27 to 57 ns, which is proportional to the net charge. Offsets are read at the detector's pins. Four short runs release the detector with the feedback 2 ns ahead and behind at the open-loop frequency of N = 31 and 32 | offset_*_ps, static_offset_ps, loop_codes_offset_ps, drift_*_uv, gain_error_pct, overlap_ps, release_*_sign, release_sign_ok, vtune_*_v, up_headroom_*_mv, vdda_ripple_mv, subrail_ripple_mv |
 | model | signoff command, every corner | pump, filter, tuning, replica oscillator and divider measured on the corner's cells, the parameter file, calibration in the logic's Verilator harness, the linear loop at the chosen codes | bw_error_pct, pm_min_deg, pm_max_deg, pm_spread_deg, pm_step_error_deg (only where every code's step has an undershoot), budget terms, closed-loop -3 dB |
