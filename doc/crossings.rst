@@ -480,10 +480,11 @@ Prescaler
    The 4/5 front end counts 31 at 7.38 GHz at every crossing but slow_fast_passives, where the low rppd values
    cut the swing to 0.41 V peak to peak on q1 with the bench's fixed 50 uA and no feedback edge comes. With
    54.9 uA, the bias cell's current for those resistors, q1 swings 0.57 V and the divider counts 30 (sizing
-   deck alone, run sfp-div). The feedback bench at this crossing, with its fixed 50 uA, counts 36 for N = 32
-   at 6.4 GHz and recovers from only four of the nine ring states (run div-slow-bcs). With 54.9 uA the
-   prescaler and counters count 32 at 6.4 GHz and 31 at 6.9 GHz (run bcs55-div), 2 % over this crossing's
-   band top of 6.77 GHz, and higher frequencies were not run.
+   deck alone, run sfp-div). The feedback bench, which takes the prescaler's bias from the bias cell
+   (55.9 uA here), counts 31 and 32 up to 7.306 GHz, 10 % over this crossing's band top of 6.641 GHz, and
+   30 for N = 31 at 7.638 GHz (run fb2-slow-bcs). Five of the nine ring states outside the count, those
+   that start the prescaler with mc high, give no feedback edge, because the divide-by-two after the 2/3
+   core stays at its balanced point (Design failures, Feedback divider).
 
 Counters
    The four-stage ring counts 7 clocks a feedback period at 1.94 GHz and every ring state outside the count
