@@ -107,7 +107,7 @@ lc-fast-1222 the loop bench at fast with at most two ngspice runs at once, and m
 | Common-mode loop crossing and margin | below the coupling corner (about 5.5 MHz) | 0.9 MHz, about 80 degrees at typical | prototype deck opened at the amplifier's gate, cmloop-typical | schematic |
 | Varactor load on vtune, tank running | none | 0.239 / 0.229 / 0.255 pF | model bench's varactor step against a run without it, m1-typical, -slow, -fast | schematic |
 | Divider margin over the top frequency, tank drive, N = 31 and 32 | at least 5 % | 40 / 15 / 40 % over 6.495 / 6.459 / 6.571 GHz (40 % is the bench's last step); at slow 7.427 GHz counts and 7.750 GHz gives no count for N = 31 | feedback bench on the bias cell and regulator, runs fb2-typical, fb2-slow, fb3-fast | schematic |
-| Divider margin at slow and -40 C | at least 5 % (project row) | 25 % over 6.574 GHz, recovery within 1.54 periods | feedback bench, run div-slow-cold | schematic |
+| Divider margin at slow and -40 C | at least 5 % (project row) | 25 % over 6.451 GHz (8.064 GHz counts, 8.386 GHz counts 30 for N = 31), recovery within 1.48 periods | feedback bench on the bias cell and regulator, run fb3-slow-cold | schematic |
 | Feedback divider delay, input edge to fb | none | 496 / 647 ps at typical / slow (397 ps at typical with the old divider, in the logic's parameter files), about 0.3 degrees of phase at 9 MHz | the model bench's divider decks run alone, run mdl-div | schematic |
 | Divider recovery from the ring's states outside its count | at most 2 periods (project row) | 1.46 / 1.68 / 1.44 periods over 9 states | feedback bench on the bias cell and regulator, runs fb2-typical, fb2-slow, fb3-fast | schematic |
 | Divider at slow transistors with bcs passives, a crossing outside CI | margin at least 5 %, recovery at most 2 periods (project rows) | 10 % over 6.641 GHz on 55.9 uA from the bias cell; 5 of 9 ring states, those starting with mc high, give no fb edge in 6 periods (missed) | feedback bench, run fb2-slow-bcs | schematic |
