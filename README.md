@@ -81,7 +81,7 @@ this tree's divider, div-slow-cold the same at slow and -40 C, logic-div and log
 the model bench's divider decks run alone at typical and slow, op-div a transient of the prescaler alone at slow
 for its bias and tail nodes, div-slow-bcs the feedback bench at slow with bcs passives, bcs55-div a
 prototype of the two cells there with 54.9 uA of bias, and crossings-div and sfp-div the divider's
-sizing decks at the crossings (doc/crossings.rst). fb2-typical, fb2-slow and fb2-slow-bcs are the feedback bench on the bias cell and regulator with the detector and fbdiv4 on fb, run as `make feedback` runs it (with PASSIVES=bcs for the last), while its count decks still held the regulator and had no node shunt. fb3-slow, fb3-fast and fb3-slow-cold are the bench in its present form, the last at slow and -40 C. fb3-slow repeats fb2-slow to within 1 in the fifth digit of every figure. diag-bcs is one ring-upset deck of fb2-slow-bcs rerun with the prescaler's nodes saved, and diag-op the operating points of the two decks that failed there, rerun with the node shunt. The whole-deck, model and sign-off runs above predate the new
+sizing decks at the crossings (doc/crossings.rst). fb2-typical, fb2-slow and fb2-slow-bcs are the feedback bench on the bias cell and regulator with the detector and fbdiv4 on fb, run as `make feedback` runs it (with PASSIVES=bcs for the last), while its count decks still held the regulator and had no node shunt. fb3-slow, fb3-fast and fb3-slow-cold are the bench in its present form, the last at slow and -40 C. fb3-slow gives every figure of fb2-slow to five significant digits. diag-bcs is one ring-upset deck of fb2-slow-bcs rerun with the prescaler's nodes saved, and diag-op the operating points of the two decks that failed there, rerun with the node shunt. The whole-deck, model and sign-off runs above predate the new
 divider. The pump-1222-* runs are the pump bench (`make pump`) on this tree
 before the detector's precharge devices went from 1 to 2 um, which changes only its release, and release-1222-*
 rerun the four release cases on that tree. pump-rst-typical, -slow and -fast are the pump bench after the reset
