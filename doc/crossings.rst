@@ -482,7 +482,7 @@ Prescaler
    54.9 uA, the bias cell's current for those resistors, q1 swings 0.57 V and the divider counts 30 (sizing
    deck alone, run sfp-div). The feedback bench, which takes the prescaler's bias from the bias cell
    (55.9 uA here), counts 31 and 32 up to 7.306 GHz, 10 % over this crossing's band top of 6.641 GHz, and
-   30 for N = 31 at 7.638 GHz (run fb2-slow-bcs). Five of the nine ring states outside the count, those
+   30 for N = 31 at 7.638 GHz (run fb3-slow-bcs). Five of the nine ring states outside the count, those
    that start the prescaler with mc high, give no feedback edge, because the divide-by-two after the 2/3
    core stays at its balanced point (Design failures, Feedback divider).
 

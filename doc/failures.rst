@@ -773,15 +773,15 @@ Divider at slow transistors with bcs passives on a fixed bias current
    q1 and the feedback bench counted 36 for N = 32 at 6.4 GHz (run div-slow-bcs). Fix: the feedback bench
    takes the prescaler's bias from the bias cell, which gives 55.9 uA there. The divider then counts 31 and
    32 up to 7.306 GHz, 10 % over that crossing's band top of 6.641 GHz, and 30 for N = 31 at 7.638 GHz (run
-   fb2-slow-bcs, schematic).
+   fb3-slow-bcs, schematic).
 
 Open: divide-by-two held balanced after a start with mc high (slow transistors, bcs passives)
    At slow transistors with bcs passives five of the nine ring states outside the count give no fb edge
-   within six periods on the feedback bench (run fb2-slow-bcs). They are the states with q2 low, which start
+   within six periods on the feedback bench (run fb3-slow-bcs). They are the states with q2 low, which start
    the prescaler with mc high. In state 0000 the 2/3 core toggles from the operating point, but the
    divide-by-two after it stays within 13 mV of balance (qdp against qdn) for the whole 30 ns, so the
-   prescaler's output never moves (run diag-bcs, a copy of that deck with the prescaler's nodes saved). The
-   count decks start in reset with mc low and count, and the loop releases the counters from reset in the
+   prescaler's output never moves (run diag-bcs, that deck of run fb2-slow-bcs with the prescaler's nodes
+   saved). The count decks start in reset with mc low and count, and the loop releases the counters from reset in the
    same way, but the balanced point is still a resting state of the divide-by-two under a running clock at
    this crossing. The four states with q2 high recover within 1.75 periods. The prescaler is not changed
    here, because its swing bias is being reworked.

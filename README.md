@@ -81,7 +81,7 @@ this tree's divider, div-slow-cold the same at slow and -40 C, logic-div and log
 the model bench's divider decks run alone at typical and slow, op-div a transient of the prescaler alone at slow
 for its bias and tail nodes, div-slow-bcs the feedback bench at slow with bcs passives, bcs55-div a
 prototype of the two cells there with 54.9 uA of bias, and crossings-div and sfp-div the divider's
-sizing decks at the crossings (doc/crossings.rst). fb2-typical, fb2-slow and fb2-slow-bcs are the feedback bench on the bias cell and regulator with the detector and fbdiv4 on fb, run as `make feedback` runs it (with PASSIVES=bcs for the last), while its count decks still held the regulator and had no node shunt. fb3-typical, fb3-slow, fb3-fast and fb3-slow-cold are the bench in its present form, the last at slow and -40 C. fb3-typical and fb3-slow give every figure of fb2-typical and fb2-slow to five significant digits. diag-bcs is one ring-upset deck of fb2-slow-bcs rerun with the prescaler's nodes saved, and diag-op the operating points of the two decks that failed there, rerun with the node shunt. The whole-deck, model and sign-off runs above predate the new
+sizing decks at the crossings (doc/crossings.rst). fb2-typical, fb2-slow and fb2-slow-bcs are the feedback bench on the bias cell and regulator with the detector and fbdiv4 on fb, run as `make feedback` runs it (with PASSIVES=bcs for the last), while its count decks still held the regulator and had no node shunt. fb3-typical, fb3-slow, fb3-fast, fb3-slow-cold and fb3-slow-bcs are the bench in its present form, at slow and -40 C and at slow with bcs passives for the last two. fb3-typical, fb3-slow and fb3-slow-bcs give every figure of the fb2 runs to five significant digits. diag-bcs is one ring-upset deck of fb2-slow-bcs rerun with the prescaler's nodes saved, and diag-op the operating points of the two decks that failed there, rerun with the node shunt. The whole-deck, model and sign-off runs above predate the new
 divider. The pump-1222-* runs are the pump bench (`make pump`) on this tree
 before the detector's precharge devices went from 1 to 2 um, which changes only its release, and release-1222-*
 rerun the four release cases on that tree. pump-rst-typical, -slow and -fast are the pump bench after the reset
@@ -110,7 +110,7 @@ lc-fast-1222 the loop bench at fast with at most two ngspice runs at once, and m
 | Divider margin at slow and -40 C | at least 5 % (project row) | 25 % over 6.451 GHz (8.064 GHz counts, 8.386 GHz counts 30 for N = 31), recovery within 1.48 periods | feedback bench on the bias cell and regulator, run fb3-slow-cold | schematic |
 | Feedback divider delay, input edge to fb | none | 496 / 647 ps at typical / slow (397 ps at typical with the old divider, in the logic's parameter files), about 0.3 degrees of phase at 9 MHz | the model bench's divider decks run alone, run mdl-div | schematic |
 | Divider recovery from the ring's states outside its count | at most 2 periods (project row) | 1.46 / 1.68 / 1.44 periods over 9 states | feedback bench on the bias cell and regulator, runs fb3-typical, fb3-slow, fb3-fast | schematic |
-| Divider at slow transistors with bcs passives, a crossing outside CI | margin at least 5 %, recovery at most 2 periods (project rows) | 10 % over 6.641 GHz on 55.9 uA from the bias cell; 5 of 9 ring states, those starting with mc high, give no fb edge in 6 periods (missed) | feedback bench, run fb2-slow-bcs | schematic |
+| Divider at slow transistors with bcs passives, a crossing outside CI | margin at least 5 %, recovery at most 2 periods (project rows) | 10 % over 6.641 GHz on 55.9 uA from the bias cell; 5 of 9 ring states, those starting with mc high, give no fb edge in 6 periods (missed) | feedback bench, run fb3-slow-bcs | schematic |
 | Phase error at release | at least 500 ps | 673 ps | loop bench, whole deck at the logic's 9 MHz codes (band 10, vbcode 35, wcode 4), run lb-typ-1222 (490 ns) | schematic |
 | Worst phase error, last 20 cycles | at most 25 ps | 8.25 ps after the step (mean -5.96 ps), 13.3 ps in the 20 cycles before it | loop bench, lb-typ-1222 | schematic |
 | Frequency error, last 20 cycles | at most 100 ppm | 63.6 ppm | loop bench, lb-typ-1222 | schematic |
