@@ -485,6 +485,10 @@ Prescaler
    this crossing, which counted 36 for N = 32 at 6.4 GHz on the old core (run div-slow-bcs), now counts 31 and
    32 up to 20 % over the band top of 6.84 GHz and recovers within 1.67 periods (run w3-fb-slow-bcs). The
    supply current follows the held swing over the load, from 5.44 mA at slow_cold to 6.77 mA at fast_hot_low.
+   On the core before the swing replica, five of the nine ring states outside the count, those that
+   start the prescaler with mc high, gave no feedback edge on the feedback bench fed from the bias cell,
+   because the divide-by-two after the 2/3 core stayed at its balanced point (run fb3-slow-bcs, Design
+   failures, Feedback divider). They have not been rerun on the held core.
 
 Counters
    The four-stage ring counts 7 clocks a feedback period at 1.94 GHz and every ring state outside the count

@@ -903,6 +903,28 @@ Resistor chains stopped the ring-state operating points (third attempt)
    (probe runs w3-rr at 26 and 27 um). The reference is two rppd of 40 and 60 um. No deck reports a singular
    matrix at the nine ring states and both moduli at slow, slow and -40 C, typical, fast and slow with bcs
    passives (probe runs w3-sing, schematic).
+   On the core before the swing replica the feedback bench with the prescaler on the bias cell's 55.9 uA
+   counted 31 and 32 up to 7.306 GHz at this crossing, 10 % over its band top of 6.641 GHz (run
+   fb3-slow-bcs, schematic).
+
+Open: divide-by-two held balanced after a start with mc high (slow transistors, bcs passives)
+   At slow transistors with bcs passives five of the nine ring states outside the count give no fb edge
+   within six periods on the feedback bench (run fb3-slow-bcs). They are the states with q2 low, which start
+   the prescaler with mc high. In state 0000 the 2/3 core toggles from the operating point, but the
+   divide-by-two after it stays within 13 mV of balance (qdp against qdn) for the whole 30 ns, so the
+   prescaler's output never moves (run diag-bcs, that deck of run fb2-slow-bcs with the prescaler's nodes
+   saved). The count decks start in reset with mc low and count, and the loop releases the counters from reset in the
+   same way, but the balanced point is still a resting state of the divide-by-two under a running clock at
+   this crossing. The four states with q2 high recover within 1.75 periods. These runs used the core before the
+   swing replica, and the ring states have not been rerun on the held core.
+
+Operating point of the feedback bench on the bias cell and regulator
+   With the bias cell, the regulator and the dynamic counters and detector in one deck, the top-frequency
+   run at slow and -40 C failed its operating point after gmin and source stepping (transient op, time step
+   too small at vdd, run fb2-slow-cold). At fast a count deck's source stepping reported a singular matrix at
+   the regulator's divider (run fb2-fast). The bench stopped on both. Fix: a 1e12 ohm shunt on every node,
+   and the count decks leave out the regulator, which feeds nothing there. Its bias line then ends in a diode
+   as in the pump bench. Both decks then converge by dynamic gmin stepping (run diag-op).
 
 Wcode checked before the tracker had seen the hot limit (logic bench, heating_no_recalibration)
    With rstb released one ready wait after vco_en, the case heating_no_recalibration failed its check
