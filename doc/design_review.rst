@@ -383,9 +383,10 @@ cost at most 0.24 degrees.
        oscillator period (about 0.22 ns) against the model's 0.55 ns, and its slope at the lock point is 288
        against the model's 270 MHz/V.
      - minor
-     - None here; the prescaler at slow is open (feedback_divider_headroom).
-     - loop bench at slow.
-     - open
+     - None here; the feedback divider was rebuilt in the third round.
+     - loop bench at slow: the fit probe counts 3 feedback edges and the stand-in takes the divider's own
+       delay (run loop-1222c-slow, schematic).
+     - fixed
    * - M5
      - The 75 ps step kicks vctl by 210 to 280 mV, where the up source sags 8 to 20 %, so the first pulse
        carries 0.79 to 0.95 of its charge; the detector's reference-to-pump delay is not in the model
