@@ -239,6 +239,13 @@ Model's tuning table below the settled tank
    the model runs one deck for 600 ns at band 21 and 0.65 V and scales every tuning point by its settled over
    early frequency (osc_settle_ppm).
 
+Early-feedback release read on its frequency tail
+   The early-feedback release ran 275 ns after release, the time of the other release's step. In run
+   loop-1222c-typical (schematic) it started 727 ps ahead, corrected the right way with no slip, overshot to
+   +208 ps and crossed 3.7 ps at the end of the run, so its last 20 cycles still held 180 ps and 1829 ppm.
+   The band at the preset left vtune 0.18 V from its lock point, and the frequency error takes the zero's
+   slow tail to settle. Fix: the early-feedback release runs as long as the release with its step (445 ns).
+
 Stand-in oscillator loaded vtune with 35 fF
    The two-run form's stand-in took 35 fF of varactor on vtune, a figure of the first plan, while the model's
    varactor run reads 0.23 pF at slow and 0.25 pF at fast. Fix: the stand-in takes the model's figure at the
