@@ -246,6 +246,13 @@ Early-feedback release read on its frequency tail
    The band at the preset left vtune 0.18 V from its lock point, and the frequency error takes the zero's
    slow tail to settle. Fix: the early-feedback release runs as long as the release with its step (445 ns).
 
+Feedback bench without its bias cell in sign-off
+   Once the feedback bench fed the oscillator and prescaler from the bias cell and regulator, its first deck
+   stopped in sign-off on an unknown subckt bias, because the bench's cell list in the sign-off
+   configuration still named only the oscillator and the divider cells, and sign-off hands a bench the
+   netlists of its listed cells alone (a clean-clone run stopped 35 minutes in). `make feedback` joins every
+   netlist, so the bench's own runs had passed. Fix: the list holds bias, ldo, div2 and outbuf as well.
+
 Stand-in oscillator loaded vtune with 35 fF
    The two-run form's stand-in took 35 fF of varactor on vtune, a figure of the first plan, while the model's
    varactor run reads 0.23 pF at slow and 0.25 pF at fast. Fix: the stand-in takes the model's figure at the
