@@ -253,6 +253,26 @@ Feedback bench without its bias cell in sign-off
    netlists of its listed cells alone (a clean-clone run stopped 35 minutes in). `make feedback` joins every
    netlist, so the bench's own runs had passed. Fix: the list holds bias, ldo, div2 and outbuf as well.
 
+Release at the logic's 9 MHz codes not settled by the step
+   In sign-off run ci-1222b (whole deck at typical, schematic) the logic chose band 7, vbcode 37 and wcode 4.
+   Released 673 ps off, the loop crossed zero about 100 ns after release, overshot to -158 ps at 200 ns and
+   came back by only about 0.6 ps/ns, so the 75 ps step 275 ns after release landed on -122 ps and the error
+   went back through zero only 125 ns after the step. The last 20 cycles held 72.6 ps and 946 ppm. In the same
+   run the early-feedback release at the preset codes (vbcode 47, the band the probe search found) settled to
+   11.6 ps and 80.7 ppm. Open: the release's slow tail is the transistor loop's own (next entry).
+
+Transistor loop slower than the model after the third-round repairs
+   With the repaired oscillator core, divider and detector, the transistor step's first peak comes 160.8 /
+   116.8 / 117.3 ns after the step at typical / slow / fast against the model's 57.3 / 56.0 / 59.6 ns at the
+   same codes (sign-off run ci-1222b; typical from the whole deck, slow and fast from the two-run form's
+   settling runs, which had settled before the step), so model_agreement is 90.8 / 52.0 / 49.2 %. Before the
+   repairs the two agreed within 1 % on peak time at slow (run klu-slow). The slow and fast settling runs
+   replace the oscillator and dividers with fitted stand-ins, so the factor of about two lies in the detector,
+   pump and filter on transistors, which the model takes as linear with their dc currents: the pump's charge
+   per picosecond departs from a line by 17.9 / 9.8 / 33.5 % (pll:spec:pump_gain_error_pct) and its offset is
+   +24 ps at slow. Open: the model measures the pump's pulsed charge, not its dc current, or the pump's
+   delivered charge is brought to its dc figure.
+
 Stand-in oscillator loaded vtune with 35 fF
    The two-run form's stand-in took 35 fF of varactor on vtune, a figure of the first plan, while the model's
    varactor run reads 0.23 pF at slow and 0.25 pF at fast. Fix: the stand-in takes the model's figure at the
