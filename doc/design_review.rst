@@ -506,8 +506,9 @@ pump-1222-typical, -slow and -fast, schematic) unless another run is named.
      - loop bench at typical, run lb-typ-1222 (whole deck, schematic): on the second landing's detector the
        early-feedback release starts 727 ps ahead, slips a cycle and ends 2073 ps and 11844 ppm off, as the case says.
        On the new detector (run lb-typ-1222b) it corrects the right way with no slip, overshoots to +199 ps
-       and ends 199 ps and 1556 ppm off 275 ns after release.
-     - bench built; direction mended, rows open on the settling time
+       and ends 199 ps and 1556 ppm off 275 ns after release. Run 445 ns in sign-off run ci-1222b it ends
+       11.6 ps and 80.7 ppm off.
+     - fixed; lock_lead_start, lock_lead_phase and lock_lead_frequency met in sign-off run ci-1222b
    * - W8
      - The whole deck at typical ran fixed codes and no step, so model_agreement had no typical figure.
      - serious
@@ -515,8 +516,9 @@ pump-1222-typical, -slow and -fast, schematic) unless another run is named.
        9 MHz codes with the 75 ps step 275 ns after release.
      - loop bench at typical, run lb-typ-1222 (whole deck and model, schematic): agreement_pct 23.9 %, first
        peak 50.5 ns against 62.6 ns and overshoot 15.07 ps against 12.10 ps.
-     - built; the row had its typical figure on the earlier cells and missed it; in sign-off run ci-1222 the
-       whole deck at the logic's codes had not settled at the step, so no corner has a figure (open)
+     - built; every corner has a figure in sign-off run ci-1222b and misses it: 90.8 / 52.0 / 49.2 %, the
+       transistor step peaking about twice as late as the model's (doc/failures.rst, transistor loop slower
+       than the model after the third-round repairs; open)
    * - W9
      - The correction sign read vtune's drift over ten cycles, which has no defined sign after a pure phase
        deviation and at fast lands in the pump's ringing.
@@ -547,8 +549,10 @@ pump-1222-typical, -slow and -fast, schematic) unless another run is named.
      - pump bench: loop_codes_offset_ps, -12.7 ps at typical with the new detector, beside the loop bench's
        mean_error_ps of the same sign-off run. The old detector in this bench gives -12.74 ps at the 0.65 V
        preset (run oldpfd-1222-typical), against the loop bench's -12.7 ps on the same detector in ci-1221d.
-       The loop bench was not rerun with the new feedback stage.
-     - met at typical on the old detector
+       In sign-off run ci-1222b, on the new detector and feedback stage, the pump bench gives -4.27 ps at
+       vbcode 47 and the 0.65 V preset, against the loop bench's mean_error_ps of -10.16 ps for the release at
+       vbcode 47 and -15.59 ps at the logic's codes (vbcode 37), whose last 20 cycles had not settled.
+     - met at typical on the old detector; 5.9 ps apart on the new one (open)
    * - X1
      - With the gates AC-coupled and no centre tap, nothing sets the tank's common mode; the pmos pair pushes it
        into triode and clips the swing, which a small-signal start ratio cannot see.

@@ -30,43 +30,44 @@ a ci-1221 run come from the earlier cells.
 
 ## Results
 
-### Sign-off run ci-1222
+### Sign-off run ci-1222b
 
-Run ci-1222 is the whole `.ci/run` on a clean clone of this tree, with an empty home folder and the shared
-documents beside it, at commit 92cc422, whose circuits, benches and logic are those of this tree. It took 86.5
-minutes of wall time and 553 CPU minutes of its children on 8 cores (the sign-off's spec stage 71 minutes, its
-faults 15 minutes). Its verdict was SIGNOFF FAIL, because the pending list of that commit did not yet hold the
-rows that the run found failing. Those rows, with the figures below, and the model-row fault that cannot be
-judged while bandwidth_error has no slow figure, are now in `signoff/pending`, and the run was not repeated.
-Every figure is from the schematics (the model rows from the model), at typical / slow / fast.
+Run ci-1222b is the whole `.ci/run` on a clean clone of commit 388328b, with an empty home folder and the
+shared documents beside it; the circuits, benches, logic and model of this tree are those of that commit. It
+took 113.5 minutes of wall time and 765 CPU minutes of its children on 8 cores of this machine (the sign-off's
+spec stage 88 minutes, its faults 24.5 minutes); the same commit took 107.7 minutes and 731 CPU minutes on
+the CI machine. Both stand above the 90 minutes the project holds (pending row ci_time). Its verdict was
+SIGNOFF FAIL on seven pending rows whose items it found met (bandwidth_error, both phase margin rows,
+vdda_ripple, the two early-feedback rows and the planted MN5 fault, now caught); those rows are gone from
+`signoff/pending`, and every other failing item stands there with the figure below. Every figure is from the
+schematics (the model rows from the model), at typical / slow / fast.
 
 | Figure | Limit | typical | slow | fast |
 |---|---|---|---|---|
-| Lowest and highest oscillator frequency in the window (GHz) | at most 6.15, at least 6.45 | 5.553, 6.451 | 5.450, 6.403 (missed) | 5.689, 6.542 |
-| Least band overlap (%) | at least 50 | 66.3 | 69.7 | 66.7 |
-| Local Kvco (MHz/V) and its ratio | 160 to 240, at most 1.3 (project rows) | 172 to 212, 1.23 | 170 to 205, 1.21 | 168 to 223, 1.33 (missed) |
-| Least start ratio over the bands used, at -40 / 105 C | at least 2 (project row) | 3.13 / 2.51 | 3.04 / 2.41 | 3.27 / 2.65 |
-| Tank common mode and tail drain while oscillating, at -40 / 105 C (V) | none | 0.468, 0.133 / 0.555, 0.206 | 0.479, 0.142 / 0.549, 0.201 | 0.490, 0.145 / 0.625, 0.260 |
-| Divider margin over the top frequency (%), recovery (periods) | at least 5, at most 2 | 40, 1.46 | 20, 1.55 (30 and 1.54 at -40 C) | 40, 1.44 |
+| Lowest and highest oscillator frequency in the window (GHz) | at most 6.15, at least 6.45 | 5.622, 6.558 | 5.521, 6.517 | 5.755, 6.642 |
+| Least band overlap (%) | at least 50 | 66.9 | 64.6 | 67.0 |
+| Local Kvco (MHz/V) and its ratio | 160 to 240, at most 1.3 (project rows) | 182 to 224, 1.23 | 173 to 213, 1.23 | 179 to 232, 1.2999 |
+VCOSTART
+FEEDBACK
 | Static offset, worst of 0.55, 0.65, 0.75 V (ps) | 5 at typical, 10 (project rows) | 7.43 (missed) | 23.92 (missed) | 14.35 (missed) |
-| Departure of the charge per ps from a line over -30 to +30 ps (%) | at most 10 (project row) | 35.8 (missed) | 28.2 (missed) | 44.5 (missed) |
-| Detector reset overlap (ps), first pulse after release right | none, all four right | 123.7, yes | 175.4, yes | 84.7, yes |
-| Bandwidth error (%), phase margin (degrees) | at most 25, 50 to 70 | 14.1, 61.1 to 64.6 | no figure: no band reaches 6.4 GHz | 11.4, 60.4 to 63.4 |
-| Release: start error, worst error and frequency error of the last 20 cycles | at least 500 ps, at most 25 ps and 100 ppm | 673 ps, 172.7 ps, 1426 ppm (missed) | 674 ps, 21.1 ps, 11.1 ppm | 674 ps, 6.8 ps, 114.5 ppm (missed) |
-| Early-feedback release, feedback 700 ps ahead | the same rows (project rows) | 727 ps, 154.3 ps, 1535 ppm (missed) | | |
-| Power and vdda ripple in lock | at most 36 mW, at most 5 mV (project row) | 20.6 mW, 8.29 mV (missed) | | |
-| Count error and correction sign, ten transistor cycles started in lock | 0 and right (project rows) | | 0, wrong | 0, right |
-| Step agreement with the model | at most 20 % | no figure | no figure | no figure |
+| Departure of the charge per ps from a line over -30 to +30 ps at 0.65 V (%) | at most 10 (project row) | 17.9 (missed) | 9.8 | 33.5 (missed) |
+| First detector pulse after release, feedback 2 ns ahead and behind, N = 31 and 32 | all four right (project row) | right | right | right |
+| Bandwidth error (%), phase margin (degrees) | at most 25, 50 to 70 | 1.65, 60.5 to 64.3 | 3.43, 60.0 to 63.6 | 6.03, 60.2 to 63.5 |
+| Release: start error, worst error and frequency error of the last 20 cycles | at least 500 ps, at most 25 ps and 100 ppm | 673 ps, 72.6 ps, 946 ppm (missed) | 674 ps, 23.97 ps, 47.7 ppm | 674 ps, 8.79 ps, 45.4 ppm |
+| Early-feedback release, feedback 700 ps ahead | the same rows (project rows) | 727 ps, 11.6 ps, 80.7 ppm | | |
+| Power and vdda ripple in lock | at most 36 mW, at most 5 mV (project row) | 20.8 mW, 4.98 mV | | |
+| Count error and correction sign, ten transistor cycles started in lock | 0 and right (project rows) | | 0, wrong (missed) | 0, right |
+| Step agreement with the model (first peak, transistors against model) | at most 20 % | 90.8 % (160.8 against 57.3 ns, missed) | 52.0 % (116.8 against 56.0 ns, missed) | 49.2 % (117.3 against 59.6 ns, missed) |
 
-At typical the logic chose band 0, vbcode 40 and wcode 3 for the 9 MHz code, and at fast band 5, vbcode 39
-and wcode 1. At slow the bank's top band reaches only 6.3925 GHz within the window, so the calibration found no
-band and the two-run form ran at the preset codes. The whole deck at typical settled near vtune 0.75 to 0.82 V
-at the top of the window, where it had not locked by the end of the run. The cause, the bank's top pulled down
-by the new prescaler's input load, and a proposed fix are in doc/failures.rst.
+The logic chose band 7, vbcode 37 and wcode 4 for the 9 MHz code at typical, band 5, vbcode 37 and wcode 7
+at slow, and band 12, vbcode 39 and wcode 1 at fast. The typical and slow/fast columns of the release rows
+come from different forms: the whole deck at typical, and at slow and fast the two-run form's settling run on
+fitted stand-ins of the oscillator and dividers. At typical the release at the logic's codes had not settled
+when the step came, while the early-feedback release at the preset codes settled; the transistor loop's step
+peaks about twice as late as the model's at every corner (doc/failures.rst, release at the logic's 9 MHz
+codes not settled by the step, and transistor loop slower than the model after the third-round repairs).
 
-The plots in doc/plots come from this tree. tuning_typical.png is `make tuning` at typical (run
-tune-1222b-typical, schematic), and lock_transient.png shows vtune and the phase error of the release and the
-early-feedback release of run ci-1222 at typical (schematic), drawn by `scripts/plot_lock.py` from that run's folder.
+PLOTS
 
 ### Earlier runs
 
