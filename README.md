@@ -47,9 +47,11 @@ schematics (the model rows from the model), at typical / slow / fast.
 | Lowest and highest oscillator frequency in the window (GHz) | at most 6.15, at least 6.45 | 5.622, 6.558 | 5.521, 6.517 | 5.755, 6.642 |
 | Least band overlap (%) | at least 50 | 66.9 | 64.6 | 67.0 |
 | Local Kvco (MHz/V) and its ratio | 160 to 240, at most 1.3 (project rows) | 182 to 224, 1.23 | 173 to 213, 1.23 | 179 to 232, 1.2999 |
-VCOSTART
-FEEDBACK
+| Least start ratio over the bands used, at -40 / 105 C | at least 2 (project row) | 3.12 / 2.50 | 3.03 / 2.38 | 3.26 / 2.64 |
+| Tank common mode and tail drain while oscillating, at -40 / 105 C (V) | none | 0.468, 0.133 / 0.555, 0.207 | 0.478, 0.143 / 0.549, 0.203 | 0.489, 0.145 / 0.625, 0.261 |
+| Divider margin over the top frequency (%), recovery (periods) | at least 5, at most 2 | 40, 1.46 | 20, 1.55 (25 and 1.55 at -40 C, 20 and 1.55 at 105 C) | 40, 1.44 |
 | Static offset, worst of 0.55, 0.65, 0.75 V (ps) | 5 at typical, 10 (project rows) | 7.43 (missed) | 23.92 (missed) | 14.35 (missed) |
+| Pump bench offset at vbcode 47 and the 0.65 V preset, beside the loop bench's mean error (ps) | within 3 ps of each other (review W11) | -4.27 against -10.16 (early-feedback release, vbcode 47) and -15.59 (release at vbcode 37, not settled) (missed) | | |
 | Departure of the charge per ps from a line over -30 to +30 ps at 0.65 V (%) | at most 10 (project row) | 17.9 (missed) | 9.8 | 33.5 (missed) |
 | First detector pulse after release, feedback 2 ns ahead and behind, N = 31 and 32 | all four right (project row) | right | right | right |
 | Bandwidth error (%), phase margin (degrees) | at most 25, 50 to 70 | 1.65, 60.5 to 64.3 | 3.43, 60.0 to 63.6 | 6.03, 60.2 to 63.5 |
@@ -67,7 +69,12 @@ when the step came, while the early-feedback release at the preset codes settled
 peaks about twice as late as the model's at every corner (doc/failures.rst, release at the logic's 9 MHz
 codes not settled by the step, and transistor loop slower than the model after the third-round repairs).
 
-PLOTS
+The start-ratio, common-mode, divider and lock-transient figures were read from run ci-1222c, the same
+`.ci/run` on a clean clone of commit b061ebf, whose circuits, benches and model are those of 388328b; its lock
+figures at typical equal ci-1222b's. The plots in doc/plots come from this tree. tuning_typical.png is `make
+tuning` at typical (run tune-1222b-typical, schematic), and lock_transient.png shows vtune and the phase error
+of the release and the early-feedback release of run ci-1222c at typical (schematic), drawn by
+`scripts/plot_lock.py` from that run's loop folder, vtune thinned to one point a nanosecond.
 
 ### Earlier runs
 
