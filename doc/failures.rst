@@ -267,8 +267,9 @@ Transistor loop slower than the model after the third-round repairs
    same codes (sign-off run ci-1222b; typical from the whole deck, slow and fast from the two-run form's
    settling runs, which had settled before the step), so model_agreement is 90.8 / 52.0 / 49.2 %. Before the
    repairs the two agreed within 1 % on peak time at slow (run klu-slow). The slow and fast settling runs
-   replace the oscillator and dividers with fitted stand-ins, so the factor of about two lies in the detector,
-   pump and filter on transistors, which the model takes as linear with their dc currents: the pump's charge
+   replace the oscillator and dividers with stand-ins fitted to transistor probes, so there the factor of about
+   two comes from the detector, pump and filter on transistors or from the model's reading of them; the model
+   takes them as linear with their dc currents (not yet separated by a run), while the pump's charge
    per picosecond departs from a line by 17.9 / 9.8 / 33.5 % (pll:spec:pump_gain_error_pct) and its offset is
    +24 ps at slow. Open: the model measures the pump's pulsed charge, not its dc current, or the pump's
    delivered charge is brought to its dc figure.

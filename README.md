@@ -71,7 +71,10 @@ codes not settled by the step, and transistor loop slower than the model after t
 
 The start-ratio, common-mode, divider and lock-transient figures were read from run ci-1222c, the same
 `.ci/run` on a clean clone of commit b061ebf, whose circuits, benches and model are those of 388328b; its lock
-figures at typical equal ci-1222b's. The plots in doc/plots come from this tree. tuning_typical.png is `make
+figures at typical equal ci-1222b's. Its verdict was SIGNOFF OPEN (every failing item on the pending list,
+faults 3 of 3 passed), and it took 131.3 minutes of wall time on this machine, its spec stage 103.7 minutes,
+over the 90 of pending row ci_time and over CI's 120. Later commits change only documents and the wording of
+pending rows. The plots in doc/plots come from this tree. tuning_typical.png is `make
 tuning` at typical (run tune-1222b-typical, schematic), and lock_transient.png shows vtune and the phase error
 of the release and the early-feedback release of run ci-1222c at typical (schematic), drawn by
 `scripts/plot_lock.py` from that run's loop folder, vtune thinned to one point a nanosecond.
