@@ -239,6 +239,15 @@ Model's tuning table below the settled tank
    the model runs one deck for 600 ns at band 21 and 0.65 V and scales every tuning point by its settled over
    early frequency (osc_settle_ppm).
 
+Settle run read before the tank had settled
+   The 600 ns settle deck took 14.5 CPU minutes on the critical path of every model run, nine in a sign-off,
+   and its read at 580 to 600 ns still missed the end of the drift. Its tank frequency in 10 ns windows
+   (runs m-typ-1222d and ls-slow-1222d, schematic) follows a fast part of about 28 ns and a slow one of 301 ns
+   at typical and 137 ns at slow. One exponential fitted to 150 to 600 ns ends 3116 ppm above the 10 to 14 ns
+   read at typical and 2407 ppm at slow, where the 580 to 600 ns read gave 2745 and 2392 ppm. The same fit on
+   150 to 300 ns ends at 3065 and 2421 ppm. Fix: the settle deck runs for 300 ns, and its end is the fitted
+   one (osc_settle_ppm, osc_settle_tau_ns). A tail with no bend fails the model bench.
+
 Early-feedback release read on its frequency tail
    The early-feedback release ran 275 ns after release, the time of the other release's step. In run
    loop-1222c-typical (schematic) it started 727 ps ahead, corrected the right way with no slip, overshot to

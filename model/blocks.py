@@ -25,12 +25,18 @@ TANK_STEP_PS = 3
 # is still 20 MHz low at 3 to 5 ns at fast, so the frequency is read once it is within about 1 MHz
 TANK_START_NS, TANK_STOP_NS = 10.0, 14.0
 # the common-mode loop on the pmos gates and the bias taps settle over about a microsecond, and by then the tank
-# runs about 0.3 % above its 10 to 14 ns read at typical; one long run at the middle of the bank gives the
-# factor that every tuning point takes
+# runs about 0.3 % above its 10 to 14 ns read at typical; one run at the middle of the bank gives the factor
+# that every tuning point takes
 SETTLE_BAND = 21
-SETTLE_STOP_NS = 600.0
-SETTLE_READ_NS = 20.0
 SETTLE_LIMIT = 0.02
+# the slow part of that drift is one exponential of 120 to 330 ns from 150 ns on, so its end is fitted on a
+# 300 ns run rather than read on a run that would need several microseconds
+SETTLE_STOP_NS = 300.0
+SETTLE_FIT_NS = 150.0
+SETTLE_WINDOW_NS = 10.0
+SETTLE_TAU_NS = (10.0, 1000.0)
+# a drift smaller than this over the fit needs no end fitted
+SETTLE_FLAT = 20e-6
 GMC_FIT_CODES = (16, 40, 63)
 GMC_CHECK_CODES = ((8, 0), (24, 4))
 # the ramp reset is a sub-nanosecond pulse, and longer steps move the frequency by up to 40 %
@@ -369,16 +375,39 @@ def settle_decks(env):
     return {"settle": oscillator_circuit(env, [(SETTLE_BAND, HOLD_V)], stop_ns=SETTLE_STOP_NS)}
 
 
+def exponential_end(times, values):
+    """End value and time constant of values = end - a exp(-t / tau), tau searched over SETTLE_TAU_NS."""
+    best = None
+    for tau in np.geomspace(*SETTLE_TAU_NS, 400):
+        basis = np.column_stack([np.ones_like(times), -np.exp(-times / tau)])
+        coefficients = np.linalg.lstsq(basis, values, rcond=None)[0]
+        residual = float(np.sum((basis @ coefficients - values) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, float(coefficients[0]), float(tau))
+    return best[1], best[2]
+
+
 def settle_parse(env):
-    """Settled over early tank frequency of the long run."""
+    """Settled over early tank frequency, the settled one fitted to the tail of the run.
+
+    Returns the ratio and the fitted time constant in seconds (0 when the tail is flat).
+    """
     path = env.folder / "settle" / tank_file(SETTLE_BAND, HOLD_V)
     early = tank_frequency(path, TANK_START_NS * 1e-9, TANK_STOP_NS * 1e-9)
-    late = tank_frequency(path, (SETTLE_STOP_NS - SETTLE_READ_NS) * 1e-9, SETTLE_STOP_NS * 1e-9)
-    ratio = late / early
+    starts = np.arange(SETTLE_FIT_NS, SETTLE_STOP_NS - SETTLE_WINDOW_NS / 2, SETTLE_WINDOW_NS)
+    late = np.array([tank_frequency(path, start * 1e-9, (start + SETTLE_WINDOW_NS) * 1e-9) for start in starts])
+    ratios = late / early
+    if abs(ratios[-1] - ratios[0]) < SETTLE_FLAT:
+        ratio, tau = float(np.mean(ratios[-2:])), 0.0
+    else:
+        ratio, tau = exponential_end(starts + SETTLE_WINDOW_NS / 2, ratios)
+        if not SETTLE_TAU_NS[0] < tau < SETTLE_TAU_NS[1]:
+            raise SimulationError(f"{path}: the tank drifts by {(ratios[-1] - ratios[0]) * 1e6:.0f} ppm from "
+                                  f"{SETTLE_FIT_NS:g} to {SETTLE_STOP_NS:g} ns with no settling in sight")
     if abs(ratio - 1) > SETTLE_LIMIT:
         raise SimulationError(f"{path}: the tank moved by {(ratio - 1) * 100:.2f} % while settling, "
                               f"more than {SETTLE_LIMIT * 100:g} %")
-    return ratio
+    return ratio, tau * 1e-9
 
 
 # varactor load on vtune

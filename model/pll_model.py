@@ -182,7 +182,7 @@ def measure(env):
     window, window_vdda = blocks.window_parse(env)
     tables = pump_tables(values)
     vdda = values["vdda"]
-    settle = blocks.settle_parse(env)
+    settle, settle_tau = blocks.settle_parse(env)
     tuning = settled(blocks.tuning_parse(env, SURVEY_BANDS, "survey", SURVEY_VOLTS), settle)
     inductance = coil_inductance()
     near = sorted({survey_band(tuning, target) for target in LOCK_TARGETS_HZ})
@@ -239,6 +239,7 @@ def measure(env):
     checks = {
         "osc_fit_error_pct": fit_error * 100,
         "osc_settle_ppm": (settle - 1) * 1e6,
+        "osc_settle_tau_ns": settle_tau * 1e9,
         "zclk_fit_error_pct": zclk_error * 100,
         "wcode_icp_rule_error_pct": icp_rule * 100,
         "wcode_gm_rule_error_pct": gm_rule * 100,

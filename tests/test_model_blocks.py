@@ -18,15 +18,19 @@ def test_tank_frequency_fails_on_bad_file(cases, name):
         blocks.tank_frequency(cases / name)
 
 
-def write_settle(folder, early_hz, late_hz):
-    """Tank of the long run: early_hz up to 300 ns, then late_hz."""
+def write_settle(folder, frequency, stop_ns=None):
+    """Tank of the settle run with frequency(t) in hertz, integrated into its phase."""
     run = folder / "settle"
     run.mkdir()
-    t = np.arange(10e-9, blocks.SETTLE_STOP_NS * 1e-9, 2e-12)
-    switch = 300e-9
-    phase = np.where(t < switch, early_hz * t, early_hz * switch + late_hz * (t - switch))
+    t = np.arange(10e-9, (stop_ns or blocks.SETTLE_STOP_NS) * 1e-9, 2e-12)
+    phase = np.cumsum(frequency(t)) * 2e-12
     np.savetxt(run / blocks.tank_file(blocks.SETTLE_BAND, blocks.HOLD_V),
                np.column_stack([t, 0.6 * np.sin(2 * math.pi * phase)]))
+
+
+def early_read(frequency):
+    t = np.arange(10e-9, 14e-9, 1e-13)
+    return float(np.mean(frequency(t)))
 
 
 class Folder:
@@ -34,14 +38,43 @@ class Folder:
         self.folder = folder
 
 
-@pytest.mark.parametrize("early, late", [(6.40e9, 6.42e9), (6.42e9, 6.40e9)])
-def test_settle_ratio_is_late_over_early(tmp_path, early, late):
-    write_settle(tmp_path, early, late)
-    assert blocks.settle_parse(Folder(tmp_path)) == pytest.approx(late / early, rel=2e-5)
+@pytest.mark.parametrize("drift, tau", [(3000e-6, 300e-9), (-2000e-6, 130e-9)])
+def test_settle_ratio_is_the_fitted_end_over_early(tmp_path, drift, tau):
+    end = 6.4e9
+
+    def frequency(t):
+        return end * (1 - drift * np.exp(-t / tau))
+
+    write_settle(tmp_path, frequency)
+    ratio, fitted = blocks.settle_parse(Folder(tmp_path))
+    assert ratio == pytest.approx(end / early_read(frequency), abs=20e-6)
+    assert fitted == pytest.approx(tau, rel=0.1)
+
+
+def test_settle_ratio_of_a_flat_tail_is_its_end(tmp_path):
+    def frequency(t):
+        return np.where(t < 50e-9, 6.38e9, 6.40e9)
+
+    write_settle(tmp_path, frequency)
+    ratio, fitted = blocks.settle_parse(Folder(tmp_path))
+    assert ratio == pytest.approx(6.40 / 6.38, abs=5e-6)
+    assert fitted == 0
+
+
+def test_settle_ratio_fails_on_a_drift_with_no_end(tmp_path):
+    def frequency(t):
+        return 6.4e9 * (1 + 0.01 * t / 300e-9)
+
+    write_settle(tmp_path, frequency)
+    with pytest.raises(SimulationError, match="no settling in sight"):
+        blocks.settle_parse(Folder(tmp_path))
 
 
 def test_settle_ratio_fails_beyond_its_limit(tmp_path):
-    write_settle(tmp_path, 6.0e9, 6.4e9)
+    def frequency(t):
+        return 6.4e9 * (1 - 0.05 * np.exp(-t / 100e-9))
+
+    write_settle(tmp_path, frequency)
     with pytest.raises(SimulationError, match="while settling"):
         blocks.settle_parse(Folder(tmp_path))
 
@@ -52,11 +85,7 @@ def test_settle_ratio_fails_without_its_file(tmp_path):
 
 
 def test_settle_ratio_fails_on_a_short_run(tmp_path):
-    run = tmp_path / "settle"
-    run.mkdir()
-    t = np.arange(10e-9, 100e-9, 2e-12)
-    np.savetxt(run / blocks.tank_file(blocks.SETTLE_BAND, blocks.HOLD_V),
-               np.column_stack([t, 0.6 * np.sin(2 * math.pi * 6.4e9 * t)]))
+    write_settle(tmp_path, lambda t: np.full_like(t, 6.4e9), stop_ns=100)
     with pytest.raises(SimulationError, match="no samples"):
         blocks.settle_parse(Folder(tmp_path))
 
