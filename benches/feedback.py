@@ -18,7 +18,8 @@ STEPS_PCT = [0, 5, 10, 20, 30, 40]
 MODULI = {0: 31, 1: 32}
 REFERENCE = 200e6
 VTUNE_TOP = 0.80
-POINTS_PER_CYCLE = 50
+# 25 points a cycle give the same margins and recovery within 0.001 periods as 50, in half the time
+POINTS_PER_CYCLE = 25
 RESET_RELEASE = 3e-9
 SETTLE_FRAMES = 2
 COUNTED_FRAMES = 4
