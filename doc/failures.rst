@@ -283,6 +283,26 @@ Transistor loop slower than the model after the third-round repairs
    +24 ps at slow. Open: the model measures the pump's pulsed charge, not its dc current, or the pump's
    delivered charge is brought to its dc figure.
 
+Up pump's pulsed charge below its dc current (cause of the factor of two)
+   At slow and the logic's codes (vbcode 37, wcode 7) the model takes 1164 uA of pump current from its filter
+   deck with vctl held. Pulsed by the detector with vctl free, the pump delivered 0.46 to 0.51 fC per
+   picosecond of offset from -33 to +87 ps, 0.39 to 0.43 of that current (runs factor-pumpq, schematic, switch
+   currents read in a bench copy of cpfilter). The detector's pulse difference follows the offset, and the dn
+   side delivers its full 1.1 fC per picosecond of its own pulse. The up side does not: its drain node is a large
+   charge store that feeds vctl through a switch with only 80 to 150 mV across it, so its charge follows vctl
+   rather than the pulse width, and about 60 % of the net charge goes back during the 157 ps overlap. From the
+   0.57 V preset (vctl 0.53 to 0.59 V) the factor is 0.70. The filter core, driven by the measured charge,
+   accounts for at most 10 % (x 12 % and vtune's slope 5 % below the model). A closed loop of the transistor
+   detector, pump and filter with a linear oscillator of the model's 205 MHz/V peaked 133.3 ns after the step,
+   where the model gives 56.0 ns at its dc current and 138.1 ns at 0.40 of it, and with 512 MHz/V (205 / 0.40)
+   it peaked at 50.4 ns (runs factor-closed). Two changes were tried on the pump alone: 0.5 pF of MIM on vctl
+   raised the factor only to 0.50 and costs the model about 9 degrees of margin, and up steering devices of
+   40 um in place of 120 um raised it to 0.57 but moved the zero of the net charge below -15 ps (runs
+   factor-pumpq). Open: the up path must act as a current source for sub-nanosecond pulses, for example with
+   a cascode between the up source and its steering pair, and the model must read the pump's gain as its
+   pulsed charge per picosecond at the chosen codes. A model reading alone would move the bandwidth near 3.8
+   MHz at the 9 MHz code.
+
 Stand-in oscillator loaded vtune with 35 fF
    The two-run form's stand-in took 35 fF of varactor on vtune, a figure of the first plan, while the model's
    varactor run reads 0.23 pF at slow and 0.25 pF at fast. Fix: the stand-in takes the model's figure at the
