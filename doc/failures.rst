@@ -303,6 +303,18 @@ Up pump's pulsed charge below its dc current (cause of the factor of two)
    pulsed charge per picosecond at the chosen codes. A model reading alone would move the bandwidth near 3.8
    MHz at the 9 MHz code.
 
+Cascode on the up path (attempt at the pump's pulsed charge)
+   With vctl held at 0.80 V the up source has only 9.0 mV of headroom at slow and 8.9 mV at typical (vdsat
+   about 157 mV at slow), so any cascode in its stack takes it below zero toward the top of the window. With
+   the up switches made the cascode, their drivers' nmos on a raised rail, the rail rose with every gate
+   discharge and the up charge collapsed (factor 0.25 or none, headroom -33 to -70 mV). As limits with ideal
+   gate levels, outside the product, the switches held at 0.211 V gave 0.63 and a separate 240 um cascode at
+   0.20 V gave 0.78 from the 0.55 V preset at slow, against 0.73 / 0.54 / 0.35 of the present pump from the
+   0.55 / 0.65 / 0.75 V presets (runs cascode-pulse, schematic, vbcode 37, wcode 7, trim code 7). Even with
+   the cascode the up charge moves by 9 to 10 fC over a 40 ps offset step, and 400 to 900 uA flows back out of
+   vctl through the up switch for about 50 ps at its turn-on. Not adopted. Open: more headroom for the up
+   source or a mirror of lower vdsat, and the switch edges.
+
 Stand-in oscillator loaded vtune with 35 fF
    The two-run form's stand-in took 35 fF of varactor on vtune, a figure of the first plan, while the model's
    varactor run reads 0.23 pF at slow and 0.25 pF at fast. Fix: the stand-in takes the model's figure at the
