@@ -97,7 +97,8 @@ logic-params:
 	$(PYTHON) tb/write_params.py
 
 # tests, then the whole sign-off of every configuration; a slot for each of the sixteen bench points lets the
-# typical whole deck start at once, while the block benches and the two-run form run beneath it at nice 19
+# typical whole deck start at once, while the two-run form runs beneath it at nice 10 and the block benches at
+# nice 19
 SIGNOFF_JOBS ?= 16
 check: netlist test
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run -j $(SIGNOFF_JOBS) $$config || exit 1 ;; esac; done

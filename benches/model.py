@@ -6,8 +6,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import pll_model, spice  # noqa: E402
 
-# two decks at once hold the bench within its time-out on a loaded machine
-spice.PARALLEL_RUNS = 2
+# four decks at once, as in the loop bench, because the planted faults' runs leave most of the machine idle
+spice.PARALLEL_RUNS = 4
 
 if __name__ == "__main__":
     try:

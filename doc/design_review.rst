@@ -516,9 +516,10 @@ pump-1222-typical, -slow and -fast, schematic) unless another run is named.
        9 MHz codes with the 75 ps step 275 ns after release.
      - loop bench at typical, run lb-typ-1222 (whole deck and model, schematic): agreement_pct 23.9 %, first
        peak 50.5 ns against 62.6 ns and overshoot 15.07 ps against 12.10 ps.
-     - built; every corner has a figure in sign-off run ci-1222b and misses it: 90.8 / 52.0 / 49.2 %, the
-       transistor step peaking about twice as late as the model's (doc/failures.rst, transistor loop slower
-       than the model after the third-round repairs; open)
+     - built; every corner has a figure in sign-off run ci-1222d and misses it: 80.8 / 52.2 / 48.2 %, the
+       transistor step peaking about twice as late as the model's, because the up pump delivers 0.39 to 0.43
+       of its dc current per picosecond of offset at slow (doc/failures.rst, up pump's pulsed charge below its
+       dc current; open)
    * - W9
      - The correction sign read vtune's drift over ten cycles, which has no defined sign after a pure phase
        deviation and at fast lands in the pump's ringing.
@@ -551,7 +552,9 @@ pump-1222-typical, -slow and -fast, schematic) unless another run is named.
        preset (run oldpfd-1222-typical), against the loop bench's -12.7 ps on the same detector in ci-1221d.
        In sign-off run ci-1222b, on the new detector and feedback stage, the pump bench gives -4.27 ps at
        vbcode 47 and the 0.65 V preset, against the loop bench's mean_error_ps of -10.16 ps for the release at
-       vbcode 47 and -15.59 ps at the logic's codes (vbcode 37), whose last 20 cycles had not settled.
+       vbcode 47 and -15.59 ps at the logic's codes (vbcode 37), whose last 20 cycles had not settled. In
+       sign-off run ci-1222d the pump bench gives -4.26 ps, the release at vbcode 47 again -10.16 ps, and the
+       release at the logic's codes (vbcode 38) +6.29 ps on the step's tail.
      - met at typical on the old detector; 5.9 ps apart on the new one (open)
    * - X1
      - With the gates AC-coupled and no centre tap, nothing sets the tank's common mode; the pmos pair pushes it

@@ -30,17 +30,16 @@ a ci-1221 run come from the earlier cells.
 
 ## Results
 
-### Sign-off run ci-1222b
+### Sign-off run ci-1222d
 
-Run ci-1222b is the whole `.ci/run` on a clean clone of commit 388328b, with an empty home folder and the
-shared documents beside it; the circuits, benches, logic and model of this tree are those of that commit. It
-took 113.5 minutes of wall time and 765 CPU minutes of its children on 8 cores of this machine (the sign-off's
-spec stage 88 minutes, its faults 24.5 minutes); the same commit took 107.7 minutes and 731 CPU minutes on
-the CI machine. Both stand above the 90 minutes the project holds (pending row ci_time). Its verdict was
-SIGNOFF FAIL on seven pending rows whose items it found met (bandwidth_error, both phase margin rows,
-vdda_ripple, the two early-feedback rows and the planted MN5 fault, now caught); those rows are gone from
-`signoff/pending`, and every other failing item stands there with the figure below. Every figure is from the
-schematics (the model rows from the model), at typical / slow / fast.
+Run ci-1222d is the whole `.ci/run` on a clean clone of commit 299bf29, with an empty home folder and the
+shared documents beside it. Later commits change documents, pending rows, the priority of the two-run form and
+the number of the model bench's decks at once, none of which moves a figure. It took 90.5 minutes of wall time and
+587 CPU minutes of its children on 8 cores of this machine (the sign-off's spec stage 73.1 minutes, its faults
+16.1 minutes), against 113.5 and 765 for run ci-1222b on the tree before the settle fit and the bench time
+cuts. Its verdict was SIGNOFF FAIL on two pending rows whose items it found met, lock_typical_phase and
+lock_phase; those rows are gone from `signoff/pending`, and every other failing item stands there with the
+figure below. Every figure is from the schematics (the model rows from the model), at typical / slow / fast.
 
 | Figure | Limit | typical | slow | fast |
 |---|---|---|---|---|
@@ -49,35 +48,35 @@ schematics (the model rows from the model), at typical / slow / fast.
 | Local Kvco (MHz/V) and its ratio | 160 to 240, at most 1.3 (project rows) | 182 to 224, 1.23 | 173 to 213, 1.23 | 179 to 232, 1.2999 |
 | Least start ratio over the bands used, at -40 / 105 C | at least 2 (project row) | 3.12 / 2.50 | 3.03 / 2.38 | 3.26 / 2.64 |
 | Tank common mode and tail drain while oscillating, at -40 / 105 C (V) | none | 0.468, 0.133 / 0.555, 0.207 | 0.478, 0.143 / 0.549, 0.203 | 0.489, 0.145 / 0.625, 0.261 |
-| Divider margin over the top frequency (%), recovery (periods) | at least 5, at most 2 | 40, 1.46 | 20, 1.55 (25 and 1.55 at -40 C, 20 and 1.55 at 105 C) | 40, 1.44 |
-| Static offset, worst of 0.55, 0.65, 0.75 V (ps) | 5 at typical, 10 (project rows) | 7.43 (missed) | 23.92 (missed) | 14.35 (missed) |
-| Pump bench offset at vbcode 47 and the 0.65 V preset, beside the loop bench's mean error (ps) | within 3 ps of each other (review W11) | -4.27 against -10.16 (early-feedback release, vbcode 47) and -15.59 (release at vbcode 37, not settled) (missed) | | |
-| Departure of the charge per ps from a line over -30 to +30 ps at 0.65 V (%) | at most 10 (project row) | 17.9 (missed) | 9.8 | 33.5 (missed) |
+| Divider margin over the top frequency (%), recovery (periods) | at least 5, at most 2 | 40, 1.46 | 20, 1.55 (20 and 1.55 at -40 and at 105 C) | 40, 1.44 |
+| Static offset, worst of 0.55, 0.65, 0.75 V (ps) | 5 at typical, 10 (project rows) | 7.43 (missed) | 23.95 (missed) | 14.40 (missed) |
+| Pump bench offset at vbcode 47 and the 0.65 V preset, beside the loop bench's mean error (ps) | within 3 ps of each other (review W11) | -4.26 against -10.16 (early-feedback release, vbcode 47) and +6.29 (release at vbcode 38, on the step's tail) (missed) | | |
+| Departure of the charge per ps from a line over -30 to +30 ps at 0.65 V (%) | at most 10 (project row) | 17.9 (missed) | 9.7 | 33.3 (missed) |
 | First detector pulse after release, feedback 2 ns ahead and behind, N = 31 and 32 | all four right (project row) | right | right | right |
-| Bandwidth error (%), phase margin (degrees) | at most 25, 50 to 70 | 1.65, 60.5 to 64.3 | 3.43, 60.0 to 63.6 | 6.03, 60.2 to 63.5 |
-| Release: start error, worst error and frequency error of the last 20 cycles | at least 500 ps, at most 25 ps and 100 ppm | 673 ps, 72.6 ps, 946 ppm (missed) | 674 ps, 23.97 ps, 47.7 ppm | 674 ps, 8.79 ps, 45.4 ppm |
+| Settled tank over its 10 to 14 ns read (ppm), fitted time constant (ns) | none | 3065, 301 | 2421, 137 | 220, 319 |
+| Bandwidth error (%), phase margin (degrees) | at most 25, 50 to 70 | 4.61, 60.5 to 64.4 | 3.25, 60.0 to 63.6 | 7.40, 60.3 to 63.5 |
+| Release: start error, worst error and frequency error of the last 20 cycles | at least 500 ps, at most 25 ps and 100 ppm | 673 ps, 12.0 ps, 212 ppm (missed) | 674 ps, 23.97 ps, 47.7 ppm | 674 ps, 8.79 ps, 45.4 ppm |
 | Early-feedback release, feedback 700 ps ahead | the same rows (project rows) | 727 ps, 11.6 ps, 80.7 ppm | | |
-| Power and vdda ripple in lock | at most 36 mW, at most 5 mV (project row) | 20.8 mW, 4.98 mV | | |
+| Power and vdda ripple in lock | at most 36 mW, at most 5 mV (project row) | 20.8 mW, 2.86 mV | | |
 | Count error and correction sign, ten transistor cycles started in lock | 0 and right (project rows) | | 0, wrong (missed) | 0, right |
-| Step agreement with the model (first peak, transistors against model) | at most 20 % | 90.8 % (160.8 against 57.3 ns, missed) | 52.0 % (116.8 against 56.0 ns, missed) | 49.2 % (117.3 against 59.6 ns, missed) |
+| Step agreement with the model (first peak, transistors against model) | at most 20 % | 80.8 % (110.5 against 59.1 ns, missed) | 52.2 % (116.8 against 55.9 ns, missed) | 48.2 % (117.3 against 60.7 ns, missed) |
 
-The logic chose band 7, vbcode 37 and wcode 4 for the 9 MHz code at typical, band 5, vbcode 37 and wcode 7
-at slow, and band 12, vbcode 39 and wcode 1 at fast. The typical and slow/fast columns of the release rows
-come from different forms: the whole deck at typical, and at slow and fast the two-run form's settling run on
-fitted stand-ins of the oscillator and dividers. At typical the release at the logic's codes had not settled
-when the step came, while the early-feedback release at the preset codes settled; the transistor loop's step
-peaks about twice as late as the model's at every corner (doc/failures.rst, release at the logic's 9 MHz
-codes not settled by the step, and transistor loop slower than the model after the third-round repairs).
+The settled tank's figures are the model bench's of the same run. With the settled tank fitted rather than
+read at 600 ns, the
+model's tuning table at typical rose by about 320 ppm and the logic chose band 8, vbcode 38 and wcode 4 for
+the 9 MHz code there (band 7, vbcode 37 before); it chose band 5, vbcode 37 and wcode 7 at slow, and band 12,
+vbcode 39 and wcode 1 at fast, as before. The typical and slow/fast columns of the release rows come from
+different forms: the whole deck at typical, and at slow and fast the two-run form's settling run on fitted
+stand-ins of the oscillator and dividers. At typical the release undershot to -91 ps and was still 48 ps off
+when the step came, and over the last 20 cycles it was on the step's tail, within 12 ps but moving by about 1
+ps a cycle. The transistor loop's step peaks about twice as late as the model's at every corner, because the
+up pump delivers well under its dc current per picosecond of offset (doc/failures.rst, up pump's pulsed charge
+below its dc current).
 
-The start-ratio, common-mode, divider and lock-transient figures were read from run ci-1222c, the same
-`.ci/run` on a clean clone of commit b061ebf, whose circuits, benches and model are those of 388328b; its lock
-figures at typical equal ci-1222b's. Its verdict was SIGNOFF OPEN (every failing item on the pending list,
-faults 3 of 3 passed), and it took 131.3 minutes of wall time on this machine, its spec stage 103.7 minutes,
-over the 90 of pending row ci_time and over CI's 120. Later commits change only documents and the wording of
-pending rows. The plots in doc/plots come from this tree. tuning_typical.png is `make
-tuning` at typical (run tune-1222b-typical, schematic), and lock_transient.png shows vtune and the phase error
-of the release and the early-feedback release of run ci-1222c at typical (schematic), drawn by
-`scripts/plot_lock.py` from that run's loop folder, vtune thinned to one point a nanosecond.
+The plots in doc/plots come from this tree. tuning_typical.png is `make tuning` at typical (run
+tune-1222b-typical, schematic), and lock_transient.png shows vtune and the phase error of the release and the
+early-feedback release of run ci-1222d at typical (schematic), drawn by `scripts/plot_lock.py` from that run's
+loop folder, vtune thinned to one point a nanosecond.
 
 ### Earlier runs
 
