@@ -39,7 +39,11 @@ the number of the model bench's decks at once, none of which moves a figure. It 
 16.1 minutes), against 113.5 and 765 for run ci-1222b on the tree before the settle fit and the bench time
 cuts. Its verdict was SIGNOFF FAIL on two pending rows whose items it found met, lock_typical_phase and
 lock_phase; those rows are gone from `signoff/pending`, and every other failing item stands there with the
-figure below. Every figure is from the schematics (the model rows from the model), at typical / slow / fast.
+figure below. Run ci-1222e, the same `.ci/run` on a clean clone of commit 877abd6 (those rows removed, the
+two-run form at nice 10, the model bench at four decks), gave every figure below again and the verdict SIGNOFF
+OPEN, every failing item on the pending list and the faults 3 of 3 caught, in 88.4 minutes of wall time and 660
+CPU minutes (spec stage 70.1 minutes, faults 17.0). Every figure is from the schematics (the model rows from the
+model), at typical / slow / fast.
 
 | Figure | Limit | typical | slow | fast |
 |---|---|---|---|---|
