@@ -287,21 +287,20 @@ Up pump's pulsed charge below its dc current (cause of the factor of two)
    At slow and the logic's codes (vbcode 37, wcode 7) the model takes 1164 uA of pump current from its filter
    deck with vctl held. Pulsed by the detector with vctl free, the pump delivered 0.46 to 0.51 fC per
    picosecond of offset from -33 to +87 ps, 0.39 to 0.43 of that current (runs factor-pumpq, schematic, switch
-   currents read in a bench copy of cpfilter). The detector's pulse difference follows the offset, and the dn
-   side delivers its full 1.1 fC per picosecond of its own pulse. The up side does not: its drain node is a large
-   charge store that feeds vctl through a switch with only 80 to 150 mV across it, so its charge follows vctl
-   rather than the pulse width, and about 60 % of the net charge goes back during the 157 ps overlap. From the
-   0.57 V preset (vctl 0.53 to 0.59 V) the factor is 0.70. The filter core, driven by the measured charge,
-   accounts for at most 10 % (x 12 % and vtune's slope 5 % below the model). A closed loop of the transistor
-   detector, pump and filter with a linear oscillator of the model's 205 MHz/V peaked 133.3 ns after the step,
-   where the model gives 56.0 ns at its dc current and 138.1 ns at 0.40 of it, and with 512 MHz/V (205 / 0.40)
-   it peaked at 50.4 ns (runs factor-closed). Two changes were tried on the pump alone: 0.5 pF of MIM on vctl
-   raised the factor only to 0.50 and costs the model about 9 degrees of margin, and up steering devices of
-   40 um in place of 120 um raised it to 0.57 but moved the zero of the net charge below -15 ps (runs
-   factor-pumpq). Open: the up path must act as a current source for sub-nanosecond pulses, for example with
-   a cascode between the up source and its steering pair, and the model must read the pump's gain as its
-   pulsed charge per picosecond at the chosen codes. A model reading alone would move the bandwidth near 3.8
-   MHz at the 9 MHz code.
+   currents read in a bench copy of cpfilter). The up side's current does not follow its pulse width: around
+   the reset overlap vctl swings from 0.72 to 0.43 V within about 100 ps and the up switch carries up to 1.8 mA
+   against the 1.16 mA dc current (run factor-pumpq, offset 0). From the 0.57 V preset (vctl 0.53 to 0.59 V)
+   the factor is 0.70. The filter core, driven by the measured charge, accounts for at most 10 % (x 12 % and
+   vtune's slope 5 % below the model). A closed loop of the transistor detector, pump and filter with a linear
+   oscillator of 205 MHz/V, the gain that gives the model's 56.0 ns (run factor-linear), peaked 133.3 ns after
+   the step, where the model gives 56.0 ns at its dc current and 138.1 ns at 0.40 of it, and with 512 MHz/V
+   (205 / 0.40) it peaked at 50.4 ns (runs factor-closed). Two changes were tried on the pump alone: 0.5 pF of
+   MIM on vctl raised the factor only to 0.50, and up steering devices of 40 um in place of 120 um raised it to
+   0.57 but moved the zero of the net charge below -15 ps (runs factor-pumpq). Open: the up path must act as a
+   current source for sub-nanosecond pulses, for example with a cascode between the up source and its steering
+   pair, and the model must read the pump's gain as its pulsed charge per picosecond at the chosen codes. A
+   model reading alone would put the 9 MHz code's crossover near 3.8 MHz (linear loop at 205 MHz/V and 0.40 of
+   the current, run factor-linear).
 
 Cascode on the up path (attempt at the pump's pulsed charge)
    With vctl held at 0.80 V the up source has only 9.0 mV of headroom at slow and 8.9 mV at typical (vdsat
@@ -310,7 +309,8 @@ Cascode on the up path (attempt at the pump's pulsed charge)
    discharge and the up charge collapsed (factor 0.25 or none, headroom -33 to -70 mV). As limits with ideal
    gate levels, outside the product, the switches held at 0.211 V gave 0.63 and a separate 240 um cascode at
    0.20 V gave 0.78 from the 0.55 V preset at slow, against 0.73 / 0.54 / 0.35 of the present pump from the
-   0.55 / 0.65 / 0.75 V presets (runs cascode-pulse, schematic, vbcode 37, wcode 7, trim code 7). Even with
+   0.55 / 0.65 / 0.75 V presets (runs cascode-pulse and cascode-dc, schematic, vbcode 37, wcode 7, trim
+   code 7). Even with
    the cascode the up charge moves by 9 to 10 fC over a 40 ps offset step, and 400 to 900 uA flows back out of
    vctl through the up switch for about 50 ps at its turn-on. Not adopted. Open: more headroom for the up
    source or a mirror of lower vdsat, and the switch edges.

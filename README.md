@@ -111,8 +111,8 @@ counters sizing decks at the crossings, and w3b-* the prescaler's sizing deck wi
 Runs op-div, crossings-div, sfp-div, bcs55-div, div-slow-bcs and the div-* runs predate it.
 core2-typical, -slow and -fast are `make vco` on this tree, st-* the vco_start bench at the corner and temperature named, and eb-* its every-band start-up mode (`benches/vco.py --every-band`) at the crossings. Run lb-typ-1222 is the loop bench at typical run alone with `--jobs 2`, lb-typ-1222b the same on the tree with the new divider, detector and oscillator core but without the model (early-feedback release and release at the preset codes),
 lc-fast-1222 the loop bench at fast with at most two ngspice runs at once, and m-typ-1222 the model bench at typical with its decks one at a time, all three on the cells before the new divider, detector and oscillator core.
-m-typ-1222d, fb-typ-1222d and pump-typ-1222d are `signoff sim` of the model, feedback and pump benches at typical, and ls-slow-1222d of the loop bench at slow, on the circuits of sign-off run ci-1222c; pump4-typ-1222d is the pump bench there with its time step raised from 2 to 4 ps, which moved no figure by more than 0.02 ps or 0.06 %, and fb25-typ-1222d the feedback bench with 25 points a cycle against 50 in fb-typ-1222d, which gave the same margins and recovery periods within 0.0001.
-The factor-* runs are short decks at slow (schematic, vbcode 37, wcode 7) on a bench copy of cpfilter with the pump's switch currents sensed through 0 V sources: factor-pumpq the net charge per cycle at fixed offsets with vctl free, factor-closed detector, pump and filter in a closed loop around a linear oscillator, and cascode-pulse the same charge decks on up-path variants, kept out of the tree.
+m-typ-1222d, fb-typ-1222d and pump-typ-1222d are `signoff sim` of the model, feedback and pump benches at typical, and ls-slow-1222d of the loop bench at slow, on the circuits of sign-off run ci-1222c; pump4-typ-1222d is the pump bench there with its time step raised from 2 to 4 ps, which moved no figure by more than 0.02 ps or 0.06 % at typical (slow and fast were not rerun at 2 ps on this tree; against run ci-1222b their offsets moved by at most 0.05 ps and their gain errors by at most 0.2 points in run ci-1222d), and fb25-typ-1222d the feedback bench with 25 points a cycle against 50 in fb-typ-1222d, which gave the same margins and recovery periods within 0.0001 at typical and at -40 and 105 C (slow and fast compared only against run ci-1222b, recovery within 0.01 periods).
+The factor-* runs are short decks at slow (schematic, vbcode 37, wcode 7) on a bench copy of cpfilter with the pump's switch currents sensed through 0 V sources: factor-pumpq the net charge per cycle at fixed offsets with vctl free, factor-closed detector, pump and filter in a closed loop around a linear oscillator, factor-linear the model's linear loop at scaled pump currents, cascode-pulse the same charge decks on up-path variants and cascode-dc their up source's headroom with vctl held, kept out of the tree.
 
 | Figure | Limit | Value | Run | Source |
 |---|---|---|---|---|
