@@ -100,8 +100,25 @@ logic-params:
 # typical whole deck start at once, while the two-run form runs beneath it at nice 10 and the block benches at
 # nice 19
 SIGNOFF_JOBS ?= 16
-check: netlist test
+check: netlist test layout
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run -j $(SIGNOFF_JOBS) $$config || exit 1 ;; esac; done
 
 clean:
 	rm -rf build
+
+# the drawn filter: Magic places and wires the kit's generated devices, and EXTBlock is added over the resistors
+.PHONY: layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
+layout: build/layout/cpfilter.gds build/layout/cpfilter_schematic.spice
+
+build/layout/cpfilter.gds: layout/cpfilter.tcl layout/extblock.py build/xschem/cpfilter.spice
+	@rm -rf $(@D)/cells && mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/cpfilter.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep -q '^Error\|^Tcl error\|Unrecognized' $(@D)/magic.log && { grep '^Error\|^Tcl error\|Unrecognized' $(@D)/magic.log; rm -f $@; exit 1; } || true
+	$(PYTHON_KLAYOUT) layout/extblock.py $@ cpfilter
+
+# the schematic less its estimated wire loads, which the drawn wires replace
+build/layout/cpfilter_schematic.spice: build/xschem/cpfilter.spice
+	@mkdir -p $(@D)
+	grep -v ' cparasitic ' $< > $@

@@ -1,0 +1,462 @@
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out $root/build/layout
+file mkdir $out/cells
+addpath $out/cells
+drc off
+snap internal
+units microns
+locking disable
+
+set ports {vb wcode[2] wcode[1] wcode[0] range up upb dn dnb pump_en preset_en preset_sel[1] preset_sel[0] vtune vdda vss}
+set wide {vss 0.8 vdda 0.8 vdrv 0.8 vwp 0.8 vbuf 0.6}
+set row_length 360.0
+
+# placement groups from the bottom: kind, devices, fingers a piece (0 for whole devices)
+set groups {
+    {p {} 0}
+    {n {} 0}
+    {p {MPG2a MPG2b MPI8 MPG3a MPG3b MPI10 MPG4a MPG4b MPI11 MPG5a MPG5b MPI12 MP12} 0}
+    {n {MNG2a MNG2b MNI8 MNG3a MNG3b MNI10 MNG4a MNG4b MNI11 MNG5a MNG5b MNI12} 0}
+    {p {MP10 MP11} 4}
+    {p {MP1 MP4 MP6 MP3} 3}
+    {n {MN10 MN11} 2}
+    {n {MN12 MN3} 0}
+    {n {MN7 MN70 MN71 MN72 MN7r MN70r MN71r MN72r} 43}
+    {n {MN8 MN9} 4}
+    {p {MP8 MP9} 6}
+    {p {MP7 MP7r} 43}
+    {n {MN5 MN50 MN51 MN52 MN5r MN50r MN51r MN52r MN4 MN40 MN41 MN42 MN4r MN4h MN4hs MN40h MN40hs MN41r MN42r MN2 MN20 MN21 MN22 MN2r MN2h MN2hs MN20h MN20hs MN21r MN22r} 1}
+    {r {R2 R3 R4 R5 R6 R90 R91 R93} 0}
+}
+set capacitors {C2 C1 C3 C4 C91 C92 C93 C90}
+
+proc snap {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+proc via {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# netlist
+set devices {}
+set order {}
+set handle [open $root/build/xschem/cpfilter.spice]
+foreach line [split [read $handle] \n] {
+    if {![string match X* $line]} continue
+    set words [regexp -all -inline {\S+} $line]
+    set at [lsearch -regexp $words {^(sg13_lv_[np]mos|rppd|cap_cmim|cparasitic)$}]
+    set model [lindex $words $at]
+    if {$model eq "cparasitic"} continue
+    set params [dict create m 1 ng 1 model $model nets [lrange $words 1 [expr {$at - 1}]]]
+    foreach word [lrange $words [expr {$at + 1}] end] {
+        regexp {^(\w+)=([0-9.]+)} $word -> key value
+        dict set params [string tolower $key] $value
+    }
+    set name [string range [lindex $words 0] 1 end]
+    dict set devices $name $params
+    lappend order $name
+}
+close $handle
+
+# generated cells, one for each parameter set, with their labels in um
+set home scratch
+load scratch
+set library {}
+set scratch_x 0
+proc generate {generator params} {
+    global library scratch_x out
+    set key [list $generator {*}$params]
+    if {[dict exists $library $key]} {return [dict get $library $key]}
+    load scratch
+    box values ${scratch_x}um 0 ${scratch_x}um 0
+    set scratch_x [expr {$scratch_x + 300}]
+    set instance made[dict size $library]
+    magic::gencell $generator $instance {*}$params
+    set cell [instance list celldef $instance]
+    load $cell
+    select top cell
+    set box [box values]
+    save $out/cells/$cell
+    load scratch
+    set labels {}
+    set handle [open $out/cells/$cell.mag]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)} $line -> layer x1 y1 x2 y2 text]} {
+            lappend labels [list $text $layer [expr {($x1 + $x2) * 0.0025}] [expr {($y1 + $y2) * 0.0025}]]
+        }
+    }
+    close $handle
+    load $::home
+    dict set library $key [list $cell $labels $box]
+    return [list $cell $labels $box]
+}
+
+proc mos_cell {name fingers} {
+    global devices
+    set params [dict get $devices $name]
+    set width [expr {[dict get $params w] / [dict get $params ng]}]
+    set saved [dict get $sg13g2::ruleset gate_to_polycont]
+    # a finger narrower than its contact needs the poly contact further out for metal1 spacing
+    if {$width < 0.2} {dict set sg13g2::ruleset gate_to_polycont 0.30}
+    set made [generate sg13g2::[dict get $params model] [list w $width l [dict get $params l] nf $fingers m 1 \
+        topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 conn_gates 1 full_metal 1 guard 0 doports 1]]
+    dict set sg13g2::ruleset gate_to_polycont $saved
+    return $made
+}
+
+# pieces of a group, interleaved by their place within each device
+proc pieces {names unit} {
+    global devices
+    set list {}
+    foreach name $names {
+        set params [dict get $devices $name]
+        set fingers [expr {[dict get $params ng] * [dict get $params m]}]
+        set size [expr {$unit > 0 ? $unit : $fingers}]
+        if {$fingers % $size} {error "$name: $fingers fingers do not split into $size"}
+        set count [expr {$fingers / $size}]
+        for {set i 0} {$i < $count} {incr i} {
+            lappend list [list [expr {($i + 0.5) / $count}] $name $size]
+        }
+    }
+    return [lsort -real -index 0 $list]
+}
+
+# devices of no group go to the first rows of their kind
+set placed {}
+foreach group $groups {lappend placed {*}[lindex $group 1]}
+foreach kind {p n} {
+    set rest($kind) {}
+    foreach name $order {
+        if {$name ni $placed && [dict get $devices $name model] eq "sg13_lv_${kind}mos"} {
+            lappend rest($kind) $name
+        }
+    }
+}
+set rest(p) [lsort -command {apply {{a b} {
+    global devices
+    string compare [lindex [dict get $devices $a nets] 3] [lindex [dict get $devices $b nets] 3]
+}}} $rest(p)]
+
+# rows: lists of {name kind body cell labels x width}
+set rows {}
+set row {}
+set row_kind ""
+set x 0.0
+set body ""
+foreach group $groups {
+    lassign $group kind names unit
+    if {$names eq ""} {set names $rest($kind)}
+    foreach piece [pieces $names $unit] {
+        lassign $piece - name fingers
+        set params [dict get $devices $name]
+        if {$kind eq "r"} {
+            set made [generate sg13g2::rppd [list w [dict get $params w] l [dict get $params l] m 1 nx 1 \
+                bar 0 guard 1 doports 1]]
+            set piece_body vss
+        } else {
+            set made [mos_cell $name $fingers]
+            set piece_body [lindex [dict get $params nets] 3]
+        }
+        lassign $made cell labels box
+        set width [expr {[lindex $box 2] - [lindex $box 0]}]
+        set gap [expr {$kind eq "r" ? 1.5 : 0.6}]
+        if {$body ne "" && $piece_body ne $body} {set gap 8.0}
+        if {$kind ne $row_kind || $x + $gap + $width > $row_length} {
+            if {[llength $row]} {lappend rows [list $row_kind $row]}
+            set row {}
+            set x 0.0
+            set gap 0.0
+        }
+        set x [expr {$x + $gap}]
+        lappend row [list $name $kind $piece_body $cell $labels $x $width $box $fingers]
+        set x [expr {$x + $width}]
+        set row_kind $kind
+        set body $piece_body
+    }
+}
+lappend rows [list $row_kind $row]
+
+# channels: lists of {net y width}, and terminals {x y net channel layer}
+set channels {}
+set terminals {}
+set track_space 0.3
+proc track_width {net} {
+    global wide
+    return [expr {[dict exists $wide $net] ? [dict get $wide $net] : 0.2}]
+}
+proc stack_tracks {nets base} {
+    global track_space
+    set tracks {}
+    set y $base
+    foreach net [lsort -unique $nets] {
+        set width [track_width $net]
+        set y [expr {$y + $track_space + $width / 2.0}]
+        lappend tracks $net $y
+        set y [expr {$y + $width / 2.0}]
+    }
+    return [list $tracks [expr {$y + $track_space}]]
+}
+
+set home cpfilter
+load cpfilter
+set channel_count 0
+set left 4.0
+set y 0.0
+set right 0.0
+foreach entry $rows {
+    lassign $entry kind row
+    set lower {}
+    set upper {}
+    set pending {}
+    set top 0.0
+    foreach piece $row {
+        lassign $piece name - body cell labels x width box
+        set nets [dict get $devices $name nets]
+        set origin [expr {$left + $x - [lindex $box 0]}]
+        set top [expr {max($top, [lindex $box 3] - [lindex $box 1])}]
+        set gate_done 0
+        set strips {}
+        foreach label $labels {
+            lassign $label text layer lx ly
+            set lx [expr {$origin + $lx}]
+            set ly [expr {$ly - [lindex $box 1]}]
+            switch -regexp -- $kind$text {
+                {^[np][DS]} {lappend strips [list $lx $ly [string index $text 0]]; continue}
+                {^[np]G} {
+                    if {$gate_done} continue
+                    set gate_done 1
+                    set net [lindex $nets 1]
+                    set side lower
+                }
+                {^rR1} {set net [lindex $nets 0]; set side upper}
+                {^rR2} {set net [lindex $nets 1]; set side lower}
+                default continue
+            }
+            lappend pending [list $kind $lx $ly $net $side]
+            lappend $side $net
+        }
+
+        # the generator labels one strip too few where the fingers are even, so every strip is placed by pitch
+        if {[llength $strips]} {
+            set strips [lsort -real -index 0 $strips]
+            lassign [lindex $strips 0] first ly type
+            set pitch [expr {[lindex $strips 1 0] - $first}]
+            set count [lindex $piece 8]
+            for {set k 0} {$k <= $count} {incr k} {
+                set drain [expr {($k % 2 == 0) == ($type eq "D")}]
+                set net [lindex $nets [expr {$drain ? 0 : 2}]]
+                lappend pending [list $kind [expr {$first + $k * $pitch}] $ly $net upper]
+                lappend upper $net
+            }
+        }
+    }
+    set right [expr {max($right, $left + $x + $width)}]
+
+    # lower channel: a tap strip under each well, then the tracks
+    set taps {}
+    if {$kind eq "n"} {
+        lappend taps [list vss [expr {$left - 3.0}] [expr {$left + $x + $width}]]
+    } elseif {$kind eq "p"} {
+        set start ""
+        set body ""
+        foreach piece $row {
+            lassign $piece - - piece_body - - px pw
+            if {$piece_body ne $body} {
+                if {$body ne ""} {lappend taps [list $body $start $end]}
+                set start [expr {$left + $px - 3.0}]
+                set body $piece_body
+            }
+            set end [expr {$left + $px + $pw}]
+        }
+        lappend taps [list $body $start $end]
+    }
+    foreach tap $taps {lappend lower [lindex $tap 0]}
+    lassign [stack_tracks $lower $y] lower_tracks device_y
+    set device_y [expr {$device_y + 2.6}]
+    set tap_y [expr {$device_y - 1.2}]
+    lassign [stack_tracks $upper [expr {$device_y + $top + 0.8}]] upper_tracks next_y
+
+    # taps and wells; an n+ tie is drawn 1 um wide, and its well reaches 1 um past it
+    foreach tap $taps {
+        lassign $tap net x1 x2
+        if {$kind eq "p"} {
+            rect nwell [expr {$x1 - 1.1}] [expr {$tap_y - 1.6}] [expr {$x2 + 1.1}] [expr {$device_y + $top}]
+            set half 0.5
+            set type nsd
+        } else {
+            set half 0.15
+            set type psd
+        }
+        rect $type $x1 [expr {$tap_y - $half}] $x2 [expr {$tap_y + $half}]
+        rect [expr {$kind eq "p" ? "nsc" : "psc"}] [expr {$x1 + 0.07}] [expr {$tap_y - 0.08}] [expr {$x2 - 0.07}] [expr {$tap_y + 0.08}]
+        rect metal1 [expr {$x1 + 0.02}] [expr {$tap_y - 0.13}] [expr {$x2 - 0.02}] [expr {$tap_y + 0.13}]
+        set vx [expr {$x1 + 0.4}]
+        via via1 $vx $tap_y
+        lappend terminals [list $vx $tap_y $net [dict get $lower_tracks $net] metal2 $channel_count]
+    }
+
+    # devices and their contacts up to metal2
+    foreach piece $row {
+        lassign $piece name - - cell - x - box
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent [snap [expr {$left + $x - [lindex $box 0]}]]um [snap [expr {$device_y - [lindex $box 1]}]]um
+    }
+    foreach item $pending {
+        lassign $item kind lx ly net side
+        set ly [expr {$device_y + $ly}]
+        if {$kind eq "r"} {
+            set vy $ly
+        } elseif {$side eq "upper"} {
+            rect metal1 [expr {$lx - 0.13}] [expr {$ly - 0.08}] [expr {$lx + 0.13}] [expr {$ly + 0.28}]
+            set vy [expr {$ly + 0.07}]
+            via via1 $lx $vy
+        } else {
+            rect metal1 [expr {$lx - 0.13}] [expr {$ly - 0.30}] [expr {$lx + 0.13}] [expr {$ly + 0.08}]
+            set vy [expr {$ly - 0.11}]
+            via via1 $lx $vy
+        }
+        set tracks [expr {$side eq "upper" ? $upper_tracks : $lower_tracks}]
+        lappend terminals [list $lx $vy $net [dict get $tracks $net] metal2 [expr {$channel_count + ($side eq "upper")}]]
+    }
+    lappend channels $lower_tracks $upper_tracks
+    incr channel_count 2
+    set y $next_y
+}
+
+# capacitor rows: the channel below, then the plates; each top plate comes down on a TopMetal1 tab
+set units {}
+foreach name $capacitors {
+    for {set i 0} {$i < [dict get $devices $name m]} {incr i} {lappend units $name}
+}
+set cap_rows {}
+set row {}
+set x 0.0
+foreach name $units {
+    set half [expr {[dict get $devices $name w] / 2.0 + 0.6}]
+    if {$x + 2 * $half > $row_length && [llength $row]} {
+        lappend cap_rows $row
+        set row {}
+        set x 0.0
+    }
+    lappend row [list $name [expr {$x + $half}] $half]
+    set x [expr {$x + 2 * $half + 3.0}]
+}
+lappend cap_rows $row
+foreach row $cap_rows {
+    set nets {}
+    set top 0.0
+    foreach unit $row {
+        lappend nets {*}[dict get $devices [lindex $unit 0] nets]
+        set top [expr {max($top, 2 * [lindex $unit 2])}]
+    }
+    lassign [stack_tracks $nets $y] tracks base
+    foreach unit $row {
+        lassign $unit name cx half
+        lassign [dict get $devices $name nets] plate_top plate_bottom
+        set w [dict get $devices $name w]
+        set cx [expr {$left + $cx}]
+        set cy [expr {$base + 5.0 + $half}]
+        set cell [lindex [generate sg13g2::cap_cmim [list w $w l $w lmax 60 wmax 60 doports 1]] 0]
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent [snap $cx]um [snap $cy]um
+        set foot [expr {$cy - $half}]
+
+        # bottom plate: a metal5 tab well clear of the MIM for via4
+        set bx [expr {$cx - $half + 0.7}]
+        rect metal5 [expr {$bx - 0.5}] [expr {$foot - 2.0}] [expr {$bx + 0.5}] [expr {$foot + 0.01}]
+        via via4 $bx [expr {$foot - 1.6}]
+        lappend terminals [list $bx [expr {$foot - 1.6}] $plate_bottom [dict get $tracks $plate_bottom] metal4 $channel_count]
+
+        # top plate
+        set tx [expr {$cx + $w / 2.0 - 1.12}]
+        rect metal6 [expr {$tx - 0.82}] [expr {$foot - 4.0}] [expr {$tx + 0.82}] [expr {$cy - $w / 2.0 + 2.2}]
+        rect via5 [expr {$tx - 0.31}] [expr {$foot - 3.49}] [expr {$tx + 0.31}] [expr {$foot - 2.87}]
+        rect metal5 [expr {$tx - 0.5}] [expr {$foot - 4.5}] [expr {$tx + 0.5}] [expr {$foot - 2.87}]
+        via via4 $tx [expr {$foot - 4.2}]
+        lappend terminals [list $tx [expr {$foot - 4.2}] $plate_top [dict get $tracks $plate_top] metal4 $channel_count]
+        set right [expr {max($right, $cx + $half)}]
+    }
+    lappend channels $tracks
+    incr channel_count
+    set y [expr {$base + 5.0 + $top + 2.0}]
+}
+
+# spines: one vertical metal4 line for each net that leaves its channel or is a port
+set uses {}
+foreach terminal $terminals {
+    lassign $terminal - - net - - channel
+    dict lappend uses $net $channel
+}
+set spines {}
+set x [expr {$right + 4.0}]
+foreach net [concat $ports [lsort [dict keys $uses]]] {
+    if {[dict exists $spines $net]} continue
+    if {$net ni $ports && [llength [lsort -unique [dict get $uses $net]]] < 2} continue
+    set width [track_width $net]
+    set x [expr {$x + $width / 2.0}]
+    dict set spines $net $x
+    set x [expr {$x + $width / 2.0 + 0.4}]
+}
+
+# stubs, tracks and spines
+set spans {}
+foreach terminal $terminals {
+    lassign $terminal tx vy net ty layer channel
+    set low [expr {min($vy, $ty) - 0.15}]
+    set high [expr {max($vy, $ty) + 0.15}]
+    rect $layer [expr {$tx - 0.1}] $low [expr {$tx + 0.1}] $high
+    via [expr {$layer eq "metal2" ? "via2" : "via3"}] $tx $ty
+    set key [list $channel $net]
+    if {[dict exists $spans $key]} {
+        lassign [dict get $spans $key] x1 x2
+        dict set spans $key [list [expr {min($x1, $tx)}] [expr {max($x2, $tx)}] $ty]
+    } else {
+        dict set spans $key [list $tx $tx $ty]
+    }
+}
+set reach {}
+dict for {key span} $spans {
+    lassign $key channel net
+    lassign $span x1 x2 ty
+    if {[dict exists $spines $net]} {
+        set x2 [dict get $spines $net]
+        via via3 $x2 $ty
+        dict lappend reach $net $ty
+    }
+    set half [expr {[track_width $net] / 2.0}]
+    rect metal3 [expr {$x1 - 0.15}] [expr {$ty - $half}] [expr {$x2 + 0.15}] [expr {$ty + $half}]
+    if {$net ni $ports} {
+        box values [snap [expr {$x1 - 0.15}]]um [snap [expr {$ty - $half}]]um [snap [expr {$x1 + 0.05}]]um [snap [expr {$ty + $half}]]um
+        label $net c metal3
+    }
+}
+set index 0
+dict for {net sx} $spines {
+    set levels [lsort -real [dict get $reach $net]]
+    set half [expr {[track_width $net] / 2.0}]
+    set top [expr {[lindex $levels end] + 1.5}]
+    rect metal4 [expr {$sx - $half}] [expr {[lindex $levels 0] - 0.15}] [expr {$sx + $half}] $top
+    if {$net in $ports} {
+        box values [snap [expr {$sx - $half}]]um [snap [expr {$top - 1.0}]]um [snap [expr {$sx + $half}]]um [snap $top]um
+        label $net c metal4
+        port make [expr {[lsearch -exact $ports $net] + 1}]
+    }
+}
+
+# outputs
+load cpfilter
+select top cell
+gds write $out/cpfilter.gds
+load cpfilter
+select top cell
+extract path $out
+extract all
+ext2spice lvs
+ext2spice -o $out/cpfilter_extracted.spice
+quit -noprompt
