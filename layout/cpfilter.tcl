@@ -11,21 +11,25 @@ set ports {vb wcode[2] wcode[1] wcode[0] range up upb dn dnb pump_en preset_en p
 set wide {vss 0.8 vdda 0.8 vdrv 0.8 vwp 0.8 vbuf 0.6}
 set row_length 360.0
 
-# placement groups from the bottom: kind, devices, fingers a piece (0 for whole devices)
+# placement groups from the bottom: kind, device patterns, fingers a piece (0 for whole devices); the first
+# two take the devices that no other group names
 set groups {
     {p {} 0}
     {n {} 0}
-    {p {MPG2a MPG2b MPI8 MPG3a MPG3b MPI10 MPG4a MPG4b MPI11 MPG5a MPG5b MPI12 MP12} 0}
-    {n {MNG2a MNG2b MNI8 MNG3a MNG3b MNI10 MNG4a MNG4b MNI11 MNG5a MNG5b MNI12} 0}
-    {p {MP10 MP11} 4}
-    {p {MP1 MP4 MP6 MP3} 3}
-    {n {MN10 MN11} 2}
-    {n {MN12 MN3} 0}
+    {p {MPG2* MPG3* MPG4* MPG5* MPI8 MPI10 MPI11 MPI12 MP12} 0}
+    {n {MNG2* MNG3* MNG4* MNG5* MNI8 MNI10 MNI11 MNI12} 0}
     {n {MN7 MN70 MN71 MN72 MN7r MN70r MN71r MN72r} 43}
     {n {MN8 MN9} 4}
     {p {MP8 MP9} 6}
     {p {MP7 MP7r} 43}
-    {n {MN5 MN50 MN51 MN52 MN5r MN50r MN51r MN52r MN4 MN40 MN41 MN42 MN4r MN4h MN4hs MN40h MN40hs MN41r MN42r MN2 MN20 MN21 MN22 MN2r MN2h MN2hs MN20h MN20hs MN21r MN22r} 1}
+    {p {MP10 MP11} 4}
+    {n {MN10 MN11} 2}
+    {n {MN12 MN3} 0}
+    {p {MP1 MP4 MP6 MP3} 3}
+    {n {MN5 MN50 MN51 MN52 MN5r MN50r MN51r MN52r MN4 MN40 MN41 MN42 MN4r MN4h MN4hs MN40h MN40hs MN41r MN42r
+        MN2 MN20 MN21 MN22 MN2r MN2h MN2hs MN20h MN20hs MN21r MN22r} 1}
+    {n {MNT?a MN?c MNT?b MN?d MNTcg* MNGcg* MNTrg* MNGrg*} 0}
+    {p {MPT?a MPT?b MPTcg* MPTrg*} 0}
     {r {R2 R3 R4 R5 R6 R90 R91 R93} 0}
 }
 set capacitors {C2 C1 C3 C4 C91 C92 C93 C90}
@@ -127,9 +131,23 @@ proc pieces {names unit} {
     return [lsort -real -index 0 $list]
 }
 
-# devices of no group go to the first rows of their kind
+# group patterns to device names; devices of no group go to the first rows of their kind
 set placed {}
-foreach group $groups {lappend placed {*}[lindex $group 1]}
+set expanded {}
+foreach group $groups {
+    lassign $group kind patterns unit
+    set names {}
+    foreach pattern $patterns {
+        foreach name $order {
+            if {[string match $pattern $name] && $name ni $placed} {
+                lappend names $name
+                lappend placed $name
+            }
+        }
+    }
+    lappend expanded [list $kind $names $unit]
+}
+set groups $expanded
 foreach kind {p n} {
     set rest($kind) {}
     foreach name $order {
@@ -394,14 +412,30 @@ foreach terminal $terminals {
     dict lappend uses $net $channel
 }
 set spines {}
-set x [expr {$right + 4.0}]
+set taken {}
+foreach terminal $terminals {
+    if {[lindex $terminal 4] eq "metal4"} {lappend taken [list [expr {[lindex $terminal 0] - 0.5}] [expr {[lindex $terminal 0] + 0.5}]]}
+}
 foreach net [concat $ports [lsort [dict keys $uses]]] {
     if {[dict exists $spines $net]} continue
     if {$net ni $ports && [llength [lsort -unique [dict get $uses $net]]] < 2} continue
-    set width [track_width $net]
-    set x [expr {$x + $width / 2.0}]
+    set xs {}
+    foreach terminal $terminals {
+        if {[lindex $terminal 2] eq $net} {lappend xs [lindex $terminal 0]}
+    }
+    set xs [lsort -real $xs]
+    set target [lindex $xs [expr {[llength $xs] / 2}]]
+    set half [expr {[track_width $net] / 2.0}]
+    for {set k 0} {1} {incr k} {
+        set x [expr {$target + ($k % 2 ? -1 : 1) * (($k + 1) / 2) * 0.1}]
+        set free [expr {$x - $half > 2.0 && $x + $half < $right}]
+        foreach span $taken {
+            if {$x + $half + 0.3 > [lindex $span 0] && $x - $half - 0.3 < [lindex $span 1]} {set free 0; break}
+        }
+        if {$free} break
+    }
     dict set spines $net $x
-    set x [expr {$x + $width / 2.0 + 0.4}]
+    lappend taken [list [expr {$x - $half}] [expr {$x + $half}]]
 }
 
 # stubs, tracks and spines
@@ -425,10 +459,13 @@ dict for {key span} $spans {
     lassign $key channel net
     lassign $span x1 x2 ty
     if {[dict exists $spines $net]} {
-        set x2 [dict get $spines $net]
-        via via3 $x2 $ty
+        set spine [dict get $spines $net]
+        set x1 [expr {min($x1, $spine)}]
+        set x2 [expr {max($x2, $spine)}]
+        via via3 $spine $ty
         dict lappend reach $net $ty
     }
+    set x2 [expr {max($x2, $x1 + 0.8)}]
     set half [expr {[track_width $net] / 2.0}]
     rect metal3 [expr {$x1 - 0.15}] [expr {$ty - $half}] [expr {$x2 + 0.15}] [expr {$ty + $half}]
     if {$net ni $ports} {
