@@ -109,7 +109,7 @@ clean:
 # the drawn filter: Magic places and wires the kit's generated devices, and EXTBlock is added over the resistors
 .PHONY: layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 layout: build/layout/cpfilter.gds build/layout/cpfilter_schematic.spice
 
 build/layout/cpfilter.gds: layout/cpfilter.tcl layout/extblock.py build/xschem/cpfilter.spice

@@ -1069,3 +1069,40 @@ Threshold read late on a fast ramp
 Window thresholds high on an unloaded regulator
    The model's first window deck left the regulator unloaded, where vdda sits at 1.019 V, and read every trip
    10 to 15 mV high. Fix: the deck loads vdda with 166.7 ohm, the 6 mA at which the trim was picked.
+
+Drawn filter
+------------
+
+Metal1 spacing inside the narrowest fingers
+   The kit's Magic generator draws a 0.15 um finger with its diffusion contact 0.145 um from the gate contact's
+   metal1, under the 0.18 um of M1.b. Fix: the layout script draws fingers under 0.2 um with the generator's
+   gate-to-poly-contact distance raised from 0.22 to 0.30 um for those cells only.
+
+Drains of even-fingered devices left open
+   With an even finger count the generator labels one diffusion strip fewer than it draws, so the last drain
+   got no via stack and LVS found 154 nmos and 110 pmos against 127 and 77 in the schematic. Fix: the script
+   places a via stack on every strip from the first strip's position and the strip pitch, not from the labels.
+
+Taps without contacts
+   The first taps were painted with contact layer names that Magic does not know, so they had diffusion and
+   metal1 but no contacts, and LU.a found pmos more than 20 um from a well tie. Fix: the kit's psc and nsc
+   types, and a Makefile check that fails on an unrecognized layer in Magic's log.
+
+n+ tie too narrow for NBL.e
+   A 0.3 um n+ tie with 0.35 um of well around it failed NBL.e. Fix: the tie is drawn 1 um wide with the well
+   1.1 um beyond it.
+
+Filter nodes loaded by the wiring
+   With every net's vertical line in one bank at the block's right edge, each track ran the width of the
+   block, and Magic extracted 1026 fF on vctl, 569 fF on x and 23.3 pF of wiring in all, against the
+   schematic's estimates of 10 fF and 3 fF. Fix: each vertical line is placed at the median of its net's
+   terminals, the switches of the filter device and its replica sit beside the core row, and tracks are
+   0.6 um apart. vctl now carries 261 fF, x 184 fF and vtune 14 fF, 7.8 pF in all (extraction, flat Magic run
+   of the drawn cell). Icp times R_eff at the 9 MHz code rose from 8.79 V on the schematic to 9.11 V
+   extracted at typical (cpfilter_drawn_tb).
+
+Open: C1 and C2 are drawn as one MIM each
+   C1 (54 um square) and C2 (8.25 um square) are drawn as single MIM devices side by side, not from one unit
+   array, because a unit of C2's size would split C1 into 43 units whose merged size netgen compares against
+   one device. The 58 um reservoir units exceed the generator's default 30 um limit, which the script raises;
+   the kit's DRC deck passes them.

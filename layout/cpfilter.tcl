@@ -203,7 +203,7 @@ lappend rows [list $row_kind $row]
 # channels: lists of {net y width}, and terminals {x y net channel layer}
 set channels {}
 set terminals {}
-set track_space 0.3
+set track_space 0.6
 proc track_width {net} {
     global wide
     return [expr {[dict exists $wide $net] ? [dict get $wide $net] : 0.2}]
