@@ -11,26 +11,26 @@ set ports {vb wcode[2] wcode[1] wcode[0] range up upb dn dnb pump_en preset_en p
 set wide {vss 0.8 vdda 0.8 vdrv 0.8 vwp 0.8 vbuf 0.6}
 set row_length 360.0
 
-# placement groups from the bottom: kind, device patterns, fingers a piece (0 for whole devices); the first
-# two take the devices that no other group names
+# placement groups from the bottom: kind, device patterns, fingers a piece (0 for whole devices) and the guard
+# ring that holds them; the first two take the devices that no other group names
 set groups {
-    {p {} 0}
-    {n {} 0}
-    {p {MPG2* MPG3* MPG4* MPG5* MPI8 MPI10 MPI11 MPI12 MP12} 0}
-    {n {MNG2* MNG3* MNG4* MNG5* MNI8 MNI10 MNI11 MNI12} 0}
-    {n {MN7 MN70 MN71 MN72 MN7r MN70r MN71r MN72r} 43}
-    {n {MN8 MN9} 4}
-    {p {MP8 MP9} 6}
-    {p {MP7 MP7r} 43}
-    {p {MP10 MP11} 4}
-    {n {MN10 MN11} 2}
-    {n {MN12 MN3} 0}
-    {p {MP1 MP4 MP6 MP3} 3}
+    {p {} 0 {}}
+    {n {} 0 {}}
+    {p {MPG2* MPG3* MPG4* MPG5* MPI8 MPI10 MPI11 MPI12 MP12} 0 {}}
+    {n {MNG2* MNG3* MNG4* MNG5* MNI8 MNI10 MNI11 MNI12} 0 {}}
+    {n {MN7 MN70 MN71 MN72 MN7r MN70r MN71r MN72r} 43 pump}
+    {n {MN8 MN9} 4 pump}
+    {p {MP8 MP9} 6 pump}
+    {p {MP7 MP7r} 43 pump}
+    {p {MP10 MP11} 4 core}
+    {n {MN10 MN11} 2 core}
+    {n {MN12 MN3} 0 core}
+    {p {MP1 MP4 MP6 MP3} 3 core}
     {n {MN5 MN50 MN51 MN52 MN5r MN50r MN51r MN52r MN4 MN40 MN41 MN42 MN4r MN4h MN4hs MN40h MN40hs MN41r MN42r
-        MN2 MN20 MN21 MN22 MN2r MN2h MN2hs MN20h MN20hs MN21r MN22r} 1}
-    {n {MNT?a MN?c MNT?b MN?d MNTcg* MNGcg* MNTrg* MNGrg*} 0}
-    {p {MPT?a MPT?b MPTcg* MPTrg*} 0}
-    {r {R2 R3 R4 R5 R6 R90 R91 R93} 0}
+        MN2 MN20 MN21 MN22 MN2r MN2h MN2hs MN20h MN20hs MN21r MN22r} 1 core}
+    {n {MNT?a MN?c MNT?b MN?d MNTcg* MNGcg* MNTrg* MNGrg*} 0 core}
+    {p {MPT?a MPT?b MPTcg* MPTrg*} 0 core}
+    {r {R2 R3 R4 R5 R6 R90 R91 R93} 0 {}}
 }
 set capacitors {C2 C1 C3 C4 C91 C92 C93 C90}
 
@@ -41,6 +41,21 @@ proc snap {value} {
 proc rect {layer x1 y1 x2 y2} {
     box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
     paint $layer
+}
+
+# a substrate or well tie along a diffusion rectangle
+proc tie {type x1 y1 x2 y2} {
+    rect $type $x1 $y1 $x2 $y2
+    set contact [expr {$type eq "nsd" ? "nsc" : "psc"}]
+    if {$x2 - $x1 > $y2 - $y1} {
+        set y [expr {($y1 + $y2) / 2.0}]
+        rect $contact [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
+        rect metal1 [expr {$x1 + 0.02}] [expr {$y - 0.13}] [expr {$x2 - 0.02}] [expr {$y + 0.13}]
+    } else {
+        set x [expr {($x1 + $x2) / 2.0}]
+        rect $contact [expr {$x - 0.08}] [expr {$y1 + 0.07}] [expr {$x + 0.08}] [expr {$y2 - 0.07}]
+        rect metal1 [expr {$x - 0.13}] [expr {$y1 + 0.02}] [expr {$x + 0.13}] [expr {$y2 - 0.02}]
+    }
 }
 
 proc via {layer x y} {
@@ -135,7 +150,7 @@ proc pieces {names unit} {
 set placed {}
 set expanded {}
 foreach group $groups {
-    lassign $group kind patterns unit
+    lassign $group kind patterns unit ring
     set names {}
     foreach pattern $patterns {
         foreach name $order {
@@ -145,7 +160,7 @@ foreach group $groups {
             }
         }
     }
-    lappend expanded [list $kind $names $unit]
+    lappend expanded [list $kind $names $unit $ring]
 }
 set groups $expanded
 foreach kind {p n} {
@@ -165,10 +180,11 @@ set rest(p) [lsort -command {apply {{a b} {
 set rows {}
 set row {}
 set row_kind ""
+set row_ring ""
 set x 0.0
 set body ""
 foreach group $groups {
-    lassign $group kind names unit
+    lassign $group kind names unit ring
     if {$names eq ""} {set names $rest($kind)}
     foreach piece [pieces $names $unit] {
         lassign $piece - name fingers
@@ -185,8 +201,8 @@ foreach group $groups {
         set width [expr {[lindex $box 2] - [lindex $box 0]}]
         set gap [expr {$kind eq "r" ? 1.5 : 0.6}]
         if {$body ne "" && $piece_body ne $body} {set gap 8.0}
-        if {$kind ne $row_kind || $x + $gap + $width > $row_length} {
-            if {[llength $row]} {lappend rows [list $row_kind $row]}
+        if {$kind ne $row_kind || $ring ne $row_ring || $x + $gap + $width > $row_length} {
+            if {[llength $row]} {lappend rows [list $row_kind $row $row_ring]}
             set row {}
             set x 0.0
             set gap 0.0
@@ -195,10 +211,11 @@ foreach group $groups {
         lappend row [list $name $kind $piece_body $cell $labels $x $width $box $fingers]
         set x [expr {$x + $width}]
         set row_kind $kind
+        set row_ring $ring
         set body $piece_body
     }
 }
-lappend rows [list $row_kind $row]
+lappend rows [list $row_kind $row $row_ring]
 
 # channels: lists of {net y width}, and terminals {x y net channel layer}
 set channels {}
@@ -227,8 +244,15 @@ set channel_count 0
 set left 4.0
 set y 0.0
 set right 0.0
-foreach entry $rows {
-    lassign $entry kind row
+set previous_ring ""
+foreach entry $rows next [lrange $rows 1 end] {
+    lassign $entry kind row ring
+    set ring_start [expr {$ring ne "" && $ring ne $previous_ring}]
+    if {$ring_start} {
+        set ring_bottom [expr {$y + 0.6}]
+        set ring_right 0.0
+        set y [expr {$y + 2.6}]
+    }
     set lower {}
     set upper {}
     set pending {}
@@ -295,6 +319,7 @@ foreach entry $rows {
         lappend taps [list $body $start $end]
     }
     foreach tap $taps {lappend lower [lindex $tap 0]}
+    if {$ring_start} {lappend lower vss}
     lassign [stack_tracks $lower $y] lower_tracks device_y
     set device_y [expr {$device_y + 2.6}]
     set tap_y [expr {$device_y - 1.2}]
@@ -311,9 +336,7 @@ foreach entry $rows {
             set half 0.15
             set type psd
         }
-        rect $type $x1 [expr {$tap_y - $half}] $x2 [expr {$tap_y + $half}]
-        rect [expr {$kind eq "p" ? "nsc" : "psc"}] [expr {$x1 + 0.07}] [expr {$tap_y - 0.08}] [expr {$x2 - 0.07}] [expr {$tap_y + 0.08}]
-        rect metal1 [expr {$x1 + 0.02}] [expr {$tap_y - 0.13}] [expr {$x2 - 0.02}] [expr {$tap_y + 0.13}]
+        tie $type $x1 [expr {$tap_y - $half}] $x2 [expr {$tap_y + $half}]
         set vx [expr {$x1 + 0.4}]
         via via1 $vx $tap_y
         lappend terminals [list $vx $tap_y $net [dict get $lower_tracks $net] metal2 $channel_count]
@@ -342,9 +365,29 @@ foreach entry $rows {
         set tracks [expr {$side eq "upper" ? $upper_tracks : $lower_tracks}]
         lappend terminals [list $lx $vy $net [dict get $tracks $net] metal2 [expr {$channel_count + ($side eq "upper")}]]
     }
+    # guard ring round a run of rows, tied to vss at its lower left corner
+    if {$ring_start} {
+        set ring_left [expr {$left - 6.0}]
+        set vx [expr {$ring_left + 0.25}]
+        set vy [expr {$ring_bottom + 0.8}]
+        rect metal1 [expr {$vx - 0.13}] [expr {$ring_bottom + 0.02}] [expr {$vx + 0.13}] [expr {$vy + 0.2}]
+        via via1 $vx $vy
+        lappend terminals [list $vx $vy vss [dict get $lower_tracks vss] metal2 $channel_count]
+    }
     lappend channels $lower_tracks $upper_tracks
     incr channel_count 2
     set y $next_y
+    if {$ring ne ""} {set ring_right [expr {max($ring_right, $left + $x + $width)}]}
+    if {$ring ne "" && [lindex $next 2] ne $ring} {
+        set ring_top [expr {$y + 1.1}]
+        set ring_right [expr {$ring_right + 2.0}]
+        tie psd $ring_left $ring_bottom $ring_right [expr {$ring_bottom + 0.5}]
+        tie psd $ring_left [expr {$ring_top - 0.5}] $ring_right $ring_top
+        tie psd $ring_left $ring_bottom [expr {$ring_left + 0.5}] $ring_top
+        tie psd [expr {$ring_right - 0.5}] $ring_bottom $ring_right $ring_top
+        set y [expr {$ring_top + 1.5}]
+    }
+    set previous_ring $ring
 }
 
 # capacitor rows: the channel below, then the plates; each top plate comes down on a TopMetal1 tab
