@@ -122,3 +122,8 @@ build/layout/cpfilter.gds: layout/cpfilter.tcl layout/extblock.py build/xschem/c
 build/layout/cpfilter_schematic.spice: build/xschem/cpfilter.spice
 	@mkdir -p $(@D)
 	grep -v ' cparasitic ' $< > $@
+
+# doc/plots/cpfilter_layout.png from the drawn filter
+.PHONY: layout-plot
+layout-plot: build/layout/cpfilter.gds
+	$(PYTHON_KLAYOUT) scripts/plot_layout.py $< doc/plots/cpfilter_layout.png

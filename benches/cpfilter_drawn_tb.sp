@@ -83,10 +83,12 @@ meas ac fhalf when rez=half fall=last
 let wp = 2*pi*sqrt(fhalf^2 - 2*4.95e6^2)
 let k = remid*(1 + (2*pi*4.95e6/wp)^2)
 let reff = k + 1/(cint*wp)
+let fp1 = wp/(2*pi)
 let icpr = $icp*reff
 echo "icp_9 = $icp"
 echo "cint_9 = $&cint"
 echo "reff_9 = $&reff"
+echo "fp1_9 = $&fp1"
 echo "icp_reff_9 = $&icpr"
 .endc
 .end

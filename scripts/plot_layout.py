@@ -1,6 +1,6 @@
 """Writes doc/plots/cpfilter_layout.png from the GDS that make layout builds.
 
-Usage: $PYTHON_EXE scripts/plot_layout.py build/layout/cpfilter.gds doc/plots/cpfilter_layout.png
+Usage: make layout-plot
 """
 import os
 import sys
