@@ -1095,11 +1095,19 @@ n+ tie too narrow for NBL.e
 Filter nodes loaded by the wiring
    With every net's vertical line in one bank at the block's right edge, each track ran the width of the
    block, and Magic extracted 1026 fF on vctl, 569 fF on x and 23.3 pF of wiring in all, against the
-   schematic's estimates of 10 fF and 3 fF. Fix: each vertical line is placed at the median of its net's
-   terminals, the switches of the filter device and its replica sit beside the core row, and tracks are
-   0.6 um apart. vctl now carries 261 fF, x 184 fF and vtune 14 fF, 7.8 pF in all (extraction, flat Magic run
-   of the drawn cell). Icp times R_eff at the 9 MHz code rose from 8.79 V on the schematic to 9.11 V
-   extracted at typical (cpfilter_drawn_tb).
+   schematic's estimates of 10 fF and 3 fF. Most of what was left on x after that sat in the metal2 stubs of
+   the core row, which climbed past a dozen tracks. Fix: each vertical line is placed at the median of its
+   net's terminals, the core's three families sit side by side with their switches next to them, tracks are
+   0.6 um apart, and the tracks of x, vctl, vtune, pu, pd and vdum lie next to the devices. vctl now carries
+   221 fF, x 128 fF (29 fF of it C1's bottom plate) and vtune 12 fF, 8.0 pF in all (flat Magic extraction of
+   the drawn cell). At the 9 MHz code and typical, Icp times R_eff reads 9.03 V extracted against 8.79 V on
+   the schematic, and the core's first pole falls from 86.8 to 45.3 MHz (cpfilter_drawn_tb, sign-off run of
+   signoff/cpfilter.toml).
+
+Open: pump nodes carry long wiring
+   The sink's 1720 fingers of 0.15 um by 2 um fill 14 rows, so pd carries 761 fF of wiring, 591 fF of it to
+   vss, and pu carries 600 fF (flat Magic extraction). The steering keeps both nodes near their rest voltage,
+   so the loop benches on the extracted netlist have to show whether the pump's pulses notice.
 
 Open: C1 and C2 are drawn as one MIM each
    C1 (54 um square) and C2 (8.25 um square) are drawn as single MIM devices side by side, not from one unit

@@ -26,10 +26,11 @@ set groups {
     {n {MN10 MN11} 2 core}
     {n {MN12 MN3} 0 core}
     {p {MP1 MP4 MP6 MP3} 3 core}
-    {n {MN5 MN50 MN51 MN52 MN5r MN50r MN51r MN52r MN4 MN40 MN41 MN42 MN4r MN4h MN4hs MN40h MN40hs MN41r MN42r
-        MN2 MN20 MN21 MN22 MN2r MN2h MN2hs MN20h MN20hs MN21r MN22r} 1 core}
-    {n {MNT?a MN?c MNT?b MN?d MNTcg* MNGcg* MNTrg* MNGrg*} 0 core}
-    {p {MPT?a MPT?b MPTcg* MPTrg*} 0 core}
+    {n {MN2 MN20 MN21 MN22 MN2r MN2h MN2hs MN20h MN20hs MN21r MN22r} 1 core}
+    {n {MN4 MN40 MN41 MN42 MN4r MN4h MN4hs MN40h MN40hs MN41r MN42r} 1 core}
+    {n {MN5 MN50 MN51 MN52 MN5r MN50r MN51r MN52r} 1 core}
+    {n {MNT?a MNTcg* MN?c MNGcg* MNT?b MNTrg* MN?d MNGrg*} 0 core}
+    {p {MPT?a MPTcg* MPT?b MPTrg*} 0 core}
     {r {R2 R3 R4 R5 R6 R90 R91 R93} 0 {}}
 }
 set capacitors {C2 C1 C3 C4 C91 C92 C93 C90}
@@ -225,11 +226,23 @@ proc track_width {net} {
     global wide
     return [expr {[dict exists $wide $net] ? [dict get $wide $net] : 0.2}]
 }
-proc stack_tracks {nets base} {
-    global track_space
+# tracks from base upwards; the filter nodes go next to the devices to keep their stubs short
+set near_nets {x vctl vtune pu pd vdum}
+proc stack_tracks {nets base devices_above} {
+    global track_space near_nets
+    set nets [lsort -unique $nets]
+    set near {}
+    foreach net $near_nets {
+        if {$net in $nets} {lappend near $net}
+    }
+    set far {}
+    foreach net $nets {
+        if {$net ni $near} {lappend far $net}
+    }
+    set order [expr {$devices_above ? [concat $far [lreverse $near]] : [concat $near $far]}]
     set tracks {}
     set y $base
-    foreach net [lsort -unique $nets] {
+    foreach net $order {
         set width [track_width $net]
         set y [expr {$y + $track_space + $width / 2.0}]
         lappend tracks $net $y
@@ -320,10 +333,10 @@ foreach entry $rows next [lrange $rows 1 end] {
     }
     foreach tap $taps {lappend lower [lindex $tap 0]}
     if {$ring_start} {lappend lower vss}
-    lassign [stack_tracks $lower $y] lower_tracks device_y
+    lassign [stack_tracks $lower $y 1] lower_tracks device_y
     set device_y [expr {$device_y + 2.6}]
     set tap_y [expr {$device_y - 1.2}]
-    lassign [stack_tracks $upper [expr {$device_y + $top + 0.8}]] upper_tracks next_y
+    lassign [stack_tracks $upper [expr {$device_y + $top + 0.8}] 0] upper_tracks next_y
 
     # taps and wells; an n+ tie is drawn 1 um wide, and its well reaches 1 um past it
     foreach tap $taps {
@@ -416,7 +429,7 @@ foreach row $cap_rows {
         lappend nets {*}[dict get $devices [lindex $unit 0] nets]
         set top [expr {max($top, 2 * [lindex $unit 2])}]
     }
-    lassign [stack_tracks $nets $y] tracks base
+    lassign [stack_tracks $nets $y 1] tracks base
     foreach unit $row {
         lassign $unit name cx half
         lassign [dict get $devices $name nets] plate_top plate_bottom
