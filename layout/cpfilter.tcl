@@ -551,5 +551,8 @@ select top cell
 extract path $out
 extract all
 ext2spice lvs
+ext2spice hierarchy off
+ext2spice cthresh 0
+ext2spice subcircuit top on
 ext2spice -o $out/cpfilter_extracted.spice
 quit -noprompt
