@@ -177,7 +177,7 @@ set rest(p) [lsort -command {apply {{a b} {
     string compare [lindex [dict get $devices $a nets] 3] [lindex [dict get $devices $b nets] 3]
 }}} $rest(p)]
 
-# rows: lists of {name kind body cell labels x width}
+# rows: kind, ring, and pieces {name kind body cell labels x width box fingers}
 set rows {}
 set row {}
 set row_kind ""
@@ -218,7 +218,7 @@ foreach group $groups {
 }
 lappend rows [list $row_kind $row $row_ring]
 
-# channels: lists of {net y width}, and terminals {x y net channel layer}
+# channels: {net y ...} each, and terminals {x y net track_y layer channel}
 set channels {}
 set terminals {}
 set track_space 0.6
@@ -226,6 +226,7 @@ proc track_width {net} {
     global wide
     return [expr {[dict exists $wide $net] ? [dict get $wide $net] : 0.2}]
 }
+
 # tracks from base upwards; the filter nodes go next to the devices to keep their stubs short
 set near_nets {x vctl vtune pu pd vdum}
 proc stack_tracks {nets base devices_above} {
@@ -378,6 +379,7 @@ foreach entry $rows next [lrange $rows 1 end] {
         set tracks [expr {$side eq "upper" ? $upper_tracks : $lower_tracks}]
         lappend terminals [list $lx $vy $net [dict get $tracks $net] metal2 [expr {$channel_count + ($side eq "upper")}]]
     }
+
     # guard ring round a run of rows, tied to vss at its lower left corner
     if {$ring_start} {
         set ring_left [expr {$left - 6.0}]
@@ -482,7 +484,7 @@ foreach net [concat $ports [lsort [dict keys $uses]]] {
     set xs [lsort -real $xs]
     set target [lindex $xs [expr {[llength $xs] / 2}]]
     set half [expr {[track_width $net] / 2.0}]
-    for {set k 0} {1} {incr k} {
+    for {set k 0} {$k < 20000} {incr k} {
         set x [expr {$target + ($k % 2 ? -1 : 1) * (($k + 1) / 2) * 0.1}]
         set free [expr {$x - $half > 2.0 && $x + $half < $right}]
         foreach span $taken {
@@ -490,6 +492,7 @@ foreach net [concat $ports [lsort [dict keys $uses]]] {
         }
         if {$free} break
     }
+    if {!$free} {error "no room for the vertical line of $net"}
     dict set spines $net $x
     lappend taken [list [expr {$x - $half}] [expr {$x + $half}]]
 }
@@ -529,7 +532,6 @@ dict for {key span} $spans {
         label $net c metal3
     }
 }
-set index 0
 dict for {net sx} $spines {
     set levels [lsort -real [dict get $reach $net]]
     set half [expr {[track_width $net] / 2.0}]
@@ -546,8 +548,6 @@ dict for {net sx} $spines {
 load cpfilter
 select top cell
 gds write $out/cpfilter.gds
-load cpfilter
-select top cell
 extract path $out
 extract all
 ext2spice lvs
