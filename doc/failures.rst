@@ -1111,6 +1111,7 @@ Open: pump nodes carry long wiring
 
 Open: C1 and C2 are drawn as one MIM each
    C1 (54 um square) and C2 (8.25 um square) are drawn as single MIM devices side by side, not from one unit
-   array, because a unit of C2's size would split C1 into 43 units whose merged size netgen compares against
-   one device. The 58 um reservoir units exceed the generator's default 30 um limit, which the script raises;
-   the kit's DRC deck passes them.
+   array. Built from 43 units of C2's size, C1 would carry 4.66 pF against the schematic's 4.42 pF (kit model,
+   1.5 fF/um2 and 0.19 fF/um of perimeter), so the unit array waits for a change of C1 in the schematic. The
+   58 um reservoir units exceed the generator's default limit of 30 um, which the script raises, and the kit's
+   DRC deck passes them.
