@@ -110,18 +110,13 @@ clean:
 .PHONY: layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
-layout: build/layout/cpfilter.gds build/layout/cpfilter_schematic.spice
+layout: build/layout/cpfilter.gds
 
 build/layout/cpfilter.gds: layout/cpfilter.tcl layout/extblock.py build/xschem/cpfilter.spice
 	@rm -rf $(@D)/cells && mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/cpfilter.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@grep -q '^Error\|^Tcl error\|Unrecognized' $(@D)/magic.log && { grep '^Error\|^Tcl error\|Unrecognized' $(@D)/magic.log; rm -f $@; exit 1; } || true
 	$(PYTHON_KLAYOUT) layout/extblock.py $@ cpfilter
-
-# the schematic less its estimated wire loads, which the drawn wires replace
-build/layout/cpfilter_schematic.spice: build/xschem/cpfilter.spice
-	@mkdir -p $(@D)
-	grep -v ' cparasitic ' $< > $@
 
 # doc/plots/cpfilter_layout.png from the drawn filter
 .PHONY: layout-plot

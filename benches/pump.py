@@ -147,8 +147,8 @@ def deck(env, vtune, fb_source, release, stop):
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
-        "save v(ref) v(fb) v(up) v(dn) v(vtune) v(vdda) v(xcp.vdrv) v(xcp.vctl)",
-        "save @n.xcp.xmp7.nsg13_lv_pmos[vds] @n.xcp.xmp7.nsg13_lv_pmos[vdss]",
+        # nets only, since the extraction renumbers the devices
+        "save v(ref) v(fb) v(up) v(dn) v(vtune) v(vdda) v(xcp.vdrv) v(xcp.vctl) v(xcp.pu)",
         # 4 ps reads every offset within 0.02 ps of a 2 ps step, in half the time
         f"tran 4p {stop:.5e} 0 4p",
         "let refv = v(ref)",
@@ -159,15 +159,15 @@ def deck(env, vtune, fb_source, release, stop):
         "let rail = v(vdda)",
         "let subrail = v(xcp.vdrv)",
         "let control = v(xcp.vctl)",
-        "let headroom = abs(@n.xcp.xmp7.nsg13_lv_pmos[vds]) - abs(@n.xcp.xmp7.nsg13_lv_pmos[vdss])",
-        "wrdata pump.txt refv fbv upv dnv tune rail subrail control headroom",
+        "let sourcedrain = v(vdda) - v(xcp.pu)",
+        "wrdata pump.txt refv fbv upv dnv tune rail subrail control sourcedrain",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-COLUMNS = ["refv", "fbv", "upv", "dnv", "tune", "rail", "subrail", "control", "headroom"]
+COLUMNS = ["refv", "fbv", "upv", "dnv", "tune", "rail", "subrail", "control", "sourcedrain"]
 
 
 def run(folder, text):
@@ -335,11 +335,11 @@ def main():
     zero = locked(SWEEP_TUNE, 0.0)[2]
     figure("overlap_ps", overlap(zero, vdd, t0, t1) * 1e12)
 
-    # up source's drain-source voltage above vdsat at zero offset
-    waves = {vtune: (locked(vtune, 0.0)[2]["time"], locked(vtune, 0.0)[2]["headroom"]) for vtune in PRESETS}
+    # up source's source-drain voltage at zero offset
+    waves = {vtune: (locked(vtune, 0.0)[2]["time"], locked(vtune, 0.0)[2]["sourcedrain"]) for vtune in PRESETS}
     for vtune, wave in waves.items():
-        figure(f"up_headroom_{round(vtune * 100):03d}_mv", least_average([wave], t0, t1) * 1e3)
-    figure("up_headroom_mv", least_average(waves.values(), t0, t1) * 1e3)
+        figure(f"up_vsd_{round(vtune * 100):03d}_mv", least_average([wave], t0, t1) * 1e3)
+    figure("up_vsd_mv", least_average(waves.values(), t0, t1) * 1e3)
 
     # supply movement over the measurement window, worst of the runs
     results = [data for _, _, data in locked.results.values()]

@@ -70,9 +70,9 @@ set handle [open $root/build/xschem/cpfilter.spice]
 foreach line [split [read $handle] \n] {
     if {![string match X* $line]} continue
     set words [regexp -all -inline {\S+} $line]
-    set at [lsearch -regexp $words {^(sg13_lv_[np]mos|rppd|cap_cmim|cparasitic)$}]
+    set at [lsearch -regexp $words {^(sg13_lv_[np]mos|rppd|cap_cmim)$}]
+    if {$at < 0} {error "no drawn device for: $line"}
     set model [lindex $words $at]
-    if {$model eq "cparasitic"} continue
     set params [dict create m 1 ng 1 model $model nets [lrange $words 1 [expr {$at - 1}]]]
     foreach word [lrange $words [expr {$at + 1}] end] {
         regexp {^(\w+)=([0-9.]+)} $word -> key value
