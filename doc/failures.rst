@@ -593,6 +593,18 @@ Open: Kvco at slow and -40 C
    and the trimmed vdda the full vco bench gives 190 to 242 MHz/V (ratio 1.27) over 20 bands, just above the
    240 MHz/V row (run core2-slow-m40, schematic).
 
+Open: common-mode loop offset under mismatch
+   The duty bench runs the oscillator on the bias cell and regulator with the kit's mismatch models (band 8,
+   20 samples). In samples 1, 3, 12, 17 and 18 the tank dies after the start kick or settles at 0.09 to 0.40 V,
+   against 0.52 to 0.86 V in the others, at every corner. At typical samples 1 and 3 are dead within 40 ns, and
+   the operating point puts vcm 58, 40 and 33 mV below vhalf in samples 1, 3 and 18, against 1.6 mV in sample 14
+   (runs ldoduty-duty-typical, -slow and -fast, schematic). The common-mode amplifier's split tail causes it.
+   Each source of the pair has its own 0.4/0.5 um sink (M66, M67, about 3.4 uA), joined by R69, about 130 kohm
+   of rhigh, so a mismatch between the sinks appears across R69 as input offset. In sample 1 the sinks carry
+   3.65 and 3.07 uA, and the sources sit 37 mV apart. With only those two devices free of mismatch the same five
+   samples oscillate at 0.77 to 0.81 V (run ldoduty-duty-cmfix). Not mended here. The sinks want far more
+   area, or one tail shared by the pair, so that the offset stays within about 10 mV.
+
 Output divider and buffer
 -------------------------
 
@@ -610,6 +622,14 @@ Duty cycle spread doubled with a wide buffer pair
 Divider failed with 0.2 V of input
    The free-running rate sat at 11.4 GHz input-equivalent, far above the band. Fix: the hold pair widened to
    20 um (free run now 7.5 GHz) and the coupling capacitors doubled to 300 fF.
+
+Open: duty cycle under mismatch, oscillator included
+   The duty bench drives div2 and outbuf from the oscillator itself. Under mismatch it reads 47.93 to 51.85 % at
+   typical over 17 of 20 samples, 49.00 to 53.94 % at slow over 16 and 48.31 to 51.43 % at fast over 19. In the remaining samples the output
+   does not divide by two, or there is none, because the tank dies or settles low (oscillator, common-mode loop
+   offset under mismatch). The outliers are the samples with a weak tank. With the oscillator's devices free of
+   mismatch and every other cell's kept, the 20 samples give 49.40 to 50.50 % at typical with a tank of 0.80 to
+   0.82 V (run ldoduty-duty-vcoideal, schematic), so div2 and outbuf hold the row on their own.
 
 Bias and regulator
 ------------------
