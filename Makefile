@@ -110,13 +110,18 @@ clean:
 .PHONY: layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
-layout: build/layout/cpfilter.gds
+layout: build/layout/cpfilter.gds build/layout/cpfilter_extracted.spice
 
 build/layout/cpfilter.gds: layout/cpfilter.tcl layout/extblock.py build/xschem/cpfilter.spice
 	@rm -rf $(@D)/cells && mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/cpfilter.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@grep -q '^Error\|^Tcl error\|Unrecognized' $(@D)/magic.log && { grep '^Error\|^Tcl error\|Unrecognized' $(@D)/magic.log; rm -f $@; exit 1; } || true
 	$(PYTHON_KLAYOUT) layout/extblock.py $@ cpfilter
+
+# the netlist that the loop benches simulate: sign-off's own extraction of the drawn filter, fingers merged
+build/layout/cpfilter_extracted.spice: build/layout/cpfilter.gds layout/merge_parallel.py
+	signoff extract signoff/cpfilter.toml cpfilter
+	$(PYTHON) layout/merge_parallel.py build/extracted/cpfilter.spice $@
 
 # doc/plots/cpfilter_layout.png from the drawn filter
 .PHONY: layout-plot
