@@ -71,10 +71,16 @@ test:
 crossings: netlist
 	scripts/crossings
 
-.PHONY: model gain-table
-# the loop model bench at one corner, outside signoff
+.PHONY: model gain-table phase-noise-plot
+# the loop model bench at one corner, outside signoff; MODEL_ARGS=--jitter-schematic makes the jitter
+# estimate on the schematic's cpfilter (slow only), and phase-noise-plot draws it from that run
+MODEL_ARGS ?=
 model: netlist
-	$(call command_bench,model)
+	$(call command_bench,model,$(MODEL_ARGS))
+
+PHASE_NOISE_RUN ?= build/work/model-slow
+phase-noise-plot:
+	$(PYTHON) scripts/plot_phase_noise.py $(PHASE_NOISE_RUN) doc/plots/phase_noise_slow.png
 
 # renews model/gain_typical.csv, model/zero_typical.csv, rtl/gain_table.svh and rtl/zclk_target.svh from a typical
 # run of the model bench; run make logic-params after it

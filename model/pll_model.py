@@ -2,6 +2,7 @@
 import argparse
 import importlib.util
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -12,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model import blocks, fit, gain_table, loop, params, zero_target  # noqa: E402
+from model import blocks, fit, gain_table, jitter, loop, params, phase_noise, spice, zero_target  # noqa: E402
 from model.spice import Environment, SimulationError, run_decks  # noqa: E402
 
 REF_HZ = 200e6
@@ -33,6 +34,13 @@ FBQ_RATIO = 4
 RANGE_ICP_SCALE, RANGE_GM_SCALE = 0.25, 0.5
 RANGE_RATIO_LIMIT = 0.1
 TABLE_DRIFT_LIMIT = 0.005
+JITTER_BANDWIDTH_MHZ = 6
+# the estimate runs two transients at 200 points a cycle, so it is made at the corner of its row alone
+JITTER_CORNERS = ("slow",)
+# outside signoff, a nonempty MODEL_JITTER_SCHEMATIC (or --jitter-schematic) lets the estimate run on the
+# schematic's cpfilter, and its figures then carry the prefix schematic_ so that no row can read them
+SCHEMATIC_VARIABLE = "MODEL_JITTER_SCHEMATIC"
+SPECTRA_FILE = "phase_noise.txt"
 
 
 class ModelError(Exception):
@@ -503,15 +511,69 @@ def run(env, update_table=False):
     return measured, calibration, report, []
 
 
+# jitter estimate at the 6 MHz code
+
+def jitter_report(env, measured, calibration, allow_schematic):
+    """Print the jitter estimate and its shares, or say on stderr why there is none."""
+    if env.corner not in JITTER_CORNERS:
+        note(f"no jitter estimate at the {env.corner} corner; it is made at {', '.join(JITTER_CORNERS)} alone")
+        return
+    schematic = jitter.schematic_cpfilter(env.netlists)
+    if schematic and not allow_schematic:
+        print("model bench: no jitter_ps, because the cpfilter in SIGNOFF_NETLIST is the schematic's own "
+              "(build/xschem/cpfilter.spice) and the estimate is made on its extraction", file=sys.stderr)
+        return
+    source = "schematic" if schematic else "extraction"
+    prefix = "schematic_" if schematic else ""
+    codes = calibration[JITTER_BANDWIDTH_MHZ]
+    model, tune = loop_at(measured, codes)
+    result = jitter.estimate(env, codes["band"], tune, RATIO * REF_HZ, codes, model, REF_HZ)
+    note(f"jitter figures are estimates from the ISF of charge kicks, .noise at frozen phases of the cycle and "
+         f"at the locked filter, and the plan's crystal, on the {source}'s cpfilter; the dividers, detector, "
+         f"div2 and output buffer add noise that is not counted")
+    figure(prefix + "jitter_ps", result["total"] * 1e12)
+    for name, value in result["shares"].items():
+        figure(f"{prefix}jitter_{name}_ps", value * 1e12)
+    isf = result["isf"]
+    figure(prefix + "isf_rms_rad_per_pc", result["isf_rms"] * 1e-12)
+    figure(prefix + "isf_dc_rad_per_pc", result["isf_dc"] * 1e-12)
+    figure(prefix + "isf_window_spread_fs", isf["spread"] * 1e15)
+    figure(prefix + "tank_amplitude_v", isf["amplitude"])
+    figure(prefix + "pump_pulse_ps", result["loop_noise"]["width"] * 1e12)
+    for offset in (1e5, 1e6):
+        free = np.interp(offset, result["grid"], result["oscillator"])
+        figure(f"{prefix}vco_free_dbc_{offset / 1e6:g}mhz".replace(".", "p"), phase_noise.rad2_to_dbc(free))
+    total = sum(result["output"].values())
+    for offset in (1e5, 1e6, 1e7):
+        level = phase_noise.rad2_to_dbc(np.interp(offset, result["grid"], total))
+        figure(f"{prefix}output_dbc_{offset / 1e6:g}mhz".replace(".", "p"), level)
+    comments = [f"phase noise estimate on the {result['carrier'] / 1e9:g} GHz output, rad^2/Hz one-sided",
+                f"corner {env.corner}, {JITTER_BANDWIDTH_MHZ} MHz code (band {codes['band']}, vbcode "
+                f"{codes['vbcode']}, wcode {codes['wcode']}, range {codes['range']}), {source} cpfilter",
+                f"run {env.folder.name}, written by model/pll_model.py"]
+    phase_noise.write_spectra(env.folder / SPECTRA_FILE, result["grid"], result["output"], comments)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="loop model of the PLL at the corner that signoff gives")
     parser.add_argument("--update-table", action="store_true",
                         help="at typical, rewrite the gain table and the zclk target (model/gain_typical.csv, "
                              "model/zero_typical.csv and their headers in rtl) from this run")
+    parser.add_argument("--jitter-schematic", action="store_true",
+                        help=f"make the jitter estimate on the schematic's cpfilter, for development outside "
+                             f"signoff (as does a nonempty {SCHEMATIC_VARIABLE})")
+    parser.add_argument("--jobs", type=int, default=0, help="at most this many ngspice runs at once")
     args = parser.parse_args(argv)
-    measured, calibration, report, failures = run(Environment.from_os(), args.update_table)
+    if args.jobs < 0:
+        raise ModelError("--jobs takes a positive count")
+    if args.jobs:
+        spice.PARALLEL_RUNS = args.jobs
+    env = Environment.from_os()
+    allow_schematic = args.jitter_schematic or bool(os.environ.get(SCHEMATIC_VARIABLE))
+    measured, calibration, report, failures = run(env, args.update_table)
     if not failures:
         print_report(report, "")
+        jitter_report(env, measured, calibration, allow_schematic)
         return 0
 
     # the row figures stay unprinted; the loop at the plan's codes is shown under other names
@@ -531,7 +593,7 @@ def main(argv=None):
 
 
 FAILURES = (ModelError, SimulationError, fit.FitError, loop.LoopError, params.ParameterError,
-            gain_table.TableError, zero_target.TargetError, OSError)
+            gain_table.TableError, zero_target.TargetError, jitter.JitterError, phase_noise.NoiseError, OSError)
 
 if __name__ == "__main__":
     try:

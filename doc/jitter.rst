@@ -1,0 +1,99 @@
+Jitter estimate
+===============
+
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the integrated jitter of
+the IP is an estimate. The ``model`` bench builds it from simulated sensitivities and device noise at the
+slow corner, at the codes that the logic chose for the 6 MHz bandwidth, and prints it as ``jitter_ps``. The
+figure is made on the extracted cpfilter. While the cpfilter in ``$SIGNOFF_NETLIST`` is the schematic's own
+(the same subcircuit as ``build/xschem/cpfilter.spice``), the bench prints every other figure, no jitter, and
+the reason on stderr, so the jitter rows fail.
+
+Sources
+-------
+
+Each source is taken to the oscillator's phase at 6.4 GHz through the linear loop of ``model/loop.py`` at the
+chosen codes (open-loop gain G), and the sum is divided by four for the 3.2 GHz output. The phase density is
+integrated from 10 kHz to 100 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Simulation
+     - To the output
+   * - oscillator (``vco``)
+     - impulse sensitivity of tankp from 30 charge kicks of 5 fC in one transient against a run without
+       kicks (trap, 200 points a cycle); ``.noise`` of the current into tankp at 12 phases of the cycle, with
+       the tank and the coupled gates held at their voltages of the run without kicks
+     - 1/|1+G|^2
+   * - pump and filter core at rest (``filter``)
+     - ``.noise`` of vtune at the lock voltage with the pump off, vctl free above a few hertz and the
+       varactor's load on vtune
+     - (Kvco/f)^2 / |1+G|^2
+   * - pump (``pump``)
+     - ``.noise`` of the current into a held vctl with up and dn on, less that with both off; the pulse width
+       from the detector driving the pump with the reference and feedback aligned
+     - (2 pi / Icp)^2 N^2 |G/(1+G)|^2
+   * - reference (``reference``)
+     - 200 MHz crystal oscillator at -140 dBc/Hz at 10 kHz and -155 dBc/Hz from 1 MHz, log-linear between
+     - N^2 |G/(1+G)|^2
+
+The oscillator's phase density follows Hajimiri's model with the measured ISF h (rad/C) and the noise
+current density S at each phase. Noise at the offset frequency comes up through the mean of h, noise around
+the carrier and its harmonics through the rest of its power:
+
+   S_phi(f) = [ 4 <h sqrt(S(f))>^2 + 2 ( <h^2 S(f0)> - <h sqrt(S(f0))>^2 ) ] / (2 pi f)^2
+
+The factor 2 counts tankn as a mirror of tankp with independent noise. The low-frequency part is taken as
+common to both nodes (factor 4), because below 10 MHz it comes from the tail's bias and the supply that both
+halves share. Bias and regulator noise therefore sits in the ``vco`` share through the tail and the supply,
+and in the ``filter`` and ``pump`` shares through vb and vdda.
+
+The pump conducts only during the detector's reset pulse (duty d, the pulse width times 200 MHz). Its noise
+that is slow against the reference passes at d^2, and its broadband level, the mean over the first five
+harmonics of the reference, folds down at d - d^2.
+
+Not counted: the prescaler, counters and detector (their jitter on the feedback edge), div2 and the output
+buffer, the noise of the gates' bias resistors (the gates are held), and the supply's frequency pushing beyond
+the current it injects into the tank. The prescaler and div2 stay on the tank in the kick runs but are left
+out of the frozen noise points, where their latches have no single operating point.
+
+Figures
+-------
+
+The names carry the prefix ``schematic_`` when the estimate was made on the schematic's cpfilter (``make
+model CORNER=slow MODEL_ARGS=--jitter-schematic``), so that no row reads them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - Meaning
+   * - ``jitter_ps``
+     - ps
+     - integrated jitter, 10 kHz to 100 MHz, 3.2 GHz output (estimate)
+   * - ``jitter_vco_ps``, ``jitter_filter_ps``, ``jitter_pump_ps``, ``jitter_reference_ps``
+     - ps
+     - the same integral of each source alone
+   * - ``isf_rms_rad_per_pc``, ``isf_dc_rad_per_pc``
+     - rad/pC
+     - rms and mean of the fitted ISF of tankp
+   * - ``isf_window_spread_fs``
+     - fs
+     - largest spread of the crossing delay within one read window, a check of settling between kicks
+   * - ``tank_amplitude_v``
+     - V
+     - differential amplitude in the run without kicks
+   * - ``pump_pulse_ps``
+     - ps
+     - mean width of up and dn with the inputs aligned
+   * - ``vco_free_dbc_0p1mhz``, ``vco_free_dbc_1mhz``
+     - dBc/Hz
+     - free-running oscillator at 6.4 GHz
+   * - ``output_dbc_0p1mhz``, ``output_dbc_1mhz``, ``output_dbc_10mhz``
+     - dBc/Hz
+     - locked 3.2 GHz output, all sources
+
+The bench writes the spectra of each source to ``phase_noise.txt`` in its run folder, and ``make
+phase-noise-plot`` draws ``doc/plots/phase_noise_slow.png`` from the slow run in ``build/work/model-slow``.
