@@ -22,8 +22,9 @@ integrated from 10 kHz to 100 MHz.
      - Simulation
      - To the output
    * - oscillator (``vco``)
-     - impulse sensitivity of tankp from 30 charge kicks of 5 fC in one transient against a run without
-       kicks (trap, 200 points a cycle); ``.noise`` of the current into tankp at 12 phases of the cycle, with
+     - impulse sensitivity of tankp from 20 charge kicks of 5 fC, 10.4 periods apart, in one transient
+       against a run without kicks (trap, 200 points a cycle), fitted by a Fourier series to the fourth
+       harmonic; ``.noise`` of the current into tankp at 12 phases of the cycle, with
        the tank and the coupled gates held at their voltages of the run without kicks
      - 1/|1+G|^2
    * - pump and filter core at rest (``filter``)
@@ -97,3 +98,48 @@ model CORNER=slow MODEL_ARGS=--jitter-schematic``), so that no row reads them.
 
 The bench writes the spectra of each source to ``phase_noise.txt`` in its run folder, and ``make
 phase-noise-plot`` draws ``doc/plots/phase_noise_slow.png`` from the slow run in ``build/work/model-slow``.
+
+Results
+-------
+
+No estimate exists yet on the extracted cpfilter. On the schematic's cpfilter the slow corner gives the
+figures below (run jitter-model-slow, ``make model CORNER=slow MODEL_ARGS="--jitter-schematic --jobs 2"``,
+band 5, vbcode 16, wcode 7, range 0, vtune 0.636 V). They are estimates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic, slow
+     - Limit
+   * - Integrated jitter, 3.2 GHz output
+     - 0.459 ps
+     - at most 1.5 ps (stretch 1.1 ps), on the extraction
+   * - Oscillator share
+     - 0.395 ps
+     -
+   * - Pump share
+     - 0.197 ps
+     -
+   * - Filter share
+     - 0.100 ps
+     -
+   * - Reference share
+     - 0.074 ps
+     -
+   * - ISF of tankp, rms and mean
+     - 0.776 and 0.241 rad/pC
+     -
+   * - Free-running oscillator at 1 MHz from 6.4 GHz
+     - -89.7 dBc/Hz
+     -
+   * - Locked output at 0.1, 1 and 10 MHz
+     - -113.6, -112.2 and -120.0 dBc/Hz
+     -
+   * - Detector pulse with aligned inputs
+     - 172 ps
+     -
+
+The estimate adds 9.5 CPU minutes to the slow run of the bench: the two transients of the kicks take 244 s
+each and run side by side, the detector's pulse 73 s, and the noise decks 10 s. The other corners make no
+estimate.

@@ -7,18 +7,17 @@ import numpy as np
 from measure import MeasureError
 from measure.waves import read_wrdata
 from model import blocks, loop, phase_noise
-from model.phase_noise import NoiseError
 from model.spice import ROOT, SimulationError, figures, run_decks
 
 OUTPUT_DIVIDER = 2
 SCHEMATIC_CPFILTER = ROOT / "build" / "xschem" / "cpfilter.spice"
 GRID_POINTS = 241
 
-# kicks on tankp after the tank has reached its amplitude; the spacing lets each kick's amplitude error die
-# away before the next, and its odd fraction of a period walks the kicks over the cycle
-KICKS = 30
+# kicks on tankp once the tank has its amplitude; the phase goes on moving for some periods after a kick while
+# the amplitude settles, so the kicks are ten periods apart, and the odd fraction walks them over the cycle
+KICKS = 20
 KICK_START_NS = 12.0
-KICK_SPACING_PERIODS = 6.382
+KICK_SPACING_PERIODS = 10.382
 KICK_CHARGE = 5e-15
 KICK_WIDTH = 4e-12
 # the phase is read over the last periods before each kick, against a run without kicks

@@ -31,7 +31,8 @@ def main(run, target):
                   label=f"total ({jitter:.3f} ps rms)")
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_ylim(np.floor(min(phase_noise.rad2_to_dbc(density).min() for density in spectra.values()) / 10) * 10, None)
+    lowest = min(phase_noise.rad2_to_dbc(density).min() for density in spectra.values())
+    axes.set_ylim(np.floor(lowest / 10) * 10, None)
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=7, loc="lower left")
     source = "extraction" if any("extraction cpfilter" in line for line in comments) else "schematic"
