@@ -484,18 +484,19 @@ Frozen noise points of the oscillator did not converge
 Impulse sensitivity read before the phase had settled
    With 30 kicks 6.4 periods apart the crossing delay still moved by about 3 fs a period in the read window,
    because the phase follows the amplitude as it settles for several periods after a kick (a ratio of about
-   0.65 a period). The ISF's mean came out at 0.29 rad/pC and the jitter estimate at 0.576 ps (slow, 6 MHz
-   code, runs jitter-isf1 and jitter-dev1, schematic). Fix: 20 kicks 10.4 periods apart, which read 0.24
-   rad/pC and 0.459 ps with a spread of 3.8 fs in the window (run jitter-model-slow).
+   0.65 a period), and the delay spread over one window reached 9.5 fs against shifts of up to 180 fs (run
+   jitter-isf1, schematic). Fix: 20 kicks 10.4 periods apart, with a spread of 3.8 fs in the window (run
+   jitter-model-slow).
 
 Open: oscillator's share of the jitter above its budget
    The estimate at slow gives the oscillator 0.395 ps of the 0.459 ps total, against 300 fs planned, and the
    free-running tank -89.7 dBc/Hz at 1 MHz from 6.4 GHz (run jitter-model-slow, schematic). The noise current
-   into the tank below 10 MHz is about a thousand times its level at the carrier. It comes from the regulator's
-   output (30 nV/rtHz from 1 to 10 MHz, 0.5 uV/rtHz at 10 kHz) and the tail's gate (37 nV/rtHz at 1 MHz, from
-   ib1 through a mirror of 60), and the ISF's mean (0.24 of 0.78 rad/pC rms) brings it up round the carrier
-   (probe at one frozen phase, run jitter-isf1). The total holds the row's 1.5 ps and the 1.1 ps stretch on the
-   schematic. Not mended: a filter on the tail's gate and a quieter regulator output would cut it.
+   into the tank from 1 to 10 MHz is several hundred times its level at the carrier (0.83 against 0.04 nA/rtHz
+   at one frozen phase). It comes from the regulator's output (28 nV/rtHz from 1 to 10 MHz, 0.48 uV/rtHz at
+   10 kHz) and the tail's gate (37 nV/rtHz at 1 MHz, from ib1 through a mirror of 60), and the ISF's mean
+   (0.24 of 0.78 rad/pC rms) brings it up round the carrier (run jitter-probe). The total holds the row's
+   1.5 ps and the 1.1 ps stretch on the schematic. Not mended: a filter on the tail's gate and a quieter
+   regulator output would cut it.
 
 Oscillator
 ----------

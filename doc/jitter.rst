@@ -140,6 +140,11 @@ band 5, vbcode 16, wcode 7, range 0, vtune 0.636 V). They are estimates.
      - 172 ps
      -
 
+The kicks stay in the linear range: kicks of 2.5 and 10 fC give an rms of 0.775 and 0.779 rad/pC and a mean
+of 0.238 and 0.246 rad/pC (runs jitter-lin25 and jitter-lin, against the run without kicks of
+jitter-model-slow). The spread of the delay within a read window grows with the kick (2.1, 3.8 and 7.7 fs),
+so it is the phase's last settling rather than the solver.
+
 The estimate adds 9.5 CPU minutes to the slow run of the bench: the two transients of the kicks take 244 s
 each and run side by side, the detector's pulse 73 s, and the noise decks 10 s. The other corners make no
 estimate.

@@ -88,3 +88,16 @@ def test_model_bench_gives_no_jitter_on_the_schematic(tmp_path, capsys, monkeypa
     pll_model.jitter_report(Env(tmp_path, "typical", [netlist]), None, None, allow_schematic=False)
     out, err = capsys.readouterr()
     assert out.startswith("note: no jitter estimate at the typical corner") and not err
+
+
+def test_missing_or_garbled_simulation_files_fail(tmp_path):
+    from model.spice import SimulationError
+
+    with pytest.raises(SimulationError):
+        jitter.isf_parse(Env(tmp_path, "slow", []), 6.4e9)
+    path = write(tmp_path / "noise.txt", " frequency onoise_spectrum\n 1e3 2e-9\n 1e4 two\n 1e5 1e-9\n")
+    with pytest.raises(SimulationError):
+        jitter.read_density(path)
+    path = write(tmp_path / "flat.txt", " frequency onoise_spectrum\n 1e3 2e-9\n 1e4 0\n 1e5 1e-9\n")
+    with pytest.raises(SimulationError):
+        jitter.read_density(path)
