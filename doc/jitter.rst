@@ -6,7 +6,8 @@ the IP is an estimate. The ``model`` bench builds it from simulated sensitivitie
 slow corner, at the codes that the logic chose for the 6 MHz bandwidth, and prints it as ``jitter_ps``. The
 figure is made on the extracted cpfilter. While the cpfilter in ``$SIGNOFF_NETLIST`` is the schematic's own
 (the same subcircuit as ``build/xschem/cpfilter.spice``), the bench prints every other figure, no jitter, and
-the reason on stderr, so the jitter rows fail.
+the reason on stderr, and exits as it would otherwise, so the jitter rows fail for want of their figure while
+the other rows are judged.
 
 Sources
 -------
@@ -145,6 +146,8 @@ of 0.238 and 0.246 rad/pC (runs jitter-lin25 and jitter-lin, against the run wit
 jitter-model-slow). The spread of the delay within a read window grows with the kick (2.1, 3.8 and 7.7 fs),
 so it is the phase's last settling rather than the solver.
 
-The estimate adds 9.5 CPU minutes to the slow run of the bench: the two transients of the kicks take 244 s
-each and run side by side, the detector's pulse 73 s, and the noise decks 10 s. The other corners make no
-estimate.
+The estimate adds 7 to 10 CPU minutes to the slow run of the bench, and about 4 minutes of wall time with
+four runs at once. The two transients of the kicks take 244 s each and run side by side, the detector's
+pulse 73 s, and the noise decks 10 s (run jitter-model-slow). The whole bench took 1932 s of CPU time there
+and 1528 s without the estimate (run jitter-refuse-slow, which printed the same figures otherwise). The other
+corners make no estimate, and on the schematic's cpfilter none of the estimate's decks runs.

@@ -516,7 +516,7 @@ def run(env, update_table=False):
 def jitter_report(env, measured, calibration, allow_schematic):
     """Print the jitter estimate and its shares, or say on stderr why there is none."""
     if env.corner not in JITTER_CORNERS:
-        note(f"no jitter estimate at the {env.corner} corner; it is made at {', '.join(JITTER_CORNERS)} alone")
+        note(f"no jitter estimate at the {env.corner} corner, since it is made at {', '.join(JITTER_CORNERS)} alone")
         return
     schematic = jitter.schematic_cpfilter(env.netlists)
     if schematic and not allow_schematic:
@@ -529,8 +529,8 @@ def jitter_report(env, measured, calibration, allow_schematic):
     model, tune = loop_at(measured, codes)
     result = jitter.estimate(env, codes["band"], tune, RATIO * REF_HZ, codes, model, REF_HZ)
     note(f"jitter figures are estimates from the ISF of charge kicks, .noise at frozen phases of the cycle and "
-         f"at the locked filter, and the plan's crystal, on the {source}'s cpfilter; the dividers, detector, "
-         f"div2 and output buffer add noise that is not counted")
+         f"at the locked filter, and the plan's crystal, on the {source}'s cpfilter")
+    note("the dividers, detector, div2 and output buffer add noise that the estimate does not count")
     figure(prefix + "jitter_ps", result["total"] * 1e12)
     for name, value in result["shares"].items():
         figure(f"{prefix}jitter_{name}_ps", value * 1e12)
