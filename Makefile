@@ -35,9 +35,14 @@ define command_bench
 	$(PYTHON) benches/$(1).py $(2) > $(call RUN,$(1))/figures.txt; status=$$?; cat $(call RUN,$(1))/figures.txt; exit $$status
 endef
 
-.PHONY: vco feedback pump loop loop-behavioural tuning deps
+.PHONY: vco feedback pump spur loop loop-behavioural tuning deps
 vco feedback pump: netlist
 	$(call command_bench,$@)
+
+# the spur bench on the schematic's cpfilter, whose figure is named schematic_spur_dbc; sign-off runs it on the
+# extraction alone
+spur: netlist
+	$(call command_bench,spur,--schematic)
 
 # tuning curves of a few bands at the corner: make tuning RUN_NAME=name
 RUN_NAME ?= tuning-$(CORNER)
