@@ -126,7 +126,8 @@ def main():
                         help="accept the schematic's cpfilter (development only, never in sign-off)")
     args = parser.parse_args()
 
-    env = pump.environment()
+    # the vdda trim follows the corner, so the corner must be named
+    env = vco.environment()
     folder = Path(env["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(env["SIGNOFF_VDD"])

@@ -109,3 +109,11 @@ def test_bench_takes_the_schematic_only_when_asked(monkeypatch, tmp_path, capsys
     captured = capsys.readouterr()
     assert "cpfilter_extracted = 0" in captured.out
     assert "schematic" in captured.err
+
+
+def test_bench_needs_the_corner(monkeypatch, tmp_path):
+    signoff(monkeypatch, tmp_path, write(tmp_path, "cells.spice", EXTRACTED))
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    monkeypatch.setattr(sys, "argv", ["spur.py"])
+    with pytest.raises(bench.vco.BenchError, match="SIGNOFF_CORNER"):
+        bench.main()
