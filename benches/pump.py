@@ -56,6 +56,22 @@ RELEASE_SHIFT = 2e-9
 VARACTOR_SIDE = "12.3u"
 
 
+# vectors of every run; the inner ones reach into cpfilter by names that its extraction need not keep, so a
+# deck without them serves the extracted cell
+OUTER_COLUMNS = ["refv", "fbv", "upv", "dnv", "tune", "rail"]
+COLUMNS = OUTER_COLUMNS + ["subrail", "control", "headroom"]
+OUTER_SAVES = ["save v(ref) v(fb) v(up) v(dn) v(vtune) v(vdda)"]
+INNER_SAVES = [
+    "save v(ref) v(fb) v(up) v(dn) v(vtune) v(vdda) v(xcp.vdrv) v(xcp.vctl)",
+    "save @n.xcp.xmp7.nsg13_lv_pmos[vds] @n.xcp.xmp7.nsg13_lv_pmos[vdss]",
+]
+INNER_LETS = [
+    "let subrail = v(xcp.vdrv)",
+    "let control = v(xcp.vctl)",
+    "let headroom = abs(@n.xcp.xmp7.nsg13_lv_pmos[vds]) - abs(@n.xcp.xmp7.nsg13_lv_pmos[vdss])",
+]
+
+
 class BenchError(Exception):
     pass
 
@@ -77,7 +93,7 @@ def feedback_source(vdd, first, period):
     return f"vfb_src fbs 0 pulse(0 {vdd} {first:.5e} {EDGE:.3e} {EDGE:.3e} {high:.5e} {period:.5e})"
 
 
-def deck(env, vtune, fb_source, release, stop):
+def deck(env, vtune, fb_source, release, stop, inner=True):
     vdd = float(env["SIGNOFF_VDD"])
     sel1, sel0 = PRESETS[vtune]
     lines = [
@@ -147,8 +163,7 @@ def deck(env, vtune, fb_source, release, stop):
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
-        "save v(ref) v(fb) v(up) v(dn) v(vtune) v(vdda) v(xcp.vdrv) v(xcp.vctl)",
-        "save @n.xcp.xmp7.nsg13_lv_pmos[vds] @n.xcp.xmp7.nsg13_lv_pmos[vdss]",
+        *(INNER_SAVES if inner else OUTER_SAVES),
         # 4 ps reads every offset within 0.02 ps of a 2 ps step, in half the time
         f"tran 4p {stop:.5e} 0 4p",
         "let refv = v(ref)",
@@ -157,20 +172,15 @@ def deck(env, vtune, fb_source, release, stop):
         "let dnv = v(dn)",
         "let tune = v(vtune)",
         "let rail = v(vdda)",
-        "let subrail = v(xcp.vdrv)",
-        "let control = v(xcp.vctl)",
-        "let headroom = abs(@n.xcp.xmp7.nsg13_lv_pmos[vds]) - abs(@n.xcp.xmp7.nsg13_lv_pmos[vdss])",
-        "wrdata pump.txt refv fbv upv dnv tune rail subrail control headroom",
+        *(INNER_LETS if inner else []),
+        "wrdata pump.txt " + " ".join(COLUMNS if inner else OUTER_COLUMNS),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-COLUMNS = ["refv", "fbv", "upv", "dnv", "tune", "rail", "subrail", "control", "headroom"]
-
-
-def run(folder, text):
+def run(folder, text, columns=COLUMNS):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     (folder / "pump.sp").write_text(text)
@@ -180,7 +190,7 @@ def run(folder, text):
     text = (folder / "pump.log").read_text(errors="replace")
     if code != 0 or re.search(r"^\s*error|simulation interrupted|timestep too small", text, re.I | re.M):
         raise BenchError(f"ngspice failed in {folder}, see pump.log")
-    return read_wrdata(folder / "pump.txt", COLUMNS)
+    return read_wrdata(folder / "pump.txt", columns)
 
 
 def ref_edges(count):
@@ -208,14 +218,15 @@ def overlap(data, vdd, t0, t1):
 class Locked:
     """Runs with fb at the reference's frequency, placed so that its edge reaches the detector at an offset."""
 
-    def __init__(self, env, folder):
-        self.env, self.folder = env, folder
+    def __init__(self, env, folder, inner=True):
+        self.env, self.folder, self.inner = env, folder, inner
+        self.columns = COLUMNS if inner else OUTER_COLUMNS
         self.vdd = float(env["SIGNOFF_VDD"])
         self.results = {}
 
         # delay of the output stage copy, read on a short run and taken off the source's timing after it
         source = feedback_source(self.vdd, FIRST_EDGE, REF_PERIOD)
-        data = run(folder / "stage", deck(env, SWEEP_TUNE, source, RELEASE, CALIBRATION_STOP))
+        data = run(folder / "stage", deck(env, SWEEP_TUNE, source, RELEASE, CALIBRATION_STOP, inner), self.columns)
         self.stage_delay = edge_offset(data["time"], data["refv"], data["fbv"], self.vdd / 2,
                                        FIRST_EDGE + REF_PERIOD / 2, CALIBRATION_STOP)
 
@@ -235,7 +246,7 @@ class Locked:
 
         source = feedback_source(self.vdd, FIRST_EDGE + target - self.stage_delay, REF_PERIOD)
         name = f"v{vtune:.2f}_o{target * 1e12:+.0f}ps"
-        data = run(self.folder / name, deck(self.env, vtune, source, RELEASE, STOP))
+        data = run(self.folder / name, deck(self.env, vtune, source, RELEASE, STOP, self.inner), self.columns)
         t0, t1 = window()
         offset = edge_offset(data["time"], data["refv"], data["fbv"], self.vdd / 2, t0, t1)
         pairs = ref_edges(FIRST_CYCLE + CYCLES + 1)[FIRST_CYCLE::2]

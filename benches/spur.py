@@ -142,12 +142,12 @@ def main():
               file=sys.stderr)
     figure("cpfilter_extracted", 0 if schematic else 1)
 
-    # band search beside the static offset at the middle preset
+    # band search beside the static offset at the middle preset; every pump deck keeps to cpfilter's ports
     vco.RUNS_AT_ONCE = RUNS_AT_ONCE
     oscillator = oscillator_environment(env, folder / "oscillator")
     pool = ThreadPoolExecutor(max_workers=RUNS_AT_ONCE)
     band_search = pool.submit(logic_band, oscillator)
-    locked = pump.Locked(env, folder)
+    locked = pump.Locked(env, folder, inner=False)
     locked.prefetch([(TUNE, target) for target in pump.STATIC_OFFSETS], pool)
     points = [locked(TUNE, target) for target in pump.STATIC_OFFSETS]
     static = zero_offset([point[0] for point in points], [point[1] for point in points])
@@ -156,7 +156,8 @@ def main():
 
     # in lock at the static offset
     source = pump.feedback_source(vdd, pump.FIRST_EDGE + static - locked.stage_delay, pump.REF_PERIOD)
-    data = pump.run(folder / "lock", pump.deck(env, TUNE, source, pump.RELEASE, STOP))
+    data = pump.run(folder / "lock", pump.deck(env, TUNE, source, pump.RELEASE, STOP, inner=False),
+                    pump.OUTER_COLUMNS)
     t, tune = data["time"], data["tune"]
     middle = WINDOW_END - WINDOW_PAIRS * PAIR
     early = middle - WINDOW_PAIRS * PAIR

@@ -99,7 +99,7 @@ def test_bench_takes_the_schematic_only_when_asked(monkeypatch, tmp_path, capsys
     signoff(monkeypatch, tmp_path, write(tmp_path, "cells.spice", SIGNED))
     monkeypatch.setattr(sys, "argv", ["spur.py", "--schematic"])
 
-    def stop(*args):
+    def stop(*args, **keywords):
         raise bench.BenchError("stop")
     monkeypatch.setattr(bench.pump, "Locked", stop)
     monkeypatch.setattr(bench, "logic_band", lambda env: None)
@@ -117,3 +117,30 @@ def test_bench_needs_the_corner(monkeypatch, tmp_path):
     monkeypatch.setattr(sys, "argv", ["spur.py"])
     with pytest.raises(bench.vco.BenchError, match="SIGNOFF_CORNER"):
         bench.main()
+
+
+def test_pump_deck_without_inner_probes(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.14"}
+    source = bench.pump.feedback_source(1.14, 2e-9, 5e-9)
+    outer = bench.pump.deck(env, 0.65, source, 3e-9, 20e-9, inner=False)
+    inner = bench.pump.deck(env, 0.65, source, 3e-9, 20e-9)
+    assert "xcp." not in outer and "@n." not in outer
+    assert "xcp.vctl" in inner and "@n.xcp.xmp7" in inner
+    assert "wrdata pump.txt " + " ".join(bench.pump.OUTER_COLUMNS) in outer
+
+
+def test_bench_decks_keep_to_the_ports(monkeypatch, tmp_path):
+    signoff(monkeypatch, tmp_path, write(tmp_path, "cells.spice", EXTRACTED))
+    monkeypatch.setattr(sys, "argv", ["spur.py"])
+    decks = []
+
+    def keep(folder, text, columns=None):
+        decks.append(text)
+        raise bench.BenchError("stop")
+    monkeypatch.setattr(bench.pump, "run", keep)
+    monkeypatch.setattr(bench, "logic_band", lambda env: None)
+    monkeypatch.setattr(bench, "oscillator_environment", lambda env, folder: env)
+    with pytest.raises(bench.BenchError, match="stop"):
+        bench.main()
+    assert decks and all("xcp." not in text for text in decks)
