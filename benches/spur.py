@@ -75,10 +75,21 @@ def subckts(lines, name):
     return found
 
 
+def with_includes(path, depth=4):
+    """Text of a netlist and of the netlists that it includes, which lie beside it unless given in full."""
+    text = path.read_text(errors="replace")
+    texts = [text]
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".include" and depth > 0:
+            texts += with_includes(path.parent / words[1].strip("'\""), depth - 1)
+    return texts
+
+
 def is_schematic(netlists, schematic, name="cpfilter"):
     """True when subcircuit name in the netlists is statement for statement the one in the schematic's netlist."""
     try:
-        texts = [Path(path).read_text(errors="replace") for path in netlists]
+        texts = [text for path in netlists for text in with_includes(Path(path))]
         own = Path(schematic).read_text(errors="replace")
     except OSError as error:
         raise BenchError(f"cannot read {error.filename}: {error.strerror}") from None

@@ -189,7 +189,8 @@ Three more cases were found by reading the plan and the specification.
      - A configuration of kind analog for cpfilter, with DRC, LVS and extraction. The spur and model benches
        use its extracted netlist for these rows and fail when it is missing.
      - jitter and reference_spur on the extracted cpfilter.
-     - not built yet (layout), listed
+     - the spur bench exits with an error when cpfilter is the schematic's own; the layout and the model
+       bench's check are not built yet, listed
 
 Review of the first loop
 ------------------------

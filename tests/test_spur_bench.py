@@ -144,3 +144,15 @@ def test_bench_decks_keep_to_the_ports(monkeypatch, tmp_path):
     with pytest.raises(bench.BenchError, match="stop"):
         bench.main()
     assert decks and all("xcp." not in text for text in decks)
+
+
+def test_cell_in_an_included_file(tmp_path):
+    schematic = write(tmp_path, "cpfilter.spice", SCHEMATIC)
+    write(tmp_path, "Extracted.spice", EXTRACTED)
+    cells = write(tmp_path, "cells.spice", "* cells\n.INCLUDE Extracted.spice\n")
+    assert not bench.is_schematic([cells], schematic)
+    cells = write(tmp_path, "cells.spice", f".include '{tmp_path / 'signed.spice'}'\n")
+    write(tmp_path, "signed.spice", SIGNED)
+    assert bench.is_schematic([cells], schematic)
+    with pytest.raises(bench.BenchError, match="cannot read"):
+        bench.is_schematic([write(tmp_path, "cells.spice", ".include absent.spice\n")], schematic)
