@@ -26,14 +26,18 @@ set groups {
     {n {MN10 MN11} 2 core}
     {n {MN12 MN3} 0 core}
     {p {MP1 MP4 MP6 MP3} 3 core}
-    {n {MN2 MN20 MN21 MN22 MN2r MN2h MN2hs MN20h MN20hs MN21r MN22r} 1 core}
+    {n {MNT?a MNTcg*} 0 core}
     {n {MN4 MN40 MN41 MN42 MN4r MN4h MN4hs MN40h MN40hs MN41r MN42r} 1 core}
-    {n {MN5 MN50 MN51 MN52 MN5r MN50r MN51r MN52r} 1 core}
-    {n {MNT?a MNTcg* MN?c MNGcg* MNT?b MNTrg* MN?d MNGrg*} 0 core}
-    {p {MPT?a MPTcg* MPT?b MPTrg*} 0 core}
+    {n {MN5 MN50 MN51 MN52 MN5r MN50r MN51r MN52r MNT8} 1 core}
+    {n {MN2 MN20 MN21 MN22 MN2r MN2h MN2hs MN20h MN20hs MN21r MN22r} 1 core}
+    {n {MN?c MNGcg* MNT?b MNTrg* MN?d MNGrg*} 0 core}
+    {p {MPT?a MPTcg* MPT?b MPTrg* MPT8} 0 core}
     {r {R2 R3 R4 R5 R6 R90 R91 R93} 0 {}}
 }
-set capacitors {C2 C1 C3 C4 C91 C92 C93 C90}
+set capacitors {C3 C4 C91 C92 C93 C90}
+set array_columns 7
+set array_rows 6
+set array_centre {2 3}
 
 proc snap {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
@@ -252,6 +256,85 @@ proc stack_tracks {nets base devices_above} {
     return [list $tracks [expr {$y + $track_space}]]
 }
 
+# C1's units and C2 in one array above the core, C2 at its centre; top plates (x) are joined on TopMetal1 and
+# C1's bottom plates (vctl) on metal5 round C2, whose own bottom plate drops to vss on metal4 in a column gap
+proc filter_array {y} {
+    global devices left right terminals channels channel_count array_columns array_rows array_centre
+    set w [dict get $devices C2 w]
+    if {[dict get $devices C1 w] != $w || [dict get $devices C1 l] != $w || [dict get $devices C2 l] != $w} {
+        error "C1 and C2 differ from one square unit"
+    }
+    set count [expr {[dict get $devices C1 m] + 1}]
+    if {$count != $array_columns * $array_rows} {error "$count units do not fill the filter array"}
+    lassign [dict get $devices C1 nets] c1_top c1_bottom
+    lassign [dict get $devices C2 nets] c2_top c2_bottom
+    if {$c1_top ne $c2_top} {error "C1 and C2 do not share a top plate"}
+
+    set half [expr {$w / 2.0 + 0.6}]
+    set column_gap 1.0
+    set row_gap 2.6
+    set column_pitch [expr {2 * $half + $column_gap}]
+    set row_pitch [expr {2 * $half + $row_gap}]
+    lassign [stack_tracks [list $c1_top $c1_bottom $c2_bottom] $y 1] tracks base
+    set cell [lindex [generate sg13g2::cap_cmim [list w $w l $w lmax 60 wmax 60 doports 1]] 0]
+    lassign $array_centre centre_row centre_column
+    for {set r 0} {$r < $array_rows} {incr r} {
+        for {set c 0} {$c < $array_columns} {incr c} {
+            set cx [expr {$left + $half + $c * $column_pitch}]
+            set cy [expr {$base + 5.0 + $half + $r * $row_pitch}]
+            box values 0 0 0 0
+            getcell $cell child 0 0 parent [snap $cx]um [snap $cy]um
+            set centre [expr {$r == $centre_row && $c == $centre_column}]
+
+            # top plates along each row, and rows joined in the middle column only
+            if {$c + 1 < $array_columns} {
+                rect metal6 [expr {$cx + $w / 2.0 - 0.4}] [expr {$cy - 2.82}] [expr {$cx + $column_pitch - $w / 2.0 + 0.4}] [expr {$cy - 1.18}]
+            }
+            if {$r + 1 < $array_rows && $c == $centre_column} {
+                rect metal6 [expr {$cx - 2.82}] [expr {$cy + $w / 2.0 - 0.4}] [expr {$cx - 1.18}] [expr {$cy + $row_pitch - $w / 2.0 + 0.4}]
+            }
+
+            # bottom plates of C1 to the right and upwards, never to C2
+            set right_is_centre [expr {$r == $centre_row && $c + 1 == $centre_column}]
+            set up_is_centre [expr {$r + 1 == $centre_row && $c == $centre_column}]
+            if {!$centre && !$right_is_centre && $c + 1 < $array_columns} {
+                rect metal5 [expr {$cx + $half - 0.01}] [expr {$cy + 2.0}] [expr {$cx + $column_pitch - $half + 0.01}] [expr {$cy + 3.0}]
+            }
+            if {!$centre && !$up_is_centre && $r + 1 < $array_rows} {
+                rect metal5 [expr {$cx + 2.0}] [expr {$cy + $half - 0.01}] [expr {$cx + 3.0}] [expr {$cy + $row_pitch - $half + 0.01}]
+            }
+            set foot [expr {$cy - $half}]
+
+            # C2's bottom plate: a metal5 tab into the gap below, then metal4 to the next column gap
+            if {$centre} {
+                rect metal5 [expr {$cx - 0.5}] [expr {$foot - 2.0}] [expr {$cx + 0.5}] [expr {$foot + 0.01}]
+                via via4 $cx [expr {$foot - 1.6}]
+                set drop [expr {$cx + $half + $column_gap / 2.0}]
+                rect metal4 [expr {$cx - 0.15}] [expr {$foot - 1.75}] [expr {$drop + 0.15}] [expr {$foot - 1.45}]
+                lappend terminals [list $drop [expr {$foot - 1.6}] $c2_bottom [dict get $tracks $c2_bottom] metal4 $channel_count]
+            }
+
+            # the bottom row's middle unit takes the vctl and x tabs
+            if {$r == 0 && $c == $centre_column} {
+                set bx [expr {$cx - $half + 0.7}]
+                rect metal5 [expr {$bx - 0.5}] [expr {$foot - 2.0}] [expr {$bx + 0.5}] [expr {$foot + 0.01}]
+                via via4 $bx [expr {$foot - 1.6}]
+                lappend terminals [list $bx [expr {$foot - 1.6}] $c1_bottom [dict get $tracks $c1_bottom] metal4 $channel_count]
+                set tx [expr {$cx + $w / 2.0 - 1.12}]
+                rect metal6 [expr {$tx - 0.82}] [expr {$foot - 4.0}] [expr {$tx + 0.82}] [expr {$cy - $w / 2.0 + 2.2}]
+                rect via5 [expr {$tx - 0.31}] [expr {$foot - 3.49}] [expr {$tx + 0.31}] [expr {$foot - 2.87}]
+                rect metal5 [expr {$tx - 0.5}] [expr {$foot - 4.5}] [expr {$tx + 0.5}] [expr {$foot - 2.87}]
+                via via4 $tx [expr {$foot - 4.2}]
+                lappend terminals [list $tx [expr {$foot - 4.2}] $c1_top [dict get $tracks $c1_top] metal4 $channel_count]
+            }
+            set right [expr {max($right, $cx + $half)}]
+        }
+    }
+    lappend channels $tracks
+    incr channel_count
+    return [expr {$base + 5.0 + $array_rows * $row_pitch - $row_gap + 2.0}]
+}
+
 set home cpfilter
 load cpfilter
 set channel_count 0
@@ -401,6 +484,7 @@ foreach entry $rows next [lrange $rows 1 end] {
         tie psd $ring_left $ring_bottom [expr {$ring_left + 0.5}] $ring_top
         tie psd [expr {$ring_right - 0.5}] $ring_bottom $ring_right $ring_top
         set y [expr {$ring_top + 1.5}]
+        if {$ring eq "core"} {set y [filter_array $y]}
     }
     set previous_ring $ring
 }
@@ -474,8 +558,8 @@ set taken {}
 foreach terminal $terminals {
     if {[lindex $terminal 4] eq "metal4"} {lappend taken [list [expr {[lindex $terminal 0] - 0.5}] [expr {[lindex $terminal 0] + 0.5}]]}
 }
-foreach net [concat $ports [lsort [dict keys $uses]]] {
-    if {[dict exists $spines $net]} continue
+foreach net [concat $near_nets $ports [lsort [dict keys $uses]]] {
+    if {[dict exists $spines $net] || ![dict exists $uses $net]} continue
     if {$net ni $ports && [llength [lsort -unique [dict get $uses $net]]] < 2} continue
     set xs {}
     foreach terminal $terminals {
@@ -494,7 +578,10 @@ foreach net [concat $ports [lsort [dict keys $uses]]] {
     }
     if {!$free} {error "no room for the vertical line of $net"}
     dict set spines $net $x
-    lappend taken [list [expr {$x - $half}] [expr {$x + $half}]]
+
+    # the filter nodes' lines keep other nets' lines 2 um off
+    set keep [expr {$net in $near_nets ? 2.0 : 0.0}]
+    lappend taken [list [expr {$x - $half - $keep}] [expr {$x + $half + $keep}]]
 }
 
 # stubs, tracks and spines
