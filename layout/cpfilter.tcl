@@ -562,9 +562,22 @@ foreach net [concat $near_nets $ports [lsort [dict keys $uses]]] {
     if {[dict exists $spines $net] || ![dict exists $uses $net]} continue
     if {$net ni $ports && [llength [lsort -unique [dict get $uses $net]]] < 2} continue
     set xs {}
+    set ends {}
     foreach terminal $terminals {
-        if {[lindex $terminal 2] eq $net} {lappend xs [lindex $terminal 0]}
+        lassign $terminal tx - terminal_net - - channel
+        if {$terminal_net ne $net} continue
+        lappend xs $tx
+        if {[dict exists $ends $channel]} {
+            lassign [dict get $ends $channel] x1 x2
+            dict set ends $channel [list [expr {min($x1, $tx)}] [expr {max($x2, $tx)}]]
+        } else {
+            dict set ends $channel [list $tx $tx]
+        }
     }
+
+    # vctl's line goes to the median of its tracks' ends, not of its terminals, so that the many drains of the
+    # core's output family do not pull it away from the pump, the capacitors and R2
+    if {$net eq "vctl"} {set xs [concat {*}[dict values $ends]]}
     set xs [lsort -real $xs]
     set target [lindex $xs [expr {[llength $xs] / 2}]]
     set half [expr {[track_width $net] / 2.0}]
