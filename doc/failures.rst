@@ -1109,9 +1109,57 @@ Open: pump nodes carry long wiring
    vss, and pu carries 600 fF (flat Magic extraction). The steering keeps both nodes near their rest voltage,
    so the loop benches on the extracted netlist have to show whether the pump's pulses notice.
 
-Open: C1 and C2 are drawn as one MIM each
-   C1 (54 um square) and C2 (8.25 um square) are drawn as single MIM devices side by side, not from one unit
-   array. Built from 43 units of C2's size, C1 would carry 4.66 pF against the schematic's 4.42 pF (kit model,
-   1.5 fF/um2 and 0.19 fF/um of perimeter), so the unit array waits for a change of C1 in the schematic. The
-   58 um reservoir units exceed the generator's default limit of 30 um, which the script raises, and the kit's
-   DRC deck passes them.
+C1 and C2 drawn as one MIM each
+   C1 (54 um square) and C2 (8.25 um square) were single MIM devices side by side, so the ratio that sets the
+   zero and the pole did not come from matched units. Fix: C1 is 41 units of C2's size, 4.44 pF in the kit
+   model against 4.42 pF for the single plate (40 units give 4.33 pF, as each small unit carries more
+   perimeter). C1 and C2 are drawn as one array of 7 columns by 6 rows directly above the core's guard ring,
+   with C2 in the middle column of the third row. The kit's DRC deck needs no dummies round it. All 42 top
+   plates are x, joined on TopMetal1 along each row and up the middle column. C1's bottom plates are vctl,
+   joined on Metal5 round C2, whose own bottom plate drops to vss on Metal4 in a column gap. C1's terminals
+   were swapped in the schematic so that its first terminal, the top plate, is x and its bottom plate loads
+   vctl rather than x. The 58 um reservoir units exceed the generator's default limit of 30 um, which the
+   script raises, and the kit's DRC deck passes them.
+
+Unit array loads x more than the single plates
+   Magic extracts every 8.25 um unit with 1.12 fF from its top plate to the substrate and 0.79 fF between its
+   plates, on top of the kit's device, against 7.7 fF and 5.4 fF for the 54 um plate, because both follow the
+   perimeter. The array therefore puts about 80 fF on x where the two single plates put about 35 fF (27.8 fF
+   of it C1's bottom plate), and each TopMetal1 link between units adds about 0.4 fF. Fix, in part: the
+   units are linked only along the rows and up the middle column (41 links rather than 71), and the columns
+   are 1 um apart. Most of the rest is won back in the wiring (see the next entry), but the core's first
+   pole still ends 3 % below the previous pass's figure rather than above it.
+
+Filter nodes loaded by the wiring, second pass
+   The preset switch on vctl (MNT8 and MPT8) sat in the bottom rows, so vctl's vertical line ran 570 um from
+   there to R2, past the range gate lines of the pump (8.3 fF to rg2r alone). Fix: the preset switch is drawn
+   with the core's output family, the range switches on x sit next to the filter family, the C1/C2 array
+   sits directly above the core, vctl's vertical line is placed at the median of its tracks' ends, and no
+   other vertical line comes within 2 um of the lines of the filter nodes. The table gives the flat Magic
+   extraction of the sign-off run of signoff/cpfilter.toml (the same netlist at every corner) and the core's
+   first pole at the 9 MHz code from cpfilter_drawn_tb on it. The array's own share is estimated from the
+   unit's extraction above.
+
+   ====================================  ==============  ==========
+   Figure                                Previous pass   This pass
+   ====================================  ==============  ==========
+   x, all extracted capacitance (fF)     128             135
+   x, of it in the capacitor cells       35              80
+   vctl, all (fF)                        221             292
+   vctl, of it in the capacitor cells    13              101
+   pu (fF)                               600             597
+   pd (fF)                               761             763
+   wiring in all (fF)                    7988            8640
+   first pole, typical (MHz)             45.3            44.0
+   first pole, slow (MHz)                25.8            25.1
+   first pole, fast (MHz)                73.3            71.1
+   Icp times R_eff, typical (V)          9.03            9.00
+   ====================================  ==============  ==========
+
+Open: x and vctl above their wiring targets
+   Without the capacitor cells, x carries about 55 fF and vctl about 190 fF of wiring, against targets of
+   40 fF and 100 fF. x's gate track in the core row runs 101 um, because the output family (MN5) that x
+   drives is interleaved along the row, and x's vertical line climbs 113 um from the core to the array.
+   vctl couples 47 fF to pu and 29 fF to pd through the steering devices and their channel, and its track in
+   the core row runs 93 um over the output family's drains. A core arranged round the array, rather than in
+   rows below it, is the remaining fix.
