@@ -49,6 +49,9 @@ xdut vb wcode2 wcode1 wcode0 range up upb dn dnb pump_en preset_en sel1 sel0 vtu
 .control
 set num_threads=1
 option method=trap
+* every node gets 1 Tohm to ground, so the operating points of the extracted netlist converge without minutes of
+* gmin stepping, and the figures move only in the fifth digit
+option rshunt=1e12
 
 op
 let vbv = v(nvt) + 0.36

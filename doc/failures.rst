@@ -1156,6 +1156,12 @@ Filter nodes loaded by the wiring, second pass
    Icp times R_eff, typical (V)          9.03            9.00
    ====================================  ==============  ==========
 
+Filter bench slow to converge on the new extraction
+   With the array and the new placement, the operating point before the ac sweep of cpfilter_drawn_tb needed
+   95 s of gmin stepping at typical, and the bench took 2 min 43 s against 29 s on the previous extraction.
+   Fix: the bench shunts every node with 1 Tohm (rshunt), which brings it back to 31 s and moves the pole
+   from 44.0347 to 44.0346 MHz and Icp times R_eff from 9.00335 to 9.00332 V.
+
 Open: x and vctl above their wiring targets
    Without the capacitor cells, x carries about 55 fF and vctl about 190 fF of wiring, against targets of
    40 fF and 100 fF. x's gate track in the core row runs 101 um, because the output family (MN5) that x
