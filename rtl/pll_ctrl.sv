@@ -215,7 +215,12 @@ module pll_ctrl (
   end
 
   assign target_product = 28'(zclk_target) * 28'(target_scale);
-  assign scaled_target = target_product[27:10];
+
+  // the target is registered, because the zero trim and the tracking put long arithmetic behind it
+  always_ff @(posedge clk100 or negedge rst_sync_n) begin
+    if (!rst_sync_n) scaled_target <= 18'(ZCLK_TARGET_RESET);
+    else scaled_target <= target_product[27:10];
+  end
 
   // band search
   logic        band_fast;
