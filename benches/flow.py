@@ -127,10 +127,15 @@ def main():
         if not shutil.which(tool):
             raise BenchError(f"{tool} is not on PATH")
 
+    # the flow's make must not join the jobserver of a make that started signoff
+    environment = {key: value for key, value in os.environ.items()
+                   if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+    environment.update(NUM_CORES="2", FLOW_WORK=str(WORK))
+
     start = time.monotonic()
     with open(folder / "flow.log", "w") as log:
         result = subprocess.run(["nice", "-n", "10", str(ROOT / "flow" / "run.sh")], cwd=ROOT, stdout=log,
-                                stderr=subprocess.STDOUT, env={**os.environ, "NUM_CORES": "2", "FLOW_WORK": str(WORK)})
+                                stderr=subprocess.STDOUT, env=environment)
     wall = (time.monotonic() - start) / 60
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (usage.ru_utime + usage.ru_stime) / 60

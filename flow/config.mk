@@ -7,9 +7,6 @@ export VERILOG_FILES = $(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv))
 export VERILOG_INCLUDE_DIRS = $(PROJECT_ROOT)/rtl
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 
-# synthesis maps with the typical library, so its period is cut by about the slow corner's factor and the derate
-export ABC_CLOCK_PERIOD_IN_PS = 7000
-
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 
