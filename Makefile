@@ -88,6 +88,12 @@ logic:
 	@mkdir -p build/logic/run
 	SIGNOFF_DIR=$(CURDIR)/build/logic/run $(PYTHON) benches/logic.py
 
+# the logic's stock OpenROAD flow into build/flow and its figures, outside signoff
+.PHONY: flow
+flow:
+	@mkdir -p build/flow-bench
+	SIGNOFF_DIR=$(CURDIR)/build/flow-bench $(PYTHON) benches/flow.py
+
 # verilator -Wall, and no latch in the generic synthesis
 lint:
 	$(PYTHON) tb/lint.py build/logic/lint

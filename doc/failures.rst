@@ -1069,3 +1069,18 @@ Threshold read late on a fast ramp
 Window thresholds high on an unloaded regulator
    The model's first window deck left the regulator unloaded, where vdda sits at 1.019 V, and read every trip
    10 to 15 mV high. Fix: the deck loads vdda with 166.7 ohm, the 6 mA at which the trim was picked.
+
+Logic flow
+----------
+
+Zero trim too long for 100 MHz at the slow corner
+   The first routed run of pll_ctrl (run flow-1, stock flow repairing without the derate) missed setup by
+   0.70 ns at the slow library with the 5 % derate, while hold and the fast library passed. The worst path ran
+   from zclk_target through the 16 by 12 bit product of the scaled target, its seven times, the absolute error
+   and the comparison into best_wcode, about 45 cells deep, and the band-gain search, the Kvco check and the
+   wcode tracking lay within 0.5 ns of it. With the derate in the constraints so that every repair saw it, the
+   repair after the clock tree still left -0.91 ns on the zero trim (run flow-2). Fix: the scaled target is a
+   register. It follows a write of ZCLK_TARGET or CONTROL by one cycle, which neither the zero trim nor the
+   tracking sees, and the logic bench passes unchanged (0 of 223 failed, run flow-logic). The repair after the
+   tree then ended at +0.03 ns with its 0.1 ns margin, and the routed design holds setup by 0.78 ns at slow and
+   hold by 0.11 ns at fast (signoff sim, flow bench, run flow-sim1).
