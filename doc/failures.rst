@@ -1213,3 +1213,18 @@ Open: x and vctl above their wiring targets
    vctl couples 47 fF to pu and 29 fF to pd through the steering devices and their channel, and its track in
    the core row runs 93 um over the output family's drains. A core arranged round the array, rather than in
    rows below it, is the remaining fix.
+
+Logic flow
+----------
+
+Zero trim too long for 100 MHz at the slow corner
+   The first routed run of pll_ctrl (run flow-1, stock flow repairing without the derate) missed setup by
+   0.70 ns at the slow library with the 5 % derate, while hold and the fast library passed. The worst path ran
+   from zclk_target through the 16 by 12 bit product of the scaled target, its seven times, the absolute error
+   and the comparison into best_wcode, about 45 cells deep, and the band-gain search, the Kvco check and the
+   wcode tracking lay within 0.5 ns of it. With the derate in the constraints so that every repair saw it, the
+   repair after the clock tree still left -0.91 ns on the zero trim (run flow-2). Fix: the scaled target is a
+   register. It follows a write of ZCLK_TARGET or CONTROL by one cycle, which neither the zero trim nor the
+   tracking sees, and the logic bench passes unchanged (0 of 223 failed, run flow-logic). The repair after the
+   tree then ended at +0.03 ns with its 0.1 ns margin, and the routed design holds setup by 0.78 ns at slow and
+   hold by 0.11 ns at fast (signoff sim, flow bench, run flow-sim1).
