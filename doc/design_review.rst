@@ -189,8 +189,10 @@ Three more cases were found by reading the plan and the specification.
      - A configuration of kind analog for cpfilter, with DRC, LVS and extraction. The spur and model benches
        use its extracted netlist for these rows and fail when it is missing.
      - jitter and reference_spur on the extracted cpfilter.
-     - the spur bench exits with an error when cpfilter is the schematic's own; the layout and the model
-       bench's check are not built yet, listed
+     - covered: signoff/cpfilter.toml (kind analog) holds DRC, LVS, extraction, one row on the filter and a
+       planted layout slip caught by LVS; pll.toml names cpfilter's layout and its extraction, with fingers
+       merged, so every loop bench simulates it; the spur bench exits with an error and the model bench
+       prints no jitter_ps when cpfilter is the schematic's own
 
 Review of the first loop
 ------------------------

@@ -1206,6 +1206,19 @@ Filter bench slow to converge on the new extraction
    Fix: the bench shunts every node with 1 Tohm (rshunt), which brings it back to 31 s and moves the pole
    from 44.0347 to 44.0346 MHz and Icp times R_eff from 9.00335 to 9.00332 V.
 
+Extraction simulated finger by finger
+   Sign-off's Magic extraction of the drawn filter holds 2755 transistors, one for each finger, against the
+   schematic's 204 devices with their ng and m, while the rest of the loop holds about 740. On it the model
+   bench at slow ran its settle deck for over 13 minutes at nice 19 without finishing (run main-model-slow-x,
+   stopped), and every whole-deck run would have evaluated about four times as many devices. Fix:
+   `layout/merge_parallel.py` folds fingers with the same model, size and nets, drain and source either way
+   round, into one instance of m fingers with their mean junction areas and perimeters, and keeps every wire
+   capacitance. Its output of the extraction holds 204 transistors and 1958 wire capacitors, and pll.toml
+   names it as cpfilter's extracted netlist. On it the model bench at slow gave a bandwidth error of 5.13 %
+   and phase margins of 54.5 to 56.6 degrees, against 3.25 % and 60.0 to 63.6 degrees on the schematic
+   (run main-model-slow-x, the first layout pass, model on the extraction), because the wiring on x lowers the
+   core's first pole.
+
 Open: x and vctl above their wiring targets
    Without the capacitor cells, x carries about 55 fF and vctl about 190 fF of wiring, against targets of
    40 fF and 100 fF. x's gate track in the core row runs 101 um, because the output family (MN5) that x

@@ -20,13 +20,15 @@ bandwidth code moves between 3, 6 and 9 MHz. A regulator feeds the oscillator, p
  vdd 1.2 V ─► bias (beta multiplier, vref, V_B DAC) ─► ldo ─► vdda 1.0 V (vco, cpfilter, gmcosc)
 ```
 
-Every analog cell exists as transistors, and the whole loop locks on them at the typical corner, where it
-settles within 13.8 ps of the reference. The control logic is built and passes its own bench on real-number
-models, and the model bench measures the blocks at each corner and runs the logic's calibration on them. The
-pump's static offset and linearity, the regulator's rejection bench and the layout of the filter are still
-open. Every row that is not met stands in `signoff/pending` with its reason and best figure. The oscillator
-core, the feedback divider and the detector have since been rebuilt (see Cells), and figures below that name
-a ci-1221 run come from the earlier cells.
+Every analog cell exists as transistors, and the whole loop locks on them at every corner. The filter core and
+pump (cpfilter) are drawn in Magic, clean in the kit's DRC deck and matched by LVS, and every bench that reads
+cpfilter simulates its extraction. The control logic passes its own bench on real-number models and goes
+through the kit's stock OpenROAD flow. The model bench measures the blocks at each corner, runs the logic's
+calibration on them and makes the jitter estimate. `doc/datasheet.rst` is the IP's datasheet. The pump's
+static offset and linearity, the transistor loop's agreement with the model and the output duty cycle under
+mismatch are still open. Every row that is not met stands in `signoff/pending` with its reason and best figure.
+Figures below that name a ci-1221 run come from the cells before the oscillator core, the feedback divider and
+the detector were rebuilt, and figures that name a ci-1222 run come from the schematic of cpfilter.
 
 ## Results
 
@@ -81,6 +83,65 @@ The plots in doc/plots come from this tree. tuning_typical.png is `make tuning` 
 tune-1222b-typical, schematic), and lock_transient.png shows vtune and the phase error of the release and the
 early-feedback release of run ci-1222d at typical (schematic), drawn by `scripts/plot_lock.py` from that run's
 loop folder, vtune thinned to one point a nanosecond.
+
+### Drawn filter
+
+cpfilter is drawn by `layout/cpfilter.tcl`, a Magic script that places the kit's generated devices from the
+schematic's netlist in rows and wires every terminal through a via stack to one Metal3 track a net in its row's
+channel and one Metal4 line a net, placed at the median of its terminals. The pump's up and dn units and the
+dummy branch are interleaved, the filter device, its replica and the gmcosc copy sit side by side with their
+switches, C1 is 41 units of C2's size in one array of 7 by 6 round C2 above the core, the pump and the core have
+p+ guard rings, and the reservoirs lie at the top edge. C1's bottom plates are on vctl, so x carries only top
+plates. Every port and inner net is labelled in the top cell. signoff/cpfilter.toml (kind analog) holds it:
+SIGNOFF PASS with DRC clean in the kit's KLayout deck, LVS matched by netgen, the extraction, the row and the
+planted slip caught (run layout2-v8, 2.2 CPU minutes).
+
+| Figure | Limit | typical | slow | fast |
+|---|---|---|---|---|
+| DRC errors, LVS | 0, match | 0, match | | |
+| Area, wiring capacitance | none | 416,194 um2, 8640 fF | | |
+| Icp times R_eff at the 9 MHz code, extraction (schematic) | 7.9 to 9.7 V (project row) | 9.00 (8.79) V | 9.09 (8.88) V | 8.99 (8.77) V |
+| Core's first pole at the 9 MHz code, extraction (schematic) | none | 44.0 (86.8) MHz | 25.1 (49.5) MHz | 71.1 (142.5) MHz |
+| Wiring on x and vctl | about 40 and 100 fF planned | 134.5 and 291.9 fF, of which about 80 and 101 fF inside the MIM units | | |
+
+Magic extracts every finger as a transistor of its own, 2755 against the schematic's 204, so
+`layout/merge_parallel.py` folds the fingers of each device back into one instance with m fingers and keeps
+every wire capacitance, and pll.toml names that netlist as cpfilter's extraction (doc/failures.rst, extraction
+simulated finger by finger). The wiring on x lowers the core's first pole by about half, which costs the model
+about 6 degrees of phase margin at slow (54.5 to 56.6 degrees on the first layout pass, run main-model-slow-x).
+doc/plots/cpfilter_layout.png is the drawn cell (`make layout-plot`, KLayout).
+
+### Logic flow
+
+The flow bench takes pll_ctrl through the stock OpenROAD flow of the kit's platform in run flow-1222
+(`signoff sim`, routed layout with OpenRCX parasitics, 27.3 minutes of wall time and 47.4 CPU minutes on two
+threads). The constraints time clk100 at 10 ns, fbq at 16 ns and zclk at 20 ns, bound the Gray counts into
+their synchronisers by one clk100 period, and cut the counters' reset release, win_lo, win_hi and rst_n, each of
+which passes a two-flop synchroniser. The 5 % derate sits in the constraints, so every repair sees it.
+
+| Figure | Limit | Value |
+|---|---|---|
+| Routing markers and antenna nets | 0 | 0 (the router repaired the 2 antenna violations of global routing) |
+| Worst slack, setup and hold at the slow and fast libraries, 5 % derate | at least 0 | +0.106 ns (hold at fast); setup +0.784 ns and hold +0.256 ns at slow, setup +5.395 ns at fast |
+| Cells, cell area, die | none | 11,826 cells, 145,578 um2, 629 by 629 um at 40 % utilisation |
+
+### Regulator rejection, duty cycle, spur and jitter
+
+| Figure | Limit | typical | slow | fast | Run, source |
+|---|---|---|---|---|---|
+| Regulator rejection at 1 MHz, oscillator as load | at least 30 dB at slow, -40 and 105 C | | 33.66 dB at -40 C, 34.86 dB at 105 C | | ldo bench, run ldoduty-ldo-slow2, schematic |
+| Output duty cycle | 48 to 52 % | 50.005 % | 50.004 % | 49.995 % | duty bench, runs ldoduty-duty-typical, -slow, -fast, schematic |
+| Output duty cycle, 20 mismatch samples | 48 to 52 % | 47.93 to 51.85 % over 17, 3 without output (missed) | 49.00 to 53.94 % over 16 (missed) | 48.31 to 51.43 % over 19 (missed) | the same runs, schematic |
+| Reference spur on the 3.2 GHz output, 200 MHz ripple on vtune | at most -42 dBc at slow, extraction | -71.5 dBc, 1.07 mV | -69.3 dBc, 1.35 mV | -61.8 dBc, 3.50 mV | `make spur`, runs spur-typical-1, spur-slow1, spur-fast-1, schematic |
+| Integrated jitter, 10 kHz to 100 MHz, 6 MHz code (oscillator, pump, filter, reference) | at most 1.5 ps at slow, extraction | | 0.459 ps (0.395, 0.197, 0.100, 0.074) | | `make model MODEL_ARGS=--jitter-schematic`, run jitter-model-slow, schematic, estimate |
+
+Under mismatch the oscillator's common-mode amplifier, whose pair has a separate small sink under each source
+joined by a 130 kohm degeneration resistor, turns the sinks' mismatch into up to 58 mV of offset, and in 5 of 20
+samples the tank dies or settles low, so the divider gives no output or a spoiled duty cycle; with the
+oscillator free of mismatch div2 and outbuf give 49.40 to 50.50 % (run ldoduty-duty-vcoideal, doc/failures.rst,
+common-mode loop offset under mismatch). The spur bench loads vtune with the pump bench's 0.24 pF MIM in place
+of the varactors (slow's 0.229 pF gives -69.00 dBc, run spur-slow-var). The jitter estimate is described in
+doc/jitter.rst, and doc/plots/phase_noise_slow.png shows its phase noise by source (run jitter-model-slow).
 
 ### Earlier runs
 
@@ -174,8 +235,7 @@ The factor-* runs are short decks at slow (schematic, vbcode 37, wcode 7) on a b
 | Tank common mode after the common-mode loop has settled, 1.1 to 1.2 us, band 32 at vtune 0.65 V, slow and -40 C | vdda/2 | 0.505 V on a vdda of 0.999 V (vbp 0.472 V against 0.433 V at rest, tail drain 0.149 V, 0.79 V peak to peak a side) | sizing bench ldo_vco_tb, ldo-vco-slow-m40 | schematic |
 | Output duty cycle, 20 seeds | 48 to 52 % | 49.23 to 50.87 % at slow | sizing bench div2_tb | schematic |
 
-Integrated jitter and reference spur come from the drawn filter, which is not built, so no figure is given for
-them. The model's bandwidth rests on the pump's dc current. Pulsed by the detector in lock at slow, the pump as
+The model's bandwidth rests on the pump's dc current. Pulsed by the detector in lock at slow, the pump as
 it stood before its third attempt gave only 0.24 fC per ps of phase offset against its 670 uA, because vctl
 swung by 300 mV at each reset (doc/failures.rst), so the transistor loop ran slower than the model. The third
 attempt cuts that swing to 60 to 85 mV.
@@ -201,10 +261,17 @@ Two commands set the project up and check it:
 CORNER=slow` runs one sizing bench at one corner, `make vco` and `make feedback` run those benches outside
 signoff, `make pump` and `make model` run the pump and model benches at one corner, `make logic` and `make lint`
 run the logic's bench and its lint, `make crossings` runs each block's shortest sizing bench at the crossings of the ranges (doc/crossings.rst), `make tuning` plots the tuning curves, and `make loop-behavioural` closes the loop on the behavioural
-stand-ins of `benches/behavioural`, which no signoff row reads.
+stand-ins of `benches/behavioural`, which no signoff row reads. `make layout` draws cpfilter in Magic into
+`build/layout` and writes its merged extraction, and `make layout-plot` renews doc/plots/cpfilter_layout.png.
+`make flow` takes pll_ctrl through the stock OpenROAD flow into `build/flow`. `make spur` and
+`make model MODEL_ARGS=--jitter-schematic` run the spur bench and the jitter estimate on the schematic's
+cpfilter, outside signoff, whose own runs refuse it; their figures carry a `schematic_` prefix, and
+`make phase-noise-plot` draws the phase noise by source from such a run. The Makefile's command benches
+simulate the schematics, and only `signoff` simulates the extraction.
 
 The project needs these tools on the machine: ngspice 45 with the OSDI models of the kit, xschem, Verilator, Icarus
-Verilog, yosys with read_slang, the IHP SG13G2
+Verilog, yosys with read_slang, Magic, netgen, KLayout with its Python module, OpenROAD with the OpenROAD flow
+scripts in `/opt/orfs`, the IHP SG13G2
 PDK under `$PDK_ROOT`, Python 3.11 with numpy (pytest and matplotlib are installed by `make deps`), and `signoff`,
 the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. While rows
 stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-off.
@@ -217,9 +284,13 @@ stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-of
 | vco_start | signoff command, every corner and at -40 and 105 C | the same circuit as vco, every band at both window ends: an .ac probe current into the tank and a lone copy of the coil, giving the start ratio at the tank's resonance; then the worst band used runs 4 ns and is read from 2 ns, before the common-mode loop has moved vbp. `benches/vco.py --start`, about 1.5 CPU minutes a run against 7 to 11 for the vco bench, so its rows carry `at`; outside signoff, `--every-band` runs both window ends of all 64 bands in transient (about 7 CPU minutes) | start_ratio_min (bands that resonate within 6.15 to 6.45 GHz), start_ratio_band, start_ratio_all_min (all 64 bands), start_bands, tank_swing_v, tank_cm_v, tail_v, vbn_v, vbp_v |
 | feedback | signoff command, every corner | the oscillator at band 0 and vtune 0.8 V on the bias cell and the regulator at the corner's trim, with prescaler, counters, detector, fbdiv4, div2 and output buffer on the tank, for the tank's swing and the top frequency; then the prescaler and counters on the bias cell's current, with the detector (on a 200 MHz reference through 100 ohm) and fbdiv4 on fb, driven through 100 ohm with that swing at 1.00, 1.05, 1.10, 1.20, 1.30 and 1.40 times the top frequency for N = 31 and 32, each started from its operating point with the loop bench's reset, and the ring's nine states outside its count at N = 31 started by .ic, at most two runs at once | ftop_ghz, tank_amplitude_v, tank_common_v, vdda_v, prescaler_bias_ua, top_margin_pct, recovery_periods |
 | loop | signoff command, every corner | at typical, the model and the logic's calibration (four decks at once) beside a band search on an open-loop probe at the preset and the early-feedback release, the whole deck at vbcode 47, wcode 4 and the searched band, released with the feedback edge 0.7 ns ahead of the reference and run for 275 ns after release; then phase placement on the whole deck held at preset at the logic's 9 MHz codes, and the release from preset with the reference 0.7 ns ahead, the 75 ps step 275 ns after release and 170 ns after the step; at slow and fast, the model and the logic's calibration first (four decks at once), then the two-run form at the logic's codes: the oscillator fitted on eight transistor probes (four at once), a settling run on fitted stand-ins of the oscillator and dividers with transistor detector, pump, filter, bias and regulator and the 75 ps step after 800 ns, and beside it a 650 ns settling run without the step whose end state starts ten cycles of the whole deck in lock | start_error_ps, final_error_ps, freq_error_ppm, power_mw, vdda_ripple_mv, mean_error_ps, step_peak_ns, step_overshoot_ps, agreement_pct, lead_start_error_ps (negative when the feedback edge lags), lead_final_error_ps, lead_freq_error_ppm, cpu_minutes, lead_cpu_minutes, bench_cpu_minutes, wall_minutes at typical; at slow and fast the same lock figures, step_peak_ns, step_overshoot_ps, agreement_pct, presettle_error_ps, count_error, correction_sign_ok (vtune's move across the first pump pulse), lock_first_correction_mv and cpu_minutes |
-| pump | signoff command, every corner | detector, pump and filter on the bias and regulator cells in the loop's conditions: the reference through 100 ohm loaded by refdiv2, the feedback through a copy of the counters' output stage loaded by fbdiv4, vtune free on C3, a 0.24 pF MIM for the varactor and the window comparators. Each run, in time steps of at most 4 ps, starts from a preset (0.55, 0.65 or 0.75 V), releases pump and detector as the logic does, and reads vtune's drift over three pairs of cycles from 27 to 57 ns, which is proportional to the net charge. Offsets are read at the detector's pins. Each offset of the linearity sweep runs from the 0.65 V preset and from the preset on the far side of 0.65 V, and its drift is interpolated in the read window's mean vtune to 0.65 V. Four short runs release the detector with the feedback 2 ns ahead and behind at the open-loop frequency of N = 31 and 32 | offset_*_ps, static_offset_ps, loop_codes_offset_ps, sweep_*_drift_uv (at 0.65 V), sweep_*_preset_drift_uv, sweep_*_vtune_v, gain_error_pct, gain_error_preset_pct (read at the preset), overlap_ps, release_*_sign, release_sign_ok, vtune_*_v, up_headroom_*_mv, vdda_ripple_mv, subrail_ripple_mv |
-| model | signoff command, every corner | pump, filter, tuning, replica oscillator and divider measured on the corner's cells (every tuning point scaled to the settled tank, whose frequency is fitted as one exponential to 150 to 300 ns of a 300 ns run at band 21 and 0.65 V), the parameter file, calibration in the logic's Verilator harness, the linear loop at the chosen codes | osc_settle_ppm, osc_settle_tau_ns, bw_error_pct, pm_min_deg, pm_max_deg, pm_spread_deg, pm_step_error_deg (only where every code's step has an undershoot), budget terms, closed-loop -3 dB |
+| pump | signoff command, every corner | detector, pump and filter on the bias and regulator cells in the loop's conditions: the reference through 100 ohm loaded by refdiv2, the feedback through a copy of the counters' output stage loaded by fbdiv4, vtune free on C3, a 0.24 pF MIM for the varactor and the window comparators. Each run, in time steps of at most 4 ps, starts from a preset (0.55, 0.65 or 0.75 V), releases pump and detector as the logic does, and reads vtune's drift over three pairs of cycles from 27 to 57 ns, which is proportional to the net charge. Offsets are read at the detector's pins. Each offset of the linearity sweep runs from the 0.65 V preset and from the preset on the far side of 0.65 V, and its drift is interpolated in the read window's mean vtune to 0.65 V. Four short runs release the detector with the feedback 2 ns ahead and behind at the open-loop frequency of N = 31 and 32 | offset_*_ps, static_offset_ps, loop_codes_offset_ps, sweep_*_drift_uv (at 0.65 V), sweep_*_preset_drift_uv, sweep_*_vtune_v, gain_error_pct, gain_error_preset_pct (read at the preset), overlap_ps, release_*_sign, release_sign_ok, vtune_*_v, up_vsd_*_mv (the up source's source-drain voltage, read on nets), vdda_ripple_mv, subrail_ripple_mv |
+| model | signoff command, every corner | at slow, on the extracted cpfilter only, the jitter estimate of doc/jitter.rst as well; pump, filter, tuning, replica oscillator and divider measured on the corner's cells (every tuning point scaled to the settled tank, whose frequency is fitted as one exponential to 150 to 300 ns of a 300 ns run at band 21 and 0.65 V), the parameter file, calibration in the logic's Verilator harness, the linear loop at the chosen codes | osc_settle_ppm, osc_settle_tau_ns, bw_error_pct, pm_min_deg, pm_max_deg, pm_spread_deg, pm_step_error_deg (only where every code's step has an undershoot), budget terms, closed-loop -3 dB |
 | logic | signoff command, no corners | pll_ctrl around the real-number models in Verilator, and the reset test in Icarus | failures, checks, unknown_outputs |
+| flow | signoff command, no corners | pll_ctrl through the kit's stock OpenROAD flow (`flow/run.sh`) into build/flow: placed, clock tree, routed, OpenRCX extraction, then OpenSTA at the slow and fast libraries one at a time with a 5 % derate | violations (routing markers and antenna nets), worst_slack_ns, cells, area_um2 |
+| ldo | signoff command, slow at -40 and 105 C | the bias cell, regulator and oscillator (band 32, vtune held at 0.65 of vdda by the filter's preset divider) with an nmos load mirrored from vb for the pump and filter at the 9 MHz code's current, 10 mV of ripple at 1 MHz on vdd through 0.1 ohm, the trim code nearest 1.0 V picked from operating points; a 1 MHz sine with offset and drift fitted to vdd and vdda over one ripple period | psrr_db, trim code, vdda, tank swing |
+| duty | signoff command, every corner and 20 mismatch samples | the oscillator on band 8 from the bias cell and regulator, with the prescaler in reset on the tank, driving div2 and outbuf into 0.25 pF of MIM a side; 7 ns at 2 ps steps, 8 output periods read from 3 ns | duty_pct (the worse of the two edges' figures), period, swing |
+| spur | signoff command, slow | detector, extracted cpfilter, bias and regulator in the pump bench's conditions: the static offset found in its own run, then 30 reference cycles in lock at that offset, the 200 MHz component of vtune over the last 10, and Kvco from two short oscillator runs at the locked vtune on the band that the logic's search picks; exits with an error on the schematic's cpfilter | spur_dbc on the 3.2 GHz output, vtune ripple, Kvco, the 100 MHz sideband |
 | CELL_tb | sizing deck | one cell with a real source impedance and its next stage as load | cell figures |
 
 The loop bench holds the counters in reset for the first 28 ns and releases the pump and the detector's pump_en
@@ -229,14 +300,16 @@ edge minus the nearest reference edge at the detector's inputs, and the final fi
 20 reference cycles, which at typical follow the step. `--jobs 2` caps the bench at two ngspice runs at once and
 runs the model's decks one at a time, for runs outside sign-off.
 
-Three planted slips are sign-off's [[fault]] entries. Each is a patch under tests/faults that sign-off applies
-to a copy of the tree, and each must fail a row that passes without it.
+Four planted slips are sign-off's [[fault]] entries. Each is a patch under tests/faults that sign-off applies
+to a copy of the tree, and each must fail an item that passes without it. The filter's schematic slip redraws
+the layout from the patched schematic, because the model bench simulates the extraction.
 
 | Patch | Slip | Row that fails |
 |---|---|---|
 | vco_bank_bit4_doubled.patch | bank bit 4 drawn with 32 units in place of 16 (overlap -444.6 % at slow on the coupled core, `make vco` on a patched copy, run fault-bit4-slow) | vco_band_overlap |
 | model_mn5_doubled.patch | the core's vctl sink MN5 placed with twice its units, so a rises from 2.0 to 3.1 and the bandwidth falls by a third (37.3 % error at typical, run fault-mn5-t, model bench, schematic) | bandwidth_error |
 | logic_lock_per_window.patch | the lock detector judges each window alone and forgets the carried count error | logic_failures |
+| cpfilter_up_drain_open.patch | the up steering device MP8 drawn with no via stacks on its drains, so the up pump never reaches vctl (signoff/cpfilter.toml) | lvs |
 
 ## Cells
 
@@ -452,12 +525,15 @@ figures of the plan.
 
 ## Documents
 
-`doc/design_review.rst` holds the review of the plan and of the changes made while building, with the status of
+`doc/datasheet.rst` is the datasheet: pins, registers, the start-up sequence and the characteristics of the last
+sign-off run, its table written by `scripts/datasheet_table.py` from that run. `doc/jitter.rst` describes the
+jitter estimate. `doc/design_review.rst` holds the review of the plan and of the changes made while building, with the status of
 each case. `doc/failures.rst` holds each design failure with its cause and fix, and each recorded attempt at a row
 that is still open. `doc/crossings.rst` records the sizing benches at the crossings of the ranges. `doc/plots/`
-holds the lock transient of the typical whole deck (run verify_A, cells before the third pump attempt) and the tuning curves of the first cut.
+holds the plots named in the Results section.
 
 ## Packages
 
 No package named in the specification has been replaced. The logic bench uses Verilator and Icarus Verilog, and
-its lint uses yosys with read_slang. The parts that will use OpenROAD and Magic are not built yet.
+its lint uses yosys with read_slang. The drawn filter uses Magic, netgen and KLayout, and the logic's layout the
+OpenROAD flow scripts of the machine image (`/opt/orfs`) with its ihp-sg13g2 platform.
