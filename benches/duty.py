@@ -19,7 +19,7 @@ PERIODS = 8
 WAVES = "duty.txt"
 
 
-def circuit(vdd, trim_code):
+def circuit(vdd, trim_code, midpoint=0.5):
     lines = oscillator.includes("output clock duty cycle, divide-by-two and buffer driven by the oscillator")
     lines += [
         f"vsupply vdd_src 0 {vdd}",
@@ -28,7 +28,7 @@ def circuit(vdd, trim_code):
     ]
     lines += oscillator.references(vdd, trim_code)
     lines += oscillator.filter_load()
-    lines += oscillator.tank(vdd, BAND)
+    lines += oscillator.tank(vdd, BAND, midpoint=midpoint)
     lines += [
         "xbuf halfp halfn clkp clkn ib4 vdd 0 outbuf",
         "* converter load, 0.25 pF a side",
@@ -38,8 +38,8 @@ def circuit(vdd, trim_code):
     return lines
 
 
-def transient(vdd, trim_code):
-    lines = circuit(vdd, trim_code)
+def transient(vdd, trim_code, midpoint):
+    lines = circuit(vdd, trim_code, midpoint)
     lines += [
         ".control",
         "set num_threads=1",
@@ -67,8 +67,10 @@ def main():
     trim_code, level = oscillator.trim_search(folder, vdd, lambda code: circuit(vdd, code))
     report.figure("trim_code", trim_code)
     report.figure("vdda_trimmed_v", level)
+    midpoint = oscillator.midpoint((folder / "trim.log").read_text(errors="replace"), trim_code)
+    report.figure("tank_midpoint_v", midpoint)
 
-    oscillator.run(folder, "duty", transient(vdd, trim_code))
+    oscillator.run(folder, "duty", transient(vdd, trim_code, midpoint))
     wave = read_wrdata(folder / WAVES, ["tank", "clock"])
     tank_period = duty.period(wave["time"], wave["tank"], SETTLED)
     clock_period = duty.period(wave["time"], wave["clock"], SETTLED)

@@ -18,6 +18,9 @@ VDDA_TARGET = 1.0
 # the 9 MHz bandwidth code, which sets the pump current and the bias cell's vb
 VBCODE_9MHZ = 47
 SOURCE_OHMS = 0.1
+# the start kick sits on the tank's own operating midpoint: held anywhere else, the initial operating point
+# opens the common-mode loop, which parks vbp at one end and needs far longer than a run to return
+KICK = 0.1
 
 
 class BenchError(Exception):
@@ -89,7 +92,7 @@ def filter_load():
     ]
 
 
-def tank(vdd, band, prescaler=True):
+def tank(vdd, band, prescaler=True, midpoint=0.5):
     """Oscillator and coil on vdda, with the divide-by-two on the tank and the prescaler held in reset."""
     band_lines, bands = word("band", band, BAND_BITS, vdd)
     lines = band_lines + [
@@ -101,7 +104,7 @@ def tank(vdd, band, prescaler=True):
         lines += static("rstb", 0.0) + ["xpre tankp tankn 0 prescaled rstb ib2 vdd 0 prescaler"]
     return lines + [
         "* unbalance the tank so that it starts at once",
-        ".ic v(tankp)=0.6 v(tankn)=0.4",
+        f".ic v(tankp)={midpoint + KICK:.4f} v(tankn)={midpoint - KICK:.4f}",
     ]
 
 
@@ -111,7 +114,8 @@ def trim_deck(body, vdd):
     for code in range(TRIM_CODES):
         for bit in range(TRIM_BITS):
             lines.append(f"alter vtrim{bit} dc = {vdd if code >> bit & 1 else 0.0}")
-        lines += ["op", "let level = v(vdda)", f"echo \"vdda_code{code} = $&level\"", "destroy all"]
+        lines += ["op", "let level = v(vdda)", f"echo \"vdda_code{code} = $&level\"",
+                  "let middle = (v(tankp) + v(tankn)) / 2", f"echo \"tank_code{code} = $&middle\"", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -127,6 +131,20 @@ def trim_search(folder, vdd, body_at):
         levels[code] = float(found[0])
     code = supply.nearest_code(levels, VDDA_TARGET)
     return code, levels[code]
+
+
+def midpoint(log, code):
+    """Tank midpoint at the operating point of one trim code, from the trim search's log."""
+    found = re.findall(rf"^tank_code{code} = (\S+)", log, re.M)
+    if len(found) != 1:
+        raise BenchError(f"trim search printed no tank midpoint for code {code}, see trim.log")
+    try:
+        level = float(found[0])
+    except ValueError:
+        raise BenchError(f"tank midpoint for code {code} is not a number: {found[0]}") from None
+    if not 0 < level < 2 * VDDA_TARGET:
+        raise BenchError(f"tank midpoint for code {code} is {level} V, outside the supply")
+    return level
 
 
 def run(folder, stem, text):
