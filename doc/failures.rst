@@ -593,17 +593,71 @@ Open: Kvco at slow and -40 C
    and the trimmed vdda the full vco bench gives 190 to 242 MHz/V (ratio 1.27) over 20 bands, just above the
    240 MHz/V row (run core2-slow-m40, schematic).
 
-Open: common-mode loop offset under mismatch
+Common-mode loop offset under mismatch
    The duty bench runs the oscillator on the bias cell and regulator with the kit's mismatch models (band 8,
-   20 samples). In samples 1, 3, 12, 17 and 18 the tank dies after the start kick or settles at 0.09 to 0.40 V,
-   against 0.52 to 0.86 V in the others, at every corner. At typical samples 1 and 3 are dead within 40 ns, and
-   the operating point puts vcm 58, 40 and 33 mV below vhalf in samples 1, 3 and 18, against 1.6 mV in sample 14
-   (runs ldoduty-duty-typical, -slow and -fast, schematic). The common-mode amplifier's split tail causes it.
-   Each source of the pair has its own 0.4/0.5 um sink (M66, M67, about 3.4 uA), joined by R69, about 130 kohm
-   of rhigh, so a mismatch between the sinks appears across R69 as input offset. In sample 1 the sinks carry
-   3.65 and 3.07 uA, and the sources sit 37 mV apart. With only those two devices free of mismatch the same five
-   samples oscillate at 0.77 to 0.81 V (run ldoduty-duty-cmfix). Not mended here. The sinks want far more
-   area, or one tail shared by the pair, so that the offset stays within about 10 mV.
+   20 samples). In samples 1, 3, 12, 17 and 18 the tank died after the start kick or settled at 0.09 to 0.40 V,
+   against 0.52 to 0.86 V in the others, at every corner (runs ldoduty-duty-typical, -slow and -fast,
+   schematic). The common-mode amplifier had a split tail. Each source of the pair had its own 0.4/0.5 um sink
+   (M66, M67, about 3.4 uA), joined by R69, about 130 kohm of rhigh, so a mismatch between the sinks appeared
+   across R69 as input offset. In sample 1 the sinks carried 3.65 and 3.07 uA, and the operating point put vcm
+   58 mV below vhalf. The cell alone, on an ideal 1.0 V rail and 50 uA of bias, gave offsets up to 43 mV over 20
+   samples at typical (run vcocm-offset, operating point, schematic).
+
+   The offset alone does not stop the tank. The bench's kick (.ic at 0.6 and 0.4 V) holds the tank midpoint at
+   0.5 V in the initial operating point, which opens the loop there, and the amplifier parks vbp near one end
+   by the sign of its error. In sample 1 vbp started at 0.89 V, the pmos pair was starved, the midpoint fell to
+   0.16 V and the loop slewed vbp back at about 30 mV/ns, far slower than the 7 ns run. Kicked about its own
+   midpoint of 0.44 V, the same sample oscillates at 0.79 V (run vcocm-old1, schematic). On the mended core the
+   old kick still left sample 1 at 0.23 V of swing and samples 8, 9, 11 and 16 at 0.61 to 0.71 V at the end of
+   the run (run vcocm-duty-typical, schematic).
+
+   Fix: the pair shares one tail, with the degeneration split into two equal resistors from each source to the
+   tail node, so that the tail's own mismatch splits evenly between the sides. The drop across the degeneration
+   must stay small, because the sources sit near 0.19 V at slow and -40 C, so the current is cut to about 1.1 uA
+   a side and each resistor carries 34 mV. The pair and the mirror are made long to hold their own share down.
+   The duty bench now kicks the tank about the midpoint that its trim search finds at the operating point
+   (figure tank_midpoint_v). A start from enable, where vbp begins wherever the off state leaves it and the loop
+   has to slew it back, was not simulated.
+
+   ========  ======  ==========================  ===================================================
+   Device    Type    Size                        Purpose
+   ========  ======  ==========================  ===================================================
+   M64, M65  nmos    8/2 um                      input pair, 1.4 mV sigma of threshold difference
+   R69, R70  rhigh   1/21 um, 31 kohm            degeneration, under 0.5 mV of offset at 34 mV drop
+   M66       nmos    0.5/2 um                    shared tail, 2.2 uA at typical
+   M68, M69  pmos    4/4 um                      mirror, gm below the degenerated pair's
+   ========  ======  ==========================  ===================================================
+
+   The cell's offset over the same 20 seeds (operating point, ideal rail and bias, runs vcocm-offset/try1*,
+   schematic) and the loop opened at M64's gate (loop gain from an AC source behind a 1 GH choke, runs
+   vcocm-loop/before and vcocm-loop/try1, schematic) give:
+
+   ===============  =================  ===================  ===================  ==================
+   Corner           Worst offset (mV)  Crossover (MHz)      Phase margin (deg)   Before (MHz, deg)
+   ===============  =================  ===================  ===================  ==================
+   typical          2.8                0.90                 82.9                 0.88, 86.9
+   typical, -40 C   2.9                0.95                 82.4                 0.84, 86.6
+   slow             3.8                1.06                 81.6                 1.16, 85.8
+   slow, -40 C      3.7                1.15                 81.3                 1.14, 85.9
+   slow, 105 C      3.9                0.96                 82.4                 1.22, 86.1
+   fast             2.8                0.76                 83.5                 0.69, 87.3
+   fast, -40 C      2.7                0.78                 83.3                 0.65, 87.1
+   fast, 105 C      3.0                0.71                 83.8                 0.74, 87.4
+   ===============  =================  ===================  ===================  ==================
+
+   The crossover stays below the coupling corners near 5.5 and 10 MHz at every corner. In the duty bench at
+   typical the tank midpoint sits 8.2 mV below vdda/2 to 0.9 mV above it over the 20 samples, which includes
+   the divider's own mismatch and the cell's systematic -2 mV (run vcocm-duty-typical2, schematic). The
+   vco_start bench at slow gives a least start ratio of 3.03 at -40 C and 2.38 at 105 C, with the tank's common
+   mode at 0.493 and 0.583 V while it oscillates (run vcocm-start-slow, schematic), against 3.00 and 2.39
+   before. The vco bench rows still hold (schematic):
+
+   ================  ========  ========  ===========  ==========  ============  =====
+   Run               fmin GHz  fmax GHz  Overlap (%)  Dead bands  Kvco (MHz/V)  Ratio
+   ================  ========  ========  ===========  ==========  ============  =====
+   vcocm-vco-typical 5.612     6.539     67.3         0           182 to 215    1.179
+   vcocm-vco-slow    5.513     6.497     66.2         0           169 to 211    1.245
+   ================  ========  ========  ===========  ==========  ============  =====
 
 Output divider and buffer
 -------------------------
@@ -623,13 +677,25 @@ Divider failed with 0.2 V of input
    The free-running rate sat at 11.4 GHz input-equivalent, far above the band. Fix: the hold pair widened to
    20 um (free run now 7.5 GHz) and the coupling capacitors doubled to 300 fF.
 
-Open: duty cycle under mismatch, oscillator included
-   The duty bench drives div2 and outbuf from the oscillator itself. Under mismatch it reads 47.93 to 51.85 % at
-   typical over 17 of 20 samples, 49.00 to 53.94 % at slow over 16 and 48.31 to 51.43 % at fast over 19. In the remaining samples the output
-   does not divide by two, or there is none, because the tank dies or settles low (oscillator, common-mode loop
-   offset under mismatch). The outliers are the samples with a weak tank. With the oscillator's devices free of
-   mismatch and every other cell's kept, the 20 samples give 49.40 to 50.50 % at typical with a tank of 0.80 to
-   0.82 V (run ldoduty-duty-vcoideal, schematic), so div2 and outbuf hold the row on their own.
+Duty cycle under mismatch, oscillator included
+   The duty bench drives div2 and outbuf from the oscillator itself. Under mismatch it read 47.93 to 51.85 % at
+   typical over 17 of 20 samples, 49.00 to 53.94 % at slow over 16 and 48.31 to 51.43 % at fast over 19 (runs
+   ldoduty-duty-typical, -slow and -fast, schematic). In the remaining samples the output did not divide by two,
+   or there was none, because the tank had died or settled low, and the outliers were the samples with a weak
+   tank. Both came from the oscillator's common-mode loop and the bench's kick (oscillator, common-mode loop
+   offset under mismatch). With the oscillator's devices free of mismatch and every other cell's kept, the
+   20 samples gave 49.40 to 50.50 % at typical with a tank of 0.80 to 0.82 V (run ldoduty-duty-vcoideal,
+   schematic), so div2 and outbuf hold the row on their own. Fix: the mended common-mode amplifier and the kick
+   about the tank's own midpoint. Every sample now runs, and the row holds:
+
+   ===================  =======  ================  ==================  ==========
+   Run                  Samples  Duty cycle (%)    Tank amplitude (V)  CPU (min)
+   ===================  =======  ================  ==================  ==========
+   vcocm-duty-typical2  20/20    49.29 to 50.36    0.78 to 0.83        10.4
+   vcocm-duty-slow      20/20    48.94 to 50.57    0.70 to 0.76        9.8
+   ===================  =======  ================  ==================  ==========
+
+   The fast corner was not run on the mended core.
 
 Bias and regulator
 ------------------
