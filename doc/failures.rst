@@ -488,6 +488,14 @@ Impulse sensitivity read before the phase had settled
    jitter-isf1, schematic). Fix: 20 kicks 10.4 periods apart, with a spread of 3.8 fs in the window (run
    jitter-model-slow).
 
+Impulse sensitivity window one crossing short
+   On the mended common-mode amplifier the model bench at slow stopped with fewer than 3 crossings in the
+   window before the first kick at 12.0 ns (run pv-1223, `signoff sim` on a clean clone of commit 96774fa,
+   extraction). The window was exactly three median periods (156.60 ps), while before the first kick the tank
+   still ran at 156.72 to 156.74 ps a period as the common-mode loop settled, so a window that began just after
+   a crossing held two. Fix: the window is three and a half periods, which holds three or four crossings
+   (model/jitter.py, shift_window, with a test on a tank 0.08 % slower before the kick).
+
 Open: oscillator's share of the jitter above its budget
    The estimate at slow gives the oscillator 0.395 ps of the 0.459 ps total, against 300 fs planned, and the
    free-running tank -89.7 dBc/Hz at 1 MHz from 6.4 GHz (run jitter-model-slow, schematic). The noise current
@@ -682,6 +690,21 @@ Common-mode loop offset under mismatch
    vcocm-vco-typical 5.612     6.539     67.3         0           182 to 215    1.179
    vcocm-vco-slow    5.513     6.497     66.2         0           169 to 211    1.245
    ================  ========  ========  ===========  ==========  ============  =====
+
+Open: Kvco spread at fast after the common-mode amplifier change
+   On the mended common-mode amplifier the vco bench at fast gives local Kvco of 160.9 to 239.6 MHz/V over
+   bands 11 to 36, a ratio of 1.489 against the 1.3 of the project row, where run ci-1222e gave 179 to 232 MHz/V
+   (ratio 1.2999) on the split-tail amplifier (run pv-1223, `signoff sim` on a clean clone of commit 96774fa,
+   schematic). Within one band the ratio over 0.50 to 0.80 V is 1.25 (band 11) to 1.32 (band 36). The greatest
+   figure is at band 16, where the extra 8 % varactor sections join, and the least at band 36, the lowest band
+   that still reaches 6.15 GHz; the bank sits 24 to 43 MHz higher than before (fmin 5.779 against
+   5.755 GHz, fmax 6.685 against 6.642 GHz), so band 36 now enters the window. The vco_start bench at fast and
+   -40 C reads the tank's common mode at 0.430 V 2 to 4 ns after start, against 0.489 V before (same run), while
+   the duty bench's operating point puts the midpoint at 0.494 V: the vco bench reads the tank before the
+   common-mode loop, which crosses near 0.8 MHz, has moved vbp (pending vco_read_time), and the smaller
+   amplifier current leaves vbp at a different start. Typical (182 to 215 MHz/V, 1.179) and slow (169 to
+   211 MHz/V, 1.245) hold. Not mended; the read of the settled tank would show whether the spread is the
+   oscillator's or the early read's.
 
 Output divider and buffer
 -------------------------
@@ -1292,6 +1315,22 @@ Open: x and vctl above their wiring targets
    vctl couples 47 fF to pu and 29 fF to pd through the steering devices and their channel, and its track in
    the core row runs 93 um over the output family's drains. A core arranged round the array, rather than in
    rows below it, is the remaining fix.
+
+Open: pump offset and linearity on the extraction
+   On the extracted cpfilter the pump bench gives a static offset of -16.0, -18.1 and -21.0 ps at vtune 0.55,
+   0.65 and 0.75 V at typical, -16.2, -18.3 and -22.2 ps at slow and -14.7, -16.8 and -19.3 ps at fast, against
+   -4.5, -4.3 and -7.4 ps, +16.1, +24.0 and +23.1 ps and a worst of 14.4 ps on the schematic (run pv-1223,
+   `signoff sim` on a clean clone of commit 96774fa, pump bench, extraction; run ci-1222d, schematic). The
+   offset moves by about -14 ps at typical and by about -40 ps at slow, and it now has one sign at every
+   corner. The preset read of the charge per picosecond departs 116 %, 46 % and 139 % from a line (typical,
+   slow, fast), and the +15 and +30 ps sweep points drive vtune down to 0.37 to 0.47 V at typical and fast, too
+   far from 0.65 V to be read there, so gain_error_pct is printed only at slow (18.6 %). The likely cause is
+   the wiring of the switches' common nodes: the extraction puts 597 fF of wiring on pu and 763 fF on pd
+   (and 682 fF on the pump's well tap vwp, 659 fF on vdrv), because the up source (MP7, MP7r) spreads over
+   258 fingers each and the dn sinks over 1720 units of 0.15 by 2 um, interleaved along their rows. Charge
+   shared between those nodes and vctl at each switch edge is worth a few femtocoulombs, which at the pump's
+   current is tens of picoseconds. Not mended: the sinks want fewer, wider units in a compact block, and pu
+   and pd a short star from the switches, before the pump bench and the loop are run again.
 
 Logic flow
 ----------

@@ -117,6 +117,12 @@ def read_tank(path, names=()):
         raise SimulationError(f"impulse sensitivity: {error}") from None
 
 
+def shift_window(period):
+    """Window before each kick: half a period over WINDOW_PERIODS, so that it holds WINDOW_PERIODS crossings
+    when the tank runs a little slower than its median period, as it does while the common-mode loop settles."""
+    return (WINDOW_PERIODS + 0.5) * period
+
+
 def isf_parse(env, frequency_hz):
     """ISF of tankp in rad/C at the kicks' phases, its Fourier fit, and node voltages over one late cycle."""
     times, spacing = kick_schedule(frequency_hz)
@@ -129,7 +135,7 @@ def isf_parse(env, frequency_hz):
     if np.ptp(reference["tank"]) / 2 < 0.1:
         raise SimulationError("impulse sensitivity: the tank is not oscillating")
     centres = times + KICK_WIDTH / 2
-    shifts, spread = phase_noise.kick_shifts(centres, WINDOW_PERIODS * period, kicked_crossings,
+    shifts, spread = phase_noise.kick_shifts(centres, shift_window(period), kicked_crossings,
                                              reference_crossings)
     phases = phase_noise.kick_phases(centres, reference_crossings)
     sensitivity = shifts / KICK_CHARGE

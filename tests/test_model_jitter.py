@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model import jitter, loop
+from model import jitter, loop, phase_noise
 
 SCHEMATIC = """** sch_path: design/cpfilter.sch
 .subckt cpfilter vb up vtune vdda vss
@@ -101,3 +101,19 @@ def test_missing_or_garbled_simulation_files_fail(tmp_path):
     path = write(tmp_path / "flat.txt", " frequency onoise_spectrum\n 1e3 2e-9\n 1e4 0\n 1e5 1e-9\n")
     with pytest.raises(SimulationError):
         jitter.read_density(path)
+
+
+def test_shift_window_holds_three_crossings_of_a_slower_tank():
+    # median period 156.60 ps, while before the first kick the tank still runs 0.08 % slower
+    median, early = 156.60e-12, 156.73e-12
+    reference = np.concatenate([10e-9 + early * np.arange(14), 10e-9 + early * 14 + median * np.arange(1, 400)])
+    kicked = reference + 3e-15
+    # the first kick 0.1 ps past three median periods after a crossing: three slower periods end after it
+    first = reference[9] + 3 * median + 0.1e-12
+    kicks = np.array([first, first + 10.382 * median])
+    period = float(np.median(np.diff(reference)))
+    assert period == pytest.approx(median)
+    with pytest.raises(phase_noise.NoiseError):
+        phase_noise.kick_shifts(kicks, jitter.WINDOW_PERIODS * period, kicked, reference)
+    shifts, spread = phase_noise.kick_shifts(kicks, jitter.shift_window(period), kicked, reference)
+    assert shifts == pytest.approx([0.0, 0.0], abs=1e-9) and spread == pytest.approx(0.0, abs=1e-18)

@@ -358,8 +358,11 @@ margin. The benches run the part trimmed at each corner, codes 4, 7 and 0 at typ
 for the pmos, 0.6 pF for the nmos) and held through 22 kohm at its bias, so the stack needs one VGS and the tail's
 drop rather than both thresholds. The nmos gates sit at vbn from a replica of a pair device at the pair's current
 density on 6.2 kohm (0.81 V at slow and -40 C). The pmos gates sit at vbp from a common-mode loop that senses the
-tank midpoint through two 11 kohm resistors and compares it with vdda/2. The coupling capacitors, Miller-multiplied
-through the pmos pair, set the loop's dominant pole, so it crosses near 0.9 MHz, below the coupling corners near
+tank midpoint through two 11 kohm resistors and compares it with vdda/2. Its 8/2 um input pair shares one
+tail, with 31 kohm of degeneration from each source to the tail node, so the tail's mismatch splits evenly between
+the sides and the cell's offset stays within 4 mV over 20 mismatch samples at every corner (operating point on
+an ideal rail and bias, runs vcocm-offset, schematic; doc/failures.rst, common-mode loop offset under mismatch).
+The coupling capacitors, Miller-multiplied through the pmos pair, set the loop's dominant pole, so it crosses near 0.9 MHz, below the coupling corners near
 5.5 and 10 MHz. The bank is a 6-bit set of MIM pairs with lv nmos switches built from identical units, and a 14 um
 square MIM from each tank node to ground sets its top. vtune drives the gates of three rf nmos varactor sections a
 side (10, 4.8 and 9.6 um, 0.5 um long). Each couples to the tank through a 6.7 um square MIM and is held through
