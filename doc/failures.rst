@@ -1332,6 +1332,16 @@ Open: pump offset and linearity on the extraction
    current is tens of picoseconds. Not mended: the sinks want fewer, wider units in a compact block, and pu
    and pd a short star from the switches, before the pump bench and the loop are run again.
 
+Open: spur read before the ripple settled
+   On the extraction the spur bench at slow stops on its own settling check: the 200 MHz component of vtune is
+   1.631 mV over cycles 10 to 20 and 1.457 mV over cycles 20 to 30, -67.70 against -68.68 dBc on the 3.2 GHz
+   output at a Kvco of 202.1 MHz/V on band 4, 0.98 dB apart against the 0.5 dB the bench allows (run pv-1223,
+   slow, extracted cpfilter). Read over pairs of cycles the component falls from 2.74 mV to 1.99, 1.78, 1.64,
+   1.56, 1.50 and 1.44 mV while the mean of vtune climbs from 0.6525 to 0.6743 V, about 0.07 mV/ns: at the pump
+   bench's static offset of -18.25 ps the pump is not quite balanced at the vtune it reaches, so the run is not
+   in lock and a longer one would go on drifting. Either window meets the -42 dBc row by 26 dB. Not mended: the
+   bench wants the feedback edge set from the offset at the vtune it settles to, or the loop closed.
+
 Logic flow
 ----------
 

@@ -24,9 +24,10 @@ Every analog cell exists as transistors, and the whole loop locks on them at eve
 pump (cpfilter) are drawn in Magic, clean in the kit's DRC deck and matched by LVS, and every bench that reads
 cpfilter simulates its extraction. The control logic passes its own bench on real-number models and goes
 through the kit's stock OpenROAD flow. The model bench measures the blocks at each corner, runs the logic's
-calibration on them and makes the jitter estimate. `doc/datasheet.rst` is the IP's datasheet. The pump's
-static offset and linearity, the transistor loop's agreement with the model and the output duty cycle under
-mismatch are still open. Every row that is not met stands in `signoff/pending` with its reason and best figure.
+calibration on them and makes the jitter estimate. `doc/datasheet.rst` is the IP's datasheet. On the
+extraction the pump's static offset and linearity, the transistor loop's agreement with the model, the
+early-feedback release's final error, the spur bench's settling and the Kvco spread at fast are still open.
+Every row that is not met stands in `signoff/pending` with its reason and best figure.
 Figures below that name a ci-1221 run come from the cells before the oscillator core, the feedback divider and
 the detector were rebuilt, and figures that name a ci-1222 run come from the schematic of cpfilter.
 
@@ -125,23 +126,48 @@ which passes a two-flop synchroniser. The 5 % derate sits in the constraints, so
 | Worst slack, setup and hold at the slow and fast libraries, 5 % derate | at least 0 | +0.106 ns (hold at fast); setup +0.784 ns and hold +0.256 ns at slow, setup +5.395 ns at fast |
 | Cells, cell area, die | none | 11,826 cells, 145,578 um2, 629 by 629 um at 40 % utilisation |
 
+### Extraction preview run pv-1223
+
+Run pv-1223 is a set of `signoff sim` runs of the loop, pump, model, spur, vco, vco_start, feedback, duty and
+ldo benches on a clean clone of commit 96774fa, on 8 cores of this machine with the benches side by side, every
+bench that lists cpfilter on its extraction. The model and spur benches at slow were run again with the impulse
+sensitivity window of commit 13d91f9, after the first model run at slow stopped on it (doc/failures.rst, impulse
+sensitivity window one crossing short). Figures at typical / slow / fast; those that did not move from the
+schematic run are in the table above.
+
+| Figure | Limit | typical | slow | fast |
+|---|---|---|---|---|
+| Local Kvco (MHz/V) and its ratio (schematic vco) | 160 to 240, at most 1.3 (project rows) | 182 to 215, 1.179 | 169 to 211, 1.245 | 161 to 240, 1.489 (missed) |
+| Static offset, worst of 0.55, 0.65, 0.75 V (ps) | 5 at typical, 10 (project rows) | 20.96 (missed) | 22.21 (missed) | 19.26 (missed) |
+| Departure of the charge per ps from a line over -30 to +30 ps at 0.65 V (%) | at most 10 (project row) | not read (missed) | 18.6 (missed) | not read (missed) |
+| Bandwidth error (%), phase margin (degrees) (model) | at most 25, 50 to 70 | 5.76, 56.0 to 58.6 | 7.50, 54.5 to 56.4 | 11.65, 56.2 to 58.1 |
+| Release: start error, worst error and frequency error of the last 20 cycles | at least 500 ps, at most 25 ps and 100 ppm | 673 ps, 15.5 ps, 73.6 ppm | 674 ps, 9.23 ps, 9.6 ppm | 674 ps, 8.94 ps, 10.8 ppm |
+| Early-feedback release, feedback 727 ps ahead | the same rows (project rows) | 727 ps, 26.9 ps (missed), 92.0 ppm | | |
+| Power and vdda ripple in lock | at most 36 mW, at most 5 mV (project row) | 20.9 mW, 4.92 mV | | |
+| Count error and correction sign, ten transistor cycles started in lock | 0 and right (project rows) | | 0, right | 0, right |
+| Step agreement with the model (first peak, transistors against model) | at most 20 % | 21.8 % (69.7 against 55.4 ns, missed) | 40.2 % (48.8 against 54.6 ns, missed) | 175.2 % (116.8 against 59.3 ns, missed) |
+
+The typical whole deck took 78.4 minutes of wall time, and the bench 139 CPU minutes with its two whole-deck
+releases side by side. On the extraction the pump's static offset is -16 to -22 ps with one sign at every corner,
+and the early-feedback release settles about a mean error of -23.1 ps (doc/failures.rst, pump offset and
+linearity on the extraction).
+
 ### Regulator rejection, duty cycle, spur and jitter
 
 | Figure | Limit | typical | slow | fast | Run, source |
 |---|---|---|---|---|---|
-| Regulator rejection at 1 MHz, oscillator as load | at least 30 dB at slow, -40 and 105 C | | 33.66 dB at -40 C, 34.86 dB at 105 C | | ldo bench, run ldoduty-ldo-slow2, schematic |
-| Output duty cycle | 48 to 52 % | 50.005 % | 50.004 % | 49.995 % | duty bench, runs ldoduty-duty-typical, -slow, -fast, schematic |
-| Output duty cycle, 20 mismatch samples | 48 to 52 % | 47.93 to 51.85 % over 17, 3 without output (missed) | 49.00 to 53.94 % over 16 (missed) | 48.31 to 51.43 % over 19 (missed) | the same runs, schematic |
-| Reference spur on the 3.2 GHz output, 200 MHz ripple on vtune | at most -42 dBc at slow, extraction | -71.5 dBc, 1.07 mV | -69.3 dBc, 1.35 mV | -61.8 dBc, 3.50 mV | `make spur`, runs spur-typical-1, spur-slow1, spur-fast-1, schematic |
-| Integrated jitter, 10 kHz to 100 MHz, 6 MHz code (oscillator, pump, filter, reference) | at most 1.5 ps at slow, extraction | | 0.459 ps (0.395, 0.197, 0.100, 0.074) | | `make model MODEL_ARGS=--jitter-schematic`, run jitter-model-slow, schematic, estimate |
+| Regulator rejection at 1 MHz, oscillator as load | at least 30 dB at slow, -40 and 105 C | | 33.84 dB at -40 C, 34.93 dB at 105 C | | ldo bench, run pv-1223, schematic |
+| Output duty cycle | 48 to 52 % | 50.005 % | 49.996 % | 49.996 % | duty bench, run pv-1223, schematic |
+| Output duty cycle, 20 mismatch samples | 48 to 52 % | 49.29 to 50.36 % over 20 | | | the same run, schematic |
+| Reference spur on the 3.2 GHz output, 200 MHz ripple on vtune | at most -42 dBc at slow, extraction | | -68.68 dBc, 1.457 mV over the last 10 cycles (-67.70 dBc, 1.631 mV over the 10 before; the bench's settling check fails) | | spur bench, run pv-1223, extraction |
+| Integrated jitter, 10 kHz to 100 MHz, 6 MHz code (oscillator, pump, filter, reference) | at most 1.5 ps at slow, extraction | | 0.525 ps (0.469, 0.197, 0.103, 0.075) | | model bench, run pv-1223, extraction, estimate |
 
-Under mismatch the oscillator's common-mode amplifier, whose pair has a separate small sink under each source
-joined by a 130 kohm degeneration resistor, turns the sinks' mismatch into up to 58 mV of offset, and in 5 of 20
-samples the tank dies or settles low, so the divider gives no output or a spoiled duty cycle; with the
-oscillator free of mismatch div2 and outbuf give 49.40 to 50.50 % (run ldoduty-duty-vcoideal, doc/failures.rst,
-common-mode loop offset under mismatch). The spur bench loads vtune with the pump bench's 0.24 pF MIM in place
-of the varactors (slow's 0.229 pF gives -69.00 dBc, run spur-slow-var). The jitter estimate is described in
-doc/jitter.rst, and doc/plots/phase_noise_slow.png shows its phase noise by source (run jitter-model-slow).
+Sign-off holds the mismatch samples at typical. The oscillator's common-mode amplifier now shares one tail
+between its pair (cells, vco), and every sample oscillates; with the earlier split tail 5 of 20 samples lost the
+tank (doc/failures.rst, common-mode loop offset under mismatch). The spur bench loads vtune with the pump bench's
+0.24 pF MIM in place of the varactors (slow's 0.229 pF gave -69.00 dBc on the schematic, run spur-slow-var). The
+jitter is an estimate from simulated impulse sensitivity and device noise, described in doc/jitter.rst;
+doc/plots/phase_noise_slow.png shows its phase noise by source on the schematic (run jitter-model-slow).
 
 ### Earlier runs
 
