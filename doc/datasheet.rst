@@ -203,6 +203,23 @@ noise. A row marked stretch gates nothing. Figures that name a temperature were 
 The closed-loop -3 dB bandwidth is about 1.6 times the open-loop unity-gain frequency that the bandwidth codes
 name, because the phase margin near 60 degrees peaks the closed loop a little.
 
+Rows not met
+------------
+
+These rows are missed or not read in the sign-off run of the table, and each stands in the project's pending
+list with its cause. The pump's figures and the lock rows that follow from them come from the extracted cpfilter.
+
+.. csv-table:: Rows not met
+   :header: "Row", "Limit", "Value", "Cause"
+   :widths: 18, 12, 25, 45
+
+   "pump_offset_typical, pump_offset", "5 ps at typical, 10 ps", "20.96 / 22.21 / 19.26 ps", "likely the wiring on the pump's common nodes pu and pd (597 and 763 fF), whose charge is shared with vctl at each switch edge"
+   "pump_gain_error_pct", "10 %", "not read / 18.6 % / not read", "the same; the +15 and +30 ps points drive vtune too far from 0.65 V to be read at typical and fast"
+   "lock_lead_phase", "25 ps", "26.9 ps at typical", "the early-feedback release settles about the pump's static offset (mean -23.1 ps)"
+   "model_agreement", "20 %", "21.8 / 40.2 / 175.2 %", "the model takes the pump's dc current, while the pump's charge per picosecond is not linear"
+   "reference_spur", "-42 dBc at slow", "-68.7 dBc, not accepted", "the bench's own settling check fails by 0.48 dB, because vtune still drifts at the pump's static offset"
+   "vco_kvco_spread", "1.3", "1.489 at fast", "not traced yet; the vco bench reads the tank before its common-mode loop settles"
+
 Power
 -----
 

@@ -570,7 +570,10 @@ pump-1222-typical, -slow and -fast, schematic) unless another run is named.
        temperature ends.
      - fixed: tank common mode 0.468 to 0.625 V and tail drain 0.133 to 0.260 V 2 to 4 ns after start, before
        the loop moves vbp, with 0.70 to 0.80 V of differential amplitude (runs st-*, schematic); settled after
-       1.2 us at slow and -40 C it is 0.505 V on a vdda of 0.999 V (ldo_vco_tb, run ldo-vco-slow-m40)
+       1.2 us at slow and -40 C it is 0.505 V on a vdda of 0.999 V (ldo_vco_tb, run ldo-vco-slow-m40); the
+       amplifier's pair later took one shared tail, after a split tail gave up to 58 mV of offset under
+       mismatch and lost the tank in 5 of 20 samples, and the duty bench's 20 samples all oscillate (run
+       pv-1223, schematic); with it the Kvco spread at fast is 1.489 (open)
    * - X2
      - A bare 2/3 cell captures mc once an output period, inside the 400 to 480 ps that the mc loop takes at
        slow; the logic released rstb with vco_en, before the tank ran.

@@ -703,8 +703,10 @@ Open: Kvco spread at fast after the common-mode amplifier change
    the duty bench's operating point puts the midpoint at 0.494 V: the vco bench reads the tank before the
    common-mode loop, which crosses near 0.8 MHz, has moved vbp (pending vco_read_time), and the smaller
    amplifier current leaves vbp at a different start. Typical (182 to 215 MHz/V, 1.179) and slow (169 to
-   211 MHz/V, 1.245) hold. Not mended; the read of the settled tank would show whether the spread is the
-   oscillator's or the early read's.
+   211 MHz/V, 1.245) hold. The model bench's settle fit at fast now moves the tank by -2261 ppm after the read
+   (time constant 250 ns), against +220 ppm on the split-tail amplifier (same runs), so at fast the early read
+   is furthest from the settled tank. Not mended; the read of the settled tank would show whether the spread is
+   the oscillator's or the early read's.
 
 Output divider and buffer
 -------------------------
