@@ -1237,10 +1237,11 @@ Filter nodes loaded by the wiring
    the schematic, and the core's first pole falls from 86.8 to 45.3 MHz (cpfilter_drawn_tb, sign-off run of
    signoff/cpfilter.toml).
 
-Open: pump nodes carry long wiring
+Pump nodes carry long wiring
    The sink's 1720 fingers of 0.15 um by 2 um fill 14 rows, so pd carries 761 fF of wiring, 591 fF of it to
    vss, and pu carries 600 fF (flat Magic extraction). The steering keeps both nodes near their rest voltage,
-   so the loop benches on the extracted netlist have to show whether the pump's pulses notice.
+   and the pump bench on the extraction without this wiring moves the static offset by less than 1.5 ps (see
+   pump offset not carried by the pump's wiring, below), so the rows are left as drawn.
 
 C1 and C2 drawn as one MIM each
    C1 (54 um square) and C2 (8.25 um square) were single MIM devices side by side, so the ratio that sets the
@@ -1324,13 +1325,39 @@ Open: pump offset and linearity on the extraction
    offset moves by about -14 ps at typical and by about -40 ps at slow, and it now has one sign at every
    corner. The preset read of the charge per picosecond departs 116 %, 46 % and 139 % from a line (typical,
    slow, fast), and the +15 and +30 ps sweep points drive vtune down to 0.37 to 0.47 V at typical and fast, too
-   far from 0.65 V to be read there, so gain_error_pct is printed only at slow (18.6 %). The likely cause is
-   the wiring of the switches' common nodes: the extraction puts 597 fF of wiring on pu and 763 fF on pd
-   (and 682 fF on the pump's well tap vwp, 659 fF on vdrv), because the up source (MP7, MP7r) spreads over
-   258 fingers each and the dn sinks over 1720 units of 0.15 by 2 um, interleaved along their rows. Charge
-   shared between those nodes and vctl at each switch edge is worth a few femtocoulombs, which at the pump's
-   current is tens of picoseconds. Not mended: the sinks want fewer, wider units in a compact block, and pu
-   and pd a short star from the switches, before the pump bench and the loop are run again.
+   far from 0.65 V to be read there, so gain_error_pct is printed only at slow (18.6 %). The wiring of the
+   switches' common nodes was the first suspect, but the runs in the next entry leave the offset within 3 ps
+   of these figures without it. Not mended.
+
+Pump offset not carried by the pump's wiring
+   Charge shared between vctl and the switches' common nodes at each switch edge was taken to cause the
+   offset, since the extraction puts 597 fF of wiring on pu, 763 fF on pd, 682 fF on the up source's well
+   vwp and 659 fF on the drivers' supply vdrv. To test it, the pump bench was run at typical on copies of
+   the extraction from which every wiring capacitor touching one pair of nodes was removed, the rest left
+   as extracted (`signoff sim` with cpfilter's extracted netlist pointed at the copy, one ngspice run at a
+   time). Neither pair brings the offset near the schematic's.
+
+   ==============================================  ======  ======  ======
+   Static offset at vtune (ps), typical            0.55 V  0.65 V  0.75 V
+   ==============================================  ======  ======  ======
+   Schematic (run ci-1222d)                        -4.5    -4.3    -7.4
+   Extraction as drawn (run pv-1223)               -16.0   -18.1   -21.0
+   Without the 85 on pu and pd (run pw-pupd)       -15.8   -17.4   -19.6
+   Without the 126 on vwp and vdrv (run pw-wells)  -13.1   -15.3   -19.1
+   ==============================================  ======  ======  ======
+
+   On vwp and vdrv the wiring is small beside their reservoirs of 20 and 81 pF. The preset read of the
+   charge per picosecond departs 112.7 % (pw-pupd) and 50.7 % (pw-wells) from a line, and in both runs the
+   +15 and +30 ps sweep points drive vtune to between 0.40 and 0.52 V, so gain_error_pct is not printed. The
+   worst vctl excursion is 53.9 and 49.7 mV.
+
+   A layout with the pump's source and sink rows in mirrored pairs, each pair sharing one drain channel and
+   taking its sources to the channels outside, brought pd to 342 fF and pu to 413 fF of wiring in
+   401,473 um2 (416,194 um2 as drawn), with DRC clean and LVS matched (sign-off's drc, lvs and pex checks
+   alone). It was not adopted, because the offset does not follow that wiring, and the pump bench was not
+   run on it. Not run either: these removals at slow and fast, the loop benches, and the same test on the
+   switches' gate nets (gupc, gupd, gdnc and gdnd carry about 55 fF of wiring each, and their drivers'
+   slower edges end each pulse), which is the next suspect.
 
 Open: spur read before the ripple settled
    On the extraction the spur bench at slow stops on its own settling check: the 200 MHz component of vtune is

@@ -150,7 +150,9 @@ schematic run are in the table above.
 The typical whole deck took 78.4 minutes of wall time, and the bench 139 CPU minutes with its two whole-deck
 releases side by side. On the extraction the pump's static offset is -16 to -22 ps with one sign at every corner,
 and the early-feedback release settles about a mean error of -23.1 ps (doc/failures.rst, pump offset and
-linearity on the extraction).
+linearity on the extraction). With the wiring on pu and pd, or on vwp and vdrv, removed from the extraction,
+the offset at typical stays within 3 ps of these figures (pump bench, runs pw-pupd and pw-wells), so that
+wiring is not its cause.
 
 ### Regulator rejection, duty cycle, spur and jitter
 
