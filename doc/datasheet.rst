@@ -213,7 +213,7 @@ list with its cause. The pump's figures and the lock rows that follow from them 
    :header: "Row", "Limit", "Value", "Cause"
    :widths: 18, 12, 25, 45
 
-   "pump_offset_typical, pump_offset", "5 ps at typical, 10 ps", "20.96 / 22.21 / 19.26 ps", "likely the wiring on the pump's common nodes pu and pd (597 and 763 fF), whose charge is shared with vctl at each switch edge"
+   "pump_offset_typical, pump_offset", "5 ps at typical, 10 ps", "20.96 / 22.21 / 19.26 ps", "not traced yet; appears on the extraction, and the wiring on pu, pd, vwp and vdrv is not its cause"
    "pump_gain_error_pct", "10 %", "not read / 18.6 % / not read", "the same; the +15 and +30 ps points drive vtune too far from 0.65 V to be read at typical and fast"
    "lock_lead_phase", "25 ps", "26.9 ps at typical", "the early-feedback release settles about the pump's static offset (mean -23.1 ps)"
    "model_agreement", "20 %", "21.8 / 40.2 / 175.2 %", "the model takes the pump's dc current, while the pump's charge per picosecond is not linear"

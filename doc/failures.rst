@@ -1371,6 +1371,13 @@ Open: spur read before the ripple settled
    in lock and a longer one would go on drifting. Either window meets the -42 dBc row by 26 dB. Not mended: the
    bench wants the feedback edge set from the offset at the vtune it settles to, or the loop closed.
 
+Layout fault's build stopped before LVS
+   The first `.ci/run` on the extracted cpfilter ended SIGNOFF FAIL in the drawn filter's configuration,
+   because the planted slip (up steering drains left off vctl) was built with `make layout`, whose extraction
+   step runs `signoff extract`, and that refuses a layout that does not match its schematic. The build failed,
+   which sign-off counts as no catch. Fix: the fault builds the GDS alone (`make build/layout/cpfilter.gds`), and
+   its lvs check catches it (signoff run signoff/cpfilter.toml, SIGNOFF PASS with the fault caught).
+
 Logic flow
 ----------
 
