@@ -1357,9 +1357,60 @@ Pump offset not carried by the pump's wiring
    taking its sources to the channels outside, brought pd to 342 fF and pu to 413 fF of wiring in
    401,473 um2 (416,194 um2 as drawn), with DRC clean and LVS matched (sign-off's drc, lvs and pex checks
    alone). It was not adopted, because the offset does not follow that wiring, and the pump bench was not
-   run on it. Not run either: these removals at slow and fast, the loop benches, and the same test on the
-   switches' gate nets (gupc, gupd, gdnc and gdnd carry about 55 fF of wiring each, and their drivers'
-   slower edges end each pulse), which is the next suspect.
+   run on it. Not run either: these removals at slow and fast, and the loop benches. The same test on the
+   switches' gate nets, which carry about 55 fF of wiring each, follows in the next entry.
+
+Pump offset carried by the wiring as a whole
+   The same test with every wiring capacitor of the extraction removed, all 2177 of them with 8640 fF, and
+   the devices left as extracted brings the static offset at typical back to the schematic's at 0.55 and
+   0.65 V and halves its distance from the schematic at 0.75 V (run pw-nowire). The offset therefore comes
+   mostly from the wiring, spread over many nets, since no single pair carries more than 3 ps of it. The 7 ps
+   left at 0.75 V are not traced. With only the 162 capacitors on the switches' gate nets gupc, gupd, gdnc
+   and gdnd removed, 206 fF in all, the offset grows by 2 to 5 ps (run pw-gates), so that wiring is not the
+   cause and holds back part of the offset.
+
+   ==================================================  ======  ======  ======  =========
+   Offset (ps), typical                                0.55 V  0.65 V  0.75 V  Worst
+   ==================================================  ======  ======  ======  =========
+   Schematic (run ci-1222d)                            -4.5    -4.3    -7.4    7.43
+   Extraction as drawn (run pv-1223)                   -16.0   -18.1   -21.0   20.96
+   Without the 85 on pu and pd (run pw-pupd)           -15.8   -17.4   -19.6   19.59
+   Without the 126 on vwp and vdrv (run pw-wells)      -13.1   -15.3   -19.1   19.10
+   Without any wiring (run pw-nowire)                  -4.7    -7.0    -14.5   14.45
+   Without the 162 on the gate nets (run pw-gates)     -17.7   -21.2   -26.1   26.09
+   ==================================================  ======  ======  ======  =========
+
+   Without any wiring the preset read of the charge per picosecond departs 30.9 % from a line, against 116 %
+   as drawn, and the sweep stays near 0.65 V, so gain_error_pct is read at 14.1 % (17.9 % on the schematic).
+   In pw-gates the preset read departs 40.0 %, and the +15 and +30 ps sweep points drive vtune to 0.51 and
+   0.46 V, so gain_error_pct is not printed.
+
+   `signoff sim` refuses an extracted netlist that holds under half of the wiring Magic finds, so pw-nowire
+   ran `benches/pump.py` directly, at nice 19 with one ngspice run at a time, in sign-off's environment for
+   the typical corner. Its cells netlist is the one that sign-off wrote for run pw-pupd with every capacitor
+   line of cpfilter taken out, and no row was judged on it. The other runs are `signoff sim` on copies of the
+   extraction.
+
+   The transistors of the extraction match the schematic's 204 devices one for one in model, length, total
+   width and nets. They differ only in form and in their junctions. Each device's fingers are written as m
+   devices of one finger where the schematic gives ng fingers, and the junction areas and perimeters come
+   from the drawing rather than from the kit's finger formula. The largest differences sit on the pump.
+
+   ===============================  =======================  =======================
+   Junction, pump device            Schematic, ng formula    Extraction
+   ===============================  =======================  =======================
+   MP7 and MP7r drain on pu, each   392 pm2, 2162 um         399 pm2, 2212 um
+   MP8 and MP9 side on vctl, vdum   22.8 pm2, 129 um         28.8 pm2, 172 um
+   MP8 and MP9 side on pu           24.3 pm2, 140 um         22.8 pm2, 129 um
+   MN8 and MN9 side on vctl, vdum   15.2 pm2, 86 um          21.2 pm2, 129 um
+   MN8 and MN9 side on pd           16.7 pm2, 97 um          15.2 pm2, 86 um
+   Sink drains on pd, all eight     88 pm2, 1686 um          97 pm2, 1297 um
+   ===============================  =======================  =======================
+
+   The steering drivers (MPG, MNG, MPI and MNI) have the totals of the ng formula, with the larger area on
+   the drain rather than the source on the even-fingered ones. Not run: pw-nowire and pw-gates at slow and
+   fast, the loop benches on either copy, and removals that would find the nets whose wiring carries the
+   offset together.
 
 Open: spur read before the ripple settled
    On the extraction the spur bench at slow stops on its own settling check: the 200 MHz component of vtune is
