@@ -200,30 +200,34 @@ noise. A row marked stretch gates nothing. Figures that name a temperature were 
 
 .. include:: characteristics.rst
 
-The closed-loop -3 dB bandwidth is about 1.6 times the open-loop unity-gain frequency that the bandwidth codes
-name, because the phase margin near 60 degrees peaks the closed loop a little.
+The closed-loop -3 dB bandwidth is 1.6 to 1.75 times the open-loop unity-gain frequency that the bandwidth codes
+name, because the phase margin of 54 to 59 degrees peaks the closed loop a little.
 
 Rows not met
 ------------
 
-These rows are missed or not read in the sign-off run of the table, and each stands in the project's pending
-list with its cause. The pump's figures and the lock rows that follow from them come from the extracted cpfilter.
+These rows are missed or not read in the sign-off run of the table, and each but the regulator's stands in the
+project's pending list with its cause. The pump's figures and the lock rows that follow from them come from the
+extracted cpfilter. In run ci-1223 the regulator bench at slow and -40 C was stopped by its 90-minute time-out
+before it finished, so regulator_rejection has no value there; the same bench gave 33.84 dB at -40 C and
+34.93 dB at 105 C in run pv-1223 (34.93 dB at 105 C in ci-1223 too), and the time-out is now 150 minutes.
 
 .. csv-table:: Rows not met
    :header: "Row", "Limit", "Value", "Cause"
    :widths: 18, 12, 25, 45
 
-   "pump_offset_typical, pump_offset", "5 ps at typical, 10 ps", "20.96 / 22.21 / 19.26 ps", "not traced yet; appears on the extraction, and the wiring on pu, pd, vwp and vdrv is not its cause"
+   "pump_offset_typical, pump_offset", "5 ps at typical, 10 ps", "20.96 / 22.21 / 19.26 ps", "the extraction's wiring as a whole, spread over many nets: without it the pump bench gives -4.7 / -7.0 / -14.5 ps at typical"
    "pump_gain_error_pct", "10 %", "not read / 18.6 % / not read", "the same; the +15 and +30 ps points drive vtune too far from 0.65 V to be read at typical and fast"
    "lock_lead_phase", "25 ps", "26.9 ps at typical", "the early-feedback release settles about the pump's static offset (mean -23.1 ps)"
    "model_agreement", "20 %", "21.8 / 40.2 / 175.2 %", "the model takes the pump's dc current, while the pump's charge per picosecond is not linear"
    "reference_spur", "-42 dBc at slow", "-68.7 dBc, not accepted", "the bench's own settling check fails by 0.48 dB, because vtune still drifts at the pump's static offset"
+   "regulator_rejection", "30 dB at slow", "34.93 dB at 105 C, -40 C not read", "the bench hit its 90-minute time-out under the whole run's load"
    "vco_kvco_spread", "1.3", "1.489 at fast", "not traced yet; the vco bench reads the tank before its common-mode loop settles"
 
 Power
 -----
 
-The IP draws 20.8 mW from 1.2 V in lock at typical (loop bench, sign-off run ci-1222e, schematic), regulator and
+The IP draws 20.9 mW from 1.2 V in lock at typical (loop bench, sign-off run ci-1223, extracted cpfilter), regulator and
 output buffer included, against 36 mW allowed. The feedback divider takes the largest share, 6.3 mA at
 typical, then div2 and outbuf with 6.1 mA, the oscillator with 2.2 to 2.9 mA from vdda, and the pump, filter,
 gmcosc, bias and regulator about 1 mA together.
@@ -245,15 +249,16 @@ Plots
 .. image:: plots/tuning_typical.png
    :width: 70%
 
-Tuning curves at typical (`make tuning`, run tune-1222b-typical, schematic).
+Tuning curves at typical (`make tuning`, run tune-1223-typical, schematic).
 
 .. image:: plots/lock_transient.png
    :width: 70%
 
 Lock transient at typical: vtune and the phase error after release from preset codes and voltages, and after
-the early-feedback release (loop bench, whole deck).
+the early-feedback release (loop bench, whole deck, sign-off run ci-1223, extracted cpfilter).
 
 .. image:: plots/phase_noise_slow.png
    :width: 70%
 
-Phase noise of the 3.2 GHz output by source at slow and the 6 MHz code (model bench, estimate).
+Phase noise of the 3.2 GHz output by source at slow and the 6 MHz code (model bench, sign-off run ci-1223,
+extracted cpfilter, estimate from simulated sensitivities and device noise).

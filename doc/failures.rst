@@ -1429,6 +1429,15 @@ Layout fault's build stopped before LVS
    which sign-off counts as no catch. Fix: the fault builds the GDS alone (`make build/layout/cpfilter.gds`), and
    its lvs check catches it (signoff run signoff/cpfilter.toml, SIGNOFF PASS with the fault caught).
 
+Regulator bench stopped by its time-out in the whole run
+   In run ci-1223, the first whole run with the flow, the regulator, duty, spur and jitter benches and the
+   extracted cpfilter, the block benches at nice 19 shared the cores with the lock runs at nice 0 and 10 and
+   with about twenty other decks. The regulator bench at slow and -40 C, which takes about 9 minutes alone
+   (run pv-1223), had simulated 0.88 of its 1.1 us after 85 minutes and was stopped by its 90-minute time-out,
+   so regulator_rejection had no value there and the run ended SIGNOFF FAIL; the model, feedback and spur benches
+   finished within minutes of theirs. Fix: every block bench at nice 19 takes a 150-minute time-out. The whole
+   run on that tree has not been made.
+
 Logic flow
 ----------
 

@@ -67,3 +67,15 @@ def test_missing_and_garbled_input(tmp_path):
 def test_usage_without_arguments():
     result = subprocess.run([sys.executable, str(ROOT / "scripts" / "datasheet_table.py")], capture_output=True)
     assert result.returncode != 0
+
+
+def test_rows_of_a_bench_on_an_extraction_say_so():
+    drawn = datasheet_table.by_bench([CASES / "datasheet_benches.toml"])
+    assert drawn == {"amp": ["filter"]}
+    rows = datasheet_table.load_rows([CASES / "datasheet_benches.toml"])
+    values = {"gain": [("typical", 61.5, "schematic")], "offset": [("typical", 3.0, "schematic")]}
+    text = datasheet_table.table(rows, values, "run-c", drawn)
+    assert '"model on schematic blocks and extracted filter, run run-c"' in text
+    assert '"schematic, extracted filter, run run-c"' in text
+    plain = datasheet_table.table(rows, values, "run-c")
+    assert "extracted" not in plain

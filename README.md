@@ -33,7 +33,55 @@ the detector were rebuilt, and figures that name a ci-1222 run come from the sch
 
 ## Results
 
-### Sign-off run ci-1222d
+### Sign-off run ci-1223
+
+Run ci-1223 is the whole `.ci/run` on a clean clone of commit 6b1acdc, with an empty home folder and the shared
+documents beside it, the first on the extracted cpfilter. It took 125.2 minutes of wall time and 806 CPU minutes of
+its children on 8 cores of this machine (the sign-off's spec stage 102.9 minutes, its faults 19.0 minutes), and
+ended SIGNOFF FAIL. The drawn filter's configuration passed (SIGNOFF PASS, the planted slip caught), and in
+pll's every failing item was on the pending list but one: the regulator bench at slow and -40 C ran at nice 19
+behind the lock runs and was stopped by its own 90-minute time-out before it finished, so regulator_rejection had
+no value there (34.93 dB at 105 C). Its faults were 3 of 3 caught. Later commits give the block benches
+150-minute time-outs, correct five project rows' descriptions to the extracted cpfilter and let the datasheet's
+table generator name the extracted cell (with its test); none changes a figure, and the whole run has not been
+made on them. Every bench that lists cpfilter simulates its extraction, the
+other cells are schematics, and the model rows come from the model fitted to those benches, at typical / slow /
+fast. The logic's calibration chose band 8, vbcode 38 and wcode 4 for the 9 MHz code at typical, band 5, vbcode 37
+and wcode 7 at slow, and band 12, vbcode 38 and wcode 1 at fast.
+
+| Figure | Limit | typical | slow | fast |
+|---|---|---|---|---|
+| Lowest and highest oscillator frequency in the window (GHz) | at most 6.15, at least 6.45 | 5.612, 6.539 | 5.513, 6.497 | 5.779, 6.685 |
+| Least band overlap (%) | at least 50 | 67.3 | 66.2 | 65.2 |
+| Local Kvco (MHz/V) and its ratio | 160 to 240, at most 1.3 (project rows) | 182 to 215, 1.179 | 169 to 211, 1.245 | 161 to 240, 1.489 (missed) |
+| Least start ratio over the bands used, at -40 / 105 C | at least 2 (project row) | 3.12 / 2.50 | 3.03 / 2.38 | 3.26 / 2.64 |
+| Tank common mode and tail drain while oscillating, at -40 / 105 C (V) | none | 0.416, 0.107 / 0.566, 0.215 | 0.493, 0.152 / 0.583, 0.228 | 0.430, 0.113 / 0.653, 0.285 |
+| Divider margin over the top frequency (%), recovery (periods) | at least 5, at most 2 | 40, 1.46 | 20, 1.55 (20 and 1.55 at -40 and at 105 C) | 40, 1.44 |
+| Static offset, worst of 0.55, 0.65, 0.75 V (ps), extraction | 5 at typical, 10 (project rows) | 20.96 (missed) | 22.21 (missed) | 19.26 (missed) |
+| Pump bench offset at vbcode 47 and the 0.65 V preset, beside the loop bench's mean error (ps) | within 3 ps of each other (review W11) | -18.06 against -23.07 (early-feedback release, vbcode 47) and -13.15 (release at vbcode 38) (missed) | | |
+| Departure of the charge per ps from a line over -30 to +30 ps at 0.65 V (%), extraction | at most 10 (project row) | not read (missed) | 18.6 (missed) | not read (missed) |
+| First detector pulse after release, feedback 2 ns ahead and behind, N = 31 and 32 | all four right (project row) | right | right | right |
+| Settled tank after its 10 to 14 ns read (ppm), fitted time constant (ns) | none | 5072, 259 | 4302, 203 | -2261, 250 |
+| Bandwidth error (%), phase margin (degrees) | at most 25, 50 to 70 | 5.76, 56.0 to 58.6 | 7.50, 54.5 to 56.4 | 11.65, 56.2 to 58.1 |
+| Release: start error, worst error and frequency error of the last 20 cycles | at least 500 ps, at most 25 ps and 100 ppm | 673 ps, 15.5 ps, 73.6 ppm | 674 ps, 9.23 ps, 9.6 ppm | 674 ps, 8.94 ps, 10.8 ppm |
+| Early-feedback release, feedback 727 ps ahead | the same rows (project rows) | 727 ps, 26.9 ps (missed), 92.0 ppm | | |
+| Power and vdda ripple in lock | at most 36 mW, at most 5 mV (project row) | 20.9 mW, 4.92 mV | | |
+| Count error and correction sign, ten transistor cycles started in lock | 0 and right (project rows) | | 0, right | 0, right |
+| Step agreement with the model (first peak, transistors against model) | at most 20 % | 21.8 % (69.7 against 55.4 ns, missed) | 40.2 % (48.8 against 54.6 ns, missed) | 175.2 % (116.8 against 59.3 ns, missed) |
+
+The typical column of the release rows is the whole deck, and the slow and fast columns the two-run form's
+settling run on fitted stand-ins of the oscillator and dividers. On the extraction the pump's static offset is
+-16 to -22 ps with one sign at every corner, against -7 to +24 ps on the schematic, and the early-feedback release
+settles about a mean error of -23.1 ps, just over the 25 ps row over its last 20 cycles (doc/failures.rst, pump
+offset and linearity on the extraction). The typical whole deck took 62.5 minutes of wall time in this run.
+
+The plots in doc/plots come from this tree. tuning_typical.png is `make tuning` at typical (run
+tune-1223-typical, schematic), lock_transient.png shows vtune and the phase error of the release and the
+early-feedback release of run ci-1223 at typical (extracted cpfilter), drawn by `scripts/plot_lock.py` from that
+run's loop folder, vtune thinned to one point a nanosecond, and phase_noise_slow.png is the jitter estimate's
+phase noise by source from that run's model bench at slow (extracted cpfilter, estimate).
+
+### Sign-off run ci-1222d, schematic cpfilter
 
 Run ci-1222d is the whole `.ci/run` on a clean clone of commit 299bf29, with an empty home folder and the
 shared documents beside it. Later commits change documents, pending rows, the priority of the two-run form and
@@ -132,27 +180,16 @@ Run pv-1223 is a set of `signoff sim` runs of the loop, pump, model, spur, vco, 
 ldo benches on a clean clone of commit 96774fa, on 8 cores of this machine with the benches side by side, every
 bench that lists cpfilter on its extraction. The model and spur benches at slow were run again with the impulse
 sensitivity window of commit 13d91f9, after the first model run at slow stopped on it (doc/failures.rst, impulse
-sensitivity window one crossing short). Figures at typical / slow / fast; those that did not move from the
-schematic run are in the table above.
-
-| Figure | Limit | typical | slow | fast |
-|---|---|---|---|---|
-| Local Kvco (MHz/V) and its ratio (schematic vco) | 160 to 240, at most 1.3 (project rows) | 182 to 215, 1.179 | 169 to 211, 1.245 | 161 to 240, 1.489 (missed) |
-| Static offset, worst of 0.55, 0.65, 0.75 V (ps) | 5 at typical, 10 (project rows) | 20.96 (missed) | 22.21 (missed) | 19.26 (missed) |
-| Departure of the charge per ps from a line over -30 to +30 ps at 0.65 V (%) | at most 10 (project row) | not read (missed) | 18.6 (missed) | not read (missed) |
-| Bandwidth error (%), phase margin (degrees) (model) | at most 25, 50 to 70 | 5.76, 56.0 to 58.6 | 7.50, 54.5 to 56.4 | 11.65, 56.2 to 58.1 |
-| Release: start error, worst error and frequency error of the last 20 cycles | at least 500 ps, at most 25 ps and 100 ppm | 673 ps, 15.5 ps, 73.6 ppm | 674 ps, 9.23 ps, 9.6 ppm | 674 ps, 8.94 ps, 10.8 ppm |
-| Early-feedback release, feedback 727 ps ahead | the same rows (project rows) | 727 ps, 26.9 ps (missed), 92.0 ppm | | |
-| Power and vdda ripple in lock | at most 36 mW, at most 5 mV (project row) | 20.9 mW, 4.92 mV | | |
-| Count error and correction sign, ten transistor cycles started in lock | 0 and right (project rows) | | 0, right | 0, right |
-| Step agreement with the model (first peak, transistors against model) | at most 20 % | 21.8 % (69.7 against 55.4 ns, missed) | 40.2 % (48.8 against 54.6 ns, missed) | 175.2 % (116.8 against 59.3 ns, missed) |
+sensitivity window one crossing short). Run ci-1223 gave the same figures, which stand in its table above, and
+the pending rows name this run.
 
 The typical whole deck took 78.4 minutes of wall time, and the bench 139 CPU minutes with its two whole-deck
 releases side by side. On the extraction the pump's static offset is -16 to -22 ps with one sign at every corner,
 and the early-feedback release settles about a mean error of -23.1 ps (doc/failures.rst, pump offset and
 linearity on the extraction). With the wiring on pu and pd, or on vwp and vdrv, removed from the extraction,
-the offset at typical stays within 3 ps of these figures (pump bench, runs pw-pupd and pw-wells), so that
-wiring is not its cause.
+the offset at typical stays within 3 ps of these figures (pump bench, runs pw-pupd and pw-wells), while with
+every wiring capacitor removed it comes back to -4.7, -7.0 and -14.5 ps (run pw-nowire), so the wiring as a whole
+carries most of it, spread over many nets (doc/failures.rst, pump offset carried by the wiring as a whole).
 
 ### Regulator rejection, duty cycle, spur and jitter
 
@@ -169,7 +206,7 @@ between its pair (cells, vco), and every sample oscillates; with the earlier spl
 tank (doc/failures.rst, common-mode loop offset under mismatch). The spur bench loads vtune with the pump bench's
 0.24 pF MIM in place of the varactors (slow's 0.229 pF gave -69.00 dBc on the schematic, run spur-slow-var). The
 jitter is an estimate from simulated impulse sensitivity and device noise, described in doc/jitter.rst;
-doc/plots/phase_noise_slow.png shows its phase noise by source on the schematic (run jitter-model-slow).
+doc/plots/phase_noise_slow.png shows its phase noise by source (run ci-1223, extracted cpfilter).
 
 ### Earlier runs
 
