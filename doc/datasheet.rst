@@ -201,7 +201,8 @@ noise. A row marked stretch gates nothing. Figures that name a temperature were 
 .. include:: characteristics.rst
 
 The closed-loop -3 dB bandwidth is 1.6 to 1.75 times the open-loop unity-gain frequency that the bandwidth codes
-name, because the phase margin of 54 to 59 degrees peaks the closed loop a little.
+name, because the phase margin of 54 to 59 degrees peaks the closed loop a little (model bench of sign-off run
+ci-1223, on schematic blocks and the extracted cpfilter).
 
 Rows not met
 ------------
@@ -216,7 +217,7 @@ before it finished, so regulator_rejection has no value there; the same bench ga
    :header: "Row", "Limit", "Value", "Cause"
    :widths: 18, 12, 25, 45
 
-   "pump_offset_typical, pump_offset", "5 ps at typical, 10 ps", "20.96 / 22.21 / 19.26 ps", "the extraction's wiring as a whole, spread over many nets: without it the pump bench gives -4.7 / -7.0 / -14.5 ps at typical"
+   "pump_offset_typical, pump_offset", "5 ps at typical, 10 ps", "20.96 / 22.21 / 19.26 ps", "the extraction's wiring as a whole, spread over many nets: without it the pump bench gives -4.7 / -7.0 / -14.5 ps at typical (run pw-nowire)"
    "pump_gain_error_pct", "10 %", "not read / 18.6 % / not read", "the same; the +15 and +30 ps points drive vtune too far from 0.65 V to be read at typical and fast"
    "lock_lead_phase", "25 ps", "26.9 ps at typical", "the early-feedback release settles about the pump's static offset (mean -23.1 ps)"
    "model_agreement", "20 %", "21.8 / 40.2 / 175.2 %", "the model takes the pump's dc current, while the pump's charge per picosecond is not linear"
