@@ -596,3 +596,195 @@ pump-1222-typical, -slow and -fast, schematic) unless another run is named.
        +23.1 ps at slow and -8.3, -10.3 and -14.4 ps at fast (runs pump-rst-typical, -slow, -fast).
      - pump bench: offset_055_ps, offset_065_ps, offset_075_ps; pump_offset_typical and pump_offset.
      - open
+
+Fourth round
+------------
+
+The fourth round read the first sign-off run on the extracted filter (run ci-1223) bench by bench, with the
+cells' netlists, the extraction's coupling capacitances and the loop model evaluated on that run's parameter
+files. It found that the transistor loop is not the loop that the model describes. The revision moves the tuning
+window down, gives the up current its own bias and the two pulses mirror-image drive, has the model take the
+pump's pulsed gain, and places cpfilter by hand. A second reading of the revision against the cells added Z1 to
+Z3. The rows give each item's status in this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 20 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - Y1
+     - The model took the pump's gain as its dc current with vctl held at 0.65 V, while pulsed at slow the pump
+       gave 0.39 to 0.43 of it per picosecond. The model's loop peaks at 55.3 ns with the dc current, 70.4 ns
+       at 0.8 of it and 109 ns at 0.5, against 69.7, 48.8 and 116.8 ns measured at typical, slow and fast.
+     - fatal
+     - The model bench reads the detector-and-pump gain as the slope of net charge against input offset within
+       10 ps of the lock offset, pulsing at the chosen codes and the lock vtune, and the model, the gain table
+       and the real-number models take it.
+     - model bench: pump_gain_ua beside the dc current at every corner; model_agreement
+     - open: built on a development tree and run by the model bench (runs model-typ-2, model-slow-1, model-
+       fast-1, schematic cpfilter); the pulsed gain is 749 / 988 / 1282 uA against 1034 / 1818 / 1512 uA dc at
+       typical / slow / fast (ratio 0.72 / 0.54 / 0.85), and with the typical gain table bandwidth_error at slow
+       reads 26.8 % against 25 %, so it is not in this tree
+   * - Y2
+     - The two-run form's stand-in oscillator was fitted to probes read 12 to 21 ns after start, so at fast it
+       locked at 0.773 V where the model locked at 0.625 V, with the up source about 10 mV above saturation.
+     - serious
+     - The stand-in is fitted to the settled tank, and every deck starts its tank about its own operating
+       midpoint.
+     - loop bench: lock_vtune_error_mv, at most 20 mV at every corner (project row lock_vtune_error)
+     - open: the settled stand-in and lock_vtune_error_mv are built on a development tree and not run; a tank
+       started from its operating point with a current kick still reads 6469 ppm under the settled tank at fast
+       (run settle-fast, time constant about 200 ns), because vbp must climb from 0.48 to 0.57 V, and an .ic
+       that holds vbp there stops the tank (run vbp-fast)
+   * - Y3
+     - The up source took its gate from the core's diode node ib, and pu and pd carried about 4 pF of devices
+       and 1700 unit drains, so each switch edge shared about 200 fC and kicked the sources' gates.
+     - fatal
+     - The up current has its own replica-and-amplifier bias off ib, the devices on pu and pd are sized for
+       their margin and no wider, and no capacitor is added on vctl.
+     - pump bench on the extraction: static offset, gain_error_pct, charge per pulse against current times width
+     - open: on a development tree the up source has its own loop (replica into a 20 kohm sense node, amplifier,
+       10 pF gate pole) and the dn sink is a wide mirror; offset -4.2 / -4.0 / -0.5 ps at typical, -1.0 / +2.6 /
+       +15.7 ps at slow, -3.0 / -4.0 / -3.1 ps at fast, gain error 13.1 / 9.5 / 27.2 %, charge per pulse 0.84 /
+       1.02 / 0.85 of current times width (runs pump18c-*, schematic); pd wiring 172 fF against 763, pu 491 fF
+       against 597 (run cpf18-signoff, extraction); not in this tree, since its presets belong to the moved
+       window
+   * - Y4
+     - The up switch turned off through a NOR's pull-down and a weak pmos, dn on an nmos-led path, and the
+       reset replica ran on vdd while the chains ran on vdrv, so the up pulse stretched by 51 to 112 ps against
+       91 ps for dn.
+     - serious
+     - Mirror-image up and dn chains on one rail, with the reset replica on that rail.
+     - pump bench: pump_edge_skew_ps at every corner; the offset rows
+     - open: the chains keep their NOR and NAND form and the reset replica stays on vdd; switch edge skew 16.0 /
+       32.8 / 9.1 ps (runs pump18c-*, schematic)
+   * - Y5
+     - The 0.50 to 0.80 V window left the up source 9 to 26 mV above saturation at its top, so its current fell
+       3.4 to 5.1 % across the window and collapsed within a pulse.
+     - fatal
+     - Window 0.40 to 0.68 V, presets 0.45, 0.54 and 0.63 V, comparators near its ends, the logic's Kvco counts
+       at the outer presets, varactor taps near 0.25, 0.10 and 0 V.
+     - pump bench: pump_headroom_mv at both window ends (project row, at least 50 mV); the range, overlap and
+       Kvco rows over the new window
+     - open: on a development tree range and overlap hold (5.601 to 6.529 GHz at typical, 64.3 to 68.4 %
+       overlap) but Kvco reads 183 to 271 MHz/V at typical (ratio 1.479), 185 to 244 at slow (1.319) and 189 to
+       241 at fast (1.280) (runs c-typical, c-slow, c-fast, schematic), and the logic bench fails 4 of 223
+       checks in its heating case with Kvco counted over 0.18 V (run logic2); not in this tree
+   * - Y6
+     - The layout script is a general router over the netlist, and its extraction loads vctl with 292 fF and x
+       with 134 fF against 100 and 40 fF, halving the core's first pole.
+     - serious
+     - cpfilter placed and wired by hand around the capacitor array.
+     - cpfilter drawn bench: wiring of x, vctl, pu and pd and the core's first pole against the schematic's
+     - open: the hand-drawn cell follows this revision
+   * - Y7
+     - Run ci-1223 took 125.2 minutes of wall time and 806 CPU minutes on 8 cores, over CI's 120 minutes.
+     - serious
+     - Sign-off's jobs at the core count, releases as long as their settling needs, and the duplicated or
+       over-long decks cut.
+     - the clean-clone .ci/run's wall and CPU time, at most 75 minutes of wall time on 8 cores
+     - open: a release that pauses every four reference cycles and steps once settled is built on a development
+       tree and not run on the whole deck; with eight slots sign-off starts the typical loop bench as the 36th
+       of 51 points, so the sixteen slots stay; the model runs nine times in a sign-off (about 190 CPU minutes),
+       the largest share left
+   * - Y8
+     - At slow the spur bench's two windows read -67.70 and -68.68 dBc, 0.98 dB apart against its 0.5 dB,
+       with vtune still drifting by 0.07 mV/ns.
+     - minor
+     - The bench starts at the lock vtune and runs until two successive windows agree within 0.5 dB, within a
+       bounded count of cycles.
+     - reference_spur at slow with its settling check
+     - open: three attempts on a development tree (runs spur-settle-slow, spur-lock-slow, spur-secant-slow,
+       extraction) never brought two windows within 0.5 dB, because the ripple moves by about 0.3 mV for each
+       picosecond of feedback offset
+   * - Z1
+     - A cascoded stack needs 0.36 to 0.42 V on the up side at 0.65 V and misses by up to 133 mV on the dn side
+       at the 9 MHz codes, and the cascodes add about 1.2 pF on pu.
+     - fatal
+     - No cascode on vdda, the dn sink a wide, low-overdrive mirror of a V_B-gated unit, and the V_B trim capped
+       where the filter device would lose its margin.
+     - pump_headroom_mv at both window ends, the 9 MHz and preset codes, every corner
+     - open: at the 9 MHz and preset codes the development tree's pump keeps 85.7 / 80.5 / 83.1 mV (runs
+       pump18c-*) and the sizing bench 96 mV on the up source, 144 mV on the dn sink and 107 mV on the filter
+       device (runs cpf18-*, schematic); not at every code the logic can set (A2)
+   * - Z2
+     - A capacitor on vctl trades phase margin for ripple one for one (0.25 pF costs about 4 degrees).
+     - serious
+     - None added. vctl keeps at most about 0.4 pF, and its excursion is held by a small offset and skew.
+     - pump_vctl_excursion_mv beside the offset at every corner
+     - held: no capacitor added; on the development tree's extraction vctl carries 336 fF of wiring (run
+       cpf18-signoff) and swings 80 / 136 / 61 mV (runs pump18c-*)
+   * - Z3
+     - An up-bias loop sensing the dummy buffer's node has no error signal, and a free cascoded sense node of
+       about 1.6 Mohm beside a 31 pF gate crosses near 30 MHz with about 2 degrees of margin.
+     - serious
+     - The gate is the loop's one dominant pole and the sense node resistive, at most about 30 kohm.
+     - cpfilter sizing bench: the up-bias loop's gain opened at the amplifier's input, at least 60 degrees at
+       every corner and both window ends
+     - open: the development tree's loop has 94 to 108 degrees at every corner and both window ends with vctl
+       held (run ub-loop, schematic), and its own bench with vctl held has not been run
+
+A reading of the revision's first build against the cells, with single-cell operating points, .dc, .ac and
+short transients on the kit's models (schematic), found five more faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 20 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - A1
+     - Taps near 0.25, 0.10 and 0 V lower the upper two taps by 0.15 to 0.16 V while the window moves by
+       0.11 V, so the top section's transition sits near the window's middle. On the oscillator cell and coil
+       alone at band 21 Kvco reads 223 to 252 MHz/V (ratio 1.09 to 1.13) with the old taps and 208 to 275
+       (1.21 to 1.24) with the lowered ones (run tank-b21).
+     - serious
+     - Lower the old taps by the window's own 0.11 V (about 0.30, 0.14 and 0 V), which gives a ratio of 1.14
+       to 1.15 there, then set the lowest tap and the section widths on the vco bench.
+     - vco bench over 0.40 to 0.68 V at every corner
+     - open
+   * - A2
+     - The 50 mV margin is read only at the 9 MHz and preset codes. On the development tree's cell the up
+       source at 0.68 V keeps 39 to 47 mV at vbcode 47 and wcode 7 and 8 to 15 mV at vbcode 55 and wcode 7,
+       and the filter device at 0.40 V 26 to 52 mV at vbcode 63 and wcode 4 (run hr-f39d402), while the
+       logic's search runs over every vbcode.
+     - serious
+     - The gain search skips every vbcode whose current at the present wcode leaves the up source under
+       50 mV at 0.68 V, or the up source is widened at the cost of pu's capacitance.
+     - pump_headroom_mv at the highest current the logic can set; a logic bench case with a pulsed gain of 0.8
+     - open
+   * - A3
+     - 806 CPU minutes are 101 minutes on 8 busy cores before the faults (19.0 minutes) and the set-up
+       (3.3 minutes), so 75 minutes leave the spec stage about 420 CPU minutes against at least 650 today,
+       and the revision adds pulsed decks, pump points and a longer spur run.
+     - serious
+     - A CPU budget for each bench that sums to about 420 minutes for the spec stage, taken first from the
+       typical loop (100), the two-run forms (48 and 52), the flow (42) and the model's nine runs.
+     - README table of CPU minutes for each bench; `.ci/run` on a clean clone
+     - open
+   * - A4
+     - The up-bias amplifier's tail leaves saturation at slow and -40 C at the window's bottom (drain 37 to
+       42 mV against 136 to 149 mV of vdsat), and the replica error grows to 0.62 to 0.65 % (run
+       ub-slow-cold).
+     - minor
+     - A longer or wider input pair, or a low-voltage tail mirror.
+     - cpfilter sizing bench at slow and -40 C, both window ends
+     - open
+   * - A5
+     - With the tank kicked from its operating point the typical tank still rises 4549 ppm with a 235 ns time
+       constant (run settle-kick), about 38 to 48 mV of vtune at 200 ns, and a release check on the phase
+       error alone passes a vtune drift of 0.1 to 0.2 mV/ns.
+     - serious
+     - Start the tank's common-mode nodes (vbp, midpoint, coupling nodes) at settled values from a settled run
+       of the bench's own, and require a small vtune slope as well before a release counts as settled.
+     - lock_vtune_error_mv at typical with the vtune slope printed
+     - open

@@ -1438,6 +1438,69 @@ Regulator bench stopped by its time-out in the whole run
    finished within minutes of theirs. Fix: every block bench at nice 19 takes a 150-minute time-out. The whole
    run on that tree has not been made.
 
+Fourth-round revision
+---------------------
+
+The revision of the window, the pump's bias and drive, the model's pump gain, the spur bench and the sign-off
+time was built on development trees of this one and run bench by bench. None of it is in this tree yet, because
+each part on its own turned rows that are met here into misses.
+
+Kvco over the lowered window (attempt 1, open)
+   With the window at 0.40 to 0.68 V and the varactor's taps at 0.265, 0.106 and 0 V (lowest section cut to
+   7.2 um) the range and overlap held at every corner (5.601 to 6.529 GHz at typical, 64.3 to 68.4 % overlap),
+   but local Kvco read 183 to 271 MHz/V at typical (ratio 1.479), 185 to 244 at slow (1.319) and 189 to 241 at
+   fast (1.280) (runs c-typical, c-slow, c-fast, vco bench, schematic). The taps fell by 0.15 V where the window
+   fell by 0.11 V, so the top section's transition sits near the window's middle (review row A1). Fix to try:
+   the old taps lowered by the window's own 0.11 V, about 0.30, 0.14 and 0 V.
+
+Tank kicked from its operating point is not settled (open)
+   Starting every tank with a 2 mA, 80 ps current kick from its operating point in place of the .ic that held
+   its midpoint at 0.5 V still leaves the early read 6469 ppm under the tank at 1 us at fast (run settle-fast,
+   band 21, 0.54 V, time constant about 200 ns), since vbp must climb from 0.48 to 0.57 V through the
+   common-mode loop, which crosses near 0.8 MHz. An .ic that holds vbp at 0.57 V stops the tank (run vbp-fast).
+   Fix to try: the common-mode nodes started at values from a settled run of the bench's own.
+
+Kvco count over 0.18 V in the heating case (open)
+   With the logic counting Kvco at the 0.45 and 0.63 V presets, the logic bench failed 4 of 223 checks, all in
+   its heating case, where the recalibration during the temperature ramp ends with Kvco too low (run logic2).
+   The frequency drift between the two counts takes a larger share of the narrower chord. Fix to try: a second
+   count at the low preset that cancels the drift.
+
+Pulsed pump gain moves the slow bandwidth out of its row (open)
+   The model bench read the detector-and-pump gain as the slope of net charge against offset within 10 ps of
+   the lock offset: 749 / 988 / 1282 uA against 1034 / 1818 / 1512 uA dc at typical / slow / fast, a ratio of
+   0.72 / 0.54 / 0.85 (runs model-typ-2, model-slow-1, model-fast-1, schematic cpfilter). Calibrated on the
+   typical table with the pulsed gain, bandwidth_error at slow read 26.8 % against 25 %, because the slow pump
+   delivers a smaller share of its dc current than the typical one. It needs the rebuilt pump, whose ratio is
+   near 1 at every corner, before the table can take it.
+
+Pump with its own up bias and a wide dn mirror (attempts 8 and 9 on the offset, open)
+   The up source's gate was set by a replica of one up unit and its switch against a dn replica, meeting at a
+   sense node 20 kohm from vctl, with an amplifier and a 10 pF gate pole, and the 1700 small dn units became a
+   wide mirror of the V_B-gated replica. The up and dn currents then agreed within 0.3 % at 0.40, 0.54 and
+   0.68 V (runs cpf18-*, sizing bench, schematic). The static offset was -4.2 / -4.0 / -0.5 ps at typical,
+   -1.0 / +2.6 / +15.7 ps at slow and -3.0 / -4.0 / -3.1 ps at fast, the gain error 13.1 / 9.5 / 27.2 %, the
+   headroom 85.7 / 80.5 / 83.1 mV and the edge skew 16.0 / 32.8 / 9.1 ps (runs pump18c-*, schematic). The up
+   switch's edges lag dn's by 33 ps at slow because the two drive chains still differ in form, so the balance
+   set at typical by the weak pull-up's width moves with the pmos to nmos strength ratio. On the extraction
+   pd's wiring fell from 763 to 172 fF (run cpf18-signoff). Fix to try: mirror-image chains on one rail.
+
+Spur bench settling (attempts 1 to 3, open)
+   Pausing the lock deck every 10 cycles gave windows of 1.631, 1.457 and 1.343 mV with vtune still climbing
+   0.073 mV/ns (run spur-settle-slow). Moving the feedback edge at each pause by the static runs' gain
+   overshot, since that gain is about a third of the true slope (run spur-lock-slow). Secant steps held the
+   drift near 0.03 mV/ns but the windows never agreed within 0.5 dB (run spur-secant-slow). The ripple moves by
+   about 0.3 mV for each picosecond of offset, so the bench must start at the lock vtune, which needs a start
+   level in the pump bench's deck. Every window met the -42 dBc row by more than 20 dB.
+
+Sign-off time (open)
+   A typical release that pauses every four reference cycles and takes its step once its last 20 errors lie
+   within 5 ps was built and tested on small decks but not run on the whole deck. With eight slots sign-off
+   starts bench points in the order of the locked rows, and the typical loop bench, its longest, is the 36th of
+   51, so it would start about 18 minutes late; the sixteen slots stay. The model runs nine times in a
+   sign-off (the model bench, the loop bench and the fault on the filter device, at three corners each), about
+   190 CPU minutes.
+
 Logic flow
 ----------
 
