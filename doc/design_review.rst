@@ -763,7 +763,7 @@ short transients on the kit's models (schematic), found five more faults.
      - pump_headroom_mv at the highest current the logic can set; a logic bench case with a pulsed gain of 0.8
      - open
    * - A3
-     - 806 CPU minutes are 101 minutes on 8 busy cores before the faults (19.0 minutes) and the set-up
+     - Run ci-1223's 806 CPU minutes are 101 minutes on 8 busy cores before the faults (19.0 minutes) and the set-up
        (3.3 minutes), so 75 minutes leave the spec stage about 420 CPU minutes against at least 650 today,
        and the revision adds pulsed decks, pump points and a longer spur run.
      - serious

@@ -28,6 +28,9 @@ calibration on them and makes the jitter estimate. `doc/datasheet.rst` is the IP
 extraction the pump's static offset and linearity, the transistor loop's agreement with the model, the
 early-feedback release's final error, the spur bench's settling and the Kvco spread at fast are still open.
 Every row that is not met stands in `signoff/pending` with its reason and best figure.
+The revision of the tuning window, the pump's bias and drive, the model's pulsed pump gain, the spur bench's
+settling and the sign-off time (doc/design_review.rst, fourth round) is not yet in this tree. Its development
+runs, each of which turned met rows into misses on its own, are in doc/failures.rst (fourth-round revision).
 Figures below that name a ci-1221 run come from the cells before the oscillator core, the feedback divider and
 the detector were rebuilt, and figures that name a ci-1222 run come from the schematic of cpfilter.
 
