@@ -13,8 +13,9 @@ from measure import MeasureError  # noqa: E402
 from measure import divider, edges, loop, report, waves  # noqa: E402
 from model import trim  # noqa: E402
 
-# fine near the row's 5 % and coarse above it, since every step costs two divider runs
-STEPS_PCT = [0, 5, 10, 20, 30, 40]
+# fine near the row's 5 % and coarse above it, since every step costs two divider runs; the search stops at 20 %,
+# four times the row, because the runs above it take about a fifth of the bench's time for a figure that no row reads
+STEPS_PCT = [0, 5, 10, 20]
 MODULI = {0: 31, 1: 32}
 REFERENCE = 200e6
 VTUNE_TOP = 0.80

@@ -46,9 +46,9 @@ START_ERROR = 0.7e-9
 LOCK_TIME = 800e-9
 SETTLE_TIME = 300e-9
 SETTLING_STEP = "10p"
-# the transistor run takes its state from a shorter settling run without the step, which runs beside the long
-# one; at fast the error undershoots to -350 ps and is back within 15 ps of its final value only 600 ns after
-# release, creeping by under 1 ps a cycle from there
+# the transistor run takes its state from the long settling run 650 ns after release, 150 ns before its step, so
+# no second settling run is made; at fast the error undershoots to -350 ps and is back within 15 ps of its final
+# value only 600 ns after release, creeping by under 1 ps a cycle from there
 PRESETTLE_TIME = 650e-9
 # oscillator probes of the fit at once
 FIT_PARALLEL = 4
@@ -229,9 +229,18 @@ def sample(t, v, at):
     return float(np.interp(at, t, v))
 
 
-def settling_figures(run, vdd, step_at, name="settling"):
+def settling_figures(run, vdd, step_at, name="settling", until=None):
+    """Lock figures of a settling run, and with until, of its record cut there as if the run had stopped then."""
     names = ["refv", "fbv", "vtune", "vctl", "x", "vdum", "vdda"]
     data = waves.read_wrdata(run / f"{name}.txt", names)
+    if until is not None:
+        if step_at is not None and until > step_at:
+            raise BenchError(f"the record is cut at {until * 1e9:.1f} ns, after its step at {step_at * 1e9:.1f} ns")
+        if data["time"][-1] < until:
+            raise BenchError(f"the {name} run ends at {data['time'][-1] * 1e9:.1f} ns, before {until * 1e9:.1f} ns")
+        keep = data["time"] <= until
+        data = {key: values[keep] for key, values in data.items()}
+        step_at = None
     t = data["time"]
     ref = edges.crossings(t, data["refv"], vdd / 2)
     fb = edges.crossings(t, data["fbv"], vdd / 2)
@@ -334,21 +343,19 @@ def transistor_figures(run, vdd, aligned, settled, volts, hertz):
 
 
 def settling_chain(run, vdd, codes, fb_edges):
-    """Run 1: the long settling run with the step; its figures and analysis seconds."""
+    """Run 1: the long settling run with the step; its figures, its figures PRESETTLE_TIME after release and its
+    analysis seconds."""
     seconds, step_at = settling_run(run, vdd, codes, fb_edges)
-    return settling_figures(run, vdd, step_at), seconds
+    presettled = settling_figures(run, vdd, step_at, until=deck.RELEASE + PRESETTLE_TIME)
+    return settling_figures(run, vdd, step_at), presettled, seconds
 
 
-def transistor_chain(run, vdd, codes, fb_edges, volts, hertz):
-    """The short settling run, then run 2 started in the state it reached.
+def transistor_chain(run, vdd, codes, presettled, volts, hertz):
+    """Run 2, started in the state that the settling run reached PRESETTLE_TIME after release.
 
-    Returns the short run's figures and, for run 2, the miscount, sign, errors, deviation, first
-    correction, vtune drift, the phase
-    offset applied, the probe's counted edges and frequency, and the analysis seconds of the short run, probe and
-    run 2.
+    Returns, for run 2, the miscount, sign, errors, deviation, first correction, vtune drift, the phase offset
+    applied, the probe's counted edges and frequency, and the analysis seconds of the probe and run 2.
     """
-    short_seconds, _ = settling_run(run, vdd, codes, fb_edges, "presettle", PRESETTLE_TIME, None)
-    presettled = settling_figures(run, vdd, None, "presettle")
     vtune = presettled["state"]["vtune"]
     fb, probe_hertz, probe_seconds = transistor_phase(run, vdd, codes, vtune)
     offset = KNOWN_ERROR if presettled["settled"] >= 0 else -KNOWN_ERROR
@@ -356,8 +363,8 @@ def transistor_chain(run, vdd, codes, fb_edges, volts, hertz):
                                                  presettled["state"])
     miscount, sign_ok, errors, deviation, move, drift = transistor_figures(run, vdd, aligned, presettled["settled"],
                                                                            volts, hertz)
-    return presettled, (miscount, sign_ok, errors, deviation, move, drift, offset, fb.size, probe_hertz,
-                        short_seconds + probe_seconds + transistor_seconds)
+    return (miscount, sign_ok, errors, deviation, move, drift, offset, fb.size, probe_hertz,
+            probe_seconds + transistor_seconds)
 
 
 def main():
@@ -383,13 +390,10 @@ def main():
     varactor = measured["parameters"]["cvar_f"] if measured is not None else VARACTOR
     volts, hertz = fit_oscillator(run, vdd, codes, corner, varactor)
 
-    # run 1, and beside it the shorter settling run that starts run 2 in lock
+    # run 1, then run 2 started in the state that run 1 reached before its step
     fb_edges, phase_seconds = settling_phase(run, vdd, codes)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        long_run = pool.submit(settling_chain, run, vdd, codes, fb_edges)
-        short_run = pool.submit(transistor_chain, run, vdd, codes, fb_edges, volts, hertz)
-        settling, settling_seconds = long_run.result()
-        presettled, transistor = short_run.result()
+    settling, presettled, settling_seconds = settling_chain(run, vdd, codes, fb_edges)
+    transistor = transistor_chain(run, vdd, codes, presettled, volts, hertz)
 
     print(f"run settling, behavioural oscillator and dividers fitted at {corner}, "
           "detector, pump, filter, bias and regulator on transistors")
@@ -414,7 +418,7 @@ def main():
     report.figure("settling_cpu_minutes", (phase_seconds + settling_seconds) / 60)
 
     # run 2
-    print(f"run presettle, the settling run stopped {PRESETTLE_TIME * 1e9:.0f} ns after release with no step, "
+    print(f"presettle: the settling run's record {PRESETTLE_TIME * 1e9:.0f} ns after release, before its step, "
           "gives the state that starts run 2")
     report.figure("presettle_error_ps", presettled["settled"] * 1e12)
     report.figure("presettle_vtune_v", presettled["state"]["vtune"])

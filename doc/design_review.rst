@@ -689,9 +689,12 @@ Z3. The rows give each item's status in this tree.
        over-long decks cut.
      - the clean-clone .ci/run's wall and CPU time, at most 75 minutes of wall time on 8 cores
      - open: a release that pauses every four reference cycles and steps once settled is built on a development
-       tree and not run on the whole deck; with eight slots sign-off starts the typical loop bench as the 36th
-       of 51 points, so the sixteen slots stay; the model runs nine times in a sign-off (about 190 CPU minutes),
-       the largest share left
+       tree and not run on the whole deck; sign-off starts points in the order of the locked rows, which puts the
+       typical loop bench 36th of 51, so in place of slots at the core count every point gets a slot and the
+       nice levels share the cores, with the serial regulator, spur and model chains raised above the other
+       block benches (doc/failures.rst, sign-off time, attempt 4); the two-run form's second settling run and the
+       feedback margin search above 20 % are cut; the model runs nine times in a sign-off (about 250 CPU
+       minutes at 28 a run, run prof-1223-model), the largest share left
    * - Y8
      - At slow the spur bench's two windows read -67.70 and -68.68 dBc, 0.98 dB apart against its 0.5 dB,
        with vtune still drifting by 0.07 mV/ns.

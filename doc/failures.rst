@@ -1493,13 +1493,43 @@ Spur bench settling (attempts 1 to 3, open)
    about 0.3 mV for each picosecond of offset, so the bench must start at the lock vtune, which needs a start
    level in the pump bench's deck. Every window met the -42 dBc row by more than 20 dB.
 
-Sign-off time (open)
+Sign-off time (attempt 1, open)
    A typical release that pauses every four reference cycles and takes its step once its last 20 errors lie
    within 5 ps was built and tested on small decks but not run on the whole deck. With eight slots sign-off
    starts bench points in the order of the locked rows, and the typical loop bench, its longest, is the 36th of
    51, so it would start about 18 minutes late; the sixteen slots stay. The model runs nine times in a
    sign-off (the model bench, the loop bench and the fault on the filter device, at three corners each), about
    190 CPU minutes.
+
+Sign-off time, solver and output settings (attempt 2, no gain)
+   The model bench at typical took 28.3 CPU minutes (run prof-1223-model, `signoff sim`, extracted cpfilter):
+   the 300 ns settling deck 467 s, the two filter decks 174 and 176 s, the two near-band tuning decks 155 and
+   158 s, the varactor pair 138 s, the four divider decks 166 s, and the rest under 90 s each. Rerun deck by
+   deck, the KLU solver gave 153 against 158 s on a tuning deck and 41.7 against 36.5 s on a divider deck, and
+   stopped the filter deck; `option itl1=30` gave 170 against 174 s on the filter deck and `option noopiter`
+   more, and a 1e12 ohm shunt on every node 172 s, since each of the filter deck's 144 operating points still
+   takes gmin stepping; saving only the tank's two nodes gave 154.5 against 158 s and 464 against 467 s. The
+   time is device evaluation and stepped operating points, which none of these settings moves.
+
+Sign-off time, shorter settling deck (attempt 3, rejected)
+   Fitting the tank's drift on the settling deck's record cut at 200 ns gives 4570 ppm and a 201 ns time
+   constant, against 5072 ppm and 259 ns from the whole 300 ns (run prof-1223-model's record), and at 150 ns
+   3347 ppm: the drift is not one exponential, so a shorter deck moves every tuning point of the model by up to
+   0.05 %. The deck stays at 300 ns until the tank starts settled (review row A5).
+
+Sign-off time, starved serial runs and duplicated settling (attempt 4)
+   Run ci-1223's spec stage used its 8 cores only about 6.3 at a time (806 CPU minutes in all, of which the
+   faults' seven bench runs and the set-up take about 150 by the one-corner runs below, leaving about 650 for
+   the spec stage's 102.9 minutes), and its regulator bench at slow and -40 C, two runs of 9 to
+   12 CPU minutes each that follow one another (run prof-1223-ldo, 21.2 CPU minutes for both temperatures),
+   ran at nice 19 behind the lock runs and was stopped by its 90-minute time-out: serial chains at the lowest
+   priority start when the rest has ended and leave the cores idle. Fix: every bench point starts at once
+   (56 slots) and nice levels alone share the cores, with the regulator and spur benches at 10 and the model at
+   15 beside the two-run form and the flow at 10; the two-run form takes the state for its transistor cycles
+   from its long settling run 650 ns after release in place of a second 650 ns settling run (about 7 CPU
+   minutes at each of slow and fast, run prof-1223-loop-fast); the feedback bench's margin search stops at
+   20 %, four times its row, where its runs at 1.3 and 1.4 times the top frequency took about a fifth of its
+   42 CPU minutes at typical and both temperature ends (run prof-1223-feedback).
 
 Logic flow
 ----------

@@ -460,6 +460,28 @@ def test_settling_run_figures(tmp_path):
     assert figures["state"] == pytest.approx({"vtune": 0.62, "vctl": 0.63, "x": 0.53, "vdum": 0.64})
 
 
+def test_settling_record_cut_before_the_step(tmp_path):
+    step_at, _ = write_settling_run(tmp_path, 0.2)
+    whole = bench.settling_figures(tmp_path, VDD, step_at)
+    cut = bench.settling_figures(tmp_path, VDD, step_at, until=295e-9)
+    assert cut["step"] == "this run has no step"
+    # over the 20 cycles before 295 ns the error's tail above -20 ps averages about 1.4 ps
+    assert cut["settled"] == pytest.approx(-18.6e-12, abs=0.5e-12)
+    assert cut["start"] == pytest.approx(whole["start"])
+    assert cut["state"] == pytest.approx({"vtune": 0.62, "vctl": 0.63, "x": 0.53, "vdum": 0.64})
+    # a cut at 200 ns keeps the unsettled tail, 76 ps at the edge of 101 ns, in its last 20 cycles
+    early = bench.settling_figures(tmp_path, VDD, step_at, until=200e-9)
+    assert early["final"] == pytest.approx(76e-12, abs=1e-12)
+
+
+def test_settling_record_cut_after_the_step_or_the_end_fails(tmp_path):
+    step_at, _ = write_settling_run(tmp_path, 0.2)
+    with pytest.raises(bench.BenchError, match="after its step"):
+        bench.settling_figures(tmp_path, VDD, step_at, until=step_at + 10e-9)
+    with pytest.raises(bench.BenchError, match="before"):
+        bench.settling_figures(tmp_path, VDD, None, until=600e-9)
+
+
 def test_settling_run_with_missing_column_fails(tmp_path):
     step_at, _ = write_settling_run(tmp_path, 0.2)
     data = np.loadtxt(tmp_path / "settling.txt", skiprows=1)
@@ -509,8 +531,9 @@ def corner_bench(tmp_path, monkeypatch, model_result, step):
     monkeypatch.setattr(bench, "settling_run", settling_run)
     state = {"vtune": 0.66, "vctl": 0.5, "x": 0.5, "vdum": 0.5}
 
-    def settling_figures(run, vdd, step_at, name="settling"):
-        short = step_at is None
+    def settling_figures(run, vdd, step_at, name="settling", until=None):
+        seen.setdefault("cuts", []).append(until)
+        short = until is not None
         return {"start": 0.83e-9, "final": 20e-12, "ppm": 5.0, "settled": -17e-12 if short else -18e-12,
                 "step": "this run has no step" if short else step, "state": dict(state, vtune=0.65 if short else 0.66)}
 
@@ -525,12 +548,14 @@ def test_corner_agreement_at_the_logic_codes(tmp_path, monkeypatch, capsys):
     codes = {"band": 25, "vbcode": 30, "wcode": 6, "range": 0}
     bench, seen = corner_bench(tmp_path, monkeypatch, ({"parameters": {"cvar_f": 0.23e-12}}, codes, None), (47.6e-9, 2.8e-12, 75e-12))
     assert bench.main() == 0
-    assert sorted(seen.pop("runs")) == ["presettle", "settling"]
+    # one settling run, whose record cut before the step starts run 2
+    assert seen.pop("runs") == ["settling"]
+    assert sorted(seen.pop("cuts"), key=lambda cut: cut or 0) == [None, pytest.approx(bench.deck.RELEASE + 650e-9)]
     # the stand-in's varactor takes the model's measured load
     assert seen.pop("varactor") == pytest.approx(0.23e-12)
     assert seen == codes
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    # the lock rows come from the long run and run 2 from the short one
+    # the lock rows come from the whole record and run 2 from the record cut before the step
     assert float(figures["settled_error_ps"]) == pytest.approx(-18.0)
     assert float(figures["presettle_error_ps"]) == pytest.approx(-17.0)
     assert float(figures["presettle_vtune_v"]) == pytest.approx(0.65)
