@@ -1531,6 +1531,14 @@ Sign-off time, starved serial runs and duplicated settling (attempt 4)
    20 %, four times its row, where its runs at 1.3 and 1.4 times the top frequency took about a fifth of its
    42 CPU minutes at typical and both temperature ends (run prof-1223-feedback).
 
+Sign-off time, looser placement of the logic (attempt 5, rejected)
+   Detailed routing takes 40.2 of the flow bench's 49.9 CPU minutes (run prof-1223-flow), starting from 4607
+   markers. At 30 % utilisation and a placement density of 0.45 the flow took 37.1 CPU minutes, routed clean,
+   and kept 0.099 ns of hold at fast and 0.672 ns of setup at slow (run flowexp-1223a), but the die grew from
+   629 to 721 um a side, which is no trade for sign-off time. At 40 % and 0.45 it took 47.3 CPU minutes, and
+   detailed routing held one marker for six iterations before it cleared (run flowexp-1223b). The flow keeps
+   40 % and 0.60.
+
 Logic flow
 ----------
 

@@ -84,6 +84,33 @@ early-feedback release of run ci-1223 at typical (extracted cpfilter), drawn by 
 run's loop folder, vtune thinned to one point a nanosecond, and phase_noise_slow.png is the jitter estimate's
 phase noise by source from that run's model bench at slow (extracted cpfilter, estimate).
 
+### Sign-off time
+
+Runs prof-1223-BENCH are `signoff sim` of one bench at one corner on commit 1af738e, several side by side on 8
+cores of this machine, every bench that lists cpfilter on its extraction; their CPU minutes are those of the
+command and its children. The loop bench at fast was run on commit c102165, which takes the state for its ten
+transistor cycles from the long settling run. A sign-off runs each bench at the points in the second column,
+and the faults run the model and oscillator benches again at every corner and the logic bench once.
+
+| Bench | Points in a sign-off (faults) | CPU minutes | Run |
+|---|---|---|---|
+| model | 3 (3) | 28.3 at typical (settling deck 7.8, filter decks 5.8, near-band tuning decks 5.2, 11.5 minutes of wall time); the jitter estimate adds 7 to 10 at slow | prof-1223-model |
+| loop | 3 | 100 at typical, the model's 28 and two whole-deck releases of 32 and 34 (ci-1223); 51.9 at fast: model about 28, settling run 12.1, transistor cycles 7.5 | ci-1223, prof-1223-loop-fast |
+| pump | 3 | 25.3 at typical | prof-1223-pump |
+| feedback | 5 | 41.9 for typical at 25, -40 and 105 C, before the margin search stopped at 20 % | prof-1223-feedback |
+| vco | 3 (3) | 14.0 at typical | prof-1223-vco |
+| vco_start | 3 | 5.6 at typical, both temperature ends | prof-1223-vco_start |
+| ldo | 2 | 21.2 for slow at -40 and 105 C together | prof-1223-ldo |
+| duty | 23 | 11.7 for typical and its 20 samples | prof-1223-duty |
+| spur | 1 | 11.0 at slow | prof-1223-spur |
+| flow | 1 | 49.9, of which detailed routing 40.2, on two threads in 27.2 minutes of wall time | prof-1223-flow |
+| logic | 1 (1) | 2.5 | prof-1223-logic |
+
+By these figures a sign-off of pll needs about 600 CPU minutes for its spec stage and about 140 for its faults,
+so on 8 cores it cannot end within 75 minutes even with every core busy; the model's nine runs (about 250 CPU
+minutes) are the largest share. Every bench point now starts at once and nice levels share the cores
+(doc/failures.rst, sign-off time). The cpfilter configuration takes under a minute.
+
 ### Sign-off run ci-1222d, schematic cpfilter
 
 Run ci-1222d is the whole `.ci/run` on a clean clone of commit 299bf29, with an empty home folder and the
