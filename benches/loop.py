@@ -35,7 +35,6 @@ SETTLE_TIME = 170e-9
 # the early-feedback release has no step and runs as long as the release with its step, so that its last 20
 # cycles come after the release's slow frequency tail
 LEAD_TIME = LOCK_TIME + SETTLE_TIME
-LOCK_CORNERS_NICE = 10
 
 
 def fb_phase(run, vdd, codes, name="phase"):
@@ -185,9 +184,8 @@ def main():
     # the whole deck takes over an hour a corner, so slow and fast take the two-run form
     corner = os.environ.get("SIGNOFF_CORNER", "typical")
     if corner != "typical" and not behavioural:
-        # the two-run form's chain of runs is nearly as long as the typical whole deck's, so it yields to that
-        # one alone and runs ahead of the block benches
-        os.nice(LOCK_CORNERS_NICE)
+        # the two-run form's chain of runs is nearly as long as the typical whole deck's, so it runs at the same
+        # priority, ahead of the block benches
         import lock_corners
         return lock_corners.checked_main()
 

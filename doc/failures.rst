@@ -1524,8 +1524,11 @@ Sign-off time, starved serial runs and duplicated settling (attempt 4)
    12 CPU minutes each that follow one another (run prof-1223-ldo, 21.2 CPU minutes for both temperatures),
    ran at nice 19 behind the lock runs and was stopped by its 90-minute time-out: serial chains at the lowest
    priority start when the rest has ended and leave the cores idle. Fix: every bench point starts at once
-   (56 slots) and nice levels alone share the cores, with the regulator and spur benches at 10 and the model at
-   15 beside the two-run form and the flow at 10; the two-run form takes the state for its transistor cycles
+   (56 slots) and nice levels alone share the cores: the typical whole deck and the two-run form at 0, the
+   regulator, spur and flow at 10, the model at 15 with its decks beside the settling deck four steps lower,
+   and the other block benches at 19. A first clean-clone run with the two-run form at 10 was stopped after 27
+   minutes, because its models' settling decks had had only about 0.35 of a core (run ci-1224a). The two-run
+   form takes the state for its transistor cycles
    from its long settling run 650 ns after release in place of a second 650 ns settling run (about 7 CPU
    minutes at each of slow and fast, run prof-1223-loop-fast); the feedback bench's margin search stops at
    20 %, four times its row, where its runs at 1.3 and 1.4 times the top frequency took about a fifth of its

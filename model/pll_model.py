@@ -185,7 +185,8 @@ def measure(env):
     decks.update(blocks.tuning_decks(env, SURVEY_BANDS, "survey", SURVEY_VOLTS))
     decks.update(blocks.divider_decks(env))
     decks.update(blocks.window_decks(env))
-    logs = run_decks(env, decks)
+    # the 300 ns settling deck takes about as long as all the others together, and the next stage waits for it
+    logs = run_decks(env, decks, leading=set(blocks.settle_decks(env)))
     values = blocks.filter_parse(env, logs)
     window, window_vdda = blocks.window_parse(env)
     tables = pump_tables(values)

@@ -52,8 +52,16 @@ def header_temperature(header):
     return match.group(1)
 
 
-def run_deck(env, name, text):
-    """Run one deck in its own subfolder and return its log; any sign of a failed run raises."""
+# nice steps below the bench's own level for a deck that runs beside a longer one which later decks wait for
+YIELD_NICE = 4
+
+
+def run_deck(env, name, text, yielding=False):
+    """Run one deck in its own subfolder and return its log; any sign of a failed run raises.
+
+    A yielding deck runs YIELD_NICE steps lower, so that under load the deck that holds up the next stage keeps
+    its share of a core.
+    """
     folder = env.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
@@ -62,7 +70,10 @@ def run_deck(env, name, text):
     log = folder / "run.log"
     with open(log, "w") as handle:
         try:
-            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=handle,
+            command = ["ngspice", "-b", "deck.sp"]
+            if yielding:
+                command = ["nice", "-n", str(YIELD_NICE)] + command
+            result = subprocess.run(command, cwd=folder, stdout=handle,
                                     stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
         except FileNotFoundError:
             raise SimulationError("ngspice is not on PATH") from None
@@ -78,10 +89,14 @@ def run_deck(env, name, text):
     return body
 
 
-def run_decks(env, decks):
-    """Run named decks, at most PARALLEL_RUNS at once, and return their logs by name."""
+def run_decks(env, decks, leading=None):
+    """Run named decks, at most PARALLEL_RUNS at once, and return their logs by name.
+
+    With leading, a set of names, every other deck yields to those (run_deck).
+    """
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        futures = {name: pool.submit(run_deck, env, name, text) for name, text in decks.items()}
+        futures = {name: pool.submit(run_deck, env, name, text, leading is not None and name not in leading)
+                   for name, text in decks.items()}
         return {name: future.result() for name, future in futures.items()}
 
 
