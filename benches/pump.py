@@ -28,8 +28,9 @@ FIRST_EDGE = 2e-9
 EDGE = 50e-12
 VBCODE_9MHZ = 47
 WCODE = 4
-# the runs are independent and each has its own folder, so two go at once
-RUNS_AT_ONCE = 2
+# the runs are independent and each has its own folder, so four go at once: with two the pump bench, about
+# 25 CPU minutes a corner, was the last bench of sign-off's spec stage to end
+RUNS_AT_ONCE = 4
 
 # preset taps of the filter, and the offsets read at each
 PRESETS = {0.55: (0, 0), 0.65: (0, 1), 0.75: (1, 0)}
