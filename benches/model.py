@@ -6,8 +6,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import pll_model, spice  # noqa: E402
 
-# four decks at once, as in the loop bench, because the planted faults' runs leave most of the machine idle
-spice.PARALLEL_RUNS = 4
+# six decks at once, so that the second stage's six decks run together, because the planted faults' runs leave
+# most of the machine idle while the model at slow ends the faults' stage
+spice.PARALLEL_RUNS = 6
 
 if __name__ == "__main__":
     try:

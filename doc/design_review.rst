@@ -693,8 +693,9 @@ Z3. The rows give each item's status in this tree.
        typical loop bench 36th of 51, so in place of slots at the core count every point gets a slot and the
        nice levels share the cores, with the serial regulator, spur and model chains raised above the other
        block benches (doc/failures.rst, sign-off time, attempt 4); the two-run form's second settling run and the
-       feedback margin search above 20 % are cut; the model runs nine times in a sign-off (about 250 CPU
-       minutes at 28 a run, run prof-1223-model), the largest share left
+       feedback margin search above 20 % are cut; run ci-1224b took 111.7 minutes of wall time and 798.5 CPU
+       minutes, inside CI's 120 and not its 75; the model runs nine times in a sign-off (about 250 CPU minutes
+       at 28 a run, run prof-1223-model), the largest share left
    * - Y8
      - At slow the spur bench's two windows read -67.70 and -68.68 dBc, 0.98 dB apart against its 0.5 dB,
        with vtune still drifting by 0.07 mV/ns.

@@ -1532,7 +1532,12 @@ Sign-off time, starved serial runs and duplicated settling (attempt 4)
    from its long settling run 650 ns after release in place of a second 650 ns settling run (about 7 CPU
    minutes at each of slow and fast, run prof-1223-loop-fast); the feedback bench's margin search stops at
    20 %, four times its row, where its runs at 1.3 and 1.4 times the top frequency took about a fifth of its
-   42 CPU minutes at typical and both temperature ends (run prof-1223-feedback).
+   42 CPU minutes at typical and both temperature ends (run prof-1223-feedback). Run ci-1224b then took 111.7
+   minutes of wall time and 798.5 CPU minutes (spec stage 89.2, faults 20.2), against 125.2 and 806: the
+   regulator ended, but the pump bench at fast, two decks at a time at nice 19, ran alone for the spec stage's
+   last 10 minutes, the flow took 70.8 minutes of wall time at nice 10, and the faults' stage waited on the
+   model at slow. Fix, not yet run whole: the pump four decks at a time at nice 15, the flow at nice 5 and the
+   model six decks at a time. 75 minutes stays out of reach without less simulation (README, sign-off time).
 
 Sign-off time, looser placement of the logic (attempt 5, rejected)
    Detailed routing takes 40.2 of the flow bench's 49.9 CPU minutes (run prof-1223-flow), starting from 4607

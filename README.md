@@ -36,6 +36,25 @@ the detector were rebuilt, and figures that name a ci-1222 run come from the sch
 
 ## Results
 
+### Sign-off run ci-1224b
+
+Run ci-1224b is the whole `.ci/run` on a clean clone of commit 5248c53, with an empty home folder and the shared
+documents beside it, every bench point started at once under the nice levels of doc/failures.rst (sign-off time,
+attempt 4). It took 111.7 minutes of wall time and 798.5 CPU minutes of its children on 8 cores of this machine
+(the sign-off's spec stage 89.2 minutes, its faults 20.2 minutes), against 125.2 and 806 in run ci-1223, and
+ended SIGNOFF OPEN: every failing item stands in `signoff/pending`, the faults were 3 of 3 caught, and the drawn
+filter's configuration passed (SIGNOFF PASS, under a minute). It is inside CI's 120 minutes and not inside the
+75 that the sign-off time row asks (`ci_time` in `signoff/pending`). Every figure of the table below came out
+again to its printed digits, with two changes: the regulator's rejection at slow and -40 C now has its value,
+33.84 dB (34.93 dB at 105 C), and the divider's margin over the top frequency reads 20 % at every corner and
+temperature, the search's last step. In this run the typical loop bench took 132.9 CPU minutes and 68.0 minutes
+of wall time (44.8 and 45.9 CPU minutes for its two whole-deck releases), the two-run form 49.5 at slow and 55.2
+at fast, the regulator 12.3 and 9.4 at -40 and 105 C, each duty point 0.50 to 0.58, and the flow 52.0 CPU
+minutes in 70.8 minutes of wall time at nice 10. The spec stage's last 10 minutes ran the pump bench at fast
+alone, two decks at a time. Later commits run the pump bench four decks at a time at nice 15, the flow at nice 5
+with a 150-minute time-out and the model bench six decks at a time; they move no figure, and the whole run has
+not been made on them.
+
 ### Sign-off run ci-1223
 
 Run ci-1223 is the whole `.ci/run` on a clean clone of commit 6b1acdc, with an empty home folder and the shared
