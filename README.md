@@ -52,8 +52,10 @@ of wall time (44.8 and 45.9 CPU minutes for its two whole-deck releases), the tw
 at fast, the regulator 12.3 and 9.4 at -40 and 105 C, each duty point 0.50 to 0.58, and the flow 52.0 CPU
 minutes in 70.8 minutes of wall time at nice 10. The spec stage's last 10 minutes ran the pump bench at fast
 alone, two decks at a time. Later commits run the pump bench four decks at a time at nice 15, the flow at nice 5
-with a 150-minute time-out and the model bench six decks at a time; they move no figure, and the whole run has
-not been made on them.
+with a 150-minute time-out and the model bench six decks at a time, and the whole run has not been made on
+them. `signoff sim` of the pump bench at typical with four decks at once and of the model bench at typical with
+six gave the figures of run ci-1224b to their printed digits (runs pump4-1224-typical and model6-1224-typical,
+extracted cpfilter).
 
 ### Sign-off run ci-1223
 
