@@ -298,6 +298,9 @@ def main():
     if margin is None:
         margin = -STEPS_PCT[1]
     report.figure("top_margin_pct", margin)
+    if margin == STEPS_PCT[-1]:
+        print(f"top_margin_pct is the search's last step, so the divider counts right at least {margin} % over the "
+              "top frequency")
 
     for _, line in recovery:
         print(line)

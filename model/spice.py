@@ -76,7 +76,7 @@ def run_deck(env, name, text, yielding=False):
             result = subprocess.run(command, cwd=folder, stdout=handle,
                                     stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
         except FileNotFoundError:
-            raise SimulationError("ngspice is not on PATH") from None
+            raise SimulationError(f"{command[0]} is not on PATH") from None
     body = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited with {result.returncode} on {name}, see {log}")

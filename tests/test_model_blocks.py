@@ -1,5 +1,7 @@
 import math
 import os
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -120,6 +122,22 @@ def test_missing_ngspice_fails(cases, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(SimulationError, match="not on PATH"):
         spice.run_deck(environment(tmp_path), "nothing", (cases / "model_deck_broken.sp").read_text())
+
+
+def test_only_the_other_decks_yield_to_the_leading_one(tmp_path, monkeypatch):
+    commands = {}
+
+    def fake_run(command, cwd, **kwargs):
+        commands[Path(cwd).name] = command
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(spice.subprocess, "run", fake_run)
+    spice.run_decks(environment(tmp_path), {"settle": "* a\n", "survey_a": "* b\n"}, leading={"settle"})
+    assert commands["settle"] == ["ngspice", "-b", "deck.sp"]
+    assert commands["survey_a"] == ["nice", "-n", str(spice.YIELD_NICE), "ngspice", "-b", "deck.sp"]
+    # without leading decks every deck runs at the bench's own level
+    spice.run_decks(environment(tmp_path), {"survey_a": "* b\n"})
+    assert commands["survey_a"] == ["ngspice", "-b", "deck.sp"]
 
 
 def test_environment_lacking_a_variable_fails(monkeypatch):
