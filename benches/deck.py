@@ -21,6 +21,8 @@ STEP = 75e-12
 # pump_en leaves the logic's clk100 flop this long after a reference rising edge
 LOGIC_DELAY = 0.5e-9
 EDGE = 50e-12
+# control inputs switch in this time
+RAMP = 100e-12
 FINAL_CYCLES = 20
 # the model's first stage has eight decks and its second six; four at once put them on the bench's critical path
 # no longer than their longest decks
@@ -84,14 +86,27 @@ def write_cells(run, behavioural):
     (run / "cells.spice").write_text(text)
 
 
-def ngspice(run, deck_name, text):
+# ngspice names the stop condition that paused it, then prints whatever error message it last held
+PAUSE_SIGN = "condition met: stop"
+INTERRUPTED = re.compile(r"^\s*(?:tran )?simulation interrupted\s*$", re.I | re.M)
+
+
+def ngspice(run, deck_name, text, pauses=0):
+    """Run a deck and return its log; a run that pauses at its own stop conditions names how many times."""
     (run / deck_name).write_text(text)
     log = run / (Path(deck_name).stem + ".log")
     with SLOTS or contextlib.nullcontext(), open(log, "w") as out:
         code = subprocess.run(["ngspice", "-b", deck_name], cwd=run, stdout=out, stderr=subprocess.STDOUT,
                               env=dict(os.environ, PDK="ihp-sg13g2")).returncode
     body = log.read_text(errors="replace")
-    if code != 0 or re.search(r"^\s*error|simulation interrupted|timestep too small", body, re.I | re.M):
+    checked = body
+    if pauses:
+        # each pause prints an interruption, which is a failure only where no pause was asked for
+        if body.count(PAUSE_SIGN) != pauses or len(INTERRUPTED.findall(body)) != pauses:
+            raise BenchError(f"ngspice paused {body.count(PAUSE_SIGN)} times on {deck_name}, not {pauses}, "
+                             f"see {log}")
+        checked = INTERRUPTED.sub("", body)
+    if code != 0 or re.search(r"^\s*error|simulation interrupted|timestep too small", checked, re.I | re.M):
         raise BenchError(f"ngspice failed on {deck_name}, see {log}")
     return body
 
@@ -136,7 +151,7 @@ def control_sources(vdd, band, release, vbcode=VBCODE_9MHZ, wcode=WCODE, range_b
     for name in ["nsel", "bias_en", "ldo_en", "vco_en"]:
         static(name, 1)
     static("gmc_en", 0)
-    ramp = 100e-12
+    ramp = RAMP
     lines.append(f"vrstb rstb_src 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + ramp} {vdd})")
     lines.append("rrstb rstb_src rstb 1k")
     if release is None:
@@ -159,17 +174,23 @@ def pump_release(first_edge):
     return float(edge + LOGIC_DELAY)
 
 
-def reference_source(vdd, first_edge, stop, step_at=None):
-    points, t, shift = ["0 0"], first_edge, 0.0
+def reference_points(vdd, first_edge, stop, step_at=None):
+    """Corners of the reference's PWL from its first rising edge to stop, each edge after step_at late by STEP."""
+    points, t, shift = [(0.0, 0.0)], first_edge, 0.0
     while t < stop:
         if step_at is not None and t >= step_at:
             shift = STEP
         rise = t + shift
-        points.append(f"{rise:.6e} 0 {rise + EDGE:.6e} {vdd}")
         fall = rise + REF_PERIOD / 2
-        points.append(f"{fall:.6e} {vdd} {fall + EDGE:.6e} 0")
+        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
         t += REF_PERIOD
-    return "vref ref_src 0 pwl(" + " ".join(points) + ")\nrref ref_src ref 100\n"
+    return points
+
+
+def reference_source(vdd, first_edge, stop, step_at=None):
+    points = reference_points(vdd, first_edge, stop, step_at)
+    text = " ".join(f"{time:.6e} {level:g}" if time else "0 0" for time, level in points)
+    return "vref ref_src 0 pwl(" + text + ")\nrref ref_src ref 100\n"
 
 
 def top_instance():

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import os
+import re
 import resource
 import shutil
 import sys
@@ -16,10 +17,10 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(1, str(ROOT / "benches"))
 
 import deck  # noqa: E402
-from deck import (FINAL_CYCLES, LEAF_CELLS, MODEL_PARALLEL, REF_PERIOD, RELEASE, STEP, VBCODE_9MHZ,  # noqa: E402
-                  WCODE, BenchError, analysis_seconds, control_block, control_sources, deck_head, fallback_codes,
-                  model_step, ngspice, print_agreement, pump_release, reference_source, run_model, search_band,
-                  top_instance, write_cells)
+from deck import (FINAL_CYCLES, LEAF_CELLS, LOGIC_DELAY, MODEL_PARALLEL, RAMP, REF_PERIOD, RELEASE,  # noqa: E402
+                  STEP, VBCODE_9MHZ, WCODE, BenchError, analysis_seconds, control_block, control_sources,
+                  deck_head, fallback_codes, model_step, ngspice, print_agreement, reference_points, run_model,
+                  search_band, top_instance, write_cells)
 from measure import MeasureError  # noqa: E402
 from measure import corners, edges, loop, power, report, ripple, waves  # noqa: E402
 
@@ -37,57 +38,76 @@ SETTLE_TIME = 170e-9
 LEAD_TIME = LOCK_TIME + SETTLE_TIME
 
 
-def fb_phase(run, vdd, codes, name="phase"):
-    """Feedback edge times of the whole deck held at preset, to place the reference for the wanted start error.
+# the run is its own phase probe: it pauses at release, takes the feedback period from its last two rising
+# edges and only then starts the reference, so that no second run of the start-up is needed; until then the
+# reference input is held low and the pump off
+PAUSE = RELEASE
+PROBE_WINDOW = 10.5e-9
+# the first reference edge keeps this clear of the pause
+PAUSE_MARGIN = 0.2e-9
+HELD = 1.0
 
-    The pump's reservoirs charge from vdda as the regulator starts, so a probe without cpfilter ran its
-    divider about 350 ps off the whole deck's and the start error fell short of its row.
+
+def release_control(vdd, span, start_error, step_offset=None, feedback="v(xpll.fb)"):
+    """Control lines that run to PAUSE, place the first reference edge start_error ahead of a feedback edge,
+    release the pump a logic delay after it and run on for span; with step_offset, the reference steps that
+    long after its first edge. Returns the lines and the run's stop time.
     """
-    stop = RELEASE + 6e-9
-    text = deck_head("* whole deck held at preset, feedback phase", vdd)
-    text += control_sources(vdd, codes["band"], None, codes["vbcode"], codes["wcode"], codes["range"])
-    text += "vref ref_src 0 0\nrref ref_src ref 100\n" + top_instance()
-    text += control_block(f"""save v(xpll.fb)
-tran 3p {stop:.3e} 0 3p
-let fbv = v(xpll.fb)
-wrdata {name}.txt fbv""")
-    ngspice(run, f"{name}.sp", text)
-    data = waves.read_wrdata(run / f"{name}.txt", ["fbv"])
-    fb = edges.crossings(data["time"], data["fbv"], vdd / 2)
-    if len(fb) < 3:
-        raise BenchError("the feedback divider gave fewer than three edges before release")
-    return fb
+    stop = PAUSE + PAUSE_MARGIN + REF_PERIOD + span
+    lines = [
+        f"stop when time > {PAUSE:.4e}",
+        f"tran 3p {stop:.4e} 0 3p",
+        f"meas tran fb_a when {feedback}={vdd / 2} rise=1 td={PAUSE - PROBE_WINDOW:.4e}",
+        f"meas tran fb_b when {feedback}={vdd / 2} rise=2 td={PAUSE - PROBE_WINDOW:.4e}",
+        "let period = fb_b - fb_a",
+        f"let anchor = fb_b + period * ceil(({PAUSE + PAUSE_MARGIN + start_error:.6e} - fb_b) / period)",
+        f"let first = anchor - {start_error:.6e}",
+        "print first",
+    ]
+    relative = reference_points(vdd, 0.0, span + REF_PERIOD, step_offset)
+    lines.append(f"let refpwl = vector({2 * len(relative)})")
+    for index, (time, level) in enumerate(relative):
+        lines.append(f"let refpwl[{2 * index}] = " + (f"first + {time:.6e}" if index else "0"))
+        lines.append(f"let refpwl[{2 * index + 1}] = {level:g}")
+    lines += [
+        f"let released = first + {LOGIC_DELAY:.4e}",
+        "let pumppwl = vector(6)",
+        "let presetpwl = vector(6)",
+    ]
+    for index, (time, pump, preset) in enumerate(((None, 0, vdd), ("released", 0, vdd),
+                                                   (f"released + {RAMP:.4e}", vdd, 0))):
+        for name, level in (("pumppwl", pump), ("presetpwl", preset)):
+            lines.append(f"let {name}[{2 * index}] = {time or 0}")
+            lines.append(f"let {name}[{2 * index + 1}] = {level:g}")
+    lines += [
+        "alter @vref[pwl] = refpwl",
+        "alter @vpump[pwl] = pumppwl",
+        "alter @vpreset[pwl] = presetpwl",
+        "delete all",
+        "resume",
+    ]
+    return "\n".join(lines), stop
 
 
-def first_reference(fb_edges, start_error):
-    """First reference edge, whole periods ahead of the one placed start_error before the first fb edge past release.
-
-    A negative start_error puts the reference edge after its feedback edge.
-    """
-    after = fb_edges[fb_edges > RELEASE]
-    if len(after):
-        anchor = after[0]
-    else:
-        period = float(np.mean(np.diff(fb_edges)))
-        anchor = fb_edges[-1] + period * np.ceil((RELEASE - fb_edges[-1]) / period)
-    first = anchor - start_error
-    return first - REF_PERIOD * np.floor((first - 1e-9) / REF_PERIOD)
+def printed_first(log):
+    found = re.findall(r"^first\s*=\s*(\S+)\s*$", log, re.M)
+    if len(found) != 1:
+        raise BenchError(f"the run printed {len(found)} first reference edges, not one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise BenchError(f"unparsed first reference edge: {found[0]}") from None
 
 
-def closed_loop(run, vdd, codes, fb_edges, name="lock", start_error=START_ERROR, step=True):
-    """The whole deck released from preset; with step, the 75 ps step comes LOCK_TIME after release."""
-    if step:
-        step_at = RELEASE + LOCK_TIME
-        stop = step_at + SETTLE_TIME
-    else:
-        step_at, stop = None, RELEASE + LEAD_TIME
-    first = first_reference(fb_edges, start_error)
+def closed_loop(run, vdd, codes, name="lock", start_error=START_ERROR, step=True):
+    """The whole deck released from preset; with step, the 75 ps step comes LOCK_TIME after the first edge."""
+    span = LOCK_TIME + SETTLE_TIME if step else LEAD_TIME
+    control, stop = release_control(vdd, span, start_error, LOCK_TIME if step else None)
     text = deck_head(f"* closed loop {name}", vdd)
-    text += control_sources(vdd, codes["band"], pump_release(first), codes["vbcode"], codes["wcode"],
-                            codes["range"])
-    text += reference_source(vdd, first, stop, step_at) + top_instance()
+    text += control_sources(vdd, codes["band"], HELD, codes["vbcode"], codes["wcode"], codes["range"])
+    text += "vref ref_src 0 pwl(0 0 1 0)\nrref ref_src ref 100\n" + top_instance()
     text += control_block(f"""save v(ref) v(xpll.fb) v(xpll.vtune) v(xpll.vdda) v(vdd) i(vsupply)
-tran 3p {stop:.4e} 0 3p
+{control}
 let refv = v(ref)
 let fbv = v(xpll.fb)
 let vtune = v(xpll.vtune)
@@ -95,8 +115,11 @@ let supply = v(vdd)
 let drawn = -i(vsupply)
 let vdda = v(xpll.vdda)
 wrdata {name}.txt refv fbv vtune supply drawn vdda""")
-    log = ngspice(run, f"{name}.sp", text)
-    return analysis_seconds(log), step_at, stop
+    log = ngspice(run, f"{name}.sp", text, pauses=1)
+    first = printed_first(log)
+    if not PAUSE < first <= PAUSE + PAUSE_MARGIN + REF_PERIOD:
+        raise BenchError(f"{name}: first reference edge at {first * 1e9:.3f} ns, outside the period after the pause")
+    return analysis_seconds(log), (first + LOCK_TIME if step else None), stop
 
 
 def evaluate(run, vdd, step_at, stop, name="lock"):
@@ -132,9 +155,8 @@ def evaluate(run, vdd, step_at, stop, name="lock"):
 
 
 def lead_release(run, vdd, codes, seconds):
-    """The early-feedback release at preset codes: phase placement, then the whole deck with the feedback edge ahead."""
-    fb_edges = fb_phase(run, vdd, codes, "lead_phase")
-    analysis, step_at, stop = closed_loop(run, vdd, codes, fb_edges, "lead", LEAD_START_ERROR, step=False)
+    """The early-feedback release at preset codes, the whole deck with the feedback edge ahead."""
+    analysis, step_at, stop = closed_loop(run, vdd, codes, "lead", LEAD_START_ERROR, step=False)
     seconds.append(analysis)
     return evaluate(run, vdd, step_at, stop, "lead")
 
@@ -221,8 +243,7 @@ def main():
 
         release_error = None
         try:
-            fb_edges = fb_phase(run, vdd, codes)
-            seconds, step_at, stop = closed_loop(run, vdd, codes, fb_edges)
+            seconds, step_at, stop = closed_loop(run, vdd, codes)
             figures = evaluate(run, vdd, step_at, stop)
         except (BenchError, MeasureError) as error:
             release_error, figures, seconds = error, None, None

@@ -41,6 +41,7 @@ JITTER_CORNERS = ("slow",)
 # schematic's cpfilter, and its figures then carry the prefix schematic_ so that no row can read them
 SCHEMATIC_VARIABLE = "MODEL_JITTER_SCHEMATIC"
 SPECTRA_FILE = "phase_noise.txt"
+TAIL_NICE = 15
 
 
 class ModelError(Exception):
@@ -572,6 +573,8 @@ def main(argv=None):
     env = Environment.from_os()
     allow_schematic = args.jitter_schematic or bool(os.environ.get(SCHEMATIC_VARIABLE))
     measured, calibration, report, failures = run(env, args.update_table)
+    # the loop benches wait for the measurement and the codes alone, so the rest gives way to them
+    os.nice(TAIL_NICE)
     if not failures:
         print_report(report, "")
         jitter_report(env, measured, calibration, allow_schematic)

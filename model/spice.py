@@ -5,6 +5,8 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from model import deck_cache
+
 ROOT = Path(__file__).resolve().parent.parent
 PARALLEL_RUNS = 1
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -60,14 +62,32 @@ def run_deck(env, name, text, yielding=False):
     """Run one deck in its own subfolder and return its log; any sign of a failed run raises.
 
     A yielding deck runs YIELD_NICE steps lower, so that under load the deck that holds up the next stage keeps
-    its share of a core.
+    its share of a core. A deck whose text, included files and reached subcircuits match an earlier good run
+    takes that run's files from the deck cache instead, and two runs of the same deck wait for each other.
     """
     folder = env.folder / name
     folder.mkdir(parents=True, exist_ok=True)
+    for path in folder.iterdir():
+        if path.is_file():
+            path.unlink()
     spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     shutil.copy(spiceinit, folder / ".spiceinit")
     (folder / "deck.sp").write_text(text)
     log = folder / "run.log"
+    try:
+        key = deck_cache.deck_key(text, env.netlists, spiceinit)
+    except (deck_cache.CacheError, OSError) as error:
+        raise SimulationError(f"no cache key for {name}: {error}") from None
+    with deck_cache.entry(key) as entry:
+        if entry.restore(folder):
+            return checked_log(log, name)
+        run_ngspice(folder, log, yielding)
+        body = checked_log(log, name)
+        entry.store(folder)
+    return body
+
+
+def run_ngspice(folder, log, yielding):
     with open(log, "w") as handle:
         try:
             command = ["ngspice", "-b", "deck.sp"]
@@ -77,9 +97,14 @@ def run_deck(env, name, text, yielding=False):
                                     stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
         except FileNotFoundError:
             raise SimulationError(f"{command[0]} is not on PATH") from None
-    body = log.read_text(errors="replace")
     if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode} on {name}, see {log}")
+        raise SimulationError(f"ngspice exited with {result.returncode} on {folder.name}, see {log}")
+
+
+def checked_log(log, name):
+    if not log.is_file():
+        raise SimulationError(f"{name} left no log at {log}")
+    body = log.read_text(errors="replace")
     lowered = body.lower()
     for sign in FAILURE_SIGNS:
         if sign in lowered:

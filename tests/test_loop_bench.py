@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import MeasureError
+from measure import MeasureError, edges, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches/loop.py")
@@ -140,9 +140,8 @@ def stubbed(tmp_path, monkeypatch):
     monkeypatch.setattr(bench.shutil, "copy", lambda *args: None)
     monkeypatch.setattr(bench, "write_cells", lambda run, behavioural: None)
     monkeypatch.setattr(bench, "search_band", lambda run, vdd: (22, 6.398))
-    monkeypatch.setattr(bench, "fb_phase", lambda run, vdd, codes, name="phase": np.array([1e-9, 6e-9, 11e-9]))
 
-    def closed_loop(run, vdd, codes, fb_edges, name="lock", start_error=bench.START_ERROR, step=True):
+    def closed_loop(run, vdd, codes, name="lock", start_error=bench.START_ERROR, step=True):
         seen[name] = dict(codes, start_error=start_error, step=step)
         return 3000.0 if name == "lock" else 2400.0, (445e-9 if step else None), 615e-9
 
@@ -293,16 +292,79 @@ def test_band_search_finds_the_nearest_code(tmp_path, monkeypatch, target, expec
 
 
 
-@pytest.mark.parametrize("start_error", [0.7e-9, -0.7e-9])
-def test_first_reference_sits_on_the_wanted_side_of_the_feedback_edge(start_error):
-    fb = 2.3e-9 + 5.0002e-9 * np.arange(10)
-    first = bench.first_reference(fb, start_error)
-    assert 1e-9 <= first < 1e-9 + PERIOD
-    ref = first + PERIOD * np.arange(12)
-    after = ref[ref > bench.RELEASE][0]
-    nearest = fb[np.argmin(np.abs(fb - after))]
-    # fb minus ref: late feedback for a positive start error, early for a negative one
-    assert nearest - after == pytest.approx(start_error, abs=20e-12)
+RELEASE_DECK = """* release control on a feedback pulse
+vfb fbnode 0 pulse(0 1.2 {fb_first:.6e} 50p 50p 2.45n {fb_period:.6e})
+vref ref_src 0 pwl(0 0 1 0)
+rref ref_src ref 100
+cref ref 0 10f
+vpump pump_en_src 0 pwl(0 0 1 0 1.0000000001 1.2)
+vpreset preset_en_src 0 pwl(0 1.2 1 1.2 1.0000000001 0)
+rpump pump_en_src pump 1k
+rpreset preset_en_src preset 1k
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ref) v(fbnode) v(pump) v(preset)
+{control}
+let refv = v(ref)
+let fbv = v(fbnode)
+let pumpv = v(pump)
+let presetv = v(preset)
+wrdata release.txt refv fbv pumpv presetv
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("start_error, fb_first", [(0.7e-9, 33.3e-9), (-0.7e-9, 33.3e-9), (0.7e-9, 35.0e-9),
+                                                   (-0.7e-9, 29.9e-9)])
+def test_the_run_places_its_reference_on_its_own_feedback_edges(tmp_path, start_error, fb_first):
+    fb_period = 5.0013e-9
+    span, step = 40e-9, 20e-9
+    control, stop = bench.release_control(VDD, span, start_error, step, feedback="v(fbnode)")
+    text = RELEASE_DECK.format(fb_first=fb_first, fb_period=fb_period, control=control)
+    log = deck.ngspice(tmp_path, "release.sp", text, pauses=1)
+    first = bench.printed_first(log)
+    assert bench.PAUSE < first <= bench.PAUSE + bench.PAUSE_MARGIN + PERIOD
+    data = waves.read_wrdata(tmp_path / "release.txt", ["refv", "fbv", "pumpv", "presetv"])
+    ref = edges.crossings(data["time"], data["refv"], VDD / 2)
+    fb = edges.crossings(data["time"], data["fbv"], VDD / 2)
+    # no reference edge before the pause, the first one start_error ahead of a feedback edge
+    assert ref[0] == pytest.approx(first + deck.EDGE / 2, abs=5e-12)
+    # the edge's corner, as the old probe placed it, sits start_error from the feedback crossing
+    nearest = fb[np.argmin(np.abs(fb - ref[0]))]
+    assert nearest - first == pytest.approx(start_error, abs=3e-12)
+    # pump on and preset off a logic delay after the first edge
+    pump = edges.crossings(data["time"], data["pumpv"], VDD / 2)
+    preset = edges.crossings(data["time"], VDD - data["presetv"], VDD / 2)
+    assert pump[0] == pytest.approx(first + deck.LOGIC_DELAY + deck.RAMP / 2, abs=5e-12)
+    assert preset[0] == pytest.approx(pump[0], abs=5e-12)
+    # the step delays every edge from step after the first one on
+    gaps = np.diff(ref)
+    late = ref[1:][gaps > PERIOD + deck.STEP / 2]
+    assert len(late) == 1 and late[0] - first == pytest.approx(step + deck.STEP + deck.EDGE / 2, abs=PERIOD)
+    assert ref[-1] > stop - 2 * PERIOD
+
+
+def test_a_run_that_pauses_unasked_fails(tmp_path):
+    control, _ = bench.release_control(VDD, 10e-9, 0.7e-9, feedback="v(fbnode)")
+    text = RELEASE_DECK.format(fb_first=33.3e-9, fb_period=5e-9, control=control)
+    with pytest.raises(deck.BenchError):
+        deck.ngspice(tmp_path, "release.sp", text)
+
+
+def test_a_run_without_feedback_edges_fails(tmp_path):
+    control, _ = bench.release_control(VDD, 10e-9, 0.7e-9, feedback="v(fbnode)")
+    text = RELEASE_DECK.format(fb_first=80e-9, fb_period=5e-9, control=control)
+    with pytest.raises(deck.BenchError):
+        deck.ngspice(tmp_path, "release.sp", text, pauses=1)
+
+
+@pytest.mark.parametrize("log", ["first = 4.6e-08\nfirst = 4.7e-08\n", "no edge\n", "first = nan(x)\n"])
+def test_printed_first_edge_must_be_one_number(log):
+    with pytest.raises(bench.BenchError):
+        bench.printed_first(log)
 
 
 @pytest.mark.parametrize("first", [1.0e-9, 3.7e-9, 5.99e-9])
@@ -317,3 +379,36 @@ def test_pump_release_follows_a_reference_edge_clear_of_the_falling_one(first):
 
 def test_pump_release_on_an_edge_at_release():
     assert deck.pump_release(bench.RELEASE - 8 * PERIOD) == pytest.approx(bench.RELEASE + deck.LOGIC_DELAY)
+
+
+def fake_log(monkeypatch, text):
+    def run(command, cwd, stdout, **kwargs):
+        stdout.write(text)
+        return deck.subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(deck.subprocess, "run", run)
+
+
+# the whole deck's log at its pause, where ngspice repeats a stale convergence message (run rel, typical)
+PAUSED = """1 : condition met: stop  when time > 4.5e-08
+doAnalyses: Too many iterations without convergence
+
+tran simulation interrupted
+fb_a                =  3.597642e-08
+first = 4.531198000000e-08
+Total analysis time (seconds) = 652.982
+"""
+
+
+def test_a_pause_with_a_stale_message_passes(tmp_path, monkeypatch):
+    fake_log(monkeypatch, PAUSED)
+    assert "first" in deck.ngspice(tmp_path, "lock.sp", "* deck\n", pauses=1)
+
+
+@pytest.mark.parametrize("log", [PAUSED.replace("1 : condition met: stop  when time > 4.5e-08\n", ""),
+                                 PAUSED + "tran simulation interrupted\n",
+                                 PAUSED + "Error: measure fb_b failed\n"])
+def test_an_interruption_without_its_stop_or_an_error_fails(tmp_path, monkeypatch, log):
+    fake_log(monkeypatch, log)
+    with pytest.raises(deck.BenchError):
+        deck.ngspice(tmp_path, "lock.sp", "* deck\n", pauses=1)

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import blocks, spice
+from model import blocks, deck_cache, spice
 from model.spice import SimulationError
 
 
@@ -132,11 +132,13 @@ def test_only_the_other_decks_yield_to_the_leading_one(tmp_path, monkeypatch):
         return subprocess.CompletedProcess(command, 0)
 
     monkeypatch.setattr(spice.subprocess, "run", fake_run)
+    monkeypatch.setattr(deck_cache, "ngspice_version", lambda: "ngspice test")
+    monkeypatch.setattr(deck_cache, "FOLDER", tmp_path / "cache")
     spice.run_decks(environment(tmp_path), {"settle": "* a\n", "survey_a": "* b\n"}, leading={"settle"})
     assert commands["settle"] == ["ngspice", "-b", "deck.sp"]
     assert commands["survey_a"] == ["nice", "-n", str(spice.YIELD_NICE), "ngspice", "-b", "deck.sp"]
     # without leading decks every deck runs at the bench's own level
-    spice.run_decks(environment(tmp_path), {"survey_a": "* b\n"})
+    spice.run_decks(environment(tmp_path), {"survey_a": "* c\n"})
     assert commands["survey_a"] == ["ngspice", "-b", "deck.sp"]
 
 
