@@ -24,9 +24,9 @@ EDGE = 50e-12
 # control inputs switch in this time
 RAMP = 100e-12
 FINAL_CYCLES = 20
-# the model's first stage has eight decks and its second six; four at once put them on the bench's critical path
-# no longer than their longest decks
-MODEL_PARALLEL = 4
+# the model's first stage has ten decks beside its settling deck and its second eleven; six at once keep the
+# second stage, which the transistor runs wait for, to two rounds of about a minute
+MODEL_PARALLEL = 6
 
 # band probes at once in the bench's own search
 SEARCH_PROBES = 3

@@ -6,8 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import pll_model, spice  # noqa: E402
 
-# six decks at once, so that the second stage's six decks run together, because the planted faults' runs leave
-# most of the machine idle while the model at slow ends the faults' stage
+# six decks at once, as in the loop bench, whose lock runs wait for the same decks
 spice.PARALLEL_RUNS = 6
 
 if __name__ == "__main__":

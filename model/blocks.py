@@ -21,6 +21,7 @@ COMPLIANCE_CODE, COMPLIANCE_WCODE = 46, 4
 LOAD_CODE = 46
 VTUNE_POINTS = tuple(round(0.50 + 0.05 * k, 2) for k in range(7))
 TANK_STEP_PS = 3
+CASES_PER_DECK = 2
 # the varactor's coupling nodes follow their taps through 55 kohm with about 4 ns after start-up, and the tank
 # is still 20 MHz low at 3 to 5 ns at fast, so the frequency is read once it is within about 1 MHz
 TANK_START_NS, TANK_STOP_NS = 10.0, 14.0
@@ -353,10 +354,10 @@ def tank_frequency(path, start=None, stop=None):
 
 
 def tuning_cases(bands, stem, points=VTUNE_POINTS):
+    """The cases two to a deck, so that the near bands' fourteen runs do not hold up the calibration."""
     cases = [(band, tune) for band in bands for tune in points]
-    middle = (len(cases) + 1) // 2
-    halves = {f"{stem}_a": cases[:middle], f"{stem}_b": cases[middle:]}
-    return {name: part for name, part in halves.items() if part}
+    return {f"{stem}_{chr(ord('a') + index)}": cases[start:start + CASES_PER_DECK]
+            for index, start in enumerate(range(0, len(cases), CASES_PER_DECK))}
 
 
 def tuning_decks(env, bands, stem, points=VTUNE_POINTS):

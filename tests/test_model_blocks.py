@@ -176,3 +176,14 @@ def test_code_bits_and_controls():
     assert blocks.bits(46, 6) == [0, 1, 1, 1, 0, 1]
     assert blocks.alter_code("vbcode", 5, 6, 1.2)[:3] == ["alter vc_vbcode0 dc = 1.2", "alter vc_vbcode1 dc = 0",
                                                           "alter vc_vbcode2 dc = 1.2"]
+
+
+def test_tuning_cases_are_split_two_to_a_deck_and_each_run_once():
+    survey = blocks.tuning_cases((0, 21, 42, 63), "survey", (0.65,))
+    assert survey == {"survey_a": [(0, 0.65), (21, 0.65)], "survey_b": [(42, 0.65), (63, 0.65)]}
+    near = blocks.tuning_cases((7, 8), "near")
+    assert len(near) == 7 and all(len(part) == 2 for part in near.values())
+    assert [case for part in near.values() for case in part] == [(band, tune) for band in (7, 8)
+                                                                 for tune in blocks.VTUNE_POINTS]
+    odd = blocks.tuning_cases((7,), "near")
+    assert [len(part) for part in odd.values()] == [2, 2, 2, 1]
