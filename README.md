@@ -138,8 +138,9 @@ libraries that those files name, the ngspice version, and, from the netlist, onl
 reaches and the lines outside any subcircuit. The first run of a deck holds a lock on its key, and a second run
 of the same deck waits for it and then takes its log and output files. So the loop bench at each corner reuses
 the model bench's measurement instead of running it again, and a planted fault, whose copy of the tree carries
-the spec stage's build folder, reruns only the decks that reach the cell it changes (for the doubled MN5, the
-filter, replica oscillator and varactor decks, and the jitter estimate's filter noise). A run that failed is
+the spec stage's build folder, reruns only the decks that reach the cell it changes or whose text follows a
+changed figure (for the doubled MN5 in cpfilter, the filter decks, the replica oscillator's decks, whose run
+length follows the pump current, and at slow the jitter estimate's decks on the filter). A run that failed is
 never kept, and an entry with a file missing or of the wrong size counts as absent. Output files over a
 megabyte keep a deck out of the cache, since sign-off copies large built files into a fault's tree only when
 the run reads them. `make clean` empties it.
