@@ -28,9 +28,16 @@ FIRST_EDGE = 2e-9
 EDGE = 50e-12
 VBCODE_9MHZ = 47
 WCODE = 4
-# the runs are independent and each has its own folder, so four go at once: with two the pump bench, about
-# 25 CPU minutes a corner, was the last bench of sign-off's spec stage to end
+# the runs are independent and each has its own folder, so four go at once: with two the pump bench was the last
+# bench of sign-off's spec stage to end
 RUNS_AT_ONCE = 4
+
+# 4 ps reads every offset within 0.02 ps of a 2 ps step, in half the time. It is held only from just before each
+# rising ref edge and the release until the pump has settled, and the truncation error sets the step between, at
+# trtol=1 since the default of 7 let the drift of the fastest-moving runs slip by 20 uV a cycle
+STEP = 4e-12
+FINE_BEFORE = 0.3e-9
+FINE_AFTER = 0.7e-9
 
 # preset taps of the filter, and the offsets read at each
 PRESETS = {0.55: (0, 0), 0.65: (0, 1), 0.75: (1, 0)}
@@ -93,14 +100,50 @@ def feedback_source(vdd, first, period):
     return f"vfb_src fbs 0 pulse(0 {vdd} {first:.5e} {EDGE:.3e} {EDGE:.3e} {high:.5e} {period:.5e})"
 
 
+def fine_spans(edges, stop):
+    """Merged [start, end] spans around the edges given, within [0, stop], in which the step is held to STEP."""
+    if not stop > 0:
+        raise BenchError(f"transient stop {stop:g} s is not positive")
+    spans = []
+    for edge in sorted(edges):
+        start, end = max(edge - FINE_BEFORE, 0.0), min(edge + FINE_AFTER, stop)
+        if start >= end:
+            continue
+        if spans and start <= spans[-1][1]:
+            spans[-1][1] = max(spans[-1][1], end)
+        else:
+            spans.append([start, end])
+    return spans
+
+
+def transient(edges, stop):
+    """Control lines of a transient to stop at STEP within the fine spans and at the truncation error's step between.
+
+    ngspice limits the step to tstep unless nostepsizelimit is set, and reads that variable again at every
+    resume, so the limit is switched at breakpoints set with stop, each deleted once it has fired.
+    """
+    lines = ["set nostepsizelimit"]
+    go = f"tran {STEP:.3e} {stop:.5e}"
+    for start, end in fine_spans(edges, stop):
+        if start > 0:
+            lines += [f"stop when time > {start:.5e}", go, "delete all"]
+            go = "resume"
+        lines.append("unset nostepsizelimit")
+        if end < stop:
+            lines += [f"stop when time > {end:.5e}", go, "delete all", "set nostepsizelimit"]
+            go = "resume"
+    return lines + [go]
+
+
 def deck(env, vtune, fb_source, release, stop, inner=True):
     vdd = float(env["SIGNOFF_VDD"])
     sel1, sel0 = PRESETS[vtune]
+    edges = [edge for edge in ref_edges(int(stop / REF_PERIOD) + 1) if edge > release - REF_PERIOD]
     lines = [
         "detector, pump and filter in the loop's conditions, released from preset",
         f".include {Path(env['SIGNOFF_HEADER']).resolve()}",
         *(f".include {Path(path).resolve()}" for path in env["SIGNOFF_NETLIST"].split()),
-        ".option method=trap",
+        ".option method=trap klu trtol=1",
         f"vsupply vdd 0 {vdd}",
     ]
 
@@ -164,8 +207,7 @@ def deck(env, vtune, fb_source, release, stop, inner=True):
         "set wr_vecnames",
         "set numdgt=12",
         *(INNER_SAVES if inner else OUTER_SAVES),
-        # 4 ps reads every offset within 0.02 ps of a 2 ps step, in half the time
-        f"tran 4p {stop:.5e} 0 4p",
+        *transient([release, *edges], stop),
         "let refv = v(ref)",
         "let fbv = v(fb)",
         "let upv = v(up)",
@@ -187,10 +229,16 @@ def run(folder, text, columns=COLUMNS):
     with open(folder / "pump.log", "w") as log:
         code = subprocess.run(["ngspice", "-b", "pump.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                               env=dict(os.environ, PDK="ihp-sg13g2")).returncode
-    text = (folder / "pump.log").read_text(errors="replace")
-    if code != 0 or re.search(r"^\s*error|simulation interrupted|timestep too small", text, re.I | re.M):
+    log = (folder / "pump.log").read_text(errors="replace")
+    stops = len(re.findall(r"^stop when ", text, re.M))
+    interrupted = len(re.findall(r"simulation interrupted", log, re.I))
+    if code != 0 or interrupted != stops or re.search(r"^\s*error|timestep too small", log, re.I | re.M):
         raise BenchError(f"ngspice failed in {folder}, see pump.log")
-    return read_wrdata(folder / "pump.txt", columns)
+    data = read_wrdata(folder / "pump.txt", columns)
+    stop = float(re.search(r"^tran \S+ (\S+)", text, re.M).group(1))
+    if data["time"][-1] < stop * (1 - 1e-6):
+        raise BenchError(f"the run in {folder} ends at {data['time'][-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+    return data
 
 
 def ref_edges(count):
@@ -301,8 +349,7 @@ def main():
         offsets.append(offset)
         tag = f"{round(vtune * 100):03d}"
         figure(f"offset_{tag}_ps", offset * 1e12)
-        tunes[vtune] = float(np.mean([np.mean(p[2]["tune"][(p[2]["time"] > t0) & (p[2]["time"] < t1)])
-                                      for p in points]))
+        tunes[vtune] = float(np.mean([time_average(p[2]["time"], p[2]["tune"], t0, t1) for p in points]))
         figure(f"vtune_{tag}_v", tunes[vtune])
 
         # vctl over the last cycle, interpolated between the two offsets to the zero of the net charge
