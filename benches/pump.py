@@ -135,7 +135,8 @@ def transient(edges, stop):
     return lines + [go]
 
 
-def deck(env, vtune, fb_source, release, stop, inner=True):
+def deck(env, vtune, fb_source, release, stop, inner=True, spans=False):
+    """The bench's deck. Without spans the step is held to STEP throughout, as the spur bench keeps it."""
     vdd = float(env["SIGNOFF_VDD"])
     sel1, sel0 = PRESETS[vtune]
     edges = [edge for edge in ref_edges(int(stop / REF_PERIOD) + 1) if edge > release - REF_PERIOD]
@@ -143,7 +144,7 @@ def deck(env, vtune, fb_source, release, stop, inner=True):
         "detector, pump and filter in the loop's conditions, released from preset",
         f".include {Path(env['SIGNOFF_HEADER']).resolve()}",
         *(f".include {Path(path).resolve()}" for path in env["SIGNOFF_NETLIST"].split()),
-        ".option method=trap klu trtol=1",
+        ".option method=trap klu trtol=1" if spans else ".option method=trap",
         f"vsupply vdd 0 {vdd}",
     ]
 
@@ -207,7 +208,7 @@ def deck(env, vtune, fb_source, release, stop, inner=True):
         "set wr_vecnames",
         "set numdgt=12",
         *(INNER_SAVES if inner else OUTER_SAVES),
-        *transient([release, *edges], stop),
+        *(transient([release, *edges], stop) if spans else [f"tran 4p {stop:.5e} 0 4p"]),
         "let refv = v(ref)",
         "let fbv = v(fb)",
         "let upv = v(up)",
@@ -266,15 +267,16 @@ def overlap(data, vdd, t0, t1):
 class Locked:
     """Runs with fb at the reference's frequency, placed so that its edge reaches the detector at an offset."""
 
-    def __init__(self, env, folder, inner=True):
-        self.env, self.folder, self.inner = env, folder, inner
+    def __init__(self, env, folder, inner=True, spans=False):
+        self.env, self.folder, self.inner, self.spans = env, folder, inner, spans
         self.columns = COLUMNS if inner else OUTER_COLUMNS
         self.vdd = float(env["SIGNOFF_VDD"])
         self.results = {}
 
         # delay of the output stage copy, read on a short run and taken off the source's timing after it
         source = feedback_source(self.vdd, FIRST_EDGE, REF_PERIOD)
-        data = run(folder / "stage", deck(env, SWEEP_TUNE, source, RELEASE, CALIBRATION_STOP, inner), self.columns)
+        text = deck(env, SWEEP_TUNE, source, RELEASE, CALIBRATION_STOP, inner, spans)
+        data = run(folder / "stage", text, self.columns)
         self.stage_delay = edge_offset(data["time"], data["refv"], data["fbv"], self.vdd / 2,
                                        FIRST_EDGE + REF_PERIOD / 2, CALIBRATION_STOP)
 
@@ -294,7 +296,8 @@ class Locked:
 
         source = feedback_source(self.vdd, FIRST_EDGE + target - self.stage_delay, REF_PERIOD)
         name = f"v{vtune:.2f}_o{target * 1e12:+.0f}ps"
-        data = run(self.folder / name, deck(self.env, vtune, source, RELEASE, STOP, self.inner), self.columns)
+        text = deck(self.env, vtune, source, RELEASE, STOP, self.inner, self.spans)
+        data = run(self.folder / name, text, self.columns)
         t0, t1 = window()
         offset = edge_offset(data["time"], data["refv"], data["fbv"], self.vdd / 2, t0, t1)
         pairs = ref_edges(FIRST_CYCLE + CYCLES + 1)[FIRST_CYCLE::2]
@@ -313,7 +316,7 @@ def release_case(env, folder, modulus, ahead):
     first_fb = target - period * np.floor((target - 1e-9) / period)
     source = feedback_source(vdd, first_fb, period)
     name = f"release_n{modulus}_{'ahead' if ahead else 'behind'}"
-    data = run(folder / name, deck(env, SWEEP_TUNE, source, RELEASE_LATE, RELEASE_STOP))
+    data = run(folder / name, deck(env, SWEEP_TUNE, source, RELEASE_LATE, RELEASE_STOP, spans=True))
     return first_pulse_sign(data["time"], data["upv"], data["dnv"], vdd / 2, RELEASE_LATE)
 
 
@@ -322,7 +325,7 @@ def main():
     folder = Path(env["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(env["SIGNOFF_VDD"])
-    locked = Locked(env, folder)
+    locked = Locked(env, folder, spans=True)
     t0, t1 = window()
 
     # the release cases, the static runs and the sweep at SWEEP_TUNE start together, then each sweep point's

@@ -44,6 +44,19 @@ def test_transient_fine_from_start_to_stop():
     assert lines == ["set nostepsizelimit", "unset nostepsizelimit", "tran 4.000e-12 5.00000e-10"]
 
 
+
+def test_deck_holds_step_throughout_unless_spans():
+    env = {"SIGNOFF_VDD": "1.2", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    source = bench.feedback_source(1.2, bench.FIRST_EDGE, bench.REF_PERIOD)
+    even = bench.deck(env, 0.65, source, bench.RELEASE, bench.STOP).splitlines()
+    assert "tran 4p 5.80000e-08 0 4p" in even
+    assert not any(line.startswith("stop when") for line in even)
+
+    # one span from the first edge through the release, then one at each later ref edge
+    spans = bench.deck(env, 0.65, source, bench.RELEASE, bench.STOP, spans=True).splitlines()
+    assert sum(line.startswith("stop when") for line in spans) == 24
+    assert "stop when time > 3.70000e-09" in spans
+
 def fake_ngspice(log, end):
     """Stand-in for ngspice that writes the log given and a record of the outer vectors ending at end."""
     def run(command, cwd, stdout, **kwargs):
