@@ -3,6 +3,8 @@ export DESIGN_NICKNAME = pll_ctrl
 export PLATFORM = ihp-sg13g2
 
 export SYNTH_HDL_FRONTEND = slang
+# the controller has slack to spare at 100 MHz, so synthesis maps for area
+export ABC_AREA = 1
 export VERILOG_FILES = $(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv))
 export VERILOG_INCLUDE_DIRS = $(PROJECT_ROOT)/rtl
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc

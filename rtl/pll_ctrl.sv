@@ -172,11 +172,10 @@ module pll_ctrl (
   logic [15:0] rejected_count;
   logic        kept_valid;
   logic        rejected_valid;
-  logic [15:0] kvco_delta;
   logic [6:0]  search_index;
   logic [5:0]  best_vbcode;
   logic [31:0] best_gain_error;
-  logic [3:0]  zero_index;
+  logic [3:0]  zero_factor;
   logic [2:0]  best_wcode;
   logic [21:0] best_zero_error;
   logic [15:0] zclk_snapshot;
@@ -192,10 +191,6 @@ module pll_ctrl (
 
   // the 3 and 9 MHz zclk targets are fixed fractions of the register, in 1/1024
   logic [11:0] target_scale;
-  // the fraction below 1/1024 of a count is dropped
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic [27:0] target_product;
-  /* verilator lint_on UNUSEDSIGNAL */
 
   always_comb begin
     case (bandwidth)
@@ -214,14 +209,6 @@ module pll_ctrl (
     endcase
   end
 
-  assign target_product = 28'(zclk_target) * 28'(target_scale);
-
-  // the target is registered, because the zero trim and the tracking put long arithmetic behind it
-  always_ff @(posedge clk100 or negedge rst_sync_n) begin
-    if (!rst_sync_n) scaled_target <= 18'(ZCLK_TARGET_RESET);
-    else scaled_target <= target_product[27:10];
-  end
-
   // band search
   logic        band_fast;
   logic [16:0] bracket_sum;
@@ -229,35 +216,35 @@ module pll_ctrl (
   assign band_fast = window_count > BAND_TARGET;
   assign bracket_sum = {1'b0, kept_count} + {1'b0, rejected_count};
 
-  // bandwidth trim
+  // bandwidth trim, with N either 31 or 32
   logic [15:0] kvco_span;
   logic [21:0] kvco_product;
-  logic [5:0]  divide_ratio;
   logic [24:0] kvco_scaled;
 
   assign kvco_span = kvco_high_count >= kvco_low_count ? kvco_high_count - kvco_low_count
                                                        : kvco_low_count - kvco_high_count;
-  assign divide_ratio = nsel ? 6'd32 : 6'd31;
-  assign kvco_product = 22'(kvco_span) * 22'(divide_ratio);
-  assign kvco_scaled = 25'(kvco_product) * 25'd5;
+  assign kvco_product = (22'(kvco_span) << 5) - (nsel ? 22'd0 : 22'(kvco_span));
+  assign kvco_scaled = (25'(kvco_product) << 2) + 25'(kvco_product);
 
-  // the product is registered, so the table, multiplier and comparison take two cycles
+  // gain entry times the Kvco count, one bit of the count a cycle; the product's upper half is dropped
   logic [31:0] gain_entry;
-  logic [31:0] gain_product;
+  logic [47:0] product;
+  logic [32:0] product_sum;
+  logic [4:0]  product_steps;
   logic [5:0]  product_code;
   logic        product_valid;
   logic [31:0] gain_error;
 
-  assign gain_entry = GAIN_MV[range][search_index[5:0]];
-  assign gain_error = gain_product >= gain_target ? gain_product - gain_target : gain_target - gain_product;
+  assign gain_entry = GAIN_MV[range][product_code];
+  assign product_sum = {1'b0, product[47:16]} + (product[0] ? {1'b0, gain_entry} : 33'd0);
+  assign gain_error = product[31:0] >= gain_target ? product[31:0] - gain_target : gain_target - product[31:0];
 
-  // zero trim, with the count taken at wcode 4
+  // zero trim, with the count taken at wcode 4 and multiplied up one count a cycle
   logic [21:0] zero_predicted;
   logic [21:0] zero_wanted;
   logic [21:0] zero_error;
 
-  assign zero_predicted = 22'(zero_count) * 22'(zero_index + 4'd3);
-  assign zero_wanted = 22'(scaled_target) * 22'd7;
+  assign zero_wanted = (22'(scaled_target) << 3) - 22'(scaled_target);
   assign zero_error = zero_predicted >= zero_wanted ? zero_predicted - zero_wanted : zero_wanted - zero_predicted;
 
   // wcode tracking with a quarter code of hysteresis either side of the midpoints
@@ -266,18 +253,121 @@ module pll_ctrl (
   logic        detector_lock;
   logic        slip;
   logic [15:0] track_count;
-  logic [23:0] track_target;
-  logic [23:0] track_up_limit;
-  logic [23:0] track_down_limit;
   logic        track_up;
   logic        track_down;
 
+  // tracking limits
+  typedef enum logic [1:0] {
+    LIMITS_IDLE,
+    LIMITS_SCALE,
+    LIMITS_TARGET,
+    LIMITS_DIVIDE
+  } limits_phase_t;
+
+  limits_phase_t limits_phase;
+  logic          limits_pending;
+  logic          limits_restart;
+  logic          limits_ready;
+  logic [2:0]    limits_wcode;
+  logic [4:0]    limits_step;
+  logic [29:0]   limits_work;
+  logic [29:0]   limits_next;
+  logic [17:0]   limits_multiplicand;
+  logic [18:0]   limits_sum;
+  logic [5:0]    up_divisor;
+  logic [5:0]    down_divisor;
+  logic [6:0]    up_partial;
+  logic [6:0]    down_partial;
+  logic          up_fits;
+  logic          down_fits;
+  logic [5:0]    up_remainder;
+  logic [5:0]    down_remainder;
+  logic [20:0]   up_quotient;
+  logic [20:0]   down_quotient;
+
+  // target write or new wcode
+  assign limits_restart = limits_pending || wcode != limits_wcode;
+  assign limits_ready = limits_phase == LIMITS_IDLE && !limits_restart;
+
+  // scaled target = zclk_target * scale / 1024, then target * (3 + wcode), both shifted and added over 12 cycles
+  assign limits_multiplicand = limits_phase == LIMITS_SCALE ? 18'(zclk_target) : scaled_target;
+  assign limits_sum = {1'b0, limits_work[29:12]} + (limits_work[0] ? {1'b0, limits_multiplicand} : 19'd0);
+  assign limits_next = {limits_sum, limits_work[11:1]};
+
+  // 4 target (3 + wcode) divided by 15 + 4 wcode and by 9 + 4 wcode, one quotient bit a cycle
+  assign up_divisor = 6'd15 + {1'b0, limits_wcode, 2'b00};
+  assign down_divisor = 6'd9 + {1'b0, limits_wcode, 2'b00};
+  assign up_partial = {up_remainder, limits_work[23]};
+  assign down_partial = {down_remainder, limits_work[23]};
+  assign up_fits = up_partial >= {1'b0, up_divisor};
+  assign down_fits = down_partial >= {1'b0, down_divisor};
+  assign up_quotient = limits_work[20:0];
+
+  // The window is judged on count * (15 + 4 wcode) < 4 target (3 + wcode) for a step up and on
+  // count * (9 + 4 wcode) > 4 target (3 + wcode) for a step down. The limits are divided out into counts whenever
+  // the target or wcode changes, so the window end only compares the count with them.
+  always_ff @(posedge clk100 or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      limits_phase <= LIMITS_IDLE;
+      limits_pending <= 1'b1;
+      limits_wcode <= WCODE_MIDDLE;
+      limits_step <= '0;
+      limits_work <= '0;
+      scaled_target <= 18'(ZCLK_TARGET_RESET);
+      up_remainder <= '0;
+      down_remainder <= '0;
+      down_quotient <= '0;
+    end else begin
+      limits_pending <= reg_write && (reg_addr == ADDR_CONTROL || reg_addr == ADDR_ZCLK_TARGET);
+
+      if (limits_restart) begin
+        limits_phase <= LIMITS_SCALE;
+        limits_wcode <= wcode;
+        limits_step <= 5'd11;
+        limits_work <= {18'd0, target_scale};
+      end else begin
+        case (limits_phase)
+          LIMITS_SCALE: begin
+            limits_step <= limits_step - 1'b1;
+            limits_work <= limits_next;
+            if (limits_step == 0) begin
+              limits_phase <= LIMITS_TARGET;
+              limits_step <= 5'd11;
+              limits_work <= {18'd0, 12'(4'd3 + 4'(limits_wcode))};
+              scaled_target <= limits_next[27:10];
+            end
+          end
+          LIMITS_TARGET: begin
+            limits_step <= limits_step - 1'b1;
+            limits_work <= limits_next;
+            if (limits_step == 0) begin
+              limits_phase <= LIMITS_DIVIDE;
+              limits_step <= 5'd23;
+              limits_work <= {6'd0, limits_next[21:0], 2'b00};
+              up_remainder <= '0;
+              down_remainder <= '0;
+              down_quotient <= '0;
+            end
+          end
+          LIMITS_DIVIDE: begin
+            limits_step <= limits_step - 1'b1;
+            limits_work <= {6'd0, limits_work[22:0], up_fits};
+            up_remainder <= up_fits ? 6'(up_partial - {1'b0, up_divisor}) : up_partial[5:0];
+            down_remainder <= down_fits ? 6'(down_partial - {1'b0, down_divisor}) : down_partial[5:0];
+            down_quotient <= {down_quotient[19:0], down_fits};
+            if (limits_step == 0) limits_phase <= LIMITS_IDLE;
+          end
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  // up while the count is below the up limit rounded up, down while it is above the down limit rounded down
   assign track_count = zclk_count - zclk_snapshot;
-  assign track_target = 24'(scaled_target) * 24'(4'd3 + 4'(wcode)) * 24'd4;
-  assign track_up_limit = 24'(track_count) * 24'(5'd15 + 5'({wcode, 2'b00}));
-  assign track_down_limit = 24'(track_count) * 24'(5'd9 + 5'({wcode, 2'b00}));
-  assign track_up = track_target > track_up_limit && wcode != 3'd7;
-  assign track_down = track_target < track_down_limit && wcode != 3'd0;
+  assign track_up = ({5'd0, track_count} < up_quotient || ({5'd0, track_count} == up_quotient && up_remainder != 0))
+                    && wcode != 3'd7;
+  assign track_down = {5'd0, track_count} > down_quotient && wcode != 3'd0;
 
   lock_detect detector (
     .clk(clk100),
@@ -398,15 +488,16 @@ module pll_ctrl (
       kvco_low_count <= '0;
       kvco_high_count <= '0;
       kvco <= '0;
-      kvco_delta <= '0;
       search_index <= '0;
       best_vbcode <= '0;
       best_gain_error <= '0;
-      gain_product <= '0;
+      product <= '0;
+      product_steps <= '0;
       product_code <= '0;
       product_valid <= 1'b0;
       zero_count <= '0;
-      zero_index <= '0;
+      zero_factor <= '0;
+      zero_predicted <= '0;
       best_wcode <= '0;
       best_zero_error <= '0;
       zclk_snapshot <= '0;
@@ -551,7 +642,6 @@ module pll_ctrl (
           end
         KVCO_CHECK: begin
           kvco <= 16'(kvco_scaled >> 3);
-          kvco_delta <= kvco_span;
           range <= narrow;
           search_index <= '0;
           best_gain_error <= '1;
@@ -567,24 +657,31 @@ module pll_ctrl (
           end
         end
 
-        // V_B code whose gain entry is nearest 2 pi N f / Kvco, one code a cycle
-        VBCODE_SEARCH: begin
-          gain_product <= gain_entry * 32'(kvco_delta);
-          product_code <= search_index[5:0];
-          product_valid <= !search_index[6];
-          if (product_valid && gain_error < best_gain_error) begin
-            best_gain_error <= gain_error;
-            best_vbcode <= product_code;
-          end
-          if (search_index == 7'd65) begin
-            state <= ZERO_WAIT;
-            vbcode <= best_vbcode;
-            wcode <= WCODE_MIDDLE;
-            timer <= ready_wait;
+        // V_B code whose gain entry is nearest 2 pi N f / Kvco, each product judged as the next one starts
+        VBCODE_SEARCH:
+          if (product_steps != 0) begin
+            product <= {product_sum, product[15:1]};
+            product_steps <= product_steps - 1'b1;
           end else begin
-            search_index <= search_index + 1'b1;
+            product_valid <= !search_index[6];
+            if (product_valid && gain_error < best_gain_error) begin
+              best_gain_error <= gain_error;
+              best_vbcode <= product_code;
+            end
+            if (search_index == 7'd65) begin
+              state <= ZERO_WAIT;
+              vbcode <= best_vbcode;
+              wcode <= WCODE_MIDDLE;
+              timer <= ready_wait;
+            end else begin
+              search_index <= search_index + 1'b1;
+              if (!search_index[6]) begin
+                product <= {32'd0, kvco_span};
+                product_steps <= 5'd16;
+                product_code <= search_index[5:0];
+              end
+            end
           end
-        end
 
         // replica count at wcode 4, then the nearest wcode
         ZERO_WAIT:
@@ -597,23 +694,28 @@ module pll_ctrl (
           if (timer == 0) begin
             state <= ZERO_PICK;
             zero_count <= zclk_count - zclk_snapshot;
-            zero_index <= '0;
+            zero_factor <= '0;
+            zero_predicted <= '0;
             best_zero_error <= '1;
           end
-        ZERO_PICK: begin
-          if (!zero_index[3] && zero_error < best_zero_error) begin
-            best_zero_error <= zero_error;
-            best_wcode <= zero_index[2:0];
+
+        // wcode is the factor less 3, and the pick waits for a target written late
+        ZERO_PICK:
+          if (limits_ready) begin
+            zero_predicted <= zero_predicted + 22'(zero_count);
+            if (zero_factor >= 4'd3 && zero_factor <= 4'd10 && zero_error < best_zero_error) begin
+              best_zero_error <= zero_error;
+              best_wcode <= 3'(zero_factor - 4'd3);
+            end
+            if (zero_factor == 4'd11) begin
+              state <= RELEASE_WAIT;
+              wcode <= best_wcode;
+              preset_sel <= PRESET_MIDDLE;
+              timer <= 16'(PRESET_SETTLE - 1);
+            end else begin
+              zero_factor <= zero_factor + 1'b1;
+            end
           end
-          if (zero_index == 4'd8) begin
-            state <= RELEASE_WAIT;
-            wcode <= best_wcode;
-            preset_sel <= PRESET_MIDDLE;
-            timer <= 16'(PRESET_SETTLE - 1);
-          end else begin
-            zero_index <= zero_index + 1'b1;
-          end
-        end
 
         // counters restart together, so the detector pairs each reference edge with the feedback edge after it
         RELEASE_WAIT:
@@ -655,7 +757,8 @@ module pll_ctrl (
           end else if (window_end) begin
             zclk_snapshot <= zclk_count;
             zero_count <= track_count;
-            if (detector_lock && track_enable && (track_up || track_down)) begin
+            // a window that ends while the limits are worked out takes no step
+            if (detector_lock && track_enable && limits_ready && (track_up || track_down)) begin
               wcode <= track_up ? wcode + 1'b1 : wcode - 1'b1;
               if (wcode_steps != 8'hFF) wcode_steps <= wcode_steps + 1'b1;
             end
