@@ -3,7 +3,7 @@ export DESIGN_NICKNAME = pll_ctrl
 export PLATFORM = ihp-sg13g2
 
 export SYNTH_HDL_FRONTEND = slang
-# the controller has slack to spare at 100 MHz, so synthesis maps for area
+# the serial arithmetic leaves setup slack at 100 MHz, so synthesis maps for area
 export ABC_AREA = 1
 export VERILOG_FILES = $(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv))
 export VERILOG_INCLUDE_DIRS = $(PROJECT_ROOT)/rtl
@@ -11,6 +11,11 @@ export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
+
+# a site of padding either side of each cell, because detailed routing spent most of its time on Metal2 shorts
+# and spacing between the pins of abutting cells
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # slow and fast repaired together, hold with a margin over the 5 % derate
 export CORNERS = slow fast

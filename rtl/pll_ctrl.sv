@@ -226,7 +226,7 @@ module pll_ctrl (
   assign kvco_product = (22'(kvco_span) << 5) - (nsel ? 22'd0 : 22'(kvco_span));
   assign kvco_scaled = (25'(kvco_product) << 2) + 25'(kvco_product);
 
-  // gain entry times the Kvco count, one bit of the count a cycle; the product's upper half is dropped
+  // gain entry times the Kvco count, shifted and added one bit of the count a cycle
   logic [31:0] gain_entry;
   logic [47:0] product;
   logic [32:0] product_sum;
@@ -301,6 +301,8 @@ module pll_ctrl (
   assign down_partial = {down_remainder, limits_work[23]};
   assign up_fits = up_partial >= {1'b0, up_divisor};
   assign down_fits = down_partial >= {1'b0, down_divisor};
+
+  // the quotients stay below 2^21, because the dividend is below 2^24 and the divisors are at least 9
   assign up_quotient = limits_work[20:0];
 
   // The window is judged on count * (15 + 4 wcode) < 4 target (3 + wcode) for a step up and on
