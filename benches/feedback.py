@@ -19,8 +19,9 @@ STEPS_PCT = [0, 5, 10, 20]
 MODULI = {0: 31, 1: 32}
 REFERENCE = 200e6
 VTUNE_TOP = 0.80
-# 25 points a cycle give the same margins and recovery within 0.001 periods as 50, in half the time
-POINTS_PER_CYCLE = 25
+# 8 points a cycle delay the fb edges by up to 6 ps against 25, which moves the recovery by under 0.002 periods and
+# a counted period by at most 0.03 cycles, in under half the time
+POINTS_PER_CYCLE = 8
 RESET_RELEASE = 3e-9
 SETTLE_FRAMES = 2
 COUNTED_FRAMES = 4
@@ -39,6 +40,10 @@ UPSET_FRAMES = 6
 # at most two ngspice runs at once, the two moduli of a step or two ring upsets
 PARALLEL = 2
 RECOVERY_CONFIRM = 3
+# an upset run pauses every quarter period once its confirming periods can have passed. Each resume starts again
+# from a short step, which moves the later fb edges by a few femtoseconds, so there are no pauses before then
+PAUSES_PER_FRAME = 4
+PIPE_MARK = "feedback-pause"
 # drain current of the bias cell's mirror device that feeds the prescaler
 PRESCALER_BIAS = "@n.xbias.xm28.nsg13_lv_pmos[ids]"
 
@@ -68,6 +73,12 @@ def includes():
     ])
 
 
+def failure(text, log):
+    for sign in ("simulation(s) aborted", "Timestep too small", "singular matrix"):
+        if sign in text:
+            raise BenchError(f"ngspice reported '{sign}', see {log}")
+
+
 def run(folder, name, deck):
     path = folder / f"{name}.sp"
     path.write_text(deck)
@@ -78,22 +89,78 @@ def run(folder, name, deck):
                                 stderr=subprocess.STDOUT, env=child)
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode}, see {log}")
-    text = log.read_text(errors="replace")
-    for sign in ("simulation(s) aborted", "Timestep too small", "singular matrix"):
-        if sign in text:
-            raise BenchError(f"ngspice reported '{sign}', see {log}")
+    failure(log.read_text(errors="replace"), log)
 
 
-def control(wave, vectors, stop, step):
+def talk(process, handle, log, commands):
+    """Send commands to ngspice in pipe mode and copy its answer to the log up to the closing echo."""
+    try:
+        process.stdin.write("".join(f"{command}\n" for command in commands) + f"echo {PIPE_MARK}\n")
+        process.stdin.flush()
+    except BrokenPipeError:
+        raise BenchError(f"ngspice ended in the middle of a run, see {log}") from None
+    lines = []
+    while True:
+        line = process.stdout.readline()
+        if not line:
+            raise BenchError(f"ngspice ended in the middle of a run, see {log}")
+        handle.write(line)
+        if line.strip() == PIPE_MARK:
+            break
+        lines.append(line)
+    failure("".join(lines), log)
+
+
+def run_paused(folder, name, deck, wave, vectors, stop, step, pauses, done):
+    """Transient in ngspice's pipe mode that pauses at each time in pauses and ends at the first where done holds.
+
+    Returns the waveform read at the pause that ended the run, or at stop.
+    """
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    child = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    save = f"wrdata {wave} {' '.join(vectors)}"
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-p", path.name], cwd=folder, stdin=subprocess.PIPE,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, env=child, text=True)
+        try:
+            start = f"tran {step:.4g} {stop:.4g} 0 {step:.4g}"
+            for pause in [*pauses, None]:
+                commands = ["delete all"]
+                if pause is not None:
+                    commands.append(f"stop when time > {pause:.6g}")
+                talk(process, handle, log, [*commands, start, save])
+                start = "resume"
+                data = waves.read_wrdata(wave, vectors)
+                if pause is None or done(data):
+                    break
+            process.stdin.write("quit\n")
+            process.stdin.close()
+            handle.write(process.stdout.read())
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
+        code = process.wait()
+    if code != 0:
+        raise BenchError(f"ngspice exited with {code}, see {log}")
+    return data
+
+
+def control(wave, vectors, stop, step, paused=False):
+    # a paused run gets its transient and its writes through the pipe
+    transient = [] if paused else [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}"]
+    write = [] if paused else [f"wrdata {wave} {' '.join(vectors)}"]
     return "\n".join([
         ".control",
         "set num_threads=1",
         "option method=trap",
         f"save {' '.join(vectors)}",
-        f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+        *transient,
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {wave} {' '.join(vectors)}",
+        *write,
         ".endc",
         ".end",
     ])
@@ -215,7 +282,7 @@ def count_deck(frequency, nsel, vdd, drive, wave, stop, upset=None):
         "xcnt out nsel mc fb rstb vdd 0 counters",
         *feedback_loads(vdd),
         *start,
-        control(wave, ["v(fb)"], stop, 1 / (POINTS_PER_CYCLE * frequency)),
+        control(wave, ["v(fb)"], stop, 1 / (POINTS_PER_CYCLE * frequency), paused=upset is not None),
     ])
 
 
@@ -248,20 +315,37 @@ def counts_right_both(pool, folder, frequency, vdd, drive):
     return all(ok for ok, _ in results)
 
 
+def recovery(rising, frequency, modulus):
+    """Recovery in output periods, or None while the count has not come right for the confirming periods."""
+    if rising.size <= RECOVERY_CONFIRM:
+        return None
+    return divider.recovery_periods(rising, frequency, modulus, 0.0, SLACK_CYCLES, RECOVERY_CONFIRM)
+
+
+def upset_pauses(frame):
+    first = RECOVERY_CONFIRM * PAUSES_PER_FRAME
+    return [index * frame / PAUSES_PER_FRAME for index in range(first, UPSET_FRAMES * PAUSES_PER_FRAME)]
+
+
 def recovers(folder, frequency, nsel, vdd, drive, upset):
     modulus = MODULI[nsel]
     frame = modulus / frequency
     stop = UPSET_FRAMES * frame
+    step = 1 / (POINTS_PER_CYCLE * frequency)
     name = f"upset_{upset}_{nsel}"
     wave = folder / f"{name}.txt"
-    run(folder, name, count_deck(frequency, nsel, vdd, drive, wave, stop, upset))
-    data = waves.read_wrdata(wave, ["v(fb)"])
-    rising = edges.crossings(data["time"], data["v(fb)"], vdd / 2)
+
+    def rising_edges(data):
+        return edges.crossings(data["time"], data["v(fb)"], vdd / 2)
+
+    # the run ends once the count is confirmed, because a ring inside its count stays there
+    data = run_paused(folder, name, count_deck(frequency, nsel, vdd, drive, wave, stop, upset), wave, ["v(fb)"],
+                      stop, step, upset_pauses(frame),
+                      lambda data: recovery(rising_edges(data), frequency, modulus) is not None)
+    rising = rising_edges(data)
 
     # a ring that never counts right scores the whole run
-    periods = None
-    if rising.size > RECOVERY_CONFIRM:
-        periods = divider.recovery_periods(rising, frequency, modulus, 0.0, SLACK_CYCLES, RECOVERY_CONFIRM)
+    periods = recovery(rising, frequency, modulus)
     counted = " ".join(f"{c:.2f}" for c in loop.cycles_per_period(rising, frequency)) if rising.size > 1 else "none"
     if periods is None:
         return float(UPSET_FRAMES), f"ring {upset}, N = {modulus}: no recovery in {UPSET_FRAMES} periods, counts {counted}"

@@ -2,6 +2,7 @@ import importlib.util
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -11,6 +12,17 @@ spec.loader.exec_module(bench)
 
 VDD = 1.2
 DRIVE = (0.40, 0.57)
+INPUT = 6.2e9
+RC = """* rc low pass for the paused runs
+vin in 0 sin(0 1 1e9)
+rin in out 1k
+cout out 0 0.1p
+.control
+set wr_singlescale
+set wr_vecnames
+.endc
+.end
+"""
 
 
 @pytest.fixture
@@ -105,3 +117,65 @@ def test_missing_corner_fails(signoff, monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER")
     with pytest.raises(bench.BenchError, match="SIGNOFF_CORNER"):
         bench.environment()
+
+
+def fb_edges(counts, first=7):
+    return np.concatenate([[first], first + np.cumsum(counts)]) / INPUT
+
+
+def test_upset_deck_leaves_its_transient_to_the_pipe(signoff):
+    assert not re.search(r"^(tran|wrdata) ", count("0011"), re.M)
+    assert re.search(r"^tran ", count(), re.M)
+    assert re.search(r"^wrdata ", count(), re.M)
+
+
+def test_upset_pauses_start_once_the_confirming_periods_can_have_passed():
+    pauses = bench.upset_pauses(5e-9)
+    assert len(pauses) == 12
+    assert pauses[0] == pytest.approx(15e-9)
+    assert pauses[-1] == pytest.approx(28.75e-9)
+    assert np.diff(pauses) == pytest.approx(np.full(11, 1.25e-9))
+
+
+def test_recovery_waits_for_the_confirming_periods():
+    assert bench.recovery(fb_edges([45, 31, 31]), INPUT, 31) is None
+    assert bench.recovery(fb_edges([45, 31, 31, 31]), INPUT, 31) == pytest.approx((7 + 45) / 31)
+
+
+def test_recovery_of_a_count_at_half_the_modulus_is_none():
+    assert bench.recovery(fb_edges([16, 16, 16, 16, 16]), INPUT, 31) is None
+
+
+def test_recovery_of_edges_out_of_order_fails():
+    with pytest.raises(bench.MeasureError, match="increasing"):
+        bench.recovery(np.array([3e-9, 1e-9, 5e-9, 9e-9, 12e-9]), INPUT, 31)
+
+
+def test_a_paused_run_ends_at_the_first_pause_that_holds(tmp_path):
+    data = bench.run_paused(tmp_path, "rc", RC, tmp_path / "rc.txt", ["v(out)"], 10e-9, 10e-12,
+                            [2e-9, 4e-9, 6e-9], lambda data: data["time"][-1] > 3e-9)
+    assert 4e-9 < data["time"][-1] < 4.05e-9
+    assert "stop when time > 4e-09" in (tmp_path / "rc.log").read_text()
+
+
+def test_a_paused_run_that_never_holds_runs_to_its_stop(tmp_path):
+    data = bench.run_paused(tmp_path, "rc", RC, tmp_path / "rc.txt", ["v(out)"], 10e-9, 10e-12,
+                            [2e-9, 4e-9], lambda data: False)
+    assert data["time"][-1] == pytest.approx(10e-9)
+
+    # first order low pass at 1 GHz with a 100 ps time constant
+    late = data["time"] > 5e-9
+    swing = data["v(out)"][late].max() - data["v(out)"][late].min()
+    assert swing / 2 == pytest.approx(1 / np.hypot(1, 2 * np.pi * 1e9 * 1e-10), abs=0.01)
+
+
+def test_ngspice_that_ends_in_a_paused_run_fails(tmp_path):
+    deck = RC.replace(".endc", "quit\n.endc")
+    with pytest.raises(bench.BenchError, match="ended in the middle"):
+        bench.run_paused(tmp_path, "rc", deck, tmp_path / "rc.txt", ["v(out)"], 10e-9, 10e-12, [2e-9],
+                         lambda data: True)
+
+
+def test_an_aborted_run_fails():
+    with pytest.raises(bench.BenchError, match="Timestep too small"):
+        bench.failure("doAnalyses: TRAN:  Timestep too small; time = 1e-09", "upset.log")
