@@ -239,7 +239,7 @@ Layout
 cpfilter is the drawn block. It measures 416,194 um2 with 8640 fF of extracted wiring (run layout2-v8,
 extraction). Its DRC is clean in the kit's KLayout deck and netgen matches it to the schematic. The other
 cells are simulated as schematics with estimated wire loads, and the logic is placed and routed by the stock
-OpenROAD flow (11,826 cells, 629 by 629 um, run flow-1222).
+OpenROAD flow (6,934 cells, 497 by 497 um, run flow-bench).
 
 .. image:: plots/cpfilter_layout.png
    :width: 40%

@@ -1547,6 +1547,25 @@ Sign-off time, looser placement of the logic (attempt 5, rejected)
    detailed routing held one marker for six iterations before it cleared (run flowexp-1223b). The flow keeps
    40 % and 0.60.
 
+Sign-off time, repeated model runs and serial probes (attempt 6)
+   The model's measurement ran nine times in a sign-off although the loop bench at each corner measured
+   exactly the decks of the model bench, and the fault on the filter device reran the oscillator, divider and
+   settling decks that it does not touch. The typical release waited for the model at nice 15 and then ran a
+   51 ns phase probe of the whole deck before the release itself (279 s of analysis in run ci-1224b), and the
+   model's fourteen near-band tuning runs in two decks held the calibration for 6.5 minutes after the settling
+   deck under load (run model-cache-typical). Fix: the deck cache (README, sign-off time), so the loop bench
+   takes the model bench's decks and a planted fault reruns only what it changes; the model measures at nice 0
+   and lowers itself to 15 for its jitter estimate; tuning runs go two to a deck and six decks at once; each
+   whole-deck release is its own phase probe, pausing at release to place its reference from its own feedback
+   edges. The paused release placed its first reference edge at 45.312 ns against 45.311 ns from the probe of
+   run ci-1224b, and the model's figures at typical are unchanged (runs model-cache-typical and
+   loop-cache-typical against ci-1224b). The pump bench holds its 4 ps step only around the reference edges
+   and the release, where the solver's own step is free between them at trtol=1 (25.3 to 9.6 CPU minutes at
+   typical, every figure within 0.02 ps and 0.21 percentage points, run pump-typical-c), and the controller's
+   products are worked out one bit a cycle with the tracking limits precomputed, which takes the logic from
+   11,826 to 6,934 cells and the flow from 52 to 17.4 CPU minutes with the calibration's codes unchanged (run
+   flow-bench).
+
 Logic flow
 ----------
 
