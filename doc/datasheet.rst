@@ -161,7 +161,9 @@ sets a sticky status bit and, with CONTROL bit 4 set, restarts calibration from 
 calibration leaves the pump off, the preset at 0.65 V and band 32.
 
 On the real-number models of the logic bench, a cold start at the reset READY_WAIT reaches closed loop after
-about 1.52 ms and lock 0.82 ms later (logic bench, model).
+about 1.52 ms and lock 0.82 ms later (logic bench, model). These times were taken before the trim's products
+were worked out one bit a cycle; by the RTL the vbcode search now takes 17 cycles of clk100 a code, about
+11 us more, which was not timed on the bench.
 
 Operating conditions
 --------------------

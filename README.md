@@ -595,7 +595,8 @@ caught too. While locked, the same windows recount zclk and wcode steps by one c
 nearer the target by a quarter code. win_lo or win_hi sets a sticky flag and, with CONTROL bit 4 set, restarts
 calibration from the band search. A failed calibration leaves the pump off, the preset at 0.65 V and band 32.
 On the real-number models a cold start reaches closed loop after about 1.52 ms at the default READY_WAIT, and
-lock 0.82 ms later (logic bench, model).
+lock 0.82 ms later (logic bench, model, before the trim's products were worked out one bit a cycle; by the RTL
+the vbcode search now takes 17 cycles a code, about 11 us more, which was not timed on the bench).
 
 | Port | Direction | Width | Reset | Meaning |
 |---|---|---|---|---|
