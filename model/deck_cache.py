@@ -12,8 +12,6 @@ ROOT = Path(__file__).resolve().parent.parent
 # under build/ and named relative to the tree, so that a planted fault's copy of the tree starts with the spec
 # stage's entries and reruns only the decks whose circuit the fault touches
 FOLDER = ROOT / "build" / "deck-cache"
-# sign-off copies a large build's files over a megabyte only when a run reads them, so none is kept
-LARGEST_FILE = 1 << 20
 # written by the run itself, not by ngspice
 OWN_FILES = {"deck.sp", ".spiceinit"}
 MANIFEST = "manifest.txt"
@@ -128,7 +126,7 @@ def deck_key(text, netlists, spiceinit):
             if name in blocks:
                 raise CacheError(f"subcircuit {name} is in more than one netlist")
         blocks.update(found)
-        outside.append(rest)
+        outside += [line for line in rest.splitlines() if line.strip() and not line.lstrip().startswith("*")]
 
     digest = hashlib.sha256()
 
@@ -155,6 +153,14 @@ def deck_key(text, netlists, spiceinit):
         else:
             raise CacheError(f"the deck includes {path}, which is missing")
     add("deck", "\n".join(deck_lines))
+    # a subcircuit that an included file defines too (the loop bench appends the coil to its netlist) enters by
+    # that file's content
+    for line in text.splitlines():
+        match = INCLUDE.match(line)
+        path = Path(match.group(1).strip("'\"")).resolve() if match else None
+        if path is not None and str(path) not in netlist_paths:
+            for name in split_netlist(path.read_text(errors="replace"))[0]:
+                blocks.pop(name, None)
     own, _ = split_netlist(text)
     reached = closure(instances(text) | {inner for body in own.values() for inner in instances(body)}, blocks)
     for name in reached:
@@ -184,10 +190,8 @@ class Entry:
         return True
 
     def store(self, folder):
-        """Keep the run's own output files, unless one is too large to follow the build into a fault's copy."""
+        """Keep the run's own output files; restore checks them against the manifest's sizes."""
         files = [path for path in sorted(Path(folder).iterdir()) if path.is_file() and path.name not in OWN_FILES]
-        if any(path.stat().st_size > LARGEST_FILE for path in files):
-            return False
         part = self.path.with_name(f"{self.path.name}.part{os.getpid()}-{threading.get_ident()}")
         shutil.rmtree(part, ignore_errors=True)
         part.mkdir(parents=True)

@@ -117,14 +117,43 @@ def test_a_damaged_entry_is_a_miss(tmp_path):
         assert not entry.restore(tmp_path / "run")
 
 
-def test_a_large_file_keeps_the_run_out(tmp_path, monkeypatch):
-    monkeypatch.setattr(deck_cache, "LARGEST_FILE", 4)
+def test_a_large_file_is_kept_too(tmp_path):
     run = tmp_path / "run"
     run.mkdir()
-    (run / "run.log").write_text("vdda = 1.0\n")
+    (run / "tank.txt").write_text("0 1\n" * 400000)
     with deck_cache.entry("k3") as entry:
-        assert not entry.store(run)
-        assert not entry.restore(tmp_path / "run")
+        assert entry.store(run)
+        assert entry.restore(tmp_path)
+    assert (tmp_path / "tank.txt").stat().st_size == (run / "tank.txt").stat().st_size
+
+
+COIL = """* coil
+.subckt coil p n vss
+l1 p n 1n
+.ends
+"""
+TOP = """* top level
+.subckt top a y vdd vss
+xb a y vdd vss buffer
+.ends
+"""
+
+
+def test_a_netlist_with_the_coil_and_top_appended_keeps_the_key(tmp_path):
+    coil = tmp_path / "coil.spice"
+    coil.write_text(COIL)
+    keys = []
+    for name, netlist in (("model", NETLIST), ("loop", NETLIST + COIL + TOP)):
+        text, netlists, spiceinit = files(tmp_path / name, netlist=netlist)
+        text = text.replace(".end\n", f".include {coil}\nxl out 0 0 coil\n.end\n")
+        keys.append(deck_cache.deck_key(text, netlists, spiceinit))
+    assert keys[0] == keys[1]
+
+
+def test_comments_outside_subcircuits_leave_the_key_and_statements_move_it(tmp_path):
+    plain = key(tmp_path / "a")
+    assert key(tmp_path / "b", netlist="* the cells of bench loop\n" + NETLIST) == plain
+    assert key(tmp_path / "c", netlist=".param wire=2f\n" + NETLIST) != plain
 
 
 def fake_ngspice(monkeypatch, outputs):

@@ -141,9 +141,10 @@ the model bench's measurement instead of running it again, and a planted fault, 
 the spec stage's build folder, reruns only the decks that reach the cell it changes or whose text follows a
 changed figure (for the doubled MN5 in cpfilter, the filter decks, the replica oscillator's decks, whose run
 length follows the pump current, and at slow the jitter estimate's decks on the filter). A run that failed is
-never kept, and an entry with a file missing or of the wrong size counts as absent. Output files over a
-megabyte keep a deck out of the cache, since sign-off copies large built files into a fault's tree only when
-the run reads them. `make clean` empties it.
+never kept, and an entry with a file missing or of the wrong size counts as absent, so a copy of the tree that
+left out large files reruns those decks. A subcircuit that an included file defines as well (the loop bench
+appends the coil and the top level to its netlist) enters by that file's content, and comments outside the
+subcircuits do not count. `make clean` empties it.
 
 ### Sign-off run ci-1222d, schematic cpfilter
 
