@@ -116,8 +116,8 @@ logic-params:
 # tests, then the whole sign-off of every configuration. Sign-off starts bench points in the order of the locked
 # rows, which puts the typical whole deck, its longest chain, 36th of 51, so a slot for every point lets all of
 # them start at once and the nice levels alone share the 8 cores: the lock runs and the model's measurement at
-# 0, the flow at 5, the regulator and the spur at 10, the pump and the model's jitter estimate at 15 and the other
-# block benches at 19
+# 0, the model's decks beside its settling deck at 6, the flow, the regulator and the spur at 10, the pump and
+# the model's jitter estimate at 15 and the other block benches at 19
 SIGNOFF_JOBS ?= 56
 check: netlist test layout
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run -j $(SIGNOFF_JOBS) $$config || exit 1 ;; esac; done

@@ -132,11 +132,10 @@ def main():
                    if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     environment.update(NUM_CORES="2", FLOW_WORK=str(WORK))
 
-    # below the lock runs and above the block benches: at nice 10 the flow took 70.8 minutes of wall time for 52
-    # CPU minutes in sign-off (run ci-1224b)
+    # below the lock runs and the model's measurement, beside the regulator and spur benches
     start = time.monotonic()
     with open(folder / "flow.log", "w") as log:
-        result = subprocess.run(["nice", "-n", "5", str(ROOT / "flow" / "run.sh")], cwd=ROOT, stdout=log,
+        result = subprocess.run(["nice", "-n", "10", str(ROOT / "flow" / "run.sh")], cwd=ROOT, stdout=log,
                                 stderr=subprocess.STDOUT, env=environment)
     wall = (time.monotonic() - start) / 60
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

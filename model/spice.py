@@ -54,8 +54,10 @@ def header_temperature(header):
     return match.group(1)
 
 
-# nice steps below the bench's own level for a deck that runs beside a longer one which later decks wait for
-YIELD_NICE = 4
+# nice steps below the bench's own level for a deck that runs beside a longer one which later decks wait for; with
+# the model at nice 0, four steps let the fifteen such decks of three corners take the settling decks down to
+# about half a core each (run ci-1224d)
+YIELD_NICE = 6
 
 
 def run_deck(env, name, text, yielding=False):
