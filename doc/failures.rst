@@ -1557,14 +1557,24 @@ Sign-off time, repeated model runs and serial probes (attempt 6)
    takes the model bench's decks and a planted fault reruns only what it changes; the model measures at nice 0
    and lowers itself to 15 for its jitter estimate; tuning runs go two to a deck and six decks at once; each
    whole-deck release is its own phase probe, pausing at release to place its reference from its own feedback
-   edges. The paused release placed its first reference edge at 45.312 ns against 45.311 ns from the probe of
-   run ci-1224b, and the model's figures at typical are unchanged (runs model-cache-typical and
-   loop-cache-typical against ci-1224b). The pump bench holds its 4 ps step only around the reference edges
+   edges. A 75 ns whole deck at the logic's typical codes paused this way placed its first reference edge at
+   45.312 ns against 45.311 ns from the probe of run ci-1224b, with the same feedback edges up to the pause (run
+   rel-short), and the model's figures at typical are unchanged (runs model-cache-typical and the model part
+   of loop-cache-typical, whose releases were stopped, against ci-1224b). The pump bench holds its 4 ps step only around the reference edges
    and the release, where the solver's own step is free between them at trtol=1 (25.3 to 9.6 CPU minutes at
    typical, every figure within 0.02 ps and 0.21 percentage points, run pump-typical-c), and the controller's
    products are worked out one bit a cycle with the tracking limits precomputed, which takes the logic from
    11,826 to 6,934 cells and the flow from 52 to 17.4 CPU minutes with the calibration's codes unchanged (run
    flow-bench).
+   Two clean-clone runs were stopped part way. In run ci-1224c the loop bench's netlist carried the coil and
+   the top level that it appends, so its decks' keys differed from the model bench's and both measured apart,
+   and the settling deck's 3.2 MB record was left out of the cache by a size limit. Fix: a subcircuit that an
+   included file also defines enters by that file, comments outside subcircuits do not count, and every output
+   file is kept. In run ci-1224d the fifteen first-stage decks of three corners, four nice steps below the
+   settling decks, held those to about half a core, so they took 16 to 18 minutes. Fix: six steps down, which
+   gave about 10 minutes in run ci-1224e; there the filter decks, also yielding, ended 4.5 minutes after the
+   settling deck at typical and held the calibration, so the typical release started 22.4 minutes into the
+   run. The filter decks should lead beside the settling deck; that is not yet built.
 
 Logic flow
 ----------
