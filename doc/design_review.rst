@@ -688,14 +688,13 @@ Z3. The rows give each item's status in this tree.
      - Sign-off's jobs at the core count, releases as long as their settling needs, and the duplicated or
        over-long decks cut.
      - the clean-clone .ci/run's wall and CPU time, at most 75 minutes of wall time on 8 cores
-     - open: a release that pauses every four reference cycles and steps once settled is built on a development
-       tree and not run on the whole deck; sign-off starts points in the order of the locked rows, which puts the
-       typical loop bench 36th of 51, so in place of slots at the core count every point gets a slot and the
-       nice levels share the cores, with the serial regulator, spur and model chains raised above the other
-       block benches (doc/failures.rst, sign-off time, attempt 4); the two-run form's second settling run and the
-       feedback margin search above 20 % are cut; run ci-1224b took 111.7 minutes of wall time and 798.5 CPU
-       minutes, inside CI's 120 and not its 75; the model runs nine times in a sign-off (about 250 CPU minutes
-       at 28 a run, run prof-1223-model), the largest share left
+     - met on this machine: run ci-1224e took 70.9 minutes of wall time and 473.6 CPU minutes (spec stage 62.1,
+       faults 5.6) after the deck cache shared the model's decks between the model and loop benches and with
+       the planted faults, each whole-deck release became its own phase probe, and the pump, feedback and flow
+       benches were cut (doc/failures.rst, sign-off time, attempt 6); every point still starts at once with
+       nice levels sharing the cores, since sign-off starts points in the order of the locked rows; the release
+       steps at a fixed 275 ns after its first reference edge, not once measured settling allows, and the
+       model's filter decks yield beside its settling deck and held the typical calibration 4.5 minutes (open)
    * - Y8
      - At slow the spur bench's two windows read -67.70 and -68.68 dBc, 0.98 dB apart against its 0.5 dB,
        with vtune still drifting by 0.07 mV/ns.

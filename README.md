@@ -36,6 +36,30 @@ the detector were rebuilt, and figures that name a ci-1222 run come from the sch
 
 ## Results
 
+### Sign-off run ci-1224e
+
+Run ci-1224e is the whole `.ci/run` on a clean clone of commit 5be2c29, with an empty home folder and the shared
+documents beside it. It took 70.9 minutes of wall time and 473.6 CPU minutes of its children on 8 cores of this
+machine (the sign-off's spec stage 62.1 minutes, its faults 5.6 minutes), against 111.7 and 798.5 in run
+ci-1224b, and ended SIGNOFF OPEN: every failing item stands in `signoff/pending`, the faults were 3 of 3 caught
+(the doubled MN5 in 297 s, the bank bit in 332 s, the logic slip in 139 s), the tests passed (628), and the
+drawn filter's configuration passed (SIGNOFF PASS, under a minute). The cuts behind it are the deck cache, the
+self-probing releases, the model's measurement at nice 0, the pump bench's held step, the feedback bench's
+coarser step and confirmed upsets, and the controller's serial arithmetic (doc/failures.rst, sign-off time,
+attempt 6). The typical loop bench took 107.2 CPU minutes and 61.9 minutes of wall time (45.7 and 42.8 CPU
+minutes for its two whole-deck releases, the typical release starting 22.4 minutes into the run), the two-run
+form 44.5 at slow and at fast, the flow 15.3 CPU minutes in 43.0 minutes of wall time at nice 10, and the
+regulator 12.4 and 9.5 at -40 and 105 C.
+
+The block figures came out as in run ci-1224b except where a bench changed: the pump bench's offsets moved by at
+most 0.02 ps (20.96 / 22.22 / 19.26 ps worst at typical / slow / fast) and its excursions by under 0.02 mV, and
+the feedback bench's recovery by about 0.001 periods. The whole deck now holds the reference low until it has
+placed it, so the typical release reads 672.3 ps of start error, 15.46 ps and 82.1 ppm over its last 20 cycles,
+a step peak at 69.7 ns with 12.0 ps of overshoot and 21.85 % agreement, 20.87 mW and 4.92 mV of vdda ripple
+(673.2 ps, 15.53 ps, 73.6 ppm, 21.78 %, 20.87 mW and 4.92 mV before), and the early-feedback release 727.7 ps,
+27.04 ps and 88.8 ppm (726.5 ps, 26.91 ps and 92.0 ppm before). The model's figures and the logic's codes are
+unchanged at every corner. All figures are from the extracted cpfilter and the other cells' schematics.
+
 ### Sign-off run ci-1224b
 
 Run ci-1224b is the whole `.ci/run` on a clean clone of commit 5248c53, with an empty home folder and the shared
@@ -115,8 +139,8 @@ and the faults run the model and oscillator benches again at every corner and th
 
 | Bench | Points in a sign-off (faults) | CPU minutes | Run |
 |---|---|---|---|
-| model | 3 (3) | 28.3 at typical (settling deck 7.8, filter decks 5.8, near-band tuning decks 5.2, 11.5 minutes of wall time); the jitter estimate adds 7 to 10 at slow | prof-1223-model |
-| loop | 3 | 100 at typical, the model's 28 and two whole-deck releases of 32 and 34 (ci-1223); 51.9 at fast: model about 28, settling run 12.1, transistor cycles 7.5 | ci-1223, prof-1223-loop-fast |
+| model | 3 (3) | 28.3 at typical (settling deck 7.8, filter decks 5.8, near-band tuning decks 5.2, 11.5 minutes of wall time); the jitter estimate adds 7 to 10 at slow; shared with the loop bench, and the fault on the filter device reruns only its filter, replica oscillator and filter-noise decks (297 s for its three corners in run ci-1224e) | prof-1223-model, ci-1224e |
+| loop | 3 | 107.2 at typical with the model's decks shared with the model bench, releases of 45.7 and 42.8 with no separate phase probe; 44.5 at slow and at fast, settling runs 12.4 and 12.6, transistor cycles 7.6 and 8.0 | ci-1224e |
 | pump | 3 | 9.6 at typical, 12.4 at fast and 9.3 at slow, with the 4 ps step held only around the reference edges and the release (25.3 at typical before, run prof-1223-pump) | pump-typical-c, pump-fast-c, pump-slow-c |
 | feedback | 5 | 5.7 for typical and 5.6 for slow at -40 C at 8 points a cycle with the ring upsets ended once confirmed, against 13.5 for typical before (run old-typ) | new-typ, feedback-after-slow-40 |
 | vco | 3 (3) | 14.0 at typical | prof-1223-vco |
@@ -127,10 +151,13 @@ and the faults run the model and oscillator benches again at every corner and th
 | flow | 1 | 17.4 on two threads in 10.0 minutes of wall time, with the controller's serial arithmetic and padded placement (49.9 before, run prof-1223-flow) | flow-bench |
 | logic | 1 (1) | 2.5 | prof-1223-logic |
 
-By these figures a sign-off of pll needs about 600 CPU minutes for its spec stage and about 140 for its faults,
-so on 8 cores it cannot end within 75 minutes even with every core busy; the model's nine runs (about 250 CPU
-minutes) are the largest share. Every bench point now starts at once and nice levels share the cores
-(doc/failures.rst, sign-off time). The cpfilter configuration takes under a minute.
+By these figures a sign-off of pll needed about 600 CPU minutes for its spec stage and about 140 for its
+faults, the model's nine runs (about 250 CPU minutes) the largest share. With the model's decks shared through
+the deck cache, the pump, feedback and flow benches cut as in the table and the releases probing themselves,
+run ci-1224e took 473.6 CPU minutes and 70.9 minutes of wall time. Every bench point starts at once and nice
+levels share the cores (doc/failures.rst, sign-off time). The typical release is the longest chain: it starts
+when the typical model has measured and calibrated, 22.4 minutes into run ci-1224e, and its 42.8 CPU minutes end
+the spec stage. The cpfilter configuration takes under a minute.
 
 The model's decks go through a deck cache in build/deck-cache (model/deck_cache.py). A deck's key is a digest
 of its text, the content of every file it includes other than the netlist, the size and date of the kit
