@@ -19,9 +19,11 @@ STEPS_PCT = [0, 5, 10, 20]
 MODULI = {0: 31, 1: 32}
 REFERENCE = 200e6
 VTUNE_TOP = 0.80
-# 8 points a cycle delay the fb edges by up to 6 ps against 25, which moves the recovery by under 0.002 periods and
-# a counted period by at most 0.03 cycles, in under half the time
+# 8 points a cycle delay the fb edges by up to 6 ps against 25 and move a counted period by at most 0.03 cycles,
+# in under half the time; a ring started off its count keeps 25, because at 8 the states 1100, 1110 and 1111
+# resolved another way at slow and read 1.46 in place of 1.55 periods (run ci-1224e)
 POINTS_PER_CYCLE = 8
+UPSET_POINTS_PER_CYCLE = 25
 RESET_RELEASE = 3e-9
 SETTLE_FRAMES = 2
 COUNTED_FRAMES = 4
@@ -331,7 +333,7 @@ def recovers(folder, frequency, nsel, vdd, drive, upset):
     modulus = MODULI[nsel]
     frame = modulus / frequency
     stop = UPSET_FRAMES * frame
-    step = 1 / (POINTS_PER_CYCLE * frequency)
+    step = 1 / (UPSET_POINTS_PER_CYCLE * frequency)
     name = f"upset_{upset}_{nsel}"
     wave = folder / f"{name}.txt"
 

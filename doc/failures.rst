@@ -1575,6 +1575,11 @@ Sign-off time, repeated model runs and serial probes (attempt 6)
    gave about 10 minutes in run ci-1224e; there the filter decks, also yielding, ended 4.5 minutes after the
    settling deck at typical and held the calibration, so the typical release started 22.4 minutes into the
    run. The filter decks should lead beside the settling deck; that is not yet built.
+   The feedback bench at 8 points a cycle read its worst recovery at slow as 1.456 periods in run ci-1224e
+   against 1.552 in run ci-1224b: the ring states 1100, 1110 and 1111, started by .ic, resolved another way at
+   the coarser step (1100 counted 30.96 at once in place of 8.99 and 21.00 first), which the comparisons at
+   typical and at slow and -40 C had not shown. Fix: the upset runs keep 25 points a cycle and the count runs
+   8, which gave 1.5524 periods at slow again (run feedback-upset25-slow).
 
 Logic flow
 ----------
