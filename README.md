@@ -263,8 +263,9 @@ The flow bench takes pll_ctrl through the stock OpenROAD flow of the kit's platf
 threads). The controller works out its gain, zero and tracking products one bit a cycle and divides the
 tracking limits out when the target or wcode changes, since it has thousands of clk100 cycles for each step,
 and synthesis maps for area; this took it from 11,826 to 6,934 cells with the calibration's codes unchanged at
-every corner and bandwidth and the logic bench's 223 checks passing. Placement pads each cell by a site on
-either side, which halved detailed routing. The constraints time clk100 at 10 ns, fbq at 16 ns and zclk at 20 ns, bound the Gray counts into
+every corner and bandwidth and the logic bench's 223 checks passing. The serial arithmetic alone took the flow to
+28.2 CPU minutes (run flow-bench-run1, 6,921 cells), and padding each cell by a site on either side in
+placement took it to 17.4 (run flow-bench). The constraints time clk100 at 10 ns, fbq at 16 ns and zclk at 20 ns, bound the Gray counts into
 their synchronisers by one clk100 period, and cut the counters' reset release, win_lo, win_hi and rst_n, each of
 which passes a two-flop synchroniser. The 5 % derate sits in the constraints, so every repair sees it.
 
