@@ -472,8 +472,9 @@ Regulator at slow_fast_passives
 
 Oscillator at fast_slow_passives
    Every band starts, but the top band runs at only 6.358 GHz at vtune 0.8 V, against 6.45 GHz. The bench holds
-   the trim at its reset code, so vdda is 0.921 to 0.924 V there with vref 7 % low. No cause is recorded, and the
-   vco bench, which trims vdda and reads both ends of the window, has not been run at this crossing. Every band
+   the trim at its reset code, so vdda is 0.921 to 0.924 V there with vref 7 % low. The miss holds on the trimmed
+   vdda too. The bank then stays below 6.4 GHz across the window, so no band brackets 6.4 GHz at the 0.65 V
+   preset and calibration at N = 32 ends in failure 1, while N = 31 calibrates and locks. Every band
    starts at every crossing with at least 0.38 V of amplitude, slow_cold included, where the untrimmed vdda is
    1.02 to 1.04 V.
 

@@ -128,7 +128,7 @@ Registers sit on a 4-bit address, 16-bit data synchronous port.
    "0x7", "ZCLK_COUNT", "15:0", "R", "0", "zclk count over 16384 cycles"
    "0x8", "LOCK_ERROR", "15:0", "R", "0", "cumulative fbq count error, signed"
    "0x9", "VREF_TRIM", "2:0", "RW", "4", "vref_trim output"
-   "0xA", "ZCLK_TARGET", "15:0", "RW", "1365", "zclk count over 16384 cycles wanted at the 6 MHz code (the 3 and 9 MHz codes take 509/1024 and 2160/1024 of it)"
+   "0xA", "ZCLK_TARGET", "15:0", "RW", "1551", "zclk count over 16384 cycles wanted at the 6 MHz code (the 3 and 9 MHz codes take 506/1024 and 2106/1024 of it)"
    "0xB", "READY_WAIT", "15:0", "RW", "1000", "wait after each enable and after a vbcode change, in cycles"
    "0xC", "EVENTS", "15:8, 7:0", "R", "0", "wcode steps in lock, recalibrations (both saturating)"
    "0xD to 0xF", "", "", "R", "0", "reserved"
@@ -150,7 +150,7 @@ enable or a vbcode change (1000 cycles, 10 us, at reset).
    difference times N times 39062.5 Hz/V. Calibration fails outside 150 to 260 MHz/V. vbcode is the code whose
    gain-table entry is nearest 2 pi N f_target / Kvco. The 3 MHz code sets the range bit and uses its own table.
 4. Zero trim. zclk is counted for 16384 cycles at wcode 4, and the wcode whose predicted count is nearest the
-   target is taken (ZCLK_TARGET at 6 MHz, 509/1024 and 2160/1024 of it at 3 and 9 MHz).
+   target is taken (ZCLK_TARGET at 6 MHz, 506/1024 and 2106/1024 of it at 3 and 9 MHz).
 5. Release. The preset returns to 0.65 V, the counters are held in reset for 8 cycles, and the pump is enabled
    4 cycles after they restart. The detector is released on the next falling edge of ref.
 
@@ -176,7 +176,7 @@ Operating conditions
    "Junction temperature", "-40 to 105 °C"
    "Reference", "200 MHz, CMOS levels, about 50 % duty"
    "Feedback division N", "31 or 32 (nsel)"
-   "Oscillator", "6.2 or 6.4 GHz, bands covering 6.15 to 6.45 GHz"
+   "Oscillator", "6.2 or 6.4 GHz, bands covering 6.15 to 6.45 GHz. With fast transistors and worst-case passives the bank does not reach 6.4 GHz, so only N = 31 calibrates there."
    "Output", "3.1 or 3.2 GHz differential into 0.25 pF a side"
    "Bandwidth codes", "3, 6 and 9 MHz open-loop unity gain"
    "Regulated supply vdda", "1.0 V within 2 % after trim"

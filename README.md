@@ -614,8 +614,8 @@ synchronisers. A write of 1 to CONTROL bit 0 starts the sequence:
    gain-table entry is nearest 2 pi N f_target / Kvco. The 3 MHz code uses the range-1 table and sets the range
    bit.
 4. Zero trim. zclk is counted for 16384 cycles at wcode 4, and the wcode whose predicted count,
-   count (3 + wcode) / 7, is nearest the target is taken. The target is ZCLK_TARGET at 6 MHz, and 509/1024 and
-   2160/1024 of it at 3 and 9 MHz. The reset value and both fractions are in `rtl/zclk_target.svh`, written by
+   count (3 + wcode) / 7, is nearest the target is taken. The target is ZCLK_TARGET at 6 MHz, and 506/1024 and
+   2106/1024 of it at 3 and 9 MHz. The reset value and both fractions are in `rtl/zclk_target.svh`, written by
    `model/zero_target.py` from the typical model bench (`model/zero_typical.csv`). At each code the width with
    the greatest phase margin of the linear loop is found, with the zero near a fifth of the crossover, and its
    zclk count is taken.
@@ -677,7 +677,7 @@ the vbcode search now takes 17 cycles a code, about 11 us more, which was not ti
 | 0x7 | ZCLK_COUNT | 15:0 | R | 0 | zclk count over 16384 cycles |
 | 0x8 | LOCK_ERROR | 15:0 | R | 0 | cumulative fbq count error, signed |
 | 0x9 | VREF_TRIM | 2:0 | RW | 4 | vref_trim output |
-| 0xA | ZCLK_TARGET | 15:0 | RW | 1365 | zclk count over 16384 cycles wanted at the 6 MHz code (the 3 and 9 MHz codes take 509/1024 and 2160/1024 of it) |
+| 0xA | ZCLK_TARGET | 15:0 | RW | 1551 | zclk count over 16384 cycles wanted at the 6 MHz code (the 3 and 9 MHz codes take 506/1024 and 2106/1024 of it) |
 | 0xB | READY_WAIT | 15:0 | RW | 1000 | wait after each enable and after a vbcode change, in cycles |
 | 0xC | EVENTS | 15:8, 7:0 | R | 0 | wcode steps in lock, recalibrations (both saturating) |
 | 0xD to 0xF | | | R | 0 | reserved |
