@@ -2,12 +2,13 @@ import contextlib
 import os
 import re
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from measure import edges, loop, report, waves
+from measure import MeasureError, corners, edges, loop, report, waves
 from model import trim
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,6 +19,8 @@ RELEASE = 45e-9
 # counters held in reset meanwhile, so the detector pairs each reference edge with the feedback edge after it
 RESET_RELEASE = RELEASE - 17e-9
 STEP = 75e-12
+# near lock the pump's charge per picosecond runs well above its static current, which a small step shows
+SMALL_STEP = 10e-12
 # pump_en leaves the logic's clk100 flop this long after a reference rising edge
 LOGIC_DELAY = 0.5e-9
 EDGE = 50e-12
@@ -174,21 +177,24 @@ def pump_release(first_edge):
     return float(edge + LOGIC_DELAY)
 
 
-def reference_points(vdd, first_edge, stop, step_at=None):
-    """Corners of the reference's PWL from its first rising edge to stop, each edge after step_at late by STEP."""
-    points, t, shift = [(0.0, 0.0)], first_edge, 0.0
+def reference_points(vdd, first_edge, stop, step_at=None, steps=()):
+    """Corners of the reference's PWL from its first rising edge to stop.
+
+    Each edge at or after step_at is late by STEP, and each at or after the time of a (time, size) pair in
+    steps by that size, the shifts adding up.
+    """
+    shifts = list(steps) + ([(step_at, STEP)] if step_at is not None else [])
+    points, t = [(0.0, 0.0)], first_edge
     while t < stop:
-        if step_at is not None and t >= step_at:
-            shift = STEP
-        rise = t + shift
+        rise = t + sum(size for at, size in shifts if t >= at)
         fall = rise + REF_PERIOD / 2
         points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
         t += REF_PERIOD
     return points
 
 
-def reference_source(vdd, first_edge, stop, step_at=None):
-    points = reference_points(vdd, first_edge, stop, step_at)
+def reference_source(vdd, first_edge, stop, step_at=None, steps=()):
+    points = reference_points(vdd, first_edge, stop, step_at, steps)
     text = " ".join(f"{time:.6e} {level:g}" if time else "0 0" for time, level in points)
     return "vref ref_src 0 pwl(" + text + ")\nrref ref_src ref 100\n"
 
@@ -340,6 +346,82 @@ def model_step(measured, codes):
     except pll_model.FAILURES as error:
         return f"the model's step response failed: {error}"
     return peak_time, overshoot * STEP
+
+
+# crossing times of the model are fitted over this range of pump gain against the static current
+GAIN_RANGE = (0.1, 8.0)
+
+
+def model_crossing(model, step, ref_hz, span):
+    """Time from a reference step until the linear loop's feedback phase first reaches it, or infinity when
+    it does not within span."""
+    from model import loop as linear
+    step_rad = 2 * np.pi * ref_hz * abs(step)
+    times, phase = linear.step_response(model, step_rad, duration=span)
+    try:
+        return corners.reach_time(times, phase, step_rad)
+    except MeasureError:
+        return np.inf
+
+
+def step_gain(measured, codes, step, crossing):
+    """The model's crossing time at the static pump current and the pump gain ratio at which the model
+    crosses when the transistors did; either may be the reason it is missing instead.
+    """
+    from model import loop as linear
+    from model import pll_model
+    try:
+        model, _ = pll_model.loop_at(measured, codes)
+        ref_hz = measured["parameters"]["ref_hz"]
+        static = model_crossing(model, step, ref_hz, 40 / linear.unity_gain_hz(model))
+    except pll_model.FAILURES as error:
+        reason = f"the model's step response failed: {error}"
+        return reason, reason
+    if not np.isfinite(static):
+        static = "the model's feedback phase never reached the step"
+    if isinstance(crossing, str):
+        return static, f"no transistor crossing ({crossing})"
+
+    # a crossing is looked for over four times the transistor's, which a slower model counts as never
+    def scaled(ratio):
+        return model_crossing(linear.with_codes(model, icp=model.icp * ratio), step, ref_hz, 4 * crossing)
+
+    try:
+        return static, corners.fitted_gain(scaled, crossing, *GAIN_RANGE)
+    except (MeasureError,) + pll_model.FAILURES as error:
+        return static, f"no gain ratio fits: {error}"
+
+
+def print_step_gains(prefix, small, small_gain, large_cross, large_gain):
+    """Crossing figures of the small and large steps; each missing one prints its reason on stderr.
+
+    small is the transistor's crossing and peak times or the reason, small_gain the model's crossing time
+    and the fitted ratio, or the reasons for either; likewise large_cross and large_gain for the 75 ps step.
+    """
+    def figure(name, value, scale=1.0):
+        if isinstance(value, str):
+            print(f"no {prefix}{name}: {value}", file=sys.stderr)
+        else:
+            report.figure(prefix + name, value * scale)
+
+    small_cross, small_peak = (small, small) if isinstance(small, str) else small
+    figure("step10_cross_ns", small_cross, 1e9)
+    figure("step10_peak_ns", small_peak, 1e9)
+    figure("model_step10_cross_ns", small_gain[0], 1e9)
+    figure("step10_gain_ratio", small_gain[1])
+    figure("step75_cross_ns", large_cross, 1e9)
+    figure("step75_gain_ratio", large_gain[1])
+
+
+def step_gains(measured, codes, figures):
+    """Arguments of print_step_gains for both steps of a run; codes is the reason when the model has none at the
+    run's codes."""
+    small, large = figures["step10"], figures["step75_cross"]
+    if isinstance(codes, str):
+        reason = f"no model at the run's codes ({codes})"
+        return small, (reason, reason), large, (reason, reason)
+    small_cross = small if isinstance(small, str) else small[0]
+    return small, step_gain(measured, codes, SMALL_STEP, small_cross), large, step_gain(measured, codes, STEP, large)
 
 
 def fallback_codes(measured, codes):

@@ -50,6 +50,8 @@ SETTLING_STEP = "10p"
 # no second settling run is made; at fast the error undershoots to -350 ps and is back within 15 ps of its final
 # value only 600 ns after release, creeping by under 1 ps a cycle from there
 PRESETTLE_TIME = 650e-9
+# the 10 ps step comes after the state for run 2 is taken, so that run is unchanged, and well before the 75 ps step
+SMALL_STEP_TIME = 690e-9
 # oscillator probes of the fit at once
 FIT_PARALLEL = 4
 
@@ -197,16 +199,28 @@ def first_reference(fb_edges, after, error):
     return first - PERIOD * np.floor((first - 1e-9) / PERIOD)
 
 
+def small_step_at(step_at):
+    """Time of the 10 ps step in a settling run whose 75 ps step comes at step_at, or None when it has none."""
+    if step_at is None or deck.RELEASE + SMALL_STEP_TIME >= step_at:
+        return None
+    return deck.RELEASE + SMALL_STEP_TIME
+
+
 def settling_run(run, vdd, codes, fb_edges, name="settling", lock_time=LOCK_TIME, settle_time=SETTLE_TIME):
-    """The settling run; with settle_time None it stops lock_time after release with no step, and step_at is None."""
+    """The settling run; with settle_time None it stops lock_time after release with no step, and step_at is None.
+
+    A run whose 75 ps step comes after SMALL_STEP_TIME carries the 10 ps step there too.
+    """
     release = deck.RELEASE
     if settle_time is None:
         step_at, stop = None, release + lock_time
     else:
         step_at = release + lock_time
         stop = step_at + settle_time
+    small_at = small_step_at(step_at)
     first = first_reference(fb_edges, release, START_ERROR)
-    reference = deck.reference_source(vdd, first, stop, step_at)
+    reference = deck.reference_source(vdd, first, stop, step_at,
+                                      [(small_at, deck.SMALL_STEP)] if small_at is not None else [])
     text = settling_head(f"* {name} run, fitted oscillator and dividers", vdd)
     text += settling_top(vdd, codes, deck.pump_release(first), reference)
     text += control_block(f"""save v(ref) v(fb) v(vtune) v(xcpfilter.vctl) v(xcpfilter.x) v(xcpfilter.vdum) v(vdda)
@@ -234,8 +248,9 @@ def settling_figures(run, vdd, step_at, name="settling", until=None):
     names = ["refv", "fbv", "vtune", "vctl", "x", "vdum", "vdda"]
     data = waves.read_wrdata(run / f"{name}.txt", names)
     if until is not None:
-        if step_at is not None and until > step_at:
-            raise BenchError(f"the record is cut at {until * 1e9:.1f} ns, after its step at {step_at * 1e9:.1f} ns")
+        first_step = small_step_at(step_at) or step_at
+        if first_step is not None and until > first_step:
+            raise BenchError(f"the record is cut at {until * 1e9:.1f} ns, after its step at {first_step * 1e9:.1f} ns")
         if data["time"][-1] < until:
             raise BenchError(f"the {name} run ends at {data['time'][-1] * 1e9:.1f} ns, before {until * 1e9:.1f} ns")
         keep = data["time"] <= until
@@ -247,14 +262,30 @@ def settling_figures(run, vdd, step_at, name="settling", until=None):
     ref_after = ref[ref > deck.RELEASE]
     times, errors = loop.phase_errors(ref_after, fb)
     np.savetxt(run / f"{name}_error.txt", np.column_stack([times, errors]), header="time error_s")
+    small_at = small_step_at(step_at)
     if step_at is None:
-        step = "this run has no step"
+        step = large_cross = small = "this run has no step"
     else:
+        # the lock rows do not rest on the steps, so their figures are left out and the reasons printed; the
+        # 75 ps step's trend is fitted before the 10 ps step, whose response would bend the last three blocks
         try:
-            step = corners.step_response(times, errors, step_at, deck.STEP, deck.FINAL_CYCLES)
+            step = corners.step_response(times, errors, step_at, deck.STEP, deck.FINAL_CYCLES,
+                                         trend_until=small_at)
         except MeasureError as error:
-            # the lock rows do not rest on the step, so its figures are left out and the reason printed
             step = str(error)
+        try:
+            large_cross = corners.step_crossing(times, errors, step_at, deck.STEP, deck.FINAL_CYCLES,
+                                                trend_until=small_at)[0]
+        except MeasureError as error:
+            large_cross = str(error)
+        if small_at is None:
+            small = "this run has no 10 ps step"
+        else:
+            try:
+                small = corners.step_crossing(times, errors, small_at, deck.SMALL_STEP, deck.FINAL_CYCLES,
+                                              until=step_at)
+            except MeasureError as error:
+                small = str(error)
 
     # filter state between pump pulses of the last full cycle
     quiet = ref_after[-1] - PERIOD / 2
@@ -265,6 +296,8 @@ def settling_figures(run, vdd, step_at, name="settling", until=None):
         "ppm": loop.frequency_error_ppm(ref_after, fb, deck.FINAL_CYCLES),
         "settled": float(np.mean(errors[-deck.FINAL_CYCLES:])),
         "step": step,
+        "step75_cross": large_cross,
+        "step10": small,
         "state": state,
     }
 
@@ -401,6 +434,7 @@ def main():
     report.figure("final_error_ps", settling["final"] * 1e12)
     report.figure("freq_error_ppm", abs(settling["ppm"]))
     report.figure("settled_error_ps", settling["settled"] * 1e12)
+    modelled = missing is None
     if isinstance(settling["step"], str):
         print(f"no step figures: {settling['step']}")
         missing = missing or f"the settling run's step response has no figures ({settling['step']})"
@@ -414,6 +448,7 @@ def main():
             missing = model
         elif model is not None:
             deck.print_agreement("", model, settling["step"])
+    deck.print_step_gains("", *deck.step_gains(measured, codes if modelled else missing, settling))
     report.figure("settled_vtune_v", settling["state"]["vtune"])
     report.figure("settling_cpu_minutes", (phase_seconds + settling_seconds) / 60)
 

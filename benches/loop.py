@@ -18,9 +18,10 @@ sys.path.insert(1, str(ROOT / "benches"))
 
 import deck  # noqa: E402
 from deck import (FINAL_CYCLES, LEAF_CELLS, LOGIC_DELAY, MODEL_PARALLEL, RAMP, REF_PERIOD, RELEASE,  # noqa: E402
-                  STEP, VBCODE_9MHZ, WCODE, BenchError, analysis_seconds, control_block, control_sources,
-                  deck_head, fallback_codes, model_step, ngspice, print_agreement, reference_points, run_model,
-                  search_band, top_instance, write_cells)
+                  SMALL_STEP, STEP, VBCODE_9MHZ, WCODE, BenchError, analysis_seconds, control_block,
+                  control_sources, deck_head, fallback_codes, model_step, ngspice, print_agreement,
+                  print_step_gains, reference_points, run_model, search_band, step_gains, top_instance,
+                  write_cells)
 from measure import MeasureError  # noqa: E402
 from measure import corners, edges, loop, power, report, ripple, waves  # noqa: E402
 
@@ -31,6 +32,9 @@ LEAD_START_ERROR = -0.7e-9
 # with the third pump attempt the whole deck at typical settles about 170 ns after release, so the step comes
 # 275 ns after release
 LOCK_TIME = 275e-9
+# the 10 ps step comes once the loop has settled, early enough that its response has died by the three
+# errors before the 75 ps step, which are its baseline since fewer than three blocks of FINAL_CYCLES precede it
+SMALL_STEP_TIME = 185e-9
 # the typical record settles within 65 ns of the step, and 20 cycles follow for the lock rows
 SETTLE_TIME = 170e-9
 # the early-feedback release has no step and runs as long as the release with its step, so that its last 20
@@ -48,10 +52,11 @@ PAUSE_MARGIN = 0.2e-9
 HELD = 1.0
 
 
-def release_control(vdd, span, start_error, step_offset=None, feedback="v(xpll.fb)"):
+def release_control(vdd, span, start_error, step_offset=None, feedback="v(xpll.fb)", steps=()):
     """Control lines that run to PAUSE, place the first reference edge start_error ahead of a feedback edge,
-    release the pump a logic delay after it and run on for span; with step_offset, the reference steps that
-    long after its first edge. Returns the lines and the run's stop time.
+    release the pump a logic delay after it and run on for span; with step_offset, the reference steps by STEP
+    that long after its first edge, and by each (offset, size) of steps likewise. Returns the lines and the
+    run's stop time.
     """
     stop = PAUSE + PAUSE_MARGIN + REF_PERIOD + span
     lines = [
@@ -64,7 +69,7 @@ def release_control(vdd, span, start_error, step_offset=None, feedback="v(xpll.f
         f"let first = anchor - {start_error:.6e}",
         "print first",
     ]
-    relative = reference_points(vdd, 0.0, span + REF_PERIOD, step_offset)
+    relative = reference_points(vdd, 0.0, span + REF_PERIOD, step_offset, steps)
     lines.append(f"let refpwl = vector({2 * len(relative)})")
     for index, (time, level) in enumerate(relative):
         lines.append(f"let refpwl[{2 * index}] = " + (f"first + {time:.6e}" if index else "0"))
@@ -100,9 +105,11 @@ def printed_first(log):
 
 
 def closed_loop(run, vdd, codes, name="lock", start_error=START_ERROR, step=True):
-    """The whole deck released from preset; with step, the 75 ps step comes LOCK_TIME after the first edge."""
+    """The whole deck released from preset; with step, the 10 ps step comes SMALL_STEP_TIME and the 75 ps step
+    LOCK_TIME after the first edge."""
     span = LOCK_TIME + SETTLE_TIME if step else LEAD_TIME
-    control, stop = release_control(vdd, span, start_error, LOCK_TIME if step else None)
+    small = [(SMALL_STEP_TIME, SMALL_STEP)] if step else []
+    control, stop = release_control(vdd, span, start_error, LOCK_TIME if step else None, steps=small)
     text = deck_head(f"* closed loop {name}", vdd)
     text += control_sources(vdd, codes["band"], HELD, codes["vbcode"], codes["wcode"], codes["range"])
     text += "vref ref_src 0 pwl(0 0 1 0)\nrref ref_src ref 100\n" + top_instance()
@@ -123,6 +130,7 @@ wrdata {name}.txt refv fbv vtune supply drawn vdda""")
 
 
 def evaluate(run, vdd, step_at, stop, name="lock"):
+    """Lock figures of a run; with step_at, that of the 75 ps step, the 10 ps step's figures too."""
     data = waves.read_wrdata(run / f"{name}.txt", ["refv", "fbv", "vtune", "supply", "drawn", "vdda"])
     t = data["time"]
     ref = edges.crossings(t, data["refv"], vdd / 2)
@@ -145,12 +153,22 @@ def evaluate(run, vdd, step_at, stop, name="lock"):
     if step_at is None:
         figures["before_step"] = errors
         figures["step"] = "the run carries no step"
+        figures["step10"] = figures["step75_cross"] = "the run carries no step"
     else:
-        figures["before_step"] = errors[times < step_at]
+        small_at = step_at - LOCK_TIME + SMALL_STEP_TIME
+        figures["before_step"] = errors[times < small_at]
         try:
             figures["step"] = corners.step_response(times, errors, step_at, STEP, FINAL_CYCLES)
         except MeasureError as error:
             figures["step"] = str(error)
+        try:
+            figures["step75_cross"] = corners.step_crossing(times, errors, step_at, STEP, FINAL_CYCLES)[0]
+        except MeasureError as error:
+            figures["step75_cross"] = str(error)
+        try:
+            figures["step10"] = corners.step_crossing(times, errors, small_at, SMALL_STEP, FINAL_CYCLES, until=step_at)
+        except MeasureError as error:
+            figures["step10"] = str(error)
     return figures
 
 
@@ -269,8 +287,10 @@ def main():
     if figures is not None:
         print(f"run lock: whole deck at band {codes['band']}, vbcode {codes['vbcode']}, wcode {codes['wcode']}, "
               f"released with the reference {START_ERROR * 1e12:.0f} ps ahead, "
+              f"{SMALL_STEP * 1e12:.0f} ps step {SMALL_STEP_TIME * 1e9:.0f} ns and "
               f"{STEP * 1e12:.0f} ps step {LOCK_TIME * 1e9:.0f} ns after release")
         print_lock(prefix, figures)
+        modelled = missing is None
         step = figures["step"]
         if isinstance(step, str):
             missing = missing or f"the transistor step response has no figures ({step})"
@@ -295,6 +315,7 @@ def main():
                 print(model)
             else:
                 print_agreement("fallback_", model, step)
+        print_step_gains(prefix, *step_gains(measured, codes if modelled else missing, figures))
         report.figure(prefix + "cpu_minutes", seconds / 60)
     else:
         print(f"release failed: {release_error}", file=sys.stderr)

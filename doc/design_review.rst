@@ -791,3 +791,10 @@ short transients on the kit's models (schematic), found five more faults.
        of the bench's own, and require a small vtune slope as well before a release counts as settled.
      - lock_vtune_error_mv at typical with the vtune slope printed
      - open
+   * - A6
+     - Near lock the pump's gain is 3.0 to 3.7 times its static current, so the trimmed loop crosses 2.4 to
+       2.8 times its code.
+     - fatal
+     - Measure the near-lock gain and mend the pump.
+     - pump_gain_near_lock, bandwidth_error, phase_margin_low
+     - open

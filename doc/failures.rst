@@ -1474,6 +1474,48 @@ Pulsed pump gain moves the slow bandwidth out of its row (open)
    delivers a smaller share of its dc current than the typical one. It needs the rebuilt pump, whose ratio is
    near 1 at every corner, before the table can take it.
 
+Trimmed loop wider than its code: pump gain near lock above its static current (open)
+   The trim, the gain table and the linear loop took the pump's static current, while near lock the net charge
+   per cycle moves 3.0 / 3.7 / 3.0 times faster per picosecond of skew at the 3 / 6 / 9 MHz codes (482.6 /
+   2259 / 4007 uA against 154.1 / 613.4 / 1334 uA, run sim-model-typical, `signoff sim` of the model bench at
+   typical, extraction, vctl held at the lock vtune of 0.608 V). With that gain the linear loop crosses at
+   7.25 / 15.99 / 20.64 MHz with 42.3 / 34.9 / 37.0 degrees of margin, where the static current gave 2.89 /
+   5.72 / 8.48 MHz and 56.0 to 58.6 degrees. The model bench now measures this gain after calibration and
+   computes the bandwidth and phase-margin rows with it, beside the project row pump_gain_near_lock. The
+   planted MN5 fault lowers the bandwidth and can no longer turn that row from met to missed.
+
+Pump gain near lock, cause (scratch bench, extraction and schematic)
+   With vctl held at 0.604 V the charge per cycle falls by 1.89 mA per picosecond of feedback lag within
+   15 ps of lock on the extraction, 3.34 times the 0.567 mA dn current, and by 0.98 mA (1.73 times) on the
+   schematic cpfilter (runs ext-typ and sch-typ, typical, vbcode 16, wcode 5). From 100 to 200 ps of lag it
+   falls by 0.39 mA (0.69 times). The detector's shortest pulses, about 120 ps at typical, end before the
+   dummy switches have turned off (gupd reaches 0.51 V against 1.0 V, gdnd falls only to 0.56 V), so each
+   switch delivers about half of its charge (59 and 70 fC against 127 fC for the whole pulse, run
+   probe-base_10), and the pu, pd and vdum transients are cut short by the reset, so a 10 ps move of an edge
+   moves the whole transient. The extraction's 0.6 and 0.76 pF on pu and pd make that transient larger and
+   slower, which gives about 70 % of the excess. For long one-sided pulses vdum rises by about 50 mV because it
+   is not held at vctl, which is why the slope falls far from lock.
+
+Pump gain near lock, longer detector reset (attempt 1, 10/1 um gate load on hr)
+   An nmos gate load of 10/1 um on the reset node hr widens the shortest pulse to 213 / 294 / 157 ps at
+   typical / slow / fast, and the near-lock slope becomes 1.08 / 0.98 / 1.12 times the dn current, 5.7 / 5.0 /
+   6.1 % off a line over 30 ps either side. The charge at zero skew barely changes, so with the true gain the
+   zero of the net charge lies at +18 / +61 / +2 ps (runs fix-typ, fix-slow, fix-fast, extraction). Not kept,
+   because the static offset at typical and slow grows far past its rows and would take the lock rows with it.
+
+Pump gain near lock, longer detector reset (attempt 2, 20/1 um gate load on hr)
+   A 20/1 um load gives pulses of 284 ps at typical and a near-lock slope of 0.99 / 0.91 / 1.00 times the dn
+   current, with the zero at +33 / about +84 / +11 ps; from 100 to 200 ps of lag the slope stays 0.67 times,
+   since vdum still rises during long pulses (runs ext-typ-h20, h20-slow, h20-fast, extraction). Not kept.
+
+Pump gain near lock, longer detector reset (attempt 3, 15/1 um gate load on hr, open)
+   A 15/1 um load gives pulses of 247 / 344 / 182 ps and a near-lock slope of 1.01 / 0.93 / 1.03 times the dn
+   current, with the zero near +27 / +75 / +7 ps (runs h15-typ, h15-slow, h15-fast, extraction, 10 ps either
+   side only, so the zero assumes a straight line; at slow the charge drifts about 6 fC a cycle, so its
+   offset is not firm). The gain is mended at its cause, but the offset charge of the pump, which the too-high
+   gain used to hide, then sets a static offset that misses pump_offset and pump_offset_typical by far. Open:
+   the pump's offset charge and vdum held at vctl, in the drawn cpfilter, before the longer reset can land.
+
 Pump with its own up bias and a wide dn mirror (attempts 8 and 9 on the offset, open)
    The up source's gate was set by a replica of one up unit and its switch against a dn replica, meeting at a
    sense node 20 kohm from vctl, with an amplifier and a 10 pF gate pole, and the 1700 small dn units became a

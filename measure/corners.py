@@ -190,19 +190,13 @@ def lock_trend(times, errors, block, later):
     return means[2] + remaining * (1 - ratio ** ((later - centres[2]) / length))
 
 
-def step_response(times, errors, step_at, step, tail):
-    """First peak and overshoot of the feedback phase after a reference phase step.
+def step_shift(times, errors, step_at, step, block, trend_until=None):
+    """Feedback phase shift after a reference phase step, in the step's direction, at each moved edge.
 
-    errors are feedback minus reference at each reference edge, and the
-    reference moves later by step at step_at. The feedback phase shift is
-    the error change since before the step plus the step, which goes from 0
-    to step. A loop that holds its frequency ends exactly one step on, so
-    the overshoot is taken past the step itself; the mean of the last tail
-    cycles is returned as the final shift only as a check. Returns the time
-    from the first moved reference edge to the first peak, that overshoot in
-    the direction of the step, and the final shift. Peak time and overshoot
-    come from a parabola through the three edges about the highest, since a
-    well-damped top is nearly flat over a reference period.
+    errors are feedback minus reference at each reference edge, and the reference moves later by step at
+    step_at. The shift is the error change from the lock's trend plus the step, so it goes from 0 to the
+    step's size. The trend is fitted on the errors before trend_until, step_at unless given, in blocks of
+    block cycles. Returns the errors before the step, the moved edges' times and the shift there.
     """
     times = loop.edge_times(times, "error")
     errors = np.asarray(errors, dtype=float).ravel()
@@ -212,30 +206,122 @@ def step_response(times, errors, step_at, step, tail):
         raise MeasureError("phase errors contain values that are not finite")
     if step == 0:
         raise MeasureError("a zero step has no response")
-    before_times, before = times[times < step_at], errors[times < step_at]
+    trend_until = step_at if trend_until is None else trend_until
+    if trend_until > step_at:
+        raise MeasureError(f"the trend is fitted up to {trend_until * 1e9:.3f} ns, after the step at "
+                           f"{step_at * 1e9:.3f} ns")
+    before_times, before = times[times < trend_until], errors[times < trend_until]
     after_times, after = times[times >= step_at], errors[times >= step_at]
-    if before.size < 3 or after.size < tail + 3:
-        raise MeasureError(f"{before.size} errors before and {after.size} after the step, need 3 and {tail + 3}")
+    if before.size < 3:
+        raise MeasureError(f"{before.size} errors before the step, need 3")
 
     # the lock before the step may still be creeping, so its trend is carried on and taken off
-    baseline = lock_trend(before_times, before, tail, after_times)
+    baseline = lock_trend(before_times, before, block, after_times)
+    return before, after_times, (after - baseline + step) * np.sign(step)
 
-    direction = np.sign(step)
-    shift = (after - baseline + step) * direction
+
+def first_peak(after_times, shift, start):
+    """Time of the first peak of shift at or after index start, from a parabola through the three samples
+    about it, or None when the record ends still rising."""
+    for k in range(start, shift.size - 1):
+        if shift[k] >= shift[k + 1]:
+            offset, top = parabola_vertex(shift[k - 1:k + 2]) if k > 0 else (0.0, shift[k])
+            return after_times[k] + offset * (after_times[k + 1] - after_times[k]), top
+    return None
+
+
+def step_response(times, errors, step_at, step, tail, trend_until=None):
+    """First peak and overshoot of the feedback phase after a reference phase step, the lock's trend fitted
+    before trend_until as in step_shift.
+
+    A loop that holds its frequency ends exactly one step on, so the overshoot is taken past the step
+    itself; the mean of the last tail cycles is returned as the final shift only as a check. Returns the
+    time from the first moved reference edge to the first peak, that overshoot in the direction of the
+    step, and the final shift. Peak time and overshoot come from a parabola through the three edges about
+    the highest, since a well-damped top is nearly flat over a reference period.
+    """
+    before, after_times, shift = step_shift(times, errors, step_at, step, tail, trend_until)
+    if after_times.size < tail + 3:
+        raise MeasureError(f"{before.size} errors before and {after_times.size} after the step, "
+                           f"need 3 and {tail + 3}")
     final = float(np.mean(shift[-tail:]))
     rising = np.flatnonzero(shift > 0.5 * abs(step))
     if rising.size == 0:
         raise MeasureError("the feedback phase never reached half of the step")
-    peak = None
-    for k in range(rising[0], shift.size - 1):
-        if shift[k] >= shift[k + 1]:
-            peak = k
-            break
+    peak = first_peak(after_times, shift, rising[0])
     if peak is None:
         raise MeasureError("the feedback phase has no peak after the step")
-    offset, top = parabola_vertex(shift[peak - 1:peak + 2]) if peak > 0 else (0.0, shift[peak])
-    peak_time = after_times[peak] + offset * (after_times[peak + 1] - after_times[peak])
-    return float(peak_time - after_times[0]), float(top - abs(step)), final * direction
+    peak_time, top = peak
+    return float(peak_time - after_times[0]), float(top - abs(step)), final * np.sign(step)
+
+
+def reach_time(times, values, level):
+    """First time that values reach level, read between the samples on either side."""
+    times = np.asarray(times, dtype=float).ravel()
+    values = np.asarray(values, dtype=float).ravel()
+    if times.shape != values.shape or times.size < 2:
+        raise MeasureError(f"{times.size} times and {values.size} values, need equal counts of at least 2")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise MeasureError("times or values are not finite")
+    reached = np.flatnonzero(values >= level)
+    if reached.size == 0:
+        raise MeasureError(f"the record never reaches {level:g}")
+    k = reached[0]
+    if k == 0:
+        raise MeasureError(f"the record starts at or above {level:g}, so no crossing is seen")
+    fraction = (level - values[k - 1]) / (values[k] - values[k - 1])
+    return float(times[k - 1] + fraction * (times[k] - times[k - 1]))
+
+
+def step_crossing(times, errors, step_at, step, block, until=None, trend_until=None):
+    """Time from the first moved reference edge until the feedback phase first reaches the whole step, and
+    the time of its first peak.
+
+    The error crosses back through the lock's trend there, read between the reference edges either side.
+    With until, edges from then on belong to a later step and are left out.
+    """
+    times = loop.edge_times(times, "error")
+    errors = np.asarray(errors, dtype=float).ravel()
+    if errors.shape != times.shape:
+        raise MeasureError(f"{times.size} error times but {errors.size} errors")
+    if until is not None:
+        if until <= step_at:
+            raise MeasureError(f"the record ends at {until * 1e9:.3f} ns, not after its step at "
+                               f"{step_at * 1e9:.3f} ns")
+        keep = times < until
+        times, errors = times[keep], errors[keep]
+    _, after_times, shift = step_shift(times, errors, step_at, step, block, trend_until)
+    if after_times.size < 3:
+        raise MeasureError(f"{after_times.size} errors after the step, need 3")
+    cross = reach_time(after_times, shift, abs(step))
+    peak = first_peak(after_times, shift, int(np.flatnonzero(shift >= abs(step))[0]))
+    if peak is None:
+        raise MeasureError("the feedback phase has no peak after reaching the step")
+    return float(cross - after_times[0]), float(peak[0] - after_times[0])
+
+
+def fitted_gain(crossing_at, target, low=0.1, high=8.0, rounds=40):
+    """Pump gain ratio k at which crossing_at(k), falling as k rises, equals the target, by bisection.
+
+    The bisection runs on log k. A target outside the crossings at low and high fails.
+    """
+    if not (np.isfinite(target) and target > 0):
+        raise MeasureError(f"the crossing time to fit must be positive, got {target}")
+    if not 0 < low < high:
+        raise MeasureError(f"the gain range {low} to {high} must be positive and rising")
+    slowest, fastest = crossing_at(low), crossing_at(high)
+    if not np.isfinite(fastest):
+        raise MeasureError(f"even at gain ratio {high:g} there is no crossing to fit")
+    if not slowest >= target >= fastest:
+        raise MeasureError(f"a crossing at {target * 1e9:.2f} ns lies outside {fastest * 1e9:.2f} to "
+                           f"{slowest * 1e9:.2f} ns, the model's at gain ratios {low:g} to {high:g}")
+    for _ in range(rounds):
+        middle = np.sqrt(low * high)
+        if crossing_at(middle) > target:
+            low = middle
+        else:
+            high = middle
+    return float(np.sqrt(low * high))
 
 
 def parabola_vertex(samples):

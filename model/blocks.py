@@ -693,3 +693,145 @@ def divider_delay(fb_times, frequencies, longest=1.5e-9, tolerance=12e-12):
         raise SimulationError(f"divider delay is ambiguous ({found} ps)")
     best = groups[0][np.argmin(worst[groups[0]])]
     return float(candidates[best]), float(worst[best])
+
+
+
+# near-lock pump gain
+
+GAIN_PERIOD = 5e-9
+GAIN_EDGE = 50e-12
+GAIN_SOURCE_OHM = 100
+GAIN_HOLD_OHM = 20
+GAIN_FIRST_EDGE = 1e-9
+# the pump bench's static offsets on the extraction reach about 22 ps, so the sweep reaches 30 ps either side
+GAIN_SKEWS_PS = tuple(range(-30, 31, 5))
+GAIN_FIT_PS = 10.0
+GAIN_MIN_POINTS = 3
+# the regulator rings and the pump's source nodes drift for about ten cycles after the pulses start, while a 5 ps
+# step of the skew settles within a cycle, so the skews follow one another in one run, a cycle each
+GAIN_SETTLE_CYCLES = 10
+GAIN_CYCLES = 1
+# at typical, a 20 ps step limit reads the slope 15 % low and 100 ps at the default tolerances 20 % low against a 5 ps limit;
+# the tighter truncation and relative tolerances come within 1.5 % of it at under half its cost
+GAIN_STEP = "2p"
+GAIN_MAX_STEP = "100p"
+GAIN_OPTIONS = "trtol=1 reltol=2e-4"
+
+
+def gain_schedule(skews_ps=GAIN_SKEWS_PS, settle=GAIN_SETTLE_CYCLES, cycles=GAIN_CYCLES):
+    """Skew of each feedback cycle, and the averaged window of each skew in seconds."""
+    schedule = [skews_ps[0]] * settle + [skew for skew in skews_ps for _ in range(cycles)]
+    windows = []
+    for index in range(len(skews_ps)):
+        # a quarter period before the reference's rising edge, away from every edge of either clock
+        start = GAIN_FIRST_EDGE + (settle + index * cycles - 0.25) * GAIN_PERIOD
+        windows.append((start, start + cycles * GAIN_PERIOD))
+    return schedule, windows
+
+
+def feedback_pwl(vdd, schedule):
+    points = ["0 0"]
+    for cycle, skew_ps in enumerate(schedule):
+        edge = GAIN_FIRST_EDGE + cycle * GAIN_PERIOD + skew_ps * 1e-12
+        for time, level in ((edge, 0), (edge + GAIN_EDGE, vdd), (edge + GAIN_PERIOD / 2, vdd),
+                            (edge + GAIN_PERIOD / 2 + GAIN_EDGE, 0)):
+            points.append(f"{time:.6e} {level}")
+    rows = [" ".join(points[k:k + 8]) for k in range(0, len(points), 8)]
+    return "vfb_src fb_src 0 pwl(" + "\n+ ".join(rows) + ")"
+
+
+def gain_deck(env, codes, tune, skews_ps=GAIN_SKEWS_PS):
+    """Net charge into the held vctl per reference cycle at each skew of the feedback behind the reference."""
+    vdd = env.vdd
+    high = GAIN_PERIOD / 2 - GAIN_EDGE
+    schedule, windows = gain_schedule(skews_ps)
+    lines = [
+        "* detector, pump and filter near lock, with vctl held at the lock vtune",
+        env.includes(),
+        "",
+        f"vsup vdd 0 {vdd}",
+        *references(vdd, codes["vbcode"]),
+        *diode_loads(["ib1", "ib2", "ib3", "ib4"]),
+        "xgmcosc gmc_en vb wcode2 wcode1 wcode0 range zclk vdda 0 gmcosc",
+        control("gmc_en", 0),
+        *[control(f"wcode{k}", vdd * bit) for k, bit in enumerate(bits(codes["wcode"], 3))],
+        control("range", vdd * codes["range"]),
+        control("pump_en", vdd),
+        control("preset_en", 0),
+        control("sel1", 0),
+        control("sel0", 0),
+        "",
+        "* reference and feedback through the loop's source impedance",
+        f"vref_src ref_src 0 pulse(0 {vdd} {GAIN_FIRST_EDGE:.6e} {GAIN_EDGE:.3e} {GAIN_EDGE:.3e} {high:.6e} "
+        f"{GAIN_PERIOD:.6e})",
+        feedback_pwl(vdd, schedule),
+        f"rref ref_src ref {GAIN_SOURCE_OHM}",
+        f"rfb fb_src fb {GAIN_SOURCE_OHM}",
+        "xpfd ref fb pump_en up upb dn dnb vdd 0 pfd",
+        "* as in the top level, the detector's up drives the pump's dn",
+        "xdut vb wcode2 wcode1 wcode0 range dn dnb up upb pump_en preset_en sel1 sel0 vtune vdda 0 cpfilter",
+        "",
+        f"vhold hold 0 {tune:.6f}",
+        f"rhold hold xdut.vctl {GAIN_HOLD_OHM}",
+    ]
+    lines += control_head() + [
+        f"option method=trap {GAIN_OPTIONS}",
+        f"tran {GAIN_STEP} {windows[-1][1]:.6e} 0 {GAIN_MAX_STEP}",
+    ]
+    for index, (start, stop) in enumerate(windows):
+        lines += [
+            f"meas tran hold_{index} avg i(vhold) from={start:.6e} to={stop:.6e}",
+            f"let charge_{index} = hold_{index} * {GAIN_PERIOD:.6e}",
+            f"echo \"charge_{index} = $&charge_{index}\"",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def gain_parse(log, skews_ps=GAIN_SKEWS_PS, source="pump gain log"):
+    """Charges in coulomb at each skew, positive where the pump charges vctl up."""
+    found = figures(log, [f"charge_{index}" for index in range(len(skews_ps))], source)
+    return [found[f"charge_{index}"] for index in range(len(skews_ps))]
+
+
+def near_lock_gain(skews, charges, span=GAIN_FIT_PS * 1e-12, least=GAIN_MIN_POINTS):
+    """Skew at zero net charge and the slope of charge against skew around it.
+
+    skews in seconds (feedback behind the reference) and charges in coulomb per cycle. The offset is
+    interpolated at the one sign change of the charge, and the slope, in amperes, is the least-squares
+    line through the points within span of the offset.
+    """
+    try:
+        skew = np.asarray(skews, dtype=float)
+        charge = np.asarray(charges, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise SimulationError(f"pump gain: unreadable skews or charges ({error})") from None
+    if skew.ndim != 1 or charge.shape != skew.shape:
+        raise SimulationError(f"pump gain: {skew.size} skews against {charge.size} charges")
+    if skew.size < least:
+        raise SimulationError(f"pump gain: {skew.size} points, need at least {least}")
+    if not (np.isfinite(skew).all() and np.isfinite(charge).all()):
+        raise SimulationError("pump gain: a skew or charge is not finite")
+    order = np.argsort(skew)
+    skew, charge = skew[order], charge[order]
+    if np.any(np.diff(skew) <= 0):
+        raise SimulationError("pump gain: a skew is given twice")
+    sign = np.sign(charge)
+    changes = np.flatnonzero(sign[:-1] * sign[1:] < 0)
+    zeros = np.flatnonzero(sign == 0)
+    if changes.size + zeros.size == 0:
+        raise SimulationError(f"pump gain: the charge keeps one sign from {skew[0] * 1e12:.1f} to "
+                              f"{skew[-1] * 1e12:.1f} ps")
+    if changes.size + zeros.size > 1:
+        raise SimulationError("pump gain: the charge changes sign more than once")
+    if zeros.size:
+        offset = float(skew[zeros[0]])
+    else:
+        k = changes[0]
+        offset = float(skew[k] - charge[k] * (skew[k + 1] - skew[k]) / (charge[k + 1] - charge[k]))
+    near = np.abs(skew - offset) <= span * (1 + 1e-9)
+    if near.sum() < least:
+        raise SimulationError(f"pump gain: {near.sum()} points within {span * 1e12:g} ps of the "
+                              f"{offset * 1e12:.1f} ps offset, need at least {least}")
+    slope = float(np.polyfit(skew[near], charge[near], 1)[0])
+    return offset, slope

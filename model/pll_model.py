@@ -344,12 +344,13 @@ def stand_in_codes(measured, band, kvco_hz, bandwidth):
 
 # linear loop at the chosen codes
 
-def loop_at(measured, codes):
+def loop_at(measured, codes, gain_ratio=1.0):
+    """The linear loop at the codes, with the pump current scaled by gain_ratio, and the lock vtune."""
     p = measured["parameters"]
     tables = measured["tables"]
     vbcode, wcode, range_bit, band = codes["vbcode"], codes["wcode"], codes["range"], codes["band"]
     scale = (3 + wcode) / 3
-    icp = tables["icp"][vbcode] * scale * (tables["range_icp"][vbcode] if range_bit else 1)
+    icp = tables["icp"][vbcode] * scale * (tables["range_icp"][vbcode] if range_bit else 1) * gain_ratio
     gm = tables["gm"][vbcode] * scale * (tables["range_gm"][vbcode] if range_bit else 1)
     target = RATIO * p["ref_hz"]
     tune = fit.lock_vtune(measured["oscillator"], band, target)
@@ -402,14 +403,58 @@ def budget(measured, codes, tune, kvco_local, typical_gain):
     }
 
 
-def evaluate(measured, calibration, typical_gain):
-    report = {}
+# detector and pump gain near lock
+
+def pump_gains(env, measured, calibration):
+    """Near-lock gain of detector and pump at each bandwidth's codes, against the static pump current.
+
+    The charge per cycle is measured against the feedback's skew on the corner's cpfilter with vctl held at
+    the lock vtune; the gain is the magnitude of its slope, which must have the sign that the top level's
+    wiring of the pump gives the loop.
+    """
+    decks, statics = {}, {}
     for bandwidth in BANDWIDTHS_MHZ:
         codes = calibration[bandwidth]
         model, tune = loop_at(measured, codes)
-        crossover = loop.unity_gain_hz(model)
-        margin = loop.phase_margin_deg(model, crossover)
-        step_margin, no_damping = loop.step_margin_deg(model)
+        statics[bandwidth] = model.icp
+        decks[f"pump_gain_{bandwidth}mhz"] = blocks.gain_deck(env, codes, tune)
+    logs = run_decks(env, decks)
+    sign = fit.tuning_sign(measured["oscillator"])
+    skews = [skew * 1e-12 for skew in blocks.GAIN_SKEWS_PS]
+    gains = {}
+    for bandwidth in BANDWIDTHS_MHZ:
+        name = f"pump_gain_{bandwidth}mhz"
+        charges = blocks.gain_parse(logs[name], source=f"{name} log")
+        offset, slope = blocks.near_lock_gain(skews, charges)
+        # a lagging feedback must move vctl so that the oscillator speeds up
+        if slope * sign <= 0:
+            raise ModelError(f"{name}: the charge changes by {slope * 1e3:.3g} mA against the feedback's lag, "
+                             f"the wrong sign for a Kvco of sign {sign:+g}")
+        gains[bandwidth] = {"gain": abs(slope), "static": statics[bandwidth], "offset": offset,
+                            "ratio": abs(slope) / statics[bandwidth], "charges": charges}
+    return gains
+
+
+def loop_figures(model):
+    crossover = loop.unity_gain_hz(model)
+    margin = loop.phase_margin_deg(model, crossover)
+    step_margin, no_damping = loop.step_margin_deg(model)
+    return crossover, margin, step_margin, no_damping
+
+
+def evaluate(measured, calibration, typical_gain, gains=None):
+    """Loop figures at the codes with the near-lock pump gain, and beside them with the static current.
+
+    Without gains (the stand-in codes) the loop takes the static current alone.
+    """
+    report = {}
+    for bandwidth in BANDWIDTHS_MHZ:
+        codes = calibration[bandwidth]
+        static_model, _ = loop_at(measured, codes)
+        static_crossover, static_margin, _, _ = loop_figures(static_model)
+        ratio = gains[bandwidth]["ratio"] if gains else 1.0
+        model, tune = loop_at(measured, codes, gain_ratio=ratio)
+        crossover, margin, step_margin, no_damping = loop_figures(model)
         report[bandwidth] = {
             "codes": codes,
             "vtune": tune,
@@ -422,6 +467,10 @@ def evaluate(measured, calibration, typical_gain):
             "closed_3db": loop.closed_loop_3db_hz(model),
             "zero": model.zero_hz,
             "budget": budget(measured, codes, tune, model.kvco, typical_gain),
+            "static_crossover": static_crossover,
+            "static_margin": static_margin,
+            "static_error": static_crossover / (bandwidth * 1e6) - 1,
+            "gain": gains[bandwidth] if gains else None,
         }
     return report
 
@@ -453,6 +502,14 @@ def print_report(report, prefix):
         named(f"closed_loop_3db_mhz_{bandwidth}mhz", result["closed_3db"] / 1e6)
         for term, value in result["budget"].items():
             named(f"budget_{term}_pct_{bandwidth}mhz", value * 100)
+        if result["gain"] is not None:
+            gain = result["gain"]
+            named(f"pump_gain_ua_{bandwidth}mhz", gain["gain"] * 1e6)
+            named(f"pump_static_ua_{bandwidth}mhz", gain["static"] * 1e6)
+            named(f"pump_gain_ratio_{bandwidth}mhz", gain["ratio"])
+            named(f"pump_lock_offset_ps_{bandwidth}mhz", gain["offset"] * 1e12)
+            named(f"static_bw_mhz_{bandwidth}mhz", result["static_crossover"] / 1e6)
+            named(f"static_pm_deg_{bandwidth}mhz", result["static_margin"])
     margins = [result["margin"] for result in report.values()]
     for term in ("count", "chord", "preset", "vbcode_step", "gain_table"):
         named(f"budget_{term}_pct", max(abs(result["budget"][term]) for result in report.values()) * 100)
@@ -465,14 +522,19 @@ def print_report(report, prefix):
     elif not prefix:
         note("no pm_step_error_deg, since a step response has no undershoot to read the damping from")
     named("bw_error_pct", max(abs(result["error"]) for result in report.values()) * 100)
+    if all(result["gain"] is not None for result in report.values()):
+        named("static_bw_error_pct", max(abs(result["static_error"]) for result in report.values()) * 100)
+        named("static_pm_min_deg", min(result["static_margin"] for result in report.values()))
+        named("pump_gain_near_lock_error_pct",
+              max(abs(result["gain"]["ratio"] - 1) for result in report.values()) * 100)
 
 
 def run(env, update_table=False):
-    """Measure the blocks at the corner, write the parameter file, calibrate in the harness and evaluate.
+    """Measure the blocks at the corner, write the parameter file and calibrate in the harness.
 
-    Returns the measurement, the codes chosen for each bandwidth, the loop figures and the calibration
-    failures, so that the loop bench can ask phase_step_at for the response at the same codes. A failed
-    calibration leaves no loop figures.
+    Returns the measurement, the codes chosen for each bandwidth, the gain table that the budget compares
+    with and the calibration failures, so that the loop bench can ask phase_step_at for the response at
+    the same codes. The loop figures wait for the near-lock pump gain, which main measures afterwards.
     """
     measured = measure(env)
     parameter_file = env.folder / "pll.params"
@@ -502,20 +564,19 @@ def run(env, update_table=False):
     for bandwidth, codes in calibration.items():
         figure(f"calibration_status_{bandwidth}mhz", codes["status"])
     if failures:
-        return measured, calibration, None, failures
+        return measured, calibration, typical_gain, failures
     rows = zero_rows(measured, calibration)
     zero_target.write_csv(env.folder / "zero_corner.csv", rows)
     if update_table:
         zero_target.write_csv(zero_target.CSV_PATH, rows)
         zero_target.SVH_PATH.write_text(zero_target.svh_text(zero_target.read_csv(zero_target.CSV_PATH)))
         note("the zclk target was renewed after this run's calibration, which used the previous one")
-    report = evaluate(measured, calibration, typical_gain)
-    return measured, calibration, report, []
+    return measured, calibration, typical_gain, []
 
 
 # jitter estimate at the 6 MHz code
 
-def jitter_report(env, measured, calibration, allow_schematic):
+def jitter_report(env, measured, calibration, gains, allow_schematic):
     """Print the jitter estimate and its shares, or say on stderr why there is none."""
     if env.corner not in JITTER_CORNERS:
         note(f"no jitter estimate at the {env.corner} corner, since it is made at {', '.join(JITTER_CORNERS)} alone")
@@ -528,7 +589,7 @@ def jitter_report(env, measured, calibration, allow_schematic):
     source = "schematic" if schematic else "extraction"
     prefix = "schematic_" if schematic else ""
     codes = calibration[JITTER_BANDWIDTH_MHZ]
-    model, tune = loop_at(measured, codes)
+    model, tune = loop_at(measured, codes, gain_ratio=gains[JITTER_BANDWIDTH_MHZ]["ratio"])
     result = jitter.estimate(env, codes["band"], tune, RATIO * REF_HZ, codes, model, REF_HZ)
     note(f"jitter figures are estimates from the ISF of charge kicks, .noise at frozen phases of the cycle and "
          f"at the locked filter, and the plan's crystal, on the {source}'s cpfilter")
@@ -572,12 +633,13 @@ def main(argv=None):
         spice.PARALLEL_RUNS = args.jobs
     env = Environment.from_os()
     allow_schematic = args.jitter_schematic or bool(os.environ.get(SCHEMATIC_VARIABLE))
-    measured, calibration, report, failures = run(env, args.update_table)
+    measured, calibration, typical_gain, failures = run(env, args.update_table)
     # the loop benches wait for the measurement and the codes alone, so the rest gives way to them
     os.nice(TAIL_NICE)
     if not failures:
-        print_report(report, "")
-        jitter_report(env, measured, calibration, allow_schematic)
+        gains = pump_gains(env, measured, calibration)
+        print_report(evaluate(measured, calibration, typical_gain, gains), "")
+        jitter_report(env, measured, calibration, gains, allow_schematic)
         return 0
 
     # the row figures stay unprinted; the loop at the plan's codes is shown under other names
@@ -591,7 +653,8 @@ def main(argv=None):
     note("calibration failed, so the loop below is evaluated at codes picked by the plan's rule from the band "
          "nearest the target and the chord Kvco between the presets, not by the logic; these figures are not "
          "the rows'")
-    typical_gain = gain_table.read_csv(gain_table.CSV_PATH)
+    note("the stand-in loop takes the pump's static current as the detector and pump gain, since the near-lock "
+         "gain is measured at the logic's codes alone")
     print_report(evaluate(measured, stand_in, typical_gain), "standin_")
     return 1
 

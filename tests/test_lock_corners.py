@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import MeasureError, corners
+from measure import MeasureError, corners, edges
 
 PERIOD = 5e-9
 OSC = PERIOD / 32
@@ -516,6 +516,8 @@ def corner_bench(tmp_path, monkeypatch, model_result, step):
     monkeypatch.setattr(whole, "run_model", lambda run: model_result)
     monkeypatch.setattr(whole, "search_band", lambda run, vdd: (24, 6.41))
     monkeypatch.setattr(whole, "model_step", lambda measured, codes: (52.3e-9, 3.36e-12))
+    monkeypatch.setattr(whole, "step_gain", lambda measured, codes, step, crossing:
+                        (50.1e-9, 2.95) if step == whole.SMALL_STEP else (48.2e-9, 0.9))
     def fit_oscillator(run, vdd, codes, corner, varactor):
         seen["varactor"] = varactor
         return np.array([0.5, 0.6]), np.array([6.3e9, 6.4e9])
@@ -535,7 +537,9 @@ def corner_bench(tmp_path, monkeypatch, model_result, step):
         seen.setdefault("cuts", []).append(until)
         short = until is not None
         return {"start": 0.83e-9, "final": 20e-12, "ppm": 5.0, "settled": -17e-12 if short else -18e-12,
-                "step": "this run has no step" if short else step, "state": dict(state, vtune=0.65 if short else 0.66)}
+                "step": "this run has no step" if short else step, "state": dict(state, vtune=0.65 if short else 0.66),
+                "step10": "this run has no step" if short else (21.0e-9, 30.5e-9),
+                "step75_cross": "this run has no step" if short else 28.0e-9}
 
     monkeypatch.setattr(bench, "settling_figures", settling_figures)
     monkeypatch.setattr(bench, "transistor_phase", lambda run, vdd, codes, vtune: (np.array([1e-9, 6e-9]), 6.4e9, 60.0))
@@ -561,6 +565,12 @@ def test_corner_agreement_at_the_logic_codes(tmp_path, monkeypatch, capsys):
     assert float(figures["presettle_vtune_v"]) == pytest.approx(0.65)
     # model peak 9.9 % late, overshoot 20 % high
     assert float(figures["agreement_pct"]) == pytest.approx(20.0, rel=1e-3)
+    assert float(figures["step10_cross_ns"]) == pytest.approx(21.0)
+    assert float(figures["step10_peak_ns"]) == pytest.approx(30.5)
+    assert float(figures["model_step10_cross_ns"]) == pytest.approx(50.1)
+    assert float(figures["step10_gain_ratio"]) == pytest.approx(2.95)
+    assert float(figures["step75_cross_ns"]) == pytest.approx(28.0)
+    assert float(figures["step75_gain_ratio"]) == pytest.approx(0.9)
 
 
 def test_corner_without_codes_prints_the_rest(tmp_path, monkeypatch, capsys):
@@ -571,6 +581,8 @@ def test_corner_without_codes_prints_the_rest(tmp_path, monkeypatch, capsys):
     assert "agreement_pct" not in captured.out
     assert "count_error = 0" in captured.out
     assert "Kvco above 260" in captured.err
+    assert "step10_cross_ns = 21" in captured.out and "step10_gain_ratio" not in captured.out
+    assert "no step10_gain_ratio: no model at the run's codes (Kvco above 260" in captured.err
 
 
 def test_corner_step_without_a_peak_leaves_the_row_out(tmp_path, monkeypatch, capsys):
@@ -580,3 +592,42 @@ def test_corner_step_without_a_peak_leaves_the_row_out(tmp_path, monkeypatch, ca
     captured = capsys.readouterr()
     assert "agreement_pct" not in captured.out
     assert "no peak" in captured.err
+
+
+def test_the_small_step_comes_between_the_presettle_cut_and_the_large_step():
+    release = bench.deck.RELEASE
+    assert bench.PRESETTLE_TIME < bench.SMALL_STEP_TIME < bench.LOCK_TIME
+    assert bench.small_step_at(release + bench.LOCK_TIME) == pytest.approx(release + bench.SMALL_STEP_TIME)
+    assert bench.small_step_at(None) is None
+    assert bench.small_step_at(release + bench.SMALL_STEP_TIME) is None
+
+
+def test_settling_run_with_both_steps(tmp_path, monkeypatch):
+    # a 10 ps step 240 ns after release, 60 ns before the 75 ps step of the written record
+    step_at, _ = write_settling_run(tmp_path, 0.2)
+    monkeypatch.setattr(bench, "SMALL_STEP_TIME", 195e-9)
+    small_at = bench.deck.RELEASE + 195e-9
+    data = np.loadtxt(tmp_path / "settling.txt", skiprows=1)
+    t = data[:, 0]
+    ref = edges.crossings(t, data[:, 1], VDD / 2)
+    fb = edges.crossings(t, data[:, 2], VDD / 2)
+    shift = np.array([0.0, 0.25, 0.5, 0.75, 0.9, 1.1, 1.2, 1.1, 1.0, 1.0, 1.0])
+    # the lock before the 75 ps step held at its final error, since the record's settling tail would bias a 10 ps step
+    settled = (ref > 100e-9) & (ref < step_at)
+    fb[settled] = ref[settled] - 20e-12
+    moved = np.flatnonzero(ref >= small_at)
+    ref[moved] += 10e-12
+    fb[moved[:shift.size]] += shift * 10e-12
+    fb[moved[shift.size:]] += 10e-12
+    data[:, 1] = VDD / 2 * (1 + phase_wave(t, ref))
+    data[:, 2] = VDD / 2 * (1 + phase_wave(t, fb))
+    np.savetxt(tmp_path / "settling.txt", data, header="time refv fbv vtune vctl x vdum vdda", comments="")
+    figures = bench.settling_figures(tmp_path, VDD, step_at)
+    assert figures["step10"] == pytest.approx((22.5e-9, 30e-9), abs=0.1e-9)
+    # the 75 ps step's trend comes from before the 10 ps step, so its figures hold as in the record without it
+    peak_time, overshoot, final_shift = figures["step"]
+    assert peak_time == pytest.approx(40e-9, abs=PERIOD / 2)
+    assert overshoot == pytest.approx(15e-12, rel=0.15)
+    assert 0 < figures["step75_cross"] < peak_time
+    with pytest.raises(bench.BenchError, match="after its step"):
+        bench.settling_figures(tmp_path, VDD, step_at, until=small_at + 10e-9)

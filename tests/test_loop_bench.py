@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import MeasureError, edges, waves
+from measure import MeasureError, edges, loop, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches/loop.py")
@@ -42,9 +42,9 @@ def reference_edges():
 COUNT = int(np.sum(reference_edges() > bench.RELEASE))
 
 
-def lock_file(folder, errors, final_ma=14.0, stop=STOP):
+def lock_file(folder, errors, final_ma=14.0, stop=STOP, ref=None):
     """Reference edges every 5 ns with a 75 ps step, feedback edges at the given errors after release."""
-    ref = reference_edges()
+    ref = reference_edges() if ref is None else ref
     after = ref > bench.RELEASE
     fb = ref.copy()
     fb[after] = ref[after] + errors[: after.sum()]
@@ -90,6 +90,55 @@ def test_figures_of_a_known_lock(tmp_path):
     assert power == pytest.approx(VDD * 14e-3, rel=1e-6)
 
 
+# feedback shift after each step as a fraction of it: the step is reached 22.5 ns after the first moved edge and
+# the first peak comes at 30 ns
+SHIFT = np.array([0.0, 0.25, 0.5, 0.75, 0.9, 1.1, 1.2, 1.1, 1.05, 1.02, 1.0])
+
+
+def test_both_steps_of_a_known_lock(tmp_path):
+    # the reference starts as in the deck, LOCK_TIME before the 75 ps step
+    first = STEP_AT - bench.LOCK_TIME
+    small_at = first + bench.SMALL_STEP_TIME
+    ref = first + PERIOD * np.arange(int((STOP - 10e-9 - first) / PERIOD))
+    ref = ref + np.where(ref >= small_at - 1e-12, deck.SMALL_STEP, 0.0) + np.where(ref >= STEP_AT - 1e-12, deck.STEP, 0.0)
+    errors = np.full(ref.size, 4e-12)
+    for at, size in ((small_at, deck.SMALL_STEP), (STEP_AT, deck.STEP)):
+        moved = np.flatnonzero(ref >= at - 1e-12)[:SHIFT.size]
+        errors[moved] += SHIFT * size - size
+    lock_file(tmp_path, errors, ref=ref)
+    figures = bench.evaluate(tmp_path, VDD, STEP_AT - 1e-12, STOP)
+    assert figures["step10"] == pytest.approx((22.5e-9, 30e-9), abs=20e-12)
+    assert figures["step75_cross"] == pytest.approx(22.5e-9, abs=20e-12)
+    assert figures["step"][0] == pytest.approx(30e-9, abs=0.5e-9)
+    assert figures["step"][1] == pytest.approx(0.2 * deck.STEP, abs=1e-12)
+    # the lock before the steps holds its 4 ps
+    assert loop.worst_abs(figures["before_step"], bench.FINAL_CYCLES) == pytest.approx(4e-12, abs=0.1e-12)
+
+
+def test_the_small_step_dies_before_the_large_one_takes_its_baseline():
+    edges_before = [int(np.ceil(at / PERIOD - 1e-6)) for at in (bench.SMALL_STEP_TIME, bench.LOCK_TIME)]
+    # fewer than three blocks of FINAL_CYCLES before either step, so each takes the mean of its last three errors
+    assert max(edges_before) < 3 * bench.FINAL_CYCLES
+    # the loop settles about 170 ns after release, and the three errors before the 75 ps step come 75 ns or more
+    # after the 10 ps step
+    assert bench.SMALL_STEP_TIME >= 170e-9
+    assert bench.LOCK_TIME - 3 * PERIOD - bench.SMALL_STEP_TIME >= 75e-9
+
+
+def test_reference_steps_add_up():
+    plain = deck.reference_points(VDD, 1e-9, 60e-9)
+    old = deck.reference_points(VDD, 1e-9, 60e-9, 30e-9)
+    both = deck.reference_points(VDD, 1e-9, 60e-9, 30e-9, [(15e-9, 10e-12)])
+    rises = [np.array([time for time, level in points[1::4]]) for points in (plain, old, both)]
+    assert rises[0] == pytest.approx(1e-9 + PERIOD * np.arange(12))
+    shift = rises[1] - rises[0]
+    assert shift == pytest.approx(np.where(rises[0] >= 30e-9, 75e-12, 0.0), abs=1e-18)
+    shift = rises[2] - rises[0]
+    assert shift == pytest.approx(np.where(rises[0] >= 30e-9, 85e-12, np.where(rises[0] >= 15e-9, 10e-12, 0.0)),
+                                  abs=1e-18)
+    assert deck.reference_points(VDD, 1e-9, 60e-9, steps=[(30e-9, 75e-12)]) == old
+
+
 def test_early_feedback_gives_the_same_size_and_opposite_sign(tmp_path):
     errors = -decaying_errors(COUNT, 7e-12, 0.25e-12)
     lock_file(tmp_path, errors)
@@ -126,8 +175,9 @@ def test_waveform_without_feedback_fails(tmp_path):
 
 LOCK_FIGURES = {"start": 0.68e-9, "first": 0.68e-9, "final": 16.7e-12, "ppm": 19.1, "power": 18.8e-3,
                 "before_step": np.array([-22e-12] * 20), "vdda_ripple": 24.2e-3, "mean": -13.9e-12,
-                "step": (38.5e-9, 18.3e-12, 84.4e-12)}
-LEAD_FIGURES = dict(LOCK_FIGURES, start=0.66e-9, first=-0.66e-9, final=18.2e-12, ppm=-31.0, step="no step")
+                "step": (38.5e-9, 18.3e-12, 84.4e-12), "step10": (22.0e-9, 31.5e-9), "step75_cross": 27.4e-9}
+LEAD_FIGURES = dict(LOCK_FIGURES, start=0.66e-9, first=-0.66e-9, final=18.2e-12, ppm=-31.0, step="no step",
+                    step10="no step", step75_cross="no step")
 
 
 @pytest.fixture
@@ -149,6 +199,12 @@ def stubbed(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "evaluate",
                         lambda run, vdd, step_at, stop, name="lock": LOCK_FIGURES if name == "lock" else LEAD_FIGURES)
     monkeypatch.setattr(bench, "model_step", lambda measured, codes: (42.35e-9, 21.96e-12))
+
+    def step_gain(measured, codes, step, crossing):
+        seen.setdefault("gains", []).append((step, crossing))
+        return (50.1e-9, 2.95) if step == deck.SMALL_STEP else (48.2e-9, 0.9)
+
+    monkeypatch.setattr(deck, "step_gain", step_gain)
     return seen
 
 
@@ -175,6 +231,14 @@ def test_codes_from_the_logic_reach_the_deck_and_agreement_is_printed(stubbed, m
     assert float(figures["lead_freq_error_ppm"]) == pytest.approx(31.0)
     assert float(figures["cpu_minutes"]) == pytest.approx(50.0)
     assert float(figures["lead_cpu_minutes"]) == pytest.approx(40.0)
+    # both steps fitted at the deck's own crossings
+    assert stubbed["gains"] == [(deck.SMALL_STEP, 22.0e-9), (deck.STEP, 27.4e-9)]
+    assert float(figures["step10_cross_ns"]) == pytest.approx(22.0)
+    assert float(figures["step10_peak_ns"]) == pytest.approx(31.5)
+    assert float(figures["model_step10_cross_ns"]) == pytest.approx(50.1)
+    assert float(figures["step10_gain_ratio"]) == pytest.approx(2.95)
+    assert float(figures["step75_cross_ns"]) == pytest.approx(27.4)
+    assert float(figures["step75_gain_ratio"]) == pytest.approx(0.9)
 
 
 def test_lead_release_on_the_wrong_side_prints_a_negative_start(stubbed, monkeypatch, capsys):
@@ -217,6 +281,31 @@ def test_stopped_calibration_prints_every_other_figure(stubbed, monkeypatch, cap
                  "step_peak_ns", "step_overshoot_ps", "cpu_minutes"):
         assert name in figures
     assert "no agreement_pct" in captured.err and "Kvco above 260" in captured.err
+    # the transistor crossings stand, and the model's figures name their reason instead of a zero
+    assert float(figures["step10_cross_ns"]) == pytest.approx(22.0)
+    assert float(figures["step75_cross_ns"]) == pytest.approx(27.4)
+    for name in ("model_step10_cross_ns", "step10_gain_ratio", "step75_gain_ratio"):
+        assert name not in figures
+        assert f"no {name}: no model at the run's codes (calibration" in captured.err
+    assert "gains" not in stubbed
+
+
+def test_missing_small_step_prints_its_reason(stubbed, monkeypatch, capsys):
+    codes = {"band": 23, "vbcode": 40, "wcode": 5, "range": 0}
+    monkeypatch.setattr(bench, "run_model", lambda run, parallel: ({}, codes, None))
+    monkeypatch.setitem(LOCK_FIGURES, "step10", "the feedback phase has no peak after reaching the step")
+    monkeypatch.setattr(deck, "step_gain", lambda measured, codes, step, crossing:
+                        (50.1e-9, f"no transistor crossing ({crossing})") if isinstance(crossing, str)
+                        else (48.2e-9, 0.9))
+    monkeypatch.setattr(bench.sys, "argv", ["loop.py"])
+    assert bench.main() == 0
+    captured = capsys.readouterr()
+    figures = printed(captured.out)
+    assert "step10_cross_ns" not in figures and "step10_gain_ratio" not in figures
+    assert float(figures["model_step10_cross_ns"]) == pytest.approx(50.1)
+    assert float(figures["step75_gain_ratio"]) == pytest.approx(0.9)
+    assert "no step10_cross_ns: the feedback phase has no peak" in captured.err
+    assert "no step10_gain_ratio: no transistor crossing" in captured.err
 
 
 def test_fallback_comparison_never_prints_the_row(stubbed, monkeypatch, capsys):

@@ -191,3 +191,48 @@ def test_inverted_tuning_curve_gives_the_same_loop():
                                     pll_model.gain_volts(inverted["tables"]))
     assert turned_terms["chord"] == pytest.approx(normal_terms["chord"], rel=1e-6)
     assert turned_terms["count"] == pytest.approx(normal_terms["count"], rel=1e-6)
+
+
+def test_gain_ratio_scales_the_pump_current_alone():
+    measured = loop_measurement([0.080e-12, 0.055e-12, 0.036e-12, 0.022e-12, 0.012e-12, 0.005e-12, 0.0])
+    band = pll_model.nearest_band(measured["oscillator"], 6.4e9)
+    codes = {"band": band, "vbcode": 40, "wcode": 4, "range": 0}
+    static, tune = pll_model.loop_at(measured, codes)
+    scaled, scaled_tune = pll_model.loop_at(measured, codes, gain_ratio=3.0)
+    assert scaled.icp == pytest.approx(3.0 * static.icp, rel=1e-12)
+    assert (scaled.kvco, scaled.gm, scaled_tune) == pytest.approx((static.kvco, static.gm, tune), rel=1e-12)
+
+
+def test_evaluate_takes_the_near_lock_gain_and_keeps_the_static_loop_beside_it():
+    measured = loop_measurement([0.080e-12, 0.055e-12, 0.036e-12, 0.022e-12, 0.012e-12, 0.005e-12, 0.0])
+    measured["parameters"].update(preset_v_0=0.55, preset_v_2=0.75)
+    band = pll_model.nearest_band(measured["oscillator"], 6.4e9)
+    calibration = {bandwidth: {"band": band, "vbcode": 40, "wcode": 4, "range": 0, "kvco_mhz_per_v": 200.0}
+                   for bandwidth in pll_model.BANDWIDTHS_MHZ}
+    typical = pll_model.gain_volts(measured["tables"])
+    static = pll_model.evaluate(measured, calibration, typical)
+    gains = {bandwidth: {"ratio": 3.0, "gain": 1e-3, "static": 1e-3 / 3, "offset": 2e-12}
+             for bandwidth in pll_model.BANDWIDTHS_MHZ}
+    near = pll_model.evaluate(measured, calibration, typical, gains)
+    for bandwidth in pll_model.BANDWIDTHS_MHZ:
+        assert static[bandwidth]["gain"] is None
+        assert near[bandwidth]["static_crossover"] == pytest.approx(static[bandwidth]["crossover"], rel=1e-9)
+        assert near[bandwidth]["crossover"] > 1.5 * static[bandwidth]["crossover"]
+
+
+def test_report_prints_the_near_lock_gain_beside_the_static_loop(capsys):
+    measured = loop_measurement([0.080e-12, 0.055e-12, 0.036e-12, 0.022e-12, 0.012e-12, 0.005e-12, 0.0])
+    band = pll_model.nearest_band(measured["oscillator"], 6.4e9)
+    calibration = {bandwidth: {"band": band, "vbcode": 40, "wcode": 4, "range": 0, "kvco_mhz_per_v": 200.0}
+                   for bandwidth in pll_model.BANDWIDTHS_MHZ}
+    gains = {bandwidth: {"ratio": ratio, "gain": 1e-3, "static": 1e-3 / ratio, "offset": 2e-12}
+             for bandwidth, ratio in zip(pll_model.BANDWIDTHS_MHZ, (1.5, 2.0, 0.8))}
+    typical = pll_model.gain_volts(measured["tables"])
+    pll_model.print_report(pll_model.evaluate(measured, calibration, typical, gains), "")
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["pump_gain_near_lock_error_pct"]) == pytest.approx(100.0)
+    assert float(printed["pump_gain_ratio_9mhz"]) == pytest.approx(0.8)
+    assert float(printed["pump_lock_offset_ps_6mhz"]) == pytest.approx(2.0)
+    for name in ("pump_gain_ua_3mhz", "pump_static_ua_3mhz", "static_bw_mhz_6mhz", "static_pm_deg_9mhz",
+                 "static_bw_error_pct", "static_pm_min_deg", "bw_error_pct", "pm_min_deg"):
+        assert name in printed
