@@ -1480,7 +1480,9 @@ Trimmed loop wider than its code: pump gain near lock above its static current (
    2259 / 4007 uA against 154.1 / 613.4 / 1334 uA, run sim-model-typical, `signoff sim` of the model bench at
    typical, extraction, vctl held at the lock vtune of 0.608 V). With that gain the linear loop crosses at
    7.25 / 15.99 / 20.64 MHz with 42.3 / 34.9 / 37.0 degrees of margin, where the static current gave 2.89 /
-   5.72 / 8.48 MHz and 56.0 to 58.6 degrees. The model bench now measures this gain after calibration and
+   5.72 / 8.48 MHz and 56.0 to 58.6 degrees. At slow the gain is 2.57 to 2.70 times and at fast 4.18 to 6.15
+   times, so bandwidth_error reads 101.7 and 249.8 % and pm_min_deg 36.10 and 25.62 degrees (runs
+   sim-model-slow and sim-model-fast, extraction). The model bench now measures this gain after calibration and
    computes the bandwidth and phase-margin rows with it, beside the project row pump_gain_near_lock. The
    planted MN5 fault lowers the bandwidth and can no longer turn that row from met to missed.
 
