@@ -202,9 +202,10 @@ noise. A row marked stretch gates nothing. Figures that name a temperature were 
 
 .. include:: characteristics.rst
 
-The closed-loop -3 dB bandwidth is 1.6 to 1.75 times the open-loop unity-gain frequency that the bandwidth codes
-name, because the phase margin of 54 to 59 degrees peaks the closed loop a little (model bench of sign-off run
-ci-1223, on schematic blocks and the extracted cpfilter).
+The trim sets the loop from the pump's static current. Near lock the detector and pump deliver 2.6 to 6.2 times
+that current per picosecond of phase error, so the locked loop crosses 2.0 to 3.5 times above its code with 26 to
+45 degrees of phase margin (model bench of sign-off run ci-1224f, on schematic blocks and the extracted
+cpfilter). The bandwidth and phase-margin rows are not met.
 
 Rows not met
 ------------
@@ -222,6 +223,9 @@ before it finished, so regulator_rejection has no value there; the same bench ga
    "pump_offset_typical, pump_offset", "5 ps at typical, 10 ps", "20.96 / 22.21 / 19.26 ps", "the extraction's wiring as a whole, spread over many nets: without it the pump bench gives -4.7 / -7.0 / -14.5 ps at typical (run pw-nowire)"
    "pump_gain_error_pct", "10 %", "not read / 18.6 % / not read", "the same; the +15 and +30 ps points drive vtune too far from 0.65 V to be read at typical and fast"
    "lock_lead_phase", "25 ps", "26.9 ps at typical", "the early-feedback release settles about the pump's static offset (mean -23.1 ps)"
+   "pump_gain_near_lock", "10 %", "276 / 170 / 515 %", "the detector's shortest pulses end before the pump's dummy switches have turned off, so near lock the net charge grows 2.6 to 6.2 times faster than the static current"
+   "bandwidth_error", "25 %", "170.4 / 101.7 / 249.8 %", "the trim takes the static current while the locked loop runs on the near-lock gain"
+   "phase_margin_low", "50 deg", "34.4 / 36.1 / 25.6 deg", "the same"
    "model_agreement", "20 %", "21.8 / 40.2 / 175.2 %", "the model takes the pump's dc current, while the pump's charge per picosecond is not linear"
    "reference_spur", "-42 dBc at slow", "-68.7 dBc, not accepted", "the bench's own settling check fails by 0.48 dB, because vtune still drifts at the pump's static offset"
    "regulator_rejection", "30 dB at slow", "34.93 dB at 105 C, -40 C not read", "the bench hit its 90-minute time-out under the whole run's load"
