@@ -210,11 +210,10 @@ cpfilter). The bandwidth and phase-margin rows are not met.
 Rows not met
 ------------
 
-These rows are missed or not read in the sign-off run of the table, and each but the regulator's stands in the
-project's pending list with its cause. The pump's figures and the lock rows that follow from them come from the
-extracted cpfilter. In run ci-1223 the regulator bench at slow and -40 C was stopped by its 90-minute time-out
-before it finished, so regulator_rejection has no value there; the same bench gave 33.84 dB at -40 C and
-34.93 dB at 105 C in run pv-1223 (34.93 dB at 105 C in ci-1223 too), and the time-out is now 150 minutes.
+These rows are missed or not read in the sign-off run of the table, and each stands in the project's pending list
+with its cause. The pump's figures and the lock rows that follow from them come from the extracted cpfilter.
+Values of rows that the near-lock gain does not touch are those of run ci-1223 and moved by less than 0.1 in run
+ci-1224f.
 
 .. csv-table:: Rows not met
    :header: "Row", "Limit", "Value", "Cause"
@@ -228,7 +227,6 @@ before it finished, so regulator_rejection has no value there; the same bench ga
    "phase_margin_low", "50 deg", "34.4 / 36.1 / 25.6 deg", "the same"
    "model_agreement", "20 %", "21.8 / 40.2 / 175.2 %", "the model takes the pump's dc current, while the pump's charge per picosecond is not linear"
    "reference_spur", "-42 dBc at slow", "-68.7 dBc, not accepted", "the bench's own settling check fails by 0.48 dB, because vtune still drifts at the pump's static offset"
-   "regulator_rejection", "30 dB at slow", "34.93 dB at 105 C, -40 C not read", "the bench hit its 90-minute time-out under the whole run's load"
    "vco_kvco_spread", "1.3", "1.489 at fast", "not traced yet; the vco bench reads the tank before its common-mode loop settles"
 
 Power

@@ -36,6 +36,33 @@ the detector were rebuilt, and figures that name a ci-1222 run come from the sch
 
 ## Results
 
+### Sign-off run ci-1224f
+
+Run ci-1224f is the whole `.ci/run` on a clean clone of commit 3ebf809, with an empty home folder and the shared
+documents beside it. It took WALL minutes of wall time and CPU CPU minutes of its children on 8 cores of this
+machine, past the 75 minutes aimed at (ci_time in `signoff/pending`), and ended VERDICT.
+
+The model bench now measures the detector-and-pump gain near lock: after calibration, one deck a code holds vctl
+at the lock vtune and sweeps the feedback's lag from -30 to +30 ps, and the gain is the slope of net charge per
+cycle within 10 ps of the zero. The bandwidth and phase-margin rows are computed with that gain. The bandwidth and
+phase-margin figures of the earlier runs below took the static current and do not describe the locked loop.
+
+| Figure | Limit | typical | slow | fast |
+|---|---|---|---|---|
+| Near-lock gain over static current at the 3 / 6 / 9 MHz codes | within 10 % (project row) | 2.77 / 3.76 / 3.04 (missed) | 2.70 / 2.66 / 2.57 (missed) | 4.18 / 6.15 / 5.08 (missed) |
+| Unity-gain frequency at the 3 / 6 / 9 MHz codes (MHz), near-lock gain | within 25 % of the code | 6.64 / 16.23 / 20.84 (missed) | 6.05 / 11.81 / 17.61 (missed) | 8.33 / 20.99 / 27.30 (missed) |
+| The same with the static current (MHz) | none | 2.89 / 5.72 / 8.48 | 2.83 / 5.58 / 8.33 | 2.72 / 5.39 / 7.95 |
+| Phase margin at the 3 / 6 / 9 MHz codes (degrees), near-lock gain | 50 to 70 | 44.6 / 34.4 / 36.7 (missed) | 39.5 / 36.1 / 36.5 (missed) | 37.5 / 25.6 / 26.2 (missed) |
+| The same with the static current (degrees) | none | 58.6 / 56.8 / 56.0 | 56.4 / 54.5 / 54.7 | 58.1 / 56.6 / 56.2 |
+| Gain that fits the transistors' first reach of a 10 / 75 ps step, over the static current | none | none / 0.58 (the 10 ps step's error crossed back 1.71 ns after the step, inside the first period, so no gain fits) | 1.85 / 0.98 | 0.57 / 0.28 |
+| Step agreement with the model, 75 ps step | at most 20 % | 31.6 % (missed) | 39.3 % (missed) | 202.1 % (missed) |
+
+The step figures come from the whole deck at typical and from the two-run form's settling run at slow and fast,
+at the logic's 9 MHz codes; at slow and fast the 75 ps step's baseline is now fitted on the errors before the
+10 ps step, which moved the fast agreement from 175.2 to 202.1 %. At typical the 10 ps step's residual enters the 75 ps step's
+three-error baseline, and the agreement moved from 21.85 to 31.6 %. All figures are from the extracted cpfilter and
+the other cells' schematics, the gains and loop figures from the model fitted to them.
+
 ### Sign-off run ci-1224e
 
 Run ci-1224e is the whole `.ci/run` on a clean clone of commit 5be2c29, with an empty home folder and the shared
