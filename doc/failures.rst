@@ -1625,6 +1625,14 @@ Sign-off time, repeated model runs and serial probes (attempt 6)
    typical and at slow and -40 C had not shown. Fix: the upset runs keep 25 points a cycle and the count runs
    8, which gave 1.5524 periods at slow again (run feedback-upset25-slow).
 
+Sign-off time with the near-lock gain decks (open)
+   Run ci-1224f, the first whole run with the model's near-lock gain decks and the 10 ps steps, took 117.7
+   minutes for its spec stage against 62.1 in run ci-1224e. No run got longer, but the early-feedback release,
+   whose deck did not change, took about 80 CPU minutes against 45.7, and the typical release started 34
+   minutes into the run against 22.4. The nine near-lock decks at nice 15 add about 27 CPU minutes and nine
+   runnable processes beside the whole decks. Fix to try: the near-lock decks one at a time, and a check of
+   the machine's speed on the unchanged lead deck alone.
+
 Logic flow
 ----------
 
