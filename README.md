@@ -39,9 +39,10 @@ the detector were rebuilt, and figures that name a ci-1222 run come from the sch
 ### Sign-off run ci-1224f
 
 Run ci-1224f is the whole `.ci/run` on a clean clone of commit 3ebf809, with an empty home folder and the shared
-documents beside it. Its spec stage alone took 117.7 minutes on 8 cores of this machine, against 62.1 in run ci-1224e, so the
-whole run went past both the 75 minutes aimed at and the 120 that CI allows (ci_time in `signoff/pending`). The
-spec stage ended OPEN, with every failing item on the pending list. The early-feedback release, whose deck did not
+documents beside it. It took 138.4 minutes of wall time and 957 CPU minutes of its children on 8 cores of this machine (spec stage
+117.7 minutes, faults 15.0), against 70.9 and 473.6 in run ci-1224e, past both the 75 minutes aimed at and the
+120 that CI allows (ci_time in `signoff/pending`). It ended SIGNOFF OPEN, with every failing item on the pending
+list, the faults 2 of 3 caught (the MN5 slip is pending) and the drawn filter's configuration passed. The early-feedback release, whose deck did not
 change, took about 80 CPU minutes against 45.7, and the typical release started 34 minutes into the run.
 
 The model bench now measures the detector-and-pump gain near lock: after calibration, one deck a code holds vctl
