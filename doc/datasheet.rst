@@ -212,8 +212,7 @@ Rows not met
 
 These rows are missed or not read in the sign-off run of the table, and each stands in the project's pending list
 with its cause. The pump's figures and the lock rows that follow from them come from the extracted cpfilter.
-Values of rows that the near-lock gain does not touch are those of run ci-1223 and moved by less than 0.1 in run
-ci-1224f.
+The pump, lock and Kvco values are those of run ci-1223, and moved by less than 0.1 in run ci-1224f.
 
 .. csv-table:: Rows not met
    :header: "Row", "Limit", "Value", "Cause"
@@ -225,7 +224,7 @@ ci-1224f.
    "pump_gain_near_lock", "10 %", "276 / 170 / 515 %", "the detector's shortest pulses end before the pump's dummy switches have turned off, so near lock the net charge grows 2.6 to 6.2 times faster than the static current"
    "bandwidth_error", "25 %", "170.4 / 101.7 / 249.8 %", "the trim takes the static current while the locked loop runs on the near-lock gain"
    "phase_margin_low", "50 deg", "34.4 / 36.1 / 25.6 deg", "the same"
-   "model_agreement", "20 %", "21.8 / 40.2 / 175.2 %", "the model takes the pump's dc current, while the pump's charge per picosecond is not linear"
+   "model_agreement", "20 %", "31.6 / 39.3 / 202.1 % (run ci-1224f)", "the model takes the pump's dc current, while the pump's charge per picosecond is not linear"
    "reference_spur", "-42 dBc at slow", "-68.7 dBc, not accepted", "the bench's own settling check fails by 0.48 dB, because vtune still drifts at the pump's static offset"
    "vco_kvco_spread", "1.3", "1.489 at fast", "not traced yet; the vco bench reads the tank before its common-mode loop settles"
 
