@@ -60,7 +60,7 @@ deps:
 # the typical lock run on transistors and its plot; LOOP_ARGS="--jobs 2" caps the bench at two ngspice runs
 LOOP_ARGS ?=
 loop: netlist
-	$(call command_bench,loop,$(LOOP_ARGS))
+	$(call command_bench,loop,--whole-deck $(LOOP_ARGS))
 	$(PYTHON) scripts/plot_lock.py $(call RUN,loop) doc/plots/lock_transient.png
 
 # the same run with stand-ins for the cells named in BEHAVIOURAL (development only)
@@ -114,10 +114,10 @@ logic-params:
 	$(PYTHON) tb/write_params.py
 
 # tests, then the whole sign-off of every configuration. Sign-off starts bench points in the order of the locked
-# rows, which puts the typical whole deck, its longest chain, 36th of 51, so a slot for every point lets all of
-# them start at once and the nice levels alone share the 8 cores: the lock runs and the model's measurement at
-# 0, the model's decks beside its settling deck at 6, the flow, the regulator and the spur at 10, the pump and
-# the model's jitter estimate at 15 and the other block benches at 19
+# rows, which would leave the loop bench's chains of model, settling run and transistor run behind most of the 53
+# points, so a slot for every point lets all of them start at once and the nice levels alone share the 8 cores: the
+# loop bench, the model's measurement and the logic at 0, the model's decks beside its settling deck at 6, the
+# regulator, the spur and the flow at 10, the pump and the model's jitter estimate at 15 and the other block benches at 19
 SIGNOFF_JOBS ?= 56
 check: netlist test layout
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run -j $(SIGNOFF_JOBS) $$config || exit 1 ;; esac; done

@@ -15,7 +15,7 @@ sys.path.insert(1, str(ROOT / "benches"))
 
 import deck  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from measure import corners, edges, loop, report, waves  # noqa: E402
+from measure import corners, edges, loop, power, report, ripple, waves  # noqa: E402
 
 BenchError = deck.BenchError
 replace_line = deck.replace_line
@@ -44,6 +44,10 @@ VARACTOR = 0.23e-12
 # zero's slow tail, so the step comes 800 ns after release
 START_ERROR = 0.7e-9
 LOCK_TIME = 800e-9
+# the early-feedback release, at typical only, starts with the feedback edge this far ahead and runs as long as
+# the settling run's lock time, with no step
+LEAD_START_ERROR = -0.7e-9
+LEAD_CORNERS = ("typical",)
 SETTLE_TIME = 300e-9
 SETTLING_STEP = "10p"
 # the transistor run takes its state from the long settling run 650 ns after release, 150 ns before its step, so
@@ -59,6 +63,10 @@ FIT_PARALLEL = 4
 TRANSISTOR_RESET = 12e-9
 TRANSISTOR_CYCLES = 10
 KNOWN_ERROR = 50e-12
+# power and vdda ripple, held at typical, are read over ten more cycles, once the deviation has been corrected,
+# because vdda's ripple follows the phase error
+SUPPLY_CORNERS = ("typical",)
+SUPPLY_CYCLES = 10
 
 
 def controls(vdd, codes, reset, release=None, preset=True):
@@ -206,10 +214,12 @@ def small_step_at(step_at):
     return deck.RELEASE + SMALL_STEP_TIME
 
 
-def settling_run(run, vdd, codes, fb_edges, name="settling", lock_time=LOCK_TIME, settle_time=SETTLE_TIME):
+def settling_run(run, vdd, codes, fb_edges, name="settling", lock_time=LOCK_TIME, settle_time=SETTLE_TIME,
+                 start_error=START_ERROR):
     """The settling run; with settle_time None it stops lock_time after release with no step, and step_at is None.
 
-    A run whose 75 ps step comes after SMALL_STEP_TIME carries the 10 ps step there too.
+    A run whose 75 ps step comes after SMALL_STEP_TIME carries the 10 ps step there too. A negative start_error
+    puts the feedback edge ahead of the reference at release.
     """
     release = deck.RELEASE
     if settle_time is None:
@@ -218,7 +228,7 @@ def settling_run(run, vdd, codes, fb_edges, name="settling", lock_time=LOCK_TIME
         step_at = release + lock_time
         stop = step_at + settle_time
     small_at = small_step_at(step_at)
-    first = first_reference(fb_edges, release, START_ERROR)
+    first = first_reference(fb_edges, release, start_error)
     reference = deck.reference_source(vdd, first, stop, step_at,
                                       [(small_at, deck.SMALL_STEP)] if small_at is not None else [])
     text = settling_head(f"* {name} run, fitted oscillator and dividers", vdd)
@@ -292,6 +302,7 @@ def settling_figures(run, vdd, step_at, name="settling", until=None):
     state = {name: sample(t, data[name], quiet) for name in ["vtune", "vctl", "x", "vdum"]}
     return {
         "start": abs(errors[0]),
+        "first": float(errors[0]),
         "final": loop.worst_abs(errors, deck.FINAL_CYCLES),
         "ppm": loop.frequency_error_ppm(ref_after, fb, deck.FINAL_CYCLES),
         "settled": float(np.mean(errors[-deck.FINAL_CYCLES:])),
@@ -323,7 +334,7 @@ wrdata transistor_phase.txt fbv tankdiff""")
     return fb, frequency, deck.analysis_seconds(log)
 
 
-def transistor_run(run, vdd, codes, fb_edges, target, state):
+def transistor_run(run, vdd, codes, fb_edges, target, state, cycles=TRANSISTOR_CYCLES):
     # the first pair falls while the pump is still off, so the detector starts from a clean state
     if fb_edges.size >= 2:
         aligned = fb_edges[1] - target
@@ -334,19 +345,22 @@ def transistor_run(run, vdd, codes, fb_edges, target, state):
     # pump_en rises between the first pair and the falling edge before the aligned one, where the detector
     # takes it, so the aligned pair is the first that the pump acts on
     pump_at = aligned - PERIOD / 2 - 1e-9
-    stop = aligned + (TRANSISTOR_CYCLES + 0.6) * PERIOD
+    stop = aligned + (cycles + 0.6) * PERIOD
     ic = " ".join([f"v(xpll.vtune)={state['vtune']:.6f}", f"v(xpll.xcpfilter.vctl)={state['vctl']:.6f}",
                    f"v(xpll.xcpfilter.x)={state['x']:.6f}", f"v(xpll.xcpfilter.vdum)={state['vdum']:.6f}"])
     text = deck.deck_head("* ten reference cycles on transistors, started in lock", vdd)
     text += controls(vdd, codes, TRANSISTOR_RESET, pump_at, preset=False)
     text += deck.reference_source(vdd, first, stop) + deck.top_instance() + f".ic {ic}\n"
-    text += control_block(f"""save v(ref) v(xpll.fb) v(xpll.vtune) v(xpll.tankp) v(xpll.tankn)
+    text += control_block(f"""save v(ref) v(xpll.fb) v(xpll.vtune) v(xpll.tankp) v(xpll.tankn) v(vdd) i(vsupply) v(xpll.vdda)
 tran 3p {stop:.4e} 0 3p
 let refv = v(ref)
 let fbv = v(xpll.fb)
 let vtune = v(xpll.vtune)
 let tankdiff = v(xpll.tankp) - v(xpll.tankn)
-wrdata transistor.txt refv fbv vtune tankdiff""")
+let supply = v(vdd)
+let drawn = -i(vsupply)
+let vdda = v(xpll.vdda)
+wrdata transistor.txt refv fbv vtune tankdiff supply drawn vdda""")
     log = deck.ngspice(run, "transistor.sp", text)
     return deck.analysis_seconds(log), aligned
 
@@ -375,6 +389,29 @@ def transistor_figures(run, vdd, aligned, settled, volts, hertz):
     return miscount, sign_ok, errors, deviation, move, after - before
 
 
+def transistor_supply(run, vdd, aligned):
+    """Supply power, vdda's peak-to-peak and the worst phase error over the SUPPLY_CYCLES reference cycles of run 2
+    that follow its first TRANSISTOR_CYCLES."""
+    data = waves.read_wrdata(run / "transistor.txt", ["refv", "fbv", "supply", "drawn", "vdda"])
+    t = data["time"]
+    ref = edges.crossings(t, data["refv"], vdd / 2)
+    counted = ref[ref > aligned - PERIOD / 2]
+    last = TRANSISTOR_CYCLES + SUPPLY_CYCLES
+    if counted.size < last + 1:
+        raise BenchError(f"run 2 holds {counted.size} counted reference edges, fewer than {last + 1}")
+    window = counted[TRANSISTOR_CYCLES:last + 1]
+    _, errors = loop.phase_errors(window, edges.crossings(t, data["fbv"], vdd / 2))
+    begin, end = window[0], window[-1]
+    return (power.average_power(t, data["supply"], data["drawn"], begin, end),
+            ripple.peak_to_peak(t, data["vdda"], begin, end), float(np.max(np.abs(errors))))
+
+
+def lead_chain(run, vdd, codes, fb_edges):
+    """The early-feedback release in the settling run's form: its figures and analysis seconds."""
+    seconds, _ = settling_run(run, vdd, codes, fb_edges, name="lead", settle_time=None, start_error=LEAD_START_ERROR)
+    return settling_figures(run, vdd, None, name="lead"), seconds
+
+
 def settling_chain(run, vdd, codes, fb_edges):
     """Run 1: the long settling run with the step; its figures, its figures PRESETTLE_TIME after release and its
     analysis seconds."""
@@ -383,21 +420,24 @@ def settling_chain(run, vdd, codes, fb_edges):
     return settling_figures(run, vdd, step_at), presettled, seconds
 
 
-def transistor_chain(run, vdd, codes, presettled, volts, hertz):
+def transistor_chain(run, vdd, codes, presettled, volts, hertz, supply=False):
     """Run 2, started in the state that the settling run reached PRESETTLE_TIME after release.
 
     Returns, for run 2, the miscount, sign, errors, deviation, first correction, vtune drift, the phase offset
-    applied, the probe's counted edges and frequency, and the analysis seconds of the probe and run 2.
+    applied, the probe's counted edges and frequency and the analysis seconds of the probe and run 2; with supply,
+    run 2 runs SUPPLY_CYCLES longer and the power, vdda ripple and worst phase error over those cycles follow.
     """
     vtune = presettled["state"]["vtune"]
     fb, probe_hertz, probe_seconds = transistor_phase(run, vdd, codes, vtune)
     offset = KNOWN_ERROR if presettled["settled"] >= 0 else -KNOWN_ERROR
+    cycles = TRANSISTOR_CYCLES + (SUPPLY_CYCLES if supply else 0)
     transistor_seconds, aligned = transistor_run(run, vdd, codes, fb, presettled["settled"] + offset,
-                                                 presettled["state"])
+                                                 presettled["state"], cycles)
     miscount, sign_ok, errors, deviation, move, drift = transistor_figures(run, vdd, aligned, presettled["settled"],
                                                                            volts, hertz)
-    return (miscount, sign_ok, errors, deviation, move, drift, offset, fb.size, probe_hertz,
-            probe_seconds + transistor_seconds)
+    figures = (miscount, sign_ok, errors, deviation, move, drift, offset, fb.size, probe_hertz,
+               probe_seconds + transistor_seconds)
+    return figures + (transistor_supply(run, vdd, aligned) if supply else (None, None, None))
 
 
 def main():
@@ -423,10 +463,19 @@ def main():
     varactor = measured["parameters"]["cvar_f"] if measured is not None else VARACTOR
     volts, hertz = fit_oscillator(run, vdd, codes, corner, varactor)
 
-    # run 1, then run 2 started in the state that run 1 reached before its step
+    # run 1, then run 2 started in the state that run 1 reached before its step, with the early-feedback release
+    # beside them where it is held
     fb_edges, phase_seconds = settling_phase(run, vdd, codes)
-    settling, presettled, settling_seconds = settling_chain(run, vdd, codes, fb_edges)
-    transistor = transistor_chain(run, vdd, codes, presettled, volts, hertz)
+    lead, lead_error = None, None
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        lead_future = pool.submit(lead_chain, run, vdd, codes, fb_edges) if corner in LEAD_CORNERS else None
+        settling, presettled, settling_seconds = settling_chain(run, vdd, codes, fb_edges)
+        transistor = transistor_chain(run, vdd, codes, presettled, volts, hertz, corner in SUPPLY_CORNERS)
+        if lead_future is not None:
+            try:
+                lead = lead_future.result()
+            except (BenchError, MeasureError) as error:
+                lead_error = error
 
     print(f"run settling, behavioural oscillator and dividers fitted at {corner}, "
           "detector, pump, filter, bias and regulator on transistors")
@@ -457,7 +506,8 @@ def main():
           "gives the state that starts run 2")
     report.figure("presettle_error_ps", presettled["settled"] * 1e12)
     report.figure("presettle_vtune_v", presettled["state"]["vtune"])
-    miscount, sign_ok, errors, deviation, move, drift, offset, probe_edges, probe_hertz, transistor_seconds = transistor
+    (miscount, sign_ok, errors, deviation, move, drift, offset, probe_edges, probe_hertz, transistor_seconds,
+     supply_watts, vdda_ripple, supply_error) = transistor
     print(f"transistor divider at the presettled vtune: {probe_edges} counted feedback edges in the probe")
     print(f"run transistor, whole deck of pll_top at {corner}, ten reference cycles started in lock "
           f"at the presettled vtune with the phase moved {offset * 1e12:.0f} ps from the presettled phase")
@@ -473,7 +523,26 @@ def main():
         report.figure("lock_first_error_ps", errors[0] * 1e12)
         report.figure("lock_last_error_ps", errors[-1] * 1e12)
     report.figure("oscillator_at_vtune_ppm", (probe_hertz / (MODULUS / PERIOD) - 1) * 1e6)
+    if supply_watts is not None:
+        print(f"supply: run 2 ran {SUPPLY_CYCLES} cycles more, over which power and vdda ripple are read")
+        report.figure("power_mw", supply_watts * 1e3)
+        report.figure("vdda_ripple_mv", vdda_ripple * 1e3)
+        report.figure("supply_window_error_ps", supply_error * 1e12)
     report.figure("transistor_cpu_minutes", transistor_seconds / 60)
+
+    if corner in LEAD_CORNERS:
+        print(f"run lead, the settling run's form at {corner}, released with the feedback edge "
+              f"{-LEAD_START_ERROR * 1e12:.0f} ps ahead of the reference, no step")
+        if lead is None:
+            print(f"early-feedback release failed: {lead_error}", file=sys.stderr)
+        else:
+            figures, lead_seconds = lead
+            # positive when the feedback edge leads, so a release on the wrong side fails the start row
+            report.figure("lead_start_error_ps", -figures["first"] * 1e12)
+            report.figure("lead_final_error_ps", figures["final"] * 1e12)
+            report.figure("lead_freq_error_ppm", abs(figures["ppm"]))
+            report.figure("lead_mean_error_ps", figures["settled"] * 1e12)
+            report.figure("lead_cpu_minutes", lead_seconds / 60)
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"all runs of the bench at {corner}, model and probes included")
@@ -481,7 +550,7 @@ def main():
     # a missing agreement fails its own row, while the lock figures above still count
     if missing is not None:
         print(f"no agreement_pct: {missing}", file=sys.stderr)
-    return 0
+    return 1 if corner in LEAD_CORNERS and lead is None else 0
 
 
 def checked_main():

@@ -210,6 +210,9 @@ def main():
     parser.add_argument("--behavioural", default="", help="cells replaced by stand-ins (development only)")
     parser.add_argument("--compare-fallback", action="store_true",
                         help="when calibration stops, compare the model at the fixed codes (development only)")
+    parser.add_argument("--whole-deck", action="store_true",
+                        help="the whole-deck releases at typical in place of the two-run form (make loop, outside "
+                             "sign-off)")
     parser.add_argument("--jobs", type=int, default=0,
                         help="at most this many ngspice runs at once, the model's decks one at a time "
                              "(development only; sign-off runs unlimited)")
@@ -221,9 +224,9 @@ def main():
     if args.jobs < 0 or args.jobs == 1:
         raise BenchError("--jobs takes 2 or more, since the model and the early-feedback release hold one each")
 
-    # the whole deck takes over an hour a corner, so slow and fast take the two-run form
+    # the whole deck takes 45 to 85 CPU minutes a release, so sign-off takes the two-run form at every corner
     corner = os.environ.get("SIGNOFF_CORNER", "typical")
-    if corner != "typical" and not behavioural:
+    if not (args.whole_deck or behavioural):
         # the two-run form's chain of runs is nearly as long as the typical whole deck's, so it runs at the same
         # priority, ahead of the block benches
         import lock_corners

@@ -234,7 +234,12 @@ def enclosing_bands(env, measured):
     raise BenchError(f"codes {low_code} to {high_code} do not enclose {TARGET_LOW_GHZ} to {TARGET_HIGH_GHZ} GHz")
 
 
-def main():
+def main(tuning=False):
+    """Range and overlap of the bank; with tuning, the tuning curves' Kvco figures instead.
+
+    The two run as separate benches, so that a planted fault on the bank reruns only the shorter range part;
+    each simulates its own survey and band ends.
+    """
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
@@ -243,6 +248,9 @@ def main():
     # survey of the bank at both window ends, then every band near the target range
     measured = simulate(env, [(code, tune) for code in SURVEY_CODES for tune in (WINDOW_LOW, WINDOW_HIGH)], "survey")
     bands = enclosing_bands(env, measured)
+    if not tuning:
+        range_figures(measured, bands)
+        return
 
     # tuning curves of the bands that reach the target range
     used = [code for code, band in bands.items() if reaches(band)]
@@ -257,9 +265,6 @@ def main():
             continue
         curves[code] = (np.array(TUNES), np.array(frequencies) * 1e3)
 
-    dead = sorted(code for code, band in bands.items() if band is None)
-    every = sorted({code for code, _ in measured if band_of(measured, code) is not None and code not in dead})
-    silent = sorted({code for code, _ in measured if code not in every})
     for code in sorted(bands):
         text = "does not oscillate over the window" if bands[code] is None else \
             f"{bands[code][0]:.4f} to {bands[code][1]:.4f} GHz"
@@ -267,13 +272,8 @@ def main():
             gains = -local_gain(*curves[code])
             text += f", Kvco {gains.min():.0f} to {gains.max():.0f} MHz/V"
         print(f"band {code:2d}: {text}", file=sys.stderr)
-
-    overlap = bank_overlap_pct(bands, TARGET_LOW_GHZ, TARGET_HIGH_GHZ)
-    fmin_ghz, fmax_ghz = coverage([band_of(measured, code) for code in every])
-    figure("fmin_ghz", fmin_ghz)
-    figure("fmax_ghz", fmax_ghz)
-    figure("overlap_min_pct", overlap)
-    figure("bands_dead", len(silent))
+    # a band that oscillates at both window ends but stops inside is a hole in the range as well
+    figure("bands_stopped", len([code for code in used if code not in curves]))
     if not curves:
         raise BenchError(f"no working band reaches {TARGET_LOW_GHZ} to {TARGET_HIGH_GHZ} GHz, so no Kvco is measured")
 
@@ -289,6 +289,20 @@ def main():
     figure("kvco_max_mhz_per_v", greatest)
     figure("kvco_ratio", gain_ratio(least, greatest))
 
+
+def range_figures(measured, bands):
+    dead = sorted(code for code, band in bands.items() if band is None)
+    every = sorted({code for code, _ in measured if band_of(measured, code) is not None and code not in dead})
+    silent = sorted({code for code, _ in measured if code not in every})
+    for code in sorted(bands):
+        text = "does not oscillate over the window" if bands[code] is None else \
+            f"{bands[code][0]:.4f} to {bands[code][1]:.4f} GHz"
+        print(f"band {code:2d}: {text}", file=sys.stderr)
+    fmin_ghz, fmax_ghz = coverage([band_of(measured, code) for code in every])
+    figure("fmin_ghz", fmin_ghz)
+    figure("fmax_ghz", fmax_ghz)
+    figure("overlap_min_pct", bank_overlap_pct(bands, TARGET_LOW_GHZ, TARGET_HIGH_GHZ))
+    figure("bands_dead", len(silent))
 
 
 def start_deck(env, cases, stem):
@@ -421,7 +435,7 @@ if __name__ == "__main__":
         elif "--every-band" in sys.argv[1:]:
             every_band_main()
         else:
-            main()
+            main(tuning="--tuning" in sys.argv[1:])
     except (BenchError, MeasureError, OSError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -798,3 +798,34 @@ short transients on the kit's models (schematic), found five more faults.
      - Measure the near-lock gain and mend the pump.
      - pump_gain_near_lock, bandwidth_error, phase_margin_low
      - open
+   * - A7
+     - Power and vdda ripple read over the ten transistor cycles that follow a 50 ps deviation: vdda's ripple
+       follows the phase error, and every ten-cycle window of the typical whole deck that starts at 40 ps or more
+       reads 5.31 to 6.88 mV against 4.92 mV in lock (run ci-1224f).
+     - fatal
+     - At typical the transistor run goes on ten more cycles, over which power, ripple and the worst phase
+       error are read.
+     - test_lock_corners (supply window); loop bench at typical, supply_window_error_ps
+     - fixed in the bench
+   * - A8
+     - The typical lock rows, named for transistors, are read on the settling run's fitted oscillator and
+       dividers once sign-off takes the two-run form there.
+     - serious
+     - Listed in signoff/pending (lock_typical_form); the whole-deck releases stay as `make loop`.
+     - signoff/pending
+     - open
+   * - A9
+     - Sharing the survey and band decks between the two oscillator benches through the deck cache goes
+       against the rule that benches share no results.
+     - minor
+     - Each oscillator bench simulates its own decks; the model's deck cache is listed in signoff/pending
+       (deck_cache).
+     - vco and vco_tuning run folders
+     - fixed for the oscillator benches, open for the model
+   * - A10
+     - The range bench reads only the window ends, so a band that stops inside the window no longer lowers the
+       overlap.
+     - minor
+     - vco_tuning prints bands_stopped, held at 0 by a project row.
+     - vco_bands_stopped; test_vco_bench
+     - fixed

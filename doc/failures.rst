@@ -1625,13 +1625,24 @@ Sign-off time, repeated model runs and serial probes (attempt 6)
    typical and at slow and -40 C had not shown. Fix: the upset runs keep 25 points a cycle and the count runs
    8, which gave 1.5524 periods at slow again (run feedback-upset25-slow).
 
-Sign-off time with the near-lock gain decks (open)
+Sign-off time with the near-lock gain decks (attempt 7)
    Run ci-1224f, the first whole run with the model's near-lock gain decks and the 10 ps steps, took 117.7
    minutes for its spec stage against 62.1 in run ci-1224e. No run got longer, but the early-feedback release,
    whose deck did not change, took about 80 CPU minutes against 45.7, and the typical release started 34
    minutes into the run against 22.4. The nine near-lock decks at nice 15 add about 27 CPU minutes and nine
-   runnable processes beside the whole decks. Fix to try: the near-lock decks one at a time, and a check of
-   the machine's speed on the unchanged lead deck alone.
+   runnable processes beside the whole decks.
+   Cause: the machine, not the change. Rerun alone, the pump bench at typical took 16.6 CPU minutes against
+   9.6 in run pump-typical-c, and the first 15 ns of the typical whole deck 9 CPU seconds a nanosecond against
+   5.5 in run ci-1224e (runs speed-pump and speed-deck, extracted cpfilter); every figure of run ci-1224f is
+   1.7 to 2 times its run ci-1224e value, the duty runs included. At that speed each 495 ns whole-deck release
+   costs about 84 CPU minutes, and the typical release alone, after a calibration of about 20 minutes, is
+   longer than 75 minutes. A whole deck capped at 6 ps gives no way out, because the trapezoidal rule lowers
+   the tank's frequency by (2 pi f h)^2/12, 0.12 % at 3 ps and 0.47 % at 6 ps, and a looser reltol saved 2 %
+   of the time (runs speed-deck-rel2 and -rel5). Fix: sign-off takes the two-run form at every corner, as the
+   specification allows where the whole deck takes over 30 minutes a corner, and the early-feedback release
+   is a settling run of the same form at typical; power and vdda ripple are read over ten more transistor
+   cycles at typical, after the deviation of the first ten has been corrected. The whole-deck releases stay as `make loop`. The oscillator's range and its tuning curves are two
+   benches (vco and vco_tuning), so the planted bank fault reruns only the survey and band ends.
 
 Logic flow
 ----------

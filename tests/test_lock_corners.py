@@ -499,7 +499,7 @@ def test_settling_run_without_a_step_response_keeps_the_lock_figures(tmp_path):
 
 # the two-run form with its simulations replaced
 
-def corner_bench(tmp_path, monkeypatch, model_result, step):
+def corner_bench(tmp_path, monkeypatch, model_result, step, corner="slow"):
     import importlib
     from pathlib import Path
 
@@ -510,7 +510,7 @@ def corner_bench(tmp_path, monkeypatch, model_result, step):
     seen = {}
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
     monkeypatch.setattr(bench.shutil, "copy", lambda *args: None)
     monkeypatch.setattr(whole, "write_cells", lambda run, behavioural: None)
     monkeypatch.setattr(whole, "run_model", lambda run: model_result)
@@ -525,18 +525,23 @@ def corner_bench(tmp_path, monkeypatch, model_result, step):
     monkeypatch.setattr(bench, "fit_oscillator", fit_oscillator)
     monkeypatch.setattr(bench, "settling_phase", lambda run, vdd, codes: (np.array([1e-9]), 60.0))
 
-    def settling_run(run, vdd, codes, fb_edges, name="settling", lock_time=None, settle_time=0.0):
+    def settling_run(run, vdd, codes, fb_edges, name="settling", lock_time=None, settle_time=0.0,
+                     start_error=bench.START_ERROR):
         seen.update(codes)
         seen.setdefault("runs", []).append(name)
+        seen.setdefault("start_errors", []).append(start_error)
         return 600.0, (None if settle_time is None else 845e-9)
 
     monkeypatch.setattr(bench, "settling_run", settling_run)
     state = {"vtune": 0.66, "vctl": 0.5, "x": 0.5, "vdum": 0.5}
 
     def settling_figures(run, vdd, step_at, name="settling", until=None):
+        if name == "lead":
+            return {"start": 0.71e-9, "first": -0.71e-9, "final": 23e-12, "ppm": -40.0, "settled": -21e-12,
+                    "step": "this run has no step", "state": state}
         seen.setdefault("cuts", []).append(until)
         short = until is not None
-        return {"start": 0.83e-9, "final": 20e-12, "ppm": 5.0, "settled": -17e-12 if short else -18e-12,
+        return {"start": 0.83e-9, "first": 0.83e-9, "final": 20e-12, "ppm": 5.0, "settled": -17e-12 if short else -18e-12,
                 "step": "this run has no step" if short else step, "state": dict(state, vtune=0.65 if short else 0.66),
                 "step10": "this run has no step" if short else (21.0e-9, 30.5e-9),
                 "step75_cross": "this run has no step" if short else 28.0e-9}
@@ -545,6 +550,7 @@ def corner_bench(tmp_path, monkeypatch, model_result, step):
     monkeypatch.setattr(bench, "transistor_phase", lambda run, vdd, codes, vtune: (np.array([1e-9, 6e-9]), 6.4e9, 60.0))
     monkeypatch.setattr(bench, "transistor_run", lambda *args: (300.0, 20e-9))
     monkeypatch.setattr(bench, "transistor_figures", lambda *args: (0, 1, np.array([-68e-12, -60e-12]), -50e-12, 9e-3, 4e-3))
+    monkeypatch.setattr(bench, "transistor_supply", lambda *args: (18.8e-3, 4.2e-3, 12e-12))
     return bench, seen
 
 
@@ -552,8 +558,9 @@ def test_corner_agreement_at_the_logic_codes(tmp_path, monkeypatch, capsys):
     codes = {"band": 25, "vbcode": 30, "wcode": 6, "range": 0}
     bench, seen = corner_bench(tmp_path, monkeypatch, ({"parameters": {"cvar_f": 0.23e-12}}, codes, None), (47.6e-9, 2.8e-12, 75e-12))
     assert bench.main() == 0
-    # one settling run, whose record cut before the step starts run 2
+    # one settling run, whose record cut before the step starts run 2, and no early-feedback release at slow
     assert seen.pop("runs") == ["settling"]
+    assert seen.pop("start_errors") == [bench.START_ERROR]
     assert sorted(seen.pop("cuts"), key=lambda cut: cut or 0) == [None, pytest.approx(bench.deck.RELEASE + 650e-9)]
     # the stand-in's varactor takes the model's measured load
     assert seen.pop("varactor") == pytest.approx(0.23e-12)
@@ -571,6 +578,8 @@ def test_corner_agreement_at_the_logic_codes(tmp_path, monkeypatch, capsys):
     assert float(figures["step10_gain_ratio"]) == pytest.approx(2.95)
     assert float(figures["step75_cross_ns"]) == pytest.approx(28.0)
     assert float(figures["step75_gain_ratio"]) == pytest.approx(0.9)
+    # power and ripple are held at typical alone, where run 2 runs longer
+    assert "power_mw" not in figures and "vdda_ripple_mv" not in figures
 
 
 def test_corner_without_codes_prints_the_rest(tmp_path, monkeypatch, capsys):
@@ -631,3 +640,103 @@ def test_settling_run_with_both_steps(tmp_path, monkeypatch):
     assert 0 < figures["step75_cross"] < peak_time
     with pytest.raises(bench.BenchError, match="after its step"):
         bench.settling_figures(tmp_path, VDD, step_at, until=small_at + 10e-9)
+
+
+def test_typical_adds_the_early_feedback_release(tmp_path, monkeypatch, capsys):
+    codes = {"band": 25, "vbcode": 30, "wcode": 6, "range": 0}
+    bench, seen = corner_bench(tmp_path, monkeypatch, ({"parameters": {"cvar_f": 0.23e-12}}, codes, None),
+                               (47.6e-9, 2.8e-12, 75e-12), corner="typical")
+    assert bench.main() == 0
+    runs = dict(zip(seen["runs"], seen["start_errors"]))
+    assert runs == {"settling": bench.START_ERROR, "lead": bench.LEAD_START_ERROR}
+    assert bench.LEAD_START_ERROR <= -0.5e-9
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    # positive when the feedback edge leads
+    assert float(figures["lead_start_error_ps"]) == pytest.approx(710.0)
+    assert float(figures["lead_final_error_ps"]) == pytest.approx(23.0)
+    assert float(figures["lead_freq_error_ppm"]) == pytest.approx(40.0)
+    assert float(figures["lead_mean_error_ps"]) == pytest.approx(-21.0)
+    assert float(figures["power_mw"]) == pytest.approx(18.8)
+    assert float(figures["vdda_ripple_mv"]) == pytest.approx(4.2)
+    assert float(figures["supply_window_error_ps"]) == pytest.approx(12.0)
+
+
+def test_failed_early_feedback_release_fails_the_bench_and_keeps_the_rest(tmp_path, monkeypatch, capsys):
+    codes = {"band": 25, "vbcode": 30, "wcode": 6, "range": 0}
+    bench, _ = corner_bench(tmp_path, monkeypatch, ({"parameters": {"cvar_f": 0.23e-12}}, codes, None),
+                            (47.6e-9, 2.8e-12, 75e-12), corner="typical")
+
+    def failing(*args, **kwargs):
+        raise bench.BenchError("ngspice failed on lead.sp")
+
+    monkeypatch.setattr(bench, "lead_chain", failing)
+    assert bench.main() == 1
+    captured = capsys.readouterr()
+    assert "lead_final_error_ps" not in captured.out
+    assert "agreement_pct" in captured.out and "count_error" in captured.out
+    assert "lead.sp" in captured.err
+
+
+def test_early_feedback_reference_follows_the_feedback_edge():
+    fb = 1.3e-9 + PERIOD * np.arange(12)
+    lagging = bench.first_reference(fb, 45e-9, 0.7e-9)
+    leading = bench.first_reference(fb, 45e-9, -0.7e-9)
+    # reference edges fall 0.7 ns before and after a feedback edge, whole periods from it
+    assert (fb[0] - lagging) % PERIOD == pytest.approx(0.7e-9, abs=1e-15)
+    assert (leading - fb[0]) % PERIOD == pytest.approx(0.7e-9, abs=1e-15)
+    assert 1e-9 <= leading < 1e-9 + PERIOD and 1e-9 <= lagging < 1e-9 + PERIOD
+
+
+def write_supply_run(folder, watts_a, watts_b, ripple_at, error=5e-12):
+    t = np.arange(0, ALIGNED + 20.6 * PERIOD, 2e-12)
+    ref = clock(ALIGNED - 3 * PERIOD, PERIOD, 26)
+    counted = ref[ref > ALIGNED - PERIOD / 2]
+    # the current steps from a to b halfway through the second ten cycles, and vdda carries one 3 mV dip at
+    # ripple_at
+    drawn = np.where(t < counted[15], watts_a, watts_b) / VDD
+    vdda = 1.0 - 3e-3 * np.exp(-((t - ripple_at) / 50e-12) ** 2)
+    fb = ref + np.where(ref < counted[10], 60e-12, error)
+    columns = [t, VDD / 2 * (1 + phase_wave(t, ref)), VDD / 2 * (1 + phase_wave(t, fb)), np.full_like(t, VDD),
+               drawn, vdda]
+    np.savetxt(folder / "transistor.txt", np.column_stack(columns), header="time refv fbv supply drawn vdda",
+               comments="")
+    return counted
+
+
+@pytest.mark.parametrize("watts_a, watts_b", [(18e-3, 20e-3), (20e-3, 18e-3)])
+def test_transistor_supply_over_the_second_ten_cycles(tmp_path, watts_a, watts_b):
+    counted = write_supply_run(tmp_path, watts_a, watts_b, ALIGNED + 13 * PERIOD)
+    watts, swing, worst = bench.transistor_supply(tmp_path, VDD, ALIGNED)
+    assert watts == pytest.approx(19e-3, rel=1e-3)
+    assert swing == pytest.approx(3e-3, rel=0.01)
+    # the 60 ps of the first ten cycles stay out of the window
+    assert worst == pytest.approx(5e-12, abs=0.2e-12)
+    assert counted.size >= 21
+
+
+@pytest.mark.parametrize("error", [-8e-12, 8e-12])
+def test_transistor_supply_error_is_a_magnitude(tmp_path, error):
+    write_supply_run(tmp_path, 19e-3, 19e-3, ALIGNED + 13 * PERIOD, error)
+    _, _, worst = bench.transistor_supply(tmp_path, VDD, ALIGNED)
+    assert worst == pytest.approx(8e-12, abs=0.2e-12)
+
+
+def test_transistor_supply_leaves_out_a_dip_in_the_first_ten_cycles(tmp_path):
+    write_supply_run(tmp_path, 19e-3, 19e-3, ALIGNED + 4 * PERIOD)
+    _, swing, _ = bench.transistor_supply(tmp_path, VDD, ALIGNED)
+    assert swing < 1e-6
+
+
+def test_transistor_supply_without_its_columns_fails(tmp_path):
+    write_transistor_run(tmp_path, 0.01)
+    with pytest.raises(MeasureError):
+        bench.transistor_supply(tmp_path, VDD, ALIGNED)
+
+
+def test_transistor_supply_with_too_few_cycles_fails(tmp_path):
+    write_supply_run(tmp_path, 19e-3, 19e-3, ALIGNED)
+    data = np.loadtxt(tmp_path / "transistor.txt", skiprows=1)
+    keep = data[:, 0] < ALIGNED + 16 * PERIOD
+    np.savetxt(tmp_path / "transistor.txt", data[keep], header="time refv fbv supply drawn vdda", comments="")
+    with pytest.raises(bench.BenchError, match="fewer than 21"):
+        bench.transistor_supply(tmp_path, VDD, ALIGNED)

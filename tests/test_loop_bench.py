@@ -215,7 +215,7 @@ def printed(text):
 def test_codes_from_the_logic_reach_the_deck_and_agreement_is_printed(stubbed, monkeypatch, capsys):
     codes = {"band": 23, "vbcode": 40, "wcode": 5, "range": 0}
     monkeypatch.setattr(bench, "run_model", lambda run, parallel: ({}, codes, None))
-    monkeypatch.setattr(bench.sys, "argv", ["loop.py"])
+    monkeypatch.setattr(bench.sys, "argv", ["loop.py", "--whole-deck"])
     assert bench.main() == 0
     assert stubbed["lock"] == dict(codes, start_error=bench.START_ERROR, step=True)
     # the early-feedback release keeps the preset codes on the searched band, with the feedback edge ahead
@@ -245,7 +245,7 @@ def test_lead_release_on_the_wrong_side_prints_a_negative_start(stubbed, monkeyp
     monkeypatch.setitem(LEAD_FIGURES, "first", 0.66e-9)
     monkeypatch.setattr(bench, "run_model", lambda run, parallel: ({}, {"band": 23, "vbcode": 40, "wcode": 5,
                                                                         "range": 0}, None))
-    monkeypatch.setattr(bench.sys, "argv", ["loop.py"])
+    monkeypatch.setattr(bench.sys, "argv", ["loop.py", "--whole-deck"])
     assert bench.main() == 0
     figures = printed(capsys.readouterr().out)
     assert float(figures["lead_start_error_ps"]) == pytest.approx(-660.0)
@@ -258,7 +258,7 @@ def test_failed_lead_release_keeps_the_release_figures_and_fails_the_bench(stubb
     monkeypatch.setattr(bench, "lead_release", failing)
     monkeypatch.setattr(bench, "run_model", lambda run, parallel: ({}, {"band": 23, "vbcode": 40, "wcode": 5,
                                                                         "range": 0}, None))
-    monkeypatch.setattr(bench.sys, "argv", ["loop.py"])
+    monkeypatch.setattr(bench.sys, "argv", ["loop.py", "--whole-deck"])
     assert bench.main() == 1
     captured = capsys.readouterr()
     figures = printed(captured.out)
@@ -270,7 +270,7 @@ def test_failed_lead_release_keeps_the_release_figures_and_fails_the_bench(stubb
 def test_stopped_calibration_prints_every_other_figure(stubbed, monkeypatch, capsys):
     reason = "calibration at the 9 MHz code failed with status 3 (Kvco above 260 MHz/V, 292.5 MHz/V counted)"
     monkeypatch.setattr(bench, "run_model", lambda run, parallel: ({}, None, reason))
-    monkeypatch.setattr(bench.sys, "argv", ["loop.py"])
+    monkeypatch.setattr(bench.sys, "argv", ["loop.py", "--whole-deck"])
     assert bench.main() == 0
     assert stubbed["lock"] == {"band": 22, "vbcode": bench.VBCODE_9MHZ, "wcode": bench.WCODE, "range": 0,
                                "start_error": bench.START_ERROR, "step": True}
@@ -297,7 +297,7 @@ def test_missing_small_step_prints_its_reason(stubbed, monkeypatch, capsys):
     monkeypatch.setattr(deck, "step_gain", lambda measured, codes, step, crossing:
                         (50.1e-9, f"no transistor crossing ({crossing})") if isinstance(crossing, str)
                         else (48.2e-9, 0.9))
-    monkeypatch.setattr(bench.sys, "argv", ["loop.py"])
+    monkeypatch.setattr(bench.sys, "argv", ["loop.py", "--whole-deck"])
     assert bench.main() == 0
     captured = capsys.readouterr()
     figures = printed(captured.out)
@@ -311,7 +311,7 @@ def test_missing_small_step_prints_its_reason(stubbed, monkeypatch, capsys):
 def test_fallback_comparison_never_prints_the_row(stubbed, monkeypatch, capsys):
     monkeypatch.setattr(bench, "run_model", lambda run, parallel: ({}, None, "calibration stopped"))
     monkeypatch.setattr(bench, "fallback_codes", lambda measured, codes: dict(codes, band=21))
-    monkeypatch.setattr(bench.sys, "argv", ["loop.py", "--compare-fallback"])
+    monkeypatch.setattr(bench.sys, "argv", ["loop.py", "--whole-deck", "--compare-fallback"])
     assert bench.main() == 0
     figures = printed(capsys.readouterr().out)
     assert "agreement_pct" not in figures
@@ -322,7 +322,7 @@ def test_model_step_that_fails_leaves_the_row_out(stubbed, monkeypatch, capsys):
     codes = {"band": 23, "vbcode": 40, "wcode": 5, "range": 0}
     monkeypatch.setattr(bench, "run_model", lambda run, parallel: ({}, codes, None))
     monkeypatch.setattr(bench, "model_step", lambda measured, codes: "the model's step response failed: band 23")
-    monkeypatch.setattr(bench.sys, "argv", ["loop.py"])
+    monkeypatch.setattr(bench.sys, "argv", ["loop.py", "--whole-deck"])
     assert bench.main() == 0
     captured = capsys.readouterr()
     assert "agreement_pct" not in captured.out
@@ -344,7 +344,7 @@ def test_fallback_takes_the_model_band_nearest_the_target():
 
 def test_failed_model_bench_leaves_the_row_out(stubbed, monkeypatch, capsys):
     monkeypatch.setattr(bench, "run_model", lambda run, parallel: (None, None, "the model bench failed: ngspice is not on PATH"))
-    monkeypatch.setattr(bench.sys, "argv", ["loop.py", "--compare-fallback"])
+    monkeypatch.setattr(bench.sys, "argv", ["loop.py", "--whole-deck", "--compare-fallback"])
     assert bench.main() == 0
     captured = capsys.readouterr()
     assert "agreement_pct" not in captured.out
