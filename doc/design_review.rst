@@ -806,7 +806,8 @@ short transients on the kit's models (schematic), found five more faults.
      - At typical the transistor run goes on ten more cycles, over which power, ripple and the worst phase
        error are read.
      - test_lock_corners (supply window); loop bench at typical, supply_window_error_ps
-     - fixed in the bench
+     - fixed: 4.40 mV and 20.94 mW with the phase error within 12.1 ps over the window (run
+       loop-2run-typical, extracted cpfilter)
    * - A8
      - The typical lock rows, named for transistors, are read on the settling run's fitted oscillator and
        dividers once sign-off takes the two-run form there.
