@@ -694,7 +694,9 @@ Z3. The rows give each item's status in this tree.
        benches were cut (doc/failures.rst, sign-off time, attempt 6); every point still starts at once with
        nice levels sharing the cores, since sign-off starts points in the order of the locked rows; the release
        steps at a fixed 275 ns after its first reference edge, not once measured settling allows, and the
-       model's filter decks yield beside its settling deck and held the typical calibration 4.5 minutes (open)
+       model's filter decks yield beside its settling deck and held the typical calibration 4.5 minutes; with
+       ngspice 1.7 to 2 times slower, run ci-1224f took 138.4 minutes, and with the two-run form at every corner
+       run ci-1225a took 105.6 minutes and 786.6 CPU minutes (open)
    * - Y8
      - At slow the spur bench's two windows read -67.70 and -68.68 dBc, 0.98 dB apart against its 0.5 dB,
        with vtune still drifting by 0.07 mV/ns.

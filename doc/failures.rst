@@ -1643,6 +1643,10 @@ Sign-off time with the near-lock gain decks (attempt 7)
    is a settling run of the same form at typical; power and vdda ripple are read over ten more transistor
    cycles at typical, after the deviation of the first ten has been corrected. The whole-deck releases stay as `make loop`. The oscillator's range and its tuning curves are two
    benches (vco and vco_tuning), so the planted bank fault reruns only the survey and band ends.
+   Run ci-1225a then took 105.6 minutes and 786.6 CPU minutes (spec stage 88.3, faults 12.8), under CI's 120
+   and still over 75. The loop benches' chains end the spec stage at about 80 minutes, the block benches at nice
+   19 wait behind them for most of it, and the planted MN5 slip takes 12.7 minutes of the faults stage because it
+   reruns the model's filter, near-lock and noise decks at every corner. Open.
 
 Logic flow
 ----------

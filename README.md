@@ -36,6 +36,32 @@ the detector were rebuilt, and figures that name a ci-1222 run come from the sch
 
 ## Results
 
+### Sign-off run ci-1225a
+
+Run ci-1225a is the whole `.ci/run` on a clean clone of commit 2f3cfd4, with an empty home folder and the shared
+documents beside it. It took 105.6 minutes of wall time and 786.6 CPU minutes of its children on 8 cores of this
+machine (spec stage 88.3 minutes, faults 12.8), under the 120 that CI allows and over the 75 aimed at (ci_time in
+`signoff/pending`). It ended SIGNOFF OPEN, with every failing item on the pending list, the faults 2 of 3 caught
+(the MN5 slip is pending) and the drawn filter's configuration passed. ngspice ran 1.7 to 2 times slower on this
+machine than in run ci-1224e, so the loop bench takes the two-run form at every corner, as the specification
+allows where the whole deck takes over 30 minutes a corner, and the oscillator bench is split so that the planted
+bank fault reruns only its range part (doc/failures.rst, sign-off time, attempt 7).
+
+| Figure | Limit | typical | slow | fast |
+|---|---|---|---|---|
+| Start, worst and frequency error of the last 20 cycles of the settling run | at least 500 ps, at most 25 ps and 100 ppm | 674 ps, 8.87 ps, 12.1 ppm | 674 ps, 9.19 ps, 10.0 ppm | 674 ps, 8.91 ps, 11.1 ppm |
+| Count error and correction sign over ten transistor cycles started in lock | 0 and 1 | 0, 1 | 0, 1 | 0, 1 |
+| Power and vdda ripple over ten further transistor cycles (phase error within 12.1 ps) | at most 36 mW and 5 mV | 20.94 mW, 4.40 mV | | |
+| Early-feedback release, settling run: start, worst and frequency error | at least 500 ps, at most 25 ps and 100 ppm | 726 ps, 7.86 ps, 2.5 ppm | | |
+| Step agreement with the model, 75 ps step on the settling run | at most 20 % | 48.2 % (missed) | 39.3 % (missed) | 202.1 % (missed) |
+| Gain that fits the first reach of the 10 / 75 ps step, over the static current | none | 2.05 / 0.94 | 1.85 / 0.98 | 0.57 / 0.28 |
+| Loop bench CPU minutes, model included | none | 81.2 | 73.3 | 90.5 |
+
+The settling run reads the early-feedback release's final error as 7.86 ps, where the whole deck at preset codes
+read 27.04 ps about the pump's static offset (run ci-1224e), so the whole-deck figure stays in the pending list
+(lock_lead_whole_deck). The model's figures are those of run ci-1224f to the last digit. All figures are from the
+extracted cpfilter and the other cells' schematics, the agreement and gains from the model fitted to them.
+
 ### Sign-off run ci-1224f
 
 Run ci-1224f is the whole `.ci/run` on a clean clone of commit 3ebf809, with an empty home folder and the shared
@@ -174,10 +200,11 @@ and the faults run the model and oscillator benches again at every corner and th
 | Bench | Points in a sign-off (faults) | CPU minutes | Run |
 |---|---|---|---|
 | model | 3 (3) | 28.3 at typical (settling deck 7.8, filter decks 5.8, near-band tuning decks 5.2, 11.5 minutes of wall time); the jitter estimate adds 7 to 10 at slow; shared with the loop bench, and the fault on the filter device reruns only its filter, replica oscillator and filter-noise decks (297 s for its three corners in run ci-1224e) | prof-1223-model, ci-1224e |
-| loop | 3 | 107.2 at typical with the model's decks shared with the model bench, releases of 45.7 and 42.8 with no separate phase probe; 44.5 at slow and at fast, settling runs 12.4 and 12.6, transistor cycles 7.6 and 8.0 | ci-1224e |
+| loop | 3 | 81.2 at typical, 73.3 at slow and 90.5 at fast, model included (settling runs 21.4 to 23.4, transistor runs 12.4 to 20.0, the early-feedback settling run 15.2 at typical) | ci-1225a |
 | pump | 3 | 9.6 at typical, 12.4 at fast and 9.3 at slow, with the 4 ps step held only around the reference edges and the release (25.3 at typical before, run prof-1223-pump) | pump-typical-c, pump-fast-c, pump-slow-c |
-| feedback | 5 | 5.7 for typical and 5.6 for slow at -40 C at 8 points a cycle with the ring upsets ended once confirmed, against 13.5 for typical before (run old-typ); with the upsets back at 25 points a cycle, 17.9 for slow at 25, -40 and 105 C together | new-typ, feedback-after-slow-40, feedback-upset25-slow |
-| vco | 3 (3) | 14.0 at typical | prof-1223-vco |
+| feedback | 4 | 5.7 for typical and 5.6 for slow at -40 C at 8 points a cycle with the ring upsets ended once confirmed, against 13.5 for typical before (run old-typ); with the upsets back at 25 points a cycle, 17.9 for slow at 25, -40 and 105 C together | new-typ, feedback-after-slow-40, feedback-upset25-slow |
+| vco | 3 (3) | 14.0 at typical before the split (prof-1223-vco); the range part is the survey and band-end decks, and the planted bank fault reruns only it | prof-1223-vco |
+| vco_tuning | 3 | the range part again and the tuning points, most of the former vco bench | prof-1223-vco |
 | vco_start | 3 | 5.6 at typical, both temperature ends | prof-1223-vco_start |
 | ldo | 2 | 21.2 for slow at -40 and 105 C together | prof-1223-ldo |
 | duty | 23 | 11.7 for typical and its 20 samples | prof-1223-duty |
@@ -189,9 +216,11 @@ By these figures a sign-off of pll needed about 600 CPU minutes for its spec sta
 faults, the model's nine runs (about 250 CPU minutes) the largest share. With the model's decks shared through
 the deck cache, the pump, feedback and flow benches cut as in the table and the releases probing themselves,
 run ci-1224e took 473.6 CPU minutes and 70.9 minutes of wall time. Every bench point starts at once and nice
-levels share the cores (doc/failures.rst, sign-off time). The typical release is the longest chain: it starts
-when the typical model has measured and calibrated, 22.4 minutes into run ci-1224e, and its 42.8 CPU minutes end
-the spec stage. The cpfilter configuration takes under a minute.
+levels share the cores (doc/failures.rst, sign-off time). With ngspice 1.7 to 2 times slower, the same tree took
+957 CPU minutes and 138.4 minutes in run ci-1224f. With the two-run form at every corner and the split
+oscillator bench, run ci-1225a took 786.6 CPU minutes and 105.6 minutes; the loop benches' chains of model,
+settling run and transistor run end the spec stage, and the block benches at nice 19 then finish on the freed
+cores. The cpfilter configuration takes under a minute.
 
 The model's decks go through a deck cache in build/deck-cache (model/deck_cache.py). A deck's key is a digest
 of its text, the content of every file it includes other than the netlist, the size and date of the kit
