@@ -67,6 +67,8 @@ KNOWN_ERROR = 50e-12
 # because vdda's ripple follows the phase error
 SUPPLY_CORNERS = ("typical",)
 SUPPLY_CYCLES = 10
+# power and ripple count as in lock only while the phase error stays within the lock rows' 25 ps
+SUPPLY_LOCK_ERROR = 25e-12
 
 
 def controls(vdd, codes, reset, release=None, preset=True):
@@ -348,7 +350,7 @@ def transistor_run(run, vdd, codes, fb_edges, target, state, cycles=TRANSISTOR_C
     stop = aligned + (cycles + 0.6) * PERIOD
     ic = " ".join([f"v(xpll.vtune)={state['vtune']:.6f}", f"v(xpll.xcpfilter.vctl)={state['vctl']:.6f}",
                    f"v(xpll.xcpfilter.x)={state['x']:.6f}", f"v(xpll.xcpfilter.vdum)={state['vdum']:.6f}"])
-    text = deck.deck_head("* ten reference cycles on transistors, started in lock", vdd)
+    text = deck.deck_head(f"* {cycles} reference cycles on transistors, started in lock", vdd)
     text += controls(vdd, codes, TRANSISTOR_RESET, pump_at, preset=False)
     text += deck.reference_source(vdd, first, stop) + deck.top_instance() + f".ic {ic}\n"
     text += control_block(f"""save v(ref) v(xpll.fb) v(xpll.vtune) v(xpll.tankp) v(xpll.tankn) v(vdd) i(vsupply) v(xpll.vdda)
@@ -525,9 +527,13 @@ def main():
     report.figure("oscillator_at_vtune_ppm", (probe_hertz / (MODULUS / PERIOD) - 1) * 1e6)
     if supply_watts is not None:
         print(f"supply: run 2 ran {SUPPLY_CYCLES} cycles more, over which power and vdda ripple are read")
-        report.figure("power_mw", supply_watts * 1e3)
-        report.figure("vdda_ripple_mv", vdda_ripple * 1e3)
         report.figure("supply_window_error_ps", supply_error * 1e12)
+        if supply_error <= SUPPLY_LOCK_ERROR:
+            report.figure("power_mw", supply_watts * 1e3)
+            report.figure("vdda_ripple_mv", vdda_ripple * 1e3)
+        else:
+            print(f"no power_mw or vdda_ripple_mv: the phase error reaches {supply_error * 1e12:.1f} ps over their "
+                  f"cycles, outside the {SUPPLY_LOCK_ERROR * 1e12:.0f} ps of lock", file=sys.stderr)
     report.figure("transistor_cpu_minutes", transistor_seconds / 60)
 
     if corner in LEAD_CORNERS:

@@ -661,6 +661,19 @@ def test_typical_adds_the_early_feedback_release(tmp_path, monkeypatch, capsys):
     assert float(figures["supply_window_error_ps"]) == pytest.approx(12.0)
 
 
+def test_power_and_ripple_out_of_lock_are_left_out(tmp_path, monkeypatch, capsys):
+    codes = {"band": 25, "vbcode": 30, "wcode": 6, "range": 0}
+    bench, _ = corner_bench(tmp_path, monkeypatch, ({"parameters": {"cvar_f": 0.23e-12}}, codes, None),
+                            (47.6e-9, 2.8e-12, 75e-12), corner="typical")
+    monkeypatch.setattr(bench, "transistor_supply", lambda *args: (18.8e-3, 4.2e-3, 31e-12))
+    assert bench.main() == 0
+    captured = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in captured.out.splitlines() if " = " in line)
+    assert "power_mw" not in figures and "vdda_ripple_mv" not in figures
+    assert float(figures["supply_window_error_ps"]) == pytest.approx(31.0)
+    assert "outside the 25 ps of lock" in captured.err
+
+
 def test_failed_early_feedback_release_fails_the_bench_and_keeps_the_rest(tmp_path, monkeypatch, capsys):
     codes = {"band": 25, "vbcode": 30, "wcode": 6, "range": 0}
     bench, _ = corner_bench(tmp_path, monkeypatch, ({"parameters": {"cvar_f": 0.23e-12}}, codes, None),

@@ -203,8 +203,8 @@ and the faults run the model and oscillator benches again at every corner and th
 | loop | 3 | 81.2 at typical, 73.3 at slow and 90.5 at fast, model included (settling runs 21.4 to 23.4, transistor runs 12.4 to 20.0, the early-feedback settling run 15.2 at typical) | ci-1225a |
 | pump | 3 | 9.6 at typical, 12.4 at fast and 9.3 at slow, with the 4 ps step held only around the reference edges and the release (25.3 at typical before, run prof-1223-pump) | pump-typical-c, pump-fast-c, pump-slow-c |
 | feedback | 4 | 5.7 for typical and 5.6 for slow at -40 C at 8 points a cycle with the ring upsets ended once confirmed, against 13.5 for typical before (run old-typ); with the upsets back at 25 points a cycle, 17.9 for slow at 25, -40 and 105 C together | new-typ, feedback-after-slow-40, feedback-upset25-slow |
-| vco | 3 (3) | 14.0 at typical before the split (prof-1223-vco); the range part is the survey and band-end decks, and the planted bank fault reruns only it | prof-1223-vco |
-| vco_tuning | 3 | the range part again and the tuning points, most of the former vco bench | prof-1223-vco |
+| vco | 3 (3) | 14.0 at typical before the split, survey, band ends and tuning points together; the range part alone is not timed, and the planted bank fault reruns only it | prof-1223-vco |
+| vco_tuning | 3 | not timed on its own since the split; it runs the range part's decks again and the tuning points | none |
 | vco_start | 3 | 5.6 at typical, both temperature ends | prof-1223-vco_start |
 | ldo | 2 | 21.2 for slow at -40 and 105 C together | prof-1223-ldo |
 | duty | 23 | 11.7 for typical and its 20 samples | prof-1223-duty |
@@ -509,7 +509,7 @@ stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-of
 | vco_tuning | signoff command, every corner | the same survey and band decks, simulated again in its own folder, and 0.05 V steps inside the window for the bands that reach 6.15 to 6.45 GHz | kvco_mhz_per_v, kvco_bands, kvco_min_mhz_per_v, kvco_max_mhz_per_v, kvco_ratio (magnitudes, the frequency falls with vtune), bands_stopped |
 | vco_start | signoff command, every corner and at -40 and 105 C | the same circuit as vco, every band at both window ends: an .ac probe current into the tank and a lone copy of the coil, giving the start ratio at the tank's resonance; then the worst band used runs 4 ns and is read from 2 ns, before the common-mode loop has moved vbp. `benches/vco.py --start`, about 1.5 CPU minutes a run against 7 to 11 for the vco bench, so its rows carry `at`; outside signoff, `--every-band` runs both window ends of all 64 bands in transient (about 7 CPU minutes) | start_ratio_min (bands that resonate within 6.15 to 6.45 GHz), start_ratio_band, start_ratio_all_min (all 64 bands), start_bands, tank_swing_v, tank_cm_v, tail_v, vbn_v, vbp_v |
 | feedback | signoff command, every corner | the oscillator at band 0 and vtune 0.8 V on the bias cell and the regulator at the corner's trim, with prescaler, counters, detector, fbdiv4, div2 and output buffer on the tank, for the tank's swing and the top frequency; then the prescaler and counters on the bias cell's current, with the detector (on a 200 MHz reference through 100 ohm) and fbdiv4 on fb, driven through 100 ohm with that swing at 1.00, 1.05, 1.10 and 1.20 times the top frequency for N = 31 and 32 (20 % is the search's last step), each started from its operating point with the loop bench's reset, and the ring's nine states outside its count at N = 31 started by .ic, at most two runs at once; the count runs take 8 points a cycle, and each upset, at 25 points a cycle, runs in ngspice's pipe mode, pausing every quarter period from its third and ending once three right periods in a row confirm its recovery (a ring that never recovers runs its six periods) | ftop_ghz, tank_amplitude_v, tank_common_v, vdda_v, prescaler_bias_ua, top_margin_pct, recovery_periods |
-| loop | signoff command, every corner | the model and the logic's calibration (six decks at once, shared with the model bench through the deck cache), then the two-run form at the logic's codes: the oscillator fitted on eight transistor probes (four at once), a settling run on fitted stand-ins of the oscillator and dividers with transistor detector, pump, filter, bias and regulator, released with the reference 0.7 ns ahead, a 10 ps step 690 ns and the 75 ps step 800 ns after release, then ten cycles of the whole deck in lock, started from the settling run's state 650 ns after release, before its step, and twenty at typical; at typical also the early-feedback release, a settling run of 800 ns with the feedback edge 0.7 ns ahead of the reference and no step. The whole-deck releases at typical are `make loop` (`benches/loop.py --whole-deck`), outside sign-off | start_error_ps, final_error_ps, freq_error_ppm and settled_error_ps of the settling run; step_peak_ns, step_overshoot_ps, agreement_pct, step10_cross_ns, step10_peak_ns, model_step10_cross_ns, step10_gain_ratio, step75_cross_ns and step75_gain_ratio (the pump gain, in units of the static current, at which the linear loop first reaches each step when the transistors do); presettle_error_ps, count_error, correction_sign_ok (vtune's move across the first pump pulse), lock_first_correction_mv; at typical power_mw, vdda_ripple_mv and supply_window_error_ps over ten further cycles of the transistor run, lead_start_error_ps (negative when the feedback edge lags), lead_final_error_ps, lead_freq_error_ppm and lead_mean_error_ps; cpu_minutes |
+| loop | signoff command, every corner | the model and the logic's calibration (six decks at once, shared with the model bench through the deck cache), then the two-run form at the logic's codes: the oscillator fitted on eight transistor probes (four at once), a settling run on fitted stand-ins of the oscillator and dividers with transistor detector, pump, filter, bias and regulator, released with the reference 0.7 ns ahead, a 10 ps step 690 ns and the 75 ps step 800 ns after release, then ten cycles of the whole deck in lock, started from the settling run's state 650 ns after release, before its step, and twenty at typical; at typical also the early-feedback release, a settling run of 800 ns with the feedback edge 0.7 ns ahead of the reference and no step. The whole-deck releases at typical are `make loop` (`benches/loop.py --whole-deck`), outside sign-off | start_error_ps, final_error_ps, freq_error_ppm and settled_error_ps of the settling run; step_peak_ns, step_overshoot_ps, agreement_pct, step10_cross_ns, step10_peak_ns, model_step10_cross_ns, step10_gain_ratio, step75_cross_ns and step75_gain_ratio (the pump gain, in units of the static current, at which the linear loop first reaches each step when the transistors do); presettle_error_ps, count_error, correction_sign_ok (vtune's move across the first pump pulse), lock_first_correction_mv; at typical supply_window_error_ps, and power_mw and vdda_ripple_mv only while it stays within 25 ps, over ten further cycles of the transistor run, lead_start_error_ps (negative when the feedback edge lags), lead_final_error_ps, lead_freq_error_ppm and lead_mean_error_ps; cpu_minutes |
 | pump | signoff command, every corner | detector, pump and filter on the bias and regulator cells in the loop's conditions: the reference through 100 ohm loaded by refdiv2, the feedback through a copy of the counters' output stage loaded by fbdiv4, vtune free on C3, a 0.24 pF MIM for the varactor and the window comparators. Each run, with its step held to 4 ps from 0.3 ns before each rising reference edge and the release to 0.7 ns after and left to the truncation error at trtol=1 between, starts from a preset (0.55, 0.65 or 0.75 V), releases pump and detector as the logic does, and reads vtune's drift over three pairs of cycles from 27 to 57 ns, which is proportional to the net charge. Offsets are read at the detector's pins. Each offset of the linearity sweep runs from the 0.65 V preset and from the preset on the far side of 0.65 V, and its drift is interpolated in the read window's mean vtune to 0.65 V. Four short runs release the detector with the feedback 2 ns ahead and behind at the open-loop frequency of N = 31 and 32 | offset_*_ps, static_offset_ps, loop_codes_offset_ps, sweep_*_drift_uv (at 0.65 V), sweep_*_preset_drift_uv, sweep_*_vtune_v, gain_error_pct, gain_error_preset_pct (read at the preset), overlap_ps, release_*_sign, release_sign_ok, vtune_*_v, up_vsd_*_mv (the up source's source-drain voltage, read on nets), vdda_ripple_mv, subrail_ripple_mv |
 | model | signoff command, every corner | at slow, on the extracted cpfilter only, the jitter estimate of doc/jitter.rst as well; pump, filter, tuning, replica oscillator and divider measured on the corner's cells (every tuning point scaled to the settled tank, whose frequency is fitted as one exponential to 150 to 300 ns of a 300 ns run at band 21 and 0.65 V), the parameter file, calibration in the logic's Verilator harness; after calibration, one deck a code of detector, pump and filter with vctl held at the lock vtune through 20 ohm and the feedback lagging by -30 to +30 ps in 5 ps steps, a cycle each after ten settling cycles, whose net charge per cycle gives the lock offset and the near-lock gain (the slope within 10 ps of that offset); the linear loop at the chosen codes with that gain, and beside it with the static current; six decks at once, each kept in the deck cache (below) | osc_settle_ppm, osc_settle_tau_ns, bw_error_pct, pm_min_deg, pm_max_deg, pm_spread_deg, pm_step_error_deg (only where every code's step has an undershoot), budget terms, closed-loop -3 dB, pump_gain_ua_*, pump_static_ua_*, pump_gain_ratio_*, pump_lock_offset_ps_*, pump_gain_near_lock_error_pct, static_bw_mhz_*, static_pm_deg_*, static_bw_error_pct, static_pm_min_deg |
 | logic | signoff command, no corners | pll_ctrl around the real-number models in Verilator, and the reset test in Icarus | failures, checks, unknown_outputs |
