@@ -43,7 +43,7 @@ def transient(vdd, trim_code, midpoint):
     lines += [
         ".control",
         "set num_threads=1",
-        "option method=trap",
+        "option method=trap klu",
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",

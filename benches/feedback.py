@@ -157,7 +157,7 @@ def control(wave, vectors, stop, step, paused=False):
     return "\n".join([
         ".control",
         "set num_threads=1",
-        "option method=trap",
+        "option method=trap klu",
         f"save {' '.join(vectors)}",
         *transient,
         "set wr_singlescale",

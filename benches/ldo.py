@@ -49,7 +49,8 @@ def transient(vdd, trim_code):
     lines += [
         ".control",
         "set num_threads=1",
-        "option method=trap",
+        # KLU takes 13 % off the first 150 ns of the rejection deck at slow and -40 C (run klu-ldo)
+        "option method=trap klu",
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",

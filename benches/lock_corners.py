@@ -49,7 +49,11 @@ LOCK_TIME = 800e-9
 LEAD_START_ERROR = -0.7e-9
 LEAD_CORNERS = ("typical",)
 SETTLE_TIME = 300e-9
-SETTLING_STEP = "10p"
+# largest step of the settling runs: over the first 300 ns at typical, the phase error departs from that of a 5 ps
+# run by at most 0.74 ps with 10 ps steps and 1.14 ps with 40 ps steps, which take 396 and 187 CPU seconds against
+# 707 (run tmax-typ, schematic bias and regulator, extracted cpfilter); a 20 ps run counted its first oscillator
+# edge one period later, started 156 ps further out and was still 2.5 ps away at 300 ns
+SETTLING_STEP = "40p"
 # the transistor run takes its state from the long settling run 650 ns after release, 150 ns before its step, so
 # no second settling run is made; at fast the error undershoots to -350 ps and is back within 15 ps of its final
 # value only 600 ns after release, creeping by under 1 ps a cycle from there

@@ -144,7 +144,7 @@ def deck(env, vtune, fb_source, release, stop, inner=True, spans=False):
         "detector, pump and filter in the loop's conditions, released from preset",
         f".include {Path(env['SIGNOFF_HEADER']).resolve()}",
         *(f".include {Path(path).resolve()}" for path in env["SIGNOFF_NETLIST"].split()),
-        ".option method=trap klu trtol=1" if spans else ".option method=trap",
+        ".option method=trap klu trtol=1" if spans else ".option method=trap klu",
         f"vsupply vdd 0 {vdd}",
     ]
 

@@ -115,7 +115,8 @@ def deck_text(env, cases, stem):
     lines += [
         ".control",
         "set num_threads=1",
-        "option method=trap",
+        # KLU takes 19 % off a two-case survey deck, its frequencies within 40 ppm of the default solver's (run klu-vco)
+        "option method=trap klu",
         "set wr_singlescale",
         "set wr_vecnames",
     ]
@@ -317,6 +318,7 @@ def start_deck(env, cases, stem):
         "",
         ".control",
         "set num_threads=1",
+        "option klu",
         "set wr_singlescale",
         "set wr_vecnames",
     ]
@@ -341,7 +343,7 @@ def start_deck(env, cases, stem):
 def hold_deck(env, code, tune, name):
     vdd = float(env["SIGNOFF_VDD"])
     lines = circuit(env, "vco common mode and tail while oscillating")
-    lines += [".control", "set num_threads=1", "option method=trap", "set wr_singlescale",
+    lines += [".control", "set num_threads=1", "option method=trap klu", "set wr_singlescale",
               "set wr_vecnames"]
     lines += band_levels(vdd, code)
     lines += [

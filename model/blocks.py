@@ -96,7 +96,8 @@ def nodeset(log_folder):
 
 
 def control_head():
-    return [".control", "set num_threads=1", "set numdgt=8", "set wr_singlescale", "set wr_vecnames"]
+    # the KLU solver takes 10 % off the near-lock pump deck at typical (146 to 131 CPU seconds, run klu-pump)
+    return [".control", "set num_threads=1", "option klu", "set numdgt=8", "set wr_singlescale", "set wr_vecnames"]
 
 
 # pump and filter core
