@@ -96,8 +96,7 @@ def nodeset(log_folder):
 
 
 def control_head():
-    # the KLU solver takes 10 % off the near-lock pump deck at typical (146 to 131 CPU seconds, run klu-pump)
-    return [".control", "set num_threads=1", "option klu", "set numdgt=8", "set wr_singlescale", "set wr_vecnames"]
+    return [".control", "set num_threads=1", "set numdgt=8", "set wr_singlescale", "set wr_vecnames"]
 
 
 # pump and filter core
@@ -287,7 +286,7 @@ def read_columns(path, count):
 
 # oscillator tuning
 
-def oscillator_circuit(env, cases, step=None, stop_ns=TANK_STOP_NS):
+def oscillator_circuit(env, cases, step=None, stop_ns=TANK_STOP_NS, klu=True):
     vdd = env.vdd
     if step is None:
         step_source = "vstep tune_src tune_dc 0"
@@ -317,7 +316,9 @@ def oscillator_circuit(env, cases, step=None, stop_ns=TANK_STOP_NS):
         "* unbalance the tank so that it starts at once",
         ".ic v(tankp)=0.6 v(tankn)=0.4",
     ]
-    lines += control_head() + ["option method=trap"]
+    # the KLU solver takes 19 % off a two-case oscillator survey deck, its frequencies within 40 ppm (run klu-vco);
+    # the filter decks keep the default solver, since KLU cannot take their .nodeset lines (run model-klu-typ)
+    lines += control_head() + ["option method=trap klu" if klu else "option method=trap"]
     for band, tune in cases:
         lines += alter_code("band", band, 6, vdd)
         lines += [
@@ -776,7 +777,8 @@ def gain_deck(env, codes, tune, skews_ps=GAIN_SKEWS_PS):
         f"rhold hold xdut.vctl {GAIN_HOLD_OHM}",
     ]
     lines += control_head() + [
-        f"option method=trap {GAIN_OPTIONS}",
+        # KLU takes 10 % off the deck at typical (146 to 131 CPU seconds, run klu-pump)
+        f"option method=trap klu {GAIN_OPTIONS}",
         f"tran {GAIN_STEP} {windows[-1][1]:.6e} 0 {GAIN_MAX_STEP}",
     ]
     for index, (start, stop) in enumerate(windows):

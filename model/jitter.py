@@ -161,7 +161,8 @@ def isf_parse(env, frequency_hz):
 
 def oscillator_noise_deck(env, band, tune, nodes):
     """Noise current into tankp with the tank and coupled gates held at each phase's voltages."""
-    text = blocks.oscillator_circuit(env, [])
+    # its noise analyses keep the default solver, which the KLU comparisons did not cover
+    text = blocks.oscillator_circuit(env, [], klu=False)
     # the prescaler's and divider's latches have no single operating point with their inputs frozen, and
     # they reach the tank only through their input gates, so they are left out
     text = re.sub(r"^(\.ic|xpre|rmc|cpre|xdiv|cdivp|cdivn) .*$", "", text, flags=re.M)
