@@ -10,6 +10,7 @@ import numpy as np
 
 from measure import MeasureError, corners, edges, loop, report, waves
 from model import trim
+from sim import cores
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -98,7 +99,7 @@ def ngspice(run, deck_name, text, pauses=0):
     """Run a deck and return its log; a run that pauses at its own stop conditions names how many times."""
     (run / deck_name).write_text(text)
     log = run / (Path(deck_name).stem + ".log")
-    with SLOTS or contextlib.nullcontext(), open(log, "w") as out:
+    with SLOTS or contextlib.nullcontext(), cores.slot(), open(log, "w") as out:
         code = subprocess.run(["ngspice", "-b", deck_name], cwd=run, stdout=out, stderr=subprocess.STDOUT,
                               env=dict(os.environ, PDK="ihp-sg13g2")).returncode
     body = log.read_text(errors="replace")

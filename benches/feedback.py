@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError  # noqa: E402
 from measure import divider, edges, loop, report, waves  # noqa: E402
 from model import trim  # noqa: E402
+from sim import cores  # noqa: E402
 
 # fine near the row's 5 % and coarse above it, since every step costs two divider runs; the search stops at 20 %,
 # four times the row, because the runs above it take about a fifth of the bench's time for a figure that no row reads
@@ -86,7 +87,7 @@ def run(folder, name, deck):
     path.write_text(deck)
     log = folder / f"{name}.log"
     child = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    with open(log, "w") as handle:
+    with cores.slot(), open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT, env=child)
     if result.returncode != 0:
@@ -123,7 +124,7 @@ def run_paused(folder, name, deck, wave, vectors, stop, step, pauses, done):
     log = folder / f"{name}.log"
     child = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     save = f"wrdata {wave} {' '.join(vectors)}"
-    with open(log, "w") as handle:
+    with cores.slot(), open(log, "w") as handle:
         process = subprocess.Popen(["ngspice", "-p", path.name], cwd=folder, stdin=subprocess.PIPE,
                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, env=child, text=True)
         try:

@@ -60,8 +60,8 @@ SETTLING_STEP = "40p"
 PRESETTLE_TIME = 650e-9
 # the 10 ps step comes after the state for run 2 is taken, so that run is unchanged, and well before the 75 ps step
 SMALL_STEP_TIME = 690e-9
-# oscillator probes of the fit at once
-FIT_PARALLEL = 4
+# every oscillator probe of the fit at once, since the settling run waits for the last of them
+FIT_PARALLEL = len(FIT_VOLTS)
 
 # transistor run
 TRANSISTOR_RESET = 12e-9
@@ -320,7 +320,7 @@ def settling_figures(run, vdd, step_at, name="settling", until=None):
 
 
 def transistor_phase(run, vdd, codes, vtune):
-    """Feedback edges of the transistor oscillator and divider at the settled vtune."""
+    """Feedback edges of the transistor oscillator and divider at a held vtune, and its frequency there."""
     stop = TRANSISTOR_RESET + 4 * PERIOD
     body = deck.probe_instances(True)
     body = replace_line(body, "vpreset_level ", f"vpreset_level tune_src 0 {vtune:.5f}")
@@ -426,15 +426,15 @@ def settling_chain(run, vdd, codes, fb_edges):
     return settling_figures(run, vdd, step_at), presettled, seconds
 
 
-def transistor_chain(run, vdd, codes, presettled, volts, hertz, supply=False):
-    """Run 2, started in the state that the settling run reached PRESETTLE_TIME after release.
+def transistor_chain(run, vdd, codes, presettled, volts, hertz, probe, supply=False):
+    """Run 2, started in the state that the settling run reached PRESETTLE_TIME after release, its reference placed
+    on the feedback edges of the probe (transistor_phase).
 
     Returns, for run 2, the miscount, sign, errors, deviation, first correction, vtune drift, the phase offset
     applied, the probe's counted edges and frequency and the analysis seconds of the probe and run 2; with supply,
     run 2 runs SUPPLY_CYCLES longer and the power, vdda ripple and worst phase error over those cycles follow.
     """
-    vtune = presettled["state"]["vtune"]
-    fb, probe_hertz, probe_seconds = transistor_phase(run, vdd, codes, vtune)
+    fb, probe_hertz, probe_seconds = probe
     offset = KNOWN_ERROR if presettled["settled"] >= 0 else -KNOWN_ERROR
     cycles = TRANSISTOR_CYCLES + (SUPPLY_CYCLES if supply else 0)
     transistor_seconds, aligned = transistor_run(run, vdd, codes, fb, presettled["settled"] + offset,
@@ -470,13 +470,21 @@ def main():
     volts, hertz = fit_oscillator(run, vdd, codes, corner, varactor)
 
     # run 1, then run 2 started in the state that run 1 reached before its step, with the early-feedback release
-    # beside them where it is held
-    fb_edges, phase_seconds = settling_phase(run, vdd, codes)
+    # beside them where it is held; the probe that places run 2's reference runs beside run 1 at the vtune where
+    # the fit gives N times the reference, which the settled loop holds within about a millivolt
+    try:
+        probe_vtune = corners.lock_vtune(volts, hertz, MODULUS / PERIOD)
+    except MeasureError as error:
+        probe_vtune = deck.PRESET_VOLTS[deck.PRESET_SEL]
+        print(f"the probe of run 2 takes the preset vtune of {probe_vtune:.3f} V, since {error}")
     lead, lead_error = None, None
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        probe = pool.submit(transistor_phase, run, vdd, codes, probe_vtune)
+        fb_edges, phase_seconds = settling_phase(run, vdd, codes)
         lead_future = pool.submit(lead_chain, run, vdd, codes, fb_edges) if corner in LEAD_CORNERS else None
         settling, presettled, settling_seconds = settling_chain(run, vdd, codes, fb_edges)
-        transistor = transistor_chain(run, vdd, codes, presettled, volts, hertz, corner in SUPPLY_CORNERS)
+        transistor = transistor_chain(run, vdd, codes, presettled, volts, hertz, probe.result(),
+                                      corner in SUPPLY_CORNERS)
         if lead_future is not None:
             try:
                 lead = lead_future.result()
@@ -514,7 +522,8 @@ def main():
     report.figure("presettle_vtune_v", presettled["state"]["vtune"])
     (miscount, sign_ok, errors, deviation, move, drift, offset, probe_edges, probe_hertz, transistor_seconds,
      supply_watts, vdda_ripple, supply_error) = transistor
-    print(f"transistor divider at the presettled vtune: {probe_edges} counted feedback edges in the probe")
+    print(f"transistor divider at the fit's lock vtune: {probe_edges} counted feedback edges in the probe")
+    report.figure("probe_vtune_v", probe_vtune)
     print(f"run transistor, whole deck of pll_top at {corner}, ten reference cycles started in lock "
           f"at the presettled vtune with the phase moved {offset * 1e12:.0f} ps from the presettled phase")
     report.figure("count_error", miscount)

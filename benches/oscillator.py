@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import supply  # noqa: E402
+from sim import cores  # noqa: E402
 
 BAND_BITS = 6
 VBCODE_BITS = 6
@@ -150,7 +151,7 @@ def midpoint(log, code):
 def run(folder, stem, text):
     (folder / f"{stem}.sp").write_text(text)
     log = folder / f"{stem}.log"
-    with open(log, "w") as out:
+    with cores.slot(), open(log, "w") as out:
         status = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                                 env=dict(os.environ, PDK="ihp-sg13g2")).returncode
     body = log.read_text(errors="replace")

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from model import trim  # noqa: E402
+from sim import cores  # noqa: E402
 from measure.pump import (  # noqa: E402
     at_level, cycle_drift, edge_offset, first_pulse_sign, gain_error_pct, least_average, swing_at_offset,
     time_average, worst_abs, zero_offset,
@@ -227,7 +228,7 @@ def run(folder, text, columns=COLUMNS):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     (folder / "pump.sp").write_text(text)
-    with open(folder / "pump.log", "w") as log:
+    with cores.slot(), open(folder / "pump.log", "w") as log:
         code = subprocess.run(["ngspice", "-b", "pump.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                               env=dict(os.environ, PDK="ihp-sg13g2")).returncode
     log = (folder / "pump.log").read_text(errors="replace")

@@ -2,6 +2,7 @@ import os
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +17,7 @@ from measure.start import least, start_ratio  # noqa: E402
 from measure.tuning import gain_range, gain_ratio, local_gain, tank_frequency  # noqa: E402
 from measure.waves import read_wrdata  # noqa: E402
 from model import trim  # noqa: E402
+from sim import cores  # noqa: E402
 
 BITS = 6
 TOP_CODE = 2**BITS - 1
@@ -157,27 +159,27 @@ def simulate(env, cases, stem):
     return frequencies
 
 
+def run_deck(folder, name, text, child):
+    """One deck in a slot of the machine's pool; the reason it failed, or None."""
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
+    with cores.slot(), open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, env=child).returncode
+    if status != 0:
+        return f"ngspice exited with {status}, see {log}"
+    text = log.read_text(errors="replace").lower()
+    for sign in ("timestep too small", "simulation(s) aborted", "error:"):
+        if sign in text:
+            return f"ngspice reported '{sign}', see {log}"
+    return None
+
+
 def run_decks(folder, decks):
     child = dict(os.environ, PDK="ihp-sg13g2")
-    runs = []
-    for name, text in decks.items():
-        (folder / f"{name}.sp").write_text(text)
-        log = folder / f"{name}.log"
-        handle = open(log, "w")
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
-                                   stderr=subprocess.STDOUT, env=child)
-        runs.append((process, handle, log))
-    failures = []
-    for process, handle, log in runs:
-        status = process.wait()
-        handle.close()
-        if status != 0:
-            failures.append(f"ngspice exited with {status}, see {log}")
-            continue
-        text = log.read_text(errors="replace").lower()
-        for sign in ("timestep too small", "simulation(s) aborted", "error:"):
-            if sign in text:
-                failures.append(f"ngspice reported '{sign}', see {log}")
+    with ThreadPoolExecutor(max_workers=max(len(decks), 1)) as pool:
+        futures = [pool.submit(run_deck, folder, name, text, child) for name, text in decks.items()]
+        failures = [failure for failure in (future.result() for future in futures) if failure]
     if failures:
         raise BenchError("; ".join(failures))
 

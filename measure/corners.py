@@ -31,6 +31,20 @@ def kvco(vtune, frequency, at):
     return float((frequency[segment + 1] - frequency[segment]) / (vtune[segment + 1] - vtune[segment]))
 
 
+def lock_vtune(vtune, frequency, target):
+    """vtune at which the piecewise-linear tuning curve gives the target frequency; the curve must cross it once."""
+    vtune, frequency = tuning_fit(vtune, frequency)
+    if not np.isfinite(target):
+        raise MeasureError(f"target frequency {target} is not finite")
+    above = frequency >= target
+    crossings = np.flatnonzero(above[:-1] != above[1:])
+    if crossings.size != 1:
+        raise MeasureError(f"the tuning points cross {target / 1e9:.4f} GHz {crossings.size} times, not once "
+                           f"({frequency.min() / 1e9:.4f} to {frequency.max() / 1e9:.4f} GHz)")
+    k = int(crossings[0])
+    return float(vtune[k] + (target - frequency[k]) * (vtune[k + 1] - vtune[k]) / (frequency[k + 1] - frequency[k]))
+
+
 def tuning_table(vtune, frequency, low, high):
     """Tuning points extended by their end slopes to low and high volts, for a table oscillator."""
     vtune, frequency = tuning_fit(vtune, frequency)

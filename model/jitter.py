@@ -324,8 +324,11 @@ def spectra(model, ref_hz, oscillator, loop_noise, grid):
     }
 
 
-def estimate(env, band, tune, frequency_hz, codes, model, ref_hz):
-    """Output phase noise by source and the jitter on the divided output, as an estimate."""
+def measure(env, band, tune, frequency_hz, codes):
+    """The noise decks at the locked codes and vtune: the ISF, the loop's sources and the oscillator's sources.
+
+    None of them takes the loop's gain, so they run while the near-lock pump gain is measured.
+    """
     decks = isf_decks(env, band, tune, frequency_hz)
     decks.update(loop_decks(env, codes, tune))
     logs = run_decks(env, decks)
@@ -334,11 +337,20 @@ def estimate(env, band, tune, frequency_hz, codes, model, ref_hz):
     run_decks(env, {"vco_noise": oscillator_noise_deck(env, band, tune, isf["nodes"])})
     grid = np.geomspace(*phase_noise.BAND_HZ, GRID_POINTS)
     baseband, carrier = oscillator_noise_parse(env, frequency_hz, grid)
+    return {"frequency_hz": frequency_hz, "isf": isf, "loop_noise": loop_noise, "grid": grid,
+            "baseband": baseband, "carrier": carrier}
+
+
+def estimate(measured, model, ref_hz):
+    """Output phase noise by source and the jitter on the divided output, as an estimate, from the noise decks
+    (measure) and the linear loop."""
+    isf, loop_noise, grid = measured["isf"], measured["loop_noise"], measured["grid"]
     sensitivity = phase_noise.fourier_value(isf["coefficients"], isf["noise_phases"])
-    oscillator = phase_noise.oscillator_noise(sensitivity, baseband, carrier, isf["noise_phases"], grid)
+    oscillator = phase_noise.oscillator_noise(sensitivity, measured["baseband"], measured["carrier"],
+                                              isf["noise_phases"], grid)
     sources = spectra(model, ref_hz, oscillator, loop_noise, grid)
     output = {name: density / OUTPUT_DIVIDER**2 for name, density in sources.items()}
-    output_hz = frequency_hz / OUTPUT_DIVIDER
+    output_hz = measured["frequency_hz"] / OUTPUT_DIVIDER
     shares = {name: phase_noise.jitter_seconds(grid, density, output_hz) for name, density in output.items()}
     total = phase_noise.jitter_seconds(grid, sum(output.values()), output_hz)
     rms, mean = phase_noise.isf_terms(isf["coefficients"])

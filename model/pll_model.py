@@ -5,6 +5,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -179,30 +180,34 @@ def measure(env):
     run_folder = env.folder
     run_folder.mkdir(parents=True, exist_ok=True)
 
-    # filter, oscillator survey and divider together, then the bands that hold the two targets at the middle
-    # of the window with the replica oscillator and the varactor load
-    decks = blocks.settle_decks(env)
-    decks.update(blocks.filter_decks(env))
-    decks.update(blocks.tuning_decks(env, SURVEY_BANDS, "survey", SURVEY_VOLTS))
-    decks.update(blocks.divider_decks(env))
-    decks.update(blocks.window_decks(env))
-    # the 300 ns settling deck takes about as long as all the others together, and the next stage waits for it
-    logs = run_decks(env, decks, leading=set(blocks.settle_decks(env)))
-    values = blocks.filter_parse(env, logs)
-    window, window_vdda = blocks.window_parse(env)
-    tables = pump_tables(values)
-    vdda = values["vdda"]
-    settle, settle_tau = blocks.settle_parse(env)
-    tuning = settled(blocks.tuning_parse(env, SURVEY_BANDS, "survey", SURVEY_VOLTS), settle)
-    inductance = coil_inductance()
-    near = sorted({survey_band(tuning, target) for target in LOCK_TARGETS_HZ})
+    # the 300 ns settling deck takes about as long as both stages of the other decks, so it runs beside them and
+    # they yield to it: first filter, oscillator survey, divider and window, then the bands that hold the two
+    # targets at the middle of the window, chosen on the survey's early frequencies, with the replica oscillator
+    # and the varactor load; every tuning point takes the settled factor once the settling deck has ended
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        settling = pool.submit(run_decks, env, blocks.settle_decks(env))
+        decks = blocks.filter_decks(env)
+        decks.update(blocks.tuning_decks(env, SURVEY_BANDS, "survey", SURVEY_VOLTS))
+        decks.update(blocks.divider_decks(env))
+        decks.update(blocks.window_decks(env))
+        logs = run_decks(env, decks, yielding=True)
+        values = blocks.filter_parse(env, logs)
+        window, window_vdda = blocks.window_parse(env)
+        tables = pump_tables(values)
+        vdda = values["vdda"]
+        early = blocks.tuning_parse(env, SURVEY_BANDS, "survey", SURVEY_VOLTS)
+        near = sorted({survey_band(early, target) for target in LOCK_TARGETS_HZ})
 
-    expected = expected_zclk(tables["icp"])
-    decks = blocks.tuning_decks(env, near, "near")
-    decks.update(blocks.gmcosc_decks(env, expected))
-    decks.update(blocks.varactor_decks(env, near[0]))
-    logs = run_decks(env, decks)
+        expected = expected_zclk(tables["icp"])
+        decks = blocks.tuning_decks(env, near, "near")
+        decks.update(blocks.gmcosc_decks(env, expected))
+        decks.update(blocks.varactor_decks(env, near[0]))
+        logs = run_decks(env, decks, yielding=True)
+        settling.result()
+    settle, settle_tau = blocks.settle_parse(env)
+    tuning = settled(early, settle)
     tuning.update(settled(blocks.tuning_parse(env, near, "near"), settle))
+    inductance = coil_inductance()
     oscillator, fit_error = fit.fit_oscillator(tuning, inductance)
     zclk_measured = blocks.gmcosc_parse(logs, expected)
     zclk, zclk_error = zclk_table(tables["icp"], zclk_measured)
@@ -576,21 +581,33 @@ def run(env, update_table=False):
 
 # jitter estimate at the 6 MHz code
 
-def jitter_report(env, measured, calibration, gains, allow_schematic):
-    """Print the jitter estimate and its shares, or say on stderr why there is none."""
+def jitter_decks(env, measured, calibration, allow_schematic):
+    """The noise decks of the estimate at the corner that holds it: (decks' results, None), or (None, reason)."""
     if env.corner not in JITTER_CORNERS:
-        note(f"no jitter estimate at the {env.corner} corner, since it is made at {', '.join(JITTER_CORNERS)} alone")
+        return None, f"no jitter estimate at the {env.corner} corner, since it is made at {', '.join(JITTER_CORNERS)} alone"
+    if jitter.schematic_cpfilter(env.netlists) and not allow_schematic:
+        return None, ("model bench: no jitter_ps, because the cpfilter in SIGNOFF_NETLIST is the schematic's own "
+                      "(build/xschem/cpfilter.spice) and the estimate is made on its extraction")
+    codes = calibration[JITTER_BANDWIDTH_MHZ]
+    _, tune = loop_at(measured, codes)
+    return jitter.measure(env, codes["band"], tune, RATIO * REF_HZ, codes), None
+
+
+def jitter_report(env, measured, calibration, gains, noise, reason):
+    """Print the jitter estimate and its shares from the noise decks, or say why there is none: a corner without
+    the estimate as a note, the schematic's cpfilter on stderr."""
+    if noise is None:
+        if env.corner not in JITTER_CORNERS:
+            note(reason)
+        else:
+            print(reason, file=sys.stderr)
         return
     schematic = jitter.schematic_cpfilter(env.netlists)
-    if schematic and not allow_schematic:
-        print("model bench: no jitter_ps, because the cpfilter in SIGNOFF_NETLIST is the schematic's own "
-              "(build/xschem/cpfilter.spice) and the estimate is made on its extraction", file=sys.stderr)
-        return
     source = "schematic" if schematic else "extraction"
     prefix = "schematic_" if schematic else ""
     codes = calibration[JITTER_BANDWIDTH_MHZ]
-    model, tune = loop_at(measured, codes, gain_ratio=gains[JITTER_BANDWIDTH_MHZ]["ratio"])
-    result = jitter.estimate(env, codes["band"], tune, RATIO * REF_HZ, codes, model, REF_HZ)
+    model, _ = loop_at(measured, codes, gain_ratio=gains[JITTER_BANDWIDTH_MHZ]["ratio"])
+    result = jitter.estimate(noise, model, REF_HZ)
     note(f"jitter figures are estimates from the ISF of charge kicks, .noise at frozen phases of the cycle and "
          f"at the locked filter, and the plan's crystal, on the {source}'s cpfilter")
     note("the dividers, detector, div2 and output buffer add noise that the estimate does not count")
@@ -637,9 +654,12 @@ def main(argv=None):
     # the loop benches wait for the measurement and the codes alone, so the rest gives way to them
     os.nice(TAIL_NICE)
     if not failures:
-        gains = pump_gains(env, measured, calibration)
-        print_report(evaluate(measured, calibration, typical_gain, gains), "")
-        jitter_report(env, measured, calibration, gains, allow_schematic)
+        # the noise decks take no loop gain, so they run beside the near-lock pump gain's decks
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            noise = pool.submit(jitter_decks, env, measured, calibration, allow_schematic)
+            gains = pump_gains(env, measured, calibration)
+            print_report(evaluate(measured, calibration, typical_gain, gains), "")
+            jitter_report(env, measured, calibration, gains, *noise.result())
         return 0
 
     # the row figures stay unprinted; the loop at the plan's codes is shown under other names

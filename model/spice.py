@@ -6,6 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from model import deck_cache
+from sim import cores
 
 ROOT = Path(__file__).resolve().parent.parent
 PARALLEL_RUNS = 1
@@ -90,7 +91,7 @@ def run_deck(env, name, text, yielding=False):
 
 
 def run_ngspice(folder, log, yielding):
-    with open(log, "w") as handle:
+    with cores.slot(YIELD_NICE if yielding else 0), open(log, "w") as handle:
         try:
             command = ["ngspice", "-b", "deck.sp"]
             if yielding:
@@ -116,14 +117,13 @@ def checked_log(log, name):
     return body
 
 
-def run_decks(env, decks, leading=None):
+def run_decks(env, decks, yielding=False):
     """Run named decks, at most PARALLEL_RUNS at once, and return their logs by name.
 
-    With leading, a set of names, every other deck yields to those (run_deck).
+    With yielding, every deck yields to a longer one that runs beside the call (run_deck).
     """
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        futures = {name: pool.submit(run_deck, env, name, text, leading is not None and name not in leading)
-                   for name, text in decks.items()}
+        futures = {name: pool.submit(run_deck, env, name, text, yielding) for name, text in decks.items()}
         return {name: future.result() for name, future in futures.items()}
 
 

@@ -32,6 +32,28 @@ def test_falling_tuning_curve_keeps_its_sign():
     assert corners.kvco([0.5, 0.6, 0.7], [6.5e9, 6.4e9, 6.3e9], 0.62) == pytest.approx(-1e9)
 
 
+def test_lock_vtune_of_a_known_curve_in_either_direction_and_order():
+    volts = [0.55, 0.65, 0.75]
+    rising = [6.30e9, 6.40e9, 6.60e9]
+    assert corners.lock_vtune(volts, rising, 6.35e9) == pytest.approx(0.60)
+    assert corners.lock_vtune(volts, rising, 6.50e9) == pytest.approx(0.70)
+    assert corners.lock_vtune(volts[::-1], rising[::-1], 6.50e9) == pytest.approx(0.70)
+    falling = [6.60e9, 6.40e9, 6.30e9]
+    assert corners.lock_vtune(volts, falling, 6.50e9) == pytest.approx(0.60)
+    assert corners.lock_vtune(volts, falling, 6.32e9) == pytest.approx(0.73)
+
+
+@pytest.mark.parametrize("hertz, target", [
+    ([6.30e9, 6.40e9, 6.60e9], 6.7e9),
+    ([6.30e9, 6.50e9, 6.30e9], 6.4e9),
+    ([6.30e9, 6.40e9, 6.60e9], float("nan")),
+    ([6.30e9, float("nan"), 6.60e9], 6.4e9),
+])
+def test_lock_vtune_fails_off_the_curve_on_a_double_crossing_or_garbled_input(hertz, target):
+    with pytest.raises(MeasureError):
+        corners.lock_vtune([0.55, 0.65, 0.75], hertz, target)
+
+
 def test_table_extends_the_end_slopes():
     volts, hertz = corners.tuning_table([0.55, 0.65, 0.75], [6.38e9, 6.40e9, 6.44e9], 0.0, 1.2)
     assert volts.tolist() == [0.0, 0.55, 0.65, 0.75, 1.2]
@@ -520,7 +542,7 @@ def corner_bench(tmp_path, monkeypatch, model_result, step, corner="slow"):
                         (50.1e-9, 2.95) if step == whole.SMALL_STEP else (48.2e-9, 0.9))
     def fit_oscillator(run, vdd, codes, corner, varactor):
         seen["varactor"] = varactor
-        return np.array([0.5, 0.6]), np.array([6.3e9, 6.4e9])
+        return np.array([0.5, 0.6, 0.7]), np.array([6.5e9, 6.42e9, 6.38e9])
 
     monkeypatch.setattr(bench, "fit_oscillator", fit_oscillator)
     monkeypatch.setattr(bench, "settling_phase", lambda run, vdd, codes: (np.array([1e-9]), 60.0))
@@ -547,7 +569,11 @@ def corner_bench(tmp_path, monkeypatch, model_result, step, corner="slow"):
                 "step75_cross": "this run has no step" if short else 28.0e-9}
 
     monkeypatch.setattr(bench, "settling_figures", settling_figures)
-    monkeypatch.setattr(bench, "transistor_phase", lambda run, vdd, codes, vtune: (np.array([1e-9, 6e-9]), 6.4e9, 60.0))
+    def transistor_phase(run, vdd, codes, vtune):
+        seen["probe_vtune"] = vtune
+        return np.array([1e-9, 6e-9]), 6.4e9, 60.0
+
+    monkeypatch.setattr(bench, "transistor_phase", transistor_phase)
     monkeypatch.setattr(bench, "transistor_run", lambda *args: (300.0, 20e-9))
     monkeypatch.setattr(bench, "transistor_figures", lambda *args: (0, 1, np.array([-68e-12, -60e-12]), -50e-12, 9e-3, 4e-3))
     monkeypatch.setattr(bench, "transistor_supply", lambda *args: (18.8e-3, 4.2e-3, 12e-12))
@@ -564,8 +590,11 @@ def test_corner_agreement_at_the_logic_codes(tmp_path, monkeypatch, capsys):
     assert sorted(seen.pop("cuts"), key=lambda cut: cut or 0) == [None, pytest.approx(bench.deck.RELEASE + 650e-9)]
     # the stand-in's varactor takes the model's measured load
     assert seen.pop("varactor") == pytest.approx(0.23e-12)
+    # run 2's probe sits where the fit gives 32 times 200 MHz, between its 6.42 and 6.38 GHz points
+    assert seen.pop("probe_vtune") == pytest.approx(0.65)
     assert seen == codes
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["probe_vtune_v"]) == pytest.approx(0.65)
     # the lock rows come from the whole record and run 2 from the record cut before the step
     assert float(figures["settled_error_ps"]) == pytest.approx(-18.0)
     assert float(figures["presettle_error_ps"]) == pytest.approx(-17.0)

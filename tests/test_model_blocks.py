@@ -124,7 +124,7 @@ def test_missing_ngspice_fails(cases, tmp_path, monkeypatch):
         spice.run_deck(environment(tmp_path), "nothing", (cases / "model_deck_broken.sp").read_text())
 
 
-def test_only_the_other_decks_yield_to_the_leading_one(tmp_path, monkeypatch):
+def test_yielding_decks_run_below_the_bench_and_others_at_its_level(tmp_path, monkeypatch):
     commands = {}
 
     def fake_run(command, cwd, **kwargs):
@@ -134,12 +134,11 @@ def test_only_the_other_decks_yield_to_the_leading_one(tmp_path, monkeypatch):
     monkeypatch.setattr(spice.subprocess, "run", fake_run)
     monkeypatch.setattr(deck_cache, "ngspice_version", lambda: "ngspice test")
     monkeypatch.setattr(deck_cache, "FOLDER", tmp_path / "cache")
-    spice.run_decks(environment(tmp_path), {"settle": "* a\n", "survey_a": "* b\n"}, leading={"settle"})
+    spice.run_decks(environment(tmp_path), {"settle": "* a\n"})
+    spice.run_decks(environment(tmp_path), {"survey_a": "* b\n", "near_a": "* c\n"}, yielding=True)
     assert commands["settle"] == ["ngspice", "-b", "deck.sp"]
     assert commands["survey_a"] == ["nice", "-n", str(spice.YIELD_NICE), "ngspice", "-b", "deck.sp"]
-    # without leading decks every deck runs at the bench's own level
-    spice.run_decks(environment(tmp_path), {"survey_a": "* c\n"})
-    assert commands["survey_a"] == ["ngspice", "-b", "deck.sp"]
+    assert commands["near_a"] == commands["survey_a"]
 
 
 def test_environment_lacking_a_variable_fails(monkeypatch):

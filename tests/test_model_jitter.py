@@ -81,11 +81,15 @@ def test_model_bench_gives_no_jitter_on_the_schematic(tmp_path, capsys, monkeypa
 
     monkeypatch.setattr(jitter, "SCHEMATIC_CPFILTER", write(tmp_path / "cpfilter.spice", SCHEMATIC))
     netlist = write(tmp_path / "cells.spice", SCHEMATIC.replace(".ends", ".ends cpfilter"))
-    pll_model.jitter_report(Env(tmp_path, "slow", [netlist]), None, None, None, allow_schematic=False)
-    out, err = capsys.readouterr()
-    assert "jitter_ps" not in out
-    assert "no jitter_ps" in err and "schematic" in err
-    pll_model.jitter_report(Env(tmp_path, "typical", [netlist]), None, None, None, allow_schematic=False)
+    for corner in ("slow", "typical"):
+        env = Env(tmp_path, corner, [netlist])
+        noise, reason = pll_model.jitter_decks(env, None, None, allow_schematic=False)
+        assert noise is None
+        pll_model.jitter_report(env, None, None, None, noise, reason)
+        if corner == "slow":
+            out, err = capsys.readouterr()
+            assert "jitter_ps" not in out
+            assert "no jitter_ps" in err and "schematic" in err
     out, err = capsys.readouterr()
     assert out.startswith("note: no jitter estimate at the typical corner") and not err
 
