@@ -91,7 +91,8 @@ def run_deck(env, name, text, yielding=False):
 
 
 def run_ngspice(folder, log, yielding):
-    with cores.slot(YIELD_NICE if yielding else 0), open(log, "w") as handle:
+    # a yielding deck is on the lock runs' chain too, so it takes its slot at the bench's own level
+    with cores.slot(), open(log, "w") as handle:
         try:
             command = ["ngspice", "-b", "deck.sp"]
             if yielding:
