@@ -115,9 +115,10 @@ logic-params:
 
 # tests, then the whole sign-off of every configuration. Sign-off starts bench points in the order of the locked
 # rows, which would leave the loop bench's chains of model, settling run and transistor run behind most of the 53
-# points, so a slot for every point lets all of them start at once and the nice levels alone share the 8 cores: the
-# loop bench, the model's measurement and the logic at 0, the model's decks beside its settling deck at 6, the
-# regulator, the spur and the flow at 10, the pump and the model's jitter estimate at 15 and the other block benches at 19
+# points, so a slot for every point lets all of them start at once. Every ngspice run then waits for a slot of the
+# machine's simulator pool (sim/cores.py), 8 runs at once and 4 more for the lock chains, served by nice level: the
+# loop bench, the model's measurement and the logic at 0, the regulator, the spur and the flow at 10, the pump and
+# the model's near-lock and jitter decks at 15 and the other block benches at 19
 SIGNOFF_JOBS ?= 56
 check: netlist test layout
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run -j $(SIGNOFF_JOBS) $$config || exit 1 ;; esac; done

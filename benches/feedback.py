@@ -158,7 +158,9 @@ def control(wave, vectors, stop, step, paused=False):
     return "\n".join([
         ".control",
         "set num_threads=1",
-        "option method=trap klu",
+        # the default solver: with KLU the oscillator deck's operating point met a singular matrix at typical and
+        # gave no solution at slow and -40 C (sign-off run ci-p3)
+        "option method=trap",
         f"save {' '.join(vectors)}",
         *transient,
         "set wr_singlescale",

@@ -1648,6 +1648,55 @@ Sign-off time with the near-lock gain decks (attempt 7)
    19 wait behind them for most of it, and the planted MN5 slip takes 12.7 minutes of the faults stage because it
    reruns the model's filter, near-lock and noise decks at every corner. Open.
 
+Sign-off time, oversubscribed cores (attempt 8)
+   Cause: every bench point started at once, and the benches started several ngspice runs each, so about ninety
+   simulations shared the 8 cores (load average 90 eight minutes into run ci-p1, a clean-clone run of 355b440
+   stopped after 12 minutes). A run among them took 1.5 to 2 times its CPU time alone: run ci-1225a's 786.6 CPU
+   minutes were mostly that overhead, and its lock chains, for all their nice level, ran at about three
+   quarters of a core each (the model's settling deck 6.1 CPU minutes in its first 8.1 minutes in run ci-p1).
+   Fix: every ngspice run of the benches and the model takes a slot of one pool for the machine first
+   (sim/cores.py): at most 8 runs at once, and 4 more for the lock runs' chains, served in the order of their
+   nice level and then of their arrival; the settling deck runs beside the first stage as before, the eight fit
+   probes of the loop bench run at once, the probe that places run 2's reference runs beside the settling run at
+   the vtune where the fit gives 6.4 GHz, and the jitter estimate's noise decks run beside the near-lock decks.
+   The KLU solver now solves the oscillator, pump, duty, regulator and spur decks, and the settling runs take
+   40 ps as their largest step (tables below). Run ci-p3 then took 55.9 minutes of wall time and 402.8 CPU
+   minutes (spec stage 45.2, faults 7.5), its lock chains at a full core, and showed two faults of the change:
+   the feedback bench's oscillator deck met a singular matrix under KLU at typical and found no operating
+   point at slow and -40 C, so that bench keeps the default solver; and the near bands, chosen there on the
+   survey's early frequencies so that they would not wait for the settling deck, lay one or two bands from the
+   settled choice (3 and 15 against 5 and 16 at slow), which moved the model's bandwidth error at slow from
+   101.7 to 131.1 % and the jitter estimate from 0.304 to 0.287 ps, so they are chosen on the settled survey
+   again; in the pool the first stage outlasts the settling deck at every corner, so the wait costs nothing.
+
+   .. list-table:: KLU and the settling step (scratch runs on commit b637cc9)
+      :header-rows: 1
+
+      * - Deck
+        - Default solver or 10 ps step
+        - KLU or 40 ps step
+        - Run
+      * - model's near-lock pump deck at typical
+        - 146 CPU s
+        - 131 CPU s
+        - klu-pump
+      * - oscillator survey deck, two cases
+        - 21.1 CPU s
+        - 17.2 CPU s, frequencies within 36 ppm
+        - klu-vco
+      * - regulator deck, first 150 ns at slow and -40 C
+        - 164 CPU s
+        - 143 CPU s, vdda's mean and ripple within 1 uV
+        - klu-ldo
+      * - settling run, first 300 ns at typical, against a 5 ps run (707 CPU s)
+        - 396 CPU s, phase error within 0.74 ps
+        - 187 CPU s, phase error within 1.14 ps
+        - tmax-typ
+
+   KLU cannot take the model's filter decks, whose .nodeset lines stop it ("KLU mode cannot create a new
+   element", run model-klu-typ), so they and the jitter estimate's noise decks keep the default solver. A 20 ps
+   settling step counted the stand-in's first oscillator edge one period later and started 156 ps further out.
+
 Logic flow
 ----------
 

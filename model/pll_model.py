@@ -180,10 +180,9 @@ def measure(env):
     run_folder = env.folder
     run_folder.mkdir(parents=True, exist_ok=True)
 
-    # the 300 ns settling deck takes about as long as both stages of the other decks, so it runs beside them and
-    # they yield to it: first filter, oscillator survey, divider and window, then the bands that hold the two
-    # targets at the middle of the window, chosen on the survey's early frequencies, with the replica oscillator
-    # and the varactor load; every tuning point takes the settled factor once the settling deck has ended
+    # filter, oscillator survey, divider and window beside the 300 ns settling deck, which they yield to; then
+    # the bands that hold the two targets at the middle of the window, chosen on the settled survey, with the
+    # replica oscillator and the varactor load
     with ThreadPoolExecutor(max_workers=1) as pool:
         settling = pool.submit(run_decks, env, blocks.settle_decks(env))
         decks = blocks.filter_decks(env)
@@ -191,21 +190,20 @@ def measure(env):
         decks.update(blocks.divider_decks(env))
         decks.update(blocks.window_decks(env))
         logs = run_decks(env, decks, yielding=True)
-        values = blocks.filter_parse(env, logs)
-        window, window_vdda = blocks.window_parse(env)
-        tables = pump_tables(values)
-        vdda = values["vdda"]
-        early = blocks.tuning_parse(env, SURVEY_BANDS, "survey", SURVEY_VOLTS)
-        near = sorted({survey_band(early, target) for target in LOCK_TARGETS_HZ})
-
-        expected = expected_zclk(tables["icp"])
-        decks = blocks.tuning_decks(env, near, "near")
-        decks.update(blocks.gmcosc_decks(env, expected))
-        decks.update(blocks.varactor_decks(env, near[0]))
-        logs = run_decks(env, decks, yielding=True)
         settling.result()
+    values = blocks.filter_parse(env, logs)
+    window, window_vdda = blocks.window_parse(env)
+    tables = pump_tables(values)
+    vdda = values["vdda"]
     settle, settle_tau = blocks.settle_parse(env)
-    tuning = settled(early, settle)
+    tuning = settled(blocks.tuning_parse(env, SURVEY_BANDS, "survey", SURVEY_VOLTS), settle)
+    near = sorted({survey_band(tuning, target) for target in LOCK_TARGETS_HZ})
+
+    expected = expected_zclk(tables["icp"])
+    decks = blocks.tuning_decks(env, near, "near")
+    decks.update(blocks.gmcosc_decks(env, expected))
+    decks.update(blocks.varactor_decks(env, near[0]))
+    logs = run_decks(env, decks)
     tuning.update(settled(blocks.tuning_parse(env, near, "near"), settle))
     inductance = coil_inductance()
     oscillator, fit_error = fit.fit_oscillator(tuning, inductance)

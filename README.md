@@ -511,7 +511,7 @@ stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-of
 | feedback | signoff command, every corner | the oscillator at band 0 and vtune 0.8 V on the bias cell and the regulator at the corner's trim, with prescaler, counters, detector, fbdiv4, div2 and output buffer on the tank, for the tank's swing and the top frequency; then the prescaler and counters on the bias cell's current, with the detector (on a 200 MHz reference through 100 ohm) and fbdiv4 on fb, driven through 100 ohm with that swing at 1.00, 1.05, 1.10 and 1.20 times the top frequency for N = 31 and 32 (20 % is the search's last step), each started from its operating point with the loop bench's reset, and the ring's nine states outside its count at N = 31 started by .ic, at most two runs at once; the count runs take 8 points a cycle, and each upset, at 25 points a cycle, runs in ngspice's pipe mode, pausing every quarter period from its third and ending once three right periods in a row confirm its recovery (a ring that never recovers runs its six periods) | ftop_ghz, tank_amplitude_v, tank_common_v, vdda_v, prescaler_bias_ua, top_margin_pct, recovery_periods |
 | loop | signoff command, every corner | the model and the logic's calibration (six decks at once, shared with the model bench through the deck cache), then the two-run form at the logic's codes: the oscillator fitted on eight transistor probes (all at once), a settling run on fitted stand-ins of the oscillator and dividers with transistor detector, pump, filter, bias and regulator, released with the reference 0.7 ns ahead, a 10 ps step 690 ns and the 75 ps step 800 ns after release, then ten cycles of the whole deck in lock, started from the settling run's state 650 ns after release, before its step, and twenty at typical, their reference placed on the feedback edges of a probe of the transistor oscillator and dividers run beside the settling run at the vtune where the fit gives 6.4 GHz; at typical also the early-feedback release, a settling run of 800 ns with the feedback edge 0.7 ns ahead of the reference and no step. The whole-deck releases at typical are `make loop` (`benches/loop.py --whole-deck`), outside sign-off | start_error_ps, final_error_ps, freq_error_ppm and settled_error_ps of the settling run; step_peak_ns, step_overshoot_ps, agreement_pct, step10_cross_ns, step10_peak_ns, model_step10_cross_ns, step10_gain_ratio, step75_cross_ns and step75_gain_ratio (the pump gain, in units of the static current, at which the linear loop first reaches each step when the transistors do); presettle_error_ps, probe_vtune_v and oscillator_at_vtune_ppm (the probe's frequency against 6.4 GHz), count_error, correction_sign_ok (vtune's move across the first pump pulse), lock_first_correction_mv; at typical supply_window_error_ps, and power_mw and vdda_ripple_mv only while it stays within 25 ps, over ten further cycles of the transistor run, lead_start_error_ps (negative when the feedback edge lags), lead_final_error_ps, lead_freq_error_ppm and lead_mean_error_ps; cpu_minutes |
 | pump | signoff command, every corner | detector, pump and filter on the bias and regulator cells in the loop's conditions: the reference through 100 ohm loaded by refdiv2, the feedback through a copy of the counters' output stage loaded by fbdiv4, vtune free on C3, a 0.24 pF MIM for the varactor and the window comparators. Each run, with its step held to 4 ps from 0.3 ns before each rising reference edge and the release to 0.7 ns after and left to the truncation error at trtol=1 between, starts from a preset (0.55, 0.65 or 0.75 V), releases pump and detector as the logic does, and reads vtune's drift over three pairs of cycles from 27 to 57 ns, which is proportional to the net charge. Offsets are read at the detector's pins. Each offset of the linearity sweep runs from the 0.65 V preset and from the preset on the far side of 0.65 V, and its drift is interpolated in the read window's mean vtune to 0.65 V. Four short runs release the detector with the feedback 2 ns ahead and behind at the open-loop frequency of N = 31 and 32 | offset_*_ps, static_offset_ps, loop_codes_offset_ps, sweep_*_drift_uv (at 0.65 V), sweep_*_preset_drift_uv, sweep_*_vtune_v, gain_error_pct, gain_error_preset_pct (read at the preset), overlap_ps, release_*_sign, release_sign_ok, vtune_*_v, up_vsd_*_mv (the up source's source-drain voltage, read on nets), vdda_ripple_mv, subrail_ripple_mv |
-| model | signoff command, every corner | at slow, on the extracted cpfilter only, the jitter estimate of doc/jitter.rst as well; pump, filter, tuning, replica oscillator and divider measured on the corner's cells (every tuning point scaled to the settled tank, whose frequency is fitted as one exponential to 150 to 300 ns of a 300 ns run at band 21 and 0.65 V, which runs beside the other decks; the near bands are chosen on the survey's early frequencies), the parameter file, calibration in the logic's Verilator harness; after calibration, one deck a code of detector, pump and filter with vctl held at the lock vtune through 20 ohm and the feedback lagging by -30 to +30 ps in 5 ps steps, a cycle each after ten settling cycles, whose net charge per cycle gives the lock offset and the near-lock gain (the slope within 10 ps of that offset); the linear loop at the chosen codes with that gain, and beside it with the static current; the jitter estimate's noise decks run beside the near-lock decks; six decks at once, each kept in the deck cache (below) | osc_settle_ppm, osc_settle_tau_ns, bw_error_pct, pm_min_deg, pm_max_deg, pm_spread_deg, pm_step_error_deg (only where every code's step has an undershoot), budget terms, closed-loop -3 dB, pump_gain_ua_*, pump_static_ua_*, pump_gain_ratio_*, pump_lock_offset_ps_*, pump_gain_near_lock_error_pct, static_bw_mhz_*, static_pm_deg_*, static_bw_error_pct, static_pm_min_deg |
+| model | signoff command, every corner | at slow, on the extracted cpfilter only, the jitter estimate of doc/jitter.rst as well; pump, filter, tuning, replica oscillator and divider measured on the corner's cells (every tuning point scaled to the settled tank, whose frequency is fitted as one exponential to 150 to 300 ns of a 300 ns run at band 21 and 0.65 V, which runs beside the first decks), the parameter file, calibration in the logic's Verilator harness; after calibration, one deck a code of detector, pump and filter with vctl held at the lock vtune through 20 ohm and the feedback lagging by -30 to +30 ps in 5 ps steps, a cycle each after ten settling cycles, whose net charge per cycle gives the lock offset and the near-lock gain (the slope within 10 ps of that offset); the linear loop at the chosen codes with that gain, and beside it with the static current; the jitter estimate's noise decks run beside the near-lock decks; six decks at once, each kept in the deck cache (below) | osc_settle_ppm, osc_settle_tau_ns, bw_error_pct, pm_min_deg, pm_max_deg, pm_spread_deg, pm_step_error_deg (only where every code's step has an undershoot), budget terms, closed-loop -3 dB, pump_gain_ua_*, pump_static_ua_*, pump_gain_ratio_*, pump_lock_offset_ps_*, pump_gain_near_lock_error_pct, static_bw_mhz_*, static_pm_deg_*, static_bw_error_pct, static_pm_min_deg |
 | logic | signoff command, no corners | pll_ctrl around the real-number models in Verilator, and the reset test in Icarus | failures, checks, unknown_outputs |
 | flow | signoff command, no corners | pll_ctrl through the kit's stock OpenROAD flow (`flow/run.sh`) into build/flow: placed, clock tree, routed, OpenRCX extraction, then OpenSTA at the slow and fast libraries one at a time with a 5 % derate | violations (routing markers and antenna nets), worst_slack_ns, cells, area_um2 |
 | ldo | signoff command, slow at -40 and 105 C | the bias cell, regulator and oscillator (band 32, vtune held at 0.65 of vdda by the filter's preset divider) with an nmos load mirrored from vb for the pump and filter at the 9 MHz code's current, 10 mV of ripple at 1 MHz on vdd through 0.1 ohm, the trim code nearest 1.0 V picked from operating points; a 1 MHz sine with offset and drift fitted to vdd and vdda over one ripple period | psrr_db, trim code, vdda, tank swing |
