@@ -208,7 +208,7 @@ deck released from preset at typical is `make loop`, outside sign-off.
 
 The trim sets the loop from the pump's static current. Near lock the detector and pump deliver 2.6 to 6.2 times
 that current per picosecond of phase error, so the locked loop crosses 2.0 to 3.5 times above its code with 26 to
-45 degrees of phase margin (model bench of sign-off runs ci-1224f and ci-1225a, on schematic blocks and the extracted
+45 degrees of phase margin (model bench of sign-off runs ci-1224f and ci-1225e, on schematic blocks and the extracted
 cpfilter). The bandwidth and phase-margin rows are not met.
 
 Rows not met
@@ -216,7 +216,7 @@ Rows not met
 
 These rows are missed or not read in the sign-off run of the table, and each stands in the project's pending list
 with its cause. The pump's figures and the lock rows that follow from them come from the extracted cpfilter.
-The pump and Kvco values are those of run ci-1223, and moved by less than 0.1 in runs ci-1224f and ci-1225a.
+The pump and Kvco values are those of run ci-1223, and moved by less than 0.1 in runs ci-1224f and ci-1225e.
 
 .. csv-table:: Rows not met
    :header: "Row", "Limit", "Value", "Cause"
@@ -224,11 +224,11 @@ The pump and Kvco values are those of run ci-1223, and moved by less than 0.1 in
 
    "pump_offset_typical, pump_offset", "5 ps at typical, 10 ps", "20.96 / 22.21 / 19.26 ps", "the extraction's wiring as a whole, spread over many nets: without it the pump bench gives -4.7 / -7.0 / -14.5 ps at typical (run pw-nowire)"
    "pump_gain_error_pct", "10 %", "not read / 18.6 % / not read", "the same; the +15 and +30 ps points drive vtune too far from 0.65 V to be read at typical and fast"
-   "early-feedback release on the whole deck (make loop)", "25 ps", "27.0 ps at typical (run ci-1224e)", "the release settles about the pump's static offset (mean -23.5 ps); sign-off's settling run reads 7.9 ps and meets lock_lead_phase"
+   "early-feedback release on the whole deck (make loop)", "25 ps", "27.0 ps at typical (run ci-1224e)", "the release settles about the pump's static offset (mean -23.5 ps); sign-off's settling run reads 8.6 ps and meets lock_lead_phase"
    "pump_gain_near_lock", "10 %", "276 / 170 / 515 %", "the detector's shortest pulses end before the pump's dummy switches have turned off, so near lock the net charge grows 2.6 to 6.2 times faster than the static current"
-   "bandwidth_error", "25 %", "170.4 / 101.7 / 249.8 %", "the trim takes the static current while the locked loop runs on the near-lock gain"
-   "phase_margin_low", "50 deg", "34.4 / 36.1 / 25.6 deg", "the same"
-   "model_agreement", "20 %", "48.2 / 39.3 / 202.1 % (run ci-1225a)", "the model takes the pump's dc current, while the pump's charge per picosecond is not linear"
+   "bandwidth_error", "25 %", "170.5 / 101.7 / 249.7 %", "the trim takes the static current while the locked loop runs on the near-lock gain"
+   "phase_margin_low", "50 deg", "34.4 / 36.2 / 25.6 deg", "the same"
+   "model_agreement", "20 %", "50.6 / 32.0 / 183.5 % (run ci-1225e)", "the model takes the pump's dc current, while the pump's charge per picosecond is not linear"
    "reference_spur", "-42 dBc at slow", "-68.7 dBc, not accepted", "the bench's own settling check fails by 0.48 dB, because vtune still drifts at the pump's static offset"
    "vco_kvco_spread", "1.3", "1.489 at fast", "not traced yet; the vco bench reads the tank before its common-mode loop settles"
 

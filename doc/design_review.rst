@@ -688,15 +688,11 @@ Z3. The rows give each item's status in this tree.
      - Sign-off's jobs at the core count, releases as long as their settling needs, and the duplicated or
        over-long decks cut.
      - the clean-clone .ci/run's wall and CPU time, at most 75 minutes of wall time on 8 cores
-     - met on this machine: run ci-1224e took 70.9 minutes of wall time and 473.6 CPU minutes (spec stage 62.1,
-       faults 5.6) after the deck cache shared the model's decks between the model and loop benches and with
-       the planted faults, each whole-deck release became its own phase probe, and the pump, feedback and flow
-       benches were cut (doc/failures.rst, sign-off time, attempt 6); every point still starts at once with
-       nice levels sharing the cores, since sign-off starts points in the order of the locked rows; the release
-       steps at a fixed 275 ns after its first reference edge, not once measured settling allows, and the
-       model's filter decks yield beside its settling deck and held the typical calibration 4.5 minutes; with
-       ngspice 1.7 to 2 times slower, run ci-1224f took 138.4 minutes, and with the two-run form at every corner
-       run ci-1225a took 105.6 minutes and 786.6 CPU minutes (open)
+     - met on this machine: run ci-1225e took 61.4 minutes of wall time and 452.2 CPU minutes (spec stage 50.3,
+       faults 7.3), with every ngspice run in a simulator pool of the machine's core count and 4 more slots for
+       the lock chains, served by nice level (sim/cores.py, tests/test_sim_cores.py; doc/failures.rst, sign-off
+       time, attempt 8), against 105.6 minutes and 786.6 CPU minutes in run ci-1225a; the specification's aim
+       of 30 minutes is not met (ci_time)
    * - Y8
      - At slow the spur bench's two windows read -67.70 and -68.68 dBc, 0.98 dB apart against its 0.5 dB,
        with vtune still drifting by 0.07 mV/ns.

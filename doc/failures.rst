@@ -684,12 +684,12 @@ Common-mode loop offset under mismatch
    mode at 0.493 and 0.583 V while it oscillates (run vcocm-start-slow, schematic), against 3.00 and 2.39
    before. The vco bench rows still hold (schematic):
 
-   ================  ========  ========  ===========  ==========  ============  =====
-   Run               fmin GHz  fmax GHz  Overlap (%)  Dead bands  Kvco (MHz/V)  Ratio
-   ================  ========  ========  ===========  ==========  ============  =====
-   vcocm-vco-typical 5.612     6.539     67.3         0           182 to 215    1.179
-   vcocm-vco-slow    5.513     6.497     66.2         0           169 to 211    1.245
-   ================  ========  ========  ===========  ==========  ============  =====
+   =================  ========  ========  ===========  ==========  ============  =====
+   Run                fmin GHz  fmax GHz  Overlap (%)  Dead bands  Kvco (MHz/V)  Ratio
+   =================  ========  ========  ===========  ==========  ============  =====
+   vcocm-vco-typical  5.612     6.539     67.3         0           182 to 215    1.179
+   vcocm-vco-slow     5.513     6.497     66.2         0           169 to 211    1.245
+   =================  ========  ========  ===========  ==========  ============  =====
 
 Open: Kvco spread at fast after the common-mode amplifier change
    On the mended common-mode amplifier the vco bench at fast gives local Kvco of 160.9 to 239.6 MHz/V over
@@ -1651,23 +1651,29 @@ Sign-off time with the near-lock gain decks (attempt 7)
 Sign-off time, oversubscribed cores (attempt 8)
    Cause: every bench point started at once, and the benches started several ngspice runs each, so about ninety
    simulations shared the 8 cores (load average 90 eight minutes into run ci-p1, a clean-clone run of 355b440
-   stopped after 12 minutes). A run among them took 1.5 to 2 times its CPU time alone: run ci-1225a's 786.6 CPU
-   minutes were mostly that overhead, and its lock chains, for all their nice level, ran at about three
-   quarters of a core each (the model's settling deck 6.1 CPU minutes in its first 8.1 minutes in run ci-p1).
+   stopped after 12 minutes). Each ran slower than alone, the lock chains too for all their nice level: the
+   model's settling deck had 6.1 CPU minutes in its first 8.1 minutes of wall time there, and ended at 8.3 to 9.3
+   CPU minutes in as many minutes of wall time once it had a core (run ci-1225e); in run ci-1225d of the same
+   tree it took about 18 CPU minutes.
    Fix: every ngspice run of the benches and the model takes a slot of one pool for the machine first
    (sim/cores.py): at most 8 runs at once, and 4 more for the lock runs' chains, served in the order of their
-   nice level and then of their arrival; the settling deck runs beside the first stage as before, the eight fit
-   probes of the loop bench run at once, the probe that places run 2's reference runs beside the settling run at
-   the vtune where the fit gives 6.4 GHz, and the jitter estimate's noise decks run beside the near-lock decks.
-   The KLU solver now solves the oscillator, pump, duty, regulator and spur decks, and the settling runs take
-   40 ps as their largest step (tables below). Run ci-p3 then took 55.9 minutes of wall time and 402.8 CPU
-   minutes (spec stage 45.2, faults 7.5), its lock chains at a full core, and showed two faults of the change:
-   the feedback bench's oscillator deck met a singular matrix under KLU at typical and found no operating
-   point at slow and -40 C, so that bench keeps the default solver; and the near bands, chosen there on the
-   survey's early frequencies so that they would not wait for the settling deck, lay one or two bands from the
-   settled choice (3 and 15 against 5 and 16 at slow), which moved the model's bandwidth error at slow from
-   101.7 to 131.1 % and the jitter estimate from 0.304 to 0.287 ps, so they are chosen on the settled survey
-   again; in the pool the first stage outlasts the settling deck at every corner, so the wait costs nothing.
+   nice level and then of their arrival; the eight fit probes of the loop bench run at once, the probe that
+   places run 2's reference runs beside the settling run at the vtune where the fit gives 6.4 GHz, and the jitter
+   estimate's noise decks run beside the near-lock decks. The KLU solver now solves the oscillator, pump, duty,
+   regulator and spur decks, and the settling runs take 40 ps as their largest step (table below).
+   Three clean-clone runs followed. In run ci-p2 the model's decks beside the settling deck took their slots at
+   nice 6, behind block-bench runs that had started first; they take them at the bench's level now. Run ci-p3
+   took 55.9 minutes of wall time and 402.8 CPU minutes (spec stage 45.2, faults 7.5) and showed two faults of
+   the change: the feedback bench's oscillator deck met a singular matrix under KLU at typical and found no
+   operating point at slow and -40 C, so that bench keeps the default solver; and the near bands, chosen there
+   on the survey's early frequencies so that they would not wait for the settling deck, lay one or two bands
+   from the settled choice (3 and 15 against 5 and 16 at slow), which moved the model's bandwidth error at slow
+   from 101.7 to 131.1 % and the jitter estimate from 0.304 to 0.287 ps, so they are chosen on the settled
+   survey again (`signoff sim` of the model at slow: 101.686 % and 0.3044 ps); in the pool the first stage
+   outlasts the settling deck at every corner, so the wait costs nothing. Run ci-1225e, on commit 6cd6dca,
+   then took 61.4 minutes of wall time and 452.2 CPU minutes (spec stage 50.3, faults 7.3) against 105.6 and
+   786.6 in run ci-1225a, inside the 75 minutes of the sign-off time row and still over the 30 that the
+   specification aims at.
 
    .. list-table:: KLU and the settling step (scratch runs on commit b637cc9)
       :header-rows: 1

@@ -36,6 +36,31 @@ the detector were rebuilt, and figures that name a ci-1222 run come from the sch
 
 ## Results
 
+### Sign-off run ci-1225e
+
+Run ci-1225e is the whole `.ci/run` on a clean clone of commit 6cd6dca, with an empty home folder and the shared
+documents beside it. It took 61.4 minutes of wall time and 452.2 CPU minutes of its children on 8 cores of this
+machine (spec stage 50.3 minutes, faults 7.3), inside the 75 of the sign-off time row and over the 30 minutes that
+the specification aims at (ci_time in `signoff/pending`). It ended SIGNOFF OPEN, with every failing item on the
+pending list, the faults 2 of 3 caught (the MN5 slip is pending) and the drawn filter's configuration passed; the
+tests passed, 710 of them. The simulator pool (Sign-off time, below) took the run from 105.6 minutes in run
+ci-1225a; the settling runs' 40 ps largest step and the KLU solver in the oscillator, pump, duty, regulator and
+spur decks are in it too.
+
+| Figure | Limit | typical | slow | fast |
+|---|---|---|---|---|
+| Start, worst and frequency error of the last 20 cycles of the settling run | at least 500 ps, at most 25 ps and 100 ppm | 674 ps, 8.84 ps, 5.8 ppm | 674 ps, 10.17 ps, 10.7 ppm | 674 ps, 8.90 ps, 10.0 ppm |
+| Count error and correction sign over ten transistor cycles started in lock | 0 and 1 | 0, 1 | 0, 1 | 0, 1 |
+| Power and vdda ripple over ten further transistor cycles (phase error within 12.1 ps) | at most 36 mW and 5 mV | 20.94 mW, 4.40 mV | | |
+| Early-feedback release, settling run: start, worst and frequency error | at least 500 ps, at most 25 ps and 100 ppm | 726 ps, 8.57 ps, 3.0 ppm | | |
+| Step agreement with the model, 75 ps step on the settling run | at most 20 % | 50.6 % (missed) | 32.0 % (missed) | 183.5 % (missed) |
+| Gain that fits the first reach of the 10 / 75 ps step, over the static current | none | 1.94 / 0.93 | 1.93 / 0.99 | 0.67 / 0.28 |
+
+The model's rows moved by under 0.4 % of their values from run ci-1225a (bandwidth error 170.5 / 101.7 / 249.7 %,
+least phase margin 34.4 / 36.2 / 25.6 degrees, jitter estimate 0.304 ps at slow), and the settling runs' figures
+by up to 1 ps and 6.3 ppm with the coarser step. All figures are from the extracted cpfilter and the other cells'
+schematics, the agreement and gains from the model fitted to them.
+
 ### Sign-off run ci-1225a
 
 Run ci-1225a is the whole `.ci/run` on a clean clone of commit 2f3cfd4, with an empty home folder and the shared
@@ -191,36 +216,37 @@ phase noise by source from that run's model bench at slow (extracted cpfilter, e
 
 ### Sign-off time
 
-Runs prof-1223-BENCH are `signoff sim` of one bench at one corner on commit 1af738e, several side by side on 8
-cores of this machine, every bench that lists cpfilter on its extraction; their CPU minutes are those of the
-command and its children. The loop bench at fast was run on commit c102165, which takes the state for its ten
-transistor cycles from the long settling run. A sign-off runs each bench at the points in the second column,
-and the faults run the model and oscillator benches again at every corner and the logic bench once.
+Every ngspice run of the benches and the model waits for a slot of one simulator pool for the machine
+(sim/cores.py): at most as many runs as the machine has cores, and 4 more for runs below nice 5, the lock chains,
+served in the order of their nice level and then of their arrival. A slot is an exclusive lock on a file in
+`$TMPDIR/pll-cores-UID` (`PLL_CORES_DIR` and `PLL_CORES` set another folder and count), so the kernel frees it
+when its holder ends. Sign-off still starts every bench point at once (56 slots), since it starts points in the
+order of the locked rows; the pool, not the scheduler, then decides which simulation runs. Without it about
+ninety simulations shared the 8 cores and each took up to about twice its CPU time alone (doc/failures.rst,
+sign-off time, attempt 8).
 
-| Bench | Points in a sign-off (faults) | CPU minutes | Run |
-|---|---|---|---|
-| model | 3 (3) | 28.3 at typical (settling deck 7.8, filter decks 5.8, near-band tuning decks 5.2, 11.5 minutes of wall time); the jitter estimate adds 7 to 10 at slow; shared with the loop bench, and the fault on the filter device reruns only its filter, replica oscillator and filter-noise decks (297 s for its three corners in run ci-1224e) | prof-1223-model, ci-1224e |
-| loop | 3 | 81.2 at typical, 73.3 at slow and 90.5 at fast, model included (settling runs 21.4 to 23.4, transistor runs 12.4 to 20.0, the early-feedback settling run 15.2 at typical) | ci-1225a |
-| pump | 3 | 9.6 at typical, 12.4 at fast and 9.3 at slow, with the 4 ps step held only around the reference edges and the release (25.3 at typical before, run prof-1223-pump) | pump-typical-c, pump-fast-c, pump-slow-c |
-| feedback | 4 | 5.7 for typical and 5.6 for slow at -40 C at 8 points a cycle with the ring upsets ended once confirmed, against 13.5 for typical before (run old-typ); with the upsets back at 25 points a cycle, 17.9 for slow at 25, -40 and 105 C together | new-typ, feedback-after-slow-40, feedback-upset25-slow |
-| vco | 3 (3) | 14.0 at typical before the split, survey, band ends and tuning points together; the range part alone is not timed, and the planted bank fault reruns only it | prof-1223-vco |
-| vco_tuning | 3 | not timed on its own since the split; it runs the range part's decks again and the tuning points | none |
-| vco_start | 3 | 5.6 at typical, both temperature ends | prof-1223-vco_start |
-| ldo | 2 | 21.2 for slow at -40 and 105 C together | prof-1223-ldo |
-| duty | 23 | 11.7 for typical and its 20 samples | prof-1223-duty |
-| spur | 1 | 11.0 at slow | prof-1223-spur |
-| flow | 1 | 17.4 on two threads in 10.0 minutes of wall time, with the controller's serial arithmetic and padded placement (49.9 before, run prof-1223-flow) | flow-bench |
-| logic | 1 (1) | 2.5 | prof-1223-logic |
+The table gives the CPU minutes of each bench's processes in run ci-1225e, read from the process table every 3
+seconds during the run (the loop bench's own cpu_minutes figure agrees within a minute). The model and loop
+benches share the model's decks through the deck cache (below), so they are counted together.
 
-By these figures a sign-off of pll needed about 600 CPU minutes for its spec stage and about 140 for its
-faults, the model's nine runs (about 250 CPU minutes) the largest share. With the model's decks shared through
-the deck cache, the pump, feedback and flow benches cut as in the table and the releases probing themselves,
-run ci-1224e took 473.6 CPU minutes and 70.9 minutes of wall time. Every bench point starts at once and nice
-levels share the cores (doc/failures.rst, sign-off time). With ngspice 1.7 to 2 times slower, the same tree took
-957 CPU minutes and 138.4 minutes in run ci-1224f. With the two-run form at every corner and the split
-oscillator bench, run ci-1225a took 786.6 CPU minutes and 105.6 minutes; the loop benches' chains of model,
-settling run and transistor run end the spec stage, and the block benches at nice 19 then finish on the freed
-cores. The cpfilter configuration takes under a minute.
+| Bench | Points in a sign-off (faults) | CPU minutes in run ci-1225e, typical / slow / fast |
+|---|---|---|
+| model and loop | 3 and 3 (3) | 69.7 / 68.0 / 60.4, the jitter estimate at slow included; settling runs 7.8 / 7.2 / 8.4 and transistor runs 14.1 (twenty cycles) / 8.6 / 9.3 of them; the planted MN5 slip 31.4 for its three corners |
+| pump | 3 | 9.3 / 9.0 / 10.7 |
+| feedback | 4 | 6.4 / 13.2 (105 and -40 C) / 7.4 |
+| vco | 3 (3) | 4.1 / 3.1 / 5.3; the planted bank fault 9.7 for its three corners |
+| vco_tuning | 3 | 11.0 / 9.5 / 13.9 |
+| vco_start | 6 | 4.3 / 3.8 / 4.7, both temperature ends |
+| ldo | 2 | 22.2 at slow, both temperature ends |
+| duty | 23 | 9.2 for typical and its 20 samples / 0.4 / 0.4 |
+| spur | 1 | 10.5 at slow |
+| logic | 1 (1) | 2.7, and 2.2 with the planted logic fault |
+| flow and the rest | 1 | 34.9: the flow on two threads, netlists, tests, layout, extraction and the benches' own Python |
+
+Run ci-1225e took 61.4 minutes of wall time and 452.2 CPU minutes. The lock chains of model, calibration, fit,
+settling run and transistor run end about 37 minutes into the spec stage, at typical last; the block benches at
+nice 19 then fill the cores for 13 minutes more, the feedback bench the last of them. The cpfilter configuration
+takes under a minute.
 
 The model's decks go through a deck cache in build/deck-cache (model/deck_cache.py). A deck's key is a digest
 of its text, the content of every file it includes other than the netlist, the size and date of the kit
