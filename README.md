@@ -43,7 +43,7 @@ documents beside it. It took 61.4 minutes of wall time and 452.2 CPU minutes of 
 machine (spec stage 50.3 minutes, faults 7.3), inside the 75 of the sign-off time row and over the 30 minutes that
 the specification aims at (ci_time in `signoff/pending`). It ended SIGNOFF OPEN, with every failing item on the
 pending list, the faults 2 of 3 caught (the MN5 slip is pending) and the drawn filter's configuration passed; the
-tests passed, 710 of them. The simulator pool (Sign-off time, below) took the run from 105.6 minutes in run
+tests passed, 710 of them. A second clean-clone run, ci-1225f of commit bdfda15, whose changes are in documents alone, took 51.5 minutes and 382.4 CPU minutes (spec stage 42.4, faults 6.2) and ended the same way. The simulator pool (Sign-off time, below) took the run from 105.6 minutes in run
 ci-1225a; the settling runs' 40 ps largest step and the KLU solver in the oscillator, pump, duty, regulator and
 spur decks are in it too.
 
