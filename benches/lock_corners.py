@@ -471,7 +471,7 @@ def main():
 
     # run 1, then run 2 started in the state that run 1 reached before its step, with the early-feedback release
     # beside them where it is held; the probe that places run 2's reference runs beside run 1 at the vtune where
-    # the fit gives N times the reference, which the settled loop holds within about a millivolt
+    # the fit gives N times the reference, which the presettled loop held within 0.4 to 0.9 mV (sign-off run ci-p3)
     try:
         probe_vtune = corners.lock_vtune(volts, hertz, MODULUS / PERIOD)
     except MeasureError as error:

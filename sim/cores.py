@@ -1,8 +1,9 @@
 """A machine-wide pool of simulator slots.
 
 Sign-off starts every bench point at once and lets nice levels share the cores, and its benches start several
-ngspice runs each, so without a bound some ninety runs share 8 cores and each takes 1.5 to 2 times its CPU time
-alone. Every ngspice run of the benches and the model takes a slot of this pool first: at most CORES runs at once,
+ngspice runs each, so without a bound about ninety runs shared the 8 cores (run ci-p1) and each ran slower than
+alone, the model's settling deck about 18 CPU minutes against 8.3 to 9.3 in the pool (runs ci-1225d and ci-1225e;
+doc/failures.rst, sign-off time, attempt 8). Every ngspice run of the benches and the model takes a slot of this pool first: at most CORES runs at once,
 and URGENT_EXTRA more for runs below URGENT_NICE (the lock runs' chains), so that a long block-bench run that holds a
 slot never holds them up. A waiter is served in the order of its nice level, then of its arrival.
 

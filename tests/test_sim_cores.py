@@ -55,8 +55,8 @@ def test_ticket_names_sort_by_level_then_arrival():
     assert sorted(names) == [names[2], names[1], names[3], names[0], names[4]]
 
 
-def test_a_run_waits_while_every_slot_is_held(pool):
-    held = [hold(pool, 0), hold(pool, 1)]
+def waiting_run():
+    """A run at nice 19 in a thread, and the event that it sets once it holds its slot."""
     started = threading.Event()
 
     def run():
@@ -65,6 +65,12 @@ def test_a_run_waits_while_every_slot_is_held(pool):
 
     thread = threading.Thread(target=run)
     thread.start()
+    return thread, started
+
+
+def test_a_run_waits_while_every_slot_is_held(pool):
+    held = [hold(pool, 0), hold(pool, 1)]
+    thread, started = waiting_run()
     time.sleep(0.2)
     assert not started.is_set()
     cores.release(held.pop())
@@ -80,14 +86,7 @@ def test_a_waiter_ahead_in_level_is_served_first(pool):
     # a live waiter of a lower level than the run's, which the run must let go first
     ahead = queue / cores.ticket_name(0, time.time_ns(), os.getpid(), 1)
     ahead.touch()
-    started = threading.Event()
-
-    def run():
-        with cores.slot(extra_nice=19 - os.nice(0)):
-            started.set()
-
-    thread = threading.Thread(target=run)
-    thread.start()
+    thread, started = waiting_run()
     cores.release(held.pop())
     time.sleep(0.2)
     assert not started.is_set()
